@@ -1,0 +1,43 @@
+# Inskew: make targets. Each bench target runs one bench at one corner (CORNER=tt|ss|ff).
+SHELL := /bin/bash
+CORNER ?= tt
+CFG    := signoff/inskew.toml
+PY     ?= python3
+
+.PHONY: all loop blocks check deps pending clean
+
+all: loop
+
+# The whole loop on transistors at N = 16, started near lock with a phase error: prints
+# frequency error, static phase error, reference spur and power; keeps the lock plot.
+loop:
+	signoff sim $(CFG) loop --corner $(CORNER)
+	@png=build/signoff/inskew.sim.loop/spec/loop/$(CORNER)/lock_transient.png; \
+	  if [ -f $$png ]; then cp $$png docs/lock_$(CORNER).png; echo "plot: docs/lock_$(CORNER).png"; fi
+
+# Every leaf loaded by its next stage: KVCO per band, pump current and match, Gm, the
+# filter's per-update transfer, the divider's range.
+blocks:
+	signoff sim $(CFG) blocks --corner $(CORNER)
+	@png=build/signoff/inskew.sim.blocks/spec/blocks/$(CORNER)/tuning.png; \
+	  if [ -f $$png ]; then cp $$png docs/tuning_$(CORNER).png; echo "plot: docs/tuning_$(CORNER).png"; fi
+
+# The whole sign-off: every bench at every corner and every planted fault. Only a last line
+# of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
+check: deps
+	@echo "== open items (signoff/pending) =="; cat signoff/pending; echo "=="
+	@mkdir -p build
+	signoff run $(CFG) 2>&1 | tee build/check.log; status=$${PIPESTATUS[0]}; \
+	  tail -n 1 build/check.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$status
+
+# What the targets use, installed on a fresh machine.
+deps:
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing: the project's sign-off tool"; exit 1; }
+	$(PY) -c "import numpy, matplotlib" 2>/dev/null || $(PY) -m pip install --quiet numpy matplotlib
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,180 @@
+"""Run one ngspice deck for an Inskew bench and check that it ran (design review DR7).
+
+Every bench deck is written as plain ngspice text that begins with the corner's header and
+the leaf netlist (``.include`` of $SIGNOFF_HEADER and $SIGNOFF_NETLIST).  Under ``signoff``
+both come from the environment.  Outside it (a designer's run of one block) ``corner_env``
+writes an equivalent header from the corner's name, so a block can be simulated alone.
+
+A run is refused (``SimError``, the bench exits non-zero) when ngspice failed: a non-zero
+exit, an error line in its log, or a transient that stopped short of its stop time (ngspice
+can abort with exit code 0).  A measurement that did not find its event is returned as None,
+never as a number: the caller leaves that figure unprinted.
+"""
+import os
+import re
+import subprocess
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LEAVES = ["bias", "pfd", "lockwin", "cp", "nonovl", "dtlf", "gm", "vco", "div", "quad"]
+
+# The corners of the limits file, for runs outside signoff only (signoff sets these itself).
+CORNERS = {
+    "tt": dict(process="tt", vdd=0.7, temp=25, rscale=1.0, cscale=1.0),
+    "ss": dict(process="ss", vdd=0.665, temp=125, rscale=1.2, cscale=1.2),
+    "ff": dict(process="ff", vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
+}
+
+
+class SimError(RuntimeError):
+    """ngspice failed or stopped short: the bench must exit non-zero."""
+
+
+def corner_env(corner="tt", workdir=None, wire=1.0, leaves=None):
+    """Set the SIGNOFF_* variables for a run outside signoff (design work on one block).
+
+    Under signoff they are already set and are returned unchanged.  leaves: the leaves whose
+    files go into the netlist (default: every leaf file that exists)."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return dict(os.environ)
+    c = CORNERS[corner]
+    workdir = os.path.abspath(workdir or os.path.join(ROOT, "build", "dev", corner))
+    os.makedirs(workdir, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    hdr = os.path.join(workdir, "header.spice")
+    with open(hdr, "w") as f:
+        f.write("* %s (written by bench/spicerun.py for a run outside signoff)\n" % corner)
+        f.write(".include %s/asap7/models/ngspice/7nm_%s.pm\n" % (pdk, c["process"].upper()))
+        f.write(".option seed=1\n.temp %g\n.param vdd=%g\n" % (c["temp"], c["vdd"]))
+        f.write(".param rscale=%g\n.param cscale=%g\n.param wire=%g\n" % (c["rscale"], c["cscale"], wire))
+    net = os.path.join(workdir, "cells.spice")
+    with open(net, "w") as f:
+        for leaf in (leaves or LEAVES):
+            p = os.path.join(ROOT, "spice", leaf + ".spice")
+            if os.path.exists(p):
+                f.write(open(p).read() + "\n")
+    init = os.path.join(workdir, "spiceinit")
+    os.makedirs(init, exist_ok=True)
+    with open(os.path.join(init, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+        f.write("osdi %s/asap7/models/osdi/bsimcmg.osdi\n" % pdk)
+    env = dict(os.environ)
+    env.update(SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=c["process"], SIGNOFF_VDD=str(c["vdd"]),
+               SIGNOFF_TEMP=str(c["temp"]), SIGNOFF_RSCALE=str(c["rscale"]),
+               SIGNOFF_CSCALE=str(c["cscale"]), SIGNOFF_WIRE=str(wire), SIGNOFF_DIR=workdir,
+               SIGNOFF_HEADER=hdr, SIGNOFF_NETLIST=net, SPICE_USERINIT_DIR=init)
+    os.environ.update(env)
+    return env
+
+
+def vdd():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def param(name):
+    return float(os.environ["SIGNOFF_" + name.upper()])
+
+
+_ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |too many iterations|"
+                  r"timestep too small|singular matrix", re.I | re.M)
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
+
+
+def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head=""):
+    """Simulate ``body`` (devices, sources and analyses, no .control) as run ``name``.
+
+    stop:    the transient stop time; the run must reach it.
+    vectors: node expressions written with wrdata to NAME.dat (first column time).
+    Returns (meas, data): meas maps each .meas name to a float or None (not found);
+    data is a dict of numpy arrays (key 'time' and each vector) or {}.
+    """
+    base = os.environ["SIGNOFF_DIR"]
+    folder = os.path.join(base, name)
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, name + ".sp")
+    dat = os.path.join(folder, name + ".dat")
+    if os.path.exists(dat):
+        os.remove(dat)
+    lines = ["* Inskew bench run %s" % name,
+             ".include %s" % os.environ["SIGNOFF_HEADER"],
+             ".include %s" % os.environ["SIGNOFF_NETLIST"],
+             extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=10", "run"]
+    if stop is not None:
+        lines.append("let inskew_tend = time[length(time)-1]")
+        lines.append("echo inskew_tend_value $&inskew_tend")
+    if vectors:
+        lines.append("wrdata %s %s" % (dat, " ".join(vectors)))
+    lines += ["echo inskew_run_done", ".endc", ".end"]
+    open(deck, "w").write("\n".join(lines) + "\n")
+    env = dict(os.environ)
+    try:
+        p = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, timeout=timeout,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except subprocess.TimeoutExpired:
+        raise SimError("%s: ngspice timed out after %d s" % (name, timeout))
+    log = p.stdout
+    open(os.path.join(folder, name + ".log"), "w").write(log)
+    if p.returncode != 0:
+        raise SimError("%s: ngspice exit code %d (log %s)" % (name, p.returncode, folder))
+    m = _ERR.search(log)
+    if m:
+        raise SimError("%s: ngspice reported '%s' (log %s)" % (name, m.group(0).strip(), folder))
+    if "inskew_run_done" not in log:
+        raise SimError("%s: ngspice stopped before the end of its control block" % name)
+    if stop is not None:
+        t = re.search(r"inskew_tend_value\s+([-+\d.eE]+)", log)
+        if not t or float(t.group(1)) < stop * (1 - 1e-6):
+            raise SimError("%s: transient stopped at %s of %g s" % (name, t.group(1) if t else "?", stop))
+    meas = {}
+    failed = set(x.lower() for x in re.findall(r"^\s*meas\w*\s.*?\b(\w+)\b.*failed", log, re.M | re.I))
+    failed |= set(x.lower() for x in re.findall(r"Error: measure\s+(\w+)", log, re.I))
+    for k, v in _MEAS.findall(log):
+        k = k.lower()
+        if k.startswith("inskew_"):
+            continue
+        meas.setdefault(k, float(v))
+    for k in failed:
+        meas[k] = None
+    data = {}
+    if vectors:
+        if not os.path.exists(dat):
+            raise SimError("%s: no waveform file written" % name)
+        arr = np.loadtxt(dat, skiprows=1, ndmin=2)
+        head = open(dat).readline().split()
+        for i, h in enumerate(head):
+            data[h] = arr[:, i]
+        data["time"] = arr[:, 0]
+    return meas, data
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (linear interpolation), rising or falling."""
+    s = v - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    f = s[idx] / (s[idx] - s[idx + 1])
+    return t[idx] + f * (t[idx + 1] - t[idx])
+
+
+def full_swing_cycles(t, v, lo_frac=0.2, hi_frac=0.8):
+    """Times of rising edges (at vdd/2) of v that swing from below lo_frac*vdd to above
+    hi_frac*vdd: a node that only wiggles gives none, so no frequency is printed for it (DR7)."""
+    vd = vdd()
+    state, armed, edges = None, False, []
+    mid = crossings(t, v, 0.5 * vd, True)
+    lo = v < lo_frac * vd
+    hi = v > hi_frac * vd
+    # walk the samples: an edge counts when a low sample came before it and a high one after
+    last_low = -1.0
+    lows = t[lo]
+    highs = t[hi]
+    for x in mid:
+        before = lows[lows < x]
+        after = highs[highs > x]
+        if before.size and after.size and before[-1] > last_low:
+            edges.append(x)
+            last_low = before[-1]
+    return np.array(edges)
