@@ -15,6 +15,7 @@ import spicerun as sr
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 FREF = 250e6
+T_RST = 5e-9      # reset released
 TREF = 1.0 / FREF
 
 
@@ -36,7 +37,7 @@ def bits(value, names):
 
 
 def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en=True,
-         step=5e-12):
+         step=5e-12, hold=False):
     """The loop deck body: the top, its inputs, initial conditions, the transient."""
     vd = sr.vdd()
     lines = [".option method=trap",
@@ -49,17 +50,55 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
              # ideal 250 MHz reference, 20 ps edges, first rising edge at t_ref0
              "Vref ref 0 pulse(0 {vdd} %.6e 20p 20p %.6e %.6e)" % (t_ref0, TREF / 2 - 20e-12, TREF),
              "Vpd pd 0 0",
-             # the divider and PFD leave reset at 0.2 ns
-             "Vrstb rstb 0 pwl(0 0 0.2n 0 0.22n {vdd})",
+             # the divider and PFD leave reset at 5 ns (the divider needs 12 ck cycles of it)
+             "Vrstb rstb 0 pwl(0 0 %g 0 %g {vdd})" % (T_RST, T_RST + 20e-12),
              "Vcpen cp_en 0 %s" % ("{vdd}" if cp_en else "0"),
-             "Vhold hold 0 0", "Vpreset preset 0 0", "Vvsel0 vsel0 0 0", "Vvsel1 vsel1 0 0"]
+             "Vhold hold 0 %s" % ("{vdd}" if hold else "0"), "Vpreset preset 0 0", "Vvsel0 vsel0 0 0", "Vvsel1 vsel1 0 0"]
     lines += bits(n, ["n0", "n1", "n2", "n3", "n4"])
     lines += bits(band, ["b0", "b1", "b2"])
     lines += bits(code, ["c0", "c1", "c2", "c3"])
     vref = vd / 2
-    lines.append(".ic v(xtop.vint)=%.5f v(xtop.vprop)=%.5f v(xtop.vx)=%.5f %s" % (vint0, vref, vref, ics))
-    lines.append(".tran %g %g uic" % (step, stop))
+    # bias levels start settled (vref has a slow RC of its own), the filter at its start point
+    # the supply too: with uic a capacitor to vdd would otherwise start charged to -vdd
+    lines.append(".ic v(vdd)=%.5f v(xtop.vint)=%.5f v(xtop.vprop)=%.5f v(xtop.vx)=%.5f"
+                 % (vd, vint0, vref, vref))
+    items = ics.split()
+    for i in range(0, len(items), 8):   # short .ic lines: ngspice drops the tail of long ones
+        lines.append(".ic " + " ".join(items[i:i + 8]))
+    lines.append(".ic v(xtop.vref)=%.5f v(xtop.vmid)=%.5f v(xtop.vlo)=%.5f v(xtop.vhi)=%.5f"
+                 % (vref, vref, vd * 0.5 - 0.1, vd * 0.5 + 0.1))
+    lines.append(".tran %g %g 0 %g uic" % (step, stop, step))
     return "\n".join(lines)
+
+
+ANALOG = ("bias", "cp", "gm", "dtlf")
+
+
+def analog_ics(band, code, n, vint0):
+    """Initial conditions for the analog leaves' inner nets (bias, pump, gm) and the bias
+    levels, as "v(net)=value" items for .ic.
+
+    The whole top has no DC operating point that ngspice finds (the TSPC divider and PFD keep
+    dynamic nodes, the band switches leave floating nets), and a start from zero leaves the
+    pump's replica loop and dump buffer slewing for hundreds of ns. So the operating point is
+    solved once with the clocked leaves swapped for behavioural stand-ins (the ring held
+    still), all clocks still, the pump off, the filter in preset (so every filter node has a
+    DC path); the bias, pump and gm nets it finds start the transient run. The filter's own
+    nets are not taken: the run sets vx, vprop and vint itself."""
+    impl = {k: k + "_behav" for k in ("quad", "div", "pfd", "lockwin", "nonovl")}
+    impl["vco"] = "vco_idle"
+    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=impl, cp_en=False, hold=True)
+    body = re.sub(r"^\.tran .*$", ".op", body, flags=re.M)
+    body = re.sub(r"^\.ic .*$", "", body, flags=re.M)
+    body = body.replace("Vpreset preset 0 0", "Vpreset preset 0 {vdd}")
+    meas, _ = sr.run("op_analog", body, extra_ctl="print all")
+    keep = ("xtop.xbias.", "xtop.xcp.", "xtop.xgm.", "xtop.vref", "xtop.vlo", "xtop.vmid",
+            "xtop.vhi", "xtop.ibgm", "xtop.ibcp")
+    ics = ["v(%s)=%.6g" % (k, v) for k, v in sorted(meas.items())
+           if v is not None and k.startswith(keep) and abs(v) <= 1.2 * sr.vdd()]
+    if len(ics) < 10:
+        raise sr.SimError("op_analog: no analog node voltages found")
+    return " ".join(ics)
 
 
 def edges(t, v, rising=True):

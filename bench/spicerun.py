@@ -75,18 +75,22 @@ def param(name):
     return float(os.environ["SIGNOFF_" + name.upper()])
 
 
-_ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |too many iterations|"
-                  r"timestep too small|singular matrix", re.I | re.M)
+# Fatal lines only: an operating point that converges after gmin or source stepping prints
+# warnings ("singular matrix", "too many iterations") that do not void the run.
+_ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |"
+                  r"timestep too small", re.I | re.M)
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
 
 
-def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head=""):
+def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="", extra_ctl=""):
     """Simulate ``body`` (devices, sources and analyses, no .control) as run ``name``.
 
     stop:    the transient stop time; the run must reach it.
     vectors: node expressions written with wrdata to NAME.dat (first column time).
     Returns (meas, data): meas maps each .meas name to a float or None (not found);
     data is a dict of numpy arrays (key 'time' and each vector) or {}.
+    extra_ctl: control lines run after the analysis (their `name = value` output lands in
+    meas too, e.g. `print all` after an operating point).
     """
     base = os.environ["SIGNOFF_DIR"]
     folder = os.path.join(base, name)
@@ -99,7 +103,7 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
              ".include %s" % os.environ["SIGNOFF_HEADER"],
              ".include %s" % os.environ["SIGNOFF_NETLIST"],
              extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=10", "run"]
+             "option numdgt=10", "run", extra_ctl]
     if stop is not None:
         lines.append("let inskew_tend = time[length(time)-1]")
         lines.append("echo inskew_tend_value $&inskew_tend")
@@ -124,7 +128,8 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
         raise SimError("%s: ngspice stopped before the end of its control block" % name)
     if stop is not None:
         t = re.search(r"inskew_tend_value\s+([-+\d.eE]+)", log)
-        if not t or float(t.group(1)) < stop * (1 - 1e-6):
+        # echo prints six significant digits: allow for its rounding
+        if not t or float(t.group(1)) < stop * (1 - 1e-5):
             raise SimError("%s: transient stopped at %s of %g s" % (name, t.group(1) if t else "?", stop))
     meas = {}
     failed = set(x.lower() for x in re.findall(r"^\s*meas\w*\s.*?\b(\w+)\b.*failed", log, re.M | re.I))

@@ -146,3 +146,17 @@ Eq2 q180 vss i180 vss 1
 Eq3 q270 vss i270 vss 1
 Eck ck vss i45 vss 1
 .ends quad_behav
+
+* ---------------------------------------------------------------------------------------
+* VCO held still: the ring's phases at fixed levels, the controls loaded by gates only. For
+* the operating point that starts the analog leaves of the loop run (bench/loop.py).
+.subckt vco_idle vdd vss vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+R0 ph0 vdd 10k
+R1 ph1 vdd 10k
+R2 ph2 vdd 10k
+R3 ph3 vdd 10k
+R4 ph4 vss 10k
+R5 ph5 vss 10k
+R6 ph6 vss 10k
+R7 ph7 vss 10k
+.ends vco_idle

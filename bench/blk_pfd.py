@@ -1,0 +1,350 @@
+"""Block benches of the phase detector (pfd), the lock window (lockwin) and the non-overlap
+generator (nonovl), each loaded by its next stage, at the corner the environment names
+(sr.vdd(), rscale, cscale, wire). Ideal 250 MHz ref and fb sources with 20 ps edges.
+
+Four transient runs:
+  pfd_nonovl  nonovl alone, one reference cycle after the supplies are up: widths of phr and
+              phs, their least non-overlap, the start of phr after ref, the skew of the
+              complements, nonovl's power.
+  pfd_delay   pfd + lockwin up to the first ref edge after the delay's RC has settled:
+              ref -> refd.
+  pfd_gain    pfd + lockwin + the pump leaf as load, fb placed from the measured delay at
+              errors 0, +20, -20, +100, -100 ps, one reference cycle each (each PFD cycle
+              starts from reset): UP and DN widths at zero error, complement skew, pfd and
+              lockwin power at zero error, and the gain at each error.
+  pfd_lock    pfd + lockwin, errors +-150, +-400, +-1000 ps: the six lockwin cases.
+
+Loads: pfd's up, upb, dn, dnb drive the pump leaf spice/cp.spice in pfd_gain when it exists
+(code 9, en = 1, 10 uA into ibcp, vref and vx held at vdd/2); pfd_delay and pfd_lock, and
+pfd_gain when there is no pump leaf, use a stand-in of 1 fF on each (the lockwin verdicts
+hinge on 250 ps windows, far beyond what the pump's load moves the PFD edges). up, dn and refd
+always drive the real lockwin. lockwin's early and late drive a stand-in of 0.5 fF for ctrl's
+synchroniser input. nonovl's four outputs drive a stand-in of 3 fF each for dtlf's
+transmission gates and gm's window. Every net between blocks carries 1 fF x wire.
+
+Gain: widths are charge-equivalent, the integral of v(up)/vdd (v(dn)/vdd) over the cycle,
+which is what a current-steering pump integrates, so a pulse that does not appear counts as
+zero width (a dead zone shows as a gain below 1). pfd_gain_p20 etc. are the change of the net
+UP-minus-DN width from the zero-error cycle over the change of the measured error (fb minus
+refd at vdd/2); pfd_offset_ps is the net width at zero error, and pfd_gain the one of the four
+furthest from 1. Edge-based widths (pfd_reset_ps) need one full-swing pulse, or are left out.
+"""
+import os
+import re
+import sys
+import resource
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun as sr  # noqa: E402
+
+T_REF = 4e-9          # 250 MHz reference
+T0 = 1e-9             # first ref edge of the nonovl run
+T0_PFD = 2e-9         # first ref edge of the pfd runs: the delay's RC has settled (5 tau)
+EDGE = 20e-12         # ideal source edges
+FB_HIGH = 1e-9        # fb pulse width (the divider's output is a short pulse; only its edge counts)
+GAIN_CASES = [0, 20, -20, 100, -100]               # ps, fb minus refd
+LOCK_CASES = [150, -150, 400, -400, 1000, -1000]
+READ = 1.6e-9         # lockwin flags are read this long after refd rises
+# Started from zero (uic), as the loop deck is, with the supplies ramped over RAMP: the DC
+# operating point of these models is singular at internal nodes of devices that are off (the
+# MOS capacitors among them). 5 ps maximum step: with 7 to 20 ps the Newton iteration of these
+# models failed ("timestep too small") at switching edges, at some corner, in these decks.
+RAMP = 200e-12
+TRAN = ".tran 5p %g 0 5p uic\n"
+
+
+def _cp_exists():
+    p = os.path.join(sr.ROOT, "spice", "cp.spice")
+    if not os.path.exists(p):
+        return False
+    return re.search(r"^\.subckt\s+cp\s+vdd\s+vss\s+up\s+upb\s+dn\s+dnb\s+c0\s+c1\s+c2\s+c3\s+en"
+                     r"\s+ibcp\s+vref\s+vx\b", open(p).read(), re.I | re.M) is not None
+
+
+def leaves():
+    return ["pfd", "lockwin", "nonovl"] + (["cp"] if _cp_exists() else [])
+
+
+def _pump_load(real=True):
+    if real and _cp_exists():
+        return ("* next stage: the pump leaf, code 9, enabled, vx held at vdd/2\n"
+                "Vdd_cp vddc 0 PWL(0 0 %g {vdd})\n"
+                "Xcp vddc 0 up upb dn dnb vddc 0 0 vddc vddc ibcp vrefn vxn cp\n"
+                "Iibcp vddc ibcp 10u\nVvref vrefn 0 {vdd/2}\nVvx vxn 0 {vdd/2}\n") % RAMP, "cp leaf"
+    return ("* next stage: stand-in for the pump's switch gates, 1 fF each\n"
+            "Cl_up up 0 1f\nCl_upb upb 0 1f\nCl_dn dn 0 1f\nCl_dnb dnb 0 1f\n"), "1 fF stand-in"
+
+
+def _pulse_pwl(edges, high):
+    """PWL text of rail-to-rail pulses rising (at their 50 % point) at each time of edges."""
+    pts = ["0 0"]
+    for t in edges:
+        pts.append("%.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0" % (
+            t - EDGE / 2, t + EDGE / 2, t + high - EDGE / 2, t + high + EDGE / 2))
+    return " ".join(pts)
+
+
+def _deck(t0, fb_edges, pump_real):
+    pump, _ = _pump_load(pump_real)
+    body = """
+Vdd_pfd vddp 0 PWL(0 0 %(ramp)g {vdd})
+Vdd_lw vddl 0 PWL(0 0 %(ramp)g {vdd})
+Vrstb rstb 0 PWL(0 0 %(ramp)g {vdd})
+Vref ref 0 PULSE(0 {vdd} %(t0)g %(e)g %(e)g %(w)g %(T)g)
+Vfb fb 0 PWL(%(fb)s)
+Xpfd vddp 0 ref fb rstb up upb dn dnb refd pfd
+Xlw vddl 0 refd fb up dn early late lockwin
+%(pump)s* next stage of lockwin: ctrl's synchroniser input, stand-in 0.5 fF
+Cl_early early 0 0.5f
+Cl_late late 0 0.5f
+* wires between blocks, 1 fF x wire
+Cw_ref ref 0 {1f*wire}
+Cw_fb fb 0 {1f*wire}
+Cw_refd refd 0 {1f*wire}
+Cw_up up 0 {1f*wire}
+Cw_upb upb 0 {1f*wire}
+Cw_dn dn 0 {1f*wire}
+Cw_dnb dnb 0 {1f*wire}
+Cw_early early 0 {1f*wire}
+Cw_late late 0 {1f*wire}
+.option method=trap
+""" % dict(ramp=RAMP, t0=t0 - EDGE / 2, e=EDGE, w=T_REF / 2 - EDGE, T=T_REF,
+           fb=_pulse_pwl(fb_edges, FB_HIGH), pump=pump)
+    return body
+
+
+def _avg_power(t, i, a, b):
+    sel = (t >= a) & (t <= b)
+    if sel.sum() < 3:
+        return None
+    return -sr.vdd() * np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+
+def run_delay(out):
+    """ref -> refd on the first rising edge after the delay's RC has settled."""
+    stop = T0_PFD + 0.8e-9
+    body = _deck(T0_PFD, [T0_PFD + 0.33e-9], False) + TRAN % stop
+    _, d = sr.run("pfd_delay", body, stop=stop, vectors=["v(ref)", "v(refd)"])
+    t, vd = d["time"], sr.vdd()
+    sel = t > T0_PFD - 0.5e-9
+    r = sr.crossings(t[sel], d["v(ref)"][sel], vd / 2, True)
+    rd = sr.crossings(t[sel], d["v(refd)"][sel], vd / 2, True)
+    if len(r) == 1 and len(rd) == 1 and rd[0] > r[0]:
+        out["pfd_delay_ps"] = (rd[0] - r[0]) * 1e12
+    return out.get("pfd_delay_ps")
+
+
+def _cycles(cases, delay_ps, name, pump_real, vectors, tail):
+    """One reference cycle per case, fb at refd + case, the run ending tail after the last
+    edge of refd; returns (data, per-cycle list)."""
+    n = len(cases)
+    stop = T0_PFD + (n - 1) * T_REF + delay_ps * 1e-12 + tail
+    fb = [T0_PFD + k * T_REF + (delay_ps + e) * 1e-12 for k, e in enumerate(cases)]
+    body = _deck(T0_PFD, fb, pump_real) + TRAN % stop
+    _, d = sr.run(name, body, stop=stop, vectors=vectors)
+    t, vd = d["time"], sr.vdd()
+    res = []
+    for k in range(n):
+        a = T0_PFD + k * T_REF + delay_ps * 1e-12
+        sel = (t >= a - 1.5e-9) & (t < a + 2.5e-9)      # one full period around refd's edge
+        tt = t[sel]
+        rr = sr.crossings(tt, d["v(refd)"][sel], vd / 2, True)
+        ff = sr.crossings(tt, d["v(fb)"][sel], vd / 2, True)
+        if len(rr) != 1 or len(ff) != 1:
+            res.append(None)
+            continue
+        res.append(dict(err=ff[0] - rr[0], refd=rr[0], sel=sel,
+                        wu=np.trapezoid(d["v(up)"][sel], tt) / vd,
+                        wd=np.trapezoid(d["v(dn)"][sel], tt) / vd))
+    return d, res
+
+
+def run_gain(out, delay_ps):
+    """Zero-error pulse widths, complement skew, power; net width over error at +-20, +-100 ps.
+    The pump leaf is the load here."""
+    vec = ["v(refd)", "v(fb)", "v(up)", "v(upb)", "v(dn)", "v(dnb)", "i(Vdd_pfd)", "i(Vdd_lw)"]
+    d, res = _cycles(GAIN_CASES, delay_ps, "pfd_gain", True, vec, 0.5e-9)
+    t, vd = d["time"], sr.vdd()
+    z = res[0]
+    if z is not None:
+        sel = z["sel"]
+        tt = t[sel]
+        w, skew = {}, []
+        for s in ("up", "dn"):
+            v = d["v(%s)" % s][sel]
+            vb = d["v(%sb)" % s][sel]
+            ru, fu = sr.crossings(tt, v, vd / 2, True), sr.crossings(tt, v, vd / 2, False)
+            rb, fb_ = sr.crossings(tt, vb, vd / 2, True), sr.crossings(tt, vb, vd / 2, False)
+            full = sr.full_swing_cycles(tt, v)
+            if len(ru) == 1 and len(fu) == 1 and fu[0] > ru[0] and len(full) == 1:
+                w[s] = (fu[0] - ru[0]) * 1e12
+                if len(rb) == 1 and len(fb_) == 1:
+                    skew += [abs(fb_[0] - ru[0]), abs(rb[0] - fu[0])]
+        if "up" in w:
+            out["pfd_reset_up_ps"] = w["up"]
+        if "dn" in w:
+            out["pfd_reset_dn_ps"] = w["dn"]
+        if len(w) == 2:
+            out["pfd_reset_ps"] = 0.5 * (w["up"] + w["dn"])
+        if len(skew) == 4:
+            out["pfd_skew_ps"] = max(skew) * 1e12
+        if len(w) == 2:
+            out["pfd_offset_ps"] = (z["wu"] - z["wd"]) * 1e12
+            a, b = tt[0], tt[-1]
+            for key, src in (("pfd_uw", "i(Vdd_pfd)"), ("lockwin_uw", "i(Vdd_lw)")):
+                p = _avg_power(t, d[src], a, b)
+                if p is not None:
+                    out[key] = p * 1e6
+    gains = {}
+    if z is not None and "pfd_offset_ps" in out:
+        for k, e in enumerate(GAIN_CASES):
+            if e == 0 or res[k] is None:
+                continue
+            r = res[k]
+            name = "pfd_gain_%s%d" % ("p" if e > 0 else "m", abs(e))
+            # slope from the zero-error point: net width change over error change
+            gains[name] = ((r["wu"] - r["wd"]) - (z["wu"] - z["wd"])) / (r["err"] - z["err"])
+            out[name] = gains[name]
+    if len(gains) == len(GAIN_CASES) - 1:
+        out["pfd_gain"] = max(gains.values(), key=lambda g: abs(g - 1))
+
+
+def run_lock(out, delay_ps):
+    """The six lockwin cases; flags read READ after refd (after both samples of the case,
+    before the first sample of the next)."""
+    vec = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(early)", "v(late)", "v(xlw.lk)", "v(xlw.ek)"]
+    d, res = _cycles(LOCK_CASES, delay_ps, "pfd_lock", False, vec, READ + 0.1e-9)
+    t, vd = d["time"], sr.vdd()
+    # window: the error at which the pulse's fall meets the sample clock's rise (latch setup
+    # not included), from the +-400 ps cycles: sample delay less the delay from the later
+    # edge to the pulse's fall
+    win = []
+    for k, e in enumerate(LOCK_CASES):
+        if abs(e) != 400 or res[k] is None:
+            continue
+        sel, tt = res[k]["sel"], t[res[k]["sel"]]
+        clk, pulse = ("v(xlw.lk)", "v(up)") if e > 0 else ("v(xlw.ek)", "v(dn)")
+        first, last = (res[k]["refd"], res[k]["refd"] + res[k]["err"]) if e > 0 else \
+            (res[k]["refd"] + res[k]["err"], res[k]["refd"])
+        ck = sr.crossings(tt, d[clk][sel], vd / 2, True)
+        pf = sr.crossings(tt, d[pulse][sel], vd / 2, False)
+        if len(ck) == 1 and len(pf) == 1:
+            win.append((ck[0] - first) - (pf[0] - last))
+    if len(win) == 2:
+        out["lockwin_window_ps"] = min(win) * 1e12
+    ok, seen = 0, 0
+    for k, e in enumerate(LOCK_CASES):
+        if res[k] is None:
+            continue
+        tr = res[k]["refd"] + READ
+        lv = float(np.interp(tr, t, d["v(late)"])) / vd
+        ev = float(np.interp(tr, t, d["v(early)"])) / vd
+        seen += 1
+        if not (lv < 0.2 or lv > 0.8) or not (ev < 0.2 or ev > 0.8):
+            continue                      # a flag between the rails is a wrong answer
+        want = (False, False) if abs(e) < 250 else ((True, False) if e > 0 else (False, True))
+        ok += int((lv > 0.5, ev > 0.5) == want)
+    if seen == len(LOCK_CASES):
+        out["lockwin_ok"] = ok
+
+
+def run_nonovl(out):
+    """phr, phs widths and non-overlap, complement skew and power over one full cycle from the
+    first rising edge of ref (the supplies are up 0.8 ns before it)."""
+    stop = T0 + T_REF + 0.4e-9
+    body = """
+Vdd_no vddn 0 PWL(0 0 %(ramp)g {vdd})
+Vref ref 0 PULSE(0 {vdd} %(t0)g %(e)g %(e)g %(w)g %(T)g)
+Xno vddn 0 ref phr phrb phs phsb nonovl
+* next stage: dtlf's transmission gates and gm's window, stand-in 3 fF each
+Cl_phr phr 0 3f
+Cl_phrb phrb 0 3f
+Cl_phs phs 0 3f
+Cl_phsb phsb 0 3f
+Cw_ref ref 0 {1f*wire}
+Cw_phr phr 0 {1f*wire}
+Cw_phrb phrb 0 {1f*wire}
+Cw_phs phs 0 {1f*wire}
+Cw_phsb phsb 0 {1f*wire}
+.option method=trap
+""" % dict(ramp=RAMP, t0=T0 - EDGE / 2, e=EDGE, w=T_REF / 2 - EDGE, T=T_REF) + TRAN % stop
+    vec = ["v(ref)", "v(phr)", "v(phrb)", "v(phs)", "v(phsb)", "i(Vdd_no)"]
+    _, d = sr.run("pfd_nonovl", body, stop=stop, vectors=vec)
+    t, vd = d["time"], sr.vdd()
+    sel = t >= T0 - 0.2e-9
+    tt = t[sel]
+    cr = {}
+    for s in ("phr", "phrb", "phs", "phsb"):
+        v = d["v(%s)" % s][sel]
+        cr[s] = (sr.crossings(tt, v, vd / 2, True), sr.crossings(tt, v, vd / 2, False))
+    near = lambda x, y: x[np.abs(x - y) < 0.5e-9]
+    gaps, wr, ws, skew = [], [], [], []
+    # a phase is on from the earlier of (its rise, its complement's fall) to the later of
+    # (its fall, its complement's rise); the gap runs to the other phase's earliest turn-on
+    for on, onb, oth, othb, widths in (("phr", "phrb", "phs", "phsb", wr),
+                                       ("phs", "phsb", "phr", "phrb", ws)):
+        for up in cr[on][0]:
+            dn = cr[on][1][cr[on][1] > up]
+            b_dn = near(cr[onb][1], up)
+            if not len(dn) or not len(b_dn):
+                continue
+            b_up = near(cr[onb][0], dn[0])
+            o_up = cr[oth][0][cr[oth][0] > dn[0] - 0.5e-9]
+            if not len(b_up) or not len(o_up):
+                continue
+            ob_dn = near(cr[othb][1], o_up[0])
+            if not len(ob_dn):
+                continue
+            widths.append(dn[0] - up)
+            skew += [abs(b_dn[0] - up), abs(b_up[0] - dn[0])]
+            gaps.append(min(o_up[0], ob_dn[0]) - max(dn[0], b_up[0]))
+    # only outputs that swing rail to rail count (DR7)
+    if not len(sr.full_swing_cycles(tt, d["v(phr)"][sel])) or \
+            not len(sr.full_swing_cycles(tt, d["v(phs)"][sel])):
+        return
+    r_ref = sr.crossings(tt, d["v(ref)"][sel], vd / 2, True)
+    if wr and ws and len(r_ref) and len(cr["phr"][0]) and cr["phr"][0][0] > r_ref[0]:
+        # start of the REF phase after ref rises: pfd's delay must exceed it (DR6)
+        out["nonovl_delay_ps"] = (cr["phr"][0][0] - r_ref[0]) * 1e12
+    if wr and ws:
+        out["nonovl_gap_ps"] = min(gaps) * 1e12
+        out["phr_ns"] = float(np.mean(wr)) * 1e9
+        out["phs_ns"] = float(np.mean(ws)) * 1e9
+        out["nonovl_skew_ps"] = max(skew) * 1e12
+        p = _avg_power(t, d["i(Vdd_no)"], T0 - 0.1e-9, T0 + T_REF - 0.1e-9)
+        if p is not None:
+            out["nonovl_uw"] = p * 1e6
+
+
+def measure():
+    out = {}
+    run_nonovl(out)
+    delay = run_delay(out)
+    if delay is not None:
+        run_gain(out, delay)
+        run_lock(out, delay)
+    return out
+
+
+def main(corner):
+    sr.corner_env(corner, "/tmp/run_pfd/" + corner, leaves=leaves())
+    out = measure()
+    _, load = _pump_load()
+    print("# pfd outputs loaded by the %s in pfd_gain (1 fF stand-ins in pfd_delay, pfd_lock);"
+          " nonovl by a 3 fF stand-in; lockwin by 0.5 fF" % load)
+    for k in ("pfd_delay_ps", "pfd_reset_ps", "pfd_reset_up_ps", "pfd_reset_dn_ps",
+              "pfd_offset_ps", "pfd_gain", "pfd_gain_p20", "pfd_gain_m20", "pfd_gain_p100",
+              "pfd_gain_m100", "pfd_skew_ps", "lockwin_ok", "lockwin_window_ps",
+              "nonovl_gap_ps", "nonovl_delay_ps", "phr_ns", "phs_ns", "nonovl_skew_ps",
+              "pfd_uw", "lockwin_uw", "nonovl_uw"):
+        if k in out:
+            v = out[k]
+            print("%s = %s" % (k, v if isinstance(v, int) else "%.4g" % v))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("# ngspice CPU %.1f s" % (cpu.ru_utime + cpu.ru_stime), file=sys.stderr)
+    return out
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "tt")

@@ -1,0 +1,138 @@
+* pfd: tri-state phase-frequency detector of two dynamic (TSPC-style) flip-flops with an
+* AND reset.
+*
+* Ports: vdd vss ref fb rstb up upb dn dnb refd
+*   ref   250 MHz reference (raw); it enters through a delay of about 300 ps (design review
+*         DR6: every pump pulse at lock then falls inside the REF phase of nonovl)
+*   fb    divided clock from div
+*   rstb  0 forces up = dn = 0 (through the reset node, so both flops are held cleared)
+*   up    1 from the rising edge of refd until the reset that follows the rising edge of fb
+*   dn    1 from the rising edge of fb until the reset that follows the rising edge of refd
+*   upb, dnb  complements of up and dn, time-aligned with them for a current-steering pump
+*   refd  the delayed reference, brought out for lockwin
+*
+* Topology.
+* - Reference delay: an inverter drives a resistor into the gate of an NMOS capacitor. On a
+*   rising ref the node falls from vdd with the NMOS in inversion, so the delay is R times the
+*   inversion capacitance. R spreads +-20 % with the corner while the inversion charge of
+*   the capacitor moves the other way with the threshold (less charge at ss, more at ff),
+*   so the rising-edge delay stays within 315 to 330 ps over tt, ss and ff (bench/blk_pfd.py);
+*   an inverter chain here spreads 1.6 : 1 over the corners and would need some 70 stages.
+* - Each flop: x is the arming node, high once its clock has been low after a reset
+*   (N.1, N.2, N.3); y is pulled low by the clock's rising edge while x is high (N.5, N.6)
+*   and pulled back high by the reset through x (N.4). A weak inverter from y's buffer
+*   (N.7, N.8) keeps y static, so up or dn is held over missing edges far from lock, at 125 C.
+* - Reset = NAND(NAND(uy, dy), rstb), from the first buffer of each flop so the pump outputs
+*   are not loaded. The loop NAND, NAND, x, y, buffer is the reset-path delay: UP and DN
+*   pulses of 33 to 57 ps at zero error over the corners, so both pumps turn fully on and
+*   there is no dead zone. Two more inverters in the loop made the pulse 68 ps at ss.
+* - Outputs: upb = y through two inverters, up = y through an always-on transmission gate
+*   and one inverter; the gate's delay stands in for the first inverter, and a weak
+*   cross-coupled pair between up and upb pulls the last picoseconds of skew together.
+*
+* Simulation: the NMOS capacitor (drain, source and bulk on vss) and other off devices make
+* the DC operating point of a deck with these models singular at internal nodes; decks
+* start from zero (uic) with the supplies ramped, and a maximum step of 5 ps.
+*
+* Sizes are nfin = 1 or 2 at l = 20 nm unless a comment says why: the loads are one pump
+* switch (about 1 fF), the lockwin input and 1 fF of wire.
+
+.subckt pfd vdd vss ref fb rstb up upb dn dnb refd
+
+* ---------------------------------------------------------------- reference delay
+Nd1p r1 ref vdd vdd pmos_lvt l=20n nfin=2      $ drives the resistor; small beside it
+Nd1n r1 ref vss vss nmos_lvt l=20n nfin=2      $ pulls r1 low on a rising ref (the timed edge)
+Rdly r1 rc {100k*rscale}                    $ with Ncap about 300 ps to refd at tt
+Ncap vss rc vss vss nmos_lvt l=20n nfin=56     $ inversion C about 4 fF: with 100k, 300 ps
+Nd2p r2 rc vdd vdd pmos_lvt l=20n nfin=1       $ slow input ramp: smallest device, least crowbar
+Nd2n r2 rc vss vss nmos_lvt l=20n nfin=1       $ same
+Nd3p r3 r2 vdd vdd pmos_lvt l=20n nfin=1       $ restores the edge
+Nd3n r3 r2 vss vss nmos_lvt l=20n nfin=1       $ same
+Nd4p refd r3 vdd vdd pmos_lvt l=20n nfin=3     $ drives both up-side clock gates, lockwin and wire
+Nd4n refd r3 vss vss nmos_lvt l=20n nfin=3     $ same
+Cw_r1 r1 vss {0.15f*wire}
+Cw_rc rc vss {0.15f*wire}
+Cw_r2 r2 vss {0.15f*wire}
+Cw_r3 r3 vss {0.15f*wire}
+
+* ---------------------------------------------------------------- up flop (clock refd)
+Nu1 xu1 rst vdd vdd pmos_lvt l=20n nfin=1      $ arms x only while reset is low
+Nu2 xu refd xu1 vdd pmos_lvt l=20n nfin=1      $ ... and the clock is low (after the previous edge)
+Nu3 xu rst vss vss nmos_lvt l=20n nfin=1       $ reset clears x, which sets y through Nu4
+Nu4 yu xu vdd vdd pmos_lvt l=20n nfin=2        $ restores y fast: this ends the up pulse
+Nu5 yu refd yu2 vss nmos_lvt l=20n nfin=3      $ clock edge pulls y low (start of up); 3 fins
+*                                                settle y within the short reset pulse
+Nu6 yu2 xu vss vss nmos_lvt l=20n nfin=3       $ only when armed
+Nu7 yu uy vdd vdd pmos_lvt l=40n nfin=1        $ weak keeper: long gate, loses to Nu5/Nu6
+Nu8 yu uy vss vss nmos_lvt l=40n nfin=1        $ weak keeper: loses to Nu4
+Nu9 uy yu vdd vdd pmos_lvt l=20n nfin=1        $ first buffer: keeper, reset NAND
+Nu10 uy yu vss vss nmos_lvt l=20n nfin=1       $ same
+Cw_xu1 xu1 vss {0.15f*wire}
+Cw_xu xu vss {0.15f*wire}
+Cw_yu yu vss {0.15f*wire}
+Cw_yu2 yu2 vss {0.15f*wire}
+Cw_uy uy vss {0.15f*wire}
+* outputs: upb = y (two inverters), up = not y (gate + inverter)
+Nu11 ua yu vdd vdd pmos_lvt l=20n nfin=1       $ first of the two inverters to upb
+Nu12 ua yu vss vss nmos_lvt l=20n nfin=1       $ same
+Nu13 upb ua vdd vdd pmos_lvt l=20n nfin=2      $ drives a pump switch and wire
+Nu14 upb ua vss vss nmos_lvt l=20n nfin=2      $ same
+Nu15 ut vss yu vdd pmos_lvt l=20n nfin=1       $ always-on gate: its delay stands in for Nu11/Nu12
+Nu16 ut vdd yu vss nmos_lvt l=20n nfin=1       $ same, n half
+Nu17 up ut vdd vdd pmos_lvt l=20n nfin=2       $ drives a pump switch, lockwin and wire
+Nu18 up ut vss vss nmos_lvt l=20n nfin=2       $ same
+Nu19 up upb vdd vdd pmos_lvt l=30n nfin=1      $ weak cross-coupled pair: aligns up with upb
+Nu20 up upb vss vss nmos_lvt l=30n nfin=1      $ same
+Nu21 upb up vdd vdd pmos_lvt l=30n nfin=1      $ same
+Nu22 upb up vss vss nmos_lvt l=30n nfin=1      $ same
+Cw_ua ua vss {0.15f*wire}
+Cw_ut ut vss {0.15f*wire}
+
+* ---------------------------------------------------------------- dn flop (clock fb)
+Nn1 xd1 rst vdd vdd pmos_lvt l=20n nfin=1      $ arms x only while reset is low
+Nn2 xd fb xd1 vdd pmos_lvt l=20n nfin=1        $ ... and the clock is low (after the previous edge)
+Nn3 xd rst vss vss nmos_lvt l=20n nfin=1       $ reset clears x, which sets y through Nn4
+Nn4 yd xd vdd vdd pmos_lvt l=20n nfin=2        $ restores y fast: this ends the dn pulse
+Nn5 yd fb yd2 vss nmos_lvt l=20n nfin=3        $ clock edge pulls y low (start of dn)
+Nn6 yd2 xd vss vss nmos_lvt l=20n nfin=3       $ only when armed
+Nn7 yd dy vdd vdd pmos_lvt l=40n nfin=1        $ weak keeper: long gate, loses to Nn5/Nn6
+Nn8 yd dy vss vss nmos_lvt l=40n nfin=1        $ weak keeper: loses to Nn4
+Nn9 dy yd vdd vdd pmos_lvt l=20n nfin=1        $ first buffer: keeper, reset NAND
+Nn10 dy yd vss vss nmos_lvt l=20n nfin=1       $ same
+Cw_xd1 xd1 vss {0.15f*wire}
+Cw_xd xd vss {0.15f*wire}
+Cw_yd yd vss {0.15f*wire}
+Cw_yd2 yd2 vss {0.15f*wire}
+Cw_dy dy vss {0.15f*wire}
+* outputs: dnb = y (two inverters), dn = not y (gate + inverter)
+Nn11 da yd vdd vdd pmos_lvt l=20n nfin=1       $ first of the two inverters to dnb
+Nn12 da yd vss vss nmos_lvt l=20n nfin=1       $ same
+Nn13 dnb da vdd vdd pmos_lvt l=20n nfin=2      $ drives a pump switch and wire
+Nn14 dnb da vss vss nmos_lvt l=20n nfin=2      $ same
+Nn15 dt vss yd vdd pmos_lvt l=20n nfin=1       $ always-on gate: its delay stands in for Nn11/Nn12
+Nn16 dt vdd yd vss nmos_lvt l=20n nfin=1       $ same, n half
+Nn17 dn dt vdd vdd pmos_lvt l=20n nfin=2       $ drives a pump switch, lockwin and wire
+Nn18 dn dt vss vss nmos_lvt l=20n nfin=2       $ same
+Nn19 dn dnb vdd vdd pmos_lvt l=30n nfin=1      $ weak cross-coupled pair: aligns dn with dnb
+Nn20 dn dnb vss vss nmos_lvt l=30n nfin=1      $ same
+Nn21 dnb dn vdd vdd pmos_lvt l=30n nfin=1      $ same
+Nn22 dnb dn vss vss nmos_lvt l=30n nfin=1      $ same
+Cw_da da vss {0.15f*wire}
+Cw_dt dt vss {0.15f*wire}
+
+* ---------------------------------------------------------------- reset
+* rst = NAND(NAND(uy, dy), rstb): high when up and dn are both high, or when rstb is low.
+* No delay gates: the loop's own delay gives the pulse width (see the header).
+Nr1 ra uy vdd vdd pmos_lvt l=20n nfin=1        $ NAND(uy, dy)
+Nr2 ra dy vdd vdd pmos_lvt l=20n nfin=1        $ same
+Nr3 ra uy ra1 vss nmos_lvt l=20n nfin=1        $ same
+Nr4 ra1 dy vss vss nmos_lvt l=20n nfin=1       $ same
+Nr5 rst ra vdd vdd pmos_lvt l=20n nfin=2       $ NAND(ra, rstb): drives four gates of the flops
+Nr6 rst rstb vdd vdd pmos_lvt l=20n nfin=2    $ same
+Nr7 rst ra rr1 vss nmos_lvt l=20n nfin=2      $ same
+Nr8 rr1 rstb vss vss nmos_lvt l=20n nfin=2    $ same
+Cw_ra ra vss {0.15f*wire}
+Cw_ra1 ra1 vss {0.15f*wire}
+Cw_rst rst vss {0.15f*wire}
+Cw_rr1 rr1 vss {0.15f*wire}
+.ends pfd
