@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks check deps pending clean
+.PHONY: all loop blocks check deps pending clean time-top
 
 all: loop
 
@@ -35,6 +35,10 @@ deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the project's sign-off tool"; exit 1; }
 	$(PY) -c "import numpy, matplotlib" 2>/dev/null || $(PY) -m pip install --quiet numpy matplotlib
+
+# A 20 ns run of the whole top deck, timed (design review DR9: what sets the loop's length).
+time-top:
+	$(PY) bench/time_top.py --corner $(CORNER)
 
 pending:
 	@cat signoff/pending

@@ -244,7 +244,7 @@ def lf_transfer(code=10):
     extra += "Vdn dn 0 0\nVdnb dnb 0 {v}\n".format(v=v)
     extra += pwl("Vpre", "preset", "0", [(0, v), (0.25e-9, v), (0.26e-9, 0)])
     body = s + phases(t0s, tend) + loop_filter_deck(n, code, extra)
-    body += ".tran 2p %g 0 40p\n" % tend
+    body += ".tran 2p %g 0 5p\n" % tend   # 5 ps largest step: coarser stalls at ff (timestep too small)
     _, d = run_tran("lf_transfer", body, stop=tend,
                   vectors=["v(vprop)", "v(vint)", "v(vx)", "v(%s)" % n["vref"], "i(Vq)"])
     t = d["time"]
@@ -291,7 +291,7 @@ def pump_timing():
         vec.append("v(refd)")
     if have("nonovl"):
         vec += ["v(phr)", "v(phs)"]
-    body += ".tran 1p %g 0 10p\n" % tend
+    body += ".tran 1p %g 0 5p\n" % tend   # 5 ps largest step, as above
     _, d = run_tran("lf_timing", body, stop=tend, vectors=vec)
     t, tr = d["time"], t0s[1] + 5e-12
     if have("nonovl"):
@@ -338,7 +338,7 @@ def lf_leak(code=10):
         extra += "Vdn dn 0 0\nVdnb dnb 0 {v}\n".format(v=v)
         tstart = tp - 5e-12
     body = s + phases(t0s, tend) + loop_filter_deck(n, code, extra)
-    body += ".tran 1p %g 0 20p\n" % tend
+    body += ".tran 1p %g 0 5p\n" % tend   # 5 ps largest step, as above
     _, d = run_tran("lf_leak", body, stop=tend, vectors=["v(vprop)", "i(Vq)"])
     t, vp, iq = d["time"], d["v(vprop)"], d["i(Vq)"]
     at = lambda x: float(np.interp(x, t, vp))

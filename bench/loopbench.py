@@ -45,8 +45,12 @@ def open_loop(band, code, vint0, ics, name):
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
     tq = tq[tq > 3e-9]
+    # edges from the start-up of the leaves' inner nodes (uic) come before the reset release
+    # and the first reference edge (1 ns): only later ones count
     tf = loop.edges(t, d["v(xtop.fb)"])
+    tf = tf[tf > loop.T_RST]
     tr = loop.edges(t, d["v(xtop.refd)"])
+    tr = tr[tr > 1e-9]
     if len(tq) < 16 or len(tf) < 1 or len(tr) < 1:
         return None
     f = (len(tq) - 1) / (tq[-1] - tq[0])
@@ -111,18 +115,23 @@ def run(emit):
     ics = " ".join("v(xtop.ph%d)=%s" % (k, "{vdd}" if lvl else "0")
                    for k, lvl in sorted(blk_vco.IC_RUN.items()))
     ics += " " + loop.analog_ics(band, code, N, vint0)
-    # 2. open-loop refinement of vint
-    ol = None
-    for i in range(2):
-        ol = open_loop(band, code, vint0, ics, "open%d" % i)
-        if ol is None:
-            print("# the ring did not oscillate in the top deck: loop not run")
-            return
-        f, t_fb1, pfd_delay = ol
-        if i == 0:
-            vint0 += (F_OUT - f) / kvcoi
+    # 2. open-loop refinement of vint: a step by the table's slope, then a secant step from
+    # the two runs (the second start is not run again: its residual is the loop's to pull in)
+    ol = open_loop(band, code, vint0, ics, "open0")
+    if ol is None:
+        print("# the ring did not oscillate in the top deck: loop not run")
+        return
+    f_a, vint_a = ol[0], vint0
+    vint0 = vint_a + (F_OUT - f_a) / kvcoi
+    ol = open_loop(band, code, vint0, ics, "open1")
+    if ol is None:
+        print("# the ring did not oscillate in the top deck: loop not run")
+        return
     f, t_fb1, pfd_delay = ol
-    emit(dict(loop_vint0_v=vint0, loop_open_ppm=(f / F_OUT - 1) * 1e6,
+    open_ppm = (f / F_OUT - 1) * 1e6
+    if f != f_a:
+        vint0 += (F_OUT - f) * (vint0 - vint_a) / (f - f_a)
+    emit(dict(loop_vint0_v=vint0, loop_open_ppm=open_ppm,
               pfd_delay_ps=pfd_delay * 1e12))
     # 3. closed loop: the first delayed reference edge leads the first fb edge by 200 ps
     t_ref0 = t_fb1 - PHASE_ERR0 - pfd_delay
@@ -135,7 +144,9 @@ def run(emit):
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
     tf = loop.edges(t, d["v(xtop.fb)"])
+    tf = tf[tf > loop.T_RST]
     tr = loop.edges(t, d["v(xtop.refd)"])
+    tr = tr[tr > t_ref0]
     # phase error at each fb edge against the nearest delayed reference edge
     errs = np.array([a - tr[np.argmin(abs(tr - a))] for a in tf]) if len(tr) else np.array([])
     w = tq > STOP - WINDOW

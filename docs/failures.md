@@ -16,3 +16,72 @@ within each leaf.
   Vsd at ss, near triode, where it absorbed signal current. Fix: 80 mV of drop and l = 100n.
 - Gm did not track 1/R. Cause: the beta multiplier's device ran at another current per fin
   than gm's input pair. Fix: the multiplier's devices at nfin 13 and 52.
+
+## cp and dtlf
+
+- Pump current 16 % high. Cause: with the bare fin ratio of 14 DN units, the mirrors'
+  drain-voltage offsets gave 11.6 uA at code 0. Fix: 12 DN units (9.94 uA from an ideal
+  10 uA source).
+- A mirrored UP source could not match DN within 2 %. Cause: the devices' current moves about
+  6 % per 0.2 V of drain voltage even at L = 160 nm, and at ss with vx = vdd/2 + 0.1 V only
+  0.23 V is left above vx, too little for a cascode. Fix: the UP gate is set by a replica loop
+  (an OTA holding a 1/12 replica of both branches at vx); match is now under 0.1 %.
+- Transient runs stopped on "timestep too small", and the operating point was singular. Cause:
+  the PFD's MOS capacitor (drain and source both on vss) and off devices make the operating
+  point singular. Fix in the pump bench: reltol 1e-4, chgtol 1e-16, rshunt 1e14, then two
+  fallback option sets in a fixed order. Still open at ff for the leak run (see
+  signoff/pending).
+- The DC code sweep took 18 s. Cause: abrupt bit changes forced a gmin-stepping solve at every
+  code. Fix: bits that ramp smoothly between codes, exact at the integer codes (9 s).
+
+## pfd, lockwin and nonovl
+
+- The operating point was singular at inner nodes of the NMOS capacitors. Cause: these models
+  with off devices. Fix: the benches start from zero (uic) with the supplies ramped.
+- Runs stopped with "timestep too small" at steps of 7 to 20 ps, even in a bare inverter
+  chain. Cause: the models' Newton iteration at switching edges. Fix: a 5 ps largest step.
+- lockwin's flags stuck at 1. Cause: a weak always-on keeper beat the slave transmission gate
+  in series with the master inverter. Fix: clocked feedback inverters.
+- The PFD's reset pulse was 68 to 74 ps at ss. Cause: two delay inverters in the reset loop.
+  Fix: removed; three fins on the y pull-downs (33 to 57 ps over the corners).
+- nonovl's complement skew was 4.5 ps at ss. Cause: the gate-plus-inverter path was faster than
+  two inverters on the rising edge. Fix: two fins on the first inverter's NMOS (0.7 ps).
+- A literal 250 ps sample in lockwin flags errors above about 165 ps. Cause: the PFD's reset
+  pulse and the flop's own delay add to the sample time. Fix: lockwin samples about 340 ps
+  after each edge, which puts the error threshold at 245 to 273 ps over the corners.
+
+## vco and quad
+
+- Runs stopped on "timestep too small" at steps of 4 ps or more. Cause: the quad's open dummy
+  outputs (large inverters driving 0.15 fF). Fix: the dummies are loaded like ck.
+- The ring stayed latched (second review of the plan, case 2). Cause: 2-fin keepers were weaker
+  than the main devices holding the latched state (ph0 sat at 0.55 V for 5 ns at tt). Fix:
+  4-fin keepers; the latched state is now unstable and the ring starts from it at every corner.
+- No band overlap at ss (-9 %). Cause: ideal bank capacitors scale x1.2 at ss and x0.8 at ff,
+  so the bank's steps grew at ss. Fix: NMOS gate capacitors for the bank (overlap 50, 40 and
+  23 % at ss, tt and ff).
+- A deck with .ic on the ring had no operating point. Fix: uic with .ic on every ring node.
+- A first cut with only the NMOS side starved tuned about 20 % per band. Fix: both rails
+  starved through a replica mirror.
+
+## div
+
+- No DC operating point with the divider. Cause: the TSPC flip-flops' dynamic nodes. Fix: every
+  deck starts from zero (uic) with the supplies ramped in 100 ps.
+- "Timestep too small, trouble with node ck" with a smooth or triangle ck source. Cause: the
+  models' Newton iteration on slow edges at coarse steps. Fix: an ideal pulse source with T/5
+  edges, whose breakpoints put time points on every edge, at a step of T/20. Still open at ff
+  (see signoff/pending).
+
+## The loop
+
+- The loop ran away from lock in its first top-level run (vprop fell to 0). Cause: with uic
+  every node without an initial condition started at 0 V, so vref was still charging through
+  its 20 kohm and 1 pF when gm compared vprop with it. Fix: the bias, pump and gm nets start
+  from an operating point solved with the clocked leaves held still (bench/loop.py).
+- The pump's UP source was off in the first cycles and the dump node fell to 0 V. Cause: with
+  uic the supply node starts at 0 V, so the 500 fF capacitor from the UP gate to vdd started
+  charged to the gate's voltage and lifted the gate above vdd when the supply came up. Fix: an
+  initial condition on vdd itself.
+- The divider divided by 4 to 6 in the first top-level run. Cause: reset was held for 0.2 ns;
+  the divider needs about 12 ck cycles of it. Fix: reset released at 5 ns.
