@@ -34,8 +34,9 @@ def main():
     ap.add_argument("bench", choices=["blocks", "loop"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float, default=1.0)
+    ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER)")
     args = ap.parse_args()
-    sr.corner_env(args.corner, wire=args.wire)
+    sr.corner_env(args.corner, workdir=args.dir, wire=args.wire)
     t0 = time.time()
     try:
         if args.bench == "blocks":

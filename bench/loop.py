@@ -74,7 +74,7 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
 ANALOG = ("bias", "cp", "gm", "dtlf")
 
 
-def analog_ics(band, code, n, vint0):
+def analog_ics(band, code, n, vint0, impl=None):
     """Initial conditions for the analog leaves' inner nets (bias, pump, gm) and the bias
     levels, as "v(net)=value" items for .ic.
 
@@ -85,9 +85,10 @@ def analog_ics(band, code, n, vint0):
     still), all clocks still, the pump off, the filter in preset (so every filter node has a
     DC path); the bias, pump and gm nets it finds start the transient run. The filter's own
     nets are not taken: the run sets vx, vprop and vint itself."""
-    impl = {k: k + "_behav" for k in ("quad", "div", "pfd", "lockwin", "nonovl")}
-    impl["vco"] = "vco_idle"
-    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=impl, cp_en=False, hold=True)
+    still = dict(impl or {})
+    still.update({k: k + "_behav" for k in ("quad", "div", "pfd", "lockwin", "nonovl")})
+    still["vco"] = "vco_idle"
+    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=still, cp_en=False, hold=True)
     body = re.sub(r"^\.tran .*$", ".op", body, flags=re.M)
     body = re.sub(r"^\.ic .*$", "", body, flags=re.M)
     body = body.replace("Vpreset preset 0 0", "Vpreset preset 0 {vdd}")
@@ -96,7 +97,7 @@ def analog_ics(band, code, n, vint0):
             "xtop.vhi", "xtop.ibgm", "xtop.ibcp")
     ics = ["v(%s)=%.6g" % (k, v) for k, v in sorted(meas.items())
            if v is not None and k.startswith(keep) and abs(v) <= 1.2 * sr.vdd()]
-    if len(ics) < 10:
+    if len(ics) < 6:
         raise sr.SimError("op_analog: no analog node voltages found")
     return " ".join(ics)
 

@@ -109,7 +109,9 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
         lines.append("echo inskew_tend_value $&inskew_tend")
     if vectors:
         lines.append("wrdata %s %s" % (dat, " ".join(vectors)))
-    lines += ["echo inskew_run_done", ".endc", ".end"]
+    # quit: in batch mode a deck with .meas lines is otherwise simulated a second time
+    # after its control block
+    lines += ["echo inskew_run_done", "quit", ".endc", ".end"]
     open(deck, "w").write("\n".join(lines) + "\n")
     env = dict(os.environ)
     try:
