@@ -12,6 +12,7 @@ runs did not show what it measures is left unprinted, so its row fails. A failed
 """
 import argparse
 import os
+import resource
 import sys
 import time
 
@@ -49,7 +50,9 @@ def main():
         print("SIMULATION FAILED: %s" % e, file=sys.stderr)
         print("# simulation failed: %s" % e)
         sys.exit(1)
-    print("# bench %s at %s: %.0f s wall" % (args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0))
+    ru = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("# bench %s at %s: %.0f s wall, %.0f s CPU of ngspice" % (
+        args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0, ru.ru_utime + ru.ru_stime))
 
 
 if __name__ == "__main__":

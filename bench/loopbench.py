@@ -27,6 +27,25 @@ LOCK_WIN = 250e-12          # lock window (design review DR5)
 STEP = 1.0 / (50 * F_OUT)   # 50 steps a cycle
 
 
+def run_steps(name, make_body, stop, vectors):
+    """sr.run of a loop deck at the largest step STEP; when ngspice stops on "timestep too
+    small" (BSIM-CMG at a sharp edge, seen at ff) the same deck runs again at 0.8 and then
+    0.6 of the step, in that fixed order. Any other failure, or the third, raises."""
+    err = None
+    for k, step in enumerate((STEP, 0.8 * STEP, 0.6 * STEP)):
+        try:
+            res = sr.run(name, make_body(step), stop=stop, vectors=vectors)
+            if k:
+                print("# %s ran at a largest step of %.1f ps (timestep too small at %.1f ps)"
+                      % (name, step * 1e12, STEP * 1e12))
+            return res
+        except sr.SimError as e:
+            if "too small" not in str(e):
+                raise
+            err = e
+    raise err
+
+
 def choose_code(icp_by_code, gmneg, kvcop, n=N, fc=F_C):
     """The pump code whose current is nearest pi N f_c Gm,NEG / KVCO_P (in log)."""
     target = np.pi * n * fc * gmneg / kvcop
@@ -39,9 +58,9 @@ def open_loop(band, code, vint0, ics, name):
     """Top deck with the pump off and the gm windows shut: ring frequency at vint0 and the
     time of the first divided edge and of the first delayed reference edge."""
     stop = 14e-9
-    body = loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop, ics=ics, cp_en=False,
-                     step=STEP, hold=True)
-    _, d = sr.run(name, body, stop=stop, vectors=["v(q0)", "v(xtop.fb)", "v(xtop.refd)"])
+    _, d = run_steps(name, lambda step: loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop,
+                                                  ics=ics, cp_en=False, step=step, hold=True),
+                     stop, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)"])
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
     tq = tq[tq > 3e-9]
@@ -137,10 +156,10 @@ def run(emit):
     t_ref0 = t_fb1 - PHASE_ERR0 - pfd_delay
     while t_ref0 < 0.3e-9:
         t_ref0 += loop.TREF
-    body = loop.deck(band, code, N, vint0, t_ref0=t_ref0, stop=STOP, ics=ics, step=STEP)
-    body += "\n.meas tran iavg avg i(vdd) from=%g to=%g" % (STOP - WINDOW, STOP)
-    m, d = sr.run("loop", body, stop=STOP, vectors=["v(q0)", "v(xtop.fb)", "v(xtop.refd)",
-                                                    "v(xtop.vint)", "v(xtop.vprop)"])
+    meas = "\n.meas tran iavg avg i(vdd) from=%g to=%g" % (STOP - WINDOW, STOP)
+    m, d = run_steps("loop", lambda step: loop.deck(band, code, N, vint0, t_ref0=t_ref0, stop=STOP,
+                                                     ics=ics, step=step) + meas,
+                     STOP, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)", "v(xtop.vint)", "v(xtop.vprop)"])
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
     tf = loop.edges(t, d["v(xtop.fb)"])

@@ -125,7 +125,8 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
         raise SimError("%s: ngspice exit code %d (log %s)" % (name, p.returncode, folder))
     m = _ERR.search(log)
     if m:
-        raise SimError("%s: ngspice reported '%s' (log %s)" % (name, m.group(0).strip(), folder))
+        line = log[log.rfind("\n", 0, m.start()) + 1:].split("\n", 1)[0].strip()
+        raise SimError("%s: ngspice reported '%s' (log %s)" % (name, line, folder))
     if "inskew_run_done" not in log:
         raise SimError("%s: ngspice stopped before the end of its control block" % name)
     if stop is not None:
