@@ -34,7 +34,7 @@ check: deps
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the project's sign-off tool"; exit 1; }
-	$(PY) -c "import numpy, matplotlib" 2>/dev/null || $(PY) -m pip install --quiet numpy matplotlib
+	$(PY) -c "import numpy, matplotlib" 2>/dev/null || $(PY) -m pip install --quiet --no-cache-dir numpy matplotlib
 
 # A 20 ns run of the whole top deck, timed (design review DR9: what sets the loop's length).
 time-top:
