@@ -21,7 +21,9 @@ N = 16
 F_OUT = N * loop.FREF
 F_C = 6.6e6                 # trim target crossover (architecture)
 PHASE_ERR0 = 200e-12        # the starting phase error (fb late)
-STOP = 300e-9               # at most 400 ns of loop (architecture, bench time): 300 fit here
+STOP = 250e-9               # at most 400 ns of loop (architecture, bench time): lock settles
+                            # within about 100 ns at every corner, so 250 ns leaves a 100 ns window
+RUN_TIMEOUT = 3300          # s, the closed-loop run (ff at a 4 ps step took over 30 min in CI)
 WINDOW = 100e-9             # figures over the last 100 ns
 LOCK_WIN = 250e-12          # lock window (design review DR5)
 STEP = 1.0 / (50 * F_OUT)   # 50 steps a cycle
@@ -31,7 +33,7 @@ STEPS = (STEP, 0.8 * STEP, 0.6 * STEP)
 _first_step = [0]     # index into STEPS that this corner's runs start from
 
 
-def run_steps(name, make_body, stop, vectors):
+def run_steps(name, make_body, stop, vectors, timeout=1800):
     """sr.run of a loop deck at the largest step STEP; when ngspice stops on "timestep too
     small" (BSIM-CMG at a sharp edge, seen at ff) the same deck runs again at 0.8 and then
     0.6 of the step, in that fixed order, and the later runs of this bench start from the
@@ -41,7 +43,7 @@ def run_steps(name, make_body, stop, vectors):
     for k in range(_first_step[0], len(STEPS)):
         step = STEPS[k]
         try:
-            res = sr.run(name, make_body(step), stop=stop, vectors=vectors)
+            res = sr.run(name, make_body(step), stop=stop, vectors=vectors, timeout=timeout)
             if k:
                 print("# %s ran at a largest step of %.1f ps (timestep too small at %.1f ps)"
                       % (name, step * 1e12, STEP * 1e12))
@@ -167,7 +169,8 @@ def run(emit):
     meas = "\n.meas tran iavg avg i(vdd) from=%g to=%g" % (STOP - WINDOW, STOP)
     m, d = run_steps("loop", lambda step: loop.deck(band, code, N, vint0, t_ref0=t_ref0, stop=STOP,
                                                      ics=ics, step=step) + meas,
-                     STOP, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)", "v(xtop.vint)", "v(xtop.vprop)"])
+                     STOP, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)", "v(xtop.vint)", "v(xtop.vprop)"],
+                     timeout=RUN_TIMEOUT)
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
     tf = loop.edges(t, d["v(xtop.fb)"])

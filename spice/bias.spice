@@ -25,7 +25,7 @@
 
 * ---- power-down logic
 NPD1  pdb pd vdd vdd pmos_lvt l=20n nfin=1           $ inverter: pdb
-NPD2  pdb pd vss vss nmos_lvt l=20n nfin=1
+NPD2  pdb pd vss vss nmos_lvt l=20n nfin=1           $ inverter: pdb, minimum size (a static level)
 
 * ---- beta multiplier core, 5 uA a branch at tt
 NB1   ng ng vss vss nmos_slvt l=20n nfin=13          $ same device and current density (0.38 uA a fin) as gm's pair: gm tracks 1/RB
@@ -63,18 +63,18 @@ NRT   rt rt vss vss nmos_lvt l=40n nfin=5            $ as gm's NMB
 NRTA  rta rt vss vss nmos_lvt l=40n nfin=6           $ tail of pair A, as gm's NT (6 uA)
 NRTB  rtb rt vss vss nmos_lvt l=40n nfin=6           $ tail of pair B
 NRA1  r1 vqh ra1 vss nmos_slvt l=20n nfin=8          $ pair A, as gm's NM1/NM2
-NRA2  r2 vql ra2 vss nmos_slvt l=20n nfin=8
+NRA2  r2 vql ra2 vss nmos_slvt l=20n nfin=8          $ pair A, other side: matched to NRA1
 RRA1  ra1 rta {15.4k*rscale}                           $ as gm's RS1/RS2
 RRA2  ra2 rta {15.4k*rscale}
 NRB1  r1 vqh rb1 vss nmos_slvt l=20n nfin=8          $ pair B, second copy (averages the replica's mismatch)
-NRB2  r2 vql rb2 vss nmos_slvt l=20n nfin=8
+NRB2  r2 vql rb2 vss nmos_slvt l=20n nfin=8          $ pair B, other side: matched to NRB1
 RRB1  rb1 rtb {15.4k*rscale}
 RRB2  rb2 rtb {15.4k*rscale}
 * loads (6 uA +- 3.4 uA each) and the 1.5 x difference into ibcp
 RR1   vdd rp1 {5k*rscale}                            $ 50 mV degeneration (drain r1 must stay near 0.4 V)
 NRL1  r1 r1 rp1 vdd pmos_slvt l=100n nfin=10         $ slvt: low Vsg keeps the replica's drains near gm's
 RR2   vdd rp2 {5k*rscale}
-NRL2  r2 r2 rp2 vdd pmos_slvt l=100n nfin=10
+NRL2  r2 r2 rp2 vdd pmos_slvt l=100n nfin=10         $ load of r2, matched to NRL1
 RQP   vdd qps {3.333k*rscale}
 NQP   ibcp r1 qps vdd pmos_slvt l=100n nfin=15       $ sources 1.5 x I(r1)
 RQF   vdd qfs {5k*rscale}

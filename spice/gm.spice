@@ -69,23 +69,23 @@ NOIN  oin fb oins vss nmos_lvt l=100n nfin=1         $ x1/5 of diode B
 
 * ---- steering: en = phr & !hold
 NH1   holdb hold vdd vdd pmos_lvt l=20n nfin=1       $ inverter on hold
-NH2   holdb hold vss vss nmos_lvt l=20n nfin=1
+NH2   holdb hold vss vss nmos_lvt l=20n nfin=1       $ inverter on hold, minimum size
 NA1   enb phr vdd vdd pmos_lvt l=20n nfin=1          $ NAND(phr, holdb) = enb
-NA2   enb holdb vdd vdd pmos_lvt l=20n nfin=1
-NA3   enb phr na3 vss nmos_lvt l=20n nfin=1
-NA4   na3 holdb vss vss nmos_lvt l=20n nfin=1
+NA2   enb holdb vdd vdd pmos_lvt l=20n nfin=1        $ NAND pull-up on holdb, minimum size
+NA3   enb phr na3 vss nmos_lvt l=20n nfin=1          $ NAND series pull-down on phr, minimum size
+NA4   na3 holdb vss vss nmos_lvt l=20n nfin=1        $ NAND series pull-down on holdb, minimum size
 NE1   en enb vdd vdd pmos_lvt l=20n nfin=1           $ en = !enb
-NE2   en enb vss vss nmos_lvt l=20n nfin=1
+NE2   en enb vss vss nmos_lvt l=20n nfin=1           $ en = !enb, minimum size
 NSNP1 onp enb outneg vdd pmos_lvt l=20n nfin=2       $ steer outneg source: to the output
 NSNP2 onp en dump vdd pmos_lvt l=20n nfin=2          $ ... or to the dump
 NSNN1 onn en outneg vss nmos_lvt l=20n nfin=2        $ steer outneg sink
-NSNN2 onn enb dump vss nmos_lvt l=20n nfin=2
+NSNN2 onn enb dump vss nmos_lvt l=20n nfin=2         $ ... or to the dump; matched to NSNN1
 NSIP1 oip enb outint vdd pmos_lvt l=20n nfin=1       $ steer outint source (0.25 uA: minimum switch)
-NSIP2 oip en dump vdd pmos_lvt l=20n nfin=1
+NSIP2 oip en dump vdd pmos_lvt l=20n nfin=1          $ ... or to the dump; matched to NSIP1
 NSIN1 oin en outint vss nmos_lvt l=20n nfin=1        $ steer outint sink
-NSIN2 oin enb dump vss nmos_lvt l=20n nfin=1
+NSIN2 oin enb dump vss nmos_lvt l=20n nfin=1         $ ... or to the dump; matched to NSIN1
 NDP   dump dump vdd vdd pmos_lvt l=60n nfin=2        $ dump held near vdd/2 by a diode pair (about 3 uA)
-NDN   dump dump vss vss nmos_lvt l=60n nfin=2
+NDN   dump dump vss vss nmos_lvt l=60n nfin=2        $ lower diode of the dump pair, as NDP
 
 * ---- wire load on every internal net
 Cw_s1    s1    vss {0.15f*wire}
