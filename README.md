@@ -29,7 +29,65 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `make check` (the whole sign-off, through `.ci/run`
+on a clean clone) at commit 615d6b4, corners tt, ss and ff as the limits file defines them;
+`make blocks CORNER=...` and `make loop CORNER=...` reproduce each column. Rows marked
+pending are on signoff/pending with their reason.
+
+| row (limit) | tt | ss | ff | bench | state |
+|---|---|---|---|---|---|
+| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.357 | 1.894 | 2.798 | blocks | met |
+| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 6.973 | 4.993 | 9.379 | blocks | met |
+| band_overlap: least overlap of adjacent bands (at least 10 %) | 39.7 | 49.6 | 23.0 | blocks | met |
+| div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.3 | 1.3 | 1.3 | blocks | met (1.3 is the highest ratio tried) |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 38.7 | 10.1 | 45.3 | loop | met at every corner |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -88.5 | | loop | met (stretch met too) |
+| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 0.39 | | | loop | met |
+| bw_low, bw_high, peaking, lock_time | | | | blocks | pending: the model and logic are not built yet |
+| jitter (at most 5 ps; stretch 4 ps) | | | | noise | pending: not built yet |
+| quad_spacing (at most 4 ps) | | | | quad | pending: the mismatch bench is not built yet (nominal spacing error 0.05 / 0.06 / 0.13 ps from blocks) |
+| model_error (at most 20 %) | | | | loop | pending: the model is not built yet |
+| logic_failures, logic_cases, flow_* | | | | logic, flow | pending: not built yet |
+
+The project's own rows, each guarding a finding of the design reviews (docs/review.md):
+
+| row (limit) | tt | ss | ff | state |
+|---|---|---|---|---|
+| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0012 | 0.0064 | 0.0038 | met |
+| static_phase_mismatch: worst static phase error over 16 seeds (at most 125 ps) | 68.8 | 50.7 | 92.9 | met |
+| lock_window_cases: lock-window flags right, of 6 cases (at least 6) | 6 | 6 | 6 | met |
+| ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.46 | 0.63 | 0.46 | met |
+| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.994 | 1.002 | 0.998 | met |
+
+Other figures of the same run (blocks unless named):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 5.91 / 4.08 / 2.91 | 3.97 / 2.88 / 2.12 | 8.08 / 5.24 / 3.60 |
+| KVCO_P near 4 GHz (GHz/V) | 1.49 | 0.99 | 1.46 |
+| band and vint for 4 GHz | 3, 0.364 V | 1, 0.387 V | 5, 0.396 V |
+| pump current, code 0 / 9 / 10 / 15 (uA) | 10.2 / 33.9 / 39.4 / 76.0 | 8.9 / 28.5 / 33.1 / 62.9 | 12.9 / 43.0 / 49.9 / 96.4 |
+| pump up/down mismatch, codes 9 and 10 (%) | 0.04 | 0.09 | 0.02 |
+| Icp(code 0) x R_eff, icp_reff_v (V) | 0.206 | 0.241 | 0.201 |
+| Gm,NEG / Gm,INT (uS) | 99.1 / 6.82 | 74.0 / 5.09 | 128.5 / 8.91 |
+| filter k1 / a, measured per update | 0.305 / 6.1e-3 | 0.571 / 3.8e-3 | 0.186 / 7.3e-3 |
+| zero f_z (MHz) | 0.66 | 0.54 | 0.85 |
+| static phase error, nominal devices, spe_ps (ps) | 3.3 | 3.7 | 4.1 |
+| PFD reference delay / reset pulse (ps) | 321 / 42 | 330 / 57 | 315 / 34 |
+| ring and quadrature generator power at 4 GHz (mW) | 0.30 + 0.12 | 0.23 + 0.11 | 0.46 + 0.13 |
+| loop: output frequency, last 100 ns (GHz) | 4.00015 | 3.99996 | 4.00018 |
+| loop: static phase error, fb after refd, last 100 ns (ps) | 19.6 | 18.5 | 15.3 |
+| loop: reference spur from the output edges (dBc) | -80.6 | -88.5 | -78.7 |
+| loop: supply power (mW) | 0.39 | 0.32 | 0.56 |
+| loop: band, pump code (current) chosen for 4 GHz and f_c = 6.6 MHz | 3, 6 (22.9 uA) | 1, 8 (25.2 uA) | 5, 6 (29.0 uA) |
+
+The reference spur is read from the output's edge times over the last 100 ns (25 reference
+cycles, the reference an ideal source): at -80 to -90 dBc it is near what the edge
+interpolation of a 4 to 5 ps time step resolves, far under the limit.
+
+Plots (small PNGs from the same run, drawn by the benches themselves: bench/blocks.py and
+bench/loopbench.py; `make blocks` and `make loop` redraw them): docs/tuning_tt.png (the eight
+bands at tt), docs/lock_tt.png (the transistor loop's lock transient at tt).
 
 ## Two commands for a fresh machine
 
@@ -50,4 +108,34 @@ pending list, signoff/pending, which `make check` prints first.
 
 ## Notes
 
-NOTES
+- **Bench time (design review DR9).** A 20 ns run of the whole top deck (529 devices, 4071
+  time points at a largest step of 5 ps) took 83.6 s of ngspice CPU at tt
+  (`make time-top`, commit 29e1116), about 420 s per 100 ns of loop. The loop bench therefore
+  runs 250 ns, not the architecture's 400: lock settles within about 100 ns at every corner,
+  and its figures take the last 100 ns. Measured in the sign-off run above (9 jobs on 8
+  cores, one ngspice thread each): blocks 289 / 302 / 336 s and loop 1335 / 1290 / 1557 s of wall time at tt / ss / ff (the ngspice CPU within 4 s of each), and the planted fault's three blocks reruns 156 s in all. The whole sign-off took 29
+  minutes of wall time. The architecture's budgets are reset to: blocks 6 min, loop 35 min
+  a corner.
+- **How each run is checked (DR7).** bench/spicerun.py refuses a run whose ngspice exits
+  non-zero, prints a fatal line, or stops short of its stop time (the bench then exits 1);
+  frequencies come only from full-swing cycles, and the loop's figures only when every fb
+  edge of the last 100 ns lies within the 250 ps lock window. The planted fault
+  tests/faults/ring_no_start.patch (the ring's twist removed) must fail row fmin; the
+  sign-off run shows it does.
+- **Starting the loop.** The top has no DC operating point that ngspice finds (dynamic TSPC
+  nodes, floating band switches), so the loop bench starts from initial conditions: the bias,
+  pump and gm nets from an operating point solved with the clocked leaves held still, the
+  ring from a running pattern, vint from two open-loop runs of the top deck. At ff the
+  models stop now and then on "timestep too small" at a 5 ps step; the run is then repeated
+  at 4 ps and then 3 ps, in that order, and says so.
+- **Loop set-up from measured gains.** The ring gives about 4.2 GHz/V of KVCO_I and
+  1.5 GHz/V of KVCO_P at tt near 4 GHz, against the plan's 2.5 and 0.85, so the loop bench
+  chooses the pump code for f_c = 6.6 MHz from the measured KVCO_P, Gm,NEG and pump
+  currents of its own corner (code 6 at tt and ff, 8 at ss), as the trim will.
+- **Open items** are on signoff/pending: the model, noise, quadrature mismatch, logic and
+  flow benches; the replica's tracking of Gm,NEG over corners (icp_reff_v moves +17 % at
+  ss against the +-2 % of the bandwidth budget); Gm's linearity and output range at ss and
+  ff; the band-drift case of the second review.
+- docs/review.md holds the review table, docs/failures.md the design failures met,
+  docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and
+  levels of every leaf.

@@ -29,8 +29,8 @@ within each leaf.
 - Transient runs stopped on "timestep too small", and the operating point was singular. Cause:
   the PFD's MOS capacitor (drain and source both on vss) and off devices make the operating
   point singular. Fix in the pump bench: reltol 1e-4, chgtol 1e-16, rshunt 1e14, then two
-  fallback option sets in a fixed order. Still open at ff for the leak run (see
-  signoff/pending).
+  fallback option sets in a fixed order. The leak run still stopped at ff, at nonovl's refb
+  with a 10 to 20 ps largest step; a 5 ps largest step in the pump decks fixed it.
 - The DC code sweep took 18 s. Cause: abrupt bit changes forced a gmin-stepping solve at every
   code. Fix: bits that ramp smoothly between codes, exact at the integer codes (9 s).
 
@@ -70,8 +70,8 @@ within each leaf.
   deck starts from zero (uic) with the supplies ramped in 100 ps.
 - "Timestep too small, trouble with node ck" with a smooth or triangle ck source. Cause: the
   models' Newton iteration on slow edges at coarse steps. Fix: an ideal pulse source with T/5
-  edges, whose breakpoints put time points on every edge, at a step of T/20. Still open at ff
-  (see signoff/pending).
+  edges, whose breakpoints put time points on every edge, at a step of T/20 (right at ff too
+  in the blocks bench).
 
 ## The loop
 
@@ -85,3 +85,12 @@ within each leaf.
   initial condition on vdd itself.
 - The divider divided by 4 to 6 in the first top-level run. Cause: reset was held for 0.2 ns;
   the divider needs about 12 ck cycles of it. Fix: reset released at 5 ns.
+- Every deck with a .meas line ran twice. Cause: ngspice in batch mode simulates the deck's
+  analyses again after its control block when the deck holds .meas lines. Fix: `quit` at the
+  end of the control block (bench/spicerun.py).
+- The loop at ff stopped on "timestep too small" at xtop.refd (inside the PFD's delay) at a
+  5 ps step. Cause: the models' Newton iteration at a sharp edge at -40 C. Fix: the loop
+  bench repeats a run at 4 ps and then 3 ps, in that order, and keeps the step that worked.
+- The first sign-off run failed row lock_transistor at ff. Cause: the closed-loop run at a
+  4 ps step took over the runner's 30 min time-out on a loaded machine. Fix: 250 ns of loop
+  (lock settles in about 100 ns) and a 55 min time-out for that run.
