@@ -76,9 +76,13 @@ def run(emit):
     # phase detector, lock window, non-overlap
     emit(numeric(blk_pfd.measure()))
 
-    # bias and gm
+    # bias and gm; blk_gm states its static phase errors for the plan's 39 uA of pump
+    # current (its spe figures, renamed here); the ones judged are rescaled below to the pump
+    # current that this corner's loop uses
     gm = numeric(blk_gm.measure())
+    plan = {k + "_plan39": gm.pop(k) for k in ("spe_ps", "spe_max_ps", "spe_sigma_ps") if k in gm}
     emit(gm)
+    emit(plan)
 
     # pump and filter
     cp = numeric(blk_cp.run_all())
@@ -92,4 +96,16 @@ def run(emit):
         kvi = vco.get("kvco_b%d" % int(band))
         if kvi:
             derived["fz_mhz"] = kvi * cp["lf_a"] / (2 * math.pi * T_REF * vco["kvcop_ghz_v"]) / 1e6
+    # static phase error (design review DR5; second review, case 3) with the pump current of
+    # the code the loop takes for f_c = 6.6 MHz at this corner (as the loop bench chooses it):
+    # spe = (T/2) I_neg(x0) / Icp, so blk_gm's figures scale by 39 uA / Icp(code)
+    icp = {k: cp["icp_ua_c%d" % k] * 1e-6 for k in range(16) if cp.get("icp_ua_c%d" % k)}
+    if icp and gm.get("gmneg_us") and vco.get("kvcop_ghz_v"):
+        import loopbench
+        code, _ = loopbench.choose_code(icp, gm["gmneg_us"] * 1e-6, vco["kvcop_ghz_v"] * 1e9)
+        derived["spe_code"] = code
+        derived["spe_icp_ua"] = icp[code] * 1e6
+        for k in ("spe_ps", "spe_max_ps", "spe_sigma_ps"):
+            if k + "_plan39" in plan:
+                derived[k] = plan[k + "_plan39"] * blk_gm.ICP / icp[code]
     emit(derived)
