@@ -15,8 +15,8 @@
 * unstable and the ring leaves it alone (benched from .ic at every corner); 2 fins held it.
 * Each main inverter is split: a fixed part tied to the rails (keeps the swing rail to rail and
 * sets the band's floor at vint = 0.15 V) and a starved part on the shared rails vsp / vsn.
-* vsn is fed by Nint (gate vint) and Nprop (gate vprop), matched devices in the ratio 3 : 1
-* (KVCO_I : KVCO_P = 3 : 1 through one starving path); a replica pair (Nintr, Npropr) feeds the
+* vsn is fed by Nint (gate vint) and Nprop (gate vprop), matched devices in the ratio 4 : 1
+* in fins (KVCO_I : KVCO_P about 3.5 : 1 through one starving path); a replica pair (Nintr, Npropr) feeds the
 * PMOS diode Npd, mirrored by Nph onto vsp, so both edges are tuned alike.
 * Band bank: on each ring node, MOS capacitors of 1, 2 and 4 units (NMOS, gate on the node),
 * their source/drain on band lines nb0..nb2 = not b0..b2 from local inverters. A gate
@@ -30,11 +30,11 @@
 *   a0 = ph0, b1 = ph1, a2 = ph2, b3 = ph3, b0 = ph4, a1 = ph5, b2 = ph6, a3 = ph7.
 .subckt vco vdd vss vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
-* --- starving bias: l=50n devices, vint : vprop = 3 : 1 in fins (the KVCO ratio) ---
-Nint   vsn  vint  vss vss nmos_lvt l=50n nfin=12  $ integral path, 3 units of Nprop
-Nprop  vsn  vprop vss vss nmos_lvt l=50n nfin=4   $ proportional path, 1 unit: KVCO_P = KVCO_I / 3
+* --- starving bias: l=50n devices, vint : vprop = 4 : 1 in fins (sets the KVCO ratio) ---
+Nint   vsn  vint  vss vss nmos_lvt l=50n nfin=12  $ integral path, 4 units of Nprop
+Nprop  vsn  vprop vss vss nmos_lvt l=50n nfin=3   $ proportional path, 1 unit: KVCO_P about KVCO_I / 4 (4 fins gave 1.5 GHz/V, so the trim's pump current fell to 23 uA and gm's offsets cost up to 125 ps)
 Nintr  vbp  vint  vss vss nmos_lvt l=50n nfin=12  $ replica of Nint for the PMOS side
-Npropr vbp  vprop vss vss nmos_lvt l=50n nfin=4   $ replica of Nprop for the PMOS side
+Npropr vbp  vprop vss vss nmos_lvt l=50n nfin=3   $ replica of Nprop for the PMOS side
 Npd    vbp  vbp   vdd vdd pmos_lvt l=50n nfin=12  $ diode of the PMOS mirror, 1 : 1 with Nph
 Nph    vsp  vbp   vdd vdd pmos_lvt l=50n nfin=12  $ PMOS starving head, 1 : 1 mirror
 Csn    vsn  vss {20f*cscale}   $ holds vsn over a cycle (the eight starved halves draw in turn)

@@ -63,6 +63,13 @@ within each leaf.
 - A deck with .ic on the ring had no operating point. Fix: uic with .ic on every ring node.
 - A first cut with only the NMOS side starved tuned about 20 % per band. Fix: both rails
   starved through a replica mirror.
+- The static phase error from gm's mismatch reached 125.1 ps at ff (limit of the project's
+  row 125 ps) once it was taken at the pump current the loop really uses. Cause: with the vprop
+  device at 4 fins KVCO_P was 1.5 GHz/V, 1.75 times the plan's, so the pump code for
+  f_c = 6.6 MHz gave only 23 to 29 uA, and gm's offset current is paid by that current. Fix:
+  the vprop devices at 3 fins (KVCO_P 1.1 GHz/V at tt): the loop takes 30 to 38 uA and the
+  worst seed gives 90 / 60 / 95 ps at tt / ss / ff (blocks at each corner, commit after
+  738e61b).
 
 ## div
 
