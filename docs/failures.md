@@ -68,8 +68,8 @@ within each leaf.
   device at 4 fins KVCO_P was 1.5 GHz/V, 1.75 times the plan's, so the pump code for
   f_c = 6.6 MHz gave only 23 to 29 uA, and gm's offset current is paid by that current. Fix:
   the vprop devices at 3 fins (KVCO_P 1.1 GHz/V at tt): the loop takes 30 to 38 uA and the
-  worst seed gives 90 / 60 / 95 ps at tt / ss / ff (blocks at each corner, commit after
-  738e61b).
+  worst seed gives 90 / 60 / 95 ps at tt / ss / ff (`python3 bench/inskew_bench.py blocks
+  --corner CORNER` on the tree of commit d359421).
 
 ## div
 
