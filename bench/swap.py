@@ -7,7 +7,8 @@ step 2). A design aid, not a sign-off bench: its figures judge no row.
 
 Each step runs the top deck at N = 16 from near lock with a 200 ps phase error; the
 behavioural VCO runs at 4 GHz at vint = 0.35 V, the transistor VCO at the band and vint that
-the VCO bench finds for 4 GHz, the pump at code 6 (near the loop bench's choice at tt).
+the VCO bench finds for 4 GHz at tt (--band, --vint), the pump at --code (the loop bench's
+choice at tt).
 Lock: every fb edge of the last 60 ns within 250 ps of the delayed reference.
 """
 import argparse
@@ -24,7 +25,7 @@ ORDER = ["bias", "gm", "dtlf", "cp", "nonovl", "pfd", "lockwin", "div", "quad", 
 IC_RUN = {0: 0, 5: 1, 2: 0, 7: 1, 4: 1, 1: 0, 6: 1, 3: 0}
 
 
-def step(k, stop, band, vint_t, code=6):
+def step(k, stop, band, vint_t, code):
     transistor = ORDER[:k]
     impl = {leaf: leaf + "_behav" for leaf in ORDER[k:]}
     vint0 = vint_t if "vco" in transistor else 0.35
@@ -57,11 +58,12 @@ def main():
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--stop", type=float, default=200e-9)
     ap.add_argument("--band", type=int, default=3)
-    ap.add_argument("--vint", type=float, default=0.364)
+    ap.add_argument("--vint", type=float, default=0.371)
+    ap.add_argument("--code", type=int, default=8)
     a = ap.parse_args()
     sr.corner_env(a.corner)
     for k in range(len(ORDER) + 1):
-        step(k, a.stop, a.band, a.vint)
+        step(k, a.stop, a.band, a.vint, a.code)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ transconductances and ideal bias levels), then the leaves were swapped for their
 transistors one at a time, keeping each earlier swap, with the loop locked at every step.
 The behavioural blocks stay as bench models.
 
-Run: `python3 bench/swap.py --corner tt` (200 ns a step, N = 16, 200 ps starting phase error,
+Run: `python3 bench/swap.py --corner tt --vint 0.364 --code 6` (200 ns a step, N = 16, 200 ps starting phase error,
 pump code 6; the behavioural VCO at 4 GHz at vint = 0.35 V with KVCO_I 2.5 and KVCO_P
 0.85 GHz/V, the transistor VCO at band 3, vint = 0.364 V), at commit 7dbabaa. "Locked" means
 every fb edge of the last 60 ns within 250 ps of the delayed reference; the phase error is
