@@ -71,7 +71,12 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
     return "\n".join(lines)
 
 
-ANALOG = ("bias", "cp", "gm", "dtlf")
+def ring_ics():
+    """The ring's running start pattern (the VCO bench's IC_RUN) on the top's phase nets,
+    as "v(net)=value" items for .ic."""
+    import blk_vco
+    return " ".join("v(xtop.ph%d)=%s" % (k, "{vdd}" if lvl else "0")
+                    for k, lvl in sorted(blk_vco.IC_RUN.items()))
 
 
 def analog_ics(band, code, n, vint0, impl=None):

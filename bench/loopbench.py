@@ -6,7 +6,7 @@
 2. Two short open-loop runs of the top deck (pump off, gm windows shut) refine vint so the
    ring starts within a few MHz of 4 GHz, and time the first divided edge.
 3. The closed-loop run, from that start with the reference placed 200 ps ahead of the
-   divided clock, for at most 400 ns. Over its last 100 ns: frequency error, static phase
+   divided clock, for 250 ns (the architecture allows at most 400). Over its last 100 ns: frequency error, static phase
    error (fb against the PFD's delayed reference), reference spur from the output edges,
    supply power (quadrature generator and its loads included).
 Figures that need a lock (spur, power, phase error) are printed only when the loop held lock
@@ -141,9 +141,7 @@ def run(emit):
               loop_icp_target_ua=target * 1e6, loop_kvcop_ghz_v=kvcop / 1e9,
               loop_kvcoi_ghz_v=kvcoi / 1e9, loop_gmneg_us=gmneg * 1e6))
     # the ring starts from its running pattern (the VCO bench's), on the top's phase nets
-    ics = " ".join("v(xtop.ph%d)=%s" % (k, "{vdd}" if lvl else "0")
-                   for k, lvl in sorted(blk_vco.IC_RUN.items()))
-    ics += " " + loop.analog_ics(band, code, N, vint0)
+    ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0)
     # 2. open-loop refinement of vint: a step by the table's slope, then a secant step from
     # the two runs (the second start is not run again: its residual is the loop's to pull in)
     ol = open_loop(band, code, vint0, ics, "open0")

@@ -22,14 +22,13 @@ import spicerun as sr  # noqa: E402
 import loop  # noqa: E402
 
 ORDER = ["bias", "gm", "dtlf", "cp", "nonovl", "pfd", "lockwin", "div", "quad", "vco"]
-IC_RUN = {0: 0, 5: 1, 2: 0, 7: 1, 4: 1, 1: 0, 6: 1, 3: 0}
 
 
 def step(k, stop, band, vint_t, code):
     transistor = ORDER[:k]
     impl = {leaf: leaf + "_behav" for leaf in ORDER[k:]}
     vint0 = vint_t if "vco" in transistor else 0.35
-    ics = " ".join("v(xtop.ph%d)=%s" % (i, "{vdd}" if v else "0") for i, v in IC_RUN.items())
+    ics = loop.ring_ics()
     if set(transistor) & {"bias", "cp", "gm"}:
         ics += " " + loop.analog_ics(band, code, 16, vint0, impl=impl)
     # the first fb edge comes about 16 cycles after the reset release; place ref 200 ps ahead

@@ -15,7 +15,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 import loop  # noqa: E402
 
-IC_RUN = {0: 0, 5: 1, 2: 0, 7: 1, 4: 1, 1: 0, 6: 1, 3: 0}   # the ring's running pattern
 
 
 def main():
@@ -24,7 +23,7 @@ def main():
     ap.add_argument("--stop", type=float, default=20e-9)
     a = ap.parse_args()
     sr.corner_env(a.corner)
-    ics = " ".join("v(xtop.ph%d)=%s" % (k, "{vdd}" if v else "0") for k, v in IC_RUN.items())
+    ics = loop.ring_ics()
     ics += " " + loop.analog_ics(3, 6, 16, 0.36)
     step = 1.0 / (50 * 4e9)
     body = loop.deck(3, 6, 16, 0.36, t_ref0=1e-9, stop=a.stop, ics=ics, step=step)
