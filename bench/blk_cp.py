@@ -35,14 +35,11 @@ C12_NOM = 250e-15  # C1 + C2 of dtlf before cscale
 SPE_3SIGMA = 125e-12  # 3-sigma static phase error of the architecture's budget (fb early)
 # Transient options: trap as the project asks. With the bias, nonovl and pfd leaves in, ngspice
 # stalls ("timestep too small", at bias's pdb or nonovl's refb) under some settings and not
-# others, differently at each corner; the options below are tried in this fixed order and
-# the run that reaches its stop time is used (each run is still checked by sr.run):
-#   reltol 1e-4, chgtol 1e-16 and rshunt 1e14 (7 fA at 0.7 V; the pfd leaf's MOS capacitor
-#   makes the operating point singular without it); then the same with more Newton
-#   iterations; then the defaults with gmin 1e-14.
-TRAN_OPTIONS = (".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e14\n",
-                ".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e14 itl1=500 itl4=100\n",
-                ".option method=trap gmin=1e-14\n")
+# others, differently at each corner. Every transient deck runs under reltol 1e-4, chgtol
+# 1e-16 and rshunt 1e14 (7 fA at 0.7 V; the pfd leaf's MOS capacitor makes the operating
+# point singular without it); a convergence stop is then retried by sr.run down its fixed
+# ladder of smaller steps and the gear integration (design review L5).
+TRAN_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e14\n"
 notes = []
 
 
@@ -53,17 +50,9 @@ def have(leaf):
 
 
 def run_tran(name, body, stop, vectors):
-    """sr.run of a transient deck under the first of TRAN_OPTIONS that reaches its stop time."""
-    err = None
-    for i, opt in enumerate(TRAN_OPTIONS):
-        try:
-            res = sr.run(name, opt + body, stop=stop, vectors=vectors)
-            if i:
-                note("%s ran under transient option set %d" % (name, i + 1))
-            return res
-        except sr.SimError as e:
-            err = e
-    raise err
+    """sr.run of a transient deck under TRAN_OPTIONS; a convergence stop is retried by sr.run
+    down its fixed ladder (design review L5)."""
+    return sr.run(name, TRAN_OPTIONS + body, stop=stop, vectors=vectors, family="cp")
 
 
 def note(s):

@@ -67,20 +67,12 @@ def _stop(t):
 
 
 def _run(name, band, vint, vprop, tstop, step, ic=IC_RUN, vectors=("v(p0)",)):
-    """One run at a step of at most MAX_STEP; when ngspice stops on 'timestep too small'
-    (trap on BSIM-CMG, now and then at coarse steps) the run is repeated once at half the
-    step; a second failure raises sr.SimError."""
+    """One run at a step of at most MAX_STEP (a convergence stop is retried by sr.run down its
+    fixed ladder, design review L5)."""
     tstop = _stop(tstop)
     step = min(step, MAX_STEP)
-    try:
-        return sr.run(name, _deck(band, vint, vprop, tstop, step, ic), stop=tstop,
-                      vectors=list(vectors))
-    except sr.SimError:
-        log = os.path.join(os.environ["SIGNOFF_DIR"], name, name + ".log")
-        if not (os.path.exists(log) and "too small" in open(log).read()):
-            raise
-    return sr.run(name, _deck(band, vint, vprop, tstop, 0.5 * step, ic), stop=tstop,
-                  vectors=list(vectors))
+    return sr.run(name, _deck(band, vint, vprop, tstop, step, ic), stop=tstop,
+                  vectors=list(vectors), family="vco")
 
 
 def _window(d):

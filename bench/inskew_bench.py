@@ -50,6 +50,8 @@ def main():
         print("SIMULATION FAILED: %s" % e, file=sys.stderr)
         print("# simulation failed: %s" % e)
         sys.exit(1)
+    for name, label in sr.retries:
+        print("# retried: %s at rung '%s' (design review L5)" % (name, label))
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("# bench %s at %s: %.0f s wall, %.0f s CPU of ngspice" % (
         args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0, ru.ru_utime + ru.ru_stime))

@@ -29,31 +29,13 @@ LOCK_WIN = 250e-12          # lock window (design review DR5)
 STEP = 1.0 / (50 * F_OUT)   # 50 steps a cycle
 
 
-STEPS = (STEP, 0.8 * STEP, 0.6 * STEP)
-_first_step = [0]     # index into STEPS that this corner's runs start from
-
-
 def run_steps(name, make_body, stop, vectors, timeout=1800):
-    """sr.run of a loop deck at the largest step STEP; when ngspice stops on "timestep too
-    small" (BSIM-CMG at a sharp edge, seen at ff) the same deck runs again at 0.8 and then
-    0.6 of the step, in that fixed order, and the later runs of this bench start from the
-    step that worked (so the long closed-loop run is not first tried at a step that already
-    failed). Any other failure, or the third, raises."""
-    err = None
-    for k in range(_first_step[0], len(STEPS)):
-        step = STEPS[k]
-        try:
-            res = sr.run(name, make_body(step), stop=stop, vectors=vectors, timeout=timeout)
-            if k:
-                print("# %s ran at a largest step of %.1f ps (timestep too small at %.1f ps)"
-                      % (name, step * 1e12, STEP * 1e12))
-            _first_step[0] = k
-            return res
-        except sr.SimError as e:
-            if "too small" not in str(e):
-                raise
-            err = e
-    raise err
+    """sr.run of a loop deck at the largest step STEP. A convergence stop ("timestep too
+    small", seen at ff) is retried by sr.run down its fixed ladder (design review L5), and the
+    later runs of this bench start from the rung that worked (family "loop"), so the long
+    closed-loop run is not first tried at a step that already failed."""
+    return sr.run(name, make_body(STEP), stop=stop, vectors=vectors, timeout=timeout,
+                  family="loop")
 
 
 def choose_code(icp_by_code, gmneg, kvcop, n=N, fc=F_C):

@@ -82,7 +82,65 @@ _ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |"
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
 
 
-def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="", extra_ctl=""):
+# SPICE number with an optional scale suffix, as written on a .tran line
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?", re.I)
+_SCALE = dict(f=1e-15, p=1e-12, n=1e-9, u=1e-6, m=1e-3, k=1e3, meg=1e6, g=1e9, t=1e12)
+
+
+def spice_number(text):
+    """Float of a SPICE number such as '5p', '2.5e-12' or '1meg'; None for an expression."""
+    m = _NUM.match(text.strip())
+    if not m:
+        return None
+    return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+# The fixed order in which a run that stopped on convergence is tried again (design review
+# L5): smaller time steps first, then the gear integration, then gear with looser tolerances.
+# Each rung: (label, factor on the .tran step and largest step, extra option line).
+RETRY = (
+    ("as written", 1.0, ""),
+    ("step x 0.8", 0.8, ""),
+    ("step x 0.6", 0.6, ""),
+    ("step x 0.4", 0.4, ""),
+    ("step x 0.4, gear", 0.4, ".option method=gear"),
+    ("step x 0.4, gear, reltol 1e-3, itl4 100", 0.4,
+     ".option method=gear reltol=1e-3 chgtol=1e-16 itl4=100"),
+)
+# Failures that a smaller step or another integration may cure; anything else fails at once.
+_CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
+                          r"iteration limit|gmin stepping failed|source stepping failed|"
+                          r"transient stopped at|stopped before the end of its control block", re.I)
+# The rung that last worked for a family of runs (e.g. the loop bench's decks): later runs of
+# that family start there, so a long run is not first tried at a step that already failed.
+_first_rung = {}
+retries = []      # (run name, rung label) of every run that needed a retry, for the report
+
+
+def scaled_tran(body, factor):
+    """body with the step and the largest step of its .tran line multiplied by factor."""
+    if factor == 1.0:
+        return body
+
+    def fix(m):
+        words = m.group(2).split()
+        nums = [w for w in words if w.lower() != "uic"]
+        uic = [w for w in words if w.lower() == "uic"]
+        out = list(nums)
+        for i in (0, 3):                     # tstep and tmax (tstop, tstart unchanged)
+            if i < len(out):
+                v = spice_number(out[i])
+                if v is None:
+                    raise SimError("cannot scale the .tran line '%s'" % m.group(0).strip())
+                out[i] = "%.6g" % (v * factor)
+        return m.group(1) + " ".join(out + uic)
+
+    new, n = re.subn(r"^(\.tran\s+)(.*)$", fix, body, flags=re.M | re.I)
+    return new
+
+
+def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="", extra_ctl="",
+        family=None):
     """Simulate ``body`` (devices, sources and analyses, no .control) as run ``name``.
 
     stop:    the transient stop time; the run must reach it.
@@ -91,7 +149,36 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     data is a dict of numpy arrays (key 'time' and each vector) or {}.
     extra_ctl: control lines run after the analysis (their `name = value` output lands in
     meas too, e.g. `print all` after an operating point).
+
+    A run that stops on convergence (timestep too small, an aborted analysis, a transient
+    short of its stop time) is run again down the fixed ladder RETRY (design review L5); each
+    retry is printed as a comment line and recorded in ``retries``. family: runs that share a
+    ladder position (default: the run's name).
     """
+    fam = family or name
+    err = None
+    for k in range(_first_rung.get(fam, 0), len(RETRY)):
+        label, factor, opt = RETRY[k]
+        if k and ".tran" not in body.lower() and factor != 1.0:
+            continue                     # an .op or .dc deck: only the option rungs apply
+        try:
+            # the rung's option line follows the body's own, so it wins
+            res = _run_once(name, scaled_tran(body, factor) + ("\n" + opt if opt else ""), stop,
+                            vectors, timeout, extra_head, extra_ctl)
+        except SimError as e:
+            if not _CONVERGENCE.search(str(e)):
+                raise
+            err = e
+            continue
+        if k:
+            print("# %s: ran at rung '%s' of the retry ladder (%s)" % (name, label, err))
+            retries.append((name, label))
+        _first_rung[fam] = k
+        return res
+    raise err
+
+
+def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
     base = os.environ["SIGNOFF_DIR"]
     folder = os.path.join(base, name)
     os.makedirs(folder, exist_ok=True)
