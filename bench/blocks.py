@@ -1,4 +1,5 @@
-"""The blocks bench: every leaf loaded by its next stage, at this corner.
+"""The blocks bench: every leaf loaded by its next stage, at this corner, then the loop model
+fitted to these runs and the control logic run with it from reset at every N.
 
 VCO and quadrature generator (bench/blk_vco.py): the tuning table of every band, the range,
 band overlap and KVCO per band, KVCO_P, ring power, start-up from the latched state.
@@ -8,16 +9,34 @@ frequency just measured. PFD, lock window, non-overlap (bench/blk_pfd.py). Pump 
 real bias, pump, gm and filter connected. Bias and gm (bench/blk_gm.py): Gm,NEG, Gm,INT, the
 static phase error at nominal and over 16 fixed mismatch seeds.
 
+The model (model/): fitted to this run's figures and curves (model.fit), written to
+$SIGNOFF_DIR/fit.json; then the logic (rtl/, cocotb on Icarus, tests/logic/lock_runs.py) runs
+with it from reset at N = 12..18, with the static phase error of the worst mismatch seed
+(second review, case 3). From those runs: lock_us (the worst N), and with the band and pump
+code the logic chose at each N, the closed-loop bandwidth and peaking over N (bw_min_mhz,
+bw_max_mhz, peaking_db) and, per N, lock_us_nXX, bw_mhz_nXX, peaking_db_nXX, band_nXX,
+code_nXX, fc_mhz_nXX, fz_mhz_nXX, kpki_model_nXX (KVCO_P over the fitted curve's slope).
+
 Figures combined here from this run's measurements:
-  icp_reff_v = Icp(code 0) x 2 / Gm,NEG      (design review DR4: constant over corners)
-  fz_mhz     = KVCO_I a / (2 pi T KVCO_P)     (from f_z = KVCO_I Gm,INT / (4 pi C3 KVCO_P)
-                                               with the measured a = (T/2) Gm,INT / C3)
+  r_eff_kohm  = T / (C12 (1 - k1)), k1 measured (design review DR12), C12 from lf_q_ratio
+  icp_reff_v  = Icp(code 0) x R_eff            (design review DR4: constant over corners)
+  icp_reff_gm_v = Icp(code 0) x 2 / Gm,NEG     (the earlier reading, for DR12's comparison)
+  fz_mhz      = KVCO_I a / (2 pi T KVCO_P)     (the architecture's f_z with a = (T/2) Gm,INT / C3)
+  spe_ps, spe_max_ps: gm's static phase error (nominal, worst of 16 seeds) at the pump
+              current of the code the logic chose at N = 16: blk_gm's figures at 39 uA
+              scaled by 39 uA / Icp(code)
 """
+import json
 import math
 import numbers
+import os
+import sys
+
+import spicerun as sr
 
 T_REF = 4e-9
 DIV_RATIOS = (1.1, 1.2, 1.3)
+LOCK_RUN_US = 14.0     # each lock run: reset, write of N, then this long (limit 10 us)
 
 
 def numeric(d):
@@ -26,7 +45,6 @@ def numeric(d):
 
 def plot_tuning(table):
     """Tuning curves of the eight bands, from this run's table, into $SIGNOFF_DIR."""
-    import os
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -45,12 +63,97 @@ def plot_tuning(table):
     plt.close(fig)
 
 
+def rtl_lock_runs(fit_path, q_os, ns=range(12, 19)):
+    """The logic from reset with the model at each N (tests/logic/lock_runs.py). Returns
+    {N: dict(lock_us, band, code, trim_d, vint, f_hz)}; raises when the run cannot be made."""
+    sys.path.insert(0, os.path.join(sr.ROOT, "tests", "logic"))
+    import run as logic_run
+    build = os.path.join(os.environ["SIGNOFF_DIR"], "logic")
+    os.makedirs(build, exist_ok=True)
+    out = os.path.join(build, "lock_runs.json")
+    if os.path.exists(out):
+        os.remove(out)
+    cases = logic_run.run("lock_runs", build, env=dict(
+        INSKEW_FIT=fit_path, INSKEW_OUT=out, INSKEW_QOS="%.6e" % q_os,
+        INSKEW_NS=",".join(str(n) for n in ns), INSKEW_RUN_US=str(LOCK_RUN_US)))
+    if not all(ok for _, ok in cases) or not os.path.exists(out):
+        raise RuntimeError("the lock runs failed (log %s)" % build)
+    with open(out) as f:
+        return {int(k): v for k, v in json.load(f).items()}
+
+
+def model_figures(data, gm, cp, emit):
+    """Fit the model to this run, run the logic with it at every N, print the loop's figures.
+    Returns the logic's runs ({N: dict}) or None."""
+    sys.path.insert(0, sr.ROOT)
+    from model import fit as F
+    from model import figures as MF
+    try:
+        p = F.fit(data)
+    except F.FitError as e:
+        print("# model not fitted: %s; its figures are not printed" % e)
+        return None
+    fit_path = os.path.join(os.environ["SIGNOFF_DIR"], "fit.json")
+    p.to_json(fit_path, header="fitted by bench/blocks.py at corner %s" % os.environ["SIGNOFF_CORNER"])
+    print("# model fitted (%s for gm), written to %s" % (p.d["gm_iv_source"], fit_path))
+    emit(dict(r_eff_kohm=p.r_eff() / 1e3, model_c12_ff=p.c12 * 1e15,
+              model_q_gain_up=p.q_gain_up, model_q_gain_dn=p.q_gain_dn))
+    # gm's offset in the worst seed as charge a cycle (blk_gm states spe at its ICP)
+    spe39 = gm.get("spe_max_ps_plan39")
+    q_os = spe39 * 1e-12 * 39e-6 if spe39 is not None else 0.0
+    if spe39 is None:
+        print("# no worst-seed static phase error measured: the lock runs use none")
+    try:
+        runs = rtl_lock_runs(fit_path, q_os)
+    except Exception as e:      # a build or simulation that failed: no lock figure
+        print("# logic lock runs failed: %s" % e)
+        return None
+    figs, bws, pks, locks = {}, [], [], []
+    all_in = True
+    for n, r in sorted(runs.items()):
+        figs["band_n%d" % n] = r["band"]
+        figs["code_n%d" % n] = r["code"]
+        figs["trim_d_n%d" % n] = r["trim_d"]
+        if r["lock_us"] is not None:
+            figs["lock_us_n%d" % n] = r["lock_us"]
+            locks.append(r["lock_us"])
+        else:
+            all_in = False
+            print("# N = %d: the logic never held lock" % n)
+        dyn = p.dynamics(n, r["band"], r["code"])
+        if dyn is None or dyn["bw"] is None or not dyn["stable"]:
+            all_in = False
+            print("# N = %d: band %d cannot lock N x fref inside vint's limits, or the loop is "
+                  "unstable" % (n, r["band"]))
+            continue
+        figs["bw_mhz_n%d" % n] = dyn["bw"] / 1e6
+        figs["peaking_db_n%d" % n] = dyn["peaking"]
+        figs["fc_mhz_n%d" % n] = dyn["fc"] / 1e6
+        figs["fz_mhz_n%d" % n] = dyn["fz"] / 1e6
+        figs["kpki_model_n%d" % n] = dyn["ratio"]
+        figs["vint_lock_n%d" % n] = dyn["vint"]
+        bws.append(dyn["bw"])
+        pks.append(dyn["peaking"])
+    emit(figs)
+    if all_in and len(bws) == len(runs):
+        emit(dict(bw_min_mhz=min(bws) / 1e6, bw_max_mhz=max(bws) / 1e6, peaking_db=max(pks),
+                  bw_spread=max(bws) / min(bws)))
+    if all_in and len(locks) == len(runs):
+        emit(dict(lock_us=max(locks)))
+    dt = MF.trim_target(p)
+    if dt is not None:
+        print("# trim target that centres this corner's bandwidth: D_T = %.1f" % dt)
+    return runs
+
+
 def run(emit):
     import blk_vco
     import blk_div
     import blk_pfd
     import blk_cp
     import blk_gm
+
+    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
 
     # ring and quadrature generator
     table = blk_vco.tuning()
@@ -63,6 +166,8 @@ def run(emit):
         vco["start_ns"] = s
     emit(numeric(vco))
     plot_tuning(table)
+    data["table"] = table
+    data.update(numeric(vco))
 
     # divider, against the ring's highest frequency of this corner
     if "fmax_ghz" in vco:
@@ -74,38 +179,59 @@ def run(emit):
         print("# div_fmax_ratio: not measured (no ring top frequency)")
 
     # phase detector, lock window, non-overlap
-    emit(numeric(blk_pfd.measure()))
+    pfd = blk_pfd.measure()
+    emit(numeric(pfd))
+    data.update(numeric(pfd))
 
     # bias and gm; blk_gm states its static phase errors for the plan's 39 uA of pump
     # current (its spe figures, renamed here); the ones judged are rescaled below to the pump
-    # current that this corner's loop uses
-    gm = numeric(blk_gm.measure())
-    plan = {k + "_plan39": gm.pop(k) for k in ("spe_ps", "spe_max_ps", "spe_sigma_ps") if k in gm}
+    # current of the code the logic chose at N = 16
+    gm_all = blk_gm.measure()
+    gm = numeric(gm_all)
+    plan = {k + "_plan39": gm.pop(k) for k in list(gm) if k.startswith("spe_")}
     emit(gm)
     emit(plan)
+    data.update(gm)
+    if gm_all.get("iv"):
+        data["iv"] = gm_all["iv"]
 
     # pump and filter
-    cp = numeric(blk_cp.run_all())
+    cp_all = blk_cp.run_all()
+    cp = numeric(cp_all)
     emit(cp)
+    data.update(cp)
+    if cp_all.get("q_width"):
+        data["q_width"] = cp_all["q_width"]
 
     derived = {}
     if "icp_ua_c0" in cp and gm.get("gmneg_us"):
-        derived["icp_reff_v"] = cp["icp_ua_c0"] * 2 / gm["gmneg_us"]
+        derived["icp_reff_gm_v"] = cp["icp_ua_c0"] * 2 / gm["gmneg_us"]
     band = vco.get("settle4_band")
     if band is not None and "lf_a" in cp and vco.get("kvcop_ghz_v"):
         kvi = vco.get("kvco_b%d" % int(band))
         if kvi:
             derived["fz_mhz"] = kvi * cp["lf_a"] / (2 * math.pi * T_REF * vco["kvcop_ghz_v"]) / 1e6
-    # static phase error (design review DR5; second review, case 3) with the pump current of
-    # the code the loop takes for f_c = 6.6 MHz at this corner (as the loop bench chooses it):
-    # spe = (T/2) I_neg(x0) / Icp, so blk_gm's figures scale by 39 uA / Icp(code)
-    icp = {k: cp["icp_ua_c%d" % k] * 1e-6 for k in range(16) if cp.get("icp_ua_c%d" % k)}
-    if icp and gm.get("gmneg_us") and vco.get("kvcop_ghz_v"):
-        import loopbench
-        code, _ = loopbench.choose_code(icp, gm["gmneg_us"] * 1e-6, vco["kvcop_ghz_v"] * 1e9)
-        derived["spe_code"] = code
-        derived["spe_icp_ua"] = icp[code] * 1e6
-        for k in ("spe_ps", "spe_max_ps", "spe_sigma_ps"):
-            if k + "_plan39" in plan:
-                derived[k] = plan[k + "_plan39"] * blk_gm.ICP / icp[code]
     emit(derived)
+
+    # the model and the logic at every N
+    runs = model_figures(data, plan, cp, emit)
+    extra = {}
+    if "icp_ua_c0" in cp and "lf_k1" in cp and "lf_q_ratio" in cp:
+        sys.path.insert(0, sr.ROOT)
+        from model import fit as F
+        c1, c2, _ = F.dtlf_caps()
+        c12 = (c1 + c2) * sr.param("cscale") / cp["lf_q_ratio"]
+        k1 = cp.get("lf_k1_10mv", cp["lf_k1"])
+        extra["icp_reff_v"] = cp["icp_ua_c0"] * 1e-6 * T_REF / (c12 * (1 - k1))
+    # static phase error (design review DR5; second review, case 3) at the pump current of
+    # the code the logic chose at N = 16: spe = (T/2) I_neg(x0) / Icp, so blk_gm's figures
+    # scale by 39 uA / Icp(code)
+    if runs and 16 in runs:
+        code = runs[16]["code"]
+        icp = cp.get("icp_ua_c%d" % code)
+        if icp:
+            extra["spe_code"] = code
+            extra["spe_icp_ua"] = icp
+            for k, v in plan.items():
+                extra[k[:-len("_plan39")]] = v * blk_gm.ICP / (icp * 1e-6)
+    emit(extra)

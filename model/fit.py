@@ -23,7 +23,6 @@ the benches' figure names) and returns Params:
                         loop's pump code (second review, case 3)
 """
 import json
-import math
 import os
 import re
 
@@ -150,7 +149,8 @@ class Params:
 
     @classmethod
     def from_json(cls, path):
-        d = json.load(open(path))
+        with open(path) as f:
+            d = json.load(f)
         d.pop("_generated", None)
         return cls(d)
 

@@ -253,7 +253,7 @@ class Loop:
     keeps early and late (the lock window's flags) and the analog state readable.
     """
 
-    def __init__(self, p, vint=None, vprop=None, phase_cycles=0.0, spe=0.0):
+    def __init__(self, p, vint=None, vprop=None, phase_cycles=0.0, q_os=0.0):
         self.p = p
         self.vref = p.vdd / 2
         self.vint = p.levels["vmid"] if vint is None else vint
@@ -268,22 +268,25 @@ class Loop:
         self.t0 = 0.0                     # absolute time of this tick's start
         self.ref_level = 0
         self.sw_until = -1.0              # absolute end of a SW phase begun by a falling ref
-        self.spe = spe                    # static phase error from gm's offset (R2-3), s
+        self.q_os = q_os                  # charge a REF phase that gm's offset takes from vx
+                                          # (R2-3): the pump replaces it, so e settles at
+                                          # q_os / Icp
         self.errors = []                  # (time of fb edge, fb - refd) per compared pair
         self.last_refd = None
         self.fb_times = []
+        self.drift_hz = 0.0               # added to the ring's frequency: a drift after lock (L4)
 
     # ---- the analog pieces
     def freq(self, band, vint, vprop):
         """f = f_band(vint) + KVCO_P(band) (vprop - vref), from the fitted curves (Hz)."""
-        return self.p.f_band(band, vint) + self.p.kvco_p(band) * (vprop - self.vref)
+        return (self.p.f_band(band, vint) + self.p.kvco_p(band) * (vprop - self.vref)
+                + self.drift_hz)
 
-    def _gm(self, vp, code):
+    def _gm(self, vp):
         """(current out of vx, current into vint) in the REF phase, from gm's measured
-        large-signal curve, with the static offset of R2-3 as an extra current out of vx:
-        the charge Icp x spe a cycle, which the pump must replace, so e settles at spe."""
-        i_os = self.p.icp(code) * self.spe / self.p.phr_width
-        return self.p.i_neg(vp) + i_os, self.p.i_int(vp)
+        large-signal curve, with gm's offset (R2-3) as an extra current out of vx that takes
+        q_os a cycle, which the pump must replace, so e settles at q_os / Icp."""
+        return self.p.i_neg(vp) + self.q_os / self.p.phr_width, self.p.i_int(vp)
 
     def _pfd_reset(self, t):
         """Both flip-flops set: reset; the pulse that ran longer sets the lock window's flag."""
@@ -364,7 +367,7 @@ class Loop:
             i_pump = (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
             vp = self.vprop - self.vref
             if in_phr and not ctl.preset:
-                i_neg, i_int = self._gm(vp, ctl.code)
+                i_neg, i_int = self._gm(vp)
             else:
                 i_neg, i_int = 0.0, 0.0
             dt = nxt - t

@@ -110,7 +110,7 @@ class TestSecondOrder(unittest.TestCase):
         p = self.p
         v, ki, kp = p.lock_point(N, BAND)
         icp = p.icp(CODE)
-        vp, vi, e = 0.0, 0.0, 100e-12
+        vp, e = 0.0, 100e-12
         vp1 = L.vp_next(vp, e, p.k1, icp, p.c12)
         self.assertAlmostEqual(vp1, icp * e / p.c12)
         self.assertAlmostEqual(L.vi_next(0.0, vp1, p.a), p.a * vp1)
@@ -180,7 +180,7 @@ class TestLimits(unittest.TestCase):
     def test_reference_stopped_high_integrates_until_hold(self):
         """Reference stuck high: the REF phase stays open and gm integrates; hold shuts it."""
         p = self.p
-        m, ctl = start_loop(p, 0.0, spe=0.0)
+        m, ctl = start_loop(p, 0.0)
         for _ in range(50):
             m.tick(ctl)
         m.vprop += 0.02                    # an offset on vprop, as gm's offset would leave
@@ -198,7 +198,7 @@ class TestLimits(unittest.TestCase):
     def test_static_offset_sets_the_static_phase_error(self):
         """A gm offset worth 150 ps of pump charge leaves the loop locked 150 ps late (R2-3)."""
         p = self.p
-        m, ctl = start_loop(p, 0.0, spe=150e-12)
+        m, ctl = start_loop(p, 0.0, q_os=p.icp(CODE) * 150e-12)
         for _ in range(3000):
             m.tick(ctl)
         e = np.array([x[1] for x in m.errors[-20:]])

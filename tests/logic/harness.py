@@ -1,0 +1,187 @@
+"""The loop model in the loop of the control logic, for cocotb on Icarus.
+
+LoopHarness drives ctrl's clk_ref from the model's own 4 ns tick and its clk_div from the
+model's ring phase: at each tick it reads what ctrl drives into the analog top (band, code,
+n, div_rstb, cp_en, hold, preset, vsel), steps model.loop.Loop one reference period with
+them, and schedules clk_div's rising edges at the times the model gives, each shifted by a
+fixed skew and a jitter drawn from a seeded generator (design review DR1: the divided clock
+never lines up with the reference exactly). The lock window's early and late follow the
+model's PFD. The reference can be stopped high or low and started again (design review DR2,
+DR15): the model still ticks, ctrl's clk_ref does not.
+
+Everything is seeded: the same case gives the same run.
+"""
+import random
+
+import os as _os
+import sys as _sys
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+_sys.path.insert(0, _os.path.dirname(_os.path.dirname(_os.path.dirname(_os.path.abspath(__file__)))))
+from model import loop as L
+
+T_PS = 4000            # reference period, ps (timescale 1 ps)
+
+
+class LoopHarness:
+    def __init__(self, dut, params, seed=1, skew_ps=137.0, jitter_ps=5.0, q_os=0.0,
+                 vint=None, trace=False):
+        self.dut = dut
+        self.p = params
+        self.model = L.Loop(params, vint=vint, q_os=q_os)
+        self.rng = random.Random(seed)
+        self.skew_ps = skew_ps
+        self.jitter_ps = jitter_ps
+        self.ref = "run"           # 'run', 'high' or 'low'
+        self.ticks = 0
+        self.trace = trace
+        self.log = []              # per tick: (tick, band, code, n, flags, vint, f, lock)
+        self.fb_count = 0
+        self.drift = 0.0           # added to the ring's frequency (Hz): the case of L4
+        self.ctl = L.Controls()
+        self.unknown = 0
+        self._task = None
+
+    # ---- what ctrl drives
+    def read_controls(self):
+        """ctrl's outputs now. An output that is not 0 or 1 (X or Z: ctrl never reset) counts
+        as its safe level: divider reset, pump off, hold and preset on, and is counted in
+        self.unknown (a case may require it to stay zero after reset)."""
+        d = self.dut
+        c = self.ctl
+
+        def val(sig, safe):
+            v = sig.value
+            if not v.is_resolvable:
+                self.unknown += 1
+                return safe
+            return int(v)
+        c.band = val(d.band, 0)
+        c.code = val(d.code, 0)
+        c.n = max(val(d.n, 16), 1)
+        c.div_rstb = val(d.div_rstb, 0)
+        c.cp_en = val(d.cp_en, 0)
+        c.hold = val(d.hold, 1)
+        c.preset = val(d.preset, 1)
+        c.vsel = val(d.vsel, 0)
+        return c
+
+    def start(self):
+        d = self.dut
+        d.clk_ref.value = 0
+        d.clk_div.value = 0
+        d.early.value = 0
+        d.late.value = 0
+        self._task = cocotb.start_soon(self._run())
+
+    async def _pulse(self, times_ps, high_ps):
+        """clk_div rising edges at the given offsets (ps) from now, each high for high_ps."""
+        now = 0.0
+        for t in times_ps:
+            wait = int(round(t - now))
+            if wait > 0:
+                await Timer(wait, unit="ps")
+            now += max(wait, 0)
+            self.dut.clk_div.value = 1
+            self.fb_count += 1
+            await Timer(int(high_ps), unit="ps")
+            now += int(high_ps)
+            self.dut.clk_div.value = 0
+
+    async def _flags(self, early, late):
+        await Timer(1000, unit="ps")        # lockwin's flags settle about 340 ps after refd
+        self.dut.early.value = int(early)
+        self.dut.late.value = int(late)
+
+    async def _run(self):
+        d = self.dut
+        while True:
+            ctl = self.read_controls()
+            ref = self.ref
+            if ref == "run":
+                d.clk_ref.value = 1
+            elif ref == "high":
+                d.clk_ref.value = 1
+            else:
+                d.clk_ref.value = 0
+            self.model.drift_hz = self.drift
+            edges = self.model.tick(ctl, ref)
+            f = self.model.frequency(ctl)
+            if edges:
+                # skew and jitter of the divided clock as it reaches ctrl (DR1)
+                times = sorted(max(1.0, e * 1e12 + self.skew_ps + self.rng.gauss(0.0, self.jitter_ps))
+                               for e in edges)
+                high = max(200.0, min(0.45e12 * ctl.n / max(f, 1e8), 2000.0))
+                # the high time stays under half the divided period, so a tick's first edge
+                # never lands before the last tick's fall
+                cocotb.start_soon(self._pulse(times, high))
+            cocotb.start_soon(self._flags(self.model.early, self.model.late))
+            self.ticks += 1
+            if self.trace:
+                self.log.append((self.ticks, ctl.band, ctl.code, ctl.n, ctl.preset, ctl.hold,
+                                 self.model.vint, f, int(d.lock.value)))
+            await Timer(T_PS // 2, unit="ps")
+            if ref == "run":
+                d.clk_ref.value = 0
+            await Timer(T_PS - T_PS // 2, unit="ps")
+
+    # ---- the register bus, synchronous to clk_ref
+    async def write(self, addr, data):
+        d = self.dut
+        await RisingEdge(d.clk_ref)
+        await Timer(500, unit="ps")
+        d.addr.value = addr
+        d.wdata.value = data
+        d.we.value = 1
+        await RisingEdge(d.clk_ref)
+        await Timer(500, unit="ps")
+        d.we.value = 0
+
+    async def read(self, addr):
+        d = self.dut
+        await RisingEdge(d.clk_ref)
+        await Timer(500, unit="ps")
+        d.addr.value = addr
+        d.we.value = 0
+        await RisingEdge(d.clk_ref)
+        await Timer(500, unit="ps")
+        return int(d.rdata.value)
+
+    async def reset(self, cycles=4, after=4):
+        """rst_n low for `cycles` reference periods, then `after` more periods for ctrl's
+        reset synchronisers to release (a bus write before that is not taken)."""
+        d = self.dut
+        d.rst_n.value = 0
+        d.we.value = 0
+        d.addr.value = 0
+        d.wdata.value = 0
+        await Timer(cycles * T_PS, unit="ps")
+        d.rst_n.value = 1
+        await Timer(after * T_PS, unit="ps")
+
+    async def ticks_for(self, n):
+        """Wait n model ticks (reference periods), whether the reference runs or not."""
+        await Timer(n * T_PS, unit="ps")
+
+    async def wait_lock(self, max_us, hold_us=0.0):
+        """Time (us, from now) of the last rise of lock that stays high to the end of max_us,
+        having stayed high at least hold_us; None if lock is low at the end. Polled once a
+        reference period (the flag changes on clk_ref)."""
+        d = self.dut
+        n = int(max_us * 1e6 / T_PS)
+        last_rise, prev = None, int(d.lock.value)
+        for k in range(n):
+            await Timer(T_PS, unit="ps")
+            v = int(d.lock.value)
+            if v and not prev:
+                last_rise = (k + 1) * T_PS * 1e-6
+            prev = v
+        if not prev:
+            return None
+        if last_rise is None:
+            last_rise = 0.0
+        if max_us - last_rise < hold_us:
+            return None
+        return last_rise
