@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks check deps pending clean time-top
+.PHONY: all loop blocks model logic lint test-model check deps pending clean time-top
 
 all: loop
 
@@ -22,9 +22,29 @@ blocks:
 	@png=build/signoff/inskew.sim.blocks/spec/blocks/$(CORNER)/tuning.png; \
 	  if [ -f $$png ]; then cp $$png docs/tuning_$(CORNER).png; echo "plot: docs/tuning_$(CORNER).png"; fi
 
+# The loop model fitted to this corner's block runs: bandwidth, peaking, k1, f_z and lock
+# time for each N (the logic with the model), then the comparison with the transistor loop;
+# writes the fit to tests/cases/fit_$(CORNER).json (the logic bench reads fit_tt and fit_ss).
+model:
+	$(PY) bench/inskew_bench.py model --corner $(CORNER) --dir build/model/$(CORNER)
+
+# The logic bench: ctrl in Icarus (cocotb) with the loop model in the loop.
+logic:
+	$(PY) tests/logic/logic_bench.py
+
+# The logic read by Verilator's lint (every warning) and by Yosys (read_slang, synth).
+lint:
+	verilator --lint-only -Wall -Irtl --top-module ctrl rtl/*.sv
+	yosys -q -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert" >/dev/null
+
+# The model's own tests (step response against the closed form, its limits).
+test-model:
+	$(PY) -m unittest discover -s tests/model
+
 # The whole sign-off: every bench at every corner and every planted fault. Only a last line
 # of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
-check: deps
+# The model's tests and the logic's lint run first.
+check: deps test-model lint
 	@echo "== open items (signoff/pending) =="; cat signoff/pending; echo "=="
 	@mkdir -p build
 	signoff run $(CFG) 2>&1 | tee build/check.log; status=$${PIPESTATUS[0]}; \
@@ -34,7 +54,10 @@ check: deps
 deps:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the project's sign-off tool"; exit 1; }
-	$(PY) -c "import numpy, matplotlib" 2>/dev/null || $(PY) -m pip install --quiet --no-cache-dir numpy matplotlib
+	@command -v iverilog >/dev/null || { echo "iverilog is missing"; exit 1; }
+	@command -v verilator >/dev/null || { echo "verilator is missing"; exit 1; }
+	@command -v yosys >/dev/null || { echo "yosys is missing"; exit 1; }
+	$(PY) -c "import numpy, matplotlib, cocotb" 2>/dev/null || $(PY) -m pip install --quiet --no-cache-dir numpy matplotlib cocotb==2.0.1
 
 # A 20 ns run of the whole top deck, timed (design review DR9: what sets the loop's length).
 time-top:

@@ -1,25 +1,35 @@
 """The loop bench: the whole Inskew loop on transistors at N = 16 (4 GHz).
 
-1. From this corner's own VCO and pump runs: the band and vint for 4 GHz, and the pump code
-   whose current gives f_c = 6.6 MHz (the trim's target, Inskew architecture, "Loop equations
-   and numbers"): Icp = pi N f_c Gm,NEG / KVCO_P, since R_eff = 2 / Gm,NEG.
+1. This corner's block runs (VCO tuning, PFD and phases, gm, pump and filter), the loop model
+   fitted to them (model/fit.py), and the logic run with that model from reset at N = 16
+   (tests/logic/lock_runs.py): the band and pump code it chooses are the loop's, as after
+   the product's own band search and trim.
 2. Two short open-loop runs of the top deck (pump off, gm windows shut) refine vint so the
-   ring starts within a few MHz of 4 GHz, and time the first divided edge.
+   ring starts within a few MHz of 4 GHz; a third measures the open-loop frequency the loop
+   starts from and times the first divided edge.
 3. The closed-loop run, from that start with the reference placed 200 ps ahead of the
-   divided clock, for 250 ns (the architecture allows at most 400). Over its last 100 ns: frequency error, static phase
-   error (fb against the PFD's delayed reference), reference spur from the output edges,
-   supply power (quadrature generator and its loads included).
-Figures that need a lock (spur, power, phase error) are printed only when the loop held lock
-over the last 100 ns: every fb edge within the lock window (250 ps) of the delayed reference.
+   divided clock, for 250 ns (the architecture allows at most 400). Over its last 100 ns:
+   frequency error, static phase error (fb against the PFD's delayed reference), reference
+   spur from the output edges, supply power (quadrature generator and its loads included).
+   Figures that need a lock (spur, power, phase error) are printed only when the loop held
+   lock over the last 100 ns: every fb edge within the lock window (250 ps) of the delayed
+   reference.
+4. The model from the same start (same N, band, code, vprop and first phase error, and the
+   transistor run's measured open-loop frequency, design review DR14): model_err_pct, the
+   larger of the worst-cycle difference of e[n] over the run as a share of the first error
+   and the difference of the times to settle within 10 % as a share of the transistor's;
+   both start frequencies (start_f_tr_ghz, start_f_model_ghz: the model's curve at the
+   transistor run's vint).
 """
 import os
+import sys
+
 import numpy as np
 import spicerun as sr
 import loop
 
 N = 16
 F_OUT = N * loop.FREF
-F_C = 6.6e6                 # trim target crossover (architecture)
 PHASE_ERR0 = 200e-12        # the starting phase error (fb late)
 STOP = 250e-9               # at most 400 ns of loop (architecture, bench time): lock settles
                             # within about 100 ns at every corner, so 250 ns leaves a 100 ns window
@@ -36,14 +46,6 @@ def run_steps(name, make_body, stop, vectors, timeout=1800):
     closed-loop run is not first tried at a step that already failed."""
     return sr.run(name, make_body(STEP), stop=stop, vectors=vectors, timeout=timeout,
                   family="loop")
-
-
-def choose_code(icp_by_code, gmneg, kvcop, n=N, fc=F_C):
-    """The pump code whose current is nearest pi N f_c Gm,NEG / KVCO_P (in log)."""
-    target = np.pi * n * fc * gmneg / kvcop
-    codes = sorted(icp_by_code)
-    best = min(codes, key=lambda c: abs(np.log(icp_by_code[c] / target)))
-    return best, target
 
 
 def open_loop(band, code, vint0, ics, name):
@@ -68,12 +70,15 @@ def open_loop(band, code, vint0, ics, name):
     return f, tf[0], tr[0] - 1e-9
 
 
-def plot(t, err_t, err, vint, vprop, path, corner):
+def plot(t, err_t, err, vint, vprop, path, corner, model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    ax[0].plot(err_t * 1e9, err * 1e12, ".-", ms=3)
+    ax[0].plot(err_t * 1e9, err * 1e12, ".-", ms=3, label="transistors")
+    if model is not None:
+        ax[0].plot(model[0] * 1e9, model[1] * 1e12, "-", lw=1, label="model")
+        ax[0].legend(fontsize=8)
     ax[0].axhspan(-LOCK_WIN * 1e12, LOCK_WIN * 1e12, color="0.9")
     ax[0].set_ylabel("fb - refd (ps)")
     ax[0].set_title("Inskew transistor loop, N = 16, corner %s" % corner, fontsize=10)
@@ -87,45 +92,78 @@ def plot(t, err_t, err, vint, vprop, path, corner):
     plt.close(fig)
 
 
-def local_slope(row, v):
-    """d f / d vint (Hz/V) of one band's table (GHz) at v, from its two nearest points."""
-    pts = sorted(row.items())
-    if len(pts) < 2:
-        return None
-    i = max(1, min(len(pts) - 1, int(np.searchsorted([p[0] for p in pts], v))))
-    (v1, f1), (v2, f2) = pts[i - 1], pts[i]
-    return (f2 - f1) / (v2 - v1) * 1e9
-
-
-def run(emit):
+def fit_data():
+    """This corner's runs that the model's fit needs (the blocks bench's, less what the loop
+    does not use: the divider, the start-up, the mismatch seeds, the pump's leak)."""
     import blk_vco
     import blk_cp
     import blk_gm
-    corner = os.environ["SIGNOFF_CORNER"]
-    # 1. this corner's VCO, pump and gm runs
+    import blk_pfd
+    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
     table = blk_vco.tuning()
-    vfig = blk_vco.figures(table)
-    if "settle4_band" not in vfig or "kvcop_ghz_v" not in vfig:
-        print("# no band reaches %.2f GHz, or no KVCO_P: loop not run" % (F_OUT / 1e9))
+    data["table"] = table
+    data.update({k: v for k, v in blk_vco.figures(table).items() if isinstance(v, (int, float))})
+    data.update(blk_pfd.measure())
+    data.update(blk_gm.window_run())
+    if hasattr(blk_gm, "iv_run"):
+        data["iv"] = blk_gm.iv_run()
+    data.update(blk_cp.pump_dc())
+    data.update(blk_cp.lf_transfer())
+    return data
+
+
+def model_run(p, band, code, f_open, e0, stop, q_os=0.0):
+    """The model from the transistor run's start: same N, band, code, vprop at vref, the first
+    phase error e0, and the ring at the transistor run's measured open-loop frequency f_open
+    (design review DR14): (fb edge times from the first, errors)."""
+    sys.path.insert(0, sr.ROOT)
+    from model import loop as ML
+    v = p.vint_for(band, f_open)
+    if v is None:
+        return None
+    m = ML.Loop(p, vint=v, q_os=q_os)
+    ctl = ML.Controls(band=band, code=code, n=N)
+    m.div_run = True
+    m.next_fb = float(N)
+    m.phi = N - m.frequency(ctl) * (p.pfd_delay + e0)
+    for _ in range(int(stop / loop.TREF)):
+        m.tick(ctl)
+    t = np.array([x[0] for x in m.errors])
+    e = np.array([x[1] for x in m.errors])
+    return t - t[0], e
+
+
+def run(emit):
+    import blocks
+    sys.path.insert(0, sr.ROOT)
+    from model import fit as F
+    from model import figures as MF
+    corner = os.environ["SIGNOFF_CORNER"]
+    # 1. this corner's block runs, the model fitted to them, and the logic's choice of band
+    # and pump code at N = 16 with that model (band search and trim, as in the product)
+    data = fit_data()
+    try:
+        p = F.fit(data)
+    except F.FitError as e:
+        print("# model not fitted: %s: loop not run" % e)
         return
-    band, vint0 = int(vfig["settle4_band"]), vfig["settle4_vint"]
-    kvcop = vfig["kvcop_ghz_v"] * 1e9
-    kvcoi = local_slope(table[band], vint0)
-    pump = blk_cp.pump_dc()
-    icp = {k: pump["icp_ua_c%d" % k] * 1e-6 for k in range(16) if pump.get("icp_ua_c%d" % k)}
-    gmneg = blk_gm.window_run().get("gmneg_us")
-    if not kvcoi or not icp or gmneg is None:
-        print("# VCO, pump or gm runs gave no gain: loop not run")
+    fit_path = os.path.join(os.environ["SIGNOFF_DIR"], "fit.json")
+    p.to_json(fit_path, header="fitted by bench/loopbench.py at corner %s" % corner)
+    runs = blocks.rtl_lock_runs(fit_path, 0.0, ns=[N])
+    band, code = int(runs[N]["band"]), int(runs[N]["code"])
+    lp = p.lock_point(N, band)
+    if lp is None:
+        print("# band %d chosen by the logic cannot reach %.2f GHz in the model: loop not run"
+              % (band, F_OUT / 1e9))
         return
-    gmneg *= 1e-6
-    code, target = choose_code(icp, gmneg, kvcop)
-    emit(dict(loop_band=band, loop_code=code, loop_icp_ua=icp[code] * 1e6,
-              loop_icp_target_ua=target * 1e6, loop_kvcop_ghz_v=kvcop / 1e9,
-              loop_kvcoi_ghz_v=kvcoi / 1e9, loop_gmneg_us=gmneg * 1e6))
+    vint0, kvcoi, kvcop = lp
+    icp = p.icp(code)
+    emit(dict(loop_band=band, loop_code=code, loop_icp_ua=icp * 1e6, loop_kvcop_ghz_v=kvcop / 1e9,
+              loop_kvcoi_ghz_v=kvcoi / 1e9, loop_r_eff_kohm=p.r_eff() / 1e3))
     # the ring starts from its running pattern (the VCO bench's), on the top's phase nets
     ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0)
-    # 2. open-loop refinement of vint: a step by the table's slope, then a secant step from
-    # the two runs (the second start is not run again: its residual is the loop's to pull in)
+    # 2. open-loop refinement of vint: a step by the fitted slope, then a secant step from
+    # the two runs; a third run measures the open-loop frequency the loop starts from
     ol = open_loop(band, code, vint0, ics, "open0")
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
@@ -136,12 +174,18 @@ def run(emit):
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
         return
-    f, t_fb1, pfd_delay = ol
-    open_ppm = (f / F_OUT - 1) * 1e6
-    if f != f_a:
-        vint0 += (F_OUT - f) * (vint0 - vint_a) / (f - f_a)
-    emit(dict(loop_vint0_v=vint0, loop_open_ppm=open_ppm,
-              pfd_delay_ps=pfd_delay * 1e12))
+    f_b = ol[0]
+    if f_b != f_a:
+        vint0 += (F_OUT - f_b) * (vint0 - vint_a) / (f_b - f_a)
+    ol = open_loop(band, code, vint0, ics, "open2")
+    if ol is None:
+        print("# the ring did not oscillate in the top deck: loop not run")
+        return
+    f_open, t_fb1, pfd_delay = ol
+    f_model0 = p.f_band(band, vint0)
+    emit(dict(loop_vint0_v=vint0, loop_open_ppm=(f_open / F_OUT - 1) * 1e6,
+              start_f_tr_ghz=f_open / 1e9, start_f_model_ghz=f_model0 / 1e9,
+              model_f_offset_ppm=(f_model0 / f_open - 1) * 1e6, pfd_delay_ps=pfd_delay * 1e12))
     # 3. closed loop: the first delayed reference edge leads the first fb edge by 200 ps
     t_ref0 = t_fb1 - PHASE_ERR0 - pfd_delay
     while t_ref0 < 0.3e-9:
@@ -175,9 +219,28 @@ def run(emit):
         if m.get("iavg") is not None:
             figs["power_mw"] = -m["iavg"] * sr.vdd() * 1e3
     emit(figs, ["freq_err_ppm", "freq_ghz", "locked", "phase_err_ps", "spur_dbc", "power_mw"])
+    # 4. the model from the same start (DR14): model_err_pct
+    mo = None
+    if len(errs) >= 10:
+        e0 = errs[0]
+        mo = model_run(p, band, code, f_open, e0, tf[-1] - tf[0] + 2 * loop.TREF)
+        if mo is None:
+            print("# the fitted curve of band %d does not reach the measured start frequency:"
+                  " no model comparison" % band)
+        else:
+            t_mo, e_mo = mo
+            err, worst, settle, s_tr, s_mo = MF.model_error(tf - tf[0], errs, t_mo, e_mo, e0)
+            out = dict(model_step_ps=e0 * 1e12, model_worst_pct=worst)
+            if err is not None:
+                out.update(model_err_pct=err, model_settle_pct=settle,
+                           settle_tr_ns=s_tr * 1e9, settle_model_ns=s_mo * 1e9)
+            else:
+                print("# the transistor or the model never settled within 10 %: no model_err_pct")
+            emit(out)
     if len(tf):
         try:
             plot(t, tf, errs, d["v(xtop.vint)"], d["v(xtop.vprop)"],
-                 os.path.join(os.environ["SIGNOFF_DIR"], "lock_transient.png"), corner)
+                 os.path.join(os.environ["SIGNOFF_DIR"], "lock_transient.png"), corner,
+                 model=(mo[0] + tf[0], mo[1]) if mo else None)
         except ImportError:
             print("# matplotlib missing: no lock plot")
