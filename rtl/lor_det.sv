@@ -7,9 +7,11 @@
 // shares its frequency and phase, so a sample of ref would be constant (DR1), whereas the
 // toggle changes at least every second clk_div edge at lock (one of any two edges falls
 // mid-level, away from the toggle's transitions).
-// While searching clk_div runs at 100 to 600 MHz: an 8 ns level spans at most 4.8 edges,
-// and any clk_div above about 65 MHz (f_ref / 4 with margin) sees a change within a few
-// edges, so 16 quiet edges mean the reference has stopped (high or low). lor then holds
+// While searching clk_div runs at about 100 to 600 MHz (the ring's fmin at ss over 18, up
+// to its top over 12): an 8 ns level spans at most 4.8 edges at 600 MHz, and the sampled
+// toggle, aliased, stays the same for at most 4 edges in a row anywhere from 70 to 700 MHz
+// (12 at 65 MHz, where the alias of 62.5 MHz nears zero), so 16 quiet edges mean the
+// reference has stopped (high or low). clk_div must stay above about 70 MHz. lor then holds
 // from clk_div (ctrl ORs it into hold and masks lock) until this domain is reset: rst_div_n
 // falls with the divider reset that seq applies when the clk_ref domain, running again,
 // sees the flag. That reset is asynchronous, so the clear lands even though clk_div is

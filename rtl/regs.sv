@@ -60,10 +60,15 @@ module regs (
   logic       err_clr;
   logic [5:0] events;
   logic [7:0] rmux;
+  logic [2:0] ctrl_rsv;              // reserved CTRL bits of this write
+  logic       err_any;
+
+  assign ctrl_rsv = wdata[7:5];
+  assign err_any  = |events[3:0];
 
   always_comb begin
     case (addr)
-      A_CTRL:     ok = (wdata[7:5] == 3'b000);
+      A_CTRL:     ok = (ctrl_rsv == 3'b000);
       A_N:        ok = (wdata >= N_MIN) && (wdata <= N_MAX);
       A_BAND_OVR: ok = (wdata <= 8'd7);
       A_CODE_OVR: ok = (wdata <= 8'd15);
@@ -121,7 +126,7 @@ module regs (
       A_N:         rmux = {3'b000, n_val};
       A_BAND_OVR:  rmux = {5'b00000, band_ovr_val};
       A_CODE_OVR:  rmux = {4'b0000, code_ovr_val};
-      A_STATUS:    rmux = {2'b00, state, |events[3:0], lor, lock};
+      A_STATUS:    rmux = {2'b00, state, err_any, lor, lock};
       A_BAND_CODE: rmux = {code, 1'b0, band};
       A_TRIM_D:    rmux = trim_d;
       A_EVENTS:    rmux = {2'b00, events};

@@ -34,8 +34,9 @@ module tb_smoke;
   end
 
   // ---------------------------------------------------------------- ring stand-in
+  real kv = 1.2;                     // stand-in tuning gain per volt, relative
   function automatic real f_ghz(input int b, input real v);
-    return 6.0 / (1.0 + 0.15 * b) * (1.0 + 1.2 * (v - 0.35));
+    return 6.0 / (1.0 + 0.15 * b) * (1.0 + kv * (v - 0.35));
   endfunction
 
   function automatic real vsel_v(input logic [1:0] s);
@@ -49,7 +50,7 @@ module tb_smoke;
   // vint the closed loop would need at this band, clamped to 0.25..0.45 V
   function automatic real v_need(input int b, input int nn);
     real v;
-    v = 0.35 + ((nn * 0.25) / f_ghz(b, 0.35) - 1.0) / 1.2;
+    v = 0.35 + ((nn * 0.25) / f_ghz(b, 0.35) - 1.0) / kv;
     return v;
   endfunction
 
@@ -170,6 +171,11 @@ module tb_smoke;
     check(r5 == {code, 1'b0, band}, {tag, ": BAND_CODE reads the outputs"});
   endtask
 
+  // state changes, printed in the first case (where the lock time goes)
+  bit show_states = 1'b1;
+  always @(dut.state) if (show_states)
+    $display("  %9.1f ns  seq state %0d", $realtime / 1000.0, dut.state);
+
   // watch: hold must follow lor, lock must be low whenever lor is high
   always @(posedge lor) #1 if (!hold || lock) begin
     fails++; $display("  FAIL hold/lock not at once with lor at %0t", $time);
@@ -190,7 +196,8 @@ module tb_smoke;
     // 1. lock from reset at N = 16; register read-back
     cases++; $display("case reset_lock_n16");
     wait_lock(10000, tl, ok);
-    check(ok, $sformatf("lock from reset (%0.0f ns)", tl));
+    check(ok && tl <= 8000.0, $sformatf("lock from reset within 8 us (%0.0f ns, stand-in pull-in %0.0f ns)", tl, PULL_NS));
+    show_states = 1'b0;
     check_run(16, "n16");
     rd(3'd1, r); check(r == 8'd16, "N reads 16 after reset");
     rd(3'd4, r); check(r == {2'b00, 3'd4, 1'b0, 1'b0, 1'b1}, $sformatf("STATUS locked, no error (0x%02h)", r));
@@ -304,6 +311,37 @@ module tb_smoke;
     wr(3'd0, 8'h06);                        // close the loop, overrides kept
     wait_lock(10000, tl, ok);
     check(ok && band == 3'd2, $sformatf("closed: locks on the override band (%0.0f ns)", tl));
+
+    // 9. no lock in the close: band 7 forced at N = 18 cannot reach 4.5 GHz
+    cases++; $display("case lock_timeout");
+    wr(3'd0, 8'h10);
+    wr(3'd1, 8'd18);
+    wr(3'd2, 8'd7);
+    wr(3'd0, 8'h03);                        // restart, band_ovr
+    wait (dut.state == 3'd3);
+    t_stop = $realtime;
+    @(posedge dut.ev_lock_tmo);
+    @(posedge clk_ref);                     // regs takes the event on the next edge
+    $display("  close left after %0.0f ns without lock", ($realtime - t_stop) / 1000.0);
+    check(!lock, "no lock with the band out of reach");
+    rd(3'd7, r); check(r[3], "EVENTS.lock_tmo set");
+    rd(3'd4, r); check(r[2], "STATUS.error set");
+    wr(3'd0, 8'h11);                        // clear, restart without overrides
+    wait_lock(10000, tl, ok);
+    check(ok && band == best_band(18), $sformatf("locks at N = 18 once the override is off (%0.0f ns)", tl));
+
+    // 10. trim error: a ring that slows as vint rises gives D <= 0
+    cases++; $display("case trim_error");
+    kv = -1.2;
+    wr(3'd0, 8'h01);
+    wait (dut.state == 3'd3);
+    rd(3'd6, r);
+    check(r == 8'd0 && code == 4'd15, $sformatf("D reads 0 and code 15 (D %0d, code %0d)", r, code));
+    rd(3'd7, r); check(r[1], "EVENTS.trim_err set");
+    kv = 1.2;
+    wr(3'd0, 8'h11);
+    wait_lock(10000, tl, ok);
+    check(ok, $sformatf("locks after the stand-in is restored (%0.0f ns)", tl));
 
     $display("rtl smoke: cases = %0d failures = %0d", cases, fails);
     $finish;

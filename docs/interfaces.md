@@ -41,3 +41,131 @@ The quad leaf carries the eight ring phases, where the architecture's table name
 four: the divider's buffer and its dummies sit in it, so its ports are all eight phases and
 ck. The pfd leaf has one port more than the architecture's table, refd (second review, case
 1).
+
+## Logic: ctrl
+
+The control logic is synthesisable SystemVerilog in rtl/, one module a file, ctrl the top
+(Inskew architecture, section "Logic (SystemVerilog, rtl/, one module a file; ctrl.sv the
+top)"). No delays and no initial blocks. `rtl/check.sh` runs its checks (the trim table
+against its generator, Verilator lint, Yosys synthesis, the Icarus smoke test).
+
+| file | module | clock | what it does |
+|---|---|---|---|
+| ctrl.sv | ctrl | both | the top: wiring, the two reset synchronisers, the synchronisers into clk_ref, the meas owner mux; hold and lock combine lor (below) |
+| seq.sv | seq | clk_ref | start-up sequencer; drives every output to the analog top from a flop |
+| band_search.sv | band_search | clk_ref | 3-step binary search of the band at vmid, then the neighbour's count (DR3) |
+| bw_trim.sv | bw_trim | clk_ref | counts at vlo and vhi, D, pump code from rtl/trim_table.svh |
+| trim_table.svh | (include) | - | 15 thresholds, written by rtl/gen_trim_table.py --target D_T (now 164); do not edit |
+| lock_det.sv | lock_det | clk_ref | lock after 5 good windows of 32, lost after 2 bad |
+| lor_det.sv | lor_det | clk_ref toggle, clk_div watcher | loss of reference (DR1, DR2) |
+| regs.sv | regs | clk_ref | the eight registers below |
+| meas.sv | meas | clk_ref | one clk_div count: settle, window, handshake, capture (shared by search, trim and lock_det) |
+| div_cnt.sv | div_cnt | clk_div | the divided-clock counter, 10 bits, saturating |
+| sync2.sv | sync2 | destination | a level through two flops |
+| sync_bus.sv | sync_bus | destination | a multi-bit value captured when a handshake says it is still |
+| rst_sync.sv | rst_sync | destination | asynchronous assert, release on the second clock edge |
+
+The brief asked for modules ctrl, seq, band_search, bw_trim, lock_det, lor_det, regs and the
+synchronisers; meas and div_cnt are added so that one counter serves the three users, and
+div_cnt is 10 bits where the plan said 9: the band search's 128-cycle counts need 9 bits (307
+at a 600 MHz clk_div), the trim's 256-cycle counts at vhi need 10 (614 at 600 MHz).
+
+### Ports
+
+Ports are as the brief named them; none was added. Reset values hold while rst_n is low.
+
+| port | dir | width | domain | meaning | reset |
+|---|---|---|---|---|---|
+| clk_ref | in | 1 | - | reference, 250 MHz | |
+| clk_div | in | 1 | - | divider output fb: 70 to 700 MHz when running (lor_det needs at least about 70 MHz); stopped while div_rstb = 0 | |
+| rst_n | in | 1 | async | reset, active low; asserted at once in both domains, released by rst_sync in each | |
+| early, late | in | 1 each | async | lockwin's flags; through sync2 each | |
+| addr | in | 3 | clk_ref | register address | |
+| wdata | in | 8 | clk_ref | write data | |
+| we | in | 1 | clk_ref | write enable: the write is taken at the rising clk_ref edge | |
+| rdata | out | 8 | clk_ref | registered: the register that addr named at the previous rising edge | 0 |
+| band | out | 3 | clk_ref flop | 0 fastest, 7 slowest | 4 |
+| code | out | 4 | clk_ref flop | pump current I0 x 1.149^code | 8 |
+| n | out | 5 | clk_ref flop | divide ratio 12..18; changes only while div_rstb = 0 | 16 |
+| div_rstb | out | 1 | clk_ref flop | 0 holds the divider and the PFD in reset | 0 |
+| cp_en | out | 1 | clk_ref flop | 1 = pump on | 0 |
+| hold | out | 1 | seq's flop OR lor | 1 = pump off, both Gm windows shut, SW1 open | 1 |
+| preset | out | 1 | clk_ref flop | 1 = vint tied to vsel's level, vprop and vx to vref | 1 |
+| vsel | out | 2 | clk_ref flop | 00 vmid, 01 vlo, 10 vhi | 00 |
+| lock | out | 1 | seq's flop AND NOT lor | locked | 0 |
+| lor | out | 1 | clk_div flop | reference lost; cleared only by the divider reset (or rst_n) | 0 |
+
+hold and lock are the only outputs that are not a flop: each combines seq's clk_ref flop with
+lor_det's clk_div flop, so that a stopped reference shuts the loop and clears lock from the
+clock that still runs (design review DR2). For timing they are paths from both clocks to the
+output, asynchronous to each other.
+
+### Clock domains and crossings
+
+clk_ref runs everything except div_cnt and the watcher half of lor_det, which run on clk_div.
+The clk_div domain is reset, asynchronously, by rst_n AND div_rstb through its own rst_sync:
+it needs no clk_div edge to clear, since clk_div stops while the divider is reset.
+
+| crossing | from | to | synchroniser |
+|---|---|---|---|
+| early, late | analog | clk_ref | sync2 each |
+| count window win (a flop level) | clk_ref | clk_div | sync2 in div_cnt: every count starts and stops on a clk_div edge |
+| count ack (div_cnt's window, one edge later) | clk_div | clk_ref | sync2 |
+| the 10-bit count | clk_div | clk_ref | sync_bus in meas, loaded only after ack was seen high and then low: the counter has then been still for at least a clk_div period plus the synchroniser delay (a four-phase handshake; no lowest clk_div frequency is assumed). No ack within 64 cycles: the count is 0 and EVENTS.cnt_tmo is set |
+| f_ref / 4 toggle (8 ns levels) | clk_ref | clk_div | sync2 in lor_det |
+| lor | clk_div | clk_ref | sync2 (seq, STATUS) |
+| rst_n | pin | each domain | rst_sync |
+
+### Sequence
+
+seq's states, as read in STATUS.state. Every path back to BIAS resets the divider.
+
+| state | code | outputs | leaves when |
+|---|---|---|---|
+| BIAS | 0 | div_rstb 0, preset 1, vsel 00, hold 1, cp_en 0; n loaded from N here | 64 cycles and the synchronised lor low: SEARCH (TRIM if band_ovr, CLOSE or OPEN if both overrides) |
+| SEARCH | 1 | preset 1, vsel 00, hold 1, cp_en 0, band = trial | band_search done: TRIM (CLOSE or OPEN if code_ovr) |
+| TRIM | 2 | preset 1, vsel 01, 10, then 00 for 32 cycles | bw_trim done: CLOSE (OPEN if open_loop) |
+| CLOSE | 3 | preset 0, hold 0, cp_en 1 | lock: LOCKED; 4,096 cycles (16.4 us) without lock: BIAS (EVENTS.lock_tmo) |
+| LOCKED | 4 | as CLOSE, lock 1 | 2 bad windows: BIAS (EVENTS.lock_lost; relock, L4) |
+| OPEN | 5 | preset 1, vsel 00, hold 1, cp_en 0, divider running | open_loop cleared: CLOSE |
+
+From any state a restart or a write of N goes to BIAS (DR8). From any state but BIAS the
+synchronised lor goes to BIAS (EVENTS.lor_seen): the divider reset clears lor_det at once, and
+BIAS waits for the synchronised flag to be low before it ends, so the acknowledge lands while
+the divider is reset and cannot be lost or fire twice.
+
+Counts (reference cycles; the handshake adds about 6 to 9 cycles to each count):
+
+| step | settle | counted | notes |
+|---|---|---|---|
+| band search, 3 trials + 1 neighbour | 16 | 128 | count >= 128: the band runs at or above N x f_ref, keep the slower bit; then the other band of the pair (b*, b* + 1) is counted and the count nearer 128 wins, a tie to the slower band; b* = 7 kept ends without a fourth count |
+| trim at vlo, then vhi | 32 | 256 each | D = count(vhi) - count(vlo), 0..255 saturated; code = number of TH[j] with D < TH[j]; D <= 0, a timed-out or saturated count: EVENTS.trim_err, D read as 0, code 15 |
+| back to vmid | 32 | - | so the loop closes with vint leaving from vmid |
+| lock windows | 0 | 32 each | good: count 31..33 and early, late low through it (watched every cycle, the gaps between windows included) |
+| lor_det | - | - | 16 clk_div edges in a row with no change of the toggle set lor: 17 divided cycles after the last reference edge in the smoke test |
+
+In the smoke test (a behavioural stand-in for the ring that settles 400 ns after the close,
+N = 16): BIAS 264 ns, search 2,440 ns, trim 2,504 ns, close to lock 804 ns, lock 6.0 us after
+rst_n rose.
+
+### Registers
+
+Eight 8-bit registers. A refused write (a value out of range, a reserved bit set, a write to
+a read-only register) keeps the old value and sets EVENTS.bus_err, hence STATUS.error (DR11).
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | CTRL | rw | 0 restart (write 1: start over with the divider reset; reads 0); 1 band_ovr; 2 code_ovr; 3 open_loop; 4 err_clr (write 1: clear EVENTS; reads 0); 7:5 reserved, a write with any of them set is refused | 0 |
+| 1 | N | rw | divide ratio 12..18; a write of a value in range starts over with the divider reset (DR8), also when equal to the old value | 16 |
+| 2 | BAND_OVR | rw | band used when band_ovr is set, 0..7 | 4 |
+| 3 | CODE_OVR | rw | pump code used when code_ovr is set, 0..15 | 8 |
+| 4 | STATUS | ro | 0 lock; 1 lor (synchronised); 2 error (OR of EVENTS 3:0); 5:3 seq state; 7:6 0 | |
+| 5 | BAND_CODE | ro | 2:0 band on the output; 3 0; 7:4 code on the output | |
+| 6 | TRIM_D | ro | D of the last trim, 0..255 (0 after a trim error) | 0 |
+| 7 | EVENTS | ro | sticky until err_clr: 0 bus_err (refused write); 1 trim_err; 2 cnt_tmo (a count's handshake timed out); 3 lock_tmo (no lock within 4,096 cycles of the close); 4 lor_seen; 5 lock_lost; 7:6 0 | 0 |
+
+band_ovr and code_ovr are taken while seq is in BIAS: set them with restart in the same write.
+A set band_ovr skips the search and a set code_ovr the trim, and the override register then
+drives the output directly, so a later write of it changes the output at once. open_loop is
+read when the trim ends (the loop then stays open in OPEN) and while in OPEN (clearing it
+closes the loop).
