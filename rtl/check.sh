@@ -67,12 +67,16 @@ smoke() {
   need vvp
   iverilog -g2012 -Irtl -o "$OUT/smoke.vvp" -s tb_smoke rtl/*.sv tests/rtl_smoke/tb_smoke.sv \
     > "$OUT/smoke_build.log" 2>&1 || { cat "$OUT/smoke_build.log" >&2; echo "smoke: build FAILED" >&2; exit 1; }
-  vvp -n "$OUT/smoke.vvp" > "$OUT/smoke.log" 2>&1 || { cat "$OUT/smoke.log" >&2; echo "smoke: run FAILED" >&2; exit 1; }
-  local line
-  line=$(grep -E '^rtl smoke: cases = [0-9]+ failures = [0-9]+$' "$OUT/smoke.log" | tail -n 1)
-  [ -n "$line" ] || { cat "$OUT/smoke.log" >&2; echo "smoke: no summary line" >&2; exit 1; }
-  echo "smoke: ${line#rtl smoke: } (log $OUT/smoke.log)"
-  grep -q 'failures = 0$' <<< "$line" || { grep FAIL "$OUT/smoke.log" >&2; exit 1; }
+  # clk_div 100 ps behind clk_ref once locked, then 10 ps ahead of the next edge (3990 ps)
+  local skew log line
+  for skew in 100 3990; do
+    log="$OUT/smoke_skew$skew.log"
+    vvp -n "$OUT/smoke.vvp" +skew=$skew > "$log" 2>&1 || { cat "$log" >&2; echo "smoke: run FAILED" >&2; exit 1; }
+    line=$(grep -E '^rtl smoke: cases = [0-9]+ failures = [0-9]+$' "$log" | tail -n 1)
+    [ -n "$line" ] || { cat "$log" >&2; echo "smoke: no summary line" >&2; exit 1; }
+    echo "smoke: skew $skew ps: ${line#rtl smoke: } (log $log)"
+    grep -q 'failures = 0$' <<< "$line" || { grep FAIL "$log" >&2; exit 1; }
+  done
 }
 
 steps=("$@")

@@ -4,6 +4,8 @@
 // closed the stand-in does not model the loop: if the band reaches N x 250 MHz with vint in
 // 0.25..0.45 V, clk_div locks to clk_ref (skewed, jittered from a fixed seed) PULL_NS after
 // the close; otherwise it runs at the nearest end. early and late are driven by the cases.
+// Run: iverilog -g2012 -Irtl -s tb_smoke rtl/*.sv tests/rtl_smoke/tb_smoke.sv; vvp a.out
+// [+skew=PS] (rtl/check.sh smoke runs it at 100 and 3990 ps).
 `timescale 1ps/1ps
 module tb_smoke;
   localparam real   T_REF   = 4000.0;        // ps
@@ -82,6 +84,10 @@ module tb_smoke;
   // clk_div: free-running from the stand-in, or on a 2 ns grid aligned to clk_ref when the
   // stand-in is locked (it keeps that grid if the reference stops: the held frequency).
   realtime grid;
+  // an edge due in the past (a change of skew_ps) comes at once
+  task automatic wait_until(input realtime t);
+    if (t > $realtime) #(t - $realtime);
+  endtask
   always begin
     if (div_rstb !== 1'b1) begin
       clk_div = 1'b0;
@@ -91,10 +97,10 @@ module tb_smoke;
       @(posedge clk_ref);
       grid = $realtime;
       while (tb_locked && div_rstb) begin
-        #(grid + skew_ps + jit_ps * ($dist_uniform(seed, -1000, 1000) / 1000.0) - $realtime);
+        wait_until(grid + skew_ps + jit_ps * ($dist_uniform(seed, -1000, 1000) / 1000.0));
         clk_div = 1'b1;
         grid = grid + T_REF / 2.0;
-        #(grid + skew_ps + jit_ps * ($dist_uniform(seed, -1000, 1000) / 1000.0) - $realtime);
+        wait_until(grid + skew_ps + jit_ps * ($dist_uniform(seed, -1000, 1000) / 1000.0));
         clk_div = 1'b0;
         grid = grid + T_REF / 2.0;
       end
@@ -188,8 +194,13 @@ module tb_smoke;
   int ndiv, lor_rises;
   always @(posedge lor) lor_rises++;
 
+  int skew_arg;
   initial begin
-    $display("rtl smoke test (tests/rtl_smoke), seed %0d", SEED);
+    // +skew=PS sets clk_div's skew behind clk_ref once locked (default 100 ps; the DR1 case
+    // also runs 5 us at 0 ps)
+    if ($value$plusargs("skew=%d", skew_arg)) skew_ps = skew_arg;
+    $display("rtl smoke test (tests/rtl_smoke), seed %0d, skew %0.0f ps, jitter +-%0.0f ps",
+             SEED, skew_ps, jit_ps);
     #100 rst_n = 1'b0;
     #10000 rst_n = 1'b1;
 
@@ -224,8 +235,12 @@ module tb_smoke;
     // 3. DR1: locked for 10 us, clk_div skewed 0 ps then 100 ps, jittered; lor never rises
     cases++; $display("case dr1_locked_10us");
     lor_rises = 0;
-    skew_ps = 0.0; #5us;
-    skew_ps = 100.0; #5us;
+    begin
+      real skew_keep;
+      skew_keep = skew_ps;
+      skew_ps = 0.0; #5us;
+      skew_ps = skew_keep; #5us;
+    end
     check(lor_rises == 0 && lock, "lor never rose, lock held through 10 us");
 
     // 4. DR8: N rewritten while locked

@@ -142,7 +142,7 @@ Counts (reference cycles; the handshake adds about 6 to 9 cycles to each count):
 | trim at vlo, then vhi | 32 | 256 each | D = count(vhi) - count(vlo), 0..255 saturated; code = number of TH[j] with D < TH[j]; D <= 0, a timed-out or saturated count: EVENTS.trim_err, D read as 0, code 15 |
 | back to vmid | 32 | - | so the loop closes with vint leaving from vmid |
 | lock windows | 0 | 32 each | good: count 31..33 and early, late low through it (watched every cycle, the gaps between windows included) |
-| lor_det | - | - | 16 clk_div edges in a row with no change of the toggle set lor: 17 divided cycles after the last reference edge in the smoke test |
+| lor_det | - | - | 16 clk_div edges in a row with no change of the toggle set lor: 17 to 19 divided cycles after the last reference edge in the smoke test (reference stopped high and low, clk_div 100 ps and 3,990 ps behind clk_ref, +-20 ps jitter) |
 
 In the smoke test (a behavioural stand-in for the ring that settles 400 ns after the close,
 N = 16): BIAS 264 ns, search 2,440 ns, trim 2,504 ns, close to lock 804 ns, lock 6.0 us after
