@@ -32,10 +32,10 @@ model:
 logic:
 	$(PY) tests/logic/logic_bench.py
 
-# The logic read by Verilator's lint (every warning) and by Yosys (read_slang, synth).
+# The logic: its trim table against its generator, Verilator's lint (every warning), Yosys
+# (read_slang, synth, no latch, no loop) and the directed Icarus smoke test (rtl/check.sh).
 lint:
-	verilator --lint-only -Wall -Irtl --top-module ctrl rtl/*.sv
-	yosys -q -p "read_slang rtl/*.sv --top ctrl; synth -top ctrl; check -assert" >/dev/null
+	rtl/check.sh
 
 # The model's own tests (step response against the closed form, its limits).
 test-model:
