@@ -10,6 +10,12 @@ model's PFD. The reference can be stopped high or low and started again (design 
 DR15): the model still ticks, ctrl's clk_ref does not.
 
 Everything is seeded: the same case gives the same run.
+
+What a case can read besides the bus: per tick, the model's frequency at the tick's end
+(.freqs) and the seq state (.states, read from ctrl's seq instance: a probe for the cases,
+not a port); the time and the clk_div count of the last rising clk_ref edge
+(.last_ref_rise_ps, .last_ref_rise_fb); the changes of ctrl's outputs named in watch()
+(.edges); the ring's mean frequency over the last fb edges (mean_freq).
 """
 import random
 
@@ -18,6 +24,7 @@ import sys as _sys
 
 import cocotb
 from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 _sys.path.insert(0, _os.path.dirname(_os.path.dirname(_os.path.dirname(_os.path.abspath(__file__)))))
 from model import loop as L
@@ -43,6 +50,13 @@ class LoopHarness:
         self.ctl = L.Controls()
         self.unknown = 0
         self._task = None
+        self._tasks = []
+        self.freqs = []            # per tick: the model's frequency at the tick's end (Hz)
+        self.states = []           # per tick: seq's state at the tick's start (STATUS.state's code)
+        self.clk_level = 0         # the level this harness drives on clk_ref
+        self.last_ref_rise_ps = None   # sim time of the last rising clk_ref edge (ps)
+        self.last_ref_rise_fb = 0      # fb_count at that edge
+        self.edges = {}            # watch(): name -> [(sim time ps, new value, fb_count)]
 
     # ---- what ctrl drives
     def read_controls(self):
@@ -66,6 +80,10 @@ class LoopHarness:
         c.hold = val(d.hold, 1)
         c.preset = val(d.preset, 1)
         c.vsel = val(d.vsel, 0)
+        # the other outputs, checked for X and Z only
+        for sig in (d.lock, d.lor, d.rdata):
+            if not sig.value.is_resolvable:
+                self.unknown += 1
         return c
 
     def start(self):
@@ -75,6 +93,43 @@ class LoopHarness:
         d.early.value = 0
         d.late.value = 0
         self._task = cocotb.start_soon(self._run())
+
+    def stop(self):
+        """End this harness's tick and its watchers (clk_ref and clk_div then stay still)."""
+        for t in [self._task] + self._tasks:
+            if t is not None and not t.done():
+                t.cancel()
+        self._tasks = []
+
+    def watch(self, *names):
+        """Record every change of the named ctrl outputs as (sim time ps, value, fb_count)."""
+        for name in names:
+            self.edges.setdefault(name, [])
+            self._tasks.append(cocotb.start_soon(self._watch(name)))
+
+    async def _watch(self, name):
+        sig = getattr(self.dut, name)
+        while True:
+            await sig.value_change
+            v = sig.value
+            self.edges[name].append((get_sim_time(unit="ps"),
+                                     int(v) if v.is_resolvable else None, self.fb_count))
+
+    def now_us(self):
+        return get_sim_time(unit="ps") * 1e-6
+
+    def state(self):
+        """seq's state now (the code STATUS.state reads), -1 if unknown: a probe."""
+        v = self.dut.u_seq.st.value
+        return int(v) if v.is_resolvable else -1
+
+    def mean_freq(self, edges=64):
+        """The ring's mean frequency over the last `edges` fb periods of the model (Hz):
+        N x (edges) / (time they span); None if there are fewer edges."""
+        t = self.model.fb_times
+        if len(t) < edges + 1:
+            return None
+        return self.ctl.n * edges / (t[-1] - t[-1 - edges])
 
     async def _pulse(self, times_ps, high_ps):
         """clk_div rising edges at the given offsets (ps) from now, each high for high_ps."""
@@ -100,15 +155,23 @@ class LoopHarness:
         while True:
             ctl = self.read_controls()
             ref = self.ref
-            if ref == "run":
+            if ref in ("run", "high"):
+                if self.clk_level == 0:
+                    self.last_ref_rise_ps = get_sim_time(unit="ps")
+                    self.last_ref_rise_fb = self.fb_count
                 d.clk_ref.value = 1
-            elif ref == "high":
-                d.clk_ref.value = 1
+                self.clk_level = 1
             else:
                 d.clk_ref.value = 0
+                self.clk_level = 0
             self.model.drift_hz = self.drift
             edges = self.model.tick(ctl, ref)
             f = self.model.frequency(ctl)
+            self.freqs.append(f)
+            try:
+                self.states.append(self.state())
+            except AttributeError:
+                self.states.append(-1)
             if edges:
                 # skew and jitter of the divided clock as it reaches ctrl (DR1)
                 times = sorted(max(1.0, e * 1e12 + self.skew_ps + self.rng.gauss(0.0, self.jitter_ps))
@@ -125,6 +188,7 @@ class LoopHarness:
             await Timer(T_PS // 2, unit="ps")
             if ref == "run":
                 d.clk_ref.value = 0
+                self.clk_level = 0
             await Timer(T_PS - T_PS // 2, unit="ps")
 
     # ---- the register bus, synchronous to clk_ref

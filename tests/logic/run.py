@@ -2,7 +2,8 @@
 loop: python3 tests/logic/run.py MODULE [--build DIR] [--env K=V ...].
 
 Prints one line per test: 'case NAME: pass|FAIL', and returns the list. A build or a
-simulator that fails, or a results file that lists no test, raises: never a pass.
+simulator that fails, or a results file that lists no test, raises: never a pass. A test the
+results list as skipped did not run, and counts as failed.
 """
 import argparse
 import os
@@ -33,7 +34,8 @@ def run(module, build_dir, env=None, testcase=None, seed=1):
     root = ET.parse(str(xml)).getroot()
     cases = []
     for tc in root.iter("testcase"):
-        failed = tc.find("failure") is not None or tc.find("error") is not None
+        failed = (tc.find("failure") is not None or tc.find("error") is not None
+                  or tc.find("skipped") is not None)
         cases.append((tc.get("name"), not failed))
     if not cases:
         raise RuntimeError("%s: the results list no test" % module)
