@@ -411,9 +411,11 @@ async def _static_error(dut, spe, expect_lock):
             "static error %.0f ps: lock fell after it rose" % (spe * 1e12))
         assert int(dut.lock.value) == 1, "static error %.0f ps: lock low at the end" % (spe * 1e12)
     else:
-        assert not rises and int(dut.lock.value) == 0, (
-            "a static phase error of %.0f ps (window %.0f ps) flagged lock %.2f us after the "
-            "write of N" % (spe * 1e12, w * 1e12, rises[0] if rises else 0.0))
+        assert not rises, ("a static phase error of %.0f ps (window %.0f ps) flagged lock %.2f "
+                           "us after the write of N" % (spe * 1e12, w * 1e12, rises[0]))
+        assert int(dut.lock.value) == 0, ("a static phase error of %.0f ps (window %.0f ps): "
+                                          "lock is high at the end of the run" % (
+                                              spe * 1e12, w * 1e12))
     dut._log.info("static phase error %.1f ps (window %.1f ps): lock %s; %+.2f ppm" % (
         e_mean * 1e12, w * 1e12, ("at %.2f us" % rises[0]) if rises else "never", e))
     h.stop()
