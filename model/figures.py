@@ -84,9 +84,12 @@ def trim_target(p, ns=NS, centre=BW_CENTRE):
     return math.sqrt(lo * hi)
 
 
-def settle_time(t, e, e0, frac=0.1):
-    """The first time after which |e| stays within frac x |e0| (None if never)."""
-    bad = np.nonzero(np.abs(e) > frac * abs(e0))[0]
+def settle_time(t, e, e0, frac=0.1, tail=25):
+    """The first time after which e stays within frac x |e0 - e_end| of its own final value
+    e_end (the mean of its last `tail` cycles; a static phase error is not a settling
+    error). None if it never does."""
+    e_end = float(np.mean(e[-tail:]))
+    bad = np.nonzero(np.abs(e - e_end) > frac * abs(e0 - e_end))[0]
     if not len(bad):
         return t[0]
     if bad[-1] + 1 >= len(t):
