@@ -75,6 +75,46 @@ def param(name):
     return float(os.environ["SIGNOFF_" + name.upper()])
 
 
+class at:
+    """Runs at another point of the rating, inside `with sr.at(vdd=0.735, temp=-40):` (any of
+    vdd, temp, rscale, cscale, wire): every deck run meanwhile overrides the corner header's
+    .param and .temp after including it (later definitions win in ngspice), and vdd() and
+    param() answer for that point. The process stays the corner's."""
+
+    _stack = []
+
+    def __init__(self, **kw):
+        bad = set(kw) - {"vdd", "temp", "rscale", "cscale", "wire"}
+        if bad:
+            raise ValueError("sr.at: unknown %s" % ", ".join(sorted(bad)))
+        self.kw = kw
+
+    def __enter__(self):
+        self.saved = {k: os.environ.get("SIGNOFF_" + k.upper()) for k in self.kw}
+        for k, v in self.kw.items():
+            os.environ["SIGNOFF_" + k.upper()] = repr(float(v))
+        at._stack.append(self.kw)
+        return self
+
+    def __exit__(self, *exc):
+        at._stack.pop()
+        for k, v in self.saved.items():
+            if v is None:
+                os.environ.pop("SIGNOFF_" + k.upper(), None)
+            else:
+                os.environ["SIGNOFF_" + k.upper()] = v
+        return False
+
+    @staticmethod
+    def lines():
+        """The override lines of the innermost point (empty at the corner itself)."""
+        out = []
+        for kw in at._stack[-1:]:
+            for k, v in sorted(kw.items()):
+                out.append(".temp %g" % v if k == "temp" else ".param %s=%g" % (k, v))
+        return "\n".join(out)
+
+
 # Fatal lines only: an operating point that converges after gmin or source stepping prints
 # warnings ("singular matrix", "too many iterations") that do not void the run.
 _ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |"
@@ -189,7 +229,7 @@ def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
     lines = ["* Inskew bench run %s" % name,
              ".include %s" % os.environ["SIGNOFF_HEADER"],
              ".include %s" % os.environ["SIGNOFF_NETLIST"],
-             extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
+             at.lines(), extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=10", "run", extra_ctl]
     if stop is not None:
         lines.append("let inskew_tend = time[length(time)-1]")
