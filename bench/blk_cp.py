@@ -81,11 +81,11 @@ def supplies(tag, pd_node="0"):
     return t, n
 
 
-def gm_block(tag, n, vprop, vx, vint, phr, hold, dc_only=False):
+def gm_block(tag, n, vprop, vx, vint, phr, hold, dc_only=False, phs="phs"):
     """Gm,NEG from vx and Gm,INT into vint: the gm leaf when bias and gm exist, else ideal."""
     if have("bias") and have("gm"):
-        return ("Xgm{t} vdd 0 {vp} {vr} {phr} {hold} {ib} {vx} {vi} gm\n"
-                "Cw_ibgm{t} {ib} 0 {{1f*wire}}\n").format(t=tag, vp=vprop, vr=n["vref"], phr=phr,
+        return ("Xgm{t} vdd 0 {vp} {vr} {phr} {phs} {hold} {ib} {vx} {vi} gm\n"
+                "Cw_ibgm{t} {ib} 0 {{1f*wire}}\n").format(t=tag, vp=vprop, vr=n["vref"], phr=phr, phs=phs,
                                                          hold=hold, ib=n["ibgm"], vx=vx, vi=vint)
     note("Gm,NEG = 100 uS and Gm,INT = 6.8 uS are ideal sources gated by phr (no bias or gm leaf)")
     if dc_only:
@@ -96,12 +96,12 @@ def gm_block(tag, n, vprop, vx, vint, phr, hold, dc_only=False):
 
 
 def ibgm_load(tag, n):
-    """ibgm's load in the DC decks: the gm leaf (outputs held, hold = 1) where it exists."""
+    """ibgm's load in the DC decks: the gm leaf (outputs held, hold = 1: its offset loops closed) where it exists."""
     if not have("bias"):
         return ""
     if have("gm"):
         v = sr.vdd()
-        return ("Xgl{t} vdd 0 {vr} {vr} 0 vdd {ib} gl_o1{t} gl_o2{t} gm\n"
+        return ("Xgl{t} vdd 0 {vr} {vr} 0 0 vdd {ib} gl_o1{t} gl_o2{t} gm\n"
                 "Vgl1{t} gl_o1{t} 0 {h}\nVgl2{t} gl_o2{t} 0 {h}\n").format(t=tag, vr=n["vref"], ib=n["ibgm"], h=v / 2)
     note("ibgm ends in a 0.3 V source standing in for gm's diode (no gm leaf)")
     return "Vgl{t} {ib} 0 0.3\n".format(t=tag, ib=n["ibgm"])

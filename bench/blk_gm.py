@@ -1,25 +1,52 @@
 """Bench of the bias and gm leaves: the loop filter's transconductor and its bias.
 
-gm's ibgm comes from bias's ibgm; gm's inn is bias's vref and inp = vref + a step.  Each gm
-output is loaded by a voltage source at vdd/2, its working point (the DC figures need no
-capacitor; the source's current is the charge the node would get).  bias's ibcp is loaded
-by a stand-in of the pump's input: a diode-connected nmos_lvt, nfin = 4 (the cp leaf's diode
-is not yet fixed; this stand-in is said so here).
+gm's ibgm comes from bias's ibgm; gm's inn is bias's vref and inp = vref + x. Each gm output is
+held by a voltage source at its working point (vx at vref, vint at vdd/2 unless a run says
+otherwise): the source's current is the charge the node would get. bias's ibcp is loaded by a
+stand-in of the pump's input, a diode-connected nmos_lvt, nfin = 4 (said so here). phr and phs
+are ideal stand-ins of nonovl's phases: a 250 MHz REF phase of 1.94 ns and a SW phase of 1.90 ns,
+with gaps of 60 to 70 ps between them.
+
+gm cancels each output's offset by correlated double sampling: in the SW phase (and in hold) it
+samples each output's null onto hold capacitors. Every run starts from an operating point solved
+with hold = 1, where both offset loops are closed; the clocked runs then go on through SW and REF
+phases, the static runs ("quasi-static") hold phr = 1 (outputs on, the sampled corrections held)
+and move the input in steps or slow ramps, with no clock edge.
 
 Runs (every figure below is measured in this run):
-  window  transient, 250 MHz phr, inp = vref - 20 mV, vref, vref + 20 mV, three cycles each;
-          the charge each output delivers in its node over one settled cycle (both steering
-          edges included) over the REF window (phr's high time at vdd/2) and the step gives
-          gmneg_us, gmint_us; the charge at zero input gives the dynamic offsets.
-  dc      inp swept over +-100 mV (phr = 1): gm_lin_pct, the DC offsets, levels, currents,
-          powers and gm_rep_ratio; then each output's Gm at the ends of its output range.
-  seeds   16 copies of bias + gm, each device with delvtrand drawn with sigma 10 mV from
-          random.Random(seed), seed = 1..16 (the kit has no mismatch model); spe_max_ps.
+  window  clocked: x = 0, -20 mV, +20 mV, then -0.1, +0.1, -0.3, +0.3 V, two cycles each, the
+          second measured: the charge each output delivers over that whole cycle (edges, kicks
+          and the gaps included) over the REF window (phr's high time at vdd/2) gives gmneg_us,
+          gmint_us, the windowed I-V iv_win (charge per REF phase / window, at those inputs),
+          the zero-input charges (ineg_os_dyn_ua, iint_os_dyn_ua) and spe_ps; gm's supply
+          current averaged over the clocked cycles gives gm_power_uw.
+  dc      quasi-static, three copies of bias + gm at the corner's supply and at both ends of
+          the rating (0.665 and 0.735 V, same process and temperature): x ramped -0.3 -> +0.3 V
+          in 30 ns and back, the two ramps averaged (their displacement currents cancel): the
+          I-V 'iv' for the loop model (design review DR16), gmneg_dc_us, gmint_dc_us,
+          gm_lin_pct (+-50 mV), the static offsets; the levels, ibcp and bias power at the
+          operating point; gm_rep_ratio = ibcp / (Gm,NEG x (vhi - vlo)) at the three supplies
+          (design review DR4).
+  range   quasi-static, one bias and nine gm copies with vint held at 0.15, 0.20, ..., 0.55 V
+          (and vx at vref -0.1, -0.05, 0, +0.05, +0.1 V on the first five): each copy's offset
+          loop converges at its own levels, then x = -20 mV and +20 mV: Gm,INT against vint and
+          Gm,NEG against vx (design review L9).
+  seeds   16 fixed seeds (random.Random(seed), seed = 1..16), every device of bias and of gm
+          given a delvtrand drawn with sigma 10 mV (the kit has no mismatch model), the bias
+          drawn first as in earlier versions of this bench. The gm copies run clocked at the
+          corner's supply and at both ends, fed by one nominal bias per supply (its ibgm
+          copied into each by ideal current-controlled sources, its vref common): zero-input
+          charges in the third REF phase, then a quasi-static +20 mV step for each seed's Gm.
+          The mismatched biases run alone (an operating point): each seed's ibcp / (vhi - vlo).
 
-The static phase error is the formula of the brief (second review of the plan, case 3):
-spe = (T/2) x I_neg(x0) / Icp, where x0 is the input at which outint's current is zero (vint
-stops there) and I_neg(x0) = I_neg,os + Gm,NEG x V_int,os; T/2 = 2 ns and Icp = 39 uA (the
-pump's nominal code 9 to 10 current, taken as given, not simulated here).
+The static phase error is the formula of the second review of the plan, case 3:
+spe = Q_NEG(x0) / Icp, where x0 is the input at which outint's charge per cycle is zero (vint
+stops there) and Q_NEG(x0) = Q_NEG(0) + Gm,NEG T_REF x0 the charge outneg takes per cycle; it
+equals (T/2) I_neg(x0) / Icp. Icp = 39 uA (the plan's pump current, taken as given, not
+simulated here); the blocks bench rescales it to the pump current the loop uses. For the seeds,
+each seed's Gm ratio comes from its quasi-static step times the nominal ratio of windowed to
+quasi-static Gm of the window and dc runs at the corner's supply (the window's share is the
+same for every seed to the percent).
 """
 import os
 import random
@@ -36,49 +63,90 @@ T_HALF = 2e-9      # s, half the reference period (REF phase)
 ICP = 39e-6        # A, pump current at the nominal code (formula input, not simulated)
 SIGMA_VT = 0.010   # V, threshold mismatch per device
 SEEDS = range(1, 17)
-STEP = 0.020       # V, input step of the window run
+STEP = 0.020       # V, input step of the Gm runs
+PER = 4e-9         # s, reference period
+VDD_ENDS = (0.665, 0.735)   # V, the rating's supply ends
+VINT_RANGE = [0.15 + 0.05 * k for k in range(9)]   # V, vint held at these in the range run
+VX_OFFS = (-0.1, -0.05, 0.0, 0.05, 0.1)              # V, vx - vref in the range run
+IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed I-V
+# Integration: trap (house rule) with ngspice's xmu = 0.45, a slight damping of the trapezoidal
+# rule: undamped, the window switches' logic nodes ring step to step after each clock edge and
+# the ringing biases the integrated output charges by up to 0.5 uA.
+TRAN_OPT = ".option method=trap xmu=0.45"
 
 
-def _supplies(vd):
-    return ("vdd vdd 0 {vd}\nvddg vddg 0 {vd}\nvpd pd 0 0\nvhold hold 0 0\n"
-            "vneg neg 0 {h}\nvint int 0 {h}\n"
-            "vcp ibcp cpd 0\nNcp cpd cpd 0 0 nmos_lvt l=20n nfin=4\n").format(vd=vd, h=vd / 2)
+def _clocks(vd, t_hold=0.5e-9, stop=None):
+    """hold high to t_hold (the operating point is solved with both offset loops closed), then
+    the ideal phases: SW 0.04..1.95 ns, REF 2.01..3.97 ns of each 4 ns cycle (at vdd/2)."""
+    t = ("vhold hold 0 PWL(0 {vd} {th} {vd} {th2} 0)\n"
+         "vphr phr 0 PULSE(0 {vd} 2n 20p 20p 1.94n 4n)\n"
+         "vphs phs 0 PULSE(0 {vd} 30p 20p 20p 1.90n 4n)\n").format(vd=vd, th=t_hold, th2=t_hold + 20e-12)
+    return t
+
+
+def _static_clocks(vd, t_on=0.5e-9):
+    """hold to t_on, then the REF state for good: phr = 1, phs = 0 (the sampled corrections held)."""
+    return ("vhold hold 0 PWL(0 {vd} {t} {vd} {t2} 0)\nvphr phr 0 PWL(0 0 {t} 0 {t2} {vd})\n"
+            "vphs phs 0 0\n").format(vd=vd, t=t_on, t2=t_on + 20e-12)
+
+
+def _cp_load(node, tag=""):
+    """The pump input's stand-in on ibcp, with an ammeter."""
+    return "vcp{t} {n} cpd{t} 0\nNcp{t} cpd{t} cpd{t} 0 0 nmos_lvt l=20n nfin=4\n".format(t=tag, n=node)
+
+
+def _pwl(points):
+    return "PWL(" + " ".join("%.6g %.6g" % p for p in points) + ")"
 
 
 def window_run():
-    """Gm,NEG and Gm,INT from the charge per REF window; dynamic offsets at zero input."""
+    """Gm,NEG and Gm,INT from the charge per cycle, the windowed I-V, zero-input charges."""
     vd = sr.vdd()
-    per = 4e-9
-    # phr: high 2.0 ns + k 4 ns for 1.94 ns (the REF phase shortened by the non-overlap)
-    body = _supplies(vd) + """
-vphr phr 0 PULSE(0 {vd} 2n 20p 20p 1.94n 4n)
-vxs xs 0 PWL(0 {m} 12.4n {m} 12.42n 0 24.4n 0 24.42n {p})
-Einp inp vref xs 0 1
-Xb vdd 0 pd vref vlo vmid vhi ibgm ibcp bias
-X1 vddg 0 inp vref phr hold ibgm neg int gm
-.option method=trap
-.tran 20p 36.5n 0 20p
-""".format(vd=vd, m=-STEP, p=STEP)
+    n_cyc = 2 * len(IV_X) + 1
+    # x per cycle: cycle 0 at 0 (the loops settle from the operating point), then IV_X in the
+    # order 0, -S, +S, -0.1, +0.1, -0.3, +0.3, two cycles each; x changes mid-SW (input tied)
+    order = [0.0, -STEP, STEP, -0.1, 0.1, -0.3, 0.3]
+    xs = [0.0] + [x for x in order for _ in range(2)]
+    pts = [(0.0, 0.0)]
+    for k in range(1, n_cyc):
+        t = k * PER + 1.0e-9
+        pts += [(t, xs[k - 1]), (t + 20e-12, xs[k])]
+    stop = n_cyc * PER + 0.5e-9
+    body = ("vdd vdd 0 {vd}\nvddg vddg 0 {vd}\nvpd pd 0 0\n".format(vd=vd) + _clocks(vd) +
+            "vneg neg 0 {h}\nvint int 0 {h}\n".format(h=vd / 2) + _cp_load("ibcp") +
+            "vxs xs 0 %s\nEinp inp vref xs 0 1\n" % _pwl(pts) +
+            "Xb vdd 0 pd vref vlo vmid vhi ibgm ibcp bias\n"
+            "X1 vddg 0 inp vref phr phs hold ibgm neg int gm\n" + TRAN_OPT +
+            "\n.tran 10p %g 0 20p\n" % stop)
     meas = []
-    for k, (t0, t1) in enumerate([(9.0e-9, 12.3e-9), (21.0e-9, 24.3e-9), (33.0e-9, 36.3e-9)]):
-        meas.append(".meas tran qneg%d integ i(vneg) from=%g to=%g" % (k, t0, t1))
-        meas.append(".meas tran qint%d integ i(vint) from=%g to=%g" % (k, t0, t1))
-    # the REF window measured on phr itself (the third window of the first segment)
+    for k in range(n_cyc):
+        meas.append(".meas tran qneg%d integ i(vneg) from=%g to=%g" % (k, k * PER + 1e-9, k * PER + 5e-9))
+        meas.append(".meas tran qint%d integ i(vint) from=%g to=%g" % (k, k * PER + 1e-9, k * PER + 5e-9))
+    meas.append(".meas tran idd avg i(vddg) from=%g to=%g" % (PER + 1e-9, stop - 0.5e-9))
+    # the REF window measured on phr itself (its third high phase)
     meas.append(".meas tran tw trig v(phr) val=%g rise=3 targ v(phr) val=%g fall=3" % (vd / 2, vd / 2))
-    m, _ = sr.run("gm_window", body + "\n".join(meas), stop=36.5e-9)
-    need = ["qneg0", "qneg1", "qneg2", "qint0", "qint1", "qint2", "tw"]
+    m, _ = sr.run("gm_window", body + "\n".join(meas), stop=stop)
+    need = ["qneg%d" % k for k in range(n_cyc)] + ["qint%d" % k for k in range(n_cyc)] + ["tw", "idd"]
     if any(m.get(k) is None for k in need):
         return {}
     tw = m["tw"]
     # ngspice's i(v) flows into the source's + terminal: gm sinking from neg makes i(vneg) < 0,
     # gm sourcing into int makes i(vint) > 0
-    qn = [-m["qneg%d" % k] for k in range(3)]
-    qi = [m["qint%d" % k] for k in range(3)]
-    return dict(gmneg_us=(qn[2] - qn[0]) / (tw * 2 * STEP) * 1e6,
-                gmint_us=(qi[2] - qi[0]) / (tw * 2 * STEP) * 1e6,
-                ineg_os_dyn_ua=qn[1] / tw * 1e6,
-                iint_os_dyn_ua=qi[1] / tw * 1e6,
-                ref_window_ns=tw * 1e9)
+    qn, qi = {}, {}
+    for j, x in enumerate(order):
+        k = 2 + 2 * j          # the second cycle at this input
+        qn[x], qi[x] = -m["qneg%d" % k], m["qint%d" % k]
+    gn = (qn[STEP] - qn[-STEP]) / (2 * STEP * tw)
+    gi = (qi[STEP] - qi[-STEP]) / (2 * STEP * tw)
+    f = dict(gmneg_us=gn * 1e6, gmint_us=gi * 1e6,
+             ineg_os_dyn_ua=qn[0.0] / tw * 1e6, iint_os_dyn_ua=qi[0.0] / tw * 1e6,
+             ref_window_ns=tw * 1e9, gm_power_uw=-m["idd"] * vd * 1e6)
+    # static phase error of the nominal circuit, windowed charges
+    x0 = -qi[0.0] / (gi * tw)
+    f["spe_ps"] = (qn[0.0] + gn * tw * x0) / ICP * 1e12
+    f["iv_win"] = dict(vin=list(IV_X), ineg=[qn[x] / tw for x in IV_X], iint=[qi[x] / tw for x in IV_X],
+                       note="charge per REF phase over the window width (A), second cycle at each input")
+    return f
 
 
 def _lin_pct(x, y, span=0.05):
@@ -89,75 +157,110 @@ def _lin_pct(x, y, span=0.05):
 
 
 def dc_run():
-    """Levels, currents, powers, linearity, DC offsets, the replica ratio, output range."""
+    """Quasi-static I-V, Gm, linearity, static offsets, levels, powers, gm_rep_ratio at three supplies."""
     vd = sr.vdd()
-    body = _supplies(vd) + """
-vphr phr 0 {vd}
-vxs xs 0 0
-Einp inp vref xs 0 1
-Xb vdd 0 pd vref vlo vmid vhi ibgmb ibcp bias
-vib ibgmb ibgm 0
-X1 vddg 0 inp vref phr hold ibgm neg int gm
-.dc vxs -0.1 0.1 0.005
-""".format(vd=vd)
-    _, d = sr.run("gm_dc", body, vectors=["i(vneg)", "i(vint)", "i(vdd)", "i(vddg)", "i(vcp)",
-                                           "v(vref)", "v(vlo)", "v(vmid)", "v(vhi)", "i(vib)"])
-    x = d["time"]
-    ineg = -d["i(vneg)"]           # sunk from the node
-    iint = d["i(vint)"]            # sourced into the node
-    z = np.argmin(np.abs(x))
+    supplies = [("c", vd), ("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])]
+    t0, tr = 1.5e-9, 30e-9
+    pts = [(0, 0), (t0 - 0.5e-9, 0), (t0, -0.3), (t0 + tr, 0.3), (t0 + 2 * tr, -0.3)]
+    stop = t0 + 2 * tr
+    body = [_static_clocks(vd, 0.5e-9), "vxs xs 0 %s" % _pwl(pts)]
+    vec = ["v(xs)"]
+    for s, v in supplies:
+        # each copy's logic levels follow its own supply
+        body.append(("vdd{s} vdd{s} 0 {v}\nvddg{s} vddg{s} 0 {v}\nvpd{s} pd{s} 0 0\n"
+                     "Ehold{s} hold{s} 0 hold 0 {r}\nEphr{s} phr{s} 0 phr 0 {r}\nEphs{s} phs{s} 0 phs 0 {r}\n"
+                     "vneg{s} neg{s} vref{s} 0\nvint{s} int{s} 0 {h}").format(s=s, v=v, h=v / 2, r=v / vd))
+        body.append(_cp_load("ibcp" + s, s))
+        body.append("Einp{s} inp{s} vref{s} xs 0 1".format(s=s))
+        body.append("Xb{s} vdd{s} 0 pd{s} vref{s} vlo{s} vmid{s} vhi{s} ibgm{s} ibcp{s} bias".format(s=s))
+        body.append("vib{s} ibgm{s} ibgmg{s} 0".format(s=s))
+        body.append("X{s} vddg{s} 0 inp{s} vref{s} phr{s} phs{s} hold{s} ibgmg{s} neg{s} int{s} gm".format(s=s))
+        vec += ["i(vneg%s)" % s, "i(vint%s)" % s, "i(vdd%s)" % s, "i(vcp%s)" % s,
+                "v(vref%s)" % s, "v(vlo%s)" % s, "v(vmid%s)" % s, "v(vhi%s)" % s, "i(vib%s)" % s]
+    body.append(TRAN_OPT)
+    body.append(".tran 20p %g 0 200p" % stop)
+    _, d = sr.run("gm_dc", "\n".join(body), stop=stop, vectors=vec)
+    t = d["time"]
+    op = np.argmin(np.abs(t - 0.4e-9))         # the operating point (hold)
+    up = (t >= t0) & (t <= t0 + tr)
+    dn = (t >= t0 + tr) & (t <= t0 + 2 * tr)
+    grid = np.round(np.arange(-0.3, 0.3 + 1e-9, 0.005), 4)
     f = {}
-    sel = np.abs(x) <= STEP + 1e-9
-    gneg = np.polyfit(x[sel], ineg[sel], 1)[0]
-    gint = np.polyfit(x[sel], iint[sel], 1)[0]
-    f["gmneg_dc_us"] = gneg * 1e6
-    f["gmint_dc_us"] = gint * 1e6
-    f["gm_lin_pct"] = max(_lin_pct(x, ineg), _lin_pct(x, iint))
-    f["gm_use_pct"] = 100 * min(abs(ineg[-1] - ineg[0]) / (abs(gneg) * 0.2),
-                                abs(iint[-1] - iint[0]) / (abs(gint) * 0.2))
-    f["ineg_os_ua"] = ineg[z] * 1e6
-    f["vint_os_mv"] = -iint[z] / gint * 1e3
-    f["vref_v"] = d["v(vref)"][z]
-    f["vlo_v"] = d["v(vlo)"][z]
-    f["vmid_v"] = d["v(vmid)"][z]
-    f["vhi_v"] = d["v(vhi)"][z]
-    f["ibcp_ua"] = d["i(vcp)"][z] * 1e6
-    f["bias_power_uw"] = -d["i(vdd)"][z] * vd * 1e6
-    f["gm_power_uw"] = -d["i(vddg)"][z] * vd * 1e6
-    f["gm_rep_ratio"] = d["i(vcp)"][z] / (gneg * (f["vhi_v"] - f["vlo_v"]))
-    f["icp_reff_unit_v"] = d["i(vcp)"][z] * 2 / gneg
-    o = np.argsort(iint)
-    x0 = np.interp(0.0, iint[o], x[o])
-    f["spe_ps"] = T_HALF * np.interp(x0, x, ineg) / ICP * 1e12
-    f["ibgm_ua"] = d["i(vib)"][z] * 1e6
+    for s, v in supplies:
+        def avg(vec):
+            a = np.interp(grid, d["v(xs)"][up], vec[up])
+            o = np.argsort(d["v(xs)"][dn])
+            b = np.interp(grid, d["v(xs)"][dn][o], vec[dn][o])
+            return 0.5 * (a + b)
+        ineg = avg(-d["i(vneg%s)" % s])        # sunk from vx
+        iint = avg(d["i(vint%s)" % s])         # sourced into vint
+        sel = np.abs(grid) <= STEP + 1e-9
+        gneg = np.polyfit(grid[sel], ineg[sel], 1)[0]
+        gint = np.polyfit(grid[sel], iint[sel], 1)[0]
+        vlo, vhi = d["v(vlo%s)" % s][op], d["v(vhi%s)" % s][op]
+        ibcp = d["i(vcp%s)" % s][op]
+        rep = ibcp / (gneg * (vhi - vlo))
+        if s == "c":
+            z = np.argmin(np.abs(grid))
+            f["gmneg_dc_us"] = gneg * 1e6
+            f["gmint_dc_us"] = gint * 1e6
+            f["gm_lin_pct"] = max(_lin_pct(grid, ineg), _lin_pct(grid, iint))
+            w = np.abs(grid - 0.1) < 1e-6
+            wm = np.abs(grid + 0.1) < 1e-6
+            f["gm_use_pct"] = 100 * min(abs(ineg[w][0] - ineg[wm][0]) / (abs(gneg) * 0.2),
+                                        abs(iint[w][0] - iint[wm][0]) / (abs(gint) * 0.2))
+            f["ineg_os_ua"] = ineg[z] * 1e6
+            f["vint_os_mv"] = -iint[z] / gint * 1e3
+            f["vref_v"] = d["v(vref%s)" % s][op]
+            f["vlo_v"], f["vmid_v"], f["vhi_v"] = vlo, d["v(vmid%s)" % s][op], vhi
+            f["ibcp_ua"] = ibcp * 1e6
+            f["bias_power_uw"] = -d["i(vdd%s)" % s][op] * v * 1e6
+            f["ibgm_ua"] = d["i(vib%s)" % s][op] * 1e6
+            f["gm_rep_ratio"] = rep
+            f["icp_reff_unit_v"] = ibcp * 2 / gneg
+            f["iv"] = dict(vin=[float(x) for x in grid], ineg=[float(y) for y in ineg],
+                           iint=[float(y) for y in iint],
+                           note="quasi-static (phr = 1, sampled corrections held), vx at vref, vint at vdd/2")
+        else:
+            f["gm_rep_ratio_%s" % ("lo" if s == "l" else "hi")] = rep
+            f["gmneg_dc_%s_us" % ("lo" if s == "l" else "hi")] = gneg * 1e6
     return f
 
 
 def range_run():
-    """Each output's Gm (+-20 mV) over its output range, both outputs held at vo."""
+    """Gm,INT against vint (0.15..0.55 V) and Gm,NEG against vx (vref -+ 0.1 V), quasi-static."""
     vd = sr.vdd()
-    body = """vdd vdd 0 {vd}\nvddg vddg 0 {vd}\nvpd pd 0 0\nvhold hold 0 0\nvphr phr 0 {vd}
-vcp ibcp cpd 0\nNcp cpd cpd 0 0 nmos_lvt l=20n nfin=4
-vo vo 0 {h}\nvneg vo neg 0\nvint vo int 0
-vxs xs 0 0\nEinp inp vref xs 0 1
-Xb vdd 0 pd vref vlo vmid vhi ibgm ibcp bias
-X1 vddg 0 inp vref phr hold ibgm neg int gm
-.dc vxs {m} {p} {s} vo 0.15 0.55 0.05
-""".format(vd=vd, h=vd / 2, m=-STEP, p=STEP, s=2 * STEP)
-    _, d = sr.run("gm_range", body, vectors=["i(vneg)", "i(vint)", "v(vo)", "v(xs)"])
-    vo, xs = d["v(vo)"], d["v(xs)"]
-    f = {}
-    for out, vec, sign, lo, hi in (("neg", "i(vneg)", -1, 0.2, 0.5), ("int", "i(vint)", 1, 0.15, 0.55)):
-        g = {}
-        for v in np.unique(np.round(vo, 4)):
-            sel = np.abs(vo - v) < 1e-4
-            xp, ip = xs[sel], d[vec][sel] * sign   # vneg/vint now in series from vo: sign flips
-            if len(xp) == 2:
-                g[v] = (ip[np.argmax(xp)] - ip[np.argmin(xp)]) / (2 * STEP)
-        span = [g[v] for v in g if lo - 1e-6 <= v <= hi + 1e-6]
-        mid = np.interp(vd / 2, sorted(g), [g[v] for v in sorted(g)])
-        f["gm%s_range_pct" % out] = 100 * max(abs(x / mid - 1) for x in span)
-    return f
+    n = len(VINT_RANGE)
+    t1, t2, stop = 1.5e-9, 3.0e-9, 4.5e-9
+    pts = [(0, 0), (t1, 0), (t1 + 20e-12, -STEP), (t2, -STEP), (t2 + 20e-12, STEP)]
+    body = ["vdd vdd 0 %g\nvddr vddr 0 %g\nvpd pd 0 0" % (vd, vd), _static_clocks(vd),
+            "vxs xs 0 %s" % _pwl(pts), "Einp inp vref xs 0 1", _cp_load("ibcp"),
+            "Xb vddr 0 pd vref vlo vmid vhi ibgm ibcp bias",
+            # the bias's own ibgm ends in gm copy 0; the others get ideal copies of that current
+            "vib ibgm ibgm0 0"]
+    body += ["F%d vdd ibgm%d vib 1" % (k, k) for k in range(1, n)]
+    vec = []
+    for k, vi in enumerate(VINT_RANGE):
+        off = VX_OFFS[k] if k < len(VX_OFFS) else 0.0
+        body.append("vn{k} n{k} vref {o}\nvi{k} i{k} 0 {v}".format(k=k, o=off, v=vi))
+        body.append("X{k} vdd 0 inp vref phr phs hold ibgm{k} n{k} i{k} gm".format(k=k))
+        vec += ["i(vn%d)" % k, "i(vi%d)" % k]
+    body.append(TRAN_OPT)
+    body.append(".tran 20p %g 0 100p" % stop)
+    _, d = sr.run("gm_range", "\n".join(body), stop=stop, vectors=vec)
+    t = d["time"]
+    a, b = np.argmin(np.abs(t - (t2 - 0.05e-9))), np.argmin(np.abs(t - (stop - 0.05e-9)))
+    gint = np.array([(d["i(vi%d)" % k][b] - d["i(vi%d)" % k][a]) / (2 * STEP) for k in range(n)])
+    gneg = np.array([-(d["i(vn%d)" % k][b] - d["i(vn%d)" % k][a]) / (2 * STEP) for k in range(len(VX_OFFS))])
+    mid_i = np.interp(vd / 2, VINT_RANGE, gint)
+    mid_n = gneg[VX_OFFS.index(0.0)]
+    ri, rn = gint / mid_i, gneg / mid_n
+    return dict(gmint_min_rel=float(ri.min()), gmint_max_rel=float(ri.max()),
+                gmneg_min_rel=float(rn.min()), gmneg_max_rel=float(rn.max()),
+                gmint_range_pct=100 * float(np.max(np.abs(ri - 1))),
+                gmneg_range_pct=100 * float(np.max(np.abs(rn - 1))),
+                gmint_vs_vint=dict(vint=VINT_RANGE, rel=[float(x) for x in ri]),
+                gmneg_vs_vx=dict(vx_minus_vref=list(VX_OFFS), rel=[float(x) for x in rn]))
 
 
 def _subckt(text, name):
@@ -182,43 +285,129 @@ def _variant(block, name, suffix, rng):
     return "\n".join(out)
 
 
-def seeds_run():
-    """spe over 16 fixed seeds: one deck, 16 copies of bias + gm with their own draws."""
-    vd = sr.vdd()
+def _seed_variants():
+    """Text of the 16 seeds' bias and gm variants (bias drawn first from each seed's generator)."""
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
     bias_t, gm_t = _subckt(text, "bias"), _subckt(text, "gm")
     var = []
-    body = ["vdd vdd 0 %g\nvpd pd 0 0\nvhold hold 0 0\nvphr phr 0 %g\nvxs xs 0 0" % (vd, vd)]
     for s in SEEDS:
         rng = random.Random(s)
         var.append(_variant(bias_t, "bias", "s%d" % s, rng))
         var.append(_variant(gm_t, "gm", "s%d" % s, rng))
-        body.append("Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8))
-        body.append("Nc%d ic%d ic%d 0 0 nmos_lvt l=20n nfin=4" % (s, s, s))
-        body.append("Ep%d p%d vr%d xs 0 1" % (s, s, s))
-        body.append("vn%d n%d 0 %g\nvi%d t%d 0 %g" % (s, s, vd / 2, s, s, vd / 2))
-        body.append("Xg%d vdd 0 p%d vr%d phr hold ig%d n%d t%d gm_s%d" % ((s,) * 7))
     path = os.path.join(os.environ["SIGNOFF_DIR"], "gm_seed_variants.spice")
     open(path, "w").write("* bias and gm with delvtrand, sigma 10 mV, seeds 1..16\n" + "\n\n".join(var) + "\n")
-    body.insert(0, ".include %s" % path)
-    body.append(".dc vxs -0.1 0.1 0.002")
-    vec = ["i(vn%d)" % s for s in SEEDS] + ["i(vi%d)" % s for s in SEEDS]
-    _, d = sr.run("gm_seeds", "\n".join(body), vectors=vec)
-    x = d["time"]
-    spe = []
-    for s in SEEDS:
-        ineg = -d["i(vn%d)" % s]
-        iint = d["i(vi%d)" % s]
-        if not (iint.min() < 0 < iint.max()):
-            continue  # outint never crosses zero within +-100 mV: no figure for this seed
-        o = np.argsort(iint)
-        x0 = np.interp(0.0, iint[o], x[o])
-        spe.append(T_HALF * np.interp(x0, x, ineg) / ICP * 1e12)
+    return path
+
+
+def seeds_run(ratio_win):
+    """Static phase error and Gm spread over the 16 seeds at three supplies; the replica's spread.
+
+    ratio_win: nominal (windowed / quasi-static) Gm,NEG over the same for Gm,INT at this corner's
+    supply, from the window and dc runs of this bench run."""
+    vd = sr.vdd()
+    path = _seed_variants()
+    supplies = [("c", vd)] + [(s, v) for s, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])) if abs(v - vd) > 1e-6]
+    # clocked to the end of the fourth SW phase, then the REF state held: x = 0, then +STEP
+    t_stat = 4 * PER - 0.02e-9
+    t_step, stop = t_stat + 1.0e-9, t_stat + 2.5e-9
+    body = [".include %s" % path,
+            "vhold hold 0 PWL(0 {vd} 0.5n {vd} 0.52n 0)".format(vd=vd),
+            "vphr phr 0 PWL(0 0 2n 0 2.02n {vd} 3.96n {vd} 3.98n 0 6n 0 6.02n {vd} 7.96n {vd} 7.98n 0 "
+            "10n 0 10.02n {vd} 11.96n {vd} 11.98n 0 {a} 0 {b} {vd})".format(vd=vd, a=t_stat, b=t_stat + 20e-12),
+            "vphs phs 0 PWL(0 0 0.03n 0 0.05n {vd} 1.94n {vd} 1.96n 0 4.03n 0 4.05n {vd} 5.94n {vd} 5.96n 0 "
+            "8.03n 0 8.05n {vd} 9.94n {vd} 9.96n 0 12.03n 0 12.05n {vd} 13.94n {vd} 13.96n 0)".format(vd=vd),
+            "vxs xs 0 PWL(0 0 {a} 0 {b} {s})".format(a=t_step, b=t_step + 20e-12, s=STEP)]
+    vec = []
+    for tag, v in supplies:
+        r = v / vd
+        body.append("vdd{t} vdd{t} 0 {v}\nvpd{t} pd{t} 0 0\n".format(t=tag, v=v) +
+                    "Eh{t} hold{t} 0 hold 0 {r}\nEr{t} phr{t} 0 phr 0 {r}\nEs{t} phs{t} 0 phs 0 {r}\n".format(t=tag, r=r) +
+                    _cp_load("ibcp" + tag, tag) +
+                    "Xb{t} vdd{t} 0 pd{t} vref{t} vlo{t} vmid{t} vhi{t} ibgm{t} ibcp{t} bias\n".format(t=tag) +
+                    "vib{t} ibgm{t} ibgmn{t} 0\n".format(t=tag) +
+                    # a nominal gm as the bias's own ibgm load and the seeds' reference
+                    "Xn{t} vdd{t} 0 inp{t} vref{t} phr{t} phs{t} hold{t} ibgmn{t} nn{t} tn{t} gm\n".format(t=tag) +
+                    "vnn{t} nn{t} vref{t} 0\nvtn{t} tn{t} 0 {h}\n".format(t=tag, h=v / 2) +
+                    "Ep{t} inp{t} vref{t} xs 0 1\n".format(t=tag))
+        for s in SEEDS:
+            body.append("F{t}{s} vdd{t} ig{t}{s} vib{t} 1\n".format(t=tag, s=s) +
+                        "vn{t}{s} n{t}{s} vref{t} 0\nvi{t}{s} i{t}{s} 0 {h}\n".format(t=tag, s=s, h=v / 2) +
+                        "Xg{t}{s} vdd{t} 0 inp{t} vref{t} phr{t} phs{t} hold{t} ig{t}{s} n{t}{s} i{t}{s} gm_s{s}".format(t=tag, s=s))
+            vec += ["i(vn%s%d)" % (tag, s), "i(vi%s%d)" % (tag, s)]
+    body.append(TRAN_OPT)
+    body.append(".tran 10p %g 0 40p" % stop)
+    meas = []
+    for name in vec:
+        key = re.sub(r"[()]", "_", name)
+        meas.append(".meas tran q2{k} integ {n} from=9n to=13n".format(k=key, n=name))
+        meas.append(".meas tran q1{k} integ {n} from=5n to=9n".format(k=key, n=name))
+        meas.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
+        meas.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
+    m, _ = sr.run("gm_seeds", "\n".join(body + meas), stop=stop)
+
+    def get(kind, name):
+        return m.get((kind + re.sub(r"[()]", "_", name)).lower())
+
     f = {}
-    if len(spe) == len(SEEDS):
+    gn_seeds = None
+    for tag, v in supplies:
+        spe, gn_all, gi_all, conv = [], [], [], []
+        for s in SEEDS:
+            nn, ii = "i(vn%s%d)" % (tag, s), "i(vi%s%d)" % (tag, s)
+            vals = [get(k, x) for k in ("q2", "q1", "s0", "s1") for x in (nn, ii)]
+            if any(x is None for x in vals):
+                continue
+            qn, qi = -get("q2", nn), get("q2", ii)
+            gn = -(get("s1", nn) - get("s0", nn)) / STEP
+            gi = (get("s1", ii) - get("s0", ii)) / STEP
+            if gi <= 0 or gn <= 0:
+                continue   # a seed whose output does not respond gives no figure
+            # x0 where outint's charge is zero; outneg's charge there (T_REF cancels out)
+            spe.append((qn - ratio_win * gn / gi * qi) / ICP * 1e12)
+            gn_all.append(gn)
+            gi_all.append(gi)
+            conv.append(abs(qi - get("q1", ii)))
+        if len(spe) < len(SEEDS):
+            continue       # every seed must give a figure, else none is printed
         a = np.abs(np.array(spe))
-        f["spe_max_ps"] = a.max()
-        f["spe_sigma_ps"] = float(np.std(spe))
+        key = {"c": "", "l": "_lo", "h": "_hi"}[tag]
+        f["spe_max%s_ps" % key] = float(a.max())
+        if tag == "c":
+            f["spe_sigma_ps"] = float(np.std(spe))
+            f["gmneg_sigma_pct"] = float(100 * np.std(gn_all) / np.mean(gn_all))
+            f["gmint_sigma_pct"] = float(100 * np.std(gi_all) / np.mean(gi_all))
+            # convergence of the offset loops: change of outint's zero-input charge from the
+            # second to the third REF phase, worst seed (aC)
+            f["seed_qint_step_ac"] = float(max(conv) * 1e18)
+            gn_seeds = np.array(gn_all)
+    # an end of the rating that is the corner's own supply is that same run
+    for tag, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])):
+        key = "spe_max_%s_ps" % ("lo" if tag == "l" else "hi")
+        if abs(v - vd) <= 1e-6 and "spe_max_ps" in f:
+            f[key] = f["spe_max_ps"]
+
+    # the replica: each seed's mismatched bias alone (no clock in bias: one DC point), gm's
+    # ibgm diode NMB standing in as ibgm's load
+    body = [".include %s" % path, "vdd vdd 0 %g\nvpd pd 0 0" % vd]
+    vec = []
+    for s in SEEDS:
+        body.append("Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8))
+        body.append("Nl%d ig%d ig%d 0 0 nmos_lvt l=100n nfin=5" % (s, s, s))
+        body.append(_cp_load("ic%d" % s, str(s)).strip())
+        vec += ["v(vh%d)" % s, "v(vl%d)" % s, "i(vcp%d)" % s]
+    body.append(".dc vpd 0 0 1")
+    _, d = sr.run("bias_seeds", "\n".join(body), vectors=vec)
+    rep = []
+    for s in SEEDS:
+        vh, vl, ic = d["v(vh%d)" % s][0], d["v(vl%d)" % s][0], d["i(vcp%d)" % s][0]
+        if vh <= vl or ic <= 0:
+            return f
+        rep.append(ic / (vh - vl))
+    rep = np.array(rep)
+    f["ibcp_sigma_pct"] = float(100 * np.std(rep) / np.mean(rep))
+    if gn_seeds is not None:
+        r = rep / gn_seeds
+        f["gm_rep_sigma_pct"] = float(100 * np.std(r) / np.mean(r))
     return f
 
 
@@ -227,7 +416,10 @@ def measure():
     f.update(window_run())
     f.update(dc_run())
     f.update(range_run())
-    f.update(seeds_run())
+    ratio = None
+    if f.get("gmneg_dc_us") and f.get("gmint_dc_us") and f.get("gmint_us"):
+        ratio = (f["gmneg_us"] / f["gmneg_dc_us"]) / (f["gmint_us"] / f["gmint_dc_us"])
+        f.update(seeds_run(ratio))
     return f
 
 
@@ -237,7 +429,10 @@ if __name__ == "__main__":
     t0 = time.process_time()
     figs = measure()
     for k, v in figs.items():
-        print("%s = %.6g" % (k, v))
+        if isinstance(v, (int, float)):
+            print("%s = %.6g" % (k, v))
+        else:
+            print("# %s: %s" % (k, v))
     # ngspice runs as child processes: their CPU is counted in the children's times
     ch = os.times()
     print("cpu_s = %.1f" % (time.process_time() - t0 + ch.children_user + ch.children_system))

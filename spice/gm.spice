@@ -1,102 +1,176 @@
-* gm: the loop filter's transconductor (Gm,NEG and Gm,INT from one input pair)
+* gm: the loop filter's transconductor (Gm,NEG and Gm,INT from one linear V-I core), with
+* correlated double sampling of each output's offset
 *
 * Ports (after vdd vss):
 *   inp     vprop (the filter's proportional node)
 *   inn     vref (vdd/2 from bias; gates only)
 *   phr     REF phase from nonovl (1 = the outputs reach their nodes)
-*   hold    1 = both outputs steered to the dump whatever phr is
-*   ibgm    bias current sourced in by bias (5 uA at tt) into the diode MNB
-*   outneg  sinks Gm,NEG x (inp - inn) from vx, Gm,NEG = 100 uS
-*   outint  sources Gm,INT x (inp - inn) into vint, Gm,INT = 6.8 uS (outint devices 1/5 in fins, resistors trimmed +4 %)
+*   phs     SW phase from nonovl (1 = each output's offset is sampled)
+*   hold    1 = both outputs shut whatever phr is; the offset loops keep sampling
+*   ibgm    bias current sourced in by bias (5 uA at tt) into the diode NMB
+*   outneg  sinks Gm,NEG x (inp - inn) from vx, Gm,NEG = 6 / RG = 100 uS
+*   outint  sources Gm,INT x (inp - inn) into vint, Gm,INT = 0.4 / RG = 6.7 uS
 *
-* Topology (design review DR5): one NMOS input pair M1/M2 with one tail and a source
-* resistor in each source (RS1, RS2), so the pair's offset and its gain are common to both outputs.  The pair's
-* drain currents I1 = IB + i, I2 = IB - i land on PMOS diodes MP1/MP2; a matched current
-* IREM is taken off each drain by MR1/MR2 first (bias removal), so the mirrors carry only
-* IRES = IB - IREM + -i and the mirror devices' own threshold offsets, which are the only
-* unshared offsets, are small against the signal current 2i.  Every mirror device has a
-* source resistor of about 70 mV drop (IR), so its offset current is cut by 1 + gm R.
-*   outint  = +K (I1 - I2): PMOS MIP (from MP1) sources, NMOS MIN (diode B, fed from MP2) sinks
-*   outneg  = -M (I1 - I2): PMOS MNP (from MP2) sources, NMOS MNN (diode A, fed from MP1) sinks
-* with M = 3 and K = 1/5.  Each output device's current goes through a steering pair: to its
-* output while en = phr & !hold, else to a dump node held near vdd/2 by a diode pair, so the
-* mirrors never switch off and no turn-on glitch reaches vx or vint.
+* V-I core: two flipped voltage followers (NM1A/NM3A, NM1B/NM3B). Each NM1 carries the
+* fixed current I0 of its PMOS source, so its Vgs is constant and its source follows its
+* gate; RG between the two sources carries IR = (inp - inn) / RG, which NM3A and NM3B take:
+* I(NM3A) = I0 - IR, I(NM3B) = I0 + IR. Gm is set by RG (tracks 1/R, linear to +-0.1 V),
+* and bias's replica (the same follower pair across vhi - vlo) makes the pump current.
+*   outneg = sink 3 I(NM3B) (NNS) - source 3 I(NM3A) (NNP via NNA, NPA) = 6 IR
+*   outint = source 0.4 I0 (NIC, constant) - sink 0.4 I(NM3A) (NIS) = 0.4 IR
+* outint's signal is all in its NMOS sink, so no signal device sits between vdd and vint:
+* near vint = 0.55 V only the constant source is squeezed, and the offset loop cancels that
+* at the vint it runs at (design review L9).
 *
-* Sizes at tt: IB = 3 uA a side (tail 6 uA), IREM = 1.8 uA, IRES = 1.2 uA, pair Gm (I1 - I2) = 34 uS.
-.subckt gm vdd vss inp inn phr hold ibgm outneg outint
+* Offset (correlated double sampling, the charge-based discrete-time loop filter
+* dissertation, Section 2.5): outside the REF phase the input of NM1A is tied to inn. In the
+* SW phase each output node (on, oi) is joined to a 100 fF hold capacitor (c4n, c4i) that
+* drives an auxiliary transconductor back into the same node, referred to the node's working
+* level (vref for outneg, vint itself for outint): the node settles where its net current at
+* zero input is nulled, at the level it meets in the REF phase, and the capacitor holds the
+* correction through the REF phase. What is left is the null current over the loop gain
+* (Gm,aux x r_o), the hold capacitor's switch charge and the node charge moved by the
+* auxiliary stage's own offset (design review L8, DR5).
+* outint's auxiliary stage has an NMOS and a PMOS pair, so it works over vint = 0.15..0.55 V.
+*
+* Windows: en = phr & !hold joins the outputs to vx and vint and inp to NM1A;
+* smp = phs | hold closes the sampling switches (hold keeps the correction while shut).
+.subckt gm vdd vss inp inn phr phs hold ibgm outneg outint
 
-* ---- bias: tail and removal sources from ibgm
-NMB   ibgm ibgm vss vss nmos_lvt l=40n nfin=5        $ diode for ibgm (5 uA)
-NT    tl ibgm vss vss nmos_lvt l=40n nfin=6          $ one tail, 2 IB = 6 uA: its offset is common mode, not an input offset
-NTR   prb ibgm vss vss nmos_lvt l=40n nfin=4         $ 4 uA into the removal diode
-RPRB  vdd prbs {20k*rscale}                          $ 80 mV: the removal sources' offsets cut by 1 + gm R (about 3)
-NPRB  prb prb prbs vdd pmos_lvt l=100n nfin=20       $ removal diode; l = 100n: output resistance of NR1/NR2
-RR1   vdd r1s {44.4k*rscale}                         $ 80 mV: leaves NR1 0.2 V of Vsd at ss (150 mV put it in triode)
-NR1   d1 prb r1s vdd pmos_lvt l=100n nfin=9          $ IREM 1.8 uA off drain d1 (offset common to both outputs)
-RR2   vdd r2s {44.4k*rscale}
-NR2   d2 prb r2s vdd pmos_lvt l=100n nfin=9          $ IREM 1.8 uA off drain d2
+* ---- window logic
+NH1   holdb hold vdd vdd pmos_lvt l=20n nfin=1       $ inverter on hold, minimum size (a static level)
+NH2   holdb hold vss vss nmos_lvt l=20n nfin=1       $ inverter on hold, minimum size
+NA1   enb phr vdd vdd pmos_lvt l=20n nfin=1          $ NAND(phr, holdb) = enb, minimum size
+NA2   enb holdb vdd vdd pmos_lvt l=20n nfin=1        $ NAND pull-up on holdb, minimum size
+NA3   enb phr na3 vss nmos_lvt l=20n nfin=2          $ NAND series pull-down on phr: 2 fins, as fast as the pull-ups
+NA4   na3 holdb vss vss nmos_lvt l=20n nfin=2        $ NAND series pull-down on holdb, as NA3
+NE1   en enb vdd vdd pmos_lvt l=20n nfin=2           $ en = !enb; 2 fins drive the window switches' gates
+NE2   en enb vss vss nmos_lvt l=20n nfin=2           $ en = !enb, as NE1
+NO1   so1 phs vdd vdd pmos_lvt l=20n nfin=2          $ NOR(phs, hold) = smpb: series pull-up, 2 fins
+NO2   smpb hold so1 vdd pmos_lvt l=20n nfin=2        $ NOR series pull-up on hold, as NO1
+NO3   smpb phs vss vss nmos_lvt l=20n nfin=1         $ NOR pull-down on phs, minimum size
+NO4   smpb hold vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down on hold, minimum size
+NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling and input switches
+NO6   smp smpb vss vss nmos_lvt l=20n nfin=2         $ smp = !smpb, as NO5
+
+* ---- input: NM1 sees inn while sampling (the null the offset loops sample), inp otherwise, so
+*      the pair has settled on inp through the non-overlap gap before the REF window opens
+NGP1  g1 smpb inp vss nmos_lvt l=20n nfin=1          $ inp to NM1's gate; minimum: it only charges a gate
+NGP2  g1 smp inp vdd pmos_lvt l=20n nfin=1           $ PMOS half of the same gate, cancels half the switch charge
+NGN1  g1 smp inn vss nmos_lvt l=20n nfin=1           $ inn to NM1's gate while sampling, as NGP1
+NGN2  g1 smpb inn vdd pmos_lvt l=20n nfin=1          $ PMOS half, as NGP2
+
+* ---- bias: tail and removal sources from ibgm (5 uA)
+NMB   ibgm ibgm vss vss nmos_lvt l=100n nfin=5       $ diode for ibgm, 1 uA a fin; no resistor, as the tail NT that it feeds
+NT    tl ibgm vss vss nmos_lvt l=200n nfin=12        $ one tail, 2 IB = 6 uA; l = 200n: I1 + I2 holds as tl moves (outint takes I2 alone); its offset is common mode
+NTR   prb ibgm vss vss nmos_lvt l=100n nfin=2        $ 2 uA into the removal diode
+RPRB  vdd prbs {30k*rscale}                          $ 60 mV: the removal sources' offsets cut by 1 + gm R, and 0.1 V of Vsd left at x = -50 mV, ss
+NPRB  prb prb prbs vdd pmos_lvt l=100n nfin=10       $ removal diode, 0.2 uA a fin
+RR1   vdd r1s {60k*rscale}                           $ as RPRB
+NR1   d1 prb r1s vdd pmos_lvt l=100n nfin=5          $ IREM = 1 uA off drain d1, so 2 uA of IRES: class-A range +-75 mV at ff
+RR2   vdd r2s {60k*rscale}                           $ as RPRB
+NR2   d2 prb r2s vdd pmos_lvt l=100n nfin=5          $ IREM = 1 uA off drain d2
 
 * ---- input pair, one tail, source degeneration
-NM1   d1 inp s1 vss nmos_slvt l=20n nfin=8           $ slvt, 0.4 uA a fin: tail node near 0.14 V at inp = inn = vref
-NM2   d2 inn s2 vss nmos_slvt l=20n nfin=8           $ matched to NM1
-RS1   s1 tl {15.4k*rscale}                             $ Gm = 1/(RS1 + 1/gm1): about 34 uS (RS1 about half of 1/Gm)
-RS2   s2 tl {15.4k*rscale}                            $ 46 mV of drop at IB = 3 uA
+NM1   d1 g1 s1 vss nmos_slvt l=20n nfin=16           $ slvt, 0.2 uA a fin: low Vgs keeps the tail NT saturated (tl near 0.17 V at ss)
+NM2   d2 inn s2 vss nmos_slvt l=20n nfin=16          $ matched to NM1
+RS1   s1 tl {17.2k*rscale}                           $ Gm_pair = 1/(RS1 + 1/gm1), about 33 uS
+RS2   s2 tl {17.2k*rscale}                           $ 52 mV of drop at IB = 3 uA
 
-* ---- PMOS diode loads and their copies (source resistors: IR = 70 mV at IRES = 1.2 uA)
-RP1   vdd p1 {58.3k*rscale}                            $ degeneration of MP1
-NP1   d1 d1 p1 vdd pmos_lvt l=100n nfin=5            $ diode for I1 - IREM; l = 100n for matching and output resistance
-RP2   vdd p2 {58.3k*rscale}
-NP2   d2 d2 p2 vdd pmos_lvt l=100n nfin=5            $ diode for I2 - IREM
-RPFA  vdd pfa {58.3k*rscale}
-NPFA  fa d1 pfa vdd pmos_lvt l=100n nfin=5           $ 1:1 copy of MP1 into diode A (outneg sink)
-RPFB  vdd pfb {58.3k*rscale}
-NPFB  fb d2 pfb vdd pmos_lvt l=100n nfin=5           $ 1:1 copy of MP2 into diode B (outint sink)
-RNA   na vss {58.3k*rscale}
+* ---- PMOS diode loads and their copies (IR = 50 mV at IRES = 2 uA)
+RP1   vdd p1 {25k*rscale}                            $ 50 mV: mirror offsets cut by 1 + gm R; d1 stays 0.1 V above s1 at x = +50 mV, ss
+NP1   d1 d1 p1 vdd pmos_lvt l=100n nfin=8            $ diode for I1 - IREM, 0.25 uA a fin (low Vsg, for NM1's Vds); l = 100n for output resistance
+RP2   vdd p2 {25k*rscale}                            $ as RP1
+NP2   d2 d2 p2 vdd pmos_lvt l=100n nfin=8            $ diode for I2 - IREM
+RPFA  vdd pfa {25k*rscale}                           $ as RP1
+NPFA  fa d1 pfa vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP1 into diode A (outneg sink)
+RPFB  vdd pfb {25k*rscale}                           $ as RP1
+NPFB  fb d2 pfb vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP2 into diode B (outint sink)
+RNA   na vss {35k*rscale}                            $ 70 mV, as RP1
 NNA   fa fa na vss nmos_lvt l=100n nfin=5            $ diode A, carries I1 - IREM
-RNB   nb vss {58.3k*rscale}
-NNB   fb fb nb vss nmos_lvt l=100n nfin=5            $ diode B, carries I2 - IREM
+RNB   nb vss {20k*rscale}                            $ 40 mV only: NOIN keeps 0.1 V of Vds at vint = 0.15 V
+NNB   fb fb nb vss nmos_lvt l=100n nfin=7            $ diode B, carries I2 - IREM
 
 * ---- outneg = -3 (I1 - I2): sources 3 (I2 - IREM), sinks 3 (I1 - IREM)
-RONP  vdd onps {19.44k*rscale}
-NONP  onp d2 onps vdd pmos_lvt l=100n nfin=15        $ x3 of MP2
-RONN  onns vss {19.44k*rscale}
-NONN  onn fa onns vss nmos_lvt l=100n nfin=15        $ x3 of diode A
-* ---- outint = +1/5 (I1 - I2): sources (I1 - IREM)/5, sinks (I2 - IREM)/5
-ROIP  vdd oips {274k*rscale}
-NOIP  oip d1 oips vdd pmos_lvt l=100n nfin=1         $ x1/5 of MP1
-ROIN  oins vss {274k*rscale}
-NOIN  oin fb oins vss nmos_lvt l=100n nfin=1         $ x1/5 of diode B
+RONP  vdd onps {8.333k*rscale}                       $ RP2 / 3
+NONP  on d2 onps vdd pmos_lvt l=100n nfin=24         $ x3 copy of NP2
+RONN  onns vss {11.67k*rscale}                       $ RNA / 3
+NONN  on fa onns vss nmos_lvt l=100n nfin=15         $ x3 copy of diode A
 
-* ---- steering: en = phr & !hold
-NH1   holdb hold vdd vdd pmos_lvt l=20n nfin=1       $ inverter on hold
-NH2   holdb hold vss vss nmos_lvt l=20n nfin=1       $ inverter on hold, minimum size
-NA1   enb phr vdd vdd pmos_lvt l=20n nfin=1          $ NAND(phr, holdb) = enb
-NA2   enb holdb vdd vdd pmos_lvt l=20n nfin=1        $ NAND pull-up on holdb, minimum size
-NA3   enb phr na3 vss nmos_lvt l=20n nfin=1          $ NAND series pull-down on phr, minimum size
-NA4   na3 holdb vss vss nmos_lvt l=20n nfin=1        $ NAND series pull-down on holdb, minimum size
-NE1   en enb vdd vdd pmos_lvt l=20n nfin=1           $ en = !enb
-NE2   en enb vss vss nmos_lvt l=20n nfin=1           $ en = !enb, minimum size
-NSNP1 onp enb outneg vdd pmos_lvt l=20n nfin=2       $ steer outneg source: to the output
-NSNP2 onp en dump vdd pmos_lvt l=20n nfin=2          $ ... or to the dump
-NSNN1 onn en outneg vss nmos_lvt l=20n nfin=2        $ steer outneg sink
-NSNN2 onn enb dump vss nmos_lvt l=20n nfin=2         $ ... or to the dump; matched to NSNN1
-NSIP1 oip enb outint vdd pmos_lvt l=20n nfin=1       $ steer outint source (0.25 uA: minimum switch)
-NSIP2 oip en dump vdd pmos_lvt l=20n nfin=1          $ ... or to the dump; matched to NSIP1
-NSIN1 oin en outint vss nmos_lvt l=20n nfin=1        $ steer outint sink
-NSIN2 oin enb dump vss nmos_lvt l=20n nfin=1         $ ... or to the dump; matched to NSIN1
-NDP   dump dump vdd vdd pmos_lvt l=60n nfin=2        $ dump held near vdd/2 by a diode pair (about 3 uA)
-NDN   dump dump vss vss nmos_lvt l=60n nfin=2        $ lower diode of the dump pair, as NDP
+* ---- outint = +(3/14) (I1 - I2): sources (3/7) IRES (constant), sinks (3/7) (I2 - IREM)
+ROIN  oins vss {46.67k*rscale}                       $ RNB x 7/3
+NOIN  oi fb oins vss nmos_lvt l=100n nfin=3          $ 3/7 x copy of diode B: all of outint's signal
+NNI   pi ibgm vss vss nmos_lvt l=100n nfin=1         $ 1 uA into the PMOS diode NPI (the offset loop adds to or takes from it)
+RPI   vdd pis {30k*rscale}                           $ 30 mV only: NIC keeps 80 mV of Vsd at vint = 0.55 V, vdd = 0.665 V
+NPI   pi pi pis vdd pmos_lvt l=100n nfin=7           $ PMOS diode of the constant source, 1/7 uA a fin
+RIC   vdd ics {35k*rscale}                           $ RPI x 7/6
+NIC   oi pi ics vdd pmos_lvt l=100n nfin=6           $ 0.86 uA = (3/7) IRES into oi, trimmed by outint's offset loop through pi
+
+* ---- outneg's offset loop: NMOS pair (c4n against inn) into on
+NANT  ant ibgm vss vss nmos_lvt l=100n nfin=8        $ tail 8 uA: corrects up to +-8 uA (outneg's null spread is about 2 uA rms)
+NAN1  on c4n ant vss nmos_slvt l=100n nfin=8         $ sinks more from on as c4n rises; slvt leaves the tail 0.15 V
+NAN2  anp c4nr ant vss nmos_slvt l=100n nfin=8        $ reference side (inn, sampled by the twin switch), matched to NAN1
+NANP  anp anp vdd vdd pmos_lvt l=100n nfin=8         $ diode for NAN2's current
+NANQ  on anp vdd vdd pmos_lvt l=100n nfin=8          $ sources NAN2's current into on
+NSN1  on smp c4n vss nmos_lvt l=20n nfin=2           $ sampling switch on -> c4n (SW phase)
+NSN2  on smpb c4n vdd pmos_lvt l=20n nfin=2          $ PMOS half of the sampling switch
+C4N   c4n vss {30f*cscale}                           $ holds the correction; small with 2-fin switches, so each SW phase settles it 
+NSNR1 inn smp c4nr vss nmos_lvt l=20n nfin=2         $ twin of NSN1 on the reference side: its switch charge and
+NSNR2 inn smpb c4nr vdd pmos_lvt l=20n nfin=2        $ leakage match NSN1/NSN2's, so they cancel in the pair NAN1/NAN2
+C4NR  c4nr vss {30f*cscale}                          $ twin of C4N
+NWN1  on en outneg vss nmos_lvt l=20n nfin=4         $ window switch to vx: 4 fins, 10 uA for 50 mV at most
+NWN2  on enb outneg vdd pmos_lvt l=20n nfin=4        $ PMOS half of the window switch
+
+* ---- outint's offset loop: c4i against c4ir (both on vint's level) through two OTAs into pi,
+*      so the loop trims NIC and none of its devices sits on oi; the NMOS half works for vint
+*      above about 0.3 V, the PMOS half below about 0.4 V
+NBNT  bnt ibgm vss vss nmos_lvt l=100n nfin=3        $ NMOS pair tail 3 uA
+NBN1  bn1 c4i bnt vss nmos_slvt l=100n nfin=6        $ its current rises with c4i
+NBN2  bn2 c4ir bnt vss nmos_slvt l=100n nfin=6       $ reference side (vint, sampled by the twin switch), matched to NBN1
+NBNP  bn1 bn1 vdd vdd pmos_slvt l=100n nfin=3        $ diode for NBN1; slvt keeps bn1 high, so NBN1 has Vds at vint = 0.55 V
+NBNQ  pi bn1 vdd vdd pmos_slvt l=100n nfin=3         $ sources NBN1's current into pi
+NBNR  bn2 bn2 vdd vdd pmos_slvt l=100n nfin=3        $ diode for NBN2, as NBNP
+NBNS  bn3 bn2 vdd vdd pmos_slvt l=100n nfin=3        $ copies NBN2's current into NBNU
+NBNU  bn3 bn3 vss vss nmos_lvt l=100n nfin=3         $ NMOS diode for NBN2's current
+NBNV  pi bn3 vss vss nmos_lvt l=100n nfin=3          $ sinks NBN2's current from pi
+NBD   bpd ibgm vss vss nmos_lvt l=100n nfin=3        $ 3 uA into the PMOS tail diode
+NBPD  bpd bpd vdd vdd pmos_lvt l=100n nfin=3         $ PMOS tail diode
+NBPT  bpt bpd vdd vdd pmos_lvt l=100n nfin=3         $ PMOS pair tail 3 uA
+NBP1  bp1 c4i bpt vdd pmos_slvt l=100n nfin=6        $ its current falls with c4i
+NBP2  bp2 c4ir bpt vdd pmos_slvt l=100n nfin=6       $ reference side, matched to NBP1
+NBPN  bp1 bp1 vss vss nmos_slvt l=100n nfin=3        $ diode for NBP1; slvt keeps bp1 low, so NBP1 has Vsd at vint = 0.15 V
+NBPQ  pi bp1 vss vss nmos_slvt l=100n nfin=3         $ sinks NBP1's current from pi
+NBPR  bp2 bp2 vss vss nmos_slvt l=100n nfin=3        $ diode for NBP2, as NBPN
+NBPS  bp3 bp2 vss vss nmos_slvt l=100n nfin=3        $ copies NBP2's current into NBPU
+NBPU  bp3 bp3 vdd vdd pmos_lvt l=100n nfin=3         $ PMOS diode for NBP2's current
+NBPV  pi bp3 vdd vdd pmos_lvt l=100n nfin=3          $ sources NBP2's current into pi
+NSI1  oi smp c4i vss nmos_lvt l=20n nfin=1           $ sampling switch oi -> c4i (SW phase)
+NSI2  oi smpb c4i vdd pmos_lvt l=20n nfin=1          $ PMOS half of the sampling switch
+C4I   c4i vss {30f*cscale}                           $ holds the correction, as C4N
+NSIR1 outint smp c4ir vss nmos_lvt l=20n nfin=1      $ twin of NSI1 on the reference side (vint), as NSNR1
+NSIR2 outint smpb c4ir vdd pmos_lvt l=20n nfin=1     $ twin of NSI2, as NSNR2
+C4IR  c4ir vss {30f*cscale}                          $ twin of C4I
+NWI1  oi en outint vss nmos_lvt l=20n nfin=1         $ window switch to vint (1 uA at most)
+NWI2  oi enb outint vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
 * ---- wire load on every internal net
-Cw_s1    s1    vss {0.15f*wire}
-Cw_s2    s2    vss {0.15f*wire}
+Cw_holdb holdb vss {0.15f*wire}
+Cw_enb   enb   vss {0.15f*wire}
+Cw_en    en    vss {0.15f*wire}
+Cw_na3   na3   vss {0.15f*wire}
+Cw_so1   so1   vss {0.15f*wire}
+Cw_smpb  smpb  vss {0.15f*wire}
+Cw_smp   smp   vss {0.15f*wire}
+Cw_g1    g1    vss {0.15f*wire}
 Cw_tl    tl    vss {0.15f*wire}
+Cw_prb   prb   vss {0.15f*wire}
 Cw_prbs  prbs  vss {0.15f*wire}
 Cw_r1s   r1s   vss {0.15f*wire}
 Cw_r2s   r2s   vss {0.15f*wire}
 Cw_d1    d1    vss {0.15f*wire}
 Cw_d2    d2    vss {0.15f*wire}
-Cw_prb   prb   vss {0.15f*wire}
+Cw_s1    s1    vss {0.15f*wire}
+Cw_s2    s2    vss {0.15f*wire}
 Cw_p1    p1    vss {0.15f*wire}
 Cw_p2    p2    vss {0.15f*wire}
 Cw_pfa   pfa   vss {0.15f*wire}
@@ -106,16 +180,26 @@ Cw_fb    fb    vss {0.15f*wire}
 Cw_na    na    vss {0.15f*wire}
 Cw_nb    nb    vss {0.15f*wire}
 Cw_onps  onps  vss {0.15f*wire}
-Cw_onp   onp   vss {0.15f*wire}
 Cw_onns  onns  vss {0.15f*wire}
-Cw_onn   onn   vss {0.15f*wire}
-Cw_oips  oips  vss {0.15f*wire}
-Cw_oip   oip   vss {0.15f*wire}
+Cw_on    on    vss {0.15f*wire}
 Cw_oins  oins  vss {0.15f*wire}
-Cw_oin   oin   vss {0.15f*wire}
-Cw_holdb holdb vss {0.15f*wire}
-Cw_enb   enb   vss {0.15f*wire}
-Cw_en    en    vss {0.15f*wire}
-Cw_na3   na3   vss {0.15f*wire}
-Cw_dump  dump  vss {0.15f*wire}
+Cw_pi    pi    vss {0.15f*wire}
+Cw_pis   pis   vss {0.15f*wire}
+Cw_ics   ics   vss {0.15f*wire}
+Cw_oi    oi    vss {0.15f*wire}
+Cw_ant   ant   vss {0.15f*wire}
+Cw_anp   anp   vss {0.15f*wire}
+Cw_c4n   c4n   vss {0.15f*wire}
+Cw_c4nr  c4nr  vss {0.15f*wire}
+Cw_bnt   bnt   vss {0.15f*wire}
+Cw_bpt   bpt   vss {0.15f*wire}
+Cw_bn1   bn1   vss {0.15f*wire}
+Cw_bn2   bn2   vss {0.15f*wire}
+Cw_bn3   bn3   vss {0.15f*wire}
+Cw_bpd   bpd   vss {0.15f*wire}
+Cw_bp1   bp1   vss {0.15f*wire}
+Cw_bp2   bp2   vss {0.15f*wire}
+Cw_bp3   bp3   vss {0.15f*wire}
+Cw_c4i   c4i   vss {0.15f*wire}
+Cw_c4ir  c4ir  vss {0.15f*wire}
 .ends gm

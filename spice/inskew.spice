@@ -18,7 +18,7 @@ Xpfd   vdd vss ref fb rstb up upb dn dnb refd pfd
 Xlw    vdd vss refd fb up dn early late lockwin
 Xcp    vdd vss up upb dn dnb c0 c1 c2 c3 cp_en ibcp vref vx cp
 Xlf    vdd vss vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 vlo vmid vhi vref dtlf
-Xgm    vdd vss vprop vref phr hold ibgm vx vint gm
+Xgm    vdd vss vprop vref phr phs hold ibgm vx vint gm
 Xvco   vdd vss vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
 Xquad  vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 q0 q90 q180 q270 ck quad
 Xdiv   vdd vss ck n0 n1 n2 n3 n4 rstb fb div

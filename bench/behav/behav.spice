@@ -112,7 +112,7 @@ S4 vprop vref gp vss swb
 
 * ---------------------------------------------------------------------------------------
 * Gm: two gated transconductances from one input difference.
-.subckt gm_behav vdd vss inp inn phr hold ibgm outneg outint params: gmneg=100e-6 gmint=6.8e-6
+.subckt gm_behav vdd vss inp inn phr phs hold ibgm outneg outint params: gmneg=100e-6 gmint=6.8e-6
 Bw w vss V = 0.5*(1+tanh((v(phr)-0.5*v(vdd))*200)) * 0.5*(1-tanh((v(hold)-0.5*v(vdd))*200))
 Bng outneg vss I = gmneg*(v(inp)-v(inn))*v(w)
 Bin vss outint I = gmint*(v(inp)-v(inn))*v(w)
