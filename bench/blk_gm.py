@@ -1,8 +1,8 @@
 """Bench of the bias and gm leaves: the loop filter's transconductor and its bias.
 
 gm's ibgm comes from bias's ibgm; gm's inn is bias's vref and inp = vref + x. Each gm output is
-held by a voltage source at its working point (vx at vref, vint at vdd/2 unless a run says
-otherwise): the source's current is the charge the node would get. bias's ibcp is loaded by a
+held by a voltage source at its working point (vx at a buffered copy of vref, vint at vdd/2
+unless a run says otherwise): the source's current is the charge the node would get. bias's ibcp is loaded by a
 stand-in of the pump's input, a diode-connected nmos_lvt, nfin = 4 (said so here). phr and phs
 are ideal stand-ins of nonovl's phases: a 250 MHz REF phase of 1.94 ns and a SW phase of 1.90 ns,
 with gaps of 60 to 70 ps between them.
@@ -36,7 +36,7 @@ Runs (every figure below is measured in this run):
           drawn first as in earlier versions of this bench. The gm copies run clocked at the
           corner's supply and at both ends, fed by one nominal bias per supply (its ibgm
           copied into each by ideal current-controlled sources, its vref common): zero-input
-          charges in the third REF phase, then a quasi-static +20 mV step for each seed's Gm.
+          charges in the second REF phase, then a quasi-static +20 mV step for each seed's Gm.
           The mismatched biases run alone (an operating point): each seed's ibcp / (vhi - vlo).
 
 The static phase error is the formula of the second review of the plan, case 3:
@@ -73,6 +73,7 @@ IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed
 # rule: undamped, the window switches' logic nodes ring step to step after each clock edge and
 # the ringing biases the integrated output charges by up to 0.5 uA.
 TRAN_OPT = ".option method=trap xmu=0.45"
+SEED_TRAN = ".tran 10p %g 0 40p"
 
 
 def _clocks(vd, t_hold=0.5e-9, stop=None):
@@ -169,7 +170,7 @@ def dc_run():
         # each copy's logic levels follow its own supply
         body.append(("vdd{s} vdd{s} 0 {v}\nvddg{s} vddg{s} 0 {v}\nvpd{s} pd{s} 0 0\n"
                      "Ehold{s} hold{s} 0 hold 0 {r}\nEphr{s} phr{s} 0 phr 0 {r}\nEphs{s} phs{s} 0 phs 0 {r}\n"
-                     "vneg{s} neg{s} vref{s} 0\nvint{s} int{s} 0 {h}").format(s=s, v=v, h=v / 2, r=v / vd))
+                     "Evx{s} vx{s} 0 vref{s} 0 1\nvneg{s} neg{s} vx{s} 0\nvint{s} int{s} 0 {h}").format(s=s, v=v, h=v / 2, r=v / vd))
         body.append(_cp_load("ibcp" + s, s))
         body.append("Einp{s} inp{s} vref{s} xs 0 1".format(s=s))
         body.append("Xb{s} vdd{s} 0 pd{s} vref{s} vlo{s} vmid{s} vhi{s} ibgm{s} ibcp{s} bias".format(s=s))
@@ -237,12 +238,12 @@ def range_run():
             "vxs xs 0 %s" % _pwl(pts), "Einp inp vref xs 0 1", _cp_load("ibcp"),
             "Xb vddr 0 pd vref vlo vmid vhi ibgm ibcp bias",
             # the bias's own ibgm ends in gm copy 0; the others get ideal copies of that current
-            "vib ibgm ibgm0 0"]
+            "vib ibgm ibgm0 0", "Evx vx 0 vref 0 1"]
     body += ["F%d vdd ibgm%d vib 1" % (k, k) for k in range(1, n)]
     vec = []
     for k, vi in enumerate(VINT_RANGE):
         off = VX_OFFS[k] if k < len(VX_OFFS) else 0.0
-        body.append("vn{k} n{k} vref {o}\nvi{k} i{k} 0 {v}".format(k=k, o=off, v=vi))
+        body.append("vn{k} n{k} vx {o}\nvi{k} i{k} 0 {v}".format(k=k, o=off, v=vi))
         body.append("X{k} vdd 0 inp vref phr phs hold ibgm{k} n{k} i{k} gm".format(k=k))
         vec += ["i(vn%d)" % k, "i(vi%d)" % k]
     body.append(TRAN_OPT)
@@ -299,6 +300,45 @@ def _seed_variants():
     return path
 
 
+def _seed_clocks(vd):
+    """Clocked through two SW and REF phases and a third SW phase, then the REF state held (the
+    sampled corrections held): x = 0, then +STEP. Returns (sources, t_step, stop)."""
+    t_stat = 2 * PER + 2.0e-9
+    t_step, stop = t_stat + 1.0e-9, t_stat + 2.5e-9
+    e = 20e-12
+    phr, phs = [(0, 0)], [(0, 0)]
+    for k in range(2):
+        a0 = k * PER + 2.0e-9
+        phr += [(a0, 0), (a0 + e, vd), (a0 + 1.96e-9, vd), (a0 + 1.96e-9 + e, 0)]
+    phr += [(t_stat, 0), (t_stat + e, vd)]
+    for k in range(3):
+        a0 = k * PER + 0.03e-9
+        phs += [(a0, 0), (a0 + e, vd), (a0 + 1.91e-9, vd), (a0 + 1.91e-9 + e, 0)]
+    src = ["vhold hold 0 PWL(0 {vd} 0.5n {vd} 0.52n 0)".format(vd=vd),
+           "vphr phr 0 %s" % _pwl(phr), "vphs phs 0 %s" % _pwl(phs),
+           "vxs xs 0 PWL(0 0 {a} 0 {b} {s})".format(a=t_step, b=t_step + e, s=STEP)]
+    return src, t_step, stop
+
+
+def _seed_frame(tag, v, vd):
+    """One supply's nominal bias, its ibgm load (gm's diode NMB) and the common nodes of the
+    seeds' gm copies: logic levels scaled to this supply, vx a buffered copy of vref."""
+    r = v / vd
+    return ("vdd{t} vdd{t} 0 {v}\nvpd{t} pd{t} 0 0\n"
+            "Eh{t} hold{t} 0 hold 0 {r}\nEr{t} phr{t} 0 phr 0 {r}\nEs{t} phs{t} 0 phs 0 {r}\n"
+            "{cp}Xb{t} vdd{t} 0 pd{t} vref{t} vlo{t} vmid{t} vhi{t} ibgm{t} ibcp{t} bias\n"
+            "vib{t} ibgm{t} ibgml{t} 0\nNl{t} ibgml{t} ibgml{t} 0 0 nmos_lvt l=100n nfin=5\n"
+            "Evx{t} vx{t} 0 vref{t} 0 1\nEp{t} inp{t} vref{t} xs 0 1\n").format(
+                t=tag, v=v, r=r, cp=_cp_load("ibcp" + tag, tag))
+
+
+def _seed_gm(tag, v, name, cell):
+    """A gm copy of this supply, ibgm an ideal copy of the bias's, outputs held at vx and vdd/2."""
+    return ("F{n} vdd{t} ig{n} vib{t} 1\nvn{n} n{n} vx{t} 0\nvi{n} i{n} 0 {h}\n"
+            "X{n} vdd{t} 0 inp{t} vref{t} phr{t} phs{t} hold{t} ig{n} n{n} i{n} {c}\n").format(
+                n=name, t=tag, h=v / 2, c=cell)
+
+
 def seeds_run(ratio_win):
     """Static phase error and Gm spread over the 16 seeds at three supplies; the replica's spread.
 
@@ -307,53 +347,31 @@ def seeds_run(ratio_win):
     vd = sr.vdd()
     path = _seed_variants()
     supplies = [("c", vd)] + [(s, v) for s, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])) if abs(v - vd) > 1e-6]
-    # clocked to the end of the fourth SW phase, then the REF state held: x = 0, then +STEP
-    t_stat = 4 * PER - 0.02e-9
-    t_step, stop = t_stat + 1.0e-9, t_stat + 2.5e-9
-    body = [".include %s" % path,
-            "vhold hold 0 PWL(0 {vd} 0.5n {vd} 0.52n 0)".format(vd=vd),
-            "vphr phr 0 PWL(0 0 2n 0 2.02n {vd} 3.96n {vd} 3.98n 0 6n 0 6.02n {vd} 7.96n {vd} 7.98n 0 "
-            "10n 0 10.02n {vd} 11.96n {vd} 11.98n 0 {a} 0 {b} {vd})".format(vd=vd, a=t_stat, b=t_stat + 20e-12),
-            "vphs phs 0 PWL(0 0 0.03n 0 0.05n {vd} 1.94n {vd} 1.96n 0 4.03n 0 4.05n {vd} 5.94n {vd} 5.96n 0 "
-            "8.03n 0 8.05n {vd} 9.94n {vd} 9.96n 0 12.03n 0 12.05n {vd} 13.94n {vd} 13.96n 0)".format(vd=vd),
-            "vxs xs 0 PWL(0 0 {a} 0 {b} {s})".format(a=t_step, b=t_step + 20e-12, s=STEP)]
-    vec = []
-    for tag, v in supplies:
-        r = v / vd
-        body.append("vdd{t} vdd{t} 0 {v}\nvpd{t} pd{t} 0 0\n".format(t=tag, v=v) +
-                    "Eh{t} hold{t} 0 hold 0 {r}\nEr{t} phr{t} 0 phr 0 {r}\nEs{t} phs{t} 0 phs 0 {r}\n".format(t=tag, r=r) +
-                    _cp_load("ibcp" + tag, tag) +
-                    "Xb{t} vdd{t} 0 pd{t} vref{t} vlo{t} vmid{t} vhi{t} ibgm{t} ibcp{t} bias\n".format(t=tag) +
-                    "vib{t} ibgm{t} ibgmn{t} 0\n".format(t=tag) +
-                    # a nominal gm as the bias's own ibgm load and the seeds' reference
-                    "Xn{t} vdd{t} 0 inp{t} vref{t} phr{t} phs{t} hold{t} ibgmn{t} nn{t} tn{t} gm\n".format(t=tag) +
-                    "vnn{t} nn{t} vref{t} 0\nvtn{t} tn{t} 0 {h}\n".format(t=tag, h=v / 2) +
-                    "Ep{t} inp{t} vref{t} xs 0 1\n".format(t=tag))
-        for s in SEEDS:
-            body.append("F{t}{s} vdd{t} ig{t}{s} vib{t} 1\n".format(t=tag, s=s) +
-                        "vn{t}{s} n{t}{s} vref{t} 0\nvi{t}{s} i{t}{s} 0 {h}\n".format(t=tag, s=s, h=v / 2) +
-                        "Xg{t}{s} vdd{t} 0 inp{t} vref{t} phr{t} phs{t} hold{t} ig{t}{s} n{t}{s} i{t}{s} gm_s{s}".format(t=tag, s=s))
-            vec += ["i(vn%s%d)" % (tag, s), "i(vi%s%d)" % (tag, s)]
-    body.append(TRAN_OPT)
-    body.append(".tran 10p %g 0 40p" % stop)
-    meas = []
-    for name in vec:
-        key = re.sub(r"[()]", "_", name)
-        meas.append(".meas tran q2{k} integ {n} from=9n to=13n".format(k=key, n=name))
-        meas.append(".meas tran q1{k} integ {n} from=5n to=9n".format(k=key, n=name))
-        meas.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
-        meas.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
-    m, _ = sr.run("gm_seeds", "\n".join(body + meas), stop=stop)
-
-    def get(kind, name):
-        return m.get((kind + re.sub(r"[()]", "_", name)).lower())
-
+    src, t_step, stop = _seed_clocks(vd)
     f = {}
     gn_seeds = None
     for tag, v in supplies:
+        body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
+        vec = []
+        for s in SEEDS:
+            body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
+            vec += ["i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)]
+        body.append(TRAN_OPT)
+        body.append(SEED_TRAN % stop)
+        for name in vec:
+            key = re.sub(r"[()]", "_", name)
+            body.append(".meas tran q2{k} integ {n} from=5n to=9n".format(k=key, n=name))
+            body.append(".meas tran q1{k} integ {n} from=1n to=5n".format(k=key, n=name))
+            body.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
+            body.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
+        m, _ = sr.run("gm_seeds_%s" % tag, "\n".join(body), stop=stop)
+
+        def get(kind, name):
+            return m.get((kind + re.sub(r"[()]", "_", name)).lower())
+
         spe, gn_all, gi_all, conv = [], [], [], []
         for s in SEEDS:
-            nn, ii = "i(vn%s%d)" % (tag, s), "i(vi%s%d)" % (tag, s)
+            nn, ii = "i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)
             vals = [get(k, x) for k in ("q2", "q1", "s0", "s1") for x in (nn, ii)]
             if any(x is None for x in vals):
                 continue
@@ -376,8 +394,8 @@ def seeds_run(ratio_win):
             f["spe_sigma_ps"] = float(np.std(spe))
             f["gmneg_sigma_pct"] = float(100 * np.std(gn_all) / np.mean(gn_all))
             f["gmint_sigma_pct"] = float(100 * np.std(gi_all) / np.mean(gi_all))
-            # convergence of the offset loops: change of outint's zero-input charge from the
-            # second to the third REF phase, worst seed (aC)
+            # settling of the offset loops from the operating point: change of outint's
+            # zero-input charge from the first to the second REF phase, worst seed (aC)
             f["seed_qint_step_ac"] = float(max(conv) * 1e18)
             gn_seeds = np.array(gn_all)
     # an end of the rating that is the corner's own supply is that same run
