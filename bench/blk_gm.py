@@ -3,7 +3,8 @@
 gm's ibgm comes from bias's ibgm; gm's inn is bias's vref and inp = vref + x. Each gm output is
 held by a voltage source at its working point (vx at a buffered copy of vref, vint at vdd/2
 unless a run says otherwise): the source's current is the charge the node would get. bias's ibcp is loaded by a
-stand-in of the pump's input, a diode-connected nmos_lvt, nfin = 4 (said so here). phr and phs
+stand-in of the pump's input: one diode-connected nmos_lvt, l = 40n, nfin = 24, the size of the
+cp leaf's diode legs together (its leg switches left out; said so here). phr and phs
 are ideal stand-ins of nonovl's phases: a 250 MHz REF phase of 1.94 ns and a SW phase of 1.90 ns,
 with gaps of 60 to 70 ps between them.
 
@@ -92,8 +93,8 @@ def _static_clocks(vd, t_on=0.5e-9):
 
 
 def _cp_load(node, tag=""):
-    """The pump input's stand-in on ibcp, with an ammeter."""
-    return "vcp{t} {n} cpd{t} 0\nNcp{t} cpd{t} cpd{t} 0 0 nmos_lvt l=20n nfin=4\n".format(t=tag, n=node)
+    """The pump input's stand-in on ibcp (cp's diode legs as one device), with an ammeter."""
+    return "vcp{t} {n} cpd{t} 0\nNcp{t} cpd{t} cpd{t} 0 0 nmos_lvt l=40n nfin=24\n".format(t=tag, n=node)
 
 
 def _pwl(points):

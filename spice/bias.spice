@@ -45,44 +45,78 @@ NS5   ng pd vss vss nmos_lvt l=20n nfin=1            $ power-down: NMOS gates to
 * ---- ibgm: 5 uA to gm
 NO1   ibgm pg vdd vdd pmos_lvt l=40n nfin=4          $ 1:1 copy of the core current
 
-* ---- reference ladder: 25k 5k 5k 5k 5k 25k (70k, 10 uA at tt)
+* ---- reference ladder: 25k 5k 5k 2.5k 2.5k 2.5k 2.5k 5k 25k (70k, 10 uA at tt)
 NLP   lt pd vdd vdd pmos_lvt l=20n nfin=12           $ ladder top switch (wide: about 5 mV drop)
-RL1   lt vhi {25k*rscale}
-RL2   vhi vqh {5k*rscale}
-RL3   vqh vmid {5k*rscale}
-RL4   vmid vql {5k*rscale}
-RL5   vql vlo {5k*rscale}
-RL6   vlo lb {25k*rscale}
+RL1   lt vhi {25k*rscale}                            $ vhi = vdd/2 + 0.1 V at 0.7 V (ratio 9/14)
+RL2   vhi vqh {5k*rscale}                            $ vqh = vmid + (vhi - vlo)/4
+RL3A  vqh vp8 {2.5k*rscale}                          $ vp8 = vmid + (vhi - vlo)/8, the replica's low tap's twin
+RL3B  vp8 vmid {2.5k*rscale}                         $ second half of the old 5k step
+RL4A  vmid vm8 {2.5k*rscale}                         $ vm8 = vmid - (vhi - vlo)/8
+RL4B  vm8 vql {2.5k*rscale}                          $ second half of the old 5k step
+RL5   vql vlo {5k*rscale}                            $ vlo = vdd/2 - 0.1 V at 0.7 V (ratio 5/14)
+RL6   vlo lb {25k*rscale}                            $ bottom leg, as RL1
 NLN   lb pdb vss vss nmos_lvt l=20n nfin=10          $ ladder bottom switch, about the drop of NLP
 RF    vmid vref {20k*rscale}                         $ vref filter: isolates vmid from preset and switch kicks
 CF    vref vss {1p*cscale}                           $ vref decoupling: C1 (227 fF) shared onto it moves vref < 20 %, back in 40 ns
 
-* ---- replica of gm's input stage, two pairs driven by vqh - vql = (vhi - vlo)/2
+* ---- replica of gm's outneg path (design review DR4): two copies of gm's input pair, bias
+*      removal, PMOS diodes and x3 output mirrors, each driven by vm8 - vp8 = -(vhi - vlo)/4
+*      around vmid (gm's working point), their outneg currents summed into ibcp:
+*      ibcp = 2 x Gm,NEG x (vhi - vlo)/4 = 0.5 Gm,NEG (vhi - vlo). Every device, resistor and
+*      current density is gm's, so compression at 50 mV (within 2 % at every corner), the
+*      mirrors' drain-voltage errors and the tail's output resistance follow gm's.
 NO2   rt pg vdd vdd pmos_lvt l=40n nfin=4            $ 5 uA into the replica's tail diode, as ibgm into gm
-NRT   rt rt vss vss nmos_lvt l=40n nfin=5            $ as gm's NMB
-NRTA  rta rt vss vss nmos_lvt l=40n nfin=6           $ tail of pair A, as gm's NT (6 uA)
-NRTB  rtb rt vss vss nmos_lvt l=40n nfin=6           $ tail of pair B
-NRA1  r1 vqh ra1 vss nmos_slvt l=20n nfin=8          $ pair A, as gm's NM1/NM2
-NRA2  r2 vql ra2 vss nmos_slvt l=20n nfin=8          $ pair A, other side: matched to NRA1
-RRA1  ra1 rta {15.4k*rscale}                           $ as gm's RS1/RS2
-RRA2  ra2 rta {15.4k*rscale}
-NRB1  r1 vqh rb1 vss nmos_slvt l=20n nfin=8          $ pair B, second copy (averages the replica's mismatch)
-NRB2  r2 vql rb2 vss nmos_slvt l=20n nfin=8          $ pair B, other side: matched to NRB1
-RRB1  rb1 rtb {15.4k*rscale}
-RRB2  rb2 rtb {15.4k*rscale}
-* loads (6 uA +- 3.4 uA each) and the 1.5 x difference into ibcp
-RR1   vdd rp1 {5k*rscale}                            $ 50 mV degeneration (drain r1 must stay near 0.4 V)
-NRL1  r1 r1 rp1 vdd pmos_slvt l=100n nfin=10         $ slvt: low Vsg keeps the replica's drains near gm's
-RR2   vdd rp2 {5k*rscale}
-NRL2  r2 r2 rp2 vdd pmos_slvt l=100n nfin=10         $ load of r2, matched to NRL1
-RQP   vdd qps {3.333k*rscale}
-NQP   ibcp r1 qps vdd pmos_slvt l=100n nfin=15       $ sources 1.5 x I(r1)
-RQF   vdd qfs {5k*rscale}
-NQF   qd r2 qfs vdd pmos_slvt l=100n nfin=10         $ copies I(r2) into the NMOS diode
-RQD   qdn vss {5k*rscale}
-NQD   qd qd qdn vss nmos_lvt l=100n nfin=10          $ NMOS diode for I(r2)
-RQN   qnn vss {3.333k*rscale}
-NQN   ibcp qd qnn vss nmos_lvt l=100n nfin=15        $ sinks 1.5 x I(r2): ibcp = 1.5 (I(r1) - I(r2))
+NCA   ibcp vss ro vdd pmos_lvt l=100n nfin=10        $ passes the replicas' sum to ibcp and holds ro near 0.34 V,
+*                                                      gm's vx level at every corner (lvt at 1 uA a fin: Vsg 0.34 to 0.35 V)
+NRT   rt rt vss vss nmos_lvt l=100n nfin=5           $ as gm's NMB
+NTa   tla rt vss vss nmos_lvt l=200n nfin=12       $ tail 6 uA, as gm's NT
+NTRa  prba rt vss vss nmos_lvt l=100n nfin=2       $ 2 uA into the removal diode, as gm's NTR
+RPRBa vdd prbsa {30k*rscale}                     $ as gm's RPRB
+NPRBa prba prba prbsa vdd pmos_lvt l=100n nfin=10 $ removal diode, as gm's NPRB
+RR1a  vdd r1sa {60k*rscale}                      $ as gm's RR1
+NR1a  d1a prba r1sa vdd pmos_lvt l=100n nfin=5  $ IREM off d1, as gm's NR1
+RR2a  vdd r2sa {60k*rscale}                      $ as gm's RR2
+NR2a  d2a prba r2sa vdd pmos_lvt l=100n nfin=5  $ IREM off d2, as gm's NR2
+NM1a  d1a vm8 s1a vss nmos_slvt l=20n nfin=16    $ gm's NM1 (inp) on the low tap
+NM2a  d2a vp8 s2a vss nmos_slvt l=20n nfin=16    $ gm's NM2 (inn) on the high tap
+RS1a  s1a tla {17.2k*rscale}                   $ as gm's RS1
+RS2a  s2a tla {17.2k*rscale}                   $ as gm's RS2
+RP1a  vdd p1a {25k*rscale}                       $ as gm's RP1
+NP1a  d1a d1a p1a vdd pmos_lvt l=100n nfin=8   $ as gm's NP1
+RP2a  vdd p2a {25k*rscale}                       $ as gm's RP2
+NP2a  d2a d2a p2a vdd pmos_lvt l=100n nfin=8   $ as gm's NP2
+RPFa  vdd pfa {25k*rscale}                       $ as gm's RPFA
+NPFa  faa d1a pfa vdd pmos_lvt l=100n nfin=8   $ as gm's NPFA
+RNAa  naa vss {35k*rscale}                       $ as gm's RNA
+NNAa  faa faa naa vss nmos_lvt l=100n nfin=5   $ diode A, as gm's NNA
+RONPa vdd onpsa {8.333k*rscale}                  $ as gm's RONP
+NONPa ro d2a onpsa vdd pmos_lvt l=100n nfin=24 $ sources 3 (I2 - IREM), as gm's NONP
+RONNa onnsa vss {11.67k*rscale}                  $ as gm's RONN
+NONNa ro faa onnsa vss nmos_lvt l=100n nfin=15 $ sinks 3 (I1 - IREM), as gm's NONN
+NTb   tlb rt vss vss nmos_lvt l=200n nfin=12       $ tail 6 uA, as gm's NT
+NTRb  prbb rt vss vss nmos_lvt l=100n nfin=2       $ 2 uA into the removal diode, as gm's NTR
+RPRBb vdd prbsb {30k*rscale}                     $ as gm's RPRB
+NPRBb prbb prbb prbsb vdd pmos_lvt l=100n nfin=10 $ removal diode, as gm's NPRB
+RR1b  vdd r1sb {60k*rscale}                      $ as gm's RR1
+NR1b  d1b prbb r1sb vdd pmos_lvt l=100n nfin=5  $ IREM off d1, as gm's NR1
+RR2b  vdd r2sb {60k*rscale}                      $ as gm's RR2
+NR2b  d2b prbb r2sb vdd pmos_lvt l=100n nfin=5  $ IREM off d2, as gm's NR2
+NM1b  d1b vm8 s1b vss nmos_slvt l=20n nfin=16    $ gm's NM1 (inp) on the low tap
+NM2b  d2b vp8 s2b vss nmos_slvt l=20n nfin=16    $ gm's NM2 (inn) on the high tap
+RS1b  s1b tlb {17.2k*rscale}                   $ as gm's RS1
+RS2b  s2b tlb {17.2k*rscale}                   $ as gm's RS2
+RP1b  vdd p1b {25k*rscale}                       $ as gm's RP1
+NP1b  d1b d1b p1b vdd pmos_lvt l=100n nfin=8   $ as gm's NP1
+RP2b  vdd p2b {25k*rscale}                       $ as gm's RP2
+NP2b  d2b d2b p2b vdd pmos_lvt l=100n nfin=8   $ as gm's NP2
+RPFb  vdd pfb {25k*rscale}                       $ as gm's RPFA
+NPFb  fab d1b pfb vdd pmos_lvt l=100n nfin=8   $ as gm's NPFA
+RNAb  nab vss {35k*rscale}                       $ as gm's RNA
+NNAb  fab fab nab vss nmos_lvt l=100n nfin=5   $ diode A, as gm's NNA
+RONPb vdd onpsb {8.333k*rscale}                  $ as gm's RONP
+NONPb ro d2b onpsb vdd pmos_lvt l=100n nfin=24 $ sources 3 (I2 - IREM), as gm's NONP
+RONNb onnsb vss {11.67k*rscale}                  $ as gm's RONN
+NONNb ro fab onnsb vss nmos_lvt l=100n nfin=15 $ sinks 3 (I1 - IREM), as gm's NONN
 
 * ---- wire load on every internal net
 Cw_pdb  pdb  vss {0.15f*wire}
@@ -93,22 +127,42 @@ Cw_st   st   vss {0.15f*wire}
 Cw_stn  stn  vss {0.15f*wire}
 Cw_lt   lt   vss {0.15f*wire}
 Cw_lb   lb   vss {0.15f*wire}
-Cw_vqh  vqh  vss {0.15f*wire}
-Cw_vql  vql  vss {0.15f*wire}
-Cw_rt   rt   vss {0.15f*wire}
-Cw_rta  rta  vss {0.15f*wire}
-Cw_rtb  rtb  vss {0.15f*wire}
-Cw_ra1  ra1  vss {0.15f*wire}
-Cw_ra2  ra2  vss {0.15f*wire}
-Cw_rb1  rb1  vss {0.15f*wire}
-Cw_rb2  rb2  vss {0.15f*wire}
-Cw_r1   r1   vss {0.15f*wire}
-Cw_r2   r2   vss {0.15f*wire}
-Cw_rp1  rp1  vss {0.15f*wire}
-Cw_rp2  rp2  vss {0.15f*wire}
-Cw_qps  qps  vss {0.15f*wire}
-Cw_qfs  qfs  vss {0.15f*wire}
-Cw_qd   qd   vss {0.15f*wire}
-Cw_qdn  qdn  vss {0.15f*wire}
-Cw_qnn  qnn  vss {0.15f*wire}
+Cw_vqh    vqh    vss {0.15f*wire}
+Cw_vp8    vp8    vss {0.15f*wire}
+Cw_vm8    vm8    vss {0.15f*wire}
+Cw_vql    vql    vss {0.15f*wire}
+Cw_rt     rt     vss {0.15f*wire}
+Cw_tla    tla    vss {0.15f*wire}
+Cw_prba   prba   vss {0.15f*wire}
+Cw_prbsa  prbsa  vss {0.15f*wire}
+Cw_r1sa   r1sa   vss {0.15f*wire}
+Cw_r2sa   r2sa   vss {0.15f*wire}
+Cw_d1a    d1a    vss {0.15f*wire}
+Cw_d2a    d2a    vss {0.15f*wire}
+Cw_s1a    s1a    vss {0.15f*wire}
+Cw_s2a    s2a    vss {0.15f*wire}
+Cw_p1a    p1a    vss {0.15f*wire}
+Cw_p2a    p2a    vss {0.15f*wire}
+Cw_pfa    pfa    vss {0.15f*wire}
+Cw_faa    faa    vss {0.15f*wire}
+Cw_naa    naa    vss {0.15f*wire}
+Cw_onpsa  onpsa  vss {0.15f*wire}
+Cw_onnsa  onnsa  vss {0.15f*wire}
+Cw_tlb    tlb    vss {0.15f*wire}
+Cw_prbb   prbb   vss {0.15f*wire}
+Cw_prbsb  prbsb  vss {0.15f*wire}
+Cw_r1sb   r1sb   vss {0.15f*wire}
+Cw_r2sb   r2sb   vss {0.15f*wire}
+Cw_d1b    d1b    vss {0.15f*wire}
+Cw_d2b    d2b    vss {0.15f*wire}
+Cw_s1b    s1b    vss {0.15f*wire}
+Cw_s2b    s2b    vss {0.15f*wire}
+Cw_p1b    p1b    vss {0.15f*wire}
+Cw_p2b    p2b    vss {0.15f*wire}
+Cw_pfb    pfb    vss {0.15f*wire}
+Cw_fab    fab    vss {0.15f*wire}
+Cw_nab    nab    vss {0.15f*wire}
+Cw_onpsb  onpsb  vss {0.15f*wire}
+Cw_onnsb  onnsb  vss {0.15f*wire}
+Cw_ro     ro     vss {0.15f*wire}
 .ends bias
