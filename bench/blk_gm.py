@@ -74,7 +74,7 @@ IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed
 # rule: undamped, the window switches' logic nodes ring step to step after each clock edge and
 # the ringing biases the integrated output charges by up to 0.5 uA.
 TRAN_OPT = ".option method=trap xmu=0.45"
-SEED_TRAN = ".tran 10p %g 0 40p"
+SEED_TRAN = ".tran 20p %g 0 80p"
 
 
 def _clocks(vd, t_hold=0.5e-9, stop=None):
@@ -333,11 +333,12 @@ def _seed_frame(tag, v, vd):
                 t=tag, v=v, r=r, cp=_cp_load("ibcp" + tag, tag))
 
 
-def _seed_gm(tag, v, name, cell):
-    """A gm copy of this supply, ibgm an ideal copy of the bias's, outputs held at vx and vdd/2."""
+def _seed_gm(tag, v, name, cell, vint=None):
+    """A gm copy of this supply, ibgm an ideal copy of the bias's, outputs held at vx and at vint
+    (default vdd/2)."""
     return ("F{n} vdd{t} ig{n} vib{t} 1\nvn{n} n{n} vx{t} 0\nvi{n} i{n} 0 {h}\n"
             "X{n} vdd{t} 0 inp{t} vref{t} phr{t} phs{t} hold{t} ig{n} n{n} i{n} {c}\n").format(
-                n=name, t=tag, h=v / 2, c=cell)
+                n=name, t=tag, h=v / 2 if vint is None else vint, c=cell)
 
 
 def seeds_run(ratio_win):
@@ -430,11 +431,45 @@ def seeds_run(ratio_win):
     return f
 
 
+def vint_run(f):
+    """Static phase error of the nominal circuit at vint = 0.15 .. 0.55 V: one bias and five gm
+    copies, clocked as the seeds, x = 0, the second REF phase's charges; Gm,INT at each vint from
+    the range run's quasi-static figures scaled to the window run's (f: this run's figures)."""
+    vd = sr.vdd()
+    levels = VINT_RANGE[::2]
+    src, _, stop = _seed_clocks(vd)
+    stop = 2 * PER + 2.0e-9          # the clocked part only
+    body = src + [_seed_frame("c", vd, vd)]
+    vec = []
+    for k, vi in enumerate(levels):
+        name = "v%d" % k
+        body.append(_seed_gm("c", vd, name, "gm", vi))
+        vec += ["i(vn%s)" % name, "i(vi%s)" % name]
+    body.append(TRAN_OPT)
+    body.append(SEED_TRAN % stop)
+    for name in vec:
+        key = re.sub(r"[()]", "_", name)
+        body.append(".meas tran q{k} integ {n} from=5n to=9n".format(k=key, n=name))
+    m, _ = sr.run("gm_vint", "\n".join(body), stop=stop)
+    rel = dict(zip(f["gmint_vs_vint"]["vint"], f["gmint_vs_vint"]["rel"]))
+    spe = []
+    for k, vi in enumerate(levels):
+        qn, qi = m.get("qi_vnv%d_" % k), m.get("qi_viv%d_" % k)
+        if qn is None or qi is None:
+            return {}
+        gi = f["gmint_us"] * rel[vi]
+        spe.append((-qn - f["gmneg_us"] / gi * qi) / ICP * 1e12)
+    return dict(spe_vint_max_ps=float(np.max(np.abs(spe))),
+                spe_vs_vint=dict(vint=levels, spe_ps=[float(x) for x in spe]))
+
+
 def measure():
     f = {}
     f.update(window_run())
     f.update(dc_run())
     f.update(range_run())
+    if f.get("gmint_us") and f.get("gmneg_us") and "gmint_vs_vint" in f:
+        f.update(vint_run(f))
     ratio = None
     if f.get("gmneg_dc_us") and f.get("gmint_dc_us") and f.get("gmint_us"):
         ratio = (f["gmneg_us"] / f["gmneg_dc_us"]) / (f["gmint_us"] / f["gmint_dc_us"])
