@@ -1,40 +1,49 @@
-* gm: the loop filter's transconductor (Gm,NEG and Gm,INT from one linear V-I core), with
-* correlated double sampling of each output's offset
+* gm: the loop filter's transconductor (Gm,NEG and Gm,INT from one input pair), with each
+* output's offset cancelled by correlated double sampling
 *
 * Ports (after vdd vss):
 *   inp     vprop (the filter's proportional node)
 *   inn     vref (vdd/2 from bias; gates only)
-*   phr     REF phase from nonovl (1 = the outputs reach their nodes)
-*   phs     SW phase from nonovl (1 = each output's offset is sampled)
+*   phr     REF phase from nonovl (1 = the outputs reach vx and vint)
+*   phs     SW phase from nonovl (1 = the input is tied to inn and each output's null sampled)
 *   hold    1 = both outputs shut whatever phr is; the offset loops keep sampling
 *   ibgm    bias current sourced in by bias (5 uA at tt) into the diode NMB
-*   outneg  sinks Gm,NEG x (inp - inn) from vx, Gm,NEG = 6 / RG = 100 uS
-*   outint  sources Gm,INT x (inp - inn) into vint, Gm,INT = 0.4 / RG = 6.7 uS
+*   outneg  sinks Gm,NEG x (inp - inn) from vx: Gm,NEG = 3 Gm_pair, about 100 uS at tt
+*   outint  sources Gm,INT x (inp - inn) into vint: Gm,INT = (3/14) Gm_pair, about 6.8 uS at tt
 *
-* V-I core: two flipped voltage followers (NM1A/NM3A, NM1B/NM3B). Each NM1 carries the
-* fixed current I0 of its PMOS source, so its Vgs is constant and its source follows its
-* gate; RG between the two sources carries IR = (inp - inn) / RG, which NM3A and NM3B take:
-* I(NM3A) = I0 - IR, I(NM3B) = I0 + IR. Gm is set by RG (tracks 1/R, linear to +-0.1 V),
-* and bias's replica (the same follower pair across vhi - vlo) makes the pump current.
-*   outneg = sink 3 I(NM3B) (NNS) - source 3 I(NM3A) (NNP via NNA, NPA) = 6 IR
-*   outint = source 0.4 I0 (NIC, constant) - sink 0.4 I(NM3A) (NIS) = 0.4 IR
-* outint's signal is all in its NMOS sink, so no signal device sits between vdd and vint:
-* near vint = 0.55 V only the constant source is squeezed, and the offset loop cancels that
-* at the vint it runs at (design review L9).
+* Signal path (design review DR5): one NMOS input pair NM1/NM2 with one tail and a source
+* resistor in each source, Gm_pair = 1/(RS + 1/gm1) (about 33 uS; 1/gm1 tracks bias's RB, so
+* Gm goes as 1/R). Drain currents I1 = IB + i, I2 = IB - i on PMOS diodes after a matched
+* removal IREM from each drain, so the diodes carry IRES = IB - IREM +- i (IRES = 2 uA: linear
+* to +-50 mV within 5 % at every corner, class A to about +-75 mV at ff).
+*   outneg: sources 3 (I2 - IREM) (NONP), sinks 3 (I1 - IREM) (NONN via diode A).
+*   outint: sinks (3/7) (I2 - IREM) (NOIN via diode B), sources a constant (3/7) IRES (NIC).
+* outint's signal is all in its NMOS sink, so no signal-carrying device sits between vdd and
+* vint: near vint = 0.55 V with vdd = 0.665 V only the constant source NIC is squeezed, and the
+* offset loop trims it at the vint it runs at (design review L9).
 *
 * Offset (correlated double sampling, the charge-based discrete-time loop filter
-* dissertation, Section 2.5): outside the REF phase the input of NM1A is tied to inn. In the
-* SW phase each output node (on, oi) is joined to a 100 fF hold capacitor (c4n, c4i) that
-* drives an auxiliary transconductor back into the same node, referred to the node's working
-* level (vref for outneg, vint itself for outint): the node settles where its net current at
-* zero input is nulled, at the level it meets in the REF phase, and the capacitor holds the
-* correction through the REF phase. What is left is the null current over the loop gain
-* (Gm,aux x r_o), the hold capacitor's switch charge and the node charge moved by the
-* auxiliary stage's own offset (design review L8, DR5).
-* outint's auxiliary stage has an NMOS and a PMOS pair, so it works over vint = 0.15..0.55 V.
+* dissertation, Section 2.5): in the SW phase and in hold (smp = phs | hold) NM1's gate is on
+* inn, so each output carries only its null current; each output node (on, oi) is then joined
+* to a hold capacitor (c4n, c4i) that an auxiliary transconductor compares with a twin
+* capacitor (c4nr, c4ir) sampled at the same instants from the node's working level (vref for
+* outneg, vint itself for outint). The loop settles each node at its working level with zero
+* net current; in the REF phase the capacitors hold the correction. The twin switches and
+* capacitors match the main ones, so switch charge and leakage cancel in the auxiliary pair.
+*   outneg's loop: NMOS pair NAN1/NAN2 straight into on (vx sits near vref).
+*   outint's loop: an NMOS and a PMOS OTA (vint = 0.15..0.55 V) into NIC's diode pi, so the
+*   loop trims NIC and none of its own devices sits on oi.
+* Left over: the null current over the loop gain, the main and twin switches' charge
+* difference, and the charge that oi's and on's capacitance moves when the auxiliary stage's
+* own offset puts the node off its working level during sampling (design review L8).
 *
-* Windows: en = phr & !hold joins the outputs to vx and vint and inp to NM1A;
-* smp = phs | hold closes the sampling switches (hold keeps the correction while shut).
+* Windows: en = phr & !hold joins on to outneg and oi to outint (REF phase only, shut by hold,
+* design review DR2, DR5); smp = phs | hold ties NM1's gate to inn and closes the sampling
+* switches. NM1's gate returns to inp when the SW phase ends, so the pair has settled on inp
+* through the non-overlap gap before the REF window opens.
+*
+* Sizes at tt: IB = 3 uA a side (tail 6 uA), IREM = 1 uA, IRES = 2 uA; outneg's loop corrects
+* up to +-8 uA, outint's sets NIC anywhere from 0 to about 6 uA.
 .subckt gm vdd vss inp inn phr phs hold ibgm outneg outint
 
 * ---- window logic
@@ -86,7 +95,7 @@ RPFA  vdd pfa {25k*rscale}                           $ as RP1
 NPFA  fa d1 pfa vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP1 into diode A (outneg sink)
 RPFB  vdd pfb {25k*rscale}                           $ as RP1
 NPFB  fb d2 pfb vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP2 into diode B (outint sink)
-RNA   na vss {35k*rscale}                            $ 70 mV, as RP1
+RNA   na vss {35k*rscale}                            $ 70 mV: NONN keeps 0.16 V of Vds with vx at vref - 0.1 V, ss
 NNA   fa fa na vss nmos_lvt l=100n nfin=5            $ diode A, carries I1 - IREM
 RNB   nb vss {20k*rscale}                            $ 40 mV only: NOIN keeps 0.1 V of Vds at vint = 0.15 V
 NNB   fb fb nb vss nmos_lvt l=100n nfin=7            $ diode B, carries I2 - IREM
@@ -107,14 +116,14 @@ RIC   vdd ics {35k*rscale}                           $ RPI x 7/6
 NIC   oi pi ics vdd pmos_lvt l=100n nfin=6           $ 0.86 uA = (3/7) IRES into oi, trimmed by outint's offset loop through pi
 
 * ---- outneg's offset loop: NMOS pair (c4n against inn) into on
-NANT  ant ibgm vss vss nmos_lvt l=100n nfin=8        $ tail 8 uA: corrects up to +-8 uA (outneg's null spread is about 2 uA rms)
+NANT  ant ibgm vss vss nmos_lvt l=100n nfin=8        $ tail 8 uA: outneg's loop corrects up to +-8 uA
 NAN1  on c4n ant vss nmos_slvt l=100n nfin=8         $ sinks more from on as c4n rises; slvt leaves the tail 0.15 V
 NAN2  anp c4nr ant vss nmos_slvt l=100n nfin=8        $ reference side (inn, sampled by the twin switch), matched to NAN1
 NANP  anp anp vdd vdd pmos_lvt l=100n nfin=8         $ diode for NAN2's current
 NANQ  on anp vdd vdd pmos_lvt l=100n nfin=8          $ sources NAN2's current into on
 NSN1  on smp c4n vss nmos_lvt l=20n nfin=2           $ sampling switch on -> c4n (SW phase)
 NSN2  on smpb c4n vdd pmos_lvt l=20n nfin=2          $ PMOS half of the sampling switch
-C4N   c4n vss {30f*cscale}                           $ holds the correction; small with 2-fin switches, so each SW phase settles it 
+C4N   c4n vss {30f*cscale}                           $ holds the correction; small with 2-fin switches, so each SW phase settles it
 NSNR1 inn smp c4nr vss nmos_lvt l=20n nfin=2         $ twin of NSN1 on the reference side: its switch charge and
 NSNR2 inn smpb c4nr vdd pmos_lvt l=20n nfin=2        $ leakage match NSN1/NSN2's, so they cancel in the pair NAN1/NAN2
 C4NR  c4nr vss {30f*cscale}                          $ twin of C4N
@@ -146,7 +155,7 @@ NBPU  bp3 bp3 vdd vdd pmos_lvt l=100n nfin=3         $ PMOS diode for NBP2's cur
 NBPV  pi bp3 vdd vdd pmos_lvt l=100n nfin=3          $ sources NBP2's current into pi
 NSI1  oi smp c4i vss nmos_lvt l=20n nfin=1           $ sampling switch oi -> c4i (SW phase)
 NSI2  oi smpb c4i vdd pmos_lvt l=20n nfin=1          $ PMOS half of the sampling switch
-C4I   c4i vss {30f*cscale}                           $ holds the correction, as C4N
+C4I   c4i vss {30f*cscale}                           $ holds the correction; with 1-fin switches the loop settles in about 1.5 ns
 NSIR1 outint smp c4ir vss nmos_lvt l=20n nfin=1      $ twin of NSI1 on the reference side (vint), as NSNR1
 NSIR2 outint smpb c4ir vdd pmos_lvt l=20n nfin=1     $ twin of NSI2, as NSNR2
 C4IR  c4ir vss {30f*cscale}                          $ twin of C4I
