@@ -28,13 +28,16 @@ NPD1  pdb pd vdd vdd pmos_lvt l=20n nfin=1           $ inverter: pdb
 NPD2  pdb pd vss vss nmos_lvt l=20n nfin=1           $ inverter: pdb, minimum size (a static level)
 
 * ---- beta multiplier core, 5 uA a branch at tt
-NB1   ng ng vss vss nmos_slvt l=20n nfin=13          $ same device and current density (0.38 uA a fin) as gm's pair: gm tracks 1/RB
+NB1   ng ng vss vss nmos_slvt l=20n nfin=13          $ slvt like gm's pair, in weak inversion: gm's 1/gm1 tracks RB
 NB2   pg ng rbs vss nmos_slvt l=20n nfin=52          $ K = 4: I = n UT ln(4) / RB in weak inversion
-RB    rbs vss {9.6k*rscale}                          $ sets 5 uA at tt
-NBP1  ng pg vdd vdd pmos_lvt l=40n nfin=4            $ PMOS mirror 1:1; l = 40n for output resistance
-NBP2  pg pg vdd vdd pmos_lvt l=40n nfin=4            $ diode side of the PMOS mirror
+RB    rbs vss {8.75k*rscale}                         $ sets 5 uA at tt
+RBP1  vdd bp1s {20k*rscale}                          $ 100 mV: the core mirror's offset (the core and ibgm current) cut by 1 + gm R
+NBP1  ng pg bp1s vdd pmos_lvt l=40n nfin=4          $ PMOS mirror 1:1; l = 40n for output resistance
+RBP2  vdd bp2s {20k*rscale}                          $ as RBP1
+NBP2  pg pg bp2s vdd pmos_lvt l=40n nfin=4          $ diode side of the PMOS mirror
 * start-up and power-down
-NS1   st pg vdd vdd pmos_lvt l=40n nfin=4            $ copy of the core current (5 uA) into st
+RS1   vdd s1s {20k*rscale}                           $ as RBP1
+NS1   st pg s1s vdd pmos_lvt l=40n nfin=4            $ copy of the core current (5 uA) into st
 RST   st stn {200k*rscale}                           $ pull-down: 1 uA at most, lost against 5 uA when running
 NS2   stn pdb vss vss nmos_lvt l=20n nfin=1          $ opens the pull-down in power-down
 NS3   st pdb vdd vdd pmos_lvt l=20n nfin=1           $ holds st high in power-down (start-up off)
@@ -43,7 +46,8 @@ NS4   pg pdb vdd vdd pmos_lvt l=20n nfin=1           $ power-down: PMOS gates to
 NS5   ng pd vss vss nmos_lvt l=20n nfin=1            $ power-down: NMOS gates to vss
 
 * ---- ibgm: 5 uA to gm
-NO1   ibgm pg vdd vdd pmos_lvt l=40n nfin=4          $ 1:1 copy of the core current
+RO1   vdd o1s {20k*rscale}                           $ as RBP1
+NO1   ibgm pg o1s vdd pmos_lvt l=40n nfin=4          $ 1:1 copy of the core current
 
 * ---- reference ladder: 25k 5k 5k 2.5k 2.5k 2.5k 2.5k 5k 25k (70k, 10 uA at tt)
 NLP   lt pd vdd vdd pmos_lvt l=20n nfin=12           $ ladder top switch (wide: about 5 mV drop)
@@ -59,79 +63,128 @@ NLN   lb pdb vss vss nmos_lvt l=20n nfin=10          $ ladder bottom switch, abo
 RF    vmid vref {20k*rscale}                         $ vref filter: isolates vmid from preset and switch kicks
 CF    vref vss {1p*cscale}                           $ vref decoupling: C1 (227 fF) shared onto it moves vref < 20 %, back in 40 ns
 
-* ---- replica of gm's outneg path (design review DR4): two copies of gm's input pair, bias
-*      removal, PMOS diodes and x3 output mirrors, each driven by vm8 - vp8 = -(vhi - vlo)/4
-*      around vmid (gm's working point), their outneg currents summed into ibcp:
-*      ibcp = 2 x Gm,NEG x (vhi - vlo)/4 = 0.5 Gm,NEG (vhi - vlo). Every device, resistor and
-*      current density is gm's, so compression at 50 mV (within 2 % at every corner), the
-*      mirrors' drain-voltage errors and the tail's output resistance follow gm's.
-NO2   rt pg vdd vdd pmos_lvt l=40n nfin=4            $ 5 uA into the replica's tail diode, as ibgm into gm
+* ---- replica of gm's outneg path (design review DR4): four half-scale copies of gm's input
+*      pair, bias removal, PMOS diodes and x3 output mirrors (half the fins, twice the
+*      resistors, so the same current densities and drops: half of gm's Gm,NEG), each driven
+*      by vm8 - vp8 = -(vhi - vlo)/4 around vmid (gm's working point), their outneg currents
+*      summed: ibcp = 4 x (Gm,NEG / 2) x (vhi - vlo)/4 = 0.5 Gm,NEG (vhi - vlo). Compression
+*      at 50 mV (within 2 % at every corner), the mirrors' drain-voltage errors and the tail's
+*      output resistance follow gm's; four copies average their own mismatch.
+RO2   vdd o2s {20k*rscale}                           $ as RBP1
+NO2   rt pg o2s vdd pmos_lvt l=40n nfin=4            $ 5 uA into the replicas' tail diode, as ibgm into gm
+NRT   rt rt vss vss nmos_lvt l=100n nfin=5           $ as gm's NMB
 NCA   ibcp vss ro vdd pmos_lvt l=100n nfin=10        $ passes the replicas' sum to ibcp and holds ro near 0.34 V,
 *                                                      gm's vx level at every corner (lvt at 1 uA a fin: Vsg 0.34 to 0.35 V)
-NRT   rt rt vss vss nmos_lvt l=100n nfin=5           $ as gm's NMB
-NTa   tla rt vss vss nmos_lvt l=200n nfin=12       $ tail 6 uA, as gm's NT
-NTRa  prba rt vss vss nmos_lvt l=100n nfin=2       $ 2 uA into the removal diode, as gm's NTR
-RPRBa vdd prbsa {30k*rscale}                     $ as gm's RPRB
-NPRBa prba prba prbsa vdd pmos_lvt l=100n nfin=10 $ removal diode, as gm's NPRB
-RR1a  vdd r1sa {60k*rscale}                      $ as gm's RR1
-NR1a  d1a prba r1sa vdd pmos_lvt l=100n nfin=5  $ IREM off d1, as gm's NR1
-RR2a  vdd r2sa {60k*rscale}                      $ as gm's RR2
-NR2a  d2a prba r2sa vdd pmos_lvt l=100n nfin=5  $ IREM off d2, as gm's NR2
-NM1a  d1a vm8 s1a vss nmos_slvt l=20n nfin=16    $ gm's NM1 (inp) on the low tap
-NM2a  d2a vp8 s2a vss nmos_slvt l=20n nfin=16    $ gm's NM2 (inn) on the high tap
-RS1a  s1a tla {17.2k*rscale}                   $ as gm's RS1
-RS2a  s2a tla {17.2k*rscale}                   $ as gm's RS2
-RP1a  vdd p1a {25k*rscale}                       $ as gm's RP1
-NP1a  d1a d1a p1a vdd pmos_lvt l=100n nfin=8   $ as gm's NP1
-RP2a  vdd p2a {25k*rscale}                       $ as gm's RP2
-NP2a  d2a d2a p2a vdd pmos_lvt l=100n nfin=8   $ as gm's NP2
-RPFa  vdd pfa {25k*rscale}                       $ as gm's RPFA
-NPFa  faa d1a pfa vdd pmos_lvt l=100n nfin=8   $ as gm's NPFA
-RNAa  naa vss {35k*rscale}                       $ as gm's RNA
-NNAa  faa faa naa vss nmos_lvt l=100n nfin=5   $ diode A, as gm's NNA
-RONPa vdd onpsa {8.333k*rscale}                  $ as gm's RONP
-NONPa ro d2a onpsa vdd pmos_lvt l=100n nfin=24 $ sources 3 (I2 - IREM), as gm's NONP
-RONNa onnsa vss {11.67k*rscale}                  $ as gm's RONN
-NONNa ro faa onnsa vss nmos_lvt l=100n nfin=15 $ sinks 3 (I1 - IREM), as gm's NONN
-NTb   tlb rt vss vss nmos_lvt l=200n nfin=12       $ tail 6 uA, as gm's NT
-NTRb  prbb rt vss vss nmos_lvt l=100n nfin=2       $ 2 uA into the removal diode, as gm's NTR
-RPRBb vdd prbsb {30k*rscale}                     $ as gm's RPRB
-NPRBb prbb prbb prbsb vdd pmos_lvt l=100n nfin=10 $ removal diode, as gm's NPRB
-RR1b  vdd r1sb {60k*rscale}                      $ as gm's RR1
-NR1b  d1b prbb r1sb vdd pmos_lvt l=100n nfin=5  $ IREM off d1, as gm's NR1
-RR2b  vdd r2sb {60k*rscale}                      $ as gm's RR2
-NR2b  d2b prbb r2sb vdd pmos_lvt l=100n nfin=5  $ IREM off d2, as gm's NR2
-NM1b  d1b vm8 s1b vss nmos_slvt l=20n nfin=16    $ gm's NM1 (inp) on the low tap
-NM2b  d2b vp8 s2b vss nmos_slvt l=20n nfin=16    $ gm's NM2 (inn) on the high tap
-RS1b  s1b tlb {17.2k*rscale}                   $ as gm's RS1
-RS2b  s2b tlb {17.2k*rscale}                   $ as gm's RS2
-RP1b  vdd p1b {25k*rscale}                       $ as gm's RP1
-NP1b  d1b d1b p1b vdd pmos_lvt l=100n nfin=8   $ as gm's NP1
-RP2b  vdd p2b {25k*rscale}                       $ as gm's RP2
-NP2b  d2b d2b p2b vdd pmos_lvt l=100n nfin=8   $ as gm's NP2
-RPFb  vdd pfb {25k*rscale}                       $ as gm's RPFA
-NPFb  fab d1b pfb vdd pmos_lvt l=100n nfin=8   $ as gm's NPFA
-RNAb  nab vss {35k*rscale}                       $ as gm's RNA
-NNAb  fab fab nab vss nmos_lvt l=100n nfin=5   $ diode A, as gm's NNA
-RONPb vdd onpsb {8.333k*rscale}                  $ as gm's RONP
-NONPb ro d2b onpsb vdd pmos_lvt l=100n nfin=24 $ sources 3 (I2 - IREM), as gm's NONP
-RONNb onnsb vss {11.67k*rscale}                  $ as gm's RONN
-NONNb ro fab onnsb vss nmos_lvt l=100n nfin=15 $ sinks 3 (I1 - IREM), as gm's NONN
+NTa   tla rt vss vss nmos_lvt l=200n nfin=6         $ tail 3 uA, half of gm's NT
+NTRa  prba rt vss vss nmos_lvt l=100n nfin=1        $ 1 uA into the removal diode, half of gm's NTR
+RPRBa vdd prbsa {60k*rscale}                      $ twice gm's RPRB (60 mV)
+NPRBa prba prba prbsa vdd pmos_lvt l=100n nfin=10 $ removal diode, 0.1 uA a fin, feeds NR1 and NR2 at half gm's
+RR1a  vdd r1sa {120k*rscale}                      $ twice gm's RR1
+NR1a  d1a prba r1sa vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d1
+RR2a  vdd r2sa {120k*rscale}                      $ twice gm's RR2
+NR2a  d2a prba r2sa vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
+NM1a  d1a vm8 s1a vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
+NM2a  d2a vp8 s2a vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
+RS1a  s1a tla {34.4k*rscale}                    $ twice gm's RS1
+RS2a  s2a tla {34.4k*rscale}                    $ twice gm's RS2
+RP1a  vdd p1a {50k*rscale}                        $ twice gm's RP1
+NP1a  d1a d1a p1a vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
+RP2a  vdd p2a {50k*rscale}                        $ twice gm's RP2
+NP2a  d2a d2a p2a vdd pmos_lvt l=100n nfin=4    $ half of gm's NP2
+RPFa  vdd pfa {50k*rscale}                        $ twice gm's RPFA
+NPFa  faa d1a pfa vdd pmos_lvt l=100n nfin=4    $ half of gm's NPFA
+RNAa  naa vss {70k*rscale}                        $ twice gm's RNA
+NNAa  faa faa naa vss nmos_lvt l=100n nfin=2    $ half of gm's diode A
+RONPa vdd onpsa {16.67k*rscale}                   $ twice gm's RONP
+NONPa ro d2a onpsa vdd pmos_lvt l=100n nfin=12    $ sources 3 (I2 - IREM) / 2, half of gm's NONP
+RONNa onnsa vss {23.33k*rscale}                   $ twice gm's RONN
+NONNa ro faa onnsa vss nmos_lvt l=100n nfin=6     $ sinks 3 (I1 - IREM) / 2, half of gm's NONN
+NTb   tlb rt vss vss nmos_lvt l=200n nfin=6         $ tail 3 uA, half of gm's NT
+NTRb  prbb rt vss vss nmos_lvt l=100n nfin=1        $ 1 uA into the removal diode, half of gm's NTR
+RPRBb vdd prbsb {60k*rscale}                      $ twice gm's RPRB (60 mV)
+NPRBb prbb prbb prbsb vdd pmos_lvt l=100n nfin=10 $ removal diode, 0.1 uA a fin, feeds NR1 and NR2 at half gm's
+RR1b  vdd r1sb {120k*rscale}                      $ twice gm's RR1
+NR1b  d1b prbb r1sb vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d1
+RR2b  vdd r2sb {120k*rscale}                      $ twice gm's RR2
+NR2b  d2b prbb r2sb vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
+NM1b  d1b vm8 s1b vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
+NM2b  d2b vp8 s2b vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
+RS1b  s1b tlb {34.4k*rscale}                    $ twice gm's RS1
+RS2b  s2b tlb {34.4k*rscale}                    $ twice gm's RS2
+RP1b  vdd p1b {50k*rscale}                        $ twice gm's RP1
+NP1b  d1b d1b p1b vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
+RP2b  vdd p2b {50k*rscale}                        $ twice gm's RP2
+NP2b  d2b d2b p2b vdd pmos_lvt l=100n nfin=4    $ half of gm's NP2
+RPFb  vdd pfb {50k*rscale}                        $ twice gm's RPFA
+NPFb  fab d1b pfb vdd pmos_lvt l=100n nfin=4    $ half of gm's NPFA
+RNAb  nab vss {70k*rscale}                        $ twice gm's RNA
+NNAb  fab fab nab vss nmos_lvt l=100n nfin=2    $ half of gm's diode A
+RONPb vdd onpsb {16.67k*rscale}                   $ twice gm's RONP
+NONPb ro d2b onpsb vdd pmos_lvt l=100n nfin=12    $ sources 3 (I2 - IREM) / 2, half of gm's NONP
+RONNb onnsb vss {23.33k*rscale}                   $ twice gm's RONN
+NONNb ro fab onnsb vss nmos_lvt l=100n nfin=6     $ sinks 3 (I1 - IREM) / 2, half of gm's NONN
+NTc   tlc rt vss vss nmos_lvt l=200n nfin=6         $ tail 3 uA, half of gm's NT
+NTRc  prbc rt vss vss nmos_lvt l=100n nfin=1        $ 1 uA into the removal diode, half of gm's NTR
+RPRBc vdd prbsc {60k*rscale}                      $ twice gm's RPRB (60 mV)
+NPRBc prbc prbc prbsc vdd pmos_lvt l=100n nfin=10 $ removal diode, 0.1 uA a fin, feeds NR1 and NR2 at half gm's
+RR1c  vdd r1sc {120k*rscale}                      $ twice gm's RR1
+NR1c  d1c prbc r1sc vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d1
+RR2c  vdd r2sc {120k*rscale}                      $ twice gm's RR2
+NR2c  d2c prbc r2sc vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
+NM1c  d1c vm8 s1c vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
+NM2c  d2c vp8 s2c vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
+RS1c  s1c tlc {34.4k*rscale}                    $ twice gm's RS1
+RS2c  s2c tlc {34.4k*rscale}                    $ twice gm's RS2
+RP1c  vdd p1c {50k*rscale}                        $ twice gm's RP1
+NP1c  d1c d1c p1c vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
+RP2c  vdd p2c {50k*rscale}                        $ twice gm's RP2
+NP2c  d2c d2c p2c vdd pmos_lvt l=100n nfin=4    $ half of gm's NP2
+RPFc  vdd pfc {50k*rscale}                        $ twice gm's RPFA
+NPFc  fac d1c pfc vdd pmos_lvt l=100n nfin=4    $ half of gm's NPFA
+RNAc  nac vss {70k*rscale}                        $ twice gm's RNA
+NNAc  fac fac nac vss nmos_lvt l=100n nfin=2    $ half of gm's diode A
+RONPc vdd onpsc {16.67k*rscale}                   $ twice gm's RONP
+NONPc ro d2c onpsc vdd pmos_lvt l=100n nfin=12    $ sources 3 (I2 - IREM) / 2, half of gm's NONP
+RONNc onnsc vss {23.33k*rscale}                   $ twice gm's RONN
+NONNc ro fac onnsc vss nmos_lvt l=100n nfin=6     $ sinks 3 (I1 - IREM) / 2, half of gm's NONN
+NTd   tld rt vss vss nmos_lvt l=200n nfin=6         $ tail 3 uA, half of gm's NT
+NTRd  prbd rt vss vss nmos_lvt l=100n nfin=1        $ 1 uA into the removal diode, half of gm's NTR
+RPRBd vdd prbsd {60k*rscale}                      $ twice gm's RPRB (60 mV)
+NPRBd prbd prbd prbsd vdd pmos_lvt l=100n nfin=10 $ removal diode, 0.1 uA a fin, feeds NR1 and NR2 at half gm's
+RR1d  vdd r1sd {120k*rscale}                      $ twice gm's RR1
+NR1d  d1d prbd r1sd vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d1
+RR2d  vdd r2sd {120k*rscale}                      $ twice gm's RR2
+NR2d  d2d prbd r2sd vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
+NM1d  d1d vm8 s1d vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
+NM2d  d2d vp8 s2d vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
+RS1d  s1d tld {34.4k*rscale}                    $ twice gm's RS1
+RS2d  s2d tld {34.4k*rscale}                    $ twice gm's RS2
+RP1d  vdd p1d {50k*rscale}                        $ twice gm's RP1
+NP1d  d1d d1d p1d vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
+RP2d  vdd p2d {50k*rscale}                        $ twice gm's RP2
+NP2d  d2d d2d p2d vdd pmos_lvt l=100n nfin=4    $ half of gm's NP2
+RPFd  vdd pfd {50k*rscale}                        $ twice gm's RPFA
+NPFd  fad d1d pfd vdd pmos_lvt l=100n nfin=4    $ half of gm's NPFA
+RNAd  nad vss {70k*rscale}                        $ twice gm's RNA
+NNAd  fad fad nad vss nmos_lvt l=100n nfin=2    $ half of gm's diode A
+RONPd vdd onpsd {16.67k*rscale}                   $ twice gm's RONP
+NONPd ro d2d onpsd vdd pmos_lvt l=100n nfin=12    $ sources 3 (I2 - IREM) / 2, half of gm's NONP
+RONNd onnsd vss {23.33k*rscale}                   $ twice gm's RONN
+NONNd ro fad onnsd vss nmos_lvt l=100n nfin=6     $ sinks 3 (I1 - IREM) / 2, half of gm's NONN
 
 * ---- wire load on every internal net
-Cw_pdb  pdb  vss {0.15f*wire}
 Cw_ng   ng   vss {0.15f*wire}
 Cw_pg   pg   vss {0.15f*wire}
 Cw_rbs  rbs  vss {0.15f*wire}
 Cw_st   st   vss {0.15f*wire}
 Cw_stn  stn  vss {0.15f*wire}
 Cw_lt   lt   vss {0.15f*wire}
-Cw_lb   lb   vss {0.15f*wire}
 Cw_vqh    vqh    vss {0.15f*wire}
 Cw_vp8    vp8    vss {0.15f*wire}
 Cw_vm8    vm8    vss {0.15f*wire}
 Cw_vql    vql    vss {0.15f*wire}
 Cw_rt     rt     vss {0.15f*wire}
+Cw_ro     ro     vss {0.15f*wire}
 Cw_tla    tla    vss {0.15f*wire}
 Cw_prba   prba   vss {0.15f*wire}
 Cw_prbsa  prbsa  vss {0.15f*wire}
@@ -164,5 +217,43 @@ Cw_fab    fab    vss {0.15f*wire}
 Cw_nab    nab    vss {0.15f*wire}
 Cw_onpsb  onpsb  vss {0.15f*wire}
 Cw_onnsb  onnsb  vss {0.15f*wire}
-Cw_ro     ro     vss {0.15f*wire}
+Cw_tlc    tlc    vss {0.15f*wire}
+Cw_prbc   prbc   vss {0.15f*wire}
+Cw_prbsc  prbsc  vss {0.15f*wire}
+Cw_r1sc   r1sc   vss {0.15f*wire}
+Cw_r2sc   r2sc   vss {0.15f*wire}
+Cw_d1c    d1c    vss {0.15f*wire}
+Cw_d2c    d2c    vss {0.15f*wire}
+Cw_s1c    s1c    vss {0.15f*wire}
+Cw_s2c    s2c    vss {0.15f*wire}
+Cw_p1c    p1c    vss {0.15f*wire}
+Cw_p2c    p2c    vss {0.15f*wire}
+Cw_pfc    pfc    vss {0.15f*wire}
+Cw_fac    fac    vss {0.15f*wire}
+Cw_nac    nac    vss {0.15f*wire}
+Cw_onpsc  onpsc  vss {0.15f*wire}
+Cw_onnsc  onnsc  vss {0.15f*wire}
+Cw_tld    tld    vss {0.15f*wire}
+Cw_prbd   prbd   vss {0.15f*wire}
+Cw_prbsd  prbsd  vss {0.15f*wire}
+Cw_r1sd   r1sd   vss {0.15f*wire}
+Cw_r2sd   r2sd   vss {0.15f*wire}
+Cw_d1d    d1d    vss {0.15f*wire}
+Cw_d2d    d2d    vss {0.15f*wire}
+Cw_s1d    s1d    vss {0.15f*wire}
+Cw_s2d    s2d    vss {0.15f*wire}
+Cw_p1d    p1d    vss {0.15f*wire}
+Cw_p2d    p2d    vss {0.15f*wire}
+Cw_pfd    pfd    vss {0.15f*wire}
+Cw_fad    fad    vss {0.15f*wire}
+Cw_nad    nad    vss {0.15f*wire}
+Cw_onpsd  onpsd  vss {0.15f*wire}
+Cw_onnsd  onnsd  vss {0.15f*wire}
+Cw_pdb    pdb    vss {0.15f*wire}
+Cw_lb     lb     vss {0.15f*wire}
+Cw_bp1s   bp1s   vss {0.15f*wire}
+Cw_bp2s   bp2s   vss {0.15f*wire}
+Cw_s1s    s1s    vss {0.15f*wire}
+Cw_o1s    o1s    vss {0.15f*wire}
+Cw_o2s    o2s    vss {0.15f*wire}
 .ends bias

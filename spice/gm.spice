@@ -96,7 +96,7 @@ NPFA  fa d1 pfa vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP1 into diod
 RPFB  vdd pfb {25k*rscale}                           $ as RP1
 NPFB  fb d2 pfb vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP2 into diode B (outint sink)
 RNA   na vss {35k*rscale}                            $ 70 mV: NONN keeps 0.16 V of Vds with vx at vref - 0.1 V, ss
-NNA   fa fa na vss nmos_lvt l=100n nfin=5            $ diode A, carries I1 - IREM
+NNA   fa fa na vss nmos_lvt l=100n nfin=4            $ diode A, carries I1 - IREM (4 fins: bias's half-scale replicas take 2)
 RNB   nb vss {20k*rscale}                            $ 40 mV only: NOIN keeps 0.1 V of Vds at vint = 0.15 V
 NNB   fb fb nb vss nmos_lvt l=100n nfin=7            $ diode B, carries I2 - IREM
 
@@ -104,7 +104,7 @@ NNB   fb fb nb vss nmos_lvt l=100n nfin=7            $ diode B, carries I2 - IRE
 RONP  vdd onps {8.333k*rscale}                       $ RP2 / 3
 NONP  on d2 onps vdd pmos_lvt l=100n nfin=24         $ x3 copy of NP2
 RONN  onns vss {11.67k*rscale}                       $ RNA / 3
-NONN  on fa onns vss nmos_lvt l=100n nfin=15         $ x3 copy of diode A
+NONN  on fa onns vss nmos_lvt l=100n nfin=12         $ x3 copy of diode A
 
 * ---- outint = +(3/14) (I1 - I2): sources (3/7) IRES (constant), sinks (3/7) (I2 - IREM)
 ROIN  oins vss {46.67k*rscale}                       $ RNB x 7/3
