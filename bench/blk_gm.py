@@ -35,12 +35,14 @@ Runs (every figure below is measured in this run):
   seeds   16 fixed seeds (random.Random(seed), seed = 1..16), every device of bias and of gm
           given a delvtrand drawn with sigma 10 mV (the kit has no mismatch model), the bias
           drawn first as in earlier versions of this bench. The gm copies run clocked at the
-          corner's supply and at both ends; at the ends fed by one nominal bias (its ibgm
+          corner's supply and at both ends, fed by one nominal bias per supply (its ibgm
           copied into each by ideal current-controlled sources, its vref common): zero-input
           charges in the second REF phase, then a quasi-static +20 mV step for each seed's Gm.
-          At the corner's supply each seed is a whole die instead, its own mismatched bias
-          feeding its own gm: ibcp / (vhi - vlo) at the operating point gives the replica's
-          spread (ibcp_sigma_pct), and over the die's own Gm,NEG the spread of gm_rep_ratio.
+          The mismatched biases run alone (one DC point, gm's diode as ibgm's load): each
+          seed's ibcp / (vhi - vlo) gives the replica's spread (ibcp_sigma_pct), and over the
+          same seed's Gm,NEG from the gm run the spread of gm_rep_ratio (gm_rep_sigma_pct; the
+          gm copies there run on the nominal bias, so a core offset common to both is counted
+          in ibcp only: an upper bound).
 
 The static phase error is the formula of the second review of the plan, case 3:
 spe = Q_NEG(x0) / Icp, where x0 is the input at which outint's charge per cycle is zero (vint
@@ -343,16 +345,6 @@ def _seed_gm(tag, v, name, cell, vint=None):
                 n=name, t=tag, h=v / 2 if vint is None else vint, c=cell)
 
 
-def _seed_die(tag, v, vd, s):
-    """Seed s's own bias feeding its own gm (one die), at this supply."""
-    n = "g%s%d" % (tag, s)
-    return ("Xb{n} vdd{t} 0 pd{t} vr{n} vl{n} vm{n} vh{n} ig{n} ic{n} bias_s{s}\n{cp}"
-            "Evx{n} vx{n} 0 vr{n} 0 1\nEp{n} inp{n} vr{n} xs 0 1\n"
-            "vn{n} n{n} vx{n} 0\nvi{n} i{n} 0 {h}\n"
-            "X{n} vdd{t} 0 inp{n} vr{n} phr{t} phs{t} hold{t} ig{n} n{n} i{n} gm_s{s}\n").format(
-                n=n, t=tag, s=s, h=v / 2, cp=_cp_load("ic" + n, n))
-
-
 def seeds_run(ratio_win):
     """Static phase error and Gm spread over the 16 seeds at three supplies; the replica's spread.
 
@@ -363,29 +355,15 @@ def seeds_run(ratio_win):
     supplies = [("c", vd)] + [(s, v) for s, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])) if abs(v - vd) > 1e-6]
     src, t_step, stop = _seed_clocks(vd)
     f = {}
+    gn_seeds = None
     for tag, v in supplies:
-        body = [".include %s" % path] + src
-        vec = []
-        if tag == "c":
-            # at the corner's supply every seed is a whole die: its own bias feeds its own gm
-            r = v / vd
-            body.append(("vdd{t} vdd{t} 0 {v}\nvpd{t} pd{t} 0 0\nEh{t} hold{t} 0 hold 0 {r}\n"
-                         "Er{t} phr{t} 0 phr 0 {r}\nEs{t} phs{t} 0 phs 0 {r}").format(t=tag, v=v, r=r))
-            for s in SEEDS:
-                body.append(_seed_die(tag, v, vd, s))
-                vec += ["i(vcpg%s%d)" % (tag, s), "v(vhg%s%d)" % (tag, s), "v(vlg%s%d)" % (tag, s)]
-        else:
-            body.append(_seed_frame(tag, v, vd))
-            for s in SEEDS:
-                body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
+        body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
         cur = []
         for s in SEEDS:
+            body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
             cur += ["i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)]
         body.append(TRAN_OPT)
         body.append(SEED_TRAN % stop)
-        for name in vec:
-            key = re.sub(r"[()]", "_", name)
-            body.append(".meas tran op{k} find {n} at=0.4n".format(k=key, n=name))
         for name in cur:
             key = re.sub(r"[()]", "_", name)
             body.append(".meas tran q2{k} integ {n} from=5n to=9n".format(k=key, n=name))
@@ -425,24 +403,35 @@ def seeds_run(ratio_win):
             # settling of the offset loops from the operating point: change of outint's
             # zero-input charge from the first to the second REF phase, worst seed (aC)
             f["seed_qint_step_ac"] = float(max(conv) * 1e18)
-            # the replica: each die's ibcp / (vhi - vlo), and over its own Gm,NEG (quasi-static)
-            rep = []
-            for s in SEEDS:
-                ic, vh, vl = (get("op", "%s(%sg%s%d)" % (a, b, tag, s)) for a, b in (("i", "vcp"), ("v", "vh"), ("v", "vl")))
-                if None in (ic, vh, vl) or vh <= vl or ic <= 0:
-                    break
-                rep.append(ic / (vh - vl))
-            if len(rep) == len(SEEDS):
-                rep = np.array(rep)
-                f["ibcp_sigma_pct"] = float(100 * np.std(rep) / np.mean(rep))
-                r = rep / np.array(gn_all)
-                f["gm_rep_sigma_pct"] = float(100 * np.std(r) / np.mean(r))
+            gn_seeds = np.array(gn_all)
     # an end of the rating that is the corner's own supply is that same run
     for tag, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])):
         key = "spe_max_%s_ps" % ("lo" if tag == "l" else "hi")
         if abs(v - vd) <= 1e-6 and "spe_max_ps" in f:
             f[key] = f["spe_max_ps"]
 
+    # the replica: each seed's mismatched bias alone (no clock in bias: one DC point), gm's
+    # ibgm diode NMB standing in as ibgm's load
+    body = [".include %s" % path, "vdd vdd 0 %g\nvpd pd 0 0" % vd]
+    vec = []
+    for s in SEEDS:
+        body.append("Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8))
+        body.append("Nl%d ig%d ig%d 0 0 nmos_lvt l=100n nfin=5" % (s, s, s))
+        body.append(_cp_load("ic%d" % s, str(s)).strip())
+        vec += ["v(vh%d)" % s, "v(vl%d)" % s, "i(vcp%d)" % s]
+    body.append(".dc vpd 0 0 1")
+    _, d = sr.run("bias_seeds", "\n".join(body), vectors=vec)
+    rep = []
+    for s in SEEDS:
+        vh, vl, ic = d["v(vh%d)" % s][0], d["v(vl%d)" % s][0], d["i(vcp%d)" % s][0]
+        if vh <= vl or ic <= 0:
+            return f
+        rep.append(ic / (vh - vl))
+    rep = np.array(rep)
+    f["ibcp_sigma_pct"] = float(100 * np.std(rep) / np.mean(rep))
+    if gn_seeds is not None:
+        r = rep / gn_seeds
+        f["gm_rep_sigma_pct"] = float(100 * np.std(r) / np.mean(r))
     return f
 
 

@@ -8,19 +8,26 @@
 *   vhi    vdd/2 + 0.1 V at 0.7 V (ladder ratio 9/14 of vdd)
 *   ibgm   5 uA at tt, sourced into gm's diode NMOS (gm's tail current IB)
 *   ibcp   the pump's unit current I0, sourced into cp's diode NMOS:
-*          ibcp = 1.5 x Gm_pair x (vhi - vlo) = 0.5 x Gm,NEG x (vhi - vlo) by design
-*          (measured 0.52 at tt, 0.59 at ss, 0.49 at ff: bench/blk_gm.py gm_rep_ratio)
+*          ibcp = 0.5 x Gm,NEG x (vhi - vlo) by design (design review DR4; bench/blk_gm.py
+*          gm_rep_ratio, at the corners and the supply ends)
 *
 * Topology: a beta multiplier with slvt NMOS (NB1 : NB2 = 1 : 4, RB at NB2's source) sets
-* gm(NB1) = const / RB, so gm's input pair (same device, same current density) and its
-* resistor RDEG scale together and Gm goes as 1/R.  Start-up: NS1 copies the core current into
-* node st, pulled down by RST; while the core is off st stays low and NST injects current
-* into the NMOS diode.  The replica (design review DR4) is two copies of gm's input stage
-* (pair, one tail, source resistors, the tail from a 5 uA diode as in gm), both driven by the ladder taps
-* vmid +- (vhi - vlo)/4, so each sees (vhi - vlo)/2 around the same common mode as gm at lock;
-* their drains are summed, so the output difference is Gm_pair x (vhi - vlo).  That difference
-* is mirrored 1.5 x into ibcp, so Icp x R_eff = ibcp x 2 / Gm,NEG = vhi - vlo at the unit
-* code, whatever the supply, the resistors and the mobility.
+* gm(NB1) = const / RB, so gm's input pair (slvt, weak inversion) and its source resistors
+* scale together and Gm goes as 1/R. Its PMOS mirror and the copies of its current are
+* source-degenerated (100 mV), so their offsets move ibgm and ibcp less. Start-up: NS1 copies
+* the core current into node st, pulled down by RST; while the core is off st stays low and
+* NST injects current into the NMOS diode.
+* The ladder (vref = vmid = vdd/2, vlo and vhi = vmid -+ (vhi - vlo)/2) also gives vp8 and vm8
+* = vmid -+ (vhi - vlo)/8 for the replica.
+* The replica (design review DR4) is four half-scale copies of gm's outneg path (its input
+* pair with one tail and source resistors, the bias removal, the PMOS diodes and the x3 output
+* mirrors; half the fins and twice the resistors, so the same current densities and drops),
+* each driven by vm8 - vp8 = -(vhi - vlo)/4 around vmid, where gm works at lock. Their outneg
+* currents add on node ro, which the cascode NCA passes to ibcp while holding ro near gm's vx
+* level, whatever cp's diode voltage: ibcp = 4 x (Gm,NEG / 2) x (vhi - vlo)/4, so
+* Icp(0) x 2 / Gm,NEG = vhi - vlo at the unit code, whatever the supply, the resistors and
+* the mobility (gm's chord at 50 mV, which the replica copies, was within 2 % of its slope at
+* tt, ss and ff in a design run of the bench's quasi-static I-V).
 .subckt bias vdd vss pd vref vlo vmid vhi ibgm ibcp
 
 * ---- power-down logic

@@ -26,13 +26,13 @@ Gm,INT x (vprop - vref) into vint. Higher vint or vprop = faster ring. Band code
 
 | leaf | ports after vdd vss | levels |
 |---|---|---|
-| bias | pd vref vlo vmid vhi ibgm ibcp | pd = 1 powers down. vref = vmid = vdd/2 (resistor ladder); vlo = vmid - 0.1 V, vhi = vmid + 0.1 V. ibgm: gm's tail bias current, sourced into gm's NMOS diode. ibcp: pump unit current I0, sourced into cp's NMOS diode, from a replica of gm's input stage driven by vhi - vlo (design review DR4), about 10 uA at tt |
+| bias | pd vref vlo vmid vhi ibgm ibcp | pd = 1 powers down. vref = vmid = vdd/2 (resistor ladder); vlo = vmid - 0.1 V, vhi = vmid + 0.1 V. ibgm: gm's tail bias current, sourced into gm's NMOS diode. ibcp: pump unit current I0, sourced into cp's NMOS diode, from four half-scale replicas of gm's outneg path driven by -(vhi - vlo)/4: ibcp = 0.5 Gm,NEG (vhi - vlo), about 10 uA at tt (design review DR4); its output node sits near 0.34 V whatever cp's diode voltage |
 | pfd | ref fb rstb up upb dn dnb refd | rstb = 0 holds up = dn = 0. refd is ref after the internal 300 ps delay, brought out for lockwin (second review, case 1) |
 | lockwin | ref fb up dn early late | ref is pfd's refd. late = fb later than refd by more than about 250 ps, early = fb earlier by more than about 250 ps; each held until the next sample. UP and DN are sampled about 340 ps after refd and fb rise: the PFD's reset pulse and the flop's own delay add to the sample time, so a literal 250 ps sample would flag errors from about 165 ps |
 | cp | up upb dn dnb c0 c1 c2 c3 en ibcp vref vx | I = I0 x 1.149^code (code = c3..c0 binary, 0..15), about 10 uA at code 0 and 39 uA at code 9 to 10; en = 0 steers both currents away from vx; off current goes to a buffered copy of vref made inside cp, never to vref itself (second review, case 4) |
 | nonovl | ref phr phrb phs phsb | phr = ref high, phs = ref low, each shortened by at least 30 ps of non-overlap |
 | dtlf | vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 vlo vmid vhi vref | C1 = 227 fF on vx, C2 = 23 fF on vprop, C3 = 2 pF on vint (all x cscale). SW1 joins vx to vprop during phs when hold = 0. preset = 1 ties vint to the level vsel picks (vsel1 vsel0: 00 vmid, 01 vlo, 10 vhi, 11 vmid) and vprop, vx to vref |
-| gm | inp inn phr hold ibgm outneg outint | inp = vprop, inn = vref. One degenerated input pair, two scaled outputs: outneg sinks Gm,NEG = 100 uS x (inp - inn) from vx, outint sources Gm,INT = 6.8 uS x (inp - inn) into vint, both only while phr = 1 and hold = 0 |
+| gm | inp inn phr phs hold ibgm outneg outint | inp = vprop, inn = vref. One degenerated input pair, two scaled outputs: outneg sinks Gm,NEG = 100 uS x (inp - inn) from vx, outint sources Gm,INT = 6.8 uS x (inp - inn) into vint, both only while phr = 1 and hold = 0. phs = 1 (the SW phase) ties the pair's input to inn and samples each output's null (correlated double sampling); hold = 1 samples as well, so the offset loops stay settled while the outputs are shut. ibgm: 5 uA sourced by bias into gm's NMOS diode |
 | vco | vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 | ph k lags ph0 by k x 45 degrees. The plan asked KVCO_I : KVCO_P = 3 : 1 at about 2.5 and 0.85 GHz/V; the ring gives about 4.2 and 1.5 GHz/V at tt near 4 GHz, and the loop is set from the measured values. vint 0.15..0.55 V, vprop about vdd/2; each band bit drives one inverter inside vco |
 | div | ck n0 n1 n2 n3 n4 rstb fb | N = n4..n0 binary, 12..18; rstb = 0 holds the divider reset and must last at least 12 ck cycles; fb rises once every N ck cycles, retimed on ck. n2 is not decoded: over 12..18, n2 = n3 = not n4 |
 | quad | i0 i45 i90 i135 i180 i225 i270 i315 q0 q90 q180 q270 ck | i0..i315 = ph0..ph7. q0..q270 are ph0, ph2, ph4, ph6 through matched two-inverter chains; ck is one inverter from ph5 (in phase with ph1); ph1, ph3, ph7 drive dummy inverters loaded like ck, so every odd ring node carries the same load |
