@@ -17,6 +17,62 @@ within each leaf.
 - Gm did not track 1/R. Cause: the beta multiplier's device ran at another current per fin
   than gm's input pair. Fix: the multiplier's devices at nfin 13 and 52.
 
+- The static phase error under mismatch reached 127 ps at tt and 0.735 V against the 125 ps
+  row (design review L8). Cause: gm's output mirrors are not shared by the two outputs, and each
+  mirror device moved the error by about 20 ps per 10 mV of threshold (one device at a time,
+  tt, at the loop's pump current); outint's offset counts Gm,NEG / Gm,INT = 15 times. Fix:
+  correlated double sampling of each output's null in the SW phase (the charge-based
+  discrete-time loop filter dissertation, Section 2.5): worst of 16 seeds now 15 to 21 ps at
+  39 uA over tt, ss, ff and both supply ends.
+- The old gm had a static phase error that moved with vint, unseen by its bench, which ran at
+  vint = vdd/2 only: +-42 ps at tt and about +-100 ps at ss between vint = 0.15 and 0.55 V.
+  Cause: outint's devices were steered to a dump near vdd/2 between windows, so each cycle
+  their drain capacitance carried C x (vint - vdd/2) into vint, and their output conductance
+  added as much. Fix: the sampling holds each output node at its own working level (vint
+  itself for outint), and the bench prints spe_vint_max_ps (nominal circuit, vint = 0.15 to
+  0.55 V).
+- gm's linearity over +-50 mV was 5.8 % at ss and 6.9 % at ff. Cause: at ff the class-A
+  current after bias removal (1.2 uA) ran out near +-45 mV; at ss the tail sat near the edge
+  of saturation, so I1 + I2 moved with the input. Fix: 2 uA after removal, the pair at 16 fins
+  and the diodes at 8 (lower Vgs and Vsg), the tail at l = 200n: 1.1 / 3.7 / 1.2 %.
+- Gm,INT fell 22 % near vint = 0.5 V at ss (design review L9). Cause: outint's sourcing PMOS
+  carried half the signal behind 66 mV of degeneration and had about 0.1 V of Vsd left. Fix:
+  all of outint's signal in its NMOS sink; the PMOS source is constant and the offset loop
+  trims it at the vint it runs at (Gm,INT within 0.90 to 1.01 of its mid value over 0.15 to
+  0.55 V at every corner).
+- A first linear V-I core (two flipped voltage followers and a resistor) could not take a
+  single-ended input at 0.665 V: with inp moving alone, the follower's sink ran out of Vds for
+  inp below vref - 60 mV and its copies' current grew without bound (Gm doubled at -0.15 V,
+  which could drive k1 below -1 at ff). Fix: kept the degenerated pair, which compresses.
+- The first offset loops (auxiliary pairs straight into the output nodes) left 160 to 290 aC
+  a cycle at vint = 0.15 and 0.55 V at ss (95 to 170 ps). Cause: their mirror outputs on the
+  node ran out of headroom at the rails and the loop then held the node tens of mV off vint.
+  Fix: outint's loop is two OTAs (NMOS and PMOS pairs) into the diode of outint's constant
+  source; none of its devices sits on the output node.
+- With 100 fF hold capacitors the offset loops carried 6 to 13 % of one cycle's signal into the
+  next few (a memory of the input). Cause: the charge left on the floating output node after
+  each window reached the hold capacitor, and a slow loop settled it only in part each SW
+  phase. Fix: 30 fF hold capacitors; the switch charge that made larger ones necessary (17 ps
+  at tt) is cancelled by a twin switch and capacitor on each loop's reference side.
+- gm's logic nodes rang from one time step to the next after each clock edge under the
+  undamped trapezoidal rule, biasing sampled output currents by up to 0.5 uA. Fix in the
+  bench: ngspice's xmu = 0.45 (slightly damped trapezoidal rule).
+- The bench's quasi-static Gm,NEG read 14 % low. Cause: the bench held outneg with a source
+  returned to vref, whose 20 kohm filter took gm's output current. Fix: outneg held at a
+  buffered copy of vref.
+- The pump current tracked Gm,NEG only within -7 / +12 % over corners (gm_rep_ratio 0.52 /
+  0.59 / 0.49, design review DR4). Causes: the replica's pairs saw 0.1 V each, where the pair
+  compresses differently at each corner, and its loads were not gm's; then, with replicas of
+  gm's own path, its output sat at cp's diode voltage (0.22 V at ss) rather than gm's vx
+  (0.33 V), 6 % apart at ss through the mirrors' output conductance. Fix: four half-scale
+  copies of gm's outneg path at 50 mV each, their output held near vx's level by a PMOS
+  cascode: 0.49 to 0.52 over tt, ss, ff and the supply ends.
+- The replica's mismatch is 27 to 34 % rms over the 16 seeds (ibcp / (vhi - vlo)); two
+  full-scale copies gave 41 % at tt. Cause: a replica driven by 50 mV sees each input pair's
+  10 to 14 mV of offset, and the beta multiplier's own offset moves its current (and ibcp)
+  by about 8 % per 10 mV. Four half-scale copies and a degenerated core mirror brought it down;
+  the rest is open (signoff/pending: gm-replica-mismatch).
+
 ## cp and dtlf
 
 - Pump current 16 % high. Cause: with the bare fin ratio of 14 DN units, the mirrors'
