@@ -2,11 +2,11 @@
 
 gm's ibgm comes from bias's ibgm; gm's inn is bias's vref and inp = vref + x. Each gm output is
 held by a voltage source at its working point (vx at a buffered copy of vref, vint at vdd/2
-unless a run says otherwise): the source's current is the charge the node would get. bias's ibcp is loaded by a
-stand-in of the pump's input: one diode-connected nmos_lvt, l = 40n, nfin = 24, the size of the
-cp leaf's diode legs together (its leg switches left out; said so here). phr and phs
-are ideal stand-ins of nonovl's phases: a 250 MHz REF phase of 1.94 ns and a SW phase of 1.90 ns,
-with gaps of 60 to 70 ps between them.
+unless a run says otherwise): the source's current is the charge the node would get. bias's
+ibcp is loaded by a stand-in of the pump's input: one diode-connected nmos_lvt, l = 40n,
+nfin = 24, the size of the cp leaf's diode legs together (its leg switches left out; said so
+here). phr and phs are ideal stand-ins of nonovl's phases: a 250 MHz REF phase of 1.94 ns and
+a SW phase of 1.90 ns, with gaps of 60 to 70 ps between them.
 
 gm cancels each output's offset by correlated double sampling: in the SW phase (and in hold) it
 samples each output's null onto hold capacitors. Every run starts from an operating point solved
@@ -31,7 +31,11 @@ Runs (every figure below is measured in this run):
   range   quasi-static, one bias and nine gm copies with vint held at 0.15, 0.20, ..., 0.55 V
           (and vx at vref -0.1, -0.05, 0, +0.05, +0.1 V on the first five): each copy's offset
           loop converges at its own levels, then x = -20 mV and +20 mV: Gm,INT against vint and
-          Gm,NEG against vx (design review L9).
+          Gm,NEG against vx (design review L9): gmint_min_rel and gmint_max_rel over vint =
+          0.15 to 0.55 V (the whole span the band search can leave), gmneg_min_rel and
+          gmneg_max_rel over vx = vref -+ 0.1 V, each over its value at vdd/2 (vref for vx).
+  vint    clocked, one bias and five gm copies with vint held at 0.15, 0.25, ..., 0.55 V, x = 0:
+          the nominal circuit's static phase error against vint (spe_vint_max_ps).
   seeds   16 fixed seeds (random.Random(seed), seed = 1..16), every device of bias and of gm
           given a delvtrand drawn with sigma 10 mV (the kit has no mismatch model), the bias
           drawn first as in earlier versions of this bench. The gm copies run clocked at the
@@ -41,8 +45,8 @@ Runs (every figure below is measured in this run):
           The mismatched biases run alone (one DC point, gm's diode as ibgm's load): each
           seed's ibcp / (vhi - vlo) gives the replica's spread (ibcp_sigma_pct), and over the
           same seed's Gm,NEG from the gm run the spread of gm_rep_ratio (gm_rep_sigma_pct; the
-          gm copies there run on the nominal bias, so a core offset common to both is counted
-          in ibcp only: an upper bound).
+          gm copies there run on the nominal bias, so a core offset, common to both on a real
+          die, is counted in ibcp only).
 
 The static phase error is the formula of the second review of the plan, case 3:
 spe = Q_NEG(x0) / Icp, where x0 is the input at which outint's charge per cycle is zero (vint
@@ -64,7 +68,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 
-T_HALF = 2e-9      # s, half the reference period (REF phase)
 ICP = 39e-6        # A, pump current at the nominal code (formula input, not simulated)
 SIGMA_VT = 0.010   # V, threshold mismatch per device
 SEEDS = range(1, 17)

@@ -29,7 +29,8 @@
 * capacitor (c4nr, c4ir) sampled at the same instants from the node's working level (vref for
 * outneg, vint itself for outint). The loop settles each node at its working level with zero
 * net current; in the REF phase the capacitors hold the correction. The twin switches and
-* capacitors match the main ones, so switch charge and leakage cancel in the auxiliary pair.
+* capacitors match the main ones, so the switch charge and leakage common to both cancel in
+* the auxiliary pair.
 *   outneg's loop: NMOS pair NAN1/NAN2 straight into on (vx sits near vref).
 *   outint's loop: an NMOS and a PMOS OTA (vint = 0.15..0.55 V) into NIC's diode pi, so the
 *   loop trims NIC and none of its own devices sits on oi.

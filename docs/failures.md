@@ -25,7 +25,8 @@ within each leaf.
   discrete-time loop filter dissertation, Section 2.5): worst of 16 seeds now 15 to 21 ps at
   39 uA over tt, ss, ff and both supply ends.
 - The old gm had a static phase error that moved with vint, unseen by its bench, which ran at
-  vint = vdd/2 only: +-42 ps at tt and about +-100 ps at ss between vint = 0.15 and 0.55 V.
+  vint = vdd/2 only: up to 45 ps at tt and 81 ps at ss between vint = 0.15 and 0.55 V (30 uA
+  of pump current).
   Cause: outint's devices were steered to a dump near vdd/2 between windows, so each cycle
   their drain capacitance carried C x (vint - vdd/2) into vint, and their output conductance
   added as much. Fix: the sampling holds each output node at its own working level (vint
@@ -42,21 +43,29 @@ within each leaf.
   0.55 V at every corner).
 - A first linear V-I core (two flipped voltage followers and a resistor) could not take a
   single-ended input at 0.665 V: with inp moving alone, the follower's sink ran out of Vds for
-  inp below vref - 60 mV and its copies' current grew without bound (Gm doubled at -0.15 V,
-  which could drive k1 below -1 at ff). Fix: kept the degenerated pair, which compresses.
+  inp below vref - 60 mV and its copies' current grew instead of saturating (the chord Gm was
+  1.47 times the small-signal one at -90 mV, tt), which in large signals would push k1 from
+  -0.23 toward -0.8 at ff. Fix: kept the degenerated pair, which compresses.
 - The first offset loops (auxiliary pairs straight into the output nodes) left 160 to 290 aC
-  a cycle at vint = 0.15 and 0.55 V at ss (95 to 170 ps). Cause: their mirror outputs on the
+  a cycle at vint = 0.15 and 0.55 V at ss (about 90 and 160 ps at 30 uA). Cause: their mirror outputs on the
   node ran out of headroom at the rails and the loop then held the node tens of mV off vint.
   Fix: outint's loop is two OTAs (NMOS and PMOS pairs) into the diode of outint's constant
   source; none of its devices sits on the output node.
 - With 100 fF hold capacitors the offset loops carried 6 to 13 % of one cycle's signal into the
   next few (a memory of the input). Cause: the charge left on the floating output node after
   each window reached the hold capacitor, and a slow loop settled it only in part each SW
-  phase. Fix: 30 fF hold capacitors; the switch charge that made larger ones necessary (17 ps
-  at tt) is cancelled by a twin switch and capacitor on each loop's reference side.
+  phase. Fix: 30 fF hold capacitors, settled within each SW phase. On outint, whose loop has
+  1-fin switches, 2 % (tt) to 8 % (ss) of one cycle's step still shows in the next two cycles
+  (kept: it is the integral path); on outneg under 0.5 %.
+- With those 30 fF hold capacitors the switch charge left 19 ps of static phase error at tt
+  (30 uA). Cause: the sampling switch's charge splits unevenly between the floating output
+  node and the hold capacitor. Fix: a twin switch and capacitor sample each loop's reference
+  level, so the charge common to both cancels in the auxiliary pair, and outint's switches
+  are 1 fin; what is left is 5 to 8 ps of nominal static phase error at 39 uA (spe_ps).
 - gm's logic nodes rang from one time step to the next after each clock edge under the
-  undamped trapezoidal rule, biasing sampled output currents by up to 0.5 uA. Fix in the
-  bench: ngspice's xmu = 0.45 (slightly damped trapezoidal rule).
+  undamped trapezoidal rule, biasing sampled output currents by about 0.5 uA. Fix in the
+  bench: ngspice's xmu = 0.45 (slightly damped trapezoidal rule). The other benches that hold
+  gm still run the undamped rule.
 - The bench's quasi-static Gm,NEG read 14 % low. Cause: the bench held outneg with a source
   returned to vref, whose 20 kohm filter took gm's output current. Fix: outneg held at a
   buffered copy of vref.
