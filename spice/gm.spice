@@ -24,7 +24,7 @@
 *
 * Offset (correlated double sampling, the charge-based discrete-time loop filter
 * dissertation, Section 2.5): in the SW phase and in hold (smp = phs | hold) NM1's gate is on
-* inn, so each output carries only its null current; each output node (on, oi) is then joined
+* inn, so each output carries only its null current; each output node (on, oi) is joined
 * to a hold capacitor (c4n, c4i) that an auxiliary transconductor compares with a twin
 * capacitor (c4nr, c4ir) sampled at the same instants from the node's working level (vref for
 * outneg, vint itself for outint). The loop settles each node at its working level with zero
@@ -39,9 +39,9 @@
 * own offset puts the node off its working level during sampling (design review L8).
 *
 * Windows: en = phr & !hold joins on to outneg and oi to outint (REF phase only, shut by hold,
-* design review DR2, DR5); smp = phs | hold ties NM1's gate to inn and closes the sampling
-* switches. NM1's gate returns to inp when the SW phase ends, so the pair has settled on inp
-* through the non-overlap gap before the REF window opens.
+* design review DR2, DR5) and puts inp on NM1's gate; outside en NM1's gate is on inn, so the
+* output nodes, floating between the windows, carry no signal charge whatever the gaps between
+* the phases. smp = phs | hold closes the sampling switches.
 *
 * Sizes at tt: IB = 3 uA a side (tail 6 uA), IREM = 1 uA, IRES = 2 uA; outneg's loop corrects
 * up to +-8 uA, outint's sets NIC anywhere from 0 to about 6 uA.
@@ -60,15 +60,16 @@ NO1   so1 phs vdd vdd pmos_lvt l=20n nfin=2          $ NOR(phs, hold) = smpb: se
 NO2   smpb hold so1 vdd pmos_lvt l=20n nfin=2        $ NOR series pull-up on hold, as NO1
 NO3   smpb phs vss vss nmos_lvt l=20n nfin=1         $ NOR pull-down on phs, minimum size
 NO4   smpb hold vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down on hold, minimum size
-NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling and input switches
+NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling switches
 NO6   smp smpb vss vss nmos_lvt l=20n nfin=2         $ smp = !smpb, as NO5
 
-* ---- input: NM1 sees inn while sampling (the null the offset loops sample), inp otherwise, so
-*      the pair has settled on inp through the non-overlap gap before the REF window opens
-NGP1  g1 smpb inp vss nmos_lvt l=20n nfin=1          $ inp to NM1's gate; minimum: it only charges a gate
-NGP2  g1 smp inp vdd pmos_lvt l=20n nfin=1           $ PMOS half of the same gate, cancels half the switch charge
-NGN1  g1 smp inn vss nmos_lvt l=20n nfin=1           $ inn to NM1's gate while sampling, as NGP1
-NGN2  g1 smpb inn vdd pmos_lvt l=20n nfin=1          $ PMOS half, as NGP2
+* ---- input: NM1 sees inp only while the outputs are joined to vx and vint (en), inn otherwise:
+*      between the windows the floating output nodes then carry no signal, however long the
+*      gap between the SW phase's end and the REF phase's start
+NGP1  g1 en inp vss nmos_lvt l=20n nfin=1            $ inp to NM1's gate in the window; minimum: it only charges a gate
+NGP2  g1 enb inp vdd pmos_lvt l=20n nfin=1           $ PMOS half of the same gate, cancels half the switch charge
+NGN1  g1 enb inn vss nmos_lvt l=20n nfin=1           $ inn to NM1's gate otherwise, as NGP1
+NGN2  g1 en inn vdd pmos_lvt l=20n nfin=1            $ PMOS half, as NGP2
 
 * ---- bias: tail and removal sources from ibgm (5 uA)
 NMB   ibgm ibgm vss vss nmos_lvt l=100n nfin=5       $ diode for ibgm, 1 uA a fin; no resistor, as the tail NT that it feeds
