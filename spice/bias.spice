@@ -92,8 +92,8 @@ RR2a  vdd r2sa {120k*rscale}                      $ twice gm's RR2
 NR2a  d2a prba r2sa vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
 NM1a  d1a vm8 s1a vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
 NM2a  d2a vp8 s2a vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
-RS1a  s1a tla {34.4k*rscale}                    $ twice gm's RS1
-RS2a  s2a tla {34.4k*rscale}                    $ twice gm's RS2
+RS1a  s1a tla {32.6k*rscale}                    $ twice gm's RS1
+RS2a  s2a tla {32.6k*rscale}                    $ twice gm's RS2
 RP1a  vdd p1a {50k*rscale}                        $ twice gm's RP1
 NP1a  d1a d1a p1a vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
 RP2a  vdd p2a {50k*rscale}                        $ twice gm's RP2
@@ -116,8 +116,8 @@ RR2b  vdd r2sb {120k*rscale}                      $ twice gm's RR2
 NR2b  d2b prbb r2sb vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
 NM1b  d1b vm8 s1b vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
 NM2b  d2b vp8 s2b vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
-RS1b  s1b tlb {34.4k*rscale}                    $ twice gm's RS1
-RS2b  s2b tlb {34.4k*rscale}                    $ twice gm's RS2
+RS1b  s1b tlb {32.6k*rscale}                    $ twice gm's RS1
+RS2b  s2b tlb {32.6k*rscale}                    $ twice gm's RS2
 RP1b  vdd p1b {50k*rscale}                        $ twice gm's RP1
 NP1b  d1b d1b p1b vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
 RP2b  vdd p2b {50k*rscale}                        $ twice gm's RP2
@@ -140,8 +140,8 @@ RR2c  vdd r2sc {120k*rscale}                      $ twice gm's RR2
 NR2c  d2c prbc r2sc vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
 NM1c  d1c vm8 s1c vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
 NM2c  d2c vp8 s2c vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
-RS1c  s1c tlc {34.4k*rscale}                    $ twice gm's RS1
-RS2c  s2c tlc {34.4k*rscale}                    $ twice gm's RS2
+RS1c  s1c tlc {32.6k*rscale}                    $ twice gm's RS1
+RS2c  s2c tlc {32.6k*rscale}                    $ twice gm's RS2
 RP1c  vdd p1c {50k*rscale}                        $ twice gm's RP1
 NP1c  d1c d1c p1c vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
 RP2c  vdd p2c {50k*rscale}                        $ twice gm's RP2
@@ -164,8 +164,8 @@ RR2d  vdd r2sd {120k*rscale}                      $ twice gm's RR2
 NR2d  d2d prbd r2sd vdd pmos_lvt l=100n nfin=5   $ IREM / 2 off d2
 NM1d  d1d vm8 s1d vss nmos_slvt l=20n nfin=8      $ half of gm's NM1 (inp), on the low tap
 NM2d  d2d vp8 s2d vss nmos_slvt l=20n nfin=8      $ half of gm's NM2 (inn), on the high tap
-RS1d  s1d tld {34.4k*rscale}                    $ twice gm's RS1
-RS2d  s2d tld {34.4k*rscale}                    $ twice gm's RS2
+RS1d  s1d tld {32.6k*rscale}                    $ twice gm's RS1
+RS2d  s2d tld {32.6k*rscale}                    $ twice gm's RS2
 RP1d  vdd p1d {50k*rscale}                        $ twice gm's RP1
 NP1d  d1d d1d p1d vdd pmos_lvt l=100n nfin=4    $ half of gm's NP1
 RP2d  vdd p2d {50k*rscale}                        $ twice gm's RP2

@@ -12,7 +12,7 @@
 *   outint  sources Gm,INT x (inp - inn) into vint: Gm,INT = (3/14) Gm_pair, about 6.8 uS at tt
 *
 * Signal path (design review DR5): one NMOS input pair NM1/NM2 with one tail and a source
-* resistor in each source, Gm_pair = 1/(RS + 1/gm1) (about 33 uS; 1/gm1 tracks bias's RB, so
+* resistor in each source, Gm_pair = 1/(RS + 1/gm1) (about 35 uS; 1/gm1 tracks bias's RB, so
 * Gm goes as 1/R). Drain currents I1 = IB + i, I2 = IB - i on PMOS diodes after a matched
 * removal IREM from each drain, so the diodes carry IRES = IB - IREM +- i (IRES = 2 uA: linear
 * to +-50 mV within 5 % at every corner, class A to about +-75 mV at ff).
@@ -85,8 +85,8 @@ NR2   d2 prb r2s vdd pmos_lvt l=100n nfin=5          $ IREM = 1 uA off drain d2
 * ---- input pair, one tail, source degeneration
 NM1   d1 g1 s1 vss nmos_slvt l=20n nfin=16           $ slvt, 0.2 uA a fin: low Vgs keeps the tail NT saturated (tl near 0.17 V at ss)
 NM2   d2 inn s2 vss nmos_slvt l=20n nfin=16          $ matched to NM1
-RS1   s1 tl {17.2k*rscale}                           $ Gm_pair = 1/(RS1 + 1/gm1), about 33 uS
-RS2   s2 tl {17.2k*rscale}                           $ 52 mV of drop at IB = 3 uA
+RS1   s1 tl {16.3k*rscale}                           $ Gm_pair = 1/(RS1 + 1/gm1), about 35 uS (Gm,NEG 97 uS per REF window at tt; k1 >= -0.3 at ff)
+RS2   s2 tl {16.3k*rscale}                           $ 49 mV of drop at IB = 3 uA
 
 * ---- PMOS diode loads and their copies (IR = 50 mV at IRES = 2 uA)
 RP1   vdd p1 {25k*rscale}                            $ 50 mV: mirror offsets cut by 1 + gm R; d1 stays 0.1 V above s1 at x = +50 mV, ss
