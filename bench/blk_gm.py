@@ -79,12 +79,12 @@ VX_OFFS = (-0.1, -0.05, 0.0, 0.05, 0.1)              # V, vx - vref in the range
 IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed I-V
 # Integration: trap (house rule) with ngspice's xmu = 0.45, a slight damping of the trapezoidal
 # rule: undamped, the window switches' logic nodes ring step to step after each clock edge and
-# the ringing biases the integrated output charges by up to 0.5 uA.
+# the ringing biased the sampled output currents by about 0.5 uA in a design run.
 TRAN_OPT = ".option method=trap xmu=0.45"
 SEED_TRAN = ".tran 20p %g 0 80p"
 
 
-def _clocks(vd, t_hold=0.5e-9, stop=None):
+def _clocks(vd, t_hold=0.5e-9):
     """hold high to t_hold (the operating point is solved with both offset loops closed), then
     the ideal phases: SW 0.04..1.95 ns, REF 2.01..3.97 ns of each 4 ns cycle (at vdd/2)."""
     t = ("vhold hold 0 PWL(0 {vd} {th} {vd} {th2} 0)\n"
