@@ -22,7 +22,7 @@ within each leaf.
   mirror device moved the error by about 20 ps per 10 mV of threshold (one device at a time,
   tt, at the loop's pump current); outint's offset counts Gm,NEG / Gm,INT = 15 times. Fix:
   correlated double sampling of each output's null in the SW phase (the charge-based
-  discrete-time loop filter dissertation, Section 2.5): worst of 16 seeds now 15 to 21 ps at
+  discrete-time loop filter dissertation, Section 2.5): worst of 16 seeds now 14 to 21 ps at
   39 uA over tt, ss, ff and both supply ends.
 - The old gm had a static phase error that moved with vint, unseen by its bench, which ran at
   vint = vdd/2 only: up to 45 ps at tt and 81 ps at ss between vint = 0.15 and 0.55 V (30 uA
@@ -35,7 +35,7 @@ within each leaf.
 - gm's linearity over +-50 mV was 5.8 % at ss and 6.9 % at ff. Cause: at ff the class-A
   current after bias removal (1.2 uA) ran out near +-45 mV; at ss the tail sat near the edge
   of saturation, so I1 + I2 moved with the input. Fix: 2 uA after removal, the pair at 16 fins
-  and the diodes at 8 (lower Vgs and Vsg), the tail at l = 200n: 1.1 / 3.7 / 1.2 %.
+  and the diodes at 8 (lower Vgs and Vsg), the tail at l = 200n: 1.1 / 3.9 / 1.2 %.
 - Gm,INT fell 22 % near vint = 0.5 V at ss (design review L9). Cause: outint's sourcing PMOS
   carried half the signal behind 66 mV of degeneration and had about 0.1 V of Vsd left. Fix:
   all of outint's signal in its NMOS sink; the PMOS source is constant and the offset loop
@@ -61,7 +61,7 @@ within each leaf.
   (30 uA). Cause: the sampling switch's charge splits unevenly between the floating output
   node and the hold capacitor. Fix: a twin switch and capacitor sample each loop's reference
   level, so the charge common to both cancels in the auxiliary pair, and outint's switches
-  are 1 fin; what is left is 5 to 8 ps of nominal static phase error at 39 uA (spe_ps).
+  are 1 fin; what is left is 1 to 9 ps of nominal static phase error at 39 uA (spe_ps).
 - gm's logic nodes rang from one time step to the next after each clock edge under the
   undamped trapezoidal rule, biasing sampled output currents by about 0.5 uA. Fix in the
   bench: ngspice's xmu = 0.45 (slightly damped trapezoidal rule). The other benches that hold
@@ -75,7 +75,7 @@ within each leaf.
   gm's own path, its output sat at cp's diode voltage (0.22 V at ss) rather than gm's vx
   (0.33 V), 6 % apart at ss through the mirrors' output conductance. Fix: four half-scale
   copies of gm's outneg path at 50 mV each, their output held near vx's level by a PMOS
-  cascode: 0.49 to 0.52 over tt, ss, ff and the supply ends.
+  cascode: 0.49 to 0.51 over tt, ss, ff and the supply ends.
 - The replica's mismatch is 27 to 34 % rms over the 16 seeds (ibcp / (vhi - vlo)); two
   full-scale copies gave 41 % at tt. Cause: a replica driven by 50 mV sees each input pair's
   10 to 14 mV of offset, and the beta multiplier's own offset moves its current (and ibcp)
