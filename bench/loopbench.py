@@ -104,9 +104,10 @@ def fit_data():
     data["table"] = table
     data.update({k: v for k, v in blk_vco.figures(table).items() if isinstance(v, (int, float))})
     data.update(blk_pfd.measure())
-    data.update(blk_gm.window_run())
-    if hasattr(blk_gm, "iv_run"):
-        data["iv"] = blk_gm.iv_run()
+    data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
+    dc = blk_gm.dc_run()
+    if dc.get("iv"):
+        data["iv"] = dc["iv"]
     data.update(blk_cp.pump_dc())
     data.update(blk_cp.lf_transfer())
     return data

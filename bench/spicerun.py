@@ -249,11 +249,16 @@ def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
     log = p.stdout
     open(os.path.join(folder, name + ".log"), "w").write(log)
     if p.returncode != 0:
-        raise SimError("%s: ngspice exit code %d (log %s)" % (name, p.returncode, folder))
+        conv = _CONVERGENCE.search(log)
+        raise SimError("%s: ngspice exit code %d%s (log %s)" % (
+            name, p.returncode, " [%s]" % conv.group(0) if conv else "", folder))
     m = _ERR.search(log)
     if m:
         line = log[log.rfind("\n", 0, m.start()) + 1:].split("\n", 1)[0].strip()
-        raise SimError("%s: ngspice reported '%s' (log %s)" % (name, line, folder))
+        # the matched words too: the line around a match can be empty, and the retry ladder
+        # tells a convergence stop by these words
+        raise SimError("%s: ngspice reported '%s' [%s] (log %s)"
+                       % (name, line, m.group(0).strip(), folder))
     if "inskew_run_done" not in log:
         raise SimError("%s: ngspice stopped before the end of its control block" % name)
     if stop is not None:
