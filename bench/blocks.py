@@ -22,9 +22,10 @@ Figures combined here from this run's measurements:
   icp_reff_v  = Icp(code 0) x R_eff            (design review DR4: constant over corners)
   icp_reff_gm_v = Icp(code 0) x 2 / Gm,NEG     (the earlier reading, for DR12's comparison)
   fz_mhz      = KVCO_I a / (2 pi T KVCO_P)     (the architecture's f_z with a = (T/2) Gm,INT / C3)
-  spe_ps, spe_max_ps: gm's static phase error (nominal, worst of 16 seeds) at the pump
-              current of the code the logic chose at N = 16: blk_gm's figures at 39 uA
-              scaled by 39 uA / Icp(code)
+  spe_ps, spe_max_ps, ...: gm's static phase errors (nominal, worst of 16 seeds, at the
+              supply ends, against vint) at the pump current of the code the logic chose at
+              N = 16: blk_gm's figures at 39 uA scaled by 39 uA / Icp(code);
+              spe_max_ends_ps the worse of the two supply ends (design review L8)
 """
 import json
 import math
@@ -234,4 +235,8 @@ def run(emit):
             extra["spe_icp_ua"] = icp
             for k, v in plan.items():
                 extra[k[:-len("_plan39")]] = v * blk_gm.ICP / (icp * 1e-6)
+            ends = [extra[k] for k in ("spe_max_lo_ps", "spe_max_hi_ps") if k in extra]
+            if len(ends) == 2:
+                # the worst seed at the two ends of the supply range (design review L8)
+                extra["spe_max_ends_ps"] = max(ends)
     emit(extra)
