@@ -1,136 +1,205 @@
 * vco: Inskew ring VCO, four pseudo-differential stages, two control inputs, three band bits.
 *
-* Ports: vdd vss vint vprop b0 b1 b2 ph0..ph7
-*   vint   integral control, 0.15..0.55 V, higher = faster (KVCO_I about 3 x KVCO_P)
-*   vprop  proportional control, about vdd/2, higher = faster
+* Ports: vdd vss vint vprop b0 b1 b2 ph0..ph7 (as before the redesign)
+*   vint   integral control, 0.15..0.55 V, higher = faster (gates only: a follower's input)
+*   vprop  proportional control, about vdd/2, higher = faster (gates only: a follower's input)
 *   b2 b1 b0  band code, binary, 0 fastest, 7 slowest (logic levels, each drives one gate pair)
 *   ph0..ph7  ring phases, ph k lags ph0 by k x 45 degrees, rail to rail
 *
-* Topology. Eight inverters a0->a1->a2->a3->b0->b1->b2->b3->a0 (an even loop: the twist a3->b0,
-* b3->a0 makes it four differential stages), with a cross-coupled keeper pair on each stage
-* (a_k, b_k) that forces the two outputs of a stage apart. The loop also has a latched state
-* (second review, case 2: a_k = b_k, alternating stage to stage) that every main inverter agrees
-* with; in it each keeper pair sees equal inputs and acts as a negative resistance across its
-* stage. Keepers of 4 fins (a third of the main drive) make that resistance win, so the state is
-* unstable and the ring leaves it alone (benched from .ic at every corner); 2 fins held it.
-* Each main inverter is split: a fixed part tied to the rails (keeps the swing rail to rail and
-* sets the band's floor at vint = 0.15 V) and a starved part on the shared rails vsp / vsn.
-* vsn is fed by Nint (gate vint) and Nprop (gate vprop), matched devices in the ratio 4 : 1
-* in fins (KVCO_I : KVCO_P about 3.5 : 1 through one starving path); a replica pair (Nintr, Npropr) feeds the
-* PMOS diode Npd, mirrored by Nph onto vsp, so both edges are tuned alike.
+* Control (design review L1: KVCO_P / KVCO_I constant by construction). Two identical
+* followers copy vint and vprop onto low-impedance nodes x_i, x_p (a PMOS-input OTA whose
+* local feedback holds x at its input, an NMOS sink output and a PMOS source, so x can take
+* or give the divider's current), and a divider sums them: vg = (4 x_i + x_p) / 5 (R1 = 4k,
+* R2 = 16k). vg alone drives the ring's starving foot Nsn and its replica Nsr (which sets the
+* PMOS head through Npd/Nph), so f = F(vg, band) and
+*     KVCO_P / KVCO_I = (R1 / R2) x (gain of the vprop follower / gain of the vint follower)
+* whatever F does: the ring's nonlinearity, process, supply and temperature act on both
+* controls alike, and R and C spread cancels in the ratio. A DC sweep of this cell gives the
+* ratio 0.250 to 0.264 for vint from 0.2 to 0.5 V at tt, ss and ff and both supply ends
+* (1/4 times the followers' gains; most of the rise is the vint follower at ss below
+* 0.25 V); the VCO bench measures it at the lock point of every N (kpki_*).
+*
+* Why a voltage sum and not the technique's two V-to-I converters summed as currents into
+* the starving devices (the charge-based discrete-time loop filter dissertation, Section 4.4):
+* built and measured here first, this ring's frequency against its starving current is
+* log-like near 4 GHz (the slope halves over a 1.6 : 1 current range: the ring runs at 60 to
+* 80 % of its unstarved speed at L = 50 nm), so a linear current sum gives a strongly bent
+* f(vint); at 0.665 V a converter whose input spans vlo..vhi also needs a rail-to-rail input.
+* Driving the foot's gate with the summed voltage keeps the ratio exact with one OTA input
+* pair type (PMOS, slvt) that covers vint 0.2 to 0.5 V at every corner. A regulated rail
+* (the frequency is linear in vsn) was tried too: with 70 mV across it the foot is in triode
+* and the loop's gain was about 2, so it did not regulate.
+*
+* Tuning curve: f(vg) is S-shaped (the foot turns on, then the rails saturate) with its
+* steepest point near vint = vmid at tt, ss and ff (the foot's size sets it there), so the
+* lock points, which the band search keeps near vmid, sit on the straightest part. It is not
+* straight over vlo..vhi: the local slope at vmid is about 10 to 20 % above the chord from vlo
+* to vhi (the figures kpch_n* beside kpki_n* show it at each lock point); see docs/failures.md.
+* Below vint = 0.2 V and above 0.5 V the followers and the foot saturate and the curve
+* flattens, monotonic from 0.15 to 0.55 V.
+*
+* Ring (design review L10): eight inverters a0->a1->a2->a3->b0->b1->b2->b3->a0 (an even loop;
+* the twist a3->b0, b3->a0 makes it four differential stages) with cross-coupled keepers on
+* each stage (a_k, b_k). The latched state of the even loop (second review, case 2: a_k =
+* b_k, alternating stage to stage) is made unstable by keepers of about a third of the main
+* drive, as before. Each main inverter has a fixed part on the rails (full swing and the
+* band's floor) and a starved part on vsp / vsn. The starved parts have 6 times the fins of
+* the first ring, the keepers 5 times, the bank units 4.5 times, so the ring's own capacitance dominates the
+* 1 fF of wire on each phase: fmax falls about 5 % with every wire load doubled (19 % before)
+* and the ring draws about 0.8 mW at 4 GHz at tt (budget 1.5 mW). Ring devices keep L = 50 nm
+* (2.5 x minimum, for flicker); the followers' pairs 200 nm.
 * Band bank: on each ring node, MOS capacitors of 1, 2 and 4 units (NMOS, gate on the node),
 * their source/drain on band lines nb0..nb2 = not b0..b2 from local inverters. A gate
-* capacitor does not follow cscale: ideal capacitors here (x1.2 at ss, x0.8 at ff) widened
-* the slow corner's band steps until adjacent bands no longer overlapped at ss.
-* Ring devices use L = 50 nm (2.5 x minimum, for flicker; the speed at ss allows it, 40 nm
-* ran the bands higher than needed); the bank uses L = 360 nm, nfin 2 per unit (capacitance
-* from channel area, little overlap capacitance left on the node when a bit is off).
+* capacitor does not follow cscale: ideal capacitors (x1.2 at ss, x0.8 at ff) widened the slow
+* corner's band steps until adjacent bands no longer overlapped at ss.
+*
+* Start: every bias node settles from 0 V in about 1.5 ns (the followers); the ring starts
+* from its latched state within 1 ns with no external signal (VCO bench, start_ns).
 *
 * Phase map (a ring node to its port): each inverter inverts and delays by T/8, so
 *   a0 = ph0, b1 = ph1, a2 = ph2, b3 = ph3, b0 = ph4, a1 = ph5, b2 = ph6, a3 = ph7.
 .subckt vco vdd vss vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
-* --- starving bias: l=50n devices, vint : vprop = 4 : 1 in fins (sets the KVCO ratio) ---
-Nint   vsn  vint  vss vss nmos_lvt l=50n nfin=12  $ integral path, 4 units of Nprop
-Nprop  vsn  vprop vss vss nmos_lvt l=50n nfin=3   $ proportional path, 1 unit: KVCO_P about KVCO_I / 4 (4 fins gave 1.5 GHz/V, so the trim's pump current fell to 23 uA and gm's offsets cost up to 125 ps)
-Nintr  vbp  vint  vss vss nmos_lvt l=50n nfin=12  $ replica of Nint for the PMOS side
-Npropr vbp  vprop vss vss nmos_lvt l=50n nfin=3   $ replica of Nprop for the PMOS side
-Npd    vbp  vbp   vdd vdd pmos_lvt l=50n nfin=12  $ diode of the PMOS mirror, 1 : 1 with Nph
-Nph    vsp  vbp   vdd vdd pmos_lvt l=50n nfin=12  $ PMOS starving head, 1 : 1 mirror
-Csn    vsn  vss {20f*cscale}   $ holds vsn over a cycle (the eight starved halves draw in turn)
-Csp    vsp  vss {20f*cscale}   $ holds vsp likewise
+* --- bias of the followers: one resistor into an NMOS diode, mirrored to a PMOS diode ---
+Rbias  vdd nbias {30k*rscale}  $ 10 uA at tt, from the supply (no bias port): it only sets the followers' currents
+Nbias  nbias nbias vss vss nmos_lvt l=150n nfin=4  $ diode; l = 150n for mirror accuracy
+Nbpn   pbias nbias vss vss nmos_lvt l=150n nfin=4  $ copies the bias current into the PMOS diode
+Nbpp   pbias pbias vdd vdd pmos_lvt l=150n nfin=4  $ PMOS diode for the tails and the output sources
 
-* --- main inverters: out in, fixed part (pf 2 / nf 1) + starved part (ps 10 / ns 7) ---
-* the starved part carries most of the drive: vint spans 28 to 38 % of frequency in a band
-Npf_a1 ph5 ph0 vdd vdd pmos_lvt l=50n nfin=2   $ fixed pull-up: band floor, full swing
-Nps_a1 ph5 ph0 vsp vdd pmos_lvt l=50n nfin=10  $ starved pull-up
-Nnf_a1 ph5 ph0 vss vss nmos_lvt l=50n nfin=1   $ fixed pull-down
-Nns_a1 ph5 ph0 vsn vss nmos_lvt l=50n nfin=7   $ starved pull-down
-Npf_a2 ph2 ph5 vdd vdd pmos_lvt l=50n nfin=2   $ as a1
-Nps_a2 ph2 ph5 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_a2 ph2 ph5 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_a2 ph2 ph5 vsn vss nmos_lvt l=50n nfin=7   $ as a1
-Npf_a3 ph7 ph2 vdd vdd pmos_lvt l=50n nfin=2   $ as a1
-Nps_a3 ph7 ph2 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_a3 ph7 ph2 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_a3 ph7 ph2 vsn vss nmos_lvt l=50n nfin=7   $ as a1
-Npf_b0 ph4 ph7 vdd vdd pmos_lvt l=50n nfin=2   $ as a1 (the twist a3 -> b0)
-Nps_b0 ph4 ph7 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_b0 ph4 ph7 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_b0 ph4 ph7 vsn vss nmos_lvt l=50n nfin=7   $ as a1
-Npf_b1 ph1 ph4 vdd vdd pmos_lvt l=50n nfin=2   $ as a1
-Nps_b1 ph1 ph4 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_b1 ph1 ph4 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_b1 ph1 ph4 vsn vss nmos_lvt l=50n nfin=7   $ as a1
-Npf_b2 ph6 ph1 vdd vdd pmos_lvt l=50n nfin=2   $ as a1
-Nps_b2 ph6 ph1 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_b2 ph6 ph1 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_b2 ph6 ph1 vsn vss nmos_lvt l=50n nfin=7   $ as a1
-Npf_b3 ph3 ph6 vdd vdd pmos_lvt l=50n nfin=2   $ as a1
-Nps_b3 ph3 ph6 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_b3 ph3 ph6 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_b3 ph3 ph6 vsn vss nmos_lvt l=50n nfin=7   $ as a1
-Npf_a0 ph0 ph3 vdd vdd pmos_lvt l=50n nfin=2   $ as a1 (the twist b3 -> a0)
-Nps_a0 ph0 ph3 vsp vdd pmos_lvt l=50n nfin=10  $ as a1
-Nnf_a0 ph0 ph3 vss vss nmos_lvt l=50n nfin=1   $ as a1
-Nns_a0 ph0 ph3 vsn vss nmos_lvt l=50n nfin=7   $ as a1
+* --- follower of vint: PMOS-input OTA, NMOS sink output, PMOS source; x_i = vint ---
+Nt_i   t_i pbias vdd vdd pmos_lvt l=150n nfin=12  $ tail, 30 uA at tt: the pair's gain holds x_i to vint within 1.5 % at ss
+Na_i   o_i vint t_i vdd pmos_slvt l=200n nfin=8  $ input pair: slvt so vint 0.2..0.5 V keeps the tail and pair saturated; l = 200n for gain and flicker
+Nb_i   d_i x_i t_i vdd pmos_slvt l=200n nfin=8  $ feedback side of the pair, matched to Na_i
+Nd_i   d_i d_i vss vss nmos_slvt l=150n nfin=16  $ mirror load, slvt at 16 fins: a low diode voltage leaves the pair room at low vint
+No_i   o_i d_i vss vss nmos_slvt l=150n nfin=16  $ mirror output, matched to Nd_i
+Nno_i  x_i o_i vss vss nmos_slvt l=50n nfin=24  $ output sink: takes the source's current and the divider's; 24 fins keep its gate (the pair's drain) low enough at vint 0.2 V at ss
+Nsrc_i x_i pbias vdd vdd pmos_lvt l=150n nfin=14  $ output source, 35 uA at tt: enough for x_i to give the divider its 10 uA at vint 0.55 V
+Cc_i   o_i x_i {10f*cscale}  $ Miller compensation: 61 to 77 degrees of phase margin, unity gain 0.2 to 2.8 GHz over corners and vint
+
+* --- follower of vprop (same cell as vint's): PMOS-input OTA, NMOS sink output, PMOS source; x_p = vprop ---
+Nt_p   t_p pbias vdd vdd pmos_lvt l=150n nfin=12  $ as Nt_i
+Na_p   o_p vprop t_p vdd pmos_slvt l=200n nfin=8  $ as Na_i
+Nb_p   d_p x_p t_p vdd pmos_slvt l=200n nfin=8  $ as Nb_i
+Nd_p   d_p d_p vss vss nmos_slvt l=150n nfin=16  $ as Nd_i
+No_p   o_p d_p vss vss nmos_slvt l=150n nfin=16  $ as No_i
+Nno_p  x_p o_p vss vss nmos_slvt l=50n nfin=24  $ as Nno_i
+Nsrc_p x_p pbias vdd vdd pmos_lvt l=150n nfin=14  $ as Nsrc_i
+Cc_p   o_p x_p {10f*cscale}  $ as Cc_i
+
+* --- the sum: vg = (4 x_i + x_p) / 5, so KVCO_P / KVCO_I = R1 / R2 = 1/4 whatever the ring does ---
+R1     x_i vg {4k*rscale}  $ weight 4/5 (KVCO_I); 4k against the followers' output impedance (1 % of the ratio at ss); 7 nV/rtHz at vg with R2
+R2     x_p vg {16k*rscale}  $ weight 1/5 (KVCO_P): R2 = 4 R1
+Cg     vg vss {30f*cscale}  $ filters ring kick-back on the starving gates; pole near 1.5 GHz with R1 || R2 (vprop's path)
+
+* --- starving: vg drives the NMOS foot Nsn and its replica Nsr; Nsr's current, mirrored x 3 by Npd/Nph, feeds vsp ---
+Nsn    vsn vg vss vss nmos_lvt l=50n nfin=70  $ NMOS foot; 70 fins put the tuning curve's steepest point near vint = vmid at tt, ss and ff
+Nsr    vbp vg vss vss nmos_lvt l=50n nfin=23  $ replica of Nsn at a third of its size (23 : 70)
+Npd    vbp vbp vdd vdd pmos_lvt l=50n nfin=24  $ PMOS diode, 1 : 3 with Nph (a third of the foot's current, mirrored x 3)
+Nph    vsp vbp vdd vdd pmos_lvt l=50n nfin=72  $ PMOS head, so both edges are tuned alike
+Csn    vsn vss {120f*cscale}  $ holds vsn over a cycle (the eight starved halves draw in turn)
+Csp    vsp vss {120f*cscale}  $ holds vsp likewise
+
+* --- main inverters: out in, fixed part (pf 4 / nf 2) + starved part (ps 60 / ns 42), l = 50n ---
+Npf_a1 ph5 ph0 vdd vdd pmos_lvt l=50n nfin=4  $ fixed pull-up: full swing and the band's floor; small, so the starved part carries the tuning
+Nps_a1 ph5 ph0 vsp vdd pmos_lvt l=50n nfin=60  $ starved pull-up: with the bank sets the node's capacitance, so the wire is a few % of it
+Nnf_a1 ph5 ph0 vss vss nmos_lvt l=50n nfin=2  $ fixed pull-down
+Nns_a1 ph5 ph0 vsn vss nmos_lvt l=50n nfin=42  $ starved pull-down
+Npf_a2 ph2 ph5 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
+Nps_a2 ph2 ph5 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_a2 ph2 ph5 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_a2 ph2 ph5 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Npf_a3 ph7 ph2 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
+Nps_a3 ph7 ph2 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_a3 ph7 ph2 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_a3 ph7 ph2 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Npf_b0 ph4 ph7 vdd vdd pmos_lvt l=50n nfin=4  $ as a1 (the twist a3 -> b0)
+Nps_b0 ph4 ph7 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_b0 ph4 ph7 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_b0 ph4 ph7 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Npf_b1 ph1 ph4 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
+Nps_b1 ph1 ph4 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_b1 ph1 ph4 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_b1 ph1 ph4 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Npf_b2 ph6 ph1 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
+Nps_b2 ph6 ph1 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_b2 ph6 ph1 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_b2 ph6 ph1 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Npf_b3 ph3 ph6 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
+Nps_b3 ph3 ph6 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_b3 ph3 ph6 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_b3 ph3 ph6 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Npf_a0 ph0 ph3 vdd vdd pmos_lvt l=50n nfin=4  $ as a1 (the twist b3 -> a0)
+Nps_a0 ph0 ph3 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nnf_a0 ph0 ph3 vss vss nmos_lvt l=50n nfin=2  $ as a1
+Nns_a0 ph0 ph3 vsn vss nmos_lvt l=50n nfin=42  $ as a1
 
 * --- cross-coupled keepers, one inverter each way per stage, on the fixed rails ---
-* a third of the main drive: holds a_k, b_k complementary and makes the latched state unstable
-Nkp_a0 ph0 ph4 vdd vdd pmos_lvt l=50n nfin=4   $ keeper a0 <- b0
-Nkn_a0 ph0 ph4 vss vss nmos_lvt l=50n nfin=4   $ keeper a0 <- b0
-Nkp_b0 ph4 ph0 vdd vdd pmos_lvt l=50n nfin=4   $ keeper b0 <- a0
-Nkn_b0 ph4 ph0 vss vss nmos_lvt l=50n nfin=4   $ keeper b0 <- a0
-Nkp_a1 ph5 ph1 vdd vdd pmos_lvt l=50n nfin=4   $ keeper a1 <- b1
-Nkn_a1 ph5 ph1 vss vss nmos_lvt l=50n nfin=4   $ keeper a1 <- b1
-Nkp_b1 ph1 ph5 vdd vdd pmos_lvt l=50n nfin=4   $ keeper b1 <- a1
-Nkn_b1 ph1 ph5 vss vss nmos_lvt l=50n nfin=4   $ keeper b1 <- a1
-Nkp_a2 ph2 ph6 vdd vdd pmos_lvt l=50n nfin=4   $ keeper a2 <- b2
-Nkn_a2 ph2 ph6 vss vss nmos_lvt l=50n nfin=4   $ keeper a2 <- b2
-Nkp_b2 ph6 ph2 vdd vdd pmos_lvt l=50n nfin=4   $ keeper b2 <- a2
-Nkn_b2 ph6 ph2 vss vss nmos_lvt l=50n nfin=4   $ keeper b2 <- a2
-Nkp_a3 ph7 ph3 vdd vdd pmos_lvt l=50n nfin=4   $ keeper a3 <- b3
-Nkn_a3 ph7 ph3 vss vss nmos_lvt l=50n nfin=4   $ keeper a3 <- b3
-Nkp_b3 ph3 ph7 vdd vdd pmos_lvt l=50n nfin=4   $ keeper b3 <- a3
-Nkn_b3 ph3 ph7 vss vss nmos_lvt l=50n nfin=4   $ keeper b3 <- a3
+* a third of the main drive, as before the redesign: holds a_k, b_k complementary and makes the latched state unstable
+Nkp_a0 ph0 ph4 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a0 <- b0
+Nkn_a0 ph0 ph4 vss vss nmos_lvt l=50n nfin=20  $ keeper a0 <- b0
+Nkp_b0 ph4 ph0 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b0 <- a0
+Nkn_b0 ph4 ph0 vss vss nmos_lvt l=50n nfin=20  $ keeper b0 <- a0
+Nkp_a1 ph5 ph1 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a1 <- b1
+Nkn_a1 ph5 ph1 vss vss nmos_lvt l=50n nfin=20  $ keeper a1 <- b1
+Nkp_b1 ph1 ph5 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b1 <- a1
+Nkn_b1 ph1 ph5 vss vss nmos_lvt l=50n nfin=20  $ keeper b1 <- a1
+Nkp_a2 ph2 ph6 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a2 <- b2
+Nkn_a2 ph2 ph6 vss vss nmos_lvt l=50n nfin=20  $ keeper a2 <- b2
+Nkp_b2 ph6 ph2 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b2 <- a2
+Nkn_b2 ph6 ph2 vss vss nmos_lvt l=50n nfin=20  $ keeper b2 <- a2
+Nkp_a3 ph7 ph3 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a3 <- b3
+Nkn_a3 ph7 ph3 vss vss nmos_lvt l=50n nfin=20  $ keeper a3 <- b3
+Nkp_b3 ph3 ph7 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b3 <- a3
+Nkn_b3 ph3 ph7 vss vss nmos_lvt l=50n nfin=20  $ keeper b3 <- a3
 
-* --- band bank: per node 1, 2, 4 unit MOS capacitors (NMOS, gate on the ring node), their
+* --- band bank: per node 1, 2, 4 unit MOS capacitors (NMOS, gate on the node), their
 * source/drain on the band line nb_k = not b_k: b_k = 1 pulls nb_k low and the capacitor inverts
 * over the upper part of the swing; b_k = 0 holds nb_k at vdd, so the channel never forms and only
 * the overlap capacitance is left. Gate capacitance does not follow cscale, so the bank's step
 * is the same at every corner (an ideal capacitor's 1.2 : 0.8 spread left no overlap at ss) ---
-Nbp0 nb0 b0 vdd vdd pmos_lvt l=20n nfin=4   $ band-line driver, holds nb0 against 8 x 1 units
-Nbn0 nb0 b0 vss vss nmos_lvt l=20n nfin=4   $ band-line driver
-Nbp1 nb1 b1 vdd vdd pmos_lvt l=20n nfin=8   $ band-line driver, holds nb1 against 8 x 2 units
-Nbn1 nb1 b1 vss vss nmos_lvt l=20n nfin=8   $ band-line driver
-Nbp2 nb2 b2 vdd vdd pmos_lvt l=20n nfin=16   $ band-line driver, holds nb2 against 8 x 4 units
-Nbn2 nb2 b2 vss vss nmos_lvt l=20n nfin=16   $ band-line driver
-Ncb0_0 nb0 ph0 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_0 nb1 ph0 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_0 nb2 ph0 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_1 nb0 ph1 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_1 nb1 ph1 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_1 nb2 ph1 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_2 nb0 ph2 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_2 nb1 ph2 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_2 nb2 ph2 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_3 nb0 ph3 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_3 nb1 ph3 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_3 nb2 ph3 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_4 nb0 ph4 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_4 nb1 ph4 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_4 nb2 ph4 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_5 nb0 ph5 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_5 nb1 ph5 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_5 nb2 ph5 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_6 nb0 ph6 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_6 nb1 ph6 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_6 nb2 ph6 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
-Ncb0_7 nb0 ph7 nb0 vss nmos_lvt l=360n nfin=2   $ bit 0 unit x 1
-Ncb1_7 nb1 ph7 nb1 vss nmos_lvt l=360n nfin=4   $ bit 1 unit x 2
-Ncb2_7 nb2 ph7 nb2 vss nmos_lvt l=360n nfin=8   $ bit 2 unit x 4
+Nbp0   nb0 b0 vdd vdd pmos_lvt l=20n nfin=18  $ band-line driver, holds nb0 against 8 x 1 units
+Nbn0   nb0 b0 vss vss nmos_lvt l=20n nfin=18  $ band-line driver
+Nbp1   nb1 b1 vdd vdd pmos_lvt l=20n nfin=36  $ band-line driver, holds nb1 against 8 x 2 units
+Nbn1   nb1 b1 vss vss nmos_lvt l=20n nfin=36  $ band-line driver
+Nbp2   nb2 b2 vdd vdd pmos_lvt l=20n nfin=72  $ band-line driver, holds nb2 against 8 x 4 units
+Nbn2   nb2 b2 vss vss nmos_lvt l=20n nfin=72  $ band-line driver
+Ncb0_0 nb0 ph0 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_0 nb1 ph0 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_0 nb2 ph0 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_1 nb0 ph1 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_1 nb1 ph1 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_1 nb2 ph1 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_2 nb0 ph2 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_2 nb1 ph2 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_2 nb2 ph2 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_3 nb0 ph3 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_3 nb1 ph3 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_3 nb2 ph3 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_4 nb0 ph4 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_4 nb1 ph4 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_4 nb2 ph4 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_5 nb0 ph5 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_5 nb1 ph5 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_5 nb2 ph5 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_6 nb0 ph6 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_6 nb1 ph6 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_6 nb2 ph6 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_7 nb0 ph7 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
+Ncb1_7 nb1 ph7 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
+Ncb2_7 nb2 ph7 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
 
 * --- wire load on every internal net (ring nodes are ports: the top loads them) ---
+Cw_nbias nbias vss {0.15f*wire}
+Cw_pbias pbias vss {0.15f*wire}
+Cw_t_i t_i vss {0.15f*wire}
+Cw_o_i o_i vss {0.15f*wire}
+Cw_d_i d_i vss {0.15f*wire}
+Cw_x_i x_i vss {0.15f*wire}
+Cw_t_p t_p vss {0.15f*wire}
+Cw_o_p o_p vss {0.15f*wire}
+Cw_d_p d_p vss {0.15f*wire}
+Cw_x_p x_p vss {0.15f*wire}
+Cw_vg vg vss {0.15f*wire}
 Cw_vsn vsn vss {0.15f*wire}
 Cw_vsp vsp vss {0.15f*wire}
 Cw_vbp vbp vss {0.15f*wire}
