@@ -17,10 +17,12 @@ last CYCLES full-swing cycles after SETTLE; a run with fewer gives that point no
 
 tuning()           table[band][vint] = GHz at the points of vints() (absent where the ring did
                    not swing fully)
-figures(table)     fmin_ghz, fmax_ghz, overlap_pct, kvco_b0..7 (chord over vlo..vhi); at the band
-                   and vint nearest 4 GHz: settle4_band, settle4_vint, kvcop_ghz_v, ring_power_mw
-                   (vco + quad with loads), quad_power_mw, ring_power_f_ghz, quad_spacing_nom_ps;
-                   and (unless loop_only): fmax_w2_ghz, kvcop_b0..7, kpki_n12..n18,
+figures(table)     fmin_ghz, fmax_ghz, overlap_pct (adjacent bands over vint 0.15..0.55 V),
+                   kvco_b0..7 (chord over vlo..vhi, the trim's levels); at the band and vint
+                   nearest 4 GHz: settle4_band, settle4_vint, kvcop_ghz_v, ring_power_mw (vco +
+                   quad with loads), quad_power_mw, ring_power_f_ghz, quad_spacing_nom_ps; and
+                   (unless loop_only, which the loop bench asks): fmax_w2_ghz (every wire load
+                   doubled), kvcop_b0..7 (KVCO_P at vmid), kpki_n12..n18, kpch_n12..n18,
                    kpki_lo_n*, kpki_hi_n*, kpki_spread_pct (see kpki_figures)
 settle_point(...)  band and vint for a target frequency (for the loop bench)
 start_from_latch() start-up from the latched state of the even loop (second review, case 2)
@@ -117,11 +119,14 @@ def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic
     raise RuntimeError("unreachable")
 
 
-def _freq(t, v, t_a, cycles=None):
-    """GHz from the last cycles (CYCLES) full-swing cycles of v after t_a, or None."""
+def _freq(t, v, t_a, cycles=None, seen=None):
+    """GHz from the last cycles (CYCLES) full-swing cycles of v after t_a, or None; seen (a
+    list) gets the number of full-swing rising edges found."""
     n = cycles or CYCLES
     e = sr.full_swing_cycles(t, v)
     e = e[e > t_a]
+    if seen is not None:
+        seen.append(len(e))
     if len(e) < n + 1:
         return None
     e = e[-(n + 1):]
@@ -132,14 +137,15 @@ def _dur(f_guess, cycles=None):
     return SETTLE + ((cycles or CYCLES) + 1.3) / f_guess + 30e-12
 
 
-def segments(name, points, f_guess, params=None, cycles=None):
+def freqs(name, points, f_guess, params=None, cycles=None, seen=None):
     """Frequencies (GHz, None where the ring did not swing fully) at points (band, vint,
     vprop), each its own run from the operating point, sized on its guess f_guess[k] (Hz; a
-    guess on the slow side only lengthens the run), over cycles (CYCLES) full cycles."""
+    guess on the slow side only lengthens the run), over cycles (CYCLES) full cycles; seen
+    (a list) gets each run's count of full-swing edges."""
     out = []
     for k, (pt, f) in enumerate(zip(points, f_guess)):
         d, t_a = _run("%s_%d" % (name, k), pt, _dur(f, cycles), 1.0 / (STEPS * f), params=params)
-        out.append(_freq(d["time"], d["v(p0)"], t_a, cycles))
+        out.append(_freq(d["time"], d["v(p0)"], t_a, cycles, seen))
     return out
 
 
@@ -190,14 +196,14 @@ def measure(band, vint, vprop=None, f_guess=3.0e9, name="pt", power=False, param
 
 
 # f(v) / f(0.15) of a band, on the slow side of what the ring gives at every corner (measured
-# while this bench was written): sizes the segments of a band's run before it is simulated
+# while this bench was written): sizes the runs of a band before they are simulated
 _PROFILE = (1.0, 1.03, 1.12, 1.22, 1.33, 1.42, 1.5)
 
 
 def tuning(vdd=None, bands=range(8), name="tune"):
-    """table[band][vint] = GHz at the points of vints(vdd), vprop = vdd/2; one run a band, its
-    segments sized from the band before it (1/f grows about linearly with the band code). A
-    point short of cycles is run again alone."""
+    """table[band][vint] = GHz at the points of vints(vdd), vprop = vdd/2, a run a point, each
+    sized from the band before it (1/f grows about linearly with the band code). A point that
+    swung fully but slower than guessed is run again, sized on what was seen."""
     params = {"vdd": vdd} if vdd is not None else None
     vd = sr.vdd() if vdd is None else vdd
     vs = vints(vd)
@@ -214,10 +220,12 @@ def tuning(vdd=None, bands=range(8), name="tune"):
             r = measure(band, 0.15, f_guess=3.0e9, name=name + "_lo")
             f_lo = r["f_ghz"] * 1e9 if "f_ghz" in r else 3.0e9
         guess = [f_lo * p for p in _PROFILE]
-        fs = segments("%s_b%d" % (name, band), [(band, v, vd / 2) for v in vs], guess, params)
+        seen = []
+        fs = freqs("%s_b%d" % (name, band), [(band, v, vd / 2) for v in vs], guess, params,
+                      seen=seen)
         table[band] = {}
-        for v, f, g in zip(vs, fs, guess):
-            if f is None:
+        for v, f, g, n in zip(vs, fs, guess, seen):
+            if f is None and n >= 2:         # swinging, but slower than guessed
                 r = measure(band, v, f_guess=0.7 * g, name=name + "_pt", params=params)
                 f = r.get("f_ghz")
             if f is not None:
@@ -272,8 +280,8 @@ def interp_vint(row, f_target):
 
 
 def kvcop_runs(name, points, vdd=None):
-    """KVCO_P (GHz/V) at each (band, vint, f_guess GHz): vprop = vdd/2 -+ DELTA_P, two
-    segments a point, all points in one run. None where a segment did not swing fully."""
+    """KVCO_P (GHz/V) at each (band, vint, f_guess GHz): vprop = vdd/2 -+ DELTA_P, two runs a
+    point. None where a run did not swing fully."""
     vd = sr.vdd() if vdd is None else vdd
     segs, guess = [], []
     for band, v, f in points:
@@ -281,7 +289,7 @@ def kvcop_runs(name, points, vdd=None):
             segs.append((band, v, vd / 2 + s * DELTA_P))
             guess.append(0.95 * f * 1e9)
     params = {"vdd": vdd} if vdd is not None else None
-    fs = segments(name, segs, guess, params, CYCLES_D) if segs else []
+    fs = freqs(name, segs, guess, params, CYCLES_D) if segs else []
     out = []
     for k in range(len(points)):
         up, dn = fs[2 * k], fs[2 * k + 1]
@@ -298,7 +306,7 @@ def _local_rows(name, points, vdd=None):
         for s in (-1, +1):
             segs.append((band, v + s * DV_LOCAL, vd / 2))
             guess.append(0.95 * f * 1e9)
-    fs = segments(name, segs, guess, {"vdd": vdd} if vdd is not None else None, CYCLES_D)
+    fs = freqs(name, segs, guess, {"vdd": vdd} if vdd is not None else None, CYCLES_D)
     return [{v + s * DV_LOCAL: f for s, f in zip((-1, +1), fs[2 * k:2 * k + 2]) if f is not None}
             for k, (band, v, _) in enumerate(points)]
 
@@ -349,7 +357,7 @@ def kpki_figures(table):
         ne = [n for n in N_ENDS if n in slope]
         if not ne:
             continue
-        probe = segments("end_%s_probe" % tag, [(locks[n][0], locks[n][1], vd / 2) for n in ne],
+        probe = freqs("end_%s_probe" % tag, [(locks[n][0], locks[n][1], vd / 2) for n in ne],
                          [0.85 * n * FREF * 1e9 for n in ne], {"vdd": vd}, CYCLES_D)
         pts, rows = [], []
         for n, f_a in zip(ne, probe):
@@ -387,13 +395,13 @@ def figures(table, loop_only=False):
     if 0.55 in table.get(0, {}):
         fig["fmax_ghz"] = table[0][0.55]
     ov = []
-    for k in range(7):
+    for k in range(7):         # over the whole control range 0.15..0.55 V, as before
         a, b = table.get(k, {}), table.get(k + 1, {})
-        if not all(x in a for x in (vlo, vhi)) or not all(x in b for x in (vlo, vhi)):
+        if not all(x in a for x in (0.15, 0.55)) or not all(x in b for x in (0.15, 0.55)):
             ov = None
             break
-        overlap = b[vhi] - a[vlo]                     # band k+1 is the slower one
-        narrow = min(a[vhi] - a[vlo], b[vhi] - b[vlo])
+        overlap = b[0.55] - a[0.15]                   # band k+1 is the slower one
+        narrow = min(a[0.55] - a[0.15], b[0.55] - b[0.15])
         ov.append(100.0 * overlap / narrow)
     if ov:
         fig["overlap_pct"] = min(ov)

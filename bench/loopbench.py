@@ -104,7 +104,7 @@ def run(emit):
     corner = os.environ["SIGNOFF_CORNER"]
     # 1. this corner's VCO, pump and gm runs
     table = blk_vco.tuning()
-    vfig = blk_vco.figures(table)
+    vfig = blk_vco.figures(table, loop_only=True)   # the loop uses the 4 GHz point only
     if "settle4_band" not in vfig or "kvcop_ghz_v" not in vfig:
         print("# no band reaches %.2f GHz, or no KVCO_P: loop not run" % (F_OUT / 1e9))
         return

@@ -71,6 +71,48 @@ within each leaf.
   worst seed gives 90 / 60 / 95 ps at tt / ss / ff (`python3 bench/inskew_bench.py blocks
   --corner CORNER` on the tree of commit d359421).
 
+- The bandwidth trim counted a gain that does not set the bandwidth (design review L1):
+  KVCO_P / KVCO_I was 0.266 / 0.247 / 0.201 at tt / ss / ff and moved 2 : 1 over the supply.
+  Cause: vprop and vint drove two starving devices at different gate voltages (vdd/2 and
+  wherever the band put vint), so their gains were not in their fin ratio. Fix: both controls
+  act through one node: followers copy vint and vprop, a 4k / 16k divider sums them into the
+  foot's gate vg, so the ratio is the resistor ratio times the followers' gains. Measured at
+  the lock points of N = 12..18 and at both supply ends: 0.251 to 0.259 over tt, ss and ff
+  (`python3 bench/blk_vco.py CORNER`, kpki_*).
+- The technique's own construction, tried first here: two V-to-I converters whose currents
+  were summed into a diode and mirrored into the starving devices. The ratio was exact, but
+  the ring's frequency against its starving current is log-like near 4 GHz (its slope halved
+  over a 1.6 : 1 current range; the ring runs at 60 to 80 % of its unstarved speed at
+  L = 50 nm), so f(vint) bent strongly. Fix: the sum is done on voltages and drives the foot's
+  gate, whose S-shaped curve is straightest where the lock points sit.
+- A regulated rail (the frequency is linear in vsn) did not regulate. Cause: with about 70 mV
+  across it the foot is in triode, so the loop's gain through it was about 2. Not kept.
+- The first followers rang and took 2.5 ns to settle from zero (an uncompensated two-stage
+  loop with a slow output stage). Fix: Miller capacitor from the OTA's output to the follower's
+  output (10 fF): 61 to 77 degrees of phase margin over corners and vint; from zero the
+  followers settle in about 1.5 ns.
+- The ratio read 0.266 at ss with a 2k / 8k divider. Cause: the followers' output impedance
+  (about 170 ohm at ss) adds to the divider's resistors. Fix: 4k / 16k and larger sink
+  devices; a DC sweep gives 0.250 to 0.264 over vint 0.2 to 0.5 V at every corner and supply
+  end.
+- At ss and 0.735 V the ratio rose to 0.32 at the lock point of N = 18 (vint near 0.25 V).
+  Cause: the vint follower lost its gain at low vint: the pair's drain (the sink's gate) needed
+  more voltage than the PMOS pair left above it. Fix: sink of 24 fins, mirror load of 16 fins,
+  tail of 30 uA.
+- The KVCO_P of points run one after another in one transient differed by up to 10 % from the
+  same points run alone. Cause: the followers' settling tails after each step. Fix: the VCO
+  bench runs every point alone from its operating point (ring nodes held by .ic while ngspice
+  solves it); KVCO_P then agrees to 0.15 % whatever the cycle count and settling time.
+- The wire load took a fifth of fmax at ss (design review L10: 4.98 to 4.04 GHz at wire = 2).
+  Cause: a node of about 7 fF at band 0, where the top's 1 fF of wire is a large share. Fix:
+  the starved halves at 6 times their fins, keepers 5 times, bank units 4.5 times: fmax at
+  wire = 2 is 4 to 6 % below wire = 1 (ss 6.11 to 5.76 GHz), ring 0.80 mW at 4 GHz at tt.
+- Open: the tuning curve is S-shaped (the foot turns on, then the rails saturate). Its local
+  slope at the lock points is 0 to 20 % above the chord from vlo to vhi (kpch_n* against
+  kpki_n*: KVCO_P over the chord 0.247 to 0.305, against 0.251 to 0.259 over the local
+  slope), so the trim's counts understate the local gain by a factor that varies with the
+  lock point by about +-10 %. Cause: the ring runs close to its unstarved speed.
+
 ## div
 
 - No DC operating point with the divider. Cause: the TSPC flip-flops' dynamic nodes. Fix: every
