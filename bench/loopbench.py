@@ -102,7 +102,9 @@ def fit_data():
     data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
     table = blk_vco.tuning()
     data["table"] = table
-    data.update({k: v for k, v in blk_vco.figures(table).items() if isinstance(v, (int, float))})
+    # the 4 GHz figures only (the loop runs near 4 GHz; KVCO_P of the other bands is not needed)
+    data.update({k: v for k, v in blk_vco.figures(table, loop_only=True).items()
+                 if isinstance(v, (int, float))})
     data.update(blk_pfd.measure())
     data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
     dc = blk_gm.dc_run()
