@@ -2,7 +2,8 @@
 fitted to these runs and the control logic run with it from reset at every N.
 
 VCO and quadrature generator (bench/blk_vco.py): the tuning table of every band, the range,
-band overlap and KVCO per band, KVCO_P, ring power, start-up from the latched state.
+band overlap and KVCO per band, KVCO_P, ring power, start-up from the latched state; the lag
+of a vprop step through the ring's control path (bench/blk_vco_dyn.py).
 Divider (bench/blk_div.py): right division for every N = 12..18 up to r x the ring's highest
 frequency just measured. PFD, lock window, non-overlap (bench/blk_pfd.py). Pump and filter
 (bench/blk_cp.py): current per code, up/down match, the filter's per-update transfer with the
@@ -169,6 +170,12 @@ def run(emit):
     plot_tuning(table)
     data["table"] = table
     data.update(numeric(vco))
+    # the ring's control path in time, at the 4 GHz point (for the model)
+    if "settle4_band" in vco:
+        import blk_vco_dyn
+        lag = blk_vco_dyn.control_lag(int(vco["settle4_band"]), vco["settle4_vint"])
+        emit(lag)
+        data.update(lag)
 
     # divider, against the ring's highest frequency of this corner
     if "fmax_ghz" in vco:

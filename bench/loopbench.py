@@ -105,6 +105,9 @@ def fit_data():
     # the 4 GHz figures only (the loop runs near 4 GHz; KVCO_P of the other bands is not needed)
     data.update({k: v for k, v in blk_vco.figures(table, loop_only=True).items()
                  if isinstance(v, (int, float))})
+    if "settle4_band" in data:
+        import blk_vco_dyn
+        data.update(blk_vco_dyn.control_lag(int(data["settle4_band"]), data["settle4_vint"]))
     data.update(blk_pfd.measure())
     data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
     dc = blk_gm.dc_run()

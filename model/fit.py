@@ -21,6 +21,8 @@ the benches' figure names) and returns Params:
                         lockwin_window_ps
   spe                   spe_max_ps: the worst mismatch seed's static phase error at the
                         loop's pump code (second review, case 3)
+  control lag           vco_lag_ps: how late a step of vprop reaches the ring's frequency
+                        (bench/blk_vco_dyn.py); 0 where not measured
 """
 import json
 import os
@@ -71,6 +73,7 @@ class Params:
         self.pfd_delay = d["pfd_delay"]
         self.lock_window = d["lock_window"]
         self.spe_max = d.get("spe_max", 0.0)
+        self.lag = d.get("vco_lag", 0.0)
         iv = d["gm_iv"]
         neg = L.Table(iv["vin"], iv["ineg"])
         intg = L.Table(iv["vin"], iv["iint"])
@@ -201,7 +204,8 @@ def fit(data):
              phr_width=phr_ns * 1e-9, phr_delay=(data.get("nonovl_delay_ps") or 0.0) * 1e-12,
              sw_delay=(data.get("nonovl_gap_ps") or 30.0) * 1e-12,
              sw_width=phs_ns * 1e-9, pfd_delay=pfd_ps * 1e-12, lock_window=win_ps * 1e-12,
-             spe_max=(data.get("spe_max_ps") or 0.0) * 1e-12)
+             spe_max=(data.get("spe_max_ps") or 0.0) * 1e-12,
+             vco_lag=(data.get("vco_lag_ps") or 0.0) * 1e-12)
     if data.get("lvl_vlo") is not None:
         d["levels"] = dict(vlo=data["lvl_vlo"], vmid=data["lvl_vmid"], vhi=data["lvl_vhi"])
     # pump charge against width (L2): slope over Icp per polarity, at the codes measured

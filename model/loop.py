@@ -259,6 +259,8 @@ class Loop:
         self.vint = p.levels["vmid"] if vint is None else vint
         self.vprop = self.vref if vprop is None else vprop
         self.vx = self.vprop
+        self.vp_ring = self.vprop         # vprop as the ring sees it: lag_s late (the
+        self.vp_pending = []              # follower and summing divider), pending (t, v)
         self.phi = phase_cycles           # ring cycles since the divider left reset
         self.next_fb = None               # ring phase of the next fb edge
         self.div_run = False
@@ -306,7 +308,8 @@ class Loop:
         fb_edges = []
         if ctl.preset:
             self.vint = p.levels[{0: "vmid", 1: "vlo", 2: "vhi", 3: "vmid"}[ctl.vsel & 3]]
-            self.vprop = self.vx = self.vref
+            self.vprop = self.vx = self.vp_ring = self.vref
+            self.vp_pending = []
         if not ctl.div_rstb:
             self.div_run = False
             self.up = self.dn = False
@@ -337,6 +340,7 @@ class Loop:
             self.ref_level = 0
         for a, b in phr + sws:
             events += [a, b]
+        events += [x for x, _ in self.vp_pending if x < t0 + T]
         if refd_t is not None:
             events.append(refd_t)
         events = sorted(set(min(max(x, t0), t0 + T) for x in events))
@@ -349,6 +353,8 @@ class Loop:
         refd_done = refd_t is None
         while t < t0 + T - 1e-18:
             # next boundary
+            while self.vp_pending and self.vp_pending[0][0] <= t + 1e-18:
+                self.vp_ring = self.vp_pending.pop(0)[1]
             later = [x for x in events if x > t + 1e-18]
             nxt = min(later) if later else t0 + T
             in_phr = any(a <= t < b for a, b in phr) and gate
@@ -370,6 +376,14 @@ class Loop:
                 i_neg, i_int = self._gm(vp)
             else:
                 i_neg, i_int = 0.0, 0.0
+            if in_sw and p.lag > 0 and not ctl.preset:
+                # the share at this piece's start reaches the ring lag later: a piece boundary
+                v0 = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2)
+                if abs(v0 - self.vprop) > 0 or abs(v0 - self.vx) > 0:
+                    self._vp_later(t + p.lag, min(max(v0, 0.0), vd))
+                    if t + p.lag < t0 + T:
+                        events.append(t + p.lag)
+                        nxt = min(nxt, t + p.lag)
             dt = nxt - t
             # vint ramps with Gm,INT's current; vprop moves only when joined to vx
             dvint = p.int_rate(i_int) * dt if in_phr and not ctl.preset else 0.0
@@ -377,16 +391,18 @@ class Loop:
                 dq = 0.0
             else:
                 dq = (i_pump - i_neg) * dt
-            f_a = self.freq(ctl.band, self.vint, self.vprop)
-            if in_sw:
+            vint_end = self.vint + dvint
+            if p.lag > 0:
+                # the ring sees vprop lag late: constant over the piece (its updates are events)
+                f_a = self.freq(ctl.band, self.vint, self.vp_ring)
+                f_b = self.freq(ctl.band, vint_end, self.vp_ring)
+            elif in_sw:
                 # C1 and C2 joined: share first, then the pump's charge on both
                 v = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2)
-                v_end = v + dq / (p.c1 + p.c2)
-                vint_end = self.vint + dvint
-                f_b = self.freq(ctl.band, vint_end, v_end)
                 f_a = self.freq(ctl.band, self.vint, v)
+                f_b = self.freq(ctl.band, vint_end, v + dq / (p.c1 + p.c2))
             else:
-                vint_end = self.vint + dvint
+                f_a = self.freq(ctl.band, self.vint, self.vprop)
                 f_b = self.freq(ctl.band, vint_end, self.vprop)
             # fb edge inside this piece? ring phase grows by f_a dt + (f_b - f_a) dt / 2
             t_edge = None
@@ -415,8 +431,15 @@ class Loop:
             if ctl.preset:
                 pass
             elif in_sw:
-                v = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2) + dq / (p.c1 + p.c2)
+                v0 = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2)
+                v = v0 + dq / (p.c1 + p.c2)
                 self.vx = self.vprop = min(max(v, 0.0), vd)
+                if p.lag > 0:
+                    # the pump's charge over the piece (the share was sent at its start)
+                    self._vp_later(nxt + p.lag, self.vprop)
+                    events += [x for x, _ in self.vp_pending if nxt < x < t0 + T]
+                else:
+                    self.vp_ring = self.vprop
             else:
                 self.vx = min(max(self.vx + dq / p.c1, 0.0), vd)
             self.vint = min(max(self.vint + dvint, VINT_MIN), VINT_MAX)
@@ -443,5 +466,11 @@ class Loop:
         self.t0 = t0 + T
         return fb_edges
 
+    def _vp_later(self, t, v):
+        """The ring sees vprop = v from time t on (the control path's lag)."""
+        self.vp_pending = [x for x in self.vp_pending if abs(x[0] - t) >= 1e-18]
+        self.vp_pending.append((t, v))
+        self.vp_pending.sort(key=lambda x: x[0])
+
     def frequency(self, ctl):
-        return self.freq(ctl.band, self.vint, self.vprop)
+        return self.freq(ctl.band, self.vint, self.vp_ring)

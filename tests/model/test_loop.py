@@ -118,6 +118,25 @@ class TestSecondOrder(unittest.TestCase):
         self.assertLess(L.e_next(e, f, N), e)
 
 
+class TestControlLag(unittest.TestCase):
+    def test_lag_delays_the_proportional_step(self):
+        """With the ring seeing vprop lag later, fb comes later by KVCO_P VP lag / f after the
+        first share: the phase the proportional step would have gained in that time."""
+        p0 = F.Params.from_json(CASE)
+        p1 = F.Params.from_json(CASE)
+        p1.lag = 300e-12
+        res = []
+        for p in (p0, p1):
+            m, ctl = start_loop(p, 200e-12)
+            m.tick(ctl)
+            vp1 = m.vprop - m.vref
+            m.tick(ctl)
+            res.append((m.errors[1][1], vp1, m.frequency(ctl)))
+        (e0, vp, f), (e1, _, _) = res
+        kp = p0.kvco_p(BAND)
+        self.assertAlmostEqual((e1 - e0) / (kp * vp * 300e-12 / f), 1.0, delta=0.02)
+
+
 class TestLimits(unittest.TestCase):
     def setUp(self):
         self.p = F.Params.from_json(CASE)
