@@ -95,7 +95,9 @@ def _deck(point, tstop, step, ic, uic=False, params=None):
         s += ["Cl_%s %s 0 10f" % (q, q), "Cw_%s %s 0 {1f*wire}" % (q, q)]  # strobe load + wire
     s += ["Cdiv ck 0 %s" % DIV_CK_CIN, "Cw_ck ck 0 {1f*wire}"]           # div stand-in + wire
     s.append(".ic " + " ".join("v(p%d)=%s" % (k, "{vdd}" if v else "0") for k, v in ic.items()))
-    s.append(".option method=trap")
+    # rshunt: 1 pA/V from every node; without it the first time step after the operating
+    # point failed at some ss points ("initial timepoint: trouble with node xv.d_i")
+    s.append(".option method=trap rshunt=1e12")
     s.append(".tran %.4g %.6g%s" % (step, tstop, " uic" if uic else ""))
     return "\n".join(s)
 

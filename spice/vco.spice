@@ -9,15 +9,21 @@
 * Control (design review L1: KVCO_P / KVCO_I constant by construction). Two identical
 * followers copy vint and vprop onto low-impedance nodes x_i, x_p (a PMOS-input OTA whose
 * local feedback holds x at its input, an NMOS sink output and a PMOS source, so x can take
-* or give the divider's current), and a divider sums them: vg = (4 x_i + x_p) / 5 (R1 = 4k,
-* R2 = 16k). vg alone drives the ring's starving foot Nsn and its replica Nsr (which sets the
-* PMOS head through Npd/Nph), so f = F(vg, band) and
+* or give the divider's current), and a divider sums them with vdd/2:
+*     vg = 0.7 (5 x_i + x_p) / 6 + 0.3 vdd/2      (R1 = 4k, R2 = 20k, R3a = R3b = 15k).
+* vg alone drives the ring's starving foot Nsn and its replica Nsr (which sets the PMOS head
+* through Npd/Nph), so f = F(vg, band) and
 *     KVCO_P / KVCO_I = (R1 / R2) x (gain of the vprop follower / gain of the vint follower)
 * whatever F does: the ring's nonlinearity, process, supply and temperature act on both
 * controls alike, and R and C spread cancels in the ratio. A DC sweep of this cell gives the
-* ratio 0.250 to 0.264 for vint from 0.2 to 0.5 V at tt, ss and ff and both supply ends
-* (1/4 times the followers' gains; most of the rise is the vint follower at ss below
-* 0.25 V); the VCO bench measures it at the lock point of every N (kpki_*).
+* ratio 0.201 to 0.213 for vint from vlo - 50 mV to vhi + 50 mV at tt, ss and ff and both
+* supply ends (1/5 times the followers' gains; most of the rise is the vint follower at ss
+* at low vint); the VCO bench measures it at the lock point of every N (kpki_*).
+* The ratio is 1/5, not 1/4: KVCO_I must stay at least 4 GHz/V at the lock point of N = 18
+* at ss (the trim's count D of at least 44), and at 1/4 KVCO_P near 4 GHz was 1.35 to 1.56
+* GHz/V at tt, so the pump current the loop takes for its bandwidth was low enough to leave
+* gm's static phase error under mismatch at 136 ps (blocks at tt, limit 125 ps); it goes as
+* KVCO_P. R3a/R3b take 30 % off both gains so KVCO_I near 4 GHz is about 5 GHz/V.
 *
 * Why a voltage sum and not the technique's two V-to-I converters summed as currents into
 * the starving devices (the charge-based discrete-time loop filter dissertation, Section 4.4):
@@ -32,9 +38,9 @@
 *
 * Tuning curve: f(vg) is S-shaped (the foot turns on, then the rails saturate) with its
 * steepest point near vint = vmid at tt, ss and ff (the foot's size sets it there), so the
-* lock points, which the band search keeps near vmid, sit on the straightest part. It is not
-* straight over vlo..vhi: the local slope at vmid is about 10 to 20 % above the chord from vlo
-* to vhi (the figures kpch_n* beside kpki_n* show it at each lock point); see docs/failures.md.
+* lock points, which the band search keeps near vmid, sit on its straightest part, and R3a/R3b
+* keep vlo..vhi inside it: the local slope at the lock points of N = 12..18 is 0.96 to 1.11
+* times the chord from vlo to vhi over tt, ss and ff (the bench's kpch_n* over kpki_n*).
 * Below vint = 0.2 V and above 0.5 V the followers and the foot saturate and the curve
 * flattens, monotonic from 0.15 to 0.55 V.
 *
@@ -44,10 +50,11 @@
 * b_k, alternating stage to stage) is made unstable by keepers of about a third of the main
 * drive, as before. Each main inverter has a fixed part on the rails (full swing and the
 * band's floor) and a starved part on vsp / vsn. The starved parts have 6 times the fins of
-* the first ring, the keepers 5 times, the bank units 4.5 times, so the ring's own capacitance dominates the
-* 1 fF of wire on each phase: fmax falls about 5 % with every wire load doubled (19 % before)
-* and the ring draws about 0.8 mW at 4 GHz at tt (budget 1.5 mW). Ring devices keep L = 50 nm
-* (2.5 x minimum, for flicker); the followers' pairs 200 nm.
+* the first ring, the keepers 5 times, the bank units 4.5 times, so the ring's own
+* capacitance dominates the 1 fF of wire on each phase: fmax falls 4 to 6 % with every wire
+* load doubled (19 % before), and the leaf draws about 0.72 mW at 4 GHz at tt (budget
+* 1.5 mW). Ring devices keep L = 50 nm (2.5 x minimum, for flicker); the followers' pairs
+* 200 nm.
 * Band bank: on each ring node, MOS capacitors of 1, 2 and 4 units (NMOS, gate on the node),
 * their source/drain on band lines nb0..nb2 = not b0..b2 from local inverters. A gate
 * capacitor does not follow cscale: ideal capacitors (x1.2 at ss, x0.8 at ff) widened the slow
@@ -86,10 +93,12 @@ Nno_p  x_p o_p vss vss nmos_slvt l=50n nfin=24  $ as Nno_i
 Nsrc_p x_p pbias vdd vdd pmos_lvt l=150n nfin=14  $ as Nsrc_i
 Cc_p   o_p x_p {10f*cscale}  $ as Cc_i
 
-* --- the sum: vg = (4 x_i + x_p) / 5, so KVCO_P / KVCO_I = R1 / R2 = 1/4 whatever the ring does ---
-R1     x_i vg {4k*rscale}  $ weight 4/5 (KVCO_I); 4k against the followers' output impedance (1 % of the ratio at ss); 7 nV/rtHz at vg with R2
-R2     x_p vg {16k*rscale}  $ weight 1/5 (KVCO_P): R2 = 4 R1
-Cg     vg vss {30f*cscale}  $ filters ring kick-back on the starving gates; pole near 1.5 GHz with R1 || R2 (vprop's path)
+* --- the sum: vg = 0.7 (5 x_i + x_p) / 6 + 0.3 vdd/2, so KVCO_P / KVCO_I = R1 / R2 = 1/5 whatever the ring does ---
+R1     x_i vg {4k*rscale}  $ weight of vint; 4k against the followers' output impedance (1 % of the ratio at ss)
+R2     x_p vg {20k*rscale}  $ weight of vprop: R2 = 5 R1 sets KVCO_P / KVCO_I = 1/5 (at 1/4 the trim's pump current left gm's static phase error above its row at tt)
+R3a    vdd vg {15k*rscale}  $ with R3b: vg leans 30 % toward vdd/2, so both gains are 0.7 of the bare sum: KVCO_I near 4 GHz about 5 GHz/V, and vlo..vhi spans a straighter part of the curve
+R3b    vg vss {15k*rscale}  $ equal to R3a: the level it pulls to is vdd/2 = vmid, so vg at vint = vmid stays at vmid
+Cg     vg vss {30f*cscale}  $ filters ring kick-back on the starving gates; pole near 2 GHz with R1 || R2 || R3a || R3b (vprop's path); noise of the four about 6 nV/rtHz at vg
 
 * --- starving: vg drives the NMOS foot Nsn and its replica Nsr; Nsr's current, mirrored x 3 by Npd/Nph, feeds vsp ---
 Nsn    vsn vg vss vss nmos_lvt l=50n nfin=70  $ NMOS foot; 70 fins put the tuning curve's steepest point near vint = vmid at tt, ss and ff

@@ -75,10 +75,12 @@ within each leaf.
   KVCO_P / KVCO_I was 0.266 / 0.247 / 0.201 at tt / ss / ff and moved 2 : 1 over the supply.
   Cause: vprop and vint drove two starving devices at different gate voltages (vdd/2 and
   wherever the band put vint), so their gains were not in their fin ratio. Fix: both controls
-  act through one node: followers copy vint and vprop, a 4k / 16k divider sums them into the
-  foot's gate vg, so the ratio is the resistor ratio times the followers' gains. Measured at
-  the lock points of N = 12..18 and at both supply ends: 0.251 to 0.259 over tt, ss and ff
-  (`python3 bench/blk_vco.py CORNER`, kpki_*).
+  act through one node: followers copy vint and vprop, a divider (4k from vint's follower,
+  20k from vprop's, 15k to each rail) sums them into the foot's gate vg, so the ratio is the
+  resistor ratio times the followers' gains. Measured at the lock points of N = 12..18 and
+  at both supply ends: 0.198 to 0.209 over tt, ss and ff (1/5 by design); with the same
+  bench on the ring before: 0.19 to 0.32 at the corners' own supplies and up to 0.88 at ss
+  and 0.735 V (`python3 bench/blk_vco.py CORNER`, kpki_*).
 - The technique's own construction, tried first here: two V-to-I converters whose currents
   were summed into a diode and mirrored into the starving devices. The ratio was exact, but
   the ring's frequency against its starving current is log-like near 4 GHz (its slope halved
@@ -91,12 +93,20 @@ within each leaf.
   loop with a slow output stage). Fix: Miller capacitor from the OTA's output to the follower's
   output (10 fF): 61 to 77 degrees of phase margin over corners and vint; from zero the
   followers settle in about 1.5 ns.
-- The ratio read 0.266 at ss with a 2k / 8k divider. Cause: the followers' output impedance
-  (about 170 ohm at ss) adds to the divider's resistors. Fix: 4k / 16k and larger sink
-  devices; a DC sweep gives 0.250 to 0.264 over vint 0.2 to 0.5 V at every corner and supply
-  end.
-- At ss and 0.735 V the ratio rose to 0.32 at the lock point of N = 18 (vint near 0.25 V).
-  Cause: the vint follower lost its gain at low vint: the pair's drain (the sink's gate) needed
+- With the ratio at 1/4 and KVCO_I near 4 GHz at 6 GHz/V, gm's static phase error under
+  mismatch rose to 136 ps at tt (blocks, row static_phase_mismatch, limit 125 ps; 90 ps
+  before). Cause: the pump current the loop takes for its bandwidth goes as 1/KVCO_P, and
+  KVCO_P was 1.56 GHz/V (1.12 before); gm's offset is paid by that current. Fix: 15k from vg
+  to each rail takes 30 % off both gains, and the ratio is 1/5 (R2 = 20k): KVCO_I keeps at
+  least 4 GHz/V at the lock point of N = 18 at ss (the trim's count), KVCO_P near 4 GHz is
+  back near 1.1 GHz/V (1.12 / 0.98 / 1.16 at tt / ss / ff; static_phase_mismatch 89.7 ps at tt
+  with `signoff sim signoff/inskew.toml blocks --corner tt`).
+- The ratio read 0.266 at ss with a 2k / 8k divider (1/4 by design). Cause: the followers'
+  output impedance (about 170 ohm at ss) adds to the divider's resistors. Fix: 4k / 16k and larger sink
+  devices; a DC sweep gives 1.00 to 1.06 times the resistor ratio over vint 0.2 to 0.5 V at
+  every corner and supply end.
+- At ss and 0.735 V the ratio rose to 0.32 (0.25 by design) at the lock point of N = 18
+  (vint near 0.25 V). Cause: the vint follower lost its gain at low vint: the pair's drain (the sink's gate) needed
   more voltage than the PMOS pair left above it. Fix: sink of 24 fins, mirror load of 16 fins,
   tail of 30 uA.
 - The KVCO_P of points run one after another in one transient differed by up to 10 % from the
@@ -106,12 +116,15 @@ within each leaf.
 - The wire load took a fifth of fmax at ss (design review L10: 4.98 to 4.04 GHz at wire = 2).
   Cause: a node of about 7 fF at band 0, where the top's 1 fF of wire is a large share. Fix:
   the starved halves at 6 times their fins, keepers 5 times, bank units 4.5 times: fmax at
-  wire = 2 is 4 to 6 % below wire = 1 (ss 6.11 to 5.76 GHz), ring 0.80 mW at 4 GHz at tt.
-- Open: the tuning curve is S-shaped (the foot turns on, then the rails saturate). Its local
-  slope at the lock points is 0 to 20 % above the chord from vlo to vhi (kpch_n* against
-  kpki_n*: KVCO_P over the chord 0.247 to 0.305, against 0.251 to 0.259 over the local
-  slope), so the trim's counts understate the local gain by a factor that varies with the
-  lock point by about +-10 %. Cause: the ring runs close to its unstarved speed.
+  wire = 2 is 4 to 6 % below wire = 1 (ss 5.85 to 5.51 GHz), the leaf 0.72 mW at 4 GHz at
+  tt.
+- The local slope at the lock points was 10 to 20 % above the chord from vlo to vhi (the
+  trim's counts then understate the gain that sets the bandwidth). Cause: the tuning curve is
+  S-shaped (the foot turns on, then the rails saturate; the ring runs close to its unstarved
+  speed), and vlo..vhi spanned its bends. Fix: R3a/R3b (15k from vg to each rail) take 30 %
+  off both gains, so vlo..vhi spans only the straight middle: the local slope is now 0.96 to
+  1.11 times the chord at the lock points of N = 12..18 (kpch_n* over kpki_n*); the spread
+  is still above the 5 % asked, most of it at ff.
 
 ## div
 
