@@ -166,6 +166,10 @@ def run(emit):
     s = blk_vco.start_from_latch()
     if s is not None:
         vco["start_ns"] = s
+    kpch = [v for k, v in vco.items() if k.startswith("kpch_n")]
+    if kpch:
+        # KVCO_P over the chord the trim counts, over N at this corner (design review L1)
+        vco["kpch_min"], vco["kpch_max"] = min(kpch), max(kpch)
     emit(numeric(vco))
     plot_tuning(table)
     data["table"] = table
