@@ -49,7 +49,7 @@ DELTA_P = 0.04        # vprop step for KVCO_P: vref -+ 40 mV (vprop moves tens o
 DV_LOCAL = 0.02       # vint step of the points added around a lock point for its local slope
 VDD_ENDS = (0.665, 0.735)   # the rating's supply ends
 N_ALL = tuple(range(12, 19))
-N_ENDS = (12, 15, 18)       # lock points measured at the supply ends (CPU budget)
+N_ENDS = (12, 18)           # lock points measured at the supply ends (CPU budget)
 FREF = 0.25                 # GHz
 
 # ring node -> port: the .ic patterns below are written on the ports

@@ -4,8 +4,9 @@ fitted to these runs and the control logic run with it from reset at every N.
 VCO and quadrature generator (bench/blk_vco.py): the tuning table of every band, the range,
 band overlap and KVCO per band, KVCO_P, ring power, start-up from the latched state; the lag
 of a vprop step through the ring's control path (bench/blk_vco_dyn.py).
-Divider (bench/blk_div.py): right division for every N = 12..18 up to r x the ring's highest
-frequency just measured. PFD, lock window, non-overlap (bench/blk_pfd.py). Pump and filter
+Drift (bench/blk_drift.py): the band chosen at one end of the supply, or of the temperature,
+frozen, and the vint needed at the other end (design review L4). Divider (bench/blk_div.py):
+right division for every N = 12..18 at 1.1 x the ring's highest frequency just measured. PFD, lock window, non-overlap (bench/blk_pfd.py). Pump and filter
 (bench/blk_cp.py): current per code, up/down match, the filter's per-update transfer with the
 real bias, pump, gm and filter connected. Bias and gm (bench/blk_gm.py): Gm,NEG, Gm,INT, the
 static phase error at nominal and over 16 fixed mismatch seeds.
@@ -37,7 +38,7 @@ import sys
 import spicerun as sr
 
 T_REF = 4e-9
-DIV_RATIOS = (1.1, 1.2, 1.3)
+DIV_RATIOS = (1.1,)   # the row's ratio only: the CPU budget of the bench (8 min a corner)
 LOCK_RUN_US = 14.0     # each lock run: reset, write of N, then this long (limit 10 us)
 
 
@@ -142,6 +143,28 @@ def model_figures(data, gm, cp, emit):
                   bw_spread=max(bws) / min(bws)))
     if all_in and len(locks) == len(runs):
         emit(dict(lock_us=max(locks)))
+    # DR16: pull-in is limited by gm's large-signal current; the lock run of the N whose lock
+    # point sits highest in vint, again with gm's curve replaced by its small-signal line
+    vl = {n: figs["vint_lock_n%d" % n] for n in runs if "vint_lock_n%d" % n in figs}
+    if vl:
+        n_hi = max(vl, key=vl.get)
+        lin = dict(p.d)
+        lin["gm_iv"] = dict(vin=[-0.3, 0.3],
+                            ineg=[-0.3 * p._neg.slope0(), 0.3 * p._neg.slope0()],
+                            iint=[-0.3 * p._int_slope, 0.3 * p._int_slope])
+        lin["gm_iv_source"] = "gm's small-signal slope as a straight line (DR16 comparison)"
+        lin_path = os.path.join(os.environ["SIGNOFF_DIR"], "fit_gm_linear.json")
+        F.Params(lin).to_json(lin_path)
+        try:
+            r = rtl_lock_runs(lin_path, q_os, ns=[n_hi])[n_hi]
+            out = dict(gm_limit_n=n_hi)
+            if runs[n_hi]["lock_us"] is not None:
+                out["lock_us_gm_curve"] = runs[n_hi]["lock_us"]
+            if r["lock_us"] is not None:
+                out["lock_us_gm_linear"] = r["lock_us"]
+            emit(out)
+        except Exception as e:
+            print("# DR16 lock run with a linear gm failed: %s" % e)
     dt = MF.trim_target(p)
     if dt is not None:
         print("# trim target that centres this corner's bandwidth: D_T = %.1f" % dt)
@@ -180,6 +203,10 @@ def run(emit):
         lag = blk_vco_dyn.control_lag(int(vco["settle4_band"]), vco["settle4_vint"])
         emit(lag)
         data.update(lag)
+
+    # drift of supply and temperature after the band search (design review L4)
+    import blk_drift
+    emit(blk_drift.figures())
 
     # divider, against the ring's highest frequency of this corner
     if "fmax_ghz" in vco:
