@@ -77,7 +77,9 @@ def param(name):
 
 # Fatal lines only: an operating point that converges after gmin or source stepping prints
 # warnings ("singular matrix", "too many iterations") that do not void the run.
-_ERR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |"
+# [ \t]*, not \s*: \s* ran over a blank line before "Error:", so the message lost its text
+# and a convergence stop was not recognised for the retry ladder
+_ERR = re.compile(r"^[ \t]*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |"
                   r"timestep too small", re.I | re.M)
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", re.M)
 
