@@ -7,21 +7,27 @@
 *   fb     divided clock
 *   up, dn the PFD outputs
 *   late   up sampled about 340 ps after ref rises: 1 when fb lags ref by more than the
-*          window, about 250 ps
+*          window, about 255 ps
 *   early  dn sampled about 340 ps after fb rises: 1 when fb leads by more than the window
 *   Each flag is held (static) until its next sample.
 *
 * Window. UP rises about 40 ps after ref (the PFD's clock-to-output) and falls about 40 ps
 * (up to 60 at ss) after fb, so it is still high at the sample when fb lags by more than the
 * sample delay less about 85 ps. A sample 250 ps after ref would put that threshold near
-* 165 ps, too close to the 150 ps case that must pass; at 340 ps it sits at 240 to 265 ps over
-* the corners, the 250 ps window of design review DR5 (200 ps flags lock, 300 ps does not).
+* 165 ps, too close to the 150 ps case that must pass; at about 340 ps it sits at 233 to
+* 278 ps over ss, tt, ff at 0.665 and 0.735 V and -40 and 125 C (bench/blk_pfd.py,
+* lockwin_window_ps), inside the 190 to 330 ps the design needs: at least twice the worst
+* static phase error (about 95 ps) and a flag at 400 ps.
 *
 * Topology. Each side is a delay of about 340 ps and a static master-slave flip-flop.
-* - The delay is the one of pfd's reference path: an inverter drives a resistor into the
-*   gate of an NMOS capacitor, and the rising clock edge is timed by the node falling with
-*   the capacitor in inversion; R spreads +-20 % while the inversion charge moves the other
-*   way with the threshold, so the sample point moves only a few percent over the corners.
+* - The delay is MOS devices only (design review L3), the same cell as pfd's reference
+*   delay: the rising clock edge turns on a 1-fin NMOS (l = 40 nm) that discharges a
+*   100 nm long NMOS capacitor from vdd, and a high-threshold detector (3 : 1) fires early
+*   on the ramp. The driver weakens at ss and when hot while the capacitor's inversion
+*   charge shrinks with the threshold and the detector fires sooner, so the sample point
+*   moves only a few percent over process, supply and temperature, and no R or C is in the
+*   path. The first cut, 100 kohm against a MOS capacitor, fell from about 250 to 150 ps of
+*   window with R and C apart at one process corner and flagged the 150 ps case.
 *   At zero error both pulses last only the PFD reset (33 to 57 ps), far inside the window.
 * - The flop is two transmission-gate latches with clocked feedback inverters (16 devices),
 *   static, so each flag holds for the whole 4 ns reference cycle at 125 C. A first cut with
@@ -32,12 +38,11 @@
 .subckt lockwin vdd vss ref fb up dn early late
 
 * ------------------------------------------------ late: up sampled 340 ps after ref rises
-Nl1p la ref vdd vdd pmos_lvt l=20n nfin=2      $ drives the resistor: small beside it
-Nl1n la ref vss vss nmos_lvt l=20n nfin=2      $ pulls la low on a rising ref (the timed edge)
-Rl la lc {100k*rscale}                         $ with Nlc: 340 ps from ref to the sample at tt
-Nlc vss lc vss vss nmos_lvt l=20n nfin=60      $ inversion capacitance about 4 fF
-Nl2p lb lc vdd vdd pmos_lvt l=20n nfin=1       $ slow input ramp: smallest device, least crowbar
-Nl2n lb lc vss vss nmos_lvt l=20n nfin=1       $ same
+Nl1p lc ref vdd vdd pmos_lvt l=20n nfin=2      $ resets lc to vdd while ref is low (untimed edge)
+Nl1n lc ref vss vss nmos_lvt l=40n nfin=1      $ the timing device: discharges Nlc on a rising ref
+Nlc vss lc vss vss nmos_lvt l=100n nfin=140    $ inversion C: with Nl1n about 340 ps to the sample at tt
+Nl2p lb lc vdd vdd pmos_lvt l=20n nfin=3      $ detector: high threshold (3:1), fires early on the
+Nl2n lb lc vss vss nmos_lvt l=20n nfin=1      $ ramp, where the charge is mostly inversion charge
 Nl3p lkb lb vdd vdd pmos_lvt l=20n nfin=1      $ inverted sample clock (falls at the sample)
 Nl3n lkb lb vss vss nmos_lvt l=20n nfin=1      $ same
 Nl4p lk lkb vdd vdd pmos_lvt l=20n nfin=1      $ sample clock (rises at the sample)
@@ -60,7 +65,6 @@ Nl12p lf3 late vdd vdd pmos_lvt l=20n nfin=1     $ clocked feedback: holds ls wh
 Nl12q ls lk lf3 vdd pmos_lvt l=20n nfin=1      $ i.e. the flag until the next sample
 Nl12m ls lkb lf4 vss nmos_lvt l=20n nfin=1     $ same
 Nl12n lf4 late vss vss nmos_lvt l=20n nfin=1     $ same
-Cw_la la vss {0.15f*wire}
 Cw_lc lc vss {0.15f*wire}
 Cw_lb lb vss {0.15f*wire}
 Cw_lkb lkb vss {0.15f*wire}
@@ -74,12 +78,11 @@ Cw_lf3 lf3 vss {0.15f*wire}
 Cw_lf4 lf4 vss {0.15f*wire}
 
 * ------------------------------------------------ early: dn sampled 340 ps after fb rises
-Ne1p ea fb vdd vdd pmos_lvt l=20n nfin=2       $ drives the resistor: small beside it
-Ne1n ea fb vss vss nmos_lvt l=20n nfin=2       $ pulls ea low on a rising fb (the timed edge)
-Re ea ec {100k*rscale}                         $ with Nec: 340 ps from fb to the sample at tt
-Nec vss ec vss vss nmos_lvt l=20n nfin=60      $ inversion capacitance about 4 fF
-Ne2p eb ec vdd vdd pmos_lvt l=20n nfin=1       $ slow input ramp: smallest device, least crowbar
-Ne2n eb ec vss vss nmos_lvt l=20n nfin=1       $ same
+Ne1p ec fb vdd vdd pmos_lvt l=20n nfin=2      $ resets ec to vdd while fb is low (untimed edge)
+Ne1n ec fb vss vss nmos_lvt l=40n nfin=1      $ the timing device: discharges Nec on a rising fb
+Nec vss ec vss vss nmos_lvt l=100n nfin=140    $ inversion C: with Ne1n about 340 ps to the sample at tt
+Ne2p eb ec vdd vdd pmos_lvt l=20n nfin=3      $ detector: high threshold (3:1), fires early on the
+Ne2n eb ec vss vss nmos_lvt l=20n nfin=1      $ ramp, where the charge is mostly inversion charge
 Ne3p ekb eb vdd vdd pmos_lvt l=20n nfin=1      $ inverted sample clock (falls at the sample)
 Ne3n ekb eb vss vss nmos_lvt l=20n nfin=1      $ same
 Ne4p ek ekb vdd vdd pmos_lvt l=20n nfin=1      $ sample clock (rises at the sample)
@@ -102,7 +105,6 @@ Ne12p ef3 early vdd vdd pmos_lvt l=20n nfin=1     $ clocked feedback: holds es w
 Ne12q es ek ef3 vdd pmos_lvt l=20n nfin=1      $ i.e. the flag until the next sample
 Ne12m es ekb ef4 vss nmos_lvt l=20n nfin=1     $ same
 Ne12n ef4 early vss vss nmos_lvt l=20n nfin=1     $ same
-Cw_ea ea vss {0.15f*wire}
 Cw_ec ec vss {0.15f*wire}
 Cw_eb eb vss {0.15f*wire}
 Cw_ekb ekb vss {0.15f*wire}

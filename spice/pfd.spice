@@ -2,7 +2,7 @@
 * AND reset.
 *
 * Ports: vdd vss ref fb rstb up upb dn dnb refd
-*   ref   250 MHz reference (raw); it enters through a delay of about 300 ps (design review
+*   ref   250 MHz reference (raw); it enters through a delay of about 310 ps (design review
 *         DR6: every pump pulse at lock then falls inside the REF phase of nonovl)
 *   fb    divided clock from div
 *   rstb  0 forces up = dn = 0 (through the reset node, so both flops are held cleared)
@@ -12,12 +12,18 @@
 *   refd  the delayed reference, brought out for lockwin
 *
 * Topology.
-* - Reference delay: an inverter drives a resistor into the gate of an NMOS capacitor. On a
-*   rising ref the node falls from vdd with the NMOS in inversion, so the delay is R times the
-*   inversion capacitance. R spreads +-20 % with the corner while the inversion charge of
-*   the capacitor moves the other way with the threshold (less charge at ss, more at ff),
-*   so the rising-edge delay stays within 315 to 330 ps over tt, ss and ff (bench/blk_pfd.py);
-*   an inverter chain here spreads 1.6 : 1 over the corners and would need some 70 stages.
+* - Reference delay (design review L3): MOS devices only, no resistor. A rising ref turns on
+*   the 1-fin NMOS Nd1n, which discharges the NMOS capacitor Ncap (gate on rc, 100 nm long)
+*   from vdd; a detector inverter with a high threshold (3 : 1) fires while rc is still near
+*   the top of its ramp. The two track each other: at ss or hot the driver is weaker, but
+*   the capacitor's inversion charge shrinks with the higher threshold and the detector
+*   fires earlier; at ff or cold both move the other way. A long capacitor (100 nm) makes
+*   the channel charge, which moves with the threshold, the larger part against the fixed
+*   overlap charge. Measured ref -> refd 305 to 325 ps over ss, tt, ff at 0.665 and
+*   0.735 V and -40 and 125 C (bench/blk_pfd.py, run_delay; an inverter chain spreads
+*   1.8 : 1 over the same points), and no R or C in the path, so R and C apart cannot move
+*   it. It replaced 100 kohm against a MOS capacitor, which moved 330 to 240 ps with R and C
+*   apart (design review L3).
 * - Each flop: x is the arming node, high once its clock has been low after a reset
 *   (N.1, N.2, N.3); y is pulled low by the clock's rising edge while x is high (N.5, N.6)
 *   and pulled back high by the reset through x (N.4). A weak inverter from y's buffer
@@ -40,17 +46,15 @@
 .subckt pfd vdd vss ref fb rstb up upb dn dnb refd
 
 * ---------------------------------------------------------------- reference delay
-Nd1p r1 ref vdd vdd pmos_lvt l=20n nfin=2      $ drives the resistor; small beside it
-Nd1n r1 ref vss vss nmos_lvt l=20n nfin=2      $ pulls r1 low on a rising ref (the timed edge)
-Rdly r1 rc {100k*rscale}                    $ with Ncap about 300 ps to refd at tt
-Ncap vss rc vss vss nmos_lvt l=20n nfin=56     $ inversion C about 4 fF: with 100k, 300 ps
-Nd2p r2 rc vdd vdd pmos_lvt l=20n nfin=1       $ slow input ramp: smallest device, least crowbar
-Nd2n r2 rc vss vss nmos_lvt l=20n nfin=1       $ same
+Nd1p rc ref vdd vdd pmos_lvt l=20n nfin=2      $ resets rc to vdd while ref is low (untimed edge)
+Nd1n rc ref vss vss nmos_lvt l=40n nfin=1      $ the timing device: discharges Ncap on a rising ref
+Ncap vss rc vss vss nmos_lvt l=100n nfin=130   $ inversion C: with Nd1n about 300 ps to refd at tt
+Nd2p r2 rc vdd vdd pmos_lvt l=20n nfin=3       $ detector: high threshold (3:1), fires early on
+Nd2n r2 rc vss vss nmos_lvt l=20n nfin=1       $ the ramp, where the charge is mostly inversion charge
 Nd3p r3 r2 vdd vdd pmos_lvt l=20n nfin=1       $ restores the edge
 Nd3n r3 r2 vss vss nmos_lvt l=20n nfin=1       $ same
 Nd4p refd r3 vdd vdd pmos_lvt l=20n nfin=3     $ drives both up-side clock gates, lockwin and wire
 Nd4n refd r3 vss vss nmos_lvt l=20n nfin=3     $ same
-Cw_r1 r1 vss {0.15f*wire}
 Cw_rc rc vss {0.15f*wire}
 Cw_r2 r2 vss {0.15f*wire}
 Cw_r3 r3 vss {0.15f*wire}
