@@ -26,8 +26,18 @@
 *   current by about 6 % per 0.2 V of drain voltage, three times the match budget.
 * - The current that is not sent to vx goes to dmp, a buffered copy of vref made here by a
 *   unity-gain OTA with a hold capacitor (off current never enters the vref port).
-*   The OTA gives only +-2 uA: at lock UP and DN both dump between pulses and cancel, but a
-*   pulse of many ns (far from lock) pulls dmp toward a rail until the pulse ends.
+*   The OTA gives only +-2 uA: at lock UP and DN both dump between pulses and cancel, but
+*   during a one-sided pulse the other branch's off current has no partner (design review
+*   L2): at code 15 a pulse of 3.5 ns pulled dmp to 0.0 or 0.7 V, and when the branch later
+*   switched to vx its drain node shared that offset with vx, so the charge of pull-in's
+*   pulses departed 2.5 to 3 % from Icp x width (bench/blk_cp.py, cp_q_err_pct).
+*   Dump balance: while UP pulses into vx a copy of the UP source (same gate, size and
+*   switch) sources into dmp, and while DN pulses a copy of the DN source sinks from it, so
+*   dmp sees UP - DN at every state and holds within 8 mV (the copies conduct only during
+*   one-sided pulses: no idle power). Their gates hang on pg and ng through 100 ns RC
+*   filters: the copies' drains swing about vdd/2 as they switch, and on ng directly that
+*   kick (2 mV) moved DN's charge by 2 %. Charge within 0.2 to 0.7 % of Icp x width for
+*   UP-only and DN-only pulses of 0.5 to 3.5 ns at codes 0, 9 and 15 at tt, ss and ff.
 * - en gates the steering logic (NAND/NOR), so en = 0 steers both currents to dmp.
 * Mirrors use L = 40 nm (output conductance is no better beyond), in weak-to-moderate
 * inversion (below 2 uA per fin) so they stay saturated with about 0.15 V of drain voltage.
@@ -109,6 +119,26 @@ Nbl1 bd bd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load, diode
 Nbl2 dmp bd vdd vdd pmos_lvt l=40n nfin=2 $ mirror load, output
 Nbt bt ibcp vss vss nmos_lvt l=40n nfin=5 $ tail about 2 uA; idle dump current is UP - DN only
 Cdmp dmp vss {200f*cscale} $ holds dmp through a pump pulse (40 uA x 100 ps = 20 mV)
+* ---- dump balance (design review L2): while one branch pulses into vx, a copy of that
+*      branch's source carries the other branch's off current, so dmp sees UP - DN only
+* g_us = NAND(up, en): low turns on the UP copy (a second gate keeps the vx switch's edges)
+Nus1p g_us up vdd vdd pmos_lvt l=20n nfin=2 $ pull-up half of NAND
+Nus2p g_us en vdd vdd pmos_lvt l=20n nfin=2 $ parallel pull-up on en
+Nus1n g_us up uss vss nmos_lvt l=20n nfin=3 $ series stack
+Nus2n uss en vss vss nmos_lvt l=20n nfin=3 $ series stack on en
+* g_ds = NOR(dnb, enb): high turns on the DN copy
+Nds1p dss dnb vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up stack
+Nds2p g_ds enb dss vdd pmos_lvt l=20n nfin=3 $ series pull-up stack on enb
+Nds1n g_ds dnb vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down
+Nds2n g_ds enb vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down on enb
+Rpgc pg pgc {250k*rscale} $ the copies' gates hang on pg and ng through 100 ns filters: the kick of
+Cpgc pgc vdd {400f*cscale} $ a copy's drain (a swing of vdd/2 at each switching) stays off pg and ng
+Rngc ng ngc {250k*rscale} $ (2 mV there moved DN's charge by 2 %), and a copy's current moves
+Cngc ngc vss {400f*cscale} $ 3 % at most, which the OTA holds
+Nupc xus pgc vdd vdd pmos_lvt l=40n nfin=48 $ UP copy: same size as Nup, sources DN's off current
+Nsus dmp g_us xus vdd pmos_lvt l=20n nfin=12 $ its switch into dmp, as Nspv is into vx
+Ndnc xds ngc vss vss nmos_lvt l=40n nfin=36 $ DN copy: same size as Ndn, sinks UP's off current
+Nsds dmp g_ds xds vss nmos_lvt l=20n nfin=12 $ its switch from dmp, as Nsnv is from vx
 
 * ---- wire loads on every internal net
 Cw_c0b c0b vss {0.15f*wire}
@@ -144,4 +174,12 @@ Cw_mt mt vss {0.15f*wire}
 Cw_bd bd vss {0.15f*wire}
 Cw_bt bt vss {0.15f*wire}
 Cw_dmp dmp vss {0.15f*wire}
+Cw_g_us g_us vss {0.15f*wire}
+Cw_g_ds g_ds vss {0.15f*wire}
+Cw_uss uss vss {0.15f*wire}
+Cw_dss dss vss {0.15f*wire}
+Cw_xus xus vss {0.15f*wire}
+Cw_pgc pgc vss {0.15f*wire}
+Cw_ngc ngc vss {0.15f*wire}
+Cw_xds xds vss {0.15f*wire}
 .ends cp
