@@ -1,25 +1,55 @@
 """Bench of the charge pump (cp) and the discrete-time loop filter (dtlf).
 
-    python3 bench/blk_cp.py CORNER        (tt, ss or ff; runs in /tmp/run_cp/CORNER)
+    python3 bench/blk_cp.py CORNER [RUN_FOLDER]   (tt, ss or ff; default /tmp/run_cp/CORNER)
 
 Figures (each from a simulation of this run; a figure whose event was not found is left out):
   icp_ua_c0 .. icp_ua_c15  UP current into vx held at vdd/2, per code (DC sweep of the code)
   icp_match_pct            worst |I_up - I_dn| / mean at codes 9 and 10, vx = vdd/2 +- 0.1 V
   cp_power_uw              cp's own supply power, pump idle (both currents steered to the
                            dump), at code 15, the largest current; cp_power_c10_uw at code 10
+  cp_q_err_pct             largest |Q / (Icp x width) - 1| of UP-only and DN-only pulses of
+                           0.5, 2 and 3.5 ns at codes 0, 9 and 15, back to back as in
+                           pull-in, vx held at vdd/2 (design review L2); Icp is the code's
+                           icp_ua figure. run_all() also returns 'q_width' = dict(width,
+                           code, q_up, q_dn) (s, code, C, C) for the loop model
   lf_leak_pct              share of a pump pulse at its earliest lock timing that reaches
                            vprop before the SW phase (design review DR6)
+  lf_leak_pct_rc           the largest lf_leak_pct with R and C apart (rscale 1.2 with
+                           cscale 0.8, and 0.8 with 1.2; design review L3)
   lf_k1, lf_a              per-update transfer of the filter: VP[n+1] = k1 VP[n] + b and
-                           VI[n+1] - VI[n] = a VP[n] + c, fitted over the cycles after a pulse
+                           VI[n+1] - VI[n] = a VP[n] + c, fitted over the cycles after one
+                           0.4 ns pulse at code 10 (a step of 62 / 44 / 99 mV at tt / ss / ff)
+  lf_k1_10mv, lf_a_10mv,   the same at vprop steps of about 10 mV and 40 mV, the loop's
+  lf_k1_40mv, lf_a_40mv    small-signal amplitude (design review DR12); lf_step_10mv_mv and
+                           lf_step_40mv_mv give the steps reached
   lf_q_ratio               change of VP after one pump pulse of measured charge Q, over
                            Q / ((227 fF + 23 fF) x cscale)
+
+Design review DR12, the cause where the readings differ. The reading of k1 after one pulse
+gave T_REF = (1 - k1) C12 / Gm,NEG of 1.27 ns at ff, against the 2 ns REF phase that
+2 / Gm,NEG assumes. Runs of this bench on the leaves of this branch (tt / ss / ff; Gm,NEG
+99.1 / 74.0 / 128.5 uS from bench/blk_gm.py's window run, C12 = 250 fF x cscale, phr 2.005 ns
+from bench/blk_pfd.py) give 1 - T_REF Gm,NEG / C12 = 0.205 / 0.506 / -0.289, and measured
+k1 = 0.208 / 0.503 / -0.277 at 10 mV, 0.232 / 0.566 / -0.257 at 40 mV and 0.288 / 0.559 /
+0.171 after the one pulse (62 / 44 / 99 mV): T_REF from k1 is 2.00 / 2.02 / 1.99 ns at
+10 mV, 1.94 / 1.76 / 1.96 ns at 40 mV and 1.80 / 1.79 / 1.29 ns after the pulse. The cause is
+gm's compression: the pulse's step is 99 mV at ff (the pump's code-10 current is 50 uA there
+and C12 only 200 fF), beyond gm's class-A outputs (each mirror carries only the 1.2 uA left
+after bias removal), so over the decay Gm,NEG averages 0.65 of its small-signal value; at ss
+the compression already shows at 40 mV. Not the window: gm's current through an ammeter
+in lf_transfer_amp stays within 5 % of its mean from 0.2 ns after phr rises to phr's fall
+(tt, ff), and T_REF at 10 mV is within 1 % of phr's width. Not the share: vx - vprop is
+under 1 uV at the end of every SW phase of that run (tt, ff). a agrees: T_REF = a C3 / Gm,INT is 1.94 / 1.87 / 1.99 ns at 10 mV
+and 1.83 / 1.85 / 1.33 ns after the pulse (Gm,INT 6.82 / 5.09 / 8.91 uS). R_eff should come
+from lf_k1_10mv (or lf_k1_40mv, except at ss), not from lf_k1.
 
 Stand-ins: where spice/bias.spice is not in the netlist, ibcp is an ideal 10 uA source and
 vref, vlo, vmid, vhi are ideal ladder levels; where bias or gm is missing, Gm,NEG = 100 uS and
 Gm,INT = 6.8 uS are ideal voltage-controlled current sources gated by phr; where nonovl is
-missing, the phases are ideal (30 ps non-overlap after each edge of ref, 10 ps edges); where
-pfd is missing, the leak pulse is an ideal UP pulse starting as the REF phase starts.
-Each of these is reported in the figure names' comment lines (lines starting with '#').
+missing, the phases are ideal (REF from 30 ps after ref rises, SW from 30 ps after ref falls
+for 1.5 ns, 10 ps edges); where pfd is missing, the leak pulse is an ideal UP pulse starting
+as the REF phase starts. Each of these is reported in the figure names' comment lines (lines
+starting with '#').
 """
 import os
 import sys
@@ -33,13 +63,18 @@ import spicerun as sr  # noqa: E402
 T = 4e-9           # reference period
 C12_NOM = 250e-15  # C1 + C2 of dtlf before cscale
 SPE_3SIGMA = 125e-12  # 3-sigma static phase error of the architecture's budget (fb early)
+RC_APART = ((1.2, 0.8), (0.8, 1.2))   # (rscale, cscale) apart inside +-20 % (design review L3)
 # Transient options: trap as the project asks. With the bias, nonovl and pfd leaves in, ngspice
 # stalls ("timestep too small", at bias's pdb or nonovl's refb) under some settings and not
-# others, differently at each corner. Every transient deck runs under reltol 1e-4, chgtol
-# 1e-16 and rshunt 1e14 (7 fA at 0.7 V; the pfd leaf's MOS capacitor makes the operating
-# point singular without it); a convergence stop is then retried by sr.run down its fixed
-# ladder of smaller steps and the gear integration (design review L5).
-TRAN_OPTIONS = ".option method=trap reltol=1e-4 chgtol=1e-16 rshunt=1e14\n"
+# others, differently at each corner. Every transient deck runs under chgtol 1e-16 and rshunt
+# 1e14 (7 fA at 0.7 V; the pfd leaf's MOS capacitor makes the operating point singular
+# without it) at the default reltol 1e-3: under reltol 1e-4 the operating point of every
+# deck with the bias leaf failed at ff (trouble at bias's pdb, -40 C), and at tt the figures
+# under 1e-3 equal those under 1e-4 within 0.1 % (lf_k1 0.2882 against 0.2883, lf_q_ratio
+# 0.9933 against 0.9932) at about half the CPU. A convergence stop is then retried by sr.run
+# down its fixed ladder of smaller steps and the gear integration (design review L5).
+TRAN_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e14\n"
+Q_TMAX = 20e-12    # largest step of the charge-against-width run (pump and bias only)
 notes = []
 
 
@@ -49,10 +84,22 @@ def have(leaf):
     return (".subckt %s " % leaf) in txt
 
 
-def run_tran(name, body, stop, vectors):
+def run_tran(name, body, stop, vectors, rc=None):
     """sr.run of a transient deck under TRAN_OPTIONS; a convergence stop is retried by sr.run
-    down its fixed ladder (design review L5)."""
-    return sr.run(name, TRAN_OPTIONS + body, stop=stop, vectors=vectors, family="cp")
+    down its fixed ladder (design review L5). rc: (rscale, cscale) that replace the corner's
+    after the header's include (R and C apart, design review L3), or None."""
+    head = "" if rc is None else ".param rscale=%g\n.param cscale=%g" % rc
+    return sr.run(name + rc_tag(rc), TRAN_OPTIONS + body, stop=stop, vectors=vectors,
+                  family="cp", extra_head=head)
+
+
+def rc_tag(rc):
+    return "" if rc is None else "_r%02.0fc%02.0f" % (10 * rc[0], 10 * rc[1])
+
+
+def cscale(rc=None):
+    """The capacitor scale of this run: the corner's, or that of the R-and-C-apart point."""
+    return sr.param("cscale") if rc is None else rc[1]
 
 
 def note(s):
@@ -74,6 +121,10 @@ def supplies(tag, pd_node="0"):
     if have("bias"):
         t = ("Xb{t} vdd 0 {pd} vref{t} vlo{t} vmid{t} vhi{t} ibgm{t} ibcp{t} bias\n"
              "Cw_vref{t} vref{t} 0 {{1f*wire}}\nCw_ibcp{t} ibcp{t} 0 {{1f*wire}}\n").format(t=tag, pd=pd_node)
+        # the ladder's levels as the operating point's first guess: without them the
+        # operating point of these decks failed at ff (-40 C, trouble at bias's pdb)
+        t += (".nodeset v(vref{t})={h:.4g} v(vlo{t})={lo:.4g} v(vmid{t})={h:.4g} v(vhi{t})={hi:.4g}\n"
+              .format(t=tag, h=v / 2, lo=v * 5 / 14, hi=v * 9 / 14))
     else:
         note("ibcp is an ideal 10 uA source and vref, vlo, vmid, vhi ideal levels (no bias leaf)")
         t = ("Iib{t} vdd ibcp{t} 10u\nVref{t} vref{t} 0 {h}\nVlo{t} vlo{t} 0 {lo}\n"
@@ -173,24 +224,31 @@ def pump_dc():
     return figs
 
 
-def phases(t0_list, tend):
-    """ref and, where nonovl is missing, ideal phr, phrb, phs, phsb (30 ps non-overlap)."""
+def phases(t0_list, tend, pre_fall=None):
+    """ref and, where nonovl is missing, ideal phr, phrb, phs, phsb: REF while ref is high
+    from 30 ps after it rises, SW from 30 ps after ref falls for 1.5 ns (design review DR15).
+    pre_fall: ref starts high and falls at this time, so the first cycle follows a SW phase."""
     v = sr.vdd()
     e = 10e-12
-    pts_ref = [(0, 0)]
+    pts_ref = [(0, 0)] if pre_fall is None else [(0, v), (pre_fall, v), (pre_fall + e, 0)]
     for t0 in t0_list:
         pts_ref += [(t0, 0), (t0 + e, v), (t0 + T / 2, v), (t0 + T / 2 + e, 0)]
     txt = "Vref_clk ref 0 PWL(%s)\n" % " ".join("%.4g %.4g" % p for p in pts_ref)
     if have("nonovl"):
         txt += "Xnov vdd 0 ref phr phrb phs phsb nonovl\n"
     else:
-        note("phases are ideal: 30 ps non-overlap after each edge of ref, 10 ps edges (no nonovl leaf)")
-        no = 30e-12
-        pr = [(0, 0)]
-        ps = [(0, v)]
+        note("phases are ideal: REF from 30 ps after ref rises, SW from 30 ps after it falls for"
+             " 1.5 ns, 10 ps edges (no nonovl leaf)")
+        no, sw = 30e-12, 1.5e-9
+        pr = [(0, 0)] if pre_fall is None else [(0, v), (pre_fall, v), (pre_fall + e, 0)]
+        ps = [(0, 0)]
+        if pre_fall is not None:
+            ps += [(pre_fall + no, 0), (pre_fall + no + e, v), (pre_fall + sw, v),
+                   (pre_fall + sw + e, 0)]
         for t0 in t0_list:
             pr += [(t0 + no, 0), (t0 + no + e, v), (t0 + T / 2, v), (t0 + T / 2 + e, 0)]
-            ps += [(t0, v), (t0 + e, 0), (t0 + T / 2 + no, 0), (t0 + T / 2 + no + e, v)]
+            ps += [(t0 + T / 2 + no, 0), (t0 + T / 2 + no + e, v), (t0 + T / 2 + sw, v),
+                   (t0 + T / 2 + sw + e, 0)]
         pw = lambda p: " ".join("%.4g %.4g" % q for q in p)
         pb = lambda p: " ".join("%.4g %.4g" % (q[0], v - q[1]) for q in p)
         txt += "Vphr phr 0 PWL(%s)\nVphrb phrb 0 PWL(%s)\n" % (pw(pr), pb(pr))
@@ -200,8 +258,10 @@ def phases(t0_list, tend):
     return txt
 
 
-def loop_filter_deck(n, code, extra):
-    """cp, dtlf and gm connected as in the loop; vx passes through the ammeter Vq."""
+def loop_filter_deck(n, code, extra, gm_meters=False):
+    """cp, dtlf and gm connected as in the loop; vx passes through the ammeter Vq.
+    gm_meters: gm's outneg and outint reach vx and vint through the ammeters Vqg (current
+    gm sinks from vx) and Vqi (current gm sources into vint)."""
     v = sr.vdd()
     b = code_bits(code)
     t = "Vdd vdd 0 {v}\nVen en 0 {v}\nVhold hold 0 0\nVs0 vsel0 0 0\nVs1 vsel1 0 0\n".format(v=v)
@@ -211,7 +271,11 @@ def loop_filter_deck(n, code, extra):
     t += "Vq vxc vx 0\n"
     t += ("Xlf vdd 0 vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 {lo} {mid} {hi} {vr} dtlf\n"
           .format(lo=n["vlo"], mid=n["vmid"], hi=n["vhi"], vr=n["vref"]))
-    t += gm_block("", n, "vprop", "vx", "vint", "phr", "hold")
+    if gm_meters:
+        t += gm_block("", n, "vprop", "vxg", "vintg", "phr", "hold")
+        t += "Vqg vx vxg 0\nVqi vintg vint 0\n"
+    else:
+        t += gm_block("", n, "vprop", "vx", "vint", "phr", "hold")
     for nd in ("vx", "vprop", "vint", "up", "upb", "dn", "dnb"):
         t += "Cw_%s %s 0 {1f*wire}\n" % (nd, nd)
     return t + extra
@@ -263,9 +327,72 @@ def lf_transfer(code=10):
     return figs
 
 
-def pump_timing():
-    """Edges at lock, from one short run of nonovl and pfd where they exist: the delay of
-    phr's rise and phs's fall after ref rises, and pfd's refd delay."""
+AMP_STEPS = (10e-3, 40e-3)   # vprop steps of the amplitude run (design review DR12)
+
+
+def _fit_k1(VP, idx):
+    """k1 and b of VP[n+1] = k1 VP[n] + b over the transitions n in idx."""
+    A = np.vstack([VP[idx], np.ones(len(idx))]).T
+    k1, b = np.linalg.lstsq(A, VP[np.array(idx) + 1], rcond=None)[0]
+    return float(k1), float(b)
+
+
+def lf_transfer_amp(code=10, icp=None, keep=None):
+    """k1 and a at vprop steps of about 10 mV and 40 mV (design review DR12): one run with the
+    real bias, pump, gm, nonovl and dtlf as in lf_transfer. Preset; an UP pulse of the width
+    that gives AMP_STEPS[0] on (C1 + C2) x cscale (from the pump's measured current at this
+    code, icp in A, else 40 uA) in REF 0; free cycles 1, 2; the pulse for AMP_STEPS[1] in
+    REF 3; free cycles 4, 5; VP sampled in REF 6. k1 and b are fitted over the free updates
+    of each episode (1 -> 2 -> 3 and 4 -> 5 -> 6), a and c over the REF phases n = 0..2 and
+    3..5. gm reaches vx and vint through ammeters, and the step actually reached is printed
+    as lf_step_10mv_mv, lf_step_40mv_mv. keep: a dict that receives the waveforms."""
+    v = sr.vdd()
+    i0 = icp if icp else 40e-6
+    c12 = C12_NOM * sr.param("cscale")
+    t0s = [0.5e-9 + k * T for k in range(7)]
+    tend = t0s[6] + 1.3e-9
+    s, n = supplies("")
+    e = 10e-12
+    up = [(0, 0)]
+    for m, amp in ((0, AMP_STEPS[0]), (3, AMP_STEPS[1])):
+        tp, wp = t0s[m] + 0.4e-9, amp * c12 / i0
+        up += [(tp, 0), (tp + e, v), (tp + wp, v), (tp + wp + e, 0)]
+    extra = pwl("Vup", "up", "0", up) + pwl("Vupb", "upb", "0", [(x, v - y) for x, y in up])
+    extra += "Vdn dn 0 0\nVdnb dnb 0 {v}\n".format(v=v)
+    extra += pwl("Vpre", "preset", "0", [(0, v), (0.25e-9, v), (0.26e-9, 0)])
+    body = s + phases(t0s, tend) + loop_filter_deck(n, code, extra, gm_meters=True)
+    body += ".tran 2p %g 0 5p\n" % tend   # 5 ps largest step, as lf_transfer
+    vec = ["v(vprop)", "v(vint)", "v(vx)", "v(%s)" % n["vref"], "i(Vq)", "i(Vqg)", "i(Vqi)",
+           "v(phr)", "v(phs)"]
+    _, d = run_tran("lf_transfer_amp", body, stop=tend, vectors=vec)
+    if keep is not None:
+        keep.update(d)
+        keep["t0s"] = t0s
+    t = d["time"]
+    vp = d["v(vprop)"] - d["v(%s)" % n["vref"]]
+    vi = d["v(vint)"]
+    at = lambda y, x: float(np.interp(x, t, y))
+    VP = np.array([at(vp, t0 + 1.2e-9) for t0 in t0s])           # held in REF n
+    VI = np.array([at(vi, t0 - 1.0e-9) for t0 in t0s])           # before REF n
+    dvi = VI[1:] - VI[:-1]                                       # during REF n, n = 0..5
+    figs = {}
+    for (m, amp), tag in zip(((0, AMP_STEPS[0]), (3, AMP_STEPS[1])), ("10mv", "40mv")):
+        step = VP[m + 1] - VP[m]
+        if abs(step) < 0.3 * amp:
+            continue          # the pulse did not reach the filter: no figures for this step
+        figs["lf_step_%s_mv" % tag] = step * 1e3
+        k1, _ = _fit_k1(VP, [m + 1, m + 2])
+        figs["lf_k1_" + tag] = k1
+        A2 = np.vstack([VP[m:m + 3], np.ones(3)]).T
+        a, _ = np.linalg.lstsq(A2, dvi[m:m + 3], rcond=None)[0]
+        figs["lf_a_" + tag] = float(a)
+    return figs
+
+
+def pump_timing(rc=None):
+    """Edges at lock, from one short run of nonovl and pfd where they exist, each after ref
+    rises: the delay of phr's rise, of the last fall of phs before it (negative: the SW phase
+    ends about 1.5 ns after ref falls, design review DR15) and of pfd's refd."""
     v = sr.vdd()
     res = dict(phr_rise=30e-12 + 5e-12, phs_fall=5e-12, refd=None)
     if not have("nonovl") and not have("pfd"):
@@ -281,14 +408,15 @@ def pump_timing():
     if have("nonovl"):
         vec += ["v(phr)", "v(phs)"]
     body += ".tran 1p %g 0 5p\n" % tend   # 5 ps largest step, as above
-    _, d = run_tran("lf_timing", body, stop=tend, vectors=vec)
+    _, d = run_tran("lf_timing", body, stop=tend, vectors=vec, rc=rc)
     t, tr = d["time"], t0s[1] + 5e-12
     if have("nonovl"):
         r = sr.crossings(t, d["v(phr)"], v / 2, True)
         f = sr.crossings(t, d["v(phs)"], v / 2, False)
-        r, f = r[r > t0s[1] - 0.2e-9], f[f > t0s[1] - 0.5e-9]
+        r = r[r > t0s[1] - 0.2e-9]
+        f = f[(f > t0s[1] - T / 2) & (f < (r[0] if r.size else 0))]
         if r.size and f.size:
-            res["phr_rise"], res["phs_fall"] = r[0] - tr, f[0] - tr
+            res["phr_rise"], res["phs_fall"] = r[0] - tr, f[-1] - tr
         else:
             res["phr_rise"] = None
     if have("pfd"):
@@ -298,16 +426,26 @@ def pump_timing():
     return res
 
 
-def lf_leak(code=10):
+def lf_leak(code=10, rc=None, tm=None):
     """Share of a pump pulse at its earliest lock timing that reaches vprop before the SW
     phase (DR6). Cycle 0 has no pulse (baseline of switch injection); cycle 1 has the pulse.
     With pfd: fb rises SPE_3SIGMA before refd (fb early, the earliest DN pulse at lock).
-    Without pfd: an ideal 100 ps UP pulse starting as the REF phase starts."""
+    Without pfd: an ideal 100 ps UP pulse starting as the REF phase starts. The window runs
+    from before SW1 opens to the end of the REF phase; ref starts high and falls at 0.3 ns,
+    so the idle cycle 0 (ref rising at 2.3 ns) follows a SW phase as cycle 1 does.
+    rc: (rscale, cscale) apart from the corner's (design review L3). tm: pump_timing() of the
+    corner, to place fb without a timing run of its own; the run's own refd and phs edges are
+    then checked against it (within 15 ps and 20 ps: the timing run's refd, loaded by 1 fF
+    stand-ins, is about 6 ps earlier than here, where the pump loads the PFD) and a miss is
+    run again with the timing of its own R and C."""
     v = sr.vdd()
-    tm = pump_timing()
+    given = tm is not None
+    if not given:
+        tm = pump_timing(rc)
     if tm["phr_rise"] is None or (have("pfd") and tm["refd"] is None):
         return {}
-    t0s = [0.5e-9, 0.5e-9 + T, 0.5e-9 + 2 * T]
+    pre = 0.3e-9
+    t0s = [pre + T / 2 + k * T for k in range(3)]
     tend = t0s[1] + T / 2 + 0.05e-9   # ends as the REF phase of the pulse ends
     s, n = supplies("")
     e = 10e-12
@@ -326,10 +464,26 @@ def lf_leak(code=10):
         extra += pwl("Vup", "up", "0", up) + pwl("Vupb", "upb", "0", [(x, v - y) for x, y in up])
         extra += "Vdn dn 0 0\nVdnb dnb 0 {v}\n".format(v=v)
         tstart = tp - 5e-12
-    body = s + phases(t0s, tend) + loop_filter_deck(n, code, extra)
+    body = s + phases(t0s, tend, pre) + loop_filter_deck(n, code, extra)
     body += ".tran 1p %g 0 5p\n" % tend   # 5 ps largest step, as above
-    _, d = run_tran("lf_leak", body, stop=tend, vectors=["v(vprop)", "i(Vq)"])
+    vec = ["v(vprop)", "i(Vq)"] + (["v(refd)"] if have("pfd") else []) + \
+        (["v(phs)"] if have("nonovl") else [])
+    _, d = run_tran("lf_leak", body, stop=tend, vectors=vec, rc=rc)
     t, vp, iq = d["time"], d["v(vprop)"], d["i(Vq)"]
+    if given:
+        tr = t0s[1] + 5e-12
+        ok = True
+        if have("pfd"):
+            r = sr.crossings(t, d["v(refd)"], v / 2, True)
+            r = r[r > t0s[1]]
+            ok = ok and r.size > 0 and abs(r[0] - tr - tm["refd"]) < 15e-12
+        if have("nonovl"):
+            f = sr.crossings(t, d["v(phs)"], v / 2, False)
+            f = f[(f > t0s[1] - T / 2) & (f < t0s[1] + tm["phr_rise"])]
+            ok = ok and f.size > 0 and abs(f[-1] - tr - tm["phs_fall"]) < 20e-12
+        if not ok:
+            note("lf_leak%s: edges moved from the corner's timing; run again with its own" % rc_tag(rc))
+            return lf_leak(code, rc)
     at = lambda x: float(np.interp(x, t, vp))
     # vprop from before the pulse (and before SW1 opens) to the end of the REF phase
     t_end = t0s[1] + T / 2 - 20e-12
@@ -340,17 +494,98 @@ def lf_leak(code=10):
     q = float(np.trapezoid(iq[sel], t[sel]))
     sel0 = (t > t_a - T) & (t < t_end - T)
     q -= float(np.trapezoid(iq[sel0], t[sel0]))   # switching charge of the idle cycle
-    if abs(q) < 0.2e-15:
-        return {}  # no pulse reached vx: nothing to compare
-    c12 = C12_NOM * sr.param("cscale")
+    if abs(q) < 0.2e-15 or t_a - T < pre:
+        return {}  # no pulse reached vx, or the idle window overlaps the preset
+    c12 = C12_NOM * cscale(rc)
     return {"lf_leak_pct": 100 * abs(dv1 - dv0) / (abs(q) / c12), "lf_leak_q_fc": q * 1e15}
+
+
+Q_CODES = (0, 9, 15)                     # codes of the charge-against-width run (L2)
+Q_WIDTHS = (3.5e-9, 2.0e-9, 0.5e-9)   # pulse widths, longest first as in pull-in
+Q_START = 0.25e-9                        # pulse start after the start of its 4 ns cycle
+
+
+def q_width(icp):
+    """Charge of UP-only and DN-only pulses against width (design review L2).
+
+    One pump per code of Q_CODES, each with its own bias (or stand-in) and vx held at vdd/2
+    through an ammeter. Cycle 0 is idle (the baseline); then one UP-only pulse a cycle for
+    each width of Q_WIDTHS, longest first, back to back as in pull-in (the off current of DN
+    flows into the dump node for most of each cycle), then the same DN-only. Q is the charge
+    into vx over the pulse's cycle less the idle cycle's. icp: {code: DC current in A} (UP
+    at vx = vdd/2, from pump_dc). Returns (figures, the q_width dict for the loop model)."""
+    v = sr.vdd()
+    e = 20e-12
+    n_w = len(Q_WIDTHS)
+    t0s = [0.5e-9 + k * T for k in range(1 + 2 * n_w)]
+    tend = t0s[-1] + T
+    up, dn = [(0, 0)], [(0, 0)]
+    for k, w in enumerate(Q_WIDTHS * 2):
+        a = t0s[1 + k] + Q_START
+        pts = [(a - e / 2, 0), (a + e / 2, v), (a + w - e / 2, v), (a + w + e / 2, 0)]
+        (up if k < n_w else dn).extend(pts)
+    body = "Vdd vdd 0 {v}\nVen en 0 {v}\n".format(v=v)
+    body += pwl("Vup", "up", "0", up) + pwl("Vupb", "upb", "0", [(x, v - y) for x, y in up])
+    body += pwl("Vdn", "dn", "0", dn) + pwl("Vdnb", "dnb", "0", [(x, v - y) for x, y in dn])
+    for nd in ("up", "upb", "dn", "dnb"):
+        body += "Cw_%s %s 0 {1f*wire}\n" % (nd, nd)
+    vec = []
+    for code in Q_CODES:
+        tag = "q%d" % code
+        s_, n = supplies(tag)
+        body += s_ + ibgm_load(tag, n)
+        bits = code_bits(code)
+        cb = []
+        for i in range(4):
+            body += "Vc%d%s c%d%s 0 %g\n" % (i, tag, i, tag, v * bits[i])
+            cb.append("c%d%s" % (i, tag))
+        body += "X%s vdd 0 up upb dn dnb %s en %s %s vx%s cp\n" % (tag, " ".join(cb), n["ibcp"],
+                                                                 n["vref"], tag)
+        body += "Vq%s vx%s 0 {vdd/2}\nCw_vx%s vx%s 0 {1f*wire}\n" % (tag, tag, tag, tag)
+        vec.append("i(Vq%s)" % tag)
+    body += ".tran 2p %g 0 %g\n" % (tend, Q_TMAX)
+    _, d = run_tran("cp_qwidth", body, stop=tend, vectors=vec)
+    t = d["time"]
+
+    def charge(i, a):
+        sel = (t >= a) & (t <= a + T)
+        return float(np.trapezoid(i[sel], t[sel]))
+
+    wd = dict(width=[], code=[], q_up=[], q_dn=[])
+    errs = []
+    for code, name in zip(Q_CODES, vec):
+        i = d[name] if name in d else d[name.lower()]
+        base = charge(i, t0s[0])
+        for k, w in enumerate(Q_WIDTHS):
+            qu = charge(i, t0s[1 + k]) - base             # UP leaves the pump into vx
+            qd = -(charge(i, t0s[1 + n_w + k]) - base)     # DN draws out of vx
+            wd["width"].append(w)
+            wd["code"].append(code)
+            wd["q_up"].append(qu)
+            wd["q_dn"].append(qd)
+            if code in icp:
+                errs += [abs(qu / (icp[code] * w) - 1), abs(qd / (icp[code] * w) - 1)]
+    figs = {}
+    if len(errs) == 2 * len(Q_CODES) * n_w:
+        figs["cp_q_err_pct"] = 100 * max(errs)
+    return figs, wd
 
 
 def run_all():
     figs = {}
     figs.update(pump_dc())
-    figs.update(lf_leak())
+    icp = {k: figs["icp_ua_c%d" % k] * 1e-6 for k in Q_CODES if "icp_ua_c%d" % k in figs}
+    qf, wd = q_width(icp)
+    figs.update(qf)
+    figs["q_width"] = wd
+    tm = pump_timing()
+    figs.update(lf_leak(tm=tm))
+    # R and C apart inside their +-20 % (design review L3): the leak again at each point
+    rc_leak = [lf_leak(rc=rc, tm=tm).get("lf_leak_pct") for rc in RC_APART]
+    if None not in rc_leak:
+        figs["lf_leak_pct_rc"] = max(rc_leak)
     figs.update(lf_transfer())
+    figs.update(lf_transfer_amp(icp=figs.get("icp_ua_c10", 0) * 1e-6 or None))
     return figs
 
 
@@ -360,7 +595,9 @@ if __name__ == "__main__":
               if os.path.exists(os.path.join(sr.ROOT, "spice", x + ".spice"))]
     if "--ideal" in sys.argv:   # design runs without other engineers' leaves
         leaves = ["cp", "dtlf"]
-    sr.corner_env(corner, "/tmp/run_cp/" + corner, leaves=leaves)
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    folder = args[1] if len(args) > 1 else "/tmp/run_cp/" + corner
+    sr.corner_env(corner, folder, leaves=leaves)
     c0 = os.times()
     try:
         figs = run_all()
@@ -370,7 +607,8 @@ if __name__ == "__main__":
     for s in notes:
         print("# " + s)
     for k, val in figs.items():
-        print("%s = %.6g" % (k, val))
+        if isinstance(val, (int, float)):
+            print("%s = %.6g" % (k, val))
     c1 = os.times()
     print("# cpu = %.1f s (ngspice children %.1f s)" % (c1.children_user + c1.children_system + c1.user
                                                         + c1.system - c0.user - c0.system

@@ -2,17 +2,29 @@
 generator (nonovl), each loaded by its next stage, at the corner the environment names
 (sr.vdd(), rscale, cscale, wire). Ideal 250 MHz ref and fb sources with 20 ps edges.
 
-Four transient runs:
+    python3 bench/blk_pfd.py [CORNER [RUN_FOLDER]]   (default tt, /tmp/run_pfd/CORNER)
+
+Transient runs:
   pfd_nonovl  nonovl alone, one reference cycle after the supplies are up: widths of phr and
               phs, their least non-overlap, the start of phr after ref, the skew of the
               complements, nonovl's power.
-  pfd_delay   pfd + lockwin up to the first ref edge after the delay's RC has settled:
-              ref -> refd.
+  pfd_nonovl_stuck  nonovl alone, ref high for half a cycle and then held low for 10 ns
+              (design review DR15): nonovl_sw_ps, the width of the SW phase (it must end
+              near 1.5 ns), and nonovl_sw_end_ps, its end after ref falls; unprinted unless
+              phs rose once, swung rail to rail and stayed low to the end.
+  pfd_delay   pfd + lockwin up to the first ref edge after the delay's timing node has
+              settled: ref -> refd.
   pfd_gain    pfd + lockwin + the pump leaf as load, fb placed from the measured delay at
               errors 0, +20, -20, +100, -100 ps, one reference cycle each (each PFD cycle
               starts from reset): UP and DN widths at zero error, complement skew, pfd and
               lockwin power at zero error, and the gain at each error.
   pfd_lock    pfd + lockwin, errors +-150, +-400, +-1000 ps: the six lockwin cases.
+  pfd_delay_rXXcYY, pfd_lock_rXXcYY  the same two runs with R and C apart inside their
+              +-20 % (design review L3): rscale 1.2 with cscale 0.8 and 0.8 with 1.2 at the
+              corner's process, supply and temperature (.param lines after the header's
+              include). pfd_delay_rc_min_ps, pfd_delay_rc_max_ps: the reference delay at the
+              two points; lockwin_ok_rc: the least of lockwin_ok over them;
+              lockwin_window_rc_min_ps, lockwin_window_rc_max_ps: the window there.
 
 Loads: pfd's up, upb, dn, dnb drive the pump leaf spice/cp.spice in pfd_gain when it exists
 (code 9, en = 1, 10 uA into ibcp, vref and vx held at vdd/2); pfd_delay and pfd_lock, and
@@ -28,6 +40,9 @@ zero width (a dead zone shows as a gain below 1). pfd_gain_p20 etc. are the chan
 UP-minus-DN width from the zero-error cycle over the change of the measured error (fb minus
 refd at vdd/2); pfd_offset_ps is the net width at zero error, and pfd_gain the one of the four
 furthest from 1. Edge-based widths (pfd_reset_ps) need one full-swing pulse, or are left out.
+
+Window: lockwin_window_ps is the error at which the pulse's fall meets the sample clock's
+rise in the +-400 ps cycles (the latch's setup not included), the lesser of the two sides.
 """
 import os
 import re
@@ -46,6 +61,10 @@ FB_HIGH = 1e-9        # fb pulse width (the divider's output is a short pulse; o
 GAIN_CASES = [0, 20, -20, 100, -100]               # ps, fb minus refd
 LOCK_CASES = [150, -150, 400, -400, 1000, -1000]
 READ = 1.6e-9         # lockwin flags are read this long after refd rises
+STUCK = 10e-9         # the reference held low this long in the nonovl time-out run (DR15)
+# R and C apart inside their +-20 % (design review L3), at the corner's process, supply and
+# temperature: (rscale, cscale)
+RC_APART = ((1.2, 0.8), (0.8, 1.2))
 # Started from zero (uic), as the loop deck is, with the supplies ramped over RAMP: the DC
 # operating point of these models is singular at internal nodes of devices that are off (the
 # MOS capacitors among them). 5 ps maximum step: with 7 to 20 ps the Newton iteration of these
@@ -121,11 +140,22 @@ def _avg_power(t, i, a, b):
     return -sr.vdd() * np.trapezoid(i[sel], t[sel]) / (t[sel][-1] - t[sel][0])
 
 
-def run_delay(out):
-    """ref -> refd on the first rising edge after the delay's RC has settled."""
+def _rc_head(rc):
+    """Deck lines that move R and C apart from the corner's header (they follow its include)."""
+    return "" if rc is None else ".param rscale=%g\n.param cscale=%g" % rc
+
+
+def _rc_tag(rc):
+    return "" if rc is None else "_r%02.0fc%02.0f" % (10 * rc[0], 10 * rc[1])
+
+
+def run_delay(out, rc=None):
+    """ref -> refd on the first rising edge after the delay's timing node has settled.
+    rc: (rscale, cscale) in place of the corner's, or None."""
     stop = T0_PFD + 0.8e-9
     body = _deck(T0_PFD, [T0_PFD + 0.33e-9], False) + TRAN % stop
-    _, d = sr.run("pfd_delay", body, stop=stop, vectors=["v(ref)", "v(refd)"])
+    _, d = sr.run("pfd_delay" + _rc_tag(rc), body, stop=stop, vectors=["v(ref)", "v(refd)"],
+                  extra_head=_rc_head(rc))
     t, vd = d["time"], sr.vdd()
     sel = t > T0_PFD - 0.5e-9
     r = sr.crossings(t[sel], d["v(ref)"][sel], vd / 2, True)
@@ -135,14 +165,14 @@ def run_delay(out):
     return out.get("pfd_delay_ps")
 
 
-def _cycles(cases, delay_ps, name, pump_real, vectors, tail):
+def _cycles(cases, delay_ps, name, pump_real, vectors, tail, rc=None):
     """One reference cycle per case, fb at refd + case, the run ending tail after the last
-    edge of refd; returns (data, per-cycle list)."""
+    edge of refd; returns (data, per-cycle list). rc: (rscale, cscale) or None."""
     n = len(cases)
     stop = T0_PFD + (n - 1) * T_REF + delay_ps * 1e-12 + tail
     fb = [T0_PFD + k * T_REF + (delay_ps + e) * 1e-12 for k, e in enumerate(cases)]
     body = _deck(T0_PFD, fb, pump_real) + TRAN % stop
-    _, d = sr.run(name, body, stop=stop, vectors=vectors)
+    _, d = sr.run(name + _rc_tag(rc), body, stop=stop, vectors=vectors, extra_head=_rc_head(rc))
     t, vd = d["time"], sr.vdd()
     res = []
     for k in range(n):
@@ -210,11 +240,11 @@ def run_gain(out, delay_ps):
         out["pfd_gain"] = max(gains.values(), key=lambda g: abs(g - 1))
 
 
-def run_lock(out, delay_ps):
+def run_lock(out, delay_ps, rc=None):
     """The six lockwin cases; flags read READ after refd (after both samples of the case,
-    before the first sample of the next)."""
+    before the first sample of the next). rc: (rscale, cscale) or None."""
     vec = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(early)", "v(late)", "v(xlw.lk)", "v(xlw.ek)"]
-    d, res = _cycles(LOCK_CASES, delay_ps, "pfd_lock", False, vec, READ + 0.1e-9)
+    d, res = _cycles(LOCK_CASES, delay_ps, "pfd_lock", False, vec, READ + 0.1e-9, rc)
     t, vd = d["time"], sr.vdd()
     # window: the error at which the pulse's fall meets the sample clock's rise (latch setup
     # not included), from the +-400 ps cycles: sample delay less the delay from the later
@@ -249,13 +279,11 @@ def run_lock(out, delay_ps):
         out["lockwin_ok"] = ok
 
 
-def run_nonovl(out):
-    """phr, phs widths and non-overlap, complement skew and power over one full cycle from the
-    first rising edge of ref (the supplies are up 0.8 ns before it)."""
-    stop = T0 + T_REF + 0.4e-9
-    body = """
+def _nonovl_deck(ref_src):
+    """nonovl alone with its stand-in loads; ref_src: the reference source's waveform."""
+    return """
 Vdd_no vddn 0 PWL(0 0 %(ramp)g {vdd})
-Vref ref 0 PULSE(0 {vdd} %(t0)g %(e)g %(e)g %(w)g %(T)g)
+Vref ref 0 %(src)s
 Xno vddn 0 ref phr phrb phs phsb nonovl
 * next stage: dtlf's transmission gates and gm's window, stand-in 3 fF each
 Cl_phr phr 0 3f
@@ -268,7 +296,43 @@ Cw_phrb phrb 0 {1f*wire}
 Cw_phs phs 0 {1f*wire}
 Cw_phsb phsb 0 {1f*wire}
 .option method=trap
-""" % dict(ramp=RAMP, t0=T0 - EDGE / 2, e=EDGE, w=T_REF / 2 - EDGE, T=T_REF) + TRAN % stop
+""" % dict(ramp=RAMP, src=ref_src)
+
+
+def run_nonovl_stuck(out):
+    """The SW phase with the reference stuck low (design review DR15): ref rises at T0, falls
+    T_REF/2 later and stays low for STUCK. nonovl_sw_ps is the width of phs (rise to fall at
+    vdd/2), nonovl_sw_end_ps its end after ref falls; both only if phs rose once, swung rail
+    to rail and stayed low to the end of the run."""
+    tf = T0 + T_REF / 2
+    stop = tf + STUCK
+    src = "PWL(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (T0 - EDGE / 2, T0 + EDGE / 2,
+                                                     tf - EDGE / 2, tf + EDGE / 2)
+    _, d = sr.run("pfd_nonovl_stuck", _nonovl_deck(src) + TRAN % stop, stop=stop,
+                  vectors=["v(ref)", "v(phs)"])
+    t, vd = d["time"], sr.vdd()
+    sel = t >= T0 - 0.2e-9
+    tt, v = t[sel], d["v(phs)"][sel]
+    f_ref = sr.crossings(tt, d["v(ref)"][sel], vd / 2, False)
+    up = sr.crossings(tt, v, vd / 2, True)
+    dn = sr.crossings(tt, v, vd / 2, False)
+    if len(f_ref) != 1:
+        return
+    up, dn = up[up > f_ref[0]], dn[dn > f_ref[0]]
+    if len(up) != 1 or len(dn) != 1 or dn[0] < up[0]:
+        return                      # no SW phase, one that never ended, or more than one
+    if len(sr.full_swing_cycles(tt, v)) != 1 or v[-1] > 0.2 * vd:
+        return
+    out["nonovl_sw_ps"] = (dn[0] - up[0]) * 1e12
+    out["nonovl_sw_end_ps"] = (dn[0] - f_ref[0]) * 1e12
+
+
+def run_nonovl(out):
+    """phr, phs widths and non-overlap, complement skew and power over one full cycle from the
+    first rising edge of ref (the supplies are up 0.8 ns before it)."""
+    stop = T0 + T_REF + 0.4e-9
+    body = _nonovl_deck("PULSE(0 {vdd} %g %g %g %g %g)" % (T0 - EDGE / 2, EDGE, EDGE,
+                                                         T_REF / 2 - EDGE, T_REF)) + TRAN % stop
     vec = ["v(ref)", "v(phr)", "v(phrb)", "v(phs)", "v(phsb)", "i(Vdd_no)"]
     _, d = sr.run("pfd_nonovl", body, stop=stop, vectors=vec)
     t, vd = d["time"], sr.vdd()
@@ -320,15 +384,35 @@ Cw_phsb phsb 0 {1f*wire}
 def measure():
     out = {}
     run_nonovl(out)
+    run_nonovl_stuck(out)
     delay = run_delay(out)
     if delay is not None:
         run_gain(out, delay)
         run_lock(out, delay)
+    # R and C apart (design review L3): the delay, the six lock cases and the window again
+    apart = []
+    for rc in RC_APART:
+        r = {}
+        dl = run_delay(r, rc)
+        if dl is not None:
+            run_lock(r, dl, rc)
+        apart.append(r)
+    delays = [r["pfd_delay_ps"] for r in apart if "pfd_delay_ps" in r]
+    if len(delays) == len(RC_APART):
+        out["pfd_delay_rc_min_ps"] = min(delays)
+        out["pfd_delay_rc_max_ps"] = max(delays)
+    oks = [r["lockwin_ok"] for r in apart if "lockwin_ok" in r]
+    if len(oks) == len(RC_APART):
+        out["lockwin_ok_rc"] = min(oks)
+    wins = [r["lockwin_window_ps"] for r in apart if "lockwin_window_ps" in r]
+    if len(wins) == len(RC_APART):
+        out["lockwin_window_rc_min_ps"] = min(wins)
+        out["lockwin_window_rc_max_ps"] = max(wins)
     return out
 
 
-def main(corner):
-    sr.corner_env(corner, "/tmp/run_pfd/" + corner, leaves=leaves())
+def main(corner, folder=None):
+    sr.corner_env(corner, folder or "/tmp/run_pfd/" + corner, leaves=leaves())
     out = measure()
     _, load = _pump_load()
     print("# pfd outputs loaded by the %s in pfd_gain (1 fF stand-ins in pfd_delay, pfd_lock);"
@@ -336,8 +420,10 @@ def main(corner):
     for k in ("pfd_delay_ps", "pfd_reset_ps", "pfd_reset_up_ps", "pfd_reset_dn_ps",
               "pfd_offset_ps", "pfd_gain", "pfd_gain_p20", "pfd_gain_m20", "pfd_gain_p100",
               "pfd_gain_m100", "pfd_skew_ps", "lockwin_ok", "lockwin_window_ps",
-              "nonovl_gap_ps", "nonovl_delay_ps", "phr_ns", "phs_ns", "nonovl_skew_ps",
-              "pfd_uw", "lockwin_uw", "nonovl_uw"):
+              "pfd_delay_rc_min_ps", "pfd_delay_rc_max_ps", "lockwin_ok_rc",
+              "lockwin_window_rc_min_ps", "lockwin_window_rc_max_ps",
+              "nonovl_gap_ps", "nonovl_delay_ps", "phr_ns", "phs_ns", "nonovl_sw_ps",
+              "nonovl_sw_end_ps", "nonovl_skew_ps", "pfd_uw", "lockwin_uw", "nonovl_uw"):
         if k in out:
             v = out[k]
             print("%s = %s" % (k, v if isinstance(v, int) else "%.4g" % v))
@@ -347,4 +433,5 @@ def main(corner):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    # python3 bench/blk_pfd.py [CORNER [RUN_FOLDER]]
+    main(sys.argv[1] if len(sys.argv) > 1 else "tt", sys.argv[2] if len(sys.argv) > 2 else None)

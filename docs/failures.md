@@ -34,6 +34,38 @@ within each leaf.
 - The DC code sweep took 18 s. Cause: abrupt bit changes forced a gmin-stepping solve at every
   code. Fix: bits that ramp smoothly between codes, exact at the integer codes (9 s).
 
+- The pump's charge for one-sided pulses departed up to 3.0 % from Icp x width (design review
+  L2; UP-only and DN-only pulses of 0.5 to 3.5 ns at codes 0, 9 and 15, back to back, vx held:
+  2.6 / 3.0 / 2.5 % at tt / ss / ff). Cause: the dump buffer gives +-2 uA, so during a
+  one-sided pulse the other branch's off current pulled dmp to a rail (0.0 to 0.7 V at code
+  15), and when that branch next switched to vx its drain node shared the offset with vx
+  (with dmp an ideal copy of vref the error was 0.36 %). Fix: copies of the UP and DN sources
+  switched into dmp while UP or DN pulses, so dmp sees UP - DN at every state (within 8 mV at
+  tt, code 15); 0.38 / 0.70 / 0.40 % (widths 0.5, 2 and 3.5 ns), no idle power.
+- The first dump balance still let dmp fall to 0.09 V. Cause: the copies' switches were on
+  the source side, and their drop took most of the copy's 0.1 V of overdrive. Fix: the switch
+  on the drain side, as in the main branches.
+- With the copies' gates on pg and ng, DN's charge rose 1.5 to 3 %. Cause: a copy's drain
+  swings about vdd/2 as it switches and kicked ng by 2 mV through its gate-drain
+  capacitance. Fix: the copies' gates through 250 kohm and 400 fF (100 ns) from pg and ng.
+- The pump bench stopped at ff at its first transient (lf_timing), and the charge run needed
+  the last rung of the retry ladder. Cause: under reltol 1e-4 the operating point of every
+  deck with the bias leaf fails at ff (-40 C, trouble at bias's pdb), and a blank line before
+  ngspice's "Error:" line hid the message, so the ladder was not even tried. Fix: the pump
+  decks at the default reltol 1e-3 (figures within 0.1 % of those at 1e-4 at tt, at half the
+  CPU), the ladder's levels as .nodeset, and spicerun's error pattern no longer runs over a
+  blank line.
+- The filter's k1 read at ff gave T_REF = 1.27 ns, against the 2 ns REF phase (design review
+  DR12). Cause: the reading's one pulse steps vprop by 99 mV at ff, where gm's class-A outputs
+  compress (Gm,NEG averages 0.65 of its small-signal value over the decay); at 10 mV the
+  reading gives 1.99 ns. Fix: the bench also reads k1 and a at steps of 10 and 40 mV
+  (lf_k1_10mv and the rest), for R_eff.
+- The up/down match at ss reads 0.13 % (at vx = vdd/2 + 0.1 V, code 10), against 0.09 %
+  before the dump balance. Cause: the DC match deck had held dmp at a rail, where the off UP
+  switch leaked 46 nA of UP's dump current into vx at 125 C and hid a 0.05 % offset of the
+  replica loop; dmp now sits at vref, as in the loop. Not fixed: 0.13 % of the pump current
+  over the 40 ps reset pulse is about 0.05 ps of phase.
+
 ## pfd, lockwin and nonovl
 
 - The operating point was singular at inner nodes of the NMOS capacitors. Cause: these models
@@ -49,6 +81,23 @@ within each leaf.
 - A literal 250 ps sample in lockwin flags errors above about 165 ps. Cause: the PFD's reset
   pulse and the flop's own delay add to the sample time. Fix: lockwin samples about 340 ps
   after each edge, which puts the error threshold at 245 to 273 ps over the corners.
+
+- The lock window fell to 150 ps and flagged the 150 ps case (lockwin_ok 4) at ss with R
+  0.8 and C 1.2, and the PFD's reference delay spread from 240 to 440 ps with R and C apart
+  at the three corners (design review L3; bench/blk_pfd.py's R-and-C-apart runs on the
+  leaves of commit b35dae4). Cause: both delays were 100 kohm against MOS capacitance, which
+  does not follow cscale. Fix: MOS devices only: a 1-fin NMOS discharges a 100 nm long NMOS
+  capacitor from vdd and a 3 : 1 detector fires early on the ramp. The capacitor's inversion
+  charge shrinks where the driver weakens (ss, hot), so the PFD's delay holds 305 to 325 ps
+  and the window 233 to 278 ps over ss, tt, ff at 0.665 and 0.735 V and -40 and 125 C, and
+  R and C no longer enter. A plain inverter chain spreads 1.8 : 1 over the same points, more
+  than the 190 to 330 ps the window may span; a 20 nm capacitor 1.3 : 1.
+- With the reference stuck low the SW phase stayed on, joining vprop to vx (design review
+  DR15). Cause: phs was simply the low half of ref. Fix: a time-out of the same MOS-only cell
+  (300 nm driver) ends phs 1.40 to 1.58 ns after it starts, over the same points.
+- The pfd_gain run at ff stopped on "timestep too small" at the new timing node xpfd.rc at a
+  5 ps step; it ran at the retry ladder's next rung (4 ps). A standalone PFD at ff ran at
+  steps of 3.5 to 7 ps with four fb phases without a stop, so it was left to the ladder.
 
 ## vco and quad
 
