@@ -73,7 +73,10 @@ RC_APART = ((1.2, 0.8), (0.8, 1.2))   # (rscale, cscale) apart inside +-20 % (de
 # under 1e-3 equal those under 1e-4 within 0.1 % (lf_k1 0.2882 against 0.2883, lf_q_ratio
 # 0.9933 against 0.9932) at about half the CPU. A convergence stop is then retried by sr.run
 # down its fixed ladder of smaller steps and the gear integration (design review L5).
-TRAN_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e14\n"
+TRAN_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e14 itl1=1000\n"
+# DC decks: 1,000 operating-point iterations (default 100); with 100 the match sweep stopped
+# at ss, 0.665 V, -40 C (trouble at bias's pdb) on the leaves of this branch and of b35dae4
+DC_OPTIONS = ".option itl1=1000\n"
 Q_TMAX = 20e-12    # largest step of the charge-against-width run (pump and bias only)
 notes = []
 
@@ -183,7 +186,7 @@ def pump_dc():
     v = sr.vdd()
     figs = {}
     s1, n1 = supplies("u")
-    body = "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\n".format(v=v) + code_sweep_bits()
+    body = DC_OPTIONS + "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\n".format(v=v) + code_sweep_bits()
     body += s1 + ibgm_load("u", n1)
     body += "Xu vdd 0 hi lo lo hi c0 c1 c2 c3 hi {ib} {vr} vxu cp\n".format(ib=n1["ibcp"], vr=n1["vref"])
     body += "Vmu vxu 0 {h}\n.dc Vcd 0 15 0.1\n".format(h=v / 2)
@@ -199,7 +202,7 @@ def pump_dc():
         s1, n1 = supplies("u")
         s2, n2 = supplies("d")
         s3, n3 = supplies("p")
-        b = "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\nVddp vddp 0 {v}\n".format(v=v)
+        b = DC_OPTIONS + "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\nVddp vddp 0 {v}\n".format(v=v)
         b += "".join("Vc%d c%d 0 %g\nVp%d cp%d 0 %g\n" % (i, i, v * ((k >> i) & 1), i, i, v * ((kp >> i) & 1))
                      for i in range(4))
         b += s1 + s2 + s3 + ibgm_load("u", n1) + ibgm_load("d", n2) + ibgm_load("p", n3)
@@ -236,6 +239,11 @@ def phases(t0_list, tend, pre_fall=None):
     txt = "Vref_clk ref 0 PWL(%s)\n" % " ".join("%.4g %.4g" % p for p in pts_ref)
     if have("nonovl"):
         txt += "Xnov vdd 0 ref phr phrb phs phsb nonovl\n"
+        # the phases at t = 0 as the operating point's first guess (ref low: both phases off,
+        # the SW phase timed out; ref high: REF on): without it the operating point failed at
+        # ss, 0.665 V, -40 C (trouble at nonovl's refb)
+        on = pre_fall is not None
+        txt += ".nodeset v(phr)=%g v(phrb)=%g v(phs)=0 v(phsb)=%g\n" % (v * on, v * (not on), v)
     else:
         note("phases are ideal: REF from 30 ps after ref rises, SW from 30 ps after it falls for"
              " 1.5 ns, 10 ps edges (no nonovl leaf)")
