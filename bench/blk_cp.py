@@ -52,6 +52,7 @@ as the REF phase starts. Each of these is reported in the figure names' comment 
 starting with '#').
 """
 import os
+import re
 import sys
 import time
 
@@ -87,13 +88,94 @@ def have(leaf):
     return (".subckt %s " % leaf) in txt
 
 
-def run_tran(name, body, stop, vectors, rc=None):
-    """sr.run of a transient deck under TRAN_OPTIONS; a convergence stop is retried by sr.run
-    down its fixed ladder (design review L5). rc: (rscale, cscale) that replace the corner's
-    after the header's include (R and C apart, design review L3), or None."""
+# The operating point of the filter decks (the bias leaf at -40 C above all) converged or
+# not with the first guesses given, in no order that held from one point of the rating to
+# the next: with the phases' levels as .nodeset it failed at ff (trouble at bias's pdb),
+# without them at ss, 0.665 V, -40 C (trouble at nonovl's refb), and each failure walked the
+# whole retry ladder (about 13 s a rung at ff). So the bias, pump and gm nets get their
+# first guess from an operating point of those leaves alone (clocks still, pump idle,
+# filter in preset: analog_guess), solved once per R and C of this run, as bench/loop.py
+# starts the loop; a deck whose operating point still fails is run again without the
+# phases' guesses, then without any .nodeset, in that order.
+_OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
+_HINTS = (lambda b: b,
+          lambda b: re.sub(r"^\.nodeset v\(phr\).*$", "", b, flags=re.M),
+          lambda b: re.sub(r"^\.nodeset .*$", "", b, flags=re.M))
+_guess = {}
+
+
+def analog_guess(rc=None, code=10):
+    """.nodeset lines for the bias, pump and gm nets of the filter decks (instances Xb, Xcp,
+    Xgm), from the operating point of those leaves alone with dtlf in preset, the phases
+    held off and the pump idle, at this run's corner and R and C. "" if that fails too."""
+    return _analog_op(rc, code)[0]
+
+
+def analog_ic(rc=None, code=10):
+    """.ic lines for a uic run of the filter decks: every net of analog_guess's operating
+    point but those the clocked leaves and the pulse sources drive, and vdd itself (with uic
+    a capacitor to vdd would otherwise start charged to -vdd, bench/loop.py). "" if that
+    operating point failed."""
+    vals = _analog_op(rc, code)[1]
+    if not vals:
+        return ""
+    skip = {"phr", "phrb", "phs", "phsb", "up", "upb", "dn", "dnb", "preset", "ref", "fb",
+            "rstb", "refd"}
+    items = ["v(%s)=%.6g" % (k, x) for k, x in sorted(vals.items()) if k not in skip]
+    return "".join(".ic %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def _analog_op(rc, code):
+    """(nodeset text, {net: volts}) of the analog leaves' operating point, solved once per
+    R and C of this run."""
+    if rc in _guess:
+        return _guess[rc]
+    v = sr.vdd()
+    s, n = supplies("")
+    body = s + "Vphr phr 0 0\nVphrb phrb 0 {v}\nVphs phs 0 0\nVphsb phsb 0 {v}\n".format(v=v)
+    extra = "Vup up 0 0\nVupb upb 0 {v}\nVdn dn 0 0\nVdnb dnb 0 {v}\nVpre preset 0 {v}\n".format(v=v)
+    body += loop_filter_deck(n, code, extra) + ".op\n"
     head = "" if rc is None else ".param rscale=%g\n.param cscale=%g" % rc
-    return sr.run(name + rc_tag(rc), TRAN_OPTIONS + body, stop=stop, vectors=vectors,
-                  family="cp", extra_head=head)
+    txt, vals = "", {}
+    try:
+        meas, _ = sr.run("lf_op" + rc_tag(rc), TRAN_OPTIONS + body, extra_head=head,
+                         extra_ctl="print all")
+        vals = {k: x for k, x in meas.items() if x is not None and abs(x) <= 1.2 * v}
+        items = ["v(%s)=%.6g" % (k, x) for k, x in sorted(vals.items())
+                 if k.startswith(("xb.", "xcp.", "xgm."))]
+        txt = "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+    except sr.SimError:
+        note("lf_op%s: no operating point of the analog leaves alone; filter decks start without"
+             " its guesses" % rc_tag(rc))
+    _guess[rc] = (txt, vals)
+    return _guess[rc]
+
+
+def run_tran(name, body, stop, vectors, rc=None, guess=False):
+    """sr.run of a transient deck under TRAN_OPTIONS; a convergence stop is retried by sr.run
+    down its fixed ladder (design review L5; the runs of one name, R and C apart included,
+    start at the rung that last worked for that name), and a failed operating point with fewer first
+    guesses (_HINTS). rc: (rscale, cscale) that replace the corner's after the header's
+    include (R and C apart, design review L3), or None. guess: the deck holds the filter's
+    analog leaves as Xb, Xcp and Xgm, which get analog_guess(rc) as first guesses."""
+    head = "" if rc is None else ".param rscale=%g\n.param cscale=%g" % rc
+    if guess:
+        body = analog_guess(rc) + body
+    err = None
+    for k, hint in enumerate(_HINTS):
+        try:
+            res = sr.run(name + rc_tag(rc), TRAN_OPTIONS + hint(body), stop=stop,
+                         vectors=vectors, family=name, extra_head=head)
+        except sr.SimError as e:
+            if not _OP_FAIL.search(str(e)):
+                raise
+            err = e
+            continue
+        if k:
+            note("%s: operating point found with first-guess set %d of %d" % (
+                name + rc_tag(rc), k + 1, len(_HINTS)))
+        return res
+    raise err
 
 
 def rc_tag(rc):
@@ -307,7 +389,8 @@ def lf_transfer(code=10):
     body = s + phases(t0s, tend) + loop_filter_deck(n, code, extra)
     body += ".tran 2p %g 0 5p\n" % tend   # 5 ps largest step: coarser stalls at ff (timestep too small)
     _, d = run_tran("lf_transfer", body, stop=tend,
-                  vectors=["v(vprop)", "v(vint)", "v(vx)", "v(%s)" % n["vref"], "i(Vq)"])
+                  vectors=["v(vprop)", "v(vint)", "v(vx)", "v(%s)" % n["vref"], "i(Vq)"],
+                  guess=True)
     t = d["time"]
     vp = d["v(vprop)"] - d["v(%s)" % n["vref"]]
     vi = d["v(vint)"]
@@ -372,7 +455,7 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
     body += ".tran 2p %g 0 5p\n" % tend   # 5 ps largest step, as lf_transfer
     vec = ["v(vprop)", "v(vint)", "v(vx)", "v(%s)" % n["vref"], "i(Vq)", "i(Vqg)", "i(Vqi)",
            "v(phr)", "v(phs)"]
-    _, d = run_tran("lf_transfer_amp", body, stop=tend, vectors=vec)
+    _, d = run_tran("lf_transfer_amp", body, stop=tend, vectors=vec, guess=True)
     if keep is not None:
         keep.update(d)
         keep["t0s"] = t0s
@@ -405,9 +488,11 @@ def pump_timing(rc=None):
     res = dict(phr_rise=30e-12 + 5e-12, phs_fall=5e-12, refd=None)
     if not have("nonovl") and not have("pfd"):
         return res
-    t0s = [0.5e-9, 0.5e-9 + T]
-    tend = 0.5e-9 + 1.5 * T
-    body = "Vdd vdd 0 {v}\n".format(v=v) + phases(t0s, tend)
+    t0s = [1.0e-9, 1.0e-9 + T]
+    tend = 1.0e-9 + 1.5 * T
+    # no analog leaf here: started from zero with the supply ramped (uic), as bench/blk_pfd.py
+    # runs these leaves; the operating point of nonovl and pfd failed at ff, 0.665 V, -40 C
+    body = "Vdd vdd 0 PWL(0 0 200p {v})\n".format(v=v) + phases(t0s, tend)
     vec = []
     if have("pfd"):
         body += "Vrstb rstb 0 0\nVfb fb 0 0\nXpfd vdd 0 ref fb rstb up upb dn dnb refd pfd\n"
@@ -415,7 +500,8 @@ def pump_timing(rc=None):
         vec.append("v(refd)")
     if have("nonovl"):
         vec += ["v(phr)", "v(phs)"]
-    body += ".tran 1p %g 0 5p\n" % tend   # 5 ps largest step, as above
+    body = re.sub(r"^\.nodeset .*$", "", body, flags=re.M)   # uic: no operating point
+    body += ".tran 1p %g 0 5p uic\n" % tend   # 5 ps largest step, as above
     _, d = run_tran("lf_timing", body, stop=tend, vectors=vec, rc=rc)
     t, tr = d["time"], t0s[1] + 5e-12
     if have("nonovl"):
@@ -439,8 +525,11 @@ def lf_leak(code=10, rc=None, tm=None):
     phase (DR6). Cycle 0 has no pulse (baseline of switch injection); cycle 1 has the pulse.
     With pfd: fb rises SPE_3SIGMA before refd (fb early, the earliest DN pulse at lock).
     Without pfd: an ideal 100 ps UP pulse starting as the REF phase starts. The window runs
-    from before SW1 opens to the end of the REF phase; ref starts high and falls at 0.3 ns,
-    so the idle cycle 0 (ref rising at 2.3 ns) follows a SW phase as cycle 1 does.
+    from before SW1 opens to the end of the REF phase; ref starts high and falls at 0.8 ns,
+    so the idle cycle 0 (ref rising at 2.8 ns) follows a SW phase as cycle 1 does. The run
+    starts (uic) from the analog leaves' operating point (analog_ic), the clocked leaves from
+    zero, settled by the first fall of ref: the operating point of the whole deck, pfd in,
+    failed at some points of the rating at -40 C, differently at each.
     rc: (rscale, cscale) apart from the corner's (design review L3). tm: pump_timing() of the
     corner, to place fb without a timing run of its own; the run's own refd and phs edges are
     then checked against it (within 15 ps and 20 ps: the timing run's refd, loaded by 1 fF
@@ -452,12 +541,15 @@ def lf_leak(code=10, rc=None, tm=None):
         tm = pump_timing(rc)
     if tm["phr_rise"] is None or (have("pfd") and tm["refd"] is None):
         return {}
-    pre = 0.3e-9
+    pre = 0.8e-9
     t0s = [pre + T / 2 + k * T for k in range(3)]
     tend = t0s[1] + T / 2 + 0.05e-9   # ends as the REF phase of the pulse ends
     s, n = supplies("")
     e = 10e-12
-    extra = pwl("Vpre", "preset", "0", [(0, v), (0.25e-9, v), (0.26e-9, 0)])
+    # preset held until 1 ns into the SW phase that precedes cycle 0, after the clocked
+    # leaves have settled from zero (a start-up pulse of the PFD moved vx by about 5 mV)
+    tpre = pre + 1.0e-9
+    extra = pwl("Vpre", "preset", "0", [(0, v), (tpre, v), (tpre + 0.01e-9, 0)])
     if have("pfd"):
         tf = t0s[1] + 5e-12 + tm["refd"] - SPE_3SIGMA
         fb = [(0, 0), (tf - e / 2, 0), (tf + e / 2, v), (tf + T / 2, v), (tf + T / 2 + e, 0)]
@@ -473,10 +565,13 @@ def lf_leak(code=10, rc=None, tm=None):
         extra += "Vdn dn 0 0\nVdnb dnb 0 {v}\n".format(v=v)
         tstart = tp - 5e-12
     body = s + phases(t0s, tend, pre) + loop_filter_deck(n, code, extra)
-    body += ".tran 1p %g 0 5p\n" % tend   # 5 ps largest step, as above
+    ic = analog_ic(rc, code)
+    if ic:
+        body = re.sub(r"^\.nodeset .*$", "", body, flags=re.M) + ic
+    body += ".tran 1p %g 0 5p%s\n" % (tend, " uic" if ic else "")   # 5 ps largest step, as above
     vec = ["v(vprop)", "i(Vq)"] + (["v(refd)"] if have("pfd") else []) + \
         (["v(phs)"] if have("nonovl") else [])
-    _, d = run_tran("lf_leak", body, stop=tend, vectors=vec, rc=rc)
+    _, d = run_tran("lf_leak", body, stop=tend, vectors=vec, rc=rc, guess=not ic)
     t, vp, iq = d["time"], d["v(vprop)"], d["i(Vq)"]
     if given:
         tr = t0s[1] + 5e-12
@@ -502,7 +597,7 @@ def lf_leak(code=10, rc=None, tm=None):
     q = float(np.trapezoid(iq[sel], t[sel]))
     sel0 = (t > t_a - T) & (t < t_end - T)
     q -= float(np.trapezoid(iq[sel0], t[sel0]))   # switching charge of the idle cycle
-    if abs(q) < 0.2e-15 or t_a - T < pre:
+    if abs(q) < 0.2e-15 or t_a - T < tpre:
         return {}  # no pulse reached vx, or the idle window overlaps the preset
     c12 = C12_NOM * cscale(rc)
     return {"lf_leak_pct": 100 * abs(dv1 - dv0) / (abs(q) / c12), "lf_leak_q_fc": q * 1e15}

@@ -131,10 +131,10 @@ Nds1p dss dnb vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up stack
 Nds2p g_ds enb dss vdd pmos_lvt l=20n nfin=3 $ series pull-up stack on enb
 Nds1n g_ds dnb vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down
 Nds2n g_ds enb vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down on enb
-Rpgc pg pgc {250k*rscale} $ the copies' gates hang on pg and ng through 100 ns filters: the kick of
-Cpgc pgc vdd {400f*cscale} $ a copy's drain (a swing of vdd/2 at each switching) stays off pg and ng
-Rngc ng ngc {250k*rscale} $ (2 mV there moved DN's charge by 2 %), and a copy's current moves
-Cngc ngc vss {400f*cscale} $ 3 % at most, which the OTA holds
+Rpgc pg pgc {250k*rscale} $ the copies' gates hang on pg and ng through 100 ns filters, so the kick
+Cpgc pgc vdd {400f*cscale} $ of a copy's drain (about vdd/2 at each switching) lands on 400 fF, not on
+Rngc ng ngc {250k*rscale} $ pg and ng (on ng directly 2 mV of kick moved DN's charge by 2 %); dmp
+Cngc ngc vss {400f*cscale} $ then holds within 8 mV at tt through 3.5 ns pulses at code 15
 Nupc xus pgc vdd vdd pmos_lvt l=40n nfin=48 $ UP copy: same size as Nup, sources DN's off current
 Nsus dmp g_us xus vdd pmos_lvt l=20n nfin=12 $ its switch into dmp, as Nspv is into vx
 Ndnc xds ngc vss vss nmos_lvt l=40n nfin=36 $ DN copy: same size as Ndn, sinks UP's off current
