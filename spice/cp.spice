@@ -131,6 +131,12 @@ Nds1p dss dnb vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up stack
 Nds2p g_ds enb dss vdd pmos_lvt l=20n nfin=3 $ series pull-up stack on enb
 Nds1n g_ds dnb vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down
 Nds2n g_ds enb vss vss nmos_lvt l=20n nfin=2 $ parallel pull-down on enb
+* dummy inputs: the two gates above load up and dnb; the same devices on upb and dn keep the
+* PFD's complements balanced (without them the PFD's complement skew rose from 1.1 to 2.0 ps)
+Nxu1p vdd upb vdd vdd pmos_lvt l=20n nfin=3 $ as Nds1p, on upb
+Nxu1n vss upb vss vss nmos_lvt l=20n nfin=2 $ as Nds1n, on upb
+Nxd1p vdd dn vdd vdd pmos_lvt l=20n nfin=2 $ as Nus1p, on dn
+Nxd1n vss dn vss vss nmos_lvt l=20n nfin=3 $ as Nus1n, on dn
 Rpgc pg pgc {250k*rscale} $ the copies' gates hang on pg and ng through 100 ns filters, so the kick
 Cpgc pgc vdd {400f*cscale} $ of a copy's drain (about vdd/2 at each switching) lands on 400 fF, not on
 Rngc ng ngc {250k*rscale} $ pg and ng (on ng directly 2 mV of kick moved DN's charge by 2 %); dmp

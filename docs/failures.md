@@ -55,6 +55,14 @@ within each leaf.
   decks at the default reltol 1e-3 (figures within 0.1 % of those at 1e-4 at tt, at half the
   CPU), the ladder's levels as .nodeset, and spicerun's error pattern no longer runs over a
   blank line.
+- Even so the operating points of the decks with the pfd leaf in, and of the bias at -40 C,
+  failed at other points of the rating (ff; ff at 0.665 V, -40 C; ss at 0.665 V, -40 C),
+  differently with each set of first guesses, and each failure walked the whole retry ladder
+  (one ff run took 650 s of CPU). Fix: the timing deck (nonovl and pfd only) starts from
+  zero with the supply ramped, as blk_pfd's decks do; the leak deck starts (uic) from the
+  operating point of the analog leaves alone, with preset held until the clocked leaves have
+  settled (a start-up pulse of the PFD had moved vx by 5 mV); the DC decks allow 1,000
+  operating-point iterations; a failed operating point is tried again with fewer guesses.
 - The filter's k1 read at ff gave T_REF = 1.27 ns, against the 2 ns REF phase (design review
   DR12). Cause: the reading's one pulse steps vprop by 99 mV at ff, where gm's class-A outputs
   compress (Gm,NEG averages 0.65 of its small-signal value over the decay); at 10 mV the
