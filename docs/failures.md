@@ -68,6 +68,9 @@ within each leaf.
   compress (Gm,NEG averages 0.65 of its small-signal value over the decay); at 10 mV the
   reading gives 1.99 ns. Fix: the bench also reads k1 and a at steps of 10 and 40 mV
   (lf_k1_10mv and the rest), for R_eff.
+- The PFD's complement skew, with the pump as its load, rose from 1.1 / 2.0 / 0.7 ps to 2.0 /
+  3.2 / 1.4 ps at tt / ss / ff. Cause: the dump balance's two gates load up and dnb only.
+  Fix: the same input devices as dummies on upb and dn (1.3 / 2.3 / 0.8 ps).
 - The up/down match at ss reads 0.13 % (at vx = vdd/2 + 0.1 V, code 10), against 0.09 %
   before the dump balance. Cause: the DC match deck had held dmp at a rail, where the off UP
   switch leaked 46 nA of UP's dump current into vx at 125 C and hid a 0.05 % offset of the
