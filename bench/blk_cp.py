@@ -75,9 +75,23 @@ RC_APART = ((1.2, 0.8), (0.8, 1.2))   # (rscale, cscale) apart inside +-20 % (de
 # 0.9933 against 0.9932) at about half the CPU. A convergence stop is then retried by sr.run
 # down its fixed ladder of smaller steps and the gear integration (design review L5).
 TRAN_OPTIONS = ".option method=trap reltol=1e-3 chgtol=1e-16 rshunt=1e14 itl1=1000\n"
-# DC decks: 1,000 operating-point iterations (default 100); with 100 the match sweep stopped
-# at ss, 0.665 V, -40 C (trouble at bias's pdb) on the leaves of this branch and of b35dae4
-DC_OPTIONS = ".option itl1=1000\n"
+# DC decks: a sweep that stops is run again with 1,000 operating-point iterations (default
+# 100): with 100 the match sweep stopped at ss, 0.665 V, -40 C (trouble at bias's pdb) on the
+# leaves of this branch and of b35dae4; with 1,000 from the start the code sweep took three
+# times the CPU at tt.
+DC_RETRY = ".option itl1=1000\n"
+
+
+def run_dc(name, body, vectors):
+    """sr.run of a DC deck, run again with DC_RETRY if it stops (sr.run's ladder has no rung
+    for a DC deck but its option sets, which do not help here)."""
+    try:
+        return sr.run(name, body, vectors=vectors)
+    except sr.SimError as e:
+        if not sr._CONVERGENCE.search(str(e)):
+            raise
+        note("%s: run again with 1,000 operating-point iterations" % name)
+        return sr.run(name, DC_RETRY + body, vectors=vectors)
 Q_TMAX = 20e-12    # largest step of the charge-against-width run (pump and bias only)
 notes = []
 
@@ -268,11 +282,11 @@ def pump_dc():
     v = sr.vdd()
     figs = {}
     s1, n1 = supplies("u")
-    body = DC_OPTIONS + "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\n".format(v=v) + code_sweep_bits()
+    body = "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\n".format(v=v) + code_sweep_bits()
     body += s1 + ibgm_load("u", n1)
     body += "Xu vdd 0 hi lo lo hi c0 c1 c2 c3 hi {ib} {vr} vxu cp\n".format(ib=n1["ibcp"], vr=n1["vref"])
     body += "Vmu vxu 0 {h}\n.dc Vcd 0 15 0.1\n".format(h=v / 2)
-    _, d = sr.run("cp_code", body, vectors=["v(cd)", "i(Vmu)"])
+    _, d = run_dc("cp_code", body, vectors=["v(cd)", "i(Vmu)"])
     cd = d["v(cd)"]
     # UP leaves cp at vxu and enters Vmu at its + node: positive i(Vmu)
     for k in range(16):
@@ -284,7 +298,7 @@ def pump_dc():
         s1, n1 = supplies("u")
         s2, n2 = supplies("d")
         s3, n3 = supplies("p")
-        b = DC_OPTIONS + "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\nVddp vddp 0 {v}\n".format(v=v)
+        b = "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\nVddp vddp 0 {v}\n".format(v=v)
         b += "".join("Vc%d c%d 0 %g\nVp%d cp%d 0 %g\n" % (i, i, v * ((k >> i) & 1), i, i, v * ((kp >> i) & 1))
                      for i in range(4))
         b += s1 + s2 + s3 + ibgm_load("u", n1) + ibgm_load("d", n2) + ibgm_load("p", n3)
@@ -293,7 +307,7 @@ def pump_dc():
         b += "Xp vddp 0 lo hi lo hi cp0 cp1 cp2 cp3 hi {ib} {vr} vxp cp\n".format(ib=n3["ibcp"], vr=n3["vref"])
         b += "Vxs vxs 0 {h}\nVmu vxs vxu 0\nVmd vxs vxd 0\nVxp vxp 0 {h}\n".format(h=v / 2)
         b += ".dc Vxs {a} {b} 0.02\n".format(a=v / 2 - 0.1, b=v / 2 + 0.1 + 1e-6)
-        _, d = sr.run("cp_match%d" % k, b, vectors=["v(vxs)", "i(Vmu)", "i(Vmd)", "i(Vddp)"])
+        _, d = run_dc("cp_match%d" % k, b, vectors=["v(vxs)", "i(Vmu)", "i(Vmd)", "i(Vddp)"])
         x = d["v(vxs)"]
         sel = np.abs(x - v / 2) < 0.011
         if sel.any():
