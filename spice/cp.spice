@@ -36,8 +36,9 @@
 *   dmp sees UP - DN at every state and holds within 8 mV (the copies conduct only during
 *   one-sided pulses: no idle power). Their gates hang on pg and ng through 100 ns RC
 *   filters: the copies' drains swing about vdd/2 as they switch, and on ng directly that
-*   kick (2 mV) moved DN's charge by 2 %. Charge within 0.2 to 0.7 % of Icp x width for
-*   UP-only and DN-only pulses of 0.5 to 3.5 ns at codes 0, 9 and 15 at tt, ss and ff.
+*   kick (2 mV) moved DN's charge by 2 %. Charge within 0.3 / 0.8 / 0.3 % of Icp x width
+*   at tt / ss / ff (0.4 to 0.9 % at three points off the corners) for UP-only and DN-only
+*   pulses of 0.5 to 3.5 ns at codes 0, 9 and 15 (bench/blk_cp.py, cp_q_err_pct).
 * - en gates the steering logic (NAND/NOR), so en = 0 steers both currents to dmp.
 * Mirrors use L = 40 nm (output conductance is no better beyond), in weak-to-moderate
 * inversion (below 2 uA per fin) so they stay saturated with about 0.15 V of drain voltage.

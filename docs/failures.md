@@ -41,7 +41,7 @@ within each leaf.
   15), and when that branch next switched to vx its drain node shared the offset with vx
   (with dmp an ideal copy of vref the error was 0.36 %). Fix: copies of the UP and DN sources
   switched into dmp while UP or DN pulses, so dmp sees UP - DN at every state (within 8 mV at
-  tt, code 15); 0.38 / 0.70 / 0.40 % (widths 0.5, 2 and 3.5 ns), no idle power.
+  tt, code 15); 0.28 / 0.76 / 0.34 % (widths 0.5, 2 and 3.5 ns), no idle power.
 - The first dump balance still let dmp fall to 0.09 V. Cause: the copies' switches were on
   the source side, and their drop took most of the copy's 0.1 V of overdrive. Fix: the switch
   on the drain side, as in the main branches.
