@@ -140,15 +140,18 @@ def analog_ic(rc=None, code=10):
 
 
 def _analog_op(rc, code):
-    """(nodeset text, {net: volts}) of the analog leaves' operating point, solved once per
-    R and C of this run."""
+    """(nodeset text, {net: volts}) of the analog leaves' operating point (gm in hold, its
+    offset loops closed), solved once per R and C of this run."""
     if rc in _guess:
         return _guess[rc]
     v = sr.vdd()
     s, n = supplies("")
     body = s + "Vphr phr 0 0\nVphrb phrb 0 {v}\nVphs phs 0 0\nVphsb phsb 0 {v}\n".format(v=v)
     extra = "Vup up 0 0\nVupb upb 0 {v}\nVdn dn 0 0\nVdnb dnb 0 {v}\nVpre preset 0 {v}\n".format(v=v)
-    body += loop_filter_deck(n, code, extra) + ".op\n"
+    # hold = 1 for this operating point: gm's offset loops (correlated double sampling) are
+    # closed in hold, so its sampled nodes have a DC solution (spice/gm.spice)
+    body += loop_filter_deck(n, code, extra).replace("Vhold hold 0 0", "Vhold hold 0 %g" % v)
+    body += ".op\n"
     head = "" if rc is None else ".param rscale=%g\n.param cscale=%g" % rc
     txt, vals = "", {}
     try:
@@ -454,7 +457,11 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
     v = sr.vdd()
     i0 = icp if icp else 40e-6
     c12 = C12_NOM * sr.param("cscale")
-    t0s = [0.5e-9 + k * T for k in range(7)]
+    # as lf_leak: ref starts high and falls at `pre`, so REF 0 follows a SW phase (gm has
+    # sampled its offsets, spice/gm.spice); preset is held into that SW phase, after the
+    # clocked leaves have settled from zero (uic, below)
+    pre = 0.8e-9
+    t0s = [pre + T / 2 + k * T for k in range(7)]
     tend = t0s[6] + 1.3e-9
     s, n = supplies("")
     e = 10e-12
@@ -464,12 +471,18 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
         up += [(tp, 0), (tp + e, v), (tp + wp, v), (tp + wp + e, 0)]
     extra = pwl("Vup", "up", "0", up) + pwl("Vupb", "upb", "0", [(x, v - y) for x, y in up])
     extra += "Vdn dn 0 0\nVdnb dnb 0 {v}\n".format(v=v)
-    extra += pwl("Vpre", "preset", "0", [(0, v), (0.25e-9, v), (0.26e-9, 0)])
-    body = s + phases(t0s, tend) + loop_filter_deck(n, code, extra, gm_meters=True)
-    body += ".tran 2p %g 0 5p\n" % tend   # 5 ps largest step, as lf_transfer
+    tpre = pre + 1.0e-9
+    extra += pwl("Vpre", "preset", "0", [(0, v), (tpre, v), (tpre + 0.01e-9, 0)])
+    body = s + phases(t0s, tend, pre) + loop_filter_deck(n, code, extra, gm_meters=True)
+    # started (uic) from the analog leaves' operating point, gm in hold (analog_ic): the
+    # operating point of the whole deck with gm's sampled nodes is not found (hold = 0)
+    ic = analog_ic(None, code)
+    if ic:
+        body = re.sub(r"^\.nodeset .*$", "", body, flags=re.M) + ic
+    body += ".tran 2p %g 0 5p%s\n" % (tend, " uic" if ic else "")   # 5 ps largest step
     vec = ["v(vprop)", "v(vint)", "v(vx)", "v(%s)" % n["vref"], "i(Vq)", "i(Vqg)", "i(Vqi)",
            "v(phr)", "v(phs)"]
-    _, d = run_tran("lf_transfer_amp", body, stop=tend, vectors=vec, guess=True)
+    _, d = run_tran("lf_transfer_amp", body, stop=tend, vectors=vec, guess=not ic)
     if keep is not None:
         keep.update(d)
         keep["t0s"] = t0s
@@ -486,11 +499,26 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
         if abs(step) < 0.3 * amp:
             continue          # the pulse did not reach the filter: no figures for this step
         figs["lf_step_%s_mv" % tag] = step * 1e3
-        k1, _ = _fit_k1(VP, [m + 1, m + 2])
+        k1, b = _fit_k1(VP, [m + 1, m + 2])
         figs["lf_k1_" + tag] = k1
         A2 = np.vstack([VP[m:m + 3], np.ones(3)]).T
         a, _ = np.linalg.lstsq(A2, dvi[m:m + 3], rcond=None)[0]
         figs["lf_a_" + tag] = float(a)
+        if m == 0:
+            # the filter's charge transfer (second review, case 4) from the 10 mV pulse:
+            # the step of VP beyond k1 VP[0] + b over Q / ((C1 + C2) x cscale), Q the charge
+            # into vx through the ammeter over the pulse
+            tp = t0s[0] + 0.4e-9
+            sel = (t > tp - 50e-12) & (t < tp + amp * c12 / i0 + 300e-12)
+            q = float(np.trapezoid(d["i(Vq)"][sel], t[sel]))
+            if q > 0:
+                figs["lf_q_ratio"] = float((VP[1] - (k1 * VP[0] + b)) / (q / c12))
+                figs["lf_q_fc"] = q * 1e15
+    # the readings the rest of the benches take (R_eff from k1 at the loop's small-signal
+    # amplitude, design review DR12)
+    for k in ("k1", "a"):
+        if "lf_%s_10mv" % k in figs:
+            figs["lf_" + k] = figs["lf_%s_10mv" % k]
     return figs
 
 
@@ -701,7 +729,6 @@ def run_all():
     rc_leak = [lf_leak(rc=rc, tm=tm).get("lf_leak_pct") for rc in RC_APART]
     if None not in rc_leak:
         figs["lf_leak_pct_rc"] = max(rc_leak)
-    figs.update(lf_transfer())
     figs.update(lf_transfer_amp(icp=figs.get("icp_ua_c10", 0) * 1e-6 or None))
     return figs
 

@@ -63,8 +63,11 @@ LOCK_CASES = [150, -150, 400, -400, 1000, -1000]
 READ = 1.6e-9         # lockwin flags are read this long after refd rises
 STUCK = 10e-9         # the reference held low this long in the nonovl time-out run (DR15)
 # R and C apart inside their +-20 % (design review L3), at the corner's process, supply and
-# temperature: (rscale, cscale)
-RC_APART = ((1.2, 0.8), (0.8, 1.2))
+# temperature: (rscale, cscale). One point: pfd's delay and lockwin's windows now hold no
+# resistor and no capacitor of the design (MOS devices only), so rscale and cscale leave
+# their netlist unchanged; the run stays as the guard that a change bringing one back would
+# meet (both points gave the corner's own figures exactly when both were run).
+RC_APART = ((1.2, 0.8),)
 # Started from zero (uic), as the loop deck is, with the supplies ramped over RAMP: the DC
 # operating point of these models is singular at internal nodes of devices that are off (the
 # MOS capacitors among them). 5 ps maximum step: with 7 to 20 ps the Newton iteration of these

@@ -94,7 +94,8 @@ def plot(t, err_t, err, vint, vprop, path, corner, model=None):
 
 def fit_data():
     """This corner's runs that the model's fit needs (the blocks bench's, less what the loop
-    does not use: the divider, the start-up, the mismatch seeds, the pump's leak)."""
+    does not use: the divider, the start-up, the drift, the lock window's cases, the mismatch
+    seeds, the pump's leak and its charge against width)."""
     import blk_vco
     import blk_cp
     import blk_gm
@@ -108,13 +109,16 @@ def fit_data():
     if "settle4_band" in data:
         import blk_vco_dyn
         data.update(blk_vco_dyn.control_lag(int(data["settle4_band"]), data["settle4_vint"]))
-    data.update(blk_pfd.measure())
+    pfd = {}
+    blk_pfd.run_nonovl(pfd)             # the phases' widths
+    blk_pfd.run_delay(pfd)              # the PFD's reference delay
+    data.update(pfd)
     data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
     dc = blk_gm.dc_run()
     if dc.get("iv"):
         data["iv"] = dc["iv"]
     data.update(blk_cp.pump_dc())
-    data.update(blk_cp.lf_transfer())
+    data.update(blk_cp.lf_transfer_amp(icp=data.get("icp_ua_c10", 0) * 1e-6 or None))
     return data
 
 

@@ -193,8 +193,8 @@ def fit(data):
     (q_ratio,) = _need(data, "lf_q_ratio")
     c1, c2, _ = dtlf_caps()
     c12 = (c1 + c2) * cscale / q_ratio
-    phr_ns, phs_ns, pfd_ps, win_ps = _need(data, "phr_ns", "phs_ns", "pfd_delay_ps",
-                                           "lockwin_window_ps")
+    phr_ns, phs_ns, pfd_ps = _need(data, "phr_ns", "phs_ns", "pfd_delay_ps")
+    win_ps = data.get("lockwin_window_ps")     # only the logic's lock runs need it
     d = dict(vdd=vdd, cscale=cscale, corner=data.get("corner"),
              levels=dict(vlo=vdd / 2 - 0.1 * vdd / 0.7, vmid=vdd / 2, vhi=vdd / 2 + 0.1 * vdd / 0.7),
              table={str(b): {"%.4f" % v: f for v, f in sorted(r.items())} for b, r in rows.items()},
@@ -203,7 +203,8 @@ def fit(data):
              c12=c12, c1_share=c1 / (c1 + c2), k1=k1, a=a,
              phr_width=phr_ns * 1e-9, phr_delay=(data.get("nonovl_delay_ps") or 0.0) * 1e-12,
              sw_delay=(data.get("nonovl_gap_ps") or 30.0) * 1e-12,
-             sw_width=phs_ns * 1e-9, pfd_delay=pfd_ps * 1e-12, lock_window=win_ps * 1e-12,
+             sw_width=phs_ns * 1e-9, pfd_delay=pfd_ps * 1e-12,
+             lock_window=None if win_ps is None else win_ps * 1e-12,
              spe_max=(data.get("spe_max_ps") or 0.0) * 1e-12,
              vco_lag=(data.get("vco_lag_ps") or 0.0) * 1e-12)
     if data.get("lvl_vlo") is not None:

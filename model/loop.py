@@ -295,8 +295,9 @@ class Loop:
         w = self.p.lock_window
         if self.up_t is not None and self.dn_t is not None:
             err = self.dn_t - self.up_t          # fb (dn) after refd (up): late, > 0
-            self.late = err > w
-            self.early = -err > w
+            if w is not None:                    # no window fitted: no flags
+                self.late = err > w
+                self.early = -err > w
             self.errors.append((t, err))
         self.up = self.dn = False
         self.up_t = self.dn_t = None
@@ -456,10 +457,11 @@ class Loop:
                     self._pfd_reset(t)
                 events.append(t)
             # the lock window's flags while one flip-flop stays set
-            if self.up and self.up_t is not None and t - self.up_t > p.lock_window:
-                self.late = True
-            if self.dn and self.dn_t is not None and t - self.dn_t > p.lock_window:
-                self.early = True
+            if p.lock_window is not None:
+                if self.up and self.up_t is not None and t - self.up_t > p.lock_window:
+                    self.late = True
+                if self.dn and self.dn_t is not None and t - self.dn_t > p.lock_window:
+                    self.early = True
             k += 1
             if k > 10000:
                 raise RuntimeError("model tick did not advance")
