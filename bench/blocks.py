@@ -245,6 +245,13 @@ def run(emit):
     derived = {}
     if "icp_ua_c0" in cp and gm.get("gmneg_us"):
         derived["icp_reff_gm_v"] = cp["icp_ua_c0"] * 2 / gm["gmneg_us"]
+    # DR12: the two readings of R_eff: from k1 measured at a 10 mV step, and from Gm,NEG's
+    # charge per REF window, k1 = 1 - T_window Gm,NEG / C12 (C12 = 250 fF x cscale)
+    if gm.get("gmneg_us") and gm.get("ref_window_ns") and "lf_k1_10mv" in cp:
+        k1_gm = 1 - gm["ref_window_ns"] * 1e-9 * gm["gmneg_us"] * 1e-6 / (
+            250e-15 * sr.param("cscale"))
+        derived["lf_k1_gm"] = k1_gm
+        derived["reff_readings_pct"] = 100 * abs((1 - cp["lf_k1_10mv"]) / (1 - k1_gm) - 1)
     band = vco.get("settle4_band")
     if band is not None and "lf_a" in cp and vco.get("kvcop_ghz_v"):
         kvi = vco.get("kvco_b%d" % int(band))
