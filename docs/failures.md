@@ -281,3 +281,30 @@ within each leaf.
 - The first sign-off run failed row lock_transistor at ff. Cause: the closed-loop run at a
   4 ps step took over the runner's 30 min time-out on a loaded machine. Fix: 250 ns of loop
   (lock settles in about 100 ns) and a 55 min time-out for that run.
+
+## The model and the logic bench
+
+- The model's phase error jumped by a whole reference period now and then at lock. Cause: a
+  divided-clock edge and the delayed reference's edge fell within a femtosecond of each
+  other, and a tolerance of 1 fs in the event order let the reference edge be taken twice (or
+  skipped to the next phase boundary). Fix: each tick takes the delayed reference's edge
+  exactly once, and the event tolerance is 1e-18 s (model/loop.py; the slip and lock tests of
+  tests/model cover it).
+- The model stopped giving divided-clock edges after a reference stop. Cause: the ring phase
+  passed the next edge's count by rounding at a piece's end, and the edge was never taken.
+  Fix: an edge is taken whenever the phase reaches its count, whatever split the piece.
+- The blocks bench's lock runs chose the same band and code for every N. Cause: the write of
+  N came in the first cycles after reset, before ctrl's reset synchronisers had let go, and
+  was not taken. Fix: the logic harness waits four reference periods after reset before its
+  first bus write (tests/logic/harness.py).
+- The model led the transistor loop in the first cycles after a pump pulse (model_err_pct
+  72 % at tt with the first ring, against a 20 % limit). Cause: the ring's frequency follows
+  vprop with a lag (its control path), which the model took as instantaneous, and the settling
+  time was measured to zero though the transistor loop keeps a static phase error of about
+  8 ps. Fix: the VCO bench measures the lag of a vprop step (bench/blk_vco_dyn.py: 250, 418
+  and 149 ps at tt, ss and ff with the summing ring) and the model delays vprop by it; the
+  settling time is taken about each run's own final value.
+- With the reworked gm (correlated double sampling), the filter decks of the pump bench had no
+  operating point. Cause: with hold = 0 and the phases off, gm's sampled nodes have no DC
+  path. Fix: the analog leaves' operating point is solved with gm in hold (its offset loops
+  closed) and the filter decks start from it (uic).
