@@ -308,3 +308,13 @@ within each leaf.
   operating point. Cause: with hold = 0 and the phases off, gm's sampled nodes have no DC
   path. Fix: the analog leaves' operating point is solved with gm in hold (its offset loops
   closed) and the filter decks start from it (uic).
+
+## dtlf
+
+- Peaking of 1.9 dB at tt and 2.1 dB at ff (limit 2 dB, 1.5 dB at tt by the architecture's
+  budget) once the repaired ring (KVCO_P / KVCO_I = 1/5) and the sampled gm were in: the
+  filter's measured a rose to 9.1e-3 at tt (6.1e-3 before), so f_z = KVCO_I a / (2 pi T
+  KVCO_P) came to f_c / 3 (blocks at tt, ss, ff on the merged leaves, before this fix).
+  Cause: a ring with more KVCO_I per KVCO_P and a larger Gm,INT per REF phase both raise f_z
+  against f_c. Fix: C3 from 2 to 4 pF, which halves a (design review DR10: f_z at most
+  f_c / 5).
