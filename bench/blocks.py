@@ -39,6 +39,9 @@ import spicerun as sr
 
 T_REF = 4e-9
 DIV_RATIOS = (1.1,)   # the row's ratio only: the CPU budget of the bench (8 min a corner)
+# the leaf runs go in two processes side by side (the ring's, the filter's), each a worker
+# with its own run folders and one ngspice thread a run; INSKEW_WORKERS=1 runs them in turn
+WORKERS = int(os.environ.get("INSKEW_WORKERS", "2"))
 LOCK_RUN_US = 14.0     # each lock run: reset, write of N, then this long (limit 10 us)
 
 
@@ -171,20 +174,16 @@ def model_figures(data, gm, cp, emit):
     return runs
 
 
-def run(emit):
+def _ring_part():
+    """Worker 1: ring and quadrature generator, the control path's lag, the drift, the
+    divider against the ring's top."""
     import blk_vco
+    import blk_vco_dyn
+    import blk_drift
     import blk_div
-    import blk_pfd
-    import blk_cp
-    import blk_gm
-
-    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
-
-    # ring and quadrature generator
+    out = {}
     table = blk_vco.tuning()
-    for band in sorted(table):
-        for v, f in sorted(table[band].items()):
-            print("# band %d vint %.3f V: %.4f GHz" % (band, v, f))
+    out["table"] = table
     vco = blk_vco.figures(table)
     s = blk_vco.start_from_latch()
     if s is not None:
@@ -193,39 +192,80 @@ def run(emit):
     if kpch:
         # KVCO_P over the chord the trim counts, over N at this corner (design review L1)
         vco["kpch_min"], vco["kpch_max"] = min(kpch), max(kpch)
+    out["vco"] = vco
+    # the ring's control path in time, at the 4 GHz point (for the model)
+    out["lag"] = (blk_vco_dyn.control_lag(int(vco["settle4_band"]), vco["settle4_vint"])
+                  if "settle4_band" in vco else {})
+    # drift of supply and temperature after the band search (design review L4)
+    out["drift"] = blk_drift.figures()
+    # divider, against the ring's highest frequency of this corner
+    out["div"] = (blk_div.fmax_ratio(vco["fmax_ghz"] * 1e9, ratios=DIV_RATIOS)
+                  if "fmax_ghz" in vco else None)
+    out["retries"] = list(sr.retries)
+    return out
+
+
+def _filter_part():
+    """Worker 2: phase detector, lock window and phases; bias and gm; pump and filter."""
+    import blk_pfd
+    import blk_cp
+    import blk_gm
+    out = dict(pfd=blk_pfd.measure(), gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
+    out["retries"] = list(sr.retries)
+    return out
+
+
+def leaf_runs(parts):
+    """Run the parts (functions of no argument returning dicts) in WORKERS processes side by
+    side, each in its own run folders with one ngspice thread a run; one worker runs them in
+    turn in this process. A part that fails raises here."""
+    if WORKERS <= 1:
+        res = [f() for f in parts]
+    else:
+        import concurrent.futures as cf
+        import multiprocessing as mp
+        with cf.ProcessPoolExecutor(max_workers=WORKERS, mp_context=mp.get_context("fork")) as ex:
+            futs = [ex.submit(f) for f in parts]
+            res = [f.result() for f in futs]
+        for r in res:
+            sr.retries.extend(r.get("retries", []))
+    return res
+
+
+def run(emit):
+    import blk_gm
+
+    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
+    ring, filt = leaf_runs([_ring_part, _filter_part])
+
+    # ring and quadrature generator
+    table, vco = ring["table"], ring["vco"]
+    for band in sorted(table):
+        for v, f in sorted(table[band].items()):
+            print("# band %d vint %.3f V: %.4f GHz" % (band, v, f))
     emit(numeric(vco))
     plot_tuning(table)
     data["table"] = table
     data.update(numeric(vco))
-    # the ring's control path in time, at the 4 GHz point (for the model)
-    if "settle4_band" in vco:
-        import blk_vco_dyn
-        lag = blk_vco_dyn.control_lag(int(vco["settle4_band"]), vco["settle4_vint"])
-        emit(lag)
-        data.update(lag)
-
-    # drift of supply and temperature after the band search (design review L4)
-    import blk_drift
-    emit(blk_drift.figures())
-
-    # divider, against the ring's highest frequency of this corner
-    if "fmax_ghz" in vco:
-        div = blk_div.fmax_ratio(vco["fmax_ghz"] * 1e9, ratios=DIV_RATIOS)
-        for f in div.get("failures", []):
+    emit(ring["lag"])
+    data.update(ring["lag"])
+    emit(ring["drift"])
+    if ring["div"] is not None:
+        for f in ring["div"].get("failures", []):
             print("# divider: %s" % f)
-        emit(numeric(div))
+        emit(numeric(ring["div"]))
     else:
         print("# div_fmax_ratio: not measured (no ring top frequency)")
 
     # phase detector, lock window, non-overlap
-    pfd = blk_pfd.measure()
+    pfd = filt["pfd"]
     emit(numeric(pfd))
     data.update(numeric(pfd))
 
     # bias and gm; blk_gm states its static phase errors for the plan's 39 uA of pump
     # current (its spe figures, renamed here); the ones judged are rescaled below to the pump
     # current of the code the logic chose at N = 16
-    gm_all = blk_gm.measure()
+    gm_all = filt["gm_all"]
     gm = numeric(gm_all)
     plan = {k + "_plan39": gm.pop(k) for k in list(gm) if k.startswith("spe_")}
     emit(gm)
@@ -235,7 +275,7 @@ def run(emit):
         data["iv"] = gm_all["iv"]
 
     # pump and filter
-    cp_all = blk_cp.run_all()
+    cp_all = filt["cp_all"]
     cp = numeric(cp_all)
     emit(cp)
     data.update(cp)

@@ -4,11 +4,11 @@
    fitted to them (model/fit.py), and the logic run with that model from reset at N = 16
    (tests/logic/lock_runs.py): the band and pump code it chooses are the loop's, as after
    the product's own band search and trim.
-2. Two short open-loop runs of the top deck (pump off, gm windows shut) refine vint so the
-   ring starts within a few MHz of 4 GHz; a third measures the open-loop frequency the loop
-   starts from and times the first divided edge.
+2. Two short open-loop runs of the top deck (pump off, gm windows shut): the first at the
+   model's vint, the second a slope's step from it, which measures the open-loop frequency
+   the loop starts from and times the first divided edge.
 3. The closed-loop run, from that start with the reference placed 200 ps ahead of the
-   divided clock, for 250 ns (the architecture allows at most 400). Over its last 100 ns:
+   divided clock, for 200 ns (the architecture allows at most 400). Over its last 100 ns:
    frequency error, static phase error (fb against the PFD's delayed reference), reference
    spur from the output edges, supply power (quadrature generator and its loads included).
    Figures that need a lock (spur, power, phase error) are printed only when the loop held
@@ -31,8 +31,9 @@ import loop
 N = 16
 F_OUT = N * loop.FREF
 PHASE_ERR0 = 200e-12        # the starting phase error (fb late)
-STOP = 250e-9               # at most 400 ns of loop (architecture, bench time): lock settles
-                            # within about 100 ns at every corner, so 250 ns leaves a 100 ns window
+STOP = 200e-9               # at most 400 ns of loop (architecture, bench time): lock settles
+                            # within about 60 ns at every corner, so 200 ns leaves a 100 ns window
+                            # from 100 ns on
 RUN_TIMEOUT = 3300          # s, the closed-loop run (ff at a 4 ps step took over 30 min in CI)
 WINDOW = 100e-9             # figures over the last 100 ns
 LOCK_WIN = 250e-12          # lock window (design review DR5)
@@ -51,7 +52,7 @@ def run_steps(name, make_body, stop, vectors, timeout=1800):
 def open_loop(band, code, vint0, ics, name):
     """Top deck with the pump off and the gm windows shut: ring frequency at vint0 and the
     time of the first divided edge and of the first delayed reference edge."""
-    stop = 14e-9
+    stop = 11e-9       # reset is released at 5 ns; the first divided edge about 16 ring cycles later
     _, d = run_steps(name, lambda step: loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop,
                                                   ics=ics, cp_en=False, step=step, hold=True),
                      stop, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)"])
@@ -92,33 +93,51 @@ def plot(t, err_t, err, vint, vprop, path, corner, model=None):
     plt.close(fig)
 
 
-def fit_data():
-    """This corner's runs that the model's fit needs (the blocks bench's, less what the loop
-    does not use: the divider, the start-up, the drift, the lock window's cases, the mismatch
-    seeds, the pump's leak and its charge against width)."""
+def _ring_fit():
+    """The ring's runs the fit needs: its tuning, the 4 GHz figures and the control lag."""
     import blk_vco
-    import blk_cp
-    import blk_gm
-    import blk_pfd
-    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
+    import blk_vco_dyn
+    data = {}
     table = blk_vco.tuning()
     data["table"] = table
     # the 4 GHz figures only (the loop runs near 4 GHz; KVCO_P of the other bands is not needed)
     data.update({k: v for k, v in blk_vco.figures(table, loop_only=True).items()
                  if isinstance(v, (int, float))})
     if "settle4_band" in data:
-        import blk_vco_dyn
         data.update(blk_vco_dyn.control_lag(int(data["settle4_band"]), data["settle4_vint"]))
-    pfd = {}
-    blk_pfd.run_nonovl(pfd)             # the phases' widths
-    blk_pfd.run_delay(pfd)              # the PFD's reference delay
-    data.update(pfd)
+    data["retries"] = list(sr.retries)
+    return data
+
+
+def _filter_fit():
+    """The phases' widths, the PFD's delay, gm's Gm and I-V, the pump's current per code and
+    the filter's per-update transfer."""
+    import blk_cp
+    import blk_gm
+    import blk_pfd
+    data = {}
+    blk_pfd.run_nonovl(data)            # the phases' widths
+    blk_pfd.run_delay(data)             # the PFD's reference delay
     data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
     dc = blk_gm.dc_run()
     if dc.get("iv"):
         data["iv"] = dc["iv"]
     data.update(blk_cp.pump_dc())
     data.update(blk_cp.lf_transfer_amp(icp=data.get("icp_ua_c10", 0) * 1e-6 or None))
+    data["retries"] = list(sr.retries)
+    return data
+
+
+def fit_data():
+    """This corner's runs that the model's fit needs (the blocks bench's, less what the loop
+    does not use: the divider, the start-up, the drift, the lock window's cases, the mismatch
+    seeds, the pump's leak and its charge against width), in two workers side by side as
+    the blocks bench runs them (bench/blocks.py, leaf_runs)."""
+    import blocks
+    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
+    for part in blocks.leaf_runs([_ring_fit, _filter_fit]):
+        part.pop("retries", None)
+        data.update(part)
     return data
 
 
@@ -172,22 +191,15 @@ def run(emit):
               loop_kvcoi_ghz_v=kvcoi / 1e9, loop_r_eff_kohm=p.r_eff() / 1e3))
     # the ring starts from its running pattern (the VCO bench's), on the top's phase nets
     ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0)
-    # 2. open-loop refinement of vint: a step by the fitted slope, then a secant step from
-    # the two runs; a third run measures the open-loop frequency the loop starts from
+    # 2. open-loop refinement of vint: one run at the model's vint, a step by the fitted
+    # slope, and a second run there, which measures the open-loop frequency the loop starts
+    # from (its residual is the loop's to pull in) and times the first divided edge
     ol = open_loop(band, code, vint0, ics, "open0")
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
         return
-    f_a, vint_a = ol[0], vint0
-    vint0 = vint_a + (F_OUT - f_a) / kvcoi
+    vint0 += (F_OUT - ol[0]) / kvcoi
     ol = open_loop(band, code, vint0, ics, "open1")
-    if ol is None:
-        print("# the ring did not oscillate in the top deck: loop not run")
-        return
-    f_b = ol[0]
-    if f_b != f_a:
-        vint0 += (F_OUT - f_b) * (vint0 - vint_a) / (f_b - f_a)
-    ol = open_loop(band, code, vint0, ics, "open2")
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
         return
