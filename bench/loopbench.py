@@ -50,11 +50,16 @@ def run_steps(name, make_body, stop, vectors, timeout=1800):
 
 
 def open_loop(band, code, vint0, ics, name):
-    """Top deck with the pump off and the gm windows shut: ring frequency at vint0 and the
-    time of the first divided edge and of the first delayed reference edge."""
+    """Top deck with the loop opened at the pump (cp_en = 0) and the filter running as in the
+    closed loop (hold = 0: SW1 shares, gm's windows open, its sampling and input switches
+    work): ring frequency at vint0 and the time of the first divided edge and of the first
+    delayed reference edge. With hold = 1 instead (filter still) the ring ran 0.4 to 0.5 %
+    faster than it then ran in the closed loop at the same vint and vprop (a regression of
+    the closed-loop ring's frequency on vprop and vint, loop bench at tt at commit c4b907b),
+    an offset the model's start would not know."""
     stop = 11e-9       # reset is released at 5 ns; the first divided edge about 16 ring cycles later
     _, d = run_steps(name, lambda step: loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop,
-                                                  ics=ics, cp_en=False, step=step, hold=True),
+                                                  ics=ics, cp_en=False, step=step, hold=False),
                      stop, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)"])
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
