@@ -211,9 +211,18 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
             if not _CONVERGENCE.search(str(e)):
                 raise
             err = e
+            # the stopped rung's log is kept beside the run's, with ngspice's own words in it
+            folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+            if os.path.exists(os.path.join(folder, name + ".log")):
+                os.replace(os.path.join(folder, name + ".log"),
+                           os.path.join(folder, "%s.stop%d.log" % (name, k)))
             continue
         if k:
-            print("# %s: ran at rung '%s' of the retry ladder (%s)" % (name, label, err))
+            # stdout names the rung and the kept logs only: ngspice's stop message stays in
+            # those logs, so the bench's output carries no simulator error line for a run that
+            # then finished
+            print("# %s: ran at rung '%s' of the retry ladder after a convergence stop at each"
+                  " rung before it (logs %s.stop*.log in its run folder)" % (name, label, name))
             retries.append((name, label))
         _first_rung[fam] = k
         return res
