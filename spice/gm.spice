@@ -5,7 +5,7 @@
 *   inp     vprop (the filter's proportional node)
 *   inn     vref (vdd/2 from bias; gates only)
 *   phr     REF phase from nonovl (1 = the outputs reach vx and vint)
-*   phs     SW phase from nonovl (1 = the input is tied to inn and each output's null sampled)
+*   phs     SW phase from nonovl (1 = each output's null sampled, the input pair's gates tied)
 *   hold    1 = both outputs shut whatever phr is; the offset loops keep sampling
 *   ibgm    bias current sourced in by bias (5 uA at tt) into the diode NMB
 *   outneg  sinks Gm,NEG x (inp - inn) from vx: Gm,NEG = 3 Gm_pair, about 100 uS at tt
@@ -16,22 +16,31 @@
 * Gm goes as 1/R). Drain currents I1 = IB + i, I2 = IB - i on PMOS diodes after a matched
 * removal IREM from each drain, so the diodes carry IRES = IB - IREM +- i (IRES = 2 uA: linear
 * to +-50 mV within 5 % at every corner, class A to about +-75 mV at ff).
-*   outneg: sources 3 (I2 - IREM) (NONP), sinks 3 (I1 - IREM) (NONN via diode A).
+*   outneg: sources 3 (I2 - IREM) (NONP), sinks 3 (I1 - IREM) (NONN via diode A). Every
+*   mirror device of this path (NP1, NP2, NPFA, NPFB, NONP, NNA, NONN) is self-cascoded: a
+*   slvt device of the same fins on its drain, gate on the same node, so the lvt device sits
+*   at Vds = Vgs(lvt) - Vgs(slvt), about 0.1 V, in the diodes and the copies alike (their ratios
+*   hold) while on sees only the slvt drains: outneg's output conductance, which took about 3 %
+*   of each pump pulse's charge from vx over the rest of the REF phase, and its capacitance are
+*   cut (second review of the plan, case 4). The diodes' gate nodes d1, d2, fa sit where they
+*   sat before (the slvt device is above the lvt one), so the pair's headroom is unchanged.
 *   outint: sinks (3/7) (I2 - IREM) (NOIN via diode B), sources a constant (3/7) IRES (NIC).
 * outint's signal is all in its NMOS sink, so no signal-carrying device sits between vdd and
 * vint: near vint = 0.55 V with vdd = 0.665 V only the constant source NIC is squeezed, and the
 * offset loop trims it at the vint it runs at (design review L9).
 *
 * Offset (correlated double sampling, the charge-based discrete-time loop filter
-* dissertation, Section 2.5): in the SW phase and in hold (smp = phs | hold) NM1's gate is on
-* inn, so each output carries only its null current; each output node (on, oi) is joined
+* dissertation, Section 2.5): in the SW phase and in hold (smp = phs | hold) NM2's gate is on
+* inp, so each output carries only its null current; each output node (on, oi) is joined
 * to a hold capacitor (c4n, c4i) that an auxiliary transconductor compares with a twin
 * capacitor (c4nr, c4ir) sampled at the same instants from the node's working level (vref for
 * outneg, vint itself for outint). The loop settles each node at its working level with zero
 * net current; in the REF phase the capacitors hold the correction. The twin switches and
 * capacitors match the main ones, so the switch charge and leakage common to both cancel in
 * the auxiliary pair.
-*   outneg's loop: NMOS pair NAN1/NAN2 straight into on (vx sits near vref).
+*   outneg's loop: NMOS pair NAN1/NAN2 through two mirrors into diode A (fa), so the loop
+*   trims NONN and none of its own devices sits on on (their drains added output conductance
+*   and capacitance there).
 *   outint's loop: an NMOS and a PMOS OTA (vint = 0.15..0.55 V) into NIC's diode pi, so the
 *   loop trims NIC and none of its own devices sits on oi.
 * Left over: the null current over the loop gain, the main and twin switches' charge
@@ -39,12 +48,17 @@
 * own offset puts the node off its working level during sampling (design review L8).
 *
 * Windows: en = phr & !hold joins on to outneg and oi to outint (REF phase only, shut by hold,
-* design review DR2, DR5) and puts inp on NM1's gate; outside en NM1's gate is on inn, so the
+* design review DR2, DR5) and puts inn on NM2's gate; outside en NM2's gate is on inp, so the
 * output nodes, floating between the windows, carry no signal charge whatever the gaps between
-* the phases. smp = phs | hold closes the sampling switches.
+* the phases. smp = phs | hold closes the sampling switches. NM1's gate stays on inp: a gate
+* switched from inn onto vprop at each window's start took its charge from C2 alone and cut
+* vprop by about 2 % of its value each cycle (second review, case 4); NM2's gate joins vprop
+* outside the window, while C2 is shared with C1 for most of that time. The null is then
+* sampled with both gates at vprop instead of vref: the pair's common-mode response moves the
+* windowed Gm,INT by a few per cent (measured by the benches, a gain, not an offset).
 *
 * Sizes at tt: IB = 3 uA a side (tail 6 uA), IREM = 1 uA, IRES = 2 uA; outneg's loop corrects
-* up to +-8 uA, outint's sets NIC anywhere from 0 to about 6 uA.
+* up to about +-6 uA at on (+-2 uA into diode A), outint's sets NIC anywhere from 0 to about 6 uA.
 .subckt gm vdd vss inp inn phr phs hold ibgm outneg outint
 
 * ---- window logic
@@ -63,13 +77,13 @@ NO4   smpb hold vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down on hold, mi
 NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling switches
 NO6   smp smpb vss vss nmos_lvt l=20n nfin=2         $ smp = !smpb, as NO5
 
-* ---- input: NM1 sees inp only while the outputs are joined to vx and vint (en), inn otherwise:
+* ---- input: NM2 sees inn only while the outputs are joined to vx and vint (en), inp otherwise:
 *      between the windows the floating output nodes then carry no signal, however long the
-*      gap between the SW phase's end and the REF phase's start
-NGP1  g1 en inp vss nmos_lvt l=20n nfin=1            $ inp to NM1's gate in the window; minimum: it only charges a gate
-NGP2  g1 enb inp vdd pmos_lvt l=20n nfin=1           $ PMOS half of the same gate, cancels half the switch charge
-NGN1  g1 enb inn vss nmos_lvt l=20n nfin=1           $ inn to NM1's gate otherwise, as NGP1
-NGN2  g1 en inn vdd pmos_lvt l=20n nfin=1            $ PMOS half, as NGP2
+*      gap between the SW phase's end and the REF phase's start; NM1's gate is always on inp
+NGP1  g2 en inn vss nmos_lvt l=20n nfin=1            $ inn to NM2's gate in the window; minimum: it only charges a gate
+NGP2  g2 enb inn vdd pmos_lvt l=20n nfin=1           $ PMOS half of the same gate, cancels half the switch charge
+NGN1  g2 enb inp vss nmos_lvt l=20n nfin=1           $ inp to NM2's gate otherwise (the null), as NGP1
+NGN2  g2 en inp vdd pmos_lvt l=20n nfin=1            $ PMOS half, as NGP2
 
 * ---- bias: tail and removal sources from ibgm (5 uA)
 NMB   ibgm ibgm vss vss nmos_lvt l=100n nfin=5       $ diode for ibgm, 1 uA a fin; no resistor, as the tail NT that it feeds
@@ -83,30 +97,38 @@ RR2   vdd r2s {60k*rscale}                           $ as RPRB
 NR2   d2 prb r2s vdd pmos_lvt l=100n nfin=5          $ IREM = 1 uA off drain d2
 
 * ---- input pair, one tail, source degeneration
-NM1   d1 g1 s1 vss nmos_slvt l=20n nfin=16           $ slvt, 0.2 uA a fin: low Vgs keeps the tail NT saturated (tl near 0.17 V at ss)
-NM2   d2 inn s2 vss nmos_slvt l=20n nfin=16          $ matched to NM1
+NM1   d1 inp s1 vss nmos_slvt l=20n nfin=16          $ slvt, 0.2 uA a fin: low Vgs keeps the tail NT saturated (tl near 0.17 V at ss)
+NM2   d2 g2 s2 vss nmos_slvt l=20n nfin=16           $ matched to NM1
+NMD   d2 inp d2 vss nmos_slvt l=20n nfin=8           $ neutraliser: as g2 steps, NM1's gate coupling to d1 and s1 moved vprop by -0.8 % of VP; d2 moves the other way (half NM1's fins)
 RS1   s1 tl {16.3k*rscale}                           $ Gm_pair = 1/(RS1 + 1/gm1), about 35 uS (Gm,NEG 97 uS per REF window at tt; k1 >= -0.3 at ff)
 RS2   s2 tl {16.3k*rscale}                           $ 49 mV of drop at IB = 3 uA
 
 * ---- PMOS diode loads and their copies (IR = 50 mV at IRES = 2 uA)
 RP1   vdd p1 {25k*rscale}                            $ 50 mV: mirror offsets cut by 1 + gm R; d1 stays 0.1 V above s1 at x = +50 mV, ss
-NP1   d1 d1 p1 vdd pmos_lvt l=100n nfin=8            $ diode for I1 - IREM, 0.25 uA a fin (low Vsg, for NM1's Vds); l = 100n for output resistance
+NP1   xp1 d1 p1 vdd pmos_lvt l=100n nfin=8           $ diode for I1 - IREM, 0.25 uA a fin (low Vsg, for NM1's Vds); l = 100n for output resistance
+NCP1  d1 d1 xp1 vdd pmos_slvt l=40n nfin=8           $ its self-cascode: NP1 at Vsd = Vsg(lvt) - Vsg(slvt), 0.1 to 0.13 V over corners, as every copy
 RP2   vdd p2 {25k*rscale}                            $ as RP1
-NP2   d2 d2 p2 vdd pmos_lvt l=100n nfin=8            $ diode for I2 - IREM
+NP2   xp2 d2 p2 vdd pmos_lvt l=100n nfin=8           $ diode for I2 - IREM
+NCP2  d2 d2 xp2 vdd pmos_slvt l=40n nfin=8           $ self-cascode of NP2, as NCP1
 RPFA  vdd pfa {25k*rscale}                           $ as RP1
-NPFA  fa d1 pfa vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP1 into diode A (outneg sink)
+NPFA  xpa d1 pfa vdd pmos_lvt l=100n nfin=8          $ 1:1 copy of NP1 into diode A (outneg sink)
+NCPA  fa d1 xpa vdd pmos_slvt l=40n nfin=8           $ self-cascode of NPFA: its Vsd that of NP1
 RPFB  vdd pfb {25k*rscale}                           $ as RP1
-NPFB  fb d2 pfb vdd pmos_lvt l=100n nfin=8           $ 1:1 copy of NP2 into diode B (outint sink)
-RNA   na vss {35k*rscale}                            $ 70 mV: NONN keeps 0.16 V of Vds with vx at vref - 0.1 V, ss
-NNA   fa fa na vss nmos_lvt l=100n nfin=4            $ diode A, carries I1 - IREM (4 fins: bias's half-scale replicas take 2)
+NPFB  xpb d2 pfb vdd pmos_lvt l=100n nfin=8          $ 1:1 copy of NP2 into diode B (outint sink)
+NCPB  fb d2 xpb vdd pmos_slvt l=40n nfin=8           $ self-cascode of NPFB: its Vsd that of NP2
+RNA   na vss {15k*rscale}                            $ 30 mV only (offsets are sampled out): NCN stays saturated down to vx near vref - 0.1 V at tt
+NNA   xa fa na vss nmos_lvt l=100n nfin=4            $ diode A, carries I1 - IREM (4 fins: bias's half-scale replicas take 2)
+NCNA  fa fa xa vss nmos_slvt l=40n nfin=4            $ self-cascode of NNA: NNA at Vds = Vgs(lvt) - Vgs(slvt), about 0.1 V, as NONN
 RNB   nb vss {20k*rscale}                            $ 40 mV only: NOIN keeps 0.1 V of Vds at vint = 0.15 V
 NNB   fb fb nb vss nmos_lvt l=100n nfin=7            $ diode B, carries I2 - IREM
 
 * ---- outneg = -3 (I1 - I2): sources 3 (I2 - IREM), sinks 3 (I1 - IREM)
 RONP  vdd onps {8.333k*rscale}                       $ RP2 / 3
-NONP  on d2 onps vdd pmos_lvt l=100n nfin=24         $ x3 copy of NP2
-RONN  onns vss {11.67k*rscale}                       $ RNA / 3
-NONN  on fa onns vss nmos_lvt l=100n nfin=12         $ x3 copy of diode A
+NONP  xp d2 onps vdd pmos_lvt l=100n nfin=24         $ x3 copy of NP2
+NCP   on d2 xp vdd pmos_slvt l=40n nfin=24           $ its self-cascode: on sees this drain only (saturated to vx near vref + 0.1 V at tt)
+RONN  onns vss {5k*rscale}                           $ RNA / 3
+NONN  xn fa onns vss nmos_lvt l=100n nfin=12         $ x3 copy of diode A
+NCN   on fa xn vss nmos_slvt l=40n nfin=12           $ its self-cascode, as NCP
 
 * ---- outint = +(3/14) (I1 - I2): sources (3/7) IRES (constant), sinks (3/7) (I2 - IREM)
 ROIN  oins vss {46.67k*rscale}                       $ RNB x 7/3
@@ -117,20 +139,25 @@ NPI   pi pi pis vdd pmos_lvt l=100n nfin=7           $ PMOS diode of the constan
 RIC   vdd ics {35k*rscale}                           $ RPI x 7/6
 NIC   oi pi ics vdd pmos_lvt l=100n nfin=6           $ 0.86 uA = (3/7) IRES into oi, trimmed by outint's offset loop through pi
 
-* ---- outneg's offset loop: NMOS pair (c4n against inn) into on
-NANT  ant ibgm vss vss nmos_lvt l=100n nfin=8        $ tail 8 uA: outneg's loop corrects up to +-8 uA
-NAN1  on c4n ant vss nmos_slvt l=100n nfin=8         $ sinks more from on as c4n rises; slvt leaves the tail 0.15 V
-NAN2  anp c4nr ant vss nmos_slvt l=100n nfin=8        $ reference side (inn, sampled by the twin switch), matched to NAN1
-NANP  anp anp vdd vdd pmos_lvt l=100n nfin=8         $ diode for NAN2's current
-NANQ  on anp vdd vdd pmos_lvt l=100n nfin=8          $ sources NAN2's current into on
+* ---- outneg's offset loop: NMOS pair (c4n against inn) into diode A, so NONN (x3) carries the
+*      correction and on sees none of the loop's devices
+NANT  ant ibgm vss vss nmos_lvt l=100n nfin=3        $ tail 3 uA: up to +-2 uA into fa, about +-6 uA at on; loop gain as the old +-8 uA pair on on
+NAN1  an1 c4n ant vss nmos_slvt l=100n nfin=6        $ its current rises with c4n; slvt leaves the tail 0.15 V
+NAN2  an2 c4nr ant vss nmos_slvt l=100n nfin=6       $ reference side (inn, sampled by the twin switch), matched to NAN1
+NANP  an1 an1 vdd vdd pmos_lvt l=100n nfin=3         $ diode for NAN1's current
+NANQ  fa an1 vdd vdd pmos_lvt l=100n nfin=3          $ sources NAN1's current into fa: NONN sinks more from on as c4n rises
+NANR  an2 an2 vdd vdd pmos_lvt l=100n nfin=3         $ diode for NAN2's current
+NANS  an3 an2 vdd vdd pmos_lvt l=100n nfin=3         $ copies NAN2's current into NANU
+NANU  an3 an3 vss vss nmos_lvt l=100n nfin=3         $ NMOS diode for NAN2's current
+NANV  fa an3 vss vss nmos_lvt l=100n nfin=3          $ sinks NAN2's current from fa
 NSN1  on smp c4n vss nmos_lvt l=20n nfin=2           $ sampling switch on -> c4n (SW phase)
 NSN2  on smpb c4n vdd pmos_lvt l=20n nfin=2          $ PMOS half of the sampling switch
 C4N   c4n vss {30f*cscale}                           $ holds the correction; small with 2-fin switches, so each SW phase settles it
 NSNR1 inn smp c4nr vss nmos_lvt l=20n nfin=2         $ twin of NSN1 on the reference side: its switch charge and
 NSNR2 inn smpb c4nr vdd pmos_lvt l=20n nfin=2        $ leakage match NSN1/NSN2's, so they cancel in the pair NAN1/NAN2
 C4NR  c4nr vss {30f*cscale}                          $ twin of C4N
-NWN1  on en outneg vss nmos_lvt l=20n nfin=4         $ window switch to vx: 4 fins, 10 uA for 50 mV at most
-NWN2  on enb outneg vdd pmos_lvt l=20n nfin=4        $ PMOS half of the window switch
+NWN1  on en outneg vss nmos_lvt l=20n nfin=1         $ window switch to vx, minimum: the cascodes hold the current whatever its drop; least capacitance on vx
+NWN2  on enb outneg vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
 * ---- outint's offset loop: c4i against c4ir (both on vint's level) through two OTAs into pi,
 *      so the loop trims NIC and none of its devices sits on oi; the NMOS half works for vint
@@ -172,7 +199,7 @@ Cw_na3   na3   vss {0.15f*wire}
 Cw_so1   so1   vss {0.15f*wire}
 Cw_smpb  smpb  vss {0.15f*wire}
 Cw_smp   smp   vss {0.15f*wire}
-Cw_g1    g1    vss {0.15f*wire}
+Cw_g2    g2    vss {0.15f*wire}
 Cw_tl    tl    vss {0.15f*wire}
 Cw_prb   prb   vss {0.15f*wire}
 Cw_prbs  prbs  vss {0.15f*wire}
@@ -180,6 +207,13 @@ Cw_r1s   r1s   vss {0.15f*wire}
 Cw_r2s   r2s   vss {0.15f*wire}
 Cw_d1    d1    vss {0.15f*wire}
 Cw_d2    d2    vss {0.15f*wire}
+Cw_xp1   xp1   vss {0.15f*wire}
+Cw_xp2   xp2   vss {0.15f*wire}
+Cw_xpa   xpa   vss {0.15f*wire}
+Cw_xpb   xpb   vss {0.15f*wire}
+Cw_xa    xa    vss {0.15f*wire}
+Cw_xp    xp    vss {0.15f*wire}
+Cw_xn    xn    vss {0.15f*wire}
 Cw_s1    s1    vss {0.15f*wire}
 Cw_s2    s2    vss {0.15f*wire}
 Cw_p1    p1    vss {0.15f*wire}
@@ -199,7 +233,9 @@ Cw_pis   pis   vss {0.15f*wire}
 Cw_ics   ics   vss {0.15f*wire}
 Cw_oi    oi    vss {0.15f*wire}
 Cw_ant   ant   vss {0.15f*wire}
-Cw_anp   anp   vss {0.15f*wire}
+Cw_an1   an1   vss {0.15f*wire}
+Cw_an2   an2   vss {0.15f*wire}
+Cw_an3   an3   vss {0.15f*wire}
 Cw_c4n   c4n   vss {0.15f*wire}
 Cw_c4nr  c4nr  vss {0.15f*wire}
 Cw_bnt   bnt   vss {0.15f*wire}

@@ -81,6 +81,22 @@ within each leaf.
   10 to 14 mV of offset, and the beta multiplier's own offset moves its current (and ibcp)
   by about 8 % per 10 mV. Four half-scale copies and a degenerated core mirror brought it down;
   the rest is open (signoff/pending: gm-replica-mismatch).
+- With correlated double sampling in gm the filter kept only 0.93 of each pump pulse's
+  charge (lf_q_ratio 0.928 at tt, commit 7ec7951; second review, case 4) and k1 read
+  differently at 10 and 40 mV. Causes, as gm's header records them (the probe runs that found them are not
+  kept): outneg's mirror
+  copies sat on vx with their own output conductance and drain capacitance and took about
+  3 % of the pulse's charge over the rest of the REF phase; and NM1's gate, switched from
+  vref onto vprop at each window's start, took its charge from C2 alone, about 2 % of vprop's
+  excursion a cycle. Fix (gm, this commit): every device of outneg's mirror path
+  self-cascoded with an slvt device on its drain; outneg's offset loop moved off the output
+  into diode A; a 1-fin window switch; NM1's gate always on vprop and NM2's gate switched
+  instead, with a half-size neutraliser on d2. lf_q_ratio 0.978 / 0.969 / 0.973 at tt / ss /
+  ff and 0.979 at 0.68 V, 90 C, R x 0.85, C x 1.15 (blk_cp.lf_transfer_amp at 39 uA, run
+  alone at each point); blk_gm at tt / ss / ff: spe_max_ps 22.7 / 21.1 / 24.9, gmint_min_rel
+  0.947 / 0.904 / 0.961, gm_lin_pct 0.93 / 3.90 / 1.23, gm_rep_ratio 0.493 / 0.507 / 0.488.
+  Still open: a at 10 mV is 0.0094 against 0.0068 at 40 mV at tt (0.0079 / 0.0042 at ss), a
+  level dependence of the filter's leak that the model carries as one figure.
 
 ## cp and dtlf
 
