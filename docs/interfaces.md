@@ -55,7 +55,7 @@ against its generator, Verilator lint, Yosys synthesis, the Icarus smoke test).
 | seq.sv | seq | clk_ref | start-up sequencer; drives every output to the analog top from a flop |
 | band_search.sv | band_search | clk_ref | 3-step binary search of the band at vmid, then the neighbour's count (DR3) |
 | bw_trim.sv | bw_trim | clk_ref | counts at vlo and vhi, D, pump code from rtl/trim_table.svh |
-| trim_table.svh | (include) | - | 15 thresholds, written by rtl/gen_trim_table.py --target D_T (now 164); do not edit |
+| trim_table.svh | (include) | - | 15 thresholds, written by rtl/gen_trim_table.py --target D_T (now 187); do not edit |
 | lock_det.sv | lock_det | clk_ref | lock after 5 good windows of 32, lost after 2 bad |
 | lor_det.sv | lor_det | clk_ref toggle, clk_div watcher | loss of reference (DR1, DR2) |
 | regs.sv | regs | clk_ref | the eight registers below |
