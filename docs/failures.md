@@ -298,6 +298,14 @@ within each leaf.
   4 ps step took over the runner's 30 min time-out on a loaded machine. Fix: 250 ns of loop
   (lock settles in about 100 ns) and a 55 min time-out for that run.
 
+- The sign-off left every row of the blocks bench at ff unmeasured (CI of commit 563ecdd),
+  though the bench ran to its end and printed every figure. Cause: the run helper's note for a
+  run finished at a lower rung of the retry ladder quoted ngspice's stop message ("Timestep
+  too small" at xnov.refb in lf_timing's first rung), and the sign-off reads such a line in a
+  bench's output as a failed simulation. Fix: the note names the rung and the stopped rungs'
+  logs, which are kept in the run's folder (NAME.stopK.log); ngspice's words stay in those
+  logs (bench/spicerun.py, commit 749b6ee).
+
 ## The model and the logic bench
 
 - The model's phase error jumped by a whole reference period now and then at lock. Cause: a
