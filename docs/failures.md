@@ -297,7 +297,6 @@ within each leaf.
 - The first sign-off run failed row lock_transistor at ff. Cause: the closed-loop run at a
   4 ps step took over the runner's 30 min time-out on a loaded machine. Fix: 250 ns of loop
   (lock settles in about 100 ns) and a 55 min time-out for that run.
-
 - The sign-off left every row of the blocks bench at ff unmeasured (CI of commit 563ecdd),
   though the bench ran to its end and printed every figure. Cause: the run helper's note for a
   run finished at a lower rung of the retry ladder quoted ngspice's stop message ("Timestep
