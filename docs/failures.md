@@ -341,3 +341,13 @@ within each leaf.
   Cause: a ring with more KVCO_I per KVCO_P and a larger Gm,INT per REF phase both raise f_z
   against f_c. Fix: C3 from 2 to 4 pF, which halves a (design review DR10: f_z at most
   f_c / 5).
+- With C3 = 4 pF the transistor loop at tt missed lock_transistor: 150.9 ppm of frequency
+  error over the last 100 ns of its 200 ns (limit 100; `make model CORNER=tt` at commit
+  30ed25f, after gm's charge repair). Cause: the type-2 tail after the 200 ps phase step.
+  vint overshoots by about 0.6 mV while the step is pulled in, and only the phase error's
+  negative overshoot (about -34 ps, with the loop's own static offset) brings it back, at a
+  rate set by f_z; the error's slope over the window goes as f_z^2. The model from the same
+  start gives 95 ppm (105 with a static offset of -0.6 fC a cycle, whose trajectory follows
+  the transistor's within a few ps). Fix: C3 from 4 to 8 pF, which halves a and f_z: the
+  model gives 29 to 32 ppm over the same window, peaking falls to 0.4 to 0.6 dB, lock stays
+  within 7.6 us; the trim target moves to 197 to keep the bandwidth centred.
