@@ -348,6 +348,10 @@ within each leaf.
   negative overshoot (about -34 ps, with the loop's own static offset) brings it back, at a
   rate set by f_z; the error's slope over the window goes as f_z^2. The model from the same
   start gives 95 ppm (105 with a static offset of -0.6 fC a cycle, whose trajectory follows
-  the transistor's within a few ps). Fix: C3 from 4 to 8 pF, which halves a and f_z: the
-  model gives 29 to 32 ppm over the same window, peaking falls to 0.4 to 0.6 dB, lock stays
-  within 7.6 us; the trim target moves to 197 to keep the bandwidth centred.
+  the transistor's within a few ps). First fix, C3 = 8 pF (a and f_z halved: the model gives
+  30 ppm over the window and 0.5 dB of peaking), failed the logic bench's case
+  l4_drift_beyond_range_relocks (make logic at commit 17f87b3): the phase error when tracking
+  a frequency ramp goes as 1 / f_z, and the loop lost lock at a drift of 151 MHz, inside the
+  347 MHz that vint can take down to vlo. Fix: C3 = 6 pF, which the model puts at 50 ppm
+  over the loop bench's window while the L4 ramp holds lock to 414 MHz (the logic bench with
+  a scaled to 6 pF); trim target 192 to keep the bandwidth centred.
