@@ -44,7 +44,10 @@ def save_fit(corner):
         return
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=sr.ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=sr.ROOT,
+    # the other corner's fit, written by a make model run beside this one, is not a change
+    # to the circuits or benches that made this fit
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)tests/cases/fit_*.json"], cwd=sr.ROOT,
                            capture_output=True, text=True).stdout.strip()
     with open(src) as f:
         d = json.load(f)
