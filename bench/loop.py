@@ -37,8 +37,18 @@ def bits(value, names):
 
 
 def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en=True,
-         step=5e-12, hold=False):
-    """The loop deck body: the top, its inputs, initial conditions, the transient."""
+         step=5e-12, hold=False, clamp_until=None):
+    """The loop deck body: the top, its inputs, initial conditions, the transient.
+
+    Start clamps (bench elements, not the product): until clamp_until (default T_RST, and
+    never past 50 ps before the first reference edge; 0 leaves them out) ideal switches hold vprop and vx on the
+    bias's vref and vint on vint0. With uic the filter's switch drives and the gm's and
+    nonovl's logic start from 0 V and settle in the first picoseconds; their gate charge
+    kicked vprop (23 fF of C2) by +37 mV at ff and +15 mV at tt before the first pump pulse,
+    and vint with it, so the transistor run did not start where the model starts (design
+    review DR14: same vprop, vint and phase error)."""
+    if clamp_until is None:
+        clamp_until = min(T_RST, t_ref0 - 50e-12) if t_ref0 > 1e-9 else T_RST
     vd = sr.vdd()
     lines = [".option method=trap",
              ".include %s" % os.path.join(HERE, "behav", "behav.spice") if impl else "",
@@ -54,6 +64,13 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
              "Vrstb rstb 0 pwl(0 0 %g 0 %g {vdd})" % (T_RST, T_RST + 20e-12),
              "Vcpen cp_en 0 %s" % ("{vdd}" if cp_en else "0"),
              "Vhold hold 0 %s" % ("{vdd}" if hold else "0"), "Vpreset preset 0 0", "Vvsel0 vsel0 0 0", "Vvsel1 vsel1 0 0"]
+    if clamp_until > 0:
+        lines += [".model inskew_clamp sw vt=0.3 vh=0.05 ron=100 roff=1e15",
+                  "Vclamp clampc 0 pwl(0 {vdd} %g {vdd} %g 0)" % (clamp_until, clamp_until + 20e-12),
+                  "Vclint clint 0 %.6f" % vint0,
+                  "Sclp xtop.vprop xtop.vref clampc 0 inskew_clamp",
+                  "Sclx xtop.vx xtop.vref clampc 0 inskew_clamp",
+                  "Scli xtop.vint clint clampc 0 inskew_clamp"]
     lines += bits(n, ["n0", "n1", "n2", "n3", "n4"])
     lines += bits(band, ["b0", "b1", "b2"])
     lines += bits(code, ["c0", "c1", "c2", "c3"])
@@ -93,7 +110,8 @@ def analog_ics(band, code, n, vint0, impl=None):
     still = dict(impl or {})
     still.update({k: k + "_behav" for k in ("quad", "div", "pfd", "lockwin", "nonovl")})
     still["vco"] = "vco_idle"
-    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=still, cp_en=False, hold=True)
+    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=still, cp_en=False, hold=True,
+                clamp_until=0)
     body = re.sub(r"^\.tran .*$", ".op", body, flags=re.M)
     body = re.sub(r"^\.ic .*$", "", body, flags=re.M)
     body = body.replace("Vpreset preset 0 0", "Vpreset preset 0 {vdd}")

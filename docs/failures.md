@@ -304,6 +304,16 @@ within each leaf.
   bench's output as a failed simulation. Fix: the note names the rung and the stopped rungs'
   logs, which are kept in the run's folder (NAME.stopK.log); ngspice's words stay in those
   logs (bench/spicerun.py, commit 749b6ee).
+- With C3 = 6 pF the loop at ff still missed lock_transistor (289 ppm over the last 100 ns)
+  and model_error (44.8 %), and the transistor's phase error overshot to -60 ps where the
+  model's stayed near 0 (python3 bench/inskew_bench.py loop --corner ff, circuits of commit a385568).
+  Cause: the loop deck starts from initial conditions (uic), and the filter's switch drives
+  and the gm's and nonovl's logic settle from 0 V in the first picoseconds; their gate charge
+  kicked vprop, which has only C2 = 23 fF, from vref to vref + 37 mV at ff (+15 mV at tt)
+  before the first pump pulse. vint integrated the kick, and the loop spent the rest of the
+  run taking it back; the model starts at vref. Fix: start clamps in the loop deck (ideal
+  switches, bench elements only) hold vprop and vx on vref and vint on its start value until
+  the divider leaves reset, before the first reference edge (bench/loop.py).
 
 ## The model and the logic bench
 
