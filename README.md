@@ -20,7 +20,7 @@ on the ASAP7 predictive 0.7 V FinFET models, rated for 0.665 to 0.735 V and -40 
        │    div ◄── ck (ring phase through quad's matched buffer) ◄───┼──────────┘
        │     (TSPC 2/3 prescaler + swallow, /12../18)                  gm: one input pair (vprop - vref),
        │                                                               outneg → C1 (-Gm,NEG), outint → C3 (+Gm,INT)
-       └──► ctrl (SystemVerilog, not built yet): seq, band_search, bw_trim, lock_det, lor_det, regs
+       └──► ctrl (SystemVerilog, rtl/): seq, band_search, bw_trim, lock_det, lor_det, regs
    bias (beta multiplier) → vref, vlo, vmid, vhi; ibgm; ibcp from a replica of gm's input stage
 ```
 
@@ -29,73 +29,111 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 
 ## Results
 
-All figures below come from one run of `make check` (the whole sign-off, through `.ci/run`
-on a clean clone) at commit d359421, corners tt, ss and ff as the limits file defines them;
-`make blocks CORNER=...` and `make loop CORNER=...` reproduce each column. Rows marked
-pending are on signoff/pending with their reason.
+All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
+clean clone with ../shared beside it, at commit bfa0597, corners tt, ss and ff as the limits
+file defines them; it ended SIGNOFF OPEN (everything that failed is on signoff/pending) in
+34 minutes on 8 cores. `make blocks CORNER=...`, `make loop CORNER=...` and `make logic`
+reproduce each column. Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
-| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.323 | 1.864 | 2.757 | blocks | met |
-| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 6.955 | 4.980 | 9.353 | blocks | met |
-| band_overlap: least overlap of adjacent bands (at least 10 %) | 42.3 | 52.1 | 25.7 | blocks | met |
-| div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.3 | 1.3 | 1.3 | blocks | met (1.3 is the highest ratio tried) |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 27.6 | 41.1 | 44.0 | loop | met at every corner |
-| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -84.1 | | loop | met (stretch met too) |
-| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 0.39 | | | loop | met |
-| bw_low, bw_high, peaking, lock_time | | | | blocks | pending: the model and logic are not built yet |
+| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.208 | 1.862 | 2.536 | blocks | met |
+| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 8.052 | 5.853 | 10.54 | blocks | met |
+| band_overlap: least overlap of adjacent bands (at least 10 %) | 53.7 | 57.7 | 43.5 | blocks | met |
+| div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.1 | 1.1 | 1.1 | blocks | met (1.1 is the ratio tried) |
+| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.86 | 9.92 | 7.75 | blocks | met |
+| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.74 | 11.59 | 8.46 | blocks | met |
+| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.66 | 0.56 | 0.77 | blocks | met |
+| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.65 | 7.30 | 6.66 | blocks | met |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 24.6 | 18.3 | 17.4 | loop | met |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -79.3 | | loop | met (stretch met too) |
+| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 0.97 | | | loop | met |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 10.0 | 18.3 | 9.1 | loop | met |
+| logic_failures (at most 0), logic_cases (at least 12) | 0, 16 | | | logic | met |
 | jitter (at most 5 ps; stretch 4 ps) | | | | noise | pending: not built yet |
-| quad_spacing (at most 4 ps) | | | | quad | pending: the mismatch bench is not built yet (nominal spacing error 0.07 / 0.08 / 0.12 ps from blocks) |
-| model_error (at most 20 %) | | | | loop | pending: the model is not built yet |
-| logic_failures, logic_cases, flow_* | | | | logic, flow | pending: not built yet |
+| quad_spacing (at most 4 ps) | | | | quad | pending: the mismatch bench is not built yet |
+| flow_setup, flow_hold, flow_drc, flow_electrical | | | | flow | pending: not built yet |
 
 The project's own rows, each guarding a finding of the design reviews (docs/review.md):
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0012 | 0.0064 | 0.0038 | met |
-| static_phase_mismatch: worst static phase error over 16 seeds, at the loop's pump current (at most 125 ps) | 89.7 | 59.7 | 95.4 | met |
-| lock_window_cases: lock-window flags right, of 6 cases (at least 6) | 6 | 6 | 6 | met |
-| ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.46 | 0.63 | 0.46 | met |
-| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.994 | 1.002 | 0.998 | met |
+| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0049 | 0.0231 | 0.0025 | met |
+| static_phase_mismatch: worst static phase error over 16 seeds (at most 125 ps) | 29.7 | 26.9 | 28.3 | met |
+| static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 30.6 | 26.9 | 28.3 | met |
+| gmint_over_vint_low / _high: Gm,INT over vint 0.15..0.55 V against its mid value (0.8 to 1.2, L9) | 0.947 / 1.012 | 0.904 / 1.013 | 0.961 / 1.013 | met |
+| kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 1.16 | 1.03 | 1.57 | met |
+| kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.206 / 0.221 | 0.197 / 0.219 | 0.216 / 0.226 | met |
+| fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.64 | 5.51 | 10.08 | met |
+| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 22.6 | -53.7 | 33.1 | unmet: pending |
+| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -48.9 | -53.7 | -124.5 | unmet: pending |
+| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.38 | 0.71 | 0.35 | met |
+| lock_window_cases / _rc_apart: lock-window flags right, of 6 (R and C together / apart, L3) | 6 / 6 | 6 / 6 | 6 / 6 | met |
+| pump_leak_rc_apart: pump_leak with R and C apart (at most 1 %, L3) | 0.023 | 0.023 | 0.049 | met |
+| sw_phase_timeout: SW phase with the reference held low (at most 2000 ps, DR15) | 1472 | 1579 | 1405 | met |
+| reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 2.36 | 3.49 | 1.71 | met |
+| ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.46 | 0.56 | 0.53 | met |
+| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.978 | 0.972 | 0.977 | met |
+
+Bandwidth, peaking and lock time at every N, with the band and pump code the logic chose
+(blocks: the model fitted to that corner's leaf runs, the RTL from reset with it):
+
+| N | bandwidth tt / ss / ff (MHz) | peaking tt / ss / ff (dB) | lock tt / ss / ff (us) | band, code tt / ss / ff |
+|---|---|---|---|---|
+| 12 | 9.49 / 10.38 / 7.75 | 0.65 / 0.53 / 0.74 | 6.16 / 6.16 / 6.04 | 6, 8 / 4, 9 / 7, 6 |
+| 13 | 9.74 / 10.63 / 8.18 | 0.64 / 0.54 / 0.74 | 6.18 / 6.33 / 6.16 | 5, 8 / 3, 9 / 7, 7 |
+| 14 | 8.86 / 11.59 / 8.46 | 0.64 / 0.46 / 0.73 | 6.65 / 6.98 / 6.17 | 5, 8 / 3, 10 / 6, 7 |
+| 15 | 9.27 / 10.04 / 7.81 | 0.64 / 0.54 / 0.72 | 6.32 / 6.17 / 6.66 | 4, 8 / 2, 9 / 6, 7 |
+| 16 | 9.58 / 11.11 / 8.16 | 0.64 / 0.48 / 0.73 | 6.49 / 7.30 / 6.18 | 3, 8 / 2, 10 / 5, 7 |
+| 17 | 8.90 / 9.92 / 8.29 | 0.66 / 0.56 / 0.75 | 6.32 / 6.17 / 6.49 | 3, 8 / 1, 9 / 4, 7 |
+| 18 | 9.54 / 11.06 / 7.79 | 0.61 / 0.48 / 0.77 | 6.65 / 6.97 / 6.33 | 2, 8 / 1, 10 / 4, 7 |
+
+Over the three corners and N = 12..18 the bandwidth spans 7.75 to 11.59 MHz (a ratio of
+1.50; 1.10, 1.17 and 1.09 within tt, ss and ff).
 
 Other figures of the same run (blocks unless named):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 6.11 / 4.21 / 3.00 | 4.13 / 2.99 / 2.20 | 8.35 / 5.41 / 3.71 |
-| KVCO_P near 4 GHz (GHz/V) | 1.12 | 0.74 | 1.09 |
-| band and vint for 4 GHz | 3, 0.371 V | 1, 0.393 V | 5, 0.402 V |
-| pump current, code 0 / 9 / 10 / 15 (uA) | 10.2 / 33.9 / 39.4 / 76.0 | 8.9 / 28.5 / 33.1 / 62.9 | 12.9 / 43.0 / 49.9 / 96.4 |
-| pump up/down mismatch, codes 9 and 10 (%) | 0.04 | 0.09 | 0.02 |
-| Icp(code 0) x R_eff, icp_reff_v (V) | 0.206 | 0.241 | 0.201 |
-| Gm,NEG / Gm,INT (uS) | 99.1 / 6.82 | 74.0 / 5.09 | 128.5 / 8.91 |
-| filter k1 / a, measured per update | 0.305 / 6.1e-3 | 0.571 / 3.8e-3 | 0.186 / 7.3e-3 |
-| zero f_z (MHz) | 0.92 | 0.75 | 1.17 |
-| static phase error, nominal devices, at the loop's pump current, spe_ps (ps) | 4.3 | 4.3 | 4.2 |
-| PFD reference delay / reset pulse (ps) | 321 / 42 | 330 / 57 | 315 / 34 |
-| ring and quadrature generator power at 4 GHz (mW) | 0.30 + 0.12 | 0.23 + 0.11 | 0.46 + 0.13 |
-| loop: output frequency, last 100 ns (GHz) | 3.99989 | 3.99984 | 3.99982 |
-| loop: static phase error, fb after refd, last 100 ns (ps) | 8.4 | 10.1 | 7.0 |
-| loop: reference spur from the output edges (dBc) | -78.3 | -84.1 | -77.1 |
-| loop: supply power (mW) | 0.39 | 0.32 | 0.57 |
-| loop: band, pump code (current) chosen for 4 GHz and f_c = 6.6 MHz | 3, 8 (29.9 uA) | 1, 10 (33.1 uA) | 5, 8 (38.0 uA) |
+| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 7.72 / 5.14 / 3.58 | 5.28 / 3.69 / 2.64 | 10.31 / 6.48 / 4.37 |
+| KVCO_P near 4 GHz (GHz/V) | 1.12 | 0.98 | 1.16 |
+| KVCO_P / KVCO_I at the lock point of N = 16 | 0.201 | 0.206 | 0.205 |
+| pump current, code 0 / 8 / 15 (uA) | 10.1 / 29.7 / 75.5 | 8.3 / 23.3 / 58.2 | 13.5 / 39.7 / 101.0 |
+| Icp(code 0) x R_eff, icp_reff_v (V) | 0.207 | 0.220 | 0.212 |
+| Gm,NEG / Gm,INT in the REF window (uS) | 95.4 / 7.02 | 72.0 / 5.30 | 124.8 / 9.15 |
+| filter k1 / a at a 10 mV step | 0.234 / 3.23e-3 | 0.513 / 2.46e-3 | -0.243 / 3.82e-3 |
+| zero f_z at N = 16 (MHz) | 0.64 | 0.44 | 0.73 |
+| static phase error, nominal devices, spe_ps (ps) | 7.7 | 3.2 | 10.5 |
+| PFD reference delay / reset pulse (ps) | 311 / 42 | 323 / 56 | 311 / 34 |
+| ring + quadrature generator power at 4 GHz (mW) | 0.84 + 0.12 | 0.54 + 0.11 | 1.43 + 0.13 |
+| loop: band, code (current) the logic chose at N = 16 | 3, 8 (29.7 uA) | 2, 10 (30.6 uA) | 5, 7 (34.4 uA) |
+| loop: output frequency, last 100 ns (GHz) | 3.99990 | 3.99993 | 3.99993 |
+| loop: static phase error, fb after refd (ps) | 0.3 | 1.3 | 8.3 |
+| loop: start frequency, transistors / model (GHz) | 4.00013 / 3.99646 | 3.99997 / 4.00024 | 4.00002 / 3.99296 |
+| loop: settling to 10 %, transistors / model (ns) | 39.8 / 43.8 | 43.8 / 35.8 | 47.8 / 51.8 |
 
 The reference spur is read from the output's edge times over the last 100 ns (25 reference
-cycles, the reference an ideal source): at -77 to -84 dBc it is near what the edge
-interpolation of a 4 to 5 ps time step resolves, far under the limit.
+cycles, the reference an ideal source): at -79 dBc it is near what the edge interpolation of
+a 4 to 5 ps time step resolves, far under the limit. The model starts each comparison at the
+transistor run's own open-loop frequency (DR14), so the start frequencies' difference, up to
+0.18 % at ff, is the fit's offset and not part of model_error.
 
 Plots (small PNGs from the same run, drawn by the benches themselves: bench/blocks.py and
 bench/loopbench.py; `make blocks` and `make loop` redraw them): docs/tuning_tt.png (the eight
-bands at tt), docs/lock_tt.png (the transistor loop's lock transient at tt).
+bands at tt), docs/lock_tt.png (the transistor loop's lock transient at tt, with the model
+from the same start).
 
 ## Two commands for a fresh machine
 
     make loop     # the whole loop on transistors at N = 16, CORNER=tt by default
     make check    # the tests: the whole sign-off (`signoff run signoff/inskew.toml`)
 
-`make blocks CORNER=ss` benches every leaf at one corner; `make deps` installs what the
-targets use (numpy, matplotlib); `.ci/run` installs everything and runs `make check`.
+`make blocks CORNER=ss` benches every leaf at one corner, fits the model and runs the logic
+with it at every N; `make model CORNER=ss` does that and then the transistor loop, and writes
+the fit to tests/cases/; `make logic` runs the logic bench (16 cases, cocotb on Icarus, the
+model in the loop); `make lint` checks the RTL (Verilator, Yosys with read_slang, the trim
+table against its generator); `make deps` installs what the targets use (numpy, matplotlib,
+cocotb); `.ci/run` installs everything and runs `make check`.
 
 ## Sign-off
 
@@ -108,35 +146,50 @@ pending list, signoff/pending, which `make check` prints first.
 
 ## Notes
 
-- **Bench time (design review DR9).** A 20 ns run of the whole top deck (529 devices, 4071
-  time points at a largest step of 5 ps) took 83.6 s of ngspice CPU at tt
-  (`make time-top`, commit 29e1116), about 420 s per 100 ns of loop. The loop bench therefore
-  runs 250 ns, not the architecture's 400: lock settles within about 100 ns at every corner,
-  and its figures take the last 100 ns. Measured in the sign-off run above (9 jobs on 8
-  cores, one ngspice thread each): blocks 289 / 267 / 326 s and loop 1023 / 989 / 1273 s of wall time at tt / ss / ff (the ngspice CPU within 4 s of each), and the planted fault's three blocks reruns 140 s in all. The whole sign-off (.ci/run on a clean clone) took 24
-  minutes of wall time. The architecture's budgets are reset to: blocks 6 min, loop 25 min
-  a corner.
+- **Bench time (design review DR9).** In the sign-off run above (every bench at every corner as its own
+  single-thread job, 8 at a time, on 8 cores): blocks 475 / 421 / 565 s of wall time and
+  653 / 587 / 736 s of ngspice CPU at tt / ss / ff, plus about 100 s of Icarus for the RTL
+  lock runs; loop 1260 / 1219 / 1604 s of wall time and 1267 / 1225 / 1624 s of ngspice CPU
+  (its own fit of the ring and filter included; 200 ns of closed loop, two open-loop runs of
+  11 ns); logic 173 s; the two planted faults 426 s. The whole of .ci/run took 34 minutes.
+  Both benches are over the architecture's budgets a corner (blocks 8 min, loop 25 min at
+  ff): signoff/pending, bench-time. The loop runs 200 ns, not the architecture's 250: lock
+  settles within about 50 ns at every corner (settle_tr_ns), and the figures take the last
+  100 ns.
 - **How each run is checked (DR7).** bench/spicerun.py refuses a run whose ngspice exits
   non-zero, prints a fatal line, or stops short of its stop time (the bench then exits 1);
-  frequencies come only from full-swing cycles, and the loop's figures only when every fb
-  edge of the last 100 ns lies within the 250 ps lock window. The planted fault
-  tests/faults/ring_no_start.patch (the ring's twist removed) must fail row fmin; the
-  sign-off run shows it does.
+  a convergence stop is run again down a fixed ladder (step x 1, 0.8, 0.6, 0.4, then gear,
+  then gear with a looser reltol; L5), and a run finished at a lower rung says so and keeps
+  the stopped rungs' logs. Frequencies come only from full-swing cycles, and the loop's
+  figures only when every fb edge of the last 100 ns lies within the 250 ps lock window. The
+  planted faults tests/faults/ring_no_start.patch (the ring's twist removed; must fail row
+  fmin) and tests/faults/lock_stuck.patch (the lock flag stuck high; must fail row
+  logic_failures) are the sign-off's fault entries.
 - **Starting the loop.** The top has no DC operating point that ngspice finds (dynamic TSPC
   nodes, floating band switches), so the loop bench starts from initial conditions: the bias,
   pump and gm nets from an operating point solved with the clocked leaves held still, the
-  ring from a running pattern, vint from two open-loop runs of the top deck. At ff the
-  models stop now and then on "timestep too small" at a 5 ps step; the run is then repeated
-  at 4 ps and then 3 ps, in that order, and says so.
-- **Loop set-up from measured gains.** The ring gives about 4.2 GHz/V of KVCO_I and
-  1.1 GHz/V of KVCO_P at tt near 4 GHz, against the plan's 2.5 and 0.85, so the loop bench
-  chooses the pump code for f_c = 6.6 MHz from the measured KVCO_P, Gm,NEG and pump
-  currents of its own corner (code 8 at tt and ff, 10 at ss), as the trim will. The blocks
-  bench takes gm's static phase error at that same pump current, not at the plan's 39 uA.
-- **Open items** are on signoff/pending: the model, noise, quadrature mismatch, logic and
-  flow benches; the replica's tracking of Gm,NEG over corners (icp_reff_v moves +17 % at
-  ss against the +-2 % of the bandwidth budget); Gm's linearity and output range at ss and
-  ff; the band-drift case of the second review.
+  ring from a running pattern, vint from two open-loop runs of the top deck (pump off, filter
+  running). Start clamps (ideal switches, bench elements only) hold vprop and vx on vref and
+  vint on its start value until the divider leaves reset: without them the logic's gate
+  charge at the start kicked vprop by up to 37 mV, and the transistor run did not start where
+  the model starts (docs/failures.md, The loop).
+- **Loop set-up by the logic.** The blocks bench fits the model to its own runs and runs the
+  RTL (rtl/ctrl.sv in Icarus, through cocotb) with that model from reset at every N: the band
+  search, the bandwidth trim (vint counts at vlo and vhi, pump code from the generated table
+  rtl/trim_table.svh, trim target 192) and the lock detector choose band and code as the
+  product does. The loop bench takes the band and code the logic chooses at N = 16.
+- **Model (model/).** The sampled equations of the architecture with their limits (rails,
+  the fitted f(vint) curve of every band, gm's measured I-V, the pump's charge against width,
+  slips), on a 4 ns tick with the reference as an input that can stop. Its tests
+  (tests/model, `make test-model`) check the step response against the closed form of a
+  second-order case and that each limit is reached where it should be. `make model
+  CORNER=x` runs blocks and loop at one corner and writes the fit to tests/cases/fit_x.json
+  (the logic bench reads fit_tt and fit_ss).
+- **Open items** are on signoff/pending, each with its reason: the noise, quadrature
+  mismatch and flow benches, make wireload and the datasheet (not built yet); the drift rows
+  (a band frozen across the supply or temperature range runs out of vint's useful span; the
+  logic relocks after lost lock); gm's and its replica's mismatch spread; the PFD's reset
+  pulse at wire = 2; bench time over the architecture's budgets.
 - docs/review.md holds the review table, docs/failures.md the design failures met,
   docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and
-  levels of every leaf.
+  levels of every leaf and the logic's registers.
