@@ -146,10 +146,11 @@ pending list, signoff/pending, which `make check` prints first.
 
 ## Notes
 
-- **Bench time (design review DR9).** In the sign-off run above (every bench at every corner as its own
-  single-thread job, 8 at a time, on 8 cores): blocks 475 / 421 / 565 s of wall time and
-  653 / 587 / 736 s of ngspice CPU at tt / ss / ff, plus about 100 s of Icarus for the RTL
-  lock runs; loop 1260 / 1219 / 1604 s of wall time and 1267 / 1225 / 1624 s of ngspice CPU
+- **Bench time (design review DR9).** In the sign-off run above (each bench at each corner its own job, 8 at a
+  time, on 8 cores; blocks and the loop's fit run two ngspice runs side by side, one thread
+  each): blocks 475 / 421 / 565 s of wall time and 653 / 587 / 736 s of ngspice CPU at tt /
+  ss / ff, plus the RTL lock runs in Icarus (about 100 s, an estimate: a standalone logic
+  bench of 16 cases takes 105 s of simulator CPU); loop 1260 / 1219 / 1604 s of wall time and 1267 / 1225 / 1624 s of ngspice CPU
   (its own fit of the ring and filter included; 200 ns of closed loop, two open-loop runs of
   11 ns); logic 173 s; the two planted faults 426 s. The whole of .ci/run took 34 minutes.
   Both benches are over the architecture's budgets a corner (blocks 8 min, loop 25 min at
