@@ -40,9 +40,10 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
          step=5e-12, hold=False, clamp_until=None):
     """The loop deck body: the top, its inputs, initial conditions, the transient.
 
-    Start clamps (bench elements, not the product): until clamp_until (default T_RST, and
-    never past 50 ps before the first reference edge; 0 leaves them out) ideal switches hold vprop and vx on the
-    bias's vref and vint on vint0. With uic the filter's switch drives and the gm's and
+    Start clamps (bench elements, not the product): until clamp_until ideal switches hold
+    vprop and vx on the bias's vref and vint on vint0. By default they let go at T_RST, or 50
+    ps before the first reference edge if that comes earlier; a deck whose reference starts
+    at 1 ns or before (the open-loop runs, pump off) is held to T_RST. 0 leaves them out. With uic the filter's switch drives and the gm's and
     nonovl's logic start from 0 V and settle in the first picoseconds; their gate charge
     kicked vprop (23 fF of C2) by +37 mV at ff and +15 mV at tt before the first pump pulse,
     and vint with it, so the transistor run did not start where the model starts (design

@@ -56,7 +56,8 @@ def open_loop(band, code, vint0, ics, name):
     delayed reference edge. With hold = 1 instead (filter still) the ring ran 0.4 to 0.5 %
     faster than it then ran in the closed loop at the same vint and vprop (a regression of
     the closed-loop ring's frequency on vprop and vint, loop bench at tt at commit c4b907b),
-    an offset the model's start would not know."""
+    an offset the model's start would not know; the open-loop run alone gave 4.00004 GHz
+    with hold = 1 and 3.98906 GHz with hold = 0 (0.27 %, band 3, vint 0.31648 V, tt)."""
     stop = 11e-9       # reset is released at 5 ns; the first divided edge about 16 ring cycles later
     _, d = run_steps(name, lambda step: loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop,
                                                   ics=ics, cp_en=False, step=step, hold=False),

@@ -199,6 +199,7 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     """
     fam = family or name
     err = None
+    stops = []                           # rungs at which this run stopped
     for k in range(_first_rung.get(fam, 0), len(RETRY)):
         label, factor, opt = RETRY[k]
         if k and ".tran" not in body.lower() and factor != 1.0:
@@ -211,27 +212,36 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
             if not _CONVERGENCE.search(str(e)):
                 raise
             err = e
+            stops.append(k)
             # the stopped rung's log is kept beside the run's, with ngspice's own words in it
-            folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
-            if os.path.exists(os.path.join(folder, name + ".log")):
-                os.replace(os.path.join(folder, name + ".log"),
-                           os.path.join(folder, "%s.stop%d.log" % (name, k)))
+            log = os.path.join(_run_folder(name), name + ".log")
+            if os.path.exists(log):
+                os.replace(log, os.path.join(_run_folder(name), "%s.stop%d.log" % (name, k)))
             continue
         if k:
             # stdout names the rung and the kept logs only: ngspice's stop message stays in
             # those logs, so the bench's output carries no simulator error line for a run that
             # then finished
-            print("# %s: ran at rung '%s' of the retry ladder after a convergence stop at each"
-                  " rung before it (logs %s.stop*.log in its run folder)" % (name, label, name))
+            if stops:
+                print("# %s: ran at rung '%s' of the retry ladder after a convergence stop at"
+                      " rung%s %s (logs %s.stop*.log in its run folder)" % (
+                          name, label, "s" if len(stops) > 1 else "",
+                          ", ".join(str(j) for j in stops), name))
+            else:
+                print("# %s: ran at rung '%s' of the retry ladder, where its family %s last ran"
+                      % (name, label, fam))
             retries.append((name, label))
         _first_rung[fam] = k
         return res
     raise err
 
 
+def _run_folder(name):
+    return os.path.join(os.environ["SIGNOFF_DIR"], name)
+
+
 def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
-    base = os.environ["SIGNOFF_DIR"]
-    folder = os.path.join(base, name)
+    folder = _run_folder(name)
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     dat = os.path.join(folder, name + ".dat")
