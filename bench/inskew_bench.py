@@ -71,6 +71,10 @@ def main():
     args = ap.parse_args()
     sr.corner_env(args.corner, workdir=args.dir, wire=args.wire)
     t0 = time.time()
+    # each run appends its CPU seconds here (bench/spicerun.py); a new bench run starts it anew
+    cpu_log = os.path.join(os.environ["SIGNOFF_DIR"], "cpu_runs.tsv")
+    if os.path.exists(cpu_log):
+        os.remove(cpu_log)
     try:
         if args.bench in ("blocks", "model"):
             import blocks
@@ -86,9 +90,16 @@ def main():
         sys.exit(1)
     for name, label in sr.retries:
         print("# retried: %s at rung '%s' (design review L5)" % (name, label))
+    # CPU of this process and of every process it waited for (ngspice, the Icarus runs, the
+    # worker processes of blocks): the bench's whole CPU time, the architecture's budget
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("# bench %s at %s: %.0f s wall, %.0f s CPU of ngspice" % (
-        args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0, ru.ru_utime + ru.ru_stime))
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    cpu_ch = ru.ru_utime + ru.ru_stime
+    cpu_me = me.ru_utime + me.ru_stime
+    print("# bench %s at %s: %.0f s wall, %.0f s CPU (%.0f s in its child processes: ngspice,"
+          " Icarus, workers; %.0f s in this process)" % (
+              args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0, cpu_ch + cpu_me,
+              cpu_ch, cpu_me))
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ never as a number: the caller leaves that figure unprinted.
 """
 import os
 import re
+import resource
 import subprocess
 import numpy as np
 
@@ -236,6 +237,15 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     raise err
 
 
+def _log_cpu(name, r0):
+    """Append this run's ngspice CPU seconds to $SIGNOFF_DIR/cpu_runs.tsv (runs of one process
+    go in turn, so the change of its children's usage is this run's)."""
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], "cpu_runs.tsv"), "a") as f:
+        f.write("%s\t%.2f\n" % (name, cpu))
+
+
 def _run_folder(name):
     return os.path.join(os.environ["SIGNOFF_DIR"], name)
 
@@ -262,11 +272,14 @@ def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
     lines += ["echo inskew_run_done", "quit", ".endc", ".end"]
     open(deck, "w").write("\n".join(lines) + "\n")
     env = dict(os.environ)
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         p = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env, timeout=timeout,
                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except subprocess.TimeoutExpired:
         raise SimError("%s: ngspice timed out after %d s" % (name, timeout))
+    finally:
+        _log_cpu(name, r0)
     log = p.stdout
     open(os.path.join(folder, name + ".log"), "w").write(log)
     if p.returncode != 0:
