@@ -22,6 +22,7 @@ every step, and the limits: vx and vprop within the rails, vint within 0.15 to 0
 slips (a PFD that stays set through whole cycles). The reference is an input of each tick
 and can run, or stop high or low (DR15).
 """
+import bisect
 import math
 
 import numpy as np
@@ -176,6 +177,11 @@ class Pchip:
             m[0] = self._end(h[0], h[1], d[0], d[1])
             m[-1] = self._end(h[-1], h[-2], d[-1], d[-2])
         self.m, self.h = m, h
+        # the same numbers as Python lists, for __call__
+        self._xl, self._yl = self.x.tolist(), self.y.tolist()
+        self._ml, self._hl = m.tolist(), h.tolist()
+        self._last = len(h) - 1
+        self._memo = {}
 
     @staticmethod
     def _end(h0, h1, d0, d1):
@@ -187,15 +193,32 @@ class Pchip:
         return m
 
     def __call__(self, v):
-        v = min(max(v, self.x[0]), self.x[-1])
-        i = int(np.clip(np.searchsorted(self.x, v) - 1, 0, len(self.h) - 1))
-        h = self.h[i]
-        s = (v - self.x[i]) / h
+        # Plain Python floats and bisect on lists (numpy on one scalar costs microseconds a
+        # call, and the loop calls this at every step): the same operations in the same order
+        # as the array form, so the same value to the last bit. The last few values are kept.
+        c = self._memo
+        r = c.get(v)
+        if r is not None:
+            return r
+        xs = self._xl
+        u = min(max(v, xs[0]), xs[-1])
+        i = bisect.bisect_left(xs, u) - 1
+        if i < 0:
+            i = 0
+        elif i > self._last:
+            i = self._last
+        h = self._hl[i]
+        s = (u - xs[i]) / h
         h00 = (1 + 2 * s) * (1 - s) ** 2
         h10 = s * (1 - s) ** 2
         h01 = s * s * (3 - 2 * s)
         h11 = s * s * (s - 1)
-        return h00 * self.y[i] + h10 * h * self.m[i] + h01 * self.y[i + 1] + h11 * h * self.m[i + 1]
+        y, m = self._yl, self._ml
+        r = h00 * y[i] + h10 * h * m[i] + h01 * y[i + 1] + h11 * h * m[i + 1]
+        if len(c) >= 16:
+            c.clear()
+        c[v] = r
+        return r
 
     def slope(self, v, dv=1e-4):
         return (self(v + dv) - self(v - dv)) / (2 * dv)
@@ -224,9 +247,32 @@ class Table:
         x = np.asarray(x, float)
         o = np.argsort(x)
         self.x, self.y = x[o], np.asarray(y, float)[o]
+        self._xl, self._yl = self.x.tolist(), self.y.tolist()
 
     def __call__(self, v):
-        return float(np.interp(v, self.x, self.y))
+        """np.interp(v, x, y) for one scalar, in plain Python: the same search (the last x
+        at or below v), the same end values and the same arithmetic in the same order, so
+        the same value to the last bit, at a fraction of numpy's cost on one scalar."""
+        v = float(v)
+        xs, ys = self._xl, self._yl
+        if v != v:
+            return v
+        if len(xs) == 1:
+            return ys[0]
+        if v > xs[-1]:
+            return ys[-1]
+        if v < xs[0]:
+            return ys[0]
+        j = bisect.bisect_right(xs, v) - 1
+        if j == len(xs) - 1 or xs[j] == v:
+            return ys[j]
+        slope = (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+        r = slope * (v - xs[j]) + ys[j]
+        if r != r:
+            r = slope * (v - xs[j + 1]) + ys[j + 1]
+            if r != r and ys[j] == ys[j + 1]:
+                r = ys[j]
+        return r
 
     def slope0(self, dv=5e-3):
         return (self(dv) - self(-dv)) / (2 * dv)
