@@ -390,25 +390,42 @@ class Loop:
         events += [x for x, _ in self.vp_pending if x < t0 + T]
         if refd_t is not None:
             events.append(refd_t)
+        # kept sorted (bisect.insort below): the next boundary after t is then the first
+        # element above t + 1e-18, the same number as the least of those elements
         events = sorted(set(min(max(x, t0), t0 + T) for x in events))
         gate = not ctl.hold
         pump = ctl.cp_en and not ctl.hold
         i_up = p.icp(ctl.code) * p.q_gain_up if pump else 0.0
         i_dn = p.icp(ctl.code) * p.q_gain_dn if pump else 0.0
+        # what stays fixed through the tick, looked up once (the same numbers as freq()'s)
+        band, preset, n = ctl.band, ctl.preset, ctl.n
+        f_band, kp, vref, drift = p.f_band, p.kvco_p(band), self.vref, self.drift_hz
+        c1, c2, lag, win = p.c1, p.c2, p.lag, p.lock_window
+        c12 = c1 + c2
+        run_div = ctl.div_rstb
+        t_end = t0 + T
         t = t0
         k = 0
         refd_done = refd_t is None
-        while t < t0 + T - 1e-18:
+        while t < t_end - 1e-18:
             # next boundary
             while self.vp_pending and self.vp_pending[0][0] <= t + 1e-18:
                 self.vp_ring = self.vp_pending.pop(0)[1]
-            later = [x for x in events if x > t + 1e-18]
-            nxt = min(later) if later else t0 + T
-            in_phr = any(a <= t < b for a, b in phr) and gate
-            in_sw = any(a <= t < b for a, b in sws) and gate and not ctl.preset
+            j = bisect.bisect_right(events, t + 1e-18)
+            nxt = events[j] if j < len(events) else t_end
+            in_phr = False
+            for a, b in phr:
+                if a <= t < b:
+                    in_phr = gate
+                    break
+            in_sw = False
+            for a, b in sws:
+                if a <= t < b:
+                    in_sw = gate and not preset
+                    break
             if not refd_done and t >= refd_t - 2e-18:    # (within rounding of a split)
                 refd_done = True          # the delayed reference's edge, once
-                if not ctl.div_rstb:
+                if not run_div:
                     pass                  # PFD held in reset with the divider
                 else:
                     if not self.up:
@@ -418,42 +435,46 @@ class Loop:
                         self._pfd_reset(t)
             # currents in this piece
             i_pump = (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
-            vp = self.vprop - self.vref
-            if in_phr and not ctl.preset:
+            vp = self.vprop - vref
+            if in_phr and not preset:
                 i_neg, i_int = self._gm(vp)
             else:
                 i_neg, i_int = 0.0, 0.0
-            if in_sw and p.lag > 0 and not ctl.preset:
+            if in_sw and lag > 0 and not preset:
                 # the share at this piece's start reaches the ring lag later: a piece boundary
-                v0 = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2)
+                v0 = (c1 * self.vx + c2 * self.vprop) / c12
                 if abs(v0 - self.vprop) > 0 or abs(v0 - self.vx) > 0:
-                    self._vp_later(t + p.lag, min(max(v0, 0.0), vd))
-                    if t + p.lag < t0 + T:
-                        events.append(t + p.lag)
-                        nxt = min(nxt, t + p.lag)
+                    self._vp_later(t + lag, min(max(v0, 0.0), vd))
+                    if t + lag < t_end:
+                        bisect.insort(events, t + lag)
+                        nxt = min(nxt, t + lag)
             dt = nxt - t
             # vint ramps with Gm,INT's current; vprop moves only when joined to vx
-            dvint = p.int_rate(i_int) * dt if in_phr and not ctl.preset else 0.0
-            if ctl.preset:
+            dvint = p.int_rate(i_int) * dt if in_phr and not preset else 0.0
+            if preset:
                 dq = 0.0
             else:
                 dq = (i_pump - i_neg) * dt
-            vint_end = self.vint + dvint
-            if p.lag > 0:
+            vint = self.vint
+            vint_end = vint + dvint
+            # f = f_band(vint) + KVCO_P (vprop - vref) + drift, as freq() gives it
+            if lag > 0:
                 # the ring sees vprop lag late: constant over the piece (its updates are events)
-                f_a = self.freq(ctl.band, self.vint, self.vp_ring)
-                f_b = self.freq(ctl.band, vint_end, self.vp_ring)
+                pf = kp * (self.vp_ring - vref)
+                f_a = f_band(band, vint) + pf + drift
+                f_b = f_band(band, vint_end) + pf + drift
             elif in_sw:
                 # C1 and C2 joined: share first, then the pump's charge on both
-                v = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2)
-                f_a = self.freq(ctl.band, self.vint, v)
-                f_b = self.freq(ctl.band, vint_end, v + dq / (p.c1 + p.c2))
+                v = (c1 * self.vx + c2 * self.vprop) / c12
+                f_a = f_band(band, vint) + kp * (v - vref) + drift
+                f_b = f_band(band, vint_end) + kp * (v + dq / c12 - vref) + drift
             else:
-                f_a = self.freq(ctl.band, self.vint, self.vprop)
-                f_b = self.freq(ctl.band, vint_end, self.vprop)
+                pf = kp * (self.vprop - vref)
+                f_a = f_band(band, vint) + pf + drift
+                f_b = f_band(band, vint_end) + pf + drift
             # fb edge inside this piece? ring phase grows by f_a dt + (f_b - f_a) dt / 2
             t_edge = None
-            if ctl.div_rstb and self.div_run:
+            if run_div and self.div_run:
                 need = self.next_fb - self.phi
                 grow = 0.5 * (f_a + f_b) * dt
                 if grow >= need > 0:
@@ -475,43 +496,45 @@ class Loop:
                 f_b = f_a + (f_b - f_a) * frac
             self.phi += 0.5 * (f_a + f_b) * dt
             # apply the piece
-            if ctl.preset:
+            if preset:
                 pass
             elif in_sw:
-                v0 = (p.c1 * self.vx + p.c2 * self.vprop) / (p.c1 + p.c2)
-                v = v0 + dq / (p.c1 + p.c2)
+                v0 = (c1 * self.vx + c2 * self.vprop) / c12
+                v = v0 + dq / c12
                 self.vx = self.vprop = min(max(v, 0.0), vd)
-                if p.lag > 0:
+                if lag > 0:
                     # the pump's charge over the piece (the share was sent at its start)
-                    self._vp_later(nxt + p.lag, self.vprop)
-                    events += [x for x, _ in self.vp_pending if nxt < x < t0 + T]
+                    self._vp_later(nxt + lag, self.vprop)
+                    for x, _ in self.vp_pending:
+                        if nxt < x < t_end:
+                            bisect.insort(events, x)
                 else:
                     self.vp_ring = self.vprop
             else:
-                self.vx = min(max(self.vx + dq / p.c1, 0.0), vd)
-            self.vint = min(max(self.vint + dvint, VINT_MIN), VINT_MAX)
+                self.vx = min(max(self.vx + dq / c1, 0.0), vd)
+            self.vint = min(max(vint + dvint, VINT_MIN), VINT_MAX)
             t = nxt
-            if ctl.div_rstb and self.div_run and (edge_here or self.phi >= self.next_fb * (1 - 1e-12)):
+            if run_div and self.div_run and (edge_here or self.phi >= self.next_fb * (1 - 1e-12)):
                 # the edge this piece was split at (or one that rounding put at its end)
                 self.phi = self.next_fb
-                self.next_fb += ctl.n
+                self.next_fb += n
                 fb_edges.append(t - t0)
                 self.fb_times.append(t)
                 if not self.dn:
                     self.dn, self.dn_t = True, t
                 if self.up:
                     self._pfd_reset(t)
-                events.append(t)
+                bisect.insort(events, t)
             # the lock window's flags while one flip-flop stays set
-            if p.lock_window is not None:
-                if self.up and self.up_t is not None and t - self.up_t > p.lock_window:
+            if win is not None:
+                if self.up and self.up_t is not None and t - self.up_t > win:
                     self.late = True
-                if self.dn and self.dn_t is not None and t - self.dn_t > p.lock_window:
+                if self.dn and self.dn_t is not None and t - self.dn_t > win:
                     self.early = True
             k += 1
             if k > 10000:
                 raise RuntimeError("model tick did not advance")
-        self.t0 = t0 + T
+        self.t0 = t_end
         return fb_edges
 
     def _vp_later(self, t, v):

@@ -31,6 +31,20 @@ from model import loop as L
 
 T_PS = 4000            # reference period, ps (timescale 1 ps)
 
+_BINARY = frozenset("01")
+
+
+def _level(v):
+    """int(v) for a value read from the simulator (a Logic or LogicArray), None when it is not
+    resolvable (an X or Z bit). Its string is tried first: a string of 0 and 1 only is
+    resolvable and reads as that binary number, which is what int(v) gives, without cocotb
+    building an object for each bit to test (once a tick for each output, it was a tenth of
+    a lock run's time); any other string goes to the value's own test and conversion."""
+    s = str(v)
+    if _BINARY.issuperset(s):
+        return int(s, 2)
+    return int(v) if v.is_resolvable else None
+
 
 class LoopHarness:
     def __init__(self, dut, params, seed=1, skew_ps=137.0, jitter_ps=5.0, q_os=0.0,
@@ -57,32 +71,38 @@ class LoopHarness:
         self.last_ref_rise_ps = None   # sim time of the last rising clk_ref edge (ps)
         self.last_ref_rise_fb = 0      # fb_count at that edge
         self.edges = {}            # watch(): name -> [(sim time ps, new value, fb_count)]
+        self._ctl_sigs = None      # ctrl's output handles, looked up at the first read
+        self._st = None            # seq's state handle, looked up at the first read
 
     # ---- what ctrl drives
     def read_controls(self):
         """ctrl's outputs now. An output that is not 0 or 1 (X or Z: ctrl never reset) counts
         as its safe level: divider reset, pump off, hold and preset on, and is counted in
         self.unknown (a case may require it to stay zero after reset)."""
-        d = self.dut
+        if self._ctl_sigs is None:
+            d = self.dut
+            self._ctl_sigs = (d.band, d.code, d.n, d.div_rstb, d.cp_en, d.hold, d.preset,
+                              d.vsel, (d.lock, d.lor, d.rdata))
+        band, code, n, div_rstb, cp_en, hold, preset, vsel, others = self._ctl_sigs
         c = self.ctl
 
         def val(sig, safe):
-            v = sig.value
-            if not v.is_resolvable:
+            v = _level(sig.value)
+            if v is None:
                 self.unknown += 1
                 return safe
-            return int(v)
-        c.band = val(d.band, 0)
-        c.code = val(d.code, 0)
-        c.n = max(val(d.n, 16), 1)
-        c.div_rstb = val(d.div_rstb, 0)
-        c.cp_en = val(d.cp_en, 0)
-        c.hold = val(d.hold, 1)
-        c.preset = val(d.preset, 1)
-        c.vsel = val(d.vsel, 0)
+            return v
+        c.band = val(band, 0)
+        c.code = val(code, 0)
+        c.n = max(val(n, 16), 1)
+        c.div_rstb = val(div_rstb, 0)
+        c.cp_en = val(cp_en, 0)
+        c.hold = val(hold, 1)
+        c.preset = val(preset, 1)
+        c.vsel = val(vsel, 0)
         # the other outputs, checked for X and Z only
-        for sig in (d.lock, d.lor, d.rdata):
-            if not sig.value.is_resolvable:
+        for sig in others:
+            if _level(sig.value) is None:
                 self.unknown += 1
         return c
 
@@ -120,8 +140,10 @@ class LoopHarness:
 
     def state(self):
         """seq's state now (the code STATUS.state reads), -1 if unknown: a probe."""
-        v = self.dut.u_seq.st.value
-        return int(v) if v.is_resolvable else -1
+        if self._st is None:
+            self._st = self.dut.u_seq.st
+        v = _level(self._st.value)
+        return -1 if v is None else v
 
     def mean_freq(self, edges=64):
         """The ring's mean frequency over the last `edges` fb periods of the model (Hz):
@@ -133,25 +155,28 @@ class LoopHarness:
 
     async def _pulse(self, times_ps, high_ps):
         """clk_div rising edges at the given offsets (ps) from now, each high for high_ps."""
+        clk_div = self.dut.clk_div
         now = 0.0
         for t in times_ps:
             wait = int(round(t - now))
             if wait > 0:
                 await Timer(wait, unit="ps")
             now += max(wait, 0)
-            self.dut.clk_div.value = 1
+            clk_div.value = 1
             self.fb_count += 1
             await Timer(int(high_ps), unit="ps")
             now += int(high_ps)
-            self.dut.clk_div.value = 0
+            clk_div.value = 0
 
     async def _flags(self, early, late):
         await Timer(1000, unit="ps")        # lockwin's flags settle about 340 ps after refd
-        self.dut.early.value = int(early)
-        self.dut.late.value = int(late)
+        d = self.dut
+        d.early.value = int(early)
+        d.late.value = int(late)
 
     async def _run(self):
         d = self.dut
+        clk_ref = d.clk_ref
         while True:
             ctl = self.read_controls()
             ref = self.ref
@@ -159,10 +184,10 @@ class LoopHarness:
                 if self.clk_level == 0:
                     self.last_ref_rise_ps = get_sim_time(unit="ps")
                     self.last_ref_rise_fb = self.fb_count
-                d.clk_ref.value = 1
+                clk_ref.value = 1
                 self.clk_level = 1
             else:
-                d.clk_ref.value = 0
+                clk_ref.value = 0
                 self.clk_level = 0
             self.model.drift_hz = self.drift
             edges = self.model.tick(ctl, ref)
@@ -187,7 +212,7 @@ class LoopHarness:
                                  self.model.vint, f, int(d.lock.value)))
             await Timer(T_PS // 2, unit="ps")
             if ref == "run":
-                d.clk_ref.value = 0
+                clk_ref.value = 0
                 self.clk_level = 0
             await Timer(T_PS - T_PS // 2, unit="ps")
 
@@ -233,12 +258,12 @@ class LoopHarness:
         """Time (us, from now) of the last rise of lock that stays high to the end of max_us,
         having stayed high at least hold_us; None if lock is low at the end. Polled once a
         reference period (the flag changes on clk_ref)."""
-        d = self.dut
+        lock = self.dut.lock
         n = int(max_us * 1e6 / T_PS)
-        last_rise, prev = None, int(d.lock.value)
+        last_rise, prev = None, int(lock.value)
         for k in range(n):
             await Timer(T_PS, unit="ps")
-            v = int(d.lock.value)
+            v = int(lock.value)
             if v and not prev:
                 last_rise = (k + 1) * T_PS * 1e-6
             prev = v

@@ -26,6 +26,11 @@ def run(module, build_dir, env=None, testcase=None, seed=1):
             build_dir=build_dir, timescale=("1ps", "1ps"), always=True,
             log_file=os.path.join(build_dir, "build.log"))
     extra = {"PYTHONPATH": os.pathsep.join([HERE, ROOT, os.environ.get("PYTHONPATH", "")])}
+    if "GPI_LOG_LEVEL" not in os.environ:
+        # INFO is the gpi logger's level anyway; set through the variable, it also reaches the
+        # simulator's side, which then drops lower messages itself instead of handing each to
+        # Python to be dropped there (about a million calls in the lock runs): the same log
+        extra["GPI_LOG_LEVEL"] = "INFO"
     extra.update(env or {})
     xml = r.test(test_module=module, hdl_toplevel="ctrl", build_dir=build_dir,
                  test_dir=build_dir, extra_env=extra, seed=seed, testcase=testcase,
