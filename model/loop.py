@@ -406,11 +406,16 @@ class Loop:
         t_end = t0 + T
         t = t0
         k = 0
+        # the analog state as locals through the tick, stored back at its end (only this
+        # method reads or writes them while it runs)
+        vx, vprop, vint, vp_ring = self.vx, self.vprop, self.vint, self.vp_ring
+        phi, next_fb, div_run = self.phi, self.next_fb, self.div_run
         refd_done = refd_t is None
         while t < t_end - 1e-18:
             # next boundary
-            while self.vp_pending and self.vp_pending[0][0] <= t + 1e-18:
-                self.vp_ring = self.vp_pending.pop(0)[1]
+            pending = self.vp_pending
+            while pending and pending[0][0] <= t + 1e-18:
+                vp_ring = pending.pop(0)[1]
             j = bisect.bisect_right(events, t + 1e-18)
             nxt = events[j] if j < len(events) else t_end
             in_phr = False
@@ -435,15 +440,15 @@ class Loop:
                         self._pfd_reset(t)
             # currents in this piece
             i_pump = (i_up if self.up else 0.0) - (i_dn if self.dn else 0.0)
-            vp = self.vprop - vref
+            vp = vprop - vref
             if in_phr and not preset:
                 i_neg, i_int = self._gm(vp)
             else:
                 i_neg, i_int = 0.0, 0.0
             if in_sw and lag > 0 and not preset:
                 # the share at this piece's start reaches the ring lag later: a piece boundary
-                v0 = (c1 * self.vx + c2 * self.vprop) / c12
-                if abs(v0 - self.vprop) > 0 or abs(v0 - self.vx) > 0:
+                v0 = (c1 * vx + c2 * vprop) / c12
+                if abs(v0 - vprop) > 0 or abs(v0 - vx) > 0:
                     self._vp_later(t + lag, min(max(v0, 0.0), vd))
                     if t + lag < t_end:
                         bisect.insort(events, t + lag)
@@ -455,27 +460,26 @@ class Loop:
                 dq = 0.0
             else:
                 dq = (i_pump - i_neg) * dt
-            vint = self.vint
             vint_end = vint + dvint
             # f = f_band(vint) + KVCO_P (vprop - vref) + drift, as freq() gives it
             if lag > 0:
                 # the ring sees vprop lag late: constant over the piece (its updates are events)
-                pf = kp * (self.vp_ring - vref)
+                pf = kp * (vp_ring - vref)
                 f_a = f_band(band, vint) + pf + drift
                 f_b = f_band(band, vint_end) + pf + drift
             elif in_sw:
                 # C1 and C2 joined: share first, then the pump's charge on both
-                v = (c1 * self.vx + c2 * self.vprop) / c12
+                v = (c1 * vx + c2 * vprop) / c12
                 f_a = f_band(band, vint) + kp * (v - vref) + drift
                 f_b = f_band(band, vint_end) + kp * (v + dq / c12 - vref) + drift
             else:
-                pf = kp * (self.vprop - vref)
+                pf = kp * (vprop - vref)
                 f_a = f_band(band, vint) + pf + drift
                 f_b = f_band(band, vint_end) + pf + drift
             # fb edge inside this piece? ring phase grows by f_a dt + (f_b - f_a) dt / 2
             t_edge = None
-            if run_div and self.div_run:
-                need = self.next_fb - self.phi
+            if run_div and div_run:
+                need = next_fb - phi
                 grow = 0.5 * (f_a + f_b) * dt
                 if grow >= need > 0:
                     # solve f_a s + (f_b - f_a) s^2 / (2 dt) = need for s in (0, dt]
@@ -494,30 +498,30 @@ class Loop:
                 dq *= frac
                 dvint *= frac
                 f_b = f_a + (f_b - f_a) * frac
-            self.phi += 0.5 * (f_a + f_b) * dt
+            phi += 0.5 * (f_a + f_b) * dt
             # apply the piece
             if preset:
                 pass
             elif in_sw:
-                v0 = (c1 * self.vx + c2 * self.vprop) / c12
+                v0 = (c1 * vx + c2 * vprop) / c12
                 v = v0 + dq / c12
-                self.vx = self.vprop = min(max(v, 0.0), vd)
+                vx = vprop = min(max(v, 0.0), vd)
                 if lag > 0:
                     # the pump's charge over the piece (the share was sent at its start)
-                    self._vp_later(nxt + lag, self.vprop)
+                    self._vp_later(nxt + lag, vprop)
                     for x, _ in self.vp_pending:
                         if nxt < x < t_end:
                             bisect.insort(events, x)
                 else:
-                    self.vp_ring = self.vprop
+                    vp_ring = vprop
             else:
-                self.vx = min(max(self.vx + dq / c1, 0.0), vd)
-            self.vint = min(max(vint + dvint, VINT_MIN), VINT_MAX)
+                vx = min(max(vx + dq / c1, 0.0), vd)
+            vint = min(max(vint + dvint, VINT_MIN), VINT_MAX)
             t = nxt
-            if run_div and self.div_run and (edge_here or self.phi >= self.next_fb * (1 - 1e-12)):
+            if run_div and div_run and (edge_here or phi >= next_fb * (1 - 1e-12)):
                 # the edge this piece was split at (or one that rounding put at its end)
-                self.phi = self.next_fb
-                self.next_fb += n
+                phi = next_fb
+                next_fb += n
                 fb_edges.append(t - t0)
                 self.fb_times.append(t)
                 if not self.dn:
@@ -533,7 +537,11 @@ class Loop:
                     self.early = True
             k += 1
             if k > 10000:
+                self.vx, self.vprop, self.vint, self.vp_ring = vx, vprop, vint, vp_ring
+                self.phi, self.next_fb = phi, next_fb
                 raise RuntimeError("model tick did not advance")
+        self.vx, self.vprop, self.vint, self.vp_ring = vx, vprop, vint, vp_ring
+        self.phi, self.next_fb = phi, next_fb
         self.t0 = t_end
         return fb_edges
 

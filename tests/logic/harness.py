@@ -73,6 +73,7 @@ class LoopHarness:
         self.edges = {}            # watch(): name -> [(sim time ps, new value, fb_count)]
         self._ctl_sigs = None      # ctrl's output handles, looked up at the first read
         self._st = None            # seq's state handle, looked up at the first read
+        self._flags_set = None     # (early, late) this harness's last flags write set
 
     # ---- what ctrl drives
     def read_controls(self):
@@ -112,6 +113,7 @@ class LoopHarness:
         d.clk_div.value = 0
         d.early.value = 0
         d.late.value = 0
+        self._flags_set = None
         self._task = cocotb.start_soon(self._run())
 
     def stop(self):
@@ -176,7 +178,7 @@ class LoopHarness:
 
     async def _run(self):
         d = self.dut
-        clk_ref = d.clk_ref
+        clk_ref, early_in, late_in = d.clk_ref, d.early, d.late
         while True:
             ctl = self.read_controls()
             ref = self.ref
@@ -205,7 +207,16 @@ class LoopHarness:
                 # the high time stays under half the divided period, so a tick's first edge
                 # never lands before the last tick's fall
                 cocotb.start_soon(self._pulse(times, high))
-            cocotb.start_soon(self._flags(self.model.early, self.model.late))
+            # the lock window's flags 1 ns on; the write is left out when both inputs already
+            # hold the values it would write and the last write to them was this harness's own
+            # (not on its first tick: a harness before it may still have a write of its flags
+            # pending): that write would change nothing in the simulator, and leaving it out
+            # saves a task, a timer and a write phase on most ticks
+            flags = (int(self.model.early), int(self.model.late))
+            if (self._flags_set != flags or _level(early_in.value) != flags[0]
+                    or _level(late_in.value) != flags[1]):
+                cocotb.start_soon(self._flags(*flags))
+                self._flags_set = flags
             self.ticks += 1
             if self.trace:
                 self.log.append((self.ticks, ctl.band, ctl.code, ctl.n, ctl.preset, ctl.hold,
