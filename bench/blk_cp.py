@@ -141,9 +141,16 @@ def analog_ic(rc=None, code=10):
 
 def _analog_op(rc, code):
     """(nodeset text, {net: volts}) of the analog leaves' operating point (gm in hold, its
-    offset loops closed), solved once per R and C of this run."""
-    if rc in _guess:
-        return _guess[rc]
+    offset loops closed), solved once per rscale and point of the rating of this run."""
+    # the operating point does not depend on cscale (capacitors are open at DC and the MOS
+    # capacitors do not follow cscale), so one solve serves every R-and-C point of the same
+    # rscale: at ss the nominal point and (1.2, 0.8) share rscale 1.2, at ff the nominal
+    # point and (0.8, 1.2) share 0.8 (runs of accd450's deck at ss and ff: all 808 printed
+    # values of lf_op and lf_op_r12c08, and of lf_op and lf_op_r08c12, equal)
+    key = (sr.param("rscale") if rc is None else rc[0], sr.vdd(), sr.param("temp"),
+           sr.param("wire"), code)
+    if key in _guess:
+        return _guess[key]
     v = sr.vdd()
     s, n = supplies("")
     body = s + "Vphr phr 0 0\nVphrb phrb 0 {v}\nVphs phs 0 0\nVphsb phsb 0 {v}\n".format(v=v)
@@ -164,8 +171,8 @@ def _analog_op(rc, code):
     except sr.SimError:
         note("lf_op%s: no operating point of the analog leaves alone; filter decks start without"
              " its guesses" % rc_tag(rc))
-    _guess[rc] = (txt, vals)
-    return _guess[rc]
+    _guess[key] = (txt, vals)
+    return _guess[key]
 
 
 def run_tran(name, body, stop, vectors, rc=None, guess=False):
@@ -288,7 +295,10 @@ def pump_dc():
     body = "Vdd vdd 0 {v}\nVhi hi 0 {v}\nVlo lo 0 0\n".format(v=v) + code_sweep_bits()
     body += s1 + ibgm_load("u", n1)
     body += "Xu vdd 0 hi lo lo hi c0 c1 c2 c3 hi {ib} {vr} vxu cp\n".format(ib=n1["ibcp"], vr=n1["vref"])
-    body += "Vmu vxu 0 {h}\n.dc Vcd 0 15 0.1\n".format(h=v / 2)
+    # steps of 0.025 code: from each point the next converges by plain continuation (runs of
+    # accd450's deck at tt: at 0.1 a step, 10 solves fell back to dynamic gmin stepping, 5,031
+    # iterations; at 0.05, 3 and 2,151; at 0.025, only the first point's, 1,997)
+    body += "Vmu vxu 0 {h}\n.dc Vcd 0 15 0.025\n".format(h=v / 2)
     _, d = run_dc("cp_code", body, vectors=["v(cd)", "i(Vmu)"])
     cd = d["v(cd)"]
     # UP leaves cp at vxu and enters Vmu at its + node: positive i(Vmu)
