@@ -22,7 +22,11 @@ Transient runs:
   pfd_delay_rXXcYY, pfd_lock_rXXcYY  the same two runs with R and C apart inside their
               +-20 % (design review L3): rscale 1.2 with cscale 0.8 and 0.8 with 1.2 at the
               corner's process, supply and temperature (.param lines after the header's
-              include). pfd_delay_rc_min_ps, pfd_delay_rc_max_ps: the reference delay at the
+              include). When ngspice expands those decks to the corner's circuit, element
+              for element and value for value (as now: no R or C in pfd's delay or lockwin),
+              the two runs would repeat the corner's exactly and are not run again: the
+              corner's results stand for the point (a comment line says so); otherwise they
+              are simulated. pfd_delay_rc_min_ps, pfd_delay_rc_max_ps: the reference delay at the
               two points; lockwin_ok_rc: the least of lockwin_ok over them;
               lockwin_window_rc_min_ps, lockwin_window_rc_max_ps: the window there.
 
@@ -66,7 +70,8 @@ STUCK = 10e-9         # the reference held low this long in the nonovl time-out 
 # temperature: (rscale, cscale). One point: pfd's delay and lockwin's windows now hold no
 # resistor and no capacitor of the design (MOS devices only), so rscale and cscale leave
 # their netlist unchanged; the run stays as the guard that a change bringing one back would
-# meet (both points gave the corner's own figures exactly when both were run).
+# meet (both points gave the corner's own figures exactly when both were run). measure()
+# simulates the point only when its decks differ from the corner's (_same_circuit).
 RC_APART = ((1.2, 0.8),)
 # Started from zero (uic), as the loop deck is, with the supplies ramped over RAMP: the DC
 # operating point of these models is singular at internal nodes of devices that are off (the
@@ -152,11 +157,16 @@ def _rc_tag(rc):
     return "" if rc is None else "_r%02.0fc%02.0f" % (10 * rc[0], 10 * rc[1])
 
 
+def _delay_deck():
+    """(body, stop) of the pfd_delay run."""
+    stop = T0_PFD + 0.8e-9
+    return _deck(T0_PFD, [T0_PFD + 0.33e-9], False) + TRAN % stop, stop
+
+
 def run_delay(out, rc=None):
     """ref -> refd on the first rising edge after the delay's timing node has settled.
     rc: (rscale, cscale) in place of the corner's, or None."""
-    stop = T0_PFD + 0.8e-9
-    body = _deck(T0_PFD, [T0_PFD + 0.33e-9], False) + TRAN % stop
+    body, stop = _delay_deck()
     _, d = sr.run("pfd_delay" + _rc_tag(rc), body, stop=stop, vectors=["v(ref)", "v(refd)"],
                   extra_head=_rc_head(rc))
     t, vd = d["time"], sr.vdd()
@@ -168,13 +178,23 @@ def run_delay(out, rc=None):
     return out.get("pfd_delay_ps")
 
 
+def _cycles_deck(cases, delay_ps, pump_real, tail):
+    """(body, stop) of a run of one reference cycle per case (see _cycles)."""
+    stop = T0_PFD + (len(cases) - 1) * T_REF + delay_ps * 1e-12 + tail
+    fb = [T0_PFD + k * T_REF + (delay_ps + e) * 1e-12 for k, e in enumerate(cases)]
+    return _deck(T0_PFD, fb, pump_real) + TRAN % stop, stop
+
+
+def _lock_deck(delay_ps):
+    """(body, stop) of the pfd_lock run."""
+    return _cycles_deck(LOCK_CASES, delay_ps, False, READ + 0.1e-9)
+
+
 def _cycles(cases, delay_ps, name, pump_real, vectors, tail, rc=None):
     """One reference cycle per case, fb at refd + case, the run ending tail after the last
     edge of refd; returns (data, per-cycle list). rc: (rscale, cscale) or None."""
     n = len(cases)
-    stop = T0_PFD + (n - 1) * T_REF + delay_ps * 1e-12 + tail
-    fb = [T0_PFD + k * T_REF + (delay_ps + e) * 1e-12 for k, e in enumerate(cases)]
-    body = _deck(T0_PFD, fb, pump_real) + TRAN % stop
+    body, stop = _cycles_deck(cases, delay_ps, pump_real, tail)
     _, d = sr.run(name + _rc_tag(rc), body, stop=stop, vectors=vectors, extra_head=_rc_head(rc))
     t, vd = d["time"], sr.vdd()
     res = []
@@ -248,6 +268,7 @@ def run_lock(out, delay_ps, rc=None):
     before the first sample of the next). rc: (rscale, cscale) or None."""
     vec = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(early)", "v(late)", "v(xlw.lk)", "v(xlw.ek)"]
     d, res = _cycles(LOCK_CASES, delay_ps, "pfd_lock", False, vec, READ + 0.1e-9, rc)
+    # (the deck of _lock_deck(delay_ps))
     t, vd = d["time"], sr.vdd()
     # window: the error at which the pulse's fall meets the sample clock's rise (latch setup
     # not included), from the +-400 ps cycles: sample delay less the delay from the later
@@ -384,6 +405,30 @@ def run_nonovl(out):
             out["nonovl_uw"] = p * 1e6
 
 
+def _expanded(name, body, rc):
+    """ngspice's own expansion of the deck body at the corner (rc None) or with R and C apart:
+    every element line after subcircuit expansion, with each parameter expression evaluated
+    (`listing e` after a 1 ps run of the same deck), line numbers dropped. None if ngspice
+    gave no listing."""
+    tiny = re.sub(r"^\.tran\s.*$", ".tran 1p 1p 0 1p uic", body, flags=re.M | re.I)
+    run = name + "_netlist" + _rc_tag(rc)
+    sr.run(run, tiny, stop=1e-12, extra_head=_rc_head(rc), extra_ctl="listing e")
+    log = open(os.path.join(os.environ["SIGNOFF_DIR"], run, run + ".log")).read()
+    lines = [m.group(1).strip() for m in re.finditer(r"^\s*\d+ : (.*)$", log, re.M)]
+    return lines or None
+
+
+def _same_circuit(name, body, rc):
+    """True when the deck with R and C apart is the corner's circuit, element for element and
+    value for value, by ngspice's expansion of both (and neither names rscale or cscale in an
+    expression left unevaluated): its run would then repeat the corner's run exactly (one
+    thread, fixed seeds, the same input)."""
+    a, b = _expanded(name, body, None), _expanded(name, body, rc)
+    if a is None or b is None or a != b:
+        return False
+    return not any(re.search(r"\b[rc]scale\b", x, re.I) for x in a)
+
+
 def measure():
     out = {}
     run_nonovl(out)
@@ -392,13 +437,28 @@ def measure():
     if delay is not None:
         run_gain(out, delay)
         run_lock(out, delay)
-    # R and C apart (design review L3): the delay, the six lock cases and the window again
+    # R and C apart (design review L3): the delay, the six lock cases and the window again.
+    # pfd's delay and lockwin's window hold no R and no C of the design now (MOS devices
+    # only), so these decks are the corner's circuit at the R-and-C-apart point: that is
+    # checked in each run by ngspice's expansion of both decks (_same_circuit, about 0.1 s of
+    # CPU), and then the corner's pfd_delay and pfd_lock results are the point's, exactly
+    # (they were equal to the last digit when both were run: make check at commit bfa0597,
+    # tt, ss, ff). A circuit that differs there (an R or C brought back, a model that
+    # follows rscale or cscale) is simulated at the point as before.
     apart = []
     for rc in RC_APART:
         r = {}
-        dl = run_delay(r, rc)
-        if dl is not None:
-            run_lock(r, dl, rc)
+        if delay is not None and _same_circuit("pfd_delay", _delay_deck()[0], rc) and \
+                _same_circuit("pfd_lock", _lock_deck(delay)[0], rc):
+            print("# pfd_delay%s, pfd_lock%s: the decks with rscale %g, cscale %g expand to the"
+                  " corner's circuit (ngspice listing): the corner's results stand for them"
+                  % (_rc_tag(rc), _rc_tag(rc), rc[0], rc[1]))
+            r = {k: out[k] for k in ("pfd_delay_ps", "lockwin_ok", "lockwin_window_ps")
+                 if k in out}
+        else:
+            dl = run_delay(r, rc)
+            if dl is not None:
+                run_lock(r, dl, rc)
         apart.append(r)
     delays = [r["pfd_delay_ps"] for r in apart if "pfd_delay_ps" in r]
     if len(delays) == len(RC_APART):
