@@ -65,6 +65,7 @@ FB_HIGH = 1e-9        # fb pulse width (the divider's output is a short pulse; o
 GAIN_CASES = [0, 20, -20, 100, -100]               # ps, fb minus refd
 LOCK_CASES = [150, -150, 400, -400, 1000, -1000]
 READ = 1.6e-9         # lockwin flags are read this long after refd rises
+LOCK_TAIL = READ + 0.1e-9  # the lock run ends this long after the last refd edge
 STUCK = 10e-9         # the reference held low this long in the nonovl time-out run (DR15)
 # R and C apart inside their +-20 % (design review L3), at the corner's process, supply and
 # temperature: (rscale, cscale). One point: pfd's delay and lockwin's windows now hold no
@@ -187,7 +188,7 @@ def _cycles_deck(cases, delay_ps, pump_real, tail):
 
 def _lock_deck(delay_ps):
     """(body, stop) of the pfd_lock run."""
-    return _cycles_deck(LOCK_CASES, delay_ps, False, READ + 0.1e-9)
+    return _cycles_deck(LOCK_CASES, delay_ps, False, LOCK_TAIL)
 
 
 def _cycles(cases, delay_ps, name, pump_real, vectors, tail, rc=None):
@@ -267,8 +268,7 @@ def run_lock(out, delay_ps, rc=None):
     """The six lockwin cases; flags read READ after refd (after both samples of the case,
     before the first sample of the next). rc: (rscale, cscale) or None."""
     vec = ["v(refd)", "v(fb)", "v(up)", "v(dn)", "v(early)", "v(late)", "v(xlw.lk)", "v(xlw.ek)"]
-    d, res = _cycles(LOCK_CASES, delay_ps, "pfd_lock", False, vec, READ + 0.1e-9, rc)
-    # (the deck of _lock_deck(delay_ps))
+    d, res = _cycles(LOCK_CASES, delay_ps, "pfd_lock", False, vec, LOCK_TAIL, rc)
     t, vd = d["time"], sr.vdd()
     # window: the error at which the pulse's fall meets the sample clock's rise (latch setup
     # not included), from the +-400 ps cycles: sample delay less the delay from the later
