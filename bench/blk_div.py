@@ -1,6 +1,6 @@
 """Bench of the divider leaf (spice/div.spice): range of right division and power.
 
-fmax_ratio(f_ring_top): ck from an ideal trapezoid source (a B source, no breakpoints) through one inverter of the quad leaf's
+fmax_ratio(f_ring_top): ck from an ideal pulse source through one inverter of the quad leaf's
 divider-buffer size (read from spice/quad.spice when it exists), at f = r x f_ring_top for
 r = 1.0, 1.1, 1.2, 1.3, stopping at the first r that fails. One run per r holds a segment per
 N = 12..18: reset (rstb = 0, N set), then release; the segment is right when fb stayed low
@@ -55,17 +55,6 @@ def _quad_buffer():
     return size
 
 
-def _trapezoid(name, node, v, tr, pw, tf, per):
-    """B source line of the periodic trapezoid pulse(0 v 0 tr tr pw per) with fall tf: the
-    times rounded as the pulse source's were (%.4g, the period %.6g)."""
-    tr, pw, tf = (float("%.4g" % x) for x in (tr, pw, tf))
-    per = float("%.6g" % per)
-    ph = "(time-%.6g*floor(time/%.6g))" % (per, per)
-    return ("%s %s 0 v = %g*(%s < %.4g ? %s/%.4g : (%s < %.4g ? 1 : (%s < %.4g ? "
-            "1-(%s-%.4g)/%.4g : 0)))" % (name, node, v, ph, tr, ph, tr, ph, tr + pw,
-                                          ph, tr + pw + tf, ph, tr + pw, tf))
-
-
 def _head(f):
     """Supplies, the ck pulse source and the quad-size buffer inverter (own supply vddb)."""
     vd = sr.vdd()
@@ -77,16 +66,13 @@ def _head(f):
         "Vdd vdd 0 pwl(0 0 100p %g)" % vd,
         "Vss vss 0 0",
         "Vddb vddb 0 pwl(0 0 100p %g)" % vd,
-        # ideal trapezoid source (edges T/5), inverted by the buffer: ck rises at k T + 0.6 T.
-        # The trapezoid of a pulse source (0 to vd, rise tr, width pw, fall tf, period T, the
-        # same rounded numbers), written as a B source: the same waveform, without the pulse
-        # source's four breakpoints a period, after each of which ngspice cuts the step to a
-        # tenth of the time to the next one (four extra steps at each). At ff, 1.1 x fmax
-        # (commit accd450's deck): 7173 time points and 31,329 iterations against 11,439 and
-        # 44,230 with the pulse source, the 22 fb edges within 0.24 ps of the pulse run's.
-        # A smooth (sine) source or slower edges at this step ran into "timestep too small"
-        # at ck; so did T/10 with this source.
-        _trapezoid("Bck", "cki", vd, 0.2 * T, 0.3 * T, 0.2 * T, T),
+        # ideal pulse source (edges T/5), inverted by the buffer: ck rises at k T + 0.6 T.
+        # Its breakpoints put time points on every ck edge; a smooth source or slower edges
+        # at this step ran into "timestep too small" at ck (see report). The same trapezoid as
+        # a B source (no breakpoints) took a third fewer iterations (29,517 against 44,230 at
+        # ff, 1.1 x fmax) but stopped on "timestep too small" at ck in one of 18 range runs
+        # (ff, 1.0 x fmax), against none of 17 with this source, so the breakpoints stay.
+        "Vck cki 0 pulse(0 %g 0 %.4g %.4g %.4g %.6g)" % (vd, 0.2 * T, 0.2 * T, 0.3 * T, T),
         "Nbp ck cki vddb vddb pmos_lvt l=%s nfin=%d" % (b["p"][1], b["p"][0]),
         "Nbn ck cki vss vss nmos_lvt l=%s nfin=%d" % (b["n"][1], b["n"][0]),
         "Cw_ck ck vss {1f*wire}",
