@@ -34,7 +34,10 @@ RATIOS = (1.0, 1.1, 1.2, 1.3)
 STEPS = 20          # max time step T/20 in the range runs (pulse breakpoints add about 15 a
                     # period); T/10 ran into "timestep too small", T/50 costs 2.5 times more
 RESET_CYC = 12      # reset per segment: q0 is forced to 1 and the ones fill q1..q3 (4 A cycles)
-TAIL_CYC = 8        # after release: first fb edge within about 5 ck, then 2 N for 3 edges
+TAIL_CYC = 5        # after release: the first fb edge within 3.6 ck (the next A edge, 2 or
+                    # 3 ck, and the retime; 1.62 or 2.62 ck measured at tt, ss, ff), then 2 N
+                    # for the third; a high sample follows the third within 0.11 ck. 5 leaves
+                    # at least 1.3 ck after it (8 ran 3 ck more a segment than the check uses)
 
 
 def _quad_buffer():
@@ -65,7 +68,10 @@ def _head(f):
         "Vddb vddb 0 pwl(0 0 100p %g)" % vd,
         # ideal pulse source (edges T/5), inverted by the buffer: ck rises at k T + 0.6 T.
         # Its breakpoints put time points on every ck edge; a smooth source or slower edges
-        # at this step ran into "timestep too small" at ck (see report).
+        # at this step ran into "timestep too small" at ck (see report). The same trapezoid as
+        # a B source (no breakpoints) took a third fewer iterations (29,517 against 44,230 at
+        # ff, 1.1 x fmax) but stopped on "timestep too small" at ck in one of 18 range runs
+        # (ff, 1.0 x fmax), against none of 17 with this source, so the breakpoints stay.
         "Vck cki 0 pulse(0 %g 0 %.4g %.4g %.4g %.6g)" % (vd, 0.2 * T, 0.2 * T, 0.3 * T, T),
         "Nbp ck cki vddb vddb pmos_lvt l=%s nfin=%d" % (b["p"][1], b["p"][0]),
         "Nbn ck cki vss vss nmos_lvt l=%s nfin=%d" % (b["n"][1], b["n"][0]),
@@ -201,9 +207,11 @@ def power(f=4e9, n=16):
 
 
 if __name__ == "__main__":
+    # python3 bench/blk_div.py [CORNER [FTOP [RUN_FOLDER]]]   (default tt, 6.5e9, /tmp/run_div/CORNER)
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     ftop = float(sys.argv[2]) if len(sys.argv) > 2 else 6.5e9
-    sr.corner_env(corner, "/tmp/run_div/" + corner, leaves=["div", "pfd"])
+    sr.corner_env(corner, sys.argv[3] if len(sys.argv) > 3 else "/tmp/run_div/" + corner,
+                  leaves=["div", "pfd"])
     c0 = time.process_time()
     res = fmax_ratio(ftop)
     res.update(power())
