@@ -108,6 +108,140 @@ def _pwl(points):
     return "PWL(" + " ".join("%.6g %.6g" % p for p in points) + ")"
 
 
+# ---- first guesses for the operating points (.nodeset)
+# Every deck of this bench starts from an operating point in hold (hold = 1, phr = phs = 0,
+# x = 0). Direct Newton from ngspice's own start failed in all of them, and dynamic gmin
+# stepping found the point: at ff (commit accd450) 3887 of gm_seeds_c's 4806 iterations (69 of
+# 94 s), 602 of 602 in bias_seeds, 620 of 856 in gm_range. Newton from the nominal circuit's
+# operating point converged in 7 to 9 iterations for 15 of the 16 seeds' gm copies at ff, not
+# for seed 5 (a design run), and one copy that does not converge sends a whole deck to gmin
+# stepping. So each deck gets its first guesses from smaller decks of this run, at this
+# point of the rating, built of the same frames (the same sources, bias and loads): the
+# nominal bias and gm at each supply (gm_op), then each seed's mismatched gm copies and bias
+# (gm_op_sN, started from gm_op's point). A .nodeset only sets where Newton starts: the
+# operating point is each deck's own, solved to the same tolerances. A deck whose operating
+# point still fails is run again without them (_OP_FAIL).
+_OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
+_op_cache = {}
+
+
+def _op_key(*extra):
+    return (os.environ["SIGNOFF_DIR"], sr.at.lines(), sr.vdd()) + extra
+
+
+def _print_all(name, body):
+    """{net: volts} of an operating point (print all), {} if it fails."""
+    try:
+        m, _ = sr.run(name, body + "\n.op", extra_ctl="print all")
+    except sr.SimError:
+        return {}
+    return {k: x for k, x in m.items() if x is not None}
+
+
+def _strip(vals, prefix):
+    """The nets of one instance (prefix 'xbc.'), named inside it."""
+    return {k[len(prefix):]: x for k, x in vals.items() if k.startswith(prefix)}
+
+
+def _supplies_all(vd):
+    return [("c", vd)] + [(s, v) for s, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])) if abs(v - vd) > 1e-6]
+
+
+def _nominal_op():
+    """{supply: {net: V}}: the nominal bias (the seed decks' frame) and one nominal gm copy at
+    vint = v/2 at each supply of the seed decks (tags c, l, h as there; copies g<tag>0), at
+    t = 0 of the clocks (hold). A supply whose point failed is left out."""
+    vd = sr.vdd()
+    key = _op_key("nominal")
+    if key not in _op_cache:
+        src, _, _ = _seed_clocks(vd)
+        body = list(src)
+        for tag, v in _supplies_all(vd):
+            body += [_seed_frame(tag, v, vd), _seed_gm(tag, v, "g%s0" % tag, "gm")]
+        vals = _print_all("gm_op", "\n".join(body))
+        out = {}
+        for tag, v in _supplies_all(vd):
+            d = dict(bias=_strip(vals, "xb%s." % tag), gm=_strip(vals, "xg%s0." % tag))
+            d.update((n, vals.get(n + tag)) for n in ("vref", "vlo", "vmid", "vhi", "ibgm", "ibcp", "cpd"))
+            if d["bias"] and d["gm"] and all(d[n] is not None for n in d):
+                out[v] = d
+        _op_cache[key] = out
+    return _op_cache[key]
+
+
+def _nom_at(v):
+    """The nominal point at supply v (None if not solved)."""
+    for vv, d in _nominal_op().items():
+        if abs(vv - v) < 1e-6:
+            return d
+    return None
+
+
+def _frame_guess(v, bias, tag="", ibgm_nets=()):
+    """(prefix, {net: V}) pairs of one bias at supply v: its instance (bias, e.g. 'xbc') and
+    its top nets named with tag; ibgm_nets: the other nets at ibgm's level (a diode load or a
+    gm copy's ibgm port)."""
+    d = _nom_at(v)
+    if d is None:
+        return []
+    top = {n + tag: d[n] for n in ("vref", "vlo", "vmid", "vhi", "ibgm", "ibcp", "cpd")}
+    top.update((n, d["ibgm"]) for n in ibgm_nets)
+    return [(bias + ".", d["bias"]), ("", top)]
+
+
+def _gm_guess(v, inst):
+    """(prefix, {net: V}) of one gm instance at supply v from the nominal copy at vint = v/2."""
+    d = _nom_at(v)
+    return [] if d is None else [(inst + ".", d["gm"])]
+
+
+def _seed_ops(path):
+    """{seed: {net: V}}: each seed's gm copies on the seed decks' frames at every supply, and its
+    mismatched bias as bias_seeds runs it, one deck a seed (nets named as in those decks),
+    started from the nominal points; {} for a seed whose deck failed."""
+    vd = sr.vdd()
+    key = _op_key("seeds", path)
+    if key in _op_cache:
+        return _op_cache[key]
+    out = {}
+    src, _, _ = _seed_clocks(vd)
+    for s in SEEDS:
+        body = [".include %s" % path] + src
+        guess = []
+        for tag, v in _supplies_all(vd):
+            n = "g%s%d" % (tag, s)
+            body += [_seed_frame(tag, v, vd), _seed_gm(tag, v, n, "gm_s%d" % s)]
+            guess += _frame_guess(v, "xb" + tag, tag, ("ibgml" + tag, "ig" + n)) + _gm_guess(v, "x" + n)
+        body += ["vdd vdd 0 %g\nvpd pd 0 0" % vd, _bias_seed(s)]
+        d = _nom_at(vd)
+        if d is not None:
+            guess.append(("", {"%s%d" % (a, s): d[b] for a, b in (
+                ("vr", "vref"), ("vl", "vlo"), ("vm", "vmid"), ("vh", "vhi"), ("ig", "ibgm"),
+                ("ic", "ibcp"), ("cpd", "cpd"))}))
+            guess.append(("xb%d." % s, d["bias"]))
+        out[s] = _print_all("gm_op_s%d" % s, _nodeset(guess) + "\n".join(body))
+    _op_cache[key] = out
+    return out
+
+
+def _nodeset(pairs):
+    """.nodeset lines of (instance prefix, {net: V}) pairs."""
+    items = ["v(%s%s)=%.6g" % (p, k, x) for p, vals in pairs for k, x in sorted(vals.items())]
+    return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def _run_guessed(name, body, guess, **kw):
+    """sr.run with the first guesses; again without them if the operating point fails."""
+    if guess:
+        try:
+            return sr.run(name, guess + body, **kw)
+        except sr.SimError as e:
+            if not _OP_FAIL.search(str(e)):
+                raise
+            print("# %s: operating point not found from the first guesses; run without them" % name)
+    return sr.run(name, body, **kw)
+
+
 def window_run():
     """Gm,NEG and Gm,INT from the charge per cycle, the windowed I-V, zero-input charges."""
     vd = sr.vdd()
@@ -134,7 +268,8 @@ def window_run():
     meas.append(".meas tran idd avg i(vddg) from=%g to=%g" % (PER + 1e-9, stop - 0.5e-9))
     # the REF window measured on phr itself (its third high phase)
     meas.append(".meas tran tw trig v(phr) val=%g rise=3 targ v(phr) val=%g fall=3" % (vd / 2, vd / 2))
-    m, _ = sr.run("gm_window", body + "\n".join(meas), stop=stop)
+    guess = _frame_guess(vd, "xb") + _gm_guess(vd, "x1")
+    m, _ = _run_guessed("gm_window", body + "\n".join(meas), _nodeset(guess), stop=stop)
     need = ["qneg%d" % k for k in range(n_cyc)] + ["qint%d" % k for k in range(n_cyc)] + ["tw", "idd"]
     if any(m.get(k) is None for k in need):
         return {}
@@ -174,7 +309,9 @@ def dc_run():
     stop = t0 + 2 * tr
     body = [_static_clocks(vd, 0.5e-9), "vxs xs 0 %s" % _pwl(pts)]
     vec = ["v(xs)"]
+    guess = []
     for s, v in supplies:
+        guess += _frame_guess(v, "xb" + s, s, ("ibgmg" + s,)) + _gm_guess(v, "x" + s)
         # each copy's logic levels follow its own supply
         body.append(("vdd{s} vdd{s} 0 {v}\nvddg{s} vddg{s} 0 {v}\nvpd{s} pd{s} 0 0\n"
                      "Ehold{s} hold{s} 0 hold 0 {r}\nEphr{s} phr{s} 0 phr 0 {r}\nEphs{s} phs{s} 0 phs 0 {r}\n"
@@ -188,7 +325,7 @@ def dc_run():
                 "v(vref%s)" % s, "v(vlo%s)" % s, "v(vmid%s)" % s, "v(vhi%s)" % s, "i(vib%s)" % s]
     body.append(TRAN_OPT)
     body.append(".tran 20p %g 0 200p" % stop)
-    _, d = sr.run("gm_dc", "\n".join(body), stop=stop, vectors=vec)
+    _, d = _run_guessed("gm_dc", "\n".join(body), _nodeset(guess), stop=stop, vectors=vec)
     t = d["time"]
     op = np.argmin(np.abs(t - 0.4e-9))         # the operating point (hold)
     up = (t >= t0) & (t <= t0 + tr)
@@ -256,7 +393,11 @@ def range_run():
         vec += ["i(vn%d)" % k, "i(vi%d)" % k]
     body.append(TRAN_OPT)
     body.append(".tran 20p %g 0 100p" % stop)
-    _, d = sr.run("gm_range", "\n".join(body), stop=stop, vectors=vec)
+    # first guesses: every copy from the nominal one at vint = vdd/2, vx = vref
+    guess = _frame_guess(vd, "xb", "", ["ibgm%d" % k for k in range(n)])
+    for k in range(n):
+        guess += _gm_guess(vd, "x%d" % k)
+    _, d = _run_guessed("gm_range", "\n".join(body), _nodeset(guess), stop=stop, vectors=vec)
     t = d["time"]
     a, b = np.argmin(np.abs(t - (t2 - 0.05e-9))), np.argmin(np.abs(t - (stop - 0.05e-9)))
     gint = np.array([(d["i(vi%d)" % k][b] - d["i(vi%d)" % k][a]) / (2 * STEP) for k in range(n)])
@@ -306,6 +447,19 @@ def _seed_variants():
     path = os.path.join(os.environ["SIGNOFF_DIR"], "gm_seed_variants.spice")
     open(path, "w").write("* bias and gm with delvtrand, sigma 10 mV, seeds 1..16\n" + "\n\n".join(var) + "\n")
     return path
+
+
+def _bias_seed(s):
+    """Seed s's mismatched bias alone on the supply vdd and pd (no clock in bias: one DC point),
+    gm's ibgm diode NMB standing in as ibgm's load, the pump's stand-in on ibcp."""
+    return "\n".join(["Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8),
+                      "Nl%d ig%d ig%d 0 0 nmos_lvt l=100n nfin=5" % (s, s, s),
+                      _cp_load("ic%d" % s, str(s)).strip()])
+
+
+def _seed_nets(vals, prefixes, nets=()):
+    """The nets of vals under the instance prefixes, and the nets named."""
+    return {k: x for k, x in vals.items() if k.startswith(prefixes) or k in nets}
 
 
 def _seed_clocks(vd):
@@ -359,8 +513,12 @@ def seeds_run(ratio_win):
     src, t_step, stop = _seed_clocks(vd)
     f = {}
     gn_seeds = None
+    ops = _seed_ops(path)
     for tag, v in supplies:
         body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
+        guess = _frame_guess(v, "xb" + tag, tag, ("ibgml" + tag,))
+        guess += [("", _seed_nets(ops.get(s, {}), ("xg%s%d." % (tag, s),), ("igg%s%d" % (tag, s),)))
+                  for s in SEEDS]
         cur = []
         for s in SEEDS:
             body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
@@ -373,7 +531,7 @@ def seeds_run(ratio_win):
             body.append(".meas tran q1{k} integ {n} from=1n to=5n".format(k=key, n=name))
             body.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
             body.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
-        m, _ = sr.run("gm_seeds_%s" % tag, "\n".join(body), stop=stop)
+        m, _ = _run_guessed("gm_seeds_%s" % tag, "\n".join(body), _nodeset(guess), stop=stop)
 
         def get(kind, name):
             return m.get((kind + re.sub(r"[()]", "_", name)).lower())
@@ -417,13 +575,14 @@ def seeds_run(ratio_win):
     # ibgm diode NMB standing in as ibgm's load
     body = [".include %s" % path, "vdd vdd 0 %g\nvpd pd 0 0" % vd]
     vec = []
+    guess = []
     for s in SEEDS:
-        body.append("Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8))
-        body.append("Nl%d ig%d ig%d 0 0 nmos_lvt l=100n nfin=5" % (s, s, s))
-        body.append(_cp_load("ic%d" % s, str(s)).strip())
+        body.append(_bias_seed(s))
         vec += ["v(vh%d)" % s, "v(vl%d)" % s, "i(vcp%d)" % s]
+        guess.append(("", _seed_nets(ops.get(s, {}), ("xb%d." % s,),
+                                     ["%s%d" % (n, s) for n in ("vr", "vl", "vm", "vh", "ig", "ic", "cpd")])))
     body.append(".dc vpd 0 0 1")
-    _, d = sr.run("bias_seeds", "\n".join(body), vectors=vec)
+    _, d = _run_guessed("bias_seeds", "\n".join(body), _nodeset(guess), vectors=vec)
     rep = []
     for s in SEEDS:
         vh, vl, ic = d["v(vh%d)" % s][0], d["v(vl%d)" % s][0], d["i(vcp%d)" % s][0]
@@ -457,7 +616,10 @@ def vint_run(f):
     for name in vec:
         key = re.sub(r"[()]", "_", name)
         body.append(".meas tran q{k} integ {n} from=5n to=9n".format(k=key, n=name))
-    m, _ = sr.run("gm_vint", "\n".join(body), stop=stop)
+    guess = _frame_guess(vd, "xbc", "c", ["ibgmlc"] + ["igv%d" % k for k in range(len(levels))])
+    for k in range(len(levels)):
+        guess += _gm_guess(vd, "xv%d" % k)
+    m, _ = _run_guessed("gm_vint", "\n".join(body), _nodeset(guess), stop=stop)
     rel = dict(zip(f["gmint_vs_vint"]["vint"], f["gmint_vs_vint"]["rel"]))
     spe = []
     for k, vi in enumerate(levels):
