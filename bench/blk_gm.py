@@ -226,7 +226,7 @@ def _seed_ops(path):
 
 def _nodeset(pairs):
     """.nodeset lines of (instance prefix, {net: V}) pairs."""
-    items = ["v(%s%s)=%.6g" % (p, k, x) for p, vals in pairs for k, x in sorted(vals.items())]
+    items = ["v(%s%s)=%.10g" % (p, k, x) for p, vals in pairs for k, x in sorted(vals.items())]
     return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
