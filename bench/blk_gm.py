@@ -82,6 +82,14 @@ IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed
 # the ringing biased the sampled output currents by about 0.5 uA in a design run.
 TRAN_OPT = ".option method=trap xmu=0.45"
 SEED_TRAN = ".tran 20p %g 0 80p"
+# The seeds' gm copies of one supply run in decks of 8, each on its own nominal frame (bias,
+# loads, sources as before). Measured in design runs (ngspice 45, Sparse 1.3): with 16 copies
+# in one deck direct Newton needed 359 iterations at ff and did not converge in 400 at
+# 0.665 V of the point 0.68 V, 90 C, R x 1.1, C x 0.9 (dynamic gmin stepping: 56 s), though
+# every copy's own operating point was its first guess; each half of those decks converged
+# in 5 to 9. The two halves' transients also took 16 to 19 s of CPU against 21 s for the
+# whole deck (282 time points either way, about 3.1 against 3.2 iterations a point).
+SEED_GROUP = 8
 
 
 def _clocks(vd, t_hold=0.5e-9):
@@ -110,17 +118,21 @@ def _pwl(points):
 
 # ---- first guesses for the operating points (.nodeset)
 # Every deck of this bench starts from an operating point in hold (hold = 1, phr = phs = 0,
-# x = 0). Direct Newton from ngspice's own start failed in all of them, and dynamic gmin
-# stepping found the point: at ff (commit accd450) 3887 of gm_seeds_c's 4806 iterations (69 of
-# 94 s), 602 of 602 in bias_seeds, 620 of 856 in gm_range. Newton from the nominal circuit's
-# operating point converged in 7 to 9 iterations for 15 of the 16 seeds' gm copies at ff, not
-# for seed 5 (a design run), and one copy that does not converge sends a whole deck to gmin
-# stepping. So each deck gets its first guesses from smaller decks of this run, at this
-# point of the rating, built of the same frames (the same sources, bias and loads): the
-# nominal bias and gm at each supply (gm_op), then each seed's mismatched gm copies and bias
-# (gm_op_sN, started from gm_op's point). A .nodeset only sets where Newton starts: the
-# operating point is each deck's own, solved to the same tolerances. A deck whose operating
-# point still fails is run again without them (_OP_FAIL).
+# x = 0). From ngspice's own start direct Newton failed in all of them and dynamic gmin
+# stepping found the point: at ff (commit accd450, run alone) 3887 of gm_seeds_c's 4806
+# iterations (69 of 94 s of CPU), 602 of 602 in bias_seeds, 620 of 856 in gm_range. So each
+# deck gets .nodeset first guesses from smaller decks of this run, at this point of the
+# rating, built of the same frames (the same sources, bias, loads and net names): gm_op, the
+# nominal bias with one nominal gm copy at each supply of the seed decks, then gm_op_sN, seed
+# N's mismatched gm copies at those supplies and its mismatched bias, started from gm_op's
+# point. Measured in design runs at ff: from the nominal point Newton converged in 7 to 9
+# iterations for 15 of the 16 seeds' gm copies, not for seed 5 (any copy that does not
+# converge sends a whole deck to gmin stepping, hence one deck a seed); from each seed's own
+# point the 16-copy deck converged in 5 iterations with the guesses written to 10 digits and
+# fell to gmin stepping with 6 digits. A .nodeset only sets where Newton starts: the
+# operating point is each deck's own, solved to ngspice's tolerances as before. A guessed deck
+# whose operating point still fails goes down spicerun's ladder and is then run again without
+# the guesses (_run_guessed).
 _OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
 _op_cache = {}
 
@@ -355,6 +367,11 @@ def dc_run():
             wm = np.abs(grid + 0.1) < 1e-6
             f["gm_use_pct"] = 100 * min(abs(ineg[w][0] - ineg[wm][0]) / (abs(gneg) * 0.2),
                                         abs(iint[w][0] - iint[wm][0]) / (abs(gint) * 0.2))
+            # the static offsets are a few nA of a held correction, resolved only to ngspice's
+            # tolerance on the operating point that sets it: at ss (design runs of this deck) the
+            # gmin-stepped point of commit accd450 gave 0.01375 uA and 0.197 mV, the first
+            # guesses' point 0.01343 uA and 0.250 mV, and both gave 0.01410 uA and 0.291 mV
+            # with reltol = 1e-5 (not used here): about +-5 % and +-0.1 mV of resolution at ss
             f["ineg_os_ua"] = ineg[z] * 1e6
             f["vint_os_mv"] = -iint[z] / gint * 1e3
             f["vref_v"] = d["v(vref%s)" % s][op]
@@ -514,24 +531,30 @@ def seeds_run(ratio_win):
     f = {}
     gn_seeds = None
     ops = _seed_ops(path)
+    seeds = list(SEEDS)
     for tag, v in supplies:
-        body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
-        guess = _frame_guess(v, "xb" + tag, tag, ("ibgml" + tag,))
-        guess += [("", _seed_nets(ops.get(s, {}), ("xg%s%d." % (tag, s),), ("igg%s%d" % (tag, s),)))
-                  for s in SEEDS]
-        cur = []
-        for s in SEEDS:
-            body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
-            cur += ["i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)]
-        body.append(TRAN_OPT)
-        body.append(SEED_TRAN % stop)
-        for name in cur:
-            key = re.sub(r"[()]", "_", name)
-            body.append(".meas tran q2{k} integ {n} from=5n to=9n".format(k=key, n=name))
-            body.append(".meas tran q1{k} integ {n} from=1n to=5n".format(k=key, n=name))
-            body.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
-            body.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
-        m, _ = _run_guessed("gm_seeds_%s" % tag, "\n".join(body), _nodeset(guess), stop=stop)
+        m = {}
+        for g0 in range(0, len(seeds), SEED_GROUP):
+            group = seeds[g0:g0 + SEED_GROUP]
+            body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
+            guess = _frame_guess(v, "xb" + tag, tag, ("ibgml" + tag,))
+            guess += [("", _seed_nets(ops.get(s, {}), ("xg%s%d." % (tag, s),), ("igg%s%d" % (tag, s),)))
+                      for s in group]
+            cur = []
+            for s in group:
+                body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
+                cur += ["i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)]
+            body.append(TRAN_OPT)
+            body.append(SEED_TRAN % stop)
+            for name in cur:
+                key = re.sub(r"[()]", "_", name)
+                body.append(".meas tran q2{k} integ {n} from=5n to=9n".format(k=key, n=name))
+                body.append(".meas tran q1{k} integ {n} from=1n to=5n".format(k=key, n=name))
+                body.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
+                body.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
+            mg, _ = _run_guessed("gm_seeds_%s_%d" % (tag, group[0]), "\n".join(body), _nodeset(guess),
+                                 stop=stop)
+            m.update(mg)
 
         def get(kind, name):
             return m.get((kind + re.sub(r"[()]", "_", name)).lower())

@@ -97,6 +97,20 @@ within each leaf.
   0.947 / 0.904 / 0.961, gm_lin_pct 0.93 / 3.90 / 1.23, gm_rep_ratio 0.493 / 0.507 / 0.488.
   Still open: a at 10 mV is 0.0094 against 0.0068 at 40 mV at tt (0.0079 / 0.0042 at ss), a
   level dependence of the filter's leak that the model carries as one figure.
+- Bench time (issue 6): blk_gm's decks spent most of their CPU on dynamic gmin stepping in
+  their operating points (gm_seeds_c at ff: 69 of 94 s). A first attempt gave every gm copy
+  of the seed decks the nominal circuit's operating point as .nodeset: at ff the 0.665 V seed
+  deck then had no operating point at all (dynamic gmin, true gmin and source stepping all
+  failed; about 100 s a rung of the retry ladder). Cause: not every seed's copy converges
+  from the nominal point (seed 5 at ff and 0.735 V did not, in a design run of its copy
+  alone), and gmin stepping from the guessed start found no point in that deck either. Fix: each seed's own operating point, from one small deck a seed
+  (gm_op_sN) started from the nominal point, is the guess of the 16-copy decks. Two more
+  failures on the way: the mismatched biases' nets outside the instance had no guesses (each
+  small deck fell to gmin stepping, 7 s at tt; fix: those nets named), and guesses written
+  with 6 digits left the 16-copy deck at ff on gmin stepping (52 s against 22 s with 10
+  digits). ngspice's KLU solver was tried too: the op of the 16-copy deck converged in 71
+  iterations, but gm_window and gm_dc ran several times slower and gm_range stopped on
+  "timestep too small" at tt: not taken.
 
 ## cp and dtlf
 
