@@ -14,6 +14,9 @@ with hold = 1, where both offset loops are closed; the clocked runs then go on t
 phases, the static runs ("quasi-static") hold phr = 1 (outputs on, the sampled corrections held)
 and move the input in steps or slow ramps, with no clock edge.
 
+Every deck starts from its own operating point, with first guesses (.nodeset) from smaller
+decks of the same frames in this run (gm_op, gm_op_sN: see the comment above _OP_FAIL).
+
 Runs (every figure below is measured in this run):
   window  clocked: x = 0, -20 mV, +20 mV, then -0.1, +0.1, -0.3, +0.3 V, two cycles each, the
           second measured: the charge each output delivers over that whole cycle (edges, kicks
@@ -39,8 +42,9 @@ Runs (every figure below is measured in this run):
   seeds   16 fixed seeds (random.Random(seed), seed = 1..16), every device of bias and of gm
           given a delvtrand drawn with sigma 10 mV (the kit has no mismatch model), the bias
           drawn first as in earlier versions of this bench. The gm copies run clocked at the
-          corner's supply and at both ends, fed by one nominal bias per supply (its ibgm
-          copied into each by ideal current-controlled sources, its vref common): zero-input
+          corner's supply and at both ends, in decks of 8 copies, each deck fed by its own
+          nominal bias (its ibgm copied into each copy by ideal current-controlled sources,
+          its vref common to the deck's copies): zero-input
           charges in the second REF phase, then a quasi-static +20 mV step for each seed's Gm.
           The mismatched biases run alone (one DC point, gm's diode as ibgm's load): each
           seed's ibcp / (vhi - vlo) gives the replica's spread (ibcp_sigma_pct), and over the
@@ -88,7 +92,9 @@ SEED_TRAN = ".tran 20p %g 0 80p"
 # 0.665 V of the point 0.68 V, 90 C, R x 1.1, C x 0.9 (dynamic gmin stepping: 56 s), though
 # every copy's own operating point was its first guess; each half of those decks converged
 # in 5 to 9. The two halves' transients also took 16 to 19 s of CPU against 21 s for the
-# whole deck (282 time points either way, about 3.1 against 3.2 iterations a point).
+# whole deck (its 0.68 V deck; 282 time points either way, about 3.1 against 3.2 iterations
+# a point). With 8 copies on a frame's vref instead of 16 the seeds' figures moved by 0.26 %
+# at most (gmint_sigma_pct; spe_max_ps 0.2 %) at tt, ss, ff and that point.
 SEED_GROUP = 8
 
 
