@@ -14,6 +14,9 @@ with hold = 1, where both offset loops are closed; the clocked runs then go on t
 phases, the static runs ("quasi-static") hold phr = 1 (outputs on, the sampled corrections held)
 and move the input in steps or slow ramps, with no clock edge.
 
+Every deck starts from its own operating point, with first guesses (.nodeset) from smaller
+decks of the same frames in this run (gm_op, gm_op_sN: see the comment above _OP_FAIL).
+
 Runs (every figure below is measured in this run):
   window  clocked: x = 0, -20 mV, +20 mV, then -0.1, +0.1, -0.3, +0.3 V, two cycles each, the
           second measured: the charge each output delivers over that whole cycle (edges, kicks
@@ -39,8 +42,9 @@ Runs (every figure below is measured in this run):
   seeds   16 fixed seeds (random.Random(seed), seed = 1..16), every device of bias and of gm
           given a delvtrand drawn with sigma 10 mV (the kit has no mismatch model), the bias
           drawn first as in earlier versions of this bench. The gm copies run clocked at the
-          corner's supply and at both ends, fed by one nominal bias per supply (its ibgm
-          copied into each by ideal current-controlled sources, its vref common): zero-input
+          corner's supply and at both ends, in decks of 8 copies, each deck fed by its own
+          nominal bias (its ibgm copied into each copy by ideal current-controlled sources,
+          its vref common to the deck's copies): zero-input
           charges in the second REF phase, then a quasi-static +20 mV step for each seed's Gm.
           The mismatched biases run alone (one DC point, gm's diode as ibgm's load): each
           seed's ibcp / (vhi - vlo) gives the replica's spread (ibcp_sigma_pct), and over the
@@ -82,6 +86,16 @@ IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed
 # the ringing biased the sampled output currents by about 0.5 uA in a design run.
 TRAN_OPT = ".option method=trap xmu=0.45"
 SEED_TRAN = ".tran 20p %g 0 80p"
+# The seeds' gm copies of one supply run in decks of 8, each on its own nominal frame (bias,
+# loads, sources as before). Measured in design runs (ngspice 45, Sparse 1.3): with 16 copies
+# in one deck direct Newton needed 359 iterations at ff and did not converge in 400 at
+# 0.665 V of the point 0.68 V, 90 C, R x 1.1, C x 0.9 (dynamic gmin stepping: 56 s), though
+# every copy's own operating point was its first guess; each half of those decks converged
+# in 5 to 9. The two halves' transients also took 16 to 19 s of CPU against 21 s for the
+# whole deck (its 0.68 V deck; 282 time points either way, about 3.1 against 3.2 iterations
+# a point). With 8 copies on a frame's vref instead of 16 the seeds' figures moved by 0.26 %
+# at most (gmint_sigma_pct; spe_max_ps 0.2 %) at tt, ss, ff and that point.
+SEED_GROUP = 8
 
 
 def _clocks(vd, t_hold=0.5e-9):
@@ -106,6 +120,144 @@ def _cp_load(node, tag=""):
 
 def _pwl(points):
     return "PWL(" + " ".join("%.6g %.6g" % p for p in points) + ")"
+
+
+# ---- first guesses for the operating points (.nodeset)
+# Every deck of this bench starts from an operating point in hold (hold = 1, phr = phs = 0,
+# x = 0). From ngspice's own start direct Newton failed in all of them and dynamic gmin
+# stepping found the point: at ff (commit accd450, run alone) 3887 of gm_seeds_c's 4806
+# iterations (69 of 94 s of CPU), 602 of 602 in bias_seeds, 620 of 856 in gm_range. So each
+# deck gets .nodeset first guesses from smaller decks of this run, at this point of the
+# rating, built of the same frames (the same sources, bias, loads and net names): gm_op, the
+# nominal bias with one nominal gm copy at each supply of the seed decks, then gm_op_sN, seed
+# N's mismatched gm copies at those supplies and its mismatched bias, started from gm_op's
+# point. Measured in design runs at ff: from the nominal point Newton converged in 7 to 9
+# iterations for 15 of the 16 seeds' gm copies, not for seed 5 (any copy that does not
+# converge sends a whole deck to gmin stepping, hence one deck a seed); from each seed's own
+# point the 16-copy deck converged in 5 iterations with the guesses written to 10 digits and
+# fell to gmin stepping with 6 digits. A .nodeset only sets where Newton starts: the
+# operating point is each deck's own, solved to ngspice's tolerances as before. A guessed deck
+# whose operating point still fails goes down spicerun's ladder and is then run again without
+# the guesses (_run_guessed).
+_OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
+_op_cache = {}
+
+
+def _op_key(*extra):
+    return (os.environ["SIGNOFF_DIR"], sr.at.lines(), sr.vdd()) + extra
+
+
+def _print_all(name, body):
+    """{net: volts} of an operating point (print all), {} if it fails."""
+    try:
+        m, _ = sr.run(name, body + "\n.op", extra_ctl="print all")
+    except sr.SimError:
+        return {}
+    return {k: x for k, x in m.items() if x is not None}
+
+
+def _strip(vals, prefix):
+    """The nets of one instance (prefix 'xbc.'), named inside it."""
+    return {k[len(prefix):]: x for k, x in vals.items() if k.startswith(prefix)}
+
+
+def _supplies_all(vd):
+    return [("c", vd)] + [(s, v) for s, v in (("l", VDD_ENDS[0]), ("h", VDD_ENDS[1])) if abs(v - vd) > 1e-6]
+
+
+def _nominal_op():
+    """{supply: {net: V}}: the nominal bias (the seed decks' frame) and one nominal gm copy at
+    vint = v/2 at each supply of the seed decks (tags c, l, h as there; copies g<tag>0), at
+    t = 0 of the clocks (hold). A supply whose point failed is left out."""
+    vd = sr.vdd()
+    key = _op_key("nominal")
+    if key not in _op_cache:
+        src, _, _ = _seed_clocks(vd)
+        body = list(src)
+        for tag, v in _supplies_all(vd):
+            body += [_seed_frame(tag, v, vd), _seed_gm(tag, v, "g%s0" % tag, "gm")]
+        vals = _print_all("gm_op", "\n".join(body))
+        out = {}
+        for tag, v in _supplies_all(vd):
+            d = dict(bias=_strip(vals, "xb%s." % tag), gm=_strip(vals, "xg%s0." % tag))
+            d.update((n, vals.get(n + tag)) for n in ("vref", "vlo", "vmid", "vhi", "ibgm", "ibcp", "cpd"))
+            if d["bias"] and d["gm"] and all(d[n] is not None for n in d):
+                out[v] = d
+        _op_cache[key] = out
+    return _op_cache[key]
+
+
+def _nom_at(v):
+    """The nominal point at supply v (None if not solved)."""
+    for vv, d in _nominal_op().items():
+        if abs(vv - v) < 1e-6:
+            return d
+    return None
+
+
+def _frame_guess(v, bias, tag="", ibgm_nets=()):
+    """(prefix, {net: V}) pairs of one bias at supply v: its instance (bias, e.g. 'xbc') and
+    its top nets named with tag; ibgm_nets: the other nets at ibgm's level (a diode load or a
+    gm copy's ibgm port)."""
+    d = _nom_at(v)
+    if d is None:
+        return []
+    top = {n + tag: d[n] for n in ("vref", "vlo", "vmid", "vhi", "ibgm", "ibcp", "cpd")}
+    top.update((n, d["ibgm"]) for n in ibgm_nets)
+    return [(bias + ".", d["bias"]), ("", top)]
+
+
+def _gm_guess(v, inst):
+    """(prefix, {net: V}) of one gm instance at supply v from the nominal copy at vint = v/2."""
+    d = _nom_at(v)
+    return [] if d is None else [(inst + ".", d["gm"])]
+
+
+def _seed_ops(path):
+    """{seed: {net: V}}: each seed's gm copies on the seed decks' frames at every supply, and its
+    mismatched bias as bias_seeds runs it, one deck a seed (nets named as in those decks),
+    started from the nominal points; {} for a seed whose deck failed."""
+    vd = sr.vdd()
+    key = _op_key("seeds", path)
+    if key in _op_cache:
+        return _op_cache[key]
+    out = {}
+    src, _, _ = _seed_clocks(vd)
+    for s in SEEDS:
+        body = [".include %s" % path] + src
+        guess = []
+        for tag, v in _supplies_all(vd):
+            n = "g%s%d" % (tag, s)
+            body += [_seed_frame(tag, v, vd), _seed_gm(tag, v, n, "gm_s%d" % s)]
+            guess += _frame_guess(v, "xb" + tag, tag, ("ibgml" + tag, "ig" + n)) + _gm_guess(v, "x" + n)
+        body += ["vdd vdd 0 %g\nvpd pd 0 0" % vd, _bias_seed(s)]
+        d = _nom_at(vd)
+        if d is not None:
+            guess.append(("", {"%s%d" % (a, s): d[b] for a, b in (
+                ("vr", "vref"), ("vl", "vlo"), ("vm", "vmid"), ("vh", "vhi"), ("ig", "ibgm"),
+                ("ic", "ibcp"), ("cpd", "cpd"))}))
+            guess.append(("xb%d." % s, d["bias"]))
+        out[s] = _print_all("gm_op_s%d" % s, _nodeset(guess) + "\n".join(body))
+    _op_cache[key] = out
+    return out
+
+
+def _nodeset(pairs):
+    """.nodeset lines of (instance prefix, {net: V}) pairs."""
+    items = ["v(%s%s)=%.10g" % (p, k, x) for p, vals in pairs for k, x in sorted(vals.items())]
+    return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def _run_guessed(name, body, guess, **kw):
+    """sr.run with the first guesses; again without them if the operating point fails."""
+    if guess:
+        try:
+            return sr.run(name, guess + body, **kw)
+        except sr.SimError as e:
+            if not _OP_FAIL.search(str(e)):
+                raise
+            print("# %s: operating point not found from the first guesses; run without them" % name)
+    return sr.run(name, body, **kw)
 
 
 def window_run():
@@ -134,7 +286,8 @@ def window_run():
     meas.append(".meas tran idd avg i(vddg) from=%g to=%g" % (PER + 1e-9, stop - 0.5e-9))
     # the REF window measured on phr itself (its third high phase)
     meas.append(".meas tran tw trig v(phr) val=%g rise=3 targ v(phr) val=%g fall=3" % (vd / 2, vd / 2))
-    m, _ = sr.run("gm_window", body + "\n".join(meas), stop=stop)
+    guess = _frame_guess(vd, "xb") + _gm_guess(vd, "x1")
+    m, _ = _run_guessed("gm_window", body + "\n".join(meas), _nodeset(guess), stop=stop)
     need = ["qneg%d" % k for k in range(n_cyc)] + ["qint%d" % k for k in range(n_cyc)] + ["tw", "idd"]
     if any(m.get(k) is None for k in need):
         return {}
@@ -174,7 +327,9 @@ def dc_run():
     stop = t0 + 2 * tr
     body = [_static_clocks(vd, 0.5e-9), "vxs xs 0 %s" % _pwl(pts)]
     vec = ["v(xs)"]
+    guess = []
     for s, v in supplies:
+        guess += _frame_guess(v, "xb" + s, s, ("ibgmg" + s,)) + _gm_guess(v, "x" + s)
         # each copy's logic levels follow its own supply
         body.append(("vdd{s} vdd{s} 0 {v}\nvddg{s} vddg{s} 0 {v}\nvpd{s} pd{s} 0 0\n"
                      "Ehold{s} hold{s} 0 hold 0 {r}\nEphr{s} phr{s} 0 phr 0 {r}\nEphs{s} phs{s} 0 phs 0 {r}\n"
@@ -188,7 +343,7 @@ def dc_run():
                 "v(vref%s)" % s, "v(vlo%s)" % s, "v(vmid%s)" % s, "v(vhi%s)" % s, "i(vib%s)" % s]
     body.append(TRAN_OPT)
     body.append(".tran 20p %g 0 200p" % stop)
-    _, d = sr.run("gm_dc", "\n".join(body), stop=stop, vectors=vec)
+    _, d = _run_guessed("gm_dc", "\n".join(body), _nodeset(guess), stop=stop, vectors=vec)
     t = d["time"]
     op = np.argmin(np.abs(t - 0.4e-9))         # the operating point (hold)
     up = (t >= t0) & (t <= t0 + tr)
@@ -218,6 +373,11 @@ def dc_run():
             wm = np.abs(grid + 0.1) < 1e-6
             f["gm_use_pct"] = 100 * min(abs(ineg[w][0] - ineg[wm][0]) / (abs(gneg) * 0.2),
                                         abs(iint[w][0] - iint[wm][0]) / (abs(gint) * 0.2))
+            # the static offsets are a few nA of a held correction, resolved only to ngspice's
+            # tolerance on the operating point that sets it: at ss (design runs of this deck) the
+            # gmin-stepped point of commit accd450 gave 0.01375 uA and 0.197 mV, the first
+            # guesses' point 0.01343 uA and 0.250 mV, and both gave 0.01410 uA and 0.291 mV
+            # with reltol = 1e-5 (not used here): about +-5 % and +-0.1 mV of resolution at ss
             f["ineg_os_ua"] = ineg[z] * 1e6
             f["vint_os_mv"] = -iint[z] / gint * 1e3
             f["vref_v"] = d["v(vref%s)" % s][op]
@@ -256,7 +416,11 @@ def range_run():
         vec += ["i(vn%d)" % k, "i(vi%d)" % k]
     body.append(TRAN_OPT)
     body.append(".tran 20p %g 0 100p" % stop)
-    _, d = sr.run("gm_range", "\n".join(body), stop=stop, vectors=vec)
+    # first guesses: every copy from the nominal one at vint = vdd/2, vx = vref
+    guess = _frame_guess(vd, "xb", "", ["ibgm%d" % k for k in range(n)])
+    for k in range(n):
+        guess += _gm_guess(vd, "x%d" % k)
+    _, d = _run_guessed("gm_range", "\n".join(body), _nodeset(guess), stop=stop, vectors=vec)
     t = d["time"]
     a, b = np.argmin(np.abs(t - (t2 - 0.05e-9))), np.argmin(np.abs(t - (stop - 0.05e-9)))
     gint = np.array([(d["i(vi%d)" % k][b] - d["i(vi%d)" % k][a]) / (2 * STEP) for k in range(n)])
@@ -306,6 +470,19 @@ def _seed_variants():
     path = os.path.join(os.environ["SIGNOFF_DIR"], "gm_seed_variants.spice")
     open(path, "w").write("* bias and gm with delvtrand, sigma 10 mV, seeds 1..16\n" + "\n\n".join(var) + "\n")
     return path
+
+
+def _bias_seed(s):
+    """Seed s's mismatched bias alone on the supply vdd and pd (no clock in bias: one DC point),
+    gm's ibgm diode NMB standing in as ibgm's load, the pump's stand-in on ibcp."""
+    return "\n".join(["Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8),
+                      "Nl%d ig%d ig%d 0 0 nmos_lvt l=100n nfin=5" % (s, s, s),
+                      _cp_load("ic%d" % s, str(s)).strip()])
+
+
+def _seed_nets(vals, prefixes, nets=()):
+    """The nets of vals under the instance prefixes, and the nets named."""
+    return {k: x for k, x in vals.items() if k.startswith(prefixes) or k in nets}
 
 
 def _seed_clocks(vd):
@@ -359,21 +536,31 @@ def seeds_run(ratio_win):
     src, t_step, stop = _seed_clocks(vd)
     f = {}
     gn_seeds = None
+    ops = _seed_ops(path)
+    seeds = list(SEEDS)
     for tag, v in supplies:
-        body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
-        cur = []
-        for s in SEEDS:
-            body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
-            cur += ["i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)]
-        body.append(TRAN_OPT)
-        body.append(SEED_TRAN % stop)
-        for name in cur:
-            key = re.sub(r"[()]", "_", name)
-            body.append(".meas tran q2{k} integ {n} from=5n to=9n".format(k=key, n=name))
-            body.append(".meas tran q1{k} integ {n} from=1n to=5n".format(k=key, n=name))
-            body.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
-            body.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
-        m, _ = sr.run("gm_seeds_%s" % tag, "\n".join(body), stop=stop)
+        m = {}
+        for g0 in range(0, len(seeds), SEED_GROUP):
+            group = seeds[g0:g0 + SEED_GROUP]
+            body = [".include %s" % path] + src + [_seed_frame(tag, v, vd)]
+            guess = _frame_guess(v, "xb" + tag, tag, ("ibgml" + tag,))
+            guess += [("", _seed_nets(ops.get(s, {}), ("xg%s%d." % (tag, s),), ("igg%s%d" % (tag, s),)))
+                      for s in group]
+            cur = []
+            for s in group:
+                body.append(_seed_gm(tag, v, "g%s%d" % (tag, s), "gm_s%d" % s))
+                cur += ["i(vng%s%d)" % (tag, s), "i(vig%s%d)" % (tag, s)]
+            body.append(TRAN_OPT)
+            body.append(SEED_TRAN % stop)
+            for name in cur:
+                key = re.sub(r"[()]", "_", name)
+                body.append(".meas tran q2{k} integ {n} from=5n to=9n".format(k=key, n=name))
+                body.append(".meas tran q1{k} integ {n} from=1n to=5n".format(k=key, n=name))
+                body.append(".meas tran s0{k} find {n} at={t}".format(k=key, n=name, t=t_step - 0.05e-9))
+                body.append(".meas tran s1{k} find {n} at={t}".format(k=key, n=name, t=stop - 0.05e-9))
+            mg, _ = _run_guessed("gm_seeds_%s_%d" % (tag, group[0]), "\n".join(body), _nodeset(guess),
+                                 stop=stop)
+            m.update(mg)
 
         def get(kind, name):
             return m.get((kind + re.sub(r"[()]", "_", name)).lower())
@@ -417,13 +604,14 @@ def seeds_run(ratio_win):
     # ibgm diode NMB standing in as ibgm's load
     body = [".include %s" % path, "vdd vdd 0 %g\nvpd pd 0 0" % vd]
     vec = []
+    guess = []
     for s in SEEDS:
-        body.append("Xb%d vdd 0 pd vr%d vl%d vm%d vh%d ig%d ic%d bias_s%d" % ((s,) * 8))
-        body.append("Nl%d ig%d ig%d 0 0 nmos_lvt l=100n nfin=5" % (s, s, s))
-        body.append(_cp_load("ic%d" % s, str(s)).strip())
+        body.append(_bias_seed(s))
         vec += ["v(vh%d)" % s, "v(vl%d)" % s, "i(vcp%d)" % s]
+        guess.append(("", _seed_nets(ops.get(s, {}), ("xb%d." % s,),
+                                     ["%s%d" % (n, s) for n in ("vr", "vl", "vm", "vh", "ig", "ic", "cpd")])))
     body.append(".dc vpd 0 0 1")
-    _, d = sr.run("bias_seeds", "\n".join(body), vectors=vec)
+    _, d = _run_guessed("bias_seeds", "\n".join(body), _nodeset(guess), vectors=vec)
     rep = []
     for s in SEEDS:
         vh, vl, ic = d["v(vh%d)" % s][0], d["v(vl%d)" % s][0], d["i(vcp%d)" % s][0]
@@ -457,7 +645,10 @@ def vint_run(f):
     for name in vec:
         key = re.sub(r"[()]", "_", name)
         body.append(".meas tran q{k} integ {n} from=5n to=9n".format(k=key, n=name))
-    m, _ = sr.run("gm_vint", "\n".join(body), stop=stop)
+    guess = _frame_guess(vd, "xbc", "c", ["ibgmlc"] + ["igv%d" % k for k in range(len(levels))])
+    for k in range(len(levels)):
+        guess += _gm_guess(vd, "xv%d" % k)
+    m, _ = _run_guessed("gm_vint", "\n".join(body), _nodeset(guess), stop=stop)
     rel = dict(zip(f["gmint_vs_vint"]["vint"], f["gmint_vs_vint"]["rel"]))
     spe = []
     for k, vi in enumerate(levels):
@@ -486,7 +677,7 @@ def measure():
 
 if __name__ == "__main__":
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    sr.corner_env(corner, "/tmp/run_gm/" + corner, leaves=["bias", "gm"])
+    sr.corner_env(corner, "/tmp/gmcut/" + corner, leaves=["bias", "gm"])
     t0 = time.process_time()
     figs = measure()
     for k, v in figs.items():
