@@ -677,7 +677,7 @@ def measure():
 
 if __name__ == "__main__":
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    sr.corner_env(corner, "/tmp/gmcut/" + corner, leaves=["bias", "gm"])
+    sr.corner_env(corner, "/tmp/run_gm/" + corner, leaves=["bias", "gm"])
     t0 = time.process_time()
     figs = measure()
     for k, v in figs.items():
