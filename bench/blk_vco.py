@@ -31,6 +31,7 @@ Run: python3 bench/blk_vco.py CORNER (ngspice CPU time goes to stderr).
 """
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -44,6 +45,7 @@ STEPS = 50            # time steps a cycle (project rule for frequency)
 SETTLE = 0.1e-9       # the rails settle from the operating point in about 0.1 ns (0.1 and 0.2 ns agree)
 UIC_SETTLE = 1.5e-9   # a run started from zero: the followers need about 1.5 ns (measured)
 MAX_STEP = 10e-12     # coarser trap steps stop on BSIM-CMG now and then
+LATCH_WAIT = 3.0e-9   # start_from_latch: a ring that has not started this long after UIC_SETTLE stays latched
 DIV_CK_CIN = "0.8f"   # stand-in for div's ck input, measured (see the module docstring)
 DELTA_P = 0.04        # vprop step for KVCO_P: vref -+ 40 mV (vprop moves tens of mV at lock)
 DV_LOCAL = 0.02       # vint step of the points added around a lock point for its local slope
@@ -80,9 +82,9 @@ def _stop(t):
     return math.ceil(t / 1e-11 - 1e-9) * 1e-11
 
 
-def _deck(point, tstop, step, ic, uic=False, params=None):
+def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
     """point: (band, vint, vprop); params: .param overrides (vdd, wire) after the header's
-    include."""
+    include; guess: .nodeset lines (op_guess), left out of a uic run."""
     band, vi, vp = point
     s = [".param %s=%.6g" % (k, v) for k, v in sorted((params or {}).items())]
     s += ["vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", "vss vss 0 0",   # quad on its own supply
@@ -95,11 +97,88 @@ def _deck(point, tstop, step, ic, uic=False, params=None):
         s += ["Cl_%s %s 0 10f" % (q, q), "Cw_%s %s 0 {1f*wire}" % (q, q)]  # strobe load + wire
     s += ["Cdiv ck 0 %s" % DIV_CK_CIN, "Cw_ck ck 0 {1f*wire}"]           # div stand-in + wire
     s.append(".ic " + " ".join("v(p%d)=%s" % (k, "{vdd}" if v else "0") for k, v in ic.items()))
+    if guess and not uic:
+        s.append(guess.rstrip("\n"))
     # rshunt: 1 pA/V from every node; without it the first time step after the operating
     # point failed at some ss points ("initial timepoint: trouble with node xv.d_i")
     s.append(".option method=trap rshunt=1e12")
     s.append(".tran %.4g %.6g%s" % (step, tstop, " uic" if uic else ""))
     return "\n".join(s)
+
+
+# First guesses for the operating point. A run from the operating point solves it with the
+# ring held at IC_RUN by .ic; with no first guess ngspice's direct Newton did not converge
+# there and it fell back to dynamic gmin stepping: 481 of the 1,716 iterations of a tuning
+# run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each operating point solved in
+# this process (ngspice prints it in the run's log as the "Initial Transient Solution") is
+# kept, and a later run at the same point of the rating (process, supply, temperature, R, C,
+# wire) gets the nearest one (same band first, then the nearest vint and vprop) as .nodeset
+# on every net but the sources' and the held ring nodes, the band lines set from the band's
+# bits: the same deck's operating point then took 5 to 7 iterations (tune_b0_0 at ff with
+# its own and with tune_b0_1's operating point). A .nodeset only starts Newton's iterations:
+# ngspice lets go of it and solves the deck's own operating point. The first run of the
+# process (tune_lo) has no guess.
+_OPS = {}
+_SRC_NETS = {"vdd", "vddq", "vss", "vint", "vprop", "b0", "b1", "b2"} | {"p%d" % k for k in range(8)}
+_OP_NUM = re.compile(r"^\s*(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def _rating_key(params=None):
+    """The point of the rating a deck runs at (its .param overrides included)."""
+    p = {k: sr.param(k) for k in ("vdd", "temp", "rscale", "cscale", "wire")}
+    p.update(params or {})
+    return (os.environ.get("SIGNOFF_PROCESS", ""),) + tuple(
+        round(float(p[k]), 6) for k in ("vdd", "temp", "rscale", "cscale", "wire"))
+
+
+def op_guess(point, params=None, ic=IC_RUN):
+    """.nodeset lines for a run at point (band, vint, vprop) from the nearest operating point
+    solved in this process with the ring held at IC_RUN: at the same point of the rating, or
+    where there is none yet, at the nearest one (a drift end's first run at ff took 7
+    iterations from the corner's operating point at 0.735 V, against 365 without a guess);
+    "" when there is none."""
+    if ic is not IC_RUN or not _OPS:
+        return ""
+    here = _rating_key(params)
+    if here not in _OPS:     # the nearest point of the rating (the first run at a drift end)
+        def far(k):
+            return (k[0] != here[0], abs(k[1] - here[1]) / 0.07 + abs(k[2] - here[2]) / 165
+                    + sum(abs(a - b) for a, b in zip(k[3:], here[3:])))
+        here = min(_OPS, key=far)
+    band, vi, vp = point
+    best = min(_OPS[here], key=lambda o: (o[0] != band, abs(o[1] - vi) + abs(o[2] - vp)))
+    vd = float((params or {}).get("vdd", sr.vdd()))
+    nets = dict(best[3])
+    for i in range(3):                      # band line nb_i = not b_i (spice/vco.spice)
+        if "xv.nb%d" % i in nets:
+            nets["xv.nb%d" % i] = 0.0 if (band >> i) & 1 else vd
+    items = ["v(%s)=%.6g" % (k, v) for k, v in sorted(nets.items())]
+    return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def _keep_op(name, point, params):
+    """Keep the operating point that run name printed in its log (see _OPS)."""
+    try:
+        log = open(os.path.join(sr._run_folder(name), name + ".log")).read()
+    except OSError:
+        return
+    if "Initial Transient Solution" not in log:
+        return
+    sec = log.split("Initial Transient Solution", 1)[1].split("No. of Data Rows", 1)[0]
+    nets = {}
+    for line in sec.splitlines():
+        m = _OP_NUM.match(line)
+        if m and "#" not in m.group(1) and m.group(1).lower() not in _SRC_NETS:
+            nets[m.group(1).lower()] = float(m.group(2))
+    if nets:
+        _OPS.setdefault(_rating_key(params), []).append(tuple(point) + (nets,))
+
+
+# A deck that this process already ran, word for word (the run's name and its first guesses
+# aside) at the same point of the rating, is not run again: its result is taken. At ss and ff
+# the drift's supply end and temperature end at the corner's own supply and temperature are
+# the same point, so the band runs there are the same decks (blk_drift).
+_DONE = {}
 
 
 def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic=False):
@@ -110,9 +189,19 @@ def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic
     for attempt in ((True,) if uic else (False, True)):
         first = UIC_SETTLE if attempt else 0.0
         tstop = _stop(first + dur)
+        deck = _deck(point, tstop, step, ic, attempt, params)
+        key = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sr.at.lines(),
+               deck, tuple(vectors))
+        if key in _DONE:
+            print("# %s: the same deck as run %s: its result taken" % (name, _DONE[key][0]))
+            return _DONE[key][1], first + SETTLE
+        guess = "" if attempt else op_guess(point, params, ic)
         try:
-            m, d = sr.run(name, _deck(point, tstop, step, ic, attempt, params), stop=tstop,
+            m, d = sr.run(name, _deck(point, tstop, step, ic, attempt, params, guess), stop=tstop,
                           vectors=list(vectors), family="vco")
+            if not attempt:
+                _keep_op(name, point, params)
+            _DONE[key] = (name, d)
             return d, first + SETTLE
         except sr.SimError as e:
             if attempt:
@@ -453,12 +542,18 @@ def start_from_latch(band=7, vint=0.55, f_ghz=None):
     if f_ghz is None:
         f_ghz = _LAST.get(band, {}).get(vint)
     T = 1 / (0.9e9 * f_ghz) if f_ghz else 1 / 1.5e9   # the tuning table's frequency there
-    dur = 3.0e-9 + (CYCLES + 2) * T
-    d, t_a = _run("latch", (band, vint, sr.vdd() / 2), dur, T / STEPS, ic=IC_LATCH, uic=True)
-    e = sr.full_swing_cycles(d["time"], d["v(p0)"])
-    if len(e) < CYCLES + 1:
-        return None
-    return e[0] * 1e9
+    # First a run that stops (CYCLES + 2) T after UIC_SETTLE: a ring that starts within about
+    # 1.5 ns (0.46 to 0.56 ns at tt, ss and ff, commit accd450) gives its CYCLES + 1 edges in
+    # it. Only a later start (or none) needs the run 3 ns longer, which alone tells a ring
+    # that stays latched. Both runs have the same step and start, so up to the short run's
+    # stop they are the same transient and give the same edges.
+    for name, wait in (("latch", 0.0), ("latch_long", LATCH_WAIT)):
+        d, t_a = _run(name, (band, vint, sr.vdd() / 2), wait + (CYCLES + 2) * T, T / STEPS,
+                      ic=IC_LATCH, uic=True)
+        e = sr.full_swing_cycles(d["time"], d["v(p0)"])
+        if len(e) >= CYCLES + 1:
+            return e[0] * 1e9
+    return None
 
 
 def main(corner):

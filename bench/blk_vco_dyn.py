@@ -28,7 +28,10 @@ T_END = 6.0e-9
 def control_lag(band, vint, f_guess=4.0e9):
     vref = sr.vdd() / 2
     step = min(1.0 / (50 * f_guess), blk_vco.MAX_STEP)
-    deck = blk_vco._deck((band, vint, vref), T_END, step, blk_vco.IC_RUN)
+    # first guess for the operating point from the ring's runs already made at this point
+    # of the rating (blk_vco.op_guess); ngspice still solves this deck's own
+    deck = blk_vco._deck((band, vint, vref), T_END, step, blk_vco.IC_RUN,
+                         guess=blk_vco.op_guess((band, vint, vref)))
     pwl = "vprop vprop 0 pwl(0 %.6g %.6g %.6g %.6g %.6g)" % (
         vref, T_STEP, vref, T_STEP + 10e-12, vref + STEP_V)
     deck = deck.replace("vprop vprop 0 %.6g" % vref, pwl)
