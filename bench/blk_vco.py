@@ -5,15 +5,20 @@ its 10 fF strobe load + 1 fF x wire, ck with a stand-in of the divider's ck inpu
 charge per edge of spice/div.spice driven at 4 GHz, measured at tt while this bench was written;
 the real divider is left out here to keep the tuning runs inside the CPU budget) + 1 fF x wire.
 
-Start: the ring nodes are held at a running pattern (IC_RUN) while ngspice solves the operating
-point of everything else (the followers, the sum vg, the rails), then released: the control
-path starts settled and the ring runs from its first cycle. A run whose operating point is not
-found is run again from zero (uic) with 1.5 ns more to settle. Every point is its own run:
-points run one after another in one deck differed by up to 10 % in KVCO_P, the followers'
-settling tails after each step; runs from the operating point agree to 0.15 % whatever the
-settling time and cycle count. The frequency comes from sr.full_swing_cycles on ph0 over the
-last CYCLES full-swing cycles after SETTLE; a run with fewer gives that point no frequency
-(DR7); a tuning point that ran slower than guessed is run again, sized on what was seen.
+Start: the ring nodes are held at a running pattern (IC_RUN, or IC_RUN advanced by a few
+stages, _rotated) while ngspice solves the operating point of everything else (the followers,
+the sum vg, the rails), from a first guess (.nodeset) taken from the nearest operating point
+already solved in this process (op_guess), then released: the control path starts settled
+and the ring runs from its first cycle. A run whose operating point is not found is run again
+from zero (uic) with 1.5 ns more to settle. Every point is its own run: points run one after
+another in one deck differed by up to 10 % in KVCO_P, the followers' settling tails after
+each step; runs from the operating point agree to 0.15 % whatever the settling time and
+cycle count. The frequency comes from sr.full_swing_cycles on ph0 over the last CYCLES
+full-swing cycles after SETTLE; a run with fewer gives that point no frequency (DR7). Each
+run is sized on a guess of its frequency (_plan: at least STEPS steps a cycle, the start
+pattern chosen so that the first counted cycle begins soon after SETTLE); a run that did not
+fit its guess is run again sized on what it showed (_one). A deck already run word for word
+in this process is not run again (_DONE).
 
 tuning()           table[band][vint] = GHz at the points of vints() (absent where the ring did
                    not swing fully)
@@ -114,11 +119,17 @@ def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
 # kept, and a later run at the same point of the rating (process, supply, temperature, R, C,
 # wire) gets the nearest one (same band first, then the nearest vint and vprop) as .nodeset
 # on every net but the sources' and the held ring nodes, the band lines set from the band's
-# bits: the same deck's operating point then took 5 to 7 iterations (tune_b0_0 at ff with
-# its own and with tune_b0_1's operating point). A .nodeset only starts Newton's iterations:
+# bits (and one held in the same ring pattern preferred): the same deck's operating point
+# then took 5 to 7 iterations (tune_b0_0 at ff with its own and with tune_b0_1's). A .nodeset only starts Newton's iterations:
 # ngspice lets go of it and solves the deck's own operating point. The first run of the
 # process (tune_lo) has no guess.
 _OPS = {}
+# quad's nets and the ring port each is a buffer (or inverter) of (spice/quad.spice): with the
+# ring held in another pattern their guesses are mirrored about the rails where that port's
+# level differs (a guess from another pattern left as it was took 706 iterations, tune_b0_1
+# at ff, more than with no guess)
+_QUAD_IN = {"xq.m_q0": 0, "q0": 0, "xq.m_q90": 2, "q90": 2, "xq.m_q180": 4, "q180": 4,
+            "xq.m_q270": 6, "q270": 6, "ck": 5, "xq.o_d1": 1, "xq.o_d3": 3, "xq.o_d7": 7}
 _SRC_NETS = {"vdd", "vddq", "vss", "vint", "vprop", "b0", "b1", "b2"} | {"p%d" % k for k in range(8)}
 _OP_NUM = re.compile(r"^\s*(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
@@ -137,7 +148,7 @@ def op_guess(point, params=None, ic=IC_RUN):
     where there is none yet, at the nearest one (a drift end's first run at ff took 7
     iterations from the corner's operating point at 0.735 V, against 365 without a guess);
     "" when there is none."""
-    if ic is not IC_RUN or not _OPS:
+    if ic is IC_LATCH or not _OPS:
         return ""
     here = _rating_key(params)
     if here not in _OPS:     # the nearest point of the rating (the first run at a drift end)
@@ -146,17 +157,21 @@ def op_guess(point, params=None, ic=IC_RUN):
                     + sum(abs(a - b) for a, b in zip(k[3:], here[3:])))
         here = min(_OPS, key=far)
     band, vi, vp = point
-    best = min(_OPS[here], key=lambda o: (o[0] != band, abs(o[1] - vi) + abs(o[2] - vp)))
+    pat = tuple(ic[k] for k in range(8))
+    best = min(_OPS[here], key=lambda o: (o[3] != pat, o[0] != band, abs(o[1] - vi) + abs(o[2] - vp)))
     vd = float((params or {}).get("vdd", sr.vdd()))
-    nets = dict(best[3])
+    nets = dict(best[4])
     for i in range(3):                      # band line nb_i = not b_i (spice/vco.spice)
         if "xv.nb%d" % i in nets:
             nets["xv.nb%d" % i] = 0.0 if (band >> i) & 1 else vd
+    for net, port in _QUAD_IN.items():      # quad's static levels follow the held pattern
+        if net in nets and best[3][port] != pat[port]:
+            nets[net] = vd - nets[net]
     items = ["v(%s)=%.6g" % (k, v) for k, v in sorted(nets.items())]
     return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
-def _keep_op(name, point, params):
+def _keep_op(name, point, params, ic):
     """Keep the operating point that run name printed in its log (see _OPS)."""
     try:
         log = open(os.path.join(sr._run_folder(name), name + ".log")).read()
@@ -171,7 +186,8 @@ def _keep_op(name, point, params):
         if m and "#" not in m.group(1) and m.group(1).lower() not in _SRC_NETS:
             nets[m.group(1).lower()] = float(m.group(2))
     if nets:
-        _OPS.setdefault(_rating_key(params), []).append(tuple(point) + (nets,))
+        _OPS.setdefault(_rating_key(params), []).append(
+            tuple(point) + (tuple(ic[k] for k in range(8)), nets))
 
 
 # A deck that this process already ran, word for word (the run's name and its first guesses
@@ -181,28 +197,29 @@ def _keep_op(name, point, params):
 _DONE = {}
 
 
-def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic=False):
+def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic=False,
+         uic_extra=0.0):
     """One run of dur after the start, from the operating point with the ring held at ic, or
-    from zero (uic, UIC_SETTLE longer). A run whose operating point fails is run from zero.
-    Returns (data, time the run's settling ends)."""
+    from zero (uic, UIC_SETTLE + uic_extra longer). A run whose operating point fails is run
+    from zero. Returns (data, time the run's settling ends)."""
     step = min(step, MAX_STEP)
     for attempt in ((True,) if uic else (False, True)):
-        first = UIC_SETTLE if attempt else 0.0
+        first = UIC_SETTLE + uic_extra if attempt else 0.0
         tstop = _stop(first + dur)
         deck = _deck(point, tstop, step, ic, attempt, params)
         key = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sr.at.lines(),
                deck, tuple(vectors))
         if key in _DONE:
             print("# %s: the same deck as run %s: its result taken" % (name, _DONE[key][0]))
-            return _DONE[key][1], first + SETTLE
+            return _DONE[key][1], (UIC_SETTLE if attempt else 0.0) + SETTLE
         guess = "" if attempt else op_guess(point, params, ic)
         try:
             m, d = sr.run(name, _deck(point, tstop, step, ic, attempt, params, guess), stop=tstop,
                           vectors=list(vectors), family="vco")
             if not attempt:
-                _keep_op(name, point, params)
+                _keep_op(name, point, params, ic)
             _DONE[key] = (name, d)
-            return d, first + SETTLE
+            return d, (UIC_SETTLE if attempt else 0.0) + SETTLE
         except sr.SimError as e:
             if attempt:
                 raise
@@ -210,33 +227,95 @@ def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic
     raise RuntimeError("unreachable")
 
 
-def _freq(t, v, t_a, cycles=None, seen=None):
-    """GHz from the last cycles (CYCLES) full-swing cycles of v after t_a, or None; seen (a
-    list) gets the number of full-swing rising edges found."""
-    n = cycles or CYCLES
-    e = sr.full_swing_cycles(t, v)
-    e = e[e > t_a]
-    if seen is not None:
-        seen.append(len(e))
-    if len(e) < n + 1:
-        return None
-    e = e[-(n + 1):]
-    return 1e-9 * n / (e[-1] - e[0])
-
-
 def _dur(f_guess, cycles=None):
     return SETTLE + ((cycles or CYCLES) + 1.3) / f_guess + 30e-12
 
 
-def freqs(name, points, f_guess, params=None, cycles=None, seen=None):
+# Sizing of a frequency run (freqs). Released from the operating point with the ring held at
+# IC_RUN, ph0 gives its first full-swing rising edge about 0.04 periods after the start
+# (0.034 to 0.058 over every frequency run of the blocks bench at tt, ss and ff, commit
+# accd450), then one a period; the first that counts comes after SETTLE. The held pattern
+# advanced by m stages (_rotated) starts the ring about m/8 of a period further on (first
+# edge at m/8 + EDGE0 periods: -0.024 to 0.049 over m = 0..7 in the runs of this sizing at
+# tt and ff), so m is chosen for the first counted edge to come soon after SETTLE rather
+# than up to a period later; the run ends
+# CONFIRM periods after the last counted edge (full_swing_cycles wants a sample above 0.8 vdd
+# after it: up to 0.33 periods over the same runs, at ff and 0.665 V). A guess is a
+# frequency, or a (low, high) range, allowed EPS either way: the step is 1/STEPS of the
+# shortest period allowed for, the length set by the longest. A run whose step came out
+# coarser than 1/STEPS of the period found, or that ended before its edges, is run again
+# sized on what it showed (_one). Frequencies from rotated starts agree within 0.01 %
+# (tune_b3_3 at ff, m = 0, 2, 4, over the same four cycles after SETTLE).
+EDGE0 = (-0.04, 0.06)
+CONFIRM = 0.4
+EPS = 0.025
+
+
+def _rotated(m):
+    """IC_RUN advanced by m stages of 45 degrees (ph k takes IC_RUN's level of ph k+m)."""
+    return {k: IC_RUN[(k + m) % 8] for k in range(8)}
+
+
+def _plan(f_lo, f_hi, cycles):
+    """(step, length after the start, held ring pattern) of a run for a frequency between
+    f_lo and f_hi (Hz), over cycles full cycles after SETTLE."""
+    t_fast = 1.0 / (f_hi * (1 + EPS))
+    t_slow = (1 + EPS) / f_lo
+    best = None
+    for m in range(8):
+        k = max(0, math.floor(SETTLE / t_fast - EDGE0[0] - m / 8.0) + 1)
+        end = (EDGE0[1] + m / 8.0 + k + cycles + CONFIRM) * t_slow
+        if best is None or end < best[0] - 1e-15:
+            best = (end, m)
+    return t_fast / STEPS, best[0], _rotated(best[1])
+
+
+def _bounds(g):
+    return (g, g) if isinstance(g, (int, float)) else (min(g), max(g))
+
+
+def _one(name, pt, guess, params=None, cycles=None):
+    """(GHz or None, full-swing edges seen after SETTLE) of a run at pt = (band, vint,
+    vprop), sized on guess (Hz, or a (low, high) range) as _plan says; run again (name_r1,
+    name_r2) sized on what a run showed when its step was coarser than 1/STEPS of the period
+    it found, or when it swung fully but ended before cycles + 1 edges."""
+    c = cycles or CYCLES
+    f_lo, f_hi = _bounds(guess)
+    nm = name
+    for attempt in range(3):
+        step, dur, ic = _plan(f_lo, f_hi, c)
+        d, t_a = _run(nm, pt, dur, step, ic=ic, params=params, uic_extra=(1 + EPS) / f_lo)
+        e = sr.full_swing_cycles(d["time"], d["v(p0)"])
+        e = e[e > t_a]
+        if len(e) >= c + 1:
+            period = (e[-1] - e[-(c + 1)]) / c
+            if min(step, MAX_STEP) <= period / STEPS * (1 + 1e-9):
+                return 1e-9 / period, len(e)
+            why = "step coarser than 1/%d of the period found" % STEPS
+        elif len(e) >= 2:
+            period = (e[-1] - e[0]) / (len(e) - 1)
+            why = "%d full-swing edges, %d wanted" % (len(e), c + 1)
+        else:
+            return None, len(e)
+        f_lo = f_hi = 1.0 / period
+        if len(e) < c + 1:             # a period more than the sizing asks for
+            f_lo /= 1.0 + 1.0 / (c + 1)
+        nm = "%s_r%d" % (name, attempt + 1)
+        print("# %s: %s: run again sized on %.4g GHz" % (name, why, 1e-9 / period))
+    return None, 0
+
+
+def freqs(name, points, f_guess, params=None, cycles=None, seen=None, first=0):
     """Frequencies (GHz, None where the ring did not swing fully) at points (band, vint,
-    vprop), each its own run from the operating point, sized on its guess f_guess[k] (Hz; a
-    guess on the slow side only lengthens the run), over cycles (CYCLES) full cycles; seen
-    (a list) gets each run's count of full-swing edges."""
+    vprop), each its own run from the operating point, sized on its guess f_guess[k] (Hz, or
+    a (low, high) range; see _plan and _one), over cycles (CYCLES) full cycles; seen (a list)
+    gets each run's count of full-swing edges. Run k is named name_(first + k)."""
     out = []
-    for k, (pt, f) in enumerate(zip(points, f_guess)):
-        d, t_a = _run("%s_%d" % (name, k), pt, _dur(f, cycles), 1.0 / (STEPS * f), params=params)
-        out.append(_freq(d["time"], d["v(p0)"], t_a, cycles, seen))
+    for k, (pt, g) in enumerate(zip(points, f_guess)):
+        f, n = _one("%s_%d" % (name, first + k), pt, g, params, cycles)
+        if seen is not None:
+            seen.append(n)
+        out.append(f)
     return out
 
 
@@ -287,14 +366,21 @@ def measure(band, vint, vprop=None, f_guess=3.0e9, name="pt", power=False, param
 
 
 # f(v) / f(0.15) of a band, on the slow side of what the ring gives at every corner (measured
-# while this bench was written): sizes the runs of a band before they are simulated
+# while this bench was written): sizes band 0's runs, each from the point before it (the
+# ratio of two neighbours was off by up to 4.7 % at tt, ss and ff, commit accd450: a range
+# of -+6 %)
 _PROFILE = (1.0, 1.03, 1.12, 1.22, 1.33, 1.42, 1.5)
 
 
 def tuning(vdd=None, bands=range(8), name="tune"):
-    """table[band][vint] = GHz at the points of vints(vdd), vprop = vdd/2, a run a point, each
-    sized from the band before it (1/f grows about linearly with the band code). A point that
-    swung fully but slower than guessed is run again, sized on what was seen."""
+    """table[band][vint] = GHz at the points of vints(vdd), vprop = vdd/2, a run a point.
+    Each run is sized (freqs) on a guess: band 0 at vint 0.15 from a run of its own at a
+    coarse step (tune_lo, used for nothing else); band 1 there at 0.75 to 0.9 of band 0 (0.79
+    to 0.85 at tt, ss and ff, commit accd450); each later band there by extrapolating 1/f
+    over the band code (within 0.2 %: it grows about linearly with the code); every further
+    point of a band from the band's last point and the shape of the band before (within
+    1.6 %), or of _PROFILE in band 0. A run that did not fit its guess is run again sized on
+    what it showed (_one)."""
     params = {"vdd": vdd} if vdd is not None else None
     vd = sr.vdd() if vdd is None else vdd
     vs = vints(vd)
@@ -303,26 +389,31 @@ def tuning(vdd=None, bands=range(8), name="tune"):
     global _LAST
     _LAST = table
     for band in bands:
-        if len(lows) >= 2:
-            f_lo = 0.93 / (2.0 / lows[-1] - 1.0 / lows[-2])
-        elif lows:
-            f_lo = 0.8 * lows[-1]
-        else:             # the fastest band at vint 0.15, measured alone first
-            r = measure(band, 0.15, f_guess=3.0e9, name=name + "_lo")
-            f_lo = r["f_ghz"] * 1e9 if "f_ghz" in r else 3.0e9
-        guess = [f_lo * p for p in _PROFILE]
-        seen = []
-        fs = freqs("%s_b%d" % (name, band), [(band, v, vd / 2) for v in vs], guess, params,
-                      seen=seen)
-        table[band] = {}
-        for v, f, g, n in zip(vs, fs, guess, seen):
-            if f is None and n >= 2:         # swinging, but slower than guessed
-                r = measure(band, v, f_guess=0.7 * g, name=name + "_pt", params=params)
-                f = r.get("f_ghz")
+        row = table[band] = {}
+        before = table.get(band - 1, {})
+        for i, v in enumerate(vs):
+            done = [j for j in range(i) if vs[j] in row]
+            if done:
+                j = done[-1]
+                if vs[j] in before and v in before:
+                    g = 1e9 * row[vs[j]] * before[v] / before[vs[j]]
+                else:
+                    g = 1e9 * row[vs[j]] * _PROFILE[i] / _PROFILE[j]
+                    g = (g / 1.06, g * 1.06)
+            elif len(lows) >= 2:
+                g = 1.0 / (2.0 / lows[-1] - 1.0 / lows[-2])
+            elif lows:
+                g = (0.75 * lows[-1], 0.9 * lows[-1])
+            else:             # the fastest band at vint 0.15, measured alone first
+                r = measure(band, 0.15, f_guess=3.0e9, name=name + "_lo")
+                g = r["f_ghz"] * 1e9 if "f_ghz" in r else (2.0e9, 12.0e9)
+                if i:
+                    g = (min(_bounds(g)) * _PROFILE[i] / 1.06, max(_bounds(g)) * _PROFILE[i] * 1.06)
+            f, _ = _one("%s_b%d_%d" % (name, band, i), (band, v, vd / 2), g, params)
             if f is not None:
-                table[band][v] = f
-        if 0.15 in table[band]:
-            lows.append(table[band][0.15] * 1e9)
+                row[v] = f
+        if 0.15 in row:
+            lows.append(row[0.15] * 1e9)
     return table
 
 
@@ -362,6 +453,17 @@ def fitted_slope(row, v0):
     return float(np.polyval(np.polyder(c), v0))
 
 
+def _chord(row, v0):
+    """d f / d vint (GHz/V) of the table's row between its two points around v0 (the
+    nearest two at the row's ends)."""
+    pts = sorted(row.items())
+    if len(pts) < 2:
+        return 0.0
+    k = min(max(1, int(np.searchsorted([p[0] for p in pts], v0))), len(pts) - 1)
+    (v1, f1), (v2, f2) = pts[k - 1], pts[k]
+    return (f2 - f1) / (v2 - v1)
+
+
 def interp_vint(row, f_target):
     pts = sorted(row.items())
     for (v1, f1), (v2, f2) in zip(pts[:-1], pts[1:]):
@@ -372,13 +474,17 @@ def interp_vint(row, f_target):
 
 def kvcop_runs(name, points, vdd=None):
     """KVCO_P (GHz/V) at each (band, vint, f_guess GHz): vprop = vdd/2 -+ DELTA_P, two runs a
-    point. None where a run did not swing fully."""
+    point. None where a run did not swing fully. f_guess is the frequency at vprop = vdd/2:
+    DELTA_P moves it by at most about 1.2 % (KVCO_P / f up to 0.29 /V at tt, ss and ff), so
+    both runs of a point are sized alike for 2 % either side of it: the same step, length and
+    start, so that their difference, a few % of f, carries no difference of sizing (with
+    each run sized for its own side, KVCO_P moved by up to 1.9 % at ff)."""
     vd = sr.vdd() if vdd is None else vdd
     segs, guess = [], []
     for band, v, f in points:
         for s in (+1, -1):
             segs.append((band, v, vd / 2 + s * DELTA_P))
-            guess.append(0.95 * f * 1e9)
+            guess.append((f * 0.98e9, f * 1.02e9))
     params = {"vdd": vdd} if vdd is not None else None
     fs = freqs(name, segs, guess, params, CYCLES_D) if segs else []
     out = []
@@ -388,15 +494,18 @@ def kvcop_runs(name, points, vdd=None):
     return out
 
 
-def _local_rows(name, points, vdd=None):
+def _local_rows(name, points, slopes, vdd=None):
     """f (GHz) at v0 -+ DV_LOCAL for each (band, v0, f_guess GHz), vprop = vdd/2: points for
-    the fitted curve right around a lock point."""
+    the fitted curve right around a lock point. Both runs of a point are sized alike (as in
+    kvcop_runs) for f_guess -+ DV_LOCAL x the point's slope (slopes, GHz/V, from the tuning
+    table), within 2 %."""
     vd = sr.vdd() if vdd is None else vdd
     segs, guess = [], []
-    for band, v, f in points:
+    for (band, v, f), k in zip(points, slopes):
+        g = ((f - DV_LOCAL * abs(k)) * 1e9 / 1.02, (f + DV_LOCAL * abs(k)) * 1e9 * 1.02)
         for s in (-1, +1):
             segs.append((band, v + s * DV_LOCAL, vd / 2))
-            guess.append(0.95 * f * 1e9)
+            guess.append(g)
     fs = freqs(name, segs, guess, {"vdd": vdd} if vdd is not None else None, CYCLES_D)
     return [{v + s * DV_LOCAL: f for s, f in zip((-1, +1), fs[2 * k:2 * k + 2]) if f is not None}
             for k, (band, v, _) in enumerate(points)]
@@ -426,7 +535,7 @@ def kpki_figures(table):
     ns = sorted(locks)
     pts = [(locks[n][0], locks[n][1], n * FREF) for n in ns]
     kp = kvcop_runs("kpki", pts)
-    loc = _local_rows("kpki_loc", pts)
+    loc = _local_rows("kpki_loc", pts, [_chord(table[b], v) for b, v, _ in pts])
     slope = {}
     lo, hi = vlo_vhi()
     for n, (b, v, _), k, extra in zip(ns, pts, kp, loc):
@@ -448,8 +557,11 @@ def kpki_figures(table):
         ne = [n for n in N_ENDS if n in slope]
         if not ne:
             continue
+        # sized for N x fref x vd / vdd -+ 3 %: the frequency went as the supply within
+        # 1.5 % in these runs at tt, ss and ff (commit accd450)
+        g = [n * FREF * 1e9 * vd / sr.vdd() for n in ne]
         probe = freqs("end_%s_probe" % tag, [(locks[n][0], locks[n][1], vd / 2) for n in ne],
-                         [0.85 * n * FREF * 1e9 for n in ne], {"vdd": vd}, CYCLES_D)
+                      [(x / 1.03, x * 1.03) for x in g], {"vdd": vd}, CYCLES_D)
         pts, rows = [], []
         for n, f_a in zip(ne, probe):
             if f_a is None:
@@ -460,7 +572,8 @@ def kpki_figures(table):
                 pts.append((n, b, v_e))
                 rows.append({v: f_a})
         kp = kvcop_runs("end_%s_kp" % tag, [(b, v, n * FREF) for n, b, v in pts], vd)
-        loc = _local_rows("end_%s_loc" % tag, [(b, v, n * FREF) for n, b, v in pts], vd)
+        loc = _local_rows("end_%s_loc" % tag, [(b, v, n * FREF) for n, b, v in pts],
+                          [slope[n] for n, b, v in pts], vd)
         for (n, b, v), k, row, extra in zip(pts, kp, rows, loc):
             row.update(extra)
             if k is None or len(row) < 3:
@@ -507,7 +620,9 @@ def figures(table, loop_only=False):
         fig["settle4_vint"] = v
         g = table[band].get(vm, 4.0) * 1e9
         nom = measure(band, v, f_guess=g * 0.9, name="p4g", power=True)
-        kp = kvcop_runs("vp4g", [(band, v, g / 1e9)])[0]
+        # sized on the point's own frequency, 4 GHz (settle_point's interpolation), as the
+        # KVCO_P runs of kpki_figures at N = 16 are: the same decks, run once (_DONE)
+        kp = kvcop_runs("vp4g", [(band, v, 4.0)])[0]
         if kp is not None:
             fig["kvcop_ghz_v"] = kp
         if "power_mw" in nom:

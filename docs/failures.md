@@ -266,6 +266,26 @@ within each leaf.
   off both gains, so vlo..vhi spans only the straight middle: the local slope is now 0.96 to
   1.11 times the chord at the lock points of N = 12..18 (kpch_n* over kpki_n*); the spread
   is still above the 5 % asked, most of it at ff.
+- Bench time: a first guess (.nodeset) for the VCO bench's operating point taken from one
+  solved with the ring held in another pattern (the rotated starts of bench/blk_vco.py) took
+  706 Newton iterations (tune_b0_1 at ff), more than the 481 with no guess at all. Cause:
+  quad's buffers follow the held ring levels, so half of their guesses were at the wrong
+  rail. Fix: those nets' guesses mirrored about the rails where their ring port's level
+  differs (5 to 7 iterations again).
+- Bench time: with the ring's start pattern chosen so that ph0's first counted edge comes
+  soon after SETTLE, tuning points at tt ran three times each and gave no frequency. Cause:
+  the first edge came up to 0.024 of a period earlier than m/8 + 0.04 periods for some
+  rotations m (measured at ff before, where it had not), so it fell before SETTLE and the run
+  ended an edge short, and each re-run was sized the same way. Fix: the first edge taken to
+  come 0.04 periods early or 0.06 late, and a re-run for missing edges made a period longer.
+- Bench time: the drift's first run at a temperature end was sized for 4 % around its guess
+  where 20 % was meant. Cause: the guess compared the end's temperature with the corner's
+  inside sr.at, where the corner's reads as the end's. Fix: the guess is made outside sr.at.
+- Bench time: KVCO_P with its two runs (vprop -+ 40 mV) sized each for its own side moved
+  by up to 1.9 % at ff. Cause: a difference of two frequencies 2 % apart carries any
+  difference of their sizing. Fix: both runs of a pair sized alike. Its numerical resolution
+  is still about 2 to 3 %: the bench of commit accd450 run with 51 steps a cycle instead of
+  50 moved kvcop_b*, kpki_* and kpch_* by up to 2.3 % at ff and 3.0 % at tt.
 
 ## div
 
