@@ -477,8 +477,10 @@ def kvcop_runs(name, points, vdd=None):
     point. None where a run did not swing fully. f_guess is the frequency at vprop = vdd/2:
     DELTA_P moves it by at most about 1.2 % (KVCO_P / f up to 0.29 /V at tt, ss and ff), so
     both runs of a point are sized alike for 2 % either side of it: the same step, length and
-    start, so that their difference, a few % of f, carries no difference of sizing (with
-    each run sized for its own side, KVCO_P moved by up to 1.9 % at ff)."""
+    start, so that their difference, a few % of f, carries no difference of sizing. KVCO_P's
+    numerical resolution is about 2 to 3 % all the same: the bench of commit accd450 with 51
+    steps a cycle instead of 50 moved kvcop_b*, kpki_* and kpch_* by up to 2.3 % at ff and
+    3.0 % at tt."""
     vd = sr.vdd() if vdd is None else vdd
     segs, guess = [], []
     for band, v, f in points:
