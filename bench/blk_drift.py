@@ -56,6 +56,11 @@ def _row_f(row, v):
     return f1 + (f2 - f1) * (v - v1) / (v2 - v1)
 
 
+# Sizing. Before commit 95e44a3 every band run was sized on 5 GHz / 1.15^b, which at ff gave
+# 28 to 39 steps a cycle (the project's rule is 50) and moved the figures: the runs of
+# commit accd450 at tt gave drift_temp_margin_mv -48.9 and drift_supply_margin_mv 22.6, the
+# same runs with twice the steps (about 70 a cycle) -44.2 and 21.4, and these runs, sized
+# by blk_vco.freqs on the guesses below (50 steps a cycle or more), -44.7 and 21.9.
 def _guess(pt, b, v, ratios):
     """Range (Hz) for the frequency of band b at vint v, vprop = vmid, at the end pt: the
     corner's tuning table there (blk_vco's last table) times what the run of the nearest band
