@@ -64,11 +64,11 @@ def _row_f(row, v):
 def _guess(pt, b, v, ratios):
     """Range (Hz) for the frequency of band b at vint v, vprop = vmid, at the end pt: the
     corner's tuning table there (blk_vco's last table) times what the run of the nearest band
-    already made at pt gave against it (ratios, band -> ratio; within 4 %: the ratio moved by
-    up to about 5 % from band 3 to band 0 at -40 C at tt), or before any run there, times
-    vdd / the corner's vdd,
-    from 0.8 to 1.25 of that when the temperature is not the corner's (within 4 % when it
-    is: the frequency went as the supply within 1.5 % at tt, ss and ff, commit accd450)."""
+    already made at pt gave against it (ratios, band -> ratio), within 4 % (the ratio differs
+    from band to band: the median over the bands run left one run at tt outside 3 %); or
+    before any run there, times vdd / the corner's vdd, within 4 % when the temperature is
+    the corner's (the frequency went as the supply within 1.5 % at tt, ss and ff, commit
+    accd450) and from 0.8 to 1.25 of it when it is not."""
     row = blk_vco._LAST.get(b)
     if not row or len(row) < 2:
         g = 5.0e9 / 1.15 ** b
