@@ -112,7 +112,7 @@ def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
 
 
 # First guesses for the operating point. A run from the operating point solves it with the
-# ring held at IC_RUN by .ic; with no first guess ngspice's direct Newton did not converge
+# ring held by .ic (IC_RUN or a rotation of it); with no first guess ngspice's direct Newton did not converge
 # there and it fell back to dynamic gmin stepping: 481 of the 1,716 iterations of a tuning
 # run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each operating point solved in
 # this process (ngspice prints it in the run's log as the "Initial Transient Solution") is
@@ -120,9 +120,9 @@ def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
 # wire) gets the nearest one (same band first, then the nearest vint and vprop) as .nodeset
 # on every net but the sources' and the held ring nodes, the band lines set from the band's
 # bits (and one held in the same ring pattern preferred): the same deck's operating point
-# then took 5 to 7 iterations (tune_b0_0 at ff with its own and with tune_b0_1's). A .nodeset only starts Newton's iterations:
-# ngspice lets go of it and solves the deck's own operating point. The first run of the
-# process (tune_lo) has no guess.
+# then took 5 to 7 iterations (tune_b0_0 at ff with its own and with tune_b0_1's). A
+# .nodeset only starts Newton's iterations: ngspice lets go of it and solves the deck's own
+# operating point. The first run of the process (tune_lo) has no guess.
 _OPS = {}
 # quad's nets and the ring port each is a buffer (or inverter) of (spice/quad.spice): with the
 # ring held in another pattern their guesses are mirrored about the rails where that port's
@@ -143,8 +143,9 @@ def _rating_key(params=None):
 
 
 def op_guess(point, params=None, ic=IC_RUN):
-    """.nodeset lines for a run at point (band, vint, vprop) from the nearest operating point
-    solved in this process with the ring held at IC_RUN: at the same point of the rating, or
+    """.nodeset lines for a run at point (band, vint, vprop), the ring held at ic (IC_RUN or a
+    rotation of it; none for IC_LATCH, a uic start), from the nearest operating point solved
+    in this process with the ring held: at the same point of the rating, or
     where there is none yet, at the nearest one (a drift end's first run at ff took 7
     iterations from the corner's operating point at 0.735 V, against 365 without a guess);
     "" when there is none."""
