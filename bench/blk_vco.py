@@ -112,9 +112,9 @@ def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
 
 
 # First guesses for the operating point. A run from the operating point solves it with the
-# ring held by .ic (IC_RUN or a rotation of it); with no first guess ngspice's direct Newton did not converge
-# there and it fell back to dynamic gmin stepping: 481 of the 1,716 iterations of a tuning
-# run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each operating point solved in
+# ring held by .ic (IC_RUN or a rotation of it); with no first guess ngspice's direct Newton
+# did not converge there and it fell back to dynamic gmin stepping: 481 of the 1,716
+# iterations of a tuning run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each operating point solved in
 # this process (ngspice prints it in the run's log as the "Initial Transient Solution") is
 # kept, and a later run at the same point of the rating (process, supply, temperature, R, C,
 # wire) gets the nearest one (same band first, then the nearest vint and vprop) as .nodeset
