@@ -50,7 +50,7 @@ STEPS = 50            # time steps a cycle (project rule for frequency)
 SETTLE = 0.1e-9       # the rails settle from the operating point in about 0.1 ns (0.1 and 0.2 ns agree)
 UIC_SETTLE = 1.5e-9   # a run started from zero: the followers need about 1.5 ns (measured)
 MAX_STEP = 10e-12     # coarser trap steps stop on BSIM-CMG now and then
-LATCH_WAIT = 3.0e-9   # start_from_latch: a ring that has not started this long after UIC_SETTLE stays latched
+LATCH_WAIT = 3.0e-9   # start_from_latch: not started this long after UIC_SETTLE = stays latched
 DIV_CK_CIN = "0.8f"   # stand-in for div's ck input, measured (see the module docstring)
 DELTA_P = 0.04        # vprop step for KVCO_P: vref -+ 40 mV (vprop moves tens of mV at lock)
 DV_LOCAL = 0.02       # vint step of the points added around a lock point for its local slope
@@ -114,15 +114,15 @@ def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
 # First guesses for the operating point. A run from the operating point solves it with the
 # ring held by .ic (IC_RUN or a rotation of it); with no first guess ngspice's direct Newton
 # did not converge there and it fell back to dynamic gmin stepping: 481 of the 1,716
-# iterations of a tuning run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each operating point solved in
-# this process (ngspice prints it in the run's log as the "Initial Transient Solution") is
-# kept, and a later run at the same point of the rating (process, supply, temperature, R, C,
-# wire) gets the nearest one (same band first, then the nearest vint and vprop) as .nodeset
-# on every net but the sources' and the held ring nodes, the band lines set from the band's
-# bits (and one held in the same ring pattern preferred): the same deck's operating point
-# then took 5 to 7 iterations (tune_b0_0 at ff with its own and with tune_b0_1's). A
-# .nodeset only starts Newton's iterations: ngspice lets go of it and solves the deck's own
-# operating point. The first run of the process (tune_lo) has no guess.
+# iterations of a tuning run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each
+# operating point solved in this process (ngspice prints it in the run's log as the "Initial
+# Transient Solution") is kept, and a later run at the same point of the rating (process,
+# supply, temperature, R, C, wire) gets the nearest one (same band first, then the nearest
+# vint and vprop) as .nodeset on every net but the sources' and the held ring nodes, the band
+# lines set from the band's bits (and one held in the same ring pattern preferred): the same
+# deck's operating point then took 5 to 7 iterations (tune_b0_0 at ff with its own and with
+# tune_b0_1's). A .nodeset only starts Newton's iterations: ngspice lets go of it and solves
+# the deck's own operating point. The first run of the process (tune_lo) has no guess.
 _OPS = {}
 # quad's nets and the ring port each is a buffer (or inverter) of (spice/quad.spice): with the
 # ring held in another pattern their guesses are mirrored about the rails where that port's
@@ -130,7 +130,8 @@ _OPS = {}
 # at ff, more than with no guess)
 _QUAD_IN = {"xq.m_q0": 0, "q0": 0, "xq.m_q90": 2, "q90": 2, "xq.m_q180": 4, "q180": 4,
             "xq.m_q270": 6, "q270": 6, "ck": 5, "xq.o_d1": 1, "xq.o_d3": 3, "xq.o_d7": 7}
-_SRC_NETS = {"vdd", "vddq", "vss", "vint", "vprop", "b0", "b1", "b2"} | {"p%d" % k for k in range(8)}
+_SRC_NETS = ({"vdd", "vddq", "vss", "vint", "vprop", "b0", "b1", "b2"}
+             | {"p%d" % k for k in range(8)})
 _OP_NUM = re.compile(r"^\s*(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -159,7 +160,8 @@ def op_guess(point, params=None, ic=IC_RUN):
         here = min(_OPS, key=far)
     band, vi, vp = point
     pat = tuple(ic[k] for k in range(8))
-    best = min(_OPS[here], key=lambda o: (o[3] != pat, o[0] != band, abs(o[1] - vi) + abs(o[2] - vp)))
+    best = min(_OPS[here], key=lambda o: (o[3] != pat, o[0] != band,
+                                          abs(o[1] - vi) + abs(o[2] - vp)))
     vd = float((params or {}).get("vdd", sr.vdd()))
     nets = dict(best[4])
     for i in range(3):                      # band line nb_i = not b_i (spice/vco.spice)
