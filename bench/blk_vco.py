@@ -50,7 +50,7 @@ STEPS = 50            # time steps a cycle (project rule for frequency)
 SETTLE = 0.1e-9       # the rails settle from the operating point in about 0.1 ns (0.1 and 0.2 ns agree)
 UIC_SETTLE = 1.5e-9   # a run started from zero: the followers need about 1.5 ns (measured)
 MAX_STEP = 10e-12     # coarser trap steps stop on BSIM-CMG now and then
-LATCH_WAIT = 3.0e-9   # start_from_latch: not started this long after UIC_SETTLE = stays latched
+LATCH_WAIT = 3.0e-9   # start_from_latch: still latched this long after UIC_SETTLE: no start
 DIV_CK_CIN = "0.8f"   # stand-in for div's ck input, measured (see the module docstring)
 DELTA_P = 0.04        # vprop step for KVCO_P: vref -+ 40 mV (vprop moves tens of mV at lock)
 DV_LOCAL = 0.02       # vint step of the points added around a lock point for its local slope
