@@ -5,15 +5,20 @@ its 10 fF strobe load + 1 fF x wire, ck with a stand-in of the divider's ck inpu
 charge per edge of spice/div.spice driven at 4 GHz, measured at tt while this bench was written;
 the real divider is left out here to keep the tuning runs inside the CPU budget) + 1 fF x wire.
 
-Start: the ring nodes are held at a running pattern (IC_RUN) while ngspice solves the operating
-point of everything else (the followers, the sum vg, the rails), then released: the control
-path starts settled and the ring runs from its first cycle. A run whose operating point is not
-found is run again from zero (uic) with 1.5 ns more to settle. Every point is its own run:
-points run one after another in one deck differed by up to 10 % in KVCO_P, the followers'
-settling tails after each step; runs from the operating point agree to 0.15 % whatever the
-settling time and cycle count. The frequency comes from sr.full_swing_cycles on ph0 over the
-last CYCLES full-swing cycles after SETTLE; a run with fewer gives that point no frequency
-(DR7); a tuning point that ran slower than guessed is run again, sized on what was seen.
+Start: the ring nodes are held at a running pattern (IC_RUN, or IC_RUN advanced by a few
+stages, _rotated) while ngspice solves the operating point of everything else (the followers,
+the sum vg, the rails), from a first guess (.nodeset) taken from the nearest operating point
+already solved in this process (op_guess), then released: the control path starts settled
+and the ring runs from its first cycle. A run whose operating point is not found is run again
+from zero (uic) with 1.5 ns more to settle. Every point is its own run: points run one after
+another in one deck differed by up to 10 % in KVCO_P, the followers' settling tails after
+each step; runs from the operating point agree to 0.15 % whatever the settling time and
+cycle count. The frequency comes from sr.full_swing_cycles on ph0 over the last CYCLES
+full-swing cycles after SETTLE; a run with fewer gives that point no frequency (DR7). Each
+run is sized on a guess of its frequency (_plan: at least STEPS steps a cycle, the start
+pattern chosen so that the first counted cycle begins soon after SETTLE); a run that did not
+fit its guess is run again sized on what it showed (_one). A deck already run word for word
+in this process is not run again (_DONE).
 
 tuning()           table[band][vint] = GHz at the points of vints() (absent where the ring did
                    not swing fully)
@@ -31,6 +36,7 @@ Run: python3 bench/blk_vco.py CORNER (ngspice CPU time goes to stderr).
 """
 import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -44,6 +50,7 @@ STEPS = 50            # time steps a cycle (project rule for frequency)
 SETTLE = 0.1e-9       # the rails settle from the operating point in about 0.1 ns (0.1 and 0.2 ns agree)
 UIC_SETTLE = 1.5e-9   # a run started from zero: the followers need about 1.5 ns (measured)
 MAX_STEP = 10e-12     # coarser trap steps stop on BSIM-CMG now and then
+LATCH_WAIT = 3.0e-9   # start_from_latch: still latched this long after UIC_SETTLE: no start
 DIV_CK_CIN = "0.8f"   # stand-in for div's ck input, measured (see the module docstring)
 DELTA_P = 0.04        # vprop step for KVCO_P: vref -+ 40 mV (vprop moves tens of mV at lock)
 DV_LOCAL = 0.02       # vint step of the points added around a lock point for its local slope
@@ -80,9 +87,9 @@ def _stop(t):
     return math.ceil(t / 1e-11 - 1e-9) * 1e-11
 
 
-def _deck(point, tstop, step, ic, uic=False, params=None):
+def _deck(point, tstop, step, ic, uic=False, params=None, guess=""):
     """point: (band, vint, vprop); params: .param overrides (vdd, wire) after the header's
-    include."""
+    include; guess: .nodeset lines (op_guess), left out of a uic run."""
     band, vi, vp = point
     s = [".param %s=%.6g" % (k, v) for k, v in sorted((params or {}).items())]
     s += ["vdd vdd 0 {vdd}", "vddq vddq 0 {vdd}", "vss vss 0 0",   # quad on its own supply
@@ -95,6 +102,8 @@ def _deck(point, tstop, step, ic, uic=False, params=None):
         s += ["Cl_%s %s 0 10f" % (q, q), "Cw_%s %s 0 {1f*wire}" % (q, q)]  # strobe load + wire
     s += ["Cdiv ck 0 %s" % DIV_CK_CIN, "Cw_ck ck 0 {1f*wire}"]           # div stand-in + wire
     s.append(".ic " + " ".join("v(p%d)=%s" % (k, "{vdd}" if v else "0") for k, v in ic.items()))
+    if guess and not uic:
+        s.append(guess.rstrip("\n"))
     # rshunt: 1 pA/V from every node; without it the first time step after the operating
     # point failed at some ss points ("initial timepoint: trouble with node xv.d_i")
     s.append(".option method=trap rshunt=1e12")
@@ -102,18 +111,118 @@ def _deck(point, tstop, step, ic, uic=False, params=None):
     return "\n".join(s)
 
 
-def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic=False):
+# First guesses for the operating point. A run from the operating point solves it with the
+# ring held by .ic (IC_RUN or a rotation of it); with no first guess ngspice's direct Newton
+# did not converge there and it fell back to dynamic gmin stepping: 481 of the 1,716
+# iterations of a tuning run (tune_b0_0 at ff, commit accd450, ngspice's rusage). Each
+# operating point solved in this process (ngspice prints it in the run's log as the "Initial
+# Transient Solution") is kept, and a later run at the same point of the rating (process,
+# supply, temperature, R, C, wire) gets the nearest one (same band first, then the nearest
+# vint and vprop) as .nodeset on every net but the sources' and the held ring nodes, the band
+# lines set from the band's bits (and one held in the same ring pattern preferred): the same
+# deck's operating point then took 5 to 7 iterations (tune_b0_0 at ff with its own and with
+# tune_b0_1's). A .nodeset only starts Newton's iterations: ngspice lets go of it and solves
+# the deck's own operating point. The first run of the process (tune_lo) has no guess.
+_OPS = {}
+# quad's nets and the ring port each is a buffer (or inverter) of (spice/quad.spice): with the
+# ring held in another pattern their guesses are mirrored about the rails where that port's
+# level differs (a guess from another pattern left as it was took 706 iterations, tune_b0_1
+# at ff, more than with no guess)
+_QUAD_IN = {"xq.m_q0": 0, "q0": 0, "xq.m_q90": 2, "q90": 2, "xq.m_q180": 4, "q180": 4,
+            "xq.m_q270": 6, "q270": 6, "ck": 5, "xq.o_d1": 1, "xq.o_d3": 3, "xq.o_d7": 7}
+_SRC_NETS = ({"vdd", "vddq", "vss", "vint", "vprop", "b0", "b1", "b2"}
+             | {"p%d" % k for k in range(8)})
+_OP_NUM = re.compile(r"^\s*(\S+)\s+([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def _rating_key(params=None):
+    """The point of the rating a deck runs at (its .param overrides included)."""
+    p = {k: sr.param(k) for k in ("vdd", "temp", "rscale", "cscale", "wire")}
+    p.update(params or {})
+    return (os.environ.get("SIGNOFF_PROCESS", ""),) + tuple(
+        round(float(p[k]), 6) for k in ("vdd", "temp", "rscale", "cscale", "wire"))
+
+
+def op_guess(point, params=None, ic=IC_RUN):
+    """.nodeset lines for a run at point (band, vint, vprop), the ring held at ic (IC_RUN or a
+    rotation of it; none for IC_LATCH, a uic start), from the nearest operating point solved
+    in this process with the ring held: at the same point of the rating, or
+    where there is none yet, at the nearest one (a drift end's first run at ff took 7
+    iterations from the corner's operating point at 0.735 V, against 365 without a guess);
+    "" when there is none."""
+    if ic is IC_LATCH or not _OPS:
+        return ""
+    here = _rating_key(params)
+    if here not in _OPS:     # the nearest point of the rating (the first run at a drift end)
+        def far(k):
+            return (k[0] != here[0], abs(k[1] - here[1]) / 0.07 + abs(k[2] - here[2]) / 165
+                    + sum(abs(a - b) for a, b in zip(k[3:], here[3:])))
+        here = min(_OPS, key=far)
+    band, vi, vp = point
+    pat = tuple(ic[k] for k in range(8))
+    best = min(_OPS[here], key=lambda o: (o[3] != pat, o[0] != band,
+                                          abs(o[1] - vi) + abs(o[2] - vp)))
+    vd = float((params or {}).get("vdd", sr.vdd()))
+    nets = dict(best[4])
+    for i in range(3):                      # band line nb_i = not b_i (spice/vco.spice)
+        if "xv.nb%d" % i in nets:
+            nets["xv.nb%d" % i] = 0.0 if (band >> i) & 1 else vd
+    for net, port in _QUAD_IN.items():      # quad's static levels follow the held pattern
+        if net in nets and best[3][port] != pat[port]:
+            nets[net] = vd - nets[net]
+    items = ["v(%s)=%.6g" % (k, v) for k, v in sorted(nets.items())]
+    return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def _keep_op(name, point, params, ic):
+    """Keep the operating point that run name printed in its log (see _OPS)."""
+    try:
+        log = open(os.path.join(sr._run_folder(name), name + ".log")).read()
+    except OSError:
+        return
+    if "Initial Transient Solution" not in log:
+        return
+    sec = log.split("Initial Transient Solution", 1)[1].split("No. of Data Rows", 1)[0]
+    nets = {}
+    for line in sec.splitlines():
+        m = _OP_NUM.match(line)
+        if m and "#" not in m.group(1) and m.group(1).lower() not in _SRC_NETS:
+            nets[m.group(1).lower()] = float(m.group(2))
+    if nets:
+        _OPS.setdefault(_rating_key(params), []).append(
+            tuple(point) + (tuple(ic[k] for k in range(8)), nets))
+
+
+# A deck that this process already ran, word for word (the run's name and its first guesses
+# aside) at the same point of the rating, is not run again: its result is taken. At ss and ff
+# the drift's supply end and temperature end at the corner's own supply and temperature are
+# the same point, so the band runs there are the same decks (blk_drift).
+_DONE = {}
+
+
+def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic=False,
+         uic_extra=0.0):
     """One run of dur after the start, from the operating point with the ring held at ic, or
-    from zero (uic, UIC_SETTLE longer). A run whose operating point fails is run from zero.
-    Returns (data, time the run's settling ends)."""
+    from zero (uic, UIC_SETTLE + uic_extra longer). A run whose operating point fails is run
+    from zero. Returns (data, time the run's settling ends)."""
     step = min(step, MAX_STEP)
     for attempt in ((True,) if uic else (False, True)):
-        first = UIC_SETTLE if attempt else 0.0
+        first = UIC_SETTLE + uic_extra if attempt else 0.0
         tstop = _stop(first + dur)
+        deck = _deck(point, tstop, step, ic, attempt, params)
+        key = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], sr.at.lines(),
+               deck, tuple(vectors))
+        if key in _DONE:
+            print("# %s: the same deck as run %s: its result taken" % (name, _DONE[key][0]))
+            return _DONE[key][1], (UIC_SETTLE if attempt else 0.0) + SETTLE
+        guess = "" if attempt else op_guess(point, params, ic)
         try:
-            m, d = sr.run(name, _deck(point, tstop, step, ic, attempt, params), stop=tstop,
+            m, d = sr.run(name, _deck(point, tstop, step, ic, attempt, params, guess), stop=tstop,
                           vectors=list(vectors), family="vco")
-            return d, first + SETTLE
+            if not attempt:
+                _keep_op(name, point, params, ic)
+            _DONE[key] = (name, d)
+            return d, (UIC_SETTLE if attempt else 0.0) + SETTLE
         except sr.SimError as e:
             if attempt:
                 raise
@@ -121,33 +230,95 @@ def _run(name, point, dur, step, ic=IC_RUN, vectors=("v(p0)",), params=None, uic
     raise RuntimeError("unreachable")
 
 
-def _freq(t, v, t_a, cycles=None, seen=None):
-    """GHz from the last cycles (CYCLES) full-swing cycles of v after t_a, or None; seen (a
-    list) gets the number of full-swing rising edges found."""
-    n = cycles or CYCLES
-    e = sr.full_swing_cycles(t, v)
-    e = e[e > t_a]
-    if seen is not None:
-        seen.append(len(e))
-    if len(e) < n + 1:
-        return None
-    e = e[-(n + 1):]
-    return 1e-9 * n / (e[-1] - e[0])
-
-
 def _dur(f_guess, cycles=None):
     return SETTLE + ((cycles or CYCLES) + 1.3) / f_guess + 30e-12
 
 
-def freqs(name, points, f_guess, params=None, cycles=None, seen=None):
+# Sizing of a frequency run (freqs). Released from the operating point with the ring held at
+# IC_RUN, ph0 gives its first full-swing rising edge about 0.04 periods after the start
+# (0.034 to 0.058 over every frequency run of the blocks bench at tt, ss and ff, commit
+# accd450), then one a period; the first that counts comes after SETTLE. The held pattern
+# advanced by m stages (_rotated) starts the ring about m/8 of a period further on (first
+# edge at m/8 + EDGE0 periods: -0.024 to 0.049 over m = 0..7 in the runs of this sizing at
+# tt and ff), so m is chosen for the first counted edge to come soon after SETTLE rather
+# than up to a period later; the run ends
+# CONFIRM periods after the last counted edge (full_swing_cycles wants a sample above 0.8 vdd
+# after it: up to 0.33 periods over the same runs, at ff and 0.665 V). A guess is a
+# frequency, or a (low, high) range, allowed EPS either way: the step is 1/STEPS of the
+# shortest period allowed for, the length set by the longest. A run whose step came out
+# coarser than 1/STEPS of the period found, or that ended before its edges, is run again
+# sized on what it showed (_one). Frequencies from rotated starts agree within 0.01 %
+# (tune_b3_3 at ff, m = 0, 2, 4, over the same four cycles after SETTLE).
+EDGE0 = (-0.04, 0.06)
+CONFIRM = 0.4
+EPS = 0.025
+
+
+def _rotated(m):
+    """IC_RUN advanced by m stages of 45 degrees (ph k takes IC_RUN's level of ph k+m)."""
+    return {k: IC_RUN[(k + m) % 8] for k in range(8)}
+
+
+def _plan(f_lo, f_hi, cycles):
+    """(step, length after the start, held ring pattern) of a run for a frequency between
+    f_lo and f_hi (Hz), over cycles full cycles after SETTLE."""
+    t_fast = 1.0 / (f_hi * (1 + EPS))
+    t_slow = (1 + EPS) / f_lo
+    best = None
+    for m in range(8):
+        k = max(0, math.floor(SETTLE / t_fast - EDGE0[0] - m / 8.0) + 1)
+        end = (EDGE0[1] + m / 8.0 + k + cycles + CONFIRM) * t_slow
+        if best is None or end < best[0] - 1e-15:
+            best = (end, m)
+    return t_fast / STEPS, best[0], _rotated(best[1])
+
+
+def _bounds(g):
+    return (g, g) if isinstance(g, (int, float)) else (min(g), max(g))
+
+
+def _one(name, pt, guess, params=None, cycles=None):
+    """(GHz or None, full-swing edges seen after SETTLE) of a run at pt = (band, vint,
+    vprop), sized on guess (Hz, or a (low, high) range) as _plan says; run again (name_r1,
+    name_r2) sized on what a run showed when its step was coarser than 1/STEPS of the period
+    it found, or when it swung fully but ended before cycles + 1 edges."""
+    c = cycles or CYCLES
+    f_lo, f_hi = _bounds(guess)
+    nm = name
+    for attempt in range(3):
+        step, dur, ic = _plan(f_lo, f_hi, c)
+        d, t_a = _run(nm, pt, dur, step, ic=ic, params=params, uic_extra=(1 + EPS) / f_lo)
+        e = sr.full_swing_cycles(d["time"], d["v(p0)"])
+        e = e[e > t_a]
+        if len(e) >= c + 1:
+            period = (e[-1] - e[-(c + 1)]) / c
+            if min(step, MAX_STEP) <= period / STEPS * (1 + 1e-9):
+                return 1e-9 / period, len(e)
+            why = "step coarser than 1/%d of the period found" % STEPS
+        elif len(e) >= 2:
+            period = (e[-1] - e[0]) / (len(e) - 1)
+            why = "%d full-swing edges, %d wanted" % (len(e), c + 1)
+        else:
+            return None, len(e)
+        f_lo = f_hi = 1.0 / period
+        if len(e) < c + 1:             # a period more than the sizing asks for
+            f_lo /= 1.0 + 1.0 / (c + 1)
+        nm = "%s_r%d" % (name, attempt + 1)
+        print("# %s: %s: run again sized on %.4g GHz" % (name, why, 1e-9 / period))
+    return None, 0
+
+
+def freqs(name, points, f_guess, params=None, cycles=None, seen=None, first=0):
     """Frequencies (GHz, None where the ring did not swing fully) at points (band, vint,
-    vprop), each its own run from the operating point, sized on its guess f_guess[k] (Hz; a
-    guess on the slow side only lengthens the run), over cycles (CYCLES) full cycles; seen
-    (a list) gets each run's count of full-swing edges."""
+    vprop), each its own run from the operating point, sized on its guess f_guess[k] (Hz, or
+    a (low, high) range; see _plan and _one), over cycles (CYCLES) full cycles; seen (a list)
+    gets each run's count of full-swing edges. Run k is named name_(first + k)."""
     out = []
-    for k, (pt, f) in enumerate(zip(points, f_guess)):
-        d, t_a = _run("%s_%d" % (name, k), pt, _dur(f, cycles), 1.0 / (STEPS * f), params=params)
-        out.append(_freq(d["time"], d["v(p0)"], t_a, cycles, seen))
+    for k, (pt, g) in enumerate(zip(points, f_guess)):
+        f, n = _one("%s_%d" % (name, first + k), pt, g, params, cycles)
+        if seen is not None:
+            seen.append(n)
+        out.append(f)
     return out
 
 
@@ -198,14 +369,21 @@ def measure(band, vint, vprop=None, f_guess=3.0e9, name="pt", power=False, param
 
 
 # f(v) / f(0.15) of a band, on the slow side of what the ring gives at every corner (measured
-# while this bench was written): sizes the runs of a band before they are simulated
+# while this bench was written): sizes band 0's runs, each from the point before it (the
+# ratio of two neighbours was off by up to 4.7 % at tt, ss and ff, commit accd450: a range
+# of -+6 %)
 _PROFILE = (1.0, 1.03, 1.12, 1.22, 1.33, 1.42, 1.5)
 
 
 def tuning(vdd=None, bands=range(8), name="tune"):
-    """table[band][vint] = GHz at the points of vints(vdd), vprop = vdd/2, a run a point, each
-    sized from the band before it (1/f grows about linearly with the band code). A point that
-    swung fully but slower than guessed is run again, sized on what was seen."""
+    """table[band][vint] = GHz at the points of vints(vdd), vprop = vdd/2, a run a point.
+    Each run is sized (freqs) on a guess: band 0 at vint 0.15 from a run of its own at a
+    coarse step (tune_lo, used for nothing else); band 1 there at 0.75 to 0.9 of band 0 (0.79
+    to 0.85 at tt, ss and ff, commit accd450); each later band there by extrapolating 1/f
+    over the band code (within 0.2 %: it grows about linearly with the code); every further
+    point of a band from the band's last point and the shape of the band before (within
+    1.6 %), or of _PROFILE in band 0. A run that did not fit its guess is run again sized on
+    what it showed (_one)."""
     params = {"vdd": vdd} if vdd is not None else None
     vd = sr.vdd() if vdd is None else vdd
     vs = vints(vd)
@@ -214,26 +392,31 @@ def tuning(vdd=None, bands=range(8), name="tune"):
     global _LAST
     _LAST = table
     for band in bands:
-        if len(lows) >= 2:
-            f_lo = 0.93 / (2.0 / lows[-1] - 1.0 / lows[-2])
-        elif lows:
-            f_lo = 0.8 * lows[-1]
-        else:             # the fastest band at vint 0.15, measured alone first
-            r = measure(band, 0.15, f_guess=3.0e9, name=name + "_lo")
-            f_lo = r["f_ghz"] * 1e9 if "f_ghz" in r else 3.0e9
-        guess = [f_lo * p for p in _PROFILE]
-        seen = []
-        fs = freqs("%s_b%d" % (name, band), [(band, v, vd / 2) for v in vs], guess, params,
-                      seen=seen)
-        table[band] = {}
-        for v, f, g, n in zip(vs, fs, guess, seen):
-            if f is None and n >= 2:         # swinging, but slower than guessed
-                r = measure(band, v, f_guess=0.7 * g, name=name + "_pt", params=params)
-                f = r.get("f_ghz")
+        row = table[band] = {}
+        before = table.get(band - 1, {})
+        for i, v in enumerate(vs):
+            done = [j for j in range(i) if vs[j] in row]
+            if done:
+                j = done[-1]
+                if vs[j] in before and v in before:
+                    g = 1e9 * row[vs[j]] * before[v] / before[vs[j]]
+                else:
+                    g = 1e9 * row[vs[j]] * _PROFILE[i] / _PROFILE[j]
+                    g = (g / 1.06, g * 1.06)
+            elif len(lows) >= 2:
+                g = 1.0 / (2.0 / lows[-1] - 1.0 / lows[-2])
+            elif lows:
+                g = (0.75 * lows[-1], 0.9 * lows[-1])
+            else:             # the fastest band at vint 0.15, measured alone first
+                r = measure(band, 0.15, f_guess=3.0e9, name=name + "_lo")
+                g = r["f_ghz"] * 1e9 if "f_ghz" in r else (2.0e9, 12.0e9)
+                if i:
+                    g = (min(_bounds(g)) * _PROFILE[i] / 1.06, max(_bounds(g)) * _PROFILE[i] * 1.06)
+            f, _ = _one("%s_b%d_%d" % (name, band, i), (band, v, vd / 2), g, params)
             if f is not None:
-                table[band][v] = f
-        if 0.15 in table[band]:
-            lows.append(table[band][0.15] * 1e9)
+                row[v] = f
+        if 0.15 in row:
+            lows.append(row[0.15] * 1e9)
     return table
 
 
@@ -273,6 +456,17 @@ def fitted_slope(row, v0):
     return float(np.polyval(np.polyder(c), v0))
 
 
+def _chord(row, v0):
+    """d f / d vint (GHz/V) of the table's row between its two points around v0 (the
+    nearest two at the row's ends)."""
+    pts = sorted(row.items())
+    if len(pts) < 2:
+        return 0.0
+    k = min(max(1, int(np.searchsorted([p[0] for p in pts], v0))), len(pts) - 1)
+    (v1, f1), (v2, f2) = pts[k - 1], pts[k]
+    return (f2 - f1) / (v2 - v1)
+
+
 def interp_vint(row, f_target):
     pts = sorted(row.items())
     for (v1, f1), (v2, f2) in zip(pts[:-1], pts[1:]):
@@ -283,13 +477,19 @@ def interp_vint(row, f_target):
 
 def kvcop_runs(name, points, vdd=None):
     """KVCO_P (GHz/V) at each (band, vint, f_guess GHz): vprop = vdd/2 -+ DELTA_P, two runs a
-    point. None where a run did not swing fully."""
+    point. None where a run did not swing fully. f_guess is the frequency at vprop = vdd/2:
+    DELTA_P moves it by at most about 1.2 % (KVCO_P / f up to 0.29 /V at tt, ss and ff), so
+    both runs of a point are sized alike for 2 % either side of it: the same step, length and
+    start, so that their difference, a few % of f, carries no difference of sizing. KVCO_P's
+    numerical resolution is about 2 to 3 % all the same: the bench of commit accd450 with 51
+    steps a cycle instead of 50 moved kvcop_b*, kpki_* and kpch_* by up to 2.3 % at ff and
+    3.0 % at tt."""
     vd = sr.vdd() if vdd is None else vdd
     segs, guess = [], []
     for band, v, f in points:
         for s in (+1, -1):
             segs.append((band, v, vd / 2 + s * DELTA_P))
-            guess.append(0.95 * f * 1e9)
+            guess.append((f * 0.98e9, f * 1.02e9))
     params = {"vdd": vdd} if vdd is not None else None
     fs = freqs(name, segs, guess, params, CYCLES_D) if segs else []
     out = []
@@ -299,15 +499,18 @@ def kvcop_runs(name, points, vdd=None):
     return out
 
 
-def _local_rows(name, points, vdd=None):
+def _local_rows(name, points, slopes, vdd=None):
     """f (GHz) at v0 -+ DV_LOCAL for each (band, v0, f_guess GHz), vprop = vdd/2: points for
-    the fitted curve right around a lock point."""
+    the fitted curve right around a lock point. Both runs of a point are sized alike (as in
+    kvcop_runs) for f_guess -+ DV_LOCAL x the point's slope (slopes, GHz/V, from the tuning
+    table), within 2 %."""
     vd = sr.vdd() if vdd is None else vdd
     segs, guess = [], []
-    for band, v, f in points:
+    for (band, v, f), k in zip(points, slopes):
+        g = ((f - DV_LOCAL * abs(k)) * 1e9 / 1.02, (f + DV_LOCAL * abs(k)) * 1e9 * 1.02)
         for s in (-1, +1):
             segs.append((band, v + s * DV_LOCAL, vd / 2))
-            guess.append(0.95 * f * 1e9)
+            guess.append(g)
     fs = freqs(name, segs, guess, {"vdd": vdd} if vdd is not None else None, CYCLES_D)
     return [{v + s * DV_LOCAL: f for s, f in zip((-1, +1), fs[2 * k:2 * k + 2]) if f is not None}
             for k, (band, v, _) in enumerate(points)]
@@ -337,7 +540,7 @@ def kpki_figures(table):
     ns = sorted(locks)
     pts = [(locks[n][0], locks[n][1], n * FREF) for n in ns]
     kp = kvcop_runs("kpki", pts)
-    loc = _local_rows("kpki_loc", pts)
+    loc = _local_rows("kpki_loc", pts, [_chord(table[b], v) for b, v, _ in pts])
     slope = {}
     lo, hi = vlo_vhi()
     for n, (b, v, _), k, extra in zip(ns, pts, kp, loc):
@@ -359,8 +562,11 @@ def kpki_figures(table):
         ne = [n for n in N_ENDS if n in slope]
         if not ne:
             continue
+        # sized for N x fref x vd / vdd -+ 3 %: the frequency went as the supply within
+        # 1.5 % in these runs at tt, ss and ff (commit accd450)
+        g = [n * FREF * 1e9 * vd / sr.vdd() for n in ne]
         probe = freqs("end_%s_probe" % tag, [(locks[n][0], locks[n][1], vd / 2) for n in ne],
-                         [0.85 * n * FREF * 1e9 for n in ne], {"vdd": vd}, CYCLES_D)
+                      [(x / 1.03, x * 1.03) for x in g], {"vdd": vd}, CYCLES_D)
         pts, rows = [], []
         for n, f_a in zip(ne, probe):
             if f_a is None:
@@ -371,7 +577,8 @@ def kpki_figures(table):
                 pts.append((n, b, v_e))
                 rows.append({v: f_a})
         kp = kvcop_runs("end_%s_kp" % tag, [(b, v, n * FREF) for n, b, v in pts], vd)
-        loc = _local_rows("end_%s_loc" % tag, [(b, v, n * FREF) for n, b, v in pts], vd)
+        loc = _local_rows("end_%s_loc" % tag, [(b, v, n * FREF) for n, b, v in pts],
+                          [slope[n] for n, b, v in pts], vd)
         for (n, b, v), k, row, extra in zip(pts, kp, rows, loc):
             row.update(extra)
             if k is None or len(row) < 3:
@@ -418,7 +625,9 @@ def figures(table, loop_only=False):
         fig["settle4_vint"] = v
         g = table[band].get(vm, 4.0) * 1e9
         nom = measure(band, v, f_guess=g * 0.9, name="p4g", power=True)
-        kp = kvcop_runs("vp4g", [(band, v, g / 1e9)])[0]
+        # sized on the point's own frequency, 4 GHz (settle_point's interpolation), as the
+        # KVCO_P runs of kpki_figures at N = 16 are: the same decks, run once (_DONE)
+        kp = kvcop_runs("vp4g", [(band, v, 4.0)])[0]
         if kp is not None:
             fig["kvcop_ghz_v"] = kp
         if "power_mw" in nom:
@@ -453,12 +662,18 @@ def start_from_latch(band=7, vint=0.55, f_ghz=None):
     if f_ghz is None:
         f_ghz = _LAST.get(band, {}).get(vint)
     T = 1 / (0.9e9 * f_ghz) if f_ghz else 1 / 1.5e9   # the tuning table's frequency there
-    dur = 3.0e-9 + (CYCLES + 2) * T
-    d, t_a = _run("latch", (band, vint, sr.vdd() / 2), dur, T / STEPS, ic=IC_LATCH, uic=True)
-    e = sr.full_swing_cycles(d["time"], d["v(p0)"])
-    if len(e) < CYCLES + 1:
-        return None
-    return e[0] * 1e9
+    # First a run that stops (CYCLES + 2) T after UIC_SETTLE: a ring that starts within about
+    # 1.5 ns (0.46 to 0.56 ns at tt, ss and ff, commit accd450) gives its CYCLES + 1 edges in
+    # it. Only a later start (or none) needs the run 3 ns longer, which alone tells a ring
+    # that stays latched. Both runs have the same step and start, so up to the short run's
+    # stop they are the same transient and give the same edges.
+    for name, wait in (("latch", 0.0), ("latch_long", LATCH_WAIT)):
+        d, t_a = _run(name, (band, vint, sr.vdd() / 2), wait + (CYCLES + 2) * T, T / STEPS,
+                      ic=IC_LATCH, uic=True)
+        e = sr.full_swing_cycles(d["time"], d["v(p0)"])
+        if len(e) >= CYCLES + 1:
+            return e[0] * 1e9
+    return None
 
 
 def main(corner):
