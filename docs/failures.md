@@ -205,6 +205,22 @@ within each leaf.
   5 ps step; it ran at the retry ladder's next rung (4 ps). A standalone PFD at ff ran at
   steps of 3.5 to 7 ps with four fb phases without a stop, so it was left to the ladder.
 
+- Bench time (issue 6): pfd_lock with a largest step of 10 or 20 ps, or with ref and fb as B
+  sources at 5 ps, stopped on "timestep too small" at xpfd.rc at ff (2.3 to 2.5 ns, rc at
+  0.14 mV and falling). The same stop with rc's NMOS capacitor replaced by an ideal 30 fF
+  capacitor (design run, at 0.28 ns), so the capacitor is not the cause; the rungs of the
+  retry ladder down to 8 ps, itl4 = 100 and xmu 0.4 or 0.45 did not pass it either. Cause not
+  found: Newton fails at every step down to 1e-23 s while rc settles onto the rail through
+  the 1-fin Nd1n. Fix: the PFD decks stay at a 5 ps largest step with pulse and PWL sources.
+  The same stop ends the filter decks' and the loop's first rung at ff (lf_timing at nonovl's
+  refb, lf_transfer_amp and the loop's open-loop run at bias's pdb, named by ngspice at the
+  same instant whatever the options); they run at the ladder's next rung.
+- Bench time: the R-and-C-apart runs of pfd_delay and pfd_lock gave exactly the corner's
+  figures in every run (no R or C in the PFD's delay or in lockwin since the MOS-only timing
+  cells). They are now simulated only when ngspice's expansion of their deck differs from the
+  corner's; a resistor or capacitor scaled by rscale or cscale added inside pfd or lockwin
+  makes the two expansions differ (checked by adding one in a design run).
+
 ## vco and quad
 
 - Runs stopped on "timestep too small" at steps of 4 ps or more. Cause: the quad's open dummy
@@ -309,6 +325,12 @@ within each leaf.
   models' Newton iteration on slow edges at coarse steps. Fix: an ideal pulse source with T/5
   edges, whose breakpoints put time points on every edge, at a step of T/20 (right at ff too
   in the blocks bench).
+
+- Bench time (issue 6): ck's trapezoid written as a B source (no breakpoints) cut the range
+  run's iterations by a third (ff: 44,230 to 29,517) but stopped on "timestep too small" at ck
+  in one of 18 range runs (ff, 1.0 x fmax, 3.97 ns), against none of 17 with the pulse
+  source; T/10 steps stopped within 0.25 ns. Fix: the pulse source and T/20 stay; only the
+  tail after the reset's release is shorter (5 ck, the first fb edge comes within 2.62 ck).
 
 ## The loop
 
