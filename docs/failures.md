@@ -212,9 +212,10 @@ within each leaf.
   retry ladder down to 8 ps, itl4 = 100 and xmu 0.4 or 0.45 did not pass it either. Cause not
   found: Newton fails at every step down to 1e-23 s while rc settles onto the rail through
   the 1-fin Nd1n. Fix: the PFD decks stay at a 5 ps largest step with pulse and PWL sources.
-  The same stop ends the filter decks' and the loop's first rung at ff (lf_timing at nonovl's
-  refb, lf_transfer_amp and the loop's open-loop run at bias's pdb, named by ngspice at the
-  same instant whatever the options); they run at the ladder's next rung.
+  A stop of the same kind ends the first rung of some filter decks and of the loop at ff
+  (lf_timing at nonovl's refb, lf_transfer_amp at bias's pdb, the loop's open-loop run at
+  bias's pdb, or at pfd's rc with rshunt 1e12 added, at the same 2.6425 ns either way); they
+  run at the ladder's next rung. That these are one cause is a guess, not shown.
 - Bench time: the R-and-C-apart runs of pfd_delay and pfd_lock gave exactly the corner's
   figures in every run (no R or C in the PFD's delay or in lockwin since the MOS-only timing
   cells). They are now simulated only when ngspice's expansion of their deck differs from the
