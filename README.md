@@ -30,25 +30,26 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it, at commit bfa0597, corners tt, ss and ff as the limits
-file defines them; it ended SIGNOFF OPEN (everything that failed is on signoff/pending) in
-34 minutes on 8 cores. `make blocks CORNER=...`, `make loop CORNER=...` and `make logic`
+clean clone with ../shared beside it, at commit 21fe49e, corners tt, ss and ff as the limits
+file defines them, in 46 minutes on 8 cores. It ended SIGNOFF FAIL: model_error missed at tt
+(20.05 % against 20) and was not yet on signoff/pending; it is now, with its cause, and every
+other failed row was on it. `make blocks CORNER=...`, `make loop CORNER=...` and `make logic`
 reproduce each column. Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
-| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.208 | 1.862 | 2.536 | blocks | met |
-| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 8.052 | 5.853 | 10.54 | blocks | met |
-| band_overlap: least overlap of adjacent bands (at least 10 %) | 53.7 | 57.7 | 43.5 | blocks | met |
+| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.209 | 1.863 | 2.536 | blocks | met |
+| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 8.055 | 5.854 | 10.54 | blocks | met |
+| band_overlap: least overlap of adjacent bands (at least 10 %) | 53.7 | 57.3 | 43.5 | blocks | met |
 | div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.1 | 1.1 | 1.1 | blocks | met (1.1 is the ratio tried) |
-| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.86 | 9.92 | 7.75 | blocks | met |
-| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.74 | 11.59 | 8.46 | blocks | met |
-| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.66 | 0.56 | 0.77 | blocks | met |
-| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.65 | 7.30 | 6.66 | blocks | met |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 24.6 | 18.3 | 17.4 | loop | met |
-| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -79.3 | | loop | met (stretch met too) |
+| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.91 | 9.99 | 7.75 | blocks | met |
+| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.79 | 11.60 | 8.43 | blocks | met |
+| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.66 | 0.55 | 0.75 | blocks | met |
+| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.65 | 7.29 | 6.66 | blocks | met |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 23.1 | 17.3 | 16.7 | loop | met |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -80.0 | | loop | met (stretch met too) |
 | power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 0.97 | | | loop | met |
-| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 10.0 | 18.3 | 9.1 | loop | met |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 20.1 | 18.3 | 9.2 | loop | missed at tt (20.05 %): pending, its cause on signoff/pending |
 | logic_failures (at most 0), logic_cases (at least 12) | 0, 16 | | | logic | met |
 | jitter (at most 5 ps; stretch 4 ps) | | | | noise | pending: not built yet |
 | quad_spacing (at most 4 ps) | | | | quad | pending: the mismatch bench is not built yet |
@@ -59,14 +60,14 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
 | pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0049 | 0.0231 | 0.0025 | met |
-| static_phase_mismatch: worst static phase error over 16 seeds (at most 125 ps) | 29.7 | 26.9 | 28.3 | met |
+| static_phase_mismatch: worst static phase error over 16 seeds (at most 125 ps) | 29.8 | 26.9 | 28.3 | met |
 | static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 30.6 | 26.9 | 28.3 | met |
 | gmint_over_vint_low / _high: Gm,INT over vint 0.15..0.55 V against its mid value (0.8 to 1.2, L9) | 0.947 / 1.012 | 0.904 / 1.013 | 0.961 / 1.013 | met |
-| kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 1.16 | 1.03 | 1.57 | met |
-| kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.206 / 0.221 | 0.197 / 0.219 | 0.216 / 0.226 | met |
-| fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.64 | 5.51 | 10.08 | met |
-| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 22.6 | -53.7 | 33.1 | unmet: pending |
-| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -48.9 | -53.7 | -124.5 | unmet: pending |
+| kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.64 | 0.95 | 0.55 | met |
+| kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.208 / 0.221 | 0.199 / 0.220 | 0.216 / 0.223 | met |
+| fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.637 | 5.514 | 10.08 | met |
+| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 21.9 | -49.1 | 33.1 | unmet: pending |
+| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -44.7 | -49.1 | -119.6 | unmet: pending |
 | pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.38 | 0.71 | 0.35 | met |
 | lock_window_cases / _rc_apart: lock-window flags right, of 6 (R and C together / apart, L3) | 6 / 6 | 6 / 6 | 6 / 6 | met |
 | pump_leak_rc_apart: pump_leak with R and C apart (at most 1 %, L3) | 0.023 | 0.023 | 0.049 | met |
@@ -80,37 +81,37 @@ Bandwidth, peaking and lock time at every N, with the band and pump code the log
 
 | N | bandwidth tt / ss / ff (MHz) | peaking tt / ss / ff (dB) | lock tt / ss / ff (us) | band, code tt / ss / ff |
 |---|---|---|---|---|
-| 12 | 9.49 / 10.38 / 7.75 | 0.65 / 0.53 / 0.74 | 6.16 / 6.16 / 6.04 | 6, 8 / 4, 9 / 7, 6 |
-| 13 | 9.74 / 10.63 / 8.18 | 0.64 / 0.54 / 0.74 | 6.18 / 6.33 / 6.16 | 5, 8 / 3, 9 / 7, 7 |
-| 14 | 8.86 / 11.59 / 8.46 | 0.64 / 0.46 / 0.73 | 6.65 / 6.98 / 6.17 | 5, 8 / 3, 10 / 6, 7 |
-| 15 | 9.27 / 10.04 / 7.81 | 0.64 / 0.54 / 0.72 | 6.32 / 6.17 / 6.66 | 4, 8 / 2, 9 / 6, 7 |
-| 16 | 9.58 / 11.11 / 8.16 | 0.64 / 0.48 / 0.73 | 6.49 / 7.30 / 6.18 | 3, 8 / 2, 10 / 5, 7 |
-| 17 | 8.90 / 9.92 / 8.29 | 0.66 / 0.56 / 0.75 | 6.32 / 6.17 / 6.49 | 3, 8 / 1, 9 / 4, 7 |
-| 18 | 9.54 / 11.06 / 7.79 | 0.61 / 0.48 / 0.77 | 6.65 / 6.97 / 6.33 | 2, 8 / 1, 10 / 4, 7 |
+| 12 | 9.64 / 10.43 / 7.89 | 0.63 / 0.52 / 0.72 | 6.17 / 6.17 / 6.04 | 6, 8 / 4, 9 / 7, 6 |
+| 13 | 9.79 / 10.63 / 8.33 | 0.63 / 0.53 / 0.72 | 6.33 / 6.33 / 6.16 | 5, 8 / 3, 9 / 7, 7 |
+| 14 | 8.91 / 11.60 / 8.39 | 0.63 / 0.46 / 0.74 | 6.65 / 6.98 / 6.16 | 5, 8 / 3, 10 / 6, 7 |
+| 15 | 9.20 / 10.13 / 7.75 | 0.65 / 0.53 / 0.73 | 6.17 / 6.17 / 6.66 | 4, 8 / 2, 9 / 6, 7 |
+| 16 | 9.61 / 11.20 / 8.01 | 0.64 / 0.47 / 0.75 | 6.49 / 7.29 / 6.33 | 3, 8 / 2, 10 / 5, 7 |
+| 17 | 8.92 / 9.99 / 8.43 | 0.66 / 0.55 / 0.73 | 6.32 / 6.02 / 6.49 | 3, 8 / 1, 9 / 4, 7 |
+| 18 | 9.61 / 11.14 / 7.92 | 0.60 / 0.47 / 0.75 | 6.65 / 6.98 / 6.16 | 2, 8 / 1, 10 / 4, 7 |
 
-Over the three corners and N = 12..18 the bandwidth spans 7.75 to 11.59 MHz (a ratio of
-1.50; 1.10, 1.17 and 1.09 within tt, ss and ff).
+Over the three corners and N = 12..18 the bandwidth spans 7.75 to 11.60 MHz (a ratio of
+1.50; 1.10, 1.16 and 1.09 within tt, ss and ff).
 
 Other figures of the same run (blocks unless named):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 7.72 / 5.14 / 3.58 | 5.28 / 3.69 / 2.64 | 10.31 / 6.48 / 4.37 |
-| KVCO_P near 4 GHz (GHz/V) | 1.12 | 0.98 | 1.16 |
-| KVCO_P / KVCO_I at the lock point of N = 16 | 0.201 | 0.206 | 0.205 |
+| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 7.72 / 5.13 / 3.58 | 5.28 / 3.67 / 2.63 | 10.32 / 6.48 / 4.38 |
+| KVCO_P near 4 GHz (GHz/V) | 1.11 | 0.98 | 1.15 |
+| KVCO_P / KVCO_I at the lock point of N = 16 | 0.201 | 0.208 | 0.200 |
 | pump current, code 0 / 8 / 15 (uA) | 10.1 / 29.7 / 75.5 | 8.3 / 23.3 / 58.2 | 13.5 / 39.7 / 101.0 |
 | Icp(code 0) x R_eff, icp_reff_v (V) | 0.207 | 0.220 | 0.212 |
 | Gm,NEG / Gm,INT in the REF window (uS) | 95.4 / 7.02 | 72.0 / 5.30 | 124.8 / 9.15 |
-| filter k1 / a at a 10 mV step | 0.234 / 3.23e-3 | 0.513 / 2.46e-3 | -0.243 / 3.82e-3 |
-| zero f_z at N = 16 (MHz) | 0.64 | 0.44 | 0.73 |
+| filter k1 / a at a 10 mV step | 0.234 / 3.23e-03 | 0.513 / 2.46e-03 | -0.243 / 3.82e-03 |
+| zero f_z at N = 16 (MHz) | 0.64 | 0.44 | 0.75 |
 | static phase error, nominal devices, spe_ps (ps) | 7.7 | 3.2 | 10.5 |
 | PFD reference delay / reset pulse (ps) | 311 / 42 | 323 / 56 | 311 / 34 |
 | ring + quadrature generator power at 4 GHz (mW) | 0.84 + 0.12 | 0.54 + 0.11 | 1.43 + 0.13 |
 | loop: band, code (current) the logic chose at N = 16 | 3, 8 (29.7 uA) | 2, 10 (30.6 uA) | 5, 7 (34.4 uA) |
-| loop: output frequency, last 100 ns (GHz) | 3.99990 | 3.99993 | 3.99993 |
-| loop: static phase error, fb after refd (ps) | 0.3 | 1.3 | 8.3 |
-| loop: start frequency, transistors / model (GHz) | 4.00013 / 3.99646 | 3.99997 / 4.00024 | 4.00002 / 3.99296 |
-| loop: settling to 10 %, transistors / model (ns) | 39.8 / 43.8 | 43.8 / 35.8 | 47.8 / 51.8 |
+| loop: output frequency, last 100 ns (GHz) | 3.99991 | 3.99993 | 3.99993 |
+| loop: static phase error, fb after refd (ps) | 0.7 | 1.9 | 8.5 |
+| loop: start frequency, transistors / model (GHz) | 4.00002 / 3.99852 | 3.99985 / 4.00211 | 3.99997 / 3.99393 |
+| loop: settling to 10 %, transistors / model (ns) | 39.8 / 47.8 | 43.8 / 35.8 | 47.8 / 51.8 |
 
 The reference spur is read from the output's edge times over the last 100 ns (25 reference
 cycles, the reference an ideal source): at -79 dBc it is near what the edge interpolation of
@@ -148,15 +149,17 @@ pending list, signoff/pending, which `make check` prints first.
 
 - **Bench time (design review DR9).** In the sign-off run above (each bench at each corner its own job, 8 at a
   time, on 8 cores; blocks and the loop's fit run two ngspice runs side by side, one thread
-  each): blocks 475 / 421 / 565 s of wall time and 653 / 587 / 736 s of ngspice CPU at tt /
-  ss / ff, plus the RTL lock runs in Icarus (about 100 s, an estimate: a standalone logic
-  bench of 16 cases takes 105 s of simulator CPU); loop 1260 / 1219 / 1604 s of wall time and 1267 / 1225 / 1624 s of ngspice CPU
-  (its own fit of the ring and filter included; 200 ns of closed loop, two open-loop runs of
-  11 ns); logic 173 s; the two planted faults 426 s. The whole of .ci/run took 34 minutes.
-  Both benches are over the architecture's budgets a corner (blocks 8 min, loop 25 min at
-  ff): signoff/pending, bench-time. The loop runs 200 ns, not the architecture's 250: lock
-  settles within about 50 ns at every corner (settle_tr_ns), and the figures take the last
-  100 ns.
+  each), CPU time of the whole bench (ngspice, Icarus, the workers and the bench's own
+  Python, as each bench's last line prints it): blocks 682 / 617 / 708 s at tt / ss / ff
+  (496 / 468 / 541 s wall), loop 1873 / 1899 / 2372 s (200 ns of closed loop, two open-loop
+  runs of 11 ns, its own fit); logic 42 s of simulator CPU (70 s wall); the two planted
+  faults 388 s. The whole of .ci/run took 46 minutes. The same loop decks took 1267 / 1225 /
+  1624 s in the run at commit bfa0597, so this machine ran about 1.4 times slower than then;
+  CPU time here moves by 10 to 30 % with the load. Both benches are over the architecture's
+  budgets a corner (blocks 8 min, loop 25 min): signoff/pending, bench-time, with one
+  attempt recorded (docs/attempts/bench-time.md). The loop runs 200 ns, not the
+  architecture's 250: lock settles within about 50 ns at every corner (settle_tr_ns), and
+  the figures take the last 100 ns.
 - **How each run is checked (DR7).** bench/spicerun.py refuses a run whose ngspice exits
   non-zero, prints a fatal line, or stops short of its stop time (the bench then exits 1);
   a convergence stop is run again down a fixed ladder (step x 1, 0.8, 0.6, 0.4, then gear,
@@ -189,8 +192,9 @@ pending list, signoff/pending, which `make check` prints first.
 - **Open items** are on signoff/pending, each with its reason: the noise, quadrature
   mismatch and flow benches, make wireload and the datasheet (not built yet); the drift rows
   (a band frozen across the supply or temperature range runs out of vint's useful span; the
-  logic relocks after lost lock); gm's and its replica's mismatch spread; the PFD's reset
-  pulse at wire = 2; bench time over the architecture's budgets.
+  logic relocks after lost lock); model_error at tt (the settle-time part moves in whole
+  reference cycles); gm's and its replica's mismatch spread; the PFD's reset pulse at
+  wire = 2; bench time over the architecture's budgets.
 - docs/review.md holds the review table, docs/failures.md the design failures met,
   docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and
   levels of every leaf and the logic's registers.
