@@ -33,7 +33,7 @@ All figures below come from one run of `.ci/run` (`make check`, the whole sign-o
 clean clone with ../shared beside it, at commit 21fe49e, corners tt, ss and ff as the limits
 file defines them, in 46 minutes on 8 cores. It ended SIGNOFF FAIL: model_error missed at tt
 (20.05 % against 20) and was not yet on signoff/pending; it is now, with its cause, and every
-other failed row was on it. A second run at commit 6ec904a (pending, this README and the
+other failed row was on it. A second run at commit 6ec904a (pending, this README, the review table and the
 plots changed, nothing else) gave the same figures and ended SIGNOFF OPEN in 45 minutes
 (bench CPU times in the notes below are from the first run). `make blocks CORNER=...`, `make loop CORNER=...` and `make logic`
 reproduce each column. Rows marked pending are on signoff/pending with their reason.
