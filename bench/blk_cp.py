@@ -111,7 +111,6 @@ def have(leaf):
 # filter in preset: analog_guess), solved once per R and C of this run, as bench/loop.py
 # starts the loop; a deck whose operating point still fails is run again without the
 # phases' guesses, then without any .nodeset, in that order.
-_OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
 _HINTS = (lambda b: b,
           lambda b: re.sub(r"^\.nodeset v\(phr\).*$", "", b, flags=re.M),
           lambda b: re.sub(r"^\.nodeset .*$", "", b, flags=re.M))
@@ -191,7 +190,7 @@ def run_tran(name, body, stop, vectors, rc=None, guess=False):
             res = sr.run(name + rc_tag(rc), TRAN_OPTIONS + hint(body), stop=stop,
                          vectors=vectors, family=name, extra_head=head)
         except sr.SimError as e:
-            if not _OP_FAIL.search(str(e)):
+            if not sr.OP_FAIL.search(str(e)):
                 raise
             err = e
             continue

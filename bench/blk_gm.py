@@ -15,7 +15,7 @@ phases, the static runs ("quasi-static") hold phr = 1 (outputs on, the sampled c
 and move the input in steps or slow ramps, with no clock edge.
 
 Every deck starts from its own operating point, with first guesses (.nodeset) from smaller
-decks of the same frames in this run (gm_op, gm_op_sN: see the comment above _OP_FAIL).
+decks of the same frames in this run (gm_op, gm_op_sN: see the comment above _op_cache).
 
 Runs (every figure below is measured in this run):
   window  clocked: x = 0, -20 mV, +20 mV, then -0.1, +0.1, -0.3, +0.3 V, two cycles each, the
@@ -139,7 +139,6 @@ def _pwl(points):
 # operating point is each deck's own, solved to ngspice's tolerances as before. A guessed deck
 # whose operating point still fails goes down spicerun's ladder and is then run again without
 # the guesses (_run_guessed).
-_OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
 _op_cache = {}
 
 
@@ -254,7 +253,7 @@ def _run_guessed(name, body, guess, **kw):
         try:
             return sr.run(name, guess + body, **kw)
         except sr.SimError as e:
-            if not _OP_FAIL.search(str(e)):
+            if not sr.OP_FAIL.search(str(e)):
                 raise
             print("# %s: operating point not found from the first guesses; run without them" % name)
     return sr.run(name, body, **kw)

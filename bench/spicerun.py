@@ -138,6 +138,11 @@ def spice_number(text):
     return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
+# A run refused because its operating point was not found (ngspice's own words): the benches
+# that give first guesses (.nodeset) run such a deck again with fewer or none.
+OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
+
+
 # The fixed order in which a run that stopped on convergence is tried again (design review
 # L5): smaller time steps first, then the gear integration, then gear with looser tolerances.
 # Each rung: (label, factor on the .tran step and largest step, extra option line).
