@@ -22,6 +22,9 @@ Figures (each from a simulation of this run; a figure whose event was not found 
   lf_k1_10mv, lf_a_10mv,   the same at vprop steps of about 10 mV and 40 mV, the loop's
   lf_k1_40mv, lf_a_40mv    small-signal amplitude (design review DR12); lf_step_10mv_mv and
                            lf_step_40mv_mv give the steps reached
+  lf_a_upd, lf_c_upd_uv    a and c over every REF phase of that run after the first (the
+                           first after the preset carries a start-up transient of gm's
+                           integral output); lf_a of the amplitude run is lf_a_upd
   lf_q_ratio               change of VP after one pump pulse of measured charge Q, over
                            Q / ((227 fF + 23 fF) x cscale)
 
@@ -462,7 +465,21 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
     REF 3; free cycles 4, 5; VP sampled in REF 6. k1 and b are fitted over the free updates
     of each episode (1 -> 2 -> 3 and 4 -> 5 -> 6), a and c over the REF phases n = 0..2 and
     3..5. gm reaches vx and vint through ammeters, and the step actually reached is printed
-    as lf_step_10mv_mv, lf_step_40mv_mv. keep: a dict that receives the waveforms."""
+    as lf_step_10mv_mv, lf_step_40mv_mv. keep: a dict that receives the waveforms.
+
+    lf_a_upd and lf_c_upd_uv: a and c of VI[n+1] - VI[n] = a VP[n] + c over every REF phase
+    after the first, n = 1..5 (VP from about 0 to 40 mV, the span of a 200 ps phase step in
+    the loop). The first REF phase after the preset carries a start-up transient of gm's
+    integral output (tt: -0.104 fC through the ammeter at VP = -0.9 mV, where the later REF
+    phases give about 13.5 fC/V; vint fell 15.7 uV), so lf_a_10mv, whose fit includes it,
+    read 0.00323 / 0.00246 / 0.00382 at tt / ss / ff where n = 1..5 give 0.00229 / 0.00140 /
+    0.00375 (this run on the leaves of commit a1f2db0). The transistor loop after a 200 ps
+    step integrates at 0.00222 / 0.00137 / 0.00367 (a of vint's step over each reference
+    cycle against vprop - vdd/2 in its REF phase, cycles 4 to 13, past the loop run's own
+    start transient; make check's loop runs at commit 6ec904a, read offline), with c of
+    -2.7 / 0.0 / -8.0 uV. lf_a (what the model and fz_mhz take) is lf_a_upd; c is the step of
+    vint a REF phase gives at VP = 0 (gm's integral offset in its switched operation, with
+    the injection of its switches), which the model takes in place of the DC sweep's offset."""
     v = sr.vdd()
     i0 = icp if icp else 40e-6
     c12 = C12_NOM * sr.param("cscale")
@@ -523,11 +540,19 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
             if q > 0:
                 figs["lf_q_ratio"] = float((VP[1] - (k1 * VP[0] + b)) / (q / c12))
                 figs["lf_q_fc"] = q * 1e15
+    # a and c over every REF phase after the first (see the docstring): only when both
+    # pulses reached the filter, so that VP spans the loop's amplitudes
+    if "lf_step_10mv_mv" in figs and "lf_step_40mv_mv" in figs:
+        A3 = np.vstack([VP[1:6], np.ones(5)]).T
+        a, c = np.linalg.lstsq(A3, dvi[1:6], rcond=None)[0]
+        figs["lf_a_upd"] = float(a)
+        figs["lf_c_upd_uv"] = float(c) * 1e6
     # the readings the rest of the benches take (R_eff from k1 at the loop's small-signal
-    # amplitude, design review DR12)
-    for k in ("k1", "a"):
-        if "lf_%s_10mv" % k in figs:
-            figs["lf_" + k] = figs["lf_%s_10mv" % k]
+    # amplitude, design review DR12; a over the REF phases after the first)
+    if "lf_k1_10mv" in figs:
+        figs["lf_k1"] = figs["lf_k1_10mv"]
+    if "lf_a_upd" in figs:
+        figs["lf_a"] = figs["lf_a_upd"]
     return figs
 
 

@@ -191,7 +191,21 @@ def run(emit):
         print("# band %d chosen by the logic cannot reach %.2f GHz in the model: loop not run"
               % (band, F_OUT / 1e9))
         return
-    vint0, kvcoi, kvcop = lp
+    vint0, kvcoi, _ = lp
+    # KVCO_P of the band the logic chose, at its lock point: the ring's runs above measure it
+    # only in the band nearest 4 GHz (settle4_band), and the fit gives a band without a
+    # figure the nearest band's (at ss in make check at commit 6ec904a the logic chose band
+    # 2 and the model ran on band 1's 0.983 GHz/V, where band 2 gives 0.777 at the lock
+    # point). Two VCO runs, about 3 s of CPU.
+    import blk_vco
+    kp = blk_vco.kvcop_runs("kvcop_loop", [(band, vint0, F_OUT / 1e9)])[0]
+    if kp is None:
+        print("# KVCO_P of band %d at its lock point not measured: loop not run" % band)
+        return
+    p.set_kvco_p(band, kp * 1e9)
+    p.to_json(fit_path, header="fitted by bench/loopbench.py at corner %s (KVCO_P of band %d "
+              "measured at its lock point)" % (corner, band))
+    kvcop = p.kvco_p(band)
     icp = p.icp(code)
     emit(dict(loop_band=band, loop_code=code, loop_icp_ua=icp * 1e6, loop_kvcop_ghz_v=kvcop / 1e9,
               loop_kvcoi_ghz_v=kvcoi / 1e9, loop_r_eff_kohm=p.r_eff() / 1e3))

@@ -5,15 +5,24 @@ the benches' figure names) and returns Params:
 
   f(vint) per band      monotone cubic through the VCO bench's tuning table (GHz at each
                         vint), flat beyond its end points, evaluated at every step
-  KVCO_P per band       kvcop_b<k> (GHz/V), else the one kvcop_ghz_v of the 4 GHz point
+  KVCO_P per band       kvcop_b<k> (GHz/V), else the one kvcop_ghz_v of the 4 GHz point;
+                        a band with none takes the nearest band's (the loop bench measures
+                        the band the logic chose at its lock point and sets it, set_kvco_p)
   I(code)               icp_ua_c0..c15 (the pump's DC sweep)
   pump charge / width   q_width (UP-only and DN-only pulses, design review L2): the slope of
                         Q against width over Icp, per polarity; 1 where not measured
   C12                   (C1 + C2 of spice/dtlf.spice) x cscale / lf_q_ratio (the measured
                         step of vprop over Q / C12); the C1 : C2 split from the netlist
   k1, a                 the filter's measured per-update transfer at the loop's small-signal
-                        amplitude (lf_k1_10mv, lf_a_10mv, else lf_k1, lf_a); R_eff from k1
-                        (design review DR12)
+                        amplitude: k1 from lf_k1_10mv (else lf_k1), R_eff from k1 (design
+                        review DR12); a from lf_a_upd, the REF phases of that run after the
+                        first (the first after the preset carries a start-up transient of
+                        gm's integral output: bench/blk_cp.py, lf_transfer_amp), else
+                        lf_a_10mv, else lf_a
+  vint's step at VP = 0 lf_c_upd_uv, from the same fit as lf_a_upd (vint_step0): gm's
+                        integral offset in its switched operation, which sets where vint
+                        stops and the slow tail after a step; where it was not measured the
+                        DC sweep's offset stands
   gm's I-V              gm's DC sweep of +-0.3 V (iv: vin, ineg, iint; DR16), scaled so its
                         slope at zero gives the measured k1 and a over the REF phase's width;
                         a straight line of the measured slope where no sweep was run
@@ -82,6 +91,12 @@ class Params:
         self._neg = neg
         self._int = intg
         self._int_slope = intg.slope0()
+        # vint's measured step a REF phase gives at VP = 0 (vint_step0, V): gm's integral
+        # output carries the offset current that gives it, in place of the DC sweep's own
+        # offset; int_rate turns a current over the REF phase into a / slope x current, so
+        # that current is vint_step0 x slope / a
+        step0 = d.get("vint_step0")
+        self._int_os = 0.0 if step0 is None else step0 * self._int_slope / self.a - intg(0.0)
 
     # ---- curves
     def bands(self):
@@ -99,6 +114,12 @@ class Params:
         ks = sorted(self._kp)
         return self._kp[min(ks, key=lambda k: abs(k - band))]
 
+    def set_kvco_p(self, band, kvco_p):
+        """KVCO_P (Hz/V) of `band`, measured at its lock point, in place of what the fit
+        had (the nearest band's where the band had none)."""
+        self.d["kvcop"] = dict(self.d["kvcop"], **{str(int(band)): kvco_p / 1e9})
+        self._kp[int(band)] = kvco_p
+
     def icp(self, code):
         return self._icp[int(code)]
 
@@ -106,7 +127,7 @@ class Params:
         return self._neg_scale * self._neg(vp)
 
     def i_int(self, vp):
-        return self._int(vp)
+        return self._int(vp) + self._int_os
 
     def int_rate(self, i_int):
         """dvint/dt for Gm,INT's current i_int: a = phr_width x slope / C3, so 1 / C3 = a /
@@ -187,7 +208,7 @@ def fit(data):
     if len(icp) < 16:
         raise FitError("the fit needs the pump current of all 16 codes")
     k1 = data.get("lf_k1_10mv", data.get("lf_k1"))
-    a = data.get("lf_a_10mv", data.get("lf_a"))
+    a = data.get("lf_a_upd", data.get("lf_a_10mv", data.get("lf_a")))
     if k1 is None or a is None:
         raise FitError("the fit needs the filter's measured k1 and a")
     (q_ratio,) = _need(data, "lf_q_ratio")
@@ -207,6 +228,8 @@ def fit(data):
              lock_window=None if win_ps is None else win_ps * 1e-12,
              spe_max=(data.get("spe_max_ps") or 0.0) * 1e-12,
              vco_lag=(data.get("vco_lag_ps") or 0.0) * 1e-12)
+    if data.get("lf_c_upd_uv") is not None:
+        d["vint_step0"] = data["lf_c_upd_uv"] * 1e-6
     if data.get("lvl_vlo") is not None:
         d["levels"] = dict(vlo=data["lvl_vlo"], vmid=data["lvl_vmid"], vhi=data["lvl_vhi"])
     # pump charge against width (L2): slope over Icp per polarity, at the codes measured
