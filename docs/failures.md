@@ -371,6 +371,16 @@ within each leaf.
   run taking it back; the model starts at vref. Fix: start clamps in the loop deck (ideal
   switches, bench elements only) hold vprop and vx on vref and vint on its start value until
   the divider leaves reset, before the first reference edge (bench/loop.py).
+- The loop run's ring does not start where the model starts (model_error at tt, the slow tail
+  at ff; found while analysing make check at commit 6ec904a, not fixed). Causes: (1) the
+  open-loop run that measures the start frequency (cp_en = 0) holds vref 1.2 mV higher than
+  the closed-loop deck in the same 3 to 5 ns (0.35187 against 0.35065 V at tt, where vprop is
+  clamped to vref), and vref is still settling (0.35101 V at 20 to 30 ns in a 30 ns rerun of
+  the open-loop deck; vprop near 0.3496 V at the closed-loop run's end), so the closed-loop
+  ring runs about -420 / -230 / -980 ppm
+  from the start frequency at tt / ss / ff at the same vint and vprop - vdd/2 and then
+  drifts; (2) the first pump pulse puts 1.5 / 1.3 / 1.7 times Icp x e onto the filter
+  (8.9 against 6.0 fC at tt), while every later pulse is within 2 to 7 % of it. Fix: open.
 
 ## The model and the logic bench
 
@@ -398,6 +408,24 @@ within each leaf.
   operating point. Cause: with hold = 0 and the phases off, gm's sampled nodes have no DC
   path. Fix: the analog leaves' operating point is solved with gm in hold (its offset loops
   closed) and the filter decks start from it (uic).
+
+- The model fell faster than the transistor loop at ss after the 200 ps step (6.1 against
+  32.3 ps at cycle 9; model_err_pct 18.3 %, make check at commit 6ec904a). Cause: the loop
+  bench's fit measures KVCO_P only in the band nearest 4 GHz (band 1 at ss), the logic chose
+  band 2, and the fit gave a band without a figure the nearest band's: 0.983 GHz/V, where band
+  2 gives 0.777 at the loop's lock point (two VCO runs) and the closed-loop run's ring periods
+  0.766. Fix: the loop bench measures KVCO_P of the chosen band at its lock point and sets it
+  in the fit (bench/loopbench.py). Offline from that run's loop data: 3.8 %.
+- The model's integral path was 1.41 / 1.76 / 1.02 times the circuit's at tt / ss / ff. Cause:
+  a was the 10 mV reading of the filter's amplitude run, a three-point fit that includes the
+  first REF phase after the preset, where gm's integral output carries a start-up transient
+  (tt: vint fell 15.7 uV at VP = -0.9 mV). Fix: a and vint's step at VP = 0 over every REF
+  phase after the first (lf_a_upd 0.00229 / 0.00140 / 0.00375, lf_c_upd_uv -2.55 / -0.82 /
+  -6.71 uV; the transistor loop gives 0.00222 / 0.00137 / 0.00367 and -2.7 / 0.0 / -8.0 uV),
+  and the model takes both (model/fit.py). Open: C3 = 6 pF was chosen on the old a (see dtlf
+  below); with a and the offset replaced in the logic bench's fits (a trial on a scratch copy,
+  fits not regenerated) the case l4_drift_beyond_range_relocks lost lock at a drift of
+  151 MHz, inside the 347 MHz vint can take down to vlo (16 cases, 1 failure).
 
 ## dtlf
 

@@ -5,7 +5,7 @@ after the row, with one section per attempt: what was changed, the run that judg
 (command, corner, commit), the figure it gave, and why it fell short. A row may stand unmet
 at a release only after three recorded attempts and an analysis that shows it out of reach.
 
-Recorded so far: model_error (its miss at tt analysed; no design attempt yet) and
+Recorded so far: model_error (one attempt: two model faults fixed, the miss at tt open) and
 bench-time (the architecture's CPU budget of the blocks bench, kept here beside the rows
 because it stands on signoff/pending). The drift rows are unmet and not yet attempted; the
 other rows on signoff/pending are unmet only because the part that measures them is not
