@@ -68,6 +68,11 @@ corner (bench/spicerun.py, corner_env) on the leaves of commit a1f2db0, which eq
    run (no new simulation) and lf_a is lf_a_upd; model/fit.py takes a from lf_a_upd and
    vint's step at VP = 0 (vint_step0) from lf_c_upd_uv in place of the DC sweep's offset.
 
+One point of the rating off the corners (tt process, 0.665 V, -40 C, R +20 %, C -20 %; the
+amplitude run and the two KVCO_P runs outside signoff with sr.at): lf_a_upd 0.002374 (the
+40 mV reading 0.002375, the 10 mV reading 0.003442: the same bias), lf_c_upd_uv -2.99 uV,
+and KVCO_P of band 3 at vint 0.33 V 1.341 GHz/V; both runs ran to their end.
+
 ### Figures before and after
 
 `python3 bench/merr_offline.py CORNER FOLDER --measure BLOCKS.json` with the files of commit
