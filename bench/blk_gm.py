@@ -84,7 +84,11 @@ IV_X = (-0.3, -0.1, -STEP, 0.0, STEP, 0.1, 0.3)      # V, inputs of the windowed
 # Integration: trap (house rule) with ngspice's xmu = 0.45, a slight damping of the trapezoidal
 # rule: undamped, the window switches' logic nodes ring step to step after each clock edge and
 # the ringing biased the sampled output currents by about 0.5 uA in a design run.
-TRAN_OPT = ".option method=trap xmu=0.45"
+# Solver: Sparse 1.3, not the KLU the run helper sets elsewhere: with KLU gm_dc took 22389
+# Newton iterations and 104 rejected time points against Sparse's 969 and none (96 s against
+# 6 s of CPU, a design run at tt at commit a1f2db0); the windows' ideal-switch conductances
+# (ron 100, roff 1e15) leave a matrix that KLU's pivoting handles worse.
+TRAN_OPT = ".option method=trap xmu=0.45 sparse"
 SEED_TRAN = ".tran 20p %g 0 80p"
 # The seeds' gm copies of one supply run in decks of 8, each on its own nominal frame (bias,
 # loads, sources as before). Measured in design runs (ngspice 45, Sparse 1.3): with 16 copies
@@ -149,7 +153,7 @@ def _op_key(*extra):
 def _print_all(name, body):
     """{net: volts} of an operating point (print all), {} if it fails."""
     try:
-        m, _ = sr.run(name, body + "\n.op", extra_ctl="print all")
+        m, _ = sr.run(name, body + "\n.option sparse\n.op", extra_ctl="print all")   # as TRAN_OPT
     except sr.SimError:
         return {}
     return {k: x for k, x in m.items() if x is not None}

@@ -83,8 +83,17 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
     items = ics.split()
     for i in range(0, len(items), 8):   # short .ic lines: ngspice drops the tail of long ones
         lines.append(".ic " + " ".join(items[i:i + 8]))
-    lines.append(".ic v(xtop.vref)=%.5f v(xtop.vmid)=%.5f v(xtop.vlo)=%.5f v(xtop.vhi)=%.5f"
-                 % (vref, vref, vd * 0.5 - 0.1, vd * 0.5 + 0.1))
+    # the bias levels from the solved operating point where ics has them (analog_ics); the
+    # nominal levels only where it does not. Written after them, vdd / 2 had overridden the
+    # solved vref: vref then started 0.65 to 1.9 mV off and settled through its slow RC over
+    # the whole run, which the ring followed through vprop (about -400 ppm at tt and -1000 at
+    # ff against the open-loop frequency; model_error attempt 1, docs/attempts)
+    given = set(re.findall(r"v\((xtop\.\w+)\)=", ics))
+    lv = [("xtop.vref", vref), ("xtop.vmid", vref), ("xtop.vlo", vd * 0.5 - 0.1),
+          ("xtop.vhi", vd * 0.5 + 0.1)]
+    rest = ["v(%s)=%.5f" % (k, x) for k, x in lv if k not in given]
+    if rest:
+        lines.append(".ic " + " ".join(rest))
     lines.append(".tran %g %g 0 %g uic" % (step, stop, step))
     return "\n".join(lines)
 
@@ -97,9 +106,11 @@ def ring_ics():
                     for k, lvl in sorted(blk_vco.IC_RUN.items()))
 
 
-def analog_ics(band, code, n, vint0, impl=None):
+def analog_ics(band, code, n, vint0, impl=None, cp_en=False):
     """Initial conditions for the analog leaves' inner nets (bias, pump, gm) and the bias
-    levels, as "v(net)=value" items for .ic.
+    levels, as "v(net)=value" items for .ic. cp_en: the pump enabled (idle, its current in
+    its dump) as in the closed loop, or off as in the open-loop runs: vref sits 1.2 mV
+    lower with the pump on at tt (model_error attempt 1), so each run starts from its own.
 
     The whole top has no DC operating point that ngspice finds (the TSPC divider and PFD keep
     dynamic nodes, the band switches leave floating nets), and a start from zero leaves the
@@ -111,12 +122,12 @@ def analog_ics(band, code, n, vint0, impl=None):
     still = dict(impl or {})
     still.update({k: k + "_behav" for k in ("quad", "div", "pfd", "lockwin", "nonovl")})
     still["vco"] = "vco_idle"
-    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=still, cp_en=False, hold=True,
+    body = deck(band, code, n, vint0, t_ref0=1e-6, stop=1e-9, impl=still, cp_en=cp_en, hold=True,
                 clamp_until=0)
     body = re.sub(r"^\.tran .*$", ".op", body, flags=re.M)
     body = re.sub(r"^\.ic .*$", "", body, flags=re.M)
     body = body.replace("Vpreset preset 0 0", "Vpreset preset 0 {vdd}")
-    meas, _ = sr.run("op_analog", body, extra_ctl="print all")
+    meas, _ = sr.run("op_analog_cp" if cp_en else "op_analog", body, extra_ctl="print all")
     keep = ("xtop.xbias.", "xtop.xcp.", "xtop.xgm.", "xtop.vref", "xtop.vlo", "xtop.vmid",
             "xtop.vhi", "xtop.ibgm", "xtop.ibcp")
     ics = ["v(%s)=%.6g" % (k, v) for k, v in sorted(meas.items())

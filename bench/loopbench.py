@@ -49,7 +49,7 @@ def run_steps(name, make_body, stop, vectors, timeout=1800):
                   family="loop")
 
 
-def open_loop(band, code, vint0, ics, name):
+def open_loop(band, code, vint0, ics, name, edges=True):
     """Top deck with the loop opened at the pump (cp_en = 0) and the filter running as in the
     closed loop (hold = 0: SW1 shares, gm's windows open, its sampling and input switches
     work): ring frequency at vint0 and the time of the first divided edge and of the first
@@ -57,8 +57,12 @@ def open_loop(band, code, vint0, ics, name):
     faster than it then ran in the closed loop at the same vint and vprop (a regression of
     the closed-loop ring's frequency on vprop and vint, loop bench at tt at commit c4b907b),
     an offset the model's start would not know; the open-loop run alone gave 4.00004 GHz
-    with hold = 1 and 3.98906 GHz with hold = 0 (0.27 %, band 3, vint 0.31648 V, tt)."""
-    stop = 11e-9       # reset is released at 5 ns; the first divided edge about 16 ring cycles later
+    with hold = 1 and 3.98906 GHz with hold = 0 (0.27 %, band 3, vint 0.31648 V, tt).
+
+    edges=False: the frequency only (the first run, which only refines vint), from the q0
+    edges of 3 to 7 ns (16 ring cycles); the run stops at 7 ns and returns (f, None, None)."""
+    # reset is released at 5 ns; the first divided edge about 16 ring cycles later
+    stop = 11e-9 if edges else 7e-9
     _, d = run_steps(name, lambda step: loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop,
                                                   ics=ics, cp_en=False, step=step, hold=False),
                      stop, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)"])
@@ -71,9 +75,11 @@ def open_loop(band, code, vint0, ics, name):
     tf = tf[tf > loop.T_RST]
     tr = loop.edges(t, d["v(xtop.refd)"])
     tr = tr[tr > 1e-9]
-    if len(tq) < 16 or len(tf) < 1 or len(tr) < 1:
+    if len(tq) < (16 if edges else 12) or (edges and (len(tf) < 1 or len(tr) < 1)):
         return None
     f = (len(tq) - 1) / (tq[-1] - tq[0])
+    if not edges:
+        return f, None, None
     return f, tf[0], tr[0] - 1e-9
 
 
@@ -209,12 +215,13 @@ def run(emit):
     icp = p.icp(code)
     emit(dict(loop_band=band, loop_code=code, loop_icp_ua=icp * 1e6, loop_kvcop_ghz_v=kvcop / 1e9,
               loop_kvcoi_ghz_v=kvcoi / 1e9, loop_r_eff_kohm=p.r_eff() / 1e3))
-    # the ring starts from its running pattern (the VCO bench's), on the top's phase nets
+    # the ring starts from its running pattern (the VCO bench's), on the top's phase nets;
+    # the analog leaves from their operating point with the pump off, as in these runs
     ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0)
     # 2. open-loop refinement of vint: one run at the model's vint, a step by the fitted
     # slope, and a second run there, which measures the open-loop frequency the loop starts
     # from (its residual is the loop's to pull in) and times the first divided edge
-    ol = open_loop(band, code, vint0, ics, "open0")
+    ol = open_loop(band, code, vint0, ics, "open0", edges=False)
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
         return
@@ -228,7 +235,10 @@ def run(emit):
     emit(dict(loop_vint0_v=vint0, loop_open_ppm=(f_open / F_OUT - 1) * 1e6,
               start_f_tr_ghz=f_open / 1e9, start_f_model_ghz=f_model0 / 1e9,
               model_f_offset_ppm=(f_model0 / f_open - 1) * 1e6, pfd_delay_ps=pfd_delay * 1e12))
-    # 3. closed loop: the first delayed reference edge leads the first fb edge by 200 ps
+    # 3. closed loop: the first delayed reference edge leads the first fb edge by 200 ps;
+    # the analog leaves start from their operating point with the pump enabled (idle), so
+    # that vref starts where the closed loop holds it
+    ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0, cp_en=True)
     t_ref0 = t_fb1 - PHASE_ERR0 - pfd_delay
     while t_ref0 < 0.3e-9:
         t_ref0 += loop.TREF

@@ -255,6 +255,19 @@ def _run_folder(name):
     return os.path.join(os.environ["SIGNOFF_DIR"], name)
 
 
+def solver_option(body):
+    """The matrix solver: KLU for every deck but a .noise one (ngspice's KLU breaks .noise,
+    Inskew known-here notes, ngspice 45 and the kit). The top deck spends 91 % of its time
+    in the devices' load and the rest mostly factoring; KLU cut a 10 ns run of the loop deck
+    at tt from 73 to 62 s of CPU with the same 2039 time points and node voltages within
+    3 uV of Sparse 1.3's (a design run of loop.sp at commit a1f2db0). A deck that sets its
+    own solver keeps it."""
+    low = body.lower()
+    if re.search(r"^\s*\.noise\b", low, re.M) or re.search(r"\b(klu|sparse)\b", low):
+        return ""
+    return ".option klu"
+
+
 def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
     folder = _run_folder(name)
     os.makedirs(folder, exist_ok=True)
@@ -265,7 +278,7 @@ def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
     lines = ["* Inskew bench run %s" % name,
              ".include %s" % os.environ["SIGNOFF_HEADER"],
              ".include %s" % os.environ["SIGNOFF_NETLIST"],
-             at.lines(), extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
+             at.lines(), solver_option(body), extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
              "option numdgt=10", "run", extra_ctl]
     if stop is not None:
         lines.append("let inskew_tend = time[length(time)-1]")
