@@ -221,6 +221,21 @@ within each leaf.
   cells). They are now simulated only when ngspice's expansion of their deck differs from the
   corner's; a resistor or capacitor scaled by rscale or cscale added inside pfd or lockwin
   makes the two expansions differ (checked by adding one in a design run).
+- Bench time: with KLU as the matrix solver for every deck the blocks bench's gm runs went
+  from 19 to 77 s (gm_window) and from 7 to 88 s (gm_dc) of CPU at tt, where every other
+  deck ran in 0.4 to 0.9 of its time (design run of blocks at tt, commit a1f2db0 with KLU).
+  Cause: gm_dc took 22389 Newton iterations and rejected 104 time points with KLU against
+  969 and none with Sparse 1.3; the windows' ideal switches (ron 100, roff 1e15) leave a
+  matrix whose pivots KLU handles worse. Fix: gm's decks name Sparse 1.3 (bench/blk_gm.py,
+  TRAN_OPT), the run helper sets KLU only where a deck names no solver.
+- Bench time: the first rung's stop at ff ("timestep too small" in the loop's open-loop run
+  at 3.1425 ns, the node named varying between bias's rbs and ng, phr, vref and pfd's rc)
+  was rerun at 5 ps with each of: KLU, xmu 0.45 and 0.49 (earlier stops, 2.64 and 2.14 ns),
+  rshunt 1e12 and 1e10, itl4 30 and 100, trtol 14, chgtol 1e-15, abstol 1e-10, and a largest
+  step of 4.999, 5.01 and 10 ps over a 5 ps print step (design runs at commit a1f2db0). None
+  passed: each stop came at a half-step time point, with phr and the nonovl nodes ringing
+  step to step by a few uV around the rail, and the step cut to 1.25e-12 of the largest. Cause
+  not found; the run still goes on at the ladder's next rung (4 ps).
 
 ## vco and quad
 
@@ -380,7 +395,13 @@ within each leaf.
   ring runs about -420 / -230 / -980 ppm
   from the start frequency at tt / ss / ff at the same vint and vprop - vdd/2 and then
   drifts; (2) the first pump pulse puts 1.5 / 1.3 / 1.7 times Icp x e onto the filter
-  (8.9 against 6.0 fC at tt), while every later pulse is within 2 to 7 % of it. Fix: open.
+  (8.9 against 6.0 fC at tt), while every later pulse is within 2 to 7 % of it. Fix of (1)
+  (commit 57f8f58): the loop deck's .ic line of the bias levels came after the solved
+  operating point's and set vref to vdd / 2, over the solved value; the levels now start
+  from the operating point, which is solved with the pump off for the open-loop runs and
+  with it enabled (idle) for the closed loop, so each starts settled. What remains of (1) is
+  the pump's own pull on vref between the two runs (the open-loop frequency is measured with
+  the pump off, as the model's start needs a run without pump pulses); (2) is open.
 
 ## The model and the logic bench
 
@@ -450,3 +471,12 @@ within each leaf.
   347 MHz that vint can take down to vlo. Fix: C3 = 6 pF, which the model puts at 50 ppm
   over the loop bench's window while the L4 ramp holds lock to 414 MHz (the logic bench with
   a scaled to 6 pF); trim target 192 to keep the bandwidth centred.
+- With C3 = 6 pF the logic bench's case l4_drift_beyond_range_relocks lost lock at a drift of
+  151 MHz, inside the 347 MHz vint can take down to vlo, once the model took the filter's true
+  a (model_error attempt 1: 0.00229 at tt, where the 10 mV reading had given 0.00323). Cause:
+  the 6 pF above was chosen on the high read, so the circuit's f_z had been 0.69 times the
+  one the model gave, and ramp tracking goes as 1 / f_z. Fix: C3 = 4.5 pF, which brings a to
+  about 0.0031 at tt; with a and vint's per-update offset scaled from the tt fit the ramp
+  held lock to 414 MHz (348 with 5 pF, 195 with 5.5; the logic bench's case alone on a
+  scratch copy, design runs at commit a1f2db0). The rows it moves (bandwidth, peaking, lock
+  time, lock_transistor, model_error) are re-measured by make check after the change.

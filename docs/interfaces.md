@@ -31,7 +31,7 @@ Gm,INT x (vprop - vref) into vint. Higher vint or vprop = faster ring. Band code
 | lockwin | ref fb up dn early late | ref is pfd's refd. late = fb later than refd by more than about 250 ps, early = fb earlier by more than about 250 ps; each held until the next sample. UP and DN are sampled about 340 ps after refd and fb rise: the PFD's reset pulse and the flop's own delay add to the sample time, so a literal 250 ps sample would flag errors from about 165 ps |
 | cp | up upb dn dnb c0 c1 c2 c3 en ibcp vref vx | I = I0 x 1.149^code (code = c3..c0 binary, 0..15), about 10 uA at code 0 and 39 uA at code 9 to 10; en = 0 steers both currents away from vx; off current goes to a buffered copy of vref made inside cp, never to vref itself (second review, case 4) |
 | nonovl | ref phr phrb phs phsb | phr = ref high, phs = ref low, each shortened by at least 30 ps of non-overlap |
-| dtlf | vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 vlo vmid vhi vref | C1 = 227 fF on vx, C2 = 23 fF on vprop, C3 = 6 pF on vint (all x cscale). SW1 joins vx to vprop during phs when hold = 0. preset = 1 ties vint to the level vsel picks (vsel1 vsel0: 00 vmid, 01 vlo, 10 vhi, 11 vmid) and vprop, vx to vref |
+| dtlf | vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 vlo vmid vhi vref | C1 = 227 fF on vx, C2 = 23 fF on vprop, C3 = 4.5 pF on vint (all x cscale). SW1 joins vx to vprop during phs when hold = 0. preset = 1 ties vint to the level vsel picks (vsel1 vsel0: 00 vmid, 01 vlo, 10 vhi, 11 vmid) and vprop, vx to vref |
 | gm | inp inn phr phs hold ibgm outneg outint | inp = vprop, inn = vref. One degenerated input pair, two scaled outputs: outneg sinks Gm,NEG = 100 uS x (inp - inn) from vx, outint sources Gm,INT = 6.8 uS x (inp - inn) into vint, both only while phr = 1 and hold = 0. phs = 1 (the SW phase) ties the pair's input to inn and samples each output's null (correlated double sampling); hold = 1 samples as well, so the offset loops stay settled while the outputs are shut. ibgm: 5 uA sourced by bias into gm's NMOS diode |
 | vco | vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 | ph k lags ph0 by k x 45 degrees. vint 0.15..0.55 V and vprop about vdd/2 each drive only a follower's gate inside vco (vprop about 1 fF); the followers' outputs are summed 5 : 1 into one starving gate, so KVCO_P / KVCO_I = 1/5 by construction (measured 0.198 to 0.209 at the lock points of N = 12..18, tt / ss / ff and both supply ends). Near 4 GHz KVCO_I (chord vlo..vhi of the band) is 4.6 to 5.2 GHz/V and KVCO_P 1.0 to 1.2 GHz/V over the corners; the loop is set from the measured values (kvco_b*, kvcop_b*). Each band bit drives one inverter inside vco. The leaf draws about 0.72 mW at 4 GHz at tt |
 | div | ck n0 n1 n2 n3 n4 rstb fb | N = n4..n0 binary, 12..18; rstb = 0 holds the divider reset and must last at least 12 ck cycles; fb rises once every N ck cycles, retimed on ck. n2 is not decoded: over 12..18, n2 = n3 = not n4 |

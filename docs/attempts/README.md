@@ -5,8 +5,8 @@ after the row, with one section per attempt: what was changed, the run that judg
 (command, corner, commit), the figure it gave, and why it fell short. A row may stand unmet
 at a release only after three recorded attempts and an analysis that shows it out of reach.
 
-Recorded so far: model_error (one attempt: two model faults fixed, the miss at tt open) and
-bench-time (the architecture's CPU budget of the blocks bench, kept here beside the rows
-because it stands on signoff/pending). The drift rows are unmet and not yet attempted; the
-other rows on signoff/pending are unmet only because the part that measures them is not
-built.
+Recorded so far: model_error (attempt 1, offline; attempt 2, the loop's start and C3),
+bench-time (the architecture's CPU budgets of the blocks and loop benches, kept here beside
+the rows because it stands on signoff/pending; attempts 1 and 2) and drift (the rows
+drift_supply and drift_temperature: analysis, no attempt yet). The other rows on
+signoff/pending are unmet only because the part that measures them is not built.

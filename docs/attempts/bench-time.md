@@ -43,3 +43,40 @@ pfd, lockwin and nonovl; div). What is left is transient device evaluation at ab
 Newton iterations a step. Cutting further needs that stop's cause found, so that the filter
 and PFD decks can take 10 to 20 ps steps between edges (lf_transfer_amp at tt gave figures
 within 0.16 % at a 20 ps step with breakpoints at the edges, but lf_leak stopped there).
+
+## Attempt 2: the matrix solver, the loop's first open-loop run (commit 57f8f58)
+
+What was changed:
+- bench/spicerun.py: every deck runs with KLU unless it names its solver or holds a .noise
+  analysis (ngspice's KLU breaks .noise). The top deck spends 91 % of its time in the
+  devices' load (ngspice's rusage: 19.2 of 21.0 s of a 3 ns run at tt, 4.05 Newton
+  iterations a time point) and most of the rest factoring the matrix; KLU factors it in
+  about a tenth of Sparse 1.3's time, with the same time points and node voltages within
+  3 uV (10 ns of the loop deck at tt: 62 against 73 s).
+- bench/blk_gm.py: gm's decks keep Sparse 1.3: with KLU gm_dc took 22389 Newton iterations
+  and 104 rejected time points against 969 and none (docs/failures.md, bench time).
+- bench/loopbench.py: the first open-loop run, which only refines vint, stops at 7 ns
+  instead of 11 (its frequency from 16 ring cycles; the second run still measures the start
+  frequency over 3 to 11 ns).
+- The ff first rung's stop was searched again (twelve option and step variants, each rerun
+  at 5 ps; docs/failures.md): not cured, so ff's loop decks still run at 4 ps.
+
+Judged by (design runs outside signoff, four to six jobs on the 8 cores):
+- `python3 bench/inskew_bench.py blocks --corner tt --dir /tmp/bt_tt` at commit a1f2db0 with
+  the solver change: 541 s of CPU (314 s wall) against 742 s in make check at commit 6ec904a.
+  Every printed figure within 0.4 % of that run's, but the two pump-leak figures near their
+  numerical floor (lf_leak_pct 0.0049 to 0.0056 %, lf_leak_pct_rc 0.023 to 0.0077 %, limit
+  1 %).
+- `make model CORNER=tt` and `CORNER=ss` and `python3 bench/inskew_bench.py loop --corner ff`
+  at commit 57f8f58: the closed-loop deck took 1283 / 1216 / 1568 s of CPU at tt / ss / ff
+  (1476 / 1420 / 1734 s in make check at 6ec904a), the two open-loop runs 93 / 98 / 161 s
+  (166 / 165 / 252), and the loop bench at ff 1952 s in all (2274).
+
+Why it falls short: the closed-loop run alone is 200 ns of the whole top deck at 5 ps (4 ps
+at ff), 40000 time points at about four Newton iterations each, and the devices' load is 91 %
+of it: 1216 to 1283 s at the first rung and 1568 s at ff, against a budget of 1500 s for the
+whole loop bench with its fit runs (about 250 to 350 s). The 200 ns cannot shrink: the
+specification's limits file averages lock_transistor over the last 100 ns, and the loop
+settles for about 100 ns at ff before that window. The blocks bench is 13 % over at tt on a
+lightly loaded machine. Final figures of this attempt: make check in the closing note of
+issue 6.
