@@ -242,9 +242,29 @@ def run(emit):
     t_ref0 = t_fb1 - PHASE_ERR0 - pfd_delay
     while t_ref0 < 0.3e-9:
         t_ref0 += loop.TREF
+    # The reference runs from its earliest cycle after 0.3 ns, as in the open-loop runs: the
+    # PFD takes its delayed copy, and the edges whose delayed copy comes before reset is
+    # released (T_RST) meet a PFD held in reset, so t_ref0 stays the first edge it answers,
+    # but the filter's phases and gm's sampled offsets have run a cycle by then. Started at
+    # t_ref0 itself, the first REF phase came after about 5 ns without phases, and the first
+    # update put 1.5 / 1.3 / 1.7 times Icp x e onto the filter at tt / ss / ff where every
+    # later one is within 2 to 7 % of it (model_error attempt 1, docs/attempts).
+    t_start = t_ref0
+    while t_start - loop.TREF >= 0.3e-9:
+        t_start -= loop.TREF
+    if t_ref0 - loop.TREF + pfd_delay > loop.T_RST - 0.2e-9:
+        # an edge this close before the release could meet a PFD leaving reset: start at
+        # t_ref0 as before
+        t_start = t_ref0
+    print("# closed loop: reference from %.4f ns, first edge the PFD answers at %.4f ns"
+          % (t_start * 1e9, t_ref0 * 1e9))
     meas = "\n.meas tran iavg avg i(vdd) from=%g to=%g" % (STOP - WINDOW, STOP)
-    m, d = run_steps("loop", lambda step: loop.deck(band, code, N, vint0, t_ref0=t_ref0, stop=STOP,
-                                                     ics=ics, step=step) + meas,
+    # the start clamps let go when the divider and PFD leave reset, before the first edge the
+    # PFD answers, as when the reference started there (design review DR14)
+    m, d = run_steps("loop", lambda step: loop.deck(band, code, N, vint0, t_ref0=t_start, stop=STOP,
+                                                     ics=ics, step=step,
+                                                     clamp_until=min(loop.T_RST, t_ref0 - 50e-12))
+                     + meas,
                      STOP, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)", "v(xtop.vint)", "v(xtop.vprop)"],
                      timeout=RUN_TIMEOUT)
     t = d["time"]

@@ -155,3 +155,30 @@ cycles 1 to 4 (187 / 160 / 131 ps against 183 / 148 / 118), the second effect ab
 transistor's first update is larger than every later one), and its e[n] then crosses the
 10 % band two cycles later. lock_transistor rose with f_z (23 to 44 ppm at tt, 17 to 46 at
 ff; at most 100): the type-2 tail goes as f_z squared (Design failures, section dtlf).
+
+## Attempt 3: the loop run's reference starts a cycle early (met)
+
+What was changed (bench/loopbench.py): the closed-loop run's reference starts at its earliest
+cycle after 0.3 ns instead of at the first edge the PFD answers. The edges before that one
+have their delayed copy come before the divider and PFD leave reset, so the PFD still
+answers the same edge first and the first phase error is the same 200 ps; but the filter's
+phases and gm's sampled offsets have run a cycle by then, as they have before every later
+update. The start clamps let go at the same time as before (reset release, or 50 ps before
+the first answered edge if earlier). This is the second effect above: the first update had
+put 1.5 / 1.3 / 1.7 times Icp x e onto the filter, because its REF phase was the first after
+about 5 ns without phases (as in the filter's own amplitude run, whose first REF phase after
+the preset the fit now leaves out).
+
+Judged by `python3 bench/inskew_bench.py loop --corner C --dir /tmp/lq_C` for tt, ss and ff,
+side by side, at commit d02d6df with this change (committed after the runs, unchanged):
+
+| corner | model_err_pct | worst-cycle part | settle part | settle, transistor / model (ns) | lock_transistor (ppm) | phase error (ps) |
+|---|---|---|---|---|---|---|
+| tt | 9.10 | 5.76 | 9.10 | 43.8 / 47.8 | 25.1 | 4.1 |
+| ss | 2.12 | 2.12 | 0.01 | 43.8 / 43.8 | 54.9 | -8.9 |
+| ff | 9.58 | 9.58 | 0.01 | 47.8 / 47.8 | 35.1 | 10.2 |
+
+The first cycles now agree within 2 ps at tt (187.6 / 160.3 / 131.6 ps against the model's
+186.2 / 158.5 / 129.8). The row is met at every corner; what remains is the tail, where the
+transistor loop settles to its own static phase error (+5 ps at tt) and the model undershoots
+to -8.5 ps and returns slowly. The closing note of issue 6 gives the figures of make check.
