@@ -30,13 +30,11 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it, at commit 21fe49e, corners tt, ss and ff as the limits
-file defines them, in 46 minutes on 8 cores. It ended SIGNOFF FAIL: model_error missed at tt
-(20.05 % against 20) and was not yet on signoff/pending; it is now, with its cause, and every
-other failed row was on it. A second run at commit 6ec904a (pending, this README, the review table and the
-plots changed, nothing else) gave the same figures and ended SIGNOFF OPEN in 45 minutes
-(bench CPU times in the notes below are from the first run). `make blocks CORNER=...`, `make loop CORNER=...` and `make logic`
-reproduce each column. Rows marked pending are on signoff/pending with their reason.
+clean clone with ../shared beside it, at commit 281192a, corners tt, ss and ff as the limits
+file defines them: SIGNOFF OPEN in 43 minutes 24 s on 8 cores (every failed row on
+signoff/pending; the lock check and both planted faults passed). `make blocks CORNER=...`,
+`make loop CORNER=...` and `make logic` reproduce each column. Rows marked pending are on
+signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
@@ -44,14 +42,14 @@ reproduce each column. Rows marked pending are on signoff/pending with their rea
 | fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 8.055 | 5.854 | 10.54 | blocks | met |
 | band_overlap: least overlap of adjacent bands (at least 10 %) | 53.7 | 57.3 | 43.5 | blocks | met |
 | div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.1 | 1.1 | 1.1 | blocks | met (1.1 is the ratio tried) |
-| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.91 | 9.99 | 7.75 | blocks | met |
-| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.79 | 11.60 | 8.43 | blocks | met |
-| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.66 | 0.55 | 0.75 | blocks | met |
-| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.65 | 7.29 | 6.66 | blocks | met |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 23.1 | 17.3 | 16.7 | loop | met |
-| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -80.0 | | loop | met (stretch met too) |
+| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.88 | 9.89 | 7.97 | blocks | met |
+| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.75 | 11.51 | 8.67 | blocks | met |
+| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.63 | 0.42 | 0.95 | blocks | met |
+| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.65 | 7.61 | 6.50 | blocks | met |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 25.1 | 54.9 | 35.1 | loop | met |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -79.0 | | loop | met (stretch met too) |
 | power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 0.97 | | | loop | met |
-| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 20.1 | 18.3 | 9.2 | loop | missed at tt (20.05 %): pending, its cause on signoff/pending |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 9.1 | 2.1 | 9.6 | loop | met |
 | logic_failures (at most 0), logic_cases (at least 12) | 0, 16 | | | logic | met |
 | jitter (at most 5 ps; stretch 4 ps) | | | | noise | pending: not built yet |
 | quad_spacing (at most 4 ps) | | | | quad | pending: the mismatch bench is not built yet |
@@ -61,18 +59,18 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0049 | 0.0231 | 0.0025 | met |
+| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0056 | 0.0231 | 0.0335 | met |
 | static_phase_mismatch: worst static phase error over 16 seeds (at most 125 ps) | 29.8 | 26.9 | 28.3 | met |
 | static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 30.6 | 26.9 | 28.3 | met |
 | gmint_over_vint_low / _high: Gm,INT over vint 0.15..0.55 V against its mid value (0.8 to 1.2, L9) | 0.947 / 1.012 | 0.904 / 1.013 | 0.961 / 1.013 | met |
 | kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.64 | 0.95 | 0.55 | met |
 | kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.208 / 0.221 | 0.199 / 0.220 | 0.216 / 0.223 | met |
 | fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.637 | 5.514 | 10.08 | met |
-| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 21.9 | -49.1 | 33.1 | unmet: pending |
-| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -44.7 | -49.1 | -119.6 | unmet: pending |
-| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.38 | 0.71 | 0.35 | met |
+| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 21.9 | -49.1 | 33.1 | unmet: pending, analysed, no attempt yet |
+| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -44.7 | -49.1 | -119.6 | unmet: pending, analysed, no attempt yet |
+| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.38 | 0.73 | 0.34 | met |
 | lock_window_cases / _rc_apart: lock-window flags right, of 6 (R and C together / apart, L3) | 6 / 6 | 6 / 6 | 6 / 6 | met |
-| pump_leak_rc_apart: pump_leak with R and C apart (at most 1 %, L3) | 0.023 | 0.023 | 0.049 | met |
+| pump_leak_rc_apart: pump_leak with R and C apart (at most 1 %, L3) | 0.0097 | 0.022 | 0.053 | met |
 | sw_phase_timeout: SW phase with the reference held low (at most 2000 ps, DR15) | 1472 | 1579 | 1405 | met |
 | reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 2.36 | 3.49 | 1.71 | met |
 | ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.46 | 0.56 | 0.53 | met |
@@ -83,16 +81,16 @@ Bandwidth, peaking and lock time at every N, with the band and pump code the log
 
 | N | bandwidth tt / ss / ff (MHz) | peaking tt / ss / ff (dB) | lock tt / ss / ff (us) | band, code tt / ss / ff |
 |---|---|---|---|---|
-| 12 | 9.64 / 10.43 / 7.89 | 0.63 / 0.52 / 0.72 | 6.17 / 6.17 / 6.04 | 6, 8 / 4, 9 / 7, 6 |
-| 13 | 9.79 / 10.63 / 8.33 | 0.63 / 0.53 / 0.72 | 6.33 / 6.33 / 6.16 | 5, 8 / 3, 9 / 7, 7 |
-| 14 | 8.91 / 11.60 / 8.39 | 0.63 / 0.46 / 0.74 | 6.65 / 6.98 / 6.16 | 5, 8 / 3, 10 / 6, 7 |
-| 15 | 9.20 / 10.13 / 7.75 | 0.65 / 0.53 / 0.73 | 6.17 / 6.17 / 6.66 | 4, 8 / 2, 9 / 6, 7 |
-| 16 | 9.61 / 11.20 / 8.01 | 0.64 / 0.47 / 0.75 | 6.49 / 7.29 / 6.33 | 3, 8 / 2, 10 / 5, 7 |
-| 17 | 8.92 / 9.99 / 8.43 | 0.66 / 0.55 / 0.73 | 6.32 / 6.02 / 6.49 | 3, 8 / 1, 9 / 4, 7 |
-| 18 | 9.61 / 11.14 / 7.92 | 0.60 / 0.47 / 0.75 | 6.65 / 6.98 / 6.16 | 2, 8 / 1, 10 / 4, 7 |
+| 12 | 9.60 / 10.33 / 8.12 | 0.60 / 0.40 / 0.91 | 6.17 / 6.17 / 5.88 | 6, 8 / 4, 9 / 7, 6 |
+| 13 | 9.75 / 10.52 / 8.56 | 0.60 / 0.41 / 0.91 | 6.33 / 6.33 / 6.16 | 5, 8 / 3, 9 / 7, 7 |
+| 14 | 8.88 / 11.51 / 8.64 | 0.60 / 0.35 / 0.93 | 6.65 / 7.30 / 6.16 | 5, 8 / 3, 10 / 6, 7 |
+| 15 | 9.16 / 10.03 / 7.97 | 0.61 / 0.41 / 0.92 | 6.17 / 6.17 / 6.50 | 4, 8 / 2, 9 / 6, 7 |
+| 16 | 9.57 / 11.11 / 8.25 | 0.60 / 0.36 / 0.94 | 6.49 / 7.61 / 6.33 | 3, 8 / 2, 10 / 5, 7 |
+| 17 | 8.89 / 9.89 / 8.67 | 0.63 / 0.42 / 0.92 | 6.32 / 6.02 / 6.33 | 3, 8 / 1, 9 / 4, 7 |
+| 18 | 9.57 / 11.05 / 8.15 | 0.57 / 0.36 / 0.95 | 6.65 / 7.14 / 6.16 | 2, 8 / 1, 10 / 4, 7 |
 
-Over the three corners and N = 12..18 the bandwidth spans 7.75 to 11.60 MHz (a ratio of
-1.50; 1.10, 1.16 and 1.09 within tt, ss and ff).
+Over the three corners and N = 12..18 the bandwidth spans 7.97 to 11.51 MHz (a ratio of
+1.44; 1.10, 1.16 and 1.09 within tt, ss and ff).
 
 Other figures of the same run (blocks unless named):
 
@@ -104,22 +102,22 @@ Other figures of the same run (blocks unless named):
 | pump current, code 0 / 8 / 15 (uA) | 10.1 / 29.7 / 75.5 | 8.3 / 23.3 / 58.2 | 13.5 / 39.7 / 101.0 |
 | Icp(code 0) x R_eff, icp_reff_v (V) | 0.207 | 0.220 | 0.212 |
 | Gm,NEG / Gm,INT in the REF window (uS) | 95.4 / 7.02 | 72.0 / 5.30 | 124.8 / 9.15 |
-| filter k1 / a at a 10 mV step | 0.234 / 3.23e-03 | 0.513 / 2.46e-03 | -0.243 / 3.82e-03 |
-| zero f_z at N = 16 (MHz) | 0.64 | 0.44 | 0.75 |
+| filter k1 at a 10 mV step / a over the REF phases after the first (the model's) | 0.234 / 3.05e-03 | 0.513 / 1.86e-03 | -0.243 / 4.99e-03 |
+| zero f_z at N = 16 (MHz) | 0.60 | 0.33 | 0.97 |
 | static phase error, nominal devices, spe_ps (ps) | 7.7 | 3.2 | 10.5 |
 | PFD reference delay / reset pulse (ps) | 311 / 42 | 323 / 56 | 311 / 34 |
 | ring + quadrature generator power at 4 GHz (mW) | 0.84 + 0.12 | 0.54 + 0.11 | 1.43 + 0.13 |
 | loop: band, code (current) the logic chose at N = 16 | 3, 8 (29.7 uA) | 2, 10 (30.6 uA) | 5, 7 (34.4 uA) |
-| loop: output frequency, last 100 ns (GHz) | 3.99991 | 3.99993 | 3.99993 |
-| loop: static phase error, fb after refd (ps) | 0.7 | 1.9 | 8.5 |
-| loop: start frequency, transistors / model (GHz) | 4.00002 / 3.99852 | 3.99985 / 4.00211 | 3.99997 / 3.99393 |
-| loop: settling to 10 %, transistors / model (ns) | 39.8 / 47.8 | 43.8 / 35.8 | 47.8 / 51.8 |
+| loop: output frequency, last 100 ns (GHz) | 3.99990 | 3.99978 | 3.99986 |
+| loop: static phase error, fb after refd (ps) | 4.1 | -8.9 | 10.2 |
+| loop: start frequency, transistors / model (GHz) | 3.99954 / 3.99840 | 4.00032 / 4.00290 | 3.99941 / 3.99346 |
+| loop: settling to 10 %, transistors / model (ns) | 43.8 / 47.8 | 43.8 / 43.8 | 47.8 / 47.8 |
 
 The reference spur is read from the output's edge times over the last 100 ns (25 reference
 cycles, the reference an ideal source): at -79 dBc it is near what the edge interpolation of
 a 4 to 5 ps time step resolves, far under the limit. The model starts each comparison at the
 transistor run's own open-loop frequency (DR14), so the start frequencies' difference, up to
-0.18 % at ff, is the fit's offset and not part of model_error.
+0.15 % at ff, is the fit's offset and not part of model_error.
 
 Plots (small PNGs from the same run, drawn by the benches themselves: bench/blocks.py and
 bench/loopbench.py; `make blocks` and `make loop` redraw them): docs/tuning_tt.png (the eight
@@ -149,19 +147,19 @@ pending list, signoff/pending, which `make check` prints first.
 
 ## Notes
 
-- **Bench time (design review DR9).** In the sign-off run above (each bench at each corner its own job, 8 at a
-  time, on 8 cores; blocks and the loop's fit run two ngspice runs side by side, one thread
-  each), CPU time of the whole bench (ngspice, Icarus, the workers and the bench's own
-  Python, as each bench's last line prints it): blocks 682 / 617 / 708 s at tt / ss / ff
-  (496 / 468 / 541 s wall), loop 1873 / 1899 / 2372 s (200 ns of closed loop, two open-loop
-  runs of 11 ns, its own fit); logic 42 s of simulator CPU (70 s wall); the two planted
-  faults 388 s. The whole of .ci/run took 46 minutes. The same loop decks took 1267 / 1225 /
-  1624 s in the run at commit bfa0597, so this machine ran about 1.4 times slower than then;
-  CPU time here moves by 10 to 30 % with the load. Both benches are over the architecture's
-  budgets a corner (blocks 8 min, loop 25 min): signoff/pending, bench-time, with one
-  attempt recorded (docs/attempts/bench-time.md). The loop runs 200 ns, not the
-  architecture's 250: lock settles within about 50 ns at every corner (settle_tr_ns), and
-  the figures take the last 100 ns.
+- **Bench time (design review DR9).** In the sign-off run above (each bench at each corner
+  its own job, 8 at a time, on 8 cores; blocks and the loop's fit run two ngspice runs side
+  by side, one thread each), CPU time of the whole bench (ngspice, Icarus, the workers and the
+  bench's own Python, as each bench's last line prints it): blocks 666 / 607 / 684 s at
+  tt / ss / ff (489 / 463 / 531 s wall), loop 1706 / 1743 / 2171 s (200 ns of closed loop,
+  two open-loop runs of 7 and 11 ns, its own fit; 1719 / 1753 / 2182 s wall); logic 44 s of
+  simulator CPU (77 s wall); the two planted faults 406 s. The whole of .ci/run took 43
+  minutes 24 s. Both benches are over the architecture's budgets a corner (blocks 8 min,
+  loop 25 min): signoff/pending, bench-time, with two attempts recorded
+  (docs/attempts/bench-time.md). ngspice runs every deck with KLU but gm's and any .noise
+  deck (Sparse 1.3), which cut the same blocks bench from 742 / 671 / 760 s at commit
+  6ec904a. The loop runs 200 ns, not the architecture's 250: lock settles within about 50 ns
+  at every corner (settle_tr_ns), and the figures take the last 100 ns.
 - **How each run is checked (DR7).** bench/spicerun.py refuses a run whose ngspice exits
   non-zero, prints a fatal line, or stops short of its stop time (the bench then exits 1);
   a convergence stop is run again down a fixed ladder (step x 1, 0.8, 0.6, 0.4, then gear,
@@ -173,12 +171,15 @@ pending list, signoff/pending, which `make check` prints first.
   logic_failures) are the sign-off's fault entries.
 - **Starting the loop.** The top has no DC operating point that ngspice finds (dynamic TSPC
   nodes, floating band switches), so the loop bench starts from initial conditions: the bias,
-  pump and gm nets from an operating point solved with the clocked leaves held still, the
+  pump and gm nets and the bias levels from an operating point solved with the clocked leaves
+  held still (the pump off for the open-loop runs, enabled and idle for the closed loop), the
   ring from a running pattern, vint from two open-loop runs of the top deck (pump off, filter
   running). Start clamps (ideal switches, bench elements only) hold vprop and vx on vref and
   vint on its start value until the divider leaves reset: without them the logic's gate
   charge at the start kicked vprop by up to 37 mV, and the transistor run did not start where
-  the model starts (docs/failures.md, The loop).
+  the model starts. The reference runs from a cycle before the first edge the PFD answers, so
+  gm has sampled its offsets before the first update, as before every later one (model_error
+  attempt 3; docs/failures.md, The loop).
 - **Loop set-up by the logic.** The blocks bench fits the model to its own runs and runs the
   RTL (rtl/ctrl.sv in Icarus, through cocotb) with that model from reset at every N: the band
   search, the bandwidth trim (vint counts at vlo and vhi, pump code from the generated table
@@ -194,8 +195,7 @@ pending list, signoff/pending, which `make check` prints first.
 - **Open items** are on signoff/pending, each with its reason: the noise, quadrature
   mismatch and flow benches, make wireload and the datasheet (not built yet); the drift rows
   (a band frozen across the supply or temperature range runs out of vint's useful span; the
-  logic relocks after lost lock); model_error at tt (the settle-time part moves in whole
-  reference cycles); gm's and its replica's mismatch spread; the PFD's reset pulse at
+  logic relocks after lost lock); gm's and its replica's mismatch spread; the PFD's reset pulse at
   wire = 2; bench time over the architecture's budgets.
 - docs/review.md holds the review table, docs/failures.md the design failures met,
   docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and
