@@ -235,7 +235,12 @@ within each leaf.
   step of 4.999, 5.01 and 10 ps over a 5 ps print step (design runs at commit a1f2db0). None
   passed: each stop came at a half-step time point, with phr and the nonovl nodes ringing
   step to step by a few uV around the rail, and the step cut to 1.25e-12 of the largest. Cause
-  not found; the run still goes on at the ladder's next rung (4 ps).
+  not found; the run still goes on at the ladder's next rung (4 ps). A bisection by leaf (the
+  same deck to 3.6 ns at 5 ps, one leaf at a time swapped for its behavioural stand-in of
+  bench/behav, design runs at commit 6443210): with lockwin, cp or dtlf swapped it stopped at
+  the same 3.1425 ns, with pfd or quad swapped earlier (1.64 and 2.12 ns), with nonovl, gm,
+  bias, div or the ring swapped it ran to 3.6 ns. No single leaf carries it: the stop moves
+  with any change of the circuit, as with the options above.
 
 ## vco and quad
 
