@@ -332,6 +332,16 @@ within each leaf.
   difference of their sizing. Fix: both runs of a pair sized alike. Its numerical resolution
   is still about 2 to 3 %: the bench of commit accd450 run with 51 steps a cycle instead of
   50 moved kvcop_b*, kpki_* and kpch_* by up to 2.3 % at ff and 3.0 % at tt.
+- Drift, attempt 1 (docs/attempts/drift.md): a PTAT current into the control sum vg, sized to
+  cancel the ring's 12 to 15 % fall from -40 to 125 C at fixed vint, met the temperature row
+  at tt, ss and ff in design runs but bent the tuning curves at the corners: KVCO_P over the
+  trim's chord went to 0.193 .. 0.257 at ss and 0.240 .. 0.249 at ff (row 0.194 .. 0.228),
+  KVCO_I at ss fell 15 to 22 %, and the supply row fell to -69.5 mV at ff. Cause: raising vg
+  when hot moves the slow corner's lock points up the S-shaped f(vg), where the starved ring
+  nears its rails (the PMOS source into vg has about 0.2 V left there), and lowering it when
+  cold moves the fast corner's down onto the foot's flat bottom.
+  Fix: not found yet; the change was not kept (next route: the PTAT share in the starving
+  current itself, in parallel with the foot and head, not in their gate voltage).
 
 ## div
 
