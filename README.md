@@ -66,8 +66,8 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 | kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.64 | 0.95 | 0.55 | met |
 | kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.208 / 0.221 | 0.199 / 0.220 | 0.216 / 0.223 | met |
 | fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.637 | 5.514 | 10.08 | met |
-| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 21.9 | -49.1 | 33.1 | unmet: pending, analysed, no attempt yet |
-| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -44.7 | -49.1 | -119.6 | unmet: pending, analysed, no attempt yet |
+| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 21.9 | -49.1 | 33.1 | unmet: pending, one attempt (docs/attempts/drift.md) |
+| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -44.7 | -49.1 | -119.6 | unmet: pending, one attempt (docs/attempts/drift.md) |
 | pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.38 | 0.73 | 0.34 | met |
 | lock_window_cases / _rc_apart: lock-window flags right, of 6 (R and C together / apart, L3) | 6 / 6 | 6 / 6 | 6 / 6 | met |
 | pump_leak_rc_apart: pump_leak with R and C apart (at most 1 %, L3) | 0.0097 | 0.022 | 0.053 | met |

@@ -26,7 +26,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | R2-2 | the four-stage ring can latch at power-up | project row ring_start_from_latch (blocks start_ns: start-up from the latched state, no external signal) | met at every corner: 4-fin keepers make the latched state unstable, so no start port was needed |
 | R2-3 | gm's output-mirror mismatch can push the static phase error out of the lock window | project rows static_phase_mismatch and static_phase_supply_ends (blocks spe_max_ps, spe_max_ends_ps over 16 seeds); lock_us with the worst seed's error in the model | met: worst seed 29.7 / 26.9 / 28.3 ps at tt / ss / ff (30.6 / 26.9 / 28.3 ps at the supply ends); lock_us with that error, row lock_time (README results) |
 | R2-4 | the pump dumps its off current into gm's reference | cp dumps into its own buffered copy of vref; project row filter_charge_transfer (blocks lf_q_ratio with the real bias, pump, gm and filter connected) | met: 0.978 / 0.972 / 0.977 at tt / ss / ff, after gm's repair (0.928 at tt with the first CDS gm; docs/failures.md, bias and gm) |
-| R2-5 | the band is fixed at start-up with too little range left for supply and temperature drift | blocks drift figures (bench/blk_drift.py); project rows drift_supply, drift_temperature; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | open: drift_supply +21.9 / -49.1 / +33.1 mV and drift_temperature -44.7 / -49.1 / -119.6 mV of margin at tt / ss / ff (make check at commit 281192a) (signoff/pending; analysis, no attempt yet: docs/attempts/drift.md); the logic relocks after lost lock (both logic cases pass) |
+| R2-5 | the band is fixed at start-up with too little range left for supply and temperature drift | blocks drift figures (bench/blk_drift.py); project rows drift_supply, drift_temperature; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | open: drift_supply +21.9 / -49.1 / +33.1 mV and drift_temperature -44.7 / -49.1 / -119.6 mV of margin at tt / ss / ff (make check at commit 281192a) (signoff/pending; analysis and one attempt: docs/attempts/drift.md); the logic relocks after lost lock (both logic cases pass) |
 | L1 | the trim counts a gain that does not set the bandwidth | blocks kpki_nXX and kpki_spread_pct (KVCO_P / KVCO_I at every N's lock point and the supply ends), kpch_min, kpch_max (KVCO_P over the trim's chord); project rows kvco_ratio_spread, kp_over_chord_low, kp_over_chord_high; rows bw_low, bw_high | met: the ring's summing followers make the ratio 1/5 by construction; spread 0.64 / 0.95 / 0.55 % at tt / ss / ff (0.266 / 0.247 / 0.201 before the repair); KVCO_P over the chord 0.199 to 0.223 (make check at commit 281192a) |
 | L2 | the pump's dump node cannot hold through a long pulse | project row pump_charge_width (blocks cp_q_err_pct: UP-only and DN-only pulses of 0.5 to 3.5 ns at codes 0, 9 and 15) | met: 0.38 / 0.73 / 0.34 % at tt / ss / ff (make check at commit 281192a); the model also takes the measured charge gain (model_q_gain_up, _dn) |
 | L3 | the lock window rests on an absolute resistor | project rows lock_window_cases_rc_apart (blocks lockwin_ok_rc) and pump_leak_rc_apart (lf_leak_pct_rc), R and C apart inside +-20 % | met: 6 of 6 cases and 0.0097 / 0.022 / 0.053 % at tt / ss / ff (make check at commit 281192a); the delays are MOS-only (docs/failures.md) |
