@@ -130,11 +130,16 @@ def _filter_fit():
     data = {}
     blk_pfd.run_nonovl(data)            # the phases' widths
     blk_pfd.run_delay(data)             # the PFD's reference delay
-    data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
+    # gm's I-V from its DC sweep: the model reads the curve, not the window run's Gm, which it
+    # takes only when the sweep gave no curve (model/fit.py), so the window run is made then
     dc = blk_gm.dc_run()
     if dc.get("iv"):
         data["iv"] = dc["iv"]
-    data.update(blk_cp.pump_dc())
+    else:
+        data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
+    # the pump's current per code (the code sweep); its match and power sweeps feed no input
+    # of the model
+    data.update(blk_cp.pump_dc(match=False))
     data.update(blk_cp.lf_transfer_amp(icp=data.get("icp_ua_c10", 0) * 1e-6 or None))
     data["retries"] = list(sr.retries)
     return data
