@@ -257,30 +257,10 @@ def gm_block(tag, n, vprop, vx, vint, phr, hold, dc_only=False, phs="phs"):
     return "Bgn{t} {vx} 0 I=100u*{g}\nBgi{t} 0 {vi} I=6.8u*{g}\n".format(t=tag, vx=vx, vi=vint, g=g)
 
 
-def _gm_diode():
-    """The gm leaf's ibgm diode (the device whose drain and gate are ibgm), as a device line
-    with the nets ibgm and vss left as {ib} and 0, or None when gm has no such line."""
-    p = os.path.join(sr.ROOT, "spice", "gm.spice")
-    if not os.path.exists(p):
-        return None
-    for line in open(p):
-        w = line.split("$")[0].split()
-        if len(w) >= 6 and w[0].upper().startswith("N") and w[1] == "ibgm" and w[2] == "ibgm":
-            return "%s {ib} {ib} 0 0 %s" % (w[0], " ".join(w[5:]))
-    return None
-
-
 def ibgm_load(tag, n):
-    """ibgm's load in the pump's own decks (pump_dc, q_width, where gm does not run): gm's
-    ibgm diode where gm exists (the stand-in bench/blk_gm.py's seed frames use). ibgm carries
-    a DC current into that diode and nothing else: gm's other devices on ibgm take it at their
-    gates. The whole gm leaf in hold stood here before, 87 devices evaluated at every step for
-    a load that does not switch (a third of cp_qwidth's devices)."""
+    """ibgm's load in the DC decks: the gm leaf (outputs held, hold = 1: its offset loops closed) where it exists."""
     if not have("bias"):
         return ""
-    dio = _gm_diode() if have("gm") else None
-    if dio is not None:
-        return dio.replace("{ib}", n["ibgm"]).replace(" ", "_%s " % tag, 1) + "\n"
     if have("gm"):
         v = sr.vdd()
         return ("Xgl{t} vdd 0 {vr} {vr} 0 0 vdd {ib} gl_o1{t} gl_o2{t} gm\n"

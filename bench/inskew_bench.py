@@ -19,6 +19,14 @@ import resource
 import sys
 import time
 
+# One thread for numpy's BLAS and LAPACK in this process and every process it starts (the
+# workers, the logic's lock runs), set before numpy loads: the house's one thread a run. With
+# OpenBLAS's default of a thread a core, the model's closed-loop transfer (3 x 3 solves over
+# 1,500 frequencies, model/loop.py) took 21 s of CPU for 3.7 s of wall time, threads spinning
+# beside one another (a design run of model/figures.py's trim_target on a tt fit); 1.7 s with one.
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 

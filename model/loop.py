@@ -108,12 +108,12 @@ def state_space(k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF):
 def closed_loop(freqs, k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF):
     """H(f) = output phase over reference phase (complex), from the sampled model."""
     A, B, C = state_space(k1, a, icp, c12, kvco_p, kvco_i, n, fref)
-    out = []
-    eye = np.eye(3)
-    for f in np.atleast_1d(freqs):
-        z = np.exp(2j * math.pi * f / fref)
-        out.append(C @ np.linalg.solve(z * eye - A, B))
-    return np.array(out)
+    # H(z) = C (z I - A)^-1 B at z = exp(j 2 pi f / fref), one 3 x 3 system a frequency,
+    # solved as one stack (numpy solves each matrix of the stack as it solves one alone)
+    z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(freqs, float)) / fref)
+    m = z[:, None, None] * np.eye(3) - A
+    x = np.linalg.solve(m, np.broadcast_to(B[:, None], (len(z), 3, 1)).astype(complex))[..., 0]
+    return x @ C
 
 
 def bandwidth_peaking(k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF, fmin=1e4, fmax=None):
