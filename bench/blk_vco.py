@@ -624,9 +624,7 @@ def figures(table, loop_only=False):
         fig["settle4_band"] = band
         fig["settle4_vint"] = v
         g = table[band].get(vm, 4.0) * 1e9
-        # the ring's power and the quadrature spacing at 4 GHz: figures of the blocks bench,
-        # read by no input of the loop's model (loop_only: the loop bench's fit)
-        nom = {} if loop_only else measure(band, v, f_guess=g * 0.9, name="p4g", power=True)
+        nom = measure(band, v, f_guess=g * 0.9, name="p4g", power=True)
         # sized on the point's own frequency, 4 GHz (settle_point's interpolation), as the
         # KVCO_P runs of kpki_figures at N = 16 are: the same decks, run once (_DONE)
         kp = kvcop_runs("vp4g", [(band, v, 4.0)])[0]
