@@ -171,6 +171,16 @@ within each leaf.
   switch leaked 46 nA of UP's dump current into vx at 125 C and hid a 0.05 % offset of the
   replica loop; dmp now sits at vref, as in the loop. Not fixed: 0.13 % of the pump current
   over the 40 ps reset pulse is about 0.05 ps of phase.
+- Bench time (attempt 3): the pump's own decks (cp_code, cp_match9 and 10, cp_qwidth) with
+  ibgm loaded by gm's ibgm diode NMB alone, in place of the whole gm leaf held in hold (the
+  stand-in blk_gm's seed frames use), moved cp_q_err_pct from 0.3803 to 0.3291 % at tt (the
+  DN charges of q_width by up to 0.12 %, icp_match_pct by 0.07 % of itself, the pump currents
+  by under 4e-7), for 16 s less CPU (cp_qwidth 35.9 to 23.2 s, cp_code 6.0 to 3.1 s; design
+  runs of pump_dc and q_width at tt, commit 0965299 against 281192a, side by side). Cause
+  not tested: the held gm leaf also loads vref with its input pair's gates (inp = inn =
+  vref), and vref feeds the pump's off-current buffer, which a DN pulse disturbs; the diode
+  takes that load away with ibgm's gate capacitance. Fix: the whole gm leaf stays as the load
+  (commit b3fb65e).
 
 ## pfd, lockwin and nonovl
 
@@ -332,6 +342,14 @@ within each leaf.
   difference of their sizing. Fix: both runs of a pair sized alike. Its numerical resolution
   is still about 2 to 3 %: the bench of commit accd450 run with 51 steps a cycle instead of
   50 moved kvcop_b*, kpki_* and kpch_* by up to 2.3 % at ff and 3.0 % at tt.
+- Bench time (attempt 3): the loop bench's fit without the ring's power run at 4 GHz (p4g,
+  whose figures no input of the loop's model reads) moved vco_lag, a model input, from
+  139.04 to 138.81 ps at ff (design runs of the loop bench's fit at commit 3e3e30e against
+  281192a; every other input of the fit equal). Cause, by reading and not tested apart: the
+  control-lag run takes its first guess from the nearest operating point already solved
+  (blk_vco.op_guess), p4g's at the same band and vint; without p4g it started from another
+  and converged to a point within the tolerances but not the same. Fix: p4g runs in the loop
+  bench's fit again (commit 5e63bd4).
 
 ## div
 
