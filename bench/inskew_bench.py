@@ -21,9 +21,11 @@ import time
 
 # One thread for numpy's BLAS and LAPACK in this process and every process it starts (the
 # workers, the logic's lock runs), set before numpy loads: the house's one thread a run. With
-# OpenBLAS's default of a thread a core, the model's closed-loop transfer (3 x 3 solves over
-# 1,500 frequencies, model/loop.py) took 21 s of CPU for 3.7 s of wall time, threads spinning
-# beside one another (a design run of model/figures.py's trim_target on a tt fit); 1.7 s with one.
+# OpenBLAS's default of a thread a core, a stacked numpy.linalg.solve of the model's
+# closed-loop transfer (3 x 3 systems over 1,500 frequencies) took 21 s of CPU for 3.7 s of
+# wall time, its threads spinning beside one another (a design run of model/figures.py's
+# trim_target on a tt fit; 1.7 s with one thread). model/loop.py now solves those systems
+# without LAPACK; this keeps any other numpy call of the bench on one thread as well.
 for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(_v, "1")
 

@@ -108,12 +108,24 @@ def state_space(k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF):
 def closed_loop(freqs, k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF):
     """H(f) = output phase over reference phase (complex), from the sampled model."""
     A, B, C = state_space(k1, a, icp, c12, kvco_p, kvco_i, n, fref)
-    # H(z) = C (z I - A)^-1 B at z = exp(j 2 pi f / fref), one 3 x 3 system a frequency,
-    # solved as one stack (numpy solves each matrix of the stack as it solves one alone)
+    # H(z) = C (z I - A)^-1 B at z = exp(j 2 pi f / fref): x = (z I - A)^-1 B by Cramer's
+    # rule, x_k = det(M with column k replaced by B) / det(M), elementwise over the
+    # frequencies. One numpy.linalg.solve a frequency cost 22 s of CPU for the bench's trim
+    # target (1,500 frequencies, 351 evaluations), and a stacked solve runs in OpenBLAS's
+    # threads (21 s of CPU for 3.7 s of wall time); this takes about 1 s, with H within
+    # 2e-14 of the solve's (a design run over 200 random loops).
     z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(freqs, float)) / fref)
-    m = z[:, None, None] * np.eye(3) - A
-    x = np.linalg.solve(m, np.broadcast_to(B[:, None], (len(z), 3, 1)).astype(complex))[..., 0]
-    return x @ C
+    m = [[(z if i == j else 0.0) - A[i, j] for j in range(3)] for i in range(3)]
+
+    def det3(c0, c1, c2):
+        return (c0[0] * (c1[1] * c2[2] - c1[2] * c2[1]) - c1[0] * (c0[1] * c2[2] - c0[2] * c2[1])
+                + c2[0] * (c0[1] * c1[2] - c0[2] * c1[1]))
+
+    cols = [[m[i][j] for i in range(3)] for j in range(3)]
+    b = [B[i] + 0.0 * z for i in range(3)]
+    d = det3(*cols)
+    x = [det3(*[b if j == k else cols[j] for j in range(3)]) / d for k in range(3)]
+    return C[0] * x[0] + C[1] * x[1] + C[2] * x[2]
 
 
 def bandwidth_peaking(k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF, fmin=1e4, fmax=None):
