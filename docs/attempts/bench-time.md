@@ -80,3 +80,83 @@ specification's limits file averages lock_transistor over the last 100 ns, and t
 settles for about 100 ns at ff before that window. The blocks bench is 13 % over at tt on a
 lightly loaded machine. Final figures of this attempt: make check in the closing note of
 issue 6.
+
+## Attempt 3: the model's Python, the loop bench's fit (commits 0965299 to 1bd0596)
+
+What was changed:
+- model/loop.py: the closed-loop transfer H(z) = C (zI - A)^-1 B is solved for all 1,500
+  frequencies at once by Cramer's rule in place of one numpy.linalg.solve a frequency. The
+  blocks bench's main process spent 22 s of CPU at tt in model/figures.py's trim_target (50
+  bisection steps x 7 N, each a bandwidth over 1,500 frequencies: 526,500 small solves); now
+  about 0.7 s. H moves by at most 1.1e-13 of itself over 200 random loops (a design run
+  against commit 281192a's code), and the printed bandwidth, peaking, f_c, f_z, KVCO_P /
+  KVCO_I and vint of every N and the trim target (D_T) are equal to six digits, recomputed
+  from this attempt's tt and ff fits with both codes.
+- bench/inskew_bench.py: numpy's BLAS and LAPACK run on one thread in the bench and every
+  process it starts (OPENBLAS_NUM_THREADS, OMP_NUM_THREADS, MKL_NUM_THREADS = 1 unless set).
+  The first version of the change above, a stacked numpy.linalg.solve, took 21 s of CPU for
+  3.7 s of wall time in OpenBLAS's threads (1.7 s with one thread).
+- bench/loopbench.py (the loop bench's fit): gm's window run only when gm's DC sweep gave no
+  I-V (the model reads the sweep's curve and takes the window run's Gm only without it), and
+  the pump's code sweep alone (its match and power sweeps feed no input of the model;
+  bench/blk_cp.py pump_dc(match=False)). At ff these runs took 15.0, 1.7 and 1.7 s of CPU.
+
+Weighed and not done:
+- Two decks of one frame merged into one deck with copies (lf_leak and its two R-and-C-apart
+  runs): the filter decks are bound by their largest step, not by their number. lf_leak at tt
+  (rusage of its deck): 1946 time points over 8.85 ns, 1889 of them accepted at the 5 ps
+  largest step, 5153 Newton iterations (2.65 a point), 22.0 of 24.8 s in the devices' load.
+  A deck with both copies takes the same time points with twice the devices: no saving.
+- Shorter stops and start-up: lf_leak ends 70 ps after its window, lf_transfer_amp 0.1 ns
+  after its last sample, cp_qwidth at the end of the last pulse's charge window, pfd_gain
+  0.5 ns and pfd_lock 1.7 ns after their last delayed reference edge (pfd_lock reads its
+  flags at 1.6 ns). The first 2.8 ns of lf_leak and lf_transfer_amp hold the start of the
+  clocked leaves and a whole SW phase before the first REF phase, which the measured cycles
+  need; only the first 0.8 ns is settling from zero.
+- ibgm loaded by gm's diode alone in the pump's own decks (16 s less at tt): it moved
+  cp_q_err_pct by 13 % (docs/failures.md, cp and dtlf), so the whole gm leaf stays.
+- The loop bench's fit without the ring's power run p4g (2.7 s at ff): it moved vco_lag, a
+  model input, by 0.17 % (docs/failures.md, vco and quad), so p4g stays.
+- The loop bench's fit with only the bands the band search at N = 16 visits (three steps
+  and a neighbour: at most four of the eight rows; an estimated 35 s of the 75 s the tuning
+  table took in a loop bench run at ff made before this attempt): the logic's choice is
+  made by the RTL in its own process from the fitted rows, so the rows would have to follow
+  the model's copy of the search (model/figures.py search_band) and be checked against the
+  RTL's choice afterwards. Not built in this attempt.
+
+Judged by `python3 bench/inskew_bench.py blocks --corner C --dir DIR`, the tree of commit
+281192a (main) and this branch side by side, nothing else of this attempt running, the
+figures compared by `python3 bench/cmp_figures.py BEFORE.log AFTER.log`:
+- tt, this branch at commit 1bd0596: 631 s of CPU before (366 s wall; 606 s in its child
+  processes, 25 s in the bench's own process; ngspice 582.9 s over 207 runs), 595 s after
+  (335 s wall; 593 s and 2 s; ngspice 571.4 s over 207 runs). All 260 printed figures equal
+  as printed (six digits), and the trim target's comment line (D_T = 191.9).
+- tt, an earlier pair, this branch at commit b3fb65e (the stacked solve): 575 s before (332 s
+  wall; 550 s and 25 s; ngspice 526.2 s), 553 s after (307 s wall; 549 s and 4 s; ngspice
+  530.6 s). All 260 figures equal.
+- ff, this branch at commit 3e3e30e (its blocks bench the same as b3fb65e's), run alone:
+  586 s of CPU (347 s wall; 583 s and 3 s; ngspice 560.4 s over 185 runs), against 575 s
+  (358 s wall; 552 s and 23 s; ngspice 526.0 s) for 281192a run after it beside the loop
+  fit below. All 260 figures equal; both retried lf_timing and lf_transfer_amp at the
+  ladder's second rung (step x 0.8), as before.
+FFLINE
+- The loop bench's fit at ff (a design script that runs bench/loopbench.py's fit_data, the
+  fit, and the logic at N = 16 as its run() does; not the loop bench itself): every one of
+  the fit's 456 values equal, the logic's choice equal (band 5, code 7, D = 70); the runs
+  no longer made took 18.4 s of CPU in the run of 281192a (gm_window 15.0, cp_match9 1.7,
+  cp_match10 1.7). Totals 200.2 s of CPU at 281192a (ngspice 195.5 s, 72 runs) and 213.6 s
+  at commit 5e63bd4 (209.8 s, 69 runs): the 68 runs the two have in common took 177.1 s in
+  the first and 209.8 s in the second, both beside the ff blocks run of 281192a for most of
+  their time.
+
+Why it falls short: the bench's own Python is now 2 to 4 s a corner where it was 23 to 25 s,
+and the loop bench's fit makes 18 s less of runs at ff, but ngspice is 526 to 583 s of the
+blocks bench at tt (the same 207 decks in every one of these runs, word for word but for
+their folder in the pair of 1bd0596: their CPU moves by 10 % with what else runs on the
+machine) against the 480 s budget for the whole bench.
+The rest is the same as after attempt 2: the filter, pump and PFD decks are bound by the
+5 ps largest step that ff needs, and every deck spends about nine tenths of its time in the
+devices' load at 2.6 to 3.8 Newton iterations a point. A further cut needs either the ff
+stop's cause found (attempt 1) or fewer device evaluations in the decks, which the loads of
+the next stage (the gm leaf on the pump's ibgm and vref, this attempt) do not allow without
+moving figures.
