@@ -139,7 +139,9 @@ figures compared by `python3 bench/cmp_figures.py BEFORE.log AFTER.log`:
   (358 s wall; 552 s and 23 s; ngspice 526.0 s) for 281192a run after it beside the loop
   fit below. All 260 figures equal; both retried lf_timing and lf_transfer_amp at the
   ladder's second rung (step x 0.8), as before.
-FFLINE
+- ff, this branch at commit 1bd0596, run alone: 570 s of CPU (339 s wall; 568 s and 2 s;
+  ngspice 549.7 s over 185 runs). All 260 figures equal to those of 281192a's ff run above,
+  the trim target too (D_T = 205.0); the same two retries.
 - The loop bench's fit at ff (a design script that runs bench/loopbench.py's fit_data, the
   fit, and the logic at N = 16 as its run() does; not the loop bench itself): every one of
   the fit's 456 values equal, the logic's choice equal (band 5, code 7, D = 70); the runs
