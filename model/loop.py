@@ -112,8 +112,8 @@ def closed_loop(freqs, k1, a, icp, c12, kvco_p, kvco_i, n, fref=FREF):
     # rule, x_k = det(M with column k replaced by B) / det(M), elementwise over the
     # frequencies. One numpy.linalg.solve a frequency cost 22 s of CPU for the bench's trim
     # target (1,500 frequencies, 351 evaluations), and a stacked solve runs in OpenBLAS's
-    # threads (21 s of CPU for 3.7 s of wall time); this takes about 1 s, with H within
-    # 2e-14 of the solve's (a design run over 200 random loops).
+    # threads (21 s of CPU for 3.7 s of wall time); with this the trim target takes 0.7 s,
+    # and H is within 1.1e-13 of itself of the solve's (a design run over 200 random loops).
     z = np.exp(2j * math.pi * np.atleast_1d(np.asarray(freqs, float)) / fref)
     m = [[(z if i == j else 0.0) - A[i, j] for j in range(3)] for i in range(3)]
 
