@@ -81,7 +81,7 @@ settles for about 100 ns at ff before that window. The blocks bench is 13 % over
 lightly loaded machine. Final figures of this attempt: make check in the closing note of
 issue 6.
 
-## Attempt 3: the model's Python, the loop bench's fit (commits 0965299 to 1bd0596)
+## Attempt 3: the model's Python, the loop bench's fit (commits 0965299 to c008fb9)
 
 What was changed:
 - model/loop.py: the closed-loop transfer H(z) = C (zI - A)^-1 B is solved for all 1,500
@@ -150,6 +150,11 @@ figures compared by `python3 bench/cmp_figures.py BEFORE.log AFTER.log`:
   at commit 5e63bd4 (209.8 s, 69 runs): the 68 runs the two have in common took 177.1 s in
   the first and 209.8 s in the second, both beside the ff blocks run of 281192a for most of
   their time.
+- The same fit at a point off the corners (tt models, 0.68 V, 90 C, R x 1.1, C x 0.9), the
+  trees of 281192a and c008fb9 side by side: the fit's 456 values equal, the logic's choice
+  equal (band 3, code 9, D = 53); 174.1 s of CPU before (ngspice 170.4 s) and 159.6 s after
+  (155.8 s); the runs the two have in common took 155.5 and 155.8 s, the runs no longer
+  made 14.9 s (gm_window 13.3, cp_match9 0.9, cp_match10 0.8).
 
 Why it falls short: the bench's own Python is now 2 to 4 s a corner where it was 23 to 25 s,
 and the loop bench's fit makes 18 s less of runs at ff, but ngspice is 526 to 583 s of the
