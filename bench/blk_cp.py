@@ -282,8 +282,9 @@ def code_sweep_bits():
     return t
 
 
-def pump_dc():
-    """Pump current per code, UP/DN match over vx and idle power: DC sweeps.
+def pump_dc(match=True):
+    """Pump current per code, UP/DN match over vx and idle power: DC sweeps (match=False: the
+    code sweep alone, the current per code, which is all the loop model reads).
 
     Sweep 1, the code 0..15 (sampled at integer codes) with vx = vdd/2: a pump with UP on.
     Sweeps 2 and 3, vx over vdd/2 +- 0.1 V at codes 9 and 10: a pump with UP on and one with
@@ -308,6 +309,8 @@ def pump_dc():
         sel = np.abs(cd - k) < 0.01
         if sel.any():
             figs["icp_ua_c%d" % k] = 1e6 * float(d["i(Vmu)"][sel][0])
+    if not match:
+        return figs
     worst = None
     for k, kp, name in ((9, 15, "cp_power_uw"), (10, 10, "cp_power_c10_uw")):
         s1, n1 = supplies("u")
