@@ -30,11 +30,12 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it, at commit 281192a, corners tt, ss and ff as the limits
-file defines them: SIGNOFF OPEN in 43 minutes 24 s on 8 cores (every failed row on
-signoff/pending; the lock check and both planted faults passed). `make blocks CORNER=...`,
-`make loop CORNER=...` and `make logic` reproduce each column. Rows marked pending are on
-signoff/pending with their reason.
+clean clone with ../shared beside it, at commit 342d016, corners tt, ss and ff as the limits
+file defines them: SIGNOFF OPEN in 37 minutes 19 s on 8 cores (every failed row on
+signoff/pending; the lock check and both planted faults passed). An earlier run at commit
+281192a (before the third bench-time attempt) gave every figure the same and took 43 minutes
+24 s. `make blocks CORNER=...`, `make loop CORNER=...` and `make logic` reproduce each
+column. Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
@@ -150,16 +151,17 @@ pending list, signoff/pending, which `make check` prints first.
 - **Bench time (design review DR9).** In the sign-off run above (each bench at each corner
   its own job, 8 at a time, on 8 cores; blocks and the loop's fit run two ngspice runs side
   by side, one thread each), CPU time of the whole bench (ngspice, Icarus, the workers and the
-  bench's own Python, as each bench's last line prints it): blocks 666 / 607 / 684 s at
-  tt / ss / ff (489 / 463 / 531 s wall), loop 1706 / 1743 / 2171 s (200 ns of closed loop,
-  two open-loop runs of 7 and 11 ns, its own fit; 1719 / 1753 / 2182 s wall); logic 44 s of
-  simulator CPU (77 s wall); the two planted faults 406 s. The whole of .ci/run took 43
-  minutes 24 s. Both benches are over the architecture's budgets a corner (blocks 8 min,
-  loop 25 min): signoff/pending, bench-time, with two attempts recorded
-  (docs/attempts/bench-time.md). ngspice runs every deck with KLU but gm's and any .noise
-  deck (Sparse 1.3), which cut the same blocks bench from 742 / 671 / 760 s at commit
-  6ec904a. The loop runs 200 ns, not the architecture's 250: lock settles within about 50 ns
-  at every corner (settle_tr_ns), and the figures take the last 100 ns.
+  bench's own Python, as each bench's last line prints it): blocks 593 / 538 / 605 s at
+  tt / ss / ff (401 / 374 / 430 s wall), loop 1551 / 1518 / 1910 s (200 ns of closed loop,
+  two open-loop runs of 7 and 11 ns, its own fit; 1546 / 1512 / 1886 s wall); logic 42 s of
+  simulator CPU (67 s wall); the two planted faults 342 s. The whole of .ci/run took 37
+  minutes 19 s. Both benches are over the architecture's budgets a corner (blocks 8 min,
+  loop 25 min): signoff/pending, bench-time, with three attempts recorded
+  (docs/attempts/bench-time.md). The same blocks bench took 742 / 671 / 760 s at commit
+  6ec904a and 666 / 607 / 684 s at 281192a; ngspice now runs every deck with KLU but gm's and
+  any .noise deck (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns, not the
+  architecture's 250: lock settles within about 50 ns at every corner (settle_tr_ns), and
+  the figures take the last 100 ns.
 - **How each run is checked (DR7).** bench/spicerun.py refuses a run whose ngspice exits
   non-zero, prints a fatal line, or stops short of its stop time (the bench then exits 1);
   a convergence stop is run again down a fixed ladder (step x 1, 0.8, 0.6, 0.4, then gear,

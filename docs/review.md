@@ -19,26 +19,26 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | DR6 | pump pulses start while SW still joins C1 to C2 | project row pump_leak (blocks lf_leak_pct at most 1 %); row ref_spur | met at every corner (README results) |
 | DR7 | benches can print passing figures for dead runs | run checks in bench/spicerun.py (exit code, fatal lines, stop time reached); frequencies only from full-swing cycles; loop figures only when locked; planted faults ring_no_start (must fail row fmin) and lock_stuck (must fail row logic_failures) | both faults are signoff [[fault]] entries; their state is the faults line of the sign-off run named in the README results |
 | DR8 | divider unsupervised and untested at its extremes | row div_range (blocks div_fmax_ratio, tried at 1.1 x the ring's top); logic case dr8_n_rewritten_relocks | row div_range met at every corner (README results); the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192) |
-| DR9 | benches do not fit CI unless run side by side | make time-top; CPU and wall time of each bench at each corner (README notes); the whole sign-off under 60 min on 8 cores | the whole of .ci/run took 43 min 24 s on 8 cores (make check at commit 281192a); blocks 666 / 607 / 684 s of CPU a corner (8 min allowed) and the loop 1706 / 1743 / 2171 s (25 min allowed) are over the architecture's budgets, after two recorded attempts (docs/attempts/bench-time.md; signoff/pending: bench-time) |
-| DR10 | R and C move together, so the filter pole and zero move | row peaking; blocks lf_k1, fz_mhz_nXX; dtlf C3 (4.5 pF, docs/failures.md) | met: peaking at most 0.95 dB at every corner and N (make check at commit 281192a); C3 is now 4.5 pF (docs/failures.md, dtlf) |
+| DR9 | benches do not fit CI unless run side by side | make time-top; CPU and wall time of each bench at each corner (README notes); the whole sign-off under 60 min on 8 cores | the whole of .ci/run took 37 min 19 s on 8 cores (make check at commit 342d016); blocks 593 / 538 / 605 s of CPU a corner (8 min allowed) and the loop 1551 / 1518 / 1910 s (25 min allowed) are over the architecture's budgets after three recorded attempts (docs/attempts/bench-time.md; signoff/pending: bench-time): the closed-loop run alone costs 1216 to 1283 s at the first rung and about 1570 s at ff |
+| DR10 | R and C move together, so the filter pole and zero move | row peaking; blocks lf_k1, fz_mhz_nXX; dtlf C3 (4.5 pF, docs/failures.md) | met: peaking at most 0.95 dB at every corner and N (make check at commits 281192a and 342d016, the same figures); C3 is now 4.5 pF (docs/failures.md, dtlf) |
 | DR11 | bad register values are taken as given | logic case dr11_bad_writes_refused: out-of-range writes of N, band, code, reserved CTRL bits, writes to read-only registers, while locked | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192) |
 | R2-1 | the lock window samples UP before UP can rise, so late feedback is never flagged | pfd brings out its delayed reference refd, which clocks lockwin's UP sample; project row lock_window_cases (blocks lockwin_ok: fb late and early by 150 ps, 400 ps and 1 ns on transistors) | met at every corner (README results); lock_det counts the lock window's flags (logic cases of lock from reset) |
 | R2-2 | the four-stage ring can latch at power-up | project row ring_start_from_latch (blocks start_ns: start-up from the latched state, no external signal) | met at every corner: 4-fin keepers make the latched state unstable, so no start port was needed |
 | R2-3 | gm's output-mirror mismatch can push the static phase error out of the lock window | project rows static_phase_mismatch and static_phase_supply_ends (blocks spe_max_ps, spe_max_ends_ps over 16 seeds); lock_us with the worst seed's error in the model | met: worst seed 29.7 / 26.9 / 28.3 ps at tt / ss / ff (30.6 / 26.9 / 28.3 ps at the supply ends); lock_us with that error, row lock_time (README results) |
 | R2-4 | the pump dumps its off current into gm's reference | cp dumps into its own buffered copy of vref; project row filter_charge_transfer (blocks lf_q_ratio with the real bias, pump, gm and filter connected) | met: 0.978 / 0.972 / 0.977 at tt / ss / ff, after gm's repair (0.928 at tt with the first CDS gm; docs/failures.md, bias and gm) |
-| R2-5 | the band is fixed at start-up with too little range left for supply and temperature drift | blocks drift figures (bench/blk_drift.py); project rows drift_supply, drift_temperature; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | open: drift_supply +21.9 / -49.1 / +33.1 mV and drift_temperature -44.7 / -49.1 / -119.6 mV of margin at tt / ss / ff (make check at commit 281192a) (signoff/pending; analysis and one attempt: docs/attempts/drift.md); the logic relocks after lost lock (both logic cases pass) |
-| L1 | the trim counts a gain that does not set the bandwidth | blocks kpki_nXX and kpki_spread_pct (KVCO_P / KVCO_I at every N's lock point and the supply ends), kpch_min, kpch_max (KVCO_P over the trim's chord); project rows kvco_ratio_spread, kp_over_chord_low, kp_over_chord_high; rows bw_low, bw_high | met: the ring's summing followers make the ratio 1/5 by construction; spread 0.64 / 0.95 / 0.55 % at tt / ss / ff (0.266 / 0.247 / 0.201 before the repair); KVCO_P over the chord 0.199 to 0.223 (make check at commit 281192a) |
-| L2 | the pump's dump node cannot hold through a long pulse | project row pump_charge_width (blocks cp_q_err_pct: UP-only and DN-only pulses of 0.5 to 3.5 ns at codes 0, 9 and 15) | met: 0.38 / 0.73 / 0.34 % at tt / ss / ff (make check at commit 281192a); the model also takes the measured charge gain (model_q_gain_up, _dn) |
-| L3 | the lock window rests on an absolute resistor | project rows lock_window_cases_rc_apart (blocks lockwin_ok_rc) and pump_leak_rc_apart (lf_leak_pct_rc), R and C apart inside +-20 % | met: 6 of 6 cases and 0.0097 / 0.022 / 0.053 % at tt / ss / ff (make check at commit 281192a); the delays are MOS-only (docs/failures.md) |
+| R2-5 | the band is fixed at start-up with too little range left for supply and temperature drift | blocks drift figures (bench/blk_drift.py); project rows drift_supply, drift_temperature; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | open: drift_supply +21.9 / -49.1 / +33.1 mV and drift_temperature -44.7 / -49.1 / -119.6 mV of margin at tt / ss / ff (make check at commits 281192a and 342d016, the same figures) (signoff/pending; analysis and one attempt: docs/attempts/drift.md); the logic relocks after lost lock (both logic cases pass) |
+| L1 | the trim counts a gain that does not set the bandwidth | blocks kpki_nXX and kpki_spread_pct (KVCO_P / KVCO_I at every N's lock point and the supply ends), kpch_min, kpch_max (KVCO_P over the trim's chord); project rows kvco_ratio_spread, kp_over_chord_low, kp_over_chord_high; rows bw_low, bw_high | met: the ring's summing followers make the ratio 1/5 by construction; spread 0.64 / 0.95 / 0.55 % at tt / ss / ff (0.266 / 0.247 / 0.201 before the repair); KVCO_P over the chord 0.199 to 0.223 (make check at commits 281192a and 342d016, the same figures) |
+| L2 | the pump's dump node cannot hold through a long pulse | project row pump_charge_width (blocks cp_q_err_pct: UP-only and DN-only pulses of 0.5 to 3.5 ns at codes 0, 9 and 15) | met: 0.38 / 0.73 / 0.34 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model also takes the measured charge gain (model_q_gain_up, _dn) |
+| L3 | the lock window rests on an absolute resistor | project rows lock_window_cases_rc_apart (blocks lockwin_ok_rc) and pump_leak_rc_apart (lf_leak_pct_rc), R and C apart inside +-20 % | met: 6 of 6 cases and 0.0097 / 0.022 / 0.053 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the delays are MOS-only (docs/failures.md) |
 | L4 | a band chosen at start-up has no relock, and the tuning curves are flat below 0.25 V | project rows drift_supply, drift_temperature (bench/blk_drift.py); seq relocks after lost lock; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | relock met (both logic cases pass); the drift rows are open, see R2-5 (signoff/pending) |
-| L5 | one sub-run's convergence stop kills every figure of a bench | the retry ladder in bench/spicerun.py (step x 1, 0.8, 0.6, 0.4, then gear, then gear with a looser reltol), used by every bench; runs at points off the corners | in use: in the sign-off run (make check at commit 281192a) lf_timing and lf_transfer_amp (blocks and the loop's fit) and the loop's open-loop and closed-loop runs at ff finished at the second rung (4 ps); the first rung's stop at ff has no cause found after twelve option sets (docs/failures.md, bench time) |
+| L5 | one sub-run's convergence stop kills every figure of a bench | the retry ladder in bench/spicerun.py (step x 1, 0.8, 0.6, 0.4, then gear, then gear with a looser reltol), used by every bench; runs at points off the corners | in use: in the sign-off run (make check at commits 281192a and 342d016, the same figures) lf_timing and lf_transfer_amp (blocks and the loop's fit) and the loop's open-loop and closed-loop runs at ff finished at the second rung (4 ps); the first rung's stop at ff has no cause found after twelve option sets (docs/failures.md, bench time) |
 | L6 | the ring's power leaves the jitter row unproven | rows jitter, jitter_stretch (noise bench) | open: the noise bench is not built yet (signoff/pending: noise, jitter); the ring was enlarged 5 to 6 x for L10, which also serves jitter |
 | L7 | benches are Python strings, not decks | each deck in bench/decks/ runs alone with ngspice -b at tt (a test) | open: not built yet (the plain decks are the next issue's work) |
 | L8 | static phase error under mismatch has 2 % margin at the top of the supply | project rows static_phase_mismatch and static_phase_supply_ends | met: gm's correlated double sampling; worst seed at the supply ends 30.6 / 26.9 / 28.3 ps at tt / ss / ff against 125 |
 | L9 | gm's integral output stalls near the top of vint's range | project rows gmint_over_vint_low and _high (blocks gmint_min_rel, gmint_max_rel over vint 0.15 to 0.55 V); the model takes gm's measured I-V (DR16) | met: 0.947 to 1.012 / 0.904 to 1.013 / 0.961 to 1.013 at tt / ss / ff |
 | L10 | the ring's range does not survive the layout stand-in | project row fmax_wire2 (blocks fmax_w2_ghz at every corner) | met: 7.64 / 5.51 / 10.08 GHz at tt / ss / ff (at least 4.5) |
-| DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commit 281192a); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
+| DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
 | DR13 | a trim that counts vprop levels cannot fit the lock time | the trim counts vint at vlo and vhi (256 cycles); logic case dr13_trim_over_count_phases_ss; rows bw_low, bw_high at ss and ff | met: the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192); bandwidth rows in README results |
-| DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commit 281192a), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers |
+| DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers |
 | DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, reference held low); logic cases dr2_dr15_ref_stopped_low and _high | met: SW phase 1.47 / 1.58 / 1.41 ns at tt / ss / ff (at most 2); both logic cases pass |
-| DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commit 281192a); lock_time met with the curve |
+| DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commits 281192a and 342d016, the same figures); lock_time met with the curve |
