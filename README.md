@@ -120,7 +120,7 @@ a 4 to 5 ps time step resolves, far under the limit. The model starts each compa
 transistor run's own open-loop frequency (DR14), so the start frequencies' difference, up to
 0.15 % at ff, is the fit's offset and not part of model_error.
 
-Plots (small PNGs from the same run, drawn by the benches themselves: bench/blocks.py and
+Plots (small PNGs from the run at commit 281192a, whose figures are the same, drawn by the benches themselves: bench/blocks.py and
 bench/loopbench.py; `make blocks` and `make loop` redraw them): docs/tuning_tt.png (the eight
 bands at tt), docs/lock_tt.png (the transistor loop's lock transient at tt, with the model
 from the same start).
