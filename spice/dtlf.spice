@@ -22,7 +22,7 @@
 * - Preset gates for vx and vprop are single-fin slvt transmission gates too (they hang on
 *   C1 and C2 all the time, so their off-state charge and capacitance stay small).
 * - The vint level mux is three lvt transmission gates of 2 fins: C3 = 4.5 pF settles in
-*   about 11 ns (the trim waits 32 reference cycles), and lvt leaks less than slvt onto C3 (the integrator) through the long hold.
+*   about 11 ns by scaling the 15 ns measured with 6 pF, not rerun (the trim waits 32 reference cycles), and lvt leaks less than slvt onto C3 (the integrator) through the long hold.
 * - The decode is static CMOS (NAND3 and inverters), minimum size: it changes only at
 *   start-up; the SW1 drive is a NOR(phsb, hold) and an inverter, 1-fin, so both gate
 *   edges of SW1 are one gate delay apart at most.
@@ -32,7 +32,7 @@
 * ---- capacitors of the filter
 C1 vx vss {227f*cscale} $ C1: pump and Gm,NEG charge, ten times C2
 C2 vprop vss {23f*cscale} $ C2: holds vprop between shares
-C3 vint vss {4.5p*cscale} $ C3: integral path, a = T_REF Gm,INT / C3. 4.5 pF: the type-2 tail after a phase step goes as f_z^2 and the phase error when tracking a frequency ramp as 1 / f_z. 6 pF was chosen on a read over the first REF phase after the preset, which carries gm's start-up transient and gave a 41 % high (0.00323 against 0.00229 at tt over the later phases, model_error attempt 1); on the true a the logic bench's L4 ramp lost lock at 151 of the 347 MHz vint can take with 6 pF, at 195 with 5.5, at 348 with 5 and at 414 with 4.5 pF (model with a and vint's offset scaled from the tt fit, a design run at commit a1f2db0). With 4 pF on the old read the tail left 150 ppm 100 to 200 ns after a 200 ps step at tt (before the ring repair and the loop bench's settled start); 2 pF gave f_z = f_c / 3 and 1.9 dB of peaking (DR10 asks f_z <= f_c / 5)
+C3 vint vss {4.5p*cscale} $ C3: integral path, a = T_REF Gm,INT / C3. 4.5 pF: the type-2 tail after a phase step goes as f_z^2 and the phase error when tracking a frequency ramp as 1 / f_z. 6 pF was chosen on a read over the first REF phase after the preset, which carries gm's start-up transient and gave a 41 % high (0.00323 against 0.00229 at tt over the later phases, model_error attempt 1); on the true a the logic bench's L4 ramp lost lock at 151 of the 347 MHz vint can take with 6 pF, at 195 with 5.5, at 348 with 5 and at 414 with 4.5 pF (model with a and vint's offset scaled from the tt fit, a design run at commit a1f2db0). With 4 pF on the old read the tail left 150 ppm 100 to 200 ns after a 200 ps step at tt (make model at commit 30ed25f, before the loop bench's start clamps and settled start); 2 pF gave f_z = f_c / 3 and 1.9 dB of peaking (DR10 asks f_z <= f_c / 5)
 
 * ---- SW1 drive: swn = phs AND NOT hold = NOR(phsb, hold); swp its complement
 Nsw1p swa phsb vdd vdd pmos_lvt l=20n nfin=1 $ NOR series pull-up, minimum
