@@ -203,17 +203,24 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     retry is printed as a comment line and recorded in ``retries``. family: runs that share a
     ladder position (default: the run's name).
     """
+    def compose(factor, opt):
+        # the rung's option line follows the body's own, so it wins
+        return _wrap(name, scaled_tran(body, factor) + ("\n" + opt if opt else ""), stop,
+                     vectors, extra_head, extra_ctl)
+    return _ladder(name, compose, ".tran" in body.lower(), stop, vectors, timeout, family)
+
+
+def _ladder(name, compose, is_tran, stop, vectors, timeout, family):
+    """Run the deck compose(factor, option_line) gives, down the retry ladder RETRY."""
     fam = family or name
     err = None
     stops = []                           # rungs at which this run stopped
     for k in range(_first_rung.get(fam, 0), len(RETRY)):
         label, factor, opt = RETRY[k]
-        if k and ".tran" not in body.lower() and factor != 1.0:
+        if k and not is_tran and factor != 1.0:
             continue                     # an .op or .dc deck: only the option rungs apply
         try:
-            # the rung's option line follows the body's own, so it wins
-            res = _run_once(name, scaled_tran(body, factor) + ("\n" + opt if opt else ""), stop,
-                            vectors, timeout, extra_head, extra_ctl)
+            res = _exec(name, compose(factor, opt), stop, vectors, timeout)
         except SimError as e:
             if not _CONVERGENCE.search(str(e)):
                 raise
@@ -242,6 +249,65 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     raise err
 
 
+# Plain decks (design review L7): bench/decks/NAME.sp runs as it is with `ngspice -b` at tt
+# from the project's root. Its first lines include corner.inc (the tt corner: models, .temp,
+# .param vdd rscale cscale wire) and leaves.inc (every leaf of spice/), both beside it; each
+# of its parameters stands alone on a line `.param NAME=VALUE`; its last .control block
+# ends with `quit`. run_deck puts this run's corner header and netlist in place of the two
+# includes, sets the parameters it is given, and adds the run checks of _wrap (stop time
+# reached, control block finished) before the deck's quit.
+DECKS = os.path.join(ROOT, "bench", "decks")
+_INC_CORNER = re.compile(r"^\.include\s+corner\.inc\s*$", re.M | re.I)
+_INC_LEAVES = re.compile(r"^\.include\s+leaves\.inc\s*$", re.M | re.I)
+
+
+def deck_text(deck, params=None, netlist=None):
+    """The text of bench/decks/DECK.sp for this run: the corner's header (and the point of
+    sr.at, and the solver) in place of corner.inc, the netlist (default $SIGNOFF_NETLIST) in
+    place of leaves.inc, and each of params (name -> number or text) on its .param line. A
+    deck that lacks either include or one of the parameters is refused (SimError)."""
+    path = os.path.join(DECKS, deck + ".sp")
+    text = open(path).read()
+    for pat, what in ((_INC_CORNER, "corner.inc"), (_INC_LEAVES, "leaves.inc")):
+        if len(pat.findall(text)) != 1:
+            raise SimError("deck %s: needs one line '.include %s'" % (path, what))
+    head = "\n".join(x for x in (".include %s" % os.environ["SIGNOFF_HEADER"], at.lines(),
+                                  solver_option(text)) if x)
+    text = _INC_CORNER.sub(lambda m: head, text)
+    text = _INC_LEAVES.sub(lambda m: ".include %s" % (netlist or os.environ["SIGNOFF_NETLIST"]),
+                           text)
+    for k, v in (params or {}).items():
+        pat = re.compile(r"^\.param\s+%s\s*=.*$" % re.escape(k), re.M | re.I)
+        if len(pat.findall(text)) != 1:
+            raise SimError("deck %s: needs one line '.param %s=...'" % (path, k))
+        val = v if isinstance(v, str) else "%.10g" % v
+        text = pat.sub(lambda m: ".param %s=%s" % (k, val), text)
+    return text
+
+
+def run_deck(name, deck, params=None, stop=None, vectors=(), timeout=1800, netlist=None,
+             family=None):
+    """Run plain deck bench/decks/DECK.sp as run ``name`` (see deck_text), with the checks
+    and the retry ladder of ``run``: the ladder scales the deck's .tran line and puts its
+    option line before the deck's first .control. Returns (meas, data) as ``run`` does."""
+    text = deck_text(deck, params, netlist)
+    ctl = [m.start() for m in re.finditer(r"^\.control\b", text, re.M | re.I)]
+    if not ctl:
+        raise SimError("deck %s has no .control block" % deck)
+    quits = [m for m in re.finditer(r"^\s*quit\s*$", text, re.M | re.I) if m.start() > ctl[-1]]
+    if not quits:
+        raise SimError("deck %s: its last .control block does not end with quit" % deck)
+    q = quits[-1].start()
+    checks = "\n".join(_checks(stop, vectors, os.path.join(_run_folder(name), name + ".dat")))
+
+    def compose(factor, opt):
+        t = text[:q] + checks + "\n" + text[q:]
+        if opt:
+            t = t[:ctl[0]] + opt + "\n" + t[ctl[0]:]
+        return scaled_tran(t, factor)
+    return _ladder(name, compose, re.search(r"^\.tran\b", text, re.M | re.I) is not None,
+                   stop, vectors, timeout, family)
+
 def _log_cpu(name, r0):
     """Append this run's ngspice CPU seconds to $SIGNOFF_DIR/cpu_runs.tsv (runs of one process
     go in turn, so the change of its children's usage is this run's)."""
@@ -268,27 +334,45 @@ def solver_option(body):
     return ".option klu"
 
 
-def _run_once(name, body, stop, vectors, timeout, extra_head, extra_ctl):
+def _checks(stop, vectors, dat):
+    """Control lines that let _exec check a run: the time reached, the waveforms written,
+    the control block finished."""
+    lines = []
+    if stop is not None:
+        lines.append("let inskew_tend = time[length(time)-1]")
+        lines.append("echo inskew_tend_value $&inskew_tend")
+    if vectors:
+        lines.append("set wr_singlescale")
+        lines.append("set wr_vecnames")
+        lines.append("wrdata %s %s" % (dat, " ".join(vectors)))
+    lines.append("echo inskew_run_done")
+    return lines
+
+
+def _wrap(name, body, stop, vectors, extra_head, extra_ctl):
+    """A whole deck around body: the corner's header and netlist, the point of sr.at, the
+    solver, then body, then a control block that runs it and the checks."""
+    lines = ["* Inskew bench run %s" % name,
+             ".include %s" % os.environ["SIGNOFF_HEADER"],
+             ".include %s" % os.environ["SIGNOFF_NETLIST"],
+             at.lines(), solver_option(body), extra_head, body, ".control", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=10", "run", extra_ctl]
+    # quit: in batch mode a deck with .meas lines is otherwise simulated a second time
+    # after its control block
+    lines += _checks(stop, vectors, "@DAT@") + ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _exec(name, text, stop, vectors, timeout):
+    """Write deck text (its waveform file named @DAT@ or already this run's) as
+    NAME/NAME.sp, run it, and check the run (DR7)."""
     folder = _run_folder(name)
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, name + ".sp")
     dat = os.path.join(folder, name + ".dat")
     if os.path.exists(dat):
         os.remove(dat)
-    lines = ["* Inskew bench run %s" % name,
-             ".include %s" % os.environ["SIGNOFF_HEADER"],
-             ".include %s" % os.environ["SIGNOFF_NETLIST"],
-             at.lines(), solver_option(body), extra_head, body, ".control", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=10", "run", extra_ctl]
-    if stop is not None:
-        lines.append("let inskew_tend = time[length(time)-1]")
-        lines.append("echo inskew_tend_value $&inskew_tend")
-    if vectors:
-        lines.append("wrdata %s %s" % (dat, " ".join(vectors)))
-    # quit: in batch mode a deck with .meas lines is otherwise simulated a second time
-    # after its control block
-    lines += ["echo inskew_run_done", "quit", ".endc", ".end"]
-    open(deck, "w").write("\n".join(lines) + "\n")
+    open(deck, "w").write(text.replace("@DAT@", dat))
     env = dict(os.environ)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
