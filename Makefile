@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks model logic lint test-model check deps pending clean time-top
+.PHONY: all loop blocks spread model logic lint test-model check deps pending clean time-top
 
 all: loop
 
@@ -21,6 +21,13 @@ blocks:
 	signoff sim $(CFG) blocks --corner $(CORNER)
 	@png=build/signoff/inskew.sim.blocks/spec/blocks/$(CORNER)/tuning.png; \
 	  if [ -f $$png ]; then cp $$png docs/tuning_$(CORNER).png; echo "plot: docs/tuning_$(CORNER).png"; fi
+
+# The gain path over dies (design review R3-1): bias, gm and cp over 16 fixed mismatch seeds,
+# each die's pump current, k1 and a through the model with the code the logic picks at
+# N = 12..18: the worst seed's bandwidth and peaking, the spread of Icp x R_eff, the static
+# phase error over the seeds, lock from reset with the worst die.
+spread:
+	signoff sim $(CFG) spread --corner $(CORNER)
 
 # The loop model fitted to this corner's block runs: bandwidth, peaking, k1, f_z and lock
 # time for each N (the logic with the model), then the comparison with the transistor loop;

@@ -39,9 +39,10 @@ Runs (every figure below is measured in this run):
           gmneg_max_rel over vx = vref -+ 0.1 V, each over its value at vdd/2 (vref for vx).
   vint    clocked, one bias and five gm copies with vint held at 0.15, 0.25, ..., 0.55 V, x = 0:
           the nominal circuit's static phase error against vint (spe_vint_max_ps).
-  seeds   16 fixed seeds (random.Random(seed), seed = 1..16), every device of bias and of gm
-          given a delvtrand drawn with sigma 10 mV (the kit has no mismatch model), the bias
-          drawn first as in earlier versions of this bench. The gm copies run clocked at the
+  seeds   (seeds_run: the spread bench's, bench/spread.py, not measure()'s; the blocks
+          bench no longer runs it) 16 fixed seeds (random.Random(seed), seed = 1..16), every
+          device of bias and of gm given a delvtrand drawn with sigma 10 mV (the kit has no
+          mismatch model), the bias drawn first as in earlier versions of this bench. The gm copies run clocked at the
           corner's supply and at both ends, in decks of 8 copies, each deck fed by its own
           nominal bias (its ibgm copied into each copy by ideal current-controlled sources,
           its vref common to the deck's copies): zero-input
@@ -56,10 +57,10 @@ The static phase error is the formula of the second review of the plan, case 3:
 spe = Q_NEG(x0) / Icp, where x0 is the input at which outint's charge per cycle is zero (vint
 stops there) and Q_NEG(x0) = Q_NEG(0) + Gm,NEG T_REF x0 the charge outneg takes per cycle; it
 equals (T/2) I_neg(x0) / Icp. Icp = 39 uA (the plan's pump current, taken as given, not
-simulated here); the blocks bench rescales it to the pump current the loop uses. For the seeds,
-each seed's Gm ratio comes from its quasi-static step times the nominal ratio of windowed to
-quasi-static Gm of the window and dc runs at the corner's supply (taken as the same for every
-seed; not checked seed by seed).
+simulated here); the blocks and spread benches rescale it to the pump current the loop uses
+(spread.py also to each die's own). For the seeds, each seed's Gm ratio comes from its
+quasi-static step times the nominal ratio of windowed to quasi-static Gm of the window and dc
+runs at the corner's supply (taken as the same for every seed; not checked seed by seed).
 """
 import os
 import random
@@ -590,6 +591,8 @@ def seeds_run(ratio_win):
         key = {"c": "", "l": "_lo", "h": "_hi"}[tag]
         f["spe_max%s_ps" % key] = float(a.max())
         if tag == "c":
+            # each seed's own, signed (the spread bench gives a die's model its offset)
+            f["spe_seeds_ps"] = [float(x) for x in spe]
             f["spe_sigma_ps"] = float(np.std(spe))
             f["gmneg_sigma_pct"] = float(100 * np.std(gn_all) / np.mean(gn_all))
             f["gmint_sigma_pct"] = float(100 * np.std(gi_all) / np.mean(gi_all))
@@ -671,10 +674,7 @@ def measure():
     f.update(range_run())
     if f.get("gmint_us") and f.get("gmneg_us") and "gmint_vs_vint" in f:
         f.update(vint_run(f))
-    ratio = None
-    if f.get("gmneg_dc_us") and f.get("gmint_dc_us") and f.get("gmint_us"):
-        ratio = (f["gmneg_us"] / f["gmneg_dc_us"]) / (f["gmint_us"] / f["gmint_dc_us"])
-        f.update(seeds_run(ratio))
+    # the mismatch seeds (seeds_run) are the spread bench's (bench/spread.py, design review R3-1)
     return f
 
 

@@ -9,25 +9,26 @@ frozen, and the vint needed at the other end (design review L4). Divider (bench/
 right division for every N = 12..18 at 1.1 x the ring's highest frequency just measured. PFD, lock window, non-overlap (bench/blk_pfd.py). Pump and filter
 (bench/blk_cp.py): current per code, up/down match, the filter's per-update transfer with the
 real bias, pump, gm and filter connected. Bias and gm (bench/blk_gm.py): Gm,NEG, Gm,INT, the
-static phase error at nominal and over 16 fixed mismatch seeds.
+nominal circuit's static phase error. The mismatch seeds (bias, gm and cp over 16 fixed seeds,
+the static phase error over them) are the spread bench's (bench/spread.py, design review R3-1).
 
 The model (model/): fitted to this run's figures and curves (model.fit), written to
 $SIGNOFF_DIR/fit.json; then the logic (rtl/, cocotb on Icarus, tests/logic/lock_runs.py) runs
-with it from reset at N = 12..18, with the static phase error of the worst mismatch seed
-(second review, case 3). From those runs: lock_us (the worst N), and with the band and pump
-code the logic chose at each N, the closed-loop bandwidth and peaking over N (bw_min_mhz,
-bw_max_mhz, peaking_db) and, per N, lock_us_nXX, bw_mhz_nXX, peaking_db_nXX, band_nXX,
-code_nXX, fc_mhz_nXX, fz_mhz_nXX, kpki_model_nXX (KVCO_P over the fitted curve's slope).
+with it from reset at N = 12..18, with the nominal circuit's static phase error as gm's offset
+(the worst die's lock runs are the spread bench's, design review R2-3). From those runs:
+lock_us (the worst N), and with the band and pump code the logic chose at each N, the
+closed-loop bandwidth and peaking over N (bw_min_mhz, bw_max_mhz, peaking_db) and, per N,
+lock_us_nXX, bw_mhz_nXX, peaking_db_nXX, band_nXX, code_nXX, fc_mhz_nXX, fz_mhz_nXX,
+kpki_model_nXX (KVCO_P over the fitted curve's slope).
 
 Figures combined here from this run's measurements:
   r_eff_kohm  = T / (C12 (1 - k1)), k1 measured (design review DR12), C12 from lf_q_ratio
   icp_reff_v  = Icp(code 0) x R_eff            (design review DR4: constant over corners)
   icp_reff_gm_v = Icp(code 0) x 2 / Gm,NEG     (the earlier reading, for DR12's comparison)
   fz_mhz      = KVCO_I a / (2 pi T KVCO_P)     (the architecture's f_z with a = (T/2) Gm,INT / C3)
-  spe_ps, spe_max_ps, ...: gm's static phase errors (nominal, worst of 16 seeds, at the
-              supply ends, against vint) at the pump current of the code the logic chose at
-              N = 16: blk_gm's figures at 39 uA scaled by 39 uA / Icp(code);
-              spe_max_ends_ps the worse of the two supply ends (design review L8)
+  spe_ps, spe_vint_max_ps: the nominal circuit's static phase error (vint at vdd/2, and the
+              worst over vint 0.15..0.55 V) at the pump current of the code the logic chose
+              at N = 16: blk_gm's figures at 39 uA scaled by 39 uA / Icp(code)
 """
 import json
 import math
@@ -69,9 +70,10 @@ def plot_tuning(table):
     plt.close(fig)
 
 
-def rtl_lock_runs(fit_path, q_os, ns=range(12, 19)):
-    """The logic from reset with the model at each N (tests/logic/lock_runs.py). Returns
-    {N: dict(lock_us, band, code, trim_d, vint, f_hz)}; raises when the run cannot be made."""
+def rtl_lock_runs(fit_path, q_os, ns=range(12, 19), run_us=LOCK_RUN_US):
+    """The logic from reset with the model at each N (tests/logic/lock_runs.py), each run
+    run_us long after the write of N. Returns {N: dict(lock_us, band, code, trim_d, vint,
+    f_hz)}; raises when the run cannot be made."""
     sys.path.insert(0, os.path.join(sr.ROOT, "tests", "logic"))
     import run as logic_run
     build = os.path.join(os.environ["SIGNOFF_DIR"], "logic")
@@ -81,7 +83,7 @@ def rtl_lock_runs(fit_path, q_os, ns=range(12, 19)):
         os.remove(out)
     cases = logic_run.run("lock_runs", build, env=dict(
         INSKEW_FIT=fit_path, INSKEW_OUT=out, INSKEW_QOS="%.6e" % q_os,
-        INSKEW_NS=",".join(str(n) for n in ns), INSKEW_RUN_US=str(LOCK_RUN_US)))
+        INSKEW_NS=",".join(str(n) for n in ns), INSKEW_RUN_US=str(run_us)))
     if not all(ok for _, ok in cases) or not os.path.exists(out):
         raise RuntimeError("the lock runs failed (log %s)" % build)
     with open(out) as f:
@@ -104,11 +106,12 @@ def model_figures(data, gm, cp, emit):
     print("# model fitted (%s for gm), written to %s" % (p.d["gm_iv_source"], fit_path))
     emit(dict(r_eff_kohm=p.r_eff() / 1e3, model_c12_ff=p.c12 * 1e15,
               model_q_gain_up=p.q_gain_up, model_q_gain_dn=p.q_gain_dn))
-    # gm's offset in the worst seed as charge a cycle (blk_gm states spe at its ICP)
-    spe39 = gm.get("spe_max_ps_plan39")
+    # the nominal circuit's static phase error as gm's offset charge a cycle (blk_gm states
+    # spe at its ICP, with its sign); the worst die's is the spread bench's (R2-3)
+    spe39 = gm.get("spe_ps_plan39")
     q_os = spe39 * 1e-12 * 39e-6 if spe39 is not None else 0.0
     if spe39 is None:
-        print("# no worst-seed static phase error measured: the lock runs use none")
+        print("# no nominal static phase error measured: the lock runs use none")
     try:
         runs = rtl_lock_runs(fit_path, q_os)
     except Exception as e:      # a build or simulation that failed: no lock figure
@@ -309,9 +312,9 @@ def run(emit):
         c12 = (c1 + c2) * sr.param("cscale") / cp["lf_q_ratio"]
         k1 = cp.get("lf_k1_10mv", cp["lf_k1"])
         extra["icp_reff_v"] = cp["icp_ua_c0"] * 1e-6 * T_REF / (c12 * (1 - k1))
-    # static phase error (design review DR5; second review, case 3) at the pump current of
-    # the code the logic chose at N = 16: spe = (T/2) I_neg(x0) / Icp, so blk_gm's figures
-    # scale by 39 uA / Icp(code)
+    # the nominal static phase error (design review DR5) at the pump current of the code the
+    # logic chose at N = 16: spe = (T/2) I_neg(x0) / Icp, so blk_gm's figures scale by
+    # 39 uA / Icp(code)
     if runs and 16 in runs:
         code = runs[16]["code"]
         icp = cp.get("icp_ua_c%d" % code)
@@ -320,8 +323,4 @@ def run(emit):
             extra["spe_icp_ua"] = icp
             for k, v in plan.items():
                 extra[k[:-len("_plan39")]] = v * blk_gm.ICP / (icp * 1e-6)
-            ends = [extra[k] for k in ("spe_max_lo_ps", "spe_max_hi_ps") if k in extra]
-            if len(ends) == 2:
-                # the worst seed at the two ends of the supply range (design review L8)
-                extra["spe_max_ends_ps"] = max(ends)
     emit(extra)

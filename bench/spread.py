@@ -73,9 +73,13 @@ SIGMA_VT = 0.010          # V, threshold mismatch per device (the specification'
 T_REF = 4e-9              # reference period
 ICP_PLAN = 39e-6          # bench/blk_gm.py states its static phase errors at this pump current
 LF_CODE = 10              # the pump code of the transfer decks (as bench/blk_cp.py's)
-AMP_STEPS = (10e-3, 40e-3)   # vprop steps of the transfer decks (design review DR12)
+AMP = 20e-3               # V, the transfer decks' step of vprop (design review DR12: the loop's
+                          # small-signal amplitude, between blk_cp.py's 10 and 40 mV steps)
+LF_STOP = 17.75e-9        # s, the transfer decks' stop time
 N_ALL = tuple(range(12, 19))
 N_SPE = 16                # the static phase error is stated at the code of this N
+NOM_RUN_US = 7.0          # us, the nominal lock runs: only their band and code are taken, set
+                          # by the end of the trim (about 5.3 us after the write of N)
 WORKERS = int(os.environ.get("INSKEW_WORKERS", "2"))
 
 
@@ -113,21 +117,30 @@ def seed_netlist(seed):
 
 # ---- one die's runs
 
+BIAS_OUT = ("vref", "vlo", "vmid", "vhi")
+
+
 def die_icp(tag, netlist=None, codes=range(16)):
-    """{code: A} of the die's pump current at the codes (a sweep from the least to the
-    greatest), UP into vx at vdd/2; and the replica's ibcp (A) and vhi - vlo (V) at the first."""
+    """({code: A}, {code: A}, bias) of one die (decks/spread_icp.sp): its pump's UP and DN
+    currents at the codes (a sweep from the least to the greatest), into and out of vx at
+    vdd/2; its bias's operating point at the first code: ibcp and ibgm (A), vref, vlo, vmid,
+    vhi (V)."""
     lo, hi = min(codes), max(codes)
+    vec = ["v(cd)", "i(Vmu)", "i(Vmd)", "i(Vib)", "i(Vig)"] + ["v(%s)" % x for x in BIAS_OUT]
     _, d = sr.run_deck("icp_" + tag, "spread_icp", params=dict(cfrom=lo, cto=hi), netlist=netlist,
-                       vectors=["v(cd)", "i(Vmu)", "i(Vib)", "v(vhi)", "v(vlo)"])
+                       vectors=vec)
     cd = d["v(cd)"]
-    out = {}
+    up, dn = {}, {}
     for k in codes:
         sel = np.abs(cd - k) < 0.01
-        if sel.any():
-            out[k] = float(d["i(Vmu)"][sel][0])
-    first = np.argmin(np.abs(cd - lo))
-    return out, dict(ibcp=float(d["i(Vib)"][first]),
-                     vd=float(d["v(vhi)"][first] - d["v(vlo)"][first]))
+        # UP enters Vmu at its + node; DN draws out of Vmd's + node
+        if sel.any() and d["i(Vmu)"][sel][0] > 0 and -d["i(Vmd)"][sel][0] > 0:
+            up[k] = float(d["i(Vmu)"][sel][0])
+            dn[k] = float(-d["i(Vmd)"][sel][0])
+    first = int(np.argmin(np.abs(cd - lo)))
+    bias = dict(ibcp=float(d["i(Vib)"][first]), ibgm=float(d["i(Vig)"][first]))
+    bias.update((x, float(d["v(%s)" % x][first])) for x in BIAS_OUT)
+    return up, dn, bias
 
 
 def _fit_k1(vp, idx):
@@ -137,40 +150,356 @@ def _fit_k1(vp, idx):
     return float(k1), float(b)
 
 
-def die_lf(tag, phases, icp10, netlist=None):
-    """The die's per-update transfer (decks/spread_lf.sp) with pulses sized for AMP_STEPS on
-    (C1 + C2) x cscale at the nominal die's Icp(LF_CODE) icp10: lf_k1 (from the 10 mV
-    episode, REF 1 -> 2 -> 3), lf_a and lf_c (VI step per REF phase against VP over REF 1..4,
-    VP from about 0 to 40 mV), lf_q_ratio (the step of the first pulse over its measured
-    charge on the nominal C12), gmneg_us (outneg's charge per REF phase against VP over REF
-    1..4, over the REF phase's width), ibcp and vhi - vlo at the operating point. {} when a
-    pulse did not reach the filter."""
+def die_lf(tag, phases, bias, icp10, netlist=None):
+    """The die's per-update transfer (decks/spread_lf.sp): one UP pulse sized for AMP on
+    (C1 + C2) x cscale at the die's own Icp(LF_CODE) icp10, then three free updates;
+    bias: the die's bias at its operating point (die_icp). Returns lf_k1, lf_b (VP[n+1] =
+    k1 VP[n] + b over REF 1 -> 2 -> 3 -> 4), lf_a, lf_c_uv (VI[n+1] - VI[n] = a VP[n] + c over
+    REF 1..3), lf_step_mv (the step the pulse gave), lf_q_ratio (that step over the pump's
+    measured charge on the nominal C12), gmneg_us (outneg's charge per REF phase against VP
+    over REF 1..3, over the REF phase's width); {} when the pulse did not reach the filter."""
     from model import fit as F
     c1, c2, _ = F.dtlf_caps()
     c12 = (c1 + c2) * sr.param("cscale")
     bits = [(LF_CODE >> i) & 1 for i in range(4)]
-    params = dict(bit0=bits[0], bit1=bits[1], bit2=bits[2], bit3=bits[3],
-                  w1=AMP_STEPS[0] * c12 / icp10, w2=AMP_STEPS[1] * c12 / icp10,
-                  tdel=phases["tdel"], tref=phases["tref"], tgap=phases["tgap"], tsw=phases["tsw"])
-    m, _ = sr.run_deck("lf_" + tag, "spread_lf", params=params, netlist=netlist, stop=24.05e-9,
+    params = dict(bit0=bits[0], bit1=bits[1], bit2=bits[2], bit3=bits[3], w1=AMP * c12 / icp10,
+                  tdel=phases["tdel"], tref=phases["tref"], tgap=phases["tgap"], tsw=phases["tsw"],
+                  ibgm_a=bias["ibgm"], ibcp_a=bias["ibcp"])
+    params.update(("%s_v" % x, bias[x]) for x in BIAS_OUT)
+    m, _ = sr.run_deck("lf_" + tag, "spread_lf", params=params, netlist=netlist, stop=LF_STOP,
                        family="spread_lf")
-    need = ["vp%d" % k for k in range(6)] + ["vi%d" % k for k in range(6)] + \
-        ["qn%d" % k for k in range(5)] + ["qp0", "ibcp_a", "vhi_v", "vlo_v"]
+    need = ["vp%d" % k for k in range(5)] + ["vi%d" % k for k in range(5)] + \
+        ["qn%d" % k for k in range(4)] + ["qp0"]
     if any(m.get(k) is None for k in need):
         return {}
-    vp = np.array([m["vp%d" % k] for k in range(6)])
-    vi = np.array([m["vi%d" % k] for k in range(6)])
-    dvi = vi[1:] - vi[:-1]                 # the step of vint during REF n, n = 0..4
-    if abs(vp[1] - vp[0]) < 0.3 * AMP_STEPS[0] or abs(vp[4] - vp[3]) < 0.3 * AMP_STEPS[1]:
+    vp = np.array([m["vp%d" % k] for k in range(5)])
+    vi = np.array([m["vi%d" % k] for k in range(5)])
+    qn = np.array([m["qn%d" % k] for k in range(4)])
+    dvi = vi[1:] - vi[:-1]                 # the step of vint during REF n, n = 0..3
+    if abs(vp[1] - vp[0]) < 0.3 * AMP or m["qp0"] <= 0:
         return {}
-    k1, b = _fit_k1(vp, [1, 2])
-    sel = slice(1, 5)
-    a, c = np.linalg.lstsq(np.vstack([vp[sel], np.ones(4)]).T, dvi[sel], rcond=None)[0]
-    qn = np.array([m["qn%d" % k] for k in range(5)])
-    g, _ = np.linalg.lstsq(np.vstack([vp[sel], np.ones(4)]).T, qn[sel], rcond=None)[0]
-    out = dict(lf_k1=k1, lf_a=float(a), lf_c_uv=float(c) * 1e6,
-               lf_step_mv=(vp[1] - vp[0]) * 1e3, gmneg_us=float(g) / phases["tref"] * 1e6,
-               ibcp=m["ibcp_a"], vd=m["vhi_v"] - m["vlo_v"])
-    if m["qp0"] > 0:
-        out["lf_q_ratio"] = float((vp[1] - (k1 * vp[0] + b)) / (m["qp0"] / c12))
+    k1, b = _fit_k1(vp, [1, 2, 3])
+    sel = slice(1, 4)
+    lin = np.vstack([vp[sel], np.ones(3)]).T
+    a, c = np.linalg.lstsq(lin, dvi[sel], rcond=None)[0]
+    g = np.linalg.lstsq(lin, qn[sel], rcond=None)[0][0]
+    return dict(lf_k1=k1, lf_b_uv=b * 1e6, lf_a=float(a), lf_c_uv=float(c) * 1e6,
+                lf_step_mv=float(vp[1] - vp[0]) * 1e3,
+                lf_q_ratio=float((vp[1] - (k1 * vp[0] + b)) / (m["qp0"] / c12)),
+                gmneg_us=float(g) / phases["tref"] * 1e6)
+
+
+def die_runs(seeds, phases, codes):
+    """Worker: for each seed (0: the nominal die, on this run's netlist) its pump current at
+    the codes and at LF_CODE (die_icp) and its filter transfer (die_lf, its pulse sized on the
+    die's own current at LF_CODE); phases None: the current only. Returns {seed: dict}."""
+    out = {}
+    codes = range(min(min(codes), LF_CODE), max(max(codes), LF_CODE) + 1)
+    for s in seeds:
+        net = None if s == 0 else seed_netlist(s)
+        icp, idn, bias = die_icp("s%d" % s, net, codes)
+        lf = None
+        if phases is not None and LF_CODE in icp:
+            lf = die_lf("s%d" % s, phases, bias, icp[LF_CODE], net)
+        out[s] = dict(icp=icp, idn=idn, bias=bias, lf=lf)
+    out["retries"] = list(sr.retries)
     return out
+
+
+# ---- the nominal runs the fit needs
+
+def ring_part():
+    """Worker 1: the ring's tuning table, KVCO_P of every band at vmid and at the point
+    nearest 4 GHz, and the control path's lag there (bench/blk_vco.py, blk_vco_dyn.py; as
+    the blocks bench's ring runs, less the range, power, start-up, drift and divider runs)."""
+    import blk_vco
+    import blk_vco_dyn
+    data = {}
+    table = blk_vco.tuning()
+    data["table"] = table
+    vm = blk_vco.vints()[3]
+    pts = [(b, vm, table[b][vm]) for b in range(8) if vm in table.get(b, {})]
+    for (b, _, _), k in zip(pts, blk_vco.kvcop_runs("kvcop_b", pts)):
+        if k is not None:
+            data["kvcop_b%d" % b] = k
+    sp = blk_vco.settle_point(table, 4.0)
+    if sp is not None:
+        band, v = sp
+        data["settle4_band"], data["settle4_vint"] = band, v
+        kp = blk_vco.kvcop_runs("vp4g", [(band, v, 4.0)])[0]
+        if kp is not None:
+            data["kvcop_ghz_v"] = kp
+        data.update(blk_vco_dyn.control_lag(band, v))
+    data["retries"] = list(sr.retries)
+    return data
+
+
+def filter_part():
+    """Worker 2: the phases, the PFD's delay and the lock window (bench/blk_pfd.py); gm's DC
+    sweep and window run (bench/blk_gm.py); the nominal die's pump current over every code
+    and its transfer; then the gm seeds (blk_gm.seeds_run, moved here from the blocks bench)."""
+    import blk_gm
+    import blk_pfd
+    data = {}
+    blk_pfd.run_nonovl(data)
+    delay = blk_pfd.run_delay(data)
+    if delay is not None:
+        blk_pfd.run_lock(data, delay)
+    dc = blk_gm.dc_run()
+    win = blk_gm.window_run()
+    data["gm"] = {k: v for k, v in dict(dc, **win).items() if isinstance(v, (int, float))}
+    if dc.get("iv"):
+        data["iv"] = dc["iv"]
+    phases = None
+    if all(data.get(k) for k in ("nonovl_delay_ps", "phr_ns", "nonovl_gap_ps", "phs_ns")):
+        phases = dict(tdel=data["nonovl_delay_ps"] * 1e-12, tref=data["phr_ns"] * 1e-9,
+                      tgap=data["nonovl_gap_ps"] * 1e-12, tsw=data["phs_ns"] * 1e-9)
+        data["phases"] = phases
+    nom = die_runs([0], phases, range(16))[0]
+    data["icp_nom"], data["idn_nom"] = nom["icp"], nom["idn"]
+    data["bias_nom"], data["lf_nom"] = nom["bias"], nom["lf"]
+    g = data["gm"]
+    if g.get("gmneg_dc_us") and g.get("gmint_dc_us") and g.get("gmneg_us") and g.get("gmint_us"):
+        # the seeds' Gm from their quasi-static step, times the nominal ratio of windowed to
+        # quasi-static Gm (bench/blk_gm.py, seeds_run)
+        ratio = (g["gmneg_us"] / g["gmneg_dc_us"]) / (g["gmint_us"] / g["gmint_dc_us"])
+        data["gm_seeds"] = blk_gm.seeds_run(ratio)
+    data["retries"] = list(sr.retries)
+    return data
+
+
+def fit_data(ring, filt):
+    """The figures and curves model/fit.py reads, from the two workers' runs."""
+    data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
+    data.update({k: v for k, v in ring.items() if k != "retries"})
+    for k in ("phr_ns", "phs_ns", "nonovl_delay_ps", "nonovl_gap_ps", "pfd_delay_ps",
+              "lockwin_window_ps"):
+        if filt.get(k) is not None:
+            data[k] = filt[k]
+    if filt.get("iv"):
+        data["iv"] = filt["iv"]
+    data.update(filt["gm"])
+    for c, i in filt["icp_nom"].items():
+        data["icp_ua_c%d" % c] = i * 1e6
+    lf = filt.get("lf_nom") or {}
+    if lf:
+        data.update(lf_k1=lf["lf_k1"], lf_a=lf["lf_a"], lf_c_upd_uv=lf["lf_c_uv"],
+                    lf_q_ratio=lf["lf_q_ratio"])
+    return data
+
+
+# ---- a die's model
+
+def dn_ratio(icp, idn):
+    """The pump's DN current over its UP current, averaged over the codes measured (the model
+    takes UP as Icp(code) and DN as q_gain_dn x Icp(code), q_gain_up = 1)."""
+    return float(np.mean([idn[c] / icp[c] for c in icp if c in idn]))
+
+
+def with_dn(p, q_dn):
+    """p (model.fit.Params) with the pump's DN current q_dn x Icp(code)."""
+    from model import fit as F
+    d = json.loads(json.dumps(p.d))
+    d["q_gain_up"], d["q_gain_dn"] = 1.0, q_dn
+    return F.Params(d)
+
+
+def die_params(p, icp, idn, lf):
+    """The nominal fit p (model.fit.Params) with a die's pump currents, k1, a and vint's step
+    at VP = 0 in its place. icp, idn: {code: A} of UP and DN at the codes measured; the other
+    codes take the nominal current times the die's ratio to nominal at the nearest measured
+    code; DN as the mean ratio of DN to UP over the codes measured (dn_ratio)."""
+    from model import fit as F
+    d = json.loads(json.dumps(p.d))
+    d["q_gain_up"], d["q_gain_dn"] = 1.0, dn_ratio(icp, idn)
+    meas = sorted(icp)
+    new = {}
+    for c in range(16):
+        if c in icp:
+            new[str(c)] = icp[c]
+        else:
+            k = min(meas, key=lambda m: abs(m - c))
+            new[str(c)] = p.icp(c) * icp[k] / p.icp(k)
+    d["icp"] = new
+    d["k1"], d["a"], d["vint_step0"] = lf["lf_k1"], lf["lf_a"], lf["lf_c_uv"] * 1e-6
+    return F.Params(d)
+
+
+def _pct(x):
+    x = np.asarray(x, float)
+    return float(100 * np.std(x) / np.mean(x))
+
+
+def lock_with(tag, p, q_os, run_us=None):
+    """The logic from reset at N = 12..18 with the model p and gm's offset charge q_os
+    (bench/blocks.py rtl_lock_runs; each run run_us long, by default the blocks bench's).
+    Returns {N: run}."""
+    import blocks
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "fit_%s.json" % tag)
+    p.to_json(path, header="fitted by bench/spread.py at corner %s (%s)" % (
+        os.environ["SIGNOFF_CORNER"], tag))
+    return blocks.rtl_lock_runs(path, q_os, run_us=run_us or blocks.LOCK_RUN_US)
+
+
+def run(emit):
+    import functools
+    import blocks
+    sys.path.insert(0, sr.ROOT)
+    from model import fit as F
+
+    # 1. the nominal runs, the fit, and the logic's band and code at each N
+    ring, filt = blocks.leaf_runs([ring_part, filter_part])
+    lf0 = filt.get("lf_nom") or {}
+    emit({"nom_" + k: v for k, v in lf0.items()})
+    data = fit_data(ring, filt)
+    try:
+        p = F.fit(data)
+    except F.FitError as e:
+        print("# model not fitted: %s; no figure of this bench is printed" % e)
+        return
+    # the nominal pump's DN current against its UP (the fit takes no charge-against-width
+    # run here), as each die's model takes its own
+    p = with_dn(p, dn_ratio(filt["icp_nom"], filt["idn_nom"]))
+    gm = filt["gm"]
+    # the nominal circuit's static phase error as gm's offset charge a REF phase (blk_gm
+    # states it at ICP_PLAN), as the blocks bench's lock runs now take it
+    q_nom = gm["spe_ps"] * 1e-12 * ICP_PLAN if gm.get("spe_ps") is not None else 0.0
+    try:
+        runs = lock_with("nominal", p, q_nom, NOM_RUN_US)
+    except Exception as e:      # a build or simulation that failed: no figure
+        print("# the logic's lock runs failed: %s; no figure of this bench is printed" % e)
+        return
+    choice = {n: (int(r["band"]), int(r["code"])) for n, r in runs.items()}
+    figs = {}
+    for n, (b, c) in sorted(choice.items()):
+        figs["band_n%d" % n], figs["code_n%d" % n] = b, c
+    nom = {n: p.dynamics(n, b, c) for n, (b, c) in choice.items()}
+    if all(d and d["bw"] and d["stable"] for d in nom.values()):
+        figs["bw_nom_min_mhz"] = min(d["bw"] for d in nom.values()) / 1e6
+        figs["bw_nom_max_mhz"] = max(d["bw"] for d in nom.values()) / 1e6
+        figs["peaking_nom_db"] = max(d["peaking"] for d in nom.values())
+    code16 = choice[N_SPE][1]
+    icp16 = p.icp(code16)
+    # Icp x R_eff with Icp the mean of UP and DN (as the model's bandwidth takes it)
+    figs["icpreff_nom_v"] = icp16 * 0.5 * (p.q_gain_up + p.q_gain_dn) * p.r_eff()
+    figs["dn_up_nom"] = p.q_gain_dn
+    figs["reff_nom_kohm"] = p.r_eff() / 1e3
+    emit(figs)
+
+    # 2. the dies: pump current at the codes in use, filter transfer; two workers
+    codes = range(min(c for _, c in choice.values()), max(c for _, c in choice.values()) + 1)
+    phases = filt.get("phases")
+    if phases is None:
+        print("# the phases were not measured: no die is run")
+        return
+    seeds = list(SEEDS)
+    parts = [functools.partial(die_runs, seeds[k::WORKERS], phases, codes)
+             for k in range(WORKERS)]
+    dies = {}
+    for r in blocks.leaf_runs(parts):
+        r.pop("retries", None)
+        dies.update(r)
+
+    # 3. each die's model: bandwidth and peaking at each N with the logic's band and code
+    gs = filt.get("gm_seeds") or {}
+    spe39 = gs.get("spe_seeds_ps")
+    per, ok = {}, True
+    for s in seeds:
+        d = dies.get(s)
+        lf = d and d["lf"]
+        if not lf or any(c not in d["icp"] for c in codes):
+            print("# seed %d: its pump current or its transfer was not measured" % s)
+            ok = False
+            continue
+        ps = die_params(p, d["icp"], d["idn"], lf)
+        dyn = {n: ps.dynamics(n, b, c) for n, (b, c) in choice.items()}
+        if not all(x and x["bw"] and x["stable"] for x in dyn.values()):
+            print("# seed %d: a lock point outside vint's limits, or an unstable loop" % s)
+            ok = False
+            continue
+        bias = d["bias"]
+        per[s] = dict(p=ps, dyn=dyn, reff=ps.r_eff(), dn=ps.q_gain_dn,
+                      icp16=0.5 * (d["icp"][code16] + d["idn"][code16]),
+                      k1=lf["lf_k1"], a=lf["lf_a"], gmneg=lf["gmneg_us"],
+                      rep=bias["ibcp"] / (bias["vhi"] - bias["vlo"]))
+        if spe39 is not None:
+            # gm's offset charge a REF phase (at the plan's current, blk_gm) over the die's own
+            # Icp at the code of N = 16: the die's static phase error in the model
+            per[s]["q_os"] = spe39[s - 1] * 1e-12 * ICP_PLAN
+            per[s]["spe_die_ps"] = per[s]["q_os"] / per[s]["icp16"] * 1e12
+    figs = {}
+    for s, x in sorted(per.items()):
+        bws = [v["bw"] for v in x["dyn"].values()]
+        figs.update({"bw_min_mhz_s%d" % s: min(bws) / 1e6, "bw_max_mhz_s%d" % s: max(bws) / 1e6,
+                     "peaking_db_s%d" % s: max(v["peaking"] for v in x["dyn"].values()),
+                     "icpreff_v_s%d" % s: x["icp16"] * x["reff"], "icp_ua_s%d" % s: x["icp16"] * 1e6,
+                     "dn_up_s%d" % s: x["dn"], "k1_s%d" % s: x["k1"], "a_s%d" % s: x["a"]})
+    emit(figs)
+    figs = {}
+    if ok and len(per) == len(seeds):
+        worst = lambda key, f: f(((s, n, v[key]) for s, x in per.items() for n, v in x["dyn"].items()),
+                                 key=lambda t: t[2])
+        s_lo, n_lo, bw_lo = worst("bw", min)
+        s_hi, n_hi, bw_hi = worst("bw", max)
+        s_pk, n_pk, pk = worst("peaking", max)
+        figs.update(bw_seed_min_mhz=bw_lo / 1e6, bw_seed_min_seed=s_lo, bw_seed_min_n=n_lo,
+                    bw_seed_max_mhz=bw_hi / 1e6, bw_seed_max_seed=s_hi, bw_seed_max_n=n_hi,
+                    peaking_seed_db=pk, peaking_seed_seed=s_pk, peaking_seed_n=n_pk)
+        col = lambda k: [x[k] for x in per.values()]
+        figs.update(icpreff_sigma_pct=_pct([x["icp16"] * x["reff"] for x in per.values()]),
+                    icp_sigma_pct=_pct(col("icp16")), reff_sigma_pct=_pct(col("reff")),
+                    dn_up_sigma_pct=_pct(col("dn")),
+                    gmneg_die_sigma_pct=_pct(col("gmneg")), gmint_die_sigma_pct=_pct(col("a")),
+                    ibcp_die_sigma_pct=_pct(col("rep")),
+                    icpreff_seed_min_v=min(x["icp16"] * x["reff"] for x in per.values()),
+                    icpreff_seed_max_v=max(x["icp16"] * x["reff"] for x in per.values()))
+    # the gm seeds (moved from the blocks bench): spreads, and the static phase error at the
+    # nominal pump current of the code the logic picks at N = 16 (blk_gm states it at
+    # ICP_PLAN: spe = Q / Icp)
+    for k in ("gmneg_sigma_pct", "gmint_sigma_pct", "ibcp_sigma_pct", "gm_rep_sigma_pct",
+              "seed_qint_step_ac"):
+        if gs.get(k) is not None:
+            figs[k] = gs[k]
+    figs["spe_code"], figs["spe_icp_ua"] = code16, icp16 * 1e6
+    for k in ("spe_max_ps", "spe_max_lo_ps", "spe_max_hi_ps", "spe_sigma_ps"):
+        if gs.get(k) is not None:
+            figs[k] = gs[k] * ICP_PLAN / icp16
+    if "spe_max_lo_ps" in figs and "spe_max_hi_ps" in figs:
+        # the worst seed at the two ends of the supply range (design review L8)
+        figs["spe_max_ends_ps"] = max(figs["spe_max_lo_ps"], figs["spe_max_hi_ps"])
+    if ok and len(per) == len(seeds) and spe39 is not None:
+        figs["spe_die_max_ps"] = max(abs(x["spe_die_ps"]) for x in per.values())
+    emit(figs)
+
+    # 4. lock from reset with the worst dies (design review R2-3): the die of least bandwidth
+    # and the die of largest static phase error (each with its own Icp, k1, a, vint's step
+    # and gm's offset)
+    if not (ok and len(per) == len(seeds) and spe39 is not None):
+        print("# lock_us_seed_max: not every die was measured; not run")
+        return
+    s_bw = min(per, key=lambda s: min(v["bw"] for v in per[s]["dyn"].values()))
+    s_spe = max(per, key=lambda s: abs(per[s]["spe_die_ps"]))
+    out, worst_all = {"lock_seed_bw": s_bw, "lock_seed_spe": s_spe}, []
+    for tag, s in (("bw", s_bw), ("spe", s_spe)):
+        if tag == "spe" and s == s_bw:
+            out["lock_us_seed_spe"] = out.get("lock_us_seed_bw")
+            continue
+        try:
+            lr = lock_with("seed%d" % s, per[s]["p"], per[s]["q_os"])
+        except Exception as e:
+            print("# the logic's lock runs with seed %d failed: %s" % (s, e))
+            worst_all.append(None)
+            continue
+        lk = [r["lock_us"] for r in lr.values()]
+        for n, r in sorted(lr.items()):
+            if (int(r["band"]), int(r["code"])) != choice[n]:
+                print("# seed %d, N = %d: the logic chose band %d, code %d (nominal %d, %d)"
+                      % (s, n, r["band"], r["code"], choice[n][0], choice[n][1]))
+            if r["lock_us"] is None:
+                print("# seed %d, N = %d: the logic never held lock" % (s, n))
+        worst_all.append(None if None in lk else max(lk))
+        if None not in lk:
+            out["lock_us_seed_%s" % tag] = max(lk)
+    if worst_all and None not in worst_all:
+        out["lock_us_seed_max"] = max(worst_all)
+    emit(out)

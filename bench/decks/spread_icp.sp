@@ -9,11 +9,15 @@
 *
 * As bench/blk_cp.py's code sweep: a pump with UP on into vx held at vdd/2, its bias's ibcp
 * through the ammeter Vib, bias's ibgm into a gm leaf (outputs held at vdd/2, hold = 1: its
-* offset loops closed) as in the loop; the code bits follow the swept source cd, exact at
-* integer cd and each ramping over the 0.9 before its edge, so the sweep moves smoothly from
-* code to code (abrupt bits cost a gmin-stepping solve at every code). It prints nothing by
-* itself but the sweep: bench/spread.py reads the current at each integer code from the
-* vectors it writes (v(cd), i(Vmu), i(Vib), v(vhi), v(vlo)).
+* offset loops closed) as in the loop; beside it a copy of the same die (bias, gm and pump:
+* the same subcircuits, so the same devices and offsets) with DN on, into its own vx at vdd/2
+* (UP and DN of one pump differ on a die: its UP copies a replica of the DN array). The code
+* bits follow the swept source cd, exact at integer cd and each ramping over the 0.9 before
+* its edge, so the sweep moves smoothly from code to code (abrupt bits cost a gmin-stepping
+* solve at every code). It prints nothing by itself but the sweep: bench/spread.py reads the
+* UP and DN currents at each integer code from the vectors it writes (v(cd), i(Vmu), i(Vmd)),
+* and the bias's operating point (its currents through the ammeters Vib and Vig, its
+* levels) for the same die's decks/spread_lf.sp.
 .include corner.inc
 .include leaves.inc
 
@@ -30,8 +34,9 @@ Bc0 c0 0 V={vdd}*min(max(min(((v(cd)-2*floor(v(cd)/2))-0.1)/0.9,1),0),max(min((2
 Bc1 c1 0 V={vdd}*min(max(min(((v(cd)-4*floor(v(cd)/4))-1.1)/0.9,1),0),max(min((4-(v(cd)-4*floor(v(cd)/4)))/0.9,1),0))
 Bc2 c2 0 V={vdd}*min(max(min(((v(cd)-8*floor(v(cd)/8))-3.1)/0.9,1),0),max(min((8-(v(cd)-8*floor(v(cd)/8)))/0.9,1),0))
 Bc3 c3 0 V={vdd}*min(max(min(((v(cd)-16*floor(v(cd)/16))-7.1)/0.9,1),0),max(min((16-(v(cd)-16*floor(v(cd)/16)))/0.9,1),0))
-Xb vdd 0 pd vref vlo vmid vhi ibgm ibcpb bias
+Xb vdd 0 pd vref vlo vmid vhi ibgmb ibcpb bias
 Vib ibcpb ibcp 0
+Vig ibgmb ibgm 0
 Cw_vref vref 0 {1f*wire}
 Cw_ibcp ibcp 0 {1f*wire}
 Cw_ibgm ibgm 0 {1f*wire}
@@ -42,6 +47,16 @@ Vgl2 glo2 0 {vdd/2}
 * the pump: UP on (up = en = 1, dn = 0), into vx held at vdd/2 through the ammeter Vmu
 Xcp vdd 0 hi lo lo hi c0 c1 c2 c3 hi ibcp vref vx cp
 Vmu vx 0 {vdd/2}
+* the copy with DN on (up = 0, dn = en = 1), out of vxd held at vdd/2 through the ammeter Vmd
+Xb2 vdd 0 pd vref2 vlo2 vmid2 vhi2 ibgm2 ibcp2 bias
+Cw_vref2 vref2 0 {1f*wire}
+Cw_ibcp2 ibcp2 0 {1f*wire}
+Cw_ibgm2 ibgm2 0 {1f*wire}
+Xgl2 vdd 0 vref2 vref2 0 0 vdd ibgm2 glo3 glo4 gm
+Vgl3 glo3 0 {vdd/2}
+Vgl4 glo4 0 {vdd/2}
+Xcp2 vdd 0 lo hi hi lo c0 c1 c2 c3 hi ibcp2 vref2 vxd cp
+Vmd vxd 0 {vdd/2}
 * steps of 0.025 code: from each point the next converges by plain continuation
 .dc Vcd {cfrom} {cto} 0.025
 
