@@ -72,7 +72,10 @@ SEEDS = range(1, 17)
 SIGMA_VT = 0.010          # V, threshold mismatch per device (the specification's 10 mV)
 T_REF = 4e-9              # reference period
 ICP_PLAN = 39e-6          # bench/blk_gm.py states its static phase errors at this pump current
-LF_CODE = 10              # the pump code of the transfer decks (as bench/blk_cp.py's)
+LF_CODE = 10              # the pump code of the nominal die's transfer deck (as bench/blk_cp.py's;
+                          # it runs before the logic has picked a code); each seed's runs at the
+                          # code of N = 16. The code sets only the pulse's width here: the pump's
+                          # output devices and switches on vx are the same at every code
 AMP = 20e-3               # V, the transfer decks' step of vprop (design review DR12: the loop's
                           # small-signal amplitude, between blk_cp.py's 10 and 40 mV steps)
 LF_STOP = 17.75e-9        # s, the transfer decks' stop time
@@ -150,9 +153,9 @@ def _fit_k1(vp, idx):
     return float(k1), float(b)
 
 
-def die_lf(tag, phases, bias, icp10, netlist=None):
-    """The die's per-update transfer (decks/spread_lf.sp): one UP pulse sized for AMP on
-    (C1 + C2) x cscale at the die's own Icp(LF_CODE) icp10, then three free updates;
+def die_lf(tag, phases, bias, code, icp, netlist=None):
+    """The die's per-update transfer (decks/spread_lf.sp) with its pump at code: one UP pulse
+    sized for AMP on (C1 + C2) x cscale at the die's own Icp(code) icp, then three free updates;
     bias: the die's bias at its operating point (die_icp). Returns lf_k1, lf_b (VP[n+1] =
     k1 VP[n] + b over REF 1 -> 2 -> 3 -> 4), lf_a, lf_c_uv (VI[n+1] - VI[n] = a VP[n] + c over
     REF 1..3), lf_step_mv (the step the pulse gave), lf_q_ratio (that step over the pump's
@@ -161,8 +164,8 @@ def die_lf(tag, phases, bias, icp10, netlist=None):
     from model import fit as F
     c1, c2, _ = F.dtlf_caps()
     c12 = (c1 + c2) * sr.param("cscale")
-    bits = [(LF_CODE >> i) & 1 for i in range(4)]
-    params = dict(bit0=bits[0], bit1=bits[1], bit2=bits[2], bit3=bits[3], w1=AMP * c12 / icp10,
+    bits = [(code >> i) & 1 for i in range(4)]
+    params = dict(bit0=bits[0], bit1=bits[1], bit2=bits[2], bit3=bits[3], w1=AMP * c12 / icp,
                   tdel=phases["tdel"], tref=phases["tref"], tgap=phases["tgap"], tsw=phases["tsw"],
                   ibgm_a=bias["ibgm"], ibcp_a=bias["ibcp"])
     params.update(("%s_v" % x, bias[x]) for x in BIAS_OUT)
@@ -189,18 +192,20 @@ def die_lf(tag, phases, bias, icp10, netlist=None):
                 gmneg_us=float(g) / phases["tref"] * 1e6)
 
 
-def die_runs(seeds, phases, codes):
+def die_runs(seeds, phases, codes, lf_code):
     """Worker: for each seed (0: the nominal die, on this run's netlist) its pump current at
-    the codes and at LF_CODE (die_icp) and its filter transfer (die_lf, its pulse sized on the
-    die's own current at LF_CODE); phases None: the current only. Returns {seed: dict}."""
+    the codes (die_icp: a sweep of at least two codes) and its filter transfer at lf_code, one
+    of them (die_lf, its pulse sized on the die's own current there). Returns {seed: dict}."""
     out = {}
-    codes = range(min(min(codes), LF_CODE), max(max(codes), LF_CODE) + 1)
+    lo, hi = min(codes), max(codes)
+    if lo == hi:
+        lo, hi = (lo, lo + 1) if lo < 15 else (lo - 1, lo)
     for s in seeds:
         net = None if s == 0 else seed_netlist(s)
-        icp, idn, bias = die_icp("s%d" % s, net, codes)
+        icp, idn, bias = die_icp("s%d" % s, net, range(lo, hi + 1))
         lf = None
-        if phases is not None and LF_CODE in icp:
-            lf = die_lf("s%d" % s, phases, bias, icp[LF_CODE], net)
+        if phases is not None and lf_code in icp:
+            lf = die_lf("s%d" % s, phases, bias, lf_code, icp[lf_code], net)
         out[s] = dict(icp=icp, idn=idn, bias=bias, lf=lf)
     out["retries"] = list(sr.retries)
     return out
@@ -209,19 +214,15 @@ def die_runs(seeds, phases, codes):
 # ---- the nominal runs the fit needs
 
 def ring_part():
-    """Worker 1: the ring's tuning table, KVCO_P of every band at vmid and at the point
-    nearest 4 GHz, and the control path's lag there (bench/blk_vco.py, blk_vco_dyn.py; as
-    the blocks bench's ring runs, less the range, power, start-up, drift and divider runs)."""
+    """Worker 1: the ring's tuning table, KVCO_P at the point nearest 4 GHz and the control
+    path's lag there (bench/blk_vco.py, blk_vco_dyn.py; as the blocks bench's ring runs, less
+    the range, power, start-up, drift and divider runs). KVCO_P of the bands the logic picks
+    is measured after its runs (kvcop_part)."""
     import blk_vco
     import blk_vco_dyn
     data = {}
     table = blk_vco.tuning()
     data["table"] = table
-    vm = blk_vco.vints()[3]
-    pts = [(b, vm, table[b][vm]) for b in range(8) if vm in table.get(b, {})]
-    for (b, _, _), k in zip(pts, blk_vco.kvcop_runs("kvcop_b", pts)):
-        if k is not None:
-            data["kvcop_b%d" % b] = k
     sp = blk_vco.settle_point(table, 4.0)
     if sp is not None:
         band, v = sp
@@ -234,10 +235,22 @@ def ring_part():
     return data
 
 
+def kvcop_part(pts):
+    """Worker: KVCO_P (GHz/V) at each (band, vint, f_guess GHz) of pts (bench/blk_vco.py):
+    {band: GHz/V}, None where not measured."""
+    import blk_vco
+    out = {b: k for (b, _, _), k in zip(pts, blk_vco.kvcop_runs("kvcop_b", pts))}
+    out["retries"] = list(sr.retries)
+    return out
+
+
 def filter_part():
     """Worker 2: the phases, the PFD's delay and the lock window (bench/blk_pfd.py); gm's DC
-    sweep and window run (bench/blk_gm.py); the nominal die's pump current over every code
-    and its transfer; then the gm seeds (blk_gm.seeds_run, moved here from the blocks bench)."""
+    sweep (bench/blk_gm.py); the nominal pump's current over every code (bench/blk_cp.py's
+    code sweep); the nominal die's pump current and bias (decks/spread_icp.sp) and its
+    transfer (decks/spread_lf.sp) at LF_CODE; then the gm seeds (blk_gm.seeds_run, moved here
+    from the blocks bench)."""
+    import blk_cp
     import blk_gm
     import blk_pfd
     data = {}
@@ -246,23 +259,28 @@ def filter_part():
     if delay is not None:
         blk_pfd.run_lock(data, delay)
     dc = blk_gm.dc_run()
-    win = blk_gm.window_run()
-    data["gm"] = {k: v for k, v in dict(dc, **win).items() if isinstance(v, (int, float))}
+    data["gm"] = {k: v for k, v in dc.items() if isinstance(v, (int, float))}
     if dc.get("iv"):
         data["iv"] = dc["iv"]
+    data["icp_fit"] = {k: v for k, v in blk_cp.pump_dc(match=False).items()
+                       if k.startswith("icp_ua_c")}
     phases = None
     if all(data.get(k) for k in ("nonovl_delay_ps", "phr_ns", "nonovl_gap_ps", "phs_ns")):
         phases = dict(tdel=data["nonovl_delay_ps"] * 1e-12, tref=data["phr_ns"] * 1e-9,
                       tgap=data["nonovl_gap_ps"] * 1e-12, tsw=data["phs_ns"] * 1e-9)
         data["phases"] = phases
-    nom = die_runs([0], phases, range(16))[0]
+    nom = die_runs([0], phases, [LF_CODE], LF_CODE)[0]
     data["icp_nom"], data["idn_nom"] = nom["icp"], nom["idn"]
     data["bias_nom"], data["lf_nom"] = nom["bias"], nom["lf"]
-    g = data["gm"]
-    if g.get("gmneg_dc_us") and g.get("gmint_dc_us") and g.get("gmneg_us") and g.get("gmint_us"):
+    g, lf = data["gm"], nom["lf"]
+    if g.get("gmneg_dc_us") and g.get("gmint_dc_us") and lf and phases:
         # the seeds' Gm from their quasi-static step, times the nominal ratio of windowed to
-        # quasi-static Gm (bench/blk_gm.py, seeds_run)
-        ratio = (g["gmneg_us"] / g["gmneg_dc_us"]) / (g["gmint_us"] / g["gmint_dc_us"])
+        # quasi-static Gm (bench/blk_gm.py, seeds_run): the windowed Gm here are the nominal
+        # die's over its REF phases (Gm,NEG from outneg's charge, Gm,INT = a C3 / T_REF), in
+        # place of blk_gm's window run (within 0.6 % and 0.3 % of it at tt in a design run)
+        from model import fit as F
+        gi = lf["lf_a"] * F.dtlf_caps()[2] * sr.param("cscale") / phases["tref"] * 1e6
+        ratio = (lf["gmneg_us"] / g["gmneg_dc_us"]) / (gi / g["gmint_dc_us"])
         data["gm_seeds"] = blk_gm.seeds_run(ratio)
     data["retries"] = list(sr.retries)
     return data
@@ -279,8 +297,7 @@ def fit_data(ring, filt):
     if filt.get("iv"):
         data["iv"] = filt["iv"]
     data.update(filt["gm"])
-    for c, i in filt["icp_nom"].items():
-        data["icp_ua_c%d" % c] = i * 1e6
+    data.update(filt["icp_fit"])
     lf = filt.get("lf_nom") or {}
     if lf:
         data.update(lf_k1=lf["lf_k1"], lf_a=lf["lf_a"], lf_c_upd_uv=lf["lf_c_uv"],
@@ -360,45 +377,60 @@ def run(emit):
     # the nominal pump's DN current against its UP (the fit takes no charge-against-width
     # run here), as each die's model takes its own
     p = with_dn(p, dn_ratio(filt["icp_nom"], filt["idn_nom"]))
-    gm = filt["gm"]
-    # the nominal circuit's static phase error as gm's offset charge a REF phase (blk_gm
-    # states it at ICP_PLAN), as the blocks bench's lock runs now take it
-    q_nom = gm["spe_ps"] * 1e-12 * ICP_PLAN if gm.get("spe_ps") is not None else 0.0
+    # the nominal runs give the band and code only (no static phase error: the band search
+    # and the trim run with the pump off)
     try:
-        runs = lock_with("nominal", p, q_nom, NOM_RUN_US)
+        runs = lock_with("nominal", p, 0.0, NOM_RUN_US)
     except Exception as e:      # a build or simulation that failed: no figure
         print("# the logic's lock runs failed: %s; no figure of this bench is printed" % e)
         return
     choice = {n: (int(r["band"]), int(r["code"])) for n, r in runs.items()}
+    code16 = choice[N_SPE][1]
+    codes = range(min(c for _, c in choice.values()), max(c for _, c in choice.values()) + 1)
+    phases = filt.get("phases")
+    if phases is None:
+        print("# the phases were not measured: no die is run")
+        return
+
+    # 2. the dies (pump current at the codes in use, filter transfer) in two workers, and
+    # KVCO_P of the bands the logic picked at vmid (as the blocks bench's kvcop_b)
+    import blk_vco
+    vm = blk_vco.vints()[3]
+    bands = sorted(set(b for b, _ in choice.values()))
+    pts = [(b, vm, ring["table"][b][vm]) for b in bands if vm in ring["table"].get(b, {})]
+    seeds = list(SEEDS)
+    parts = [functools.partial(die_runs, seeds[k::WORKERS], phases, codes, code16)
+             for k in range(WORKERS)] + [functools.partial(kvcop_part, pts)]
+    dies = {}
+    res = blocks.leaf_runs(parts)
+    for r in res[:-1]:
+        r.pop("retries", None)
+        dies.update(r)
+    kps = res[-1]
+    kps.pop("retries", None)
+    for b in bands:
+        if kps.get(b) is None:
+            print("# KVCO_P of band %d not measured: no bandwidth is printed" % b)
+            return
+        p.set_kvco_p(b, kps[b] * 1e9)
+
+    # the nominal die's figures (the same runs)
     figs = {}
     for n, (b, c) in sorted(choice.items()):
         figs["band_n%d" % n], figs["code_n%d" % n] = b, c
+    for b in bands:
+        figs["kvcop_b%d" % b] = kps[b]
     nom = {n: p.dynamics(n, b, c) for n, (b, c) in choice.items()}
     if all(d and d["bw"] and d["stable"] for d in nom.values()):
         figs["bw_nom_min_mhz"] = min(d["bw"] for d in nom.values()) / 1e6
         figs["bw_nom_max_mhz"] = max(d["bw"] for d in nom.values()) / 1e6
         figs["peaking_nom_db"] = max(d["peaking"] for d in nom.values())
-    code16 = choice[N_SPE][1]
     icp16 = p.icp(code16)
     # Icp x R_eff with Icp the mean of UP and DN (as the model's bandwidth takes it)
     figs["icpreff_nom_v"] = icp16 * 0.5 * (p.q_gain_up + p.q_gain_dn) * p.r_eff()
     figs["dn_up_nom"] = p.q_gain_dn
     figs["reff_nom_kohm"] = p.r_eff() / 1e3
     emit(figs)
-
-    # 2. the dies: pump current at the codes in use, filter transfer; two workers
-    codes = range(min(c for _, c in choice.values()), max(c for _, c in choice.values()) + 1)
-    phases = filt.get("phases")
-    if phases is None:
-        print("# the phases were not measured: no die is run")
-        return
-    seeds = list(SEEDS)
-    parts = [functools.partial(die_runs, seeds[k::WORKERS], phases, codes)
-             for k in range(WORKERS)]
-    dies = {}
-    for r in blocks.leaf_runs(parts):
-        r.pop("retries", None)
-        dies.update(r)
 
     # 3. each die's model: bandwidth and peaking at each N with the logic's band and code
     gs = filt.get("gm_seeds") or {}

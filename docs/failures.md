@@ -513,3 +513,23 @@ within each leaf.
   held lock to 414 MHz (348 with 5 pF, 195 with 5.5; the logic bench's case alone on a
   scratch copy, design runs at commit a1f2db0). The rows it moves (bandwidth, peaking, lock
   time, lock_transistor, model_error) are re-measured by make check after the change.
+
+## spread (the gain path over dies)
+
+- The seeded filter-transfer deck stopped on "timestep too small" when its largest step grew
+  past 5 ps: with the nonovl leaf in it, at 20 ps the run stopped at 2.886 ns (tt), with
+  10 ps at 14.377 ns, each time as nonovl's time-out nodes (tb, tbb, tmo) switched; direct
+  Newton failed down to a 2.5e-23 s step, with KLU or Sparse, trap or gear, rshunt or not.
+  At 5 ps, as bench/blk_cp.py runs it, one die took 62 s of CPU, and 17 dies would not fit
+  the bench's 8 minutes. Fix: the seeded deck (bench/decks/spread_lf.sp) takes ideal phases
+  timed as this run's nonovl leaf measured them (nonovl is not a seeded leaf), at a 20 ps
+  largest step. The nominal die's k1 came within 1 % of blk_cp's at 5 ps (design runs at tt).
+- With the bias leaf itself in that deck a die took 13.5 to 15.7 s of CPU at tt, against 7.4
+  to 7.6 s with its outputs as ideal copies of its operating point (design runs, seeds 1 and
+  2): the leaf has no clock, and the transient spent its time on it. Fix: the die's bias is
+  solved in its DC deck (bench/decks/spread_icp.sp) and its currents and levels are copied
+  into the transfer deck; k1 moved by 0.6 % and a by 0.3 % against the leaf itself.
+- Two dies (seeds 8 and 14 at tt) printed no transfer: their pulse, sized on the nominal
+  die's pump current, moved vprop by 5 and 2 mV, under the bench's 30 % of the 20 mV it
+  asks. Cause: the dies' pump currents are 0.3 to 2.6 times nominal. Fix: each die's pulse
+  is sized on its own current at the deck's code.
