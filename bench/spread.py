@@ -7,55 +7,68 @@ straight into the bandwidth. This bench measures that over SEEDS, 16 fixed misma
 the kit has no mismatch models, so every device (every N line) of the bias, gm and cp leaves
 gets a delvtrand drawn with sigma SIGMA_VT = 10 mV from random.Random(seed), in the order
 bias, gm, cp (bias and gm draw exactly as bench/blk_gm.py's seeds do: seed k is the same die
-in both). dtlf, nonovl and the ring stay nominal.
+in both). dtlf, nonovl, the PFD and the ring stay nominal.
 
 Runs, all of this bench run (nothing is shared with another bench):
-  nominal fit   the ring's tuning table, KVCO_P of every band at vmid and at the 4 GHz point,
-                the control path's lag (bench/blk_vco.py, blk_vco_dyn.py); the phases, the
-                PFD's delay and the lock window (bench/blk_pfd.py); gm's DC sweep and window
-                run (bench/blk_gm.py); the nominal die's pump current over codes 0..15
-                (decks/spread_icp.sp) and its filter transfer (decks/spread_lf.sp); the
-                model fitted to these (model/fit.py) and the logic run with it from reset at
-                N = 12..18 (bench/blocks.py rtl_lock_runs): the band and pump code at each N.
-                The ring is nominal, so the trim's counts, and with them the code, are the
-                same on every die: the code the logic picks at each N is this run's.
+  nominal fit   the ring's tuning table, KVCO_P at the 4 GHz point and the control path's
+                lag (bench/blk_vco.py, blk_vco_dyn.py); the phases, the PFD's delay and the
+                lock window (bench/blk_pfd.py); gm's DC sweep (bench/blk_gm.py); the pump's
+                UP current over codes 0..15 (bench/blk_cp.py's code sweep); the nominal die
+                (decks/spread_icp.sp, decks/spread_lf.sp at LF_CODE, below); the model
+                fitted to these (model/fit.py) and the logic run with it from reset at
+                N = 12..18 (bench/blocks.py rtl_lock_runs, NOM_RUN_US long): the band and
+                pump code at each N. The ring is nominal, so the trim's counts, and with them
+                the code, are the same on every die: the code the logic picks at each N is
+                this run's. Then KVCO_P of the bands picked, at vmid (as the blocks bench's
+                kvcop_b).
   dies          for each seed, on a netlist written with that seed's bias, gm and cp
-                (run_deck's netlist=...): decks/spread_icp.sp over the codes in use (Icp at
-                each), decks/spread_lf.sp (k1 and a at the loop's small-signal amplitude, the
-                step of vint at VP = 0, the windowed Gm,NEG of the die, the replica's ibcp).
+                (run_deck's netlist=...): decks/spread_icp.sp over the codes in use (its UP
+                and DN currents at each, its bias's operating point), decks/spread_lf.sp at
+                the code of N = 16 (k1 and a at the loop's small-signal amplitude, vint's step
+                at VP = 0, the die's windowed Gm,NEG), with the die's bias as ideal copies of
+                that operating point and ideal phases timed as this run's nonovl measured.
   gm seeds      bench/blk_gm.py's seeded gm runs, moved here from the blocks bench: each
                 seed's gm on the nominal bias at the corner's supply and at both ends of the
                 rating (the static phase error, Gm,NEG and Gm,INT) and each seed's bias alone
-                (the replica's ibcp).
-Each die's model: the nominal fit copied, with the die's Icp(code) (the codes not measured
-scaled by the die's ratio to nominal at the nearest measured code), k1, a and vint's step at
+                (the replica's ibcp). Their ratio of windowed to quasi-static Gm is the
+                nominal die's (its transfer) over gm's DC sweep.
+Each die's model: the nominal fit copied, with the die's UP current as Icp(code) (codes not
+measured scaled by the die's ratio to nominal at the nearest measured code), its DN current
+as q_gain_dn x Icp (the mean ratio over the codes measured), its k1, a and vint's step at
 VP = 0 in place of the nominal ones (gm's I-V keeps the nominal shape, scaled by the model to
 the die's k1 and a; C12 and the ring stay nominal); its bandwidth and peaking at each N with
-the band and code the logic picked.
+the band and code the logic picked. The nominal model takes its DN the same way.
 
 Figures:
-  bw_seed_min_mhz, bw_seed_max_mhz, peaking_seed_db   worst over the seeds and N = 12..18
-  bw_seed_min_seed, bw_seed_min_n, ... (which seed and N), bw_nom_min_mhz, bw_nom_max_mhz
-  (the nominal die, same runs), and per seed bw_min_mhz_sK, bw_max_mhz_sK, peaking_db_sK
-  icpreff_sigma_pct   rms spread (numpy std over mean) of Icp x R_eff over the seeds, Icp at
-                      the code the logic picks at N = 16, R_eff = T / (C12 (1 - k1)); also
-                      icp_sigma_pct, reff_sigma_pct, and icpreff_v_sK per seed
-  gmneg_die_sigma_pct Gm,NEG of each die (its own bias; the charge gm takes from vx per REF
-                      phase against VP, over the REF phase's width)
-  ibcp_die_sigma_pct  the replica's ibcp / (vhi - vlo) of each die (the real pump's diode as
-                      its load)
-  from the gm seeds: gmneg_sigma_pct, gmint_sigma_pct (gm on the nominal bias),
+  bw_seed_min_mhz, bw_seed_max_mhz, peaking_seed_db   worst over the seeds and N = 12..18,
+                      with the seed and N of each (bw_seed_min_seed, bw_seed_min_n, ...);
+                      per seed bw_min_mhz_sK, bw_max_mhz_sK, peaking_db_sK; the nominal die
+                      of the same runs bw_nom_min_mhz, bw_nom_max_mhz, peaking_nom_db
+  icpreff_sigma_pct   rms spread (numpy std over mean) of Icp x R_eff over the seeds, Icp the
+                      mean of UP and DN at the code the logic picks at N = 16, R_eff = T /
+                      (C12 (1 - k1)); beside it icp_sigma_pct, reff_sigma_pct, dn_up_sigma_pct
+                      (DN over UP), icpreff_seed_min_v, _max_v, and per seed icpreff_v_sK,
+                      icp_ua_sK, dn_up_sK, k1_sK, a_sK
+  gmneg_die_sigma_pct, gmint_die_sigma_pct   Gm,NEG (outneg's charge per REF phase against VP,
+                      over the REF phase's width) and a (Gm,INT) of each die, its own bias
+  ibcp_die_sigma_pct  the replica's ibcp / (vhi - vlo) of each die, the real pump's diode as
+                      its load
+  from the gm seeds   gmneg_sigma_pct, gmint_sigma_pct (gm on the nominal bias),
                       ibcp_sigma_pct, gm_rep_sigma_pct (bias alone), spe_sigma_ps, and the
                       static phase error spe_max_ps, spe_max_lo_ps, spe_max_hi_ps,
-                      spe_max_ends_ps (design review DR5, L8) at the pump current of the code
-                      the logic picks at N = 16: bench/blk_gm.py states them at 39 uA and they
-                      scale by 39 uA / Icp(code), as the blocks bench scaled them before
-  lock_us_seed_max    the logic from reset at N = 12..18 with a worst die's model (its Icp,
-                      k1, a, vint's step and its static phase error as gm's offset charge,
-                      design review R2-3): the worst of two dies, the one whose bandwidth is
-                      least over N (the slowest pull-in and settling) and the one whose static
-                      phase error is largest (nearest the lock window's edge); lock_us_seed_bw
-                      and lock_us_seed_spe give each, lock_seed_bw and lock_seed_spe the seeds
+                      spe_max_ends_ps (design review DR5, L8) at the nominal pump current of
+                      the code the logic picks at N = 16 (spe_code, spe_icp_ua): blk_gm states
+                      them at 39 uA and they scale by 39 uA / Icp(code), as the blocks bench
+                      scaled them before; spe_die_max_ps the same charge over each die's own
+                      Icp (gm's offset on the nominal bias, the pump's current on the die's)
+  lock_us_seed_max    the logic from reset at N = 12..18 (14 us a run, as the blocks bench)
+                      with a worst die's model (its currents, k1, a, vint's step, and gm's
+                      offset charge as its static phase error, design review R2-3): the worse
+                      of two dies, the one whose bandwidth is least over N (the slowest
+                      pull-in and settling) and the one whose static phase error over its own
+                      Icp is largest (nearest the lock window's edge); lock_us_seed_bw and
+                      lock_us_seed_spe give each, lock_seed_bw and lock_seed_spe the seeds.
+                      Unprinted when a run did not hold lock at some N.
 """
 import json
 import math
