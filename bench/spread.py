@@ -59,16 +59,19 @@ Figures:
                       spe_max_ends_ps (design review DR5, L8) at the nominal pump current of
                       the code the logic picks at N = 16 (spe_code, spe_icp_ua): blk_gm states
                       them at 39 uA and they scale by 39 uA / Icp(code), as the blocks bench
-                      scaled them before; spe_die_max_ps the same charge over each die's own
-                      Icp (gm's offset on the nominal bias, the pump's current on the die's)
+                      scaled them before
+  spe_die_max_ps      the static phase error of each die's own model (die_static: every
+                      charge its transfer shows at VP = 0 and vint's stop, over its own UP or
+                      DN current at the code of N = 16), the largest over the seeds
+                      (spe_die_max_seed); per seed spe_die_ps_sK; spe_die_nom_ps the nominal die
   lock_us_seed_max    the logic from reset at N = 12..18 (14 us a run, as the blocks bench)
-                      with a worst die's model (its currents, k1, a, vint's step, and gm's
-                      offset charge as its static phase error, design review R2-3): the worse
-                      of two dies, the one whose bandwidth is least over N (the slowest
-                      pull-in and settling) and the one whose static phase error over its own
-                      Icp is largest (nearest the lock window's edge); lock_us_seed_bw and
-                      lock_us_seed_spe give each, lock_seed_bw and lock_seed_spe the seeds.
-                      Unprinted when a run did not hold lock at some N.
+                      with a worst die's model (its currents, k1, a, vint's step and its
+                      charge at VP = 0, so its own static phase error, design review R2-3):
+                      the worse of two dies, the one whose bandwidth is least over N (the
+                      slowest pull-in and settling) and the one whose spe_die is largest
+                      (nearest the lock window's edge); lock_us_seed_bw and lock_us_seed_spe
+                      give each, lock_seed_bw and lock_seed_spe the seeds. Unprinted when a run
+                      did not hold lock at some N.
 """
 import json
 import math
@@ -355,6 +358,21 @@ def die_params(p, icp, idn, lf):
     return F.Params(d)
 
 
+def die_static(p, lf, code):
+    """(q_os, static phase error in s) of a die's model p at pump code `code`, from its own
+    transfer lf. The transfer's VP[n+1] = k1 VP[n] + b holds every charge the die takes from
+    C1 + C2 at VP = 0 (gm's offset, its switches' and the pump's) as -b C12: the model takes
+    the part that its gm curve, scaled from the nominal sweep, does not already carry as gm's
+    offset charge q_os (model/loop.py). vint stops where its step a VP + c is zero, at
+    x0 = -c / a, where gm takes i_neg(x0) T_REF + q_os a REF phase, which the pump replaces:
+    with UP (fb late) when it is positive, with DN when not. The model's own steady state."""
+    q_os = -lf["lf_b_uv"] * 1e-6 * p.c12 - p.i_neg(0.0) * p.phr_width
+    x0 = -lf["lf_c_uv"] * 1e-6 / lf["lf_a"]
+    q = p.i_neg(x0) * p.phr_width + q_os
+    i = p.icp(code) * (p.q_gain_up if q > 0 else p.q_gain_dn)
+    return q_os, q / i
+
+
 def _pct(x):
     x = np.asarray(x, float)
     return float(100 * np.std(x) / np.mean(x))
@@ -443,11 +461,12 @@ def run(emit):
     figs["icpreff_nom_v"] = icp16 * 0.5 * (p.q_gain_up + p.q_gain_dn) * p.r_eff()
     figs["dn_up_nom"] = p.q_gain_dn
     figs["reff_nom_kohm"] = p.r_eff() / 1e3
+    if filt.get("lf_nom"):
+        figs["spe_die_nom_ps"] = die_static(p, filt["lf_nom"], code16)[1] * 1e12
     emit(figs)
 
     # 3. each die's model: bandwidth and peaking at each N with the logic's band and code
     gs = filt.get("gm_seeds") or {}
-    spe39 = gs.get("spe_seeds_ps")
     per, ok = {}, True
     for s in seeds:
         d = dies.get(s)
@@ -467,18 +486,16 @@ def run(emit):
                       icp16=0.5 * (d["icp"][code16] + d["idn"][code16]),
                       k1=lf["lf_k1"], a=lf["lf_a"], gmneg=lf["gmneg_us"],
                       rep=bias["ibcp"] / (bias["vhi"] - bias["vlo"]))
-        if spe39 is not None:
-            # gm's offset charge a REF phase (at the plan's current, blk_gm) over the die's own
-            # Icp at the code of N = 16: the die's static phase error in the model
-            per[s]["q_os"] = spe39[s - 1] * 1e-12 * ICP_PLAN
-            per[s]["spe_die_ps"] = per[s]["q_os"] / per[s]["icp16"] * 1e12
+        q_os, spe = die_static(ps, lf, code16)
+        per[s].update(q_os=q_os, spe_die_ps=spe * 1e12)
     figs = {}
     for s, x in sorted(per.items()):
         bws = [v["bw"] for v in x["dyn"].values()]
         figs.update({"bw_min_mhz_s%d" % s: min(bws) / 1e6, "bw_max_mhz_s%d" % s: max(bws) / 1e6,
                      "peaking_db_s%d" % s: max(v["peaking"] for v in x["dyn"].values()),
                      "icpreff_v_s%d" % s: x["icp16"] * x["reff"], "icp_ua_s%d" % s: x["icp16"] * 1e6,
-                     "dn_up_s%d" % s: x["dn"], "k1_s%d" % s: x["k1"], "a_s%d" % s: x["a"]})
+                     "dn_up_s%d" % s: x["dn"], "k1_s%d" % s: x["k1"], "a_s%d" % s: x["a"],
+                     "spe_die_ps_s%d" % s: x["spe_die_ps"]})
     emit(figs)
     figs = {}
     if ok and len(per) == len(seeds):
@@ -512,14 +529,15 @@ def run(emit):
     if "spe_max_lo_ps" in figs and "spe_max_hi_ps" in figs:
         # the worst seed at the two ends of the supply range (design review L8)
         figs["spe_max_ends_ps"] = max(figs["spe_max_lo_ps"], figs["spe_max_hi_ps"])
-    if ok and len(per) == len(seeds) and spe39 is not None:
+    if ok and len(per) == len(seeds):
         figs["spe_die_max_ps"] = max(abs(x["spe_die_ps"]) for x in per.values())
+        figs["spe_die_max_seed"] = max(per, key=lambda s: abs(per[s]["spe_die_ps"]))
     emit(figs)
 
     # 4. lock from reset with the worst dies (design review R2-3): the die of least bandwidth
-    # and the die of largest static phase error (each with its own Icp, k1, a, vint's step
-    # and gm's offset)
-    if not (ok and len(per) == len(seeds) and spe39 is not None):
+    # and the die of largest static phase error (each with its own currents, k1, a, vint's
+    # step and its charge at VP = 0)
+    if not (ok and len(per) == len(seeds)):
         print("# lock_us_seed_max: not every die was measured; not run")
         return
     s_bw = min(per, key=lambda s: min(v["bw"] for v in per[s]["dyn"].values()))

@@ -533,3 +533,13 @@ within each leaf.
   die's pump current, moved vprop by 5 and 2 mV, under the bench's 30 % of the 20 mV it
   asks. Cause: the dies' pump currents are 0.3 to 2.6 times nominal. Fix: each die's pulse
   is sized on its own current at the deck's code.
+- At ff the worst die (seed 8) never held the lock flag at any N in its 14 us lock runs
+  (python3 bench/inskew_bench.py spread --corner ff at commit 32b45bb), though it reached
+  N x fref at each. Cause: the die's model counted the offset of gm's integral output twice.
+  Its q_os was gm's charge per REF phase at the input where outint's charge is zero (bench/
+  blk_gm.py's seeds, which carries Gm,NEG x0), and its vint's step at VP = 0, from the die's
+  own transfer, sets x0 in the model again: the model of that die, run offline, settled at
+  426 ps of static phase error with that q_os, 213 ps with none (the lock window is 270 ps
+  there). Fix: each die's model takes its charge at VP = 0 from its own transfer (-b C12, less
+  what the nominal gm curve carries at zero), so its static phase error is its transfer's
+  (bench/spread.py, die_static); the gm seeds' static phase error stays the row figure.
