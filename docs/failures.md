@@ -80,7 +80,8 @@ within each leaf.
   full-scale copies gave 41 % at tt. Cause: a replica driven by 50 mV sees each input pair's
   10 to 14 mV of offset, and the beta multiplier's own offset moves its current (and ibcp)
   by about 8 % per 10 mV. Four half-scale copies and a degenerated core mirror brought it down;
-  the rest is open (signoff/pending: gm-replica-mismatch).
+  the rest is open: the spread bench measures it with the pump's own mirrors (signoff/pending:
+  bw_mismatch_low, _high).
 - With correlated double sampling in gm the filter kept only 0.93 of each pump pulse's
   charge (lf_q_ratio 0.928 at tt, commit 7ec7951; second review, case 4) and k1 read
   differently at 10 and 40 mV. Causes, as gm's header records them (the probe runs that found them are not

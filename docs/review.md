@@ -14,8 +14,8 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | DR1 | loss-of-reference detector fires at every lock | logic case dr1_lor_quiet_while_locked: locked 10 us, clk_div skewed (137 ps, and on clk_ref's edge) and jittered (5, 20 ps rms), lor never rises, lock never falls | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192) |
 | DR2 | reaction to a lost reference runs on the lost clock | logic cases dr2_dr15_ref_stopped_low and _high: 2 us stop while locked; hold and lock cleared within 20 divided cycles, held frequency within 100 ppm, vint under 5 mV, lor cleared while the divider is reset, fresh search and lock | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192) |
 | DR3 | one-sided band search leaves targets out of range | blocks lock_us over N = 12..18 (the logic with the model, vint clamped); logic case dr3_target_on_band_boundary; band overlap, blocks overlap_pct | met: every N locks at every corner (row lock_time, README results); the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192); overlap 53.7 / 57.7 / 43.5 % at tt / ss / ff |
-| DR4 | Icp x R_eff drifts over corners, unseen by the trim | blocks icp_reff_v at each corner (pump unit current from gm's replica); rows bw_low, bw_high | met for the bandwidth: icp_reff_v 0.207 / 0.220 / 0.212 V at tt / ss / ff (+6 % at ss), and rows bw_low and bw_high hold at every corner and N (README results); the replica's spread from die to die stays open (signoff/pending: gm-replica-mismatch) |
-| DR5 | Gm offsets give a static phase error wider than the lock window | blocks spe_ps and spe_max_ps over 16 fixed seeds; project row static_phase_mismatch (at most 125 ps) | met at every corner (README results): worst seed 29.7 / 26.9 / 28.3 ps |
+| DR4 | Icp x R_eff drifts over corners, unseen by the trim | blocks icp_reff_v at each corner (pump unit current from gm's replica); rows bw_low, bw_high | met for the bandwidth: icp_reff_v 0.207 / 0.220 / 0.212 V at tt / ss / ff (+6 % at ss), and rows bw_low and bw_high hold at every corner and N (README results); the spread from die to die is measured by the spread bench (R3-1): Icp x R_eff 64.0 / 44.1 / 74.4 % rms over 16 seeds, the replica's ibcp 30.5 / 26.8 / 33.9 % (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff); open, signoff/pending bw_mismatch_low and _high |
+| DR5 | Gm offsets give a static phase error wider than the lock window | blocks spe_ps (nominal); spread spe_max_ps over 16 fixed seeds (moved from blocks, the same runs); project row static_phase_mismatch (at most 125 ps) | met at every corner: worst seed 29.8 / 27.2 / 28.5 ps (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff) |
 | DR6 | pump pulses start while SW still joins C1 to C2 | project row pump_leak (blocks lf_leak_pct at most 1 %); row ref_spur | met at every corner (README results) |
 | DR7 | benches can print passing figures for dead runs | run checks in bench/spicerun.py (exit code, fatal lines, stop time reached); frequencies only from full-swing cycles; loop figures only when locked; planted faults ring_no_start (must fail row fmin) and lock_stuck (must fail row logic_failures) | both faults are signoff [[fault]] entries; their state is the faults line of the sign-off run named in the README results |
 | DR8 | divider unsupervised and untested at its extremes | row div_range (blocks div_fmax_ratio, tried at 1.1 x the ring's top); logic case dr8_n_rewritten_relocks | row div_range met at every corner (README results); the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192) |
@@ -24,7 +24,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | DR11 | bad register values are taken as given | logic case dr11_bad_writes_refused: out-of-range writes of N, band, code, reserved CTRL bits, writes to read-only registers, while locked | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192) |
 | R2-1 | the lock window samples UP before UP can rise, so late feedback is never flagged | pfd brings out its delayed reference refd, which clocks lockwin's UP sample; project row lock_window_cases (blocks lockwin_ok: fb late and early by 150 ps, 400 ps and 1 ns on transistors) | met at every corner (README results); lock_det counts the lock window's flags (logic cases of lock from reset) |
 | R2-2 | the four-stage ring can latch at power-up | project row ring_start_from_latch (blocks start_ns: start-up from the latched state, no external signal) | met at every corner: 4-fin keepers make the latched state unstable, so no start port was needed |
-| R2-3 | gm's output-mirror mismatch can push the static phase error out of the lock window | project rows static_phase_mismatch and static_phase_supply_ends (blocks spe_max_ps, spe_max_ends_ps over 16 seeds); lock_us with the worst seed's error in the model | met: worst seed 29.7 / 26.9 / 28.3 ps at tt / ss / ff (30.6 / 26.9 / 28.3 ps at the supply ends); lock_us with that error, row lock_time (README results) |
+| R2-3 | gm's output-mirror mismatch can push the static phase error out of the lock window | project rows static_phase_mismatch and static_phase_supply_ends (spread spe_max_ps, spe_max_ends_ps: gm's 16 seeds on the nominal bias and pump); static_phase_die (spread spe_die_max_ps: each die's own model, bias, gm and cp mismatched); lock_time_mismatch (spread lock_us_seed_max: the logic with the worst dies' models); blocks' lock_us takes the nominal circuit's error | gm alone met: 29.8 / 27.2 / 28.5 ps at tt / ss / ff, 30.7 / 27.2 / 28.5 ps at the supply ends; the whole die open at ff: 87.7 / 52.4 / 242 ps, and the worst die never holds lock at N = 12 at ff (7.45 / 8.25 us at tt / ss) (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff; signoff/pending) |
 | R2-4 | the pump dumps its off current into gm's reference | cp dumps into its own buffered copy of vref; project row filter_charge_transfer (blocks lf_q_ratio with the real bias, pump, gm and filter connected) | met: 0.978 / 0.972 / 0.977 at tt / ss / ff, after gm's repair (0.928 at tt with the first CDS gm; docs/failures.md, bias and gm) |
 | R2-5 | the band is fixed at start-up with too little range left for supply and temperature drift | blocks drift figures (bench/blk_drift.py); project rows drift_supply, drift_temperature; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | open: drift_supply +21.9 / -49.1 / +33.1 mV and drift_temperature -44.7 / -49.1 / -119.6 mV of margin at tt / ss / ff (make check at commits 281192a and 342d016, the same figures) (signoff/pending; analysis and one attempt: docs/attempts/drift.md); the logic relocks after lost lock (both logic cases pass) |
 | L1 | the trim counts a gain that does not set the bandwidth | blocks kpki_nXX and kpki_spread_pct (KVCO_P / KVCO_I at every N's lock point and the supply ends), kpch_min, kpch_max (KVCO_P over the trim's chord); project rows kvco_ratio_spread, kp_over_chord_low, kp_over_chord_high; rows bw_low, bw_high | met: the ring's summing followers make the ratio 1/5 by construction; spread 0.64 / 0.95 / 0.55 % at tt / ss / ff (0.266 / 0.247 / 0.201 before the repair); KVCO_P over the chord 0.199 to 0.223 (make check at commits 281192a and 342d016, the same figures) |
@@ -34,7 +34,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | L5 | one sub-run's convergence stop kills every figure of a bench | the retry ladder in bench/spicerun.py (step x 1, 0.8, 0.6, 0.4, then gear, then gear with a looser reltol), used by every bench; runs at points off the corners | in use: in the sign-off run (make check at commits 281192a and 342d016, the same figures) lf_timing and lf_transfer_amp (blocks and the loop's fit) and the loop's open-loop and closed-loop runs at ff finished at the second rung (4 ps); the first rung's stop at ff has no cause found after twelve option sets (docs/failures.md, bench time) |
 | L6 | the ring's power leaves the jitter row unproven | rows jitter, jitter_stretch (noise bench) | open: the noise bench is not built yet (signoff/pending: noise, jitter); the ring was enlarged 5 to 6 x for L10, which also serves jitter |
 | L7 | benches are Python strings, not decks | each deck in bench/decks/ runs alone with ngspice -b at tt (a test) | open: not built yet (the plain decks are the next issue's work) |
-| L8 | static phase error under mismatch has 2 % margin at the top of the supply | project rows static_phase_mismatch and static_phase_supply_ends | met: gm's correlated double sampling; worst seed at the supply ends 30.6 / 26.9 / 28.3 ps at tt / ss / ff against 125 |
+| L8 | static phase error under mismatch has 2 % margin at the top of the supply | project rows static_phase_mismatch and static_phase_supply_ends (spread bench) | met: gm's correlated double sampling; worst seed at the supply ends 30.7 / 27.2 / 28.5 ps at tt / ss / ff against 125 (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff) |
 | L9 | gm's integral output stalls near the top of vint's range | project rows gmint_over_vint_low and _high (blocks gmint_min_rel, gmint_max_rel over vint 0.15 to 0.55 V); the model takes gm's measured I-V (DR16) | met: 0.947 to 1.012 / 0.904 to 1.013 / 0.961 to 1.013 at tt / ss / ff |
 | L10 | the ring's range does not survive the layout stand-in | project row fmax_wire2 (blocks fmax_w2_ghz at every corner) | met: 7.64 / 5.51 / 10.08 GHz at tt / ss / ff (at least 4.5) |
 | DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
