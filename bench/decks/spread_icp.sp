@@ -14,10 +14,11 @@
 * (UP and DN of one pump differ on a die: its UP copies a replica of the DN array). The code
 * bits follow the swept source cd, exact at integer cd and each ramping over the 0.9 before
 * its edge, so the sweep moves smoothly from code to code (abrupt bits cost a gmin-stepping
-* solve at every code). It prints nothing by itself but the sweep: bench/spread.py reads the
-* UP and DN currents at each integer code from the vectors it writes (v(cd), i(Vmu), i(Vmd)),
-* and the bias's operating point (its currents through the ammeters Vib and Vig, its
-* levels) for the same die's decks/spread_lf.sp.
+* solve at every code). It prints the UP and DN currents and the replica's ibcp at the first
+* code of the sweep (iup0, idn0, ibcp0); bench/spread.py reads the UP and DN currents at each
+* integer code from the vectors it writes (v(cd), i(Vmu), i(Vmd)), and the bias's operating
+* point (its currents through the ammeters Vib and Vig, its levels) for the same die's
+* decks/spread_lf.sp.
 .include corner.inc
 .include leaves.inc
 
@@ -62,6 +63,10 @@ Vmd vxd 0 {vdd/2}
 
 .control
 run
+let iup0 = i(Vmu)[0]
+let idn0 = -i(Vmd)[0]
+let ibcp0 = i(Vib)[0]
+print iup0 idn0 ibcp0
 quit
 .endc
 .end

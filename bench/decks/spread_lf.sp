@@ -10,13 +10,14 @@
 * The bias: its outputs are ideal copies of the die's own bias at its operating point (the
 * currents into gm's and cp's diodes, the ladder's levels and vref), which bench/spread.py
 * takes from the same die's run of decks/spread_icp.sp (bias, cp and gm's bias input
-* there): the leaf has no clock, and its 70 devices were a quarter of this deck's CPU time.
-* The defaults below are the nominal die's at tt (spread_icp.sp run alone).
+* there): the leaf has no clock, and with it in this deck a die took about twice the CPU
+* time (docs/failures.md, spread). The defaults below are the nominal die's at tt
+* (bench/spread.py's run of spread_icp.sp at code 10, rounded).
 * The phases: ideal sources timed as this run's nonovl leaf measured them (bench/spread.py
 * fills tdel, tref, tgap, tsw from bench/blk_pfd.py's nonovl run; the defaults are tt's).
 * nonovl is not a seeded leaf, and with it in the deck the transient stopped on 'timestep
-* too small' at its time-out nodes whenever the largest step grew past 5 ps (docs/failures.md,
-* spread).
+* too small' at its time-out nodes with a largest step of 10 or 20 ps (at 5 ps, as
+* bench/blk_cp.py runs it, a die cost about 60 s of CPU; docs/failures.md, spread).
 *
 * Protocol: the operating point in hold (gm's offset loops closed and sampling) with the
 * preset on (vint at vmid, vprop and vx at vref); both released at 0.3 ns, the phases idle;
@@ -41,19 +42,20 @@
 * UP pulse width (s): about 20 mV on (C1 + C2) at code 10 at tt
 .param w1=128p
 * phases: phr rises tdel after the reference edge and lasts tref; phs rises tgap after phr
-* falls and lasts tsw; every edge a ramp of tedge (about the leaf's 14 ps from 10 to 90 %)
+* falls and lasts tsw (defaults: bench/blk_pfd.py's nonovl run at tt, rounded); every edge a
+* ramp of tedge (about the leaf's 14 ps from 10 to 90 %)
 .param tdel=43p
 .param tref=2.005n
 .param tgap=62p
 .param tsw=1.472n
 .param tedge=18p
 * the die's bias at its operating point (A, V)
-.param ibgm_a=5.08u
-.param ibcp_a=10.21u
-.param vref_v=0.35
-.param vlo_v=0.2512
-.param vmid_v=0.35
-.param vhi_v=0.4481
+.param ibgm_a=4.855u
+.param ibcp_a=10.209u
+.param vref_v=0.34967
+.param vlo_v=0.25124
+.param vmid_v=0.34967
+.param vhi_v=0.44810
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
