@@ -74,7 +74,6 @@ Figures:
                       did not hold lock at some N.
 """
 import json
-import math
 import os
 import random
 import re
@@ -86,7 +85,6 @@ import spicerun as sr
 
 SEEDS = range(1, 17)
 SIGMA_VT = 0.010          # V, threshold mismatch per device (the specification's 10 mV)
-T_REF = 4e-9              # reference period
 ICP_PLAN = 39e-6          # bench/blk_gm.py states its static phase errors at this pump current
 LF_CODE = 10              # the pump code of the nominal die's transfer deck (as bench/blk_cp.py's;
                           # it runs before the logic has picked a code); each seed's runs at the
@@ -95,7 +93,6 @@ LF_CODE = 10              # the pump code of the nominal die's transfer deck (as
 AMP = 20e-3               # V, the transfer decks' step of vprop (design review DR12: the loop's
                           # small-signal amplitude, between blk_cp.py's 10 and 40 mV steps)
 LF_STOP = 17.75e-9        # s, the transfer decks' stop time
-N_ALL = tuple(range(12, 19))
 N_SPE = 16                # the static phase error is stated at the code of this N
 NOM_RUN_US = 7.0          # us, the nominal lock runs: only their band and code are taken, set
                           # by the end of the trim (about 5.3 us after the write of N)
