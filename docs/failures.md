@@ -80,7 +80,8 @@ within each leaf.
   full-scale copies gave 41 % at tt. Cause: a replica driven by 50 mV sees each input pair's
   10 to 14 mV of offset, and the beta multiplier's own offset moves its current (and ibcp)
   by about 8 % per 10 mV. Four half-scale copies and a degenerated core mirror brought it down;
-  the rest is open (signoff/pending: gm-replica-mismatch).
+  the rest is open: the spread bench measures it with the pump's own mirrors (signoff/pending:
+  bw_mismatch_low, _high).
 - With correlated double sampling in gm the filter kept only 0.93 of each pump pulse's
   charge (lf_q_ratio 0.928 at tt, commit 7ec7951; second review, case 4) and k1 read
   differently at 10 and 40 mV. Causes, as gm's header records them (the probe runs that found them are not
@@ -513,3 +514,33 @@ within each leaf.
   held lock to 414 MHz (348 with 5 pF, 195 with 5.5; the logic bench's case alone on a
   scratch copy, design runs at commit a1f2db0). The rows it moves (bandwidth, peaking, lock
   time, lock_transistor, model_error) are re-measured by make check after the change.
+
+## spread (the gain path over dies)
+
+- The seeded filter-transfer deck stopped on "timestep too small" when its largest step grew
+  past 5 ps: with the nonovl leaf in it, at 20 ps the run stopped at 2.886 ns (tt), with
+  10 ps at 14.377 ns, each time as nonovl's time-out nodes (tb, tbb, tmo) switched; direct
+  Newton failed down to a 2.5e-23 s step, with KLU or Sparse, trap or gear, rshunt or not.
+  At 5 ps, as bench/blk_cp.py runs it, one die took 62 s of CPU, and 17 dies would not fit
+  the bench's 8 minutes. Fix: the seeded deck (bench/decks/spread_lf.sp) takes ideal phases
+  timed as this run's nonovl leaf measured them (nonovl is not a seeded leaf), at a 20 ps
+  largest step. The nominal die's k1 came within 1 % of blk_cp's at 5 ps (design runs at tt).
+- With the bias leaf itself in that deck a die took 13.5 to 15.7 s of CPU at tt, against 7.4
+  to 7.6 s with its outputs as ideal copies of its operating point (design runs, seeds 1 and
+  2): the leaf has no clock, and the transient spent its time on it. Fix: the die's bias is
+  solved in its DC deck (bench/decks/spread_icp.sp) and its currents and levels are copied
+  into the transfer deck; k1 moved by 0.6 % and a by 0.3 % against the leaf itself.
+- Two dies (seeds 8 and 14 at tt) printed no transfer: their pulse, sized on the nominal
+  die's pump current, moved vprop by 5 and 2 mV, under the bench's 30 % of the 20 mV it
+  asks. Cause: the dies' pump currents are 0.3 to 2.6 times nominal. Fix: each die's pulse
+  is sized on its own current at the deck's code.
+- At ff the worst die (seed 8) never held the lock flag at any N in its 14 us lock runs
+  (python3 bench/inskew_bench.py spread --corner ff at commit 32b45bb), though it reached
+  N x fref at each. Cause: the die's model counted the offset of gm's integral output twice.
+  Its q_os was gm's charge per REF phase at the input where outint's charge is zero (bench/
+  blk_gm.py's seeds, which carries Gm,NEG x0), and its vint's step at VP = 0, from the die's
+  own transfer, sets x0 in the model again: the model of that die, run offline, settled at
+  426 ps of static phase error with that q_os, 213 ps with none (the lock window is 270 ps
+  there). Fix: each die's model takes its charge at VP = 0 from its own transfer (-b C12, less
+  what the nominal gm curve carries at zero), so its static phase error is its transfer's
+  (bench/spread.py, die_static); the gm seeds' static phase error stays the row figure.
