@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks model logic lint test-model check deps pending clean time-top
+.PHONY: all loop blocks noise model logic lint test-model check deps pending clean time-top
 
 all: loop
 
@@ -21,6 +21,15 @@ blocks:
 	signoff sim $(CFG) blocks --corner $(CORNER)
 	@png=build/signoff/inskew.sim.blocks/spec/blocks/$(CORNER)/tuning.png; \
 	  if [ -f $$png ]; then cp $$png docs/tuning_$(CORNER).png; echo "plot: docs/tuning_$(CORNER).png"; fi
+
+# The loop's jitter at N = 16, an estimate: the ring's ISF from charge kicks, each source's noise
+# (.noise at the ring's points of its cycle, the filter, pump, gm, PFD and divider) through the
+# hybrid model; prints jitter_ps, each source's share and L(1 MHz) free-running and in loop;
+# keeps the phase-noise plot.
+noise:
+	signoff sim $(CFG) noise --corner $(CORNER)
+	@png=build/signoff/inskew.sim.noise/spec/noise/$(CORNER)/phase_noise.png; \
+	  if [ -f $$png ]; then cp $$png docs/phase_noise_$(CORNER).png; echo "plot: docs/phase_noise_$(CORNER).png"; fi
 
 # The loop model fitted to this corner's block runs: bandwidth, peaking, k1, f_z and lock
 # time for each N (the logic with the model), then the comparison with the transistor loop;

@@ -198,14 +198,20 @@ def periodic_interp(phases, values, period=1.0):
     return f
 
 
-def isf_run(lk):
-    """The kicks' transient and its ISFs. Returns a dict or None (a comment says why)."""
+def isf_transient(lk):
+    """Worker: the kicks' transient (noise_isf.sp) at the lock point; its waveforms."""
     table = kick_table()
     per = 1.0 / F_OUT
     params = dict(band_params(lk["band"]), vint=lk["vint"], q=Q_KICK, per=per)
     stop = (table[-1][0] + table[-1][1] + 1.6) * per
     vec = ["v(%s)" % NET[k] for k in HELD]
     _, d = sr.run_deck("noise_isf", "noise_isf", params=params, stop=stop, vectors=vec)
+    return dict(d=d, per=per, table=table, retries=list(sr.retries))
+
+
+def isf_analysis(raw):
+    """The ISFs from the kicks' transient. Returns a dict or None (a comment says why)."""
+    d, per, table = raw["d"], raw["per"], raw["table"]
     t = d["time"]
     tk = np.array([(s + fr) * per for s, fr, _, _ in table])
     fit = edge_fit(t, [d["v(ph%d)" % k] for k in range(8)], tk, [x[2] for x in table],
@@ -234,13 +240,13 @@ def isf_run(lk):
             lin[k["node"]] = 100.0 * (k["h"] / ref - 1.0)
     # even and odd phases against one ISF: rms of each kick's distance from the other
     # parity's interpolation, over the ISF's rms
-    par = {}
+    dev = []
     for p in (0, 1):
         a = [k for k in ring1 if int(k["node"][2:]) % 2 == p]
         b = [k for k in ring1 if int(k["node"][2:]) % 2 != p]
         g = periodic_interp([k["phase"] for k in b], [k["h"] for k in b])
-        par[p] = [k["h"] - g(k["phase"]) for k in a]
-    sym = math.sqrt(np.mean(np.square(par[0] + par[1]))) / math.sqrt(np.mean(np.square([k["h"] for k in ring1])))
+        dev += [k["h"] - g(k["phase"]) for k in a]
+    sym = math.sqrt(np.mean(np.square(dev)) / np.mean(np.square([k["h"] for k in ring1])))
     return dict(t=t, d=d, t0=t0, off=off, kicks=kicks, gamma=gamma, rails=rails, lin=lin,
                 fit_rms=rms, sym=sym, per=per)
 
@@ -301,6 +307,16 @@ def ring_devices():
     return out
 
 
+# ngspice's notes and warnings go to stderr, unbuffered, and can land inside a printed line
+# of stdout ("onoise_spectrum =Note: Starting dynamic gmin stepping" and the value's rest
+# lines later; a warning brings a blank line with it): the logs are read with them taken out
+_STDERR = re.compile(r"(?:Note|Warning): [^\n]*\n\n?")
+
+
+def clean(log):
+    return _STDERR.sub("", log)
+
+
 _ONOISE = re.compile(r"^onoise_([a-z]\.[\w.]+?)(_1overf)?\s*=\s*([-+\d.eE]+)\s*$", re.M)
 
 
@@ -334,7 +350,7 @@ def snapshot_run(i, lk, vals, weights, node_currents):
         params["v_%s" % k] = vals[k]
         params["h_%s" % k] = weights[k]
     sr.run_deck(name, "noise_ring", params=params)
-    log = open(os.path.join(sr._run_folder(name), name + ".log")).read()
+    log = clean(open(os.path.join(sr._run_folder(name), name + ".log")).read())
     spec, nodes = parse_noise_log(log)
     return dict(spec=spec, nodes=nodes, retries=list(sr.retries))
 
@@ -344,7 +360,9 @@ def ring_sources(lk, isf):
     each held node's cycle-averaged white short-circuit noise (A^2/Hz) for the cross-check."""
     import blocks
     t, d, t0 = isf["t"], isf["d"], isf["t0"]
-    t_a = isf["off"][0] + 2 * t0            # ph0's rising edge in the second cycle (quiet)
+    # ph0's first rising edge after 1.5 cycles: the points span a quarter cycle from there,
+    # before the first kick (cycle 3)
+    t_a = isf["off"][0] + math.ceil((1.5 * isf["per"] - isf["off"][0]) / t0) * t0
     pts = []
     for i in range(SNAPS):
         ta = t_a + i * t0 / (4 * SNAPS)
@@ -360,6 +378,7 @@ def ring_sources(lk, isf):
     flick = {"ring": 0.0, "vg": 0.0}
     flick_abs = {"ring": 0.0, "vg": 0.0}
     fl8 = {"ring": 0.0, "vg": 0.0}
+    fl6_all = 0.0
     cls_sum = {}
     missing = set()
     for (ta, vals, w), r in zip(pts, res):
@@ -377,6 +396,7 @@ def ring_sources(lk, isf):
             g = dev["group"]
             white[g] += max(tot8 ** 2 - fl8v ** 2, 0.0) / SNAPS
             fl8[g] += fl8v ** 2 / SNAPS
+            fl6_all += fl6v ** 2 / SNAPS
             dn, _, sn = dev["nodes"]
             sgn = 1.0
             if dn in h and sn in h:
@@ -396,9 +416,12 @@ def ring_sources(lk, isf):
         flick[g] += sv ** 2 / n_c
         flick_abs[g] += av ** 2 / n_c
     fl1 = {g: flick[g] for g in flick}
+    # the flicker's slope from its generators' powers at 1 and 100 MHz, all devices
     fl100 = sum(fl8.values())
-    fl_all_1 = sum(sum(r["spec"][1e6][k][1] ** 2 for k in devs) for r in res) / SNAPS
-    ef = math.log10(fl_all_1 / fl100) / 2 if fl100 > 0 and fl_all_1 > 0 else 1.0
+    if not (fl100 > 0 and fl6_all > 0):
+        print("# ring noise: no flicker generator in the summary")
+        return None
+    ef = math.log10(fl6_all / fl100) / 2
     nodes = {}
     for i, r in zip(range(SNAPS), res):
         if r["nodes"] is None:
@@ -418,3 +441,335 @@ def ring_sources(lk, isf):
             sc[k] = float(np.mean(nodes[k])) if nodes.get(k) else None
     return dict(white=white, flicker_1m=fl1, flicker_1m_samesign=flick_abs, ef=ef,
                 node_white=sc, points=pts)
+
+
+# --------------------------------------------------------------------------------------------
+# 4. and 5. the filter's, the PFD's and the divider's sources (one worker, in turn)
+
+_NUM = r"([-+]?\d[\d.]*(?:[eE][-+]?\d+)?)"
+
+
+def _log(name):
+    return clean(open(os.path.join(sr._run_folder(name), name + ".log")).read())
+
+
+def _value(text, name):
+    m = re.search(r"^%s\s*=\s*%s" % (re.escape(name), _NUM), text, re.M)
+    return float(m.group(1)) if m else None
+
+
+def _sections(log):
+    parts = re.split(r"^inskew_noise_of (.+?)\s*$", log, flags=re.M)
+    return {parts[i].strip(): parts[i + 1] for i in range(1, len(parts), 2)}
+
+
+def _device_noise(body):
+    """{device: (total, flicker)} (A or V per rtHz) of one single-point noise summary."""
+    vals = {}
+    for name, fl, v in _ONOISE.findall(body):
+        tot, flk = vals.get(name, (None, 0.0))
+        if fl:
+            flk = float(v)
+        elif tot is None:
+            tot = float(v)
+        vals[name] = (tot, flk)
+    return {k: v for k, v in vals.items() if v[0] is not None}
+
+
+def _group(devs, prefix):
+    """(white, flicker at 1 MHz) power sums of the devices whose name starts with prefix."""
+    w = sum(max(t ** 2 - f ** 2, 0.0) for k, (t, f) in devs.items() if k.startswith(prefix))
+    fl = sum(f ** 2 for k, (t, f) in devs.items() if k.startswith(prefix))
+    return w, fl
+
+
+def code_params(code):
+    return {"bc%d" % i: (code >> i) & 1 for i in range(4)}
+
+
+def filter_part(vint, code, fb_delay):
+    """Worker: the filter's decks, then the PFD's and the divider's. Returns what they printed."""
+    out = {}
+    # SW phase: the share's kT/C and what gm's loops hold
+    sr.run_deck("noise_filter_sw", "noise_filter_sw", params=dict(code_params(code), vint=vint))
+    log = _log("noise_filter_sw")
+    sec = _sections(log)
+    out["hold_levels"] = {k: _value(log, "v(xgm.%s)" % k) for k in ("c4n", "c4nr", "c4i", "c4ir")}
+    for k in ("ktc", "c4n", "c4i"):
+        out["sw_" + k] = _value(sec.get(k, ""), "onoise_total")
+    # REF phase: the currents into vx and vint, vref's spectrum
+    if None not in out["hold_levels"].values():
+        params = dict(code_params(code), vint=vint)
+        params.update({"v_" + k: v for k, v in out["hold_levels"].items()})
+        sr.run_deck("noise_filter_ref", "noise_filter_ref", params=params)
+        sec = _sections(_log("noise_filter_ref"))
+        for k, key in (("vx 1e6", "vx"), ("vint 1e6", "vint")):
+            body = sec.get(k, "")
+            o, i = _value(body, "onoise_spectrum"), _value(body, "inoise_spectrum")
+            out["ref_" + key] = dict(devs=_device_noise(body),
+                                     gain=(o / i) if (o and i) else None)
+        rows = re.findall(r"^\d+\s+%s\s+%s\s*$" % (_NUM, _NUM), sec.get("vref", ""), re.M)
+        out["vref"] = [(float(a), float(b)) for a, b in rows]
+    # the PFD's reference delay and on-time, the divider's output edge, and their noise
+    m, _ = sr.run_deck("noise_pfd", "noise_pfd", params=dict(code_params(code), fb_delay=fb_delay),
+                       stop=3.5e-9)
+    out["pfd"] = m
+    m, _ = sr.run_deck("noise_div", "noise_div", params=dict(tck=1.0 / F_OUT), stop=4.2e-9)
+    out["div"] = m
+    if out["pfd"].get("v_mid") is not None:
+        sr.run_deck("noise_edgesn", "noise_edgesn", params=dict(v_mid=out["pfd"]["v_mid"]))
+        log = _log("noise_edgesn")
+        out["edges"] = dict(i_rc=_value(log, "i(vh_rc)"), i_rq=_value(log, "i(vh_rq)"),
+                            devs=_device_noise(log.split("inskew_noise_at", 1)[-1]))
+    out["retries"] = list(sr.retries)
+    return out
+
+
+def cds(f, delta):
+    """|1 - exp(-j 2 pi f D)|^2: what correlated double sampling D apart leaves of a slow noise."""
+    return 4 * np.sin(math.pi * np.asarray(f, float) * delta) ** 2
+
+
+def loop_sources(lk, fr, ef):
+    """The sequences that enter the loop, each as (input kind, spectrum function), from the
+    filter's, the PFD's and the divider's runs. Returns ({source: [(kind, s(f))]}, figures)."""
+    sys.path.insert(0, sr.ROOT)
+    from model import fit as F
+    from model import noise as MN
+    p = lk["p"]
+    T = 1.0 / FREF
+    vd = sr.vdd()
+    c12 = p.c12
+    c3 = F.dtlf_caps()[2] * sr.param("cscale")
+    t_ref = p.phr_width
+    # the null's sample (the SW phase's end) to the REF phase's middle
+    delta = (T + p.phr_delay + t_ref / 2) - (T / 2 + p.sw_delay + p.sw_width)
+    src, figs = {}, {}
+
+    def flick(s1m):
+        return lambda f: s1m * (1e6 / np.asarray(f, float)) ** ef
+
+    # the pump over its on-time at lock (UP and DN both on for the reset pulse)
+    pf = fr.get("pfd", {})
+    q_up, q_dn = pf.get("q_up"), pf.get("q_dn")
+    rx = fr.get("ref_vx")
+    if q_up is None or q_dn is None or rx is None:
+        print("# the pump's on-time or the filter's REF-phase noise not measured: no jitter figure")
+        return None, figs
+    t_on = 0.5 * (q_up + q_dn) / vd
+    figs["noise_t_on_ps"] = t_on * 1e12
+    w, fl = _group(rx["devs"], "n.xcp.")
+    figs["noise_cp_white_pa"] = math.sqrt(w) * 1e12
+    src["cp"] = [("uP", lambda f, v=2 * (w / 2) * t_on * T / c12 ** 2: v + 0 * np.asarray(f, float)),
+                 ("uP", lambda f, s=flick(fl * t_on ** 2 / c12 ** 2): s(f))]
+    # gm: Gm,NEG into C1 and Gm,INT into C3 over the REF phase, and what their loops held
+    w_n, fl_n = _group(rx["devs"], "n.xgm.")
+    ri = fr.get("ref_vint")
+    if ri is None or rx["gain"] is None or ri["gain"] is None or fr.get("sw_c4n") is None \
+            or fr.get("sw_c4i") is None:
+        print("# gm's noise or its loops' hold not measured: no jitter figure")
+        return None, figs
+    w_i, fl_i = _group(ri["devs"], "n.xgm.")
+    var_held_n = (rx["gain"] * fr["sw_c4n"] * t_ref / c12) ** 2
+    var_held_i = (ri["gain"] * fr["sw_c4i"] * t_ref / c3) ** 2
+    figs.update(noise_gmneg_white_pa=math.sqrt(w_n) * 1e12, noise_gmint_white_pa=math.sqrt(w_i) * 1e12,
+                noise_c4n_hold_mv=fr["sw_c4n"] * 1e3, noise_c4i_hold_mv=fr["sw_c4i"] * 1e3,
+                noise_gmneg_hold_us=rx["gain"] * 1e6, noise_gmint_hold_us=ri["gain"] * 1e6,
+                noise_cds_ns=delta * 1e9)
+    src["gm"] = [
+        ("uP", lambda f, v=2 * ((w_n / 2) * t_ref / c12 ** 2 + var_held_n) * T: v + 0 * np.asarray(f, float)),
+        ("uP", lambda f, s=flick(fl_n * t_ref ** 2 / c12 ** 2): s(f) * cds(f, delta)),
+        ("uI", lambda f, v=2 * ((w_i / 2) * t_ref / c3 ** 2 + var_held_i) * T: v + 0 * np.asarray(f, float)),
+        ("uI", lambda f, s=flick(fl_i * t_ref ** 2 / c3 ** 2): s(f) * cds(f, delta))]
+    # the share's kT/C: vprop keeps C1 / C12 of the switch's differential noise
+    if fr.get("sw_ktc") is None:
+        print("# the share's kT/C not measured: no jitter figure")
+        return None, figs
+    var_w = (p.c1 / p.c12 * fr["sw_ktc"]) ** 2
+    figs["noise_ktc_uv"] = math.sqrt(var_w) * 1e6
+    src["ktc"] = [("w", lambda f, v=MN.white_sequence(var_w): v + 0 * np.asarray(f, float))]
+    # bias: vref's noise at gm's reference input, a slow voltage (vref's RC filter)
+    vr = fr.get("vref") or []
+    if len(vr) < 5:
+        print("# vref's noise spectrum not measured: no jitter figure")
+        return None, figs
+    fv = np.array([a for a, _ in vr])
+    sv = np.array([b for _, b in vr]) ** 2
+    figs["noise_vref_1m_nv"] = math.sqrt(float(np.exp(np.interp(np.log(1e6), np.log(fv), np.log(sv))))) * 1e9
+    src["bias"] = [("vr", lambda f, fv=fv, sv=sv: np.exp(np.interp(np.log(np.asarray(f, float)),
+                                                                   np.log(fv), np.log(sv))))]
+    # the PFD's reference delay (rc's ramp) and the divider's retime (rq's fall): white per
+    # edge (S/2 over the edge's time, over the current squared) and a slow delay (flicker)
+    ed = fr.get("edges")
+    dv = fr.get("div", {})
+    if ed is None or None in (ed["i_rc"], ed["i_rq"], pf.get("t_ref"), pf.get("t_r2"),
+                              dv.get("t_rq")):
+        print("# the PFD's or the divider's edge not measured: no jitter figure")
+        return None, figs
+    t_ramp = pf["t_r2"] - pf["t_ref"]
+    tck = 1.0 / F_OUT
+    # ck's rising crossing (noise_div.sp: 0.6 tck + 7.5 ps + k tck) before rq's fall
+    t_ck = 0.6 * tck + 7.5e-12 + math.floor((dv["t_rq"] - 0.6 * tck - 7.5e-12) / tck) * tck
+    t_fall = dv["t_rq"] - t_ck
+    for name, prefix, i, t_e in (("pfd", "n.xpa.", ed["i_rc"], t_ramp),
+                                 ("div", "n.xda.", ed["i_rq"], t_fall)):
+        w, fl = _group(ed["devs"], prefix)
+        var = (w / 2) * t_e / i ** 2
+        figs["noise_%s_edge_fs" % name] = math.sqrt(var) * 1e15
+        src[name] = [("r", lambda f, v=MN.white_sequence(var): v + 0 * np.asarray(f, float)),
+                     ("r", lambda f, s=flick(fl * (t_e / i) ** 2): s(f))]
+    figs["noise_pfd_ramp_ps"] = t_ramp * 1e12
+    figs["noise_div_fall_ps"] = t_fall * 1e12
+    return src, figs
+
+
+# --------------------------------------------------------------------------------------------
+# 7. the cross-check
+
+def xcheck(lk, isf, ring):
+    """The free-running ring with seeded white currents on the held nodes: its period
+    jitter and what the ISFs give for the same sources. {} when it cannot be read."""
+    ts = 2.5e-12
+    s = ring["node_white"]
+    if any(s.get(k) is None for k in HELD):
+        print("# cross-check: the nodes' own noise not measured")
+        return {}
+    params = dict(band_params(lk["band"]), vint=lk["vint"], ts=ts)
+    params.update({"sig_%s" % k: math.sqrt(s[k] / (2 * ts)) for k in HELD})
+    stop = 10.25e-9
+    m, d = sr.run_deck("noise_xcheck", "noise_xcheck", params=params, stop=stop,
+                       vectors=["v(ph%d)" % k for k in range(8)])
+    t = d["time"]
+    per, nper = [], []
+    t0 = isf["t0"]
+    for k in range(8):
+        e = sr.full_swing_cycles(t, d["v(ph%d)" % k])
+        e = e[e > 1.2 * t0]
+        if len(e) < 30:
+            print("# cross-check: ph%d gave %d full-swing cycles" % (k, len(e)))
+            return {}
+        p1 = np.diff(e)
+        per += list(p1 - p1.mean())
+        p10 = e[10:] - e[:-10]
+        nper += list(p10 - p10.mean())
+    sig = float(np.std(per))
+    sig10 = float(np.std(nper))
+    # the ISFs' prediction for these stationary sources: S(dx/dt) = sum <h_k^2> S_k
+    ph = np.linspace(0, 1, 400, endpoint=False)
+    h2 = float(np.mean(isf["gamma"](ph) ** 2))
+    s1 = sum(h2 * s[k] for k in RING)
+    for r in RAILS:
+        s1 += float(np.mean(isf["rails"][r](ph * 0.25) ** 2)) * s[r]
+    pred = math.sqrt(s1 * t0 / 2)
+    return dict(xcheck_period_jitter_fs=sig * 1e15, xcheck_isf_period_jitter_fs=pred * 1e15,
+                xcheck_10period_jitter_fs=sig10 * 1e15,
+                xcheck_l1m_white_dbc=10 * math.log10((F_OUT / 1e6) ** 2 * sig ** 2 / t0))
+
+
+# --------------------------------------------------------------------------------------------
+# 6. the model, the figures, the plot
+
+def plot(f, curves, free, path, corner, jit):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    sys.path.insert(0, sr.ROOT)
+    from model import noise as MN
+    fig, ax = plt.subplots(figsize=(6, 4))
+    ax.semilogx(f, MN.phase_noise_dbc(free, F_OUT), "k--", lw=1, label="ring and vg, free-running")
+    total = np.zeros_like(f)
+    for name, s in curves.items():
+        total = total + s
+        ax.semilogx(f, MN.phase_noise_dbc(np.maximum(s, 1e-60), F_OUT), lw=1, label=name)
+    ax.semilogx(f, MN.phase_noise_dbc(total, F_OUT), "k", lw=2, label="in loop, total")
+    ax.axvspan(1e6, 125e6, color="0.93")
+    ax.set_ylim(-170, -60)
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_title("Inskew phase noise at 4 GHz, corner %s (estimate: %.2f ps, 1-125 MHz)"
+                 % (corner, jit * 1e12), fontsize=9)
+    ax.legend(fontsize=7, ncol=2, loc="lower left")
+    ax.grid(True, which="both", lw=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=72)
+    plt.close(fig)
+
+
+def run(emit):
+    import blocks
+    sys.path.insert(0, sr.ROOT)
+    from model import loop as ML
+    from model import noise as MN
+    corner = os.environ["SIGNOFF_CORNER"]
+    lk = lock_point(emit)
+    if lk is None:
+        return
+    p = lk["p"]
+    small = dict(band=lk["band"], vint=lk["vint"], code=lk["code"])
+    raw, fr = blocks.leaf_runs([functools.partial(isf_transient, small),
+                                functools.partial(filter_part, lk["vint"], lk["code"],
+                                                  p.pfd_delay)])
+    isf = isf_analysis(raw)
+    if isf is None:
+        return
+    t0 = isf["t0"]
+    emit(dict(noise_ring_f_ghz=1e-9 / t0, isf_fit_rms_fs=isf["fit_rms"] * 1e15,
+              isf_parity_pct=100 * isf["sym"]))
+    for node, pct in sorted(isf["lin"].items()):
+        emit({"isf_lin_%s_pct" % node: pct})
+    ph = np.linspace(0, 1, 400, endpoint=False)
+    emit(dict(isf_ring_rms=float(np.sqrt(np.mean(isf["gamma"](ph) ** 2))),
+              isf_ring_mean=float(np.mean(isf["gamma"](ph))),
+              **{"isf_%s_mean" % r: float(np.mean(isf["rails"][r](ph * 0.25))) for r in RAILS}))
+    ring = ring_sources(small, isf)
+    if ring is None:
+        return
+    emit(dict(ring_white_dxdt=ring["white"]["ring"], vg_white_dxdt=ring["white"]["vg"],
+              ring_flicker_1m_dxdt=ring["flicker_1m"]["ring"], vg_flicker_1m_dxdt=ring["flicker_1m"]["vg"],
+              ring_flicker_1m_samesign_dxdt=ring["flicker_1m_samesign"]["ring"],
+              flicker_slope=ring["ef"]))
+    src, figs = loop_sources(lk, fr, ring["ef"])
+    emit(figs)
+    if src is None:
+        return
+    # the loop at the lock point, with the parameters of the bandwidth rows (model.fit)
+    icp = p.icp(lk["code"]) * 0.5 * (p.q_gain_up + p.q_gain_dn)
+    hl = MN.HybridLoop(p.k1, p.a, icp, p.c12, lk["kvco_p"], lk["kvco_i"], N)
+    fchk = np.logspace(5, 8, 40)
+    err = np.max(np.abs(hl.closed_loop_sampled(fchk) - ML.closed_loop(
+        fchk, p.k1, p.a, icp, p.c12, lk["kvco_p"], lk["kvco_i"], N)))
+    if err > 1e-9:
+        print("# the hybrid model's sampled loop departs from model.loop's by %.3g: no figure" % err)
+        return
+    bw, pk, _ = ML.bandwidth_peaking(p.k1, p.a, icp, p.c12, lk["kvco_p"], lk["kvco_i"], N)
+    emit(dict(noise_bw_mhz=bw / 1e6 if bw else None, noise_peaking_db=pk))
+    f = MN.grid()
+    curves = {}
+    for g in ("ring", "vg"):
+        s = MN.vco_spectrum(ring["white"][g], ring["flicker_1m"][g], ring["ef"])
+        curves[g] = hl.out_vco(f, s)
+    free = MN.vco_spectrum(ring["white"]["ring"] + ring["white"]["vg"],
+                           ring["flicker_1m"]["ring"] + ring["flicker_1m"]["vg"], ring["ef"])(f)
+    for name, parts in src.items():
+        curves[name] = sum(hl.out_sequence(f, kind, s) for kind, s in parts)
+    total = sum(curves.values())
+    jit = MN.jitter(f, total)
+    figs = dict(jitter_ps=jit * 1e12)
+    for name, s in curves.items():
+        j = MN.jitter(f, s)
+        figs["jitter_%s_ps" % name] = j * 1e12
+        figs["share_%s_pct" % name] = 100 * j ** 2 / jit ** 2
+    k1m = int(np.argmin(abs(f - 1e6)))
+    figs["l1m_free_dbc"] = float(MN.phase_noise_dbc(free[k1m], F_OUT))
+    figs["l1m_loop_dbc"] = float(MN.phase_noise_dbc(total[k1m], F_OUT))
+    figs["jitter_free_ring_1_125_ps"] = MN.jitter(f, free) * 1e12
+    print("# jitter_ps is an estimate: each source's spectrum from this run's simulations through"
+          " the hybrid model (model/noise.py), integrated over 1 to 125 MHz at 4 GHz")
+    emit(figs)
+    plot(f, curves, free, os.path.join(os.environ["SIGNOFF_DIR"], "phase_noise.png"), corner, jit)
+    print("# plot: %s" % os.path.join(os.environ["SIGNOFF_DIR"], "phase_noise.png"))
+    xc = xcheck(small, isf, ring)
+    if xc:
+        xc["isf_period_jitter_fs"] = math.sqrt((ring["white"]["ring"] + ring["white"]["vg"]) * t0 / 2) * 1e15
+        for k, v in sorted(xc.items()):
+            print("# cross-check (no row reads it): %s = %.4g" % (k, v))

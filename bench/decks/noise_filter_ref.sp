@@ -83,7 +83,7 @@ noise v(ivint) vh_c4i lin 1 1meg 1meg 1
 print all
 echo inskew_noise_of vref
 noise v(vref) vh_c4n dec 4 100k 1g
-setplot
+setplot previous
 print onoise_spectrum
 quit
 .endc

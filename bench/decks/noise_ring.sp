@@ -122,11 +122,9 @@ if v(nc_flag) > 0.5
   set inskew_nodes = 1
 end
 noise v(out) vh_ph0 lin 1 1meg 1meg 1
-setplot noise1
 echo inskew_noise_at 1e6
 print all
 noise v(out) vh_ph0 lin 1 100meg 100meg 1
-setplot noise3
 echo inskew_noise_at 1e8
 print all
 * each node's short-circuit noise current at 100 MHz (A/rtHz), for the cross-check
