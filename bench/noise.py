@@ -78,6 +78,10 @@ RING = ["ph%d" % k for k in range(8)]
 RAILS = ["vg", "vsn", "vsp"]
 HELD = RING + RAILS
 NET = dict({k: k for k in RING}, vg="xv.vg", vsn="xv.vsn", vsp="xv.vsp")
+# the quadrature generator's nodes, held in noise_ring.sp with no weight
+QUAD = dict(m_q0="xq.m_q0", m_q90="xq.m_q90", m_q180="xq.m_q180", m_q270="xq.m_q270",
+            q0="q0", q90="q90", q180="q180", q270="q270", ck="ck", o_d1="xq.o_d1",
+            o_d3="xq.o_d3", o_d7="xq.o_d7")
 # vco's devices that carry the control to the starving gate: the followers (names ending in
 # _i or _p), their bias and the summing resistors
 VG_GROUP = re.compile(r"^(rbias|nbias|nbpn|nbpp|r1|r2|r3a|r3b|[a-z0-9]+_[ip])$")
@@ -204,7 +208,7 @@ def isf_transient(lk):
     per = 1.0 / F_OUT
     params = dict(band_params(lk["band"]), vint=lk["vint"], q=Q_KICK, per=per)
     stop = (table[-1][0] + table[-1][1] + 1.6) * per
-    vec = ["v(%s)" % NET[k] for k in HELD]
+    vec = ["v(%s)" % NET[k] for k in HELD] + ["v(%s)" % n for n in QUAD.values()]
     _, d = sr.run_deck("noise_isf", "noise_isf", params=params, stop=stop, vectors=vec)
     return dict(d=d, per=per, table=table, retries=list(sr.retries))
 
@@ -349,6 +353,8 @@ def snapshot_run(i, lk, vals, weights, node_currents):
     for k in HELD:
         params["v_%s" % k] = vals[k]
         params["h_%s" % k] = weights[k]
+    for k in QUAD:
+        params["v_%s" % k] = vals[k]
     sr.run_deck(name, "noise_ring", params=params)
     log = clean(open(os.path.join(sr._run_folder(name), name + ".log")).read())
     spec, nodes = parse_noise_log(log)
@@ -367,6 +373,7 @@ def ring_sources(lk, isf):
     for i in range(SNAPS):
         ta = t_a + i * t0 / (4 * SNAPS)
         vals = {k: float(np.interp(ta, t, d["v(%s)" % NET[k]])) for k in HELD}
+        vals.update({k: float(np.interp(ta, t, d["v(%s)" % n])) for k, n in QUAD.items()})
         pts.append((ta, vals, isf_weights(isf, ta)))
     parts = [functools.partial(snapshot_run, i, lk, v, w, i in NODE_SNAPS)
              for i, (_, v, w) in enumerate(pts)]

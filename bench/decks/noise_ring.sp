@@ -41,6 +41,18 @@
 .param h_vg=-5800
 .param h_vsn=560
 .param h_vsp=-560
+.param v_m_q0=0.7
+.param v_m_q90=0.7
+.param v_m_q180=0.0
+.param v_m_q270=0.0
+.param v_q0=0.0
+.param v_q90=0.0
+.param v_q180=0.7
+.param v_q270=0.7
+.param v_ck=0.0
+.param v_o_d1=0.1
+.param v_o_d3=0.7
+.param v_o_d7=0.0
 * 1: also each held node's own short-circuit noise current (the cross-check's sources)
 .param node_currents=1
 
@@ -85,6 +97,19 @@ Vh_ph7 ph7 0 {v_ph7}
 Vh_vg xv.vg 0 {v_vg}
 Vh_vsn xv.vsn 0 {v_vsn}
 Vh_vsp xv.vsp 0 {v_vsp}
+* the quadrature chains' and dummies' nodes, held with no weight
+Vq_m_q0 xq.m_q0 0 {v_m_q0}
+Vq_m_q90 xq.m_q90 0 {v_m_q90}
+Vq_m_q180 xq.m_q180 0 {v_m_q180}
+Vq_m_q270 xq.m_q270 0 {v_m_q270}
+Vq_q0 q0 0 {v_q0}
+Vq_q90 q90 0 {v_q90}
+Vq_q180 q180 0 {v_q180}
+Vq_q270 q270 0 {v_q270}
+Vq_ck ck 0 {v_ck}
+Vq_o_d1 xq.o_d1 0 {v_o_d1}
+Vq_o_d3 xq.o_d3 0 {v_o_d3}
+Vq_o_d7 xq.o_d7 0 {v_o_d7}
 * out = sum h_k i_k: current-controlled voltage sources in series (each holding source's
 * current is the noise the network pushes into its node)
 H_ph0 s1 0 Vh_ph0 {h_ph0}

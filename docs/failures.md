@@ -513,3 +513,39 @@ within each leaf.
   held lock to 414 MHz (348 with 5 pF, 195 with 5.5; the logic bench's case alone on a
   scratch copy, design runs at commit a1f2db0). The rows it moves (bandwidth, peaking, lock
   time, lock_transistor, model_error) are re-measured by make check after the change.
+
+## The noise bench
+
+- The ISF's kicks were first two ring cycles apart after every kick, the one on vg too: vg's
+  RC (about 100 ps) was still 2 % away after 1.2 cycles, and the next kick's step took up the
+  rest (a ph0 kick of 0.5 fC read -434 s/C where its neighbours read about -890 and the 1 fC
+  kick at its phase -734; design run of bench/decks/noise_isf.sp at tt). Fix: three cycles
+  after a kick on vg, and vg's edges left out of the fit for two cycles after it.
+- The ring's first cycle after its start ran 2.6 % short (242.8 against 249.3 ps at tt): the
+  edge fit and the quiet points of the ring's noise start after 1.2 to 1.5 cycles, the first
+  kick at cycle 3.
+- The filter's SW-phase deck held the island vx, vprop (SW1 closed; the pump's off switches
+  and gm's open window are its only other paths) with a noiseless 1 Tohm: the operating point
+  left it at 0.23 V, where the off switches' leakage put it, and the noise analysis's own
+  operating point did not converge. Fix: 10 Mohm (a 2.5 us pole on its common level only).
+- The REF-phase deck's noiseless copy of vref went through 1 Tohm into the buffer's input:
+  with rshunt at 1e10 (which the decks need for their operating points) that divided it to
+  3 mV, and the pump's currents came out 11.5 uA apart. Fix: 1 Mohm.
+- Holding the PFD's detector output r2 at vdd/2 beside rc gave no operating point in five
+  minutes (gmin and source stepping, then ngspice's transient operating point, all failed);
+  the divider's output inverter likewise needs its input held mid-way. The edge estimate keeps
+  the two slow nodes (rc's ramp and the divider's rq) and says that it leaves out the fast
+  inverters after them.
+- ngspice's per-device integrated noise (onoise_total_DEVICE) does not add up to the device's
+  generators (3.9e-5 against 2.3e-7 V in a one-device test, where the generators add to the
+  total): the integrated decks read onoise_total alone.
+- A noise analysis of one frequency makes one plot, a sweep two; setplot by number failed in
+  one deck and not in another. The decks print the plot the analysis leaves current
+  (setplot previous for a swept spectrum).
+- ngspice's notes and warnings go to stderr unbuffered and land inside lines of stdout
+  ("onoise_spectrum =Note: Starting dynamic gmin stepping", the number's rest lines later,
+  a warning with a blank line of its own): the bench takes them out of the logs before it
+  reads them.
+- `meas ... when v(x)={vdd/2}` inside a control block was not evaluated in two decks ("RHS
+  vdd/2 invalid"), though it was in a third: the decks cross a node held at vdd/2 instead.
+  `meas ... deriv ... at=` failed in the same decks; the slopes are two finds 5 ps apart.
