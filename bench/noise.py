@@ -159,10 +159,11 @@ def edge_fit(t, waves, kick_times, kick_nodes, t_from):
     s = E > t_from
     E, C = E[s], C[s]
     r0 = E[C == 0]
-    quiet = r0[r0 < kick_times[0]]
-    if len(quiet) < 2:
+    if len(r0) < 3:
         return None
-    t_guess = float(np.median(np.diff(quiet)))
+    # the period for numbering the edges: the median spacing of ph0's rising edges over the
+    # run (each kick moves it by a few ps at most)
+    t_guess = float(np.median(np.diff(r0)))
     n = np.zeros(len(E), int)
     for c in range(16):
         sc = C == c
@@ -204,13 +205,14 @@ def periodic_interp(phases, values, period=1.0):
 
 def isf_transient(lk):
     """Worker: the kicks' transient (noise_isf.sp) at the lock point; its waveforms."""
+    n0 = len(sr.retries)
     table = kick_table()
     per = 1.0 / F_OUT
     params = dict(band_params(lk["band"]), vint=lk["vint"], q=Q_KICK, per=per)
     stop = (table[-1][0] + table[-1][1] + 1.6) * per
     vec = ["v(%s)" % NET[k] for k in HELD] + ["v(%s)" % n for n in QUAD.values()]
     _, d = sr.run_deck("noise_isf", "noise_isf", params=params, stop=stop, vectors=vec)
-    return dict(d=d, per=per, table=table, retries=list(sr.retries))
+    return dict(d=d, per=per, table=table, retries=sr.retries[n0:])
 
 
 def isf_analysis(raw):
@@ -348,6 +350,7 @@ def parse_noise_log(log):
 
 
 def snapshot_run(i, lk, vals, weights, node_currents):
+    n0 = len(sr.retries)
     name = "noise_ring_%d" % i
     params = dict(band_params(lk["band"]), vint=lk["vint"], node_currents=1 if node_currents else 0)
     for k in HELD:
@@ -358,7 +361,7 @@ def snapshot_run(i, lk, vals, weights, node_currents):
     sr.run_deck(name, "noise_ring", params=params)
     log = clean(open(os.path.join(sr._run_folder(name), name + ".log")).read())
     spec, nodes = parse_noise_log(log)
-    return dict(spec=spec, nodes=nodes, retries=list(sr.retries))
+    return dict(spec=spec, nodes=nodes, retries=sr.retries[n0:])
 
 
 def ring_sources(lk, isf):
@@ -496,6 +499,7 @@ def code_params(code):
 
 def filter_part(vint, code, fb_delay):
     """Worker: the filter's decks, then the PFD's and the divider's. Returns what they printed."""
+    n0 = len(sr.retries)
     out = {}
     # SW phase: the share's kT/C and what gm's loops hold
     sr.run_deck("noise_filter_sw", "noise_filter_sw", params=dict(code_params(code), vint=vint))
@@ -528,7 +532,7 @@ def filter_part(vint, code, fb_delay):
         log = _log("noise_edgesn")
         out["edges"] = dict(i_rc=_value(log, "i(vh_rc)"), i_rq=_value(log, "i(vh_rq)"),
                             devs=_device_noise(log.split("inskew_noise_at", 1)[-1]))
-    out["retries"] = list(sr.retries)
+    out["retries"] = sr.retries[n0:]
     return out
 
 
