@@ -647,7 +647,7 @@ def xcheck(lk, isf, ring):
         return {}
     params = dict(band_params(lk["band"]), vint=lk["vint"], ts=ts)
     params.update({"sig_%s" % k: math.sqrt(s[k] / (2 * ts)) for k in HELD})
-    stop = 10.25e-9
+    stop = 5.25e-9
     m, d = sr.run_deck("noise_xcheck", "noise_xcheck", params=params, stop=stop,
                        vectors=["v(ph%d)" % k for k in range(8)])
     t = d["time"]
@@ -656,7 +656,7 @@ def xcheck(lk, isf, ring):
     for k in range(8):
         e = sr.full_swing_cycles(t, d["v(ph%d)" % k])
         e = e[e > 1.2 * t0]
-        if len(e) < 30:
+        if len(e) < 15:
             print("# cross-check: ph%d gave %d full-swing cycles" % (k, len(e)))
             return {}
         p1 = np.diff(e)

@@ -70,7 +70,11 @@ Hvi ivint 0 Vh_vint 1
 .nodeset v(vref)={vdd/2} v(vlo)={vdd*5/14} v(vmid)={vdd/2} v(vhi)={vdd*9/14}
 
 * Sparse 1.3: ngspice's KLU breaks .noise (Inskew known-here notes)
-.option sparse rshunt=1e10 itl1=1000
+* gminsteps=0: straight to source stepping where the direct solve fails. With gmin stepping
+* first (it failed at ff) the filter's SW and REF decks took 37 and 20 s at ff, 5 and 13 s
+* without; a point of the ring 6 to 8 s, 2 to 3 s without; the same noise to 6 digits
+* (design runs at tt and ff)
+.option sparse rshunt=1e10 itl1=1000 gminsteps=0
 .control
 set num_threads=1
 op

@@ -139,7 +139,11 @@ Hi_vsp i_vsp 0 Vh_vsp 1
 Vnc nc_flag 0 {node_currents}
 
 * Sparse 1.3: ngspice's KLU breaks .noise (Inskew known-here notes)
-.option sparse rshunt=1e12
+* gminsteps=0: straight to source stepping where the direct solve fails. With gmin stepping
+* first (it failed at ff) the filter's SW and REF decks took 37 and 20 s at ff, 5 and 13 s
+* without; a point of the ring 6 to 8 s, 2 to 3 s without; the same noise to 6 digits
+* (design runs at tt and ff)
+.option sparse rshunt=1e12 gminsteps=0
 .control
 set num_threads=1
 op

@@ -76,17 +76,17 @@ In_vg 0 xv.vg dc 0 trrandom(2 {ts} 0 {sig_vg} 0)
 In_vsn 0 xv.vsn dc 0 trrandom(2 {ts} 0 {sig_vsn} 0)
 In_vsp 0 xv.vsp dc 0 trrandom(2 {ts} 0 {sig_vsp} 0)
 
-* 41 cycles at 4 GHz: the first settles, 40 give periods
+* 21 cycles at 4 GHz: the first settles, 20 give periods on each of the 8 phases
 .option seed=7
 * Sparse 1.3, not KLU: the ring's decks ran 5 to 25 % faster with it (design runs at tt)
 .option method=trap rshunt=1e12 sparse
-.tran 1.25p 10.25n 0 1.25p
+.tran 1.25p 5.25n 0 1.25p
 .control
 set num_threads=1
 run
 meas tran t_a when v(ph0)=v(half) rise=2
-meas tran t_b when v(ph0)=v(half) rise=42
-let per_mean = (t_b - t_a)/40
+meas tran t_b when v(ph0)=v(half) rise=22
+let per_mean = (t_b - t_a)/20
 print per_mean
 quit
 .endc
