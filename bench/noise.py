@@ -70,7 +70,8 @@ N = 16
 FREF = 250e6
 F_OUT = N * FREF
 Q_KICK = 0.5e-15            # kick charge (C): about 20 mV on a ring node (noise_isf.sp)
-SETTLE = {"ph": 1.0, "vg": 2.0, "vsn": 1.0, "vsp": 1.0}   # cycles after a kick left out of the fit
+SETTLE = {"ph": 1.0, "vg": 5.0, "vsn": 1.0, "vsp": 1.0}   # cycles after a kick left out of the fit
+TAIL = 6.0                  # cycles the kicks' run goes on after its last kick (one on vg)
 QUIET = (1.2, 3.0)          # cycles of the quiet start: the fit's first edges, the points of step 3
 SNAPS = 8                   # points of step 3, a 32nd of a cycle apart (a quarter cycle in all)
 NODE_SNAPS = (0, 4)         # the points that also give each node's own noise (cross-check)
@@ -209,7 +210,7 @@ def isf_transient(lk):
     table = kick_table()
     per = 1.0 / F_OUT
     params = dict(band_params(lk["band"]), vint=lk["vint"], q=Q_KICK, per=per)
-    stop = (table[-1][0] + table[-1][1] + 1.6) * per
+    stop = (table[-1][0] + table[-1][1] + TAIL) * per
     vec = ["v(%s)" % NET[k] for k in HELD] + ["v(%s)" % n for n in QUAD.values()]
     _, d = sr.run_deck("noise_isf", "noise_isf", params=params, stop=stop, vectors=vec)
     return dict(d=d, per=per, table=table, retries=sr.retries[n0:])
@@ -238,12 +239,19 @@ def isf_analysis(raw):
     for r in RAILS:
         ks = [k for k in kicks if k["node"] == r and k["mult"] == 1]
         rails[r] = periodic_interp([k["phase"] % 0.25 for k in ks], [k["h"] for k in ks], 0.25)
-    # linear kicks: each 2 q kick against the 1 q ISF at its own phase
+    # linear kicks: each 2 q kick against the 1 q ISF at its own phase, over the ISF's rms
+    # on the ring (a point near one of its zeros has no ratio to speak of) and over the
+    # node's own mean on vg
+    ph = np.linspace(0, 1, 400, endpoint=False)
+    g_rms = float(np.sqrt(np.mean(gamma(ph) ** 2)))
     lin = {}
     for k in kicks:
         if k["mult"] != 1:
-            ref = gamma(k["phase"]) if k["node"] in RING else rails[k["node"]](k["phase"] % 0.25)
-            lin[k["node"]] = 100.0 * (k["h"] / ref - 1.0)
+            if k["node"] in RING:
+                lin[k["node"]] = 100.0 * (k["h"] - gamma(k["phase"])) / g_rms
+            else:
+                f = rails[k["node"]]
+                lin[k["node"]] = 100.0 * (k["h"] - f(k["phase"] % 0.25)) / abs(float(np.mean(f(ph * 0.25))))
     # even and odd phases against one ISF: rms of each kick's distance from the other
     # parity's interpolation, over the ISF's rms
     dev = []

@@ -14,9 +14,13 @@
 * phases ph0..ph7, the starving gate vg, and the starved rails vsn and vsp, which carry the
 * foot's and head's noise and half of every starved device's). A kick comes at
 *     tk(s, fr) = per (s + fr),
-* fr of a cycle into ring cycle s. The table is sorted by fr and s grows by 2 from one kick to
-* the next (by 3 after a kick on vg, whose RC lets go in about 2 cycles), so the ring settles
-* after each kick (about a cycle; vg about two) and the edges before the next fix its phase.
+* fr of a cycle into ring cycle s. The ring's and the rails' kicks come first, sorted by fr,
+* each two cycles after the one before (so 2 to 2.1 cycles apart): the ring settles in about a
+* cycle after a kick on a phase, vsn or vsp, and the edges before the next fix its phase. The
+* kicks on vg come last, six cycles apart: a charge on vg leaves through vg's RC in about 2
+* cycles, but the followers behind R1 and R2 take it up more slowly, and the ring's phase
+* still crept by 0.3 ps over the next 3 cycles after a 1 fC kick on vg at ss (a first
+* schedule with three cycles after a vg kick gave the kick after it a third of its step).
 * The first kick comes at cycle 3: the ring's first cycle after the start runs 2.6 % short,
 * the next ones within 0.1 % of each other, and the bench takes its quiet points from cycle 2.
 * The ring kicks put four on each phase, fr = (m + 1/2)/32 + k/8 for phase k = m mod 8
@@ -76,80 +80,80 @@ Vhalf half 0 {vdd/2}
 * the kicks, one source a node (current into the node)
 Ik_ph0 0 ph0 pwl(0 0
 + {tk(3,0.0156)-hw} 0 {tk(3,0.0156)} {ip} {tk(3,0.0156)+hw} 0
-+ {tk(11,0.035)-hw} 0 {tk(11,0.035)} {ip} {tk(11,0.035)+hw} 0
-+ {tk(13,0.035)-hw} 0 {tk(13,0.035)} {2*ip} {tk(13,0.035)+hw} 0
-+ {tk(38,0.2656)-hw} 0 {tk(38,0.2656)} {ip} {tk(38,0.2656)+hw} 0
-+ {tk(62,0.5156)-hw} 0 {tk(62,0.5156)} {ip} {tk(62,0.5156)+hw} 0
-+ {tk(86,0.7656)-hw} 0 {tk(86,0.7656)} {ip} {tk(86,0.7656)+hw} 0
++ {tk(5,0.035)-hw} 0 {tk(5,0.035)} {ip} {tk(5,0.035)+hw} 0
++ {tk(7,0.035)-hw} 0 {tk(7,0.035)} {2*ip} {tk(7,0.035)+hw} 0
++ {tk(23,0.2656)-hw} 0 {tk(23,0.2656)} {ip} {tk(23,0.2656)+hw} 0
++ {tk(47,0.5156)-hw} 0 {tk(47,0.5156)} {ip} {tk(47,0.5156)+hw} 0
++ {tk(71,0.7656)-hw} 0 {tk(71,0.7656)} {ip} {tk(71,0.7656)+hw} 0
 + )
 Ik_ph1 0 ph1 pwl(0 0
-+ {tk(29,0.1719)-hw} 0 {tk(29,0.1719)} {ip} {tk(29,0.1719)+hw} 0
-+ {tk(54,0.4219)-hw} 0 {tk(54,0.4219)} {ip} {tk(54,0.4219)+hw} 0
-+ {tk(76,0.6719)-hw} 0 {tk(76,0.6719)} {ip} {tk(76,0.6719)+hw} 0
-+ {tk(100,0.9219)-hw} 0 {tk(100,0.9219)} {ip} {tk(100,0.9219)+hw} 0
++ {tk(17,0.1719)-hw} 0 {tk(17,0.1719)} {ip} {tk(17,0.1719)+hw} 0
++ {tk(39,0.4219)-hw} 0 {tk(39,0.4219)} {ip} {tk(39,0.4219)+hw} 0
++ {tk(61,0.6719)-hw} 0 {tk(61,0.6719)} {ip} {tk(61,0.6719)+hw} 0
++ {tk(85,0.9219)-hw} 0 {tk(85,0.9219)} {ip} {tk(85,0.9219)+hw} 0
 + )
 Ik_ph2 0 ph2 pwl(0 0
-+ {tk(17,0.0781)-hw} 0 {tk(17,0.0781)} {ip} {tk(17,0.0781)+hw} 0
-+ {tk(44,0.3281)-hw} 0 {tk(44,0.3281)} {ip} {tk(44,0.3281)+hw} 0
-+ {tk(68,0.5781)-hw} 0 {tk(68,0.5781)} {ip} {tk(68,0.5781)+hw} 0
-+ {tk(90,0.8281)-hw} 0 {tk(90,0.8281)} {ip} {tk(90,0.8281)+hw} 0
++ {tk(11,0.0781)-hw} 0 {tk(11,0.0781)} {ip} {tk(11,0.0781)+hw} 0
++ {tk(29,0.3281)-hw} 0 {tk(29,0.3281)} {ip} {tk(29,0.3281)+hw} 0
++ {tk(53,0.5781)-hw} 0 {tk(53,0.5781)} {ip} {tk(53,0.5781)+hw} 0
++ {tk(75,0.8281)-hw} 0 {tk(75,0.8281)} {ip} {tk(75,0.8281)+hw} 0
 + )
 Ik_ph3 0 ph3 pwl(0 0
-+ {tk(36,0.2344)-hw} 0 {tk(36,0.2344)} {ip} {tk(36,0.2344)+hw} 0
-+ {tk(60,0.4844)-hw} 0 {tk(60,0.4844)} {ip} {tk(60,0.4844)+hw} 0
-+ {tk(82,0.7344)-hw} 0 {tk(82,0.7344)} {ip} {tk(82,0.7344)+hw} 0
-+ {tk(96,0.905)-hw} 0 {tk(96,0.905)} {ip} {tk(96,0.905)+hw} 0
-+ {tk(98,0.905)-hw} 0 {tk(98,0.905)} {2*ip} {tk(98,0.905)+hw} 0
-+ {tk(104,0.9844)-hw} 0 {tk(104,0.9844)} {ip} {tk(104,0.9844)+hw} 0
++ {tk(21,0.2344)-hw} 0 {tk(21,0.2344)} {ip} {tk(21,0.2344)+hw} 0
++ {tk(45,0.4844)-hw} 0 {tk(45,0.4844)} {ip} {tk(45,0.4844)+hw} 0
++ {tk(67,0.7344)-hw} 0 {tk(67,0.7344)} {ip} {tk(67,0.7344)+hw} 0
++ {tk(81,0.905)-hw} 0 {tk(81,0.905)} {ip} {tk(81,0.905)+hw} 0
++ {tk(83,0.905)-hw} 0 {tk(83,0.905)} {2*ip} {tk(83,0.905)+hw} 0
++ {tk(89,0.9844)-hw} 0 {tk(89,0.9844)} {ip} {tk(89,0.9844)+hw} 0
 + )
 Ik_ph4 0 ph4 pwl(0 0
-+ {tk(24,0.1406)-hw} 0 {tk(24,0.1406)} {ip} {tk(24,0.1406)+hw} 0
-+ {tk(50,0.3906)-hw} 0 {tk(50,0.3906)} {ip} {tk(50,0.3906)+hw} 0
-+ {tk(74,0.6406)-hw} 0 {tk(74,0.6406)} {ip} {tk(74,0.6406)+hw} 0
-+ {tk(94,0.8906)-hw} 0 {tk(94,0.8906)} {ip} {tk(94,0.8906)+hw} 0
++ {tk(15,0.1406)-hw} 0 {tk(15,0.1406)} {ip} {tk(15,0.1406)+hw} 0
++ {tk(35,0.3906)-hw} 0 {tk(35,0.3906)} {ip} {tk(35,0.3906)+hw} 0
++ {tk(59,0.6406)-hw} 0 {tk(59,0.6406)} {ip} {tk(59,0.6406)+hw} 0
++ {tk(79,0.8906)-hw} 0 {tk(79,0.8906)} {ip} {tk(79,0.8906)+hw} 0
 + )
 Ik_ph5 0 ph5 pwl(0 0
-+ {tk(15,0.0469)-hw} 0 {tk(15,0.0469)} {ip} {tk(15,0.0469)+hw} 0
-+ {tk(42,0.2969)-hw} 0 {tk(42,0.2969)} {ip} {tk(42,0.2969)+hw} 0
-+ {tk(64,0.5469)-hw} 0 {tk(64,0.5469)} {ip} {tk(64,0.5469)+hw} 0
-+ {tk(88,0.7969)-hw} 0 {tk(88,0.7969)} {ip} {tk(88,0.7969)+hw} 0
++ {tk(9,0.0469)-hw} 0 {tk(9,0.0469)} {ip} {tk(9,0.0469)+hw} 0
++ {tk(27,0.2969)-hw} 0 {tk(27,0.2969)} {ip} {tk(27,0.2969)+hw} 0
++ {tk(49,0.5469)-hw} 0 {tk(49,0.5469)} {ip} {tk(49,0.5469)+hw} 0
++ {tk(73,0.7969)-hw} 0 {tk(73,0.7969)} {ip} {tk(73,0.7969)+hw} 0
 + )
 Ik_ph6 0 ph6 pwl(0 0
-+ {tk(31,0.2031)-hw} 0 {tk(31,0.2031)} {ip} {tk(31,0.2031)+hw} 0
-+ {tk(56,0.4531)-hw} 0 {tk(56,0.4531)} {ip} {tk(56,0.4531)+hw} 0
-+ {tk(80,0.7031)-hw} 0 {tk(80,0.7031)} {ip} {tk(80,0.7031)+hw} 0
-+ {tk(102,0.9531)-hw} 0 {tk(102,0.9531)} {ip} {tk(102,0.9531)+hw} 0
++ {tk(19,0.2031)-hw} 0 {tk(19,0.2031)} {ip} {tk(19,0.2031)+hw} 0
++ {tk(41,0.4531)-hw} 0 {tk(41,0.4531)} {ip} {tk(41,0.4531)+hw} 0
++ {tk(65,0.7031)-hw} 0 {tk(65,0.7031)} {ip} {tk(65,0.7031)+hw} 0
++ {tk(87,0.9531)-hw} 0 {tk(87,0.9531)} {ip} {tk(87,0.9531)+hw} 0
 + )
 Ik_ph7 0 ph7 pwl(0 0
-+ {tk(22,0.1094)-hw} 0 {tk(22,0.1094)} {ip} {tk(22,0.1094)+hw} 0
-+ {tk(48,0.3594)-hw} 0 {tk(48,0.3594)} {ip} {tk(48,0.3594)+hw} 0
-+ {tk(70,0.6094)-hw} 0 {tk(70,0.6094)} {ip} {tk(70,0.6094)+hw} 0
-+ {tk(92,0.8594)-hw} 0 {tk(92,0.8594)} {ip} {tk(92,0.8594)+hw} 0
++ {tk(13,0.1094)-hw} 0 {tk(13,0.1094)} {ip} {tk(13,0.1094)+hw} 0
++ {tk(33,0.3594)-hw} 0 {tk(33,0.3594)} {ip} {tk(33,0.3594)+hw} 0
++ {tk(55,0.6094)-hw} 0 {tk(55,0.6094)} {ip} {tk(55,0.6094)+hw} 0
++ {tk(77,0.8594)-hw} 0 {tk(77,0.8594)} {ip} {tk(77,0.8594)+hw} 0
 + )
 Ik_vg 0 xv.vg pwl(0 0
-+ {tk(5,0.03)-hw} 0 {tk(5,0.03)} {ip} {tk(5,0.03)+hw} 0
-+ {tk(8,0.03)-hw} 0 {tk(8,0.03)} {2*ip} {tk(8,0.03)+hw} 0
-+ {tk(19,0.0925)-hw} 0 {tk(19,0.0925)} {ip} {tk(19,0.0925)+hw} 0
-+ {tk(26,0.155)-hw} 0 {tk(26,0.155)} {ip} {tk(26,0.155)+hw} 0
-+ {tk(33,0.2175)-hw} 0 {tk(33,0.2175)} {ip} {tk(33,0.2175)+hw} 0
++ {tk(91,0.03)-hw} 0 {tk(91,0.03)} {ip} {tk(91,0.03)+hw} 0
++ {tk(97,0.03)-hw} 0 {tk(97,0.03)} {2*ip} {tk(97,0.03)+hw} 0
++ {tk(103,0.0925)-hw} 0 {tk(103,0.0925)} {ip} {tk(103,0.0925)+hw} 0
++ {tk(109,0.155)-hw} 0 {tk(109,0.155)} {ip} {tk(109,0.155)+hw} 0
++ {tk(115,0.2175)-hw} 0 {tk(115,0.2175)} {ip} {tk(115,0.2175)+hw} 0
 + )
 Ik_vsn 0 xv.vsn pwl(0 0
-+ {tk(40,0.295)-hw} 0 {tk(40,0.295)} {ip} {tk(40,0.295)+hw} 0
-+ {tk(46,0.3575)-hw} 0 {tk(46,0.3575)} {ip} {tk(46,0.3575)+hw} 0
-+ {tk(52,0.42)-hw} 0 {tk(52,0.42)} {ip} {tk(52,0.42)+hw} 0
-+ {tk(58,0.4825)-hw} 0 {tk(58,0.4825)} {ip} {tk(58,0.4825)+hw} 0
++ {tk(25,0.295)-hw} 0 {tk(25,0.295)} {ip} {tk(25,0.295)+hw} 0
++ {tk(31,0.3575)-hw} 0 {tk(31,0.3575)} {ip} {tk(31,0.3575)+hw} 0
++ {tk(37,0.42)-hw} 0 {tk(37,0.42)} {ip} {tk(37,0.42)+hw} 0
++ {tk(43,0.4825)-hw} 0 {tk(43,0.4825)} {ip} {tk(43,0.4825)+hw} 0
 + )
 Ik_vsp 0 xv.vsp pwl(0 0
-+ {tk(66,0.56)-hw} 0 {tk(66,0.56)} {ip} {tk(66,0.56)+hw} 0
-+ {tk(72,0.6225)-hw} 0 {tk(72,0.6225)} {ip} {tk(72,0.6225)+hw} 0
-+ {tk(78,0.685)-hw} 0 {tk(78,0.685)} {ip} {tk(78,0.685)+hw} 0
-+ {tk(84,0.7475)-hw} 0 {tk(84,0.7475)} {ip} {tk(84,0.7475)+hw} 0
++ {tk(51,0.56)-hw} 0 {tk(51,0.56)} {ip} {tk(51,0.56)+hw} 0
++ {tk(57,0.6225)-hw} 0 {tk(57,0.6225)} {ip} {tk(57,0.6225)+hw} 0
++ {tk(63,0.685)-hw} 0 {tk(63,0.685)} {ip} {tk(63,0.685)+hw} 0
++ {tk(69,0.7475)-hw} 0 {tk(69,0.7475)} {ip} {tk(69,0.7475)+hw} 0
 + )
 
-* the last kick at 105 cycles; the run ends 1.6 cycles later (at the default per)
-* Sparse 1.3, not KLU: this deck ran 5 to 25 %% faster with it (design runs at tt)
+* the last kick (on vg) at 115.2 cycles; the run ends 6 cycles later (at the default per)
+* Sparse 1.3, not KLU: this deck ran 5 to 25 % faster with it (design runs at tt)
 .option method=trap rshunt=1e12 sparse
-.tran 1.25p 26.65n 0 1.25p
+.tran 1.25p 30.305n 0 1.25p
 .control
 set num_threads=1
 run

@@ -7,7 +7,8 @@ at a release only after three recorded attempts and an analysis that shows it ou
 
 Recorded so far: model_error (attempt 1, offline; attempt 2, the loop's start and C3),
 bench-time (the architecture's CPU budgets of the blocks and loop benches, kept here beside
-the rows because it stands on signoff/pending; attempts 1 to 3) and drift (the rows
+the rows because it stands on signoff/pending; attempts 1 to 3), drift (the rows
 drift_supply and drift_temperature: analysis; attempt 1, a PTAT current into the ring's
-control sum, not kept). The other rows on
+control sum, not kept) and jitter (the noise bench's estimate: analysis of what sets the miss,
+no attempt yet). The other rows on
 signoff/pending are unmet only because the part that measures them is not built.
