@@ -17,8 +17,9 @@
 * fr of a cycle into ring cycle s. The ring's and the rails' kicks come first, sorted by fr,
 * each two cycles after the one before (so 2 to 2.1 cycles apart): the ring settles in about a
 * cycle after a kick on a phase, vsn or vsp, and the edges before the next fix its phase. The
-* kicks on vg come last, six cycles apart: a charge on vg leaves through vg's RC in about 2
-* cycles, but the followers behind R1 and R2 take it up more slowly, and the ring's phase
+* kicks on vg come last, the first three cycles after the last of the others, then six
+* cycles apart: a charge on vg leaves through vg's RC in about 2 cycles, but the followers
+* behind R1 and R2 take it up more slowly, and the ring's phase
 * still crept by 0.3 ps over the next 3 cycles after a 1 fC kick on vg at ss (a first
 * schedule with three cycles after a vg kick gave the kick after it a third of its step).
 * The first kick comes at cycle 3: the ring's first cycle after the start runs 2.6 % short,
@@ -131,11 +132,11 @@ Ik_ph7 0 ph7 pwl(0 0
 + {tk(77,0.8594)-hw} 0 {tk(77,0.8594)} {ip} {tk(77,0.8594)+hw} 0
 + )
 Ik_vg 0 xv.vg pwl(0 0
-+ {tk(91,0.03)-hw} 0 {tk(91,0.03)} {ip} {tk(91,0.03)+hw} 0
-+ {tk(97,0.03)-hw} 0 {tk(97,0.03)} {2*ip} {tk(97,0.03)+hw} 0
-+ {tk(103,0.0925)-hw} 0 {tk(103,0.0925)} {ip} {tk(103,0.0925)+hw} 0
-+ {tk(109,0.155)-hw} 0 {tk(109,0.155)} {ip} {tk(109,0.155)+hw} 0
-+ {tk(115,0.2175)-hw} 0 {tk(115,0.2175)} {ip} {tk(115,0.2175)+hw} 0
++ {tk(92,0.03)-hw} 0 {tk(92,0.03)} {ip} {tk(92,0.03)+hw} 0
++ {tk(98,0.03)-hw} 0 {tk(98,0.03)} {2*ip} {tk(98,0.03)+hw} 0
++ {tk(104,0.0925)-hw} 0 {tk(104,0.0925)} {ip} {tk(104,0.0925)+hw} 0
++ {tk(110,0.155)-hw} 0 {tk(110,0.155)} {ip} {tk(110,0.155)+hw} 0
++ {tk(116,0.2175)-hw} 0 {tk(116,0.2175)} {ip} {tk(116,0.2175)+hw} 0
 + )
 Ik_vsn 0 xv.vsn pwl(0 0
 + {tk(25,0.295)-hw} 0 {tk(25,0.295)} {ip} {tk(25,0.295)+hw} 0
@@ -150,10 +151,10 @@ Ik_vsp 0 xv.vsp pwl(0 0
 + {tk(69,0.7475)-hw} 0 {tk(69,0.7475)} {ip} {tk(69,0.7475)+hw} 0
 + )
 
-* the last kick (on vg) at 115.2 cycles; the run ends 6 cycles later (at the default per)
+* the last kick (on vg) at 116.2 cycles; the run ends 6 cycles later (at the default per)
 * Sparse 1.3, not KLU: this deck ran 5 to 25 % faster with it (design runs at tt)
 .option method=trap rshunt=1e12 sparse
-.tran 1.25p 30.305n 0 1.25p
+.tran 1.25p 30.555n 0 1.25p
 .control
 set num_threads=1
 run
