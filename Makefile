@@ -26,10 +26,12 @@ blocks:
 # (.noise at the ring's points of its cycle, the filter, pump, gm, PFD and divider) through the
 # hybrid model; prints jitter_ps, each source's share and L(1 MHz) free-running and in loop;
 # keeps the phase-noise plot.
+# The plot is kept when a row misses too (signoff sim then exits 1, and so does this target).
 noise:
-	signoff sim $(CFG) noise --corner $(CORNER)
-	@png=build/signoff/inskew.sim.noise/spec/noise/$(CORNER)/phase_noise.png; \
-	  if [ -f $$png ]; then cp $$png docs/phase_noise_$(CORNER).png; echo "plot: docs/phase_noise_$(CORNER).png"; fi
+	@status=0; signoff sim $(CFG) noise --corner $(CORNER) || status=$$?; \
+	  png=build/signoff/inskew.sim.noise/spec/noise/$(CORNER)/phase_noise.png; \
+	  if [ -f $$png ]; then cp $$png docs/phase_noise_$(CORNER).png; echo "plot: docs/phase_noise_$(CORNER).png"; fi; \
+	  exit $$status
 
 # The loop model fitted to this corner's block runs: bandwidth, peaking, k1, f_z and lock
 # time for each N (the logic with the model), then the comparison with the transistor loop;
