@@ -38,6 +38,17 @@ the filter at most 1.5 ps, pump and PFD at most 1.5 ps, the divider at most 0.5 
 and divider hold theirs; the free-running ring with its control misses -85 dBc/Hz by 4 to 8
 dB, mostly through the vg group; the filter misses by 2.5 to 4.6 times, through gm.
 
+Off the corners (ff process, 0.665 V, 125 C, R + 20 %, C - 20 %; bench/noise.py's run inside
+spicerun's `at`, a design run at commit f2f58e7): 6.38 ps (gm 5.46, vg 2.98, ring 1.16),
+L(1 MHz) -79.4 dBc/Hz free-running and -85.4 in loop.
+
+Cross-check (no row reads it): the free-running ring with seeded white currents on its held
+nodes (noise_xcheck.sp) against what the ISFs give for the same stationary sources, period
+jitter 581 / 691 / 428 fs against 508 / 564 / 364 fs at tt / ss / ff (20 periods on each of
+the 8 phases; the one fixed seed's realisation reads 14 to 23 % above at every corner, and
+40 periods of it read 533 against 514 fs at tt at commit 220f179). The accumulated jitter it
+implies, white FM: L(1 MHz) -76.7 / -75.1 / -79.3 dBc/Hz for those sources.
+
 ## What sets the miss
 
 - gm's correlated double sampling holds wideband noise for a whole REF phase. In the SW phase
