@@ -34,16 +34,21 @@ Section 5.5) with this corner's fitted loop, and integrated from 1 to 125 MHz at
    and vref's noise. The pump's noise counts over its on-time at lock (UP and DN both on for
    the PFD's reset pulse, from noise_pfd.sp), gm's over the REF phase (white: the window's
    integral; its slow noise is sampled away by its correlated double sampling, which leaves
-   |1 - exp(-j 2 pi f D)|^2 of it, D from the null's sample to the REF phase's middle),
-   vref's as a slow voltage at gm's reference input.
-5. The PFD's reference delay (bench/decks/noise_pfd.sp, noise_pfdn.sp): its ramp node rc is
-   discharged by one fin; the noise of rc's current over the ramp and of the detector at its
-   threshold, over the slopes the transient gives, is the delayed reference's time noise
-   (white per edge, and flicker as a slow delay). The divider: its output node held half way
-   with its input at the rail that drives it gives that stage's noise and current; with the
-   edge's slope from a short divider run, the same estimate (noise_div.sp, noise_divn.sp).
-   Both are estimates of the last stages only (the earlier stages of the divider are retimed
-   by its output flop; the PFD's flops switch on these edges).
+   |1 - exp(-j 2 pi f D)|^2 of it, D from the null's sample to the REF phase's middle) and
+   what its loops held, times the gain from the hold capacitor to the output (the REF run's
+   input-referred noise over its output noise), for the whole REF phase; vref's as a slow
+   voltage at gm's reference input. bias's devices reach vx and vint through vref: they
+   count there, and are left out of the currents into vx and vint.
+5. The PFD's reference delay and the divider's output edge (bench/decks/noise_pfd.sp,
+   noise_div.sp, noise_edgesn.sp), an estimate of their two slow nodes: rc, which one fin
+   discharges over the delay's 300 ps ramp, and the divider's rq, which a 1-fin stack pulls
+   down after ck rises. Each node held where its edge passes gives the current that moves it
+   and that current's noise; over the edge's time from the transients, the white part gives
+   S / 2 x t / I^2 of time variance per edge, the flicker part a slowly moving delay, (t / I)^2
+   S(f). Both enter as the reference edge's time noise at the PFD. Not estimated: the fast
+   inverters after them (the detector's output and the PFD's flops, the divider's output
+   inverter), whose operating point with their node held was not found (docs/failures.md).
+   The pump's on-time at lock is the PFD's reset pulse at zero error in the same PFD run.
 6. The model (model/noise.py) with the fitted loop at the lock point (k1, a, Icp of the code,
    C12, KVCO_P, KVCO_I, N = 16): each source's transfer to the output phase, L(f) by source,
    jitter_ps over 1 to 125 MHz, each source's share, l1m_free_dbc and l1m_loop_dbc; the plot
@@ -69,7 +74,7 @@ import spicerun as sr
 N = 16
 FREF = 250e6
 F_OUT = N * FREF
-Q_KICK = 0.5e-15            # kick charge (C): about 20 mV on a ring node (noise_isf.sp)
+Q_KICK = 0.5e-15            # kick charge (C), noise_isf.sp's q: 0.5 and 1 fC read alike
 SETTLE = {"ph": 1.0, "vg": 5.0, "vsn": 1.0, "vsp": 1.0}   # cycles after a kick left out of the fit
 TAIL = 6.0                  # cycles the kicks' run goes on after its last kick (one on vg)
 QUIET = (1.2, 3.0)          # cycles of the quiet start: the fit's first edges, the points of step 3
