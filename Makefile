@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks model logic lint test-model check deps pending clean time-top
+.PHONY: all loop blocks model quad logic lint test-model check deps pending clean time-top
 
 all: loop
 
@@ -27,6 +27,12 @@ blocks:
 # writes the fit to tests/cases/fit_$(CORNER).json (the logic bench reads fit_tt and fit_ss).
 model:
 	$(PY) bench/inskew_bench.py model --corner $(CORNER) --dir build/model/$(CORNER)
+
+# The ring and the quadrature generator at 4 GHz, nominal and over 16 fixed mismatch seeds
+# (delvtrand, sigma 10 mV, on every device of vco and quad), no trim: quadrature spacing
+# error and each phase's duty cycle.
+quad:
+	signoff sim $(CFG) quad --corner $(CORNER)
 
 # The logic bench: ctrl in Icarus (cocotb) with the loop model in the loop.
 logic:

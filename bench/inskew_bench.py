@@ -6,6 +6,8 @@
     python3 bench/inskew_bench.py model    blocks, then loop: the model fitted to this corner,
                                            its figures for each N, its comparison with the
                                            transistor loop; writes tests/cases/fit_CORNER.json
+    python3 bench/inskew_bench.py quad     ring and quadrature generator at 4 GHz, nominal and
+                                           16 fixed mismatch seeds: quadrature spacing, duty
 
 Under signoff the corner comes from SIGNOFF_* and the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, --corner CORNER sets an equivalent environment (bench/spicerun.py).
@@ -74,7 +76,7 @@ def save_fit(corner):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["blocks", "loop", "model"])
+    ap.add_argument("bench", choices=["blocks", "loop", "model", "quad"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float, default=1.0)
     ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER)")
@@ -94,6 +96,9 @@ def main():
         if args.bench in ("loop", "model"):
             import loopbench
             loopbench.run(emit)
+        if args.bench == "quad":
+            import quad
+            quad.run(emit)
     except sr.SimError as e:
         print("SIMULATION FAILED: %s" % e, file=sys.stderr)
         print("# simulation failed: %s" % e)

@@ -1,0 +1,386 @@
+"""The quad bench: quadrature spacing of the ring (leaf vco) and the quadrature generator (leaf
+quad) at 4 GHz, nominal and over 16 fixed mismatch seeds, no trim (row quad_spacing).
+
+Circuit: bench/decks/quad.sp (and quad_freq.sp, the same circuit at frequency-grade steps):
+vco and quad with the loads of spice/inskew.spice (1 fF x wire on every ring phase and on ck,
+10 fF + 1 fF x wire on each quadrature output) and the divider (leaf div, N = 16, running) on
+ck; vint and vprop from ideal sources, vprop at vdd/2 (vref, where it sits at lock).
+
+Operating point, from this run's own simulations (benches share no results):
+  band   the band nearest 4 GHz at vint = vmid (vdd/2): band 3 first, then the band that
+         1/f, taken linear in the band code, points to, until two adjacent bands bracket
+         4 GHz (or an end band is reached); the nearer of the two is kept.
+  vint   secant steps on that band from vmid and vmid -+ 40 mV until a frequency-grade run
+         is within 0.2 % of 4 GHz (at most three steps); the nominal jitter-grade run then
+         gives the frequency the figures are judged at, and if it is more than 0.5 % off
+         4 GHz, one more secant step and one more nominal run.
+
+Mismatch: the kit has no mismatch models. Each of 16 fixed seeds (seed = 1..16,
+random.Random(seed)) gives every device of vco and then of quad, in file order, a delvtrand
+drawn with sigma 10 mV; the divider stays nominal (it is only ck's load here). Each seed runs
+quad.sp on a netlist this script writes (the leaves with vco and quad replaced by the seed's
+copies, run_deck's netlist=) at the nominal circuit's band and vint, with no trim: the ring's
+frequency moves with the seed (printed, seed_f_min_ghz / seed_f_max_ghz) and each seed's
+spacings are judged against its own period.
+
+Measure (each run's own waveforms; the period from the same run): the rising edges at vdd/2
+of q0, q90, q180, q270 that swing fully (sr.full_swing_cycles) after 0.5 ns; for each full
+cycle of q0 (at least 8), the spacings q0->q90->q180->q270->q0(next), each averaged over the
+cycles, minus T/4, T the mean period of q0 over the same cycles. A run with fewer than 8 full
+cycles on any output, or whose edges do not follow in that order, leaves the figures that
+need it unprinted (DR7); a failed simulation stops the bench (sr.SimError).
+
+Prints:
+  quad_band, quad_vint_v, quad_f_nom_ghz   the operating point and the nominal frequency
+  spacing_nom_ps       nominal circuit: largest |spacing - T/4| of the four, rising edges
+  spacing_err_ps       the same, worst over the 16 seeds (row quad_spacing)
+  spacing_fall_nom_ps, spacing_fall_err_ps   the same on the falling edges: printed, judged by
+                       no row (the strobe paths take the rising edges; the falling edges'
+                       placement is in the duty cycles)
+  duty_nom_q0_pct .. duty_nom_q270_pct   nominal duty cycle of each phase (high time over T)
+  duty_q0_pct .. duty_q270_pct   each phase's duty cycle farthest from 50 % over the seeds
+                       (no row yet)
+  seed_f_min_ghz, seed_f_max_ghz, quad_seeds   the seeds' frequencies and how many were judged
+
+Run alone: python3 bench/inskew_bench.py quad --corner tt --dir build/dev/quad_tt
+"""
+import math
+import os
+import random
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numpy as np  # noqa: E402
+import spicerun as sr  # noqa: E402
+
+F_TARGET = 4.0e9
+SEEDS = range(1, 17)
+SIGMA_VT = 0.010          # V, threshold mismatch per device (the specification)
+PHASES = ("q0", "q90", "q180", "q270")
+START_BAND = 3            # the middle of the bank (0 fastest, 7 slowest)
+BAND_RATIO = 1.15         # first guess of f(b) / f(b + 1) (bands are 14 to 15 % apart)
+DV_SECANT = 0.04          # V, the second point of the vint search
+FREQ_TOL = 0.002          # the nominal's search stops within 0.2 % of 4 GHz (frequency grade)
+RUN_TOL = 0.01            # a jitter-grade run is judged only within 1 % of 4 GHz (its spacing
+                          # errors in ps then move by at most 1 % of themselves)
+VINT_SPAN = (0.15, 0.55)  # vint's range (the model's clamp)
+
+# quad_freq.sp: .tran 2.5p 1.6n; ph0's period over every full cycle after 0.3 ns, at least 2
+FREQ_STOP = 1.6e-9
+FREQ_SETTLE = 0.3e-9
+FREQ_CYCLES = 2
+# quad.sp: .tran 1.25p 2.8n; the figures over the first 8 full cycles of q0 after 0.3 ns
+NOM_STOP = 2.8e-9
+NOM_SETTLE = 0.3e-9
+NOM_CYCLES = 8
+
+
+def _bits(band):
+    return {"bit0": band & 1, "bit1": (band >> 1) & 1, "bit2": (band >> 2) & 1}
+
+
+def _vmid():
+    return round(sr.vdd() / 2, 4)
+
+
+def freq(name, band, vint, netlist=None):
+    """Frequency (Hz) of ph0 at (band, vint) from quad_freq.sp, or None when ph0 swung fully
+    fewer than FREQ_CYCLES + 1 times after FREQ_SETTLE."""
+    p = dict(_bits(band), vint=vint, vprop=sr.vdd() / 2)
+    _, d = sr.run_deck(name, "quad_freq", params=p, stop=FREQ_STOP, vectors=["v(ph0)"],
+                       netlist=netlist, family="quad_freq")
+    e = sr.full_swing_cycles(d["time"], d["v(ph0)"])
+    e = e[e > FREQ_SETTLE]
+    if len(e) < FREQ_CYCLES + 1:
+        print("# %s: band %d, vint %.4f V: %d full-swing cycles of ph0, %d wanted: no frequency"
+              % (name, band, vint, max(len(e) - 1, 0), FREQ_CYCLES))
+        return None
+    f = (len(e) - 1) / (e[-1] - e[0])
+    print("# %s: band %d, vint %.4f V: %.4f GHz" % (name, band, vint, f * 1e-9))
+    return f
+
+
+def _bracket(seen):
+    """(band, f) of the nearer to 4 GHz of two adjacent measured bands around it, or None."""
+    for k in range(7):
+        if k in seen and k + 1 in seen and seen[k] >= F_TARGET > seen[k + 1]:
+            return min(((k, seen[k]), (k + 1, seen[k + 1])), key=lambda x: abs(x[1] - F_TARGET))
+    return None
+
+
+def find_band():
+    """(band, f at vmid) nearest 4 GHz at vint = vmid, or None (see the module docstring);
+    find_band.seen keeps every band's frequency at vmid measured on the way."""
+    vm = _vmid()
+    seen = find_band.seen = {}
+    b = START_BAND
+    for _ in range(8):
+        if b not in seen:
+            seen[b] = freq("band%d" % b, b, vm)
+            if seen[b] is None:
+                return None
+        pair = _bracket(seen)
+        if pair:
+            return pair
+        slower = seen[b] >= F_TARGET          # a slower band is wanted: the code goes up
+        if (slower and b == 7) or (not slower and b == 0):
+            return b, seen[b]                 # 4 GHz is beyond the end band at vmid
+        # the next band: 1/f linear in the band code through the measured bands, else the
+        # first guess BAND_RATIO a band
+        known = sorted(seen)
+        if len(known) >= 2:
+            slope, icpt = np.polyfit(known, [1.0 / seen[k] for k in known], 1)
+            guess = (1.0 / F_TARGET - icpt) / slope if slope > 0 else b + (1 if slower else -1)
+        else:
+            guess = b + math.log(seen[b] / F_TARGET) / math.log(BAND_RATIO)
+        d = 1 if slower else -1
+        g = int(round(guess))
+        g = min(max(g, b + 1), 7) if slower else max(min(g, b - 1), 0)
+        while g in seen and g != b + d:
+            g -= d
+        b = g
+    return None
+
+
+def find_vint(band, f_mid):
+    """vint (V) on band giving 4 GHz within FREQ_TOL by secant steps, with the points
+    (vint, f) measured on the way; None when a run gave no frequency."""
+    vm = _vmid()
+    pts = [(vm, f_mid)]
+    v2 = vm + (DV_SECANT if f_mid < F_TARGET else -DV_SECANT)
+    f2 = freq("vint_0", band, v2)
+    if f2 is None:
+        return None, pts
+    pts.append((v2, f2))
+    for k in range(1, 4):
+        v = secant(pts)
+        if v is None:
+            return None, pts
+        f = freq("vint_%d" % k, band, v)
+        if f is None:
+            return None, pts
+        pts.append((v, f))
+        if abs(f / F_TARGET - 1) <= FREQ_TOL:
+            return v, pts
+    return pts[-1][0], pts
+
+
+def secant(pts):
+    """vint for 4 GHz through the two points nearest it in frequency, inside VINT_SPAN."""
+    (va, fa), (vb, fb) = sorted(pts, key=lambda p: abs(p[1] - F_TARGET))[:2]
+    if fb == fa:
+        return None
+    v = va + (F_TARGET - fa) * (vb - va) / (fb - fa)
+    return round(min(max(v, VINT_SPAN[0]), VINT_SPAN[1]), 5)
+
+
+def spacing(d, name):
+    """Figures of one quad.sp run from its waveforms: dict with f (Hz), err (rising-edge
+    spacing minus T/4, four values, s), fall (the same on falling edges), duty (four values,
+    %); None when an output gave fewer than NOM_CYCLES full cycles or the edges are out of
+    order."""
+    t = d["time"]
+    vd = sr.vdd()
+    rise = {}
+    for q in PHASES:
+        e = sr.full_swing_cycles(t, d["v(%s)" % q])
+        rise[q] = e[e > NOM_SETTLE]
+    fall = {q: sr.crossings(t, d["v(%s)" % q], 0.5 * vd, False) for q in PHASES}
+    e0 = rise["q0"]
+    if len(e0) < NOM_CYCLES + 1:
+        print("# %s: q0 swung fully %d times after %.1f ns, %d wanted: no figures"
+              % (name, len(e0), NOM_SETTLE * 1e9, NOM_CYCLES + 1))
+        return None
+    sp_r, sp_f, high = [], [], []
+    for k in range(len(e0) - 1):
+        a, b = e0[k], e0[k + 1]
+        # the rising edges of q90, q180, q270 in order after a, and q0's next at b
+        r = [a]
+        for q in PHASES[1:]:
+            nxt = rise[q][rise[q] > r[-1]]
+            if not nxt.size:
+                break
+            r.append(nxt[0])
+        if len(r) < 4:
+            break                       # the run ended inside this cycle
+        r.append(b)
+        # each output's falling edge after its rising edge, and the next rising edge's
+        f = []
+        for j, q in enumerate(PHASES):
+            nf = fall[q][fall[q] > r[j]]
+            f.append(nf[0] if nf.size else None)
+        nf0 = fall["q0"][fall["q0"] > b]
+        if None in f or not nf0.size:
+            break
+        f.append(nf0[0])
+        if not all(r[j] < r[j + 1] for j in range(4)) or not all(f[j] < f[j + 1] for j in range(4)):
+            print("# %s: the edges of cycle %d are out of order: no figures" % (name, k))
+            return None
+        sp_r.append(np.diff(r))
+        sp_f.append(np.diff(f))
+        high.append([f[j] - r[j] for j in range(4)])
+    n = len(sp_r)
+    if n < NOM_CYCLES:
+        print("# %s: %d whole cycles of the four outputs, %d wanted: no figures" % (name, n, NOM_CYCLES))
+        return None
+    for q in PHASES[1:]:
+        if len(rise[q]) < NOM_CYCLES:
+            print("# %s: %s swung fully %d times, %d wanted: no figures" % (name, q, len(rise[q]), NOM_CYCLES))
+            return None
+    T = (e0[n] - e0[0]) / n
+    sr_m, sf_m, hi_m = (np.mean(np.array(x), axis=0) for x in (sp_r, sp_f, high))
+    return dict(f=1.0 / T, n=n, err=sr_m - T / 4, fall=sf_m - T / 4, duty=100 * hi_m / T)
+
+
+def spacing_run(name, band, vint, netlist=None):
+    """quad.sp at (band, vint) on netlist (default: the bench's): the figures of spacing()."""
+    p = dict(_bits(band), vint=vint, vprop=sr.vdd() / 2)
+    _, d = sr.run_deck(name, "quad", params=p, stop=NOM_STOP, netlist=netlist,
+                       vectors=["v(%s)" % q for q in PHASES], family="quad")
+    return spacing(d, name)
+
+
+def at_4ghz(name, band, pts, netlist=None):
+    """spacing_run at the vint that secant(pts) gives, again (at most twice more) with the
+    run's own frequency added to pts until it is within RUN_TOL of 4 GHz. Returns (figures
+    with band and vint added, or None when a run gave no figures or never came within
+    RUN_TOL)."""
+    for k in range(3):
+        vint = secant(pts)
+        if vint is None:
+            return None
+        r = spacing_run(name if k == 0 else "%s_r%d" % (name, k), band, vint, netlist)
+        if r is None:
+            return None
+        if abs(r["f"] / F_TARGET - 1) <= RUN_TOL:
+            r.update(band=band, vint=vint)
+            return r
+        print("# %s: %.4f GHz at vint %.5f V, more than %.0f %% off 4 GHz: one more secant step"
+              % (name, r["f"] * 1e-9, vint, 100 * RUN_TOL))
+        pts = pts + [(vint, r["f"])]
+    print("# %s: not within %.0f %% of 4 GHz after three runs: no figures" % (name, 100 * RUN_TOL))
+    return None
+
+
+def _subckt(text, name):
+    m = re.search(r"^\.subckt\s+%s\b.*?^\.ends\b[^\n]*" % name, text, re.M | re.S | re.I)
+    if not m:
+        raise sr.SimError("leaf %s not in the netlist %s" % (name, os.environ["SIGNOFF_NETLIST"]))
+    return m
+
+
+def _seeded(block, rng):
+    """block (a leaf's subckt text) with a delvtrand drawn from rng on every device."""
+    out = []
+    for line in block.splitlines():
+        if re.match(r"^N", line):
+            code = line.split("$")[0].rstrip()
+            line = "%s delvtrand=%.6f" % (code, rng.gauss(0.0, SIGMA_VT))
+        out.append(line)
+    return "\n".join(out)
+
+
+def seed_netlist(seed):
+    """The bench's netlist with vco and quad replaced by seed's copies (file path)."""
+    text = open(os.environ["SIGNOFF_NETLIST"]).read()
+    if re.search(r"^\+", _subckt(text, "vco").group(0) + _subckt(text, "quad").group(0), re.M):
+        raise sr.SimError("vco or quad has a continued line: the seeding reads one device a line")
+    rng = random.Random(seed)
+    for leaf in ("vco", "quad"):
+        m = _subckt(text, leaf)
+        text = text[:m.start()] + _seeded(m.group(0), rng) + text[m.end():]
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "quad_seed%d.spice" % seed)
+    with open(path, "w") as f:
+        f.write("* the leaves with vco and quad given delvtrand (sigma 10 mV) from "
+                "random.Random(%d), written by bench/quad.py\n" % seed + text)
+    return path
+
+
+def seed_point(s, netlist, band0, slope_rel):
+    """Seed s at 4 GHz as a die's loop would set it, no trim: its ring's frequency at vmid on
+    the nominal band (a frequency-grade run); the neighbouring band toward 4 GHz instead when
+    it is nearer there (measured when the nominal's bands predict it nearer: the band search
+    on that die would keep it); vint from vmid by the nominal's relative slope, then secant
+    steps (at_4ghz)."""
+    vm = _vmid()
+    seen = find_band.seen
+    f_mid = freq("seed%d_b%d" % (s, band0), band0, vm, netlist)
+    if f_mid is None:
+        return None
+    band = band0
+    nb = band0 + (1 if f_mid >= F_TARGET else -1)
+    if 0 <= nb <= 7:
+        ratio = seen[nb] / seen[band0] if seen.get(nb) else BAND_RATIO ** (band0 - nb)
+        if abs(f_mid * ratio - F_TARGET) < abs(f_mid - F_TARGET):
+            f_nb = freq("seed%d_b%d" % (s, nb), nb, vm, netlist)
+            if f_nb is not None and abs(f_nb - F_TARGET) < abs(f_mid - F_TARGET):
+                band, f_mid = nb, f_nb
+    # a second point on the nominal's relative slope, so that secant() takes the first step
+    v2 = vm + 0.01
+    pts = [(vm, f_mid), (v2, f_mid * (1 + slope_rel * 0.01))]
+    r = at_4ghz("seed%d" % s, band, pts, netlist)
+    if r is not None:
+        print("# seed %2d: band %d, vint %.5f V, %.4f GHz; %s; duty %s %%" % (
+            s, band, r["vint"], r["f"] * 1e-9, _fmt(r), " ".join("%.2f" % x for x in r["duty"])))
+    return r
+
+
+def _fmt(r):
+    return "rising spacings - T/4 (q0->q90, q90->q180, q180->q270, q270->q0) %s ps; falling %s ps" % (
+        " ".join("%+.3f" % (1e12 * x) for x in r["err"]),
+        " ".join("%+.3f" % (1e12 * x) for x in r["fall"]))
+
+
+def run(emit):
+    print("# quad: mismatch is a delvtrand (sigma 10 mV) drawn for every device of vco and quad"
+          " from random.Random(seed), seeds 1..16: the kit has no mismatch models; no trim")
+    fig = {}
+    names = ["quad_band", "quad_vint_v", "quad_f_nom_ghz", "spacing_nom_ps", "spacing_fall_nom_ps"]
+    names += ["duty_nom_%s_pct" % q for q in PHASES]
+    n_nom = len(names)
+    names += ["spacing_err_ps", "spacing_fall_err_ps"] + ["duty_%s_pct" % q for q in PHASES]
+    names += ["seed_vint_min_v", "seed_vint_max_v", "seeds_other_band", "quad_seeds"]
+    bf = find_band()
+    if bf is None:
+        print("# quad: no band found near 4 GHz at vmid: no figures")
+        emit(fig, names)
+        return
+    band, f_mid = bf
+    vint, pts = find_vint(band, f_mid)
+    if vint is None:
+        print("# quad: the vint search gave no frequency: no figures")
+        emit(fig, names)
+        return
+    nom = at_4ghz("nom", band, pts)
+    if nom is None:
+        emit(fig, names)
+        return
+    fig.update(quad_band=band, quad_vint_v=nom["vint"], quad_f_nom_ghz=nom["f"] * 1e-9,
+               spacing_nom_ps=1e12 * float(np.max(np.abs(nom["err"]))),
+               spacing_fall_nom_ps=1e12 * float(np.max(np.abs(nom["fall"]))))
+    for q, x in zip(PHASES, nom["duty"]):
+        fig["duty_nom_%s_pct" % q] = float(x)
+    print("# nominal: band %d, vint %.5f V, %.4f GHz over %d cycles; %s" % (
+        band, nom["vint"], nom["f"] * 1e-9, nom["n"], _fmt(nom)))
+    emit(fig, names[:n_nom])
+    # the relative slope (df/dvint)/f near 4 GHz on the nominal band, from the search's two
+    # points nearest 4 GHz and the nominal run: the seeds' first step
+    near = sorted(pts + [(nom["vint"], nom["f"])], key=lambda x: abs(x[1] - F_TARGET))
+    (va, fa), (vb, fb) = near[0], next(x for x in near[1:] if x[0] != near[0][0])
+    slope_rel = (fb - fa) / (vb - va) / F_TARGET
+    per = [seed_point(s, seed_netlist(s), band, slope_rel) for s in SEEDS]
+    ok = [r for r in per if r is not None]
+    fig["quad_seeds"] = len(ok)
+    if len(ok) == len(SEEDS):
+        # a worst over the seeds only when every seed was judged (DR7)
+        fig["spacing_err_ps"] = 1e12 * max(float(np.max(np.abs(r["err"]))) for r in ok)
+        fig["spacing_fall_err_ps"] = 1e12 * max(float(np.max(np.abs(r["fall"]))) for r in ok)
+        for j, q in enumerate(PHASES):
+            fig["duty_%s_pct" % q] = max((float(r["duty"][j]) for r in ok), key=lambda x: abs(x - 50))
+        fig["seed_vint_min_v"] = min(r["vint"] for r in ok)
+        fig["seed_vint_max_v"] = max(r["vint"] for r in ok)
+        fig["seeds_other_band"] = sum(r["band"] != band for r in ok)
+    else:
+        print("# quad: %d of %d seeds gave figures: no worst over the seeds" % (len(ok), len(SEEDS)))
+    emit(fig, names[n_nom:])
