@@ -66,14 +66,14 @@ RUN_TOL = 0.01            # a jitter-grade run is judged only within 1 % of 4 GH
                           # errors in ps then move by at most 1 % of themselves)
 VINT_SPAN = (0.15, 0.55)  # vint's range (the model's clamp)
 
-# quad_freq.sp: .tran 2.5p 1.6n; ph0's period over every full cycle after 0.3 ns, at least 2
-FREQ_STOP = 1.6e-9
-FREQ_SETTLE = 0.3e-9
+# quad_freq.sp: .tran 2.5p 1.2n; ph0's period over every full cycle after 0.2 ns, at least 2
+FREQ_STOP = 1.2e-9
+FREQ_SETTLE = 0.2e-9
 FREQ_CYCLES = 2
-# quad.sp: .tran 1.25p 2.8n; the figures over the first 8 full cycles of q0 after 0.3 ns
-NOM_STOP = 2.8e-9
-NOM_SETTLE = 0.3e-9
-NOM_CYCLES = 8
+# quad.sp: .tran 1.25p 2.2n; the figures over the first 6 whole cycles of q0 after 0.2 ns
+NOM_STOP = 2.2e-9
+NOM_SETTLE = 0.2e-9
+NOM_CYCLES = 6
 
 
 def _bits(band):
@@ -193,7 +193,7 @@ def spacing(d, name):
               % (name, len(e0), NOM_SETTLE * 1e9, NOM_CYCLES + 1))
         return None
     sp_r, sp_f, high = [], [], []
-    for k in range(len(e0) - 1):
+    for k in range(min(len(e0) - 1, NOM_CYCLES)):
         a, b = e0[k], e0[k + 1]
         # the rising edges of q90, q180, q270 in order after a, and q0's next at b
         r = [a]
@@ -241,26 +241,36 @@ def spacing_run(name, band, vint, netlist=None):
     return spacing(d, name)
 
 
-def at_4ghz(name, band, pts, netlist=None):
-    """spacing_run at the vint that secant(pts) gives, again (at most twice more) with the
-    run's own frequency added to pts until it is within RUN_TOL of 4 GHz. Returns (figures
-    with band and vint added, or None when a run gave no figures or never came within
-    RUN_TOL)."""
+def at_4ghz(name, band, v0, f0, slope, netlist=None):
+    """spacing_run from vint = v0 + (4 GHz - f0) / slope (f0 at v0, slope in Hz/V), then
+    Newton steps on the run's own frequency (at most two more runs) until it is within
+    RUN_TOL of 4 GHz; each step's slope is the chord of the last two points where they are at
+    least 5 mV apart and it is within 0.5 to 2 x the slope given, else the slope given.
+    Returns the figures of spacing() with band and vint added, or None when a run gave no
+    figures or three runs never came within RUN_TOL."""
+    last = (v0, f0)
+    k_slope = slope
+    v = _clamp(v0 + (F_TARGET - f0) / k_slope)
     for k in range(3):
-        vint = secant(pts)
-        if vint is None:
-            return None
-        r = spacing_run(name if k == 0 else "%s_r%d" % (name, k), band, vint, netlist)
+        r = spacing_run(name if k == 0 else "%s_r%d" % (name, k), band, v, netlist)
         if r is None:
             return None
         if abs(r["f"] / F_TARGET - 1) <= RUN_TOL:
-            r.update(band=band, vint=vint)
+            r.update(band=band, vint=v)
             return r
-        print("# %s: %.4f GHz at vint %.5f V, more than %.0f %% off 4 GHz: one more secant step"
-              % (name, r["f"] * 1e-9, vint, 100 * RUN_TOL))
-        pts = pts + [(vint, r["f"])]
+        if abs(v - last[0]) >= 0.005:
+            c = (r["f"] - last[1]) / (v - last[0])
+            k_slope = c if 0.5 * slope <= c <= 2 * slope else slope
+        print("# %s: %.4f GHz at vint %.5f V, more than %.0f %% off 4 GHz: a step on %.3g GHz/V"
+              % (name, r["f"] * 1e-9, v, 100 * RUN_TOL, k_slope * 1e-9))
+        last = (v, r["f"])
+        v = _clamp(v + (F_TARGET - r["f"]) / k_slope)
     print("# %s: not within %.0f %% of 4 GHz after three runs: no figures" % (name, 100 * RUN_TOL))
     return None
+
+
+def _clamp(v):
+    return round(min(max(v, VINT_SPAN[0]), VINT_SPAN[1]), 5)
 
 
 def _subckt(text, name):
@@ -301,8 +311,8 @@ def seed_point(s, netlist, band0, slope_rel):
     """Seed s at 4 GHz as a die's loop would set it, no trim: its ring's frequency at vmid on
     the nominal band (a frequency-grade run); the neighbouring band toward 4 GHz instead when
     it is nearer there (measured when the nominal's bands predict it nearer: the band search
-    on that die would keep it); vint from vmid by the nominal's relative slope, then secant
-    steps (at_4ghz)."""
+    on that die would keep it); vint from vmid by the nominal's relative slope (slope_rel,
+    (df/dvint)/f per volt), then Newton steps (at_4ghz)."""
     vm = _vmid()
     seen = find_band.seen
     f_mid = freq("seed%d_b%d" % (s, band0), band0, vm, netlist)
@@ -316,10 +326,7 @@ def seed_point(s, netlist, band0, slope_rel):
             f_nb = freq("seed%d_b%d" % (s, nb), nb, vm, netlist)
             if f_nb is not None and abs(f_nb - F_TARGET) < abs(f_mid - F_TARGET):
                 band, f_mid = nb, f_nb
-    # a second point on the nominal's relative slope, so that secant() takes the first step
-    v2 = vm + 0.01
-    pts = [(vm, f_mid), (v2, f_mid * (1 + slope_rel * 0.01))]
-    r = at_4ghz("seed%d" % s, band, pts, netlist)
+    r = at_4ghz("seed%d" % s, band, vm, f_mid, slope_rel * f_mid, netlist)
     if r is not None:
         print("# seed %2d: band %d, vint %.5f V, %.4f GHz; %s; duty %s %%" % (
             s, band, r["vint"], r["f"] * 1e-9, _fmt(r), " ".join("%.2f" % x for x in r["duty"])))
@@ -352,7 +359,13 @@ def run(emit):
         print("# quad: the vint search gave no frequency: no figures")
         emit(fig, names)
         return
-    nom = at_4ghz("nom", band, pts)
+    # the chord of the search's first two points (vmid and vmid -+ 40 mV): the slope of the
+    # nominal's and, relative to f, of the seeds' first steps (points closer than that, from
+    # runs at two step sizes, disagree by about 0.05 % in frequency and steepen the chord)
+    (va, fa), (vb, fb) = pts[0], pts[1]
+    chord = (fb - fa) / (vb - va)
+    f_at = dict(pts)[vint]
+    nom = at_4ghz("nom", band, vint, f_at, chord)
     if nom is None:
         emit(fig, names)
         return
@@ -364,11 +377,7 @@ def run(emit):
     print("# nominal: band %d, vint %.5f V, %.4f GHz over %d cycles; %s" % (
         band, nom["vint"], nom["f"] * 1e-9, nom["n"], _fmt(nom)))
     emit(fig, names[:n_nom])
-    # the relative slope (df/dvint)/f near 4 GHz on the nominal band, from the search's two
-    # points nearest 4 GHz and the nominal run: the seeds' first step
-    near = sorted(pts + [(nom["vint"], nom["f"])], key=lambda x: abs(x[1] - F_TARGET))
-    (va, fa), (vb, fb) = near[0], next(x for x in near[1:] if x[0] != near[0][0])
-    slope_rel = (fb - fa) / (vb - va) / F_TARGET
+    slope_rel = chord / (0.5 * (fa + fb))
     per = [seed_point(s, seed_netlist(s), band, slope_rel) for s in SEEDS]
     ok = [r for r in per if r is not None]
     fig["quad_seeds"] = len(ok)

@@ -15,9 +15,9 @@
 * edge of the last cycles from the waveforms it writes.
 *
 * Time step: 1.25 ps = 1/200 of a 4 GHz period (jitter-grade steps, Inskew known-here notes).
-* Length 2.8 ns: 0.3 ns for the ring to settle from its held start (at tt the spacings of the
-* first cycle after release were within 0.01 ps of the tenth), then about 10 cycles at 4 GHz,
-* of which bench/quad.py averages at least 8.
+* Length 2.2 ns: 0.2 ns for the ring to settle from its held start (at tt the spacings of the
+* first cycle after release, 0.27 ns into the run, were within 0.01 ps of the tenth), then
+* about 7 cycles at 4 GHz, of which bench/quad.py averages the first 6 whole cycles.
 .include corner.inc
 .include leaves.inc
 .param vint=0.35
@@ -78,16 +78,16 @@ Cl_q270 q270 vss 10f
 * period and spacings moved by under 0.002 ps against a run without the divider at 1 pA/V.
 .option method=trap rshunt=1e8
 
-.tran 1.25p 2.8n
+.tran 1.25p 2.2n
 
-* one cycle (q0's 5th and 6th rising edges, there at any ring frequency above about 2.2 GHz, so
-* that no measure fails in the bench's runs): period, spacings, duty
-.meas tran period  trig v(q0)   val={vdd/2} rise=5 targ v(q0)   val={vdd/2} rise=6
-.meas tran s0_90   trig v(q0)   val={vdd/2} rise=5 targ v(q90)  val={vdd/2} rise=5
-.meas tran s90_180 trig v(q90)  val={vdd/2} rise=5 targ v(q180) val={vdd/2} rise=5
-.meas tran s180_270 trig v(q180) val={vdd/2} rise=5 targ v(q270) val={vdd/2} rise=5
-.meas tran s270_0  trig v(q270) val={vdd/2} rise=5 targ v(q0)   val={vdd/2} rise=6
-.meas tran high_q0 trig v(q0)   val={vdd/2} rise=5 targ v(q0)   val={vdd/2} fall=5
+* one cycle (q0's 3rd and 4th rising edges, there at any ring frequency above about 1.8 GHz, so
+* that no measure fails in the bench's runs): period, spacings, q0's high time
+.meas tran period  trig v(q0)   val={vdd/2} rise=3 targ v(q0)   val={vdd/2} rise=4
+.meas tran s0_90   trig v(q0)   val={vdd/2} rise=3 targ v(q90)  val={vdd/2} rise=3
+.meas tran s90_180 trig v(q90)  val={vdd/2} rise=3 targ v(q180) val={vdd/2} rise=3
+.meas tran s180_270 trig v(q180) val={vdd/2} rise=3 targ v(q270) val={vdd/2} rise=3
+.meas tran s270_0  trig v(q270) val={vdd/2} rise=3 targ v(q0)   val={vdd/2} rise=4
+.meas tran high_q0 trig v(q0)   val={vdd/2} rise=3 targ v(q0)   val={vdd/2} fall=3
 
 .control
 run

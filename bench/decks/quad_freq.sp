@@ -3,12 +3,12 @@
 * steps, for bench/quad.py's own search of the band and vint that give 4 GHz at this corner:
 * the band nearest 4 GHz at vint = vmid, then vint by secant steps. Runs alone at tt
 * (`ngspice -b bench/decks/quad_freq.sp` from the project's root) at the parameters below and
-* prints the period of ph0 over one cycle (its second to third rising edge, there at any ring
-* frequency above about 2 GHz, so that the measure fails in none of the bench's runs).
+* prints the period of ph0 over one cycle (its first to second rising edge, there at any ring
+* frequency above about 1.7 GHz, so that the measure fails in none of the bench's runs).
 *
 * Time step: 2.5 ps, at least 50 steps a cycle up to 8 GHz (frequency-grade steps, Inskew
-* known-here notes); 1.6 ns: bench/quad.py averages every full cycle after 0.3 ns, 4 to 5
-* near 4 GHz, at least 2.
+* known-here notes); 1.2 ns: bench/quad.py averages every full cycle after 0.2 ns, about 3
+* near 4 GHz, at least 2 (down to about 3 GHz).
 .include corner.inc
 .include leaves.inc
 .param vint=0.35
@@ -69,10 +69,10 @@ Cl_q270 q270 vss 10f
 * period and spacings moved by under 0.002 ps against a run without the divider at 1 pA/V.
 .option method=trap rshunt=1e8
 
-.tran 2.5p 1.6n
+.tran 2.5p 1.2n
 
 * one cycle of ph0
-.meas tran period trig v(ph0) val={vdd/2} rise=2 targ v(ph0) val={vdd/2} rise=3
+.meas tran period trig v(ph0) val={vdd/2} rise=1 targ v(ph0) val={vdd/2} rise=2
 
 .control
 run
