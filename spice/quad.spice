@@ -16,35 +16,39 @@
 * fan-out of about four at each step; the chains are short and identical for spacing.
 .subckt quad vdd vss i0 i45 i90 i135 i180 i225 i270 i315 q0 q90 q180 q270 ck
 
-* --- quadrature chains, first stage: small, so each even ring node sees a light load ---
-Np1_q0   m_q0   i0   vdd vdd pmos_lvt l=20n nfin=3   $ ring-node load about 0.5 fF
-Nn1_q0   m_q0   i0   vss vss nmos_lvt l=20n nfin=2   $ PMOS:NMOS 3:2 for equal edges
-Np1_q90  m_q90  i90  vdd vdd pmos_lvt l=20n nfin=3   $ as q0
-Nn1_q90  m_q90  i90  vss vss nmos_lvt l=20n nfin=2   $ as q0
-Np1_q180 m_q180 i180 vdd vdd pmos_lvt l=20n nfin=3   $ as q0
-Nn1_q180 m_q180 i180 vss vss nmos_lvt l=20n nfin=2   $ as q0
-Np1_q270 m_q270 i270 vdd vdd pmos_lvt l=20n nfin=3   $ as q0
-Nn1_q270 m_q270 i270 vss vss nmos_lvt l=20n nfin=2   $ as q0
+* --- quadrature chains, first stage: its input threshold sets most of a chain's mismatch ---
+* (design runs of bench/quad.py's circuit at tt, +10 mV on one device at a time: the NMOS of
+* this stage moved q's rising edge by 0.6 ps at lvt 2 fins, 0.45 ps at slvt 4 fins; the ring
+* node's slow edge turns a threshold offset into time, so a larger device helps little; slvt
+* for its larger overdrive)
+Np1_q0   m_q0   i0   vdd vdd pmos_slvt l=20n nfin=6   $ 6 fins: fan-out 3 to stage 2; ring-node load about 1 fF
+Nn1_q0   m_q0   i0   vss vss nmos_slvt l=20n nfin=4   $ PMOS:NMOS 3:2 for equal edges
+Np1_q90  m_q90  i90  vdd vdd pmos_slvt l=20n nfin=6   $ as q0
+Nn1_q90  m_q90  i90  vss vss nmos_slvt l=20n nfin=4   $ as q0
+Np1_q180 m_q180 i180 vdd vdd pmos_slvt l=20n nfin=6   $ as q0
+Nn1_q180 m_q180 i180 vss vss nmos_slvt l=20n nfin=4   $ as q0
+Np1_q270 m_q270 i270 vdd vdd pmos_slvt l=20n nfin=6   $ as q0
+Nn1_q270 m_q270 i270 vss vss nmos_slvt l=20n nfin=4   $ as q0
 
-* --- quadrature chains, second stage: 10 fF + 1 fF wire with edges near 10 ps at 4 GHz ---
-Np2_q0   q0     m_q0   vdd vdd pmos_lvt l=20n nfin=9   $ about 11 fF in 10 ps, fan-out 3.6
-Nn2_q0   q0     m_q0   vss vss nmos_lvt l=20n nfin=6   $ PMOS:NMOS 3:2 as stage 1
-Np2_q90  q90    m_q90  vdd vdd pmos_lvt l=20n nfin=9   $ as q0
-Nn2_q90  q90    m_q90  vss vss nmos_lvt l=20n nfin=6   $ as q0
-Np2_q180 q180   m_q180 vdd vdd pmos_lvt l=20n nfin=9   $ as q0
-Nn2_q180 q180   m_q180 vss vss nmos_lvt l=20n nfin=6   $ as q0
-Np2_q270 q270   m_q270 vdd vdd pmos_lvt l=20n nfin=9   $ as q0
-Nn2_q270 q270   m_q270 vss vss nmos_lvt l=20n nfin=6   $ as q0
+* --- quadrature chains, second stage: 10 fF + 1 fF wire with edges near 6 ps at 4 GHz ---
+Np2_q0   q0     m_q0   vdd vdd pmos_slvt l=20n nfin=18  $ 11 fF, fan-out about 2: a faster edge moves less per mV (0.37 ps per 10 mV at lvt 9 fins, 0.18 at slvt 18)
+Nn2_q0   q0     m_q0   vss vss nmos_slvt l=20n nfin=12  $ PMOS:NMOS 3:2 as stage 1
+Np2_q90  q90    m_q90  vdd vdd pmos_slvt l=20n nfin=18  $ as q0
+Nn2_q90  q90    m_q90  vss vss nmos_slvt l=20n nfin=12  $ as q0
+Np2_q180 q180   m_q180 vdd vdd pmos_slvt l=20n nfin=18  $ as q0
+Nn2_q180 q180   m_q180 vss vss nmos_slvt l=20n nfin=12  $ as q0
+Np2_q270 q270   m_q270 vdd vdd pmos_slvt l=20n nfin=18  $ as q0
+Nn2_q270 q270   m_q270 vss vss nmos_slvt l=20n nfin=12  $ as q0
 
 * --- divider buffer on ph5 (ck in phase with ph1) and its dummies on ph1, ph3, ph7 ---
-Np_ck    ck     i225 vdd vdd pmos_lvt l=20n nfin=3   $ same input as the chains' first stage;
-Nn_ck    ck     i225 vss vss nmos_lvt l=20n nfin=2   $ drives about 2 fF in under 10 ps
-Np_d1    o_d1   i45  vdd vdd pmos_lvt l=20n nfin=3   $ dummy on ph1, same as the ck buffer
-Nn_d1    o_d1   i45  vss vss nmos_lvt l=20n nfin=2   $ dummy on ph1
-Np_d3    o_d3   i135 vdd vdd pmos_lvt l=20n nfin=3   $ dummy on ph3
-Nn_d3    o_d3   i135 vss vss nmos_lvt l=20n nfin=2   $ dummy on ph3
-Np_d7    o_d7   i315 vdd vdd pmos_lvt l=20n nfin=3   $ dummy on ph7
-Nn_d7    o_d7   i315 vss vss nmos_lvt l=20n nfin=2   $ dummy on ph7
+Np_ck    ck     i225 vdd vdd pmos_slvt l=20n nfin=6   $ same input as the chains' first stage, so
+Nn_ck    ck     i225 vss vss nmos_slvt l=20n nfin=4   $ odd and even ring nodes carry equal loads
+Np_d1    o_d1   i45  vdd vdd pmos_slvt l=20n nfin=6   $ dummy on ph1, same as the ck buffer
+Nn_d1    o_d1   i45  vss vss nmos_slvt l=20n nfin=4   $ dummy on ph1
+Np_d3    o_d3   i135 vdd vdd pmos_slvt l=20n nfin=6   $ dummy on ph3
+Nn_d3    o_d3   i135 vss vss nmos_slvt l=20n nfin=4   $ dummy on ph3
+Np_d7    o_d7   i315 vdd vdd pmos_slvt l=20n nfin=6   $ dummy on ph7
+Nn_d7    o_d7   i315 vss vss nmos_slvt l=20n nfin=4   $ dummy on ph7
 
 * --- dummy loads: what ck drives (div's ck input, 0.8 fF measured at tt, plus the top's 1 fF
 * wire), so the dummies switch like the ck buffer (an open output also rang under trap) ---
