@@ -9,38 +9,46 @@ ck; vint and vprop from ideal sources, vprop at vdd/2 (vref, where it sits at lo
 Operating point, from this run's own simulations (benches share no results):
   band   the band nearest 4 GHz at vint = vmid (vdd/2): band 3 first, then the band that
          1/f, taken linear in the band code, points to, until two adjacent bands bracket
-         4 GHz (or an end band is reached); the nearer of the two is kept.
+         4 GHz (or an end band is reached); the nearer of the two is kept (quad_freq.sp).
   vint   secant steps on that band from vmid and vmid -+ 40 mV until a frequency-grade run
-         is within 0.2 % of 4 GHz (at most three steps); the nominal jitter-grade run then
-         gives the frequency the figures are judged at, and if it is more than 0.5 % off
-         4 GHz, one more secant step and one more nominal run.
+         is within 0.2 % of 4 GHz (at most three steps); then the jitter-grade run (quad.sp)
+         whose figures are kept, after at most two more Newton steps on its own frequency
+         (slope: the chord of the search's first two points) until it is within 1 % of 4 GHz.
 
 Mismatch: the kit has no mismatch models. Each of 16 fixed seeds (seed = 1..16,
 random.Random(seed)) gives every device of vco and then of quad, in file order, a delvtrand
 drawn with sigma 10 mV; the divider stays nominal (it is only ck's load here). Each seed runs
-quad.sp on a netlist this script writes (the leaves with vco and quad replaced by the seed's
-copies, run_deck's netlist=) at the nominal circuit's band and vint, with no trim: the ring's
-frequency moves with the seed (printed, seed_f_min_ghz / seed_f_max_ghz) and each seed's
-spacings are judged against its own period.
+on a netlist this script writes (the leaves with vco and quad replaced by the seed's copies,
+run_deck's netlist=). The seeds' threshold offsets move the ring by up to about 12 % at a
+given vint (3.8 to 4.7 GHz at tt on band 3 at vmid), so each seed is set to 4 GHz as a die's
+loop would set it, with no trim: its frequency at vmid on the nominal's band (quad_freq.sp);
+the neighbouring band toward 4 GHz instead, measured, when the nominal's bands predict it
+nearer (the band search on that die would keep it); then vint from vmid by the nominal's
+chord relative to frequency and Newton steps as above, jitter-grade runs until one is within
+1 % of 4 GHz (so its spacings in ps are off their value at 4 GHz by at most about 1 % of
+themselves). A seed that gives no such run leaves the worst over the seeds unprinted.
 
 Measure (each run's own waveforms; the period from the same run): the rising edges at vdd/2
-of q0, q90, q180, q270 that swing fully (sr.full_swing_cycles) after 0.5 ns; for each full
-cycle of q0 (at least 8), the spacings q0->q90->q180->q270->q0(next), each averaged over the
-cycles, minus T/4, T the mean period of q0 over the same cycles. A run with fewer than 8 full
-cycles on any output, or whose edges do not follow in that order, leaves the figures that
-need it unprinted (DR7); a failed simulation stops the bench (sr.SimError).
+of q0, q90, q180, q270 that swing fully (sr.full_swing_cycles) after 0.2 ns; over the first
+6 whole cycles of q0, the spacings q0->q90->q180->q270->q0(next), each averaged over the
+cycles, minus T/4, T the mean period of q0 over the same cycles; the falling edges at vdd/2
+alike, and each output's high time over T. A run with fewer than 6 whole cycles on the
+outputs, or whose edges do not follow in that order, gives no figures (DR7); a failed
+simulation stops the bench (sr.SimError).
 
 Prints:
-  quad_band, quad_vint_v, quad_f_nom_ghz   the operating point and the nominal frequency
+  quad_band, quad_vint_v, quad_f_nom_ghz   the nominal's operating point and frequency
   spacing_nom_ps       nominal circuit: largest |spacing - T/4| of the four, rising edges
   spacing_err_ps       the same, worst over the 16 seeds (row quad_spacing)
   spacing_fall_nom_ps, spacing_fall_err_ps   the same on the falling edges: printed, judged by
-                       no row (the strobe paths take the rising edges; the falling edges'
-                       placement is in the duty cycles)
+                       no row. The strobe paths take the rising edges of the four phases; the
+                       falling edges' placement is each phase's duty cycle, whose correction
+                       the specification leaves to later work
   duty_nom_q0_pct .. duty_nom_q270_pct   nominal duty cycle of each phase (high time over T)
   duty_q0_pct .. duty_q270_pct   each phase's duty cycle farthest from 50 % over the seeds
                        (no row yet)
-  seed_f_min_ghz, seed_f_max_ghz, quad_seeds   the seeds' frequencies and how many were judged
+  seed_vint_min_v, seed_vint_max_v, seeds_other_band   where the seeds were set to 4 GHz
+  quad_seeds           how many seeds gave figures (16, or the worst is left unprinted)
 
 Run alone: python3 bench/inskew_bench.py quad --corner tt --dir build/dev/quad_tt
 """

@@ -75,12 +75,13 @@ Cl_q270 q270 vss 10f
 * path while ck is held, and at 1 pA/V (the VCO bench's) the operating point failed at tt
 * (gmin and source stepping both failed); at 10 nA/V it converges. A dynamic node of the
 * divider (about 0.5 fF) droops under 2 mV in half a ck period through it, and the ring's
-* period and spacings moved by under 0.002 ps against a run without the divider at 1 pA/V.
+* period and spacings moved by under 0.002 ps against a run without the divider at 1 pA/V
+* (tt, with the first, lvt quadrature chains).
 .option method=trap rshunt=1e8
 
 .tran 1.25p 2.2n
 
-* one cycle (q0's 3rd and 4th rising edges, there at any ring frequency above about 1.8 GHz, so
+* one cycle (q0's 3rd and 4th rising edges, there at any ring frequency above about 1.5 GHz, so
 * that no measure fails in the bench's runs): period, spacings, q0's high time
 .meas tran period  trig v(q0)   val={vdd/2} rise=3 targ v(q0)   val={vdd/2} rise=4
 .meas tran s0_90   trig v(q0)   val={vdd/2} rise=3 targ v(q90)  val={vdd/2} rise=3

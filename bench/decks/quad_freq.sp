@@ -3,8 +3,9 @@
 * steps, for bench/quad.py's own search of the band and vint that give 4 GHz at this corner:
 * the band nearest 4 GHz at vint = vmid, then vint by secant steps. Runs alone at tt
 * (`ngspice -b bench/decks/quad_freq.sp` from the project's root) at the parameters below and
-* prints the period of ph0 over one cycle (its first to second rising edge, there at any ring
-* frequency above about 1.7 GHz, so that the measure fails in none of the bench's runs).
+* prints the period of ph0 over one cycle (its second to third rising edge, past the first
+* edge of the start and there at any ring frequency above about 1.7 GHz, so that the measure
+* fails in none of the bench's runs).
 *
 * Time step: 2.5 ps, at least 50 steps a cycle up to 8 GHz (frequency-grade steps, Inskew
 * known-here notes); 1.2 ns: bench/quad.py averages every full cycle after 0.2 ns, about 3
@@ -66,13 +67,14 @@ Cl_q270 q270 vss 10f
 * path while ck is held, and at 1 pA/V (the VCO bench's) the operating point failed at tt
 * (gmin and source stepping both failed); at 10 nA/V it converges. A dynamic node of the
 * divider (about 0.5 fF) droops under 2 mV in half a ck period through it, and the ring's
-* period and spacings moved by under 0.002 ps against a run without the divider at 1 pA/V.
+* period and spacings moved by under 0.002 ps against a run without the divider at 1 pA/V
+* (tt, with the first, lvt quadrature chains).
 .option method=trap rshunt=1e8
 
 .tran 2.5p 1.2n
 
 * one cycle of ph0
-.meas tran period trig v(ph0) val={vdd/2} rise=1 targ v(ph0) val={vdd/2} rise=2
+.meas tran period trig v(ph0) val={vdd/2} rise=2 targ v(ph0) val={vdd/2} rise=3
 
 .control
 run

@@ -366,6 +366,26 @@ within each leaf.
   and converged to a point within the tolerances but not the same. Fix: p4g runs in the loop
   bench's fit again (commit 5e63bd4).
 
+- The quad bench's operating point failed with the divider on ck ("Transient op failed";
+  gmin and source stepping both failed, tt). Cause: the divider's TSPC stages leave dynamic
+  nodes with no DC path while ck is held, and the 1 pA/V shunt of the VCO bench does not
+  define them. Fix: rshunt 10 nA/V in bench/decks/quad.sp and quad_freq.sp (a 0.5 fF dynamic
+  node droops under 2 mV in half a ck period through it; the ring's period and spacings moved
+  by under 0.002 ps against a run without the divider).
+- The first seeded quad runs, all at the nominal's vint, ran from 3.80 to 4.69 GHz at tt (the
+  seeds' threshold offsets on the starving foot and the ring), so six seeds gave too few
+  cycles and none was at 4 GHz. Fix: each seed is set to 4 GHz as a die's loop would set it,
+  its band chosen at vmid as the band search would and vint by Newton steps; a first version
+  took the steps' slope from two points 0.13 mV apart run at two step sizes (15 GHz/V against
+  about 5.5) and six seeds never came within 1 % of 4 GHz; the chord of the search's points
+  40 mV apart serves now.
+- Quadrature spacing 4.21 ps at ss, 0.665 V, -40 C, R +20 %, C -20 % (row 4 ps) with the
+  first quadrature chains (lvt, 3/2 and 9/6 fins): 3.44 / 3.63 / 3.58 ps at tt / ss / ff.
+  Cause: the chains' stage-1 threshold offset on the ring node's slow edge and stage 2's drive
+  gave about half the spacing variance (0.6 and 0.37 ps per 10 mV), the ring's starved
+  devices and keepers the other half. Fix: slvt chains with stage 1 at 6/4 and stage 2 at
+  18/12 fins (docs/attempts/quad_spacing.md).
+
 ## div
 
 - No DC operating point with the divider. Cause: the TSPC flip-flops' dynamic nodes. Fix: every

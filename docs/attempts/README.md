@@ -9,5 +9,6 @@ Recorded so far: model_error (attempt 1, offline; attempt 2, the loop's start an
 bench-time (the architecture's CPU budgets of the blocks and loop benches, kept here beside
 the rows because it stands on signoff/pending; attempts 1 to 3) and drift (the rows
 drift_supply and drift_temperature: analysis; attempt 1, a PTAT current into the ring's
-control sum, not kept). The other rows on
+control sum, not kept) and quad_spacing (attempt 1, the first quadrature chains, missed at a
+point off the corners; attempt 2, slvt chains, kept: the row is met). The other rows on
 signoff/pending are unmet only because the part that measures them is not built.
