@@ -78,7 +78,7 @@ VINT_SPAN = (0.15, 0.55)  # vint's range (the model's clamp)
 FREQ_STOP = 1.2e-9
 FREQ_SETTLE = 0.2e-9
 FREQ_CYCLES = 2
-# quad.sp: .tran 1.25p 2.2n; the figures over the first 6 whole cycles of q0 after 0.2 ns
+# quad.sp: .tran 1.2p 2.2n; the figures over the first 6 whole cycles of q0 after 0.2 ns
 NOM_STOP = 2.2e-9
 NOM_SETTLE = 0.2e-9
 NOM_CYCLES = 6

@@ -9,12 +9,13 @@
 * Runs alone at tt (`ngspice -b bench/decks/quad.sp` from the project's root) at the
 * parameters below (band 3, vint at vmid: near 4 GHz at tt) and prints its measures: the
 * period of q0 and the four rising-edge spacings q0->q90->q180->q270->q0 over one cycle, and
-* q0's high time. bench/quad.py sets band and vint for each corner from its
-* own runs, runs this deck on the nominal netlist and on 16 seeded netlists of its own (every
-* device of vco and quad with a delvtrand; the kit has no mismatch models), and measures every
-* edge of the last cycles from the waveforms it writes.
+* q0's high time. bench/quad.py sets band and vint for each corner from its own runs, runs
+* this deck on the bench's netlist and on 16 seeded netlists that it writes (run_deck's
+* netlist=: every device of vco and quad with a delvtrand; the kit has no mismatch models),
+* and measures every edge of the cycles after the start from the waveforms it writes.
 *
-* Time step: 1.25 ps = 1/200 of a 4 GHz period (jitter-grade steps, Inskew known-here notes).
+* Time step: 1.2 ps, at least 200 steps a cycle up to 4.16 GHz (jitter-grade steps, Inskew
+* known-here notes; bench/quad.py judges runs within 1 % of 4 GHz).
 * Length 2.2 ns: 0.2 ns for the ring to settle from its held start (at tt the spacings of the
 * first cycle after release, 0.27 ns into the run, were within 0.01 ps of the tenth), then
 * about 7 cycles at 4 GHz, of which bench/quad.py averages the first 6 whole cycles.
@@ -79,7 +80,7 @@ Cl_q270 q270 vss 10f
 * (tt, with the first, lvt quadrature chains).
 .option method=trap rshunt=1e8
 
-.tran 1.25p 2.2n
+.tran 1.2p 2.2n
 
 * one cycle (q0's 3rd and 4th rising edges, there at any ring frequency above about 1.5 GHz, so
 * that no measure fails in the bench's runs): period, spacings, q0's high time
