@@ -30,9 +30,9 @@ themselves). A seed that gives no such run leaves the worst over the seeds unpri
 
 Measure (each run's own waveforms; the period from the same run): the rising edges at vdd/2
 of q0, q90, q180, q270 that swing fully (sr.full_swing_cycles) after 0.2 ns; over the first
-6 whole cycles of q0, the spacings q0->q90->q180->q270->q0(next), each averaged over the
+5 whole cycles of q0, the spacings q0->q90->q180->q270->q0(next), each averaged over the
 cycles, minus T/4, T the mean period of q0 over the same cycles; the falling edges at vdd/2
-alike, and each output's high time over T. A run with fewer than 6 whole cycles on the
+alike, and each output's high time over T. A run with fewer than 5 whole cycles on the
 outputs, or whose edges do not follow in that order, gives no figures (DR7); a failed
 simulation stops the bench (sr.SimError).
 
@@ -74,14 +74,15 @@ RUN_TOL = 0.01            # a jitter-grade run is judged only within 1 % of 4 GH
                           # errors in ps then move by at most 1 % of themselves)
 VINT_SPAN = (0.15, 0.55)  # vint's range (the model's clamp)
 
-# quad_freq.sp: .tran 2.5p 1.2n; ph0's period over every full cycle after 0.2 ns, at least 2
+# quad_freq.sp: .tran 3.5p 1.2n; ph0's period over every full cycle after 0.2 ns, at least 2
 FREQ_STOP = 1.2e-9
 FREQ_SETTLE = 0.2e-9
 FREQ_CYCLES = 2
-# quad.sp: .tran 1.2p 2.2n; the figures over the first 6 whole cycles of q0 after 0.2 ns
-NOM_STOP = 2.2e-9
+# quad.sp: .tran 1.2p 1.95n; the figures over the first 5 whole cycles of q0 after 0.2 ns
+# (per cycle the nominal's spacings at tt moved by about 0.005 ps from cycle to cycle)
+NOM_STOP = 1.95e-9
 NOM_SETTLE = 0.2e-9
-NOM_CYCLES = 6
+NOM_CYCLES = 5
 
 
 def _bits(band):

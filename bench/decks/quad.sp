@@ -16,9 +16,9 @@
 *
 * Time step: 1.2 ps, at least 200 steps a cycle up to 4.16 GHz (jitter-grade steps, Inskew
 * known-here notes; bench/quad.py judges runs within 1 % of 4 GHz).
-* Length 2.2 ns: 0.2 ns for the ring to settle from its held start (at tt the spacings of the
+* Length 1.95 ns: 0.2 ns for the ring to settle from its held start (at tt the spacings of the
 * first cycle after release, 0.27 ns into the run, were within 0.01 ps of the tenth), then
-* about 7 cycles at 4 GHz, of which bench/quad.py averages the first 6 whole cycles.
+* about 6 cycles at 4 GHz, of which bench/quad.py averages the first 5 whole cycles.
 .include corner.inc
 .include leaves.inc
 .param vint=0.35
@@ -80,7 +80,7 @@ Cl_q270 q270 vss 10f
 * (tt, with the first, lvt quadrature chains).
 .option method=trap rshunt=1e8
 
-.tran 1.2p 2.2n
+.tran 1.2p 1.95n
 
 * one cycle (q0's 3rd and 4th rising edges, there at any ring frequency above about 1.5 GHz, so
 * that no measure fails in the bench's runs): period, spacings, q0's high time

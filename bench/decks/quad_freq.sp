@@ -7,8 +7,9 @@
 * edge of the start and there at any ring frequency above about 1.7 GHz, so that the measure
 * fails in none of the bench's runs).
 *
-* Time step: 2.5 ps, at least 50 steps a cycle up to 8 GHz (frequency-grade steps, Inskew
-* known-here notes); 1.2 ns: bench/quad.py averages every full cycle after 0.2 ns, about 3
+* Time step: 3.5 ps, at least 50 steps a cycle up to 5.7 GHz (frequency-grade steps, Inskew
+* known-here notes; the highest frequency the search meets is band 3 at vmid at ff, about
+* 5.1 GHz); 1.2 ns: bench/quad.py averages every full cycle after 0.2 ns, about 3
 * near 4 GHz, at least 2 (down to about 3 GHz).
 .include corner.inc
 .include leaves.inc
@@ -71,7 +72,7 @@ Cl_q270 q270 vss 10f
 * (tt, with the first, lvt quadrature chains).
 .option method=trap rshunt=1e8
 
-.tran 2.5p 1.2n
+.tran 3.5p 1.2n
 
 * one cycle of ph0
 .meas tran period trig v(ph0) val={vdd/2} rise=2 targ v(ph0) val={vdd/2} rise=3
