@@ -26,7 +26,7 @@ and the ck buffer and its dummies at 3 / 2.
 Runs: `python3 bench/inskew_bench.py quad --corner C --dir build/dev/quad_C` at commit
 0593295 (the tt run on the same files just before that commit), and the off-corner point
 through signoff sim as above. Not kept: the row missed at the point off the corners (4.21 ps),
-and the corners sat 0.4 to 0.6 ps under the limit, over the architecture's 3 ps budget.
+and the corners sat 0.37 to 0.56 ps under the limit, over the architecture's 3 ps budget.
 
 What sets it (design runs of quad.sp at tt, band 3, vint 0.318 V, one device at a time given
 delvtrand = +10 mV, the rest nominal): on the worst-moved spacing, the chain's stage-1 NMOS
@@ -50,14 +50,23 @@ ring nodes still carry equal loads. Per chain, the variance of a rising edge fal
 slows the ring about 0.5 % at a given vint, which the bench's own search absorbs (at the point
 off the corners the nominal's band moved from 3 to 2).
 
-| point | spacing_nom_ps | spacing_err_ps | spacing_fall_err_ps | bench CPU |
-|---|---|---|---|---|
-| tt | 0.002 | 3.19 | 3.45 | 359 s |
-| ss | 0.010 | 3.42 | 3.83 | 390 s |
-| ff | 0.002 | 3.19 | 2.99 | 387 s |
-| ss, 0.665 V, -40 C, R +20 %, C -20 % | 0.002 | 3.70 | 3.77 | 398 s |
+| point | spacing_nom_ps | spacing_err_ps | spacing_fall_err_ps | worst duty (%) | bench CPU |
+|---|---|---|---|---|---|
+| tt | 0.002 | 3.18 | 3.45 | 51.47 (q90), 48.30 (q180) | 355 s |
+| ss | 0.010 | 3.42 | 3.83 | 47.28 (q180) | 265 s |
+| ff | 0.002 | 3.19 | 2.99 | 52.24 (q90) | 382 s |
+| ss, 0.665 V, -40 C, R +20 %, C -20 % | 0.002 | 3.70 | 3.76 | 52.08 (q90), 48.28 (q180) | 345 s |
 
-Runs as attempt 1, at commit 66ca3c5. Kept: the row is met at every corner and at the point
+Nominal duty cycles 49.89 / 49.10 / 50.85 % at tt / ss / ff (the four phases within 0.01 % of
+one another), 49.98 % at the point off the corners.
+
+Runs as attempt 1 (`python3 bench/inskew_bench.py quad --corner C --dir build/dev/quad_C`,
+and signoff sim for the point off the corners), at commit 16ef024, on a machine shared with
+other benches (CPU moved by up to 20 % from run to run of the same bench and corner: an
+earlier run of this design at 1.25 ps steps and 6 cycles gave 3.19 / 3.42 / 3.19 ps at
+359 / 390 / 387 s).
+
+Kept: the row is met at every corner and at the point
 off the corners. The margin off the corners is 0.3 ps and the architecture's 3 ps budget is
 still missed; the rest is the ring's own stages (starved devices and keepers), whose change
 moves every ring row of the blocks and loop benches.
