@@ -11,6 +11,8 @@
     python3 bench/inskew_bench.py noise    the loop's jitter at N = 16, an estimate: the
                                            ring's ISF and the sources' noise from this
                                            corner's runs through the hybrid model (bench/noise.py)
+    python3 bench/inskew_bench.py quad     ring and quadrature generator at 4 GHz, nominal and
+                                           16 fixed mismatch seeds: quadrature spacing, duty
 
 Under signoff the corner comes from SIGNOFF_* and the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, --corner CORNER sets an equivalent environment (bench/spicerun.py).
@@ -79,7 +81,7 @@ def save_fit(corner):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("bench", choices=["blocks", "loop", "model", "spread", "noise"])
+    ap.add_argument("bench", choices=["blocks", "loop", "model", "spread", "noise", "quad"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float, default=1.0)
     ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER)")
@@ -105,6 +107,9 @@ def main():
         if args.bench == "noise":
             import noise
             noise.run(emit)
+        if args.bench == "quad":
+            import quad
+            quad.run(emit)
     except sr.SimError as e:
         print("SIMULATION FAILED: %s" % e, file=sys.stderr)
         print("# simulation failed: %s" % e)
