@@ -15,9 +15,10 @@
 //   toggle            clk_ref      -> clk_div : sync2 (in lor_det)
 //   lor               clk_div      -> clk_ref : sync2 (for seq and STATUS)
 //   rst_n                          -> each domain : rst_sync
-// Two outputs combine the domains on purpose, so that a lost reference acts at once from
-// the clock that still runs (design review DR2): hold = hold from seq OR lor, and
-// lock = lock from seq AND NOT lor.
+// Three outputs combine the domains on purpose, so that a lost reference acts at once from
+// the clock that still runs (design review DR2, R3-5): hold = hold from seq OR lor,
+// cp_en = cp_en from seq AND NOT lor (the pump's en pin: seq's flop alone stays 1 in LOCKED
+// while clk_ref is stopped), and lock = lock from seq AND NOT lor.
 module ctrl (
   input  logic       clk_ref,        // reference, 250 MHz
   input  logic       clk_div,        // divider output fb
@@ -32,7 +33,7 @@ module ctrl (
   output logic [3:0] code,           // pump current I0 x 1.149^code
   output logic [4:0] n,              // divide ratio 12..18
   output logic       div_rstb,       // 0 holds the divider and the PFD in reset
-  output logic       cp_en,          // 1 = pump on
+  output logic       cp_en,          // 1 = pump on; 0 from clk_div on a lost reference
   output logic       hold,           // 1 = pump off, both Gm windows shut, SW1 open
   output logic       preset,         // 1 = vint tied to vsel's level, vprop and vx to vref
   output logic [1:0] vsel,           // 00 vmid, 01 vlo, 10 vhi
@@ -136,7 +137,7 @@ module ctrl (
     .lost(ld_lost));
 
   // ---- sequencer
-  logic hold_q;
+  logic hold_q, cp_en_q;
 
   seq #(.BIAS_CYC(64), .LOCK_TMO(4096)) u_seq (
     .clk(clk_ref), .rst_n(rst_ref_n), .start(start), .lor_s(lor_s), .band_ovr(band_ovr),
@@ -145,12 +146,13 @@ module ctrl (
     .bs_clr(bs_clr), .bs_go(bs_go), .bs_done(bs_done), .bs_band(bs_band),
     .bt_clr(bt_clr), .bt_go(bt_go), .bt_done(bt_done), .bt_code(bt_code), .bt_vsel(bt_vsel),
     .ld_en(ld_en), .ld_lock(ld_lock), .ld_lost(ld_lost), .m_owner(m_owner), .state(state),
-    .band(band), .code(code), .n(n), .div_rstb(div_rstb_q), .cp_en(cp_en), .hold(hold_q),
+    .band(band), .code(code), .n(n), .div_rstb(div_rstb_q), .cp_en(cp_en_q), .hold(hold_q),
     .preset(preset), .vsel(vsel), .lock(lock_q), .ev_lor(ev_lor), .ev_lost(ev_lost),
     .ev_lock_tmo(ev_lock_tmo));
 
-  // ---- outputs that act from clk_div on a lost reference (DR2)
+  // ---- outputs that act from clk_div on a lost reference (DR2, R3-5)
   assign div_rstb = div_rstb_q;
+  assign cp_en    = cp_en_q & ~lor_q;
   assign hold     = hold_q | lor_q;
   assign lock     = lock_q & ~lor_q;
   assign lor      = lor_q;

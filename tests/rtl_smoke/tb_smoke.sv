@@ -182,9 +182,10 @@ module tb_smoke;
   always @(dut.state) if (show_states)
     $display("  %9.1f ns  seq state %0d", $realtime / 1000.0, dut.state);
 
-  // watch: hold must follow lor, lock must be low whenever lor is high
-  always @(posedge lor) #1 if (!hold || lock) begin
-    fails++; $display("  FAIL hold/lock not at once with lor at %0t", $time);
+  // watch: hold must follow lor, lock and the pump's cp_en must be low whenever lor is high
+  // (design review DR2, R3-5)
+  always @(posedge lor) #1 if (!hold || lock || cp_en) begin
+    fails++; $display("  FAIL hold/lock/cp_en not at once with lor at %0t", $time);
   end
 
   // ---------------------------------------------------------------- cases
@@ -278,9 +279,9 @@ module tb_smoke;
       disable watch;
       $display("  hold %0d divided cycles after the last reference edge", ndiv);
       check(ndiv <= 20, "hold within 20 divided cycles");
-      #1 check(!lock && lor, "lock low and lor high while the reference is stopped");
+      #1 check(!lock && !cp_en && lor, "lock and cp_en low, lor high while the reference is stopped");
       #2us;
-      check(hold && lor && div_rstb, "hold and lor kept through 2 us, divider not reset");
+      check(hold && !cp_en && lor && div_rstb, "hold, pump off and lor kept through 2 us, divider not reset");
       ref_run = 1'b1;
       @(negedge div_rstb);
       #1;
