@@ -9,7 +9,10 @@ frozen, and the vint needed at the other end (design review L4). Divider (bench/
 right division for every N = 12..18 at 1.1 x the ring's highest frequency just measured. PFD, lock window, non-overlap (bench/blk_pfd.py). Pump and filter
 (bench/blk_cp.py): current per code, up/down match, the filter's per-update transfer with the
 real bias, pump, gm and filter connected. Bias and gm (bench/blk_gm.py): Gm,NEG, Gm,INT, the
-static phase error at nominal and over 16 fixed mismatch seeds.
+static phase error at nominal and over 16 fixed mismatch seeds. The filter path through a
+lost reference (bench/blk_hold.py, design review R3-5): vprop's and vint's drift over 2 us,
+and here the held frequency from them (holdover_ppm). vint's preset (bench/blk_preset.py,
+R3-4): its settling before each trim count and from power-up, its time constant and levels.
 
 The model (model/): fitted to this run's figures and curves (model.fit), written to
 $SIGNOFF_DIR/fit.json; then the logic (rtl/, cocotb on Icarus, tests/logic/lock_runs.py) runs
@@ -206,11 +209,17 @@ def _ring_part():
 
 
 def _filter_part():
-    """Worker 2: phase detector, lock window and phases; bias and gm; pump and filter."""
+    """Worker 2: phase detector, lock window and phases; bias and gm; pump and filter; the
+    filter path through a lost reference (design review R3-5) and vint's preset (R3-4)."""
     import blk_pfd
     import blk_cp
     import blk_gm
+    import blk_hold
+    import blk_preset
     out = dict(pfd=blk_pfd.measure(), gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
+    out["hold"] = blk_hold.measure(out["pfd"], numeric(out["cp_all"]))
+    out["preset"] = blk_preset.measure()
+    out["notes"] = blk_hold.notes + blk_preset.notes
     out["retries"] = list(sr.retries)
     return out
 
@@ -281,6 +290,23 @@ def run(emit):
     data.update(cp)
     if cp_all.get("q_width"):
         data["q_width"] = cp_all["q_width"]
+
+    # vint's preset (design review R3-4): its settling, time constant and levels (the fit's)
+    for note in filt.get("notes", []):
+        print("# " + note)
+    emit(filt["preset"])
+    data.update(filt["preset"])
+    # the filter path through a lost reference (R3-5): drifts, rates for the model, and the
+    # held frequency with this run's KVCO_P and KVCO_I (chord of the 4 GHz point's band)
+    import blk_hold
+    emit(filt["hold"])
+    data.update(filt["hold"])
+    band4 = vco.get("settle4_band")
+    kvi4 = vco.get("kvco_b%d" % int(band4)) if band4 is not None else None
+    if vco.get("kvcop_ghz_v") and kvi4:
+        emit(blk_hold.holdover(filt["hold"], vco["kvcop_ghz_v"] * 1e9, kvi4 * 1e9))
+    else:
+        print("# holdover_ppm: not computed (no KVCO at the 4 GHz point)")
 
     derived = {}
     if "icp_ua_c0" in cp and gm.get("gmneg_us"):

@@ -32,6 +32,15 @@ the benches' figure names) and returns Params:
                         loop's pump code (second review, case 3)
   control lag           vco_lag_ps: how late a step of vprop reaches the ring's frequency
                         (bench/blk_vco_dyn.py); 0 where not measured
+  preset                preset_tau_ns: the time constant of vint's settling toward vsel's
+                        level (bench/blk_preset.py, design review R3-4); required
+  hold drift            hold_vprop_rate_STOP and hold_vint_rate_STOP_LEVEL (mV/us, STOP low
+                        or high, LEVEL vlo, vmid, vhi): vprop's and vint's drift in hold with
+                        the reference stopped, the pump off (bench/blk_hold.py, design review
+                        R3-5); where not measured the model holds them still and the logic
+                        cases of a lost reference fail
+  preset levels         lvl_vlo, lvl_vmid, lvl_vhi: the preset ladder's taps measured by
+                        bench/blk_preset.py; the ladder's ratios of vdd where not measured
 """
 import json
 import os
@@ -83,6 +92,10 @@ class Params:
         self.lock_window = d["lock_window"]
         self.spe_max = d.get("spe_max", 0.0)
         self.lag = d.get("vco_lag", 0.0)
+        # vint's preset time constant (s) and the drift rates in hold with the reference
+        # stopped ({"low"|"high": {"vprop": V/s, "vint": V/s}}); None where not fitted
+        self.preset_tau = d.get("preset_tau")
+        self.hold_drift = d.get("hold_drift")
         iv = d["gm_iv"]
         neg = L.Table(iv["vin"], iv["ineg"])
         intg = L.Table(iv["vin"], iv["iint"])
@@ -228,10 +241,28 @@ def fit(data):
              lock_window=None if win_ps is None else win_ps * 1e-12,
              spe_max=(data.get("spe_max_ps") or 0.0) * 1e-12,
              vco_lag=(data.get("vco_lag_ps") or 0.0) * 1e-12)
-    if data.get("lf_c_upd_uv") is not None:
-        d["vint_step0"] = data["lf_c_upd_uv"] * 1e-6
     if data.get("lvl_vlo") is not None:
         d["levels"] = dict(vlo=data["lvl_vlo"], vmid=data["lvl_vmid"], vhi=data["lvl_vhi"])
+    # vint's preset (design review R3-4): the time constant of its settling toward vsel's
+    # level, fitted by the bias and dtlf run (bench/blk_preset.py, preset_tau_ns)
+    (tau_ns,) = _need(data, "preset_tau_ns")
+    d["preset_tau"] = tau_ns * 1e-9
+    # vprop's and vint's drift in hold with the reference stopped low and high (design review
+    # R3-5): the filter path's run over its hold, after lor (bench/blk_hold.py); the logic
+    # cases of a lost reference need it, the lock runs do not. vint's rate depends on its
+    # level (measured at vsel's three levels): the model interpolates it at its vint
+    rates = {}
+    for stop in ("low", "high"):
+        vp = data.get("hold_vprop_rate_%s" % stop)
+        vi = [data.get("hold_vint_rate_%s_%s" % (stop, lvl)) for lvl in ("vlo", "vmid", "vhi")]
+        if vp is not None and None not in vi:
+            rates[stop] = dict(vprop=vp * 1e-3 / 1e-6,
+                               vint_at=[d["levels"][k] for k in ("vlo", "vmid", "vhi")],
+                               vint=[x * 1e-3 / 1e-6 for x in vi])
+    if len(rates) == 2:
+        d["hold_drift"] = rates
+    if data.get("lf_c_upd_uv") is not None:
+        d["vint_step0"] = data["lf_c_upd_uv"] * 1e-6
     # pump charge against width (L2): slope over Icp per polarity, at the codes measured
     qw = data.get("q_width")
     if qw:

@@ -20,7 +20,10 @@ input (DR16) in the REF phase, the share of C1 onto C2 in the SW phase (which en
 1.5 ns after the reference falls, DR15), the fitted f(vint) curve of the band evaluated at
 every step, and the limits: vx and vprop within the rails, vint within 0.15 to 0.55 V, cycle
 slips (a PFD that stays set through whole cycles). The reference is an input of each tick
-and can run, or stop high or low (DR15).
+and can run, or stop high or low (DR15). The pump follows cp_en alone, as cp's en pin does
+(R3-5); held with the reference stopped, vprop and vint drift at the measured rates of the
+filter path's transistor run; the preset brings vint to its level with the measured time
+constant (R3-4).
 """
 import bisect
 import math
@@ -366,7 +369,12 @@ class Loop:
         vd = p.vdd
         fb_edges = []
         if ctl.preset:
-            self.vint = p.levels[{0: "vmid", 1: "vlo", 2: "vhi", 3: "vmid"}[ctl.vsel & 3]]
+            # vint settles toward vsel's level with the preset's measured time constant
+            # (design review R3-4: the bias and dtlf run of the blocks bench); vprop and vx
+            # are tied to vref at once (their preset settles within a tick in that run)
+            lvl = p.levels[{0: "vmid", 1: "vlo", 2: "vhi", 3: "vmid"}[ctl.vsel & 3]]
+            tau = p.preset_tau
+            self.vint = lvl if not tau else lvl + (self.vint - lvl) * math.exp(-T / tau)
             self.vprop = self.vx = self.vp_ring = self.vref
             self.vp_pending = []
         if not ctl.div_rstb:
@@ -406,7 +414,9 @@ class Loop:
         # element above t + 1e-18, the same number as the least of those elements
         events = sorted(set(min(max(x, t0), t0 + T) for x in events))
         gate = not ctl.hold
-        pump = ctl.cp_en and not ctl.hold
+        # the pump follows its en pin alone, as cp does: ctrl drives cp_en low from clk_div
+        # on a lost reference (design review R3-5), hold does not reach cp
+        pump = ctl.cp_en
         i_up = p.icp(ctl.code) * p.q_gain_up if pump else 0.0
         i_dn = p.icp(ctl.code) * p.q_gain_dn if pump else 0.0
         # what stays fixed through the tick, looked up once (the same numbers as freq()'s)
@@ -552,6 +562,16 @@ class Loop:
                 self.vx, self.vprop, self.vint, self.vp_ring = vx, vprop, vint, vp_ring
                 self.phi, self.next_fb = phi, next_fb
                 raise RuntimeError("model tick did not advance")
+        if ctl.hold and not preset and ref != "run" and p.hold_drift:
+            # held with the reference stopped (lor's hold, the pump off): vprop and vint
+            # drift at the rates the filter path's transistor run measured over its 2 us hold
+            # with the reference stopped at this level (design review R3-5; bench/blk_hold.py)
+            r = p.hold_drift["high" if self.ref_level else "low"]
+            vprop = min(max(vprop + r["vprop"] * T, 0.0), vd)
+            vp_ring = vprop
+            # vint's rate at its level, between the levels measured (held beyond them)
+            vint = min(max(vint + float(np.interp(vint, r["vint_at"], r["vint"])) * T,
+                           VINT_MIN), VINT_MAX)
         self.vx, self.vprop, self.vint, self.vp_ring = vx, vprop, vint, vp_ring
         self.phi, self.next_fb = phi, next_fb
         self.t0 = t_end

@@ -10,22 +10,49 @@
 *   hold           1 keeps SW1 open (and gm's windows shut, in gm)
 *   preset         1 ties vint to the level vsel picks and vprop, vx to vref
 *   vsel0 vsel1    preset level of vint: 00 vmid, 01 vlo, 10 vhi, 11 vmid
-*   vlo vmid vhi   preset levels from the bias ladder
+*   vlo vmid vhi   the bias ladder's levels (unused here since the preset has its own ladder,
+*                  below; kept for the port contract)
 *   vref           gm's reference (vdd/2)
 *
 * Topology and reasons:
-* - SW1 is one transmission gate of single-fin slvt devices, on during phs while hold = 0:
-*   near mid-rail at 0.665 V an lvt gate has about 0.1 V of overdrive, slvt twice that.
-*   Single fins keep the channel charge (injected onto C1 and C2 when SW1 opens) to a few
-*   aC; the N and P halves inject opposite charge. The share needs R x C1C2/(C1+C2), about
-*   21 fF, well under the 2 ns SW phase, so the smallest switch is fast enough.
-* - Preset gates for vx and vprop are single-fin slvt transmission gates too (they hang on
-*   C1 and C2 all the time, so their off-state charge and capacitance stay small).
-* - The vint level mux is three lvt transmission gates of 2 fins: C3 = 4.5 pF settles in
-*   about 11 ns by scaling the 15 ns measured with 6 pF, not rerun (the trim waits 32 reference cycles), and lvt leaks less than slvt onto C3 (the integrator) through the long hold.
+* - SW1 is a T-switch of single-fin slvt transmission gates, vx to node sm to vprop, on
+*   during phs while hold = 0; while it is open a third gate ties sm to vref (design review
+*   R3-5). Near mid-rail at 0.665 V an lvt gate has about 0.1 V of overdrive, slvt twice
+*   that. The share needs R x C1C2/(C1+C2), about 21 fF, well under the 1.5 ns SW phase: two
+*   2-fin gates in series have the resistance of the single 1-fin gate that SW1 was. The
+*   tie is for a lost reference: the pump's DN latches and pulls vx to ground some 70 ns
+*   before the logic's lor stops it, and a single open gate then had 0.35 V across it with
+*   its NMOS at zero gate-source voltage: about 1 nA at tt and 20 nA at ss, 125 C, onto
+*   C2, which moved vprop -62 mV at tt and -267 mV at ss over a 2 us hold (bench/decks/
+*   hold.sp with vx at 0 V, a design run at commit b1f76dc). With sm at vref the gate on
+*   vprop sees only vprop - vref, and its devices' gates sit a quarter of the supply or
+*   more beyond their sources. sm's own 0.5 fF is tied to vref each cycle and shared in
+*   the SW phase, 0.2 % of C1 + C2.
+* - Preset gates for vx and vprop are single-fin slvt transmission gates (they hang on C1
+*   and C2 all the time, so their off-state charge and capacitance stay small).
+* - vint's preset (design review R3-4) comes from a ladder of its own, 7 kohm (a tenth of
+*   the bias ladder's 70 kohm) in the bias ladder's ratios (taps plo, pmid, phi at 5/14,
+*   7/14, 9/14 of vdd), on while preset is high: 100 uA, 70 uW at tt, only in the logic's
+*   BIAS, SEARCH, TRIM and OPEN states. Its end switches are ten times the bias ladder's
+*   (NLP 12 fins, NLN 10) at ten times the current, so their drops are the same share of
+*   the supply and vhi - vlo is the same step in both ladders, the step bias's replica
+*   gives the pump (design review DR4). Across each end switch 80 kohm keep the ladder at
+*   mid-rail while it is off (4 uA, 3 uW): the level gates to vint then see at most vint's
+*   span against mid-rail with their gates beyond their sources, so vint holds through a
+*   lost reference; a floating ladder would sit near a rail, where the open gates leak nA.
+*   The level gates are rvt transmission gates of 8, 12 and 13 fins (about 1.8 kohm each
+*   at ss, 125 C): with the ladder's 2.1 kohm at ss the preset settles C3 with a time
+*   constant of about 21 ns at ss, against the bias ladder's 16 kohm and a 2-fin lvt gate
+*   before (tau 72 / 104 / 46 ns at tt / ss / ff before the gate's own resistance, design
+*   review R3-4). rvt: an open gate leaks onto C3 through a lost reference, most where vint
+*   nears a rail (its P half's gate then sits only vdd - vint above its source); per fin at
+*   ss, 125 C, with vint at 0.55 V, rvt leaks 30 pA for 23 kohm on, lvt 162 pA for 14
+*   kohm and slvt 952 pA for 9.3 kohm (device runs of one fin, a design run), so rvt leaks
+*   the least for the resistance it needs. Measured: bench/blk_preset.py (preset_settle_mv,
+*   preset_tau_ns) and bench/blk_hold.py (vint's drift in hold).
 * - The decode is static CMOS (NAND3 and inverters), minimum size: it changes only at
-*   start-up; the SW1 drive is a NOR(phsb, hold) and an inverter, 1-fin, so both gate
-*   edges of SW1 are one gate delay apart at most.
+*   start-up and in the trim; the SW1 drive is a NOR(phsb, hold) and an inverter, 1-fin, so
+*   both gate edges of SW1 are one gate delay apart at most.
 *
 .subckt dtlf vdd vss vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 vlo vmid vhi vref
 
@@ -41,9 +68,13 @@ Nsw1n swn phsb vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
 Nsw2n swn hold vss vss nmos_lvt l=20n nfin=1 $ NOR pull-down, minimum
 Nswip swp swn vdd vdd pmos_lvt l=20n nfin=1 $ complement for the PMOS half, minimum
 Nswin swp swn vss vss nmos_lvt l=20n nfin=1 $ complement for the PMOS half, minimum
-* ---- SW1: C1 onto C2 in the SW phase
-Ns1n vx swn vprop vss nmos_slvt l=20n nfin=1 $ single fin: least injection, fast enough for 21 fF
-Ns1p vx swp vprop vdd pmos_slvt l=20n nfin=1 $ P half cancels the N half's channel charge
+* ---- SW1: C1 onto C2 in the SW phase, a T-switch with its middle sm tied to vref while open
+Ns1n vx swn sm vss nmos_slvt l=20n nfin=2 $ vx side: 2 fins, so the two gates in series match the old single 1-fin gate
+Ns1p vx swp sm vdd pmos_slvt l=20n nfin=2 $ P half cancels the N half's channel charge
+Ns2n sm swn vprop vss nmos_slvt l=20n nfin=2 $ vprop side: as Ns1n; open, it sees only vprop - vref
+Ns2p sm swp vprop vdd pmos_slvt l=20n nfin=2 $ P half, as Ns1p
+Nstn sm swp vref vss nmos_slvt l=20n nfin=1 $ tie of sm to vref while SW1 is open: carries only the vx side's leakage
+Nstp sm swn vref vdd pmos_slvt l=20n nfin=1 $ P half of the tie
 
 * ---- preset decode
 Nipp presetb preset vdd vdd pmos_lvt l=20n nfin=1 $ static inverter, minimum
@@ -85,12 +116,27 @@ Npxn vx preset vref vss nmos_slvt l=20n nfin=1 $ vx to vref: single fin, small l
 Npxp vx presetb vref vdd pmos_slvt l=20n nfin=1 $ P half of the vx preset gate
 Nppn vprop preset vref vss nmos_slvt l=20n nfin=1 $ vprop to vref: single fin, small load on C2
 Nppp vprop presetb vref vdd pmos_slvt l=20n nfin=1 $ P half of the vprop preset gate
-Nvln vint lon vlo vss nmos_lvt l=20n nfin=2 $ vint to vlo: 2 fins settle C3 in a few ns
-Nvlp vint lob vlo vdd pmos_lvt l=20n nfin=2 $ P half
-Nvmn vint min vmid vss nmos_lvt l=20n nfin=2 $ vint to vmid
-Nvmp vint midb vmid vdd pmos_lvt l=20n nfin=2 $ P half
-Nvhn vint hin vhi vss nmos_lvt l=20n nfin=2 $ vint to vhi
-Nvhp vint hib vhi vdd pmos_lvt l=20n nfin=2 $ P half
+Nvln vint lon plo vss nmos_rvt l=20n nfin=8 $ vint to plo: rvt, the least leakage for its resistance (below); 8 fins with the P half 1.9 kohm at ss
+Nvlp vint lob plo vdd pmos_rvt l=20n nfin=8 $ P half
+Nvmn vint min pmid vss nmos_rvt l=20n nfin=12 $ vint to pmid: 12 fins, 1.7 kohm at ss (both halves weakest at mid-rail)
+Nvmp vint midb pmid vdd pmos_rvt l=20n nfin=12 $ P half
+Nvhn vint hin phi vss nmos_rvt l=20n nfin=13 $ vint to phi: 13 fins, 1.8 kohm at ss
+Nvhp vint hib phi vdd pmos_rvt l=20n nfin=13 $ P half
+
+* ---- vint's preset ladder (design review R3-4): 7 kohm in the bias ladder's ratios, on
+*      while preset is high; 80 kohm across each end switch hold it at mid-rail while off
+Nle1p lenb preset vdd vdd pmos_lvt l=20n nfin=2 $ the ladder's own enable inverters (2 fins: 220 fins of gate), so presetb keeps its edges
+Nle1n lenb preset vss vss nmos_lvt l=20n nfin=2 $ same
+Nle2p len lenb vdd vdd pmos_lvt l=20n nfin=2 $ same
+Nle2n len lenb vss vss nmos_lvt l=20n nfin=2 $ same
+Npet pt lenb vdd vdd pmos_lvt l=20n nfin=120 $ top switch: ten times bias's NLP at ten times its current (same drop)
+Rpet vdd pt {80k*rscale} $ holds the ladder near mid-rail while it is off
+Rp1 pt phi {2.5k*rscale} $ phi = 9/14 of vdd (vhi)
+Rp2 phi pmid {1k*rscale} $ pmid = 7/14 (vmid)
+Rp3 pmid plo {1k*rscale} $ plo = 5/14 (vlo)
+Rp4 plo pb {2.5k*rscale} $ bottom leg, as Rp1
+Npeb pb len vss vss nmos_lvt l=20n nfin=100 $ bottom switch: ten times bias's NLN
+Rpeb pb vss {80k*rscale} $ as Rpet
 
 * ---- wire loads on every internal net
 Cw_swa swa vss {0.15f*wire}
@@ -111,4 +157,12 @@ Cw_mi2 mi2 vss {0.15f*wire}
 Cw_lon lon vss {0.15f*wire}
 Cw_hin hin vss {0.15f*wire}
 Cw_min min vss {0.15f*wire}
+Cw_sm sm vss {0.15f*wire}
+Cw_pt pt vss {0.15f*wire}
+Cw_phi phi vss {0.15f*wire}
+Cw_pmid pmid vss {0.15f*wire}
+Cw_plo plo vss {0.15f*wire}
+Cw_pb pb vss {0.15f*wire}
+Cw_len len vss {0.15f*wire}
+Cw_lenb lenb vss {0.15f*wire}
 .ends dtlf

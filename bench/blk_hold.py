@@ -1,0 +1,164 @@
+"""Holdover: the filter path through a lost reference (design review R3-5).
+
+    python3 bench/blk_hold.py CORNER [RUN_FOLDER]   (tt, ss or ff; default /tmp/run_hold/CORNER)
+
+Two plain decks, one after the other, for the reference stopped low and then high:
+bench/decks/hold_stop.sp runs bias, cp, dtlf and gm at lock for six cycles, stops the
+reference and runs on to 10 ns after the logic's lor (20 divided cycles after the last
+edge: cp_en = 0, hold = 1, as rtl/ctrl.sv leaves them); bench/decks/hold.sp starts from its
+vprop, vint and vx and holds for the rest of the 2 us from the last edge, where nothing
+switches (so its step grows). The lock is the loop's: fb late on the PFD's delayed
+reference by the static phase error that holds vprop where the filter's measured transfer
+holds it (VP = -c / a, c and a from bench/blk_cp.py's lf_c_upd_uv and lf_a_upd; e = VP C12
+(1 - k1) / Icp at the deck's code 10), and the clocked leaves' stand-ins take this corner's
+timing from bench/blk_pfd.py. vint's drift depends on its level (the preset's open gates
+leak most near the rails), so the hold runs three times from the stop's end, with vint
+moved to vsel's three levels (vlo, vmid, vhi of the ladder ratios).
+
+Figures (mV over the 2 us from the last reference edge; rates in mV/us over the hold after
+lor, for the model; STOP is low or high, LEVEL vlo, vmid or vhi):
+  hold_vprop_drift_mv_STOP          vprop's change, at vint = vmid
+  hold_vint_drift_mv_STOP_LEVEL     vint's change
+  hold_vprop_mv_STOP_LEVEL          vprop's change in the run at that level
+  hold_vprop_rate_STOP              d vprop / dt after lor, at vint = vmid
+  hold_vint_rate_STOP_LEVEL         d vint / dt after lor
+  hold_vx_lor_mv_STOP               vx at lor (DN has pulled it down since the stop)
+  hold_terr_ps                      the lock's static phase error the decks ran with
+The blocks bench turns the drifts into the held frequency with its own KVCO figures
+(holdover_ppm, bench/blocks.py).
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun as sr  # noqa: E402
+
+T = 4e-9
+NLOR = 20            # divided cycles from the last reference edge to lor (the logic's limit)
+THOLD = 2e-6         # the hold, from the last reference edge (design review R3-5)
+TLAST = 25e-9        # the last reference edge in hold_stop.sp
+TEND = 10e-9         # hold_stop.sp runs on this long after lor
+C12_NOM = 250e-15    # C1 + C2 of dtlf before cscale
+LEVELS = {"vlo": 5.0 / 14, "vmid": 7.0 / 14, "vhi": 9.0 / 14}   # the ladder ratios
+notes = []
+
+
+def lock_terr(cp):
+    """fb's static phase error (s) at lock with the deck's code 10: VP = -c / a holds vint
+    still, and the pump then makes up what Gm,NEG takes at that VP: e = VP C12 (1 - k1) /
+    Icp. None when the filter's figures are missing."""
+    a, c = cp.get("lf_a_upd"), cp.get("lf_c_upd_uv")
+    k1 = cp.get("lf_k1_10mv", cp.get("lf_k1"))
+    q, icp = cp.get("lf_q_ratio"), cp.get("icp_ua_c10")
+    if None in (a, c, k1, q, icp) or not a or not icp:
+        return None
+    vp = -c * 1e-6 / a
+    c12 = C12_NOM * sr.param("cscale") / q
+    return vp * c12 * (1 - k1) / (icp * 1e-6)
+
+
+def timing(pfd):
+    """The clocked leaves' timing for the stand-ins, from bench/blk_pfd.py's figures of this
+    run; None when one is missing (no hold figure is then printed)."""
+    keys = dict(tpfd="pfd_delay_ps", trst="pfd_reset_ps", dphr="nonovl_delay_ps",
+                dphs="nonovl_gap_ps")
+    out = {}
+    for p, k in keys.items():
+        if pfd.get(k) is None:
+            return None
+        out[p] = pfd[k] * 1e-12
+    if pfd.get("phs_ns") is None:
+        return None
+    out["wphs"] = pfd["phs_ns"] * 1e-9
+    return out
+
+
+def measure(pfd, cp):
+    """The holdover figures (see the module's docstring). pfd, cp: the figures of
+    bench/blk_pfd.py and bench/blk_cp.py from this run."""
+    tm = timing(pfd)
+    terr = lock_terr(cp)
+    if tm is None or terr is None:
+        notes.append("hold: no clocked-leaf timing or filter transfer measured; no hold figures")
+        return {}
+    vd = sr.vdd()
+    figs = {"hold_terr_ps": terr * 1e12}
+    t_lor = TLAST + NLOR * T
+    t_rest = THOLD - (t_lor + TEND - TLAST)       # hold.sp's length
+    for stop, hi in (("low", 0), ("high", 1)):
+        m, _ = sr.run_deck("hold_stop_%s" % stop, "hold_stop",
+                           params=dict(stop_hi=hi, nlor=NLOR, tend=TEND, terr=terr, **tm),
+                           stop=t_lor + TEND, family="hold_stop")
+        need = ("vp0", "vi0", "vpe", "vie", "vxe", "vxh")
+        if any(m.get(k) is None for k in need):
+            notes.append("hold_stop_%s: a measure was not found; no figures for it" % stop)
+            continue
+        figs["hold_vx_lor_mv_%s" % stop] = m["vxh"] * 1e3
+        for lvl, ratio in LEVELS.items():
+            shift = (ratio - LEVELS["vmid"]) * vd
+            vi_start = m["vie"] + shift
+            h, _ = sr.run_deck("hold_%s_%s" % (stop, lvl), "hold",
+                               params=dict(stop_hi=hi, thold=t_rest, vp0=m["vpe"],
+                                           vi0=vi_start, vx0=m["vxe"]),
+                               stop=t_rest, family="hold")
+            if h.get("vp1") is None or h.get("vi1") is None:
+                notes.append("hold_%s_%s: a measure was not found" % (stop, lvl))
+                continue
+            # from the last reference edge: the stop's run, then the hold's
+            dvp = h["vp1"] - m["vp0"]
+            dvi = (m["vie"] - m["vi0"]) + (h["vi1"] - vi_start)
+            figs["hold_vprop_mv_%s_%s" % (stop, lvl)] = dvp * 1e3
+            figs["hold_vint_drift_mv_%s_%s" % (stop, lvl)] = dvi * 1e3
+            figs["hold_vint_rate_%s_%s" % (stop, lvl)] = (h["vi1"] - vi_start) * 1e3 / (t_rest * 1e6)
+            if lvl == "vmid":
+                figs["hold_vprop_drift_mv_%s" % stop] = dvp * 1e3
+                figs["hold_vprop_rate_%s" % stop] = (h["vp1"] - m["vpe"]) * 1e3 / (t_rest * 1e6)
+    return figs
+
+
+def holdover(figs, kvco_p, kvco_i, f_hz=4e9):
+    """The held frequency's change after 2 us, KVCO_P x vprop's drift + KVCO_I x vint's,
+    as ppm of f_hz, for each stop and vint level; kvco_p, kvco_i in Hz/V. Returns
+    {name: value} with holdover_ppm_STOP (the worst level) and holdover_ppm (the worse stop)
+    only where every level was measured."""
+    out = {}
+    for stop in ("low", "high"):
+        worst = None
+        for lvl in LEVELS:
+            dvp = figs.get("hold_vprop_mv_%s_%s" % (stop, lvl))
+            dvi = figs.get("hold_vint_drift_mv_%s_%s" % (stop, lvl))
+            if dvp is None or dvi is None:
+                worst = None
+                break
+            df = kvco_p * dvp * 1e-3 + kvco_i * dvi * 1e-3
+            ppm = abs(df) / f_hz * 1e6
+            out["holdover_ppm_%s_%s" % (stop, lvl)] = ppm
+            worst = ppm if worst is None else max(worst, ppm)
+        if worst is not None:
+            out["holdover_ppm_%s" % stop] = worst
+    if "holdover_ppm_low" in out and "holdover_ppm_high" in out:
+        out["holdover_ppm"] = max(out["holdover_ppm_low"], out["holdover_ppm_high"])
+    return out
+
+
+if __name__ == "__main__":
+    import blk_pfd
+    import blk_cp
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    folder = sys.argv[2] if len(sys.argv) > 2 else "/tmp/run_hold/" + corner
+    sr.corner_env(corner, folder)
+    c0 = os.times()
+    try:
+        pfd = blk_pfd.measure()
+        cp = blk_cp.run_all()
+        figs = measure(pfd, cp)
+    except sr.SimError as err:
+        print("SIMULATION FAILED: %s" % err, file=sys.stderr)
+        sys.exit(1)
+    for s in notes:
+        print("# " + s)
+    for k, v in figs.items():
+        print("%s = %.6g" % (k, v))
+    c1 = os.times()
+    print("# cpu = %.1f s" % (c1.children_user + c1.children_system - c0.children_user
+                              - c0.children_system + c1.user + c1.system - c0.user - c0.system))
