@@ -13,15 +13,19 @@ holds it (VP = -c / a, c and a from bench/blk_cp.py's lf_c_upd_uv and lf_a_upd; 
 (1 - k1) / Icp at the deck's code 10), and the clocked leaves' stand-ins take this corner's
 timing from bench/blk_pfd.py. vint's drift depends on its level (the preset's open gates
 leak most near the rails), so the hold runs three times from the stop's end, with vint
-moved to vsel's three levels (vlo, vmid, vhi of the ladder ratios).
+moved to vsel's three levels (vlo, vmid, vhi of the ladder ratios); vprop's drift is taken
+from the vmid run alone (the comment in measure() says why). hold.sp runs on a netlist
+written here: the leaves and .ic lines for gm's and cp's other capacitors' nodes, from
+hold_stop.sp's end.
 
-Figures (mV over the 2 us from the last reference edge; rates in mV/us over the hold after
-lor, for the model; STOP is low or high, LEVEL vlo, vmid or vhi):
-  hold_vprop_drift_mv_STOP          vprop's change, at vint = vmid
+Figures (mV over the 2 us from the last reference edge; STOP is low or high, LEVEL vlo,
+vmid or vhi):
+  hold_vprop_drift_mv_STOP          vprop's change, at vint = vmid (the stop run carried on)
+  hold_vprop_lor_mv_STOP            the part of it up to 10 ns after lor
   hold_vint_drift_mv_STOP_LEVEL     vint's change
-  hold_vprop_mv_STOP_LEVEL          vprop's change in the run at that level
-  hold_vprop_rate_STOP              d vprop / dt after lor, at vint = vmid
-  hold_vint_rate_STOP_LEVEL         d vint / dt after lor
+  hold_vprop_rate_STOP              hold_vprop_drift_mv_STOP over the 2 us (mV/us): the
+                                    model's rate from the stop (model/fit.py)
+  hold_vint_rate_STOP_LEVEL         hold_vint_drift_mv_STOP_LEVEL over the 2 us (mV/us)
   hold_vx_lor_mv_STOP               vx at lor (DN has pulled it down since the stop)
   hold_terr_ps                      the lock's static phase error the decks ran with
 The blocks bench turns the drifts into the held frequency with its own KVCO figures
@@ -39,7 +43,7 @@ THOLD = 2e-6         # the hold, from the last reference edge (design review R3-
 TLAST = 25e-9        # the last reference edge in hold_stop.sp
 TEND = 10e-9         # hold_stop.sp runs on this long after lor
 C12_NOM = 250e-15    # C1 + C2 of dtlf before cscale
-LEVELS = {"vlo": 5.0 / 14, "vmid": 7.0 / 14, "vhi": 9.0 / 14}   # the ladder ratios
+LEVELS = {"vmid": 7.0 / 14, "vlo": 5.0 / 14, "vhi": 9.0 / 14}   # the ladder ratios
 notes = []
 
 
@@ -73,6 +77,31 @@ def timing(pfd):
     return out
 
 
+# the measures of hold_stop.sp's end that start hold.sp's other capacitors' nodes
+STATE = dict(c4n="xgm.c4n", c4nr="xgm.c4nr", c4i="xgm.c4i", c4ir="xgm.c4ir", cpng="xcp.ng",
+             cppg="xcp.pg", cpdmp="xcp.dmp", cppgc="xcp.pgc", cpngc="xcp.ngc", vre="vref")
+
+
+# gm's outint correction and its twin follow vint in hold (the twin samples vint itself,
+# spice/gm.spice): they move with vint when the hold starts it at another level
+WITH_VINT = ("c4i", "c4ir")
+
+
+def _state_netlist(m, tag, shift):
+    """This run's netlist with .ic lines for the nodes of STATE at their measured values
+    (those of WITH_VINT moved by shift, vint's move), written into the run's folder; None
+    when one was not measured."""
+    if any(m.get(k) is None for k in STATE):
+        return None
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "%s_netlist.spice" % tag)
+    with open(path, "w") as f:
+        f.write(open(os.environ["SIGNOFF_NETLIST"]).read())
+        f.write("\n* the held state at hold_stop.sp's end (bench/blk_hold.py)\n")
+        f.write(".ic %s\n" % " ".join("v(%s)=%.9g" % (node, m[k] + (shift if k in WITH_VINT else 0))
+                                      for k, node in STATE.items()))
+    return path
+
+
 def measure(pfd, cp):
     """The holdover figures (see the module's docstring). pfd, cp: the figures of
     bench/blk_pfd.py and bench/blk_cp.py from this run."""
@@ -97,22 +126,32 @@ def measure(pfd, cp):
         for lvl, ratio in LEVELS.items():
             shift = (ratio - LEVELS["vmid"]) * vd
             vi_start = m["vie"] + shift
+            # the netlist of hold.sp: the leaves and the state of gm's and cp's capacitors at
+            # the stop run's end (hold.sp's comments say why)
+            net = _state_netlist(m, "hold_%s_%s" % (stop, lvl), shift)
+            if net is None:
+                notes.append("hold_stop_%s: a capacitor's node was not measured" % stop)
+                break
             h, _ = sr.run_deck("hold_%s_%s" % (stop, lvl), "hold",
                                params=dict(stop_hi=hi, thold=t_rest, vp0=m["vpe"],
                                            vi0=vi_start, vx0=m["vxe"]),
-                               stop=t_rest, family="hold")
+                               stop=t_rest, family="hold", netlist=net)
             if h.get("vp1") is None or h.get("vi1") is None:
                 notes.append("hold_%s_%s: a measure was not found" % (stop, lvl))
                 continue
-            # from the last reference edge: the stop's run, then the hold's
-            dvp = h["vp1"] - m["vp0"]
+            # from the last reference edge: the stop's run, then the hold's. vprop's drift is
+            # the vmid run's, the stop run carried on unchanged: moving vint (and gm's outint
+            # correction with it) to another level starts gm's offset loops off their state,
+            # and vprop, on gm's input gates, drifted with them (-0.61 against -0.89 mV at tt,
+            # reference stopped high, design runs); vint's drift is each level's own
             dvi = (m["vie"] - m["vi0"]) + (h["vi1"] - vi_start)
-            figs["hold_vprop_mv_%s_%s" % (stop, lvl)] = dvp * 1e3
             figs["hold_vint_drift_mv_%s_%s" % (stop, lvl)] = dvi * 1e3
-            figs["hold_vint_rate_%s_%s" % (stop, lvl)] = (h["vi1"] - vi_start) * 1e3 / (t_rest * 1e6)
+            figs["hold_vint_rate_%s_%s" % (stop, lvl)] = dvi * 1e3 / (THOLD * 1e6)
             if lvl == "vmid":
+                dvp = h["vp1"] - m["vp0"]
                 figs["hold_vprop_drift_mv_%s" % stop] = dvp * 1e3
-                figs["hold_vprop_rate_%s" % stop] = (h["vp1"] - m["vpe"]) * 1e3 / (t_rest * 1e6)
+                figs["hold_vprop_lor_mv_%s" % stop] = (m["vpe"] - m["vp0"]) * 1e3
+                figs["hold_vprop_rate_%s" % stop] = dvp * 1e3 / (THOLD * 1e6)
     return figs
 
 
@@ -124,8 +163,8 @@ def holdover(figs, kvco_p, kvco_i, f_hz=4e9):
     out = {}
     for stop in ("low", "high"):
         worst = None
+        dvp = figs.get("hold_vprop_drift_mv_%s" % stop)
         for lvl in LEVELS:
-            dvp = figs.get("hold_vprop_mv_%s_%s" % (stop, lvl))
             dvi = figs.get("hold_vint_drift_mv_%s_%s" % (stop, lvl))
             if dvp is None or dvi is None:
                 worst = None

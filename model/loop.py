@@ -21,8 +21,8 @@ input (DR16) in the REF phase, the share of C1 onto C2 in the SW phase (which en
 every step, and the limits: vx and vprop within the rails, vint within 0.15 to 0.55 V, cycle
 slips (a PFD that stays set through whole cycles). The reference is an input of each tick
 and can run, or stop high or low (DR15). The pump follows cp_en alone, as cp's en pin does
-(R3-5); held with the reference stopped, vprop and vint drift at the measured rates of the
-filter path's transistor run; the preset brings vint to its level with the measured time
+(R3-5); with the reference stopped, vprop and vint drift at the mean rates of the filter
+path's transistor run over 2 us; the preset brings vint to its level with the measured time
 constant (R3-4).
 """
 import bisect
@@ -562,10 +562,14 @@ class Loop:
                 self.vx, self.vprop, self.vint, self.vp_ring = vx, vprop, vint, vp_ring
                 self.phi, self.next_fb = phi, next_fb
                 raise RuntimeError("model tick did not advance")
-        if ctl.hold and not preset and ref != "run" and p.hold_drift:
-            # held with the reference stopped (lor's hold, the pump off): vprop and vint
-            # drift at the rates the filter path's transistor run measured over its 2 us hold
-            # with the reference stopped at this level (design review R3-5; bench/blk_hold.py)
+        if not preset and ref != "run" and p.hold_drift:
+            # the reference stopped, the filter not preset: vprop and vint drift at the mean
+            # rates of the filter path's transistor run over the 2 us from the last reference
+            # edge with the reference stopped at this level, the pump and hold as the logic
+            # leaves them (design review R3-5; bench/blk_hold.py); the run's drift includes
+            # what the pump, gm and the switches do before and at lor, which this model
+            # reduces to its own pump and windows (those add little here: vx is cut off from
+            # vprop, and vint is still at a settled lock)
             r = p.hold_drift["high" if self.ref_level else "low"]
             vprop = min(max(vprop + r["vprop"] * T, 0.0), vd)
             vp_ring = vprop

@@ -12,7 +12,10 @@
 * then let go): the bench (bench/blk_hold.py) takes them from bench/decks/hold_stop.sp, the
 * same filter path from lock through the stop to lor; alone, this deck starts them at
 * mid-rail. The rest of the circuit starts at its operating point in hold, where gm's offset
-* loops are closed.
+* loops are closed; the bench runs the deck on a netlist it writes (the leaves and .ic lines
+* for the nodes of gm's and cp's other capacitors, from hold_stop.sp's end), since where the
+* operating point left those nodes moved vprop's drift by a factor of three (-0.41 against
+* -0.12 mV over 1.9 us at tt, two runs whose operating points took different paths).
 *
 * Not in this run: the ring, whose followers' gates hang on vprop and vint (their leakage is
 * not counted), and the clocked leaves (their levels in the held state are sources here:

@@ -198,6 +198,8 @@ async def dr1_lor_quiet_while_locked(dut):
 
 async def _ref_stop(dut, level):
     p = fit("tt")
+    assert p.hold_drift, ("the tt fit carries no measured drift of the held filter (hold_vprop_rate_*,"
+                          " hold_vint_rate_*: bench/blk_hold.py): run `make model CORNER=tt`")
     n = 16
     h, t_lock = await lock_at(dut, p, n, seed=50 if level == "low" else 51)
     await h.ticks_for(ticks(1.0))
@@ -278,17 +280,51 @@ async def dr2_dr15_ref_stopped_low(dut):
     the sequencer goes through BIAS and a fresh SEARCH, and locks within 10 us.
 
     The bound of the held frequency, for the datasheet: within 100 ppm of N x fref (the
-    locked frequency's own limit) through a 2 us stop, in the model. Why it holds: once the
-    reference stops, no falling edge comes, so the SW phase (which ends about 1.5 ns after
-    the reference falls, DR15) never opens again and vprop keeps its last shared value on C2;
-    the latched pump and gm act only on vx, which is cut off from vprop. vint on C3 moves only
-    while a REF phase is open before hold shuts the Gm windows (none when stopped low; at most
-    20 divided cycles, 80 ns, when stopped high) at Gm,INT x (vprop - vref) / C3, and at a
-    settled lock vint is still exactly because vprop returns to vref at each share. So the
-    held frequency is the locked one. Not in the model and not checked here: leakage of C2
-    and C3 while held; the datasheet's bound for silicon must add it from a transistor run.
+    locked frequency's own limit) through a 2 us stop, in the model. Once the reference
+    stops, no falling edge comes, so the SW phase (which ends about 1.5 ns after the
+    reference falls, DR15) never opens again and vprop keeps its last shared value on C2;
+    the latched pump and gm act only on vx, which is cut off from vprop. What moves vprop and
+    vint then is measured on transistors: the filter path's run through a 2 us stop
+    (bench/blk_hold.py, in the blocks bench that writes the fit: leakage, the kicks of the
+    switches as hold comes, gm's windows while the reference stays high), which the model
+    takes as mean drift rates from the stop (model/loop.py), at vint's own level. The fit
+    must carry them: a fit without them fails the case.
     """
     await _ref_stop(dut, "low")
+
+
+@cocotb.test()
+async def r3_5_pump_off_on_lost_reference(dut):
+    """R3-5: the pump stops on a lost reference in the circuit as in the model. Locked at
+    N = 16, the reference stops low (and, after a fresh lock, high): cp_en, which drives
+    cp's en pin, falls within 20 divided cycles of the last rising reference edge, with hold,
+    and stays low to the end of a 2 us stop. ctrl gates seq's cp_en with lor from clk_div
+    (rtl/ctrl.sv), since seq's own flop stays 1 in LOCKED while clk_ref is stopped; the model
+    follows cp_en alone (model/loop.py)."""
+    p = fit("tt")
+    for level, seed in (("low", 60), ("high", 61)):
+        h, t_lock = await lock_at(dut, p, 16, seed=seed)
+        h.watch("cp_en")
+        await h.ticks_for(ticks(0.5))
+        assert int(dut.cp_en.value) == 1, "locked: cp_en is low before the stop"
+        h.ref = level
+        await h.ticks_for(ticks(2.0))
+        t_last, fb_last = h.last_ref_rise_ps, h.last_ref_rise_fb
+        falls = changes(h, "cp_en", t_last, 0)
+        assert falls, "reference stopped %s: cp_en never fell in 2 us (the pump stays on)" % level
+        n_off = falls[0][2] - fb_last
+        assert n_off <= HOLD_CYCLES, ("reference stopped %s: cp_en fell %d divided cycles after "
+                                      "the last reference edge (limit %d)" % (level, n_off,
+                                                                              HOLD_CYCLES))
+        hold_up = changes(h, "hold", t_last, 1)
+        assert hold_up and hold_up[0][2] - fb_last <= HOLD_CYCLES, (
+            "reference stopped %s: hold did not rise with cp_en" % level)
+        assert not changes(h, "cp_en", t_last, 1) and int(dut.cp_en.value) == 0, (
+            "reference stopped %s: cp_en rose again during the stop" % level)
+        dut._log.info("reference stopped %s: cp_en fell %d divided cycles after the last "
+                      "reference edge (hold %d) and stayed low through 2 us"
+                      % (level, n_off, hold_up[0][2] - fb_last))
+        h.stop()
 
 
 @cocotb.test()
