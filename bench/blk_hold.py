@@ -77,9 +77,11 @@ def timing(pfd):
     return out
 
 
-# the measures of hold_stop.sp's end that start hold.sp's other capacitors' nodes
-STATE = dict(c4n="xgm.c4n", c4nr="xgm.c4nr", c4i="xgm.c4i", c4ir="xgm.c4ir", cpng="xcp.ng",
-             cppg="xcp.pg", cpdmp="xcp.dmp", cppgc="xcp.pgc", cpngc="xcp.ngc", vre="vref")
+# the measures of hold_stop.sp's end that start hold.sp's other capacitors' nodes: gm's
+# sampled corrections and vref. Not cp's: with them held as well the operating point failed
+# at ff with the reference stopped high (cp's dump still 0.2 V low 10 ns after lor), and cp
+# reaches only vx, which SW1's tie keeps from vprop (dtlf)
+STATE = dict(c4n="xgm.c4n", c4nr="xgm.c4nr", c4i="xgm.c4i", c4ir="xgm.c4ir", vre="vref")
 
 
 # gm's outint correction and its twin follow vint in hold (the twin samples vint itself,

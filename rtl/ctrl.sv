@@ -34,7 +34,7 @@ module ctrl (
   output logic [4:0] n,              // divide ratio 12..18
   output logic       div_rstb,       // 0 holds the divider and the PFD in reset
   output logic       cp_en,          // 1 = pump on; 0 from clk_div on a lost reference
-  output logic       hold,           // 1 = pump off, both Gm windows shut, SW1 open
+  output logic       hold,           // 1 = both Gm windows shut, SW1 open (cp_en stops the pump)
   output logic       preset,         // 1 = vint tied to vsel's level, vprop and vx to vref
   output logic [1:0] vsel,           // 00 vmid, 01 vlo, 10 vhi
   output logic       lock,

@@ -19,8 +19,8 @@
 *   during phs while hold = 0; while it is open a third gate ties sm to vref (design review
 *   R3-5). Near mid-rail at 0.665 V an lvt gate has about 0.1 V of overdrive, slvt twice
 *   that. The share needs R x C1C2/(C1+C2), about 21 fF, well under the 1.5 ns SW phase: a
-*   2-fin gate and a 1-fin gate in series have 1.5 times the resistance of the single 1-fin
-*   gate that SW1 was (the gates' order and sizes, below, are set by their charge). The
+*   3-fin gate and a 2-fin gate in series have 0.83 times the resistance of the single 1-fin
+*   gate that SW1 was (the gates' order, below, is set by their charge). The
 *   tie is for a lost reference: the pump's DN latches and pulls vx to ground some 70 ns
 *   before the logic's lor stops it, and a single open gate then had 0.35 V across it with
 *   its NMOS at zero gate-source voltage: about 1 nA at tt and 20 nA at ss, 125 C, onto
@@ -72,18 +72,21 @@ Nswin swp swn vss vss nmos_lvt l=20n nfin=1 $ complement for the PMOS half, mini
 * ---- SW1: C1 onto C2 in the SW phase, a T-switch with its middle sm tied to vref while open.
 *      The vx side is driven two gate delays later than the vprop side (swnd, swpd), so
 *      when SW1 opens the vprop side is off first and the vx side's channel charge goes to
-*      C1 and sm, not C2: with both sides driven together each opening kicked vprop by
-*      -0.46 mV at tt (the single gate before: +0.02 mV); vx side late and the vprop side
-*      of one fin: -0.03 / +0.04 / -0.12 mV at tt / ss / ff (dtlf alone with ideal phases,
-*      design runs)
+*      C1 and sm, not C2: with both sides of 2 fins driven together each opening kicked
+*      vprop by -0.46 mV at tt (the single 1-fin gate before: +0.02 mV); with the vx side
+*      late, -0.04 / +0.10 / -0.21 mV at tt / ss / ff (the single gate: +0.02 / +0.07 /
+*      -0.03), a charge the loop makes up each cycle (dtlf alone with ideal phases, design
+*      runs). A vprop side of one fin kicked less (-0.01 / +0.05 / -0.10 mV) but left the
+*      share 0.5 % short at ss and moved k1 there from 0.511 to 0.541 (bench/blk_cp.py's
+*      amplitude run, design runs)
 Ndl1p swpd swn vdd vdd pmos_lvt l=20n nfin=1 $ the vx side's drive: one inverter, minimum
 Ndl1n swpd swn vss vss nmos_lvt l=20n nfin=1 $ same
 Ndl2p swnd swpd vdd vdd pmos_lvt l=20n nfin=1 $ and a second, minimum
 Ndl2n swnd swpd vss vss nmos_lvt l=20n nfin=1 $ same
-Ns1n vx swnd sm vss nmos_slvt l=20n nfin=2 $ vx side: 2 fins, with the vprop side 1.5 x the old single gate's resistance (share tau 0.25 ns at ss in a 1.4 ns SW phase)
-Ns1p vx swpd sm vdd pmos_slvt l=20n nfin=2 $ P half cancels the N half's channel charge
-Ns2n sm swn vprop vss nmos_slvt l=20n nfin=1 $ vprop side: one fin, the least charge onto C2; open, it sees only vprop - vref
-Ns2p sm swp vprop vdd pmos_slvt l=20n nfin=1 $ P half, as Ns2n
+Ns1n vx swnd sm vss nmos_slvt l=20n nfin=3 $ vx side: 3 fins, with the vprop side 0.83 x the old single gate's resistance
+Ns1p vx swpd sm vdd pmos_slvt l=20n nfin=3 $ P half cancels the N half's channel charge
+Ns2n sm swn vprop vss nmos_slvt l=20n nfin=2 $ vprop side: 2 fins; open, it sees only vprop - vref
+Ns2p sm swp vprop vdd pmos_slvt l=20n nfin=2 $ P half, as Ns2n
 Nstn sm swpd vref vss nmos_slvt l=20n nfin=1 $ tie of sm to vref while SW1 is open: carries only the vx side's leakage
 Nstp sm swnd vref vdd pmos_slvt l=20n nfin=1 $ P half of the tie
 

@@ -13,7 +13,7 @@
 * same filter path from lock through the stop to lor; alone, this deck starts them at
 * mid-rail. The rest of the circuit starts at its operating point in hold, where gm's offset
 * loops are closed; the bench runs the deck on a netlist it writes (the leaves and .ic lines
-* for the nodes of gm's and cp's other capacitors, from hold_stop.sp's end), since where the
+* for gm's sampled corrections and vref, from hold_stop.sp's end), since where the
 * operating point left those nodes moved vprop's drift by a factor of three (-0.41 against
 * -0.12 mV over 1.9 us at tt, two runs whose operating points took different paths).
 *

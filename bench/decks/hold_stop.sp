@@ -28,7 +28,7 @@
 * not counted), and the lock window's flops on refd.
 *
 * Measures: vprop, vint, vx and vref at the last reference edge (suffix 0), at lor (h) and
-* at the end (e), tend after lor, and there the nodes of the other capacitors of gm and cp.
+* at the end (e), tend after lor, and there gm's sampled corrections.
 * bench/blk_hold.py takes the drifts from them and from bench/decks/hold.sp.
 .include corner.inc
 .include leaves.inc
@@ -126,17 +126,11 @@ Cw_vint  vint  0 {1f*wire}
 .meas tran vie find v(vint) at={tstop}
 .meas tran vxe find v(vx) at={tstop}
 .meas tran vre find v(vref) at={tstop}
-* the other capacitors' nodes at the end (gm's sampled corrections, the pump's held gates and
-* dump): bench/blk_hold.py starts bench/decks/hold.sp from them
+* gm's sampled corrections at the end: bench/blk_hold.py starts bench/decks/hold.sp from them
 .meas tran c4n find v(xgm.c4n) at={tstop}
 .meas tran c4nr find v(xgm.c4nr) at={tstop}
 .meas tran c4i find v(xgm.c4i) at={tstop}
 .meas tran c4ir find v(xgm.c4ir) at={tstop}
-.meas tran cpng find v(xcp.ng) at={tstop}
-.meas tran cppg find v(xcp.pg) at={tstop}
-.meas tran cpdmp find v(xcp.dmp) at={tstop}
-.meas tran cppgc find v(xcp.pgc) at={tstop}
-.meas tran cpngc find v(xcp.ngc) at={tstop}
 
 .control
 run

@@ -481,6 +481,16 @@ within each leaf.
   fits not regenerated) the case l4_drift_beyond_range_relocks lost lock at a drift of
   151 MHz, inside the 347 MHz vint can take down to vlo (16 cases, 1 failure).
 
+- The model stopped the pump on a lost reference where the circuit did not (design review
+  R3-5): it gated the pump with hold, but cp's en pin took cp_en from seq's clk_ref flop,
+  which stays 1 in LOCKED while the reference is stopped. Fix: ctrl drives cp_en = seq's
+  cp_en AND NOT lor from clk_div, as hold is (rtl/ctrl.sv), and the model's pump follows
+  cp_en alone (model/loop.py); logic case r3_5_pump_off_on_lost_reference and the planted
+  fault pump_on_lost_ref guard it.
+- The model preset vint at once, where the circuit took about ten times the trim's settle
+  (design review R3-4). Fix: the preset's time constant is measured (bench/blk_preset.py)
+  and the model settles vint toward vsel's level with it, to the measured levels.
+
 ## dtlf
 
 - Peaking of 1.9 dB at tt and 2.1 dB at ff (limit 2 dB, 1.5 dB at tt by the architecture's
@@ -513,3 +523,44 @@ within each leaf.
   held lock to 414 MHz (348 with 5 pF, 195 with 5.5; the logic bench's case alone on a
   scratch copy, design runs at commit a1f2db0). The rows it moves (bandwidth, peaking, lock
   time, lock_transistor, model_error) are re-measured by make check after the change.
+- The filter did not hold through a lost reference (design review R3-5). With the reference
+  stopped, the PFD's DN latches at the next divided edge and the pump pulls vx to ground
+  within a few ns, some 70 ns before the logic's lor; gating the pump by lor (rtl/ctrl.sv)
+  stops it then but does not bring vx back. SW1, a single open 1-fin slvt gate between vx at
+  ground and vprop, had its NMOS at zero gate-source voltage, and its leakage moved vprop
+  -62 mV at tt and -267 mV at ss (125 C) over a 2 us hold, thousands of ppm of the held
+  frequency (bench/decks/hold.sp with vx at 0 V, design runs at commit b1f76dc). Fix: SW1 a
+  T-switch whose middle is tied to vref while it is open, so the gate on vprop sees only
+  vprop - vref with both its devices a quarter of the supply or more beyond their sources
+  (vprop -0.12 / -0.16 mV at tt / ss over the same hold, design runs).
+- The first T-switch kicked vprop by -0.46 mV at each opening of SW1 at tt, where the single
+  gate had kicked it +0.02 mV (dtlf alone with ideal phases, design runs). Cause: its two
+  sides of 2 fins opened together, and the channel charge landed on C2 through a middle node
+  of half a femtofarad. Fix: the vx side driven two gate delays after the vprop side, which
+  is of one fin: -0.01 / +0.05 / -0.10 mV at tt / ss / ff; lf_leak_pct back to 0.016 % at tt
+  (0.13 % with the first T-switch, 0.0056 % before it; blocks at tt at commit 29c2cc5).
+- vint's preset settled ten times slower than the trim's 32-cycle wait allows (design review
+  R3-4: tau 72 / 104 / 46 ns from the bias ladder's 16 kohm, before the 2-fin lvt gate's own
+  resistance). Fix: dtlf's own 7 kohm ladder in the bias ladder's ratios, on only while
+  preset is high, with gates of about 1.8 kohm; 80 kohm across its end switches keep it at
+  mid-rail while off. A first version with 7-fin slvt gates leaked 1 nA onto C3 at ss with
+  vint at 0.45 V (-0.37 mV over a 2 us hold, against -0.008 mV with the old 2-fin lvt gates):
+  an open gate's P half has only vdd - vint of gate-source voltage there. Fix: rvt gates
+  (the least leakage per fin for the resistance they need: 30 pA for 23 kohm at ss, 125 C,
+  against 952 pA for 9.3 kohm in slvt, one-fin device runs): -0.031 mV at 0.45 V.
+- The hold decks would not run at a largest step above 5 ps with the PFD and nonovl in
+  ('timestep too small' at their first edges, at every largest step tried from 20 ps up):
+  their edges needed steps near 1e-22 s, and ngspice's floor on the step is 1e-11 of the
+  largest step; gm's window edges did the same above 100 ps. At 5 ps a 2 us hold would cost
+  about an hour of CPU. Fix: the clocked leaves stood in by sources of their measured timing,
+  the stop run (bench/decks/hold_stop.sp) at a 100 ps largest step to 10 ns after lor, and
+  the hold itself (bench/decks/hold.sp), where nothing switches, a second deck started from
+  the stop run's state.
+- The held filter's run gave vprop drifts a factor of three apart (-0.41 against -0.12 mV
+  over 1.9 us at tt) for the same start of vprop, vint and vx, as its operating point took
+  one path or another (in one, gmin stepping failed and source stepping took over). vprop
+  hangs on gm's input gates and moved as gm's sampled loops relaxed; the cause was not
+  pinned down further. Fix: hold.sp starts gm's sampled corrections and vref where the stop
+  run left them (a netlist with .ic lines, bench/blk_hold.py), so the hold carries on from
+  the stop run's state, and vprop's drift is taken from the run at the stop run's own vint;
+  with cp's nodes held too the operating point failed at ff, so they are left to it.
