@@ -49,8 +49,13 @@
 *   nears a rail (its P half's gate then sits only vdd - vint above its source); per fin at
 *   ss, 125 C, with vint at 0.55 V, rvt leaks 30 pA for 23 kohm on, lvt 162 pA for 14
 *   kohm and slvt 952 pA for 9.3 kohm (device runs of one fin, a design run), so rvt leaks
-*   the least for the resistance it needs. Measured: bench/blk_preset.py (preset_settle_mv,
-*   preset_tau_ns) and bench/blk_hold.py (vint's drift in hold).
+*   the least for the resistance it needs. Measured (blocks at tt / ss / ff, commit 411576c,
+*   bench/blk_preset.py, vsel stepped vmid, vlo, vhi, vmid for 32 cycles each with gm's
+*   outint on vint): time constant 14.0 / 18.4 / 8.5 ns; vint's greatest distance from its
+*   level at a count start 0.005 / 0.16 / 0.000 mV; from 0 V at power-up (supply ramped over
+*   100 ns) 0.000 / 0.000 / 0.000 mV at the end of the 64-cycle bias wait, where vref is
+*   still 0.8 / 4.7 / 0.03 mV from its final value. vint's drift through a 2 us stop of
+*   the reference: bench/blk_hold.py.
 * - The decode is static CMOS (NAND3 and inverters), minimum size: it changes only at
 *   start-up and in the trim; the SW1 drive is a NOR(phsb, hold) and an inverter, 1-fin, so
 *   both gate edges of SW1 are one gate delay apart at most.

@@ -536,9 +536,13 @@ within each leaf.
 - The first T-switch kicked vprop by -0.46 mV at each opening of SW1 at tt, where the single
   gate had kicked it +0.02 mV (dtlf alone with ideal phases, design runs). Cause: its two
   sides of 2 fins opened together, and the channel charge landed on C2 through a middle node
-  of half a femtofarad. Fix: the vx side driven two gate delays after the vprop side, which
-  is of one fin: -0.01 / +0.05 / -0.10 mV at tt / ss / ff; lf_leak_pct back to 0.016 % at tt
-  (0.13 % with the first T-switch, 0.0056 % before it; blocks at tt at commit 29c2cc5).
+  of half a femtofarad. Fix: the vx side driven two gate delays after the vprop side:
+  -0.04 / +0.10 / -0.21 mV at tt / ss / ff (the single gate +0.02 / +0.07 / -0.03), a charge
+  the loop makes up each cycle; lf_leak_pct 0.092 / 0.057 / 0.058 % (limit 1 %; 0.0056 % at
+  tt before the T-switch; blocks at commit 411576c). A vprop side of one fin kicked less
+  (-0.01 / +0.05 / -0.10 mV) but left the share 0.5 % short at ss, which moved k1 there from
+  0.511 to 0.541 and the bandwidth at ss up by about 9 % (blocks at ss at commit 29c2cc5:
+  10.81 to 12.52 MHz): the vprop side has 2 fins and the vx side 3.
 - vint's preset settled ten times slower than the trim's 32-cycle wait allows (design review
   R3-4: tau 72 / 104 / 46 ns from the bias ladder's 16 kohm, before the 2-fin lvt gate's own
   resistance). Fix: dtlf's own 7 kohm ladder in the bias ladder's ratios, on only while
@@ -564,3 +568,17 @@ within each leaf.
   run left them (a netlist with .ic lines, bench/blk_hold.py), so the hold carries on from
   the stop run's state, and vprop's drift is taken from the run at the stop run's own vint;
   with cp's nodes held too the operating point failed at ff, so they are left to it.
+- The held frequency after a 2 us stop of the reference misses its 100 ppm row at tt and ff
+  (holdover_ppm, stopped low / high: 74.6 / 242.6 ppm at tt, 58.5 / 85.2 at ss, 137.1 /
+  475.2 at ff; blocks at commit 411576c; not fixed). Causes, from bench/blk_hold.py's
+  figures: stopped high, the REF window stays open until lor, DN pulls vx down meanwhile, and
+  at lor gm's windows close with no share after them, so vprop takes their closing charge
+  alone: -0.46 / -0.36 / -0.69 mV by 10 ns after lor (stopped low, the last window closes at
+  ref's fall and a share follows: -0.02 / -0.01 / -0.02 mV). Through the rest of the hold
+  vprop drifts a further -0.15 / -0.14 / -0.24 mV (stopped low) on gm's input gates and the
+  open switches at vprop, more at -40 C (ff) than at 125 C (ss), so not by subthreshold leakage; vint
+  drifts up to -0.13 mV at ff. The repair is outside this filter: a REF window of its own
+  width with a SW phase after it (design review R3-7's fix, in nonovl), so that a reference
+  stuck high ends with a share before DN latches, as one stuck low does; and less gate area
+  on vprop. The logic bench's case of a reference stopped high takes these drifts (model/fit.py)
+  and fails its 100 ppm bound with the tt fit.
