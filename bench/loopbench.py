@@ -122,8 +122,8 @@ def _ring_fit():
 
 
 def _filter_fit():
-    """The phases' widths, the PFD's delay, gm's Gm and I-V, the pump's current per code and
-    the filter's per-update transfer."""
+    """The phases' widths, the PFD's delay, gm's Gm and I-V, the pump's current per code, the
+    filter's per-update transfer and vint's preset."""
     import blk_cp
     import blk_gm
     import blk_pfd
@@ -141,6 +141,10 @@ def _filter_fit():
     # of the model
     data.update(blk_cp.pump_dc(match=False))
     data.update(blk_cp.lf_transfer_amp(icp=data.get("icp_ua_c10", 0) * 1e-6 or None))
+    # vint's preset, its time constant and levels (design review R3-4): the logic's trim at
+    # N = 16 counts with it (bench/blk_preset.py)
+    import blk_preset
+    data.update(blk_preset.measure())
     data["retries"] = list(sr.retries)
     return data
 
