@@ -12,7 +12,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | ID | finding, in short | guarded by | state |
 |---|---|---|---|
 | DR1 | loss-of-reference detector fires at every lock | logic case dr1_lor_quiet_while_locked: locked 10 us, clk_div skewed (137 ps, and on clk_ref's edge) and jittered (5, 20 ps rms), lor never rises, lock never falls | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192) |
-| DR2 | reaction to a lost reference runs on the lost clock | logic cases dr2_dr15_ref_stopped_low and _high: 2 us stop while locked; hold and lock cleared within 20 divided cycles, held frequency within 100 ppm, vint under 5 mV, lor cleared while the divider is reset, fresh search and lock | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192) |
+| DR2 | reaction to a lost reference runs on the lost clock | logic cases dr2_dr15_ref_stopped_low and _high: 2 us stop while locked; hold and lock cleared within 20 divided cycles, held frequency within 100 ppm, vint under 5 mV, lor cleared while the divider is reset, fresh search and lock | dr2_dr15_ref_stopped_low passes; dr2_dr15_ref_stopped_high fails since its model takes the filter path's measured drift (design review R3-5): 233 ppm in 2 us (make logic with the fits of make model at commit 32bdbbf; see R3-5) |
 | DR3 | one-sided band search leaves targets out of range | blocks lock_us over N = 12..18 (the logic with the model, vint clamped); logic case dr3_target_on_band_boundary; band overlap, blocks overlap_pct | met: every N locks at every corner (row lock_time, README results); the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192); overlap 53.7 / 57.7 / 43.5 % at tt / ss / ff |
 | DR4 | Icp x R_eff drifts over corners, unseen by the trim | blocks icp_reff_v at each corner (pump unit current from gm's replica); rows bw_low, bw_high | met for the bandwidth: icp_reff_v 0.207 / 0.220 / 0.212 V at tt / ss / ff (+6 % at ss), and rows bw_low and bw_high hold at every corner and N (README results); the replica's spread from die to die stays open (signoff/pending: gm-replica-mismatch) |
 | DR5 | Gm offsets give a static phase error wider than the lock window | blocks spe_ps and spe_max_ps over 16 fixed seeds; project row static_phase_mismatch (at most 125 ps) | met at every corner (README results): worst seed 29.7 / 26.9 / 28.3 ps |
@@ -40,5 +40,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
 | DR13 | a trim that counts vprop levels cannot fit the lock time | the trim counts vint at vlo and vhi (256 cycles); logic case dr13_trim_over_count_phases_ss; rows bw_low, bw_high at ss and ff | met: the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192); bandwidth rows in README results |
 | DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers |
-| DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, reference held low); logic cases dr2_dr15_ref_stopped_low and _high | met: SW phase 1.47 / 1.58 / 1.41 ns at tt / ss / ff (at most 2); both logic cases pass |
+| DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, reference held low); logic cases dr2_dr15_ref_stopped_low and _high | SW phase met (1.47 / 1.58 / 1.41 ns at tt / ss / ff, at most 2); dr2_dr15_ref_stopped_low passes, _high fails on the measured drift (see R3-5) |
 | DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commits 281192a and 342d016, the same figures); lock_time met with the curve |
+| R3-4 | the trim's preset settles ten times slower than stated, and the model presets at once | project row preset_settle_mv (blocks, bench/blk_preset.py: vint's greatest distance from its level at each trim count start, vsel stepped vmid, vlo, vhi, vmid for 32 cycles on bias, dtlf and gm's outint); preset_powerup_mv at the end of the bias wait; the model's preset takes preset_tau_ns | met in design runs: 0.005 / 0.16 / 0.000 mV at tt / ss / ff (at most 0.5), 0.000 mV at power-up, tau 14.0 / 18.4 / 8.5 ns (blocks at commit 411576c) |
+| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes, cp_en falls 18 / 19 divided cycles after the last edge); holdover_ppm unmet: 74.6 / 242.6 ppm at tt, 58.5 / 85.2 at ss, 137.1 / 475.2 at ff (stopped low / high, blocks at commit 411576c), pending (docs/attempts/holdover.md) |
