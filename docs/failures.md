@@ -581,4 +581,5 @@ within each leaf.
   width with a SW phase after it (design review R3-7's fix, in nonovl), so that a reference
   stuck high ends with a share before DN latches, as one stuck low does; and less gate area
   on vprop. The logic bench's case of a reference stopped high takes these drifts (model/fit.py)
-  and fails its 100 ppm bound with the tt fit.
+  and fails its 100 ppm bound with the tt fit: 233 ppm (make logic with the fits of make model
+  at commit 32bdbbf; the case stopped low: 56.3 ppm).

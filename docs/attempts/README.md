@@ -10,6 +10,7 @@ bench-time (the architecture's CPU budgets of the blocks and loop benches, kept 
 the rows because it stands on signoff/pending; attempts 1 to 3) and drift (the rows
 drift_supply and drift_temperature: analysis; attempt 1, a PTAT current into the ring's
 control sum, not kept) and holdover (the project row holdover_ppm, design review R3-5:
-analysis; attempt 1, the pump gated by lor alone; attempt 2, SW1 a T-switch, kept). The other
-rows on
-signoff/pending are unmet only because the part that measures them is not built.
+analysis; attempt 1, the pump gated by lor alone; attempt 2, SW1 a T-switch, kept; the
+specification's row logic_failures is open through it: one logic case takes its drift). The
+other rows on signoff/pending are unmet only because the part that measures them is not
+built.

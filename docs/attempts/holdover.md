@@ -44,7 +44,11 @@ commit 411576c. Figures, stopped low / high: 74.6 / 242.6 ppm at tt, 58.5 / 85.2
 -0.02 / -0.69 at ff; over the whole 2 us, -0.16 / -0.64, -0.15 / -0.48, -0.26 / -0.93 mV. Why
 it falls short: the stopped-high case's closing charge at lor, and a drift after lor on gm's
 input gates and the open switches at vprop that is larger at -40 C (ff) than at 125 C (ss),
-so gate current rather than subthreshold leakage.
+so gate current rather than subthreshold leakage. The logic bench's case
+dr2_dr15_ref_stopped_high, whose model takes these drifts (tests/cases/fit_tt.json), fails
+its 100 ppm bound with them: 233 ppm (make logic with the fits of make model at commit
+32bdbbf; stopped low, 56.3 ppm), so the specification's row logic_failures is open too
+(signoff/pending).
 
 ## Routes not tried (outside this filter)
 
