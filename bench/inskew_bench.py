@@ -9,6 +9,16 @@
 
 Under signoff the corner comes from SIGNOFF_* and the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, --corner CORNER sets an equivalent environment (bench/spicerun.py).
+
+A point of the rating off the three corners: --vdd, --temp, --rscale, --cscale replace the
+corner's values at the corner's process, e.g.
+
+    python3 bench/inskew_bench.py blocks --corner ss --vdd 0.665 --temp -40
+    python3 bench/inskew_bench.py blocks --corner ff --rscale 1.2 --cscale 0.8
+
+Outside signoff the corner's header is written for that point (spicerun.corner_env; default
+run folder build/dev/ss_v0.665_t-40 and so on); under signoff every deck overrides the
+header's values after including it (spicerun.at). The bench prints the point it ran at.
 Every figure printed as `name = number` comes from a simulation of this run; a figure whose
 runs did not show what it measures is left unprinted, so its row fails. A failed simulation
 (ngspice error or abort, a run short of its stop time) exits with status 1 (design review DR7).
@@ -77,9 +87,25 @@ def main():
     ap.add_argument("bench", choices=["blocks", "loop", "model"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float, default=1.0)
-    ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER)")
+    ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER, "
+                    "or named after the point off the corner)")
+    for k, what in (("vdd", "supply (V)"), ("temp", "temperature (C)"),
+                    ("rscale", "resistor scale"), ("cscale", "capacitor scale")):
+        ap.add_argument("--" + k, type=float, default=None,
+                        help="%s in place of the corner's, at the corner's process" % what)
     args = ap.parse_args()
-    sr.corner_env(args.corner, workdir=args.dir, wire=args.wire)
+    point = {k: getattr(args, k) for k in ("vdd", "temp", "rscale", "cscale")
+             if getattr(args, k) is not None}
+    under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    sr.corner_env(args.corner, workdir=args.dir, wire=args.wire, point=point)
+    # under signoff the header is the corner's: the point's values override it in every deck
+    off = sr.at(**point) if point and under_signoff else None
+    if off is not None:
+        off.__enter__()
+    if point:
+        print("# point of the rating: process %s, vdd %g V, %g C, rscale %g, cscale %g (off the"
+              " corner %s)" % (os.environ["SIGNOFF_PROCESS"], sr.vdd(), sr.param("temp"),
+                               sr.param("rscale"), sr.param("cscale"), args.corner))
     t0 = time.time()
     # each run appends its CPU seconds here (bench/spicerun.py); a new bench run starts it anew
     cpu_log = os.path.join(os.environ["SIGNOFF_DIR"], "cpu_runs.tsv")

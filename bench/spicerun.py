@@ -31,20 +31,38 @@ class SimError(RuntimeError):
     """ngspice failed or stopped short: the bench must exit non-zero."""
 
 
-def corner_env(corner="tt", workdir=None, wire=1.0, leaves=None):
+def point_name(corner, point=None):
+    """A run folder's name for the corner, or for a point off it (e.g. ss_v0.665_t-40)."""
+    tags = dict(vdd="v", temp="t", rscale="r", cscale="c")
+    return corner + "".join("_%s%g" % (tags[k], point[k]) for k in ("vdd", "temp", "rscale", "cscale")
+                            if point and point.get(k) is not None)
+
+
+def corner_env(corner="tt", workdir=None, wire=1.0, leaves=None, point=None):
     """Set the SIGNOFF_* variables for a run outside signoff (design work on one block).
 
-    Under signoff they are already set and are returned unchanged.  leaves: the leaves whose
-    files go into the netlist (default: every leaf file that exists)."""
+    Under signoff they are already set and are returned unchanged (a point off the corner is
+    then set by sr.at).  leaves: the leaves whose files go into the netlist (default: every
+    leaf file that exists).  point: any of vdd, temp, rscale, cscale that replace the
+    corner's, at the corner's process (a point of the rating off the three corners); the
+    header is written for that point, and the default run folder is named after it."""
     if os.environ.get("SIGNOFF_HEADER"):
         return dict(os.environ)
-    c = CORNERS[corner]
+    c = dict(CORNERS[corner])
+    point = {k: v for k, v in (point or {}).items() if v is not None}
+    bad = set(point) - {"vdd", "temp", "rscale", "cscale"}
+    if bad:
+        raise ValueError("corner_env: unknown %s" % ", ".join(sorted(bad)))
+    c.update((k, float(v)) for k, v in point.items())
+    if workdir is None:
+        workdir = os.path.join(ROOT, "build", "dev", point_name(corner, point))
     workdir = os.path.abspath(workdir or os.path.join(ROOT, "build", "dev", corner))
     os.makedirs(workdir, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     hdr = os.path.join(workdir, "header.spice")
     with open(hdr, "w") as f:
-        f.write("* %s (written by bench/spicerun.py for a run outside signoff)\n" % corner)
+        f.write("* %s%s (written by bench/spicerun.py for a run outside signoff)\n" % (
+            corner, ", off the corner at %s" % point if point else ""))
         f.write(".include %s/asap7/models/ngspice/7nm_%s.pm\n" % (pdk, c["process"].upper()))
         f.write(".option seed=1\n.temp %g\n.param vdd=%g\n" % (c["temp"], c["vdd"]))
         f.write(".param rscale=%g\n.param cscale=%g\n.param wire=%g\n" % (c["rscale"], c["cscale"], wire))
@@ -108,12 +126,14 @@ class at:
 
     @staticmethod
     def lines():
-        """The override lines of the innermost point (empty at the corner itself)."""
-        out = []
-        for kw in at._stack[-1:]:
-            for k, v in sorted(kw.items()):
-                out.append(".temp %g" % v if k == "temp" else ".param %s=%g" % (k, v))
-        return "\n".join(out)
+        """The override lines of the points entered, an inner one's values over an outer one's
+        (empty at the corner itself): a bench run off the corner (inskew_bench.py --temp under
+        signoff) keeps its temperature inside a part's own `with sr.at(vdd=...)`."""
+        kw = {}
+        for k in at._stack:
+            kw.update(k)
+        return "\n".join(".temp %g" % v if k == "temp" else ".param %s=%g" % (k, v)
+                         for k, v in sorted(kw.items()))
 
 
 # Fatal lines only: an operating point that converges after gmin or source stepping prints
