@@ -754,19 +754,30 @@ def q_width(icp):
 
 
 def run_all():
+    """Every figure above. A sub-run whose simulation fails after the whole retry ladder costs
+    only its own figures, and those that need them (sr.subrun, design review R3-6)."""
     figs = {}
-    figs.update(pump_dc())
+    figs.update(sr.subrun("pump code and match", "icp_ua_c0..c15, icp_match_pct, cp_power_uw "
+                          "(and cp_q_err_pct and the model's figures, which need the current "
+                          "per code)", pump_dc, default={}))
     icp = {k: figs["icp_ua_c%d" % k] * 1e-6 for k in Q_CODES if "icp_ua_c%d" % k in figs}
-    qf, wd = q_width(icp)
-    figs.update(qf)
-    figs["q_width"] = wd
-    tm = pump_timing()
-    figs.update(lf_leak(tm=tm))
-    # R and C apart inside their +-20 % (design review L3): the leak again at each point
-    rc_leak = [lf_leak(rc=rc, tm=tm).get("lf_leak_pct") for rc in RC_APART]
-    if None not in rc_leak:
-        figs["lf_leak_pct_rc"] = max(rc_leak)
-    figs.update(lf_transfer_amp(icp=figs.get("icp_ua_c10", 0) * 1e-6 or None))
+    if len(icp) == len(Q_CODES):
+        qf, wd = sr.subrun("pump charge against width", "cp_q_err_pct and the model's pump "
+                           "charge", q_width, icp, default=({}, None))
+        figs.update(qf)
+        if wd is not None:
+            figs["q_width"] = wd
+    tm = sr.subrun("pump timing", "lf_leak_pct, lf_leak_pct_rc", pump_timing)
+    if tm is not None:
+        figs.update(sr.subrun("filter leak", "lf_leak_pct", lf_leak, tm=tm, default={}))
+        # R and C apart inside their +-20 % (design review L3): the leak again at each point
+        rc_leak = [sr.subrun("filter leak, rscale %g cscale %g" % rc, "lf_leak_pct_rc", lf_leak,
+                             rc=rc, tm=tm, default={}).get("lf_leak_pct") for rc in RC_APART]
+        if None not in rc_leak:
+            figs["lf_leak_pct_rc"] = max(rc_leak)
+    figs.update(sr.subrun("filter transfer", "lf_k1*, lf_a*, lf_q_ratio (and the model's "
+                          "figures, which need them)", lf_transfer_amp,
+                          icp=figs.get("icp_ua_c10", 0) * 1e-6 or None, default={}))
     return figs
 
 

@@ -665,16 +665,23 @@ def vint_run(f):
 
 
 def measure():
+    """Every figure above. A run whose simulation fails after the whole retry ladder costs
+    only its own figures, and those that need them (sr.subrun, design review R3-6)."""
     f = {}
-    f.update(window_run())
-    f.update(dc_run())
-    f.update(range_run())
+    f.update(sr.subrun("gm window", "gmneg_us, gmint_us, spe_ps, the windowed I-V (and the "
+                       "figures that need them)", window_run, default={}))
+    f.update(sr.subrun("gm dc", "gmneg_dc_us, gmint_dc_us, gm_lin_pct, gm_rep_ratio*, the "
+                       "I-V and the levels (and the seeds' figures, which need them)", dc_run,
+                       default={}))
+    f.update(sr.subrun("gm range", "gmint_min_rel, gmint_max_rel, gmneg_min_rel, gmneg_max_rel "
+                       "(and spe_vint_max_ps, which needs them)", range_run, default={}))
     if f.get("gmint_us") and f.get("gmneg_us") and "gmint_vs_vint" in f:
-        f.update(vint_run(f))
+        f.update(sr.subrun("gm vint", "spe_vint_max_ps", vint_run, f, default={}))
     ratio = None
     if f.get("gmneg_dc_us") and f.get("gmint_dc_us") and f.get("gmint_us"):
         ratio = (f["gmneg_us"] / f["gmneg_dc_us"]) / (f["gmint_us"] / f["gmint_dc_us"])
-        f.update(seeds_run(ratio))
+        f.update(sr.subrun("gm seeds", "spe_max_ps, spe_max_lo_ps, spe_max_hi_ps, the Gm and "
+                           "replica spreads over the seeds", seeds_run, ratio, default={}))
     return f
 
 

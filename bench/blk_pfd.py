@@ -430,13 +430,17 @@ def _same_circuit(name, body, rc):
 
 
 def measure():
+    """Every figure above. A run whose simulation fails after the whole retry ladder costs
+    only its own figures, and those that need them (sr.subrun, design review R3-6)."""
     out = {}
-    run_nonovl(out)
-    run_nonovl_stuck(out)
-    delay = run_delay(out)
+    sr.subrun("pfd nonovl", "the phases' figures (nonovl_sw_ps and the rest)", run_nonovl, out)
+    sr.subrun("pfd nonovl stuck", "the SW phase's timeout with the reference held",
+              run_nonovl_stuck, out)
+    delay = sr.subrun("pfd delay", "pfd_delay_ps (and the PFD's gain and lock-window figures, "
+                      "which need it)", run_delay, out)
     if delay is not None:
-        run_gain(out, delay)
-        run_lock(out, delay)
+        sr.subrun("pfd gain", "the PFD's gain figures", run_gain, out, delay)
+        sr.subrun("pfd lock window", "lockwin_ok and the window's figures", run_lock, out, delay)
     # R and C apart (design review L3): the delay, the six lock cases and the window again.
     # pfd's delay and lockwin's window hold no R and no C of the design now (MOS devices
     # only), so these decks are the corner's circuit at the R-and-C-apart point: that is
@@ -456,9 +460,11 @@ def measure():
             r = {k: out[k] for k in ("pfd_delay_ps", "lockwin_ok", "lockwin_window_ps")
                  if k in out}
         else:
-            dl = run_delay(r, rc)
+            dl = sr.subrun("pfd delay, rscale %g cscale %g" % rc, "pfd_delay_rc_*, lockwin_ok_rc",
+                           run_delay, r, rc)
             if dl is not None:
-                run_lock(r, dl, rc)
+                sr.subrun("pfd lock window, rscale %g cscale %g" % rc, "lockwin_ok_rc and the "
+                          "window's figures with R and C apart", run_lock, r, dl, rc)
         apart.append(r)
     delays = [r["pfd_delay_ps"] for r in apart if "pfd_delay_ps" in r]
     if len(delays) == len(RC_APART):

@@ -176,16 +176,24 @@ def model_figures(data, gm, cp, emit):
 
 def _ring_part():
     """Worker 1: ring and quadrature generator, the control path's lag, the drift, the
-    divider against the ring's top."""
+    divider against the ring's top. Each sub-run's simulation failure costs only its own
+    figures (sr.subrun, design review R3-6)."""
     import blk_vco
     import blk_vco_dyn
     import blk_drift
     import blk_div
     out = {}
-    table = blk_vco.tuning()
+    table = sr.subrun("vco tuning", "the tuning table and every ring figure from it (fmin_ghz, "
+                      "fmax_ghz, overlap_pct, fmax_w2_ghz, kvco_b*, kpki_*, kpch_*), with "
+                      "div_fmax_ratio, the control lag and the model's figures, which need it",
+                      blk_vco.tuning, default={})
     out["table"] = table
-    vco = blk_vco.figures(table)
-    s = blk_vco.start_from_latch()
+    vco = {}
+    if table:
+        vco = sr.subrun("vco figures", "fmin_ghz, fmax_ghz, overlap_pct, fmax_w2_ghz, KVCO_P and "
+                        "kpki_*, kpch_* (with div_fmax_ratio, the control lag and the model's "
+                        "figures, which need them)", blk_vco.figures, table, default={})
+    s = sr.subrun("ring start", "start_ns", blk_vco.start_from_latch)
     if s is not None:
         vco["start_ns"] = s
     kpch = [v for k, v in vco.items() if k.startswith("kpch_n")]
@@ -194,31 +202,41 @@ def _ring_part():
         vco["kpch_min"], vco["kpch_max"] = min(kpch), max(kpch)
     out["vco"] = vco
     # the ring's control path in time, at the 4 GHz point (for the model)
-    out["lag"] = (blk_vco_dyn.control_lag(int(vco["settle4_band"]), vco["settle4_vint"])
+    out["lag"] = (sr.subrun("vco control lag", "the control path's lag (and the model's figures,"
+                            " which need it)", blk_vco_dyn.control_lag, int(vco["settle4_band"]),
+                            vco["settle4_vint"], default={})
                   if "settle4_band" in vco else {})
     # drift of supply and temperature after the band search (design review L4)
-    out["drift"] = blk_drift.figures()
+    out["drift"] = sr.subrun("drift", "drift_supply_margin_mv, drift_temp_margin_mv and their "
+                             "vint figures", blk_drift.figures, default={})
     # divider, against the ring's highest frequency of this corner
-    out["div"] = (blk_div.fmax_ratio(vco["fmax_ghz"] * 1e9, ratios=DIV_RATIOS)
+    out["div"] = (sr.subrun("divider range", "div_fmax_ratio", blk_div.fmax_ratio,
+                            vco["fmax_ghz"] * 1e9, ratios=DIV_RATIOS)
                   if "fmax_ghz" in vco else None)
     out["retries"] = list(sr.retries)
+    out["failed"] = list(sr.failed)
     return out
 
 
 def _filter_part():
-    """Worker 2: phase detector, lock window and phases; bias and gm; pump and filter."""
+    """Worker 2: phase detector, lock window and phases; bias and gm; pump and filter. Each
+    part's sub-runs fail alone (sr.subrun, design review R3-6)."""
     import blk_pfd
     import blk_cp
     import blk_gm
-    out = dict(pfd=blk_pfd.measure(), gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
+    out = dict(pfd=sr.subrun("pfd", "the PFD's, lock window's and phases' figures (nonovl_sw_ps, "
+                             "lockwin_ok, lockwin_ok_rc, pfd_delay_*)", blk_pfd.measure, default={}),
+               gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
     out["retries"] = list(sr.retries)
+    out["failed"] = list(sr.failed)
     return out
 
 
 def leaf_runs(parts):
     """Run the parts (functions of no argument returning dicts) in WORKERS processes side by
     side, each in its own run folders with one ngspice thread a run; one worker runs them in
-    turn in this process. A part that fails raises here."""
+    turn in this process. A part's sub-runs that failed come back in its 'failed' (sr.subrun);
+    any other error of a part raises here."""
     if WORKERS <= 1:
         res = [f() for f in parts]
     else:
@@ -229,6 +247,7 @@ def leaf_runs(parts):
             res = [f.result() for f in futs]
         for r in res:
             sr.retries.extend(r.get("retries", []))
+            sr.failed.extend(r.get("failed", []))
     return res
 
 

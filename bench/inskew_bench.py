@@ -21,7 +21,14 @@ run folder build/dev/ss_v0.665_t-40 and so on); under signoff every deck overrid
 header's values after including it (spicerun.at). The bench prints the point it ran at.
 Every figure printed as `name = number` comes from a simulation of this run; a figure whose
 runs did not show what it measures is left unprinted, so its row fails. A failed simulation
-(ngspice error or abort, a run short of its stop time) exits with status 1 (design review DR7).
+(ngspice error or abort, a run short of its stop time, after the whole retry ladder of
+bench/spicerun.py) exits with status 1 (design review DR7). It costs only its own sub-run's
+figures (design review R3-6): the bench names the sub-run and the figures it leaves unprinted,
+prints every other figure, and then exits 1. The exit stays 1, not 0, because DR7 and the
+sign-off's rule for a command bench ask a bench whose simulation failed to exit non-zero: the
+figures printed are the other sub-runs' and stand, but the run as a whole had a simulation that
+did not finish, and a zero exit would let that pass unseen where no row reads the missing
+figure.
 """
 import argparse
 import os
@@ -126,6 +133,9 @@ def main():
         sys.exit(1)
     for name, label in sr.retries:
         print("# retried: %s at rung '%s' (design review L5)" % (name, label))
+    for what, figs in sr.failed:
+        print("# failed sub-run: '%s' after the whole retry ladder; not printed: %s (design "
+              "review R3-6)" % (what, figs))
     # CPU of this process and of every process it waited for (ngspice, the Icarus runs, the
     # worker processes of blocks): the bench's whole CPU time, the architecture's budget
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -136,6 +146,10 @@ def main():
           " Icarus, workers; %.0f s in this process)" % (
               args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0, cpu_ch + cpu_me,
               cpu_ch, cpu_me))
+    if sr.failed:
+        # every other figure is printed above; a failed simulation still fails the bench (DR7)
+        sys.stdout.flush()
+        sys.exit(1)
 
 
 if __name__ == "__main__":

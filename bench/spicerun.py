@@ -163,9 +163,24 @@ def spice_number(text):
 OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
 
 
-# The fixed order in which a run that stopped on convergence is tried again (design review
-# L5): smaller time steps first, then the gear integration, then gear with looser tolerances.
-# Each rung: (label, factor on the .tran step and largest step, extra option line).
+# The fixed order in which a run that stopped on convergence is tried again (design reviews
+# L5 and R3-6). Two kinds of stop need two kinds of rung, and the ladder tells them apart by
+# ngspice's log:
+# - a transient that stopped after its start ("timestep too small" at some time point): the
+#   step rungs RETRY, smaller time steps first, then the gear integration, then gear with
+#   looser tolerances;
+# - an operating point that was not found ("Transient op failed", "The operating point could
+#   not be simulated successfully", or any stop of an .op or .dc deck): a smaller step cannot
+#   cure it (Inskew known-here notes, ngspice 45 and the kit), so the operating-point rungs
+#   OP_RETRY vary how it is found: a shunt conductance on every node, then source stepping,
+#   then a start found by ramping the supply (OP_RAMP).
+# A run starts at rung 0 of both. A stop at the operating point moves it one operating-point
+# rung on (at the same step rung); a stop later in the transient moves it one step rung on
+# (keeping the operating-point rung it has reached, whose option stays in force). A run ends
+# when both ladders are spent: at most 1 + 5 + 3 = 9 runs. A deck started from initial
+# conditions (uic) has no operating point and takes the step rungs only; an .op or .dc deck
+# takes the operating-point rungs only.
+# Each step rung: (label, factor on the .tran step and largest step, extra option line).
 RETRY = (
     ("as written", 1.0, ""),
     ("step x 0.8", 0.8, ""),
@@ -175,12 +190,43 @@ RETRY = (
     ("step x 0.4, gear, reltol 1e-3, itl4 100", 0.4,
      ".option method=gear reltol=1e-3 chgtol=1e-16 itl4=100"),
 )
-# Failures that a smaller step or another integration may cure; anything else fails at once.
+# Each operating-point rung: (label, extra option line, ramp). What each does to what a run
+# measures:
+# - rshunt 1e12 puts 1 pS from every node to ground, the devices' own gmin (1e-12 S) again
+#   at the nodes: it gives a node that has no DC path at the operating point (an internal
+#   node of an off device with its drain and source on one net) a defined voltage. It is a
+#   change of the circuit: at most 0.74 pA a node, against the microamps and femtocoulombs
+#   the benches measure; its effect on a bench's figures was measured where it was first
+#   needed (docs/failures.md, the retry ladder). The later rungs keep it.
+# - source stepping alone: ngspice skips direct Newton and gmin stepping and raises every
+#   source from zero in steps (the same operating point, found another way).
+# - the supply ramped (OP_RAMP): a first run of the same circuit finds a start by ngspice's
+#   transient operating point (optran) with the supplies ramped from zero and every source
+#   at its value at t = 0; its node voltages are then only the first guesses (.nodeset) of
+#   the run itself, whose operating point is solved as before (Newton from the guess, to
+#   ngspice's tolerances). So the run starts from a solved operating point and its time axis
+#   and sources are as written: the measured window is the one the bench asked for. A run
+#   whose operating point still fails from that guess is not started from the ramp's end
+#   state: the ladder ends there and the run fails.
+OP_RETRY = (
+    ("rshunt 1e12", ".option rshunt=1e12", False),
+    ("rshunt 1e12, source stepping", ".option rshunt=1e12 noopiter gminsteps=0 srcsteps=1", False),
+    ("rshunt 1e12, supply ramped", ".option rshunt=1e12", True),
+)
+# The ramp run of OP_RAMP: optran's own arguments (no Newton, gmin or source stepping first;
+# its step, its stop time, the supplies' ramp time)
+OP_RAMP = dict(step=10e-12, stop=20e-9, ramp=2e-9)
+# Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
                           r"iteration limit|gmin stepping failed|source stepping failed|"
-                          r"transient stopped at|stopped before the end of its control block", re.I)
-# The rung that last worked for a family of runs (e.g. the loop bench's decks): later runs of
-# that family start there, so a long run is not first tried at a step that already failed.
+                          r"transient stopped at|stopped before the end of its control block|"
+                          r"op failed|operating point could not", re.I)
+# A stop at the operating point, in ngspice's words in its log
+_OP_STOP = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+# The step rung that last worked for a family of runs (e.g. the loop bench's decks): later
+# runs of that family start there, so a long run is not first tried at a step that already
+# failed. The operating-point rungs are not carried over: each run starts without them, so
+# only the runs that need a shunt carry one.
 _first_rung = {}
 retries = []      # (run name, rung label) of every run that needed a retry, for the report
 
@@ -227,46 +273,134 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
         # the rung's option line follows the body's own, so it wins
         return _wrap(name, scaled_tran(body, factor) + ("\n" + opt if opt else ""), stop,
                      vectors, extra_head, extra_ctl)
-    return _ladder(name, compose, ".tran" in body.lower(), stop, vectors, timeout, family)
+
+    def circuit():
+        return _wrap(name, body, None, (), extra_head, "")
+    return _ladder(name, compose, _kind(body), stop, vectors, timeout, family, circuit)
 
 
-def _ladder(name, compose, is_tran, stop, vectors, timeout, family):
-    """Run the deck compose(factor, option_line) gives, down the retry ladder RETRY."""
+def _kind(text):
+    """'tran' (a transient from its operating point), 'uic' (a transient from initial
+    conditions) or 'op' (an .op or .dc deck) by the deck's analysis lines."""
+    tr = re.search(r"^\s*\.tran\b(.*)$", text, re.M | re.I)
+    if tr:
+        return "uic" if re.search(r"\buic\b", tr.group(1), re.I) else "tran"
+    return "op"
+
+
+def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
+    """Run the deck compose(factor, option_line) gives, down the retry ladders RETRY and
+    OP_RETRY (see above). kind: _kind of the deck. circuit(): the deck's text with its
+    analyses, for the supply-ramp rung's first run (OP_RAMP), which keeps its circuit only."""
     fam = family or name
     err = None
-    stops = []                           # rungs at which this run stopped
-    for k in range(_first_rung.get(fam, 0), len(RETRY)):
-        label, factor, opt = RETRY[k]
-        if k and not is_tran and factor != 1.0:
-            continue                     # an .op or .dc deck: only the option rungs apply
+    stops = []                           # tries at which this run stopped
+    s = _first_rung.get(fam, 0) if kind != "op" else 0
+    o = 0                                # operating-point rung: 0 none, k OP_RETRY[k - 1]
+    tries = 0
+    while True:
+        label, factor, opt = RETRY[s]
+        lab = [label] if s or not o else []
+        if o:
+            olabel, oopt, ramp = OP_RETRY[o - 1]
+            lab.append(olabel)
+            opt = "\n".join(x for x in (opt, oopt) if x)
+            if ramp:
+                opt = "\n".join(x for x in (opt, _ramp_guess(name, circuit(), timeout)) if x)
+        label = ", ".join(lab)
         try:
             res = _exec(name, compose(factor, opt), stop, vectors, timeout)
         except SimError as e:
             if not _CONVERGENCE.search(str(e)):
                 raise
             err = e
-            stops.append(k)
-            # the stopped rung's log is kept beside the run's, with ngspice's own words in it
+            stops.append(tries)
+            # the stopped try's log is kept beside the run's, with ngspice's own words in it
             log = os.path.join(_run_folder(name), name + ".log")
+            text = ""
             if os.path.exists(log):
-                os.replace(log, os.path.join(_run_folder(name), "%s.stop%d.log" % (name, k)))
+                text = open(log).read()
+                os.replace(log, os.path.join(_run_folder(name), "%s.stop%d.log" % (name, tries)))
+            tries += 1
+            at_op = kind == "op" or (kind == "tran" and _OP_STOP.search(text))
+            if at_op and o < len(OP_RETRY):
+                o += 1
+            elif not at_op and kind != "op" and s + 1 < len(RETRY):
+                s += 1
+            else:
+                raise err
             continue
-        if k:
+        if tries or s:
             # stdout names the rung and the kept logs only: ngspice's stop message stays in
             # those logs, so the bench's output carries no simulator error line for a run that
             # then finished
             if stops:
                 print("# %s: ran at rung '%s' of the retry ladder after a convergence stop at"
-                      " rung%s %s (logs %s.stop*.log in its run folder)" % (
-                          name, label, "s" if len(stops) > 1 else "",
+                      " tr%s %s (logs %s.stop*.log in its run folder)" % (
+                          name, label, "ies" if len(stops) > 1 else "y",
                           ", ".join(str(j) for j in stops), name))
             else:
                 print("# %s: ran at rung '%s' of the retry ladder, where its family %s last ran"
                       % (name, label, fam))
             retries.append((name, label))
-        _first_rung[fam] = k
+        if kind != "op":
+            _first_rung[fam] = s
         return res
-    raise err
+
+
+def _ramp_guess(name, text, timeout):
+    """The first guesses of the supply-ramp rung (OP_RETRY): the circuit of deck text (its
+    analyses, measures and control block removed) in a run of its own, NAME_ramp, whose
+    operating point ngspice finds by its transient operating point (optran) with the
+    supplies ramped from zero; its node voltages as .nodeset lines ("" when that run found
+    none). The devices' internal nodes (names with '#') are left to ngspice."""
+    ctl = re.search(r"^\s*\.control\b", text, re.M | re.I)
+    if ctl:
+        text = text[:ctl.start()]
+    text = re.sub(r"^\s*\.(tran|op|dc|ac|noise|meas\w*|end)\b.*$", "", text, flags=re.M | re.I)
+    r = OP_RAMP
+    deck = "\n".join([text, ".option rshunt=1e12", ".control",
+                      "optran 0 0 0 %g %g %g" % (r["step"], r["stop"], r["ramp"]),
+                      "op", "print all", "echo inskew_run_done", "quit", ".endc", ".end"]) + "\n"
+    try:
+        meas, _ = _exec(name + "_ramp", deck, None, (), timeout)
+    except SimError as e:
+        print("# %s: the supply-ramp run found no start (%s)" % (name, _plain(e)))
+        return ""
+    vals = {k: v for k, v in meas.items() if v is not None and "#" not in k}
+    items = ["v(%s)=%.10g" % (k, v) for k, v in sorted(vals.items())]
+    return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+# Sub-runs (design review R3-6): a bench is made of sub-runs, each carrying its own figures.
+# A sub-run whose simulation still fails after the whole retry ladder costs only those
+# figures: subrun() catches its SimError, prints a plain comment naming the sub-run and the
+# figures it leaves unprinted (their rows then fail), records it in `failed`, and the bench
+# goes on with the rest. The bench still exits 1 once it has printed the rest (design review
+# DR7: a simulation that failed makes the script exit non-zero, whatever else it printed).
+failed = []       # (sub-run, figures it leaves unprinted) of every sub-run that failed
+
+
+def subrun(what, figures, fn, *args, default=None, **kw):
+    """fn(*args, **kw); default when a simulation in it failed (SimError): then a comment
+    names the sub-run `what` and the `figures` (words naming them) left unprinted, ngspice's
+    message goes to stderr, and the failure is recorded in `failed`."""
+    import sys
+    try:
+        return fn(*args, **kw)
+    except SimError as e:
+        print("# sub-run '%s' failed (%s): %s not printed; the bench prints the rest and exits 1"
+              % (what, _plain(e), figures), flush=True)
+        print("SIMULATION FAILED in sub-run '%s': %s" % (what, e), file=sys.stderr, flush=True)
+        failed.append((what, figures))
+        return default
+
+
+def _plain(e):
+    """A SimError's message without ngspice's own words (the sign-off reads a simulator error
+    line in a bench's output as a failed simulation): the run and its log folder."""
+    m = re.match(r"^(\S+?):", str(e))
+    return "run %s stopped, log in its run folder" % (m.group(1) if m else "?")
 
 
 # Plain decks (design review L7): bench/decks/NAME.sp runs as it is with `ngspice -b` at tt
@@ -325,8 +459,8 @@ def run_deck(name, deck, params=None, stop=None, vectors=(), timeout=1800, netli
         if opt:
             t = t[:ctl[0]] + opt + "\n" + t[ctl[0]:]
         return scaled_tran(t, factor)
-    return _ladder(name, compose, re.search(r"^\.tran\b", text, re.M | re.I) is not None,
-                   stop, vectors, timeout, family)
+    return _ladder(name, compose, _kind(text[:ctl[0]]), stop, vectors, timeout, family,
+                   lambda: text)
 
 def _log_cpu(name, r0):
     """Append this run's ngspice CPU seconds to $SIGNOFF_DIR/cpu_runs.tsv (runs of one process
