@@ -215,7 +215,7 @@ OP_RETRY = (
 )
 # The ramp run of OP_RAMP: optran's own arguments (no Newton, gmin or source stepping first;
 # its step, its stop time, the supplies' ramp time)
-OP_RAMP = dict(step=10e-12, stop=20e-9, ramp=2e-9)
+OP_RAMP = dict(step=200e-12, stop=400e-9, ramp=2e-9)
 # Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
                           r"iteration limit|gmin stepping failed|source stepping failed|"
