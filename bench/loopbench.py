@@ -20,6 +20,11 @@
    and the difference of the times to settle within 10 % as a share of the transistor's;
    both start frequencies (start_f_tr_ghz, start_f_model_ghz: the model's curve at the
    transistor run's vint).
+
+A simulation that fails after the whole retry ladder (design review R3-6): in step 1 each
+block run is a sub-run of its own (sr.subrun), named with what it costs (the fit, and with it
+every later figure); in steps 2 to 4 each run needs the one before it, so a failed run ends
+the bench there, after the figures already printed. Either way the bench exits 1 (DR7).
 """
 import os
 import sys
@@ -106,42 +111,54 @@ def plot(t, err_t, err, vint, vprop, path, corner, model=None):
 
 
 def _ring_fit():
-    """The ring's runs the fit needs: its tuning, the 4 GHz figures and the control lag."""
+    """The ring's runs the fit needs: its tuning, the 4 GHz figures and the control lag. A
+    sub-run whose simulation fails after the whole retry ladder is named and costs the fit,
+    so the loop is not run (sr.subrun, design review R3-6)."""
     import blk_vco
     import blk_vco_dyn
     data = {}
-    table = blk_vco.tuning()
+    why = "the fit of the model, so every figure of the loop run"
+    table = sr.subrun("vco tuning", why, blk_vco.tuning, default={})
     data["table"] = table
     # the 4 GHz figures only (the loop runs near 4 GHz; KVCO_P of the other bands is not needed)
-    data.update({k: v for k, v in blk_vco.figures(table, loop_only=True).items()
-                 if isinstance(v, (int, float))})
+    if table:
+        data.update({k: v for k, v in sr.subrun("vco figures", why, blk_vco.figures, table,
+                                                loop_only=True, default={}).items()
+                     if isinstance(v, (int, float))})
     if "settle4_band" in data:
-        data.update(blk_vco_dyn.control_lag(int(data["settle4_band"]), data["settle4_vint"]))
+        data.update(sr.subrun("vco control lag", why, blk_vco_dyn.control_lag,
+                              int(data["settle4_band"]), data["settle4_vint"], default={}))
     data["retries"] = list(sr.retries)
+    data["failed"] = list(sr.failed)
     return data
 
 
 def _filter_fit():
     """The phases' widths, the PFD's delay, gm's Gm and I-V, the pump's current per code and
-    the filter's per-update transfer."""
+    the filter's per-update transfer (each a sub-run, as in _ring_fit)."""
     import blk_cp
     import blk_gm
     import blk_pfd
     data = {}
-    blk_pfd.run_nonovl(data)            # the phases' widths
-    blk_pfd.run_delay(data)             # the PFD's reference delay
+    why = "the fit of the model, so every figure of the loop run"
+    sr.subrun("pfd nonovl", why, blk_pfd.run_nonovl, data)      # the phases' widths
+    sr.subrun("pfd delay", why, blk_pfd.run_delay, data)        # the PFD's reference delay
     # gm's I-V from its DC sweep: the model reads the curve, not the window run's Gm, which it
     # takes only when the sweep gave no curve (model/fit.py), so the window run is made then
-    dc = blk_gm.dc_run()
+    dc = sr.subrun("gm dc", why, blk_gm.dc_run, default={})
     if dc.get("iv"):
         data["iv"] = dc["iv"]
     else:
-        data.update({k: v for k, v in blk_gm.window_run().items() if isinstance(v, (int, float))})
+        data.update({k: v for k, v in sr.subrun("gm window", why, blk_gm.window_run,
+                                                default={}).items()
+                     if isinstance(v, (int, float))})
     # the pump's current per code (the code sweep); its match and power sweeps feed no input
     # of the model
-    data.update(blk_cp.pump_dc(match=False))
-    data.update(blk_cp.lf_transfer_amp(icp=data.get("icp_ua_c10", 0) * 1e-6 or None))
+    data.update(sr.subrun("pump code", why, blk_cp.pump_dc, match=False, default={}))
+    data.update(sr.subrun("filter transfer", why, blk_cp.lf_transfer_amp,
+                          icp=data.get("icp_ua_c10", 0) * 1e-6 or None, default={}))
     data["retries"] = list(sr.retries)
+    data["failed"] = list(sr.failed)
     return data
 
 
@@ -154,6 +171,7 @@ def fit_data():
     data = dict(vdd=sr.vdd(), cscale=sr.param("cscale"), corner=os.environ["SIGNOFF_CORNER"])
     for part in blocks.leaf_runs([_ring_fit, _filter_fit]):
         part.pop("retries", None)
+        part.pop("failed", None)
         data.update(part)
     return data
 
