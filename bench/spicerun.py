@@ -172,12 +172,12 @@ OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", r
 # - an operating point that was not found ("Transient op failed", "The operating point could
 #   not be simulated successfully", or any stop of an .op or .dc deck): a smaller step cannot
 #   cure it (Inskew known-here notes, ngspice 45 and the kit), so the operating-point rungs
-#   OP_RETRY vary how it is found: a shunt conductance on every node, then source stepping,
-#   then a start found by ramping the supply (OP_RAMP).
+#   OP_RETRY vary how it is found: a shunt conductance on every node, the same without the
+#   deck's own first guesses, then source stepping, then a start found by ramping the supply.
 # A run starts at rung 0 of both. A stop at the operating point moves it one operating-point
 # rung on (at the same step rung); a stop later in the transient moves it one step rung on
 # (keeping the operating-point rung it has reached, whose option stays in force). A run ends
-# when both ladders are spent: at most 1 + 5 + 3 = 9 runs. A deck started from initial
+# when both ladders are spent: at most 1 + 5 + 4 = 10 runs. A deck started from initial
 # conditions (uic) has no operating point and takes the step rungs only; an .op or .dc deck
 # takes the operating-point rungs only.
 # Each step rung: (label, factor on the .tran step and largest step, extra option line).
@@ -190,32 +190,43 @@ RETRY = (
     ("step x 0.4, gear, reltol 1e-3, itl4 100", 0.4,
      ".option method=gear reltol=1e-3 chgtol=1e-16 itl4=100"),
 )
-# Each operating-point rung: (label, extra option line, ramp). What each does to what a run
-# measures:
+# Each operating-point rung: (label, extra option line, first guesses). The first guesses:
+# "deck" keeps the deck's own .nodeset lines, "none" removes them (a rung that would then be
+# the one before it again, in a deck without any, is skipped), "ramp" puts those of a
+# supply-ramped start in their place (_ramp_guess). What each does to what a run measures:
 # - rshunt 1e12 puts 1 pS from every node to ground, the devices' own gmin (1e-12 S) again
-#   at the nodes: it gives a node that has no DC path at the operating point (an internal
-#   node of an off device with its drain and source on one net) a defined voltage. It is a
-#   change of the circuit: at most 0.74 pA a node, against the microamps and femtocoulombs
-#   the benches measure; its effect on a bench's figures was measured where it was first
-#   needed (docs/failures.md, the retry ladder). The later rungs keep it.
-# - source stepping alone: ngspice skips direct Newton and gmin stepping and raises every
-#   source from zero in steps (the same operating point, found another way).
-# - the supply ramped (OP_RAMP): a first run of the same circuit finds a start by ngspice's
+#   at the nodes: where the matrix at the operating point is (numerically) singular it is no
+#   longer. It is a change of the circuit: at most 0.74 pA a node, against the microamps and
+#   femtocoulombs the benches measure; at tt it moved every figure of gm's window, dc and
+#   range runs by under 0.15 % (docs/failures.md, the retry ladder). The later rungs keep it.
+# - no first guesses: a .nodeset only sets where Newton starts, and the benches' guesses come
+#   from other decks or the corner's nominal point; where they led nowhere, ngspice starts
+#   from its own (zero) start. The operating point, once found, is the deck's own.
+# - source stepping: ngspice skips direct Newton and gmin stepping and raises every source
+#   from zero in steps (the same operating point, found another way).
+# - the supply ramped: a first run of the same circuit, NAME_ramp, finds a start by ngspice's
 #   transient operating point (optran) with the supplies ramped from zero and every source
-#   at its value at t = 0; its node voltages are then only the first guesses (.nodeset) of
-#   the run itself, whose operating point is solved as before (Newton from the guess, to
+#   held at its value at t = 0 (OP_RAMP); its node voltages are then only the first guesses
+#   of the run itself, whose operating point is solved as before (Newton from the guess, to
 #   ngspice's tolerances). So the run starts from a solved operating point and its time axis
 #   and sources are as written: the measured window is the one the bench asked for. A run
 #   whose operating point still fails from that guess is not started from the ramp's end
-#   state: the ladder ends there and the run fails.
+#   state (at ss, 0.665 V, -40 C gm's range deck 20 ns after the ramp had vref 80 mV short
+#   and gm's d2 at the rail, 0.32 V from its operating point): the ladder ends there and the
+#   run fails.
 OP_RETRY = (
-    ("rshunt 1e12", ".option rshunt=1e12", False),
-    ("rshunt 1e12, source stepping", ".option rshunt=1e12 noopiter gminsteps=0 srcsteps=1", False),
-    ("rshunt 1e12, supply ramped", ".option rshunt=1e12", True),
+    ("rshunt 1e12", ".option rshunt=1e12", "deck"),
+    ("rshunt 1e12, no first guesses", ".option rshunt=1e12", "none"),
+    ("rshunt 1e12, source stepping", ".option rshunt=1e12 noopiter gminsteps=0 srcsteps=1",
+     "none"),
+    ("rshunt 1e12, supply ramped", ".option rshunt=1e12", "ramp"),
 )
-# The ramp run of OP_RAMP: optran's own arguments (no Newton, gmin or source stepping first;
-# its step, its stop time, the supplies' ramp time)
+# The ramp run's optran arguments (no Newton, gmin or source stepping first): its step, its
+# stop time, the supplies' ramp time. 400 ns: the bias's start-up is slow on a cold die (at
+# ss, 0.665 V, -40 C, vref was 80 mV short of its operating point 20 ns after the ramp, 79 mV
+# after 100 ns and 1.1 mV after 400 ns; 50 s of CPU for gm's range deck at 200 ps steps).
 OP_RAMP = dict(step=200e-12, stop=400e-9, ramp=2e-9)
+_NODESET = re.compile(r"^[ \t]*\.nodeset\b.*$", re.M | re.I)
 # Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
                           r"iteration limit|gmin stepping failed|source stepping failed|"
@@ -269,9 +280,10 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     retry is printed as a comment line and recorded in ``retries``. family: runs that share a
     ladder position (default: the run's name).
     """
-    def compose(factor, opt):
+    def compose(factor, opt, guesses=True):
         # the rung's option line follows the body's own, so it wins
-        return _wrap(name, scaled_tran(body, factor) + ("\n" + opt if opt else ""), stop,
+        b = body if guesses else _NODESET.sub("", body)
+        return _wrap(name, scaled_tran(b, factor) + ("\n" + opt if opt else ""), stop,
                      vectors, extra_head, extra_ctl)
 
     def circuit():
@@ -289,27 +301,34 @@ def _kind(text):
 
 
 def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
-    """Run the deck compose(factor, option_line) gives, down the retry ladders RETRY and
-    OP_RETRY (see above). kind: _kind of the deck. circuit(): the deck's text with its
-    analyses, for the supply-ramp rung's first run (OP_RAMP), which keeps its circuit only."""
+    """Run the deck compose(factor, option_line, guesses) gives (guesses: keep the deck's own
+    .nodeset lines), down the retry ladders RETRY and OP_RETRY (see above). kind: _kind of the
+    deck. circuit(): the deck's text with its analyses, for the supply-ramp rung's first run
+    (OP_RAMP), which keeps its circuit only."""
     fam = family or name
     err = None
     stops = []                           # tries at which this run stopped
     s = _first_rung.get(fam, 0) if kind != "op" else 0
     o = 0                                # operating-point rung: 0 none, k OP_RETRY[k - 1]
     tries = 0
+    has_guess = bool(_NODESET.search(compose(1.0, "")))
     while True:
         label, factor, opt = RETRY[s]
         lab = [label] if s or not o else []
+        guesses = True
         if o:
-            olabel, oopt, ramp = OP_RETRY[o - 1]
+            olabel, oopt, guess = OP_RETRY[o - 1]
+            if guess == "none" and OP_RETRY[o - 2][2] == "deck" and not has_guess:
+                o += 1                   # the rung before it again: skipped
+                continue
             lab.append(olabel)
             opt = "\n".join(x for x in (opt, oopt) if x)
-            if ramp:
+            guesses = guess == "deck"
+            if guess == "ramp":
                 opt = "\n".join(x for x in (opt, _ramp_guess(name, circuit(), timeout)) if x)
         label = ", ".join(lab)
         try:
-            res = _exec(name, compose(factor, opt), stop, vectors, timeout)
+            res = _exec(name, compose(factor, opt, guesses), stop, vectors, timeout)
         except SimError as e:
             if not _CONVERGENCE.search(str(e)):
                 raise
@@ -358,6 +377,7 @@ def _ramp_guess(name, text, timeout):
     if ctl:
         text = text[:ctl.start()]
     text = re.sub(r"^\s*\.(tran|op|dc|ac|noise|meas\w*|end)\b.*$", "", text, flags=re.M | re.I)
+    text = _NODESET.sub("", text)          # the ramp starts from zero
     r = OP_RAMP
     deck = "\n".join([text, ".option rshunt=1e12", ".control",
                       "optran 0 0 0 %g %g %g" % (r["step"], r["stop"], r["ramp"]),
@@ -454,10 +474,15 @@ def run_deck(name, deck, params=None, stop=None, vectors=(), timeout=1800, netli
     q = quits[-1].start()
     checks = "\n".join(_checks(stop, vectors, os.path.join(_run_folder(name), name + ".dat")))
 
-    def compose(factor, opt):
+    def compose(factor, opt, guesses=True):
         t = text[:q] + checks + "\n" + text[q:]
+        if not guesses:
+            head = _NODESET.sub("", t[:ctl[0]])
+            t, shift = head + t[ctl[0]:], ctl[0] - len(head)
+        else:
+            shift = 0
         if opt:
-            t = t[:ctl[0]] + opt + "\n" + t[ctl[0]:]
+            t = t[:ctl[0] - shift] + opt + "\n" + t[ctl[0] - shift:]
         return scaled_tran(t, factor)
     return _ladder(name, compose, _kind(text[:ctl[0]]), stop, vectors, timeout, family,
                    lambda: text)
