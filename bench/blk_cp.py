@@ -113,10 +113,10 @@ def have(leaf):
 # first guess from an operating point of those leaves alone (clocks still, pump idle,
 # filter in preset: analog_guess), solved once per R and C of this run, as bench/loop.py
 # starts the loop; a deck whose operating point still fails is run again without the
-# phases' guesses, then without any .nodeset, in that order.
+# phases' guesses. Without any .nodeset is a rung of the retry ladder itself (its
+# operating-point rungs, bench/spicerun.py, design review R3-6), so it is not repeated here.
 _HINTS = (lambda b: b,
-          lambda b: re.sub(r"^\.nodeset v\(phr\).*$", "", b, flags=re.M),
-          lambda b: re.sub(r"^\.nodeset .*$", "", b, flags=re.M))
+          lambda b: re.sub(r"^\.nodeset v\(phr\).*$", "", b, flags=re.M))
 _guess = {}
 
 

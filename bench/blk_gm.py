@@ -252,15 +252,10 @@ def _nodeset(pairs):
 
 
 def _run_guessed(name, body, guess, **kw):
-    """sr.run with the first guesses; again without them if the operating point fails."""
-    if guess:
-        try:
-            return sr.run(name, guess + body, **kw)
-        except sr.SimError as e:
-            if not sr.OP_FAIL.search(str(e)):
-                raise
-            print("# %s: operating point not found from the first guesses; run without them" % name)
-    return sr.run(name, body, **kw)
+    """sr.run with the first guesses. Where the operating point fails, the retry ladder's
+    operating-point rungs run the deck without them too (bench/spicerun.py, OP_RETRY), so a
+    second ladder without them (as before design review R3-6) would only repeat those rungs."""
+    return sr.run(name, guess + body, **kw)
 
 
 def window_run():

@@ -172,12 +172,13 @@ OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", r
 # - an operating point that was not found ("Transient op failed", "The operating point could
 #   not be simulated successfully", or any stop of an .op or .dc deck): a smaller step cannot
 #   cure it (Inskew known-here notes, ngspice 45 and the kit), so the operating-point rungs
-#   OP_RETRY vary how it is found: a shunt conductance on every node, the same without the
-#   deck's own first guesses, then source stepping, then a start found by ramping the supply.
+#   OP_RETRY vary how it is found: without the deck's own first guesses, a shunt conductance
+#   on every node (with and without them), then source stepping, then a start from the
+#   circuit settled after its supply was ramped.
 # A run starts at rung 0 of both. A stop at the operating point moves it one operating-point
 # rung on (at the same step rung); a stop later in the transient moves it one step rung on
 # (keeping the operating-point rung it has reached, whose option stays in force). A run ends
-# when both ladders are spent: at most 1 + 5 + 4 = 10 runs. A deck started from initial
+# when both ladders are spent: at most 1 + 5 + 5 = 11 runs. A deck started from initial
 # conditions (uic) has no operating point and takes the step rungs only; an .op or .dc deck
 # takes the operating-point rungs only.
 # Each step rung: (label, factor on the .tran step and largest step, extra option line).
@@ -190,42 +191,52 @@ RETRY = (
     ("step x 0.4, gear, reltol 1e-3, itl4 100", 0.4,
      ".option method=gear reltol=1e-3 chgtol=1e-16 itl4=100"),
 )
-# Each operating-point rung: (label, extra option line, first guesses). The first guesses:
-# "deck" keeps the deck's own .nodeset lines, "none" removes them (a rung that would then be
-# the one before it again, in a deck without any, is skipped), "ramp" puts those of a
-# supply-ramped start in their place (_ramp_guess). What each does to what a run measures:
-# - rshunt 1e12 puts 1 pS from every node to ground, the devices' own gmin (1e-12 S) again
-#   at the nodes: where the matrix at the operating point is (numerically) singular it is no
-#   longer. It is a change of the circuit: at most 0.74 pA a node, against the microamps and
-#   femtocoulombs the benches measure; at tt it moved every figure of gm's window, dc and
-#   range runs by under 0.15 % (docs/failures.md, the retry ladder). The later rungs keep it.
+# Each operating-point rung: (label, extra option line, start). The start: "deck" keeps the
+# deck's own first guesses (.nodeset lines), "none" removes them (a rung that would then
+# repeat the one before it, in a deck without any, is skipped), "ramp" starts the run from a
+# supply-ramped start (below). What each does to what a run measures:
 # - no first guesses: a .nodeset only sets where Newton starts, and the benches' guesses come
 #   from other decks or the corner's nominal point; where they led nowhere, ngspice starts
 #   from its own (zero) start. The operating point, once found, is the deck's own.
+# - rshunt 1e12 puts 1 pS from every node to ground, the devices' own gmin (1e-12 S) again
+#   at the nodes, where the matrix at the operating point is (numerically) singular. It is a
+#   change of the circuit: at most 0.74 pA a node, against the microamps and femtocoulombs
+#   the benches measure; at tt it moved every figure of gm's window, dc and range runs by
+#   under 0.15 % and the pump's current per code by under 0.001 % (docs/failures.md, the
+#   retry ladder). The later rungs keep it.
 # - source stepping: ngspice skips direct Newton and gmin stepping and raises every source
 #   from zero in steps (the same operating point, found another way).
-# - the supply ramped: a first run of the same circuit, NAME_ramp, finds a start by ngspice's
-#   transient operating point (optran) with the supplies ramped from zero and every source
-#   held at its value at t = 0 (OP_RAMP); its node voltages are then only the first guesses
-#   of the run itself, whose operating point is solved as before (Newton from the guess, to
-#   ngspice's tolerances). So the run starts from a solved operating point and its time axis
-#   and sources are as written: the measured window is the one the bench asked for. A run
-#   whose operating point still fails from that guess is not started from the ramp's end
-#   state (at ss, 0.665 V, -40 C gm's range deck 20 ns after the ramp had vref 80 mV short
-#   and gm's d2 at the rail, 0.32 V from its operating point): the ladder ends there and the
-#   run fails.
+# - the supply ramped: the run starts from ngspice's transient operating point (optran) with
+#   the supplies ramped from zero over OP_RAMP's ramp time and every source held at its value
+#   at t = 0, run for OP_RAMP's stop time; its end state stands for the operating point. So
+#   the run's time axis and its sources are as written and the measured window is the one
+#   the bench asked for, from a start that is the circuit settled at its t = 0 inputs rather
+#   than a Newton solution. That it has settled is checked first, in two runs of the circuit
+#   alone (NAME_ramp_settle, NAME_ramp) whose ends are OP_RAMP's check time apart: at the rate
+#   each node (devices' internal nodes aside) still moved between them, none may move more
+#   than OP_RAMP's settle_mv over the run's own length (its stop time; over the check time
+#   itself for an .op or .dc deck), else the run is not started from the ramp: the ladder
+#   ends and the run fails. A node set only by leakage between two off devices (a NAND's
+#   stack node with both inputs low, in gm's hold: about 7.6 mV/us at ss, 0.735 V, -40 C,
+#   a time constant of milliseconds) never settles on this scale and is held to the same
+#   rate. The comment line of a run that used this rung gives the largest move. gm's range
+#   deck at ss, 0.665 V, -40 C, started this way, gave every figure within 3e-6 of the same
+#   deck's Newton operating point (rung 'rshunt 1e12, no first guesses'; gmint_min_rel
+#   0.96424356 against 0.96424312, gmneg_min_rel 0.99874173 against 0.99873909).
 OP_RETRY = (
+    ("no first guesses", "", "none"),
     ("rshunt 1e12", ".option rshunt=1e12", "deck"),
     ("rshunt 1e12, no first guesses", ".option rshunt=1e12", "none"),
     ("rshunt 1e12, source stepping", ".option rshunt=1e12 noopiter gminsteps=0 srcsteps=1",
      "none"),
-    ("rshunt 1e12, supply ramped", ".option rshunt=1e12", "ramp"),
+    ("rshunt 1e12, started from the supply ramp", ".option rshunt=1e12", "ramp"),
 )
-# The ramp run's optran arguments (no Newton, gmin or source stepping first): its step, its
-# stop time, the supplies' ramp time. 400 ns: the bias's start-up is slow on a cold die (at
-# ss, 0.665 V, -40 C, vref was 80 mV short of its operating point 20 ns after the ramp, 79 mV
-# after 100 ns and 1.1 mV after 400 ns; 50 s of CPU for gm's range deck at 200 ps steps).
-OP_RAMP = dict(step=200e-12, stop=400e-9, ramp=2e-9)
+# The supply ramp: optran's step, stop time and ramp time, and the settling check. The bias
+# starts slowly on a cold die: in gm's range deck at ss, 0.665 V, -40 C vref was 80 mV short of
+# its operating point 20 ns after the ramp, 79 mV after 100 ns and 1.1 mV after 400 ns; at
+# 0.735 V, -40 C the deck's nodes still moved 3.8 mV between 300 and 400 ns (a time constant
+# of about 65 ns, so about 0.03 mV left after 600 ns). A 400 ps step ran into NaN there.
+OP_RAMP = dict(step=200e-12, stop=600e-9, ramp=2e-9, check=200e-9, settle_mv=0.1)
 _NODESET = re.compile(r"^[ \t]*\.nodeset\b.*$", re.M | re.I)
 # Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
@@ -280,11 +291,11 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     retry is printed as a comment line and recorded in ``retries``. family: runs that share a
     ladder position (default: the run's name).
     """
-    def compose(factor, opt, guesses=True):
+    def compose(factor, opt, guesses=True, ctl=""):
         # the rung's option line follows the body's own, so it wins
         b = body if guesses else _NODESET.sub("", body)
         return _wrap(name, scaled_tran(b, factor) + ("\n" + opt if opt else ""), stop,
-                     vectors, extra_head, extra_ctl)
+                     vectors, extra_head, extra_ctl, ctl)
 
     def circuit():
         return _wrap(name, body, None, (), extra_head, "")
@@ -303,8 +314,8 @@ def _kind(text):
 def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
     """Run the deck compose(factor, option_line, guesses) gives (guesses: keep the deck's own
     .nodeset lines), down the retry ladders RETRY and OP_RETRY (see above). kind: _kind of the
-    deck. circuit(): the deck's text with its analyses, for the supply-ramp rung's first run
-    (OP_RAMP), which keeps its circuit only."""
+    deck. circuit(): the deck's text, whose circuit alone the supply-ramp rung's settling check
+    runs (_ramp_settled)."""
     fam = family or name
     err = None
     stops = []                           # tries at which this run stopped
@@ -315,20 +326,27 @@ def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
     while True:
         label, factor, opt = RETRY[s]
         lab = [label] if s or not o else []
-        guesses = True
+        guesses, ctl = True, ""
         if o:
-            olabel, oopt, guess = OP_RETRY[o - 1]
-            if guess == "none" and OP_RETRY[o - 2][2] == "deck" and not has_guess:
+            olabel, oopt, start = OP_RETRY[o - 1]
+            if start == "none" and not has_guess and oopt == (OP_RETRY[o - 2][1] if o > 1 else ""):
                 o += 1                   # the rung before it again: skipped
                 continue
             lab.append(olabel)
             opt = "\n".join(x for x in (opt, oopt) if x)
-            guesses = guess == "deck"
-            if guess == "ramp":
-                opt = "\n".join(x for x in (opt, _ramp_guess(name, circuit(), timeout)) if x)
+            guesses = start == "deck"
+            if start == "ramp":
+                span = None if kind == "op" else (stop or _tran_stop(compose(1.0, "")))
+                move = _ramp_settled(name, circuit(), timeout, span)
+                if move is None:
+                    raise err
+                r = OP_RAMP
+                ctl = "optran 0 0 0 %g %g %g" % (r["step"], r["stop"], r["ramp"])
+                lab[-1] += " (largest move over the run's length at the ramp's last rate: " \
+                           "%.3g mV)" % move
         label = ", ".join(lab)
         try:
-            res = _exec(name, compose(factor, opt, guesses), stop, vectors, timeout)
+            res = _exec(name, compose(factor, opt, guesses, ctl), stop, vectors, timeout)
         except SimError as e:
             if not _CONVERGENCE.search(str(e)):
                 raise
@@ -367,12 +385,13 @@ def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
         return res
 
 
-def _ramp_guess(name, text, timeout):
-    """The first guesses of the supply-ramp rung (OP_RETRY): the circuit of deck text (its
-    analyses, measures and control block removed) in a run of its own, NAME_ramp, whose
-    operating point ngspice finds by its transient operating point (optran) with the
-    supplies ramped from zero; its node voltages as .nodeset lines ("" when that run found
-    none). The devices' internal nodes (names with '#') are left to ngspice."""
+_ramps = {}       # (circuit text, stop) -> {node: V} of a supply-ramp run, or None
+
+
+def _ramp_state(name, text, stop, timeout):
+    """Node voltages (devices' internal nodes aside) at the end of the supply ramp of OP_RAMP
+    run to `stop`, for the circuit of deck text (its analyses, measures, first guesses and
+    control block removed), in a run of its own; None when that run failed."""
     ctl = re.search(r"^\s*\.control\b", text, re.M | re.I)
     if ctl:
         text = text[:ctl.start()]
@@ -380,16 +399,44 @@ def _ramp_guess(name, text, timeout):
     text = _NODESET.sub("", text)          # the ramp starts from zero
     r = OP_RAMP
     deck = "\n".join([text, ".option rshunt=1e12", ".control",
-                      "optran 0 0 0 %g %g %g" % (r["step"], r["stop"], r["ramp"]),
+                      "optran 0 0 0 %g %g %g" % (r["step"], stop, r["ramp"]),
                       "op", "print all", "echo inskew_run_done", "quit", ".endc", ".end"]) + "\n"
-    try:
-        meas, _ = _exec(name + "_ramp", deck, None, (), timeout)
-    except SimError as e:
-        print("# %s: the supply-ramp run found no start (%s)" % (name, _plain(e)))
-        return ""
-    vals = {k: v for k, v in meas.items() if v is not None and "#" not in k}
-    items = ["v(%s)=%.10g" % (k, v) for k, v in sorted(vals.items())]
-    return "".join(".nodeset %s\n" % " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+    key = (deck, stop)
+    if key not in _ramps:
+        run = name + ("_ramp" if stop == r["stop"] else "_ramp_settle")
+        try:
+            meas, _ = _exec(run, deck, None, (), timeout)
+            _ramps[key] = {k: v for k, v in meas.items() if v is not None and "#" not in k}
+        except SimError as e:
+            print("# %s: the supply-ramp run %s did not finish (%s)" % (name, run, _plain(e)))
+            _ramps[key] = None
+    return _ramps[key]
+
+
+def _tran_stop(text):
+    """The stop time of the first .tran line of deck text (None if there is none)."""
+    m = re.search(r"^\s*\.tran\s+(\S+)\s+(\S+)", text, re.M | re.I)
+    return spice_number(m.group(2)) if m else None
+
+
+def _ramp_settled(name, text, timeout, span):
+    """How far (mV) the node that moves fastest at the end of the supply ramp (OP_RAMP) would
+    move over span (s; the check time itself when None), at the rate it moved between the
+    ends of the check run and the full ramp; None (with a comment line) when a ramp run failed
+    or that exceeds settle_mv."""
+    r = OP_RAMP
+    full = _ramp_state(name, text, r["stop"], timeout)
+    early = _ramp_state(name, text, r["stop"] - r["check"], timeout) if full else None
+    if not full or not early:
+        return None
+    move, node = max((abs(full[k] - early[k]) * 1e3, k) for k in full if k in early)
+    scaled = move * (span / r["check"] if span else 1.0)
+    if scaled > r["settle_mv"]:
+        print("# %s: not started from the supply ramp: node %s still moved %.3g mV over the"
+              " ramp's last %g ns (%.3g mV over the run's length)" % (
+                  name, node, move, r["check"] * 1e9, scaled))
+        return None
+    return scaled
 
 
 # Sub-runs (design review R3-6): a bench is made of sub-runs, each carrying its own figures.
@@ -474,8 +521,11 @@ def run_deck(name, deck, params=None, stop=None, vectors=(), timeout=1800, netli
     q = quits[-1].start()
     checks = "\n".join(_checks(stop, vectors, os.path.join(_run_folder(name), name + ".dat")))
 
-    def compose(factor, opt, guesses=True):
+    def compose(factor, opt, guesses=True, pre=""):
         t = text[:q] + checks + "\n" + text[q:]
+        if pre:                          # before the first control block's own commands
+            e = text.index("\n", ctl[0]) + 1
+            t = t[:e] + pre + "\n" + t[e:]
         if not guesses:
             head = _NODESET.sub("", t[:ctl[0]])
             t, shift = head + t[ctl[0]:], ctl[0] - len(head)
@@ -528,14 +578,15 @@ def _checks(stop, vectors, dat):
     return lines
 
 
-def _wrap(name, body, stop, vectors, extra_head, extra_ctl):
+def _wrap(name, body, stop, vectors, extra_head, extra_ctl, pre_ctl=""):
     """A whole deck around body: the corner's header and netlist, the point of sr.at, the
-    solver, then body, then a control block that runs it and the checks."""
+    solver, then body, then a control block that runs it (pre_ctl before the run) and the
+    checks."""
     lines = ["* Inskew bench run %s" % name,
              ".include %s" % os.environ["SIGNOFF_HEADER"],
              ".include %s" % os.environ["SIGNOFF_NETLIST"],
              at.lines(), solver_option(body), extra_head, body, ".control", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=10", "run", extra_ctl]
+             "set wr_vecnames", "option numdgt=10", pre_ctl, "run", extra_ctl]
     # quit: in batch mode a deck with .meas lines is otherwise simulated a second time
     # after its control block
     lines += _checks(stop, vectors, "@DAT@") + ["quit", ".endc", ".end"]
