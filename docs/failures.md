@@ -513,3 +513,62 @@ within each leaf.
   held lock to 414 MHz (348 with 5 pF, 195 with 5.5; the logic bench's case alone on a
   scratch copy, design runs at commit a1f2db0). The rows it moves (bandwidth, peaking, lock
   time, lock_transistor, model_error) are re-measured by make check after the change.
+
+## The run helper and the blocks bench off the corners (design review R3-6)
+
+- The blocks bench stopped at points inside the rating and printed no figure (design runs
+  `INSKEW_WORKERS=1 python3 bench/inskew_bench.py blocks --corner ss --vdd 0.665 --temp -40`
+  and the same at 0.735 V, and `--corner ff --rscale 1.2 --cscale 0.8`, at commit d1d411e,
+  which adds only those options to the bench): at ss and -40 C, both supply ends, gm's range
+  run (gm_range) ended on "Transient op failed, timestep too small" at every rung, twice
+  (with and without its first guesses: 12 runs, 730 and 940 s of ngspice CPU before the
+  bench exited 1); at ff with rscale 1.2 and cscale 0.8 the pump's code sweep (cp_code)
+  stopped at code 1.6 ("trouble with node xbu.pdb") and the bench exited 1 after two runs:
+  the ladder skipped every rung of an .op or .dc deck but the first, since all later rungs
+  scaled a time step such a deck does not have. At ff with rscale 0.8 and cscale 1.2 the
+  bench ran through (every figure, 587 s of CPU). Cause of the gm stops: the operating point
+  in hold (hold = 1, both phases off) has nodes that only leakage of off devices sets. The
+  solver named the internal nodes of gm's neutraliser NMD (an NMOS with drain and source both
+  on d2, so its channel carries no current), n.x*.nmd#di and #t, whose printed voltages equal
+  d2's; a NAND stack node of gm's window logic, na3, between two off devices (phr and holdb
+  both low in hold), still moved 7.6 mV/us 1 us after a supply ramp at ss, 0.735 V, -40 C:
+  a time constant of milliseconds. On a cold slow die those conductances fall below what the
+  solver pivots on; that this is the whole cause is read from the logs, not shown device by
+  device (an NMD alone at the same voltages, in a deck of its own, had an operating point).
+  Dynamic and true gmin stepping, source stepping and ngspice's own transient operating
+  point (its defaults: 100 ns steps) all failed, and a smaller time step changes nothing
+  before the operating point. The pump's sweep failed the same way mid-sweep, with singular
+  matrices at gm's load copy (xglu.c4n), bias's xbu.s2b and the pump's n.xu.nic3p#di.
+  Fix (bench/spicerun.py): the retry ladder tells a stop at the operating point from one in
+  the transient and gives the former its own rungs: without the deck's first guesses, a
+  1 pS shunt on every node (rshunt 1e12) with and without them, source stepping, and last a
+  start from the circuit settled 600 ns after a supply ramp (ngspice's optran), checked to
+  move under 0.1 mV over the run's length. What they cured (design runs of gm's and the
+  pump's decks alone at each point, at commit e7e53fa, and a00806e for the ramp): gm_range at ss, 0.665 V, -40 C at 'rshunt 1e12,
+  no first guesses' (3 runs, 113 s); the pump's code sweep at ff, rscale 1.2, cscale 0.8 at
+  'rshunt 1e12' (2 runs, 19 s); gm_range at ss, 0.735 V, -40 C only at the supply-ramp start
+  (no shunt from 1e11 to 1e13, no pivrel 1e-6, no KLU and no gmin 1e-11 found its operating
+  point by Newton there). Measured costs of the rungs to what the benches print: at tt,
+  rshunt 1e12 moved every figure of gm's window, dc and range runs by under 0.15 % (the
+  largest, vint_os_mv 0.4517 to 0.4524; spe_ps 5.864 to 5.867) and the pump's current per
+  code by under 0.001 % (icp_match_pct 0.0200 to 0.0199 %, ff); at ss, 0.665 V, -40 C gm's
+  range deck started from the ramp gave every figure within 3e-6 of its Newton operating
+  point (gmint_min_rel 0.96424356 against 0.96424312).
+- The shunt with the benches' own first guesses failed where the shunt without them ran
+  (gm_range at ss, 0.665 V, -40 C: with guesses 'singular matrix' at n.x2.nmd#t, without
+  them dynamic gmin stepping completed), and one seed deck of gm (gm_seeds_c_1) ran only
+  without guesses and without the shunt. Cause not found: which start Newton and gmin
+  stepping reach from differs from one deck to the next. Fix: the rungs without guesses come
+  both before and after the shunt's, and blk_gm and blk_cp no longer run the whole ladder a
+  second time without their guesses (it would only repeat those rungs).
+- A first supply-ramp rung used the ramp's end only as first guesses for a Newton solve, with
+  a 20 ns ramp: the ramp's end then had gm's d2 at 0.66 V against 0.34 V at the operating
+  point and vref 80 mV short (the bias starts with a time constant of about 65 ns on a cold
+  die), and even from a 400 ns ramp's end (vref within 1.1 mV) Newton failed with the shunt
+  at ss, 0.665 V, -40 C. Fix: the ramp's settled end is the run's start (600 ns at 200 ps
+  steps; at 400 ps the ramp ran into NaN), after the settling check.
+- One sub-run's failure cost the whole bench (design review L5, R3-6): a SimError anywhere
+  ended the bench before it printed. Fix: every sub-run of blocks (each leaf's runs in
+  bench/blocks.py, blk_gm, blk_cp, blk_pfd) and of the loop bench's fit runs through
+  sr.subrun, which prints the sub-run and the figures it leaves unprinted; the bench prints
+  the rest and exits 1 (DR7).
