@@ -216,10 +216,13 @@ RETRY = (
 #   each node (devices' internal nodes aside) still moved between them, none may move more
 #   than OP_RAMP's settle_mv over the run's own length (its stop time; over the check time
 #   itself for an .op or .dc deck), else the run is not started from the ramp: the ladder
-#   ends and the run fails. A node set only by leakage between two off devices (a NAND's
-#   stack node with both inputs low, in gm's hold: about 7.6 mV/us at ss, 0.735 V, -40 C,
-#   a time constant of milliseconds) never settles on this scale and is held to the same
-#   rate. The comment line of a run that used this rung gives the largest move. gm's range
+#   ends and the run fails. settle_mv is 1 mV: a node that a bias, a loop or a driver holds
+#   has settled far below that by the ramp's end (a 65 ns time constant leaves it moving
+#   about 0.003 mV a nanosecond there), so what moves that much is a node that only leakage
+#   between off devices sets (a NAND's stack node with both inputs low in gm's hold: 7.6 to
+#   17 mV/us at ss, 0.735 V, -40 C, a time constant of milliseconds), and 1 mV on it carries
+#   about 1 aC a fF, a few hundredths of a picosecond of static phase error at the loop's
+#   pump current. The comment line of a run that used this rung gives the largest move. gm's range
 #   deck at ss, 0.665 V, -40 C, started this way, gave every figure within 3e-6 of the same
 #   deck's Newton operating point (rung 'rshunt 1e12, no first guesses'; gmint_min_rel
 #   0.96424356 against 0.96424312, gmneg_min_rel 0.99874173 against 0.99873909).
@@ -236,7 +239,7 @@ OP_RETRY = (
 # its operating point 20 ns after the ramp, 79 mV after 100 ns and 1.1 mV after 400 ns; at
 # 0.735 V, -40 C the deck's nodes still moved 3.8 mV between 300 and 400 ns (a time constant
 # of about 65 ns, so about 0.03 mV left after 600 ns). A 400 ps step ran into NaN there.
-OP_RAMP = dict(step=200e-12, stop=600e-9, ramp=2e-9, check=200e-9, settle_mv=0.1)
+OP_RAMP = dict(step=200e-12, stop=600e-9, ramp=2e-9, check=200e-9, settle_mv=1.0)
 _NODESET = re.compile(r"^[ \t]*\.nodeset\b.*$", re.M | re.I)
 # Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
