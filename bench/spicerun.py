@@ -34,7 +34,8 @@ class SimError(RuntimeError):
 def point_name(corner, point=None):
     """A run folder's name for the corner, or for a point off it (e.g. ss_v0.665_t-40)."""
     tags = dict(vdd="v", temp="t", rscale="r", cscale="c")
-    return corner + "".join("_%s%g" % (tags[k], point[k]) for k in ("vdd", "temp", "rscale", "cscale")
+    return corner + "".join("_%s%g" % (tags[k], point[k])
+                            for k in ("vdd", "temp", "rscale", "cscale")
                             if point and point.get(k) is not None)
 
 
@@ -222,10 +223,10 @@ RETRY = (
 #   between off devices sets (a NAND's stack node with both inputs low in gm's hold: 7.6 to
 #   17 mV/us at ss, 0.735 V, -40 C, a time constant of milliseconds), and 1 mV on it carries
 #   about 1 aC a fF, a few hundredths of a picosecond of static phase error at the loop's
-#   pump current. The comment line of a run that used this rung gives the largest move. gm's range
-#   deck at ss, 0.665 V, -40 C, started this way, gave every figure within 3e-6 of the same
-#   deck's Newton operating point (rung 'rshunt 1e12, no first guesses'; gmint_min_rel
-#   0.96424356 against 0.96424312, gmneg_min_rel 0.99874173 against 0.99873909).
+#   pump current. The comment line of a run that used this rung gives the largest move.
+#   gm's range deck at ss, 0.665 V, -40 C, started this way, gave every figure within 3e-6 of
+#   the same deck's Newton operating point (rung 'rshunt 1e12, no first guesses';
+#   gmint_min_rel 0.96424356 against 0.96424312, gmneg_min_rel 0.99874173 against 0.99873909).
 OP_RETRY = (
     ("no first guesses", "", "none"),
     ("rshunt 1e12", ".option rshunt=1e12", "deck"),
@@ -332,7 +333,8 @@ def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
         guesses, ctl = True, ""
         if o:
             olabel, oopt, start = OP_RETRY[o - 1]
-            if start == "none" and not has_guess and oopt == (OP_RETRY[o - 2][1] if o > 1 else ""):
+            before = OP_RETRY[o - 2][1] if o > 1 else ""
+            if start == "none" and not has_guess and oopt == before:
                 o += 1                   # the rung before it again: skipped
                 continue
             lab.append(olabel)
