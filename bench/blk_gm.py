@@ -676,7 +676,8 @@ def measure():
     if f.get("gmneg_dc_us") and f.get("gmint_dc_us") and f.get("gmint_us"):
         ratio = (f["gmneg_us"] / f["gmneg_dc_us"]) / (f["gmint_us"] / f["gmint_dc_us"])
         f.update(sr.subrun("gm seeds", "spe_max_ps, spe_max_lo_ps, spe_max_hi_ps, the Gm and "
-                           "replica spreads over the seeds", seeds_run, ratio, default={}))
+                           "replica spreads over the seeds (and the lock times, whose runs "
+                           "take the worst seed's error)", seeds_run, ratio, default={}))
     return f
 
 

@@ -109,6 +109,13 @@ def model_figures(data, gm, cp, emit):
     q_os = spe39 * 1e-12 * 39e-6 if spe39 is not None else 0.0
     if spe39 is None:
         print("# no worst-seed static phase error measured: the lock runs use none")
+    # the lock times are those of the worst seed's static phase error: where the seeds'
+    # sub-run failed (sr.subrun), a lock run without it is not the row's figure, so the lock
+    # times are left unprinted with it (design review R3-6)
+    lock_input = not any(what == "gm seeds" for what, _ in sr.failed)
+    if not lock_input:
+        print("# lock_us, lock_us_n* and lock_us_gm_*: not printed, the sub-run 'gm seeds' that "
+              "gives the lock runs' static phase error failed")
     try:
         runs = rtl_lock_runs(fit_path, q_os)
     except Exception as e:      # a build or simulation that failed: no lock figure
@@ -121,7 +128,8 @@ def model_figures(data, gm, cp, emit):
         figs["code_n%d" % n] = r["code"]
         figs["trim_d_n%d" % n] = r["trim_d"]
         if r["lock_us"] is not None:
-            figs["lock_us_n%d" % n] = r["lock_us"]
+            if lock_input:
+                figs["lock_us_n%d" % n] = r["lock_us"]
             locks.append(r["lock_us"])
         else:
             all_in = False
@@ -144,7 +152,7 @@ def model_figures(data, gm, cp, emit):
     if all_in and len(bws) == len(runs):
         emit(dict(bw_min_mhz=min(bws) / 1e6, bw_max_mhz=max(bws) / 1e6, peaking_db=max(pks),
                   bw_spread=max(bws) / min(bws)))
-    if all_in and len(locks) == len(runs):
+    if all_in and len(locks) == len(runs) and lock_input:
         emit(dict(lock_us=max(locks)))
     # DR16: pull-in is limited by gm's large-signal current; the lock run of the N whose lock
     # point sits highest in vint, again with gm's curve replaced by its small-signal line
@@ -161,9 +169,9 @@ def model_figures(data, gm, cp, emit):
         try:
             r = rtl_lock_runs(lin_path, q_os, ns=[n_hi])[n_hi]
             out = dict(gm_limit_n=n_hi)
-            if runs[n_hi]["lock_us"] is not None:
+            if runs[n_hi]["lock_us"] is not None and lock_input:
                 out["lock_us_gm_curve"] = runs[n_hi]["lock_us"]
-            if r["lock_us"] is not None:
+            if r["lock_us"] is not None and lock_input:
                 out["lock_us_gm_linear"] = r["lock_us"]
             emit(out)
         except Exception as e:
