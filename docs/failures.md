@@ -554,7 +554,14 @@ within each leaf.
   largest, vint_os_mv 0.4517 to 0.4524; spe_ps 5.864 to 5.867) and the pump's current per
   code by under 0.001 % (icp_match_pct 0.0200 to 0.0199 %, ff); at ss, 0.665 V, -40 C gm's
   range deck started from the ramp gave every figure within 3e-6 of its Newton operating
-  point (gmint_min_rel 0.96424356 against 0.96424312).
+  point (gmint_min_rel 0.96424356 against 0.96424312). The blocks bench after the fix
+  (design runs as above, one ngspice thread each, all 260 figures at every point, exit 0):
+  ss, 0.665 V, -40 C in 783 s of CPU (commit 5dd0126; gm_range at 'rshunt 1e12, no first
+  guesses', a seed deck at 'no first guesses'); ss, 0.735 V, -40 C in 1910 s (commit
+  87bfc62; gm_range and two seed decks started from the supply ramp, gm_vint at 'rshunt
+  1e12'); ff, rscale 1.2, cscale 0.8 in 668 s (commit a00806e; cp_code at 'no first
+  guesses'); ff, rscale 0.8, cscale 1.2 in 556 s, every figure equal to the run before the
+  fix.
 - The shunt with the benches' own first guesses failed where the shunt without them ran
   (gm_range at ss, 0.665 V, -40 C: with guesses 'singular matrix' at n.x2.nmd#t, without
   them dynamic gmin stepping completed), and one seed deck of gm (gm_seeds_c_1) ran only
