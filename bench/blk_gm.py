@@ -253,15 +253,10 @@ def _nodeset(pairs):
 
 
 def _run_guessed(name, body, guess, **kw):
-    """sr.run with the first guesses; again without them if the operating point fails."""
-    if guess:
-        try:
-            return sr.run(name, guess + body, **kw)
-        except sr.SimError as e:
-            if not sr.OP_FAIL.search(str(e)):
-                raise
-            print("# %s: operating point not found from the first guesses; run without them" % name)
-    return sr.run(name, body, **kw)
+    """sr.run with the first guesses. Where the operating point fails, the retry ladder's
+    operating-point rungs run the deck without them too (bench/spicerun.py, OP_RETRY), so a
+    second ladder without them (as before design review R3-6) would only repeat those rungs."""
+    return sr.run(name, guess + body, **kw)
 
 
 def window_run():
@@ -668,12 +663,18 @@ def vint_run(f):
 
 
 def measure():
+    """Every figure above. A run whose simulation fails after the whole retry ladder costs
+    only its own figures, and those that need them (sr.subrun, design review R3-6)."""
     f = {}
-    f.update(window_run())
-    f.update(dc_run())
-    f.update(range_run())
+    f.update(sr.subrun("gm window", "gmneg_us, gmint_us, spe_ps, the windowed I-V (and the "
+                       "figures that need them)", window_run, default={}))
+    f.update(sr.subrun("gm dc", "gmneg_dc_us, gmint_dc_us, gm_lin_pct, gm_rep_ratio*, the "
+                       "I-V and the levels (and the seeds' figures, which need them)", dc_run,
+                       default={}))
+    f.update(sr.subrun("gm range", "gmint_min_rel, gmint_max_rel, gmneg_min_rel, gmneg_max_rel "
+                       "(and spe_vint_max_ps, which needs them)", range_run, default={}))
     if f.get("gmint_us") and f.get("gmneg_us") and "gmint_vs_vint" in f:
-        f.update(vint_run(f))
+        f.update(sr.subrun("gm vint", "spe_vint_max_ps", vint_run, f, default={}))
     # the mismatch seeds (seeds_run) are the spread bench's (bench/spread.py, design review R3-1)
     return f
 

@@ -115,6 +115,13 @@ def model_figures(data, gm, cp, emit):
     q_os = spe39 * 1e-12 * 39e-6 if spe39 is not None else 0.0
     if spe39 is None:
         print("# no nominal static phase error measured: the lock runs use none")
+    # the lock times take the nominal circuit's static phase error: where the sub-run that
+    # measures it failed (sr.subrun), a lock run without it is not the row's figure, so the
+    # lock times are left unprinted with it (design review R3-6)
+    lock_input = not any(what == "gm window" for what, _ in sr.failed)
+    if not lock_input:
+        print("# lock_us, lock_us_n* and lock_us_gm_*: not printed, the sub-run 'gm window' that "
+              "gives the lock runs' static phase error failed")
     try:
         runs = rtl_lock_runs(fit_path, q_os)
     except Exception as e:      # a build or simulation that failed: no lock figure
@@ -127,7 +134,8 @@ def model_figures(data, gm, cp, emit):
         figs["code_n%d" % n] = r["code"]
         figs["trim_d_n%d" % n] = r["trim_d"]
         if r["lock_us"] is not None:
-            figs["lock_us_n%d" % n] = r["lock_us"]
+            if lock_input:
+                figs["lock_us_n%d" % n] = r["lock_us"]
             locks.append(r["lock_us"])
         else:
             all_in = False
@@ -150,7 +158,7 @@ def model_figures(data, gm, cp, emit):
     if all_in and len(bws) == len(runs):
         emit(dict(bw_min_mhz=min(bws) / 1e6, bw_max_mhz=max(bws) / 1e6, peaking_db=max(pks),
                   bw_spread=max(bws) / min(bws)))
-    if all_in and len(locks) == len(runs):
+    if all_in and len(locks) == len(runs) and lock_input:
         emit(dict(lock_us=max(locks)))
     # DR16: pull-in is limited by gm's large-signal current; the lock run of the N whose lock
     # point sits highest in vint, again with gm's curve replaced by its small-signal line
@@ -167,9 +175,9 @@ def model_figures(data, gm, cp, emit):
         try:
             r = rtl_lock_runs(lin_path, q_os, ns=[n_hi])[n_hi]
             out = dict(gm_limit_n=n_hi)
-            if runs[n_hi]["lock_us"] is not None:
+            if runs[n_hi]["lock_us"] is not None and lock_input:
                 out["lock_us_gm_curve"] = runs[n_hi]["lock_us"]
-            if r["lock_us"] is not None:
+            if r["lock_us"] is not None and lock_input:
                 out["lock_us_gm_linear"] = r["lock_us"]
             emit(out)
         except Exception as e:
@@ -182,16 +190,24 @@ def model_figures(data, gm, cp, emit):
 
 def _ring_part():
     """Worker 1: ring and quadrature generator, the control path's lag, the drift, the
-    divider against the ring's top."""
+    divider against the ring's top. Each sub-run's simulation failure costs only its own
+    figures (sr.subrun, design review R3-6)."""
     import blk_vco
     import blk_vco_dyn
     import blk_drift
     import blk_div
     out = {}
-    table = blk_vco.tuning()
+    table = sr.subrun("vco tuning", "the tuning table and every ring figure from it (fmin_ghz, "
+                      "fmax_ghz, overlap_pct, fmax_w2_ghz, kvco_b*, kpki_*, kpch_*), with "
+                      "div_fmax_ratio, the control lag and the model's figures, which need it",
+                      blk_vco.tuning, default={})
     out["table"] = table
-    vco = blk_vco.figures(table)
-    s = blk_vco.start_from_latch()
+    vco = {}
+    if table:
+        vco = sr.subrun("vco figures", "fmin_ghz, fmax_ghz, overlap_pct, fmax_w2_ghz, KVCO_P and "
+                        "kpki_*, kpch_* (with div_fmax_ratio, the control lag and the model's "
+                        "figures, which need them)", blk_vco.figures, table, default={})
+    s = sr.subrun("ring start", "start_ns", blk_vco.start_from_latch)
     if s is not None:
         vco["start_ns"] = s
     kpch = [v for k, v in vco.items() if k.startswith("kpch_n")]
@@ -200,37 +216,49 @@ def _ring_part():
         vco["kpch_min"], vco["kpch_max"] = min(kpch), max(kpch)
     out["vco"] = vco
     # the ring's control path in time, at the 4 GHz point (for the model)
-    out["lag"] = (blk_vco_dyn.control_lag(int(vco["settle4_band"]), vco["settle4_vint"])
+    out["lag"] = (sr.subrun("vco control lag", "the control path's lag (and the model's figures,"
+                            " which need it)", blk_vco_dyn.control_lag, int(vco["settle4_band"]),
+                            vco["settle4_vint"], default={})
                   if "settle4_band" in vco else {})
     # drift of supply and temperature after the band search (design review L4)
-    out["drift"] = blk_drift.figures()
+    out["drift"] = sr.subrun("drift", "drift_supply_margin_mv, drift_temp_margin_mv and their "
+                             "vint figures", blk_drift.figures, default={})
     # divider, against the ring's highest frequency of this corner
-    out["div"] = (blk_div.fmax_ratio(vco["fmax_ghz"] * 1e9, ratios=DIV_RATIOS)
+    out["div"] = (sr.subrun("divider range", "div_fmax_ratio", blk_div.fmax_ratio,
+                            vco["fmax_ghz"] * 1e9, ratios=DIV_RATIOS)
                   if "fmax_ghz" in vco else None)
     out["retries"] = list(sr.retries)
+    out["failed"] = list(sr.failed)
     return out
 
 
 def _filter_part():
     """Worker 2: phase detector, lock window and phases; bias and gm; pump and filter; the
-    filter path through a lost reference (design review R3-5) and vint's preset (R3-4)."""
+    filter path through a lost reference (design review R3-5) and vint's preset (R3-4). Each
+    part's sub-runs fail alone (sr.subrun, design review R3-6)."""
     import blk_pfd
     import blk_cp
     import blk_gm
     import blk_hold
     import blk_preset
-    out = dict(pfd=blk_pfd.measure(), gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
-    out["hold"] = blk_hold.measure(out["pfd"], numeric(out["cp_all"]))
-    out["preset"] = blk_preset.measure()
+    out = dict(pfd=sr.subrun("pfd", "the PFD's, lock window's and phases' figures (nonovl_sw_ps, "
+                             "lockwin_ok, lockwin_ok_rc, pfd_delay_*)", blk_pfd.measure, default={}),
+               gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
+    out["hold"] = sr.subrun("holdover", "the hold_* drifts and holdover_ppm", blk_hold.measure,
+                            out["pfd"], numeric(out["cp_all"]), default={})
+    out["preset"] = sr.subrun("preset", "preset_settle_mv and the preset's figures (and the "
+                              "model's preset)", blk_preset.measure, default={})
     out["notes"] = blk_hold.notes + blk_preset.notes
     out["retries"] = list(sr.retries)
+    out["failed"] = list(sr.failed)
     return out
 
 
 def leaf_runs(parts):
     """Run the parts (functions of no argument returning dicts) in WORKERS processes side by
     side, each in its own run folders with one ngspice thread a run; one worker runs them in
-    turn in this process. A part that fails raises here."""
+    turn in this process. A part's sub-runs that failed come back in its 'failed' (sr.subrun);
+    any other error of a part raises here."""
     if WORKERS <= 1:
         res = [f() for f in parts]
     else:
@@ -241,6 +269,7 @@ def leaf_runs(parts):
             res = [f.result() for f in futs]
         for r in res:
             sr.retries.extend(r.get("retries", []))
+            sr.failed.extend(r.get("failed", []))
     return res
 
 

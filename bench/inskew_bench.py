@@ -16,9 +16,26 @@
 
 Under signoff the corner comes from SIGNOFF_* and the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, --corner CORNER sets an equivalent environment (bench/spicerun.py).
+
+A point of the rating off the three corners: --vdd, --temp, --rscale, --cscale replace the
+corner's values at the corner's process, e.g.
+
+    python3 bench/inskew_bench.py blocks --corner ss --vdd 0.665 --temp -40
+    python3 bench/inskew_bench.py blocks --corner ff --rscale 1.2 --cscale 0.8
+
+Outside signoff the corner's header is written for that point (spicerun.corner_env; default
+run folder build/dev/ss_v0.665_t-40 and so on); under signoff every deck overrides the
+header's values after including it (spicerun.at). The bench prints the point it ran at.
 Every figure printed as `name = number` comes from a simulation of this run; a figure whose
 runs did not show what it measures is left unprinted, so its row fails. A failed simulation
-(ngspice error or abort, a run short of its stop time) exits with status 1 (design review DR7).
+(ngspice error or abort, a run short of its stop time, after the whole retry ladder of
+bench/spicerun.py) exits with status 1 (design review DR7). It costs only its own sub-run's
+figures (design review R3-6): the bench names the sub-run and the figures it leaves unprinted,
+prints every other figure, and then exits 1. The exit stays 1, not 0, because DR7 and the
+sign-off's rule for a command bench ask a bench whose simulation failed to exit non-zero: the
+figures printed are the other sub-runs' and stand, but the run as a whole had a simulation that
+did not finish, and a zero exit would let that pass unseen where no row reads the missing
+figure.
 """
 import argparse
 import os
@@ -84,9 +101,25 @@ def main():
     ap.add_argument("bench", choices=["blocks", "loop", "model", "spread", "noise", "quad"])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     ap.add_argument("--wire", type=float, default=1.0)
-    ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER)")
+    ap.add_argument("--dir", default=None, help="run folder outside signoff (default build/dev/CORNER, "
+                    "or named after the point off the corner)")
+    for k, what in (("vdd", "supply (V)"), ("temp", "temperature (C)"),
+                    ("rscale", "resistor scale"), ("cscale", "capacitor scale")):
+        ap.add_argument("--" + k, type=float, default=None,
+                        help="%s in place of the corner's, at the corner's process" % what)
     args = ap.parse_args()
-    sr.corner_env(args.corner, workdir=args.dir, wire=args.wire)
+    point = {k: getattr(args, k) for k in ("vdd", "temp", "rscale", "cscale")
+             if getattr(args, k) is not None}
+    under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    sr.corner_env(args.corner, workdir=args.dir, wire=args.wire, point=point)
+    # under signoff the header is the corner's: the point's values override it in every deck
+    off = sr.at(**point) if point and under_signoff else None
+    if off is not None:
+        off.__enter__()
+    if point:
+        print("# point of the rating: process %s, vdd %g V, %g C, rscale %g, cscale %g (off the"
+              " corner %s)" % (os.environ["SIGNOFF_PROCESS"], sr.vdd(), sr.param("temp"),
+                               sr.param("rscale"), sr.param("cscale"), args.corner))
     t0 = time.time()
     # each run appends its CPU seconds here (bench/spicerun.py); a new bench run starts it anew
     cpu_log = os.path.join(os.environ["SIGNOFF_DIR"], "cpu_runs.tsv")
@@ -116,6 +149,9 @@ def main():
         sys.exit(1)
     for name, label in sr.retries:
         print("# retried: %s at rung '%s' (design review L5)" % (name, label))
+    for what, figs in sr.failed:
+        print("# failed sub-run: '%s' after the whole retry ladder; not printed: %s (design "
+              "review R3-6)" % (what, figs))
     # CPU of this process and of every process it waited for (ngspice, the Icarus runs, the
     # worker processes of blocks): the bench's whole CPU time, the architecture's budget
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -126,6 +162,10 @@ def main():
           " Icarus, workers; %.0f s in this process)" % (
               args.bench, os.environ["SIGNOFF_CORNER"], time.time() - t0, cpu_ch + cpu_me,
               cpu_ch, cpu_me))
+    if sr.failed:
+        # every other figure is printed above; a failed simulation still fails the bench (DR7)
+        sys.stdout.flush()
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -31,20 +31,39 @@ class SimError(RuntimeError):
     """ngspice failed or stopped short: the bench must exit non-zero."""
 
 
-def corner_env(corner="tt", workdir=None, wire=1.0, leaves=None):
+def point_name(corner, point=None):
+    """A run folder's name for the corner, or for a point off it (e.g. ss_v0.665_t-40)."""
+    tags = dict(vdd="v", temp="t", rscale="r", cscale="c")
+    return corner + "".join("_%s%g" % (tags[k], point[k])
+                            for k in ("vdd", "temp", "rscale", "cscale")
+                            if point and point.get(k) is not None)
+
+
+def corner_env(corner="tt", workdir=None, wire=1.0, leaves=None, point=None):
     """Set the SIGNOFF_* variables for a run outside signoff (design work on one block).
 
-    Under signoff they are already set and are returned unchanged.  leaves: the leaves whose
-    files go into the netlist (default: every leaf file that exists)."""
+    Under signoff they are already set and are returned unchanged (a point off the corner is
+    then set by sr.at).  leaves: the leaves whose files go into the netlist (default: every
+    leaf file that exists).  point: any of vdd, temp, rscale, cscale that replace the
+    corner's, at the corner's process (a point of the rating off the three corners); the
+    header is written for that point, and the default run folder is named after it."""
     if os.environ.get("SIGNOFF_HEADER"):
         return dict(os.environ)
-    c = CORNERS[corner]
+    c = dict(CORNERS[corner])
+    point = {k: v for k, v in (point or {}).items() if v is not None}
+    bad = set(point) - {"vdd", "temp", "rscale", "cscale"}
+    if bad:
+        raise ValueError("corner_env: unknown %s" % ", ".join(sorted(bad)))
+    c.update((k, float(v)) for k, v in point.items())
+    if workdir is None:
+        workdir = os.path.join(ROOT, "build", "dev", point_name(corner, point))
     workdir = os.path.abspath(workdir or os.path.join(ROOT, "build", "dev", corner))
     os.makedirs(workdir, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     hdr = os.path.join(workdir, "header.spice")
     with open(hdr, "w") as f:
-        f.write("* %s (written by bench/spicerun.py for a run outside signoff)\n" % corner)
+        f.write("* %s%s (written by bench/spicerun.py for a run outside signoff)\n" % (
+            corner, ", off the corner at %s" % point if point else ""))
         f.write(".include %s/asap7/models/ngspice/7nm_%s.pm\n" % (pdk, c["process"].upper()))
         f.write(".option seed=1\n.temp %g\n.param vdd=%g\n" % (c["temp"], c["vdd"]))
         f.write(".param rscale=%g\n.param cscale=%g\n.param wire=%g\n" % (c["rscale"], c["cscale"], wire))
@@ -108,12 +127,14 @@ class at:
 
     @staticmethod
     def lines():
-        """The override lines of the innermost point (empty at the corner itself)."""
-        out = []
-        for kw in at._stack[-1:]:
-            for k, v in sorted(kw.items()):
-                out.append(".temp %g" % v if k == "temp" else ".param %s=%g" % (k, v))
-        return "\n".join(out)
+        """The override lines of the points entered, an inner one's values over an outer one's
+        (empty at the corner itself): a bench run off the corner (inskew_bench.py --temp under
+        signoff) keeps its temperature inside a part's own `with sr.at(vdd=...)`."""
+        kw = {}
+        for k in at._stack:
+            kw.update(k)
+        return "\n".join(".temp %g" % v if k == "temp" else ".param %s=%g" % (k, v)
+                         for k, v in sorted(kw.items()))
 
 
 # Fatal lines only: an operating point that converges after gmin or source stepping prints
@@ -143,9 +164,25 @@ def spice_number(text):
 OP_FAIL = re.compile(r"op failed|initial timepoint|operating point could not", re.I)
 
 
-# The fixed order in which a run that stopped on convergence is tried again (design review
-# L5): smaller time steps first, then the gear integration, then gear with looser tolerances.
-# Each rung: (label, factor on the .tran step and largest step, extra option line).
+# The fixed order in which a run that stopped on convergence is tried again (design reviews
+# L5 and R3-6). Two kinds of stop need two kinds of rung, and the ladder tells them apart by
+# ngspice's log:
+# - a transient that stopped after its start ("timestep too small" at some time point): the
+#   step rungs RETRY, smaller time steps first, then the gear integration, then gear with
+#   looser tolerances;
+# - an operating point that was not found ("Transient op failed", "The operating point could
+#   not be simulated successfully", or any stop of an .op or .dc deck): a smaller step cannot
+#   cure it (Inskew known-here notes, ngspice 45 and the kit), so the operating-point rungs
+#   OP_RETRY vary how it is found: without the deck's own first guesses, a shunt conductance
+#   on every node (with and without them), then source stepping, then a start from the
+#   circuit settled after its supply was ramped.
+# A run starts at rung 0 of both. A stop at the operating point moves it one operating-point
+# rung on (at the same step rung); a stop later in the transient moves it one step rung on
+# (keeping the operating-point rung it has reached, whose option stays in force). A run ends
+# when both ladders are spent: at most 1 + 5 + 5 = 11 runs. A deck started from initial
+# conditions (uic) has no operating point and takes the step rungs only; an .op or .dc deck
+# takes the operating-point rungs only.
+# Each step rung: (label, factor on the .tran step and largest step, extra option line).
 RETRY = (
     ("as written", 1.0, ""),
     ("step x 0.8", 0.8, ""),
@@ -155,12 +192,67 @@ RETRY = (
     ("step x 0.4, gear, reltol 1e-3, itl4 100", 0.4,
      ".option method=gear reltol=1e-3 chgtol=1e-16 itl4=100"),
 )
-# Failures that a smaller step or another integration may cure; anything else fails at once.
+# Each operating-point rung: (label, extra option line, start). The start: "deck" keeps the
+# deck's own first guesses (.nodeset lines), "none" removes them (a rung that would then
+# repeat the one before it, in a deck without any, is skipped), "ramp" starts the run from a
+# supply-ramped start (below). What each does to what a run measures:
+# - no first guesses: a .nodeset only sets where Newton starts, and the benches' guesses come
+#   from other decks or the corner's nominal point; where they led nowhere, ngspice starts
+#   from its own (zero) start. The operating point, once found, is the deck's own.
+# - rshunt 1e12 puts 1 pS from every node to ground, the devices' own gmin (1e-12 S) again
+#   at the nodes, where the matrix at the operating point is (numerically) singular. It is a
+#   change of the circuit: at most 0.74 pA a node, against the microamps and femtocoulombs
+#   the benches measure; at tt it moved every figure of gm's window, dc and range runs by
+#   under 0.15 % and the pump's current per code by under 0.001 % (docs/failures.md, the
+#   retry ladder). The later rungs keep it.
+# - source stepping: ngspice skips direct Newton and gmin stepping and raises every source
+#   from zero in steps (the same operating point, found another way).
+# - the supply ramped: the run starts from ngspice's transient operating point (optran) with
+#   the supplies ramped from zero over OP_RAMP's ramp time and every source held at its value
+#   at t = 0, run for OP_RAMP's stop time; its end state stands for the operating point. So
+#   the run's time axis and its sources are as written and the measured window is the one
+#   the bench asked for, from a start that is the circuit settled at its t = 0 inputs rather
+#   than a Newton solution. That it has settled is checked first, in two runs of the circuit
+#   alone (NAME_ramp_settle, NAME_ramp) whose ends are OP_RAMP's check time apart: at the rate
+#   each node (devices' internal nodes aside) still moved between them, none may move more
+#   than OP_RAMP's settle_mv over the run's own length (its stop time; over the check time
+#   itself for an .op or .dc deck), else the run is not started from the ramp: the ladder
+#   ends and the run fails. settle_mv is 1 mV: a node that a bias, a loop or a driver holds
+#   has settled far below that by the ramp's end (a 65 ns time constant leaves it moving
+#   about 0.003 mV a nanosecond there), so what moves that much is a node that only leakage
+#   between off devices sets (a NAND's stack node with both inputs low in gm's hold: 7.6 to
+#   17 mV/us at ss, 0.735 V, -40 C, a time constant of milliseconds), and 1 mV on it carries
+#   about 1 aC a fF, a few hundredths of a picosecond of static phase error at the loop's
+#   pump current. The comment line of a run that used this rung gives the largest move.
+#   gm's range deck at ss, 0.665 V, -40 C, started this way, gave every figure within 3e-6 of
+#   the same deck's Newton operating point (rung 'rshunt 1e12, no first guesses';
+#   gmint_min_rel 0.96424356 against 0.96424312, gmneg_min_rel 0.99874173 against 0.99873909).
+OP_RETRY = (
+    ("no first guesses", "", "none"),
+    ("rshunt 1e12", ".option rshunt=1e12", "deck"),
+    ("rshunt 1e12, no first guesses", ".option rshunt=1e12", "none"),
+    ("rshunt 1e12, source stepping", ".option rshunt=1e12 noopiter gminsteps=0 srcsteps=1",
+     "none"),
+    ("rshunt 1e12, started from the supply ramp", ".option rshunt=1e12", "ramp"),
+)
+# The supply ramp: optran's step, stop time and ramp time, and the settling check. The bias
+# starts slowly on a cold die: in gm's range deck at ss, 0.665 V, -40 C vref was 80 mV short of
+# its operating point 20 ns after the ramp, 79 mV after 100 ns and 1.1 mV after 400 ns; at
+# 0.735 V, -40 C the deck's nodes still moved 3.8 mV between 300 and 400 ns (a time constant
+# of about 65 ns, so about 0.03 mV left after 600 ns). A 400 ps step ran into NaN there.
+OP_RAMP = dict(step=200e-12, stop=600e-9, ramp=2e-9, check=200e-9, settle_mv=1.0)
+_NODESET = re.compile(r"^[ \t]*\.nodeset\b.*$", re.M | re.I)
+# Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
                           r"iteration limit|gmin stepping failed|source stepping failed|"
-                          r"transient stopped at|stopped before the end of its control block", re.I)
-# The rung that last worked for a family of runs (e.g. the loop bench's decks): later runs of
-# that family start there, so a long run is not first tried at a step that already failed.
+                          r"transient stopped at|stopped before the end of its control block|"
+                          r"op failed|operating point could not", re.I)
+# A stop at the operating point, in ngspice's words in its log
+_OP_STOP = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+# The step rung that last worked for a family of runs (e.g. the loop bench's decks): later
+# runs of that family start there, so a long run is not first tried at a step that already
+# failed. The operating-point rungs are not carried over: each run starts without them, so
+# only the runs that need a shunt carry one.
 _first_rung = {}
 retries = []      # (run name, rung label) of every run that needed a retry, for the report
 
@@ -203,50 +295,184 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     retry is printed as a comment line and recorded in ``retries``. family: runs that share a
     ladder position (default: the run's name).
     """
-    def compose(factor, opt):
+    def compose(factor, opt, guesses=True, ctl=""):
         # the rung's option line follows the body's own, so it wins
-        return _wrap(name, scaled_tran(body, factor) + ("\n" + opt if opt else ""), stop,
-                     vectors, extra_head, extra_ctl)
-    return _ladder(name, compose, ".tran" in body.lower(), stop, vectors, timeout, family)
+        b = body if guesses else _NODESET.sub("", body)
+        return _wrap(name, scaled_tran(b, factor) + ("\n" + opt if opt else ""), stop,
+                     vectors, extra_head, extra_ctl, ctl)
+
+    def circuit():
+        return _wrap(name, body, None, (), extra_head, "")
+    return _ladder(name, compose, _kind(body), stop, vectors, timeout, family, circuit)
 
 
-def _ladder(name, compose, is_tran, stop, vectors, timeout, family):
-    """Run the deck compose(factor, option_line) gives, down the retry ladder RETRY."""
+def _kind(text):
+    """'tran' (a transient from its operating point), 'uic' (a transient from initial
+    conditions) or 'op' (an .op or .dc deck) by the deck's analysis lines."""
+    tr = re.search(r"^\s*\.tran\b(.*)$", text, re.M | re.I)
+    if tr:
+        return "uic" if re.search(r"\buic\b", tr.group(1), re.I) else "tran"
+    return "op"
+
+
+def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
+    """Run the deck compose(factor, option_line, guesses) gives (guesses: keep the deck's own
+    .nodeset lines), down the retry ladders RETRY and OP_RETRY (see above). kind: _kind of the
+    deck. circuit(): the deck's text, whose circuit alone the supply-ramp rung's settling check
+    runs (_ramp_settled)."""
     fam = family or name
     err = None
-    stops = []                           # rungs at which this run stopped
-    for k in range(_first_rung.get(fam, 0), len(RETRY)):
-        label, factor, opt = RETRY[k]
-        if k and not is_tran and factor != 1.0:
-            continue                     # an .op or .dc deck: only the option rungs apply
+    stops = []                           # tries at which this run stopped
+    s = _first_rung.get(fam, 0) if kind != "op" else 0
+    o = 0                                # operating-point rung: 0 none, k OP_RETRY[k - 1]
+    tries = 0
+    has_guess = bool(_NODESET.search(compose(1.0, "")))
+    while True:
+        label, factor, opt = RETRY[s]
+        lab = [label] if s or not o else []
+        guesses, ctl = True, ""
+        if o:
+            olabel, oopt, start = OP_RETRY[o - 1]
+            before = OP_RETRY[o - 2][1] if o > 1 else ""
+            if start == "none" and not has_guess and oopt == before:
+                o += 1                   # the rung before it again: skipped
+                continue
+            lab.append(olabel)
+            opt = "\n".join(x for x in (opt, oopt) if x)
+            guesses = start == "deck"
+            if start == "ramp":
+                span = None if kind == "op" else (stop or _tran_stop(compose(1.0, "")))
+                move = _ramp_settled(name, circuit(), timeout, span)
+                if move is None:
+                    raise err
+                r = OP_RAMP
+                ctl = "optran 0 0 0 %g %g %g" % (r["step"], r["stop"], r["ramp"])
+                lab[-1] += " (largest move over the run's length at the ramp's last rate: " \
+                           "%.3g mV)" % move
+        label = ", ".join(lab)
         try:
-            res = _exec(name, compose(factor, opt), stop, vectors, timeout)
+            res = _exec(name, compose(factor, opt, guesses, ctl), stop, vectors, timeout)
         except SimError as e:
             if not _CONVERGENCE.search(str(e)):
                 raise
             err = e
-            stops.append(k)
-            # the stopped rung's log is kept beside the run's, with ngspice's own words in it
+            stops.append(tries)
+            # the stopped try's log is kept beside the run's, with ngspice's own words in it
             log = os.path.join(_run_folder(name), name + ".log")
+            text = ""
             if os.path.exists(log):
-                os.replace(log, os.path.join(_run_folder(name), "%s.stop%d.log" % (name, k)))
+                text = open(log).read()
+                os.replace(log, os.path.join(_run_folder(name), "%s.stop%d.log" % (name, tries)))
+            tries += 1
+            at_op = kind == "op" or (kind == "tran" and _OP_STOP.search(text))
+            if at_op and o < len(OP_RETRY):
+                o += 1
+            elif not at_op and kind != "op" and s + 1 < len(RETRY):
+                s += 1
+            else:
+                raise err
             continue
-        if k:
+        if tries or s:
             # stdout names the rung and the kept logs only: ngspice's stop message stays in
             # those logs, so the bench's output carries no simulator error line for a run that
             # then finished
             if stops:
                 print("# %s: ran at rung '%s' of the retry ladder after a convergence stop at"
-                      " rung%s %s (logs %s.stop*.log in its run folder)" % (
-                          name, label, "s" if len(stops) > 1 else "",
+                      " tr%s %s (logs %s.stop*.log in its run folder)" % (
+                          name, label, "ies" if len(stops) > 1 else "y",
                           ", ".join(str(j) for j in stops), name))
             else:
                 print("# %s: ran at rung '%s' of the retry ladder, where its family %s last ran"
                       % (name, label, fam))
             retries.append((name, label))
-        _first_rung[fam] = k
+        if kind != "op":
+            _first_rung[fam] = s
         return res
-    raise err
+
+
+_ramps = {}       # (circuit text, stop) -> {node: V} of a supply-ramp run, or None
+
+
+def _ramp_state(name, text, stop, timeout):
+    """Node voltages (devices' internal nodes aside) at the end of the supply ramp of OP_RAMP
+    run to `stop`, for the circuit of deck text (its analyses, measures, first guesses and
+    control block removed), in a run of its own; None when that run failed."""
+    ctl = re.search(r"^\s*\.control\b", text, re.M | re.I)
+    if ctl:
+        text = text[:ctl.start()]
+    text = re.sub(r"^\s*\.(tran|op|dc|ac|noise|meas\w*|end)\b.*$", "", text, flags=re.M | re.I)
+    text = _NODESET.sub("", text)          # the ramp starts from zero
+    r = OP_RAMP
+    deck = "\n".join([text, ".option rshunt=1e12", ".control",
+                      "optran 0 0 0 %g %g %g" % (r["step"], stop, r["ramp"]),
+                      "op", "print all", "echo inskew_run_done", "quit", ".endc", ".end"]) + "\n"
+    key = (deck, stop)
+    if key not in _ramps:
+        run = name + ("_ramp" if stop == r["stop"] else "_ramp_settle")
+        try:
+            meas, _ = _exec(run, deck, None, (), timeout)
+            _ramps[key] = {k: v for k, v in meas.items() if v is not None and "#" not in k}
+        except SimError as e:
+            print("# %s: the supply-ramp run %s did not finish (%s)" % (name, run, _plain(e)))
+            _ramps[key] = None
+    return _ramps[key]
+
+
+def _tran_stop(text):
+    """The stop time of the first .tran line of deck text (None if there is none)."""
+    m = re.search(r"^\s*\.tran\s+(\S+)\s+(\S+)", text, re.M | re.I)
+    return spice_number(m.group(2)) if m else None
+
+
+def _ramp_settled(name, text, timeout, span):
+    """How far (mV) the node that moves fastest at the end of the supply ramp (OP_RAMP) would
+    move over span (s; the check time itself when None), at the rate it moved between the
+    ends of the check run and the full ramp; None (with a comment line) when a ramp run failed
+    or that exceeds settle_mv."""
+    r = OP_RAMP
+    full = _ramp_state(name, text, r["stop"], timeout)
+    early = _ramp_state(name, text, r["stop"] - r["check"], timeout) if full else None
+    if not full or not early:
+        return None
+    move, node = max((abs(full[k] - early[k]) * 1e3, k) for k in full if k in early)
+    scaled = move * (span / r["check"] if span else 1.0)
+    if scaled > r["settle_mv"]:
+        print("# %s: not started from the supply ramp: node %s still moved %.3g mV over the"
+              " ramp's last %g ns (%.3g mV over the run's length)" % (
+                  name, node, move, r["check"] * 1e9, scaled))
+        return None
+    return scaled
+
+
+# Sub-runs (design review R3-6): a bench is made of sub-runs, each carrying its own figures.
+# A sub-run whose simulation still fails after the whole retry ladder costs only those
+# figures: subrun() catches its SimError, prints a plain comment naming the sub-run and the
+# figures it leaves unprinted (their rows then fail), records it in `failed`, and the bench
+# goes on with the rest. The bench still exits 1 once it has printed the rest (design review
+# DR7: a simulation that failed makes the script exit non-zero, whatever else it printed).
+failed = []       # (sub-run, figures it leaves unprinted) of every sub-run that failed
+
+
+def subrun(what, figures, fn, *args, default=None, **kw):
+    """fn(*args, **kw); default when a simulation in it failed (SimError): then a comment
+    names the sub-run `what` and the `figures` (words naming them) left unprinted, ngspice's
+    message goes to stderr, and the failure is recorded in `failed`."""
+    import sys
+    try:
+        return fn(*args, **kw)
+    except SimError as e:
+        print("# sub-run '%s' failed (%s): %s not printed; the bench prints the rest and exits 1"
+              % (what, _plain(e), figures), flush=True)
+        print("SIMULATION FAILED in sub-run '%s': %s" % (what, e), file=sys.stderr, flush=True)
+        failed.append((what, figures))
+        return default
+
+
+def _plain(e):
+    """A SimError's message without ngspice's own words (the sign-off reads a simulator error
+    line in a bench's output as a failed simulation): the run and its log folder."""
+    m = re.match(r"^(\S+?):", str(e))
+    return "run %s stopped, log in its run folder" % (m.group(1) if m else "?")
 
 
 # Plain decks (design review L7): bench/decks/NAME.sp runs as it is with `ngspice -b` at tt
@@ -300,13 +526,21 @@ def run_deck(name, deck, params=None, stop=None, vectors=(), timeout=1800, netli
     q = quits[-1].start()
     checks = "\n".join(_checks(stop, vectors, os.path.join(_run_folder(name), name + ".dat")))
 
-    def compose(factor, opt):
+    def compose(factor, opt, guesses=True, pre=""):
         t = text[:q] + checks + "\n" + text[q:]
+        if pre:                          # before the first control block's own commands
+            e = text.index("\n", ctl[0]) + 1
+            t = t[:e] + pre + "\n" + t[e:]
+        if not guesses:
+            head = _NODESET.sub("", t[:ctl[0]])
+            t, shift = head + t[ctl[0]:], ctl[0] - len(head)
+        else:
+            shift = 0
         if opt:
-            t = t[:ctl[0]] + opt + "\n" + t[ctl[0]:]
+            t = t[:ctl[0] - shift] + opt + "\n" + t[ctl[0] - shift:]
         return scaled_tran(t, factor)
-    return _ladder(name, compose, re.search(r"^\.tran\b", text, re.M | re.I) is not None,
-                   stop, vectors, timeout, family)
+    return _ladder(name, compose, _kind(text[:ctl[0]]), stop, vectors, timeout, family,
+                   lambda: text)
 
 def _log_cpu(name, r0):
     """Append this run's ngspice CPU seconds to $SIGNOFF_DIR/cpu_runs.tsv (runs of one process
@@ -349,14 +583,15 @@ def _checks(stop, vectors, dat):
     return lines
 
 
-def _wrap(name, body, stop, vectors, extra_head, extra_ctl):
+def _wrap(name, body, stop, vectors, extra_head, extra_ctl, pre_ctl=""):
     """A whole deck around body: the corner's header and netlist, the point of sr.at, the
-    solver, then body, then a control block that runs it and the checks."""
+    solver, then body, then a control block that runs it (pre_ctl before the run) and the
+    checks."""
     lines = ["* Inskew bench run %s" % name,
              ".include %s" % os.environ["SIGNOFF_HEADER"],
              ".include %s" % os.environ["SIGNOFF_NETLIST"],
              at.lines(), solver_option(body), extra_head, body, ".control", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=10", "run", extra_ctl]
+             "set wr_vecnames", "option numdgt=10", pre_ctl, "run", extra_ctl]
     # quit: in batch mode a deck with .meas lines is otherwise simulated a second time
     # after its control block
     lines += _checks(stop, vectors, "@DAT@") + ["quit", ".endc", ".end"]
