@@ -48,9 +48,12 @@
 * own offset puts the node off its working level during sampling (design review L8).
 *
 * Windows: en = phr & !hold joins on to outneg and oi to outint (REF phase only, shut by hold,
-* design review DR2, DR5) and puts inn on NM2's gate; outside en NM2's gate is on inp, so the
-* output nodes, floating between the windows, carry no signal charge whatever the gaps between
-* the phases. smp = phs | hold closes the sampling switches. NM1's gate stays on inp: a gate
+* design review DR2, DR5); sel = phr, with en's delay but not shut by hold, puts inn on NM2's
+* gate in the REF phase; outside it NM2's gate is on inp, so the output nodes, floating between
+* the windows, carry no signal charge whatever the gaps between the phases. smp = phs | hold
+* closes the sampling switches (in a hold that comes with the REF phase open, NM2's gate stays
+* on inn and the loops null the signal with the offset: the windows are shut, and the search
+* that follows samples again in its SW phases with vprop preset to vref). NM1's gate stays on inp: a gate
 * switched from inn onto vprop at each window's start took its charge from C2 alone and cut
 * vprop by about 2 % of its value each cycle (second review, case 4); NM2's gate joins vprop
 * outside the window, while C2 is shared with C1 for most of that time. The null is then
@@ -77,13 +80,29 @@ NO4   smpb hold vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down on hold, mi
 NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling switches
 NO6   smp smpb vss vss nmos_lvt l=20n nfin=2         $ smp = !smpb, as NO5
 
-* ---- input: NM2 sees inn only while the outputs are joined to vx and vint (en), inp otherwise:
-*      between the windows the floating output nodes then carry no signal, however long the
-*      gap between the SW phase's end and the REF phase's start; NM1's gate is always on inp
-NGP1  g2 en inn vss nmos_lvt l=20n nfin=1            $ inn to NM2's gate in the window; minimum: it only charges a gate
-NGP2  g2 enb inn vdd pmos_lvt l=20n nfin=1           $ PMOS half of the same gate, cancels half the switch charge
-NGN1  g2 enb inp vss nmos_lvt l=20n nfin=1           $ inp to NM2's gate otherwise (the null), as NGP1
-NGN2  g2 en inp vdd pmos_lvt l=20n nfin=1            $ PMOS half, as NGP2
+* ---- NM2's gate select, sel = phr through a NAND and an inverter sized as enb's and en's (the
+*      NAND's second input tied high), so sel switches with en in every cycle; hold does not
+*      reach it. hold shuts the windows (en) and leaves NM2's gate where phr put it: when lor's
+*      hold comes with the reference stuck high (REF phase open), NM2's gate stays on inn, so
+*      nothing switches at vprop (C2 alone, SW1 open: design review R3-5). Gated by en, as
+*      before, the gate joined inp at that moment and its switch charge and the pair's coupling
+*      moved vprop by -0.46 / -0.36 / -0.69 mV at tt / ss / ff with no share after it (blocks,
+*      hold_vprop_lor_mv_high, commit 411576c). In seq's hold states preset ties vprop to vref,
+*      so NM2's gate moving with phr there moves nothing.
+NSL1  selb phr vdd vdd pmos_lvt l=20n nfin=1         $ NAND(phr, 1) = selb, as NA1
+NSL2  selb vdd vdd vdd pmos_lvt l=20n nfin=1         $ the NAND's second pull-up, gate tied high (off): selb loaded as enb
+NSL3  selb phr nsl3 vss nmos_lvt l=20n nfin=2        $ as NA3
+NSL4  nsl3 vdd vss vss nmos_lvt l=20n nfin=2         $ as NA4, gate tied high (on)
+NSL5  sel selb vdd vdd pmos_lvt l=20n nfin=2         $ sel = !selb, as NE1
+NSL6  sel selb vss vss nmos_lvt l=20n nfin=2         $ sel = !selb, as NE2
+
+* ---- input: NM2 sees inn in the REF phase (sel), inp otherwise: between the windows the
+*      floating output nodes then carry no signal, however long the gap between the SW phase's
+*      end and the REF phase's start; NM1's gate is always on inp
+NGP1  g2 sel inn vss nmos_lvt l=20n nfin=1           $ inn to NM2's gate in the REF phase; minimum: it only charges a gate
+NGP2  g2 selb inn vdd pmos_lvt l=20n nfin=1          $ PMOS half of the same gate, cancels half the switch charge
+NGN1  g2 selb inp vss nmos_lvt l=20n nfin=1          $ inp to NM2's gate otherwise (the null), as NGP1
+NGN2  g2 sel inp vdd pmos_lvt l=20n nfin=1           $ PMOS half, as NGP2
 
 * ---- bias: tail and removal sources from ibgm (5 uA)
 NMB   ibgm ibgm vss vss nmos_lvt l=100n nfin=5       $ diode for ibgm, 1 uA a fin; no resistor, as the tail NT that it feeds
@@ -195,6 +214,9 @@ NWI2  oi enb outint vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window s
 Cw_holdb holdb vss {0.15f*wire}
 Cw_enb   enb   vss {0.15f*wire}
 Cw_en    en    vss {0.15f*wire}
+Cw_selb  selb  vss {0.15f*wire}
+Cw_sel   sel   vss {0.15f*wire}
+Cw_nsl3  nsl3  vss {0.15f*wire}
 Cw_na3   na3   vss {0.15f*wire}
 Cw_so1   so1   vss {0.15f*wire}
 Cw_smpb  smpb  vss {0.15f*wire}

@@ -58,3 +58,28 @@ its 100 ppm bound with them: 233 ppm (make logic with the fits of make model at 
 - Less gate area on vprop: gm's input pair (two 16-fin slvt devices and an 8-fin neutraliser
   on vprop in hold) and the ring's follower, or a larger C2 with C1 and Gm,NEG scaled to keep
   k1 (a redesign of the filter's proportional path).
+
+## Attempt 3: gm's NM2 gate follows phr alone, not hold (kept)
+
+Change (spice/gm.spice): NM2's gate select sel is phr through a NAND and an inverter sized as
+the windows' enb and en, so it switches with en in every cycle, but hold does not reach it.
+When lor's hold comes while the reference is stuck high, the windows shut and NM2's gate stays
+on inn: no switch at vprop. Before, the gate joined inp at that moment and its switch charge
+and the pair's coupling landed on C2 alone (SW1 open, no share after it). In seq's hold states
+the preset ties vprop to vref, so NM2's gate moving with phr there moves nothing.
+Run: `python3 bench/blk_hold.py tt` and `ff` (the holdover decks with blk_pfd's and blk_cp's
+runs of the same corner), design runs on main after the filter and r36 merges (commit c47b3e1
+with this change uncommitted). Figures, vprop's drift over 2 us stopped high (before, attempt
+2): -0.248 mV at tt (-0.64), -0.453 mV at ff (-0.93); up to 10 ns after lor: -0.146 (-0.46) and
+-0.225 (-0.69); stopped low unchanged (-0.164 and -0.259); vint stopped high -0.036 / -0.050 mV
+at vmid / vhi at tt, -0.134 / -0.160 at ff. The held frequency with blocks' KVCO figures of
+the same corners (1.11 and 5.13 GHz/V at tt): about 115 to 133 ppm stopped high at tt, still
+over 100; the blocks bench's holdover_ppm of the sign-off run is the figure of record.
+What is left: stopped high, the REF window stays open for the 80 ns to lor while DN, latched
+at the next divided edge, pulls vx to 0 V; gm's output on vx collapses with it and its
+internal nodes couple onto vprop through the pair (-0.145 mV at tt before lor, against
+-0.0006 mV in the 10 ns after it), and Gm,INT integrates for those 80 ns. Stopped low, the
+gate current of vprop's and vint's gates over 2 us (larger at -40 C). The route for the first
+is design review R3-7's REF window of its own width (a stuck-high reference then ends its REF
+phase and shares before DN latches, as a stuck-low one does): the issue on every die and every
+reference. The second needs less gate area on vprop and vint, or larger C2 and C3.
