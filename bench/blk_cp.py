@@ -782,28 +782,8 @@ def run_all():
 
 
 if __name__ == "__main__":
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     leaves = [x for x in ("bias", "gm", "nonovl", "pfd", "cp", "dtlf")
               if os.path.exists(os.path.join(sr.ROOT, "spice", x + ".spice"))]
     if "--ideal" in sys.argv:   # design runs without other engineers' leaves
         leaves = ["cp", "dtlf"]
-    args = [a for a in sys.argv[1:] if not a.startswith("--")]
-    folder = args[1] if len(args) > 1 else "/tmp/run_cp/" + corner
-    sr.corner_env(corner, folder, leaves=leaves)
-    c0 = os.times()
-    try:
-        figs = run_all()
-    except sr.SimError as err:
-        print("SIMULATION FAILED: %s" % err, file=sys.stderr)
-        sys.exit(1)
-    for s in notes:
-        print("# " + s)
-    for k, val in figs.items():
-        if isinstance(val, (int, float)):
-            print("%s = %.6g" % (k, val))
-    c1 = os.times()
-    print("# cpu = %.1f s (ngspice children %.1f s)" % (c1.children_user + c1.children_system + c1.user
-                                                        + c1.system - c0.user - c0.system
-                                                        - c0.children_user - c0.children_system,
-                                                        c1.children_user + c1.children_system
-                                                        - c0.children_user - c0.children_system))
+    sr.alone(run_all, "cp", notes, leaves=leaves)

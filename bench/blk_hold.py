@@ -185,21 +185,4 @@ def holdover(figs, kvco_p, kvco_i, f_hz=4e9):
 if __name__ == "__main__":
     import blk_pfd
     import blk_cp
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    folder = sys.argv[2] if len(sys.argv) > 2 else "/tmp/run_hold/" + corner
-    sr.corner_env(corner, folder)
-    c0 = os.times()
-    try:
-        pfd = blk_pfd.measure()
-        cp = blk_cp.run_all()
-        figs = measure(pfd, cp)
-    except sr.SimError as err:
-        print("SIMULATION FAILED: %s" % err, file=sys.stderr)
-        sys.exit(1)
-    for s in notes:
-        print("# " + s)
-    for k, v in figs.items():
-        print("%s = %.6g" % (k, v))
-    c1 = os.times()
-    print("# cpu = %.1f s" % (c1.children_user + c1.children_system - c0.children_user
-                              - c0.children_system + c1.user + c1.system - c0.user - c0.system))
+    sr.alone(lambda: measure(blk_pfd.measure(), blk_cp.run_all()), "hold", notes)

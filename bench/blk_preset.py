@@ -82,19 +82,4 @@ def measure():
 
 
 if __name__ == "__main__":
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    folder = sys.argv[2] if len(sys.argv) > 2 else "/tmp/run_preset/" + corner
-    sr.corner_env(corner, folder)
-    c0 = os.times()
-    try:
-        figs = measure()
-    except sr.SimError as err:
-        print("SIMULATION FAILED: %s" % err, file=sys.stderr)
-        sys.exit(1)
-    for s in notes:
-        print("# " + s)
-    for k, v in figs.items():
-        print("%s = %.6g" % (k, v))
-    c1 = os.times()
-    print("# cpu = %.1f s" % (c1.children_user + c1.children_system - c0.children_user
-                              - c0.children_system + c1.user + c1.system - c0.user - c0.system))
+    sr.alone(measure, "preset", notes)

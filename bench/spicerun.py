@@ -453,6 +453,33 @@ def _ramp_settled(name, text, timeout, span):
 failed = []       # (sub-run, figures it leaves unprinted) of every sub-run that failed
 
 
+def alone(measure, name, notes=(), leaves=None):
+    """A block's bench run alone from the command line: `python3 bench/blk_X.py [CORNER
+    [RUN_FOLDER]]` (default tt and /tmp/run_NAME/CORNER). Sets the corner (corner_env, with
+    the leaves given), runs measure(), prints the notes and each number it returns as `name =
+    value`, then the CPU of the run (this process and ngspice); a failed simulation exits 1."""
+    import sys
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    corner = args[0] if args else "tt"
+    corner_env(corner, args[1] if len(args) > 1 else "/tmp/run_%s/%s" % (name, corner),
+               leaves=leaves)
+    c0 = os.times()
+    try:
+        figs = measure()
+    except SimError as err:
+        print("SIMULATION FAILED: %s" % err, file=sys.stderr)
+        sys.exit(1)
+    for s in notes:
+        print("# " + s)
+    for k, val in figs.items():
+        if isinstance(val, (int, float)):
+            print("%s = %.6g" % (k, val))
+    c1 = os.times()
+    ch = c1.children_user + c1.children_system - c0.children_user - c0.children_system
+    print("# cpu = %.1f s (ngspice children %.1f s)" % (
+        ch + c1.user + c1.system - c0.user - c0.system, ch))
+
+
 def subrun(what, figures, fn, *args, default=None, **kw):
     """fn(*args, **kw); default when a simulation in it failed (SimError): then a comment
     names the sub-run `what` and the `figures` (words naming them) left unprinted, ngspice's
