@@ -247,8 +247,12 @@ _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborte
                           r"iteration limit|gmin stepping failed|source stepping failed|"
                           r"transient stopped at|stopped before the end of its control block|"
                           r"op failed|operating point could not", re.I)
-# A stop at the operating point, in ngspice's words in its log
-_OP_STOP = re.compile(r"transient op failed|operating point could not be simulated", re.I)
+# A stop at the operating point, in ngspice's words in its log; "initial timepoint" is a stop
+# at the transient's first point from the solved state, which no smaller step cured and
+# source stepping did (the noise bench's ISF deck at ff, make check at commit 92dcca9:
+# "trouble with node xv.nbias" at every step rung)
+_OP_STOP = re.compile(r"transient op failed|operating point could not be simulated|"
+                      r"initial timepoint", re.I)
 # The step rung that last worked for a family of runs (e.g. the loop bench's decks): later
 # runs of that family start there, so a long run is not first tried at a step that already
 # failed. The operating-point rungs are not carried over: each run starts without them, so

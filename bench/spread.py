@@ -260,9 +260,9 @@ def kvcop_part(pts):
 def filter_part():
     """Worker 2: the phases, the PFD's delay and the lock window (bench/blk_pfd.py); gm's DC
     sweep (bench/blk_gm.py); the nominal pump's current over every code (bench/blk_cp.py's
-    code sweep); the nominal die's pump current and bias (decks/spread_icp.sp) and its
-    transfer (decks/spread_lf.sp) at LF_CODE; then the gm seeds (blk_gm.seeds_run, moved here
-    from the blocks bench)."""
+    code sweep); vint's preset (bench/blk_preset.py); the nominal die's pump current and bias
+    (decks/spread_icp.sp) and its transfer (decks/spread_lf.sp) at LF_CODE; then the gm seeds
+    (blk_gm.seeds_run, moved here from the blocks bench)."""
     import blk_cp
     import blk_gm
     import blk_pfd
@@ -277,6 +277,10 @@ def filter_part():
         data["iv"] = dc["iv"]
     data["icp_fit"] = {k: v for k, v in blk_cp.pump_dc(match=False).items()
                        if k.startswith("icp_ua_c")}
+    # vint's preset (time constant and levels, design review R3-4): the fit needs it, and the
+    # logic's trim at every N counts with it (bench/blk_preset.py)
+    import blk_preset
+    data["preset"] = blk_preset.measure()
     phases = None
     if all(data.get(k) for k in ("nonovl_delay_ps", "phr_ns", "nonovl_gap_ps", "phs_ns")):
         phases = dict(tdel=data["nonovl_delay_ps"] * 1e-12, tref=data["phr_ns"] * 1e-9,
@@ -311,6 +315,7 @@ def fit_data(ring, filt):
         data["iv"] = filt["iv"]
     data.update(filt["gm"])
     data.update(filt["icp_fit"])
+    data.update(filt["preset"])
     lf = filt.get("lf_nom") or {}
     if lf:
         data.update(lf_k1=lf["lf_k1"], lf_a=lf["lf_a"], lf_c_upd_uv=lf["lf_c_uv"],
