@@ -50,7 +50,7 @@
 * b_k, alternating stage to stage) is made unstable by keepers of about a third of the main
 * drive, as before. Each main inverter has a fixed part on the rails (full swing and the
 * band's floor) and a starved part on vsp / vsn. The starved parts have 6 times the fins of
-* the first ring, the keepers 5 times, the bank units 4.5 times, so the ring's own
+* the first ring, the keepers 5 times, the bank units about 4.3 times, so the ring's own
 * capacitance dominates the 1 fF of wire on each phase: fmax falls 4 to 6 % with every wire
 * load doubled (19 % before), and the leaf draws about 0.72 mW at 4 GHz at tt (budget
 * 1.5 mW). Ring devices keep L = 50 nm (2.5 x minimum, for flicker); the followers' pairs
@@ -58,7 +58,12 @@
 * Band bank: on each ring node, MOS capacitors of 1, 2 and 4 units (NMOS, gate on the node),
 * their source/drain on band lines nb0..nb2 = not b0..b2 from local inverters. A gate
 * capacitor does not follow cscale: ideal capacitors (x1.2 at ss, x0.8 at ff) widened the slow
-* corner's band steps until adjacent bands no longer overlapped at ss.
+* corner's band steps until adjacent bands no longer overlapped at ss. The unit's length,
+* 340 nm (360 nm before), places each N's lock point where KVCO_P over the trim's chord stays
+* inside 0.194 to 0.228 (design review L1): with the quadrature chains in slvt the ring ran
+* about 1 % slower and N = 18 at ss locked near vhi in band 1, 0.191; at 340 nm the least is
+* 0.199 / 0.195 / 0.201 at tt / ss / ff (python3 bench/blk_vco.py C on commit c4996c5 with
+* this change, design runs).
 *
 * Start: every bias node settles from 0 V in about 1.5 ns (the followers); the ring starts
 * from its latched state within 1 ns with no external signal (VCO bench, start_ns).
@@ -172,30 +177,30 @@ Nbp1   nb1 b1 vdd vdd pmos_lvt l=20n nfin=36  $ band-line driver, holds nb1 agai
 Nbn1   nb1 b1 vss vss nmos_lvt l=20n nfin=36  $ band-line driver
 Nbp2   nb2 b2 vdd vdd pmos_lvt l=20n nfin=72  $ band-line driver, holds nb2 against 8 x 4 units
 Nbn2   nb2 b2 vss vss nmos_lvt l=20n nfin=72  $ band-line driver
-Ncb0_0 nb0 ph0 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_0 nb1 ph0 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_0 nb2 ph0 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_1 nb0 ph1 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_1 nb1 ph1 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_1 nb2 ph1 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_2 nb0 ph2 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_2 nb1 ph2 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_2 nb2 ph2 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_3 nb0 ph3 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_3 nb1 ph3 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_3 nb2 ph3 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_4 nb0 ph4 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_4 nb1 ph4 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_4 nb2 ph4 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_5 nb0 ph5 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_5 nb1 ph5 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_5 nb2 ph5 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_6 nb0 ph6 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_6 nb1 ph6 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_6 nb2 ph6 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
-Ncb0_7 nb0 ph7 nb0 vss nmos_lvt l=360n nfin=9  $ bit 0 unit x 1
-Ncb1_7 nb1 ph7 nb1 vss nmos_lvt l=360n nfin=18  $ bit 1 unit x 2
-Ncb2_7 nb2 ph7 nb2 vss nmos_lvt l=360n nfin=36  $ bit 2 unit x 4
+Ncb0_0 nb0 ph0 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_0 nb1 ph0 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_0 nb2 ph0 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_1 nb0 ph1 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_1 nb1 ph1 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_1 nb2 ph1 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_2 nb0 ph2 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_2 nb1 ph2 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_2 nb2 ph2 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_3 nb0 ph3 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_3 nb1 ph3 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_3 nb2 ph3 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_4 nb0 ph4 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_4 nb1 ph4 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_4 nb2 ph4 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_5 nb0 ph5 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_5 nb1 ph5 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_5 nb2 ph5 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_6 nb0 ph6 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_6 nb1 ph6 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_6 nb2 ph6 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
+Ncb0_7 nb0 ph7 nb0 vss nmos_lvt l=340n nfin=9  $ bit 0 unit x 1
+Ncb1_7 nb1 ph7 nb1 vss nmos_lvt l=340n nfin=18  $ bit 1 unit x 2
+Ncb2_7 nb2 ph7 nb2 vss nmos_lvt l=340n nfin=36  $ bit 2 unit x 4
 
 * --- wire load on every internal net (ring nodes are ports: the top loads them) ---
 Cw_nbias nbias vss {0.15f*wire}
