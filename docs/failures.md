@@ -386,6 +386,14 @@ within each leaf.
   gave about half the spacing variance (0.6 and 0.37 ps per 10 mV), the ring's starved
   devices and keepers the other half. Fix: slvt chains with stage 1 at 6/4 and stage 2 at
   18/12 fins (docs/attempts/quad_spacing.md).
+- KVCO_P over the trim's chord 0.191 at ss at N = 18 (row kp_over_chord_low, at least 0.194;
+  make check at commit c4996c5). Cause: the slvt quadrature chains load the ring nodes more,
+  the ring ran about 1 % slower, and 4.5 GHz at ss moved up band 1 to vint 0.396 V, near vhi,
+  where the band's local slope is 0.93 of its chord. Fix: the band bank's unit capacitors at
+  340 nm (360 before), every band but 0 a little faster: least 0.199 / 0.195 / 0.201 at tt / ss
+  / ff, greatest 0.220 / 0.220 / 0.224 (python3 bench/blk_vco.py C, design runs at commit
+  a6553de). The row's margin stays small: a lock point near vhi gives about 0.19 whatever the
+  bank, so where each N falls in its band decides it (design review R3-3).
 
 ## div
 
