@@ -240,7 +240,11 @@ OP_RETRY = (
 # its operating point 20 ns after the ramp, 79 mV after 100 ns and 1.1 mV after 400 ns; at
 # 0.735 V, -40 C the deck's nodes still moved 3.8 mV between 300 and 400 ns (a time constant
 # of about 65 ns, so about 0.03 mV left after 600 ns). A 400 ps step ran into NaN there.
-OP_RAMP = dict(step=200e-12, stop=600e-9, ramp=2e-9, check=200e-9, settle_mv=1.0)
+# Where the circuit has not settled by 600 ns, the ramp is run again to 2.4 us: at ss, 0.665 V,
+# -40 C the pump's filtered copy gate (cp's pgc, 250 kohm and 400 fF behind a bias that is
+# itself slow there) still moved 51 mV over the last 200 ns of the 600 ns ramp, and the
+# holdover deck stopped at every other rung (blocks, a design run at commit 5e46fc1).
+OP_RAMP = dict(step=200e-12, stops=(600e-9, 2400e-9), ramp=2e-9, check=200e-9, settle_mv=1.0)
 _NODESET = re.compile(r"^[ \t]*\.nodeset\b.*$", re.M | re.I)
 # Failures that another rung may cure; anything else fails at once.
 _CONVERGENCE = re.compile(r"timestep too small|doAnalyses|simulation\(s\) aborted|"
@@ -346,11 +350,14 @@ def _ladder(name, compose, kind, stop, vectors, timeout, family, circuit):
             guesses = start == "deck"
             if start == "ramp":
                 span = None if kind == "op" else (stop or _tran_stop(compose(1.0, "")))
-                move = _ramp_settled(name, circuit(), timeout, span)
+                r = OP_RAMP
+                for ramp_stop in r["stops"]:          # the shortest ramp that has settled
+                    move = _ramp_settled(name, circuit(), timeout, span, ramp_stop)
+                    if move is not None:
+                        break
                 if move is None:
                     raise err
-                r = OP_RAMP
-                ctl = "optran 0 0 0 %g %g %g" % (r["step"], r["stop"], r["ramp"])
+                ctl = "optran 0 0 0 %g %g %g" % (r["step"], ramp_stop, r["ramp"])
                 lab[-1] += " (largest move over the run's length at the ramp's last rate: " \
                            "%.3g mV)" % move
         label = ", ".join(lab)
@@ -412,7 +419,7 @@ def _ramp_state(name, text, stop, timeout):
                       "op", "print all", "echo inskew_run_done", "quit", ".endc", ".end"]) + "\n"
     key = (deck, stop)
     if key not in _ramps:
-        run = name + ("_ramp" if stop == r["stop"] else "_ramp_settle")
+        run = "%s_ramp%d%s" % (name, round(stop * 1e9), "" if stop in r["stops"] else "_settle")
         try:
             meas, _ = _exec(run, deck, None, (), timeout)
             _ramps[key] = {k: v for k, v in meas.items() if v is not None and "#" not in k}
@@ -428,22 +435,22 @@ def _tran_stop(text):
     return spice_number(m.group(2)) if m else None
 
 
-def _ramp_settled(name, text, timeout, span):
-    """How far (mV) the node that moves fastest at the end of the supply ramp (OP_RAMP) would
-    move over span (s; the check time itself when None), at the rate it moved between the
-    ends of the check run and the full ramp; None (with a comment line) when a ramp run failed
-    or that exceeds settle_mv."""
+def _ramp_settled(name, text, timeout, span, ramp_stop):
+    """How far (mV) the node that moves fastest at the end of the supply ramp (OP_RAMP) run to
+    ramp_stop would move over span (s; the check time itself when None), at the rate it moved
+    between the ends of the check run and the full ramp; None (with a comment line) when a
+    ramp run failed or that exceeds settle_mv."""
     r = OP_RAMP
-    full = _ramp_state(name, text, r["stop"], timeout)
-    early = _ramp_state(name, text, r["stop"] - r["check"], timeout) if full else None
+    full = _ramp_state(name, text, ramp_stop, timeout)
+    early = _ramp_state(name, text, ramp_stop - r["check"], timeout) if full else None
     if not full or not early:
         return None
     move, node = max((abs(full[k] - early[k]) * 1e3, k) for k in full if k in early)
     scaled = move * (span / r["check"] if span else 1.0)
     if scaled > r["settle_mv"]:
-        print("# %s: not started from the supply ramp: node %s still moved %.3g mV over the"
-              " ramp's last %g ns (%.3g mV over the run's length)" % (
-                  name, node, move, r["check"] * 1e9, scaled))
+        print("# %s: not started from the %g ns supply ramp: node %s still moved %.3g mV over"
+              " the ramp's last %g ns (%.3g mV over the run's length)" % (
+                  name, ramp_stop * 1e9, node, move, r["check"] * 1e9, scaled))
         return None
     return scaled
 

@@ -41,8 +41,10 @@
 *   mid-rail while it is off (4 uA, 3 uW): the level gates to vint then see at most vint's
 *   span against mid-rail with their gates beyond their sources, so vint holds through a
 *   lost reference; a floating ladder would sit near a rail, where the open gates leak nA.
-*   The level gates are rvt transmission gates of 8, 12 and 13 fins (about 1.8 kohm each
-*   at ss, 125 C): with the ladder's 2.1 kohm at ss the preset settles C3 with a time
+*   The level gates are rvt transmission gates of 8, 24 and 13 fins (about 1.8, 0.85 and
+*   1.8 kohm at ss, 125 C; at ss, 0.665 V, -40 C, off the corners, the mid gate of 12 fins
+*   left vint 0.97 mV from vmid after vhi's 32 cycles, 0.11 mV at 24 fins: blk_preset at that
+*   point, design runs at commit 5e46fc1): with the ladder's 2.1 kohm at ss the preset settles C3 with a time
 *   constant of about 21 ns at ss, against the bias ladder's 16 kohm and a 2-fin lvt gate
 *   before (tau 72 / 104 / 46 ns at tt / ss / ff before the gate's own resistance, design
 *   review R3-4). rvt: an open gate leaks onto C3 through a lost reference, most where vint
@@ -137,8 +139,8 @@ Nppn vprop preset vref vss nmos_slvt l=20n nfin=1 $ vprop to vref: single fin, s
 Nppp vprop presetb vref vdd pmos_slvt l=20n nfin=1 $ P half of the vprop preset gate
 Nvln vint lon plo vss nmos_rvt l=20n nfin=8 $ vint to plo: rvt, the least leakage for its resistance (below); 8 fins with the P half 1.9 kohm at ss
 Nvlp vint lob plo vdd pmos_rvt l=20n nfin=8 $ P half
-Nvmn vint min pmid vss nmos_rvt l=20n nfin=12 $ vint to pmid: 12 fins, 1.7 kohm at ss (both halves weakest at mid-rail)
-Nvmp vint midb pmid vdd pmos_rvt l=20n nfin=12 $ P half
+Nvmn vint min pmid vss nmos_rvt l=20n nfin=24 $ vint to pmid: 24 fins, 0.85 kohm at ss, 125 C (both halves weakest at mid-rail; 12 fins left vint 0.97 mV short at ss, 0.665 V, -40 C)
+Nvmp vint midb pmid vdd pmos_rvt l=20n nfin=24 $ P half
 Nvhn vint hin phi vss nmos_rvt l=20n nfin=13 $ vint to phi: 13 fins, 1.8 kohm at ss
 Nvhp vint hib phi vdd pmos_rvt l=20n nfin=13 $ P half
 

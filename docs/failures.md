@@ -745,3 +745,18 @@ within each leaf.
   bench/blocks.py, blk_gm, blk_cp, blk_pfd) and of the loop bench's fit runs through
   sr.subrun, which prints the sub-run and the figures it leaves unprinted; the bench prints
   the rest and exits 1 (DR7).
+- The holdover sub-run failed at ss, 0.665 V, -40 C and ss, 0.735 V, -40 C (blocks, design
+  runs at commit 5e46fc1, the sweep of every process with each supply end crossed with each
+  temperature end): Newton, gmin and source stepping all stopped on singular matrices at gm's
+  nodes (d1, smp, fa), and the supply-ramp rung refused its start because the pump's filtered
+  copy gate (cp's pgc, 250 kohm and 400 fF) still moved 51 mV over the 600 ns ramp's last
+  200 ns. Fix, in part: the ramp rung runs a 2.4 us ramp where the 600 ns one has not settled;
+  at ss, 0.665 V, -40 C pgc then settled, and the largest move left was cp's dss, the stack
+  node of a gate whose two series devices are both off (1.97 mV over the run's 2 us, against
+  the check's 1 mV), a node only leakage sets. Not fixed: the holdover figures at those two
+  points are unprinted (the bench prints the rest and exits 1, as design review R3-6 asks).
+- vint's preset at ss, 0.665 V, -40 C (off the corners) left vint 0.97 mV from vmid after
+  vhi's 32 cycles (row preset_settle_mv, at most 0.5; blocks at commit 5e46fc1). Cause: the
+  rvt transmission gate to pmid has both halves weakest at mid-rail, and a cold slow die at
+  the low supply leaves them about 0.33 V of gate drive. Fix: the mid gate at 24 fins (12
+  before): 0.11 mV at vmid, 0.33 mV at vhi at that point (blk_preset, a design run).
