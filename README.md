@@ -132,10 +132,14 @@ from the same start).
 
 `make blocks CORNER=ss` benches every leaf at one corner, fits the model and runs the logic
 with it at every N; `make model CORNER=ss` does that and then the transistor loop, and writes
-the fit to tests/cases/; `make logic` runs the logic bench (16 cases, cocotb on Icarus, the
-model in the loop); `make lint` checks the RTL (Verilator, Yosys with read_slang, the trim
-table against its generator); `make deps` installs what the targets use (numpy, matplotlib,
-cocotb); `.ci/run` installs everything and runs `make check`.
+the fit to tests/cases/; `make noise`, `make quad` and `make spread` run the jitter estimate,
+the quadrature generator over mismatch seeds and the gain path over mismatch seeds at one
+corner; `make logic` runs the logic bench (cocotb on Icarus, the model in the loop);
+`make lint` checks the RTL (Verilator, Yosys with read_slang, the trim table against its
+generator); `make deps` installs what the targets use (numpy, matplotlib, cocotb); `.ci/run`
+installs everything and runs `make check`. Any bench runs at a point of the rating off the
+three corners: `python3 bench/inskew_bench.py blocks --corner ss --vdd 0.665 --temp -40`
+(also --rscale, --cscale; the corner names the process), into build/dev/ named after the point.
 
 ## Sign-off
 
