@@ -11,6 +11,9 @@
 * local feedback holds x at its input, an NMOS sink output and a PMOS source, so x can take
 * or give the divider's current), and a divider sums them with vdd/2:
 *     vg = 0.7 (5 x_i + x_p) / 6 + 0.3 vdd/2      (R1 = 4k, R2 = 20k, R3a = R3b = 15k).
+* The followers run at 120 uA a tail (4 x the first 30 uA, pair and mirror 4 x the fins,
+* Miller capacitor 4 x): the vint follower's pair and mirror put most of vg's white noise at
+* the starving gate, which set the jitter row at ss (docs/attempts/jitter.md, attempt 2).
 * vg alone drives the ring's starving foot Nsn and its replica Nsr (which sets the PMOS head
 * through Npd/Nph), so f = F(vg, band) and
 *     KVCO_P / KVCO_I = (R1 / R2) x (gain of the vprop follower / gain of the vint follower)
@@ -74,24 +77,24 @@ Nbpn   pbias nbias vss vss nmos_lvt l=150n nfin=4  $ copies the bias current int
 Nbpp   pbias pbias vdd vdd pmos_lvt l=150n nfin=4  $ PMOS diode for the tails and the output sources
 
 * --- follower of vint: PMOS-input OTA, NMOS sink output, PMOS source; x_i = vint ---
-Nt_i   t_i pbias vdd vdd pmos_lvt l=150n nfin=12  $ tail, 30 uA at tt: the pair's gain holds x_i to vint within 1.5 % at ss
-Na_i   o_i vint t_i vdd pmos_slvt l=200n nfin=8  $ input pair: slvt so vint 0.2..0.5 V keeps the tail and pair saturated; l = 200n for gain and flicker
-Nb_i   d_i x_i t_i vdd pmos_slvt l=200n nfin=8  $ feedback side of the pair, matched to Na_i
-Nd_i   d_i d_i vss vss nmos_slvt l=150n nfin=16  $ mirror load, slvt at 16 fins: a low diode voltage leaves the pair room at low vint
-No_i   o_i d_i vss vss nmos_slvt l=150n nfin=16  $ mirror output, matched to Nd_i
+Nt_i   t_i pbias vdd vdd pmos_lvt l=150n nfin=48  $ tail, 120 uA at tt: four times the first 30 uA, so the pair's and mirror's white noise at x_i (the most of vg's, docs/attempts/jitter.md) is a quarter in power
+Na_i   o_i vint t_i vdd pmos_slvt l=200n nfin=32  $ input pair, 4 x 8 fins at 4 x the current (same Vgs): slvt so vint 0.2..0.5 V keeps the tail and pair saturated; l = 200n for gain and flicker
+Nb_i   d_i x_i t_i vdd pmos_slvt l=200n nfin=32  $ feedback side of the pair, matched to Na_i
+Nd_i   d_i d_i vss vss nmos_slvt l=150n nfin=64  $ mirror load, slvt at 4 x 16 fins: a low diode voltage leaves the pair room at low vint
+No_i   o_i d_i vss vss nmos_slvt l=150n nfin=64  $ mirror output, matched to Nd_i
 Nno_i  x_i o_i vss vss nmos_slvt l=50n nfin=24  $ output sink: takes the source's current and the divider's; 24 fins keep its gate (the pair's drain) low enough at vint 0.2 V at ss
 Nsrc_i x_i pbias vdd vdd pmos_lvt l=150n nfin=14  $ output source, 35 uA at tt: enough for x_i to give the divider its 10 uA at vint 0.55 V
-Cc_i   o_i x_i {10f*cscale}  $ Miller compensation: 61 to 77 degrees of phase margin, unity gain 0.2 to 2.8 GHz over corners and vint
+Cc_i   o_i x_i {40f*cscale}  $ Miller compensation, 4 x 10 fF with the pair's 4 x gm: the unity gain where it was (0.2 to 2.8 GHz over corners and vint with 10 fF at the first size)
 
 * --- follower of vprop (same cell as vint's): PMOS-input OTA, NMOS sink output, PMOS source; x_p = vprop ---
-Nt_p   t_p pbias vdd vdd pmos_lvt l=150n nfin=12  $ as Nt_i
-Na_p   o_p vprop t_p vdd pmos_slvt l=200n nfin=8  $ as Na_i
-Nb_p   d_p x_p t_p vdd pmos_slvt l=200n nfin=8  $ as Nb_i
-Nd_p   d_p d_p vss vss nmos_slvt l=150n nfin=16  $ as Nd_i
-No_p   o_p d_p vss vss nmos_slvt l=150n nfin=16  $ as No_i
+Nt_p   t_p pbias vdd vdd pmos_lvt l=150n nfin=48  $ as Nt_i
+Na_p   o_p vprop t_p vdd pmos_slvt l=200n nfin=32  $ as Na_i
+Nb_p   d_p x_p t_p vdd pmos_slvt l=200n nfin=32  $ as Nb_i
+Nd_p   d_p d_p vss vss nmos_slvt l=150n nfin=64  $ as Nd_i
+No_p   o_p d_p vss vss nmos_slvt l=150n nfin=64  $ as No_i
 Nno_p  x_p o_p vss vss nmos_slvt l=50n nfin=24  $ as Nno_i
 Nsrc_p x_p pbias vdd vdd pmos_lvt l=150n nfin=14  $ as Nsrc_i
-Cc_p   o_p x_p {10f*cscale}  $ as Cc_i
+Cc_p   o_p x_p {40f*cscale}  $ as Cc_i
 
 * --- the sum: vg = 0.7 (5 x_i + x_p) / 6 + 0.3 vdd/2, so KVCO_P / KVCO_I = R1 / R2 = 1/5 whatever the ring does ---
 R1     x_i vg {4k*rscale}  $ weight of vint; 4k against the followers' output impedance (1 % of the ratio at ss)

@@ -6,7 +6,8 @@ estimate, each source's spectrum simulated in the bench's own run and carried to
 through the hybrid model of model/noise.py (the charge-based discrete-time loop filter
 dissertation, Chapter 3, Section 3.2; Chapter 5, Section 5.5).
 
-The row is unmet at every corner. No design change has been tried yet: the bench shows that
+The row was unmet at every corner before attempt 1 (below); the analysis that follows is the
+one the attempts started from. Before the attempts the bench showed that
 the two sources that set the miss are gm's null sampling and the vint follower, not the ring's
 own devices, so the route the brief named first (spend ring power, design review L6) is not
 the one that moves the figure, and the two that would are changes of spice/gm.spice and
@@ -97,3 +98,79 @@ implies, white FM: L(1 MHz) -76.7 / -75.1 / -79.3 dBc/Hz for those sources.
    trim, so the weights can move with a matching change of the bands). A change of
    spice/vco.spice, which waits for the lead.
 3. The ring's power (design review L6) after these: it moves the ring's own share only.
+
+## Attempt 1: gm's offset loops average their samples (kept)
+
+Change (spice/gm.spice, commit e2ed23b; its comment b5de385): each hold capacitor (C4N, C4I,
+30 fF, sampled in the SW phase as before, its loop settling it within the phase) is shared
+outside the SW phase onto an averaging capacitor 50 times larger (C5N, C5I, 1.5 pF, on vss)
+through a 1-fin T-switch (shr = !phs | hold); in the REF phase the auxiliary pairs read the
+hold capacitor joined to its average. The average moves by alpha = C4 / (C4 + C5) = 1/51 of
+each sample's distance from it, so the offset is still cancelled, over about 51 cycles, and
+the wideband noise each sample holds reaches the REF phase averaged (|H|^2 = alpha^2 / (1 -
+2 (1 - alpha) cos(2 pi f T) + (1 - alpha)^2), a pole near 0.78 MHz). Each twin (c4nr, c4ir)
+has the same share switch and averaging capacitor, so the share switches' charge cancels in
+the auxiliary pair. In hold the sampling and share switches are both closed: each average sits
+in its loop (a continuous loop on 1.53 pF) and leaves hold settled; each twin's average is tied
+to its reference level (vref, vint) through the twin's sampling switch.
+
+The noise bench (bench/noise.py, commit e2ed23b): the SW deck's sample as before
+(noise_c4n_hold_mv); the REF deck (noise_filter_ref.sp) now holds the averaging capacitors by
+sources and leaves the hold capacitors on them through the closed share switches, so (a) the
+gain of the held term is taken from c5n (c5i) to the current into vx (vint), (b) the share
+switches' thermal noise reaches the auxiliary pairs' gates and counts in gm's direct white
+noise (at tt 1.94 of the 5.69 pA/rtHz into vx, 11.6 % in power), and (c) the hold capacitor's
+fluctuation about its average, main against twin (noise_c4n_share_mv, 0.53 mV at tt), is
+measured; when the share switch opens the average keeps alpha of it. The held term is then
+the sequence d[n] = (1 - alpha) d[n-1] + alpha (s[n] + u[n]) times the gain and the window,
+with alpha from the capacitors of the netlist (model.noise.averaged, tests/model/test_noise.py:
+the closed form against the impulse response's transform, its DC gain and its variance
+alpha / (2 - alpha)). jitter_gm_held_ps prints gm's held part alone.
+
+Check of the averaging model against the circuit (design run, `python3 bench/gm_settle.py tt
+/tmp/jit/settle_tt300 7 300`, commit e2ed23b): bias and two gm copies (nominal, and seed 7's
+mismatch, sigma 10 mV on every device), clocked at x = 0 for 300 cycles with each averaging
+capacitor started 20 mV off its hold point. The nominal copy's outneg charge over the window
+fell from 1.835 uA (cycle 1) to 0.709 (cycle 50), 0.125 (150), 0.037 (299): over cycles 1 to
+50, 0.980 of the distance kept a cycle, alpha = 0.020 against the model's 0.0196. Both loops
+still null: at cycle 299 the nominal copy's outneg and outint charges over the window are
+0.037 and -0.004 uA, seed 7's 0.061 and 0.003 uA (the unchanged circuit's blk_gm figure,
+2 cycles after hold, 0.033 and -0.006 uA nominal).
+
+Not reconstructed: the correction of the lost try that moved the unchanged circuit from 6.52
+/ 5.75 / 7.38 to 7.57 / 6.25 / 9.01 ps. Checked here instead: the SW deck's integration grid
+(dec 4 against dec 20 from 100 kHz to 1 THz at tt, the unchanged circuit: 1.796 against
+1.825 mV on c4n, 0.824 against 0.834 mV on c4i, 1.6 %); the held sample as the loop's
+stationary noise (the loop settles in a fifth of the SW phase); the window and the gain of the
+held term (the REF deck's gain from the hold capacitor, in the new deck from the average). The
+bench's figure of the unchanged circuit on the current main (commit c4996c5) differs from
+f2f58e7's at ss for other reasons: 6.72 ps there (gm 4.61, vg 4.49; design run of main's bench
+at c4996c5, `python3 bench/inskew_bench.py noise --corner ss`), against 5.75 at f2f58e7.
+
+Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner C --dir /tmp/jit/noise_C`
+on branch jitter (tt at commit 5cafbf1, ss and ff at b5de385; the circuit of e2ed23b).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 4.61 | 5.50 | 4.47 |
+| gm (jitter_gm_ps) | 2.83 | 2.58 | 3.57 |
+| of it held (jitter_gm_held_ps) | 1.44 | | |
+| vg | 3.36 | 4.46 | 2.48 |
+| ring | 1.14 | 1.67 | 0.80 |
+| cp | 0.60 | 0.75 | 0.48 |
+| ktc | 0.41 | 0.46 | 0.36 |
+| bias | 0.30 | 0.29 | 0.31 |
+| pfd | 0.18 | 0.24 | 0.13 |
+| div | 0.03 | 0.05 | 0.02 |
+| noise_c4n_hold_mv (the sample) | 1.79 | 1.85 | 1.82 |
+| noise_c5n_held_mv (its average) | 0.186 | 0.192 | 0.188 |
+| noise_gmneg_white_pa | 5.69 | 5.80 | 5.74 |
+| noise_bw_mhz | 9.52 | 10.67 | 7.79 |
+| L(1 MHz) in loop (dBc/Hz) | -86.4 | -88.4 | -83.6 |
+
+(ss and ff ran before jitter_gm_held_ps was printed.) The unchanged circuit on main's bench at
+c4996c5: 6.72 ps at ss (above). The row is met at tt and ff, missed at ss, where vg (the vint
+follower) now sets it: 4.46 of the 5.50 ps. gm's windowed Gm,INT (blk_gm gmint_us, 2 cycles
+after hold) is 6.42 uS against 7.02 at tt: the pair's common-mode response to the null sampled
+with both gates at vprop is no longer taken off cycle by cycle (gm.spice's comment); the fit's
+a follows it (0.00162 against 0.00187 at ss).
