@@ -85,8 +85,10 @@ In_vsp 0 xv.vsp dc 0 trrandom(2 {ts} 0 {sig_vsp} 0)
 set num_threads=1
 run
 meas tran t_a when v(ph0)=v(half) rise=2
-meas tran t_b when v(ph0)=v(half) rise=22
-let per_mean = (t_b - t_a)/20
+* rise 21: the 22nd rise comes at about 5.5 ns at 4 GHz, after the run's end (at ff with the
+* followers at 4 x every rung of the retry ladder stopped on it)
+meas tran t_b when v(ph0)=v(half) rise=21
+let per_mean = (t_b - t_a)/19
 print per_mean
 quit
 .endc

@@ -113,6 +113,17 @@ within each leaf.
   iterations, but gm_window and gm_dc ran several times slower and gm_range stopped on
   "timestep too small" at tt: not taken.
 
+- With gm's offset loops averaging their samples (jitter attempt 1), blk_hold's vint drift
+  with the reference stopped high rose from -0.036 to -0.126 mV at tt (vmid), and to -0.297 mV
+  when the deck's lock ran 156 cycles instead of 6. Cause: the deck's lock takes its static
+  phase error from blk_cp's filter offset, measured within a few cycles of a hold, where the
+  averages still sit at their hold point; over about 50 cycles they move to the clocked point,
+  and the deck's vint then falls 6.4 uV a cycle before the stop (about -15 nA of outint in
+  the REF phase), which the REF window open until lor carries on. Fix: not made; the benches
+  that read gm within a few cycles of a hold (blk_gm's window, blk_cp's filter offset, the
+  spread bench's seeds, blk_hold's lock) need the averages settled, or the loop's own lock
+  (docs/attempts/jitter.md).
+
 ## cp and dtlf
 
 - Pump current 16 % high. Cause: with the bare fin ratio of 14 DN units, the mirrors'
@@ -670,6 +681,13 @@ within each leaf.
   on vprop. The logic bench's case of a reference stopped high takes these drifts (model/fit.py)
   and fails its 100 ppm bound with the tt fit: 233 ppm (make logic with the fits of make model
   at commit 32bdbbf; the case stopped low: 56.3 ppm).
+
+- The cross-check deck (noise_xcheck.sp) measured ph0's 22nd rise in a 5.25 ns run, which at
+  4 GHz comes at about 5.5 ns: the measure failed and the run climbed the retry ladder (ff, a
+  design run of attempt 1 of docs/attempts/jitter.md, passed at the ladder's fourth rung), and
+  with the vco followers at 4 x it failed at every rung, so the noise bench exited 1 at ff
+  after printing its figures (commit 3c95583). Fix: the 21st rise (19 periods) in the deck's
+  printed mean period, which no figure reads.
 
 ## The run helper and the blocks bench off the corners (design review R3-6)
 

@@ -174,3 +174,49 @@ follower) now sets it: 4.46 of the 5.50 ps. gm's windowed Gm,INT (blk_gm gmint_u
 after hold) is 6.42 uS against 7.02 at tt: the pair's common-mode response to the null sampled
 with both gates at vprop is no longer taken off cycle by cycle (gm.spice's comment); the fit's
 a follows it (0.00162 against 0.00187 at ss).
+
+Holdover with the averages (bench/blk_hold.py, `python3 bench/blk_hold.py tt RUN` on branch
+jitter at commit 5cafbf1's circuit, against the same on commit c4996c5): vprop's drift over
+2 us unchanged (stopped high -0.244 against -0.248 mV, low -0.169 against -0.164); vint's
+drift stopped low unchanged (-0.007 against -0.009 mV at vmid), stopped high -0.126 against
+-0.036 mV at vmid (-0.121 / -0.136 against -0.030 / -0.050 at vlo / vhi). Stopped high the
+REF window stays open until lor, and vint takes whatever current outint gives in a REF phase
+at the deck's lock for those 80 ns. The deck's lock is not the loop's: its static phase error
+(hold_terr_ps, -5.28 against +5.50 ps) comes from blk_cp's filter offset, measured within a few
+cycles of a hold, where the averages still sit at their hold point. A design run of the same
+deck with 156 lock cycles before the stop (/tmp/jit/holdlong.py, stopped high, tt): vint fell
+6.4 uV a cycle over the last 10 cycles before the stop (0.60 mV over the last 100), and fell
+0.297 mV from the stop to 10 ns after lor, the same current (about -15 nA of outint in the
+REF phase) carried on; the unchanged circuit on that deck fell 0.040 mV. So blk_hold's
+stopped-high vint figure now measures how far the deck's lock is from the settled circuit's,
+not a lost reference's own effect; in a loop that has settled, outint's REF-phase current at
+lock is what its SW-phase charges leave, and the averages' share with vint is zero over a
+cycle once settled (the twin's hold and average capacitors have no other path). Not run: a
+holdover from the closed transistor loop, which would show it.
+
+## Attempt 2: the vco followers at 4 x (kept)
+
+Change (spice/vco.spice, commit 3c95583): both followers (vint's and vprop's) at 4 x tail
+current (Nt 48 fins, 120 uA at tt), input pair 32 fins, mirror 64 fins, Miller capacitor 40 fF,
+output stages unchanged. The white noise of the vint follower's pair and mirror at vg goes
+about as the inverse of their transconductance.
+
+Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner ss --dir
+/tmp/jit/noise2_ss` (commit 5cafbf1 with this change uncommitted, the same circuit as 3c95583);
+blk_vco at ss on this circuit and on commit c4996c5 (`python3 bench/blk_vco.py ss`, each in its
+own run folder).
+
+| figure | ss (attempt 1) | ss (attempt 2) |
+|---|---|---|
+| jitter_ps | 5.50 | 4.12 |
+| vg | 4.46 | 2.57 |
+| vg_white_dxdt (1/Hz) | 2.62e-15 | 0.87e-15 |
+| ring | 1.67 | 1.67 |
+| gm (held part) | 2.58 | 2.58 (1.00) |
+| L(1 MHz) free-running, ring and vg (dBc/Hz) | -76.1 | -79.9 |
+
+The VCO at ss (blk_vco): kpch_n12..n18 0.2126, 0.2185, 0.2168, 0.2124, 0.2180, 0.2145, 0.1911,
+the unchanged circuit's the same to the fourth digit (0.2184 at n13); kpki_spread_pct 0.81
+against 0.79; ring_power_mw 0.614 against 0.576 (vco and quad with loads); the tuning, KVCO_P
+(0.987 GHz/V) and start_ns (0.63 against 0.60) as before. kpch_n18 = 0.1911 at ss is below
+kp_over_chord_low's 0.194 on both circuits: it is main's at commit c4996c5, not this change's.
