@@ -220,3 +220,47 @@ the unchanged circuit's the same to the fourth digit (0.2184 at n13); kpki_sprea
 against 0.79; ring_power_mw 0.614 against 0.576 (vco and quad with loads); the tuning, KVCO_P
 (0.987 GHz/V) and start_ns (0.63 against 0.60) as before. kpch_n18 = 0.1911 at ss is below
 kp_over_chord_low's 0.194 on both circuits: it is main's at commit c4996c5, not this change's.
+
+With both attempts (the circuit of commit 3c95583): `INSKEW_WORKERS=1 python3
+bench/inskew_bench.py noise --corner C --dir /tmp/jit/...`, tt at commit 3c95583, ss at
+3c95583 (its cross-check ran the deck of b8ac537), ff at b8ac537 (an ff run at 3c95583 printed
+the same figures, then exited 1 on the cross-check deck, docs/failures.md, the noise bench);
+the plots docs/phase_noise_tt.png, _ss.png, _ff.png are these three runs'.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 3.74 | 4.12 | 4.02 |
+| gm | 2.83 | 2.58 | 3.57 |
+| of it held (jitter_gm_held_ps) | 1.44 | 1.00 | 2.31 |
+| vg | 2.00 | 2.57 | 1.52 |
+| ring | 1.14 | 1.67 | 0.80 |
+| cp | 0.60 | 0.75 | 0.48 |
+| ktc | 0.41 | 0.46 | 0.36 |
+| bias | 0.30 | 0.29 | 0.31 |
+| pfd | 0.18 | 0.24 | 0.13 |
+| div | 0.03 | 0.05 | 0.02 |
+| vg_white_dxdt (1/Hz) | 5.70e-16 | 8.71e-16 | 3.13e-16 |
+| L(1 MHz) free-running, ring and vg (dBc/Hz) | -82.1 | -79.9 | -84.8 |
+| L(1 MHz) in loop (dBc/Hz) | -86.7 | -89.3 | -83.6 |
+| noise_bw_mhz | 9.52 | 10.67 | 7.79 |
+
+The row (5 ps) is met at every corner; the stretch (4 ps) at tt only. The VCO at ff (blk_vco,
+both circuits): kpch_n12..n18 0.2177 to 0.2227, the same to the fourth digit; kpki_spread_pct
+0.663 against 0.663; ring_power_mw 1.546 against 1.480; start_ns 0.636 against 0.541. The
+control path's lag at tt (bench/blk_vco_dyn.py control_lag at band 3, vint 0.3276 V, the noise
+bench's lock point): 233.7 ps against 239.9 ps. Not run for this change: blk_vco at tt, the
+loop bench, the logic bench, make check.
+
+What sets what is left: at ff gm (3.57 ps), most of it outint's (its direct white noise 2.22
+ps and its held part 2.05 ps, against outneg's 1.57 and 1.08: the bench's figures of the ff
+run through model.noise by hand, /tmp/jit/offline.py, not a bench figure); at ss vg and gm
+alike. Through the same hand calculation a share of 1/101 in place of 1/51 (C5 3 pF) would
+take gm's held part at ff from 2.31 to about 1.3 ps (about 3.5 ps in all), at twice the
+averaging capacitors' 6 pF, and twice the slow load below.
+
+A slow load on vint (from the circuit's charges, not measured by a bench): each SW phase
+the twin of outint's hold capacitor, started from its average, samples vint, so vint gives
+C4 (c5ir - vint) a cycle; while vint moves, the average lags it by about 1/alpha cycles of
+its movement, and the twin takes (C4 + C5) = 1.53 pF x vint's change: below the averaging
+pole (about 0.78 MHz) C3 (4.5 pF) acts as about 6 pF, above it as before. blk_cp's transfer,
+measured over a few cycles, and the loop model do not have it.
