@@ -258,9 +258,32 @@ alike. Through the same hand calculation a share of 1/101 in place of 1/51 (C5 3
 take gm's held part at ff from 2.31 to about 1.3 ps (about 3.5 ps in all), at twice the
 averaging capacitors' 6 pF, and twice the slow load below.
 
-A slow load on vint (from the circuit's charges, not measured by a bench): each SW phase
-the twin of outint's hold capacitor, started from its average, samples vint, so vint gives
-C4 (c5ir - vint) a cycle; while vint moves, the average lags it by about 1/alpha cycles of
-its movement, and the twin takes (C4 + C5) = 1.53 pF x vint's change: below the averaging
-pole (about 0.78 MHz) C3 (4.5 pF) acts as about 6 pF, above it as before. blk_cp's transfer,
-measured over a few cycles, and the loop model do not have it.
+A slow load on vint: each SW phase the twin of outint's hold capacitor, started from its
+average, samples vint, so vint gives C4 (c5ir - vint) a cycle; while vint moves, the average
+lags it by about 1/alpha cycles of its movement, and the twin takes (C4 + C5) = 1.53 pF x
+vint's change: below the averaging pole (about 0.78 MHz) C3 (4.5 pF) acts as about 6 pF, above
+it as before. Design run (/tmp/jit/vramp.py, bias and gm, x = 0, vint a source ramped 20 mV
+over 400 ns from cycle 100, tt): the mean current into gm's outint port -2.4 nA before the
+ramp, -30.4 and -57.6 nA over its two halves, -38.7 nA in the 200 ns after it (1.53 pF would
+take 76.5 nA at the ramp's rate once the average lags steadily); the unchanged circuit -3.1,
+-3.8, -3.8, -3.1 nA. blk_cp's transfer, measured over a few cycles, and the loop model do not
+have it.
+
+gm's block figures (blk_gm's window, dc and range runs alone, /tmp/jit/rungm.sh, each
+corner; new circuit at commit e2ed23b's gm against c4996c5's):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gmneg_us | 95.32 / 95.41 | 71.87 / 72.05 | 124.77 / 124.82 |
+| gmint_us | 6.42 / 7.02 | 4.66 / 5.30 | 8.54 / 9.16 |
+| ineg_os_dyn_ua | 0.0088 / 0.0328 | 0.0093 / 0.0239 | 0.0074 / 0.0450 |
+| iint_os_dyn_ua | -0.0004 / -0.0065 | 0.0012 / -0.0022 | -0.0004 / -0.0102 |
+| spe_ps | 0.76 / 6.06 | -0.46 / 2.70 | 0.66 / 9.25 |
+| spe_vint_max_ps | 3.11 / 6.15 | 6.51 / 3.53 | 2.81 / 9.15 |
+| gmint_min_rel | 0.947 / 0.947 | 0.904 / 0.904 | 0.961 / 0.961 |
+
+These read the second cycle after a hold, where the averages still sit at their hold point:
+the settled figures are the long runs' (gm_settle at tt above: 0.037 and -0.004 uA at cycle
+299, about 5 ps of static phase error with the window's Gm at tt by the bench's formula).
+gmint_us falls by 7 to 12 %: the common-mode response no longer taken off cycle by cycle (gm's
+comment); below the averaging pole the correction follows the input again.
