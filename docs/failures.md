@@ -684,10 +684,10 @@ within each leaf.
 
 - The cross-check deck (noise_xcheck.sp) measured ph0's 22nd rise in a 5.25 ns run, which at
   4 GHz comes at about 5.5 ns: the measure failed and the run climbed the retry ladder (ff, a
-  design run of attempt 1 of docs/attempts/jitter.md: rungs 0 and 1 stopped on it, the third passed with the rise at 5.2498 ns), and
-  with the vco followers at 4 x it failed at every rung, so the noise bench exited 1 at ff
-  after printing its figures (commit 3c95583). Fix: the 21st rise (19 periods) in the deck's
-  printed mean period, which no figure reads.
+  design run of attempt 1 of docs/attempts/jitter.md: rungs 0 and 1 stopped on it, the third
+  passed with the rise at 5.2498 ns), and with the vco followers at 4 x it failed at every
+  rung, so the noise bench exited 1 at ff after printing its figures (commit 3c95583). Fix:
+  the 21st rise (19 periods) in the deck's printed mean period, which no figure reads.
 
 ## The run helper and the blocks bench off the corners (design review R3-6)
 
