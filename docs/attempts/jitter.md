@@ -282,6 +282,10 @@ corner; new circuit at commit e2ed23b's gm against c4996c5's):
 | spe_vint_max_ps | 3.11 / 6.15 | 6.51 / 3.53 | 2.81 / 9.15 |
 | gmint_min_rel | 0.947 / 0.947 | 0.904 / 0.904 | 0.961 / 0.961 |
 
+The same long run at ss (`python3 bench/gm_settle.py ss RUN 7 300`): at cycle 299 the nominal
+copy's outneg and outint charges over the window 0.027 and -0.0002 uA, seed 7's 0.056 and
+0.008 uA.
+
 These read the second cycle after a hold, where the averages still sit at their hold point:
 the settled figures are the long runs' (gm_settle at tt above: 0.037 and -0.004 uA at cycle
 299, about 5 ps of static phase error with the window's Gm at tt by the bench's formula).
