@@ -291,3 +291,14 @@ the settled figures are the long runs' (gm_settle at tt above: 0.037 and -0.004 
 299, about 5 ps of static phase error with the window's Gm at tt by the bench's formula).
 gmint_us falls by 7 to 12 %: the common-mode response no longer taken off cycle by cycle (gm's
 comment); below the averaging pole the correction follows the input again.
+
+## What is left, and routes not tried
+
+The stretch (4 ps) is missed at ss (4.12) and ff (4.02). Estimates by hand from the runs'
+printed figures and device noise through model.noise (not bench runs): the share switches at 4
+fins would cut their part of gm's direct white noise to a quarter (at ff they are 20.6 % of
+Gm,INT's and 10.7 % of Gm,NEG's, at tt 11.6 % of Gm,NEG's), about 3.9 ps at ff and 4.06 at ss,
+at four times their channel charge (the twins cancel it in the pairs; the twin of outint's
+average takes it from vint once after each hold); a share of 1/101 (C5 3 pF) about 3.5 ps at
+ff, with twice the slow load on vint and 12 pF of averaging capacitors; at ss vg (2.57 ps) and
+the ring's own devices (1.67 ps) set as much as gm.
