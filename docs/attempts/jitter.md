@@ -284,7 +284,8 @@ corner; new circuit at commit e2ed23b's gm against c4996c5's):
 
 The same long run at ss (`python3 bench/gm_settle.py ss RUN 7 300`): at cycle 299 the nominal
 copy's outneg and outint charges over the window 0.027 and -0.0002 uA, seed 7's 0.056 and
-0.008 uA.
+0.008 uA; at ff 0.051 and -0.007 uA, seed 7's 0.081 and 0.0003 uA (from 2.52 and 5.26 uA of
+outneg at cycle 1).
 
 These read the second cycle after a hold, where the averages still sit at their hold point:
 the settled figures are the long runs' (gm_settle at tt above: 0.037 and -0.004 uA at cycle
