@@ -192,7 +192,11 @@ stopped-high vint figure now measures how far the deck's lock is from the settle
 not a lost reference's own effect; in a loop that has settled, outint's REF-phase current at
 lock is what its SW-phase charges leave, and the averages' share with vint is zero over a
 cycle once settled (the twin's hold and average capacitors have no other path). Not run: a
-holdover from the closed transistor loop, which would show it.
+holdover from the closed transistor loop, which would show it. At ff (`python3
+bench/blk_hold.py ff RUN`, both circuits): vprop stopped high -0.442 against -0.453 mV, stopped
+low -0.251 against -0.259; vint stopped high -0.235 / -0.226 / -0.255 against -0.134 / -0.121 /
+-0.160 mV at vmid / vlo / vhi, stopped low -0.014 / -0.004 / -0.034 against -0.022 / -0.009 /
+-0.048; hold_terr_ps -4.96 against +8.91.
 
 ## Attempt 2: the vco followers at 4 x (kept)
 
