@@ -6,7 +6,8 @@ estimate, each source's spectrum simulated in the bench's own run and carried to
 through the hybrid model of model/noise.py (the charge-based discrete-time loop filter
 dissertation, Chapter 3, Section 3.2; Chapter 5, Section 5.5).
 
-The row is unmet at every corner. No design change has been tried yet: the bench shows that
+The row was unmet at every corner before attempt 1 (below); the analysis that follows is the
+one the attempts started from. Before the attempts the bench showed that
 the two sources that set the miss are gm's null sampling and the vint follower, not the ring's
 own devices, so the route the brief named first (spend ring power, design review L6) is not
 the one that moves the figure, and the two that would are changes of spice/gm.spice and
@@ -97,3 +98,212 @@ implies, white FM: L(1 MHz) -76.7 / -75.1 / -79.3 dBc/Hz for those sources.
    trim, so the weights can move with a matching change of the bands). A change of
    spice/vco.spice, which waits for the lead.
 3. The ring's power (design review L6) after these: it moves the ring's own share only.
+
+## Attempt 1: gm's offset loops average their samples (kept)
+
+Change (spice/gm.spice, commit e2ed23b; its comment b5de385): each hold capacitor (C4N, C4I,
+30 fF, sampled in the SW phase as before, its loop settling it within the phase) is shared
+outside the SW phase onto an averaging capacitor 50 times larger (C5N, C5I, 1.5 pF, on vss)
+through a 1-fin T-switch (shr = !phs | hold); in the REF phase the auxiliary pairs read the
+hold capacitor joined to its average. The average moves by alpha = C4 / (C4 + C5) = 1/51 of
+each sample's distance from it, so the offset is still cancelled, over about 51 cycles, and
+the wideband noise each sample holds reaches the REF phase averaged (|H|^2 = alpha^2 / (1 -
+2 (1 - alpha) cos(2 pi f T) + (1 - alpha)^2), a pole near 0.78 MHz). Each twin (c4nr, c4ir)
+has the same share switch and averaging capacitor, so the share switches' charge cancels in
+the auxiliary pair. In hold the sampling and share switches are both closed: each average sits
+in its loop (a continuous loop on 1.53 pF) and leaves hold settled; each twin's average is tied
+to its reference level (vref, vint) through the twin's sampling switch.
+
+The noise bench (bench/noise.py, commit e2ed23b): the SW deck's sample as before
+(noise_c4n_hold_mv); the REF deck (noise_filter_ref.sp) now holds the averaging capacitors by
+sources and leaves the hold capacitors on them through the closed share switches, so (a) the
+gain of the held term is taken from c5n (c5i) to the current into vx (vint), (b) the share
+switches' thermal noise reaches the auxiliary pairs' gates and counts in gm's direct white
+noise (at tt 1.94 of the 5.69 pA/rtHz into vx, 11.6 % in power), and (c) the hold capacitor's
+fluctuation about its average, main against twin (noise_c4n_share_mv, 0.53 mV at tt), is
+measured; when the share switch opens the average keeps alpha of it. The held term is then
+the sequence d[n] = (1 - alpha) d[n-1] + alpha (s[n] + u[n]) times the gain and the window,
+with alpha from the capacitors of the netlist (model.noise.averaged, tests/model/test_noise.py:
+the closed form against the impulse response's transform, its DC gain and its variance
+alpha / (2 - alpha)). jitter_gm_held_ps prints gm's held part alone.
+
+Check of the averaging model against the circuit (design run, `python3 bench/gm_settle.py tt
+/tmp/jit/settle_tt300 7 300`, commit e2ed23b): bias and two gm copies (nominal, and seed 7's
+mismatch, sigma 10 mV on every device), clocked at x = 0 for 300 cycles with each averaging
+capacitor started 20 mV off its hold point. The nominal copy's outneg charge over the window
+fell from 1.835 uA (cycle 1) to 0.709 (cycle 50), 0.125 (150), 0.037 (299): over cycles 1 to
+50, 0.980 of the distance kept a cycle, alpha = 0.020 against the model's 0.0196. Both loops
+still null: at cycle 299 the nominal copy's outneg and outint charges over the window are
+0.037 and -0.004 uA, seed 7's 0.061 and 0.003 uA (the unchanged circuit's blk_gm figure,
+2 cycles after hold, 0.033 and -0.006 uA nominal).
+
+Not reconstructed: the correction of the lost try that moved the unchanged circuit from 6.52
+/ 5.75 / 7.38 to 7.57 / 6.25 / 9.01 ps. Checked here instead: the SW deck's integration grid
+(dec 4 against dec 20 from 100 kHz to 1 THz at tt, the unchanged circuit: 1.796 against
+1.825 mV on c4n, 0.824 against 0.834 mV on c4i, 1.6 %); the held sample as the loop's
+stationary noise (the loop settles in a fifth of the SW phase); the window and the gain of the
+held term (the REF deck's gain from the hold capacitor, in the new deck from the average). The
+bench's figure of the unchanged circuit on the current main (commit c4996c5) differs from
+f2f58e7's at ss for other reasons: 6.72 ps there (gm 4.61, vg 4.49; design run of main's bench
+at c4996c5, `python3 bench/inskew_bench.py noise --corner ss`), against 5.75 at f2f58e7.
+
+Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner C --dir /tmp/jit/noise_C`
+on branch jitter (tt at commit 5cafbf1, ss and ff at b5de385; the circuit of e2ed23b).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 4.61 | 5.50 | 4.47 |
+| gm (jitter_gm_ps) | 2.83 | 2.58 | 3.57 |
+| of it held (jitter_gm_held_ps) | 1.44 | | |
+| vg | 3.36 | 4.46 | 2.48 |
+| ring | 1.14 | 1.67 | 0.80 |
+| cp | 0.60 | 0.75 | 0.48 |
+| ktc | 0.41 | 0.46 | 0.36 |
+| bias | 0.30 | 0.29 | 0.31 |
+| pfd | 0.18 | 0.24 | 0.13 |
+| div | 0.03 | 0.05 | 0.02 |
+| noise_c4n_hold_mv (the sample) | 1.79 | 1.85 | 1.82 |
+| noise_c5n_held_mv (its average) | 0.186 | 0.192 | 0.188 |
+| noise_gmneg_white_pa | 5.69 | 5.80 | 5.74 |
+| noise_bw_mhz | 9.52 | 10.67 | 7.79 |
+| L(1 MHz) in loop (dBc/Hz) | -86.4 | -88.4 | -83.6 |
+
+(ss and ff ran before jitter_gm_held_ps was printed.) The unchanged circuit on main's bench at
+c4996c5: 6.72 ps at ss (above). The row is met at tt and ff, missed at ss, where vg (the vint
+follower) now sets it: 4.46 of the 5.50 ps. gm's windowed Gm,INT (blk_gm gmint_us, 2 cycles
+after hold) is 6.42 uS against 7.02 at tt: the pair's common-mode response to the null sampled
+with both gates at vprop is no longer taken off cycle by cycle (gm.spice's comment); the fit's
+a follows it (0.00162 against 0.00187 at ss).
+
+Holdover with the averages (bench/blk_hold.py, `python3 bench/blk_hold.py tt RUN` on branch
+jitter at commit 5cafbf1's circuit, against the same on commit c4996c5): vprop's drift over
+2 us unchanged (stopped high -0.244 against -0.248 mV, low -0.169 against -0.164); vint's
+drift stopped low unchanged (-0.007 against -0.009 mV at vmid), stopped high -0.126 against
+-0.036 mV at vmid (-0.121 / -0.136 against -0.030 / -0.050 at vlo / vhi). Stopped high the
+REF window stays open until lor, and vint takes whatever current outint gives in a REF phase
+at the deck's lock for those 80 ns. The deck's lock is not the loop's: its static phase error
+(hold_terr_ps, -5.28 against +5.50 ps) comes from blk_cp's filter offset, measured within a few
+cycles of a hold, where the averages still sit at their hold point. A design run of the same
+deck with 156 lock cycles before the stop (/tmp/jit/holdlong.py, stopped high, tt): vint fell
+6.4 uV a cycle over the last 10 cycles before the stop (0.60 mV over the last 100), and fell
+0.297 mV from the stop to 10 ns after lor, the same current (about -15 nA of outint in the
+REF phase) carried on; the unchanged circuit on that deck fell 0.040 mV. So blk_hold's
+stopped-high vint figure now measures how far the deck's lock is from the settled circuit's,
+not a lost reference's own effect; in a loop that has settled, outint's REF-phase current at
+lock is what its SW-phase charges leave, and the averages' share with vint is zero over a
+cycle once settled (the twin's hold and average capacitors have no other path). Not run: a
+holdover from the closed transistor loop, which would show it. At ff (`python3
+bench/blk_hold.py ff RUN`, both circuits): vprop stopped high -0.442 against -0.453 mV, stopped
+low -0.251 against -0.259; vint stopped high -0.235 / -0.226 / -0.255 against -0.134 / -0.121 /
+-0.160 mV at vmid / vlo / vhi, stopped low -0.014 / -0.004 / -0.034 against -0.022 / -0.009 /
+-0.048; hold_terr_ps -4.96 against +8.91.
+
+## Attempt 2: the vco followers at 4 x (kept)
+
+Change (spice/vco.spice, commit 3c95583): both followers (vint's and vprop's) at 4 x tail
+current (Nt 48 fins, 120 uA at tt), input pair 32 fins, mirror 64 fins, Miller capacitor 40 fF,
+output stages unchanged. The white noise of the vint follower's pair and mirror at vg goes
+about as the inverse of their transconductance.
+
+Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner ss --dir
+/tmp/jit/noise2_ss` (commit 5cafbf1 with this change uncommitted, the same circuit as 3c95583);
+blk_vco at ss on this circuit and on commit c4996c5 (`python3 bench/blk_vco.py ss`, each in its
+own run folder).
+
+| figure | ss (attempt 1) | ss (attempt 2) |
+|---|---|---|
+| jitter_ps | 5.50 | 4.12 |
+| vg | 4.46 | 2.57 |
+| vg_white_dxdt (1/Hz) | 2.62e-15 | 0.87e-15 |
+| ring | 1.67 | 1.67 |
+| gm (held part) | 2.58 | 2.58 (1.00) |
+| L(1 MHz) free-running, ring and vg (dBc/Hz) | -76.1 | -79.9 |
+
+The VCO at ss (blk_vco): kpch_n12..n18 0.2126, 0.2185, 0.2168, 0.2124, 0.2180, 0.2145, 0.1911,
+the unchanged circuit's the same to the fourth digit (0.2184 at n13); kpki_spread_pct 0.81
+against 0.79; ring_power_mw 0.614 against 0.576 (vco and quad with loads); the tuning, KVCO_P
+(0.987 GHz/V) and start_ns (0.63 against 0.60) as before. kpch_n18 = 0.1911 at ss is below
+kp_over_chord_low's 0.194 on both circuits: it is main's at commit c4996c5, not this change's.
+
+With both attempts (the circuit of commit 3c95583): `INSKEW_WORKERS=1 python3
+bench/inskew_bench.py noise --corner C --dir /tmp/jit/...`, tt at commit 3c95583, ss at
+3c95583 (its cross-check ran the deck of b8ac537), ff at b8ac537 (an ff run at 3c95583 printed
+the same figures, then exited 1 on the cross-check deck, docs/failures.md, the noise bench);
+the plots docs/phase_noise_tt.png, _ss.png, _ff.png are these three runs'.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 3.74 | 4.12 | 4.02 |
+| gm | 2.83 | 2.58 | 3.57 |
+| of it held (jitter_gm_held_ps) | 1.44 | 1.00 | 2.31 |
+| vg | 2.00 | 2.57 | 1.52 |
+| ring | 1.14 | 1.67 | 0.80 |
+| cp | 0.60 | 0.75 | 0.48 |
+| ktc | 0.41 | 0.46 | 0.36 |
+| bias | 0.30 | 0.29 | 0.31 |
+| pfd | 0.18 | 0.24 | 0.13 |
+| div | 0.03 | 0.05 | 0.02 |
+| vg_white_dxdt (1/Hz) | 5.70e-16 | 8.71e-16 | 3.13e-16 |
+| L(1 MHz) free-running, ring and vg (dBc/Hz) | -82.1 | -79.9 | -84.8 |
+| L(1 MHz) in loop (dBc/Hz) | -86.7 | -89.3 | -83.6 |
+| noise_bw_mhz | 9.52 | 10.67 | 7.79 |
+
+The row (5 ps) is met at every corner; the stretch (4 ps) at tt only. The VCO at ff (blk_vco,
+both circuits): kpch_n12..n18 0.2177 to 0.2227, the same to the fourth digit; kpki_spread_pct
+0.663 against 0.663; ring_power_mw 1.546 against 1.480; start_ns 0.636 against 0.541. The
+control path's lag at tt (bench/blk_vco_dyn.py control_lag at band 3, vint 0.3276 V, the noise
+bench's lock point): 233.7 ps against 239.9 ps. Not run for this change: blk_vco at tt, the
+loop bench, the logic bench, make check.
+
+What sets what is left: at ff gm (3.57 ps), most of it outint's (its direct white noise 2.22
+ps and its held part 2.05 ps, against outneg's 1.57 and 1.08: the bench's figures of the ff
+run through model.noise by hand, /tmp/jit/offline.py, not a bench figure); at ss vg and gm
+alike. Through the same hand calculation a share of 1/101 in place of 1/51 (C5 3 pF) would
+take gm's held part at ff from 2.31 to about 1.3 ps (about 3.5 ps in all), at twice the
+averaging capacitors' 6 pF, and twice the slow load below.
+
+A slow load on vint: each SW phase the twin of outint's hold capacitor, started from its
+average, samples vint, so vint gives C4 (c5ir - vint) a cycle; while vint moves, the average
+lags it by about 1/alpha cycles of its movement, and the twin takes (C4 + C5) = 1.53 pF x
+vint's change: below the averaging pole (about 0.78 MHz) C3 (4.5 pF) acts as about 6 pF, above
+it as before. Design run (/tmp/jit/vramp.py, bias and gm, x = 0, vint a source ramped 20 mV
+over 400 ns from cycle 100, tt): the mean current into gm's outint port -2.4 nA before the
+ramp, -30.4 and -57.6 nA over its two halves, -38.7 nA in the 200 ns after it (1.53 pF would
+take 76.5 nA at the ramp's rate once the average lags steadily); the unchanged circuit -3.1,
+-3.8, -3.8, -3.1 nA. blk_cp's transfer, measured over a few cycles, and the loop model do not
+have it.
+
+gm's block figures (blk_gm's window, dc and range runs alone, /tmp/jit/rungm.sh, each
+corner; new circuit at commit e2ed23b's gm against c4996c5's):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gmneg_us | 95.32 / 95.41 | 71.87 / 72.05 | 124.77 / 124.82 |
+| gmint_us | 6.42 / 7.02 | 4.66 / 5.30 | 8.54 / 9.16 |
+| ineg_os_dyn_ua | 0.0088 / 0.0328 | 0.0093 / 0.0239 | 0.0074 / 0.0450 |
+| iint_os_dyn_ua | -0.0004 / -0.0065 | 0.0012 / -0.0022 | -0.0004 / -0.0102 |
+| spe_ps | 0.76 / 6.06 | -0.46 / 2.70 | 0.66 / 9.25 |
+| spe_vint_max_ps | 3.11 / 6.15 | 6.51 / 3.53 | 2.81 / 9.15 |
+| gmint_min_rel | 0.947 / 0.947 | 0.904 / 0.904 | 0.961 / 0.961 |
+
+The same long run at ss (`python3 bench/gm_settle.py ss RUN 7 300`): at cycle 299 the nominal
+copy's outneg and outint charges over the window 0.027 and -0.0002 uA, seed 7's 0.056 and
+0.008 uA; at ff 0.051 and -0.007 uA, seed 7's 0.081 and 0.0003 uA (from 2.52 and 5.26 uA of
+outneg at cycle 1).
+
+These read the second cycle after a hold, where the averages still sit at their hold point:
+the settled figures are the long runs' (gm_settle at tt above: 0.037 and -0.004 uA at cycle
+299, about 5 ps of static phase error with the window's Gm at tt by the bench's formula).
+gmint_us falls by 7 to 12 %: the common-mode response no longer taken off cycle by cycle (gm's
+comment); below the averaging pole the correction follows the input again.
+
+## What is left, and routes not tried
+
+The stretch (4 ps) is missed at ss (4.12) and ff (4.02). Estimates by hand from the runs'
+printed figures and device noise through model.noise (not bench runs): the share switches at 4
+fins would cut their part of gm's direct white noise to a quarter (at ff they are 20.6 % of
+Gm,INT's and 10.7 % of Gm,NEG's, at tt 11.6 % of Gm,NEG's), about 3.9 ps at ff and 4.06 at ss,
+at four times their channel charge (the twins cancel it in the pairs; the twin of outint's
+average takes it from vint once after each hold); a share of 1/101 (C5 3 pF) about 3.5 ps at
+ff, with twice the slow load on vint and 12 pF of averaging capacitors; at ss vg (2.57 ps) and
+the ring's own devices (1.67 ps) set as much as gm.
