@@ -119,7 +119,10 @@ within each leaf.
   phase error from blk_cp's filter offset, measured within a few cycles of a hold, where the
   averages still sit at their hold point; over about 50 cycles they move to the clocked point,
   and the deck's vint then falls 6.4 uV a cycle before the stop (about -15 nA of outint in
-  the REF phase), which the REF window open until lor carries on. Fix: not made; the benches
+  the REF phase), which the REF window open until lor carries on (with the deck's static
+  phase error set where vint stands still, about +7 ps against the -5.3 ps blk_cp's figures
+  gave, the drift comes to about +0.007 mV, interpolated between two runs at -5.3 and +9.6
+  ps). Fix: not made; the benches
   that read gm within a few cycles of a hold (blk_gm's window, blk_cp's filter offset, the
   spread bench's seeds, blk_hold's lock) need the averages settled, or the loop's own lock
   (docs/attempts/jitter.md).

@@ -187,7 +187,12 @@ cycles of a hold, where the averages still sit at their hold point. A design run
 deck with 156 lock cycles before the stop (/tmp/jit/holdlong.py, stopped high, tt): vint fell
 6.4 uV a cycle over the last 10 cycles before the stop (0.60 mV over the last 100), and fell
 0.297 mV from the stop to 10 ns after lor, the same current (about -15 nA of outint in the
-REF phase) carried on; the unchanged circuit on that deck fell 0.040 mV. So blk_hold's
+REF phase) carried on; the unchanged circuit on that deck fell 0.040 mV (its vint falling
+1.1 uV a cycle before the stop). The same 156-cycle deck with the static phase error moved to
++9.6 ps (the filter's measured transfer said about 15 ps more to stop vint's fall): vint rose
+1.4 uV a cycle before the stop and 0.072 mV from the stop to 10 ns after lor. Between the two
+runs, linearly, vint stands still at about +7.0 ps, where the stopped-high drift comes to about
++0.007 mV (an interpolation of two design runs, not a run). So blk_hold's
 stopped-high vint figure now measures how far the deck's lock is from the settled circuit's,
 not a lost reference's own effect; in a loop that has settled, outint's REF-phase current at
 lock is what its SW-phase charges leave, and the averages' share with vint is zero over a
