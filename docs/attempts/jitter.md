@@ -184,7 +184,7 @@ REF window stays open until lor, and vint takes whatever current outint gives in
 at the deck's lock for those 80 ns. The deck's lock is not the loop's: its static phase error
 (hold_terr_ps, -5.28 against +5.50 ps) comes from blk_cp's filter offset, measured within a few
 cycles of a hold, where the averages still sit at their hold point. A design run of the same
-deck with 156 lock cycles before the stop (/tmp/jit/holdlong.py, stopped high, tt): vint fell
+deck with 156 lock cycles before the stop (bench/hold_long.py, stopped high, tt): vint fell
 6.4 uV a cycle over the last 10 cycles before the stop (0.60 mV over the last 100), and fell
 0.297 mV from the stop to 10 ns after lor, the same current (about -15 nA of outint in the
 REF phase) carried on; the unchanged circuit on that deck fell 0.040 mV (its vint falling
@@ -271,7 +271,7 @@ A slow load on vint: each SW phase the twin of outint's hold capacitor, started 
 average, samples vint, so vint gives C4 (c5ir - vint) a cycle; while vint moves, the average
 lags it by about 1/alpha cycles of its movement, and the twin takes (C4 + C5) = 1.53 pF x
 vint's change: below the averaging pole (about 0.78 MHz) C3 (4.5 pF) acts as about 6 pF, above
-it as before. Design run (/tmp/jit/vramp.py, bias and gm, x = 0, vint a source ramped 20 mV
+it as before. Design run (bench/gm_vint_ramp.py, bias and gm, x = 0, vint a source ramped 20 mV
 over 400 ns from cycle 100, tt): the mean current into gm's outint port -2.4 nA before the
 ramp, -30.4 and -57.6 nA over its two halves, -38.7 nA in the 200 ns after it (1.53 pF would
 take 76.5 nA at the ramp's rate once the average lags steadily); the unchanged circuit -3.1,
