@@ -52,11 +52,7 @@
 * capacitors, sampling and share, match the main ones, so the switch charge and leakage common
 * to both cancel in the auxiliary pair (the share switch's charge that the SW phase's loop
 * wipes off the hold capacitor lands on the average each cycle, a fixed shift of its level by
-* about the same as the sampling switch's charge on C4; the twin's cancels it). outneg's two
-* averages sit on vss (their level is vref's); outint's two on vint itself, so each keeps its
-* difference from vint as vint moves: on vss the twin's average lagged vint by about 51 cycles
-* of its movement and took 1.53 pF x vint's change from it through the twin's sampling switch,
-* a slow load beside C3 (about 58 nA at tt for 20 mV over 400 ns, bench/gm_vint_ramp.py).
+* about the same as the sampling switch's charge on C4; the twin's cancels it).
 *   outneg's loop: NMOS pair NAN1/NAN2 through two mirrors into diode A (fa), so the loop
 *   trims NONN and none of its own devices sits on on (their drains added output conductance
 *   and capacitance there).
