@@ -241,10 +241,10 @@ NSIR2 outint smpb c4ir vdd pmos_lvt l=20n nfin=1     $ twin of NSI2, as NSNR2
 C4IR  c4ir vss {30f*cscale}                          $ twin of C4I
 NAI1  c4i shr c5i vss nmos_lvt l=20n nfin=1         $ share switch c4i -> c5i outside the SW phase, as NAV1
 NAI2  c4i shrb c5i vdd pmos_lvt l=20n nfin=1        $ PMOS half, as NAV2
-C5I   c5i outint {1.5p*cscale}                       $ averaging capacitor, 50 x C4I, as C5N; on vint, not vss, so it keeps its difference from vint as vint moves
+C5I   c5i vss {1.5p*cscale}                          $ averaging capacitor, 50 x C4I, as C5N
 NAIR1 c4ir shr c5ir vss nmos_lvt l=20n nfin=1       $ twin of NAI1
 NAIR2 c4ir shrb c5ir vdd pmos_lvt l=20n nfin=1      $ twin of NAI2
-C5IR  c5ir outint {1.5p*cscale}                      $ twin of C5I, on vint: the twin's average moves with vint and takes no charge from it for that
+C5IR  c5ir vss {1.5p*cscale}                         $ twin of C5I
 NWI1  oi en outint vss nmos_lvt l=20n nfin=1         $ window switch to vint (1 uA at most)
 NWI2  oi enb outint vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
