@@ -635,15 +635,12 @@ def loop_sources(lk, fr, ef):
                 noise_c5i_held_mv=math.sqrt(var_upd_i * alpha_i / (2 - alpha_i)) * 1e3,
                 noise_gmneg_hold_us=rx["gain"] * 1e6, noise_gmint_hold_us=ri["gain"] * 1e6,
                 noise_cds_ns=delta * 1e9)
-    held_n = lambda f, v=2 * k_held_n * var_upd_n * T, a=alpha_n: v * MN.averaged(f, a)  # noqa: E731
-    held_i = lambda f, v=2 * k_held_i * var_upd_i * T, a=alpha_i: v * MN.averaged(f, a)  # noqa: E731
-    held_n.held = held_i.held = True      # run() prints their part of gm's jitter
     src["gm"] = [
         ("uP", lambda f, v=2 * (w_n / 2) * t_ref / c12 ** 2 * T: v + 0 * np.asarray(f, float)),
-        ("uP", held_n),
+        ("uP", lambda f, v=2 * k_held_n * var_upd_n * T, a=alpha_n: v * MN.averaged(f, a)),
         ("uP", lambda f, s=flick(fl_n * t_ref ** 2 / c12 ** 2): s(f) * cds(f, delta)),
         ("uI", lambda f, v=2 * (w_i / 2) * t_ref / c3 ** 2 * T: v + 0 * np.asarray(f, float)),
-        ("uI", held_i),
+        ("uI", lambda f, v=2 * k_held_i * var_upd_i * T, a=alpha_i: v * MN.averaged(f, a)),
         ("uI", lambda f, s=flick(fl_i * t_ref ** 2 / c3 ** 2): s(f) * cds(f, delta))]
     # the share's kT/C: vprop keeps C1 / C12 of the switch's differential noise
     if fr.get("sw_ktc") is None:
@@ -823,10 +820,6 @@ def run(emit):
         j = MN.jitter(f, s)
         figs["jitter_%s_ps" % name] = j * 1e12
         figs["share_%s_pct" % name] = 100 * j ** 2 / jit ** 2
-    # gm's held part alone: what its loops' averages carry into the REF phase
-    held = [hl.out_sequence(f, kind, s) for kind, s in src["gm"] if getattr(s, "held", False)]
-    if held:
-        figs["jitter_gm_held_ps"] = MN.jitter(f, sum(held)) * 1e12
     k1m = int(np.argmin(abs(f - 1e6)))
     figs["l1m_free_dbc"] = float(MN.phase_noise_dbc(free[k1m], F_OUT))
     figs["l1m_loop_dbc"] = float(MN.phase_noise_dbc(total[k1m], F_OUT))
