@@ -35,24 +35,9 @@
 * to a hold capacitor (c4n, c4i) that an auxiliary transconductor compares with a twin
 * capacitor (c4nr, c4ir) sampled at the same instants from the node's working level (vref for
 * outneg, vint itself for outint). The loop settles each node at its working level with zero
-* net current within the SW phase. Outside the SW phase (shr = !phs | hold) each hold
-* capacitor is shared onto an averaging capacitor 50 times larger (c5n, c5nr, c5i, c5ir,
-* 1.5 pF), which keeps 1 - alpha of its own level, alpha = C4 / (C4 + C5) = 1/51, and in the
-* REF phase the auxiliary pairs read the averages (each hold capacitor joined to its average):
-* the correction moves by 1/51 of each sample's distance from it. The offset is slow, so it is
-* still cancelled, over about 51 reference cycles (a pole near alpha fref / (2 pi), 0.78 MHz);
-* the wideband noise each SW phase's sample holds (the output path's white noise within the
-* loop's bandwidth, about 1.8 mV rms on c4n against its twin at tt, the noise bench) reaches
-* the REF phase averaged over those cycles, where before each sample's whole noise flowed
-* for the next REF phase (docs/attempts/jitter.md, attempt 1). In the SW phase the averages
-* stand apart, so each hold capacitor starts from its average and the loop settles it as
-* before; in hold the sampling and share switches are both closed, so each average sits in
-* its loop (a continuous loop on 1.53 pF, about 13 ns at tt) and leaves hold settled, and each
-* twin's average is tied to its reference level through the twin switch. The twin switches and
-* capacitors, sampling and share, match the main ones, so the switch charge and leakage common
-* to both cancel in the auxiliary pair (the share switch's charge that the SW phase's loop
-* wipes off the hold capacitor lands on the average each cycle, a fixed shift of its level by
-* about the same as the sampling switch's charge on C4; the twin's cancels it).
+* net current; in the REF phase the capacitors hold the correction. The twin switches and
+* capacitors match the main ones, so the switch charge and leakage common to both cancel in
+* the auxiliary pair.
 *   outneg's loop: NMOS pair NAN1/NAN2 through two mirrors into diode A (fa), so the loop
 *   trims NONN and none of its own devices sits on on (their drains added output conductance
 *   and capacitance there).
@@ -61,10 +46,6 @@
 * Left over: the null current over the loop gain, the main and twin switches' charge
 * difference, and the charge that oi's and on's capacitance moves when the auxiliary stage's
 * own offset puts the node off its working level during sampling (design review L8).
-* The averaged correction follows an input held across many cycles, not each cycle's: the
-* pair's common-mode response to the null sampled with both gates at vprop (below) is no
-* longer taken off cycle by cycle, so the windowed Gm,INT of a changing input is the pair's
-* own (about 8 % below the cycle-by-cycle sampled figure at tt, blk_gm's gmint_us).
 *
 * Windows: en = phr & !hold joins on to outneg and oi to outint (REF phase only, shut by hold,
 * design review DR2, DR5); sel = phr, with en's delay but not shut by hold, puts inn on NM2's
@@ -81,7 +62,6 @@
 *
 * Sizes at tt: IB = 3 uA a side (tail 6 uA), IREM = 1 uA, IRES = 2 uA; outneg's loop corrects
 * up to about +-6 uA at on (+-2 uA into diode A), outint's sets NIC anywhere from 0 to about 6 uA.
-* The four averaging capacitors are 6 pF together (C3 is 4.5 pF).
 .subckt gm vdd vss inp inn phr phs hold ibgm outneg outint
 
 * ---- window logic
