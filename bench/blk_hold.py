@@ -81,14 +81,12 @@ def timing(pfd):
 # sampled corrections and vref. Not cp's: with them held as well the operating point failed
 # at ff with the reference stopped high (cp's dump still 0.2 V low 10 ns after lor), and cp
 # reaches only vx, which SW1's tie keeps from vprop (dtlf)
-STATE = dict(c4n="xgm.c4n", c4nr="xgm.c4nr", c4i="xgm.c4i", c4ir="xgm.c4ir",
-             c5n="xgm.c5n", c5nr="xgm.c5nr", c5i="xgm.c5i", c5ir="xgm.c5ir", vre="vref")
+STATE = dict(c4n="xgm.c4n", c4nr="xgm.c4nr", c4i="xgm.c4i", c4ir="xgm.c4ir", vre="vref")
 
 
 # gm's outint correction and its twin follow vint in hold (the twin samples vint itself,
-# spice/gm.spice; in hold each averaging capacitor is joined to its hold capacitor): they
-# move with vint when the hold starts it at another level
-WITH_VINT = ("c4i", "c4ir", "c5i", "c5ir")
+# spice/gm.spice): they move with vint when the hold starts it at another level
+WITH_VINT = ("c4i", "c4ir")
 
 
 def _state_netlist(m, tag, shift):

@@ -534,8 +534,6 @@ def filter_part(vint, code, fb_delay):
                                      gain=(o / i) if (o and i) else None)
         rows = re.findall(r"^\d+\s+%s\s+%s\s*$" % (_NUM, _NUM), sec.get("vref", ""), re.M)
         out["vref"] = [(float(a), float(b)) for a, b in rows]
-        for k in ("share_n", "share_i"):
-            out["ref_" + k] = _value(sec.get(k, ""), "onoise_total")
     # the PFD's reference delay and on-time, the divider's output edge, and their noise
     m, _ = sr.run_deck("noise_pfd", "noise_pfd", params=dict(code_params(code), fb_delay=fb_delay),
                        stop=3.5e-9)
@@ -549,22 +547,6 @@ def filter_part(vint, code, fb_delay):
                             devs=_device_noise(log.split("inskew_noise_at", 1)[-1]))
     out["retries"] = sr.retries[n0:]
     return out
-
-
-def gm_alpha(side):
-    """C4 / (C4 + C5) of gm's outneg (side 'n') or outint ('i') offset loop: the share of
-    each SW phase's sample that its averaging capacitor takes, from the netlist this run
-    simulates (the capacitors' values; the nodes' wire and device capacitance is left out)."""
-    text = open(os.environ["SIGNOFF_NETLIST"]).read()
-    m = re.search(r"^\.subckt\s+gm\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    unit = dict(f=1e-15, p=1e-12)
-    val = {}
-    for name in ("c4" + side, "c5" + side):
-        c = re.search(r"^%s\s+\S+\s+\S+\s+\{([\d.]+)([fp])\*cscale\}" % name, m.group(1), re.M | re.I)
-        if c is None:
-            raise sr.SimError("gm's %s not found in the netlist" % name)
-        val[name] = float(c.group(1)) * unit[c.group(2)]
-    return val["c4" + side] / (val["c4" + side] + val["c5" + side])
 
 
 def cds(f, delta):
@@ -612,35 +594,16 @@ def loop_sources(lk, fr, ef):
         print("# gm's noise or its loops' hold not measured: no jitter figure")
         return None, figs
     w_i, fl_i = _group(ri["devs"], "n.xgm.")
-    if fr.get("ref_share_n") is None or fr.get("ref_share_i") is None:
-        print("# gm's share switches' noise not measured: no jitter figure")
-        return None, figs
-    # what the loops hold, averaged: each SW phase's sample s (the hold capacitors' difference,
-    # main against twin, noise_filter_sw.sp) is shared onto the averaging capacitors, whose
-    # difference d the auxiliary pairs read through the REF phase:
-    #     d[n] = (1 - alpha) d[n-1] + alpha (s[n] + u[n]),   alpha = C4 / (C4 + C5)
-    # u: the hold capacitors' fluctuation about their averages through the closed share
-    # switches, frozen when they open (noise_filter_ref.sp). The charge into C1 (C3) in the
-    # REF phase is the gain from the averaging capacitor times d times the window.
-    alpha_n, alpha_i = gm_alpha("n"), gm_alpha("i")
-    var_upd_n = fr["sw_c4n"] ** 2 + fr["ref_share_n"] ** 2
-    var_upd_i = fr["sw_c4i"] ** 2 + fr["ref_share_i"] ** 2
-    k_held_n = (rx["gain"] * t_ref / c12) ** 2
-    k_held_i = (ri["gain"] * t_ref / c3) ** 2
+    var_held_n = (rx["gain"] * fr["sw_c4n"] * t_ref / c12) ** 2
+    var_held_i = (ri["gain"] * fr["sw_c4i"] * t_ref / c3) ** 2
     figs.update(noise_gmneg_white_pa=math.sqrt(w_n) * 1e12, noise_gmint_white_pa=math.sqrt(w_i) * 1e12,
                 noise_c4n_hold_mv=fr["sw_c4n"] * 1e3, noise_c4i_hold_mv=fr["sw_c4i"] * 1e3,
-                noise_c4n_share_mv=fr["ref_share_n"] * 1e3, noise_c4i_share_mv=fr["ref_share_i"] * 1e3,
-                noise_gm_alpha_n=alpha_n, noise_gm_alpha_i=alpha_i,
-                noise_c5n_held_mv=math.sqrt(var_upd_n * alpha_n / (2 - alpha_n)) * 1e3,
-                noise_c5i_held_mv=math.sqrt(var_upd_i * alpha_i / (2 - alpha_i)) * 1e3,
                 noise_gmneg_hold_us=rx["gain"] * 1e6, noise_gmint_hold_us=ri["gain"] * 1e6,
                 noise_cds_ns=delta * 1e9)
     src["gm"] = [
-        ("uP", lambda f, v=2 * (w_n / 2) * t_ref / c12 ** 2 * T: v + 0 * np.asarray(f, float)),
-        ("uP", lambda f, v=2 * k_held_n * var_upd_n * T, a=alpha_n: v * MN.averaged(f, a)),
+        ("uP", lambda f, v=2 * ((w_n / 2) * t_ref / c12 ** 2 + var_held_n) * T: v + 0 * np.asarray(f, float)),
         ("uP", lambda f, s=flick(fl_n * t_ref ** 2 / c12 ** 2): s(f) * cds(f, delta)),
-        ("uI", lambda f, v=2 * (w_i / 2) * t_ref / c3 ** 2 * T: v + 0 * np.asarray(f, float)),
-        ("uI", lambda f, v=2 * k_held_i * var_upd_i * T, a=alpha_i: v * MN.averaged(f, a)),
+        ("uI", lambda f, v=2 * ((w_i / 2) * t_ref / c3 ** 2 + var_held_i) * T: v + 0 * np.asarray(f, float)),
         ("uI", lambda f, s=flick(fl_i * t_ref ** 2 / c3 ** 2): s(f) * cds(f, delta))]
     # the share's kT/C: vprop keeps C1 / C12 of the switch's differential noise
     if fr.get("sw_ktc") is None:

@@ -174,21 +174,6 @@ class HybridLoop:
         return np.abs(self.tf_sequence(f, kind)) ** 2 * s_u(np.asarray(f, float))
 
 
-def averaged(f, alpha, t=T):
-    """|H(f)|^2 of the average that gm's offset loops keep of their samples: each sample s[n]
-    shared onto an averaging capacitor that keeps 1 - alpha of its charge,
-
-        d[n] = (1 - alpha) d[n-1] + alpha s[n],   H(z) = alpha / (1 - (1 - alpha) z^-1),
-
-        |H(f)|^2 = alpha^2 / (1 - 2 (1 - alpha) cos(2 pi f T) + (1 - alpha)^2)
-
-    at z = exp(j 2 pi f T): 1 at f = 0 (the offset still cancelled), a pole at about
-    alpha fref / (2 pi); a white sequence of variance v leaves v alpha / (2 - alpha) on d."""
-    f = np.asarray(f, float)
-    b = 1.0 - alpha
-    return alpha ** 2 / (1.0 - 2.0 * b * np.cos(2 * math.pi * f * t) + b ** 2)
-
-
 def phase_noise_dbc(s_x, f0):
     """L(f) in dBc/Hz from the time deviation's one-sided spectrum s_x (s^2/Hz)."""
     return 10 * np.log10((2 * math.pi * f0) ** 2 * np.asarray(s_x) / 2)

@@ -79,12 +79,6 @@ NO3   smpb phs vss vss nmos_lvt l=20n nfin=1         $ NOR pull-down on phs, min
 NO4   smpb hold vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down on hold, minimum size
 NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling switches
 NO6   smp smpb vss vss nmos_lvt l=20n nfin=2         $ smp = !smpb, as NO5
-NSH1  shr phs vdd vdd pmos_lvt l=20n nfin=1         $ NAND(phs, holdb) = shr (the averaging shares: !phs | hold), as NA1
-NSH2  shr holdb vdd vdd pmos_lvt l=20n nfin=1       $ NAND pull-up on holdb, as NA2
-NSH3  shr phs nsh3 vss nmos_lvt l=20n nfin=2        $ NAND series pull-down on phs, as NA3
-NSH4  nsh3 holdb vss vss nmos_lvt l=20n nfin=2      $ NAND series pull-down on holdb, as NA4
-NSH5  shrb shr vdd vdd pmos_lvt l=20n nfin=2        $ shrb = !shr, for the share switches' PMOS halves, as NE1
-NSH6  shrb shr vss vss nmos_lvt l=20n nfin=2        $ shrb = !shr, as NE2
 
 * ---- NM2's gate select, sel = phr through a NAND and an inverter sized as enb's and en's (the
 *      NAND's second input tied high), so sel switches with en in every cycle; hold does not
@@ -181,12 +175,6 @@ C4N   c4n vss {30f*cscale}                           $ holds the correction; sma
 NSNR1 inn smp c4nr vss nmos_lvt l=20n nfin=2         $ twin of NSN1 on the reference side: its switch charge and
 NSNR2 inn smpb c4nr vdd pmos_lvt l=20n nfin=2        $ leakage match NSN1/NSN2's, so they cancel in the pair NAN1/NAN2
 C4NR  c4nr vss {30f*cscale}                          $ twin of C4N
-NAV1  c4n shr c5n vss nmos_lvt l=20n nfin=1         $ share switch c4n -> c5n outside the SW phase: minimum, the share settles in R x 30 fF, well inside the REF phase
-NAV2  c4n shrb c5n vdd pmos_lvt l=20n nfin=1        $ PMOS half of the share switch
-C5N   c5n vss {1.5p*cscale}                          $ averaging capacitor, 50 x C4N: the correction moves by 1/51 of each sample, the held noise averaged over about 51 cycles
-NAVR1 c4nr shr c5nr vss nmos_lvt l=20n nfin=1       $ twin of NAV1: the twin's samples averaged alike, so the share switches' charge cancels in NAN1/NAN2
-NAVR2 c4nr shrb c5nr vdd pmos_lvt l=20n nfin=1      $ twin of NAV2
-C5NR  c5nr vss {1.5p*cscale}                         $ twin of C5N
 NWN1  on en outneg vss nmos_lvt l=20n nfin=1         $ window switch to vx, minimum: the cascodes hold the current whatever its drop; least capacitance on vx
 NWN2  on enb outneg vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
@@ -219,12 +207,6 @@ C4I   c4i vss {30f*cscale}                           $ holds the correction; wit
 NSIR1 outint smp c4ir vss nmos_lvt l=20n nfin=1      $ twin of NSI1 on the reference side (vint), as NSNR1
 NSIR2 outint smpb c4ir vdd pmos_lvt l=20n nfin=1     $ twin of NSI2, as NSNR2
 C4IR  c4ir vss {30f*cscale}                          $ twin of C4I
-NAI1  c4i shr c5i vss nmos_lvt l=20n nfin=1         $ share switch c4i -> c5i outside the SW phase, as NAV1
-NAI2  c4i shrb c5i vdd pmos_lvt l=20n nfin=1        $ PMOS half, as NAV2
-C5I   c5i vss {1.5p*cscale}                          $ averaging capacitor, 50 x C4I, as C5N
-NAIR1 c4ir shr c5ir vss nmos_lvt l=20n nfin=1       $ twin of NAI1
-NAIR2 c4ir shrb c5ir vdd pmos_lvt l=20n nfin=1      $ twin of NAI2
-C5IR  c5ir vss {1.5p*cscale}                         $ twin of C5I
 NWI1  oi en outint vss nmos_lvt l=20n nfin=1         $ window switch to vint (1 uA at most)
 NWI2  oi enb outint vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
@@ -289,11 +271,4 @@ Cw_bp2   bp2   vss {0.15f*wire}
 Cw_bp3   bp3   vss {0.15f*wire}
 Cw_c4i   c4i   vss {0.15f*wire}
 Cw_c4ir  c4ir  vss {0.15f*wire}
-Cw_shr   shr   vss {0.15f*wire}
-Cw_shrb  shrb  vss {0.15f*wire}
-Cw_nsh3  nsh3  vss {0.15f*wire}
-Cw_c5n   c5n   vss {0.15f*wire}
-Cw_c5nr  c5nr  vss {0.15f*wire}
-Cw_c5i   c5i   vss {0.15f*wire}
-Cw_c5ir  c5ir  vss {0.15f*wire}
 .ends gm

@@ -131,10 +131,6 @@ Cw_vint  vint  0 {1f*wire}
 .meas tran c4nr find v(xgm.c4nr) at={tstop}
 .meas tran c4i find v(xgm.c4i) at={tstop}
 .meas tran c4ir find v(xgm.c4ir) at={tstop}
-.meas tran c5n find v(xgm.c5n) at={tstop}
-.meas tran c5nr find v(xgm.c5nr) at={tstop}
-.meas tran c5i find v(xgm.c5i) at={tstop}
-.meas tran c5ir find v(xgm.c5ir) at={tstop}
 
 .control
 run

@@ -6,22 +6,15 @@
 * through the PFD's reset pulse at lock) and enabled. vx and vprop sit at vref's DC level
 * (vref through a noiseless low-pass and a unity buffer, so vref's noise reaches gm only
 * through its reference input inn, as in the loop, where C1 and C2 hold vx and vprop); vint
-* is held at the lock point's level; gm's four averaging capacitors c5n, c5nr, c5i, c5ir at the
-* levels the loops left on the hold capacitors in the SW phase (noise_filter_sw.sp's operating
-* point; at lock each average sits at its samples' level): what they hold is counted there
-* and in the bench's averaging (bench/noise.py). The hold capacitors c4n, c4nr, c4i, c4ir hang
-* on them through the share switches, closed in the REF phase, as in the circuit: the share
-* switches' thermal noise reaches the auxiliary pairs' gates through them.
+* is held at the lock point's level; gm's four hold capacitors c4n, c4nr, c4i, c4ir at the
+* levels their loops left in the SW phase (noise_filter_sw.sp's operating point): what they
+* hold is counted there.
 *
 * Noise analyses at 1 MHz, per device (its flicker generator and the rest, white):
 *   i(vx)    the current into vx (the pump's, Gm,NEG's and what bias puts on them), A/rtHz;
-*            its input is c5n's holder, so inoise / onoise is 1 / (outneg's current per volt
-*            on c5n), the gain of what outneg's loop holds
-*   i(vint)  the current into vint (Gm,INT's), input c5i's holder, likewise
-* and two integrated ones, 100 kHz to 1 THz:
-*   v(c4n, c4nr), v(c4i, c4ir)  each hold capacitor's fluctuation about its average through
-*            its closed share switch, main and twin: when the switch opens at the SW phase's
-*            start, the average keeps C4 / (C4 + C5) of it (the bench)
+*            its input is c4n's holder, so inoise / onoise is 1 / (outneg's current per volt
+*            on c4n), the gain of what outneg's loop holds
+*   i(vint)  the current into vint (Gm,INT's), input c4i's holder, likewise
 *   v(vref)  vref's noise voltage from 100 kHz to 1 GHz (vref's RC filter and the ladder)
 .include corner.inc
 .include leaves.inc
@@ -66,11 +59,11 @@ Elp vlq 0 vlp 0 1
 Vh_vx vx vlq 0
 Evp vprop 0 vlp 0 1
 Vh_vint vint 0 {vint}
-* gm's averaging capacitors at the hold capacitors' SW-phase levels
-Vh_c5n xgm.c5n 0 {v_c4n} ac 1
-Vh_c5nr xgm.c5nr 0 {v_c4nr}
-Vh_c5i xgm.c5i 0 {v_c4i} ac 1
-Vh_c5ir xgm.c5ir 0 {v_c4ir}
+* gm's hold capacitors at their SW-phase levels
+Vh_c4n xgm.c4n 0 {v_c4n} ac 1
+Vh_c4nr xgm.c4nr 0 {v_c4nr}
+Vh_c4i xgm.c4i 0 {v_c4i} ac 1
+Vh_c4ir xgm.c4ir 0 {v_c4ir}
 * the currents as voltages (1 V/A)
 Hvx ivx 0 Vh_vx 1
 Hvi ivint 0 Vh_vint 1
@@ -87,21 +80,15 @@ set num_threads=1
 op
 print i(vh_vx) i(vh_vint) v(vref)
 echo inskew_noise_of vx 1e6
-noise v(ivx) vh_c5n lin 1 1meg 1meg 1
+noise v(ivx) vh_c4n lin 1 1meg 1meg 1
 print all
 echo inskew_noise_of vint 1e6
-noise v(ivint) vh_c5i lin 1 1meg 1meg 1
+noise v(ivint) vh_c4i lin 1 1meg 1meg 1
 print all
 echo inskew_noise_of vref
-noise v(vref) vh_c5n dec 4 100k 1g
+noise v(vref) vh_c4n dec 4 100k 1g
 setplot previous
 print onoise_spectrum
-echo inskew_noise_of share_n
-noise v(xgm.c4n, xgm.c4nr) vh_c5n dec 10 100k 1t
-print onoise_total
-echo inskew_noise_of share_i
-noise v(xgm.c4i, xgm.c4ir) vh_c5i dec 10 100k 1t
-print onoise_total
 quit
 .endc
 .end

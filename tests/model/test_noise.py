@@ -50,30 +50,5 @@ class HybridLoop(unittest.TestCase):
         self.assertAlmostEqual(float(np.trapezoid(s, f)) / 1e-24, 1.0, places=3)
 
 
-class Averaged(unittest.TestCase):
-    """model.noise.averaged, the closed form of gm's averaged samples, against the sequence's
-    own impulse response and its variance."""
-
-    def test_closed_form_is_the_impulse_responses_transform(self):
-        alpha = 1.0 / 51
-        f = np.array([0.0, 1e5, 1e6, 1e7, 6e7, MN.FREF / 2])
-        k = np.arange(4000)
-        h = alpha * (1 - alpha) ** k
-        ht = np.array([np.sum(h * np.exp(-2j * np.pi * x * k * MN.T)) for x in f])
-        self.assertLess(float(np.max(np.abs(np.abs(ht) ** 2 - MN.averaged(f, alpha)))), 1e-12)
-
-    def test_dc_gain_and_variance(self):
-        # the offset still passes whole; a white sample of variance v leaves v alpha / (2 - alpha)
-        alpha = 0.02
-        self.assertAlmostEqual(float(MN.averaged(np.array([0.0]), alpha)[0]), 1.0, places=12)
-        f = np.linspace(0.0, MN.FREF, 200001)
-        mean = float(np.trapezoid(MN.averaged(f, alpha), f)) / MN.FREF
-        self.assertAlmostEqual(mean / (alpha / (2 - alpha)), 1.0, places=4)
-
-    def test_alpha_one_is_the_sample_itself(self):
-        f = np.array([1e6, 1e8])
-        self.assertTrue(np.allclose(MN.averaged(f, 1.0), 1.0))
-
-
 if __name__ == "__main__":
     unittest.main()
