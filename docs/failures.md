@@ -113,7 +113,7 @@ within each leaf.
   iterations, but gm_window and gm_dc ran several times slower and gm_range stopped on
   "timestep too small" at tt: not taken.
 
-- With gm's offset loops averaging their samples (jitter attempt 1), blk_hold's vint drift
+- With gm's offset loops averaging their samples (jitter attempt 1, since reverted), blk_hold's vint drift
   with the reference stopped high rose from -0.036 to -0.126 mV at tt (vmid), and to -0.297 mV
   when the deck's lock ran 156 cycles instead of 6. Cause: the deck's lock takes its static
   phase error from blk_cp's filter offset, measured within a few cycles of a hold, where the
@@ -126,6 +126,19 @@ within each leaf.
   that read gm within a few cycles of a hold (blk_gm's window, blk_cp's filter offset, the
   spread bench's seeds, blk_hold's lock) need the averages settled, or the loop's own lock
   (docs/attempts/jitter.md).
+
+- gm's averaged offset loops (jitter attempt 1) broke the transistor loop at tt: freq_err_ppm
+  153.6 (41.7 on main), phase_err_ps -80.0 (2.75), model_err_pct 35.1 (9.1), settle 71.7 ns
+  against the model's 47.8 (loop bench design runs). Cause, as the runs point to it: the twin
+  of outint's average, on vss, lagged vint by about 51 cycles and took 1.53 pF x vint's change
+  from it through the twin's sampling switch (bench/gm_vint_ramp.py: 58 nA at tt for 20 mV in
+  400 ns), a slow load beside C3 that the loop fed by holding vprop off, with a tail the model
+  does not have. Fix: reverted.
+- Putting outint's averaging capacitors on vint instead (attempt 1b) took the slow load away
+  (4.9 nA in the same ramp) but the loop never settled in its run (freq_err_ppm 488.3). Cause:
+  with its bottom plate on vint, each averaging capacitor's top is a switched node, so every
+  share couples the sample's distance from the average into vint through 1.5 pF. Fix:
+  reverted.
 
 ## cp and dtlf
 

@@ -6,8 +6,9 @@ estimate, each source's spectrum simulated in the bench's own run and carried to
 through the hybrid model of model/noise.py (the charge-based discrete-time loop filter
 dissertation, Chapter 3, Section 3.2; Chapter 5, Section 5.5).
 
-The row was unmet at every corner before attempt 1 (below); the analysis that follows is the
-one the attempts started from. Before the attempts the bench showed that
+The row was unmet at every corner before the attempts below (attempt 1 met it in the noise
+bench and was reverted for the loop bench's rows; attempt 2 is kept); the analysis that
+follows is the one the attempts started from. Before the attempts the bench showed that
 the two sources that set the miss are gm's null sampling and the vint follower, not the ring's
 own devices, so the route the brief named first (spend ring power, design review L6) is not
 the one that moves the figure, and the two that would are changes of spice/gm.spice and
@@ -99,7 +100,7 @@ implies, white FM: L(1 MHz) -76.7 / -75.1 / -79.3 dBc/Hz for those sources.
    spice/vco.spice, which waits for the lead.
 3. The ring's power (design review L6) after these: it moves the ring's own share only.
 
-## Attempt 1: gm's offset loops average their samples (kept)
+## Attempt 1: gm's offset loops average their samples (reverted: the loop bench's rows)
 
 Change (spice/gm.spice, commit e2ed23b; its comment b5de385): each hold capacitor (C4N, C4I,
 30 fF, sampled in the SW phase as before, its loop settling it within the phase) is shared
@@ -169,8 +170,8 @@ on branch jitter (tt at commit 5cafbf1, ss and ff at b5de385; the circuit of e2e
 | L(1 MHz) in loop (dBc/Hz) | -86.4 | -88.4 | -83.6 |
 
 (ss and ff ran before jitter_gm_held_ps was printed.) The unchanged circuit on main's bench at
-c4996c5: 6.72 ps at ss (above). The row is met at tt and ff, missed at ss, where vg (the vint
-follower) now sets it: 4.46 of the 5.50 ps. gm's windowed Gm,INT (blk_gm gmint_us, 2 cycles
+c4996c5: 6.72 ps at ss (above). With attempt 1 alone the row is met at tt and ff, missed at ss,
+where vg (the vint follower) sets it: 4.46 of the 5.50 ps. gm's windowed Gm,INT (blk_gm gmint_us, 2 cycles
 after hold) is 6.42 uS against 7.02 at tt: the pair's common-mode response to the null sampled
 with both gates at vprop is no longer taken off cycle by cycle (gm.spice's comment); the fit's
 a follows it (0.00162 against 0.00187 at ss).
@@ -230,7 +231,7 @@ against 0.79; ring_power_mw 0.614 against 0.576 (vco and quad with loads); the t
 (0.987 GHz/V) and start_ns (0.63 against 0.60) as before. kpch_n18 = 0.1911 at ss is below
 kp_over_chord_low's 0.194 on both circuits: it is main's at commit c4996c5, not this change's.
 
-With both attempts (the circuit of commit 3c95583): `INSKEW_WORKERS=1 python3
+With attempts 1 and 2 together (the circuit of commit 3c95583, attempt 1 since reverted): `INSKEW_WORKERS=1 python3
 bench/inskew_bench.py noise --corner C --dir /tmp/jit/...`, tt at commit 3c95583, ss at
 3c95583 (its cross-check ran the deck of b8ac537), ff at b8ac537 (an ff run at 3c95583 printed
 the same figures, then exited 1 on the cross-check deck, docs/failures.md, the noise bench);
@@ -253,7 +254,9 @@ the plots docs/phase_noise_tt.png, _ss.png, _ff.png are these three runs'.
 | L(1 MHz) in loop (dBc/Hz) | -86.7 | -89.3 | -83.6 |
 | noise_bw_mhz | 9.52 | 10.67 | 7.79 |
 
-The row (5 ps) is met at every corner; the stretch (4 ps) at tt only. The VCO at ff (blk_vco,
+With both, the row (5 ps) was met at every corner and the stretch (4 ps) at tt only; attempt 1
+is reverted (below), and the figures of the kept state are those of attempt 2 alone, at the
+end of this file. The VCO at ff (blk_vco,
 both circuits): kpch_n12..n18 0.2177 to 0.2227, the same to the fourth digit; kpki_spread_pct
 0.663 against 0.663; ring_power_mw 1.546 against 1.480; start_ns 0.636 against 0.541. The
 control path's lag at tt (bench/blk_vco_dyn.py control_lag at band 3, vint 0.3276 V, the noise
@@ -302,9 +305,9 @@ the settled figures are the long runs' (gm_settle at tt above: 0.037 and -0.004 
 gmint_us falls by 7 to 12 %: the common-mode response no longer taken off cycle by cycle (gm's
 comment); below the averaging pole the correction follows the input again.
 
-## What is left, and routes not tried
+## What is left, and routes not tried (with attempts 1 and 2 together)
 
-The stretch (4 ps) is missed at ss (4.12) and ff (4.02). Estimates by hand from the runs'
+The stretch (4 ps) was missed at ss (4.12) and ff (4.02). Estimates by hand from the runs'
 printed figures and device noise through model.noise (not bench runs): the share switches at 4
 fins would cut their part of gm's direct white noise to a quarter (at ff they are 20.6 % of
 Gm,INT's and 10.7 % of Gm,NEG's, at tt 11.6 % of Gm,NEG's), about 3.9 ps at ff and 4.06 at ss,
@@ -312,3 +315,40 @@ at four times their channel charge (the twins cancel it in the pairs; the twin o
 average takes it from vint once after each hold); a share of 1/101 (C5 3 pF) about 3.5 ps at
 ff, with twice the slow load on vint and 12 pF of averaging capacitors; at ss vg (2.57 ps) and
 the ring's own devices (1.67 ps) set as much as gm.
+
+## Attempt 1 in the transistor loop, and attempt 1b (both reverted)
+
+The loop bench (`INSKEW_WORKERS=1 python3 bench/inskew_bench.py loop --corner tt --dir DIR`),
+four design runs at tt: main at commit c4996c5; attempt 1 alone (the tree of commit 5cafbf1);
+attempts 1 and 2 (run at commit 12e0ea6, the circuit of 3c95583); attempts 1b and 2 (run at
+commit 3f6f794):
+
+| figure | main | attempt 1 | attempts 1 and 2 | attempts 1b and 2 |
+|---|---|---|---|---|
+| freq_err_ppm (row at most 100) | 41.7 | 153.6 | 148.6 | 488.3 |
+| phase_err_ps | 2.75 | -80.0 | -77.5 | 88.0 |
+| spur_dbc | -73.9 | -64.6 | -65.0 | -59.9 |
+| model_err_pct (row model_error, at most 20) | 9.11 | 35.09 | 33.95 | not printed (never settled within 10 %) |
+| settle_tr_ns (the model's) | 43.8 (47.8) | 71.7 (47.8) | 71.7 (47.8) | - |
+| power_mw | 1.003 | 1.004 | 1.056 | 1.051 |
+
+Attempt 1 breaks freq_err_ppm and model_error at tt, so it is reverted (commits 36892c1 to
+c3142db revert e2ed23b, b5de385, 5cafbf1, 3f6f794, f5cd94f). The cause that the runs point to,
+not proven by a run of its own: the twin of outint's average on vss loads vint with 1.53 pF
+below the averaging pole (bench/gm_vint_ramp.py above); while vint moves through the lock
+the loop holds vprop off so that Gm,INT feeds it (about 58 nA at the ramp's rate, about 9 mV
+of VP through 6.4 uS, about 56 ps of phase error through Gm,NEG and the pump), and the tail
+of the lock is set by the 51-cycle pole, which the model does not have.
+
+Attempt 1b (commit 3f6f794): outint's two averaging capacitors on vint instead of vss. The
+twin's load went (bench/gm_vint_ramp.py at tt: -2.12 / -4.89 / -4.88 / -2.66 nA against -2.38
+/ -30.35 / -57.55 / -38.70), but in the loop it was worse (table): with its bottom plate on
+vint, C5I's top is a switched node (each share moves it by alpha of its sample's distance),
+so each cycle's share couples the sample's deviation into vint through 1.5 pF, and the loop
+never settled in its run. Reverted with attempt 1.
+
+What a next try at gm's held noise needs: the average kept off vint at low frequency and its
+shares kept off vint at every cycle (a twin whose reference is not taken from vint through
+1.5 pF of switched capacitance, or a buffered copy of vint for it), the loop model given the
+averaging's pole, and the benches that read gm within a few cycles of a hold made to read it
+settled (docs/failures.md, bias and gm).
