@@ -5,8 +5,8 @@
 bias and one gm (the frame of bench/blk_gm.py), x = 0, clocked for 250 cycles from an
 operating point in hold; vint a source at vdd/2, ramped by 20 mV over cycles 100 to 200. Prints
 the mean current into the outint port over cycles 50-100, 100-150, 150-200 and 200-250: with gm's
-averaged offset loops, the twin of outint's average lags vint and takes about (C4 + C5) x vint's
-rate through the twin's sampling switch (docs/attempts/jitter.md).
+averaged offset loops (jitter attempt 1, reverted) the twin of outint's average lagged vint and
+took about (C4 + C5) x vint's rate through the twin's sampling switch (docs/attempts/jitter.md).
 """
 import os
 import sys

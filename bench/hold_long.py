@@ -7,8 +7,9 @@ The deck of bench/blk_hold.py (bias, cp, dtlf and gm at a lock whose static phas
 TERR_PS, the clocked leaves' stand-ins timed by bench/blk_pfd.py's figures of this run) with
 CYCLES whole reference cycles before the stop (the deck has 6), reference stopped high. Prints
 vint's change from the last edge to 10 ns after lor, vprop's, and vint's change over the last
-10 and 100 cycles before the stop (how far the deck's lock is from still). With gm's averaged
-offset loops the averages settle over about 50 cycles (docs/attempts/jitter.md).
+10 and 100 cycles before the stop (how far the deck's lock is from still). It was written for
+gm's averaged offset loops (jitter attempt 1, reverted), whose averages settled over about
+50 cycles (docs/attempts/jitter.md).
 """
 import os
 import re

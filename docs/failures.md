@@ -113,8 +113,8 @@ within each leaf.
   iterations, but gm_window and gm_dc ran several times slower and gm_range stopped on
   "timestep too small" at tt: not taken.
 
-- With gm's offset loops averaging their samples (jitter attempt 1, since reverted), blk_hold's vint drift
-  with the reference stopped high rose from -0.036 to -0.126 mV at tt (vmid), and to -0.297 mV
+- With gm's offset loops averaging their samples (jitter attempt 1, since reverted), blk_hold's
+  vint drift with the reference stopped high rose from -0.036 to -0.126 mV at tt (vmid), and to -0.297 mV
   when the deck's lock ran 156 cycles instead of 6. Cause: the deck's lock takes its static
   phase error from blk_cp's filter offset, measured within a few cycles of a hold, where the
   averages still sit at their hold point; over about 50 cycles they move to the clocked point,
