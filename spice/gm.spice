@@ -35,28 +35,9 @@
 * to a hold capacitor (c4n, c4i) that an auxiliary transconductor compares with a twin
 * capacitor (c4nr, c4ir) sampled at the same instants from the node's working level (vref for
 * outneg, vint itself for outint). The loop settles each node at its working level with zero
-* net current within the SW phase. Outside the SW phase (shr = !phs | hold) each hold
-* capacitor is shared onto an averaging capacitor 50 times larger (c5n, c5nr, c5i, c5ir,
-* 1.5 pF), which keeps 1 - alpha of its own level, alpha = C4 / (C4 + C5) = 1/51, and in the
-* REF phase the auxiliary pairs read the averages (each hold capacitor joined to its average):
-* the correction moves by 1/51 of each sample's distance from it. The offset is slow, so it is
-* still cancelled, over about 51 reference cycles (a pole near alpha fref / (2 pi), 0.78 MHz);
-* the wideband noise each SW phase's sample holds (the output path's white noise within the
-* loop's bandwidth, about 1.8 mV rms on c4n against its twin at tt, the noise bench) reaches
-* the REF phase averaged over those cycles, where before each sample's whole noise flowed
-* for the next REF phase (docs/attempts/jitter.md, attempt 1). In the SW phase the averages
-* stand apart, so each hold capacitor starts from its average and the loop settles it as
-* before; in hold the sampling and share switches are both closed, so each average sits in
-* its loop (a continuous loop on 1.53 pF, about 13 ns at tt) and leaves hold settled, and each
-* twin's average is tied to its reference level through the twin switch. The twin switches and
-* capacitors, sampling and share, match the main ones, so the switch charge and leakage common
-* to both cancel in the auxiliary pair (the share switch's charge that the SW phase's loop
-* wipes off the hold capacitor lands on the average each cycle, a fixed shift of its level by
-* about the same as the sampling switch's charge on C4; the twin's cancels it). outneg's two
-* averages sit on vss (their level is vref's); outint's two on vint itself, so each keeps its
-* difference from vint as vint moves: on vss the twin's average lagged vint by about 51 cycles
-* of its movement and took 1.53 pF x vint's change from it through the twin's sampling switch,
-* a slow load beside C3 (about 58 nA at tt for 20 mV over 400 ns, bench/gm_vint_ramp.py).
+* net current; in the REF phase the capacitors hold the correction. The twin switches and
+* capacitors match the main ones, so the switch charge and leakage common to both cancel in
+* the auxiliary pair.
 *   outneg's loop: NMOS pair NAN1/NAN2 through two mirrors into diode A (fa), so the loop
 *   trims NONN and none of its own devices sits on on (their drains added output conductance
 *   and capacitance there).
@@ -65,10 +46,6 @@
 * Left over: the null current over the loop gain, the main and twin switches' charge
 * difference, and the charge that oi's and on's capacitance moves when the auxiliary stage's
 * own offset puts the node off its working level during sampling (design review L8).
-* The averaged correction follows an input held across many cycles, not each cycle's: the
-* pair's common-mode response to the null sampled with both gates at vprop (below) is no
-* longer taken off cycle by cycle, so the windowed Gm,INT of a changing input is the pair's
-* own (about 8 % below the cycle-by-cycle sampled figure at tt, blk_gm's gmint_us).
 *
 * Windows: en = phr & !hold joins on to outneg and oi to outint (REF phase only, shut by hold,
 * design review DR2, DR5); sel = phr, with en's delay but not shut by hold, puts inn on NM2's
@@ -85,7 +62,6 @@
 *
 * Sizes at tt: IB = 3 uA a side (tail 6 uA), IREM = 1 uA, IRES = 2 uA; outneg's loop corrects
 * up to about +-6 uA at on (+-2 uA into diode A), outint's sets NIC anywhere from 0 to about 6 uA.
-* The four averaging capacitors are 6 pF together (C3 is 4.5 pF).
 .subckt gm vdd vss inp inn phr phs hold ibgm outneg outint
 
 * ---- window logic
@@ -103,12 +79,6 @@ NO3   smpb phs vss vss nmos_lvt l=20n nfin=1         $ NOR pull-down on phs, min
 NO4   smpb hold vss vss nmos_lvt l=20n nfin=1        $ NOR pull-down on hold, minimum size
 NO5   smp smpb vdd vdd pmos_lvt l=20n nfin=2         $ smp = !smpb; 2 fins drive the sampling switches
 NO6   smp smpb vss vss nmos_lvt l=20n nfin=2         $ smp = !smpb, as NO5
-NSH1  shr phs vdd vdd pmos_lvt l=20n nfin=1         $ NAND(phs, holdb) = shr (the averaging shares: !phs | hold), as NA1
-NSH2  shr holdb vdd vdd pmos_lvt l=20n nfin=1       $ NAND pull-up on holdb, as NA2
-NSH3  shr phs nsh3 vss nmos_lvt l=20n nfin=2        $ NAND series pull-down on phs, as NA3
-NSH4  nsh3 holdb vss vss nmos_lvt l=20n nfin=2      $ NAND series pull-down on holdb, as NA4
-NSH5  shrb shr vdd vdd pmos_lvt l=20n nfin=2        $ shrb = !shr, for the share switches' PMOS halves, as NE1
-NSH6  shrb shr vss vss nmos_lvt l=20n nfin=2        $ shrb = !shr, as NE2
 
 * ---- NM2's gate select, sel = phr through a NAND and an inverter sized as enb's and en's (the
 *      NAND's second input tied high), so sel switches with en in every cycle; hold does not
@@ -205,12 +175,6 @@ C4N   c4n vss {30f*cscale}                           $ holds the correction; sma
 NSNR1 inn smp c4nr vss nmos_lvt l=20n nfin=2         $ twin of NSN1 on the reference side: its switch charge and
 NSNR2 inn smpb c4nr vdd pmos_lvt l=20n nfin=2        $ leakage match NSN1/NSN2's, so they cancel in the pair NAN1/NAN2
 C4NR  c4nr vss {30f*cscale}                          $ twin of C4N
-NAV1  c4n shr c5n vss nmos_lvt l=20n nfin=1         $ share switch c4n -> c5n outside the SW phase: minimum, the share settles in R x 30 fF, well inside the REF phase
-NAV2  c4n shrb c5n vdd pmos_lvt l=20n nfin=1        $ PMOS half of the share switch
-C5N   c5n vss {1.5p*cscale}                          $ averaging capacitor, 50 x C4N: the correction moves by 1/51 of each sample, the held noise averaged over about 51 cycles
-NAVR1 c4nr shr c5nr vss nmos_lvt l=20n nfin=1       $ twin of NAV1: the twin's samples averaged alike, so the share switches' charge cancels in NAN1/NAN2
-NAVR2 c4nr shrb c5nr vdd pmos_lvt l=20n nfin=1      $ twin of NAV2
-C5NR  c5nr vss {1.5p*cscale}                         $ twin of C5N
 NWN1  on en outneg vss nmos_lvt l=20n nfin=1         $ window switch to vx, minimum: the cascodes hold the current whatever its drop; least capacitance on vx
 NWN2  on enb outneg vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
@@ -243,12 +207,6 @@ C4I   c4i vss {30f*cscale}                           $ holds the correction; wit
 NSIR1 outint smp c4ir vss nmos_lvt l=20n nfin=1      $ twin of NSI1 on the reference side (vint), as NSNR1
 NSIR2 outint smpb c4ir vdd pmos_lvt l=20n nfin=1     $ twin of NSI2, as NSNR2
 C4IR  c4ir vss {30f*cscale}                          $ twin of C4I
-NAI1  c4i shr c5i vss nmos_lvt l=20n nfin=1         $ share switch c4i -> c5i outside the SW phase, as NAV1
-NAI2  c4i shrb c5i vdd pmos_lvt l=20n nfin=1        $ PMOS half, as NAV2
-C5I   c5i outint {1.5p*cscale}                       $ averaging capacitor, 50 x C4I, as C5N; on vint, not vss, so it keeps its difference from vint as vint moves
-NAIR1 c4ir shr c5ir vss nmos_lvt l=20n nfin=1       $ twin of NAI1
-NAIR2 c4ir shrb c5ir vdd pmos_lvt l=20n nfin=1      $ twin of NAI2
-C5IR  c5ir outint {1.5p*cscale}                      $ twin of C5I, on vint: the twin's average moves with vint and takes no charge from it for that
 NWI1  oi en outint vss nmos_lvt l=20n nfin=1         $ window switch to vint (1 uA at most)
 NWI2  oi enb outint vdd pmos_lvt l=20n nfin=1        $ PMOS half of the window switch
 
@@ -313,11 +271,4 @@ Cw_bp2   bp2   vss {0.15f*wire}
 Cw_bp3   bp3   vss {0.15f*wire}
 Cw_c4i   c4i   vss {0.15f*wire}
 Cw_c4ir  c4ir  vss {0.15f*wire}
-Cw_shr   shr   vss {0.15f*wire}
-Cw_shrb  shrb  vss {0.15f*wire}
-Cw_nsh3  nsh3  vss {0.15f*wire}
-Cw_c5n   c5n   vss {0.15f*wire}
-Cw_c5nr  c5nr  vss {0.15f*wire}
-Cw_c5i   c5i   vss {0.15f*wire}
-Cw_c5ir  c5ir  vss {0.15f*wire}
 .ends gm
