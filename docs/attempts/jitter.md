@@ -235,7 +235,7 @@ With attempts 1 and 2 together (the circuit of commit 3c95583, attempt 1 since r
 bench/inskew_bench.py noise --corner C --dir /tmp/jit/...`, tt at commit 3c95583, ss at
 3c95583 (its cross-check ran the deck of b8ac537), ff at b8ac537 (an ff run at 3c95583 printed
 the same figures, then exited 1 on the cross-check deck, docs/failures.md, the noise bench);
-the plots docs/phase_noise_tt.png, _ss.png, _ff.png are these three runs'.
+(the plots docs/phase_noise_*.png are now attempt 2 alone's, below).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -352,3 +352,29 @@ shares kept off vint at every cycle (a twin whose reference is not taken from vi
 1.5 pF of switched capacitance, or a buffered copy of vint for it), the loop model given the
 averaging's pole, and the benches that read gm within a few cycles of a hold made to read it
 settled (docs/failures.md, bias and gm).
+
+## The kept state: attempt 2 alone (gm as on main)
+
+Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner C --dir /tmp/jit/noise5_C`
+at commit c3142db (main's gm and noise bench, attempt 2's vco, the cross-check deck's fix); the
+plots docs/phase_noise_tt.png, _ss.png, _ff.png are these runs'. Each exited 0.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 5.93 | 5.63 | 7.12 |
+| gm | 5.40 | 4.61 | 6.88 |
+| vg | 2.01 | 2.59 | 1.52 |
+| ring | 1.15 | 1.68 | 0.80 |
+| cp | 0.60 | 0.74 | 0.48 |
+| ktc | 0.41 | 0.46 | 0.36 |
+| bias | 0.31 | 0.29 | 0.31 |
+| pfd | 0.18 | 0.24 | 0.13 |
+| div | 0.03 | 0.05 | 0.02 |
+| L(1 MHz) free-running, ring and vg (dBc/Hz) | -82.1 | -79.9 | -84.8 |
+| L(1 MHz) in loop (dBc/Hz) | -85.3 | -88.1 | -82.0 |
+| noise_bw_mhz | 9.42 | 10.51 | 7.91 |
+
+Main at commit c4996c5 on the same bench: 6.72 ps at ss (gm 4.61, vg 4.49; tt and ff not run
+at that commit; at f2f58e7 6.52 and 7.38). The row is unmet at every corner; gm's held noise
+(docs above: about six times its direct part in power) sets it, and attempt 1's route to it
+broke the loop.
