@@ -216,7 +216,7 @@ Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner ss --dir
 blk_vco at ss on this circuit and on commit c4996c5 (`python3 bench/blk_vco.py ss`, each in its
 own run folder).
 
-| figure | ss (attempt 1) | ss (attempt 2) |
+| figure | ss (attempt 1) | ss (attempts 1 and 2) |
 |---|---|---|
 | jitter_ps | 5.50 | 4.12 |
 | vg | 4.46 | 2.57 |
