@@ -129,7 +129,7 @@ the closed form against the impulse response's transform, its DC gain and its va
 alpha / (2 - alpha)). jitter_gm_held_ps prints gm's held part alone.
 
 Check of the averaging model against the circuit (design run, `python3 bench/gm_settle.py tt
-/tmp/jit/settle_tt300 7 300`, commit e2ed23b): bias and two gm copies (nominal, and seed 7's
+/tmp/jit/settle_tt300 7 300`, the script as at commit e2ed23b, removed with the revert): bias and two gm copies (nominal, and seed 7's
 mismatch, sigma 10 mV on every device), clocked at x = 0 for 300 cycles with each averaging
 capacitor started 20 mV off its hold point. The nominal copy's outneg charge over the window
 fell from 1.835 uA (cycle 1) to 0.709 (cycle 50), 0.125 (150), 0.037 (299): over cycles 1 to
