@@ -260,8 +260,8 @@ end of this file. The VCO at ff (blk_vco,
 both circuits): kpch_n12..n18 0.2177 to 0.2227, the same to the fourth digit; kpki_spread_pct
 0.663 against 0.663; ring_power_mw 1.546 against 1.480; start_ns 0.636 against 0.541. The
 control path's lag at tt (bench/blk_vco_dyn.py control_lag at band 3, vint 0.3276 V, the noise
-bench's lock point): 233.7 ps against 239.9 ps. Not run for this change: blk_vco at tt, the
-loop bench, the logic bench, make check.
+bench's lock point): 233.7 ps against 239.9 ps. Not run for this change: the logic bench, make
+check (blk_vco at tt and the loop bench: the kept state's section, below).
 
 What sets what is left: at ff gm (3.57 ps), most of it outint's (its direct white noise 2.22
 ps and its held part 2.05 ps, against outneg's 1.57 and 1.08: the bench's figures of the ff
@@ -373,6 +373,10 @@ plots docs/phase_noise_tt.png, _ss.png, _ff.png are these runs'. Each exited 0.
 | L(1 MHz) free-running, ring and vg (dBc/Hz) | -82.1 | -79.9 | -84.8 |
 | L(1 MHz) in loop (dBc/Hz) | -85.3 | -88.1 | -82.0 |
 | noise_bw_mhz | 9.42 | 10.51 | 7.91 |
+
+The VCO at tt with attempt 2 (`python3 bench/blk_vco.py tt` in its own folder, commit c3142db):
+kpch_n12..n18 0.2140 to 0.2211, kpki_spread_pct 0.60, ring_power_mw 0.924, KVCO_P 1.111
+GHz/V, start_ns 0.51 (main's not run at tt here).
 
 Main at commit c4996c5 on the same bench: 6.72 ps at ss (gm 4.61, vg 4.49; tt and ff not run
 at that commit; at f2f58e7 6.52 and 7.38). The row is unmet at every corner; gm's held noise
