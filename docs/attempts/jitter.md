@@ -374,6 +374,11 @@ plots docs/phase_noise_tt.png, _ss.png, _ff.png are these runs'. Each exited 0.
 | L(1 MHz) in loop (dBc/Hz) | -85.3 | -88.1 | -82.0 |
 | noise_bw_mhz | 9.42 | 10.51 | 7.91 |
 
+The loop bench at tt with attempt 2 alone (`INSKEW_WORKERS=2 python3 bench/inskew_bench.py loop
+--corner tt --dir /tmp/jit/loop2_tt`, commit fb69260, the circuit of c3142db), main's at
+c4996c5 beside it: freq_err_ppm 21.3 (41.7), phase_err_ps 5.20 (2.75), spur_dbc -73.4 (-73.9),
+power_mw 1.053 (1.003), model_err_pct 9.11 (9.11), settle_tr_ns 43.8 (43.8; the model's 47.8).
+
 The VCO at tt with attempt 2 (`python3 bench/blk_vco.py tt` in its own folder, commit c3142db):
 kpch_n12..n18 0.2140 to 0.2211, kpki_spread_pct 0.60, ring_power_mw 0.924, KVCO_P 1.111
 GHz/V, start_ns 0.51 (main's not run at tt here).
