@@ -375,7 +375,7 @@ plots docs/phase_noise_tt.png, _ss.png, _ff.png are these runs'. Each exited 0.
 | noise_bw_mhz | 9.42 | 10.51 | 7.91 |
 
 The loop bench at tt with attempt 2 alone (`INSKEW_WORKERS=2 python3 bench/inskew_bench.py loop
---corner tt --dir /tmp/jit/loop2_tt`, commit fb69260, the circuit of c3142db), main's at
+--corner tt --dir /tmp/jit/loop2_tt`, commit ba5c2fb, the circuit of c3142db), main's at
 c4996c5 beside it: freq_err_ppm 21.3 (41.7), phase_err_ps 5.20 (2.75), spur_dbc -73.4 (-73.9),
 power_mw 1.053 (1.003), model_err_pct 9.11 (9.11), settle_tr_ns 43.8 (43.8; the model's 47.8).
 
