@@ -129,7 +129,7 @@ the closed form against the impulse response's transform, its DC gain and its va
 alpha / (2 - alpha)). jitter_gm_held_ps prints gm's held part alone.
 
 Check of the averaging model against the circuit (design run, `python3 bench/gm_settle.py tt
-/tmp/jit/settle_tt300 7 300`, commit e2ed23b): bias and two gm copies (nominal, and seed 7's
+/tmp/jit/settle_tt300 7 300`, the script as at commit e2ed23b, removed with the revert): bias and two gm copies (nominal, and seed 7's
 mismatch, sigma 10 mV on every device), clocked at x = 0 for 300 cycles with each averaging
 capacitor started 20 mV off its hold point. The nominal copy's outneg charge over the window
 fell from 1.835 uA (cycle 1) to 0.709 (cycle 50), 0.125 (150), 0.037 (299): over cycles 1 to
@@ -216,7 +216,7 @@ Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner ss --dir
 blk_vco at ss on this circuit and on commit c4996c5 (`python3 bench/blk_vco.py ss`, each in its
 own run folder).
 
-| figure | ss (attempt 1) | ss (attempt 2) |
+| figure | ss (attempt 1) | ss (attempts 1 and 2) |
 |---|---|---|
 | jitter_ps | 5.50 | 4.12 |
 | vg | 4.46 | 2.57 |
@@ -235,7 +235,7 @@ With attempts 1 and 2 together (the circuit of commit 3c95583, attempt 1 since r
 bench/inskew_bench.py noise --corner C --dir /tmp/jit/...`, tt at commit 3c95583, ss at
 3c95583 (its cross-check ran the deck of b8ac537), ff at b8ac537 (an ff run at 3c95583 printed
 the same figures, then exited 1 on the cross-check deck, docs/failures.md, the noise bench);
-the plots docs/phase_noise_tt.png, _ss.png, _ff.png are these three runs'.
+(the plots docs/phase_noise_*.png are now attempt 2 alone's, below).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -260,8 +260,8 @@ end of this file. The VCO at ff (blk_vco,
 both circuits): kpch_n12..n18 0.2177 to 0.2227, the same to the fourth digit; kpki_spread_pct
 0.663 against 0.663; ring_power_mw 1.546 against 1.480; start_ns 0.636 against 0.541. The
 control path's lag at tt (bench/blk_vco_dyn.py control_lag at band 3, vint 0.3276 V, the noise
-bench's lock point): 233.7 ps against 239.9 ps. Not run for this change: blk_vco at tt, the
-loop bench, the logic bench, make check.
+bench's lock point): 233.7 ps against 239.9 ps. Not run for this change: the logic bench, make
+check (blk_vco at tt and the loop bench: the kept state's section, below).
 
 What sets what is left: at ff gm (3.57 ps), most of it outint's (its direct white noise 2.22
 ps and its held part 2.05 ps, against outneg's 1.57 and 1.08: the bench's figures of the ff
@@ -352,3 +352,38 @@ shares kept off vint at every cycle (a twin whose reference is not taken from vi
 1.5 pF of switched capacitance, or a buffered copy of vint for it), the loop model given the
 averaging's pole, and the benches that read gm within a few cycles of a hold made to read it
 settled (docs/failures.md, bias and gm).
+
+## The kept state: attempt 2 alone (gm as on main)
+
+Runs: `INSKEW_WORKERS=1 python3 bench/inskew_bench.py noise --corner C --dir /tmp/jit/noise5_C`
+at commit c3142db (main's gm and noise bench, attempt 2's vco, the cross-check deck's fix); the
+plots docs/phase_noise_tt.png, _ss.png, _ff.png are these runs'. Each exited 0.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 5.93 | 5.63 | 7.12 |
+| gm | 5.40 | 4.61 | 6.88 |
+| vg | 2.01 | 2.59 | 1.52 |
+| ring | 1.15 | 1.68 | 0.80 |
+| cp | 0.60 | 0.74 | 0.48 |
+| ktc | 0.41 | 0.46 | 0.36 |
+| bias | 0.31 | 0.29 | 0.31 |
+| pfd | 0.18 | 0.24 | 0.13 |
+| div | 0.03 | 0.05 | 0.02 |
+| L(1 MHz) free-running, ring and vg (dBc/Hz) | -82.1 | -79.9 | -84.8 |
+| L(1 MHz) in loop (dBc/Hz) | -85.3 | -88.1 | -82.0 |
+| noise_bw_mhz | 9.42 | 10.51 | 7.91 |
+
+The loop bench at tt with attempt 2 alone (`INSKEW_WORKERS=2 python3 bench/inskew_bench.py loop
+--corner tt --dir /tmp/jit/loop2_tt`, commit ba5c2fb, the circuit of c3142db), main's at
+c4996c5 beside it: freq_err_ppm 21.3 (41.7), phase_err_ps 5.20 (2.75), spur_dbc -73.4 (-73.9),
+power_mw 1.053 (1.003), model_err_pct 9.11 (9.11), settle_tr_ns 43.8 (43.8; the model's 47.8).
+
+The VCO at tt with attempt 2 (`python3 bench/blk_vco.py tt` in its own folder, commit c3142db):
+kpch_n12..n18 0.2140 to 0.2211, kpki_spread_pct 0.60, ring_power_mw 0.924, KVCO_P 1.111
+GHz/V, start_ns 0.51 (main's not run at tt here).
+
+Main at commit c4996c5 on the same bench: 6.72 ps at ss (gm 4.61, vg 4.49; tt and ff not run
+at that commit; at f2f58e7 6.52 and 7.38). The row is unmet at every corner; gm's held noise
+(docs above: about six times its direct part in power) sets it, and attempt 1's route to it
+broke the loop.
