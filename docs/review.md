@@ -32,7 +32,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | L3 | the lock window rests on an absolute resistor | project rows lock_window_cases_rc_apart (blocks lockwin_ok_rc) and pump_leak_rc_apart (lf_leak_pct_rc), R and C apart inside +-20 % | met: 6 of 6 cases and 0.0097 / 0.022 / 0.053 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the delays are MOS-only (docs/failures.md) |
 | L4 | a band chosen at start-up has no relock, and the tuning curves are flat below 0.25 V | project rows drift_supply, drift_temperature (bench/blk_drift.py); seq relocks after lost lock; logic cases l4_drift_beyond_range_relocks, l4_small_drift_keeps_lock | relock met (both logic cases pass); the drift rows are open, see R2-5 (signoff/pending) |
 | L5 | one sub-run's convergence stop kills every figure of a bench | the retry ladder in bench/spicerun.py (step x 1, 0.8, 0.6, 0.4, then gear, then gear with a looser reltol), used by every bench; runs at points off the corners | in use: in the sign-off run (make check at commits 281192a and 342d016, the same figures) lf_timing and lf_transfer_amp (blocks and the loop's fit) and the loop's open-loop and closed-loop runs at ff finished at the second rung (4 ps); the first rung's stop at ff has no cause found after twelve option sets (docs/failures.md, bench time) |
-| L6 | the ring's power leaves the jitter row unproven | rows jitter, jitter_stretch (noise bench) | open: the noise bench is not built yet (signoff/pending: noise, jitter); the ring was enlarged 5 to 6 x for L10, which also serves jitter |
+| L6 | the ring's power leaves the jitter row unproven | rows jitter, jitter_stretch (the noise bench: the ring's ISF from charge kicks, each source's noise from .noise at its bias points, the hybrid model with the corner's fit; make noise); the cross-check of a free-running ring with seeded noise; fault follower_noise | open: the row is measured and unmet, 5.93 / 5.63 / 7.12 ps at tt / ss / ff (design runs at commit c3142db); the ring's own devices give 1.15 / 1.68 / 0.80 ps of it, so its power was not the route (docs/attempts/jitter.md); gm's null sampling sets it; attempt 2 (the followers at 4 x) kept, attempt 1 (gm's averaged offset loops) reverted for the loop's rows; pending |
 | L7 | benches are Python strings, not decks | each deck in bench/decks/ runs alone with ngspice -b at tt (a test) | open: not built yet (the plain decks are the next issue's work) |
 | L8 | static phase error under mismatch has 2 % margin at the top of the supply | project rows static_phase_mismatch and static_phase_supply_ends (spread bench) | met: gm's correlated double sampling; worst seed at the supply ends 30.7 / 27.2 / 28.5 ps at tt / ss / ff against 125 (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff) |
 | L9 | gm's integral output stalls near the top of vint's range | project rows gmint_over_vint_low and _high (blocks gmint_min_rel, gmint_max_rel over vint 0.15 to 0.55 V); the model takes gm's measured I-V (DR16) | met: 0.947 to 1.012 / 0.904 to 1.013 / 0.961 to 1.013 at tt / ss / ff |
