@@ -166,15 +166,25 @@ pending list, signoff/pending, which `make check` prints first.
   any .noise deck (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns, not the
   architecture's 250: lock settles within about 50 ns at every corner (settle_tr_ns), and
   the figures take the last 100 ns.
-- **How each run is checked (DR7).** bench/spicerun.py refuses a run whose ngspice exits
-  non-zero, prints a fatal line, or stops short of its stop time (the bench then exits 1);
-  a convergence stop is run again down a fixed ladder (step x 1, 0.8, 0.6, 0.4, then gear,
-  then gear with a looser reltol; L5), and a run finished at a lower rung says so and keeps
-  the stopped rungs' logs. Frequencies come only from full-swing cycles, and the loop's
-  figures only when every fb edge of the last 100 ns lies within the 250 ps lock window. The
-  planted faults tests/faults/ring_no_start.patch (the ring's twist removed; must fail row
-  fmin) and tests/faults/lock_stuck.patch (the lock flag stuck high; must fail row
-  logic_failures) are the sign-off's fault entries.
+- **How each run is checked (DR7, L5, R3-6).** bench/spicerun.py refuses a run whose ngspice
+  exits non-zero, prints a fatal line, or stops short of its stop time. A convergence stop is
+  run again down two fixed ladders: a stop inside the transient at smaller steps (x 1, 0.8,
+  0.6, 0.4, then gear, then gear with a looser reltol), a stop at the operating point by other
+  ways of finding it (without the deck's first guesses, a 1 pS shunt on every node with and
+  without them, source stepping, then a start from the circuit settled after a supply ramp of
+  600 ns, or 2.4 us where that has not settled). A run finished at a lower rung says so and
+  keeps the stopped rungs' logs. A sub-run that still fails leaves only its own figures
+  unprinted (their rows fail) and the bench prints the rest and exits 1. Frequencies come
+  only from full-swing cycles, and the loop's figures only when every fb edge of the last 100
+  ns lies within the 250 ps lock window.
+- **Planted faults (tests/faults/, each a patch the sign-off applies to a copy; each says in
+  its first lines that it is a deliberate test bug).** ring_no_start (the ring's twist
+  removed; row fmin), lock_stuck (the lock flag stuck high; row logic_failures),
+  pump_on_lost_ref (cp_en not gated by lor; row logic_failures), follower_noise (the vint
+  follower's input pair at a 32nd of its gate area; row jitter), quad_chain_off (one
+  quadrature chain sized off its twins; row quad_spacing). A fault whose row fails without it
+  catches nothing, and is on signoff/pending until its row is met: lock_stuck and
+  pump_on_lost_ref (row logic_failures), follower_noise (row jitter).
 - **Starting the loop.** The top has no DC operating point that ngspice finds (dynamic TSPC
   nodes, floating band switches), so the loop bench starts from initial conditions: the bias,
   pump and gm nets and the bias levels from an operating point solved with the clocked leaves
@@ -198,11 +208,27 @@ pending list, signoff/pending, which `make check` prints first.
   second-order case and that each limit is reached where it should be. `make model
   CORNER=x` runs blocks and loop at one corner and writes the fit to tests/cases/fit_x.json
   (the logic bench reads fit_tt and fit_ss).
-- **Open items** are on signoff/pending, each with its reason: the noise, quadrature
-  mismatch and flow benches, make wireload and the datasheet (not built yet); the drift rows
-  (a band frozen across the supply or temperature range runs out of vint's useful span; the
-  logic relocks after lost lock); gm's and its replica's mismatch spread; the PFD's reset pulse at
-  wire = 2; bench time over the architecture's budgets.
+- **The noise bench (make noise).** An estimate: the ring's impulse sensitivity from 49
+  charge kicks in one transient at the lock point the logic chooses at N = 16, every
+  source's noise from .noise at its bias points (the ring's devices, its followers and summing
+  resistors, the pump, gm and its null sampling, the share's kT/C, bias, PFD and divider),
+  carried to the output through the hybrid model of the charge-based discrete-time loop
+  filter dissertation (Chapter 3, Section 3.2; Chapter 5, Section 5.5) with the corner's
+  fitted loop (model/noise.py); jitter over 1 to 125 MHz at 4 GHz, each source's part, L(1 MHz)
+  free-running and in loop, and docs/phase_noise_CORNER.png. A free-running ring with seeded
+  noise currents stands beside it as a cross-check that no row reads.
+- **The quad bench (make quad) and the spread bench (make spread).** The kit has no mismatch
+  models, so both give every device of the leaves they seed a threshold offset (delvtrand,
+  sigma 10 mV) over 16 fixed seeds of their own: quad the ring and the quadrature generator at
+  4 GHz (each seed set to 4 GHz as a die's loop would), no trim; spread bias, gm and cp, each
+  die's pump current, k1 and a through the model with the code the RTL picks for it at every N.
+- **Open items** are on signoff/pending, each with its reason: the flow, make wireload and the
+  datasheet (not built yet); jitter (two attempts recorded); the held frequency through a lost
+  reference (holdover_ppm) and with it one logic case; a logic case of the trim's count at ss;
+  the bandwidth, peaking, static phase error and lock time over dies (the spread bench: the
+  pump's current spreads from die to die and the trim cannot see it, design review R3-1); the
+  drift rows; the faults whose rows fail without them; the PFD's reset pulse at wire = 2;
+  bench time over the architecture's budgets.
 - docs/review.md holds the review table, docs/failures.md the design failures met,
   docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and
   levels of every leaf and the logic's registers.

@@ -787,8 +787,12 @@ within each leaf.
   200 ns. Fix, in part: the ramp rung runs a 2.4 us ramp where the 600 ns one has not settled;
   at ss, 0.665 V, -40 C pgc then settled, and the largest move left was cp's dss, the stack
   node of a gate whose two series devices are both off (1.97 mV over the run's 2 us, against
-  the check's 1 mV), a node only leakage sets. Not fixed: the holdover figures at those two
-  points are unprinted (the bench prints the rest and exits 1, as design review R3-6 asks).
+  the check's 1 mV), a node only leakage sets. At ss, 0.735 V, -40 C (blocks at commit f4f19b3)
+  the 2.4 us ramp left cp's xus, the source of the UP copy behind the same filter, moving 4.56
+  mV over its last 200 ns (43.6 mV over the run's length): the pump's copies settle over
+  microseconds on a cold slow die. Not fixed: the holdover figures at those two points are
+  unprinted (the bench prints the rest and exits 1, as design review R3-6 asks); whether the
+  copies' slow start matters to a cold start-up (the bias wait is 64 cycles) is not yet run.
 - vint's preset at ss, 0.665 V, -40 C (off the corners) left vint 0.97 mV from vmid after
   vhi's 32 cycles (row preset_settle_mv, at most 0.5; blocks at commit 5e46fc1). Cause: the
   rvt transmission gate to pmid has both halves weakest at mid-rail, and a cold slow die at
