@@ -30,100 +30,119 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it, at commit 342d016, corners tt, ss and ff as the limits
-file defines them: SIGNOFF OPEN in 37 minutes 19 s on 8 cores (every failed row on
-signoff/pending; the lock check and both planted faults passed). An earlier run at commit
-281192a (before the third bench-time attempt) gave every figure the same and took 43 minutes
-24 s. `make blocks CORNER=...`, `make loop CORNER=...` and `make logic` reproduce each
+clean clone with ../shared beside it and an empty HOME, at commit fd8d2e5, corners tt, ss and
+ff as the limits file defines them: SIGNOFF OPEN in 33 minutes 12 s on 8 cores (every failed row and
+fault on signoff/pending). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
+CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...` and `make logic` reproduce each
 column. Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
-| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.209 | 1.863 | 2.536 | blocks | met |
-| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 8.055 | 5.854 | 10.54 | blocks | met |
-| band_overlap: least overlap of adjacent bands (at least 10 %) | 53.7 | 57.3 | 43.5 | blocks | met |
+| fmin: slowest band at vint 0.15 V (at most 3.0 GHz) | 2.267 | 1.904 | 2.615 | blocks | met |
+| fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 7.91 | 5.748 | 10.36 | blocks | met |
+| band_overlap: least overlap of adjacent bands (at least 10 %) | 57.2 | 60.5 | 47.7 | blocks | met |
 | div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.1 | 1.1 | 1.1 | blocks | met (1.1 is the ratio tried) |
-| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.88 | 9.89 | 7.97 | blocks | met |
-| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.75 | 11.51 | 8.67 | blocks | met |
-| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.63 | 0.42 | 0.95 | blocks | met |
-| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.65 | 7.61 | 6.50 | blocks | met |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 25.1 | 54.9 | 35.1 | loop | met |
-| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -79.0 | | loop | met (stretch met too) |
-| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 0.97 | | | loop | met |
-| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 9.1 | 2.1 | 9.6 | loop | met |
-| logic_failures (at most 0), logic_cases (at least 12) | 0, 16 | | | logic | met |
-| jitter (at most 5 ps; stretch 4 ps) | | | | noise | pending: not built yet |
-| quad_spacing (at most 4 ps) | | | | quad | pending: the mismatch bench is not built yet |
+| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 8.95 | 9.95 | 8.07 | blocks | met |
+| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 9.93 | 11.71 | 9.00 | blocks | met |
+| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.62 | 0.41 | 0.96 | blocks | met |
+| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.82 | 7.62 | 6.48 | blocks | met |
+| jitter: 1 to 125 MHz at 4 GHz, an estimate (at most 5 ps; stretch 4 ps) | 5.91 | 4.77 | 7.23 | noise | unmet at tt and ff: pending, two attempts (docs/attempts/jitter.md) |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 23.4 | 40.8 | 12.9 | loop | met |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -78.4 | | loop | met (stretch met too) |
+| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 1.04 | | | loop | met |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 9.1 | 1.7 | 12.0 | loop | met |
+| quad_spacing: worst quadrature spacing error over 16 mismatch seeds (at most 4 ps) | 3.30 | 3.24 | 3.10 | quad | met |
+| logic_failures (at most 0), logic_cases (at least 12) | 2, 17 | | | logic | logic_failures unmet: pending (two listed misses) |
 | flow_setup, flow_hold, flow_drc, flow_electrical | | | | flow | pending: not built yet |
 
 The project's own rows, each guarding a finding of the design reviews (docs/review.md):
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.0056 | 0.0231 | 0.0335 | met |
-| static_phase_mismatch: worst static phase error over 16 seeds (at most 125 ps) | 29.8 | 26.9 | 28.3 | met |
-| static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 30.6 | 26.9 | 28.3 | met |
+| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.054 | 0.067 | 0.0079 | met |
+| pump_leak_rc_apart: the same with R and C apart (at most 1 %, L3) | 0.090 | 0.054 | 0.123 | met |
+| static_phase_mismatch: worst static phase error over gm's 16 seeds (at most 125 ps) | 31.7 | 26.8 | 28.1 | met |
+| static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 32.3 | 26.8 | 28.1 | met |
+| bw_mismatch_low: least bandwidth over 16 dies and N (at least 7 MHz, R3-1) | 1.43 | 2.31 | 1.16 | unmet: pending (issue 15) |
+| bw_mismatch_high: greatest bandwidth over 16 dies and N (at most 13 MHz, R3-1) | 22.5 | 21.9 | 29.9 | unmet: pending (issue 15) |
+| peaking_mismatch: greatest peaking over 16 dies and N (at most 2 dB, R3-1) | 2.85 | 1.50 | 5.38 | unmet at tt and ff: pending (issue 15) |
+| static_phase_die: worst static phase error of the dies' own models (at most 125 ps) | 117.7 | 59.9 | 302 | unmet at ff: pending (issue 15) |
+| lock_time_mismatch: lock from reset with the worst die, worst N (at most 10 us) | 7.76 | 8.26 | not printed | unmet at ff (the worst die never holds lock at N = 12): pending |
 | gmint_over_vint_low / _high: Gm,INT over vint 0.15..0.55 V against its mid value (0.8 to 1.2, L9) | 0.947 / 1.012 | 0.904 / 1.013 | 0.961 / 1.013 | met |
-| kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.64 | 0.95 | 0.55 | met |
-| kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.208 / 0.221 | 0.199 / 0.220 | 0.216 / 0.223 | met |
-| fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.637 | 5.514 | 10.08 | met |
-| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 21.9 | -49.1 | 33.1 | unmet: pending, one attempt (docs/attempts/drift.md) |
-| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -44.7 | -49.1 | -119.6 | unmet: pending, one attempt (docs/attempts/drift.md) |
-| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.38 | 0.73 | 0.34 | met |
+| kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.81 | 1.19 | 0.74 | met |
+| kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.199 / 0.220 | 0.195 / 0.220 | 0.201 / 0.224 | met |
+| fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.51 | 5.42 | 9.91 | met |
+| drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 6.7 | -49.3 | 13.1 | unmet: pending (docs/attempts/drift.md) |
+| drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -32.7 | -49.3 | -93.7 | unmet: pending (docs/attempts/drift.md) |
+| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.37 | 0.69 | 0.34 | met |
 | lock_window_cases / _rc_apart: lock-window flags right, of 6 (R and C together / apart, L3) | 6 / 6 | 6 / 6 | 6 / 6 | met |
-| pump_leak_rc_apart: pump_leak with R and C apart (at most 1 %, L3) | 0.0097 | 0.022 | 0.053 | met |
 | sw_phase_timeout: SW phase with the reference held low (at most 2000 ps, DR15) | 1472 | 1579 | 1405 | met |
-| reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 2.36 | 3.49 | 1.71 | met |
-| ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.46 | 0.56 | 0.53 | met |
-| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.978 | 0.972 | 0.977 | met |
+| reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 2.54 | 4.29 | 2.17 | met |
+| ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.49 | 0.61 | 0.62 | met |
+| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.979 | 0.975 | 0.968 | met |
+| holdover_ppm: held frequency 2 us after the reference stops, low / high (at most 100 ppm, R3-5) | 74.7 / 126 | 66.4 / 24.4 | 163.5 / 368 | unmet at tt and ff: pending (docs/attempts/holdover.md) |
+| preset_settle_mv: vint from its preset level at each trim count start (at most 0.5 mV, R3-4) | 0.0052 | 0.16 | 0.0001 | met |
 
 Bandwidth, peaking and lock time at every N, with the band and pump code the logic chose
 (blocks: the model fitted to that corner's leaf runs, the RTL from reset with it):
 
 | N | bandwidth tt / ss / ff (MHz) | peaking tt / ss / ff (dB) | lock tt / ss / ff (us) | band, code tt / ss / ff |
 |---|---|---|---|---|
-| 12 | 9.60 / 10.33 / 8.12 | 0.60 / 0.40 / 0.91 | 6.17 / 6.17 / 5.88 | 6, 8 / 4, 9 / 7, 6 |
-| 13 | 9.75 / 10.52 / 8.56 | 0.60 / 0.41 / 0.91 | 6.33 / 6.33 / 6.16 | 5, 8 / 3, 9 / 7, 7 |
-| 14 | 8.88 / 11.51 / 8.64 | 0.60 / 0.35 / 0.93 | 6.65 / 7.30 / 6.16 | 5, 8 / 3, 10 / 6, 7 |
-| 15 | 9.16 / 10.03 / 7.97 | 0.61 / 0.41 / 0.92 | 6.17 / 6.17 / 6.50 | 4, 8 / 2, 9 / 6, 7 |
-| 16 | 9.57 / 11.11 / 8.25 | 0.60 / 0.36 / 0.94 | 6.49 / 7.61 / 6.33 | 3, 8 / 2, 10 / 5, 7 |
-| 17 | 8.89 / 9.89 / 8.67 | 0.63 / 0.42 / 0.92 | 6.32 / 6.02 / 6.33 | 3, 8 / 1, 9 / 4, 7 |
-| 18 | 9.57 / 11.05 / 8.15 | 0.57 / 0.36 / 0.95 | 6.65 / 7.14 / 6.16 | 2, 8 / 1, 10 / 4, 7 |
+| 12 | 9.82 / 10.37 / 8.18 | 0.60 / 0.41 / 0.91 | 6.32 / 6.18 / 6.03 | 6, 8 / 4, 9 / 7, 6 |
+| 13 | 9.93 / 10.53 / 8.65 | 0.59 / 0.41 / 0.93 | 6.48 / 6.49 / 5.55 | 5, 8 / 3, 9 / 7, 7 |
+| 14 | 9.06 / 11.52 / 8.69 | 0.61 / 0.36 / 0.93 | 6.48 / 7.13 / 6.33 | 5, 8 / 3, 10 / 6, 7 |
+| 15 | 9.26 / 9.95 / 8.07 | 0.61 / 0.41 / 0.96 | 6.17 / 6.17 / 6.33 | 4, 8 / 2, 9 / 6, 7 |
+| 16 | 9.63 / 11.03 / 8.29 | 0.59 / 0.36 / 0.95 | 6.49 / 7.62 / 6.17 | 3, 8 / 2, 10 / 5, 7 |
+| 17 | 8.95 / 11.71 / 9.00 | 0.62 / 0.38 / 0.85 | 6.17 / 6.18 / 6.48 | 3, 8 / 1, 10 / 5, 8 |
+| 18 | 9.67 / 10.88 / 8.16 | 0.55 / 0.36 / 0.95 | 6.82 / 7.30 / 6.16 | 3, 9 / 1, 10 / 4, 7 |
 
-Over the three corners and N = 12..18 the bandwidth spans 7.97 to 11.51 MHz (a ratio of
-1.44; 1.10, 1.16 and 1.09 within tt, ss and ff).
+Jitter by source (noise bench, ps; the parts add in power) and phase noise:
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| all (jitter_ps) | 5.91 | 4.77 | 7.23 |
+| gm (Gm,NEG and Gm,INT with their null-sampling loops) | 5.38 | 3.82 | 6.98 |
+| vg (the ring's two followers, their bias and summing resistors) | 2.00 | 2.25 | 1.53 |
+| the ring's own devices (with the quadrature loads) | 1.17 | 1.56 | 0.80 |
+| cp / kT/C of the share / bias / PFD / divider | 0.60 / 0.41 / 0.31 / 0.18 / 0.03 | 0.65 / 0.36 / 0.24 / 0.23 / 0.05 | 0.49 / 0.38 / 0.32 / 0.13 / 0.02 |
+| L(1 MHz) free-running, ring and vg / in loop (dBc/Hz) | -82.1 / -85.3 | -81.2 / -89.1 | -84.6 / -82.1 |
 
 Other figures of the same run (blocks unless named):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 7.72 / 5.13 / 3.58 | 5.28 / 3.67 / 2.63 | 10.32 / 6.48 / 4.38 |
-| KVCO_P near 4 GHz (GHz/V) | 1.11 | 0.98 | 1.15 |
-| KVCO_P / KVCO_I at the lock point of N = 16 | 0.201 | 0.208 | 0.200 |
-| pump current, code 0 / 8 / 15 (uA) | 10.1 / 29.7 / 75.5 | 8.3 / 23.3 / 58.2 | 13.5 / 39.7 / 101.0 |
-| Icp(code 0) x R_eff, icp_reff_v (V) | 0.207 | 0.220 | 0.212 |
-| Gm,NEG / Gm,INT in the REF window (uS) | 95.4 / 7.02 | 72.0 / 5.30 | 124.8 / 9.15 |
-| filter k1 at a 10 mV step / a over the REF phases after the first (the model's) | 0.234 / 3.05e-03 | 0.513 / 1.86e-03 | -0.243 / 4.99e-03 |
-| zero f_z at N = 16 (MHz) | 0.60 | 0.33 | 0.97 |
-| static phase error, nominal devices, spe_ps (ps) | 7.7 | 3.2 | 10.5 |
+| KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 7.61 / 5.17 / 3.66 | 5.21 / 3.69 / 2.69 | 10.17 / 6.55 / 4.49 |
+| KVCO_P near 4 GHz (GHz/V) | 0.95 | 0.99 | 1.19 |
+| KVCO_P / KVCO_I at the lock point of N = 16 | 0.203 | 0.207 | 0.201 |
+| pump current, code 0 / 8 / 15 (uA) | 10.1 / 29.7 / 75.5 | 8.3 / 23.3 / 58.2 | 13.5 / 39.8 / 101.0 |
+| Icp(code 0) x R_eff, icp_reff_v (V) | 0.207 | 0.219 | 0.209 |
+| Gm,NEG / Gm,INT in the REF window (uS) | 95.4 / 7.02 | 72.1 / 5.30 | 124.8 / 9.16 |
+| filter k1 at a 10 mV step / a over the REF phases after the first (the model's) | 0.233 / 3.05e-03 | 0.509 / 1.87e-03 | -0.250 / 4.99e-03 |
+| zero f_z at N = 16 (MHz) | 0.60 | 0.34 | 0.89 |
+| static phase error, nominal devices, spe_ps (ps) | 8.0 | 3.4 | 10.5 |
 | PFD reference delay / reset pulse (ps) | 311 / 42 | 323 / 56 | 311 / 34 |
-| ring + quadrature generator power at 4 GHz (mW) | 0.84 + 0.12 | 0.54 + 0.11 | 1.43 + 0.13 |
+| ring + quadrature generator power at 4 GHz (mW) | 0.99 + 0.15 | 0.61 + 0.13 | 1.51 + 0.17 |
+| vint's preset time constant (ns) | 13.4 | 18.4 | 7.9 |
+| Icp x R_eff spread over 16 dies, icpreff_sigma_pct (spread, %) | 60.7 | 48.9 | 67.7 |
+| quadrature spacing error, nominal devices (quad, ps) | 0.002 | 0.011 | 0.002 |
 | loop: band, code (current) the logic chose at N = 16 | 3, 8 (29.7 uA) | 2, 10 (30.6 uA) | 5, 7 (34.4 uA) |
-| loop: output frequency, last 100 ns (GHz) | 3.99990 | 3.99978 | 3.99986 |
-| loop: static phase error, fb after refd (ps) | 4.1 | -8.9 | 10.2 |
-| loop: start frequency, transistors / model (GHz) | 3.99954 / 3.99840 | 4.00032 / 4.00290 | 3.99941 / 3.99346 |
-| loop: settling to 10 %, transistors / model (ns) | 43.8 / 47.8 | 43.8 / 43.8 | 47.8 / 47.8 |
+| loop: output frequency, last 100 ns (GHz) | 3.99991 | 3.99984 | 3.99995 |
+| loop: static phase error, fb after refd (ps) | 7.0 | -5.8 | 15.5 |
+| loop: reference spur (dBc) | -74.0 | -78.4 | -71.7 |
+| loop: supply power at 4 GHz (mW) | 1.04 | 0.78 | 1.67 |
+| loop: start frequency, transistors / model (GHz) | 3.99937 / 3.99786 | 4.00019 / 4.00221 | 3.99938 / 3.99393 |
+| loop: settling to 10 %, transistors / model (ns) | 43.8 / 47.8 | 43.8 / 43.8 | 43.8 / 47.8 |
 
 The reference spur is read from the output's edge times over the last 100 ns (25 reference
-cycles, the reference an ideal source): at -79 dBc it is near what the edge interpolation of
-a 4 to 5 ps time step resolves, far under the limit. The model starts each comparison at the
-transistor run's own open-loop frequency (DR14), so the start frequencies' difference, up to
-0.15 % at ff, is the fit's offset and not part of model_error.
+cycles, the reference an ideal source): at -78 dBc it is near what the edge interpolation of
+a 4 to 5 ps time step resolves (-72 to -78 dBc at the three corners), far under the limit. The model starts each comparison at the
+transistor run's own open-loop frequency (DR14), so the start frequencies' difference is the
+fit's offset and not part of model_error.
 
-Plots (small PNGs from the run at commit 281192a, whose figures are the same, drawn by the benches themselves: bench/blocks.py and
-bench/loopbench.py; `make blocks` and `make loop` redraw them): docs/tuning_tt.png (the eight
-bands at tt), docs/lock_tt.png (the transistor loop's lock transient at tt, with the model
-from the same start).
+Plots (small PNGs drawn by the benches themselves in the sign-off run above; `make blocks`,
+`make loop` and `make noise` redraw them): docs/tuning_tt.png (the eight bands at tt),
+docs/lock_tt.png (the transistor loop's lock transient at tt, with the model from the same
+start), docs/phase_noise_tt.png, _ss.png, _ff.png (phase noise by source).
 
 ## Two commands for a fresh machine
 
@@ -153,19 +172,19 @@ pending list, signoff/pending, which `make check` prints first.
 ## Notes
 
 - **Bench time (design review DR9).** In the sign-off run above (each bench at each corner
-  its own job, 8 at a time, on 8 cores; blocks and the loop's fit run two ngspice runs side
-  by side, one thread each), CPU time of the whole bench (ngspice, Icarus, the workers and the
-  bench's own Python, as each bench's last line prints it): blocks 593 / 538 / 605 s at
-  tt / ss / ff (401 / 374 / 430 s wall), loop 1551 / 1518 / 1910 s (200 ns of closed loop,
-  two open-loop runs of 7 and 11 ns, its own fit; 1546 / 1512 / 1886 s wall); logic 42 s of
-  simulator CPU (67 s wall); the two planted faults 342 s. The whole of .ci/run took 37
-  minutes 19 s. Both benches are over the architecture's budgets a corner (blocks 8 min,
-  loop 25 min): signoff/pending, bench-time, with three attempts recorded
-  (docs/attempts/bench-time.md). The same blocks bench took 742 / 671 / 760 s at commit
-  6ec904a and 666 / 607 / 684 s at 281192a; ngspice now runs every deck with KLU but gm's and
-  any .noise deck (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns, not the
-  architecture's 250: lock settles within about 50 ns at every corner (settle_tr_ns), and
-  the figures take the last 100 ns.
+  its own job, 8 at a time, on 8 cores; blocks, spread and the loop's fit run two or three
+  ngspice runs side by side, one thread each), CPU time of the whole bench (ngspice, Icarus,
+  the workers and the bench's own Python, as each bench's last line prints it), tt / ss / ff:
+  blocks 375 / 346 / 407 s (335 / 322 / 375 s wall), loop 983 / 937 / 1117 s (200 ns of
+  closed loop, two open-loop runs of 7 and 11 ns, its own fit; 1080 / 1039 / 1098 s wall),
+  noise 243 / 223 / 257 s, quad 186 / 172 / 186 s, spread 233 / 208 / 287 s; logic 23 s of
+  simulator CPU; spec 1360 s and the five planted faults 625 s of wall time. Every bench is
+  inside the architecture's budget a corner (8 CPU-minutes, the loop 25). The whole of .ci/run
+  took 33 minutes 12 s. The blocks bench took 593 / 538 / 605 s at commit 342d016, before
+  gm's 16 mismatch seeds moved to the spread bench (docs/attempts/bench-time.md has the
+  attempts at it); ngspice runs every deck with KLU but gm's and any .noise deck (Sparse 1.3),
+  and numpy runs on one thread. The loop runs 200 ns, not the architecture's 250: lock settles
+  within about 50 ns at every corner (settle_tr_ns), and the figures take the last 100 ns.
 - **How each run is checked (DR7, L5, R3-6).** bench/spicerun.py refuses a run whose ngspice
   exits non-zero, prints a fatal line, or stops short of its stop time. A convergence stop is
   run again down two fixed ladders: a stop inside the transient at smaller steps (x 1, 0.8,

@@ -6,8 +6,9 @@ the second review of the plan (R2-1 to R2-5), each finding of the review of the 
 DR16) and of the review of the calibrated loop (R3-1 to R3-7): the test or bench figure that guards it, and its state now. "Not built yet" means the
 part that the guard runs on does not exist; such a guard is on signoff/pending. "README
 results" means the table of results in the README, which names the run that made each
-figure. The figures quoted below come from the sign-off run that the README results name (make check
-through .ci/run on a clean clone, commit bfa0597), unless a line names another run.
+figure. The figures quoted below come from the sign-off run at commit bfa0597 (make check through
+.ci/run on a clean clone) unless a line names another run; the README's results now come from
+the sign-off run at commit fd8d2e5.
 
 | ID | finding, in short | guarded by | state |
 |---|---|---|---|
@@ -19,7 +20,7 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | DR6 | pump pulses start while SW still joins C1 to C2 | project row pump_leak (blocks lf_leak_pct at most 1 %); row ref_spur | met at every corner (README results) |
 | DR7 | benches can print passing figures for dead runs | run checks in bench/spicerun.py (exit code, fatal lines, stop time reached); frequencies only from full-swing cycles; loop figures only when locked; planted faults ring_no_start (must fail row fmin) and lock_stuck (must fail row logic_failures) | both faults are signoff [[fault]] entries; their state is the faults line of the sign-off run named in the README results |
 | DR8 | divider unsupervised and untested at its extremes | row div_range (blocks div_fmax_ratio, tried at 1.1 x the ring's top); logic case dr8_n_rewritten_relocks | row div_range met at every corner (README results); the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192) |
-| DR9 | benches do not fit CI unless run side by side | make time-top; CPU and wall time of each bench at each corner (README notes); the whole sign-off under 60 min on 8 cores | the whole of .ci/run took 37 min 19 s on 8 cores (make check at commit 342d016); blocks 593 / 538 / 605 s of CPU a corner (8 min allowed) and the loop 1551 / 1518 / 1910 s (25 min allowed) are over the architecture's budgets after three recorded attempts (docs/attempts/bench-time.md; signoff/pending: bench-time): the closed-loop run alone costs 1216 to 1283 s at the first rung and about 1570 s at ff |
+| DR9 | benches do not fit CI unless run side by side | make time-top; CPU and wall time of each bench at each corner (README notes); the whole sign-off under 60 min on 8 cores | met: the whole of .ci/run took 33 min 12 s on 8 cores, every bench inside its budget a corner: blocks 375 / 346 / 407 s of CPU, loop 983 / 937 / 1117 s, noise 243 / 223 / 257, quad 186 / 172 / 186, spread 233 / 208 / 287 at tt / ss / ff (make check at commit fd8d2e5) |
 | DR10 | R and C move together, so the filter pole and zero move | row peaking; blocks lf_k1, fz_mhz_nXX; dtlf C3 (4.5 pF, docs/failures.md) | met: peaking at most 0.95 dB at every corner and N (make check at commits 281192a and 342d016, the same figures); C3 is now 4.5 pF (docs/failures.md, dtlf) |
 | DR11 | bad register values are taken as given | logic case dr11_bad_writes_refused: out-of-range writes of N, band, code, reserved CTRL bits, writes to read-only registers, while locked | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192) |
 | R2-1 | the lock window samples UP before UP can rise, so late feedback is never flagged | pfd brings out its delayed reference refd, which clocks lockwin's UP sample; project row lock_window_cases (blocks lockwin_ok: fb late and early by 150 ps, 400 ps and 1 ns on transistors) | met at every corner (README results); lock_det counts the lock window's flags (logic cases of lock from reset) |
@@ -42,10 +43,10 @@ through .ci/run on a clean clone, commit bfa0597), unless a line names another r
 | DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers |
 | DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, reference held low); logic cases dr2_dr15_ref_stopped_low and _high | SW phase met (1.47 / 1.58 / 1.41 ns at tt / ss / ff, at most 2); dr2_dr15_ref_stopped_low passes, _high fails on the measured drift (see R3-5) |
 | DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commits 281192a and 342d016, the same figures); lock_time met with the curve |
-| R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | unmet, pending: @@R31 (the repair is issue 15's) |
+| R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | unmet, pending: least bandwidth over 16 dies and N 1.43 / 2.31 / 1.16 MHz at tt / ss / ff, greatest 22.5 / 21.9 / 29.9 MHz, peaking 2.85 / 1.50 / 5.38 dB, the dies' static phase error 118 / 60 / 302 ps, lock with the worst die 7.76 / 8.26 us and not printed at ff; Icp x R_eff spreads 60.7 / 48.9 / 67.7 % rms (make check at commit fd8d2e5) (the repair is issue 15's) |
 | R3-2 | a frozen band cannot hold lock across the rating, and every loss is a full relock | rows drift_supply, drift_temperature | unmet, pending (a later issue's) |
-| R3-3 | the ring's gain collapses at the ends of vint's span, where drift puts the lock point | not built yet: KVCO_P over the chord at the span's ends; seen here off the corners: kp_over_chord 0.224 to 0.244 at the cold points of the rating (@@R33) | open (a later issue's) |
-| R3-4 | the trim's preset settles ten times slower than stated, and the model presets at once | project row preset_settle_mv (blocks, bench/blk_preset.py: vint's greatest distance from its level at each trim count start, vsel stepped vmid, vlo, vhi, vmid for 32 cycles on bias, dtlf and gm's outint); preset_powerup_mv at the end of the bias wait; the model's preset takes preset_tau_ns | met in design runs: 0.005 / 0.16 / 0.000 mV at tt / ss / ff (at most 0.5), 0.000 mV at power-up, tau 14.0 / 18.4 / 8.5 ns (blocks at commit 411576c) |
-| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes, cp_en falls 18 / 19 divided cycles after the last edge); holdover_ppm unmet: 74.6 / 242.6 ppm at tt, 58.5 / 85.2 at ss, 137.1 / 475.2 at ff (stopped low / high, blocks at commit 411576c), pending (docs/attempts/holdover.md) |
+| R3-3 | the ring's gain collapses at the ends of vint's span, where drift puts the lock point | not built yet: KVCO_P over the chord at the span's ends; seen here off the corners: kp_over_chord 0.224 to 0.244 at the cold points of the rating (blocks at 16 points off the corners, design runs at commits 5e46fc1 and f4f19b3; the closing note of issue 13 lists them) | open (a later issue's) |
+| R3-4 | the trim's preset settles ten times slower than stated, and the model presets at once | project row preset_settle_mv (blocks, bench/blk_preset.py: vint's greatest distance from its level at each trim count start, vsel stepped vmid, vlo, vhi, vmid for 32 cycles on bias, dtlf and gm's outint); preset_powerup_mv at the end of the bias wait; the model's preset takes preset_tau_ns | met: 0.0052 / 0.16 / 0.0001 mV at tt / ss / ff (at most 0.5), tau 13.4 / 18.4 / 7.9 ns (make check at commit fd8d2e5); off the corners at most 0.33 mV (ss, 0.665 V, -40 C, after the mid gate went from 12 to 24 fins: 0.97 mV before; blocks, design runs at commits 5e46fc1 and f4f19b3) |
+| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes, cp_en falls 18 / 19 divided cycles after the last edge); holdover_ppm unmet: 74.7 / 126 ppm at tt, 66.4 / 24.4 at ss, 163.5 / 368 at ff (stopped low / high, make check at commit fd8d2e5; 242.6 ppm stopped high at tt before gm's gate select followed phr alone, holdover attempt 3), pending (docs/attempts/holdover.md); logic case dr2_dr15_ref_stopped_high a listed miss (124 ppm) |
 | R3-6 | one sub-run's operating point still costs every figure of a bench (L5 incomplete) | bench/spicerun.py's ladder: operating-point rungs in a fixed order (no first guesses, a 1 pS shunt on every node with and without them, source stepping, a start from the circuit settled after a supply ramp of 600 ns, or 2.4 us where that has not settled); sr.subrun: a sub-run that still fails leaves only its own figures unprinted and the bench exits 1; benches at any point of the rating (inskew_bench.py --vdd, --temp, --rscale, --cscale) | in use: @@R36 |
 | R3-7 | the bandwidth follows the reference's duty cycle | not built yet: the bandwidth and peaking rows at 45 % and 55 % duty | open (issue 15's) |

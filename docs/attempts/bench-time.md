@@ -167,3 +167,12 @@ devices' load at 2.6 to 3.8 Newton iterations a point. A further cut needs eithe
 stop's cause found (attempt 1) or fewer device evaluations in the decks, which the loads of
 the next stage (the gm leaf on the pump's ibgm and vref, this attempt) do not allow without
 moving figures.
+
+## Where it stands (make check at commit fd8d2e5)
+
+Every bench is now inside the architecture's budget a corner, and the row is off the pending
+list: blocks 375 / 346 / 407 s of CPU at tt / ss / ff (gm's 16 mismatch seeds moved to the
+spread bench with design review R3-1), the loop 983 / 937 / 1117 s (at ff its runs still
+ran at the second rung, step x 0.8, after the first open-loop run stopped), noise 243 / 223 / 257 s, quad 186 / 172 / 186 s, spread 233 / 208 /
+287 s; the whole of .ci/run took 33 minutes 12 s on 8 cores. Why the loop's CPU fell from 1551 /
+1518 / 1910 s at commit 342d016 was not analysed.
