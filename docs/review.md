@@ -48,5 +48,5 @@ the sign-off run at commit fd8d2e5.
 | R3-3 | the ring's gain collapses at the ends of vint's span, where drift puts the lock point | not built yet: KVCO_P over the chord at the span's ends; seen here off the corners: kp_over_chord 0.224 to 0.244 at the cold points of the rating (blocks at 16 points off the corners, design runs at commits 5e46fc1 and f4f19b3; the closing note of issue 13 lists them) | open (a later issue's) |
 | R3-4 | the trim's preset settles ten times slower than stated, and the model presets at once | project row preset_settle_mv (blocks, bench/blk_preset.py: vint's greatest distance from its level at each trim count start, vsel stepped vmid, vlo, vhi, vmid for 32 cycles on bias, dtlf and gm's outint); preset_powerup_mv at the end of the bias wait; the model's preset takes preset_tau_ns | met: 0.0052 / 0.16 / 0.0001 mV at tt / ss / ff (at most 0.5), tau 13.4 / 18.4 / 7.9 ns (make check at commit fd8d2e5); off the corners at most 0.33 mV (ss, 0.665 V, -40 C, after the mid gate went from 12 to 24 fins: 0.97 mV before; blocks, design runs at commits 5e46fc1 and f4f19b3) |
 | R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes, cp_en falls 18 / 19 divided cycles after the last edge); holdover_ppm unmet: 74.7 / 126 ppm at tt, 66.4 / 24.4 at ss, 163.5 / 368 at ff (stopped low / high, make check at commit fd8d2e5; 242.6 ppm stopped high at tt before gm's gate select followed phr alone, holdover attempt 3), pending (docs/attempts/holdover.md); logic case dr2_dr15_ref_stopped_high a listed miss (124 ppm) |
-| R3-6 | one sub-run's operating point still costs every figure of a bench (L5 incomplete) | bench/spicerun.py's ladder: operating-point rungs in a fixed order (no first guesses, a 1 pS shunt on every node with and without them, source stepping, a start from the circuit settled after a supply ramp of 600 ns, or 2.4 us where that has not settled); sr.subrun: a sub-run that still fails leaves only its own figures unprinted and the bench exits 1; benches at any point of the rating (inskew_bench.py --vdd, --temp, --rscale, --cscale) | in use: @@R36 |
+| R3-6 | one sub-run's operating point still costs every figure of a bench (L5 incomplete) | bench/spicerun.py's ladder: operating-point rungs in a fixed order (no first guesses, a 1 pS shunt on every node with and without them, source stepping, a start from the circuit settled after a supply ramp of 600 ns, or 2.4 us where that has not settled); sr.subrun: a sub-run that still fails leaves only its own figures unprinted and the bench exits 1; benches at any point of the rating (inskew_bench.py --vdd, --temp, --rscale, --cscale) | in use: blocks at 16 points of the rating off the corners (each process with each supply end crossed with each temperature end, less the ss and ff corners themselves, and R and C apart both ways; design runs at commit f4f19b3, the circuits of make check at fd8d2e5, one thread a run): 14 points printed all 291 figures, 0 to 4 runs of each finishing at a lower rung; at ss, 0.665 V, -40 C and ss, 0.735 V, -40 C the holdover sub-run failed after the whole ladder (no Newton, gmin or source-stepping solution, and the pump's filtered copy nodes still moving after the 2.4 us ramp), so those two points printed 261 figures without holdover_ppm and the bench exited 1 (signoff/pending, rating-holdover-unprinted); misses at those points are on pending (holdover_ppm, rating-kp-over-chord, the drift rows) |
 | R3-7 | the bandwidth follows the reference's duty cycle | not built yet: the bandwidth and peaking rows at 45 % and 55 % duty | open (issue 15's) |
