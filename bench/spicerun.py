@@ -209,15 +209,17 @@ RETRY = (
 #   from zero in steps (the same operating point, found another way).
 # - the supply ramped: the run starts from ngspice's transient operating point (optran) with
 #   the supplies ramped from zero over OP_RAMP's ramp time and every source held at its value
-#   at t = 0, run for OP_RAMP's stop time; its end state stands for the operating point. So
+#   at t = 0, run to the first of OP_RAMP's stop times at which it has settled (below); its
+#   end state stands for the operating point. So
 #   the run's time axis and its sources are as written and the measured window is the one
 #   the bench asked for, from a start that is the circuit settled at its t = 0 inputs rather
-#   than a Newton solution. That it has settled is checked first, in two runs of the circuit
-#   alone (NAME_ramp_settle, NAME_ramp) whose ends are OP_RAMP's check time apart: at the rate
+#   than a Newton solution. That it has settled is checked first, for each stop time in turn,
+#   in two runs of the circuit alone (e.g. NAME_ramp400_settle, NAME_ramp600) whose ends are
+#   OP_RAMP's check time apart: at the rate
 #   each node (devices' internal nodes aside) still moved between them, none may move more
 #   than OP_RAMP's settle_mv over the run's own length (its stop time; over the check time
-#   itself for an .op or .dc deck), else the run is not started from the ramp: the ladder
-#   ends and the run fails. settle_mv is 1 mV: a node that a bias, a loop or a driver holds
+#   itself for an .op or .dc deck), else the next stop time is tried; after the last the run
+#   is not started from the ramp: the ladder ends and the run fails. settle_mv is 1 mV: a node that a bias, a loop or a driver holds
 #   has settled far below that by the ramp's end (a 65 ns time constant leaves it moving
 #   about 0.003 mV a nanosecond there), so what moves that much is a node that only leakage
 #   between off devices sets (a NAND's stack node with both inputs low in gm's hold: 7.6 to

@@ -44,8 +44,8 @@
 *   The level gates are rvt transmission gates of 8, 24 and 13 fins (about 1.8, 0.85 and
 *   1.8 kohm at ss, 125 C; at ss, 0.665 V, -40 C, off the corners, the mid gate of 12 fins
 *   left vint 0.97 mV from vmid after vhi's 32 cycles, 0.11 mV at 24 fins: blk_preset at that
-*   point, design runs at commit 5e46fc1): with the ladder's 2.1 kohm at ss the preset settles C3 with a time
-*   constant of about 21 ns at ss, against the bias ladder's 16 kohm and a 2-fin lvt gate
+*   point, design runs at commit 5e46fc1): with the ladder's 2.1 kohm at ss the preset
+*   settles C3 with a time constant of about 21 ns at ss (with 12 mid fins), against the bias ladder's 16 kohm and a 2-fin lvt gate
 *   before (tau 72 / 104 / 46 ns at tt / ss / ff before the gate's own resistance, design
 *   review R3-4). rvt: an open gate leaks onto C3 through a lost reference, most where vint
 *   nears a rail (its P half's gate then sits only vdd - vint above its source); per fin at

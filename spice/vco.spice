@@ -55,8 +55,9 @@
 * band's floor) and a starved part on vsp / vsn. The starved parts have 6 times the fins of
 * the first ring, the keepers 5 times, the bank units about 4.3 times, so the ring's own
 * capacitance dominates the 1 fF of wire on each phase: fmax falls 4 to 6 % with every wire
-* load doubled (19 % before), and the leaf draws about 0.72 mW at 4 GHz at tt (budget
-* 1.5 mW). Ring devices keep L = 50 nm (2.5 x minimum, for flicker); the followers' pairs
+* load doubled (19 % before), and the leaf draws about 0.72 mW at 4 GHz at tt with the
+* first followers, 0.99 mW with the followers at 4 x (blocks ring_power_mw, make check at
+* commit fd8d2e5; budget 1.5 mW). Ring devices keep L = 50 nm (2.5 x minimum, for flicker); the followers' pairs
 * 200 nm.
 * Band bank: on each ring node, MOS capacitors of 1, 2 and 4 units (NMOS, gate on the node),
 * their source/drain on band lines nb0..nb2 = not b0..b2 from local inverters. A gate
@@ -89,7 +90,7 @@ Nd_i   d_i d_i vss vss nmos_slvt l=150n nfin=64  $ mirror load, slvt at 4 x 16 f
 No_i   o_i d_i vss vss nmos_slvt l=150n nfin=64  $ mirror output, matched to Nd_i
 Nno_i  x_i o_i vss vss nmos_slvt l=50n nfin=24  $ output sink: takes the source's current and the divider's; 24 fins keep its gate (the pair's drain) low enough at vint 0.2 V at ss
 Nsrc_i x_i pbias vdd vdd pmos_lvt l=150n nfin=14  $ output source, 35 uA at tt: enough for x_i to give the divider its 10 uA at vint 0.55 V
-Cc_i   o_i x_i {40f*cscale}  $ Miller compensation, 4 x 10 fF with the pair's 4 x gm: the unity gain where it was (0.2 to 2.8 GHz over corners and vint with 10 fF at the first size)
+Cc_i   o_i x_i {40f*cscale}  $ Miller compensation, 4 x 10 fF with the pair's 4 x gm, so gm / Cc and the unity gain stay as at the first size (0.2 to 2.8 GHz over corners and vint with 10 fF); by that scaling, not rerun over corners (the control lag at tt 233.7 ps against 239.9, a design run)
 
 * --- follower of vprop (same cell as vint's): PMOS-input OTA, NMOS sink output, PMOS source; x_p = vprop ---
 Nt_p   t_p pbias vdd vdd pmos_lvt l=150n nfin=48  $ as Nt_i
