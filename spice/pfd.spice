@@ -28,10 +28,15 @@
 *   (N.1, N.2, N.3); y is pulled low by the clock's rising edge while x is high (N.5, N.6)
 *   and pulled back high by the reset through x (N.4). A weak inverter from y's buffer
 *   (N.7, N.8) keeps y static, so up or dn is held over missing edges far from lock, at 125 C.
-* - Reset = NAND(NAND(uy, dy), rstb), from the first buffer of each flop so the pump outputs
-*   are not loaded. The loop NAND, NAND, x, y, buffer is the reset-path delay: UP and DN
-*   pulses of 33 to 57 ps at zero error over the corners, so both pumps turn fully on and
-*   there is no dead zone. Two more inverters in the loop made the pulse 68 ps at ss.
+* - Reset = NAND(delay(NAND(uy, dy)), rstb), from the first buffer of each flop so the pump
+*   outputs are not loaded. The loop NAND, delay, NAND, x, y, buffer sets the pulse: UP and
+*   DN pulses of 34.5 / 42.5 / 54.6 ps at zero error at ff / tt / ss, and 37.4 / 46.1 / 58.4 ps
+*   with every wire load doubled (wire = 2), inside the 30 to 60 ps window (python3
+*   bench/blk_pfd.py in design runs at wire 1 and 2, pfd_reset_ps), so both pumps turn fully
+*   on and there is no dead zone. The loop's devices are four times the size a bare loop
+*   needs, so that their own capacitance and not the wire sets each stage, and its delay
+*   comes from an inverter into a MOS capacitor (Ndlc): with 1- and 2-fin devices the pulse
+*   was 33.5 to 56 ps at wire = 1 and 41.6 to 74.8 ps at wire = 2 (docs/failures.md, pfd).
 * - Outputs: upb = y through two inverters, up = y through an always-on transmission gate
 *   and one inverter; the gate's delay stands in for the first inverter, and a weak
 *   cross-coupled pair between up and upb pulls the last picoseconds of skew together.
@@ -62,15 +67,16 @@ Cw_r3 r3 vss {0.15f*wire}
 * ---------------------------------------------------------------- up flop (clock refd)
 Nu1 xu1 rst vdd vdd pmos_lvt l=20n nfin=1      $ arms x only while reset is low
 Nu2 xu refd xu1 vdd pmos_lvt l=20n nfin=1      $ ... and the clock is low (after the previous edge)
-Nu3 xu rst vss vss nmos_lvt l=20n nfin=1       $ reset clears x, which sets y through Nu4
-Nu4 yu xu vdd vdd pmos_lvt l=20n nfin=2        $ restores y fast: this ends the up pulse
+Nu3 xu rst vss vss nmos_lvt l=20n nfin=4       $ reset clears x, which sets y through Nu4; 4 fins:
+*                                                the reset loop's own load dominates its wire
+Nu4 yu xu vdd vdd pmos_lvt l=20n nfin=8        $ restores y fast: this ends the up pulse (loop, x 4)
 Nu5 yu refd yu2 vss nmos_lvt l=20n nfin=3      $ clock edge pulls y low (start of up); 3 fins
 *                                                settle y within the short reset pulse
 Nu6 yu2 xu vss vss nmos_lvt l=20n nfin=3       $ only when armed
 Nu7 yu uy vdd vdd pmos_lvt l=40n nfin=1        $ weak keeper: long gate, loses to Nu5/Nu6
 Nu8 yu uy vss vss nmos_lvt l=40n nfin=1        $ weak keeper: loses to Nu4
-Nu9 uy yu vdd vdd pmos_lvt l=20n nfin=1        $ first buffer: keeper, reset NAND
-Nu10 uy yu vss vss nmos_lvt l=20n nfin=1       $ same
+Nu9 uy yu vdd vdd pmos_lvt l=20n nfin=4        $ first buffer: keeper, reset NAND (loop, x 4)
+Nu10 uy yu vss vss nmos_lvt l=20n nfin=4       $ same
 Cw_xu1 xu1 vss {0.15f*wire}
 Cw_xu xu vss {0.15f*wire}
 Cw_yu yu vss {0.15f*wire}
@@ -95,14 +101,14 @@ Cw_ut ut vss {0.15f*wire}
 * ---------------------------------------------------------------- dn flop (clock fb)
 Nn1 xd1 rst vdd vdd pmos_lvt l=20n nfin=1      $ arms x only while reset is low
 Nn2 xd fb xd1 vdd pmos_lvt l=20n nfin=1        $ ... and the clock is low (after the previous edge)
-Nn3 xd rst vss vss nmos_lvt l=20n nfin=1       $ reset clears x, which sets y through Nn4
-Nn4 yd xd vdd vdd pmos_lvt l=20n nfin=2        $ restores y fast: this ends the dn pulse
+Nn3 xd rst vss vss nmos_lvt l=20n nfin=4       $ reset clears x, which sets y through Nn4 (loop, x 4)
+Nn4 yd xd vdd vdd pmos_lvt l=20n nfin=8        $ restores y fast: this ends the dn pulse (loop, x 4)
 Nn5 yd fb yd2 vss nmos_lvt l=20n nfin=3        $ clock edge pulls y low (start of dn)
 Nn6 yd2 xd vss vss nmos_lvt l=20n nfin=3       $ only when armed
 Nn7 yd dy vdd vdd pmos_lvt l=40n nfin=1        $ weak keeper: long gate, loses to Nn5/Nn6
 Nn8 yd dy vss vss nmos_lvt l=40n nfin=1        $ weak keeper: loses to Nn4
-Nn9 dy yd vdd vdd pmos_lvt l=20n nfin=1        $ first buffer: keeper, reset NAND
-Nn10 dy yd vss vss nmos_lvt l=20n nfin=1       $ same
+Nn9 dy yd vdd vdd pmos_lvt l=20n nfin=4        $ first buffer: keeper, reset NAND (loop, x 4)
+Nn10 dy yd vss vss nmos_lvt l=20n nfin=4       $ same
 Cw_xd1 xd1 vss {0.15f*wire}
 Cw_xd xd vss {0.15f*wire}
 Cw_yd yd vss {0.15f*wire}
@@ -125,16 +131,26 @@ Cw_da da vss {0.15f*wire}
 Cw_dt dt vss {0.15f*wire}
 
 * ---------------------------------------------------------------- reset
-* rst = NAND(NAND(uy, dy), rstb): high when up and dn are both high, or when rstb is low.
-* No delay gates: the loop's own delay gives the pulse width (see the header).
-Nr1 ra uy vdd vdd pmos_lvt l=20n nfin=1        $ NAND(uy, dy)
-Nr2 ra dy vdd vdd pmos_lvt l=20n nfin=1        $ same
-Nr3 ra uy ra1 vss nmos_lvt l=20n nfin=1        $ same
-Nr4 ra1 dy vss vss nmos_lvt l=20n nfin=1       $ same
-Nr5 rst ra vdd vdd pmos_lvt l=20n nfin=2       $ NAND(ra, rstb): drives four gates of the flops
-Nr6 rst rstb vdd vdd pmos_lvt l=20n nfin=2    $ same
-Nr7 rst ra rr1 vss nmos_lvt l=20n nfin=2      $ same
-Nr8 rr1 rstb vss vss nmos_lvt l=20n nfin=2    $ same
+* rst = NAND(delayed NAND(uy, dy), rstb): high when up and dn are both high, or when rstb is
+* low. The delay stage and the loop's own delay give the pulse width (see the header).
+Nr1 ra uy vdd vdd pmos_lvt l=20n nfin=4        $ NAND(uy, dy) (loop, x 4)
+Nr2 ra dy vdd vdd pmos_lvt l=20n nfin=4        $ same
+Nr3 ra uy ra1 vss nmos_lvt l=20n nfin=4        $ same
+Nr4 ra1 dy vss vss nmos_lvt l=20n nfin=4       $ same
+* the loop's delay stage: an inverter into a MOS capacitor, so the delay is set by devices and
+* not by wire (0.3 fF of wire on rad1 at wire = 2 against about 2 fF of gate)
+Ndl1p rad1 ra vdd vdd pmos_lvt l=20n nfin=2     $ charges Ndlc
+Ndl1n rad1 ra vss vss nmos_lvt l=20n nfin=2     $ discharges Ndlc
+Ndlc vss rad1 vss vss nmos_lvt l=100n nfin=34   $ gate capacitor: 34 fins set the pulse to 34 to 58 ps
+*                                                 over ff and ss at wire = 1 and 2
+Ndl2p rad rad1 vdd vdd pmos_lvt l=20n nfin=4    $ restores the edge into the 8-fin NAND
+Ndl2n rad rad1 vss vss nmos_lvt l=20n nfin=4    $ same
+Cw_rad1 rad1 vss {0.15f*wire}
+Cw_rad rad vss {0.15f*wire}
+Nr5 rst rad vdd vdd pmos_lvt l=20n nfin=8      $ NAND(rad, rstb): drives four gates of the flops
+Nr6 rst rstb vdd vdd pmos_lvt l=20n nfin=8    $ same
+Nr7 rst rad rr1 vss nmos_lvt l=20n nfin=8     $ same
+Nr8 rr1 rstb vss vss nmos_lvt l=20n nfin=8    $ same
 Cw_ra ra vss {0.15f*wire}
 Cw_ra1 ra1 vss {0.15f*wire}
 Cw_rst rst vss {0.15f*wire}

@@ -279,6 +279,18 @@ within each leaf.
   the same 3.1425 ns, with pfd or quad swapped earlier (1.64 and 2.12 ns), with nonovl, gm,
   bias, div or the ring swapped it ran to 3.6 ns. No single leaf carries it: the stop moves
   with any change of the circuit, as with the options above.
+- The reset pulse at wire = 2 (the layout stand-in, design review L10): 74.8 ps at ss (UP 72.2,
+  DN 77.4) against the 30 to 60 ps window, and 41.6 ps at ff; 56.1 / 33.5 ps at wire = 1
+  (python3 bench/blk_pfd.py at ss and ff with wire 1 and 2, design runs at commit d6ce5a5).
+  Cause: the loop's devices were 1 and 2 fins, so 0.15 fF of wire was a third of each node's
+  load; every stage of the loop slowed by 25 to 35 % at wire = 2 (edge times read on the
+  internal nodes), 19.4 ps at ss in all. Upsizing the loop two or three times alone made the
+  pulse too short to swing fully at ss and tt (no pfd_reset_ps printed); long-gate inverters
+  (l = 40 to 80 nm) as the delay were as wire-bound as the rest (+10.7 ps at ss). Fix: the
+  loop's devices at four times their size, and the delay from a 2-fin inverter into a 34-fin,
+  100 nm NMOS capacitor: 34.5 / 42.2 / 54.6 ps at ff / tt / ss at wire = 1, 37.4 / 46.1 /
+  58.4 ps at wire = 2 (the same runs on the new leaf); both ends of the window gain margin at
+  wire = 1 (4.5 ps over 30, 5.4 ps under 60, from 3.5 and 3.9). PFD power 5.9 uW at tt (4.9).
 
 ## vco and quad
 
