@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks spread noise quad model logic lint test-model check deps pending clean time-top
+.PHONY: all loop blocks spread noise quad model logic lint test-model check deps pending clean time-top datasheet
 
 all: loop
 
@@ -66,12 +66,25 @@ test-model:
 
 # The whole sign-off: every bench at every corner and every planted fault. Only a last line
 # of SIGNOFF PASS is signed off; SIGNOFF OPEN means all that failed is on signoff/pending.
-# The model's tests and the logic's lint run first.
+# The model's tests and the logic's lint run first. build/check.info names the run (commit,
+# whether the tree had uncommitted changes, start time) for make datasheet.
 check: deps test-model lint
 	@echo "== open items (signoff/pending) =="; cat signoff/pending; echo "=="
 	@mkdir -p build
+	@commit=$$(git rev-parse HEAD) && porcelain=$$(git status --porcelain) && \
+	  { echo "commit = $$commit"; \
+	    if [ -z "$$porcelain" ]; then echo "tree = clean"; else echo "tree = modified"; fi; \
+	    echo "date = $$(date -u '+%F %T UTC')"; \
+	    echo "command = make check"; } > build/check.info
 	signoff run $(CFG) 2>&1 | tee build/check.log; status=$${PIPESTATUS[0]}; \
 	  tail -n 1 build/check.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; exit $$status
+
+# The datasheet, docs/datasheet.md, from the last sign-off run in build/ (make check) and
+# docs/wireload.md (make wireload); copies the run's plots into docs/. It fails, and writes
+# nothing, when a file is missing, a line does not parse or a row lacks a figure that is not
+# on signoff/pending.
+datasheet:
+	$(PY) bench/datasheet.py --build build
 
 # What the targets use, installed on a fresh machine.
 deps:
