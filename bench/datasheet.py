@@ -11,7 +11,8 @@ the RTL, the loads and ports from the netlists, the rating from the limits file.
 
 From the run (BUILD):
   check.info                           commit, tree, date, command (make check writes it
-                                       before signoff runs)
+                                       before signoff runs); a note line, if any, is shown
+                                       as it stands (a check.info written by hand says so)
   check.log                            signoff's output: its last line (the verdict line)
   signoff/inskew/report.json           the verdict
   signoff/inskew/spec/values.csv       every row's figure at each corner
@@ -65,13 +66,15 @@ FIG_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 TOP_PORTS = {
     "vdd": ("supply", "the one supply of every leaf; the rating's range (below)"),
     "vss": ("supply", "ground"),
-    "ref": ("in", "the 250 MHz reference, rail to rail; it clocks the phases (nonovl), the PFD "
-                  "and ctrl's clk_ref. Its REF phase is its high time (see Reference input)"),
+    "ref": ("in", "the reference, rail to rail; it clocks the phases (nonovl), the PFD and "
+                  "ctrl's clk_ref; its high time is the REF phase (see Reference input)"),
     "pd": ("in", "1 powers the bias down (no ctrl port drives it: a pin of the product)"),
     "rstb": ("in", "0 holds the PFD and the divider reset; from ctrl's div_rstb"),
-    "n0": ("in", "divide ratio N = n4..n0 binary, 12..18 (n2 is not decoded); from ctrl's n"),
+    "n0": ("in", "divide ratio N = n4..n0 binary (the range ctrl takes is in the register "
+                 "map; n2 is not decoded); from ctrl's n"),
     "b0": ("in", "band code b2..b0, 0 fastest, 7 slowest; from ctrl's band"),
-    "c0": ("in", "pump code c3..c0, I = I0 x 1.149^code; from ctrl's code"),
+    "c0": ("in", "pump code c3..c0 binary, a log-spaced current (measured at codes 0, 8, 15 "
+                 "below); from ctrl's code"),
     "cp_en": ("in", "1 = pump on; from ctrl's cp_en"),
     "hold": ("in", "1 = both Gm windows shut and SW1 open; from ctrl's hold"),
     "preset": ("in", "1 = vint tied to vsel's level, vprop and vx to vref; from ctrl's preset"),
@@ -237,7 +240,7 @@ class Run:
         for i, line in enumerate(read(path).splitlines(), 1):
             if not line.strip():
                 continue
-            m = re.match(r"^(commit|tree|date|command) = (\S.*)$", line)
+            m = re.match(r"^(commit|tree|date|command|note) = (\S.*)$", line)
             if not m:
                 fail("%s:%d: unparsed line %r" % (path, i, line))
             info[m.group(1)] = m.group(2).strip()
@@ -370,6 +373,10 @@ class Run:
         for r in self.rows.values():
             if r.name not in status:
                 fail("%s: row %s (%s) has no line" % (path, r.name, r.about[:60]))
+            judged = any((r.name, c) in self.values for c in r.corners)
+            if judged == status[r.name].startswith("not measured"):
+                fail("%s: row %s is %r, but values.csv has %s figure for it: two different runs"
+                     % (path, r.name, status[r.name], "a" if judged else "no"))
         return status
 
     # access
@@ -586,7 +593,7 @@ def rtl_regs():
     for name, a in addr.items():
         if name not in rmux:
             fail("%s: no read-back of %s" % (path, name))
-        fields, pos = [], 0
+        fields = []
         items = [x.strip() for x in rmux[name].strip().strip("{}").split(",")]
         parsed = []
         for it in items:
@@ -777,7 +784,8 @@ def build(args):
         "below; do not edit it by hand. Every figure in it comes from that run, or from",
         "docs/wireload.md (the wire = 2 margins), which names its own run.")
     src = "" if os.path.normpath(args.build) == "build" else " (read from %s)" % args.build
-    d.table(["run", ""], [
+    extra = [["note", info["note"]]] if "note" in info else []
+    d.table(["run", ""], extra + [
         ["command", "`%s`%s" % (info["command"], src)],
         ["commit", "%s (tree %s when the run started)" % (info["commit"], info["tree"])],
         ["date", info["date"]],
@@ -922,7 +930,7 @@ def section_reference(d, run, refs, C):
     loop = [r for r in refs.get("loop", []) if r["deck"].split(os.sep)[2] == "loop"]
     if not loop:
         fail("the run's closed-loop decks (loop/CORNER/loop/*.sp) drive no reference")
-    periods = sorted({round(r["period"] * 1e12, 3) for r in per})
+    periods = sorted({round(r["period"] * 1e9, 6) for r in per})
     duties = sorted({round(100 * r["duty"], 3) for r in per if r.get("duty") is not None})
     edges = [e for r in allr for e in r["edges"]]
     d.p("Every row holds for the reference as the benches drive it, and only for that:")
@@ -944,7 +952,7 @@ def section_reference(d, run, refs, C):
         "an ideal %s source: %s ps edges, period %s ns (%s MHz), %s %% duty."
         % (lp["kind"], "/".join(fmt(e * 1e12, 3) for e in lp["edges"]), fmt(lp["period"] * 1e9),
            fmt(1e-6 / lp["period"]), fmt(100 * lp["duty"])),
-        "Over the run's %d decks that drive ref, the period is %s ps, the duty %s %% and the"
+        "Over the run's %d decks that drive ref, the period is %s ns, the duty %s %% and the"
         % (len(allr), " or ".join(fmt(x, 6) for x in periods),
            " or ".join(fmt(x, 5) for x in duties)),
         "edges %s ps. The reference is an ideal source in every bench: it adds no jitter of"
@@ -1220,6 +1228,12 @@ def section_registers(d, regs, rvals, ev_bits, err_bits, iface, iface_path):
         if cells[4] and reset_of.get(cells[1]) is not None and int(cells[4]) != reset_of[cells[1]]:
             fail("%s: %s resets to %s; rtl/regs.sv resets it to %d"
                  % (iface_path, cells[1], cells[4], reset_of[cells[1]]))
+        if r["write"]:
+            lo = re.search(r"wdata >= (\d+)", r["write"])
+            hi = re.search(r"wdata <= (\d+)", r["write"])
+            if hi and ("%s..%s" % (lo.group(1) if lo else "0", hi.group(1))) not in cells[3]:
+                fail("%s: %s's bits say %r; rtl/regs.sv takes %s"
+                     % (iface_path, cells[1], cells[3][:60], r["write"]))
         names.add(cells[1])
         rb = ", ".join("%s %s" % (b, s) for b, s in r["read"])
         wr = ("taken when %s, else refused" % r["write"]) if r["write"] else "refused (read-only)"
@@ -1424,13 +1438,14 @@ def section_not_run(d, run, wl, refs, pending, C):
         "Points of the rating off the three corners run only in design runs, never in the "
         "sign-off. Found there and on signoff/pending: " + "; ".join(
             "%s: %s" % (k, v) for k, v in pending.items() if k.startswith("rating-")) + ".",
-        "The control logic and the transistor top never run together: the transistor loop "
+        "The control logic and the transistor top never run together in the sign-off: the transistor loop "
         "takes the band and pump code that the RTL chose with the model, with cp_en, hold and "
         "preset as fixed sources; the RTL runs only with the model (blocks, spread, logic "
         "benches). The top (spice/inskew.spice) has no fb port, so ctrl's clk_div has no pin "
         "to connect to; the loop bench reads the divider's output inside the top.",
-        "No supply noise or supply ramp figure is in the rows (preset_powerup_mv is printed "
-        "by the blocks bench at the end of the bias wait: %s mV at %s)." % (
+        "No row judges supply noise, supply steps or the power-up ramp; the blocks bench "
+        "prints only vint's distance from its preset level at the end of the bias wait after a "
+        "power-up from 0 V (preset_powerup_mv): %s mV at %s." % (
             per_corner(run, C, lambda c: run.f("blocks", c, "preset_powerup_mv", 3)), " / ".join(C)),
         "The jitter figures are an estimate of the hybrid model from each source's .noise "
         "and the ring's impulse sensitivity, not a transient noise run of the loop.",
