@@ -1,0 +1,216 @@
+"""make wireload: the layout stand-in. Runs the blocks, loop, noise, quad and spread benches at
+wire = 1 and wire = 2 (every wire load doubled: 0.15 fF on each local net, 1 fF between blocks,
+both x wire) at the corners named, and writes docs/wireload.md, every row's figure and margin
+at both wire loads.
+
+    python3 bench/wireload.py --corner tt [--corner ss ...] [--out build/wireload] [-j CORES]
+
+One `signoff sim signoff/inskew.toml blocks loop noise quad spread --corner C --at wire=1,2`
+per corner (signoff runs the benches; nothing here measures); its spec/values.csv gives each
+row's figure at "C wire=1.0" and "C wire=2.0". The limits come from signoff/inskew.limits.toml
+and the project's rows of signoff/inskew.toml. The margin is signed in the row's unit,
+positive where the row is met: figure - min for a least, max - figure for a greatest. Moved is
+the margin at 2 less the margin at 1. Every row of the five benches is printed at every corner
+run, including rows that the sign-off judges at one corner only (ref_spur at ss, power at tt).
+
+docs/wireload.md is generated here and is not edited by hand: the corners run now replace
+their lines, and the lines of corners not run now are kept with their own Run line. A corner
+whose values.csv lacks a row at either wire load is written with the figures it has (the
+row's figure blank, never a zero, and named in a list); the script exits non-zero when a sim
+exits with anything but 0 or 1 (signoff's 1 is a row missed, which the table shows).
+"""
+import argparse
+import csv
+import datetime
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CFG = "signoff/inskew.toml"
+BENCHES = ("blocks", "loop", "noise", "quad", "spread")
+HEADER = ("| Row | Corner | Limit | Unit | Wire 1 | Wire 2 | Margin at 1 | Margin at 2 "
+          "| Moved |")
+RUN = re.compile(r"^Run: make wireload CORNER=(?P<corners>[a-z ]+?) at commit "
+                 r"(?P<commit>[0-9a-f]{7,40}), (?P<date>.+)$")
+CORNERS = ("tt", "ss", "ff")
+
+
+def rows():
+    """Every [[spec]] row of the five benches, in the files' order: name, bench, limit."""
+    out = []
+    for path in ("signoff/inskew.limits.toml", CFG):
+        with open(os.path.join(ROOT, path), "rb") as f:
+            for s in tomllib.load(f).get("spec", []):
+                bench = s["figure"].split(".", 1)[0]
+                if bench not in BENCHES:
+                    continue
+                if ("min" in s) == ("max" in s):
+                    raise SystemExit("wireload: row %s has not exactly one of min and max" % s["name"])
+                kind = "min" if "min" in s else "max"
+                out.append(dict(name=s["name"], bench=bench, kind=kind, limit=float(s[kind]),
+                                unit=s.get("unit", "")))
+    return out
+
+
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+def run_corner(corner, out, cores):
+    """Both wire loads at one corner; returns {(row, wire): value}, the sim's exit status and
+    its wall time."""
+    folder = os.path.join(out, corner)
+    cmd = ["signoff", "sim", CFG, *BENCHES, "--corner", corner, "--at", "wire=1,2",
+           "--out", folder]
+    if cores:
+        cmd += ["-j", str(cores)]
+    print("# " + " ".join(cmd), flush=True)
+    t0 = time.time()
+    os.makedirs(out, exist_ok=True)
+    with open(os.path.join(out, corner + ".log"), "w") as log:
+        status = subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    wall = time.time() - t0
+    values = {}
+    path = os.path.join(folder, "spec", "values.csv")
+    if os.path.isfile(path):
+        with open(path) as f:
+            for r in csv.DictReader(f):
+                m = re.fullmatch(r"%s wire=([0-9.]+)" % corner, r["where"])
+                if not m:
+                    raise SystemExit("wireload: %s: unparsed place %r" % (path, r["where"]))
+                values[(r["row"], float(m.group(1)))] = float(r["value"])
+    else:
+        print("# %s: no values.csv (the sim stopped; its log is %s.log)" % (corner, corner))
+    return values, status, wall
+
+
+def fmt(x):
+    return "" if x is None else "%.4g" % x
+
+
+def margin(row, v):
+    if v is None:
+        return None
+    return v - row["limit"] if row["kind"] == "min" else row["limit"] - v
+
+
+def old_lines(path):
+    """The table lines and Run lines of docs/wireload.md, by corner."""
+    lines, runs = {}, {}
+    if not os.path.isfile(path):
+        return lines, runs
+    in_table = False
+    for s in open(path).read().splitlines():
+        m = RUN.match(s)
+        if m:
+            for c in m.group("corners").split():
+                runs[c] = s
+            continue
+        if s == HEADER:
+            in_table = True
+            continue
+        if in_table and s.startswith("|") and not s.startswith("|---"):
+            c = [x.strip() for x in s.strip("|").split("|")][1]
+            lines.setdefault(c, []).append(s)
+        elif in_table and not s.startswith("|"):
+            in_table = False
+    return lines, runs
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", action="append", required=True,
+                    help="a corner (tt, ss, ff), or several in one argument with spaces")
+    ap.add_argument("--out", default=os.path.join(ROOT, "build", "wireload"))
+    ap.add_argument("-j", type=int, default=None, help="cores for signoff sim")
+    ap.add_argument("--doc", default=os.path.join(ROOT, "docs", "wireload.md"))
+    args = ap.parse_args()
+    corners = [c for a in args.corner for c in a.split()]
+    bad = [c for c in corners if c not in CORNERS]
+    if bad:
+        raise SystemExit("wireload: unknown corner %s (tt, ss or ff)" % ", ".join(bad))
+    commit = git("rev-parse", "--short=7", "HEAD")
+    dirty = bool(git("status", "--porcelain"))
+    table = rows()
+    keep, runs = old_lines(args.doc)
+    lines = {}
+    failed, errors = [], []
+    for c in corners:
+        values, status, wall = run_corner(c, args.out, args.j)
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        runs[c] = "Run: make wireload CORNER=%s at commit %s, %s (%.0f min wall%s)" % (
+            c, commit, date, wall / 60, "; the tree had uncommitted changes" if dirty else "")
+        if status not in (0, 1):
+            errors.append(c)
+        if status != 0:
+            failed.append("%s: signoff sim exited %d (a row missed is exit 1; see %s.log)"
+                          % (c, status, os.path.join(args.out, c)))
+        lines[c] = []
+        for r in table:
+            v1, v2 = values.get((r["name"], 1.0)), values.get((r["name"], 2.0))
+            m1, m2 = margin(r, v1), margin(r, v2)
+            moved = None if m1 is None or m2 is None else m2 - m1
+            if v1 is None or v2 is None:
+                failed.append("%s: row %s not printed at wire = %s" % (
+                    c, r["name"], " and ".join(w for w, v in (("1", v1), ("2", v2)) if v is None)))
+            lines[c].append("| %s | %s | %s %s | %s | %s | %s | %s | %s | %s |" % (
+                r["name"], c, "at least" if r["kind"] == "min" else "at most", fmt(r["limit"]),
+                r["unit"], fmt(v1), fmt(v2), fmt(m1), fmt(m2), fmt(moved)))
+        print("# %s: %d rows, %.0f s wall" % (c, len(table), wall), flush=True)
+    for c, ls in keep.items():
+        lines.setdefault(c, ls)
+    moved, unprinted = [], []
+    for c in CORNERS:
+        for s in lines.get(c, []):
+            cells = [x.strip() for x in s.strip("|").split("|")]
+            limit = abs(float(cells[2].split()[-1]))
+            if cells[8]:
+                # ranked as a share of the limit, so that rows in different units compare
+                moved.append((float(cells[8]) / (limit or 1.0), cells[0], c, cells[6], cells[7],
+                              cells[8], cells[3]))
+            if not cells[4] or not cells[5]:
+                unprinted.append("%s at %s (wire %s)" % (cells[0], c, " and ".join(
+                    w for w, x in (("1", cells[4]), ("2", cells[5])) if not x)))
+    moved.sort()
+    with open(args.doc, "w") as f:
+        f.write("# Inskew wire-load study (the layout stand-in)\n\n")
+        f.write("Generated by `make wireload` (bench/wireload.py); do not edit by hand. On ASAP7 "
+                "nothing analog is drawn, so every wire load is doubled (wire = 2: 0.3 fF on each "
+                "local net, 2 fF on each net between blocks) to show how much margin a layout "
+                "would eat. Each corner's figures come from one `signoff sim signoff/inskew.toml "
+                "blocks loop noise quad spread --corner C --at wire=1,2` named by its Run line.\n\n")
+        for c in CORNERS:
+            if c in runs and c in lines:
+                f.write(runs[c] + "\n\n")
+        f.write("Margin: signed, in the row's unit, positive where the row is met (figure - "
+                "limit for a least, limit - figure for a greatest). Moved: the margin at "
+                "wire = 2 less the margin at wire = 1. A blank is a figure the run did not "
+                "print. Rows that the sign-off judges at one corner (ref_spur at ss, power at "
+                "tt) are printed here at each corner run.\n\n")
+        if moved:
+            f.write("Largest losses of margin at wire = 2, as a share of the limit:\n\n")
+            for share, name, c, m1, m2, mv, unit in moved[:5]:
+                f.write("- %s at %s: margin %s to %s %s (%s, %.1f %% of the limit)\n"
+                        % (name, c, m1, m2, unit, mv, 100 * share))
+            f.write("\n")
+        if unprinted:
+            f.write("Rows the run did not print (blank below): %s.\n\n" % "; ".join(unprinted))
+        f.write(HEADER + "\n|---|---|---|---|---|---|---|---|---|\n")
+        for c in CORNERS:
+            for s in lines.get(c, []):
+                f.write(s + "\n")
+    print("# wrote %s" % os.path.relpath(args.doc, ROOT))
+    for m in failed:
+        print("wireload: " + m, file=sys.stderr)
+    # a missed row (signoff sim's exit 1) is a figure of the study, written in the table; a sim
+    # that could not run (any other exit) fails the study
+    return 1 if errors else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
