@@ -9,7 +9,8 @@ One `signoff sim signoff/inskew.toml blocks loop noise quad spread --corner C --
 per corner (signoff runs the benches; nothing here measures); its spec/values.csv gives each
 row's figure at "C wire=1.0" and "C wire=2.0". The limits come from signoff/inskew.limits.toml
 and the project's rows of signoff/inskew.toml. The margin is signed in the row's unit,
-positive where the row is met: figure - min for a least, max - figure for a greatest. Moved is
+positive where the row is met: figure - min for a least, max - figure for a greatest (the
+nearer of the two for a row with both). Moved is
 the margin at 2 less the margin at 1. Every row of the five benches is printed at every corner
 run, including rows that the sign-off judges at one corner only (ref_spur at ss, power at tt).
 
@@ -48,10 +49,9 @@ def rows():
                 bench = s["figure"].split(".", 1)[0]
                 if bench not in BENCHES:
                     continue
-                if ("min" in s) == ("max" in s):
-                    raise SystemExit("wireload: row %s has not exactly one of min and max" % s["name"])
-                kind = "min" if "min" in s else "max"
-                out.append(dict(name=s["name"], bench=bench, kind=kind, limit=float(s[kind]),
+                if "min" not in s and "max" not in s:
+                    raise SystemExit("wireload: row %s has neither min nor max" % s["name"])
+                out.append(dict(name=s["name"], bench=bench, lo=s.get("min"), hi=s.get("max"),
                                 unit=s.get("unit", "")))
     return out
 
@@ -94,9 +94,23 @@ def fmt(x):
 
 
 def margin(row, v):
+    """Signed margin, positive where met; a row with both bounds takes the nearer."""
     if v is None:
         return None
-    return v - row["limit"] if row["kind"] == "min" else row["limit"] - v
+    m = []
+    if row["lo"] is not None:
+        m.append(v - row["lo"])
+    if row["hi"] is not None:
+        m.append(row["hi"] - v)
+    return min(m)
+
+
+def limit_text(row):
+    if row["lo"] is not None and row["hi"] is not None:
+        return "%s to %s" % (fmt(row["lo"]), fmt(row["hi"]))
+    if row["lo"] is not None:
+        return "at least %s" % fmt(row["lo"])
+    return "at most %s" % fmt(row["hi"])
 
 
 def old_lines(path):
@@ -158,9 +172,9 @@ def main():
             if v1 is None or v2 is None:
                 failed.append("%s: row %s not printed at wire = %s" % (
                     c, r["name"], " and ".join(w for w, v in (("1", v1), ("2", v2)) if v is None)))
-            lines[c].append("| %s | %s | %s %s | %s | %s | %s | %s | %s | %s |" % (
-                r["name"], c, "at least" if r["kind"] == "min" else "at most", fmt(r["limit"]),
-                r["unit"], fmt(v1), fmt(v2), fmt(m1), fmt(m2), fmt(moved)))
+            lines[c].append("| %s | %s | %s | %s | %s | %s | %s | %s | %s |" % (
+                r["name"], c, limit_text(r), r["unit"], fmt(v1), fmt(v2), fmt(m1), fmt(m2),
+                fmt(moved)))
         print("# %s: %d rows, %.0f s wall" % (c, len(table), wall), flush=True)
     for c, ls in keep.items():
         lines.setdefault(c, ls)
