@@ -57,7 +57,7 @@ TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status
 WIRE_HEADER = ("| Row | Corner | Limit | Unit | Wire 1 | Wire 2 | Margin at 1 | Margin at 2 "
                "| Moved |")
 WIRE_RUN = re.compile(r"^Run: make wireload CORNER=(?P<corners>[a-z ]+?) at commit "
-                      r"(?P<commit>[0-9a-f]{7,40}), (?P<date>.+)$")
+                      r"(?P<commit>[0-9a-f]{7,40}), (?P<date>.+)$")   # one or more lines
 NUM = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FIG_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 
@@ -440,7 +440,8 @@ def load_wireload(path, rows, corners, pending):
         s = line.strip()
         m = WIRE_RUN.match(s)
         if m:
-            run = m.groupdict()
+            # one Run line for each corner's run (make wireload CORNER=x), or one for several
+            run = (run or []) + [m.groupdict()]
             continue
         if s == WIRE_HEADER:
             in_table, found = True, True
@@ -834,11 +835,14 @@ def build(args):
 def wire_run_text(wl, info):
     if wl is None:
         return "not run: make wireload has written no docs/wireload.md (signoff/pending)"
-    _, r = wl
-    s = "make wireload CORNER=%s at commit %s, %s" % (r["corners"], r["commit"], r["date"])
-    if not info["commit"].startswith(r["commit"]) and not r["commit"].startswith(info["commit"]):
-        s += " (another commit than the sign-off run's)"
-    return s
+    _, runs = wl
+    out = []
+    for r in runs:
+        s = "make wireload CORNER=%s at commit %s, %s" % (r["corners"], r["commit"], r["date"])
+        if not info["commit"].startswith(r["commit"]) and not r["commit"].startswith(info["commit"]):
+            s += " (another commit than the sign-off run's)"
+        out.append(s)
+    return "; ".join(out)
 
 
 def section_pins(d, run, ports, loads, qwire, iface, iface_path, C, vdd_of):
