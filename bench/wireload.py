@@ -151,8 +151,7 @@ def main():
     commit = git("rev-parse", "--short=7", "HEAD")
     dirty = bool(git("status", "--porcelain"))
     table = rows()
-    keep, runs = old_lines(args.doc)
-    lines = {}
+    lines, runs = {}, {}
     failed, errors = [], []
     for c in corners:
         values, status, wall = run_corner(c, args.out, args.j)
@@ -176,8 +175,13 @@ def main():
                 r["name"], c, limit_text(r), r["unit"], fmt(v1), fmt(v2), fmt(m1), fmt(m2),
                 fmt(moved)))
         print("# %s: %d rows, %.0f s wall" % (c, len(table), wall), flush=True)
+    # the other corners' lines, read now: a run of another corner may have written them
+    keep, kept_runs = old_lines(args.doc)
     for c, ls in keep.items():
-        lines.setdefault(c, ls)
+        if c not in lines:
+            lines[c] = ls
+            if c in kept_runs:
+                runs[c] = kept_runs[c]
     moved, unprinted = [], []
     for c in CORNERS:
         for s in lines.get(c, []):
