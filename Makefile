@@ -4,7 +4,7 @@ CORNER ?= tt
 CFG    := signoff/inskew.toml
 PY     ?= python3
 
-.PHONY: all loop blocks spread noise quad model logic lint test-model check deps pending clean time-top
+.PHONY: all loop blocks spread noise quad model logic flow lint test-model check deps pending clean time-top
 
 all: loop
 
@@ -54,6 +54,15 @@ quad:
 # The logic bench: ctrl in Icarus (cocotb) with the loop model in the loop.
 logic:
 	$(PY) tests/logic/logic_bench.py
+
+# The control logic through OpenROAD-flow-scripts on asap7 (flow/config.mk, flow/ctrl.sdc),
+# from scratch, at the slow and fast Liberty corners: prints the routed design's worst setup
+# and hold slack, detailed route's DRC count and the slew, capacitance and fanout violators;
+# keeps the layout plot.
+flow:
+	signoff sim $(CFG) flow
+	@png=build/signoff/inskew.sim.flow/spec/flow/ctrl_routed.png; \
+	  if [ -f $$png ]; then cp $$png docs/ctrl_routed.png; echo "plot: docs/ctrl_routed.png"; fi
 
 # The logic: its trim table against its generator, Verilator's lint (every warning), Yosys
 # (read_slang, synth, no latch, no loop) and the directed Icarus smoke test (rtl/check.sh).
