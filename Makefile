@@ -61,7 +61,7 @@ logic:
 # keeps the layout plot.
 flow:
 	signoff sim $(CFG) flow
-	@png=build/signoff/inskew.sim.flow/spec/flow/ctrl_routed.png; \
+	@png=build/signoff/inskew.sim.flow/spec/flow/tt/ctrl_routed.png; \
 	  if [ -f $$png ]; then cp $$png docs/ctrl_routed.png; echo "plot: docs/ctrl_routed.png"; fi
 
 # The logic: its trim table against its generator, Verilator's lint (every warning), Yosys

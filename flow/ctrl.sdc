@@ -89,6 +89,13 @@ set lor_out [get_ports {cp_en hold lock lor}]
 set_max_delay [expr {1000 + 2000}] -from [get_pins {u_lor_det.lor*/CLK}] -to $lor_out
 
 # ---- asynchronous inputs
+# rst_n, early and late have no clock. Each is given a zero input delay against clk_ref only
+# so that the timer starts its paths (without it they are unclocked and check_setup counts
+# their synchronisers' first stages as unconstrained endpoints); what binds them are the
+# bounds below, which name their endpoints and so take priority over the clock relation.
+set async_in [get_ports {rst_n early late}]
+set_input_delay -clock clk_ref 0 $async_in
+
 # rst_n: asynchronous, active low, taken only by the two reset synchronisers (u_rst_ref,
 # and u_rst_div through the AND with div_rstb), which release their domains on their own
 # clock edges. Bound: one clk_div period to their clears; no removal check.
