@@ -798,3 +798,17 @@ within each leaf.
   rvt transmission gate to pmid has both halves weakest at mid-rail, and a cold slow die at
   the low supply leaves them about 0.33 V of gate drive. Fix: the mid gate at 24 fins (12
   before): 0.11 mV at vmid, 0.33 mV at vhi at that point (blk_preset, a design run).
+
+## The flow of the logic (flow/)
+
+- The first SDC failed setup on every path from lor to the ports cp_en, hold, lock and lor, by
+  about 1150 ps (OpenSTA on the synthesised netlist, before the first flow run). Cause: the
+  timer subtracts a port's output delay (2000 ps) from a set_max_delay that ends at the port,
+  so the 1000 ps bound from lor's clk_div edge left -1000 ps. Fix: the bound written as their
+  sum, 1000 + 2000 ps (flow/ctrl.sdc).
+- check_setup on the first routed run (commit d90eaa0) flagged rst_n, early and late as inputs
+  with no input delay and the first stages of u_sync_early and u_sync_late as unconstrained
+  endpoints, though their max delays were timed. Cause: with no clock the timer times those
+  paths unclocked from the max delay alone. Fix: a zero input delay against clk_ref on the
+  three, the bounds named by endpoint still binding; check_setup is then clean and the
+  figures are unchanged.
