@@ -21,10 +21,10 @@ the Makefile's target `flow`.
 
 The flow's work folder (WORK_HOME) is RUN/orfs, emptied at the start: nothing of an earlier
 run is reused, and nothing is written into $FLOW_HOME or the project's tree. It runs with
-NUM_CORES = 2 (`--cores 1` or INSKEW_FLOW_CORES=1 for one). A run took 227 to 239 s of wall
-time and 321 to 340 s of CPU time on this machine (the steps' own CPU lines; `make flow` and
-the bench by hand at commit 26c0f04 and d90eaa0); detailed routing is half of it. The bench
-gives up after 15 minutes.
+NUM_CORES = 2 (`--cores 1` or INSKEW_FLOW_CORES=1 for one). Four runs on this machine, two
+by hand and two through signoff sim (commits d90eaa0 to c359da7, `make flow` at c359da7
+among them), took 227 to 239 s of wall time and 321 to 336 s of CPU time (the steps' own CPU
+lines); detailed routing is about half of it. The bench gives up after 15 minutes.
 
 ## What it prints
 
@@ -89,8 +89,10 @@ always writes ctrl_routed.png (M1 to M7 and the vias, 600 x 600) into the run fo
 tests/faults/lor_unsynchronised.patch makes seq read lor_det's clk_div flop directly instead
 of through u_sync_lor. Row flow_setup catches it: setup slack -0.4159 ns (the path from
 u_lor_det.lor to u_seq's state flops against the 0 ps bound, slow corner) against 0.2978 ns
-without it (signoff's faults check on a configuration holding the flow bench and this fault
-alone, at commit d90eaa0).
+without it (signoff's faults check, `signoff run CONFIG --only faults`, on a configuration
+holding the flow bench and this fault alone, at commits d90eaa0 and c359da7; the patched flow
+took 235 and 266 s of wall time). With one core (`--cores 1`, by hand at commit c359da7) the
+unpatched flow took 332 s of wall time, with the same figures.
 
 ## What is not run
 
