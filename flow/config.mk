@@ -26,12 +26,15 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 # ---- floorplan
-# ctrl synthesises to about 1,100 cells and 184 um2 (214 flops). A 22 x 22 um core (484 um2)
-# puts them at about 40 % before buffers; 1.08 um of margin all round holds the pins on M4
-# and M5 and the power ring-free grid of the platform.
+# ctrl synthesises to 1,356 cells and 184 um2 (214 flops). A 22.032 um square core (482 um2)
+# puts them at 38 % before buffers, ties and taps (43.5 % after); 1.08 um of margin all round
+# is left for the pins, placed on M4 and M5.
 export DIE_AREA      = 0 0 24.192 24.192
 export CORE_AREA     = 1.08 1.08 23.112 23.112
 export PLACE_DENSITY = 0.60
+
+# Synthesis (ABC) targets the SDC's first clock, clk_ref's 4000 ps (clock_period.txt); the
+# clk_div counter's paths are then met by the flow's own repair.
 
 # ---- timing repair
 # Hold is repaired 20 ps past zero at both corners, so that routing's small changes keep it

@@ -57,6 +57,9 @@ always writes ctrl_routed.png (M1 to M7 and the vias, 600 x 600) into the run fo
   synthesises to 214 flops and 184 um2; after timing repair, ties and taps the cells take
   209.8 um2, 43.5 % of the core, which placement, the tree and routing take with no
   congestion (detailed routing ends clean after 4 iterations).
+- **Synthesis** targets the SDC's first clock, clk_ref's 4000 ps (ABC's clock_period.txt), not
+  clk_div's 1000 ps; the flow's repair meets the clk_div counter's paths, and the worst setup
+  slack, 297.8 ps at the slow corner, is on u_div_cnt.cnt's count logic.
 - **Margins**: HOLD_SLACK_MARGIN = 20 ps, so routing's small changes leave hold met (the
   final hold slack is 19.9 ps at the fast corner); SETUP_SLACK_MARGIN = 0.
 - **Clock tree**: CTS_CLUSTER_SIZE = 16, at most the SDC's fanout limit.
