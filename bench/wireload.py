@@ -6,8 +6,9 @@ at both wire loads.
     python3 bench/wireload.py --corner tt [--corner ss ...] [--out build/wireload] [-j CORES]
 
 One `signoff sim signoff/inskew.toml blocks loop noise quad spread --corner C --at wire=1,2`
-per corner (signoff runs the benches; nothing here measures); its spec/values.csv gives each
-row's figure at "C wire=1.0" and "C wire=2.0". The limits come from signoff/inskew.limits.toml
+per corner (signoff runs the benches; nothing here measures); each row's figure at each wire
+load is what its bench printed in that run (spec/BENCH/C_wire_W/command.log), and
+OUT/C/run.txt records the run (commit, date, wall time, exit status). The limits come from signoff/inskew.limits.toml
 and the project's rows of signoff/inskew.toml. The margin is signed in the row's unit,
 positive where the row is met: figure - min for a least, max - figure for a greatest (the
 nearer of the two for a row with both). Moved is
@@ -21,7 +22,6 @@ row's figure blank, never a zero, and named in a list); the script exits non-zer
 exits with anything but 0 or 1 (signoff's 1 is a row missed, which the table shows).
 """
 import argparse
-import csv
 import datetime
 import os
 import re
@@ -51,8 +51,8 @@ def rows():
                     continue
                 if "min" not in s and "max" not in s:
                     raise SystemExit("wireload: row %s has neither min nor max" % s["name"])
-                out.append(dict(name=s["name"], bench=bench, lo=s.get("min"), hi=s.get("max"),
-                                unit=s.get("unit", "")))
+                out.append(dict(name=s["name"], bench=bench, fig=s["figure"].split(".", 1)[1],
+                                lo=s.get("min"), hi=s.get("max"), unit=s.get("unit", "")))
     return out
 
 
@@ -61,9 +61,9 @@ def git(*args):
                           check=True).stdout.strip()
 
 
-def run_corner(corner, out, cores):
-    """Both wire loads at one corner; returns {(row, wire): value}, the sim's exit status and
-    its wall time."""
+def run_corner(corner, out, cores, commit, dirty):
+    """Both wire loads at one corner under signoff sim; writes OUT/CORNER/run.txt, the run's
+    own record (command, commit, date, wall time, exit status)."""
     folder = os.path.join(out, corner)
     cmd = ["signoff", "sim", CFG, *BENCHES, "--corner", corner, "--at", "wire=1,2",
            "--out", folder]
@@ -75,18 +75,43 @@ def run_corner(corner, out, cores):
     with open(os.path.join(out, corner + ".log"), "w") as log:
         status = subprocess.run(cmd, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
     wall = time.time() - t0
-    values = {}
-    path = os.path.join(folder, "spec", "values.csv")
-    if os.path.isfile(path):
-        with open(path) as f:
-            for r in csv.DictReader(f):
-                m = re.fullmatch(r"%s wire=([0-9.]+)" % corner, r["where"])
-                if not m:
-                    raise SystemExit("wireload: %s: unparsed place %r" % (path, r["where"]))
-                values[(r["row"], float(m.group(1)))] = float(r["value"])
-    else:
-        print("# %s: no values.csv (the sim stopped; its log is %s.log)" % (corner, corner))
-    return values, status, wall
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.txt"), "w") as f:
+        f.write("commit = %s\ntree = %s\ndate = %s\nwall_s = %.0f\nstatus = %d\n"
+                % (commit, "modified" if dirty else "clean", date, wall, status))
+
+
+def read_corner(corner, out, table):
+    """{(row, wire): figure} from each bench's own printout (`name = number` in
+    OUT/CORNER/spec/BENCH/CORNER_wire_W/command.log), and the run's record."""
+    folder = os.path.join(out, corner)
+    rec_path = os.path.join(folder, "run.txt")
+    if not os.path.isfile(rec_path):
+        raise SystemExit("wireload: %s is missing: no run of corner %s in %s" % (rec_path, corner, out))
+    rec = dict(l.split(" = ", 1) for l in open(rec_path).read().splitlines() if " = " in l)
+    values, logs = {}, {}
+    for bench in BENCHES:
+        for wire in (1.0, 2.0):
+            path = os.path.join(folder, "spec", bench, "%s_wire_%s" % (corner, wire), "command.log")
+            figs = {}
+            if os.path.isfile(path):
+                for line in open(path).read().splitlines():
+                    m = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*) = (\S+)", line.strip())
+                    if m:
+                        try:
+                            figs[m.group(1)] = float(m.group(2))
+                        except ValueError:
+                            raise SystemExit("wireload: %s: unparsed line %r" % (path, line))
+            else:
+                print("# %s: no %s (that bench did not run)" % (corner, os.path.relpath(path, out)))
+            logs[(bench, wire)] = figs
+    for r in table:
+        for wire in (1.0, 2.0):
+            v = logs[(r["bench"], wire)].get(r["fig"])
+            if v is not None:
+                values[(r["name"], wire)] = v
+    return values, rec
 
 
 def fmt(x):
@@ -143,6 +168,9 @@ def main():
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "wireload"))
     ap.add_argument("-j", type=int, default=None, help="cores for signoff sim")
     ap.add_argument("--doc", default=os.path.join(ROOT, "docs", "wireload.md"))
+    ap.add_argument("--no-run", action="store_true",
+                    help="write the table again from the runs already in --out (each corner's "
+                         "run.txt names its run), e.g. after a row was added to the configuration")
     args = ap.parse_args()
     corners = [c for a in args.corner for c in a.split()]
     bad = [c for c in corners if c not in CORNERS]
@@ -154,10 +182,13 @@ def main():
     lines, runs = {}, {}
     failed, errors = [], []
     for c in corners:
-        values, status, wall = run_corner(c, args.out, args.j)
-        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        if not args.no_run:
+            run_corner(c, args.out, args.j, commit, dirty)
+        values, rec = read_corner(c, args.out, table)
+        status, wall = int(rec["status"]), float(rec["wall_s"])
         runs[c] = "Run: make wireload CORNER=%s at commit %s, %s (%.0f min wall%s)" % (
-            c, commit, date, wall / 60, "; the tree had uncommitted changes" if dirty else "")
+            c, rec["commit"], rec["date"], wall / 60,
+            "; the tree had uncommitted changes" if rec["tree"] != "clean" else "")
         if status not in (0, 1):
             errors.append(c)
         if status != 0:
