@@ -217,10 +217,10 @@ def main():
     for c in CORNERS:
         for s in lines.get(c, []):
             cells = [x.strip() for x in s.strip("|").split("|")]
-            limit = abs(float(cells[2].split()[-1]))
-            if cells[8]:
-                # ranked as a share of the limit, so that rows in different units compare
-                moved.append((float(cells[8]) / (limit or 1.0), cells[0], c, cells[6], cells[7],
+            if cells[8] and cells[6] and float(cells[6]) > 0:
+                # rows met at wire = 1, ranked by the share of that margin that wire = 2 eats,
+                # so that rows in different units compare
+                moved.append((float(cells[8]) / float(cells[6]), cells[0], c, cells[6], cells[7],
                               cells[8], cells[3]))
             if not cells[4] or not cells[5]:
                 unprinted.append("%s at %s (wire %s)" % (cells[0], c, " and ".join(
@@ -242,9 +242,10 @@ def main():
                 "print. Rows that the sign-off judges at one corner (ref_spur at ss, power at "
                 "tt) are printed here at each corner run.\n\n")
         if moved:
-            f.write("Largest losses of margin at wire = 2, as a share of the limit:\n\n")
-            for share, name, c, m1, m2, mv, unit in moved[:5]:
-                f.write("- %s at %s: margin %s to %s %s (%s, %.1f %% of the limit)\n"
+            f.write("Largest losses of margin at wire = 2, among the rows met at wire = 1, as "
+                    "a share of their margin at wire = 1:\n\n")
+            for share, name, c, m1, m2, mv, unit in moved[:6]:
+                f.write("- %s at %s: margin %s to %s %s (%s, %.0f %% of it)\n"
                         % (name, c, m1, m2, unit, mv, 100 * share))
             f.write("\n")
         if unprinted:
