@@ -503,6 +503,20 @@ within each leaf.
   with it enabled (idle) for the closed loop, so each starts settled. What remains of (1) is
   the pump's own pull on vref between the two runs (the open-loop frequency is measured with
   the pump off, as the model's start needs a run without pump pulses); (2) is open.
+- model_error at tt went from 9.1 % (make check at commit fd8d2e5) to 20.08 % (make wireload
+  and make model at tt at commits 7b812a5 and afc16d5, wire = 1 and 2 alike) with the PFD's
+  new reset loop. Cause, found by rerunning the loop deck of fd8d2e5 (the old PFD) at smaller
+  steps: the transistor loop's trajectory is not converged in the time step. At a largest step
+  of 5 / 4 / 3.2 ps the same deck gives a first error of 198.9 / 195.8 / 193.4 ps, errors of
+  28.2 / 14.4 / 5.9 ps at the tenth cycle and a static phase error of +7.0 / -2.1 / -7.4 ps
+  (the mean of the last 25 cycles). The new PFD adds nothing of its own: its deck at 4 ps gives
+  the 4 ps trajectory of the old one to 0.4 ps. It only moves tt to the 4 ps rung, through a
+  convergence stop at 13.7 ns (bias's pdb, "timestep too small", the kind that moves with any
+  change of the circuit). The model settles between the 5 and 4 ps runs (47.8 ns against
+  43.8 and 39.8 ns), so the settle part of model_err flips by a cycle (10 %) with the step.
+  Not fixed: the loop bench's step must be set where the trajectory converges (about 9 ps of
+  static phase error a 20 % step), which costs CPU, and the model compared there; on pending
+  (model_error).
 
 ## The model and the logic bench
 
@@ -724,6 +738,11 @@ within each leaf.
   passed with the rise at 5.2498 ns), and with the vco followers at 4 x it failed at every
   rung, so the noise bench exited 1 at ff after printing its figures (commit 3c95583). Fix:
   the 21st rise (19 periods) in the deck's printed mean period, which no figure reads.
+- With every wire load doubled (make wireload at commit 7b812a5) the jitter estimate at ss
+  rose from 4.77 to 5.57 ps, over the 5 ps row (tt 5.91 to 5.93, ff 7.23 to 7.14): every
+  source rose 10 to 20 % (gm 3.81 to 4.56 ps, vg 2.25 to 2.56, cp 0.64 to 0.76), the mark of
+  a higher gain from the ring's control to its phase: the heavier ring meets 4 GHz higher up
+  its band. Not fixed: it is the jitter row's own miss (gm's null sampling), on pending.
 
 ## The run helper and the blocks bench off the corners (design review R3-6)
 

@@ -37,10 +37,10 @@ the sign-off run at commit fd8d2e5.
 | L7 | benches are Python strings, not decks | each deck in bench/decks/ runs alone with ngspice -b at tt (a test) | open: not built yet (the plain decks are the next issue's work) |
 | L8 | static phase error under mismatch has 2 % margin at the top of the supply | project rows static_phase_mismatch and static_phase_supply_ends (spread bench) | met: gm's correlated double sampling; worst seed at the supply ends 30.7 / 27.2 / 28.5 ps at tt / ss / ff against 125 (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff) |
 | L9 | gm's integral output stalls near the top of vint's range | project rows gmint_over_vint_low and _high (blocks gmint_min_rel, gmint_max_rel over vint 0.15 to 0.55 V); the model takes gm's measured I-V (DR16) | met: 0.947 to 1.012 / 0.904 to 1.013 / 0.961 to 1.013 at tt / ss / ff |
-| L10 | the ring's range does not survive the layout stand-in | project row fmax_wire2 (blocks fmax_w2_ghz at every corner) | met: 7.64 / 5.51 / 10.08 GHz at tt / ss / ff (at least 4.5) |
+| L10 | the ring's range does not survive the layout stand-in | project row fmax_wire2 (blocks fmax_w2_ghz at every corner); make wireload (docs/wireload.md): every row of the blocks, loop, noise, quad and spread benches at wire = 1 and 2; project row pfd_reset_pulse (blocks pfd_reset_ps, 30 to 60 ps) | met: fmax_wire2 7.50 / 5.42 / 9.91 GHz at tt / ss / ff (at least 4.5; make wireload at commit 7b812a5). The wire-load study's misses at wire = 2: the PFD's reset pulse was 74.8 ps at ss, fixed in the circuit (the reset loop at four times its size with a MOS-capacitor delay: 58.4 ps at ss at wire = 2, 34.5 to 54.6 ps at wire = 1, wider margins at both ends; docs/failures.md, pfd); jitter at ss rises from 4.77 to 5.57 ps, over its row, not fixed (the jitter row's own miss, pending); model_error at ff 9.1 to 18.2 %, met |
 | DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
 | DR13 | a trim that counts vprop levels cannot fit the lock time | the trim counts vint at vlo and vhi (256 cycles); logic case dr13_trim_over_count_phases_ss; rows bw_low, bw_high at ss and ff | met: the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192); bandwidth rows in README results |
-| DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers |
+| DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers. Since then: at tt model_error is 20.08 % (make wireload at commit 7b812a5): the transistor loop's trajectory moves with the time step (static phase error +7.0 / -2.1 / -7.4 ps at 5 / 4 / 3.2 ps, the same deck), and tt now runs at the 4 ps rung after a convergence stop; open, on pending (docs/failures.md, The loop) |
 | DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, reference held low); logic cases dr2_dr15_ref_stopped_low and _high | SW phase met (1.47 / 1.58 / 1.41 ns at tt / ss / ff, at most 2); dr2_dr15_ref_stopped_low passes, _high fails on the measured drift (see R3-5) |
 | DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commits 281192a and 342d016, the same figures); lock_time met with the curve |
 | R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | unmet, pending: least bandwidth over 16 dies and N 1.43 / 2.31 / 1.16 MHz at tt / ss / ff, greatest 22.5 / 21.9 / 29.9 MHz, peaking 2.85 / 1.50 / 5.38 dB, the dies' static phase error 118 / 60 / 302 ps, lock with the worst die 7.76 / 8.26 us and not printed at ff; Icp x R_eff spreads 60.7 / 48.9 / 67.7 % rms (make check at commit fd8d2e5) (the repair is issue 15's) |
