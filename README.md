@@ -149,16 +149,34 @@ start), docs/phase_noise_tt.png, _ss.png, _ff.png (phase noise by source).
     make loop     # the whole loop on transistors at N = 16, CORNER=tt by default
     make check    # the tests: the whole sign-off (`signoff run signoff/inskew.toml`)
 
-`make blocks CORNER=ss` benches every leaf at one corner, fits the model and runs the logic
-with it at every N; `make model CORNER=ss` does that and then the transistor loop, and writes
-the fit to tests/cases/; `make noise`, `make quad` and `make spread` run the jitter estimate,
-the quadrature generator over mismatch seeds and the gain path over mismatch seeds at one
-corner; `make logic` runs the logic bench (cocotb on Icarus, the model in the loop);
-`make lint` checks the RTL (Verilator, Yosys with read_slang, the trim table against its
-generator); `make deps` installs what the targets use (numpy, matplotlib, cocotb); `.ci/run`
-installs everything and runs `make check`. Any bench runs at a point of the rating off the
-three corners: `python3 bench/inskew_bench.py blocks --corner ss --vdd 0.665 --temp -40`
-(also --rscale, --cscale; the corner names the process), into build/dev/ named after the point.
+Both install what they use first (`make deps-sim`: apt's patch, git and iverilog where they
+are missing, numpy, matplotlib and cocotb from pip; `make check` adds Verilator and checks for
+Yosys with read_slang); ngspice 45 with OSDI, the kit under PDK_ROOT, OpenROAD-flow-scripts
+under FLOW_HOME and signoff are the machine's. `.ci/run` installs the same and runs
+`make check`.
+
+Every target that a corner bears on takes CORNER (tt, ss or ff; tt by default):
+
+- `make blocks CORNER=ss` benches every leaf at one corner, fits the model and runs the logic
+  with it at every N; `make model CORNER=ss` does that and then the transistor loop, and writes
+  the fit to tests/cases/fit_ss.json (the logic bench reads fit_tt and fit_ss);
+- `make noise`, `make quad` and `make spread` run the jitter estimate, the quadrature
+  generator over mismatch seeds and the gain path over mismatch seeds at one corner;
+- `make wireload CORNER=ss` (or CORNER="tt ss ff") runs blocks, loop, noise, quad and spread
+  at wire = 1 and 2 and writes every row's figure and margin at both into docs/wireload.md
+  (about 12 to 18 minutes of wall time a corner on 8 cores; not part of make check);
+- `make logic` runs the logic bench (cocotb on Icarus, the model in the loop); `make flow`
+  runs the control logic through OpenROAD-flow-scripts on asap7 (flow/, about 4 minutes) and
+  draws docs/ctrl_routed.png; `make lint` checks the RTL (Verilator, Yosys with read_slang, the
+  trim table against its generator);
+- `make datasheet` writes docs/datasheet.md from the last sign-off run in build/ (make check)
+  and docs/wireload.md, and copies that run's plots into docs/.
+
+Any bench runs at a point of the rating off the three corners: `python3 bench/inskew_bench.py
+blocks --corner ss --vdd 0.665 --temp -40` (also --rscale, --cscale; the corner names the
+process), into build/dev/ named after the point. Test inputs the project writes itself are in
+tests/cases/ (the fits, written by make model, and the model's second-order case); no test
+input is taken from elsewhere, so tests/fixtures/ holds nothing yet.
 
 ## Sign-off
 
@@ -201,7 +219,8 @@ pending list, signoff/pending, which `make check` prints first.
   removed; row fmin), lock_stuck (the lock flag stuck high; row logic_failures),
   pump_on_lost_ref (cp_en not gated by lor; row logic_failures), follower_noise (the vint
   follower's input pair at a 32nd of its gate area; row jitter), quad_chain_off (one
-  quadrature chain sized off its twins; row quad_spacing). A fault whose row fails without it
+  quadrature chain sized off its twins; row quad_spacing), lor_unsynchronised (seq reads
+  lor_det's clk_div flop without its synchroniser; row flow_setup, through the flow). A fault whose row fails without it
   catches nothing, and is on signoff/pending until its row is met: lock_stuck and
   pump_on_lost_ref (row logic_failures), follower_noise (row jitter).
 - **Starting the loop.** The top has no DC operating point that ngspice finds (dynamic TSPC
@@ -241,13 +260,30 @@ pending list, signoff/pending, which `make check` prints first.
   sigma 10 mV) over 16 fixed seeds of their own: quad the ring and the quadrature generator at
   4 GHz (each seed set to 4 GHz as a die's loop would), no trim; spread bias, gm and cp, each
   die's pump current, k1 and a through the model with the code the RTL picks for it at every N.
-- **Open items** are on signoff/pending, each with its reason: the flow, make wireload and the
-  datasheet (not built yet); jitter (two attempts recorded); the held frequency through a lost
-  reference (holdover_ppm) and with it one logic case; a logic case of the trim's count at ss;
-  the bandwidth, peaking, static phase error and lock time over dies (the spread bench: the
-  pump's current spreads from die to die and the trim cannot see it, design review R3-1); the
-  drift rows; the faults whose rows fail without them; the PFD's reset pulse at wire = 2;
-  bench time over the architecture's budgets.
-- docs/review.md holds the review table, docs/failures.md the design failures met,
+- **The flow (make flow, flow/README.md).** ctrl through OpenROAD-flow-scripts on asap7 from
+  scratch: synthesis at the slow corner (CORNER = WC), placement, clock tree, routing and
+  repair at both Liberty corners (CORNERS = slow fast); clk_ref at 250 MHz and clk_div at
+  1 GHz (the fastest band at ff over N = 12 is 863 MHz: fmax 10.36 GHz); every crossing
+  between the two clocks that no named synchroniser takes is bounded at 0 ps, so a missing
+  synchroniser fails setup. It prints the routed design's worst setup and hold slack over the
+  two corners, detailed routing's DRC count and the slew, capacitance and fanout violators.
+  The flow's `make lvs` fails as installed (the asap7 platform sets no CDL file): no step here
+  depends on it, and the logic's LVS is not run.
+- **The layout stand-in (make wireload, docs/wireload.md).** Nothing analog is drawn on
+  ASAP7, so every wire load is doubled (wire = 2). At wire = 2 the PFD's reset pulse was
+  74.8 ps at ss (30 to 60 ps): the reset loop now has devices four times the size and a
+  MOS-capacitor delay, 58.4 ps at ss at wire = 2 and 34.5 to 54.6 ps at wire = 1 (project row
+  pfd_reset_pulse). The jitter estimate at ss rises from 4.77 to 5.57 ps at wire = 2, over
+  its row (every source up 10 to 20 %); model_error at ff rises from 9.1 to 18.2 %; every
+  other row keeps its state (docs/wireload.md, make wireload at commit 7b812a5).
+- **Open items** are on signoff/pending, each with its reason: jitter (two attempts
+  recorded); model_error at tt (the transistor loop's trajectory moves with the time step);
+  the held frequency through a lost reference (holdover_ppm) and with it one logic case; a
+  logic case of the trim's count at ss; the bandwidth, peaking, static phase error and lock
+  time over dies (the spread bench: the pump's current spreads from die to die and the trim
+  cannot see it, design review R3-1); the drift rows; the faults whose rows fail without them;
+  two findings off the corners (KVCO_P over the chord, the holdover sub-run).
+- docs/datasheet.md is the datasheet (make datasheet), docs/wireload.md the wire-load study,
+  docs/review.md holds the review table, docs/failures.md the design failures met,
   docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and
   levels of every leaf and the logic's registers.
