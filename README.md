@@ -30,11 +30,12 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it and an empty HOME, at commit fd8d2e5, corners tt, ss and
-ff as the limits file defines them: SIGNOFF OPEN in 33 minutes 12 s on 8 cores (every failed row and
+clean clone with ../shared beside it and an empty HOME, at commit d53ed71, corners tt, ss and
+ff as the limits file defines them: SIGNOFF OPEN in 26 minutes 3 s on 8 cores (every failed row and
 fault on signoff/pending). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
-CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...` and `make logic` reproduce each
-column. Rows marked pending are on signoff/pending with their reason.
+CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...`, `make logic` and `make flow`
+reproduce each column; docs/datasheet.md (make datasheet) is made from the same run, and
+docs/wireload.md gives every row at wire = 2 beside wire = 1. Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
@@ -47,20 +48,22 @@ column. Rows marked pending are on signoff/pending with their reason.
 | peaking: greatest over N = 12..18, model (at most 2 dB) | 0.62 | 0.41 | 0.96 | blocks | met |
 | lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.82 | 7.62 | 6.48 | blocks | met |
 | jitter: 1 to 125 MHz at 4 GHz, an estimate (at most 5 ps; stretch 4 ps) | 5.91 | 4.77 | 7.23 | noise | unmet at tt and ff: pending, two attempts (docs/attempts/jitter.md) |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 23.4 | 40.8 | 12.9 | loop | met |
-| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -78.4 | | loop | met (stretch met too) |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 48.4 | 43.3 | 51.7 | loop | met |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -79.3 | | loop | met (stretch met too) |
 | power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 1.04 | | | loop | met |
-| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 9.1 | 1.7 | 12.0 | loop | met |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 20.08 | 1.69 | 9.10 | loop | unmet at tt: pending (the transistor loop's trajectory moves with the time step; docs/failures.md, The loop) |
 | quad_spacing: worst quadrature spacing error over 16 mismatch seeds (at most 4 ps) | 3.30 | 3.24 | 3.10 | quad | met |
 | logic_failures (at most 0), logic_cases (at least 12) | 2, 17 | | | logic | logic_failures unmet: pending (two listed misses) |
-| flow_setup, flow_hold, flow_drc, flow_electrical | | | | flow | pending: not built yet |
+| flow_setup: worst setup slack of the routed logic, slow and fast corners (at least 0 ns) | 0.298 | | | flow | met (slow 0.298, fast 0.657) |
+| flow_hold: worst hold slack, slow and fast corners (at least 0 ns) | 0.020 | | | flow | met (slow 0.056, fast 0.020) |
+| flow_drc, flow_electrical: DRC violations; slew, capacitance and fanout violations (0) | 0, 0 | | | flow | met |
 
 The project's own rows, each guarding a finding of the design reviews (docs/review.md):
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.054 | 0.067 | 0.0079 | met |
-| pump_leak_rc_apart: the same with R and C apart (at most 1 %, L3) | 0.090 | 0.054 | 0.123 | met |
+| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.100 | 0.114 | 0.015 | met |
+| pump_leak_rc_apart: the same with R and C apart (at most 1 %, L3) | 0.093 | 0.097 | 0.088 | met |
 | static_phase_mismatch: worst static phase error over gm's 16 seeds (at most 125 ps) | 31.7 | 26.8 | 28.1 | met |
 | static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 32.3 | 26.8 | 28.1 | met |
 | bw_mismatch_low: least bandwidth over 16 dies and N (at least 7 MHz, R3-1) | 1.43 | 2.31 | 1.16 | unmet: pending (issue 15) |
@@ -72,6 +75,7 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 | kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.81 | 1.19 | 0.74 | met |
 | kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.199 / 0.220 | 0.195 / 0.220 | 0.201 / 0.224 | met |
 | fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.51 | 5.42 | 9.91 | met |
+| pfd_reset_pulse: the PFD's UP and DN pulse at zero error (30 to 60 ps; 46.1 / 58.4 / 37.4 at wire = 2) | 42.2 | 54.6 | 34.5 | met |
 | drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 6.7 | -49.3 | 13.1 | unmet: pending (docs/attempts/drift.md) |
 | drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -32.7 | -49.3 | -93.7 | unmet: pending (docs/attempts/drift.md) |
 | pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.37 | 0.69 | 0.34 | met |
@@ -80,7 +84,7 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 | reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 2.54 | 4.29 | 2.17 | met |
 | ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.49 | 0.61 | 0.62 | met |
 | filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.979 | 0.975 | 0.968 | met |
-| holdover_ppm: held frequency 2 us after the reference stops, low / high (at most 100 ppm, R3-5) | 74.7 / 126 | 66.4 / 24.4 | 163.5 / 368 | unmet at tt and ff: pending (docs/attempts/holdover.md) |
+| holdover_ppm: held frequency 2 us after the reference stops, low / high (at most 100 ppm, R3-5) | 73.7 / 126 | 67.2 / 23.9 | 161.8 / 359 | unmet at tt and ff: pending (docs/attempts/holdover.md) |
 | preset_settle_mv: vint from its preset level at each trim count start (at most 0.5 mV, R3-4) | 0.0052 | 0.16 | 0.0001 | met |
 
 Bandwidth, peaking and lock time at every N, with the band and pump code the logic chose
@@ -104,7 +108,7 @@ Jitter by source (noise bench, ps; the parts add in power) and phase noise:
 | gm (Gm,NEG and Gm,INT with their null-sampling loops) | 5.38 | 3.82 | 6.98 |
 | vg (the ring's two followers, their bias and summing resistors) | 2.00 | 2.25 | 1.53 |
 | the ring's own devices (with the quadrature loads) | 1.17 | 1.56 | 0.80 |
-| cp / kT/C of the share / bias / PFD / divider | 0.60 / 0.41 / 0.31 / 0.18 / 0.03 | 0.65 / 0.36 / 0.24 / 0.23 / 0.05 | 0.49 / 0.38 / 0.32 / 0.13 / 0.02 |
+| cp / kT/C of the share / bias / PFD / divider | 0.61 / 0.41 / 0.31 / 0.18 / 0.03 | 0.64 / 0.36 / 0.24 / 0.23 / 0.05 | 0.51 / 0.38 / 0.32 / 0.13 / 0.02 |
 | L(1 MHz) free-running, ring and vg / in loop (dBc/Hz) | -82.1 / -85.3 | -81.2 / -89.1 | -84.6 / -82.1 |
 
 Other figures of the same run (blocks unless named):
@@ -121,17 +125,18 @@ Other figures of the same run (blocks unless named):
 | zero f_z at N = 16 (MHz) | 0.60 | 0.34 | 0.89 |
 | static phase error, nominal devices, spe_ps (ps) | 8.0 | 3.4 | 10.5 |
 | PFD reference delay / reset pulse (ps) | 311 / 42 | 323 / 56 | 311 / 34 |
-| ring + quadrature generator power at 4 GHz (mW) | 0.99 + 0.15 | 0.61 + 0.13 | 1.51 + 0.17 |
+| ring with the quadrature generator at its point nearest 4 GHz, ring_power_mw / of it the quadrature generator, quad_power_mw (mW) | 0.99 / 0.15 | 0.61 / 0.13 | 1.51 / 0.17 |
 | vint's preset time constant (ns) | 13.4 | 18.4 | 7.9 |
 | Icp x R_eff spread over 16 dies, icpreff_sigma_pct (spread, %) | 60.7 | 48.9 | 67.7 |
 | quadrature spacing error, nominal devices (quad, ps) | 0.002 | 0.011 | 0.002 |
 | loop: band, code (current) the logic chose at N = 16 | 3, 8 (29.7 uA) | 2, 10 (30.6 uA) | 5, 7 (34.4 uA) |
-| loop: output frequency, last 100 ns (GHz) | 3.99991 | 3.99984 | 3.99995 |
-| loop: static phase error, fb after refd (ps) | 7.0 | -5.8 | 15.5 |
-| loop: reference spur (dBc) | -74.0 | -78.4 | -71.7 |
+| loop: output frequency, last 100 ns (GHz) | 3.99981 | 3.99983 | 3.99979 |
+| loop: static phase error, fb after refd (ps) | -2.2 | -6.0 | 10.0 |
+| loop: reference spur (dBc) | -72.1 | -79.3 | -69.1 |
 | loop: supply power at 4 GHz (mW) | 1.04 | 0.78 | 1.67 |
 | loop: start frequency, transistors / model (GHz) | 3.99937 / 3.99786 | 4.00019 / 4.00221 | 3.99938 / 3.99393 |
-| loop: settling to 10 %, transistors / model (ns) | 43.8 / 47.8 | 43.8 / 43.8 | 43.8 / 47.8 |
+| loop: settling to 10 %, transistors / model (ns) | 39.8 / 47.8 | 43.8 / 43.8 | 43.8 / 47.8 |
+| loop: largest step of the closed-loop run (ps; a convergence stop sends a run down the ladder, 0.8 x then 0.6 x) | 4 | 5 | 3 |
 
 The reference spur is read from the output's edge times over the last 100 ns (25 reference
 cycles, the reference an ideal source): at -78 dBc it is near what the edge interpolation of
@@ -142,7 +147,8 @@ fit's offset and not part of model_error.
 Plots (small PNGs drawn by the benches themselves in the sign-off run above; `make blocks`,
 `make loop` and `make noise` redraw them): docs/tuning_tt.png (the eight bands at tt),
 docs/lock_tt.png (the transistor loop's lock transient at tt, with the model from the same
-start), docs/phase_noise_tt.png, _ss.png, _ff.png (phase noise by source).
+start), docs/phase_noise_tt.png, _ss.png, _ff.png (phase noise by source), docs/ctrl_routed.png
+(the routed control logic; `make flow` redraws it). make datasheet copied them from that run.
 
 ## Two commands for a fresh machine
 
@@ -193,16 +199,19 @@ pending list, signoff/pending, which `make check` prints first.
   its own job, 8 at a time, on 8 cores; blocks, spread and the loop's fit run two or three
   ngspice runs side by side, one thread each), CPU time of the whole bench (ngspice, Icarus,
   the workers and the bench's own Python, as each bench's last line prints it), tt / ss / ff:
-  blocks 375 / 346 / 407 s (335 / 322 / 375 s wall), loop 983 / 937 / 1117 s (200 ns of
-  closed loop, two open-loop runs of 7 and 11 ns, its own fit; 1080 / 1039 / 1098 s wall),
-  noise 243 / 223 / 257 s, quad 186 / 172 / 186 s, spread 233 / 208 / 287 s; logic 23 s of
-  simulator CPU; spec 1360 s and the five planted faults 625 s of wall time. Every bench is
-  inside the architecture's budget a corner (8 CPU-minutes, the loop 25). The whole of .ci/run
-  took 33 minutes 12 s. The blocks bench took 593 / 538 / 605 s at commit 342d016, before
-  gm's 16 mismatch seeds moved to the spread bench (docs/attempts/bench-time.md has the
-  attempts at it); ngspice runs every deck with KLU but gm's and any .noise deck (Sparse 1.3),
-  and numpy runs on one thread. The loop runs 200 ns, not the architecture's 250: lock settles
-  within about 50 ns at every corner (settle_tr_ns), and the figures take the last 100 ns.
+  blocks 257 / 233 / 276 s (223 / 213 / 247 s wall), loop 789 / 619 / 992 s (200 ns of closed
+  loop, two open-loop runs of 7 and 11 ns, its own fit; 849 / 678 / 987 s wall), noise
+  162 / 158 / 172 s, quad 127 / 116 / 140 s, spread 185 / 163 / 216 s; logic 15 s of simulator
+  CPU; flow 351 s (266 s wall); spec 1161 s and the six planted faults 395 s of wall time. The
+  whole of .ci/run took 26 minutes 3 s (113 CPU-minutes). Every bench is inside the
+  architecture's budget a corner (8 CPU-minutes, the loop 25; the flow 15 minutes). The same
+  benches took 10 to 40 % more CPU in make check at commit fd8d2e5 (33 minutes 12 s) on the
+  same machine: CPU time moves from run to run here. The blocks bench took 593 / 538 / 605 s
+  at commit 342d016, before gm's 16 mismatch seeds moved to the spread bench
+  (docs/attempts/bench-time.md has the attempts at it); ngspice runs every deck with KLU but
+  gm's and any .noise deck (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns,
+  not the architecture's 250: lock settles within about 50 ns at every corner
+  (settle_tr_ns), and the figures take the last 100 ns.
 - **How each run is checked (DR7, L5, R3-6).** bench/spicerun.py refuses a run whose ngspice
   exits non-zero, prints a fatal line, or stops short of its stop time. A convergence stop is
   run again down two fixed ladders: a stop inside the transient at smaller steps (x 1, 0.8,

@@ -507,16 +507,20 @@ within each leaf.
   and make model at tt at commits 7b812a5 and afc16d5, wire = 1 and 2 alike) with the PFD's
   new reset loop. Cause, found by rerunning the loop deck of fd8d2e5 (the old PFD) at smaller
   steps: the transistor loop's trajectory is not converged in the time step. At a largest step
-  of 5 / 4 / 3.2 ps the same deck gives a first error of 198.9 / 195.8 / 193.4 ps, errors of
-  28.2 / 14.4 / 5.9 ps at the tenth cycle and a static phase error of +7.0 / -2.1 / -7.4 ps
-  (the mean of the last 25 cycles). The new PFD adds nothing of its own: its deck at 4 ps gives
+  of 5 / 4 / 3.2 / 2.4 ps the same deck gives a first error of 198.9 / 195.8 / 193.4 /
+  191.7 ps, errors of 28.2 / 14.4 / 5.9 / -0.8 ps at the tenth cycle and a static phase error
+  of +7.0 / -2.1 / -7.4 / -12.4 ps (the mean of the last 25 cycles): no sign of converging
+  yet, about 6 ps of static phase error for each picosecond of step. The new PFD adds nothing of its own: its deck at 4 ps gives
   the 4 ps trajectory of the old one to 0.4 ps. It only moves tt to the 4 ps rung, through a
   convergence stop at 13.7 ns (bias's pdb, "timestep too small", the kind that moves with any
   change of the circuit). The model settles between the 5 and 4 ps runs (47.8 ns against
   43.8 and 39.8 ns), so the settle part of model_err flips by a cycle (10 %) with the step.
-  Not fixed: the loop bench's step must be set where the trajectory converges (about 9 ps of
-  static phase error a 20 % step), which costs CPU, and the model compared there; on pending
-  (model_error).
+  In make check at commit d53ed71 tt ran at 4 ps, ss at 5 ps and ff at 3 ps (the ladder's
+  0.6 x rung). Not fixed: the loop bench's step must be set where the trajectory converges, or
+  the error that scales with it found (it looks like charge lost or gained at each switch
+  edge of the filter's phases, which a smaller step shrinks), and the model compared there;
+  the static phase error and frequency error of the transistor loop (lock_transistor) carry
+  the same error. On pending (model_error).
 
 ## The model and the logic bench
 

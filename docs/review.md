@@ -7,8 +7,8 @@ DR16) and of the review of the calibrated loop (R3-1 to R3-7): the test or bench
 part that the guard runs on does not exist; such a guard is on signoff/pending. "README
 results" means the table of results in the README, which names the run that made each
 figure. The figures quoted below come from the sign-off run at commit bfa0597 (make check through
-.ci/run on a clean clone) unless a line names another run; the README's results now come from
-the sign-off run at commit fd8d2e5.
+.ci/run on a clean clone) unless a line names another run; the README's results and docs/datasheet.md now come
+from the sign-off run at commit d53ed71.
 
 | ID | finding, in short | guarded by | state |
 |---|---|---|---|
