@@ -95,6 +95,14 @@ check: deps test-model lint
 datasheet:
 	$(PY) bench/datasheet.py --build build
 
+# The tools named in $(1) that are missing, installed from apt (as root), or else named with
+# the command that installs them.
+apt_need = need=""; for t in $(1); do command -v $$t >/dev/null || need="$$need $$t"; done; \
+  if [ -n "$$need" ]; then \
+    if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
+      apt-get update -qq && apt-get install -y -qq $$need; \
+    else echo "missing:$$need (apt-get install$$need)"; exit 1; fi; fi
+
 # What the simulation targets use, installed on a fresh machine: the system tools from apt
 # where they are missing (as root, or the target says what to install), the Python packages
 # from pip. ngspice (45, with OSDI) and signoff, the project's sign-off tool, are checked, not
@@ -102,20 +110,13 @@ datasheet:
 deps-sim:
 	@command -v ngspice >/dev/null || { echo "ngspice is missing (version 45 with OSDI)"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is missing: the project's sign-off tool"; exit 1; }
-	@need=""; for t in patch git iverilog; do command -v $$t >/dev/null || need="$$need $$t"; done; \
-	  if [ -n "$$need" ]; then \
-	    if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
-	      apt-get update -qq && apt-get install -y -qq $$need; \
-	    else echo "missing:$$need (apt-get install$$need)"; exit 1; fi; fi
+	@$(call apt_need,patch git iverilog)
 	$(PY) -c "import numpy, matplotlib, cocotb" 2>/dev/null || $(PY) -m pip install --quiet --no-cache-dir numpy matplotlib cocotb==2.0.1
 
 # What make check uses besides: the logic's lint (Verilator, from apt where missing) and
 # Yosys with read_slang built in (checked: apt's Yosys lacks it).
 deps: deps-sim
-	@command -v verilator >/dev/null || { \
-	    if command -v apt-get >/dev/null && [ "$$(id -u)" = 0 ]; then \
-	      apt-get update -qq && apt-get install -y -qq verilator; \
-	    else echo "verilator is missing (apt-get install verilator)"; exit 1; fi; }
+	@$(call apt_need,verilator)
 	@command -v yosys >/dev/null || { echo "yosys is missing (with read_slang built in)"; exit 1; }
 
 # The layout stand-in (not part of make check: it doubles the benches' runs): blocks, loop,

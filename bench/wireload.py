@@ -17,8 +17,8 @@ run, including rows that the sign-off judges at one corner only (ref_spur at ss,
 
 docs/wireload.md is generated here and is not edited by hand: the corners run now replace
 their lines, and the lines of corners not run now are kept with their own Run line. A corner
-whose values.csv lacks a row at either wire load is written with the figures it has (the
-row's figure blank, never a zero, and named in a list); the script exits non-zero when a sim
+whose bench printed no figure for a row at either wire load is written with the figures it
+has (the row's figure blank, never a zero, and named in a list); the script exits non-zero when a sim
 exits with anything but 0 or 1 (signoff's 1 is a row missed, which the table shows).
 """
 import argparse
@@ -237,7 +237,8 @@ def main():
             if c in runs and c in lines:
                 f.write(runs[c] + "\n\n")
         f.write("Margin: signed, in the row's unit, positive where the row is met (figure - "
-                "limit for a least, limit - figure for a greatest). Moved: the margin at "
+                "limit for a least, limit - figure for a greatest, the nearer of the two for a "
+                "row with both). Moved: the margin at "
                 "wire = 2 less the margin at wire = 1. A blank is a figure the run did not "
                 "print. Rows that the sign-off judges at one corner (ref_spur at ss, power at "
                 "tt) are printed here at each corner run.\n\n")

@@ -30,13 +30,15 @@
 *   (N.7, N.8) keeps y static, so up or dn is held over missing edges far from lock, at 125 C.
 * - Reset = NAND(delay(NAND(uy, dy)), rstb), from the first buffer of each flop so the pump
 *   outputs are not loaded. The loop NAND, delay, NAND, x, y, buffer sets the pulse: UP and
-*   DN pulses of 34.5 / 42.5 / 54.6 ps at zero error at ff / tt / ss, and 37.4 / 46.1 / 58.4 ps
+*   DN pulses of 34.5 / 42.2 / 54.6 ps at zero error at ff / tt / ss, and 37.4 / 46.1 / 58.4 ps
 *   with every wire load doubled (wire = 2), inside the 30 to 60 ps window (python3
 *   bench/blk_pfd.py in design runs at wire 1 and 2, pfd_reset_ps), so both pumps turn fully
-*   on and there is no dead zone. The loop's devices are four times the size a bare loop
-*   needs, so that their own capacitance and not the wire sets each stage, and its delay
+*   on and there is no dead zone. The loop's devices are four times their earlier size,
+*   so that their own capacitance and not the wire sets each stage, and its delay
 *   comes from an inverter into a MOS capacitor (Ndlc): with 1- and 2-fin devices the pulse
 *   was 33.5 to 56 ps at wire = 1 and 41.6 to 74.8 ps at wire = 2 (docs/failures.md, pfd).
+*   Off the corners: 37.0 to 52.0 ps at ss, tt and ff with 0.665 or 0.735 V and -40 or
+*   125 C, wire = 1 and 2 (six design runs of bench/blk_pfd.py; docs/failures.md).
 * - Outputs: upb = y through two inverters, up = y through an always-on transmission gate
 *   and one inverter; the gate's delay stands in for the first inverter, and a weak
 *   cross-coupled pair between up and upb pulls the last picoseconds of skew together.

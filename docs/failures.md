@@ -291,6 +291,10 @@ within each leaf.
   100 nm NMOS capacitor: 34.5 / 42.2 / 54.6 ps at ff / tt / ss at wire = 1, 37.4 / 46.1 /
   58.4 ps at wire = 2 (the same runs on the new leaf); both ends of the window gain margin at
   wire = 1 (4.5 ps over 30, 5.4 ps under 60, from 3.5 and 3.9). PFD power 5.9 uW at tt (4.9).
+  Off the three corners (bench/blk_pfd.py at commit be6c126, a point's supply and
+  temperature at the corner's process): ss 0.665 V -40 C 45.5 / 51.4 ps at wire = 1 / 2,
+  ff 0.735 V 125 C 41.7 / 44.6 ps, ff 0.665 V -40 C 37.0 ps (wire = 1), tt 0.665 V 125 C
+  52.0 ps (wire = 2); lockwin's six cases right at each.
 
 ## vco and quad
 

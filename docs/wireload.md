@@ -8,7 +8,7 @@ Run: make wireload CORNER=ss at commit 7b812a5, 2026-12-21 21:30 UTC (12 min wal
 
 Run: make wireload CORNER=ff at commit 7b812a5, 2026-12-21 21:48 UTC (18 min wall)
 
-Margin: signed, in the row's unit, positive where the row is met (figure - limit for a least, limit - figure for a greatest). Moved: the margin at wire = 2 less the margin at wire = 1. A blank is a figure the run did not print. Rows that the sign-off judges at one corner (ref_spur at ss, power at tt) are printed here at each corner run.
+Margin: signed, in the row's unit, positive where the row is met (figure - limit for a least, limit - figure for a greatest, the nearer of the two for a row with both). Moved: the margin at wire = 2 less the margin at wire = 1. A blank is a figure the run did not print. Rows that the sign-off judges at one corner (ref_spur at ss, power at tt) are printed here at each corner run.
 
 Largest losses of margin at wire = 2, among the rows met at wire = 1, as a share of their margin at wire = 1:
 
