@@ -5,8 +5,11 @@ held by a voltage source at its working point (vx at a buffered copy of vref, vi
 unless a run says otherwise): the source's current is the charge the node would get. bias's
 ibcp is loaded by a stand-in of the pump's input: one diode-connected nmos_lvt, l = 40n,
 nfin = 24, the size of the cp leaf's diode legs together (its leg switches left out; said so
-here). phr and phs are ideal stand-ins of nonovl's phases: a 250 MHz REF phase of 1.94 ns and
-a SW phase of 1.90 ns, with gaps of 60 to 70 ps between them.
+here). phr and phs are ideal stand-ins of nonovl's phases at 250 MHz: a SW phase from 0.04 ns of
+each cycle for SW_W and a REF phase ending at 3.97 ns that lasts REF_W, the widths nonovl
+gave in this run (set_phases, from bench/blk_pfd.py's figures: the blocks and spread benches
+set them; else 1.90 and 1.47 ns, nonovl's at tt), so Gm,NEG's charge per REF window here is
+the loop's (design review DR12, R3-7).
 
 gm cancels each output's offset by correlated double sampling: in the SW phase (and in hold) it
 samples each output's null onto hold capacitors. Every run starts from an operating point solved
@@ -103,12 +106,30 @@ SEED_TRAN = ".tran 20p %g 0 80p"
 SEED_GROUP = 8
 
 
+# the phases' widths at vdd/2 (s): nonovl's of this run where a bench set them (set_phases)
+REF_W = 1.90e-9
+SW_W = 1.47e-9
+
+
+def set_phases(phr_ns, phs_ns):
+    """The ideal phases' widths from nonovl's measured phr_ns and phs_ns (bench/blk_pfd.py);
+    a missing one leaves its default."""
+    global REF_W, SW_W
+    if phr_ns:
+        REF_W = phr_ns * 1e-9
+    if phs_ns:
+        SW_W = phs_ns * 1e-9
+
+
 def _clocks(vd, t_hold=0.5e-9):
     """hold high to t_hold (the operating point is solved with both offset loops closed), then
-    the ideal phases: SW 0.04..1.95 ns, REF 2.01..3.97 ns of each 4 ns cycle (at vdd/2)."""
+    the ideal phases: SW from 0.04 ns for SW_W, REF from 3.97 ns - REF_W to 3.97 ns of each 4 ns
+    cycle (at vdd/2, 20 ps edges)."""
     t = ("vhold hold 0 PWL(0 {vd} {th} {vd} {th2} 0)\n"
-         "vphr phr 0 PULSE(0 {vd} 2n 20p 20p 1.94n 4n)\n"
-         "vphs phs 0 PULSE(0 {vd} 30p 20p 20p 1.90n 4n)\n").format(vd=vd, th=t_hold, th2=t_hold + 20e-12)
+         "vphr phr 0 PULSE(0 {vd} {tr} 20p 20p {wr} 4n)\n"
+         "vphs phs 0 PULSE(0 {vd} 30p 20p 20p {ws} 4n)\n").format(
+             vd=vd, th=t_hold, th2=t_hold + 20e-12, tr=3.96e-9 - REF_W, wr=REF_W - 20e-12,
+             ws=SW_W - 20e-12)
     return t
 
 
@@ -487,17 +508,17 @@ def _seed_nets(vals, prefixes, nets=()):
 def _seed_clocks(vd):
     """Clocked through two SW and REF phases and a third SW phase, then the REF state held (the
     sampled corrections held): x = 0, then +STEP. Returns (sources, t_step, stop)."""
-    t_stat = 2 * PER + 2.0e-9
+    t_stat = 2 * PER + 3.96e-9 - REF_W
     t_step, stop = t_stat + 1.0e-9, t_stat + 2.5e-9
     e = 20e-12
     phr, phs = [(0, 0)], [(0, 0)]
     for k in range(2):
-        a0 = k * PER + 2.0e-9
-        phr += [(a0, 0), (a0 + e, vd), (a0 + 1.96e-9, vd), (a0 + 1.96e-9 + e, 0)]
+        a0 = k * PER + 3.96e-9 - REF_W
+        phr += [(a0, 0), (a0 + e, vd), (a0 + REF_W, vd), (a0 + REF_W + e, 0)]
     phr += [(t_stat, 0), (t_stat + e, vd)]
     for k in range(3):
         a0 = k * PER + 0.03e-9
-        phs += [(a0, 0), (a0 + e, vd), (a0 + 1.91e-9, vd), (a0 + 1.91e-9 + e, 0)]
+        phs += [(a0, 0), (a0 + e, vd), (a0 + SW_W, vd), (a0 + SW_W + e, 0)]
     src = ["vhold hold 0 PWL(0 {vd} 0.5n {vd} 0.52n 0)".format(vd=vd),
            "vphr phr 0 %s" % _pwl(phr), "vphs phs 0 %s" % _pwl(phs),
            "vxs xs 0 PWL(0 0 {a} 0 {b} {s})".format(a=t_step, b=t_step + e, s=STEP)]

@@ -2,8 +2,8 @@
 
     python3 bench/blk_hold.py CORNER [RUN_FOLDER]   (tt, ss or ff; default /tmp/run_hold/CORNER)
 
-Two plain decks, one after the other, for the reference stopped low and then high:
-bench/decks/hold_stop.sp runs bias, cp, dtlf and gm at lock for six cycles, stops the
+Two plain decks, one after the other: bench/decks/hold_stop.sp runs bias, cp, dtlf and gm at
+lock for six cycles, stops the
 reference and runs on to 10 ns after the logic's lor (20 divided cycles after the last
 edge: cp_en = 0, hold = 1, as rtl/ctrl.sv leaves them); bench/decks/hold.sp starts from its
 vprop, vint and vx and holds for the rest of the 2 us from the last edge, where nothing
@@ -17,6 +17,12 @@ moved to vsel's three levels (vlo, vmid, vhi of the ladder ratios); vprop's drif
 from the vmid run alone (the comment in measure() says why). hold.sp runs on a netlist
 written here: the leaves and .ic lines for gm's and cp's other capacitors' nodes, from
 hold_stop.sp's end.
+
+The reference stopped low and stopped high are one run (design review R3-7): nonovl answers
+the reference's rising edge only, so after the last edge its whole REF window and the SW phase
+after it come whatever level the reference keeps, and the PFD answers edges only; the
+stand-ins of the decks are then the same for both stops, and the figures of both STOP names
+below are that one run's (a comment line says so).
 
 Figures (mV over the 2 us from the last reference edge; STOP is low or high, LEVEL vlo,
 vmid or vhi):
@@ -71,9 +77,10 @@ def timing(pfd):
         if pfd.get(k) is None:
             return None
         out[p] = pfd[k] * 1e-12
-    if pfd.get("phs_ns") is None:
+    if pfd.get("phs_ns") is None or pfd.get("phr_ns") is None:
         return None
     out["wphs"] = pfd["phs_ns"] * 1e-9
+    out["wphr"] = pfd["phr_ns"] * 1e-9
     return out
 
 
@@ -116,9 +123,12 @@ def measure(pfd, cp):
     figs = {"hold_terr_ps": terr * 1e12}
     t_lor = TLAST + NLOR * T
     t_rest = THOLD - (t_lor + TEND - TLAST)       # hold.sp's length
-    for stop, hi in (("low", 0), ("high", 1)):
-        m, _ = sr.run_deck("hold_stop_%s" % stop, "hold_stop",
-                           params=dict(stop_hi=hi, nlor=NLOR, tend=TEND, terr=terr, **tm),
+    notes.append("hold: the reference stopped low and stopped high are one run (nonovl's REF "
+                 "window has its own width, design review R3-7): the _low and _high figures "
+                 "are both that run's")
+    for stop in ("low",):
+        m, _ = sr.run_deck("hold_stop", "hold_stop",
+                           params=dict(nlor=NLOR, tend=TEND, terr=terr, **tm),
                            stop=t_lor + TEND, family="hold_stop")
         need = ("vp0", "vi0", "vpe", "vie", "vxe", "vxh")
         if any(m.get(k) is None for k in need):
@@ -134,8 +144,8 @@ def measure(pfd, cp):
             if net is None:
                 notes.append("hold_stop_%s: a capacitor's node was not measured" % stop)
                 break
-            h, _ = sr.run_deck("hold_%s_%s" % (stop, lvl), "hold",
-                               params=dict(stop_hi=hi, thold=t_rest, vp0=m["vpe"],
+            h, _ = sr.run_deck("hold_%s" % lvl, "hold",
+                               params=dict(thold=t_rest, vp0=m["vpe"],
                                            vi0=vi_start, vx0=m["vxe"]),
                                stop=t_rest, family="hold", netlist=net)
             if h.get("vp1") is None or h.get("vi1") is None:
@@ -154,6 +164,10 @@ def measure(pfd, cp):
                 figs["hold_vprop_drift_mv_%s" % stop] = dvp * 1e3
                 figs["hold_vprop_lor_mv_%s" % stop] = (m["vpe"] - m["vp0"]) * 1e3
                 figs["hold_vprop_rate_%s" % stop] = dvp * 1e3 / (THOLD * 1e6)
+    # the one run stands for the reference stopped high as well (the module's docstring)
+    for k in list(figs):
+        if "_low" in k:
+            figs[k.replace("_low", "_high")] = figs[k]
     return figs
 
 

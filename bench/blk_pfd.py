@@ -5,13 +5,22 @@ generator (nonovl), each loaded by its next stage, at the corner the environment
     python3 bench/blk_pfd.py [CORNER [RUN_FOLDER]]   (default tt, /tmp/run_pfd/CORNER)
 
 Transient runs:
-  pfd_nonovl  nonovl alone, one reference cycle after the supplies are up: widths of phr and
-              phs, their least non-overlap, the start of phr after ref, the skew of the
+  pfd_nonovl  nonovl alone, the second reference cycle after the supplies are up (the first
+              may meet the window's latch in its power-up state): widths of phr and phs,
+              their least non-overlap, the start of phr after ref, the skew of the
               complements, nonovl's power.
+  pfd_nonovl_d45, pfd_nonovl_d55  the same with the reference at 45 % and 55 % duty
+              (design review R3-7): phr_ns_d45, phs_ns_d45, phr_ns_d55, phs_ns_d55, the
+              phases' widths there, and nonovl_duty_pct, the REF window's largest change
+              over the two duties against 50 % (the model's duty rows scale its k1 and a by
+              these widths, bench/blocks.py).
   pfd_nonovl_stuck  nonovl alone, ref high for half a cycle and then held low for 10 ns
-              (design review DR15): nonovl_sw_ps, the width of the SW phase (it must end
-              near 1.5 ns), and nonovl_sw_end_ps, its end after ref falls; unprinted unless
-              phs rose once, swung rail to rail and stayed low to the end.
+              (design review DR15), and pfd_nonovl_stuck_high, ref risen once and held high
+              for 10 ns: nonovl_sw_ps, the wider of the two runs' SW phase (it must end near
+              1.5 ns), nonovl_sw_end_ps, its end after ref falls (the low run), and
+              nonovl_high_phr_ns, the REF window with ref held high (it closes by itself);
+              unprinted unless in each run phr and phs rose once, swung rail to rail and
+              stayed low to the end.
   pfd_delay   pfd + lockwin up to the first ref edge after the delay's timing node has
               settled: ref -> refd.
   pfd_gain    pfd + lockwin + the pump leaf as load, fb placed from the measured delay at
@@ -324,43 +333,59 @@ Cw_phsb phsb 0 {1f*wire}
 
 
 def run_nonovl_stuck(out):
-    """The SW phase with the reference stuck low (design review DR15): ref rises at T0, falls
-    T_REF/2 later and stays low for STUCK. nonovl_sw_ps is the width of phs (rise to fall at
-    vdd/2), nonovl_sw_end_ps its end after ref falls; both only if phs rose once, swung rail
-    to rail and stayed low to the end of the run."""
+    """The phases with the reference stuck (design review DR15, R3-7). Low: ref rises at T0,
+    falls T_REF/2 later and stays low for STUCK. High: ref rises at T0 and stays high for
+    T_REF/2 + STUCK. In each run phr and phs must rise once, swing rail to rail and end low.
+    nonovl_sw_ps is the wider SW phase of the two (rise to fall at vdd/2), nonovl_sw_end_ps
+    the low run's SW end after ref falls, nonovl_high_phr_ns the high run's REF window."""
     tf = T0 + T_REF / 2
     stop = tf + STUCK
-    src = "PWL(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (T0 - EDGE / 2, T0 + EDGE / 2,
-                                                     tf - EDGE / 2, tf + EDGE / 2)
-    _, d = sr.run("pfd_nonovl_stuck", _nonovl_deck(src) + TRAN % stop, stop=stop,
-                  vectors=["v(ref)", "v(phs)"])
-    t, vd = d["time"], sr.vdd()
-    sel = t >= T0 - 0.2e-9
-    tt, v = t[sel], d["v(phs)"][sel]
-    f_ref = sr.crossings(tt, d["v(ref)"][sel], vd / 2, False)
-    up = sr.crossings(tt, v, vd / 2, True)
-    dn = sr.crossings(tt, v, vd / 2, False)
-    if len(f_ref) != 1:
-        return
-    up, dn = up[up > f_ref[0]], dn[dn > f_ref[0]]
-    if len(up) != 1 or len(dn) != 1 or dn[0] < up[0]:
-        return                      # no SW phase, one that never ended, or more than one
-    if len(sr.full_swing_cycles(tt, v)) != 1 or v[-1] > 0.2 * vd:
-        return
-    out["nonovl_sw_ps"] = (dn[0] - up[0]) * 1e12
-    out["nonovl_sw_end_ps"] = (dn[0] - f_ref[0]) * 1e12
+    vd = sr.vdd()
+    res = {}
+    for kind, src in (("low", "PWL(0 0 %g 0 %g {vdd} %g {vdd} %g 0)" % (
+            T0 - EDGE / 2, T0 + EDGE / 2, tf - EDGE / 2, tf + EDGE / 2)),
+            ("high", "PWL(0 0 %g 0 %g {vdd})" % (T0 - EDGE / 2, T0 + EDGE / 2))):
+        name = "pfd_nonovl_stuck" + ("" if kind == "low" else "_high")
+        _, d = sr.run(name, _nonovl_deck(src) + TRAN % stop, stop=stop,
+                      vectors=["v(ref)", "v(phr)", "v(phs)"])
+        t = d["time"]
+        sel = t >= T0 - 0.2e-9
+        tt = t[sel]
+        ph = {}
+        for s in ("phr", "phs"):
+            v = d["v(%s)" % s][sel]
+            up = sr.crossings(tt, v, vd / 2, True)
+            dn = sr.crossings(tt, v, vd / 2, False)
+            if len(up) != 1 or len(dn) != 1 or dn[0] < up[0]:
+                return                  # no phase, one that never ended, or more than one
+            if len(sr.full_swing_cycles(tt, v)) != 1 or v[-1] > 0.2 * vd:
+                return
+            ph[s] = (up[0], dn[0])
+        res[kind] = ph
+        if kind == "low":
+            f_ref = sr.crossings(tt, d["v(ref)"][sel], vd / 2, False)
+            if len(f_ref) != 1:
+                return
+            res["fall"] = f_ref[0]
+    out["nonovl_sw_ps"] = max(res[k]["phs"][1] - res[k]["phs"][0] for k in ("low", "high")) * 1e12
+    out["nonovl_sw_end_ps"] = (res["low"]["phs"][1] - res["fall"]) * 1e12
+    out["nonovl_high_phr_ns"] = (res["high"]["phr"][1] - res["high"]["phr"][0]) * 1e9
 
 
-def run_nonovl(out):
-    """phr, phs widths and non-overlap, complement skew and power over one full cycle from the
-    first rising edge of ref (the supplies are up 0.8 ns before it)."""
-    stop = T0 + T_REF + 0.4e-9
+def run_nonovl(out, duty=0.5):
+    """phr, phs widths and non-overlap, complement skew and power over the second full cycle
+    from the first rising edge of ref (the supplies are up 0.8 ns before it; the REF window's
+    latch may start the first cycle in its power-up state), the reference at duty (0.5: the
+    figures above; 0.45 and 0.55: run_nonovl_duty's)."""
+    stop = T0 + 2 * T_REF + 0.4e-9
     body = _nonovl_deck("PULSE(0 {vdd} %g %g %g %g %g)" % (T0 - EDGE / 2, EDGE, EDGE,
-                                                         T_REF / 2 - EDGE, T_REF)) + TRAN % stop
+                                                         duty * T_REF - EDGE, T_REF)) + TRAN % stop
     vec = ["v(ref)", "v(phr)", "v(phrb)", "v(phs)", "v(phsb)", "i(Vdd_no)"]
-    _, d = sr.run("pfd_nonovl", body, stop=stop, vectors=vec)
+    name = "pfd_nonovl" if duty == 0.5 else "pfd_nonovl_d%d" % round(duty * 100)
+    _, d = sr.run(name, body, stop=stop, vectors=vec)
     t, vd = d["time"], sr.vdd()
-    sel = t >= T0 - 0.2e-9
+    t1 = T0 + T_REF             # the measured cycle's rising edge
+    sel = t >= t1 - 0.2e-9
     tt = t[sel]
     cr = {}
     for s in ("phr", "phrb", "phs", "phsb"):
@@ -372,7 +397,7 @@ def run_nonovl(out):
     # (its fall, its complement's rise); the gap runs to the other phase's earliest turn-on
     for on, onb, oth, othb, widths in (("phr", "phrb", "phs", "phsb", wr),
                                        ("phs", "phsb", "phr", "phrb", ws)):
-        for up in cr[on][0]:
+        for up in cr[on][0][cr[on][0] < t1 + T_REF - 0.2e-9]:
             dn = cr[on][1][cr[on][1] > up]
             b_dn = near(cr[onb][1], up)
             if not len(dn) or not len(b_dn):
@@ -392,6 +417,7 @@ def run_nonovl(out):
             not len(sr.full_swing_cycles(tt, d["v(phs)"][sel])):
         return
     r_ref = sr.crossings(tt, d["v(ref)"][sel], vd / 2, True)
+    r_ref = r_ref[r_ref >= t1 - 0.1e-9]
     if wr and ws and len(r_ref) and len(cr["phr"][0]) and cr["phr"][0][0] > r_ref[0]:
         # start of the REF phase after ref rises: pfd's delay must exceed it (DR6)
         out["nonovl_delay_ps"] = (cr["phr"][0][0] - r_ref[0]) * 1e12
@@ -400,9 +426,27 @@ def run_nonovl(out):
         out["phr_ns"] = float(np.mean(wr)) * 1e9
         out["phs_ns"] = float(np.mean(ws)) * 1e9
         out["nonovl_skew_ps"] = max(skew) * 1e12
-        p = _avg_power(t, d["i(Vdd_no)"], T0 - 0.1e-9, T0 + T_REF - 0.1e-9)
+        p = _avg_power(t, d["i(Vdd_no)"], t1 - 0.1e-9, t1 + T_REF - 0.1e-9)
         if p is not None:
             out["nonovl_uw"] = p * 1e6
+
+
+def run_nonovl_duty(out):
+    """The phases at 45 % and 55 % duty (design review R3-7): phr_ns_dXX, phs_ns_dXX, and
+    nonovl_duty_pct, the largest change of phr's width from its 50 % value (out's phr_ns,
+    run_nonovl's) in per cent. Each duty's figures only where its run gave them."""
+    got = []
+    for duty in (0.45, 0.55):
+        r = {}
+        run_nonovl(r, duty)
+        tag = "d%d" % round(duty * 100)
+        for k in ("phr_ns", "phs_ns"):
+            if k in r:
+                out["%s_%s" % (k, tag)] = r[k]
+        if "phr_ns" in r:
+            got.append(r["phr_ns"])
+    if len(got) == 2 and out.get("phr_ns"):
+        out["nonovl_duty_pct"] = max(abs(w / out["phr_ns"] - 1) for w in got) * 100
 
 
 def _expanded(name, body, rc):
@@ -434,8 +478,10 @@ def measure():
     only its own figures, and those that need them (sr.subrun, design review R3-6)."""
     out = {}
     sr.subrun("pfd nonovl", "the phases' figures (nonovl_sw_ps and the rest)", run_nonovl, out)
-    sr.subrun("pfd nonovl stuck", "the SW phase's timeout with the reference held",
-              run_nonovl_stuck, out)
+    sr.subrun("pfd nonovl duty", "phr_ns_d45, phr_ns_d55 and nonovl_duty_pct (and the model's "
+              "duty rows, which need them)", run_nonovl_duty, out)
+    sr.subrun("pfd nonovl stuck", "the SW phase's timeout with the reference held low and high "
+              "(nonovl_sw_ps, nonovl_high_phr_ns)", run_nonovl_stuck, out)
     delay = sr.subrun("pfd delay", "pfd_delay_ps (and the PFD's gain and lock-window figures, "
                       "which need it)", run_delay, out)
     if delay is not None:
@@ -491,8 +537,9 @@ def main(corner, folder=None):
               "pfd_gain_m100", "pfd_skew_ps", "lockwin_ok", "lockwin_window_ps",
               "pfd_delay_rc_min_ps", "pfd_delay_rc_max_ps", "lockwin_ok_rc",
               "lockwin_window_rc_min_ps", "lockwin_window_rc_max_ps",
-              "nonovl_gap_ps", "nonovl_delay_ps", "phr_ns", "phs_ns", "nonovl_sw_ps",
-              "nonovl_sw_end_ps", "nonovl_skew_ps", "pfd_uw", "lockwin_uw", "nonovl_uw"):
+              "nonovl_gap_ps", "nonovl_delay_ps", "phr_ns", "phs_ns", "phr_ns_d45",
+              "phs_ns_d45", "phr_ns_d55", "phs_ns_d55", "nonovl_duty_pct", "nonovl_sw_ps",
+              "nonovl_sw_end_ps", "nonovl_high_phr_ns", "nonovl_skew_ps", "pfd_uw", "lockwin_uw", "nonovl_uw"):
         if k in out:
             v = out[k]
             print("%s = %s" % (k, v if isinstance(v, int) else "%.4g" % v))

@@ -22,7 +22,9 @@ with it from reset at N = 12..18, with the nominal circuit's static phase error 
 lock_us (the worst N), and with the band and pump code the logic chose at each N, the
 closed-loop bandwidth and peaking over N (bw_min_mhz, bw_max_mhz, peaking_db) and, per N,
 lock_us_nXX, bw_mhz_nXX, peaking_db_nXX, band_nXX, code_nXX, fc_mhz_nXX, fz_mhz_nXX,
-kpki_model_nXX (KVCO_P over the fitted curve's slope).
+kpki_model_nXX (KVCO_P over the fitted curve's slope). With the reference at 45 % and 55 %
+duty (design review R3-7; duty_figures): the same over N with the REF window nonovl gave at
+that duty (bw_duty_min_mhz, bw_duty_max_mhz, peaking_duty_db).
 
 Figures combined here from this run's measurements:
   r_eff_kohm  = T / (C12 (1 - k1)), k1 measured (design review DR12), C12 from lf_q_ratio
@@ -93,6 +95,43 @@ def rtl_lock_runs(fit_path, q_os, ns=range(12, 19), run_us=LOCK_RUN_US):
         return {int(k): v for k, v in json.load(f).items()}
 
 
+def duty_figures(p, data, runs, emit):
+    """The bandwidth and peaking over N with the reference at 45 % and 55 % duty (design review
+    R3-7): the model with the REF window nonovl gave on transistors at that duty
+    (bench/blk_pfd.py, phr_ns_d45, phr_ns_d55), its k1 and a moved with the window, k1 = 1 -
+    T_REF Gm,NEG / C12 and a = T_REF Gm,INT / C3 at the measured Gm, and the band and code
+    the logic chose (the trim counts the ring alone, which the duty does not reach). Prints
+    bw_min_mhz_dXX, bw_max_mhz_dXX, peaking_db_dXX for each duty and bw_duty_min_mhz,
+    bw_duty_max_mhz, peaking_duty_db over both, only where every N of both duties gave one."""
+    from model import fit as F
+    w50 = data.get("phr_ns")
+    got = {}
+    for tag in ("d45", "d55"):
+        w = data.get("phr_ns_%s" % tag)
+        if not w or not w50:
+            print("# %s: no REF window measured at that duty; its figures are not printed" % tag)
+            continue
+        r = w / w50
+        d = dict(p.d, k1=1 - (1 - p.k1) * r, a=p.a * r, phr_width=w * 1e-9)
+        q = F.Params(d)
+        bws, pks = [], []
+        for n, run in sorted(runs.items()):
+            dyn = q.dynamics(n, run["band"], run["code"])
+            if dyn is None or dyn["bw"] is None or not dyn["stable"]:
+                print("# %s, N = %d: no lock point or an unstable loop" % (tag, n))
+                break
+            bws.append(dyn["bw"])
+            pks.append(dyn["peaking"])
+        else:
+            got[tag] = (min(bws), max(bws), max(pks))
+            emit({"bw_min_mhz_%s" % tag: min(bws) / 1e6, "bw_max_mhz_%s" % tag: max(bws) / 1e6,
+                  "peaking_db_%s" % tag: max(pks), "duty_window_ratio_%s" % tag: r})
+    if len(got) == 2:
+        emit(dict(bw_duty_min_mhz=min(g[0] for g in got.values()) / 1e6,
+                  bw_duty_max_mhz=max(g[1] for g in got.values()) / 1e6,
+                  peaking_duty_db=max(g[2] for g in got.values())))
+
+
 def model_figures(data, gm, cp, emit):
     """Fit the model to this run, run the logic with it at every N, print the loop's figures.
     Returns the logic's runs ({N: dict}) or None."""
@@ -160,6 +199,7 @@ def model_figures(data, gm, cp, emit):
                   bw_spread=max(bws) / min(bws)))
     if all_in and len(locks) == len(runs) and lock_input:
         emit(dict(lock_us=max(locks)))
+    duty_figures(p, data, runs, emit)
     # DR16: pull-in is limited by gm's large-signal current; the lock run of the N whose lock
     # point sits highest in vint, again with gm's curve replaced by its small-signal line
     vl = {n: figs["vint_lock_n%d" % n] for n in runs if "vint_lock_n%d" % n in figs}
@@ -242,8 +282,11 @@ def _filter_part():
     import blk_hold
     import blk_preset
     out = dict(pfd=sr.subrun("pfd", "the PFD's, lock window's and phases' figures (nonovl_sw_ps, "
-                             "lockwin_ok, lockwin_ok_rc, pfd_delay_*)", blk_pfd.measure, default={}),
-               gm_all=blk_gm.measure(), cp_all=blk_cp.run_all())
+                             "lockwin_ok, lockwin_ok_rc, pfd_delay_*)", blk_pfd.measure, default={}))
+    # gm's ideal phases take the widths nonovl just gave (its REF window is Gm,NEG's, DR12)
+    blk_gm.set_phases(out["pfd"].get("phr_ns"), out["pfd"].get("phs_ns"))
+    out["gm_all"] = blk_gm.measure()
+    out["cp_all"] = blk_cp.run_all()
     out["hold"] = sr.subrun("holdover", "the hold_* drifts and holdover_ppm", blk_hold.measure,
                             out["pfd"], numeric(out["cp_all"]), default={})
     out["preset"] = sr.subrun("preset", "preset_settle_mv and the preset's figures (and the "

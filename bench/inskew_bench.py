@@ -17,6 +17,9 @@
 Under signoff the corner comes from SIGNOFF_* and the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, --corner CORNER sets an equivalent environment (bench/spicerun.py).
 
+A design run of the loop with the reference at another duty than 50 % (design review R3-7):
+--duty 0.45 (the loop decks' reference only; not under signoff).
+
 A point of the rating off the three corners: --vdd, --temp, --rscale, --cscale replace the
 corner's values at the corner's process, e.g.
 
@@ -107,7 +110,15 @@ def main():
                     ("rscale", "resistor scale"), ("cscale", "capacitor scale")):
         ap.add_argument("--" + k, type=float, default=None,
                         help="%s in place of the corner's, at the corner's process" % what)
+    ap.add_argument("--duty", type=float, default=None,
+                    help="the reference's duty in the loop bench's decks (default 0.5; design "
+                    "review R3-7); not for a sign-off run")
     args = ap.parse_args()
+    if args.duty is not None:
+        if os.environ.get("SIGNOFF_HEADER"):
+            ap.error("--duty is a design run's option, not a sign-off run's")
+        os.environ["INSKEW_REF_DUTY"] = repr(args.duty)
+        print("# the reference's duty in the loop decks: %g %%" % (100 * args.duty))
     point = {k: getattr(args, k) for k in ("vdd", "temp", "rscale", "cscale")
              if getattr(args, k) is not None}
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))

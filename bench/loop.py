@@ -27,6 +27,12 @@ def top_text(impl=None):
     return text
 
 
+def ref_duty():
+    """The reference's duty in the loop decks: 0.5, or INSKEW_REF_DUTY (bench/inskew_bench.py's
+    --duty, a design run's point: design review R3-7 asks one loop at 45 % duty at ss)."""
+    return float(os.environ.get("INSKEW_REF_DUTY", "0.5"))
+
+
 def bits(value, names):
     """Sources driving the top's code inputs from an integer, LSB first."""
     out = []
@@ -58,8 +64,9 @@ def deck(band, code, n, vint0, t_ref0, stop, impl=None, params="", ics="", cp_en
              "Vdd vdd 0 {vdd}",
              "Xtop vdd 0 ref pd rstb n0 n1 n2 n3 n4 b0 b1 b2 c0 c1 c2 c3 cp_en hold preset "
              "vsel0 vsel1 q0 q90 q180 q270 early late inskew",
-             # ideal 250 MHz reference, 20 ps edges, first rising edge at t_ref0
-             "Vref ref 0 pulse(0 {vdd} %.6e 20p 20p %.6e %.6e)" % (t_ref0, TREF / 2 - 20e-12, TREF),
+             # ideal 250 MHz reference, 20 ps edges, first rising edge at t_ref0, high for
+             # ref_duty() of the period at vdd/2
+             "Vref ref 0 pulse(0 {vdd} %.6e 20p 20p %.6e %.6e)" % (t_ref0, ref_duty() * TREF - 20e-12, TREF),
              "Vpd pd 0 0",
              # the divider and PFD leave reset at 5 ns (the divider needs 12 ck cycles of it)
              "Vrstb rstb 0 pwl(0 0 %g 0 %g {vdd})" % (T_RST, T_RST + 20e-12),

@@ -268,6 +268,8 @@ def filter_part():
     import blk_pfd
     data = {}
     blk_pfd.run_nonovl(data)
+    # gm's ideal phases in its seeds take the widths nonovl just gave (bench/blk_gm.py)
+    blk_gm.set_phases(data.get("phr_ns"), data.get("phs_ns"))
     delay = blk_pfd.run_delay(data)
     if delay is not None:
         blk_pfd.run_lock(data, delay)

@@ -16,8 +16,9 @@ filter's measured per-update transfer (design review DR12), never from 2 / Gm,NE
 The time-domain loop (class Loop) runs the same circuit piecewise in time inside each tick:
 the tri-state PFD on the delayed reference and the divided clock, the pump with its measured
 charge against pulse width (design review L2), gm's measured large-signal current against
-input (DR16) in the REF phase, the share of C1 onto C2 in the SW phase (which ends about
-1.5 ns after the reference falls, DR15), the fitted f(vint) curve of the band evaluated at
+input (DR16) in the REF phase (a window of its own measured width from the reference's
+rising edge, whatever the duty, R3-7), the share of C1 onto C2 in the SW phase (which follows
+the window and ends about 1.5 ns later, DR15), the fitted f(vint) curve of the band evaluated at
 every step, and the limits: vx and vprop within the rails, vint within 0.15 to 0.55 V, cycle
 slips (a PFD that stays set through whole cycles). The reference is an input of each tick
 and can run, or stop high or low (DR15). The pump follows cp_en alone, as cp's en pin does
@@ -330,7 +331,6 @@ class Loop:
         self.early = self.late = False
         self.t0 = 0.0                     # absolute time of this tick's start
         self.ref_level = 0
-        self.sw_until = -1.0              # absolute end of a SW phase begun by a falling ref
         self.q_os = q_os                  # charge a REF phase that gm's offset takes from vx
                                           # (R2-3): the pump replaces it, so e settles at
                                           # q_os / Icp
@@ -391,20 +391,19 @@ class Loop:
         phr = []                                      # intervals of the REF phase
         sws = []                                      # intervals of the SW phase
         refd_t = None
-        if ref == "run":
-            phr.append((t0 + p.phr_delay, t0 + p.phr_delay + p.phr_width))
-            sws.append((t0 + T / 2 + p.sw_delay, t0 + T / 2 + p.sw_delay + p.sw_width))
+        # nonovl answers the reference's rising edge only (design review R3-7): a REF window
+        # of its own measured width phr_width from phr_delay after the edge, then the SW
+        # phase sw_delay after the window's end for sw_width (its time-out, DR15), ended by
+        # the next rising edge at the latest; the reference's fall and its level after a stop
+        # reach neither phase
+        rise = ref == "run" or (ref == "high" and self.ref_level == 0)
+        if rise:
+            w0 = t0 + p.phr_delay
+            phr.append((w0, w0 + p.phr_width))
+            s0 = w0 + p.phr_width + p.sw_delay
+            sws.append((s0, min(s0 + p.sw_width, t0 + T)))
             refd_t = t0 + p.pfd_delay
-            self.ref_level = 0
-        elif ref == "high":
-            if self.ref_level == 0:                  # it rose at this tick's start and stays
-                refd_t = t0 + p.pfd_delay
-            phr.append((t0, t0 + T))
-            self.ref_level = 1
-        else:   # low
-            if self.ref_level == 1:                  # it fell at this tick's start
-                sws.append((t0 + p.sw_delay, t0 + p.sw_delay + p.sw_width))
-            self.ref_level = 0
+        self.ref_level = 1 if ref == "high" else 0
         for a, b in phr + sws:
             events += [a, b]
         events += [x for x, _ in self.vp_pending if x < t0 + T]

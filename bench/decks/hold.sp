@@ -4,8 +4,9 @@
 * bias, cp, dtlf and gm wired as in spice/inskew.spice, with the logic's outputs as ctrl
 * leaves them after lor (rtl/ctrl.sv): cp_en = 0 (the pump's currents steered to its dump),
 * hold = 1 (gm's windows shut and its offset loops sampling, SW1 open), preset = 0. The
-* reference is stopped, low (stop_hi = 0: no REF and no SW phase) or high (stop_hi = 1: the
-* REF phase open); the PFD holds DN latched. Nothing switches: the run shows what leakage
+* reference is stopped, low or high: nonovl gives no REF and no SW phase either way (its
+* last window and SW phase ended within 4 ns of the last edge, design review R3-7); the PFD
+* holds DN latched. Nothing switches: the run shows what leakage
 * does to vprop, vint and vx over thold.
 *
 * vprop, vint and vx start at vp0, vi0 and vx0 (.ic: held there for the operating point,
@@ -24,8 +25,6 @@
 * Measures: vprop, vint, vx and vref at the end (suffix 1).
 .include corner.inc
 .include leaves.inc
-* 1 = the reference stopped high, 0 = low
-.param stop_hi=0
 * the hold simulated (s)
 .param thold=2u
 * vprop, vint and vx at the start (V)
@@ -45,8 +44,8 @@
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
 * the clocked leaves' outputs in the held state
-Vphr phr 0 {vdd*stop_hi}
-Vphrb phrb 0 {vdd*(1-stop_hi)}
+Vphr phr 0 0
+Vphrb phrb 0 {vdd}
 Vphs phs 0 0
 Vphsb phsb 0 {vdd}
 Vup up 0 0

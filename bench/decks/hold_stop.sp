@@ -6,9 +6,10 @@
 * the PFD's delayed reference by terr (the static phase error that holds vprop where the
 * loop holds it at lock, set by the bench from this corner's filter figures), so each cycle
 * carries UP and DN pulses of the PFD's reset width and their difference. After the edge at
-* tlast the reference stops, low (stop_hi = 0: it falls 2 ns later, one last SW phase
-* follows) or high (stop_hi = 1: the REF phase stays open). DN latches at the next edge of
-* fb, which runs on with the ring. nlor divided cycles after the last edge the logic's lor
+* tlast the reference stops. Low or high is one run: nonovl answers the reference's rising
+* edge only (design review R3-7), so the last edge gives its whole REF window and the SW
+* phase after it whatever level the reference then keeps, and the PFD answers edges only.
+* DN latches at the next edge of fb, which runs on with the ring. nlor divided cycles after the last edge the logic's lor
 * takes effect as ctrl leaves its outputs (rtl/ctrl.sv): cp_en = 0 (the pump's currents
 * steered to its dump) and hold = 1 (gm's windows shut, SW1 open); 20 cycles is the logic
 * bench's limit for it (17 to 19 in the RTL). The run ends tend after lor, when nothing
@@ -16,14 +17,15 @@
 * rest of the hold.
 *
 * The clocked leaves are stood in by ideal sources of their measured timing (nonovl's REF
-* phase from dphr after ref rises to ref's fall, its SW phase from dphs after ref falls for
-* wphs, its complements; the PFD's UP and DN from tpfd after ref, reset trst after the later
+* phase from dphr after ref rises for wphr, its SW phase from dphs after the REF phase ends
+* for wphs, its complements; the PFD's UP and DN from tpfd after ref, reset trst after the later
 * of the two): with pfd and nonovl in, every largest step above 5 ps stopped the run at their
 * first edges ('timestep too small': ngspice's floor on the step is 1e-11 of the largest
 * step, and their edges needed steps near 1e-22 s), and at 5 ps this run took about 250 s
 * of CPU (gm's window edges allow a largest step of 100 ps). Their behaviour on a stopped
-* reference is measured on transistors by bench/blk_pfd.py (the SW phase's time-out, row
-* sw_phase_timeout; the PFD holds DN over missing reference edges, its leaf's keepers).
+* reference is measured on transistors by bench/blk_pfd.py (the REF window and the SW phase's
+* time-out with the reference held low and high, row sw_phase_timeout; the PFD holds DN over
+* missing reference edges, its leaf's keepers).
 * Not in this run: the ring, whose followers' gates hang on vprop and vint (their leakage is
 * not counted), and the lock window's flops on refd.
 *
@@ -32,8 +34,6 @@
 * bench/blk_hold.py takes the drifts from them and from bench/decks/hold.sp.
 .include corner.inc
 .include leaves.inc
-* 1 = the reference stops high, 0 = low
-.param stop_hi=0
 * divided cycles (4 ns each at lock) from the last edge to lor's cp_en = 0 and hold = 1
 .param nlor=20
 * the run goes on this long after lor (s)
@@ -41,12 +41,14 @@
 * fb after the PFD's delayed reference at lock (s): the static phase error
 .param terr=0
 * timing of the clocked leaves at this corner (s): PFD delay ref to UP, its reset width;
-* REF phase after ref rises; SW phase after ref falls, and its width
-.param tpfd=315p
-.param trst=45p
-.param dphr=45p
-.param dphs=60p
-.param wphs=1.45n
+* REF phase after ref rises, and its width; SW phase after the REF phase ends, and its width
+* (defaults: bench/blk_pfd.py's runs at tt, rounded)
+.param tpfd=311p
+.param trst=42p
+.param dphr=79p
+.param wphr=1.897n
+.param dphs=62p
+.param wphs=1.473n
 * vint's preset level, as dtlf's vsel1 vsel0 (00 vmid, 01 vlo, 10 vhi)
 .param vsel0=0
 .param vsel1=0
@@ -66,13 +68,11 @@
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
-* REF phase: six whole pulses, then the last, which ends at ref's fall (stopped low) or never
-Vphr1 phr phr_t PULSE(0 {vdd} {1n+dphr} {tr} {tr} {2n-dphr-tr} 4n 6)
-Vphr2 phr_t 0 PWL(0 0 {tlast+dphr} 0 {tlast+dphr+tr} {vdd} {tlast+2n} {vdd} {tlast+2n+tr} {vdd*stop_hi})
+* REF phase: a window of wphr after each of the seven reference edges, the last at tlast
+Vphr phr 0 PULSE(0 {vdd} {1n+dphr} {tr} {tr} {wphr-tr} 4n 7)
 Ephrb phrb 0 vdd phr 1
-* SW phase after each fall of ref: six, then the last only if ref falls (stopped low)
-Vphs1 phs phs_t PULSE(0 {vdd} {3n+dphs} {tr} {tr} {wphs-dphs} 4n 6)
-Vphs2 phs_t 0 PWL(0 0 {tlast+2n+dphs} 0 {tlast+2n+dphs+tr} {vdd*(1-stop_hi)} {tlast+2n+wphs} {vdd*(1-stop_hi)} {tlast+2n+wphs+tr} 0)
+* SW phase dphs after each REF window, for wphs: seven, the last after the last window
+Vphs phs 0 PULSE(0 {vdd} {1n+dphr+wphr+dphs} {tr} {tr} {wphs-tr} 4n 7)
 Ephsb phsb 0 vdd phs 1
 * UP from each reference edge (seven), DN from each fb edge, held from the first fb edge
 * after the stop

@@ -44,8 +44,8 @@
 * phases: phr rises tdel after the reference edge and lasts tref; phs rises tgap after phr
 * falls and lasts tsw (defaults: bench/blk_pfd.py's nonovl run at tt, rounded); every edge a
 * ramp of tedge (about the leaf's 14 ps from 10 to 90 %)
-.param tdel=43p
-.param tref=2.005n
+.param tdel=79p
+.param tref=1.897n
 .param tgap=62p
 .param tsw=1.472n
 .param tedge=18p
