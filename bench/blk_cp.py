@@ -342,35 +342,36 @@ def pump_dc(match=True):
 
 
 def phases(t0_list, tend, pre_fall=None):
-    """ref and, where nonovl is missing, ideal phr, phrb, phs, phsb: REF while ref is high
-    from 30 ps after it rises, SW from 30 ps after ref falls for 1.5 ns (design review DR15).
-    pre_fall: ref starts high and falls at this time, so the first cycle follows a SW phase."""
+    """ref and, where nonovl is missing, ideal phr, phrb, phs, phsb: REF from 30 ps after ref
+    rises for 1.9 ns, SW from 60 ps after the REF phase for 1.5 ns (design review R3-7,
+    DR15). pre_fall: one more reference pulse before t0_list, high from pre_fall - T/2 to
+    pre_fall (pre_fall at least T/2 + 0.2 ns), so the first cycle of t0_list follows a whole
+    REF window and SW phase: nonovl answers rising edges only (R3-7)."""
     v = sr.vdd()
     e = 10e-12
-    pts_ref = [(0, 0)] if pre_fall is None else [(0, v), (pre_fall, v), (pre_fall + e, 0)]
+    pts_ref = [(0, 0)]
+    if pre_fall is not None:
+        pts_ref += [(pre_fall - T / 2, 0), (pre_fall - T / 2 + e, v), (pre_fall, v),
+                    (pre_fall + e, 0)]
     for t0 in t0_list:
         pts_ref += [(t0, 0), (t0 + e, v), (t0 + T / 2, v), (t0 + T / 2 + e, 0)]
     txt = "Vref_clk ref 0 PWL(%s)\n" % " ".join("%.4g %.4g" % p for p in pts_ref)
     if have("nonovl"):
         txt += "Xnov vdd 0 ref phr phrb phs phsb nonovl\n"
         # the phases at t = 0 as the operating point's first guess (ref low: both phases off,
-        # the SW phase timed out; ref high: REF on): without it the operating point failed at
-        # ss, 0.665 V, -40 C (trouble at nonovl's refb)
-        on = pre_fall is not None
-        txt += ".nodeset v(phr)=%g v(phrb)=%g v(phs)=0 v(phsb)=%g\n" % (v * on, v * (not on), v)
+        # the SW phase timed out): without it the operating point failed at ss, 0.665 V,
+        # -40 C (trouble at nonovl's refb)
+        txt += ".nodeset v(phr)=0 v(phrb)=%g v(phs)=0 v(phsb)=%g\n" % (v, v)
     else:
-        note("phases are ideal: REF from 30 ps after ref rises, SW from 30 ps after it falls for"
-             " 1.5 ns, 10 ps edges (no nonovl leaf)")
-        no, sw = 30e-12, 1.5e-9
-        pr = [(0, 0)] if pre_fall is None else [(0, v), (pre_fall, v), (pre_fall + e, 0)]
-        ps = [(0, 0)]
-        if pre_fall is not None:
-            ps += [(pre_fall + no, 0), (pre_fall + no + e, v), (pre_fall + sw, v),
-                   (pre_fall + sw + e, 0)]
-        for t0 in t0_list:
-            pr += [(t0 + no, 0), (t0 + no + e, v), (t0 + T / 2, v), (t0 + T / 2 + e, 0)]
-            ps += [(t0 + T / 2 + no, 0), (t0 + T / 2 + no + e, v), (t0 + T / 2 + sw, v),
-                   (t0 + T / 2 + sw + e, 0)]
+        note("phases are ideal: REF from 30 ps after ref rises for 1.9 ns, SW from 60 ps after it"
+             " for 1.5 ns, 10 ps edges (no nonovl leaf)")
+        no, wr, gap, sw = 30e-12, 1.9e-9, 60e-12, 1.5e-9
+        pr, ps = [(0, 0)], [(0, 0)]
+        rises = ([pre_fall - T / 2] if pre_fall is not None else []) + list(t0_list)
+        for t0 in rises:
+            a, b = t0 + no, t0 + no + wr
+            pr += [(a, 0), (a + e, v), (b, v), (b + e, 0)]
+            ps += [(b + gap, 0), (b + gap + e, v), (b + gap + sw, v), (b + gap + sw + e, 0)]
         pw = lambda p: " ".join("%.4g %.4g" % q for q in p)
         pb = lambda p: " ".join("%.4g %.4g" % (q[0], v - q[1]) for q in p)
         txt += "Vphr phr 0 PWL(%s)\nVphrb phrb 0 PWL(%s)\n" % (pw(pr), pb(pr))
@@ -486,10 +487,11 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
     v = sr.vdd()
     i0 = icp if icp else 40e-6
     c12 = C12_NOM * sr.param("cscale")
-    # as lf_leak: ref starts high and falls at `pre`, so REF 0 follows a SW phase (gm has
-    # sampled its offsets, spice/gm.spice); preset is held into that SW phase, after the
-    # clocked leaves have settled from zero (uic, below)
-    pre = 0.8e-9
+    # as lf_leak: one reference pulse before REF 0 (rising at 0.2 ns, falling at `pre`), so
+    # REF 0 follows a REF window and a SW phase (gm has sampled its offsets, spice/gm.spice);
+    # preset is held into that SW phase, after the clocked leaves have settled from zero
+    # (uic, below)
+    pre = 2.2e-9
     t0s = [pre + T / 2 + k * T for k in range(7)]
     tend = t0s[6] + 1.3e-9
     s, n = supplies("")
@@ -561,14 +563,15 @@ def lf_transfer_amp(code=10, icp=None, keep=None):
 
 def pump_timing(rc=None):
     """Edges at lock, from one short run of nonovl and pfd where they exist, each after ref
-    rises: the delay of phr's rise, of the last fall of phs before it (negative: the SW phase
-    ends about 1.5 ns after ref falls, design review DR15) and of pfd's refd."""
+    rises: the delay of phr's rise and of its fall (the REF window's end, design review
+    R3-7), of the last fall of phs before it (negative: the SW phase ends about 1.5 ns after
+    the REF window, DR15) and of pfd's refd."""
     v = sr.vdd()
-    res = dict(phr_rise=30e-12 + 5e-12, phs_fall=5e-12, refd=None)
+    res = dict(phr_rise=30e-12 + 5e-12, phr_fall=30e-12 + 1.9e-9, phs_fall=5e-12, refd=None)
     if not have("nonovl") and not have("pfd"):
         return res
     t0s = [1.0e-9, 1.0e-9 + T]
-    tend = 1.0e-9 + 1.5 * T
+    tend = 1.0e-9 + 1.65 * T   # past the second REF window's end (about 2.2 ns at ss)
     # no analog leaf here: started from zero with the supply ramped (uic), as bench/blk_pfd.py
     # runs these leaves; the operating point of nonovl and pfd failed at ff, 0.665 V, -40 C
     body = "Vdd vdd 0 PWL(0 0 200p {v})\n".format(v=v) + phases(t0s, tend)
@@ -585,11 +588,14 @@ def pump_timing(rc=None):
     t, tr = d["time"], t0s[1] + 5e-12
     if have("nonovl"):
         r = sr.crossings(t, d["v(phr)"], v / 2, True)
+        rf = sr.crossings(t, d["v(phr)"], v / 2, False)
         f = sr.crossings(t, d["v(phs)"], v / 2, False)
         r = r[r > t0s[1] - 0.2e-9]
+        rf = rf[rf > (r[0] if r.size else tend)]
         f = f[(f > t0s[1] - T / 2) & (f < (r[0] if r.size else 0))]
-        if r.size and f.size:
+        if r.size and f.size and rf.size:
             res["phr_rise"], res["phs_fall"] = r[0] - tr, f[-1] - tr
+            res["phr_fall"] = rf[0] - tr
         else:
             res["phr_rise"] = None
     if have("pfd"):
@@ -604,8 +610,9 @@ def lf_leak(code=10, rc=None, tm=None):
     phase (DR6). Cycle 0 has no pulse (baseline of switch injection); cycle 1 has the pulse.
     With pfd: fb rises SPE_3SIGMA before refd (fb early, the earliest DN pulse at lock).
     Without pfd: an ideal 100 ps UP pulse starting as the REF phase starts. The window runs
-    from before SW1 opens to the end of the REF phase; ref starts high and falls at 0.8 ns,
-    so the idle cycle 0 (ref rising at 2.8 ns) follows a SW phase as cycle 1 does. The run
+    from before SW1 opens to the end of the REF phase; one reference pulse from 0.2 to 2.2 ns
+    comes first, so the idle cycle 0 (ref rising at 4.2 ns) follows a REF window and a SW
+    phase as cycle 1 does (nonovl answers rising edges only, design review R3-7). The run
     starts (uic) from the analog leaves' operating point (analog_ic), the clocked leaves from
     zero, settled by the first fall of ref: the operating point of the whole deck, pfd in,
     failed at some points of the rating at -40 C, differently at each.
@@ -620,9 +627,9 @@ def lf_leak(code=10, rc=None, tm=None):
         tm = pump_timing(rc)
     if tm["phr_rise"] is None or (have("pfd") and tm["refd"] is None):
         return {}
-    pre = 0.8e-9
+    pre = 2.2e-9
     t0s = [pre + T / 2 + k * T for k in range(3)]
-    tend = t0s[1] + T / 2 + 0.05e-9   # ends as the REF phase of the pulse ends
+    tend = t0s[1] + tm["phr_fall"] + 0.05e-9   # ends as the REF phase of the pulse ends
     s, n = supplies("")
     e = 10e-12
     # preset held until 1 ns into the SW phase that precedes cycle 0, after the clocked
@@ -668,7 +675,7 @@ def lf_leak(code=10, rc=None, tm=None):
             return lf_leak(code, rc)
     at = lambda x: float(np.interp(x, t, vp))
     # vprop from before the pulse (and before SW1 opens) to the end of the REF phase
-    t_end = t0s[1] + T / 2 - 20e-12
+    t_end = t0s[1] + tm["phr_fall"] - 20e-12
     t_a = min(tstart, t0s[1] + tm["phs_fall"] - 20e-12)
     dv1 = at(t_end) - at(t_a)
     dv0 = at(t_end - T) - at(t_a - T)
