@@ -566,8 +566,9 @@ def loop_sources(lk, fr, ef):
     c12 = p.c12
     c3 = F.dtlf_caps()[2] * sr.param("cscale")
     t_ref = p.phr_width
-    # the null's sample (the SW phase's end) to the REF phase's middle
-    delta = (T + p.phr_delay + t_ref / 2) - (T / 2 + p.sw_delay + p.sw_width)
+    # the null's sample (the SW phase's end: sw_delay after the REF window, sw_width long,
+    # design review R3-7) to the next REF phase's middle
+    delta = (T + p.phr_delay + t_ref / 2) - (p.phr_delay + t_ref + p.sw_delay + p.sw_width)
     src, figs = {}, {}
 
     def flick(s1m):

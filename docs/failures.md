@@ -295,6 +295,22 @@ within each leaf.
   temperature at the corner's process): ss 0.665 V -40 C 45.5 / 51.4 ps at wire = 1 / 2,
   ff 0.735 V 125 C 41.7 / 44.6 ps, ff 0.665 V -40 C 37.0 ps (wire = 1), tt 0.665 V 125 C
   52.0 ps (wire = 2); lockwin's six cases right at each.
+- The REF phase followed the reference's duty (design review R3-7): phr was ref's high time,
+  so at 45 % duty the ss bandwidth reached 13.15 MHz and at 55 % the ff bandwidth fell to
+  7.25 MHz (the review's figures). Fix: a latch set by ref's rising edge and cleared by a MOS
+  timer like the SW time-out's (a 300 nm NMOS into a 222-fin, 100 nm MOS capacitor, a 3 : 1
+  detector) makes a window of its own, 1.898 / 2.061 / 1.795 ns at tt / ss / ff, within 0.005 %
+  at 45 and 55 % duty (design runs of nonovl alone in bench/blk_pfd.py's
+  deck); the SW phase follows the window. Over the rating the window spans 1.79 to 2.06 ns
+  and the SW phase ends 165 ps before the next edge at the slowest point (ss, 0.665 V, 125 C);
+  240 fins gave 2.217 ns at ss and 9 ps to spare, so the capacitor was cut to 222.
+- The filter decks of bench/blk_cp.py then read a REF 0 with gm's null unsampled: they
+  started with ref high and let it fall at 0.8 ns so that a SW phase came before REF 0; with
+  the window on rising edges only no SW phase came, outneg carried its unsampled null (about
+  1 uA) through REF 0, the 10 mV pulse read as 20 mV, lf_q_ratio 2.10 and the model's
+  bandwidth 26 to 29 MHz at tt (blocks at tt, a design run at commit 500ae82). Fix: one whole
+  reference pulse (0.2 to 2.2 ns) before REF 0 in those decks, so a REF window and a SW
+  phase precede it: lf_q_ratio 0.967, k1 0.282 at tt (commit cea40c3 and later).
 
 ## vco and quad
 
