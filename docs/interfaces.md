@@ -30,7 +30,7 @@ Gm,INT x (vprop - vref) into vint. Higher vint or vprop = faster ring. Band code
 | pfd | ref fb rstb up upb dn dnb refd | rstb = 0 holds up = dn = 0. refd is ref after the internal 300 ps delay, brought out for lockwin (second review, case 1) |
 | lockwin | ref fb up dn early late | ref is pfd's refd. late = fb later than refd by more than about 250 ps, early = fb earlier by more than about 250 ps; each held until the next sample. UP and DN are sampled about 340 ps after refd and fb rise: the PFD's reset pulse and the flop's own delay add to the sample time, so a literal 250 ps sample would flag errors from about 165 ps |
 | cp | up upb dn dnb c0 c1 c2 c3 en ibcp vref vx | I = I0 x 1.149^code (code = c3..c0 binary, 0..15), about 10 uA at code 0 and 39 uA at code 9 to 10; en = 0 steers both currents away from vx; off current goes to a buffered copy of vref made inside cp, never to vref itself (second review, case 4) |
-| nonovl | ref phr phrb phs phsb | phr = ref high, phs = ref low, each shortened by at least 30 ps of non-overlap |
+| nonovl | ref phr phrb phs phsb | Only ref's rising edge counts (design review R3-7): phr is a window of its own width from about 80 ps after the edge (1.90 / 2.06 / 1.80 ns at tt / ss / ff, 1.79 to 2.06 ns over the rating; within 0.03 % at 45 and 55 % duty), made by a latch set on the edge and cleared by a MOS timer; phs follows phr's fall after at least 30 ps of non-overlap and ends by its time-out about 1.5 ns later, or at the next rising edge. A reference stopped high or low gives the last edge's window and SW phase and nothing more (DR15) |
 | dtlf | vx vprop vint phr phrb phs phsb hold preset vsel0 vsel1 vlo vmid vhi vref | C1 = 227 fF on vx, C2 = 23 fF on vprop, C3 = 4.5 pF on vint (all x cscale). SW1 joins vx to vprop during phs when hold = 0; it is a T-switch whose middle is tied to vref while it is open, so vprop holds when vx is pulled to a rail (a lost reference, design review R3-5). preset = 1 ties vint to the level vsel picks (vsel1 vsel0: 00 vmid, 01 vlo, 10 vhi, 11 vmid) and vprop, vx to vref. vint's preset level comes from dtlf's own 7 kohm ladder in the bias ladder's ratios (5/14, 7/14, 9/14 of vdd), on only while preset = 1 (100 uA, 70 uW at tt; 4 uA keep it at mid-rail while off), through rvt gates: vint settles within 0.5 mV in the trim's 32 cycles (design review R3-4). The vlo, vmid and vhi inputs are no longer used (kept for the port contract) |
 | gm | inp inn phr phs hold ibgm outneg outint | inp = vprop, inn = vref. One degenerated input pair, two scaled outputs: outneg sinks Gm,NEG = 100 uS x (inp - inn) from vx, outint sources Gm,INT = 6.8 uS x (inp - inn) into vint, both only while phr = 1 and hold = 0. phs = 1 (the SW phase) ties the pair's input to inn and samples each output's null (correlated double sampling); hold = 1 samples as well, so the offset loops stay settled while the outputs are shut. ibgm: 5 uA sourced by bias into gm's NMOS diode |
 | vco | vint vprop b0 b1 b2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 | ph k lags ph0 by k x 45 degrees. vint 0.15..0.55 V and vprop about vdd/2 each drive only a follower's gate inside vco (vprop about 1 fF); the followers' outputs are summed 5 : 1 into one starving gate, so KVCO_P / KVCO_I = 1/5 by construction (measured 0.198 to 0.209 at the lock points of N = 12..18, tt / ss / ff and both supply ends). Near 4 GHz KVCO_I (chord vlo..vhi of the band) is 4.6 to 5.2 GHz/V and KVCO_P 1.0 to 1.2 GHz/V over the corners; the loop is set from the measured values (kvco_b*, kvcop_b*). Each band bit drives one inverter inside vco. The leaf draws about 0.72 mW at 4 GHz at tt |
