@@ -541,6 +541,12 @@ within each leaf.
   edge of the filter's phases, which a smaller step shrinks), and the model compared there;
   the static phase error and frequency error of the transistor loop (lock_transistor) carry
   the same error. On pending (model_error).
+- With nonovl's window of its own width (design review R3-7) the tt loop stopped at 65.5 ns
+  (5 ps) and 193.5 ns (4 ps), both "timestep too small" at bias's pdb, and ran at the 3 ps
+  rung: 1,790 s of CPU for the loop deck alone, over the architecture's 25 minutes a corner,
+  freq_err 86.8 ppm, model_err 22.3 % (make model at tt at commit d794575). A 2 fF capacitor
+  on pdb (a design run on a scratch copy of bias) only moved the stop to bias's ng at 57.6 ns:
+  no one node carries it, as before. Not fixed; the same repair as above.
 
 ## The model and the logic bench
 

@@ -83,3 +83,17 @@ gate current of vprop's and vint's gates over 2 us (larger at -40 C). The route 
 is design review R3-7's REF window of its own width (a stuck-high reference then ends its REF
 phase and shares before DN latches, as a stuck-low one does): the issue on every die and every
 reference. The second needs less gate area on vprop and vint, or larger C2 and C3.
+
+## Attempt 4: the REF window of its own width (design review R3-7, kept)
+
+nonovl's REF phase is now a window of its own width from the reference's rising edge (a latch
+cleared by a MOS timer), with the SW phase after it (spice/nonovl.spice). A reference stuck high
+then ends its REF phase and shares C1 onto C2 within 4 ns of its last edge, as a stuck-low one
+does; the two stops are one circuit for the filter path, and bench/blk_hold.py runs one stop
+for both (its docstring says why). Runs: the blocks bench at tt, ss and ff (python3
+bench/inskew_bench.py blocks --corner C, design runs at commit cea40c3). holdover_ppm 72.5 /
+65.7 / 159.1 ppm at tt / ss / ff (before, make check at commit d53ed71, stopped low / high:
+73.7 / 126, 67.2 / 23.9, 161.8 / 359): stopped high now meets the row at tt and ss as stopped
+low does; at ff the row is still missed, stopped low and high alike, by the second cause of
+attempt 3 (the gate current of vprop's and vint's gates over 2 us, largest at -40 C). The
+logic case dr2_dr15_ref_stopped_high passes with the fits of make model at commit d794575.
