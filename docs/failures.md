@@ -139,6 +139,14 @@ within each leaf.
   with its bottom plate on vint, each averaging capacitor's top is a switched node, so every
   share couples the sample's distance from the average into vint through 1.5 pF. Fix:
   reverted.
+- A design run of the bias of branch r31-replica (design review R3-1, docs/attempts/
+  bw_mismatch.md attempt 3), not merged on main:
+- The replica's ibcp rose 8.3 % at ss (8.26 against 7.63 uA; gm's Gm,NEG does not move
+  with it, so gm_rep_ratio would) when its diode A was degenerated 130 mV at tt for
+  mismatch (design review R3-1; design runs of bias alone at tt, ss, ff, candidate netlists).
+  Cause: the drop raised fa, the drain of the PMOS copy NPF, to 0.45 V at ss, leaving NPF
+  0.07 V of Vsd: in triode it copied too little of I1, so NONN sank too little from ro.
+  Fix: 80 mV at tt (RNA 160k), NPF 0.15 V of Vsd at ss; ibcp at ss within 0.2 % of before.
 
 ## cp and dtlf
 
@@ -209,6 +217,47 @@ within each leaf.
   vref), and vref feeds the pump's off-current buffer, which a DN pulse disturbs; the diode
   takes that load away with ibgm's gate capacitance. Fix: the whole gm leaf stays as the load
   (commit b3fb65e).
+- The notes from here to the end of this section are design runs of the pump of branch
+  r31-pump (design review R3-1, docs/attempts/bw_mismatch.md attempt 2), not merged on main.
+- The pump's own ratio Icp / ibcp spread 72 % rms over the spread bench's 16 seeds at tt (the
+  code of N = 16; DN over UP 57 %, design review R3-1). Cause: three cascaded mirror stages and
+  a 1/12 replica, each a single undegenerated device in weak inversion, so each 10 mV draw
+  moved its stage by about 30 %. Fix: one mirror stage from ibcp to DN, every device split
+  into unit lines with its own degeneration resistor (Ru = 150 k x rscale), the code applied
+  by switching unit groups on the diode (low bits) and output (high bits) sides; 2.3 % rms at
+  tt in the first such version (commit d01b774, spread bench at tt).
+- In that first version UP/DN matched to only 1.4 % at tt and UP was 3.8 % below DN at ss at
+  code 0 (nominal devices). Cause: the replica carried 8 units through 1-fin switch copies,
+  the main branches 16 to 85 units through 12 fins, so the replica's switch drops were about
+  six times the main ones at low codes. Fix: replica switches of 3 fins (the density of codes
+  4 to 11), and a copy of the group switch in each replica leg.
+- With the code groups switched at their gates (pulled to the rail when off), DN at code 0 at
+  ss was 15 % above its geometric value, and UP 4.7 % above DN when the NMOS units were made
+  lvt. Cause: at 125 C the off groups' units (up to 69 units, 138 to 276 fins) leak into xn
+  and xp with Vgs = 0: 1.2 uA from slvt NMOS, about 0.4 uA from lvt PMOS, against 7.6 uA at
+  code 0. lvt NMOS units cured DN's part but raised ibcp by 60 mV (0.31 V at tt, 0.34 V at
+  ff), and with them the match sweep of bench/blk_cp.py stopped at ff on its first operating
+  point (trouble at the bias's pdb, every retry). Fix: each group reaches xn or xp (or ibcp
+  on the diode side) through its own drain switch, a dummy where always on, so an off group
+  carries no current and its leakage stays out; slvt NMOS and lvt PMOS units again.
+- With gate-switched groups the DN charge of short pulses at code 15 ran 2.4 % over Icp x
+  width at tt (cp_q_err_pct 2.43). Cause: a group's gates reached ibcp through a 1-fin pass
+  switch only, so the drains' kicks moved them for about a nanosecond. Fix then: 4-fin pass
+  switches, 100 fF on each group's gates, ibcp's capacitor 100 to 500 fF (1.07 %); the drain
+  switches above replaced the gate switches, and the 500 fF on ibcp stays.
+- The match sweep's operating point (three bias, gm and cp instances at ff, -40 C) converged
+  or not with small changes of the pump that do not touch the bias: it failed with 4-fin
+  units and 66 diode quarter units, with 120 k units and drain switches, and passed with 150 k
+  and drain switches (design runs of that deck alone, cp_match9 at ff). Not fixed in the
+  bench: the pump as committed passes every DC and transient deck of bench/blk_cp.py at the
+  three corners; the deck's sensitivity is the bias's at -40 C (trouble at its pdb).
+- Not fixed: in the spread bench at ff (commit dc1b2c8) die 8's pump sweep (decks/spread_icp.sp)
+  found no operating point at any rung of the retry ladder, and the supply-ramp rung was not
+  taken because the pump's dump node dmp still moved 9.4 mV over the ramp's last 200 ns; die 1
+  needed the rshunt rung. Cause not yet tested: on a die, UP and DN and their dump copies
+  differ by a few per cent, so dmp's buffer (+-2 uA) may be driven to a rail by the idle
+  difference at the codes the logic picks at ff (5 to 8, up to 40 uA). Fix to try: a dump
+  buffer with more current, or a slow loop that trims the copies to the arrays.
 
 ## pfd, lockwin and nonovl
 
