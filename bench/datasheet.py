@@ -66,8 +66,9 @@ FIG_LINE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>\S+)$")
 TOP_PORTS = {
     "vdd": ("supply", "the one supply of every leaf; the rating's range (below)"),
     "vss": ("supply", "ground"),
-    "ref": ("in", "the reference, rail to rail; it clocks the phases (nonovl), the PFD and "
-                  "ctrl's clk_ref; its high time is the REF phase (see Reference input)"),
+    "ref": ("in", "the reference, rail to rail; its rising edges clock the phases (nonovl), "
+                  "the PFD and ctrl's clk_ref; the REF phase is a window of its own width from "
+                  "each rising edge (see Reference input)"),
     "pd": ("in", "1 powers the bias down (no ctrl port drives it: a pin of the product)"),
     "rstb": ("in", "0 holds the PFD and the divider reset; from ctrl's div_rstb"),
     "n0": ("in", "divide ratio N = n4..n0 binary (the range ctrl takes is in the register "
@@ -962,14 +963,20 @@ def section_reference(d, run, refs, C):
         "edges %s ps. The reference is an ideal source in every bench: it adds no jitter of"
         % rng([e * 1e12 for e in edges], 3),
         "its own, and the jitter rows exclude the reference's phase noise.")
-    win = per_corner(run, C, lambda c: run.f("blocks", c, "ref_window_ns"))
+    win = per_corner(run, C, lambda c: run.f("blocks", c, "phr_ns"))
+    w45 = per_corner(run, C, lambda c: run.f("blocks", c, "phr_ns_d45"))
+    w55 = per_corner(run, C, lambda c: run.f("blocks", c, "phr_ns_d55"))
+    dpc = per_corner(run, C, lambda c: run.f("blocks", c, "nonovl_duty_pct", 2))
     d.p("Duty: the REF phase, in which the pump charge and Gm,NEG meet on C1 and Gm,INT",
-        "integrates onto C3, is the reference's high time (nonovl; design review R3-7). Its",
-        "width sets R_eff and Gm,INT's charge, so the bandwidth, peaking and zero follow the",
-        "reference's duty. The model takes the window measured at this run's duty",
-        "(blocks ref_window_ns %s ns at %s). No row is measured at another duty: the rows"
-        % (win, " / ".join(C)),
-        "hold at 50 % duty only.")
+        "integrates onto C3, is a window of its own width from the reference's rising edge",
+        "(nonovl: a latch set by the edge and cleared by a MOS timer; design review R3-7); the",
+        "reference's fall reaches neither phase. Its width sets R_eff and Gm,INT's charge.",
+        "Measured on nonovl's transistors in this run (blocks phr_ns, phr_ns_d45, phr_ns_d55):",
+        "%s ns at 50 %% duty, %s ns at 45 %%, %s ns at 55 %% (at %s; the largest change %s %%)."
+        % (win, w45, w55, " / ".join(C), dpc),
+        "The model takes the window measured at each duty; the rows bw_duty_low, bw_duty_high",
+        "and peaking_duty give the bandwidth and peaking over N at 45 % and 55 % duty. The",
+        "transistor loop and every other deck run at the duty of the table above.")
 
 
 def section_rows(d, run, rows, wl, C):
@@ -1284,7 +1291,9 @@ def section_lor(d, run, cnt, smoke, C):
         % ("it stays within %s ppm at every corner" % fmt(r.max) if not over else
            "it moves by more than %s ppm at %s (up to %s ppm)"
            % (fmt(r.max), ", ".join(over), fmt(max(worst)[0]))),
-        "Beyond 2 us nothing is measured.",
+        "Beyond 2 us nothing is measured. The reference stopped low and stopped high are one",
+        "run of the filter path (bench/blk_hold.py): nonovl answers rising edges only (R3-7),",
+        "so both stops give the last edge's REF window and SW phase and nothing after it.",
         "Logic cases of this run: %s." % logic_cases(run, ("dr2_dr15_ref_stopped_low",
                                                           "dr2_dr15_ref_stopped_high",
                                                           "r3_5_pump_off_on_lost_reference",
@@ -1435,9 +1444,10 @@ def section_not_run(d, run, wl, refs, pending, C):
                 "flow", pending.get("inskew:spec:flow_setup", "no flow folder in the run"))),
         "No mismatch models in the kit: the quad and spread benches seed a 10 mV threshold "
         "offset per device over fixed seeds; the other benches run nominal devices.",
-        "No reference duty other than %s %%: the bandwidth and peaking rows at 45 %% and 55 %% "
-        "duty (design review R3-7) are not built." % " or ".join(sorted({
-            fmt(100 * r["duty"], 4) for b in refs.values() for r in b if r.get("duty") is not None})),
+        "No transistor run at a reference duty of 45 %% or 55 %% but nonovl's own (blocks, "
+        "pfd_nonovl_d45 and _d55): the duty rows (design review R3-7) are the model's with the "
+        "window measured there; the transistor loop's decks run at %s %% duty." % " or ".join(sorted({
+            fmt(100 * r["duty"], 4) for r in refs.get("loop", []) if r.get("duty") is not None})),
         "No reference jitter, and no edge slower than the benches' (see Reference input).",
         "Points of the rating off the three corners run only in design runs, never in the "
         "sign-off. Found there and on signoff/pending: " + "; ".join(

@@ -8,12 +8,12 @@ part that the guard runs on does not exist; such a guard is on signoff/pending. 
 results" means the table of results in the README, which names the run that made each
 figure. The figures quoted below come from the sign-off run at commit bfa0597 (make check through
 .ci/run on a clean clone) unless a line names another run; the README's results and docs/datasheet.md now come
-from the sign-off run at commit d53ed71.
+from the sign-off run at commit be2bbf7.
 
 | ID | finding, in short | guarded by | state |
 |---|---|---|---|
 | DR1 | loss-of-reference detector fires at every lock | logic case dr1_lor_quiet_while_locked: locked 10 us, clk_div skewed (137 ps, and on clk_ref's edge) and jittered (5, 20 ps rms), lor never rises, lock never falls | passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192) |
-| DR2 | reaction to a lost reference runs on the lost clock | logic cases dr2_dr15_ref_stopped_low and _high: 2 us stop while locked; hold and lock cleared within 20 divided cycles, held frequency within 100 ppm, vint under 5 mV, lor cleared while the divider is reset, fresh search and lock | dr2_dr15_ref_stopped_low passes; dr2_dr15_ref_stopped_high fails since its model takes the filter path's measured drift (design review R3-5): 233 ppm in 2 us (make logic with the fits of make model at commit 32bdbbf; see R3-5) |
+| DR2 | reaction to a lost reference runs on the lost clock | logic cases dr2_dr15_ref_stopped_low and _high: 2 us stop while locked; hold and lock cleared within 20 divided cycles, held frequency within 100 ppm, vint under 5 mV, lor cleared while the divider is reset, fresh search and lock | both pass (make logic with the fits of make model at commit d794575, after nonovl's REF window of its own width, design review R3-7: a reference stopped high now ends its REF phase and shares once, as a stopped-low one does) |
 | DR3 | one-sided band search leaves targets out of range | blocks lock_us over N = 12..18 (the logic with the model, vint clamped); logic case dr3_target_on_band_boundary; band overlap, blocks overlap_pct | met: every N locks at every corner (row lock_time, README results); the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit a385568, trim target 192); overlap 53.7 / 57.7 / 43.5 % at tt / ss / ff |
 | DR4 | Icp x R_eff drifts over corners, unseen by the trim | blocks icp_reff_v at each corner (pump unit current from gm's replica); rows bw_low, bw_high | met for the bandwidth: icp_reff_v 0.207 / 0.220 / 0.212 V at tt / ss / ff (+6 % at ss), and rows bw_low and bw_high hold at every corner and N (README results); the spread from die to die is measured by the spread bench (R3-1): Icp x R_eff 64.0 / 44.1 / 74.4 % rms over 16 seeds, the replica's ibcp 30.5 / 26.8 / 33.9 % (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff); open, signoff/pending bw_mismatch_low and _high |
 | DR5 | Gm offsets give a static phase error wider than the lock window | blocks spe_ps (nominal); spread spe_max_ps over 16 fixed seeds (moved from blocks, the same runs); project row static_phase_mismatch (at most 125 ps) | met at every corner: worst seed 29.8 / 27.2 / 28.5 ps (python3 bench/inskew_bench.py spread at commit ec14a17, tt / ss / ff) |
@@ -41,12 +41,12 @@ from the sign-off run at commit d53ed71.
 | DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
 | DR13 | a trim that counts vprop levels cannot fit the lock time | the trim counts vint at vlo and vhi (256 cycles); logic case dr13_trim_over_count_phases_ss; rows bw_low, bw_high at ss and ff | met: the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192); bandwidth rows in README results |
 | DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers. Since then: at tt model_error is 20.08 % (make wireload at commit 7b812a5): the transistor loop's trajectory moves with the time step (static phase error +7.0 / -2.1 / -7.4 ps at 5 / 4 / 3.2 ps, the same deck), and tt now runs at the 4 ps rung after a convergence stop; open, on pending (docs/failures.md, The loop) |
-| DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, reference held low); logic cases dr2_dr15_ref_stopped_low and _high | SW phase met (1.47 / 1.58 / 1.41 ns at tt / ss / ff, at most 2); dr2_dr15_ref_stopped_low passes, _high fails on the measured drift (see R3-5). docs/datasheet.md (make datasheet, from make check at commit d53ed71) states the held frequency as measured, under Loss of reference |
+| DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, the wider SW phase with the reference held low and held high); blocks nonovl_high_phr_ns; logic cases dr2_dr15_ref_stopped_low and _high | met: SW phase 1.47 / 1.58 / 1.41 ns at tt / ss / ff (at most 2), the REF window with the reference held high 1.89 / 2.05 / 1.79 ns (it closes by itself, R3-7) (make check at commit be2bbf7); both logic cases pass (see DR2). docs/datasheet.md (make datasheet) states the held frequency as measured, under Loss of reference |
 | DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commits 281192a and 342d016, the same figures); lock_time met with the curve |
-| R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | unmet, pending: least bandwidth over 16 dies and N 1.43 / 2.31 / 1.16 MHz at tt / ss / ff, greatest 22.5 / 21.9 / 29.9 MHz, peaking 2.85 / 1.50 / 5.38 dB, the dies' static phase error 118 / 60 / 302 ps, lock with the worst die 7.76 / 8.26 us and not printed at ff; Icp x R_eff spreads 60.7 / 48.9 / 67.7 % rms (make check at commit fd8d2e5) (the repair is issue 15's) |
+| R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | unmet, pending, three attempts (docs/attempts/bw_mismatch.md): least bandwidth over 16 dies and N 1.46 / 2.26 / 1.19 MHz at tt / ss / ff, greatest 23.3 / 21.6 / 32.3 MHz, peaking 2.65 / 1.31 / 4.71 dB, the dies' static phase error 114 / 59 / 309 ps, lock with the worst die 7.76 / 8.26 us and not printed at ff; Icp x R_eff 60.7 / 49.0 / 67.5 % rms (make check at commit be2bbf7). Route c (the trim measuring the proportional gain) is out of the lock time on clk_div counts (3 counts in 256 cycles, a design run); the pump in degenerated unit devices (its own ratio 72 to 2.5 % rms at tt) and bias's replica in unit devices (ibcp 30.5 to 8.5 %) are on branches r31-pump and r31-replica, not merged: with both the rows still rest on gm's own Gm,NEG spread (11.6 % of Icp x R_eff with gm alone mismatched) |
 | R3-2 | a frozen band cannot hold lock across the rating, and every loss is a full relock | rows drift_supply, drift_temperature | unmet, pending (a later issue's) |
 | R3-3 | the ring's gain collapses at the ends of vint's span, where drift puts the lock point | not built yet: KVCO_P over the chord at the span's ends; seen here off the corners: kp_over_chord 0.224 to 0.244 at the cold points of the rating (blocks at 16 points off the corners, design runs at commits 5e46fc1 and f4f19b3; the closing note of issue 13 lists them) | open (a later issue's) |
 | R3-4 | the trim's preset settles ten times slower than stated, and the model presets at once | project row preset_settle_mv (blocks, bench/blk_preset.py: vint's greatest distance from its level at each trim count start, vsel stepped vmid, vlo, vhi, vmid for 32 cycles on bias, dtlf and gm's outint); preset_powerup_mv at the end of the bias wait; the model's preset takes preset_tau_ns | met: 0.0052 / 0.16 / 0.0001 mV at tt / ss / ff (at most 0.5), tau 13.4 / 18.4 / 7.9 ns (make check at commit fd8d2e5); off the corners at most 0.33 mV (ss, 0.665 V, -40 C, after the mid gate went from 12 to 24 fins: 0.97 mV before; blocks, design runs at commits 5e46fc1 and f4f19b3) |
-| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes, cp_en falls 18 / 19 divided cycles after the last edge); holdover_ppm unmet: 74.7 / 126 ppm at tt, 66.4 / 24.4 at ss, 163.5 / 368 at ff (stopped low / high, make check at commit fd8d2e5; 242.6 ppm stopped high at tt before gm's gate select followed phr alone, holdover attempt 3), pending (docs/attempts/holdover.md); logic case dr2_dr15_ref_stopped_high a listed miss (124 ppm) |
+| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes); holdover_ppm 72.5 / 65.7 / 159.1 ppm at tt / ss / ff, the reference stopped low and high one run since R3-7's window (make check at commit be2bbf7; before, stopped low / high, 73.7 / 126, 67.2 / 23.9, 161.8 / 359 at commit d53ed71): unmet at ff, pending (docs/attempts/holdover.md, attempt 4); both logic cases of a lost reference pass |
 | R3-6 | one sub-run's operating point still costs every figure of a bench (L5 incomplete) | bench/spicerun.py's ladder: operating-point rungs in a fixed order (no first guesses, a 1 pS shunt on every node with and without them, source stepping, a start from the circuit settled after a supply ramp of 600 ns, or 2.4 us where that has not settled); sr.subrun: a sub-run that still fails leaves only its own figures unprinted and the bench exits 1; benches at any point of the rating (inskew_bench.py --vdd, --temp, --rscale, --cscale) | in use: blocks at 16 points of the rating off the corners (each process with each supply end crossed with each temperature end, less the ss and ff corners themselves, and R and C apart both ways; design runs at commit f4f19b3, the circuits of make check at fd8d2e5, one thread a run): 14 points printed all 291 figures, 0 to 4 runs of each finishing at a lower rung; at ss, 0.665 V, -40 C and ss, 0.735 V, -40 C the holdover sub-run failed after the whole ladder (no Newton, gmin or source-stepping solution, and the pump's filtered copy nodes still moving after the 2.4 us ramp), so those two points printed 261 figures without holdover_ppm and the bench exited 1 (signoff/pending, rating-holdover-unprinted); misses at those points are on pending (holdover_ppm, rating-kp-over-chord, the drift rows) |
-| R3-7 | the bandwidth follows the reference's duty cycle | not built yet: the bandwidth and peaking rows at 45 % and 55 % duty | open (issue 15's); docs/datasheet.md (from make check at commit d53ed71) states that the rows are measured at 50 % duty only |
+| R3-7 | the bandwidth follows the reference's duty cycle | nonovl's REF phase a window of its own width from the reference's rising edge (a latch and a MOS timer, spice/nonovl.spice), the SW phase after it; blocks phr_ns_d45, phr_ns_d55, nonovl_duty_pct (bench/blk_pfd.py, nonovl at 45 and 55 % duty); project rows bw_duty_low, bw_duty_high, peaking_duty (the model with the window measured at each duty, the band and code the logic picks, N = 12..18); one transistor loop at 45 % duty at ss (a design run) | met: the window 1.898 / 2.061 / 1.795 ns at tt / ss / ff moves by at most 0.023 % at 45 and 55 % duty; bandwidth at 45 and 55 % duty 9.67 to 10.77 / 9.54 to 11.24 / 9.32 to 10.51 MHz, peaking 0.57 / 0.43 / 0.79 dB, the same as at 50 % to 0.01 MHz (make check at commit be2bbf7); the loop at 45 % duty at ss locked, 47.1 ppm, static phase error -6.7 ps, spur -72.7 dB (python3 bench/inskew_bench.py loop --corner ss --duty 0.45, a design run at commit cea40c3) |
