@@ -140,7 +140,7 @@ within each leaf.
   share couples the sample's distance from the average into vint through 1.5 pF. Fix:
   reverted.
 - A design run of the bias of branch r31-replica (design review R3-1, docs/attempts/
-  bw_mismatch.md attempt 3), not merged on main:
+  bw_mismatch.md attempt 3, merged on main with attempt 2's pump):
 - The replica's ibcp rose 8.3 % at ss (8.26 against 7.63 uA; gm's Gm,NEG does not move
   with it, so gm_rep_ratio would) when its diode A was degenerated 130 mV at tt for
   mismatch (design review R3-1; design runs of bias alone at tt, ss, ff, candidate netlists).
@@ -218,7 +218,8 @@ within each leaf.
   takes that load away with ibgm's gate capacitance. Fix: the whole gm leaf stays as the load
   (commit b3fb65e).
 - The notes from here to the end of this section are design runs of the pump of branch
-  r31-pump (design review R3-1, docs/attempts/bw_mismatch.md attempt 2), not merged on main.
+  r31-pump (design review R3-1, docs/attempts/bw_mismatch.md attempt 2), merged on main with
+  the bias of attempt 3 (attempt 4 there).
 - The pump's own ratio Icp / ibcp spread 72 % rms over the spread bench's 16 seeds at tt (the
   code of N = 16; DN over UP 57 %, design review R3-1). Cause: three cascaded mirror stages and
   a 1/12 replica, each a single undegenerated device in weak inversion, so each 10 mV draw
@@ -251,7 +252,8 @@ within each leaf.
   and drain switches (design runs of that deck alone, cp_match9 at ff). Not fixed in the
   bench: the pump as committed passes every DC and transient deck of bench/blk_cp.py at the
   three corners; the deck's sensitivity is the bias's at -40 C (trouble at its pdb).
-- Not fixed: in the spread bench at ff (commit dc1b2c8) die 8's pump sweep (decks/spread_icp.sp)
+- Not fixed (it did not recur with the bias of attempt 3, whose device count re-draws every
+  cp die of the spread bench): in the spread bench at ff (commit dc1b2c8) die 8's pump sweep (decks/spread_icp.sp)
   found no operating point at any rung of the retry ladder, and the supply-ramp rung was not
   taken because the pump's dump node dmp still moved 9.4 mV over the ramp's last 200 ns; die 1
   needed the rshunt rung. Cause not yet tested: on a die, UP and DN and their dump copies
