@@ -301,21 +301,21 @@ pending list, signoff/pending, which `make check` prints first.
   MHz (ss, where it is widest, lower; ff higher). One transistor loop at 45 % duty at ss
   (`python3 bench/inskew_bench.py loop --corner ss --duty 0.45`, a design run at commit
   cea40c3) locked: 47.1 ppm, static phase error -6.7 ps, spur -72.7 dBc.
-- **The gain path over dies (design review R3-1).** Three routes were taken by analysis and a
-  design run each (docs/attempts/bw_mismatch.md): a trim step that measures the proportional
-  gain (clk_div moves by 3 counts in 256 reference cycles within gm's linear range: too
-  coarse for the lock time), the pump's current path in degenerated unit devices (its own
-  ratio from 72 % to 2.5 % rms; branch r31-pump) and bias's replica in unit devices (ibcp from
-  30.5 % to 8.5 %; branch r31-replica). Neither branch is merged: the rows stay unmet with
-  both, on gm's own Gm,NEG spread (11.6 % of Icp x R_eff with gm alone mismatched), and each
-  has a cost the note gives.
+- **The gain path over dies (design review R3-1).** Four attempts are recorded
+  (docs/attempts/bw_mismatch.md): a trim step that measures the proportional gain (clk_div
+  moves by 3 counts in 256 reference cycles within gm's linear range: too coarse for the lock
+  time), the pump's current path in degenerated unit devices (its own ratio from 72 % to
+  2.5 % rms), bias's replica and core in unit devices (ibcp from 30.5 % to 8.5 %), and the two
+  together, kept: the least bandwidth over the dies, their peaking, static phase error and
+  lock time now meet their rows at every corner; the greatest bandwidth does not, on gm's own
+  Gm,NEG spread from die to die (R_eff 5 to 17 % rms). bias now has 225 device lines (70
+  before) and cp 263 (76), which the blocks, spread and loop benches pay for in CPU time.
 - **Open items** are on signoff/pending, each with its reason: jitter (two attempts
   recorded); model_error at tt (the transistor loop's trajectory moves with the time step);
   the held frequency through a lost reference at ff (holdover_ppm); a logic case of the trim's
-  count at ss; the bandwidth, peaking, static phase error and lock time over dies (the spread
-  bench, design review R3-1: three attempts recorded, the rows out of reach of this issue's
-  routes, docs/attempts/bw_mismatch.md); the drift rows; the faults whose rows fail without
-  them; two findings off the corners (KVCO_P over the chord, the holdover sub-run).
+  count at ss; the greatest bandwidth over dies (the spread bench, design review R3-1: four
+  attempts recorded, docs/attempts/bw_mismatch.md); the drift rows; the faults whose rows fail
+  without them; two findings off the corners (KVCO_P over the chord, the holdover sub-run).
 - docs/datasheet.md is the datasheet (make datasheet), docs/wireload.md the wire-load study,
   docs/review.md holds the review table, docs/failures.md the design failures met,
   docs/bringup.md how the loop was closed block by block, docs/interfaces.md the ports and

@@ -89,7 +89,7 @@ nonovl): the spread bench at tt and ss (python3 bench/inskew_bench.py spread --c
 0.982; code 0 at ss 7.61 uA against 8.26 (-7.9 %). The loop bench at tt locked (phase error
 -2.05 ps, spur -72.2 dBc, 1163 s of CPU).
 
-Why not kept on main: the spread bench at ff did not finish (die 8's pump sweep found no
+Alone, not kept (attempt 4 keeps it with attempt 3's bias): the spread bench at ff did not finish (die 8's pump sweep found no
 operating point at any rung, docs/failures.md); holdover_ppm at tt rose from 126 to 151 ppm
 (the degenerated DN pulls vx less far after a lost reference, and vint's drift in hold grew);
 the blocks bench's CPU rose from 289 to 381 s and the spread's from 181 to 283 s; and the rows
@@ -115,16 +115,36 @@ study of the spread bench at tt): Icp R_eff 24.3 % from the old bias, 7.4 % from
 0.4936 / 0.5070 / 0.4868, icp_reff_v 0.2069 / 0.2186 / 0.2088 V (within 0.4 % of before), bias
 power 49.7 uW at tt. The loop bench at tt: 1181 s of CPU against 760 s, every figure in place.
 
-Why not kept on main: the rows stay unmet with it (gm's own 11.6 % alone is over the 8.2 %
-budget), and it raises the loop bench's CPU by 55 %, where the tt loop of this issue's commits
-already runs at the step ladder's 3 ps rung (1,790 s of CPU, docs/failures.md, The loop).
+Alone, not kept (attempt 4 keeps it with attempt 2's pump): the rows stay unmet with it (gm's
+own 11.6 % alone is over the 8.2 % budget), and it raises the loop bench's CPU by 55 %.
+
+## Attempt 4: the pump of attempt 2 and the bias of attempt 3 together (kept, merged on main at commit ccbc641)
+
+What: spice/cp.spice from branch r31-pump and spice/bias.spice from branch r31-replica on main
+after design review R3-7's window (design study branch r31-both, commit a00dccf, the same
+circuits as ccbc641).
+
+Runs: the spread bench at tt, ss and ff (python3 bench/inskew_bench.py spread --corner C,
+design runs at commit a00dccf): least bandwidth over the seeds and N 8.45 / 8.17 / 7.51 MHz
+(1.46 / 2.26 / 1.19 at be2bbf7), greatest 17.2 / 14.3 / 20.2 MHz (23.3 / 21.6 / 32.3), peaking
+0.69 / 0.50 / 1.02 dB (2.65 / 1.31 / 4.71), the dies' static phase error 22.2 / 19.6 / 23.0 ps
+(114 / 59 / 309), lock with the worst die 6.82 / 7.62 / 6.48 us (7.76 / 8.26 / not printed);
+Icp x R_eff 13.4 / 8.9 / 19.8 % rms (60.7 / 49.0 / 67.5), Icp 8.5 / 6.4 / - %, R_eff 10.8 / 5.2 /
+16.8 %, DN over UP 4.0 / 3.5 / - %. The ff run found every die's operating point: bias's new
+device count re-draws every cp die (the bench draws bias, gm and cp from one generator a
+seed), so attempt 2's die 8 is another die here. The blocks bench at tt and ff on the same
+circuits: nominal bandwidth 9.97 to 11.11 / 9.18 to 10.53 MHz, peaking 0.56 / 0.79 dB, lock
+6.82 / 6.48 us, holdover_ppm 69.2 / 161.7 ppm, cp_q_err_pct 1.23 / 0.52 %; CPU 431 / 598 s
+(266 / 299 before: over the architecture's 8 minutes a corner at ff).
+
+Kept: bw_mismatch_low, peaking_mismatch, static_phase_die and lock_time_mismatch are met at
+every corner in these runs; bw_mismatch_high is not (seed 7 at N = 13 and 17, seed 1 at ss).
 
 ## Where the rows stand
 
-With the pump of attempt 2 and the bias of attempt 3 the spread would rest on gm: Gm,NEG's gain
-mismatch from die to die (11.6 % of Icp R_eff with gm alone mismatched, 13 % in Gm,NEG with its
-own bias), which neither route touches and which is over the budget alone. Left: gm's tail and
-output mirrors in degenerated units as attempt 3 did for the replica, the pump's operating
-point at ff (attempt 2), then both branches merged; or route c with the divider's state as a
-ring-cycle count. The rows bw_mismatch_low, bw_mismatch_high and peaking_mismatch stay on
-signoff/pending with the figures of the sign-off run (README).
+With the pump of attempt 2 and the bias of attempt 3 the spread rests on gm: Gm,NEG's gain
+mismatch from die to die (R_eff 10.8 / 5.2 / 16.8 % rms at tt / ss / ff in attempt 4; 11.6 % of
+Icp R_eff with gm alone mismatched at tt), which neither route touches and which is over the
+8 % budget alone. bw_mismatch_high stays on signoff/pending with its best figure. Left: gm's
+tail and output mirrors in degenerated units, as attempt 3 did for the replica; or route c
+with the divider's state as a ring-cycle count.
