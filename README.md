@@ -30,12 +30,17 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it and an empty HOME, at commit be2bbf7, corners tt, ss and
-ff as the limits file defines them: SIGNOFF OPEN in 36 minutes 50 s on 8 cores (every failed row and
-fault on signoff/pending). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
+clean clone with ../shared beside it and an empty HOME, at commit fbaed60, corners tt, ss and
+ff as the limits file defines them, in 57 minutes on 8 cores. Its verdict was SIGNOFF FAIL for
+one reason only: the pending row of model_error had nothing failing under it (the row was met
+at every corner in that run), and signoff asks such a row to be removed; it is removed in the
+commit after it. Every other failed row and fault was on signoff/pending. The last run that
+ended SIGNOFF OPEN is make check at commit be2bbf7 (36 minutes 50 s; before the pump and bias
+of design review R3-1's attempt 4). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
 CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...`, `make logic` and `make flow`
 reproduce each column; docs/datasheet.md (make datasheet) is made from the same run, and
-docs/wireload.md gives every row at wire = 2 beside wire = 1. Rows marked pending are on signoff/pending with their reason.
+docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run, named there).
+Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
 |---|---|---|---|---|---|
@@ -43,15 +48,15 @@ docs/wireload.md gives every row at wire = 2 beside wire = 1. Rows marked pendin
 | fmax: fastest band at vint 0.55 V (at least 4.5 GHz) | 7.91 | 5.748 | 10.36 | blocks | met |
 | band_overlap: least overlap of adjacent bands (at least 10 %) | 57.2 | 60.5 | 47.7 | blocks | met |
 | div_range: divider right for N = 12..18, over the ring's top (at least 1.1) | 1.1 | 1.1 | 1.1 | blocks | met (1.1 is the ratio tried) |
-| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 9.67 | 9.54 | 9.32 | blocks | met |
-| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 10.77 | 11.24 | 10.51 | blocks | met |
-| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.57 | 0.43 | 0.79 | blocks | met |
+| bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 9.97 | 9.50 | 9.18 | blocks | met |
+| bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 11.11 | 11.02 | 10.53 | blocks | met |
+| peaking: greatest over N = 12..18, model (at most 2 dB) | 0.56 | 0.43 | 0.79 | blocks | met |
 | lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.82 | 7.62 | 6.48 | blocks | met |
-| jitter: 1 to 125 MHz at 4 GHz, an estimate (at most 5 ps; stretch 4 ps) | 5.71 | 4.82 | 6.50 | noise | unmet at tt and ff: pending, two attempts (docs/attempts/jitter.md) |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 86.8 | 43.5 | 17.1 | loop | met |
-| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -82.8 | | loop | met (stretch met too) |
-| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 1.04 | | | loop | met |
-| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 22.35 | 9.12 | 10.00 | loop | unmet at tt: pending (the transistor loop's trajectory moves with the time step; docs/failures.md, The loop) |
+| jitter: 1 to 125 MHz at 4 GHz, an estimate (at most 5 ps; stretch 4 ps) | 5.61 | 4.87 | 6.43 | noise | unmet at tt and ff: pending, two attempts (docs/attempts/jitter.md) |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 46.5 | 44.0 | 44.1 | loop | met |
+| ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -83.2 | | loop | met (stretch met too) |
+| power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 1.05 | | | loop | met |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 11.16 | 1.83 | 10.02 | loop | met at the steps this run landed on (4 / 5 / 3 ps): the loop's trajectory moves with the time step (docs/failures.md, The loop) |
 | quad_spacing: worst quadrature spacing error over 16 mismatch seeds (at most 4 ps) | 3.30 | 3.24 | 3.10 | quad | met |
 | logic_failures (at most 0), logic_cases (at least 12) | 1, 17 | | | logic | logic_failures unmet: pending (one listed miss, dr13_trim_over_count_phases_ss) |
 | flow_setup: worst setup slack of the routed logic, slow and fast corners (at least 0 ns) | 0.298 | | | flow | met (slow 0.298, fast 0.657) |
@@ -62,31 +67,31 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 
 | row (limit) | tt | ss | ff | state |
 |---|---|---|---|---|
-| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.202 | 0.155 | 0.318 | met |
-| pump_leak_rc_apart: the same with R and C apart (at most 1 %, L3) | 0.180 | 0.122 | 0.474 | met |
-| static_phase_mismatch: worst static phase error over gm's 16 seeds (at most 125 ps) | 32.5 | 32.4 | 28.2 | met |
-| static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 32.6 | 32.4 | 28.2 | met |
-| bw_mismatch_low: least bandwidth over 16 dies and N (at least 7 MHz, R3-1) | 1.46 | 2.26 | 1.19 | unmet: pending, three attempts (docs/attempts/bw_mismatch.md) |
-| bw_mismatch_high: greatest bandwidth over 16 dies and N (at most 13 MHz, R3-1) | 23.3 | 21.6 | 32.3 | unmet: pending, three attempts |
-| peaking_mismatch: greatest peaking over 16 dies and N (at most 2 dB, R3-1) | 2.65 | 1.31 | 4.71 | unmet at tt and ff: pending, three attempts |
-| static_phase_die: worst static phase error of the dies' own models (at most 125 ps) | 114.3 | 59.0 | 309 | unmet at ff: pending (the spread of bw_mismatch_low) |
-| lock_time_mismatch: lock from reset with the worst die, worst N (at most 10 us) | 7.76 | 8.26 | not printed | unmet at ff (the worst die's run does not hold lock at some N): pending |
+| pump_leak: share of a pump pulse reaching vprop before the switch phase (at most 1 %) | 0.201 | 0.186 | 0.350 | met |
+| pump_leak_rc_apart: the same with R and C apart (at most 1 %, L3) | 0.176 | 0.219 | 0.468 | met |
+| static_phase_mismatch: worst static phase error over gm's 16 seeds (at most 125 ps) | 21.9 | 22.1 | 20.2 | met |
+| static_phase_supply_ends: the same at both supply ends (at most 125 ps, L8) | 21.6 | 24.5 | 20.2 | met |
+| bw_mismatch_low: least bandwidth over 16 dies and N (at least 7 MHz, R3-1) | 8.45 | 8.17 | 7.51 | met (four attempts, docs/attempts/bw_mismatch.md) |
+| bw_mismatch_high: greatest bandwidth over 16 dies and N (at most 13 MHz, R3-1) | 17.2 | 14.3 | 20.2 | unmet: pending, four attempts |
+| peaking_mismatch: greatest peaking over 16 dies and N (at most 2 dB, R3-1) | 0.69 | 0.50 | 1.02 | met |
+| static_phase_die: worst static phase error of the dies' own models (at most 125 ps) | 22.2 | 19.6 | 23.0 | met |
+| lock_time_mismatch: lock from reset with the worst die, worst N (at most 10 us) | 6.82 | 7.62 | 6.48 | met |
 | gmint_over_vint_low / _high: Gm,INT over vint 0.15..0.55 V against its mid value (0.8 to 1.2, L9) | 0.947 / 1.012 | 0.904 / 1.013 | 0.961 / 1.013 | met |
 | kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.81 | 1.19 | 0.74 | met |
 | kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.199 / 0.220 | 0.195 / 0.220 | 0.201 / 0.224 | met |
 | fmax_wire2: fastest band with the wire loads doubled (at least 4.5 GHz, L10) | 7.51 | 5.42 | 9.91 | met |
-| pfd_reset_pulse: the PFD's UP and DN pulse at zero error (30 to 60 ps; 46.1 / 58.4 / 37.4 at wire = 2) | 42.2 | 54.6 | 34.5 | met |
+| pfd_reset_pulse: the PFD's UP and DN pulse at zero error (30 to 60 ps; 46.1 / 58.4 / 37.4 at wire = 2, make wireload at commit 7b812a5) | 42.2 | 54.6 | 34.5 | met |
 | drift_supply: band frozen across the supply range, vint margin (at least 0 mV, L4) | 6.7 | -49.3 | 13.1 | unmet: pending (docs/attempts/drift.md) |
 | drift_temperature: band frozen across -40..125 C, vint margin (at least 0 mV, L4) | -32.7 | -49.3 | -93.7 | unmet: pending (docs/attempts/drift.md) |
-| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 0.37 | 0.69 | 0.34 | met |
+| pump_charge_width: charge against Icp x width, 0.5..3.5 ns (at most 5 %, L2) | 1.23 | 2.49 | 0.52 | met |
 | lock_window_cases / _rc_apart: lock-window flags right, of 6 (R and C together / apart, L3) | 6 / 6 | 6 / 6 | 6 / 6 | met |
 | sw_phase_timeout: SW phase with the reference held low or high, the wider (at most 2000 ps, DR15) | 1473 | 1580 | 1406 | met |
-| bw_duty_low / bw_duty_high: bandwidth over N at 45 % and 55 % duty, model with the window measured there (7 to 13 MHz, R3-7) | 9.67 / 10.77 | 9.54 / 11.24 | 9.32 / 10.51 | met |
-| peaking_duty: peaking over N at 45 % and 55 % duty (at most 2 dB, R3-7) | 0.57 | 0.43 | 0.79 | met |
-| reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 0.51 | 1.45 | 1.61 | met |
+| bw_duty_low / bw_duty_high: bandwidth over N at 45 % and 55 % duty, model with the window measured there (7 to 13 MHz, R3-7) | 9.97 / 11.11 | 9.50 / 11.02 | 9.18 / 10.53 | met |
+| peaking_duty: peaking over N at 45 % and 55 % duty (at most 2 dB, R3-7) | 0.56 | 0.43 | 0.79 | met |
+| reff_readings: R_eff from k1 against Gm,NEG's charge (at most 5 %, DR12) | 0.04 | 0.56 | 0.03 | met |
 | ring_start_from_latch: start-up from the latched state (at most 5 ns) | 0.49 | 0.61 | 0.62 | met |
-| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.967 | 0.970 | 0.962 | met |
-| holdover_ppm: held frequency 2 us after the reference stops, low or high: one run since R3-7 (at most 100 ppm, R3-5) | 72.5 | 65.7 | 159.1 | unmet at ff: pending (docs/attempts/holdover.md) |
+| filter_charge_transfer: vprop step over Q/(C1+C2) (0.95 to 1.05) | 0.974 | 0.975 | 0.962 | met |
+| holdover_ppm: held frequency 2 us after the reference stops, low or high: one run since R3-7 (at most 100 ppm, R3-5) | 69.2 | 64.0 | 161.7 | unmet at ff: pending (docs/attempts/holdover.md) |
 | preset_settle_mv: vint from its preset level at each trim count start (at most 0.5 mV, R3-4) | 0.0052 | 0.16 | 0.0001 | met |
 
 Bandwidth, peaking and lock time at every N, with the band and pump code the logic chose
@@ -94,24 +99,24 @@ Bandwidth, peaking and lock time at every N, with the band and pump code the log
 
 | N | bandwidth tt / ss / ff (MHz) | peaking tt / ss / ff (dB) | lock tt / ss / ff (us) | band, code tt / ss / ff |
 |---|---|---|---|---|
-| 12 | 10.64 / 9.95 / 9.48 | 0.55 / 0.42 / 0.75 | 6.32 / 6.18 / 6.04 | 6, 8 / 4, 9 / 7, 6 |
-| 13 | 10.77 / 10.10 / 10.05 | 0.54 / 0.43 / 0.77 | 6.48 / 6.49 / 5.55 | 5, 8 / 3, 9 / 7, 7 |
-| 14 | 9.80 / 11.06 / 10.10 | 0.56 / 0.37 / 0.76 | 6.48 / 7.13 / 6.33 | 5, 8 / 3, 10 / 6, 7 |
-| 15 | 10.02 / 9.54 / 9.32 | 0.55 / 0.43 / 0.79 | 6.17 / 6.17 / 6.33 | 4, 8 / 2, 9 / 6, 7 |
-| 16 | 10.43 / 10.58 / 9.60 | 0.54 / 0.38 / 0.78 | 6.49 / 7.62 / 6.17 | 3, 8 / 2, 10 / 5, 7 |
-| 17 | 9.67 / 11.24 / 10.51 | 0.57 / 0.39 / 0.70 | 6.17 / 6.18 / 6.48 | 3, 8 / 1, 10 / 5, 8 |
-| 18 | 10.48 / 10.44 / 9.44 | 0.50 / 0.38 / 0.78 | 6.82 / 7.30 / 6.16 | 3, 9 / 1, 10 / 4, 7 |
+| 12 | 10.98 / 9.90 / 9.34 | 0.54 / 0.43 / 0.75 | 6.32 / 6.18 / 6.03 | 6, 8 / 4, 9 / 7, 6 |
+| 13 | 11.11 / 10.05 / 9.89 | 0.53 / 0.43 / 0.77 | 6.48 / 6.49 / 5.55 | 5, 8 / 3, 9 / 7, 7 |
+| 14 | 10.10 / 10.84 / 9.94 | 0.55 / 0.38 / 0.77 | 6.48 / 7.13 / 6.33 | 5, 8 / 3, 10 / 6, 7 |
+| 15 | 10.33 / 9.50 / 9.18 | 0.54 / 0.43 / 0.79 | 6.17 / 6.17 / 6.33 | 4, 8 / 2, 9 / 6, 7 |
+| 16 | 10.76 / 10.37 / 9.45 | 0.53 / 0.39 / 0.79 | 6.48 / 7.62 / 6.17 | 3, 8 / 2, 10 / 5, 7 |
+| 17 | 9.97 / 11.02 / 10.53 | 0.56 / 0.40 / 0.69 | 6.17 / 6.18 / 6.48 | 3, 8 / 1, 10 / 5, 8 |
+| 18 | 10.81 / 10.23 / 9.29 | 0.49 / 0.39 / 0.79 | 6.82 / 7.30 / 6.16 | 3, 9 / 1, 10 / 4, 7 |
 
 Jitter by source (noise bench, ps; the parts add in power) and phase noise:
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| all (jitter_ps) | 5.71 | 4.82 | 6.50 |
-| gm (Gm,NEG and Gm,INT with their null-sampling loops) | 5.17 | 3.87 | 6.24 |
-| vg (the ring's two followers, their bias and summing resistors) | 1.97 | 2.27 | 1.46 |
-| the ring's own devices (with the quadrature loads) | 1.15 | 1.57 | 0.76 |
-| cp / kT/C of the share / bias / PFD / divider | 0.62 / 0.42 / 0.29 / 0.18 / 0.03 | 0.63 / 0.36 / 0.25 / 0.23 / 0.05 | 0.54 / 0.39 / 0.29 / 0.14 / 0.02 |
-| L(1 MHz) free-running, ring and vg / in loop (dBc/Hz) | -82.1 / -86.0 | -81.2 / -88.8 | -84.6 / -83.6 |
+| all (jitter_ps) | 5.61 | 4.87 | 6.43 |
+| gm (Gm,NEG and Gm,INT with their null-sampling loops) | 5.11 | 3.96 | 6.19 |
+| vg (the ring's two followers, their bias and summing resistors) | 1.96 | 2.29 | 1.46 |
+| the ring's own devices (with the quadrature loads) | 1.14 | 1.58 | 0.76 |
+| cp / kT/C of the share / bias / PFD / divider | 0.14 / 0.42 / 0.29 / 0.18 / 0.03 | 0.17 / 0.36 / 0.25 / 0.22 / 0.04 | 0.06 / 0.39 / 0.29 / 0.14 / 0.02 |
+| L(1 MHz) free-running, ring and vg / in loop (dBc/Hz) | -82.1 / -86.3 | -81.2 / -88.6 | -84.6 / -83.5 |
 
 Other figures of the same run (blocks unless named):
 
@@ -120,26 +125,26 @@ Other figures of the same run (blocks unless named):
 | KVCO_I chord, band 0 / 3 / 7 (GHz/V) | 7.61 / 5.17 / 3.66 | 5.21 / 3.69 / 2.69 | 10.17 / 6.55 / 4.49 |
 | KVCO_P near 4 GHz (GHz/V) | 0.95 | 0.99 | 1.19 |
 | KVCO_P / KVCO_I at the lock point of N = 16 | 0.203 | 0.207 | 0.201 |
-| pump current, code 0 / 8 / 15 (uA) | 10.1 / 29.7 / 75.5 | 8.3 / 23.3 / 58.2 | 13.5 / 39.8 / 101.0 |
-| Icp(code 0) x R_eff, icp_reff_v (V) | 0.218 | 0.212 | 0.238 |
-| Gm,NEG / Gm,INT in the REF window (uS) | 95.1 / 6.79 | 72.2 / 5.09 | 123.9 / 9.05 |
-| filter k1 at a 10 mV step / a over the REF phases after the first (the model's) | 0.282 / 2.86e-03 | 0.497 / 1.93e-03 | -0.094 / 4.40e-03 |
+| pump current, code 0 / 8 / 15 (uA) | 10.0 / 30.4 / 76.0 | 7.6 / 23.0 / 54.7 | 13.2 / 40.5 / 103.3 |
+| Icp(code 0) x R_eff, icp_reff_v (V) | 0.215 | 0.198 | 0.230 |
+| Gm,NEG / Gm,INT in the REF window (uS) | 95.2 / 6.80 | 72.4 / 5.12 | 123.4 / 9.01 |
+| filter k1 at a 10 mV step / a over the REF phases after the first (the model's) | 0.277 / 2.87e-03 | 0.500 / 1.93e-03 | -0.108 / 4.38e-03 |
 | the REF window, phr_ns (ns; at 45 / 55 % duty the same within 0.03 %) | 1.898 | 2.061 | 1.795 |
-| zero f_z at N = 16 (MHz) | 0.56 | 0.35 | 0.78 |
-| static phase error, nominal devices, spe_ps (ps) | 9.4 | 4.2 | 12.3 |
+| zero f_z at N = 16 (MHz) | 0.55 | 0.34 | 0.87 |
+| static phase error, nominal devices, spe_ps (ps) | 9.2 | 4.3 | 12.2 |
 | PFD reference delay / reset pulse (ps) | 311 / 42 | 323 / 55 | 311 / 34 |
 | ring with the quadrature generator at its point nearest 4 GHz, ring_power_mw / of it the quadrature generator, quad_power_mw (mW) | 0.99 / 0.15 | 0.61 / 0.13 | 1.51 / 0.17 |
 | vint's preset time constant (ns) | 13.4 | 18.4 | 7.9 |
-| Icp x R_eff spread over 16 dies, icpreff_sigma_pct (spread, %) | 60.7 | 49.0 | 67.5 |
+| Icp x R_eff spread over 16 dies, icpreff_sigma_pct (spread, %) | 13.4 | 8.9 | 19.8 |
 | quadrature spacing error, nominal devices (quad, ps) | 0.002 | 0.011 | 0.002 |
-| loop: band, code (current) the logic chose at N = 16 | 3, 8 (29.7 uA) | 2, 10 (30.6 uA) | 5, 7 (34.4 uA) |
-| loop: output frequency, last 100 ns (GHz) | 3.99965 | 3.99983 | 3.99993 |
-| loop: static phase error, fb after refd (ps) | -8.3 | -6.3 | 12.8 |
-| loop: reference spur (dBc) | -71.8 | -82.8 | -67.5 |
-| loop: supply power at 4 GHz (mW) | 1.04 | 0.78 | 1.67 |
-| loop: start frequency, transistors / model (GHz) | 3.99939 / 3.99789 | 4.00018 / 4.00220 | 3.99943 / 3.99275 |
-| loop: settling to 10 %, transistors / model (ns) | 35.8 / 43.8 | 43.8 / 47.8 | 39.8 / 43.8 |
-| loop: largest step of the closed-loop run (ps; a convergence stop sends a run down the ladder, 0.8 x then 0.6 x) | 3 | 5 | 3 |
+| loop: band, code (current) the logic chose at N = 16 | 3, 8 (30.4 uA) | 2, 10 (29.7 uA) | 5, 7 (34.5 uA) |
+| loop: output frequency, last 100 ns (GHz) | 3.99981 | 3.99982 | 3.99982 |
+| loop: static phase error, fb after refd (ps) | -0.8 | -6.7 | 8.5 |
+| loop: reference spur (dBc) | -73.0 | -83.2 | -68.0 |
+| loop: supply power at 4 GHz (mW) | 1.05 | 0.79 | 1.67 |
+| loop: start frequency, transistors / model (GHz) | 3.99939 / 3.99782 | 4.00019 / 4.00216 | 3.99944 / 3.99412 |
+| loop: settling to 10 %, transistors / model (ns) | 35.8 / 39.8 | 47.8 / 47.8 | 39.8 / 43.8 |
+| loop: largest step of the closed-loop run (ps; a convergence stop sends a run down the ladder, 0.8 x then 0.6 x) | 4 | 5 | 3 |
 
 The reference spur is read from the output's edge times over the last 100 ns (25 reference
 cycles, the reference an ideal source): at -78 dBc it is near what the edge interpolation of
@@ -202,19 +207,18 @@ pending list, signoff/pending, which `make check` prints first.
   its own job, 8 at a time, on 8 cores; blocks, spread and the loop's fit run two or three
   ngspice runs side by side, one thread each), CPU time of the whole bench (ngspice, Icarus,
   the workers and the bench's own Python, as each bench's last line prints it), tt / ss / ff:
-  blocks 266 / 230 / 299 s (238 / 209 / 271 s wall), loop 1719 / 678 / 1008 s (200 ns of
-  closed loop, two open-loop runs of 7 and 11 ns, its own fit; 1780 / 738 / 995 s wall),
-  noise 164 / 163 / 172 s, quad 128 / 118 / 139 s, spread 177 / 157 / 210 s; logic 17 s of
-  simulator CPU; flow 341 s (273 s wall); spec 1780 s and the six planted faults 424 s of wall
-  time. The whole of .ci/run took 36 minutes 50 s (131 CPU-minutes). Every bench is inside
-  the architecture's budget a corner (8 CPU-minutes, the loop 25; the flow 15 minutes) but the
-  loop at tt: 1719 s of CPU against 1500, because its closed-loop run stopped twice on
-  "timestep too small" (at 65.5 and 193.5 ns, bias's pdb) and ran at the ladder's 0.6 x rung,
-  3 ps (docs/failures.md, The loop); at commit d53ed71 it ran at 4 ps in 789 s. CPU time also
-  moves from run to run here (10 to 40 % between make check runs on the same machine).
-  ngspice runs every deck with KLU but gm's and any .noise deck (Sparse 1.3), and numpy runs
-  on one thread. The loop runs 200 ns, not the architecture's 250: lock settles within about
-  50 ns at every corner (settle_tr_ns), and the figures take the last 100 ns.
+  blocks 493 / 444 / 653 s (468 / 437 / 670 s wall), loop 1559 / 1256 / 2445 s (200 ns of
+  closed loop, two open-loop runs of 7 and 11 ns, its own fit; 1652 / 1355 / 2454 s wall),
+  noise 262 / 260 / 366 s, quad 152 / 137 / 156 s, spread 356 / 279 / 590 s; spec 2705 s of
+  wall time. The pump's and bias's unit devices (design review R3-1, attempt 4: cp 76 to 263
+  device lines, bias 70 to 225) cost most of the rise from make check at commit be2bbf7
+  (blocks 266 / 230 / 299 s, loop 1719 / 678 / 1008 s, spread 177 / 157 / 210 s; 36 minutes
+  50 s in all): the loop at ff (3 ps after a convergence stop) and at tt, blocks at ss and ff,
+  and spread at ff are now over the architecture's budgets a corner (8 CPU-minutes, the loop
+  25). The whole sign-off stays inside the 80 minutes. ngspice runs every deck with KLU but
+  gm's and any .noise deck (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns,
+  not the architecture's 250: lock settles within about 50 ns at every corner
+  (settle_tr_ns), and the figures take the last 100 ns.
 - **How each run is checked (DR7, L5, R3-6).** bench/spicerun.py refuses a run whose ngspice
   exits non-zero, prints a fatal line, or stops short of its stop time. A convergence stop is
   run again down two fixed ladders: a stop inside the transient at smaller steps (x 1, 0.8,
@@ -307,11 +311,11 @@ pending list, signoff/pending, which `make check` prints first.
   time), the pump's current path in degenerated unit devices (its own ratio from 72 % to
   2.5 % rms), bias's replica and core in unit devices (ibcp from 30.5 % to 8.5 %), and the two
   together, kept: the least bandwidth over the dies, their peaking, static phase error and
-  lock time now meet their rows at every corner; the greatest bandwidth does not, on gm's own
+  lock time now meet their rows at every corner in make check at commit fbaed60; the greatest bandwidth does not, on gm's own
   Gm,NEG spread from die to die (R_eff 5 to 17 % rms). bias now has 225 device lines (70
   before) and cp 263 (76), which the blocks, spread and loop benches pay for in CPU time.
 - **Open items** are on signoff/pending, each with its reason: jitter (two attempts
-  recorded); model_error at tt (the transistor loop's trajectory moves with the time step);
+  recorded);
   the held frequency through a lost reference at ff (holdover_ppm); a logic case of the trim's
   count at ss; the greatest bandwidth over dies (the spread bench, design review R3-1: four
   attempts recorded, docs/attempts/bw_mismatch.md); the drift rows; the faults whose rows fail

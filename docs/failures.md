@@ -597,7 +597,11 @@ within each leaf.
   rung: 1,790 s of CPU for the loop deck alone, over the architecture's 25 minutes a corner,
   freq_err 86.8 ppm, model_err 22.3 % (make model at tt at commit d794575). A 2 fF capacitor
   on pdb (a design run on a scratch copy of bias) only moved the stop to bias's ng at 57.6 ns:
-  no one node carries it, as before. Not fixed; the same repair as above.
+  no one node carries it, as before. Not fixed; the same repair as above. With the pump and
+  bias of design review R3-1's attempt 4 (more devices in those leaves) the tt loop stopped
+  once at 9.7 ns (bias's ng) and ran at 4 ps: model_err 11.16 %, freq_err 46.5 ppm, 1,559 s of
+  CPU; ff stopped at 65.5 ns (the PFD's rc) and ran at 3 ps, 2,445 s of CPU (make check at
+  commit fbaed60). The row is met there, but only because of the rung the runs landed on.
 
 ## The model and the logic bench
 

@@ -8,7 +8,7 @@ part that the guard runs on does not exist; such a guard is on signoff/pending. 
 results" means the table of results in the README, which names the run that made each
 figure. The figures quoted below come from the sign-off run at commit bfa0597 (make check through
 .ci/run on a clean clone) unless a line names another run; the README's results and docs/datasheet.md now come
-from the sign-off run at commit be2bbf7.
+from the sign-off run at commit fbaed60.
 
 | ID | finding, in short | guarded by | state |
 |---|---|---|---|
@@ -40,13 +40,13 @@ from the sign-off run at commit be2bbf7.
 | L10 | the ring's range does not survive the layout stand-in | project row fmax_wire2 (blocks fmax_w2_ghz at every corner); make wireload (docs/wireload.md): every row of the blocks, loop, noise, quad and spread benches at wire = 1 and 2; project row pfd_reset_pulse (blocks pfd_reset_ps, 30 to 60 ps) | met: fmax_wire2 7.50 / 5.42 / 9.91 GHz at tt / ss / ff (at least 4.5; make wireload at commit 7b812a5). The wire-load study's misses at wire = 2: the PFD's reset pulse was 74.8 ps at ss, fixed in the circuit (the reset loop at four times its size with a MOS-capacitor delay: 58.4 ps at ss at wire = 2, 34.5 to 54.6 ps at wire = 1, wider margins at both ends; docs/failures.md, pfd); jitter at ss rises from 4.77 to 5.57 ps, over its row, not fixed (the jitter row's own miss, pending); model_error at ff 9.1 to 18.2 %, met |
 | DR12 | two readings of R_eff disagree at ff | project row reff_readings (blocks reff_readings_pct: R_eff from k1 at a 10 mV step against Gm,NEG's charge per REF window); blocks prints k1 and a at 10 and 40 mV | met: 2.4 / 3.5 / 1.7 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures); the model takes R_eff from the measured per-update transfer, and a from the filter's REF phases after the first (3.05e-3 / 1.86e-3 / 4.99e-3): the first REF phase after the preset carries gm's start-up transient, which had made the 10 mV reading 41 % high at tt (model_error attempt 1; docs/failures.md, The model and the logic bench) |
 | DR13 | a trim that counts vprop levels cannot fit the lock time | the trim counts vint at vlo and vhi (256 cycles); logic case dr13_trim_over_count_phases_ss; rows bw_low, bw_high at ss and ff | met: the logic case passes in the logic bench of the sign-off run (16 of 16 cases; fits tests/cases/fit_tt.json and fit_ss.json from make model at commit 57f8f58, C3 = 4.5 pF, trim target 192); bandwidth rows in README results |
-| DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers. Since then: at tt model_error is 20.08 % (make wireload at commit 7b812a5): the transistor loop's trajectory moves with the time step (static phase error +7.0 / -2.1 / -7.4 ps at 5 / 4 / 3.2 ps, the same deck), and tt now runs at the 4 ps rung after a convergence stop; open, on pending (docs/failures.md, The loop) |
-| DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, the wider SW phase with the reference held low and held high); blocks nonovl_high_phr_ns; logic cases dr2_dr15_ref_stopped_low and _high | met: SW phase 1.47 / 1.58 / 1.41 ns at tt / ss / ff (at most 2), the REF window with the reference held high 1.89 / 2.05 / 1.79 ns (it closes by itself, R3-7) (make check at commit be2bbf7); both logic cases pass (see DR2). docs/datasheet.md (make datasheet) states the held frequency as measured, under Loss of reference |
+| DR14 | model_err compares start frequencies, not dynamics | loop prints start_f_tr_ghz, start_f_model_ghz, model_f_offset_ppm and model_err_pct; the model starts at the transistor run's open-loop frequency, measured with the filter running (commit 4a92634), and the transistor run starts where the model does: start clamps hold vprop on vref and vint on its start value until the divider leaves reset (commit bfa0597) | met: model_error 9.1 / 2.1 / 9.6 % at tt / ss / ff (make check at commits 281192a and 342d016, the same figures), after three recorded attempts (docs/attempts/model_error.md): KVCO_P of the band the logic chose, a over the later REF phases, the loop deck's bias levels from the solved operating point, and the reference a cycle ahead of the first edge the PFD answers. Since then: at tt model_error is 20.08 % (make wireload at commit 7b812a5): the transistor loop's trajectory moves with the time step (static phase error +7.0 / -2.1 / -7.4 ps at 5 / 4 / 3.2 ps, the same deck), and tt then ran at the 4 ps rung after a convergence stop (20.08 %), at the 3 ps rung with nonovl's own window (22.35 %, make check at commit be2bbf7). In make check at commit fbaed60 (the pump and bias of R3-1's attempt 4) tt ran at 4 ps and model_error is 11.16 / 1.83 / 10.02 % at tt / ss / ff: met, and off pending. The cause stays: the trajectory is not converged in the time step, so the figure moves with the rung a run lands on (docs/failures.md, The loop) |
+| DR15 | after a lost reference the hold comes about 25 x too late for vprop | project row sw_phase_timeout (blocks nonovl_sw_ps, the wider SW phase with the reference held low and held high); blocks nonovl_high_phr_ns; logic cases dr2_dr15_ref_stopped_low and _high | met: SW phase 1.47 / 1.58 / 1.41 ns at tt / ss / ff (at most 2), the REF window with the reference held high 1.89 / 2.05 / 1.79 ns (it closes by itself, R3-7) (make check at commit fbaed60); both logic cases pass (see DR2). docs/datasheet.md (make datasheet) states the held frequency as measured, under Loss of reference |
 | DR16 | pull-in is limited by gm's slew, which the model lacks | blocks lock_us_gm_curve against lock_us_gm_linear at the N with the highest lock vint; the model takes gm's DC I-V of +-0.3 V | in use: lock_us_gm_curve against lock_us_gm_linear at tt (6.65 against 6.49 us), ss (7.61 against 6.97) and ff (6.50 against 6.34) (make check at commits 281192a and 342d016, the same figures); lock_time met with the curve |
-| R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | unmet, pending, three attempts (docs/attempts/bw_mismatch.md): least bandwidth over 16 dies and N 1.46 / 2.26 / 1.19 MHz at tt / ss / ff, greatest 23.3 / 21.6 / 32.3 MHz, peaking 2.65 / 1.31 / 4.71 dB, the dies' static phase error 114 / 59 / 309 ps, lock with the worst die 7.76 / 8.26 us and not printed at ff; Icp x R_eff 60.7 / 49.0 / 67.5 % rms (make check at commit be2bbf7). Route c (the trim measuring the proportional gain) is out of the lock time on clk_div counts (3 counts in 256 cycles, a design run); the pump in degenerated unit devices (its own ratio 72 to 2.5 % rms at tt) and bias's replica in unit devices (ibcp 30.5 to 8.5 %) are on branches r31-pump and r31-replica, not merged: with both the rows still rest on gm's own Gm,NEG spread (11.6 % of Icp x R_eff with gm alone mismatched) |
+| R3-1 | the bandwidth rows hold only on nominal devices | the spread bench (bench/spread.py, make spread: every device of bias, gm and cp with delvtrand, sigma 10 mV, 16 fixed seeds; each die's Icp(code), k1 and a through the model with the code the RTL picks at N = 12..18); project rows bw_mismatch_low, bw_mismatch_high, peaking_mismatch, static_phase_die, lock_time_mismatch; icpreff_sigma_pct | four attempts (docs/attempts/bw_mismatch.md); kept: the pump's current path and bias's replica and core in degenerated unit devices. Met: least bandwidth over 16 dies and N 8.45 / 8.17 / 7.51 MHz at tt / ss / ff, peaking 0.69 / 0.50 / 1.02 dB, the dies' static phase error 22.2 / 19.6 / 23.0 ps, lock with the worst die 6.82 / 7.62 / 6.48 us. Unmet, pending: greatest bandwidth 17.2 / 14.3 / 20.2 MHz (limit 13), on gm's own Gm,NEG spread (R_eff 10.8 / 5.2 / 16.8 % rms); Icp x R_eff 13.4 / 8.9 / 19.8 % rms (60.7 / 48.9 / 67.7 at commit d53ed71) (make check at commit fbaed60) |
 | R3-2 | a frozen band cannot hold lock across the rating, and every loss is a full relock | rows drift_supply, drift_temperature | unmet, pending (a later issue's) |
 | R3-3 | the ring's gain collapses at the ends of vint's span, where drift puts the lock point | not built yet: KVCO_P over the chord at the span's ends; seen here off the corners: kp_over_chord 0.224 to 0.244 at the cold points of the rating (blocks at 16 points off the corners, design runs at commits 5e46fc1 and f4f19b3; the closing note of issue 13 lists them) | open (a later issue's) |
 | R3-4 | the trim's preset settles ten times slower than stated, and the model presets at once | project row preset_settle_mv (blocks, bench/blk_preset.py: vint's greatest distance from its level at each trim count start, vsel stepped vmid, vlo, vhi, vmid for 32 cycles on bias, dtlf and gm's outint); preset_powerup_mv at the end of the bias wait; the model's preset takes preset_tau_ns | met: 0.0052 / 0.16 / 0.0001 mV at tt / ss / ff (at most 0.5), tau 13.4 / 18.4 / 7.9 ns (make check at commit fd8d2e5); off the corners at most 0.33 mV (ss, 0.665 V, -40 C, after the mid gate went from 12 to 24 fins: 0.97 mV before; blocks, design runs at commits 5e46fc1 and f4f19b3) |
-| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes); holdover_ppm 72.5 / 65.7 / 159.1 ppm at tt / ss / ff, the reference stopped low and high one run since R3-7's window (make check at commit be2bbf7; before, stopped low / high, 73.7 / 126, 67.2 / 23.9, 161.8 / 359 at commit d53ed71): unmet at ff, pending (docs/attempts/holdover.md, attempt 4); both logic cases of a lost reference pass |
+| R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes); holdover_ppm 69.2 / 64.0 / 161.7 ppm at tt / ss / ff, the reference stopped low and high one run since R3-7's window (make check at commit fbaed60; 72.5 / 65.7 / 159.1 at be2bbf7 before the pump and bias of R3-1's attempt 4; before, stopped low / high, 73.7 / 126, 67.2 / 23.9, 161.8 / 359 at commit d53ed71): unmet at ff, pending (docs/attempts/holdover.md, attempt 4); both logic cases of a lost reference pass |
 | R3-6 | one sub-run's operating point still costs every figure of a bench (L5 incomplete) | bench/spicerun.py's ladder: operating-point rungs in a fixed order (no first guesses, a 1 pS shunt on every node with and without them, source stepping, a start from the circuit settled after a supply ramp of 600 ns, or 2.4 us where that has not settled); sr.subrun: a sub-run that still fails leaves only its own figures unprinted and the bench exits 1; benches at any point of the rating (inskew_bench.py --vdd, --temp, --rscale, --cscale) | in use: blocks at 16 points of the rating off the corners (each process with each supply end crossed with each temperature end, less the ss and ff corners themselves, and R and C apart both ways; design runs at commit f4f19b3, the circuits of make check at fd8d2e5, one thread a run): 14 points printed all 291 figures, 0 to 4 runs of each finishing at a lower rung; at ss, 0.665 V, -40 C and ss, 0.735 V, -40 C the holdover sub-run failed after the whole ladder (no Newton, gmin or source-stepping solution, and the pump's filtered copy nodes still moving after the 2.4 us ramp), so those two points printed 261 figures without holdover_ppm and the bench exited 1 (signoff/pending, rating-holdover-unprinted); misses at those points are on pending (holdover_ppm, rating-kp-over-chord, the drift rows) |
-| R3-7 | the bandwidth follows the reference's duty cycle | nonovl's REF phase a window of its own width from the reference's rising edge (a latch and a MOS timer, spice/nonovl.spice), the SW phase after it; blocks phr_ns_d45, phr_ns_d55, nonovl_duty_pct (bench/blk_pfd.py, nonovl at 45 and 55 % duty); project rows bw_duty_low, bw_duty_high, peaking_duty (the model with the window measured at each duty, the band and code the logic picks, N = 12..18); one transistor loop at 45 % duty at ss (a design run) | met: the window 1.898 / 2.061 / 1.795 ns at tt / ss / ff moves by at most 0.023 % at 45 and 55 % duty; bandwidth at 45 and 55 % duty 9.67 to 10.77 / 9.54 to 11.24 / 9.32 to 10.51 MHz, peaking 0.57 / 0.43 / 0.79 dB, the same as at 50 % to 0.01 MHz (make check at commit be2bbf7); the loop at 45 % duty at ss locked, 47.1 ppm, static phase error -6.7 ps, spur -72.7 dB (python3 bench/inskew_bench.py loop --corner ss --duty 0.45, a design run at commit cea40c3) |
+| R3-7 | the bandwidth follows the reference's duty cycle | nonovl's REF phase a window of its own width from the reference's rising edge (a latch and a MOS timer, spice/nonovl.spice), the SW phase after it; blocks phr_ns_d45, phr_ns_d55, nonovl_duty_pct (bench/blk_pfd.py, nonovl at 45 and 55 % duty); project rows bw_duty_low, bw_duty_high, peaking_duty (the model with the window measured at each duty, the band and code the logic picks, N = 12..18); one transistor loop at 45 % duty at ss (a design run) | met: the window 1.898 / 2.061 / 1.795 ns at tt / ss / ff moves by at most 0.023 % at 45 and 55 % duty; bandwidth at 45 and 55 % duty 9.97 to 11.11 / 9.50 to 11.02 / 9.18 to 10.53 MHz, peaking 0.56 / 0.43 / 0.79 dB, the same as at 50 % to 0.01 MHz (make check at commit fbaed60); the loop at 45 % duty at ss locked, 47.1 ppm, static phase error -6.7 ps, spur -72.7 dB (python3 bench/inskew_bench.py loop --corner ss --duty 0.45, a design run at commit cea40c3) |

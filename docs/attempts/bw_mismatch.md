@@ -139,6 +139,8 @@ circuits: nominal bandwidth 9.97 to 11.11 / 9.18 to 10.53 MHz, peaking 0.56 / 0.
 
 Kept: bw_mismatch_low, peaking_mismatch, static_phase_die and lock_time_mismatch are met at
 every corner in these runs; bw_mismatch_high is not (seed 7 at N = 13 and 17, seed 1 at ss).
+make check at commit fbaed60 (a clean clone, the merged circuits) gave the same spread figures
+at the three corners, to the last digit printed.
 
 ## Where the rows stand
 
