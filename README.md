@@ -302,7 +302,8 @@ pending list, signoff/pending, which `make check` prints first.
   bw_duty_high and peaking_duty. A reference stopped high now ends its REF phase and shares
   once, as a stopped-low one does, so the holdover decks run one stop for both. The window's
   spread over the corners moved the nominal bandwidth from 8.07 to 11.71 MHz to 9.3 to 11.2
-  MHz (ss, where it is widest, lower; ff higher). One transistor loop at 45 % duty at ss
+  MHz (ss, where it is widest, lower; ff higher; make check at commit be2bbf7), 9.2 to 11.1 MHz
+  with the pump and bias of R3-1's attempt 4 (make check at commit fbaed60). One transistor loop at 45 % duty at ss
   (`python3 bench/inskew_bench.py loop --corner ss --duty 0.45`, a design run at commit
   cea40c3) locked: 47.1 ppm, static phase error -6.7 ps, spur -72.7 dBc.
 - **The gain path over dies (design review R3-1).** Four attempts are recorded
