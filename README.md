@@ -38,8 +38,10 @@ commit after it. Every other failed row and fault was on signoff/pending. The la
 ended SIGNOFF OPEN is make check at commit be2bbf7 (36 minutes 50 s; before the pump and bias
 of design review R3-1's attempt 4). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
 CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...`, `make logic` and `make flow`
-reproduce each column; docs/datasheet.md (make datasheet) is made from the same run, and
-docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run, named there).
+reproduce each column; docs/datasheet.md (make datasheet) is made from the run at commit
+be2bbf7 (it names its run; the run at fbaed60 had not ended its planted faults when this was
+written), and docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run,
+named there).
 Rows marked pending are on signoff/pending with their reason.
 
 | row (limit) | tt | ss | ff | bench | state |
@@ -152,7 +154,7 @@ a 4 to 5 ps time step resolves (-72 to -78 dBc at the three corners), far under 
 transistor run's own open-loop frequency (DR14), so the start frequencies' difference is the
 fit's offset and not part of model_error.
 
-Plots (small PNGs drawn by the benches themselves in the sign-off run above; `make blocks`,
+Plots (small PNGs drawn by the benches themselves in the sign-off run at commit be2bbf7; `make blocks`,
 `make loop` and `make noise` redraw them): docs/tuning_tt.png (the eight bands at tt),
 docs/lock_tt.png (the transistor loop's lock transient at tt, with the model from the same
 start), docs/phase_noise_tt.png, _ss.png, _ff.png (phase noise by source), docs/ctrl_routed.png
