@@ -602,6 +602,12 @@ within each leaf.
   once at 9.7 ns (bias's ng) and ran at 4 ps: model_err 11.16 %, freq_err 46.5 ppm, 1,559 s of
   CPU; ff stopped at 65.5 ns (the PFD's rc) and ran at 3 ps, 2,445 s of CPU (make check at
   commit fbaed60). The row is met there, but only because of the rung the runs landed on.
+- In the same run's planted fault follower_noise (the vint follower's pair at a 32nd of its
+  area), the noise bench at ff went down the operating-point ladder of noise_filter_ref
+  (bias, gm, cp and dtlf at their REF-phase bias point): four stops from 03:14 to 03:26 of
+  that run, toward the bench's 30-minute time-out, where the spec run's own noise at ff took
+  366 s of CPU; new with the pump and bias in unit devices. Not analysed; the fault is
+  pending (its row jitter fails without it), so it stays open whatever that run ends with.
 
 ## The model and the logic bench
 
