@@ -31,8 +31,9 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
 clean clone with ../shared beside it and an empty HOME, at commit fbaed60, corners tt, ss and
-ff as the limits file defines them, in 57 minutes on 8 cores. Its verdict was SIGNOFF FAIL for
-one reason only: the pending row of model_error had nothing failing under it (the row was met
+ff as the limits file defines them, on 8 cores (the spec check 2705 s; the planted faults had
+not ended when this was written: the closing note of issue 15 says where). Its spec check
+failed for one reason only: the pending row of model_error had nothing failing under it (the row was met
 at every corner in that run), and signoff asks such a row to be removed; it is removed in the
 commit after it. Every other failed row and fault was on signoff/pending. The last run that
 ended SIGNOFF OPEN is make check at commit be2bbf7 (36 minutes 50 s; before the pump and bias
