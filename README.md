@@ -35,7 +35,7 @@ ff as the limits file defines them, on 8 cores (the spec check 2705 s; the plant
 not ended when this was written: the closing note of issue 15 says where). Its spec check
 failed for one reason only: the pending row of model_error had nothing failing under it (the row was met
 at every corner in that run), and signoff asks such a row to be removed; it is removed in the
-commit after it. Every other failed row and fault was on signoff/pending. The last run that
+commit after it. Every other failed row was on signoff/pending. The last run that
 ended SIGNOFF OPEN is make check at commit be2bbf7 (36 minutes 50 s; before the pump and bias
 of design review R3-1's attempt 4). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
 CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...`, `make logic` and `make flow`
