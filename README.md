@@ -31,17 +31,16 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
 clean clone with ../shared beside it and an empty HOME, at commit fbaed60, corners tt, ss and
-ff as the limits file defines them, on 8 cores (the spec check 2705 s; the planted faults had
-not ended when this was written: the closing note of issue 15 says where). Its spec check
-failed for one reason only: the pending row of model_error had nothing failing under it (the row was met
+ff as the limits file defines them, in 79 minutes 44 s on 8 cores (240 CPU-minutes; the spec
+check 2705 s, the planted faults 2073 s). It ended SIGNOFF FAIL; its spec check failed for
+one reason only: the pending row of model_error had nothing failing under it (the row was met
 at every corner in that run), and signoff asks such a row to be removed; it is removed in the
-commit after it. Every other failed row was on signoff/pending. The last run that
+commit after it. Every other failed row and fault was on signoff/pending. The last run that
 ended SIGNOFF OPEN is make check at commit be2bbf7 (36 minutes 50 s; before the pump and bias
 of design review R3-1's attempt 4). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
 CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...`, `make logic` and `make flow`
 reproduce each column; docs/datasheet.md (make datasheet) is made from the run at commit
-be2bbf7 (it names its run; the run at fbaed60 had not ended its planted faults when this was
-written), and docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run,
+be2bbf7 (it names its run), and docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run,
 named there).
 Rows marked pending are on signoff/pending with their reason.
 
