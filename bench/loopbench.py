@@ -45,16 +45,17 @@ LOCK_WIN = 250e-12          # lock window (design review DR5)
 STEP = 1.0 / (50 * F_OUT)   # 50 steps a cycle
 
 
-def run_steps(name, make_body, stop, vectors, timeout=1800):
-    """sr.run of a loop deck at the largest step STEP. A convergence stop ("timestep too
-    small", seen at ff) is retried by sr.run down its fixed ladder (design review L5), and the
-    later runs of this bench start from the rung that worked (family "loop"), so the long
-    closed-loop run is not first tried at a step that already failed."""
-    return sr.run(name, make_body(STEP), stop=stop, vectors=vectors, timeout=timeout,
-                  family="loop")
+def run_steps(name, make_body, stop, vectors, timeout=1800, step=None, ladder=True):
+    """sr.run of a loop deck at the largest step `step` (default STEP). A convergence stop
+    ("timestep too small", seen at ff) is retried by sr.run down its fixed ladder (design
+    review L5), and the later runs of this bench start from the rung that worked (family
+    "loop"), so the long closed-loop run is not first tried at a step that already failed.
+    ladder=False: one fixed step, no retry (the step study, bench/step_study.py)."""
+    return sr.run(name, make_body(step or STEP), stop=stop, vectors=vectors, timeout=timeout,
+                  family="loop", ladder=ladder)
 
 
-def open_loop(band, code, vint0, ics, name, edges=True):
+def open_loop(band, code, vint0, ics, name, edges=True, step=None, ladder=True):
     """Top deck with the loop opened at the pump (cp_en = 0) and the filter running as in the
     closed loop (hold = 0: SW1 shares, gm's windows open, its sampling and input switches
     work): ring frequency at vint0 and the time of the first divided edge and of the first
@@ -70,7 +71,7 @@ def open_loop(band, code, vint0, ics, name, edges=True):
     stop = 11e-9 if edges else 7e-9
     _, d = run_steps(name, lambda step: loop.deck(band, code, N, vint0, t_ref0=1e-9, stop=stop,
                                                   ics=ics, cp_en=False, step=step, hold=False),
-                     stop, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)"])
+                     stop, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)"], step=step, ladder=ladder)
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
     tq = tq[tq > 3e-9]
@@ -201,20 +202,22 @@ def model_run(p, band, code, f_open, e0, stop, q_os=0.0):
     return t - t[0], e
 
 
-def run(emit):
+def prepare(emit):
+    """Step 1: this corner's block runs, the model fitted to them, the logic's choice of band
+    and pump code at N = 16 with that model (band search and trim, as in the product), KVCO_P
+    of that band at its lock point, and the analog leaves' operating points that start every
+    loop deck. Returns a dict (p, band, code, vint, kvcoi, ics_off, ics_on), or None with a
+    comment line saying why the loop cannot be run."""
     import blocks
     sys.path.insert(0, sr.ROOT)
     from model import fit as F
-    from model import figures as MF
     corner = os.environ["SIGNOFF_CORNER"]
-    # 1. this corner's block runs, the model fitted to them, and the logic's choice of band
-    # and pump code at N = 16 with that model (band search and trim, as in the product)
     data = fit_data()
     try:
         p = F.fit(data)
     except F.FitError as e:
         print("# model not fitted: %s: loop not run" % e)
-        return
+        return None
     fit_path = os.path.join(os.environ["SIGNOFF_DIR"], "fit.json")
     p.to_json(fit_path, header="fitted by bench/loopbench.py at corner %s" % corner)
     runs = blocks.rtl_lock_runs(fit_path, 0.0, ns=[N])
@@ -223,7 +226,7 @@ def run(emit):
     if lp is None:
         print("# band %d chosen by the logic cannot reach %.2f GHz in the model: loop not run"
               % (band, F_OUT / 1e9))
-        return
+        return None
     vint0, kvcoi, _ = lp
     # KVCO_P of the band the logic chose, at its lock point: the ring's runs above measure it
     # only in the band nearest 4 GHz (settle4_band), and the fit gives a band without a
@@ -234,48 +237,57 @@ def run(emit):
     kp = blk_vco.kvcop_runs("kvcop_loop", [(band, vint0, F_OUT / 1e9)])[0]
     if kp is None:
         print("# KVCO_P of band %d at its lock point not measured: loop not run" % band)
-        return
+        return None
     p.set_kvco_p(band, kp * 1e9)
     p.to_json(fit_path, header="fitted by bench/loopbench.py at corner %s (KVCO_P of band %d "
               "measured at its lock point)" % (corner, band))
-    kvcop = p.kvco_p(band)
-    icp = p.icp(code)
-    emit(dict(loop_band=band, loop_code=code, loop_icp_ua=icp * 1e6, loop_kvcop_ghz_v=kvcop / 1e9,
-              loop_kvcoi_ghz_v=kvcoi / 1e9, loop_r_eff_kohm=p.r_eff() / 1e3))
-    # the ring starts from its running pattern (the VCO bench's), on the top's phase nets;
-    # the analog leaves from their operating point with the pump off, as in these runs
-    ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0)
-    # 2. open-loop refinement of vint: one run at the model's vint, a step by the fitted
-    # slope, and a second run there, which measures the open-loop frequency the loop starts
-    # from (its residual is the loop's to pull in) and times the first divided edge
-    ol = open_loop(band, code, vint0, ics, "open0", edges=False)
+    emit(dict(loop_band=band, loop_code=code, loop_icp_ua=p.icp(code) * 1e6,
+              loop_kvcop_ghz_v=p.kvco_p(band) / 1e9, loop_kvcoi_ghz_v=kvcoi / 1e9,
+              loop_r_eff_kohm=p.r_eff() / 1e3))
+    # the analog leaves from their operating point, with the pump off (the open-loop runs)
+    # and enabled and idle (the closed loop: vref sits 1.2 mV lower with the pump on at tt)
+    return dict(p=p, band=band, code=code, vint=vint0, kvcoi=kvcoi,
+                ics_off=loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0),
+                ics_on=loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0, cp_en=True))
+
+
+def open_start(S, step=None, ladder=True, tag=""):
+    """Step 2: open-loop refinement of vint at the largest step `step`: one run at the
+    model's vint, a step by the fitted slope, and a second run there, which measures the
+    open-loop frequency the loop starts from (its residual is the loop's to pull in) and
+    times the first divided edge. The ring's frequency moves with the time step (the step
+    study, docs/failures.md), so a closed loop is started from open-loop runs at its own
+    step. Returns dict(vint0, f_open, t_fb1, pfd_delay), or None."""
+    vint0 = S["vint"]
+    ol = open_loop(S["band"], S["code"], vint0, S["ics_off"], "open0" + tag, edges=False,
+                   step=step, ladder=ladder)
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
-        return
-    vint0 += (F_OUT - ol[0]) / kvcoi
-    ol = open_loop(band, code, vint0, ics, "open1")
+        return None
+    vint0 += (F_OUT - ol[0]) / S["kvcoi"]
+    ol = open_loop(S["band"], S["code"], vint0, S["ics_off"], "open1" + tag, step=step,
+                   ladder=ladder)
     if ol is None:
         print("# the ring did not oscillate in the top deck: loop not run")
-        return
+        return None
     f_open, t_fb1, pfd_delay = ol
-    f_model0 = p.f_band(band, vint0)
-    emit(dict(loop_vint0_v=vint0, loop_open_ppm=(f_open / F_OUT - 1) * 1e6,
-              start_f_tr_ghz=f_open / 1e9, start_f_model_ghz=f_model0 / 1e9,
-              model_f_offset_ppm=(f_model0 / f_open - 1) * 1e6, pfd_delay_ps=pfd_delay * 1e12))
-    # 3. closed loop: the first delayed reference edge leads the first fb edge by 200 ps;
-    # the analog leaves start from their operating point with the pump enabled (idle), so
-    # that vref starts where the closed loop holds it
-    ics = loop.ring_ics() + " " + loop.analog_ics(band, code, N, vint0, cp_en=True)
-    t_ref0 = t_fb1 - PHASE_ERR0 - pfd_delay
+    return dict(vint0=vint0, f_open=f_open, t_fb1=t_fb1, pfd_delay=pfd_delay)
+
+
+def ref_times(t_fb1, pfd_delay, phase_err=PHASE_ERR0):
+    """(t_ref0, t_start): the first reference edge that the PFD answers, placed so that its
+    delayed copy leads the first fb edge by phase_err, and the edge the reference runs from.
+
+    The reference runs from its earliest cycle after 0.3 ns, as in the open-loop runs: the
+    PFD takes its delayed copy, and the edges whose delayed copy comes before reset is
+    released (T_RST) meet a PFD held in reset, so t_ref0 stays the first edge it answers,
+    but the filter's phases and gm's sampled offsets have run a cycle by then. Started at
+    t_ref0 itself, the first REF phase came after about 5 ns without phases, and the first
+    update put 1.5 / 1.3 / 1.7 times Icp x e onto the filter at tt / ss / ff where every
+    later one is within 2 to 7 % of it (model_error attempt 1, docs/attempts)."""
+    t_ref0 = t_fb1 - phase_err - pfd_delay
     while t_ref0 < 0.3e-9:
         t_ref0 += loop.TREF
-    # The reference runs from its earliest cycle after 0.3 ns, as in the open-loop runs: the
-    # PFD takes its delayed copy, and the edges whose delayed copy comes before reset is
-    # released (T_RST) meet a PFD held in reset, so t_ref0 stays the first edge it answers,
-    # but the filter's phases and gm's sampled offsets have run a cycle by then. Started at
-    # t_ref0 itself, the first REF phase came after about 5 ns without phases, and the first
-    # update put 1.5 / 1.3 / 1.7 times Icp x e onto the filter at tt / ss / ff where every
-    # later one is within 2 to 7 % of it (model_error attempt 1, docs/attempts).
     t_start = t_ref0
     while t_start - loop.TREF >= 0.3e-9:
         t_start -= loop.TREF
@@ -283,32 +295,55 @@ def run(emit):
         # an edge this close before the release could meet a PFD leaving reset: start at
         # t_ref0 as before
         t_start = t_ref0
-    print("# closed loop: reference from %.4f ns, first edge the PFD answers at %.4f ns"
-          % (t_start * 1e9, t_ref0 * 1e9))
-    meas = "\n.meas tran iavg avg i(vdd) from=%g to=%g" % (STOP - WINDOW, STOP)
-    # the start clamps let go when the divider and PFD leave reset, before the first edge the
-    # PFD answers, as when the reference started there (design review DR14)
-    m, d = run_steps("loop", lambda step: loop.deck(band, code, N, vint0, t_ref0=t_start, stop=STOP,
-                                                     ics=ics, step=step,
-                                                     clamp_until=min(loop.T_RST, t_ref0 - 50e-12))
-                     + meas,
-                     STOP, ["v(q0)", "v(xtop.fb)", "v(xtop.refd)", "v(xtop.vint)", "v(xtop.vprop)"],
-                     timeout=RUN_TIMEOUT)
+    return t_ref0, t_start
+
+
+LOOP_VECTORS = ["v(q0)", "v(xtop.fb)", "v(xtop.refd)", "v(xtop.vint)", "v(xtop.vprop)"]
+
+
+def closed_loop(S, st, step=None, ladder=True, name="loop", stop=STOP, timeout=RUN_TIMEOUT):
+    """Step 3: the whole loop on transistors from the open-loop start st (open_start), the
+    first delayed reference edge 200 ps ahead of the first fb edge, for `stop`. The start
+    clamps let go when the divider and PFD leave reset, before the first edge the PFD
+    answers, as when the reference started there (design review DR14). Returns (meas, data,
+    t_ref0)."""
+    t_ref0, t_start = ref_times(st["t_fb1"], st["pfd_delay"])
+    print("# %s: reference from %.4f ns, first edge the PFD answers at %.4f ns"
+          % (name, t_start * 1e9, t_ref0 * 1e9))
+    meas = "\n.meas tran iavg avg i(vdd) from=%g to=%g" % (stop - WINDOW, stop)
+    m, d = run_steps(name, lambda h: loop.deck(S["band"], S["code"], N, st["vint0"],
+                                               t_ref0=t_start, stop=stop, ics=S["ics_on"],
+                                               step=h,
+                                               clamp_until=min(loop.T_RST, t_ref0 - 50e-12))
+                     + meas, stop, LOOP_VECTORS, timeout=timeout, step=step, ladder=ladder)
+    return m, d, t_ref0
+
+
+def phase_errors(t, fb, refd, t_ref0):
+    """fb's rising edges after reset is released, and the error of each against the nearest
+    rising edge of the PFD's delayed reference (s)."""
+    tf = loop.edges(t, fb)
+    tf = tf[tf > loop.T_RST]
+    tr = loop.edges(t, refd)
+    tr = tr[tr > t_ref0 - 1e-12]
+    errs = np.array([a - tr[np.argmin(abs(tr - a))] for a in tf]) if len(tr) else np.array([])
+    return tf, errs
+
+
+def closed_figures(m, d, t_ref0, stop=STOP):
+    """The loop's figures over the last WINDOW of a run: frequency error from q0's full-swing
+    edges; where every fb edge of the window lies inside the lock window, static phase error,
+    spur and supply power. Returns (figs, tf, errs)."""
     t = d["time"]
     tq = sr.full_swing_cycles(t, d["v(q0)"])
-    tf = loop.edges(t, d["v(xtop.fb)"])
-    tf = tf[tf > loop.T_RST]
-    tr = loop.edges(t, d["v(xtop.refd)"])
-    tr = tr[tr > t_ref0]
-    # phase error at each fb edge against the nearest delayed reference edge
-    errs = np.array([a - tr[np.argmin(abs(tr - a))] for a in tf]) if len(tr) else np.array([])
-    w = tq > STOP - WINDOW
+    tf, errs = phase_errors(t, d["v(xtop.fb)"], d["v(xtop.refd)"], t_ref0)
+    w = tq > stop - WINDOW
     figs = {}
     if np.sum(w) >= 100:
         fq = (np.sum(w) - 1) / (tq[w][-1] - tq[w][0])
         figs["freq_err_ppm"] = abs(fq / F_OUT - 1) * 1e6
         figs["freq_ghz"] = fq / 1e9
-    we = tf > STOP - WINDOW
+    we = tf > stop - WINDOW
     locked = (np.sum(we) >= 20 and np.all(abs(errs[we]) < LOCK_WIN)
               and figs.get("freq_err_ppm", 1e9) < 1000)
     figs["locked"] = 1.0 if locked else 0.0
@@ -317,29 +352,64 @@ def run(emit):
         figs["spur_dbc"] = loop.spur_dbc(tq[w], F_OUT)
         if m.get("iavg") is not None:
             figs["power_mw"] = -m["iavg"] * sr.vdd() * 1e3
+    return figs, tf, errs
+
+
+def model_figures(S, f_open, tf, errs):
+    """Step 4: the model from the same start (same N, band, code, vprop and first phase
+    error, and the run's measured open-loop frequency, design review DR14) against the run's
+    errors errs at fb edges tf: model_err_pct and its parts. Returns (figs, (t, e) of the
+    model or None)."""
+    sys.path.insert(0, sr.ROOT)
+    from model import figures as MF
+    if len(errs) < 10:
+        return {}, None
+    e0 = errs[0]
+    mo = model_run(S["p"], S["band"], S["code"], f_open, e0, tf[-1] - tf[0] + 2 * loop.TREF)
+    if mo is None:
+        print("# the fitted curve of band %d does not reach the measured start frequency:"
+              " no model comparison" % S["band"])
+        return {}, None
+    t_mo, e_mo = mo
+    err, worst, settle, s_tr, s_mo = MF.model_error(tf - tf[0], errs, t_mo, e_mo, e0)
+    out = dict(model_step_ps=e0 * 1e12, model_worst_pct=worst)
+    if err is not None:
+        out.update(model_err_pct=err, model_settle_pct=settle,
+                   settle_tr_ns=s_tr * 1e9, settle_model_ns=s_mo * 1e9)
+    else:
+        print("# the transistor or the model never settled within 10 %: no model_err_pct")
+    return out, mo
+
+
+def whole(emit, step=None):
+    """The whole loop on transistors at N = 16 from near lock with a 200 ps phase error
+    (make loop; outside the sign-off): steps 1 to 4 at the largest step `step`."""
+    corner = os.environ["SIGNOFF_CORNER"]
+    S = prepare(emit)
+    if S is None:
+        return
+    st = open_start(S, step)
+    if st is None:
+        return
+    f_model0 = S["p"].f_band(S["band"], st["vint0"])
+    emit(dict(loop_vint0_v=st["vint0"], loop_open_ppm=(st["f_open"] / F_OUT - 1) * 1e6,
+              start_f_tr_ghz=st["f_open"] / 1e9, start_f_model_ghz=f_model0 / 1e9,
+              model_f_offset_ppm=(f_model0 / st["f_open"] - 1) * 1e6,
+              pfd_delay_ps=st["pfd_delay"] * 1e12))
+    m, d, t_ref0 = closed_loop(S, st, step)
+    figs, tf, errs = closed_figures(m, d, t_ref0)
     emit(figs, ["freq_err_ppm", "freq_ghz", "locked", "phase_err_ps", "spur_dbc", "power_mw"])
-    # 4. the model from the same start (DR14): model_err_pct
-    mo = None
-    if len(errs) >= 10:
-        e0 = errs[0]
-        mo = model_run(p, band, code, f_open, e0, tf[-1] - tf[0] + 2 * loop.TREF)
-        if mo is None:
-            print("# the fitted curve of band %d does not reach the measured start frequency:"
-                  " no model comparison" % band)
-        else:
-            t_mo, e_mo = mo
-            err, worst, settle, s_tr, s_mo = MF.model_error(tf - tf[0], errs, t_mo, e_mo, e0)
-            out = dict(model_step_ps=e0 * 1e12, model_worst_pct=worst)
-            if err is not None:
-                out.update(model_err_pct=err, model_settle_pct=settle,
-                           settle_tr_ns=s_tr * 1e9, settle_model_ns=s_mo * 1e9)
-            else:
-                print("# the transistor or the model never settled within 10 %: no model_err_pct")
-            emit(out)
+    out, mo = model_figures(S, st["f_open"], tf, errs)
+    if out:
+        emit(out)
     if len(tf):
         try:
-            plot(t, tf, errs, d["v(xtop.vint)"], d["v(xtop.vprop)"],
+            plot(d["time"], tf, errs, d["v(xtop.vint)"], d["v(xtop.vprop)"],
                  os.path.join(os.environ["SIGNOFF_DIR"], "lock_transient.png"), corner,
                  model=(mo[0] + tf[0], mo[1]) if mo else None)
         except ImportError:
             print("# matplotlib missing: no lock plot")
+
+
+def run(emit):
+    whole(emit)

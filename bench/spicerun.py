@@ -290,7 +290,7 @@ def scaled_tran(body, factor):
 
 
 def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="", extra_ctl="",
-        family=None):
+        family=None, ladder=True):
     """Simulate ``body`` (devices, sources and analyses, no .control) as run ``name``.
 
     stop:    the transient stop time; the run must reach it.
@@ -303,7 +303,9 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
     A run that stops on convergence (timestep too small, an aborted analysis, a transient
     short of its stop time) is run again down the fixed ladder RETRY (design review L5); each
     retry is printed as a comment line and recorded in ``retries``. family: runs that share a
-    ladder position (default: the run's name).
+    ladder position (default: the run's name). ladder=False: no retry, the first stop raises
+    (a study at one fixed step, bench/step_study.py, where another step would be another
+    point of the study).
     """
     def compose(factor, opt, guesses=True, ctl=""):
         # the rung's option line follows the body's own, so it wins
@@ -313,6 +315,8 @@ def run(name, body, stop=None, vectors=(), step=None, timeout=1800, extra_head="
 
     def circuit():
         return _wrap(name, body, None, (), extra_head, "")
+    if not ladder:
+        return _exec(name, compose(1.0, ""), stop, vectors, timeout)
     return _ladder(name, compose, _kind(body), stop, vectors, timeout, family, circuit)
 
 
