@@ -1,5 +1,5 @@
 """The quad bench: quadrature spacing of the ring (leaf vco) and the quadrature generator (leaf
-quad) at 4 GHz, nominal and over 16 fixed mismatch seeds, no trim (row quad_spacing).
+quad) at 4 GHz, nominal and over 32 fixed mismatch dies, no trim (row quad_spacing).
 
 Circuit: bench/decks/quad.sp (and quad_freq.sp, the same circuit at frequency-grade steps):
 vco and quad with the loads of spice/inskew.spice (1 fF x wire on every ring phase and on ck,
@@ -15,18 +15,24 @@ Operating point, from this run's own simulations (benches share no results):
          whose figures are kept, after at most two more Newton steps on its own frequency
          (slope: the chord of the search's first two points) until it is within 1 % of 4 GHz.
 
-Mismatch: the kit has no mismatch models. Each of 16 fixed seeds (seed = 1..16,
-random.Random(seed)) gives every device of vco and then of quad, in file order, a delvtrand
-drawn with sigma 10 mV; the divider stays nominal (it is only ck's load here). Each seed runs
-on a netlist this script writes (the leaves with vco and quad replaced by the seed's copies,
-run_deck's netlist=). The seeds' threshold offsets move the ring by up to about 12 % at a
-given vint (3.8 to 4.7 GHz at tt on band 3 at vmid), so each seed is set to 4 GHz as a die's
-loop would set it, with no trim: its frequency at vmid on the nominal's band (quad_freq.sp);
-the neighbouring band toward 4 GHz instead, measured, when the nominal's bands predict it
-nearer (the band search on that die would keep it); then vint from vmid by the nominal's
-chord relative to frequency and Newton steps as above, jitter-grade runs until one is within
-1 % of 4 GHz (so its spacings in ps are off their value at 4 GHz by at most about 1 % of
-themselves). A seed that gives no such run leaves the worst over the seeds unprinted.
+Mismatch: the kit has no mismatch models. Each die gives every device of vco and of quad, in
+file order, a delvtrand drawn with sigma 10 mV; the divider stays nominal (it is only ck's
+load here). Two sets of 16 fixed dies, s = 1..16:
+  set 1 ("seed s")   random.Random(s).gauss(0, 0.010), vco's devices and then quad's from the
+                     one generator;
+  set 2 ("die s")    numpy.random.default_rng(1000 s + 328).normal(0, 0.010) for vco's devices
+                     and numpy.random.default_rng(1000 s + 427).normal(0, 0.010) for quad's
+                     (328 and 427 are the sums of the character codes of "vco" and "quad").
+The row is judged over both sets, 32 dies. Each die runs on a netlist this script
+writes (the leaves with vco and quad replaced by the die's copies, run_deck's netlist=). The
+dies' threshold offsets move the ring by up to about 12 % at a given vint (3.8 to 4.7 GHz at
+tt on band 3 at vmid), so each die is set to 4 GHz as its loop would set it, with no trim:
+its frequency at vmid on the nominal's band (quad_freq.sp); the neighbouring band toward
+4 GHz instead, measured, when the nominal's bands predict it nearer (the band search on that
+die would keep it); then vint from vmid by the nominal's chord relative to frequency and
+Newton steps as above, jitter-grade runs until one is within 1 % of 4 GHz (so its spacings
+in ps are off their value at 4 GHz by at most about 1 % of themselves). A die that gives no
+such run leaves the worst over the dies unprinted.
 
 Measure (each run's own waveforms; the period from the same run): the rising edges at vdd/2
 of q0, q90, q180, q270 that swing fully (sr.full_swing_cycles) after 0.2 ns; over the first
@@ -39,16 +45,18 @@ simulation stops the bench (sr.SimError).
 Prints:
   quad_band, quad_vint_v, quad_f_nom_ghz   the nominal's operating point and frequency
   spacing_nom_ps       nominal circuit: largest |spacing - T/4| of the four, rising edges
-  spacing_err_ps       the same, worst over the 16 seeds (row quad_spacing)
-  spacing_fall_nom_ps, spacing_fall_err_ps   the same on the falling edges: printed, judged by
+  spacing_err_ps       the same, worst over the 32 dies of both sets (row quad_spacing)
+  spacing_err_set1_ps, spacing_err_set2_ps   the same over each set's 16 dies (printed,
+                       judged by no row)
+  spacing_fall_nom_ps, spacing_fall_err_ps   the same on the falling edges (over the 32 dies): printed, judged by
                        no row. The strobe paths take the rising edges of the four phases; the
                        falling edges' placement is each phase's duty cycle, whose correction
                        the specification leaves to later work
   duty_nom_q0_pct .. duty_nom_q270_pct   nominal duty cycle of each phase (high time over T)
-  duty_q0_pct .. duty_q270_pct   each phase's duty cycle farthest from 50 % over the seeds
+  duty_q0_pct .. duty_q270_pct   each phase's duty cycle farthest from 50 % over the 32 dies
                        (no row yet)
-  seed_vint_min_v, seed_vint_max_v, seeds_other_band   where the seeds were set to 4 GHz
-  quad_seeds           how many seeds gave figures (16, or the worst is left unprinted)
+  seed_vint_min_v, seed_vint_max_v, seeds_other_band   where the 32 dies were set to 4 GHz
+  quad_seeds           how many dies gave figures (32, or the worst is left unprinted)
 
 Run alone: python3 bench/inskew_bench.py quad --corner tt --dir build/dev/quad_tt
 """
@@ -63,7 +71,7 @@ import numpy as np  # noqa: E402
 import spicerun as sr  # noqa: E402
 
 F_TARGET = 4.0e9
-SEEDS = range(1, 17)
+SEEDS = range(1, 17)      # s of both sets of dies
 SIGMA_VT = 0.010          # V, threshold mismatch per device (the specification)
 PHASES = ("q0", "q90", "q180", "q270")
 START_BAND = 3            # the middle of the bank (0 fastest, 7 slowest)
@@ -289,42 +297,59 @@ def _subckt(text, name):
     return m
 
 
-def _seeded(block, rng):
-    """block (a leaf's subckt text) with a delvtrand drawn from rng on every device."""
+def _seeded(block, draw):
+    """block (a leaf's subckt text) with a delvtrand from draw() on every device."""
     out = []
     for line in block.splitlines():
         if re.match(r"^N", line):
             code = line.split("$")[0].rstrip()
-            line = "%s delvtrand=%.6f" % (code, rng.gauss(0.0, SIGMA_VT))
+            line = "%s delvtrand=%.6f" % (code, draw())
         out.append(line)
     return "\n".join(out)
 
 
-def seed_netlist(seed):
-    """The bench's netlist with vco and quad replaced by seed's copies (file path)."""
+def _draws(dset, s):
+    """{leaf: draw()} of die s of set dset (1 or 2; the module docstring) and its name."""
+    if dset == 1:
+        rng = random.Random(s)                # one generator: vco's devices, then quad's
+        one = lambda: rng.gauss(0.0, SIGMA_VT)  # noqa: E731
+        return {"vco": one, "quad": one}, "random.Random(%d)" % s
+    gens = {leaf: np.random.default_rng(1000 * s + sum(map(ord, leaf))) for leaf in ("vco", "quad")}
+    draws = {leaf: (lambda g=g: float(g.normal(0.0, SIGMA_VT))) for leaf, g in gens.items()}
+    return draws, "numpy.random.default_rng(%d) for vco, (%d) for quad" % (
+        1000 * s + 328, 1000 * s + 427)
+
+
+def die_name(dset, s):
+    return "seed%d" % s if dset == 1 else "die%d" % s
+
+
+def seed_netlist(dset, s):
+    """The bench's netlist with vco and quad replaced by the copies of die s of set dset
+    (file path)."""
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
     if re.search(r"^\+", _subckt(text, "vco").group(0) + _subckt(text, "quad").group(0), re.M):
         raise sr.SimError("vco or quad has a continued line: the seeding reads one device a line")
-    rng = random.Random(seed)
+    draws, how = _draws(dset, s)
     for leaf in ("vco", "quad"):
         m = _subckt(text, leaf)
-        text = text[:m.start()] + _seeded(m.group(0), rng) + text[m.end():]
-    path = os.path.join(os.environ["SIGNOFF_DIR"], "quad_seed%d.spice" % seed)
+        text = text[:m.start()] + _seeded(m.group(0), draws[leaf]) + text[m.end():]
+    path = os.path.join(os.environ["SIGNOFF_DIR"], "quad_%s.spice" % die_name(dset, s))
     with open(path, "w") as f:
         f.write("* the leaves with vco and quad given delvtrand (sigma 10 mV) from "
-                "random.Random(%d), written by bench/quad.py\n" % seed + text)
+                "%s, written by bench/quad.py\n" % how + text)
     return path
 
 
-def seed_point(s, netlist, band0, slope_rel):
-    """Seed s at 4 GHz as a die's loop would set it, no trim: its ring's frequency at vmid on
+def seed_point(name, netlist, band0, slope_rel):
+    """Die name at 4 GHz as a die's loop would set it, no trim: its ring's frequency at vmid on
     the nominal band (a frequency-grade run); the neighbouring band toward 4 GHz instead when
     it is nearer there (measured when the nominal's bands predict it nearer: the band search
     on that die would keep it); vint from vmid by the nominal's relative slope (slope_rel,
     (df/dvint)/f per volt), then Newton steps (at_4ghz)."""
     vm = _vmid()
     seen = find_band.seen
-    f_mid = freq("seed%d_b%d" % (s, band0), band0, vm, netlist)
+    f_mid = freq("%s_b%d" % (name, band0), band0, vm, netlist)
     if f_mid is None:
         return None
     band = band0
@@ -332,13 +357,13 @@ def seed_point(s, netlist, band0, slope_rel):
     if 0 <= nb <= 7:
         ratio = seen[nb] / seen[band0] if seen.get(nb) else BAND_RATIO ** (band0 - nb)
         if abs(f_mid * ratio - F_TARGET) < abs(f_mid - F_TARGET):
-            f_nb = freq("seed%d_b%d" % (s, nb), nb, vm, netlist)
+            f_nb = freq("%s_b%d" % (name, nb), nb, vm, netlist)
             if f_nb is not None and abs(f_nb - F_TARGET) < abs(f_mid - F_TARGET):
                 band, f_mid = nb, f_nb
-    r = at_4ghz("seed%d" % s, band, vm, f_mid, slope_rel * f_mid, netlist)
+    r = at_4ghz(name, band, vm, f_mid, slope_rel * f_mid, netlist)
     if r is not None:
-        print("# seed %2d: band %d, vint %.5f V, %.4f GHz; %s; duty %s %%" % (
-            s, band, r["vint"], r["f"] * 1e-9, _fmt(r), " ".join("%.2f" % x for x in r["duty"])))
+        print("# %-6s: band %d, vint %.5f V, %.4f GHz; %s; duty %s %%" % (
+            name, band, r["vint"], r["f"] * 1e-9, _fmt(r), " ".join("%.2f" % x for x in r["duty"])))
     return r
 
 
@@ -349,13 +374,15 @@ def _fmt(r):
 
 
 def run(emit):
-    print("# quad: mismatch is a delvtrand (sigma 10 mV) drawn for every device of vco and quad"
-          " from random.Random(seed), seeds 1..16: the kit has no mismatch models; no trim")
+    print("# quad: mismatch is a delvtrand (sigma 10 mV) drawn for every device of vco and quad,"
+          " 32 dies: random.Random(s) (set 1, seed s) and numpy.random.default_rng(1000 s + 328)"
+          " for vco, (1000 s + 427) for quad (set 2, die s), s = 1..16: the kit has no mismatch"
+          " models; no trim")
     fig = {}
     names = ["quad_band", "quad_vint_v", "quad_f_nom_ghz", "spacing_nom_ps", "spacing_fall_nom_ps"]
     names += ["duty_nom_%s_pct" % q for q in PHASES]
     n_nom = len(names)
-    names += ["spacing_err_ps", "spacing_fall_err_ps"] + ["duty_%s_pct" % q for q in PHASES]
+    names += ["spacing_err_ps", "spacing_err_set1_ps", "spacing_err_set2_ps", "spacing_fall_err_ps"] + ["duty_%s_pct" % q for q in PHASES]
     names += ["seed_vint_min_v", "seed_vint_max_v", "seeds_other_band", "quad_seeds"]
     bf = find_band()
     if bf is None:
@@ -387,12 +414,18 @@ def run(emit):
         band, nom["vint"], nom["f"] * 1e-9, nom["n"], _fmt(nom)))
     emit(fig, names[:n_nom])
     slope_rel = chord / (0.5 * (fa + fb))
-    per = [seed_point(s, seed_netlist(s), band, slope_rel) for s in SEEDS]
+    dies = [(k, s) for k in (1, 2) for s in SEEDS]
+    per = [seed_point(die_name(k, s), seed_netlist(k, s), band, slope_rel) for k, s in dies]
     ok = [r for r in per if r is not None]
     fig["quad_seeds"] = len(ok)
-    if len(ok) == len(SEEDS):
-        # a worst over the seeds only when every seed was judged (DR7)
-        fig["spacing_err_ps"] = 1e12 * max(float(np.max(np.abs(r["err"]))) for r in ok)
+    if len(ok) == len(dies):
+        # a worst over the dies only when every die was judged (DR7)
+        worst = [1e12 * float(np.max(np.abs(r["err"]))) for r in per]
+        fig["spacing_err_ps"] = max(worst)
+        fig["spacing_err_set1_ps"] = max(worst[:len(SEEDS)])
+        fig["spacing_err_set2_ps"] = max(worst[len(SEEDS):])
+        k, s = dies[int(np.argmax(worst))]
+        print("# quad: worst die %s of set %d, %.3f ps" % (die_name(k, s), k, max(worst)))
         fig["spacing_fall_err_ps"] = 1e12 * max(float(np.max(np.abs(r["fall"]))) for r in ok)
         for j, q in enumerate(PHASES):
             fig["duty_%s_pct" % q] = max((float(r["duty"][j]) for r in ok), key=lambda x: abs(x - 50))
@@ -400,5 +433,5 @@ def run(emit):
         fig["seed_vint_max_v"] = max(r["vint"] for r in ok)
         fig["seeds_other_band"] = sum(r["band"] != band for r in ok)
     else:
-        print("# quad: %d of %d seeds gave figures: no worst over the seeds" % (len(ok), len(SEEDS)))
+        print("# quad: %d of %d dies gave figures: no worst over the dies" % (len(ok), len(dies)))
     emit(fig, names[n_nom:])
