@@ -45,7 +45,7 @@ noise: deps-sim
 model: deps-sim
 	$(PY) bench/inskew_bench.py model --corner $(CORNER) --dir build/model/$(CORNER)
 
-# The ring and the quadrature generator at 4 GHz, nominal and over 16 fixed mismatch seeds
+# The ring and the quadrature generator at 4 GHz, nominal and over 32 fixed mismatch dies
 # (delvtrand, sigma 10 mV, on every device of vco and quad), no trim: quadrature spacing
 # error and each phase's duty cycle.
 quad: deps-sim

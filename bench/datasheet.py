@@ -1129,7 +1129,7 @@ def section_spread(d, run, C):
         "cp (%d seeds) and takes each die's pump current, k1 and a through the model with"
         % nseed,
         "the code the logic picks at every N; the quad bench seeds the ring and the",
-        "quadrature generator (%s seeds), no trim."
+        "quadrature generator (%s dies, two sets of 16), no trim."
         % per_corner(run, C, lambda c: run.f("quad", c, "quad_seeds")))
     rowmap = [("bw_mismatch_low", "least bandwidth over dies and N (MHz)"),
               ("bw_mismatch_high", "greatest bandwidth over dies and N (MHz)"),
@@ -1157,7 +1157,9 @@ def section_spread(d, run, C):
             ("spread", "gmint_sigma_pct", "Gm,INT, gm's seeds on the nominal bias (%)"),
             ("spread", "spe_sigma_ps", "static phase error, gm's seeds, rms (ps)"),
             ("quad", "spacing_fall_err_ps", "quadrature spacing error, falling edges (ps)"),
-            ("quad", "seeds_other_band", "quad seeds set to 4 GHz on another band")]
+            ("quad", "spacing_err_set1_ps", "quadrature spacing error, set 1's 16 dies (ps)"),
+            ("quad", "spacing_err_set2_ps", "quadrature spacing error, set 2's 16 dies (ps)"),
+            ("quad", "seeds_other_band", "quad dies set to 4 GHz on another band")]
     for b, k, what in figs:
         rows.append(["%s.%s: %s" % (b, k, what), ""] + [run.f(b, c, k, 3) for c in C])
     rows.append(["spread: Icp x R_eff, nominal / least / greatest die (V)", ""] +

@@ -12,7 +12,7 @@
                                            ring's ISF and the sources' noise from this
                                            corner's runs through the hybrid model (bench/noise.py)
     python3 bench/inskew_bench.py quad     ring and quadrature generator at 4 GHz, nominal and
-                                           16 fixed mismatch seeds: quadrature spacing, duty
+                                           32 fixed mismatch dies: quadrature spacing, duty
 
 Under signoff the corner comes from SIGNOFF_* and the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, --corner CORNER sets an equivalent environment (bench/spicerun.py).

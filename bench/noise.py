@@ -317,10 +317,12 @@ def ring_devices():
                     k = int(x[2:])
                     break
             if k is None:
-                q = re.search(r"_q(0|90|180|270)$", name)
+                q = re.search(r"_q(0|90|180|270)(_\d)?$", name)
                 if q:
                     k = int(q.group(1)) // 45
-            role = re.sub(r"(_[ab]\d|_q\d+|_ck|_d\d|_\d)$", "", name)
+            # the role: the name less its stage (and unit: nps_a1_0 is unit 0 of stage a1's
+            # starved PMOS) or its bank bit's node
+            role = re.sub(r"((_[ab]\d|_q\d+|_ck|_d\d)(_\d)?|_\d)$", "", name)
             cls = (inst, role, k % 2) if (k is not None and group == "ring") else (key,)
             out[key] = dict(nodes=tn, group=group, cls=cls, k=k)
     return out
@@ -424,17 +426,21 @@ def ring_sources(lk, isf):
             sgn = 1.0
             if dn in h and sn in h:
                 sgn = math.copysign(1.0, (h[sn] - h[dn]) * (v[dn] - v[sn]))
-            acc = cls_sum.setdefault(dev["cls"], [g, 0.0, 0.0, set()])
+            acc = cls_sum.setdefault(dev["cls"], [g, 0.0, 0.0, set(), set()])
             acc[1] += sgn * fl6v / SNAPS
             acc[2] += fl6v / SNAPS
             acc[3].add(dev["k"])
+            acc[4].add(key)
     if missing:
         print("# ring noise: %d devices had no noise summary (%s...)" % (len(missing), sorted(missing)[0]))
         return None
-    for c, (g, sv, av, ks) in cls_sum.items():
-        n_c = len(ks) if len(c) == 3 else 1
-        if len(c) == 3 and n_c != 4:
-            print("# ring noise: class %s has %d members, not 4" % (str(c), n_c))
+    for c, (g, sv, av, ks, keys) in cls_sum.items():
+        # n_c: the class's devices, each an independent source (a stage's units too: a unit of
+        # a third of the fins has a third of the flicker power, so the class sums as before)
+        n_c = len(keys) if len(c) == 3 else 1
+        if len(c) == 3 and (len(ks) != 4 or n_c % 4):
+            print("# ring noise: class %s has %d stages and %d devices, not 4 stages of equal"
+                  " units" % (str(c), len(ks), n_c))
             return None
         flick[g] += sv ** 2 / n_c
         flick_abs[g] += av ** 2 / n_c

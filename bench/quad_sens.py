@@ -15,6 +15,7 @@ spacing()) is that device's sensitivity. From them:
 
 Usage (one thread an ngspice run, JOBS runs at once, one run folder each):
   python3 bench/quad_sens.py --corner ss --band 2 --vint 0.334 --dir build/dev/sens_ss --jobs 6
+(--leafdir D takes the leaves' files from D in place of spice/.)
 """
 import argparse
 import multiprocessing as mp
@@ -63,8 +64,14 @@ def main():
     ap.add_argument("--dir", required=True)
     ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--dv", type=float, default=0.010)
+    ap.add_argument("--leafdir", help="take the leaves' files from this folder, not spice/ "
+                    "(a variant of the circuit under study)")
     a = ap.parse_args()
-    sr.corner_env(a.corner, a.dir)
+    env = sr.corner_env(a.corner, a.dir)
+    if a.leafdir:
+        with open(env["SIGNOFF_NETLIST"], "w") as f:
+            for leaf in sr.LEAVES:
+                f.write(open(os.path.join(a.leafdir, leaf + ".spice")).read() + "\n")
     text = open(os.environ["SIGNOFF_NETLIST"]).read()
     devs = [(leaf, d) for leaf in ("vco", "quad") for d in devices(text, leaf)]
     work = [("nom", None, a.band, a.vint)]

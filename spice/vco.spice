@@ -59,6 +59,14 @@
 * first followers, 0.99 mW with the followers at 4 x (blocks ring_power_mw, make check at
 * commit fd8d2e5; budget 1.5 mW). Ring devices keep L = 50 nm (2.5 x minimum, for flicker); the followers' pairs
 * 200 nm.
+* Units (quadrature spacing over dies): the specification gives every device its own 10 mV
+* sigma threshold offset whatever its size, and a ring node's edge moves with the offsets of
+* the devices that drive it. Each starved part is three units of a third of its fins and each
+* keeper two units of half, so the edge moves by the mean of their offsets; with the chains'
+* units of the quad leaf the spacing's sigma over dies is 0.99 ps at ss, 1.65 ps with one
+* device each (bench/quad_sens.py, ss, band 2, vint 0.334 V, design runs). The units are
+* the one device electrically (the ring's frequency moved by 0.005 %). Under an area-scaled
+* mismatch model the split would gain nothing: it answers the per-device model.
 * Band bank: on each ring node, MOS capacitors of 1, 2 and 4 units (NMOS, gate on the node),
 * their source/drain on band lines nb0..nb2 = not b0..b2 from local inverters. A gate
 * capacitor does not follow cscale: ideal capacitors (x1.2 at ss, x0.8 at ff) widened the slow
@@ -117,58 +125,106 @@ Nph    vsp vbp vdd vdd pmos_lvt l=50n nfin=72  $ PMOS head, so both edges are tu
 Csn    vsn vss {120f*cscale}  $ holds vsn over a cycle (the eight starved halves draw in turn)
 Csp    vsp vss {120f*cscale}  $ holds vsp likewise
 
-* --- main inverters: out in, fixed part (pf 4 / nf 2) + starved part (ps 60 / ns 42), l = 50n ---
+* --- main inverters: out in, fixed part (pf 4 / nf 2) + starved part (ps 3 x 20 / ns 3 x 14), l = 50n ---
 Npf_a1 ph5 ph0 vdd vdd pmos_lvt l=50n nfin=4  $ fixed pull-up: full swing and the band's floor; small, so the starved part carries the tuning
-Nps_a1 ph5 ph0 vsp vdd pmos_lvt l=50n nfin=60  $ starved pull-up: with the bank sets the node's capacitance, so the wire is a few % of it
+Nps_a1_0 ph5 ph0 vsp vdd pmos_lvt l=50n nfin=20  $ starved pull-up, three units of 20 fins (60 in all): with the bank sets the node's capacitance, so the wire is a few % of it
+Nps_a1_1 ph5 ph0 vsp vdd pmos_lvt l=50n nfin=20  $ second unit: each unit takes its own threshold offset, so the edge moves by the mean of three (mismatch: a 10 mV sigma a device)
+Nps_a1_2 ph5 ph0 vsp vdd pmos_lvt l=50n nfin=20  $ third unit: the starved pull-ups set the largest share of the quadrature spacing error (bench/quad_sens.py)
 Nnf_a1 ph5 ph0 vss vss nmos_lvt l=50n nfin=2  $ fixed pull-down
-Nns_a1 ph5 ph0 vsn vss nmos_lvt l=50n nfin=42  $ starved pull-down
+Nns_a1_0 ph5 ph0 vsn vss nmos_lvt l=50n nfin=14  $ starved pull-down, three units of 14 fins (42 in all)
+Nns_a1_1 ph5 ph0 vsn vss nmos_lvt l=50n nfin=14  $ second unit, as Nps_a1_1
+Nns_a1_2 ph5 ph0 vsn vss nmos_lvt l=50n nfin=14  $ third unit
 Npf_a2 ph2 ph5 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
-Nps_a2 ph2 ph5 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_a2_0 ph2 ph5 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_a2_1 ph2 ph5 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_a2_2 ph2 ph5 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_a2 ph2 ph5 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_a2 ph2 ph5 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_a2_0 ph2 ph5 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_a2_1 ph2 ph5 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_a2_2 ph2 ph5 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 Npf_a3 ph7 ph2 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
-Nps_a3 ph7 ph2 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_a3_0 ph7 ph2 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_a3_1 ph7 ph2 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_a3_2 ph7 ph2 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_a3 ph7 ph2 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_a3 ph7 ph2 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_a3_0 ph7 ph2 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_a3_1 ph7 ph2 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_a3_2 ph7 ph2 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 Npf_b0 ph4 ph7 vdd vdd pmos_lvt l=50n nfin=4  $ as a1 (the twist a3 -> b0)
-Nps_b0 ph4 ph7 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_b0_0 ph4 ph7 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b0_1 ph4 ph7 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b0_2 ph4 ph7 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_b0 ph4 ph7 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_b0 ph4 ph7 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_b0_0 ph4 ph7 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b0_1 ph4 ph7 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b0_2 ph4 ph7 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 Npf_b1 ph1 ph4 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
-Nps_b1 ph1 ph4 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_b1_0 ph1 ph4 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b1_1 ph1 ph4 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b1_2 ph1 ph4 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_b1 ph1 ph4 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_b1 ph1 ph4 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_b1_0 ph1 ph4 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b1_1 ph1 ph4 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b1_2 ph1 ph4 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 Npf_b2 ph6 ph1 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
-Nps_b2 ph6 ph1 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_b2_0 ph6 ph1 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b2_1 ph6 ph1 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b2_2 ph6 ph1 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_b2 ph6 ph1 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_b2 ph6 ph1 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_b2_0 ph6 ph1 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b2_1 ph6 ph1 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b2_2 ph6 ph1 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 Npf_b3 ph3 ph6 vdd vdd pmos_lvt l=50n nfin=4  $ as a1
-Nps_b3 ph3 ph6 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_b3_0 ph3 ph6 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b3_1 ph3 ph6 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_b3_2 ph3 ph6 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_b3 ph3 ph6 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_b3 ph3 ph6 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_b3_0 ph3 ph6 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b3_1 ph3 ph6 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_b3_2 ph3 ph6 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 Npf_a0 ph0 ph3 vdd vdd pmos_lvt l=50n nfin=4  $ as a1 (the twist b3 -> a0)
-Nps_a0 ph0 ph3 vsp vdd pmos_lvt l=50n nfin=60  $ as a1
+Nps_a0_0 ph0 ph3 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_a0_1 ph0 ph3 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
+Nps_a0_2 ph0 ph3 vsp vdd pmos_lvt l=50n nfin=20  $ as a1
 Nnf_a0 ph0 ph3 vss vss nmos_lvt l=50n nfin=2  $ as a1
-Nns_a0 ph0 ph3 vsn vss nmos_lvt l=50n nfin=42  $ as a1
+Nns_a0_0 ph0 ph3 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_a0_1 ph0 ph3 vsn vss nmos_lvt l=50n nfin=14  $ as a1
+Nns_a0_2 ph0 ph3 vsn vss nmos_lvt l=50n nfin=14  $ as a1
 
 * --- cross-coupled keepers, one inverter each way per stage, on the fixed rails ---
 * a third of the main drive, as before the redesign: holds a_k, b_k complementary and makes the latched state unstable
-Nkp_a0 ph0 ph4 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a0 <- b0
-Nkn_a0 ph0 ph4 vss vss nmos_lvt l=50n nfin=20  $ keeper a0 <- b0
-Nkp_b0 ph4 ph0 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b0 <- a0
-Nkn_b0 ph4 ph0 vss vss nmos_lvt l=50n nfin=20  $ keeper b0 <- a0
-Nkp_a1 ph5 ph1 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a1 <- b1
-Nkn_a1 ph5 ph1 vss vss nmos_lvt l=50n nfin=20  $ keeper a1 <- b1
-Nkp_b1 ph1 ph5 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b1 <- a1
-Nkn_b1 ph1 ph5 vss vss nmos_lvt l=50n nfin=20  $ keeper b1 <- a1
-Nkp_a2 ph2 ph6 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a2 <- b2
-Nkn_a2 ph2 ph6 vss vss nmos_lvt l=50n nfin=20  $ keeper a2 <- b2
-Nkp_b2 ph6 ph2 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b2 <- a2
-Nkn_b2 ph6 ph2 vss vss nmos_lvt l=50n nfin=20  $ keeper b2 <- a2
-Nkp_a3 ph7 ph3 vdd vdd pmos_lvt l=50n nfin=20  $ keeper a3 <- b3
-Nkn_a3 ph7 ph3 vss vss nmos_lvt l=50n nfin=20  $ keeper a3 <- b3
-Nkp_b3 ph3 ph7 vdd vdd pmos_lvt l=50n nfin=20  $ keeper b3 <- a3
-Nkn_b3 ph3 ph7 vss vss nmos_lvt l=50n nfin=20  $ keeper b3 <- a3
+Nkp_a0_0 ph0 ph4 vdd vdd pmos_lvt l=50n nfin=10  $ keeper a0 <- b0 (first unit of two)
+Nkp_a0_1 ph0 ph4 vdd vdd pmos_lvt l=50n nfin=10  $ second unit of 10 fins (20 in all): two offsets averaged, as the starved parts
+Nkn_a0_0 ph0 ph4 vss vss nmos_lvt l=50n nfin=10  $ keeper a0 <- b0 (first unit of two)
+Nkn_a0_1 ph0 ph4 vss vss nmos_lvt l=50n nfin=10  $ second unit of 10 fins (20 in all): two offsets averaged, as the starved parts
+Nkp_b0_0 ph4 ph0 vdd vdd pmos_lvt l=50n nfin=10  $ keeper b0 <- a0
+Nkp_b0_1 ph4 ph0 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_b0_0 ph4 ph0 vss vss nmos_lvt l=50n nfin=10  $ keeper b0 <- a0
+Nkn_b0_1 ph4 ph0 vss vss nmos_lvt l=50n nfin=10  $ second unit
+Nkp_a1_0 ph5 ph1 vdd vdd pmos_lvt l=50n nfin=10  $ keeper a1 <- b1
+Nkp_a1_1 ph5 ph1 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_a1_0 ph5 ph1 vss vss nmos_lvt l=50n nfin=10  $ keeper a1 <- b1
+Nkn_a1_1 ph5 ph1 vss vss nmos_lvt l=50n nfin=10  $ second unit
+Nkp_b1_0 ph1 ph5 vdd vdd pmos_lvt l=50n nfin=10  $ keeper b1 <- a1
+Nkp_b1_1 ph1 ph5 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_b1_0 ph1 ph5 vss vss nmos_lvt l=50n nfin=10  $ keeper b1 <- a1
+Nkn_b1_1 ph1 ph5 vss vss nmos_lvt l=50n nfin=10  $ second unit
+Nkp_a2_0 ph2 ph6 vdd vdd pmos_lvt l=50n nfin=10  $ keeper a2 <- b2
+Nkp_a2_1 ph2 ph6 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_a2_0 ph2 ph6 vss vss nmos_lvt l=50n nfin=10  $ keeper a2 <- b2
+Nkn_a2_1 ph2 ph6 vss vss nmos_lvt l=50n nfin=10  $ second unit
+Nkp_b2_0 ph6 ph2 vdd vdd pmos_lvt l=50n nfin=10  $ keeper b2 <- a2
+Nkp_b2_1 ph6 ph2 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_b2_0 ph6 ph2 vss vss nmos_lvt l=50n nfin=10  $ keeper b2 <- a2
+Nkn_b2_1 ph6 ph2 vss vss nmos_lvt l=50n nfin=10  $ second unit
+Nkp_a3_0 ph7 ph3 vdd vdd pmos_lvt l=50n nfin=10  $ keeper a3 <- b3
+Nkp_a3_1 ph7 ph3 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_a3_0 ph7 ph3 vss vss nmos_lvt l=50n nfin=10  $ keeper a3 <- b3
+Nkn_a3_1 ph7 ph3 vss vss nmos_lvt l=50n nfin=10  $ second unit
+Nkp_b3_0 ph3 ph7 vdd vdd pmos_lvt l=50n nfin=10  $ keeper b3 <- a3
+Nkp_b3_1 ph3 ph7 vdd vdd pmos_lvt l=50n nfin=10  $ second unit
+Nkn_b3_0 ph3 ph7 vss vss nmos_lvt l=50n nfin=10  $ keeper b3 <- a3
+Nkn_b3_1 ph3 ph7 vss vss nmos_lvt l=50n nfin=10  $ second unit
 
 * --- band bank: per node 1, 2, 4 unit MOS capacitors (NMOS, gate on the node), their
 * source/drain on the band line nb_k = not b_k: b_k = 1 pulls nb_k low and the capacitor inverts

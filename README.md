@@ -275,8 +275,9 @@ pending list, signoff/pending, which `make check` prints first.
   noise currents stands beside it as a cross-check that no row reads.
 - **The quad bench (make quad) and the spread bench (make spread).** The kit has no mismatch
   models, so both give every device of the leaves they seed a threshold offset (delvtrand,
-  sigma 10 mV) over 16 fixed seeds of their own: quad the ring and the quadrature generator at
-  4 GHz (each seed set to 4 GHz as a die's loop would), no trim; spread bias, gm and cp, each
+  sigma 10 mV) over fixed dies of their own: quad the ring and the quadrature generator at
+  4 GHz over 32 dies from two generators (each die set to 4 GHz as its loop would), no trim;
+  spread bias, gm and cp over 16 seeds, each
   die's pump current, k1 and a through the model with the code the RTL picks for it at every N.
 - **The flow (make flow, flow/README.md).** ctrl through OpenROAD-flow-scripts on asap7 from
   scratch: synthesis at the slow corner (CORNER = WC), placement, clock tree, routing and

@@ -504,6 +504,23 @@ within each leaf.
   / ff, greatest 0.220 / 0.220 / 0.224 (python3 bench/blk_vco.py C, design runs at commit
   a6553de). The row's margin stays small: a lock point near vhi gives about 0.19 whatever the
   bank, so where each N falls in its band decides it (design review R3-3).
+- Quadrature spacing 4.315 ps at ss (row 4 ps) on a second set of 16 dies, while the bench's
+  own 16 read 3.244 ps: die 6 of numpy.random.default_rng(6328) for vco and (6427) for quad,
+  band 2, q180 -> q270 (python3 bench/inskew_bench.py quad --corner ss at commit a40821c,
+  whose bench judges both sets; the tt and ff figures are in docs/attempts/quad_spacing.md).
+  Cause: one set of 16 dies does not bound the row. The spacing's sigma over dies was 1.65 ps
+  at ss, so 4 ps lay about 2.4 sigma out, and the worst of 16 dies x 4 spacings falls there
+  or past it by its draw. Each device's share (bench/quad_sens.py, ss, band 2, vint 0.334 V):
+  the largest moves of one spacing by 10 mV on one device were 0.63 ps for a starved PMOS,
+  0.55 ps for a chain's stage-1 NMOS, 0.50 ps for a starved NMOS and 0.33 ps for an NMOS
+  keeper; the ring's devices gave 68 % of the variance, the chains 32 %. Fix: the ring's starved parts in three units and its keepers in two, the
+  chains' stage-1 NMOS in four units, stage-1 PMOS and stage-2 PMOS in three (the same fins in
+  all). The specification gives every device its own 10 mV, so a node's edge moves by the mean
+  of its units' offsets: sigma 0.99 ps at ss, and 2.74 / 2.62 / 2.56 ps over the 32 dies at
+  tt / ss / ff (python3 bench/inskew_bench.py quad --corner C, design runs on the circuit of
+  the commit that made the change). The units are one device electrically: the nominal ring
+  moved by 0.005 % in frequency. Under an area-scaled mismatch model the units would gain
+  nothing.
 
 ## div
 
