@@ -518,7 +518,7 @@ within each leaf.
   all). The specification gives every device its own 10 mV, so a node's edge moves by the mean
   of its units' offsets: sigma 0.99 ps at ss, and 2.74 / 2.62 / 2.56 ps over the 32 dies at
   tt / ss / ff (python3 bench/inskew_bench.py quad --corner C, design runs on the circuit of
-  the commit that made the change). The units are one device electrically: the nominal ring
+  commit 08f6374; docs/attempts/quad_spacing.md, attempt 3). The units are one device electrically: the nominal ring
   moved by 0.005 % in frequency. Under an area-scaled mismatch model the units would gain
   nothing.
 
