@@ -30,17 +30,13 @@ spice/inskew.spice wires them (docs/interfaces.md gives every port and level).
 ## Results
 
 All figures below come from one run of `.ci/run` (`make check`, the whole sign-off) on a
-clean clone with ../shared beside it and an empty HOME, at commit fbaed60, corners tt, ss and
-ff as the limits file defines them, in 79 minutes 44 s on 8 cores (240 CPU-minutes; the spec
-check 2705 s, the planted faults 2073 s). It ended SIGNOFF FAIL; its spec check failed for
-one reason only: the pending row of model_error had nothing failing under it (the row was met
-at every corner in that run), and signoff asks such a row to be removed; it is removed in the
-commit after it. Every other failed row and fault was on signoff/pending. The last run that
-ended SIGNOFF OPEN is make check at commit be2bbf7 (36 minutes 50 s; before the pump and bias
-of design review R3-1's attempt 4). `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
+clean clone with ../shared beside it and an empty HOME, at commit 7bb16c3, corners tt, ss and
+ff as the limits file defines them, in 66 minutes 8 s on 8 cores (227 CPU-minutes; the spec
+check 2000 s, the planted faults 1963 s). It ended SIGNOFF OPEN: every failed row and fault
+was on signoff/pending. `make blocks CORNER=...`, `make loop CORNER=...`, `make noise
 CORNER=...`, `make quad CORNER=...`, `make spread CORNER=...`, `make logic` and `make flow`
-reproduce each column; docs/datasheet.md (make datasheet) is made from the run at commit
-be2bbf7 (it names its run), and docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run,
+reproduce each column; docs/datasheet.md (make datasheet) is made from the same run (it names
+its run), and docs/wireload.md gives every row at wire = 2 beside wire = 1 (an older run,
 named there).
 Rows marked pending are on signoff/pending with their reason.
 
@@ -53,13 +49,13 @@ Rows marked pending are on signoff/pending with their reason.
 | bw_low: least closed-loop bandwidth over N = 12..18 after trim, model (at least 7 MHz) | 9.97 | 9.50 | 9.18 | blocks | met |
 | bw_high: greatest closed-loop bandwidth over N = 12..18 after trim, model (at most 13 MHz) | 11.11 | 11.02 | 10.53 | blocks | met |
 | peaking: greatest over N = 12..18, model (at most 2 dB) | 0.56 | 0.43 | 0.79 | blocks | met |
-| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.82 | 7.62 | 6.48 | blocks | met |
+| lock_time: from reset, band search and trim included, worst N, RTL with the model (at most 10 us) | 6.81 | 7.62 | 6.48 | blocks | met |
 | jitter: 1 to 125 MHz at 4 GHz, an estimate (at most 5 ps; stretch 4 ps) | 5.61 | 4.87 | 6.43 | noise | unmet at tt and ff: pending, two attempts (docs/attempts/jitter.md) |
-| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 46.5 | 44.0 | 44.1 | loop | met |
+| lock_transistor: frequency error, last 100 ns (at most 100 ppm) | 46.8 | 44.0 | 44.1 | loop | met |
 | ref_spur: reference spur at ss (at most -30 dBc; stretch -35) | | -83.2 | | loop | met (stretch met too) |
 | power: supply power at tt, 4 GHz, quadrature generator and loads included (at most 14 mW) | 1.05 | | | loop | met |
-| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 11.16 | 1.83 | 10.02 | loop | met at the steps this run landed on (4 / 5 / 3 ps): the loop's trajectory moves with the time step (docs/failures.md, The loop) |
-| quad_spacing: worst quadrature spacing error over 16 mismatch seeds (at most 4 ps) | 3.30 | 3.24 | 3.10 | quad | met |
+| model_error: model against the transistor loop on a 200 ps phase step (at most 20 %) | 11.13 | 1.84 | 10.02 | loop | met at the steps this run landed on (4 / 5 / 3 ps): the loop's trajectory moves with the time step (docs/failures.md, The loop) |
+| quad_spacing: worst quadrature spacing error over 32 mismatch dies of two generators (at most 4 ps) | 2.74 | 2.62 | 2.56 | quad | met (three attempts, docs/attempts/quad_spacing.md) |
 | logic_failures (at most 0), logic_cases (at least 12) | 1, 17 | | | logic | logic_failures unmet: pending (one listed miss, dr13_trim_over_count_phases_ss) |
 | flow_setup: worst setup slack of the routed logic, slow and fast corners (at least 0 ns) | 0.298 | | | flow | met (slow 0.298, fast 0.657) |
 | flow_hold: worst hold slack, slow and fast corners (at least 0 ns) | 0.020 | | | flow | met (slow 0.056, fast 0.020) |
@@ -77,7 +73,7 @@ The project's own rows, each guarding a finding of the design reviews (docs/revi
 | bw_mismatch_high: greatest bandwidth over 16 dies and N (at most 13 MHz, R3-1) | 17.2 | 14.3 | 20.2 | unmet: pending, four attempts |
 | peaking_mismatch: greatest peaking over 16 dies and N (at most 2 dB, R3-1) | 0.69 | 0.50 | 1.02 | met |
 | static_phase_die: worst static phase error of the dies' own models (at most 125 ps) | 22.2 | 19.6 | 23.0 | met |
-| lock_time_mismatch: lock from reset with the worst die, worst N (at most 10 us) | 6.82 | 7.62 | 6.48 | met |
+| lock_time_mismatch: lock from reset with the worst die, worst N (at most 10 us) | 6.81 | 7.62 | 6.48 | met |
 | gmint_over_vint_low / _high: Gm,INT over vint 0.15..0.55 V against its mid value (0.8 to 1.2, L9) | 0.947 / 1.012 | 0.904 / 1.013 | 0.961 / 1.013 | met |
 | kvco_ratio_spread: KVCO_P / KVCO_I over N and the supply ends (at most 8 %, L1) | 0.81 | 1.19 | 0.74 | met |
 | kp_over_chord_low / _high: KVCO_P over the trim's chord (0.194 to 0.228, L1, DR13) | 0.199 / 0.220 | 0.195 / 0.220 | 0.201 / 0.224 | met |
@@ -107,7 +103,7 @@ Bandwidth, peaking and lock time at every N, with the band and pump code the log
 | 15 | 10.33 / 9.50 / 9.18 | 0.54 / 0.43 / 0.79 | 6.17 / 6.17 / 6.33 | 4, 8 / 2, 9 / 6, 7 |
 | 16 | 10.76 / 10.37 / 9.45 | 0.53 / 0.39 / 0.79 | 6.48 / 7.62 / 6.17 | 3, 8 / 2, 10 / 5, 7 |
 | 17 | 9.97 / 11.02 / 10.53 | 0.56 / 0.40 / 0.69 | 6.17 / 6.18 / 6.48 | 3, 8 / 1, 10 / 5, 8 |
-| 18 | 10.81 / 10.23 / 9.29 | 0.49 / 0.39 / 0.79 | 6.82 / 7.30 / 6.16 | 3, 9 / 1, 10 / 4, 7 |
+| 18 | 10.81 / 10.23 / 9.29 | 0.49 / 0.39 / 0.79 | 6.81 / 7.30 / 6.16 | 3, 9 / 1, 10 / 4, 7 |
 
 Jitter by source (noise bench, ps; the parts add in power) and phase noise:
 
@@ -141,10 +137,10 @@ Other figures of the same run (blocks unless named):
 | quadrature spacing error, nominal devices (quad, ps) | 0.002 | 0.011 | 0.002 |
 | loop: band, code (current) the logic chose at N = 16 | 3, 8 (30.4 uA) | 2, 10 (29.7 uA) | 5, 7 (34.5 uA) |
 | loop: output frequency, last 100 ns (GHz) | 3.99981 | 3.99982 | 3.99982 |
-| loop: static phase error, fb after refd (ps) | -0.8 | -6.7 | 8.5 |
+| loop: static phase error, fb after refd (ps) | -1.0 | -6.7 | 8.5 |
 | loop: reference spur (dBc) | -73.0 | -83.2 | -68.0 |
 | loop: supply power at 4 GHz (mW) | 1.05 | 0.79 | 1.67 |
-| loop: start frequency, transistors / model (GHz) | 3.99939 / 3.99782 | 4.00019 / 4.00216 | 3.99944 / 3.99412 |
+| loop: start frequency, transistors / model (GHz) | 4.00186 / 3.99781 | 4.00019 / 4.00217 | 3.99944 / 3.99412 |
 | loop: settling to 10 %, transistors / model (ns) | 35.8 / 39.8 | 47.8 / 47.8 | 39.8 / 43.8 |
 | loop: largest step of the closed-loop run (ps; a convergence stop sends a run down the ladder, 0.8 x then 0.6 x) | 4 | 5 | 3 |
 
@@ -154,7 +150,7 @@ a 4 to 5 ps time step resolves (-72 to -78 dBc at the three corners), far under 
 transistor run's own open-loop frequency (DR14), so the start frequencies' difference is the
 fit's offset and not part of model_error.
 
-Plots (small PNGs drawn by the benches themselves in the sign-off run at commit be2bbf7; `make blocks`,
+Plots (small PNGs drawn by the benches themselves in the sign-off run at commit 7bb16c3; `make blocks`,
 `make loop` and `make noise` redraw them): docs/tuning_tt.png (the eight bands at tt),
 docs/lock_tt.png (the transistor loop's lock transient at tt, with the model from the same
 start), docs/phase_noise_tt.png, _ss.png, _ff.png (phase noise by source), docs/ctrl_routed.png
@@ -209,18 +205,22 @@ pending list, signoff/pending, which `make check` prints first.
   its own job, 8 at a time, on 8 cores; blocks, spread and the loop's fit run two or three
   ngspice runs side by side, one thread each), CPU time of the whole bench (ngspice, Icarus,
   the workers and the bench's own Python, as each bench's last line prints it), tt / ss / ff:
-  blocks 493 / 444 / 653 s (468 / 437 / 670 s wall), loop 1559 / 1256 / 2445 s (200 ns of
-  closed loop, two open-loop runs of 7 and 11 ns, its own fit; 1652 / 1355 / 2454 s wall),
-  noise 262 / 260 / 366 s, quad 152 / 137 / 156 s, spread 356 / 279 / 590 s; spec 2705 s of
-  wall time. The pump's and bias's unit devices (design review R3-1, attempt 4: cp 76 to 263
-  device lines, bias 70 to 225) cost most of the rise from make check at commit be2bbf7
-  (blocks 266 / 230 / 299 s, loop 1719 / 678 / 1008 s, spread 177 / 157 / 210 s; 36 minutes
-  50 s in all): the loop at ff (3 ps after a convergence stop) and at tt, blocks at ss and ff,
-  and spread at ff are now over the architecture's budgets a corner (8 CPU-minutes, the loop
-  25). The whole sign-off stays inside the 80 minutes. ngspice runs every deck with KLU but
-  gm's and any .noise deck (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns,
-  not the architecture's 250: lock settles within about 50 ns at every corner
-  (settle_tr_ns), and the figures take the last 100 ns.
+  blocks 432 / 388 / 576 s (395 / 368 / 556 s wall), loop 1281 / 1056 / 1756 s (200 ns of
+  closed loop, two open-loop runs of 7 and 11 ns, its own fit; 1375 / 1154 / 1740 s wall),
+  noise 271 / 255 / 346 s, quad 333 / 303 / 329 s (32 dies), spread 317 / 252 / 449 s; spec
+  2000 s of wall time. Of the planted faults, the noise bench under follower_noise at ff took
+  1767 s of CPU and stopped without figures (its noise_filter_sw deck found no operating point
+  down the whole ladder; the fault is judged by the jitter row, which fails without it). Over
+  the architecture's budgets a corner (8 CPU-minutes, the loop 25): blocks at ff and the loop
+  at ff. The unit devices of vco and quad (docs/attempts/quad_spacing.md, attempt 3: vco 99
+  to 147 device lines, quad 24 to 52) took the quad bench from 152 / 137 / 156 s at commit
+  fbaed60 with 16 dies to the figures above with 32; the pump's and bias's unit devices
+  (design review R3-1, attempt 4) cost most of the rise before that from make check at commit
+  be2bbf7 (blocks 266 / 230 / 299 s, loop 1719 / 678 / 1008 s, spread 177 / 157 / 210 s;
+  36 minutes 50 s in all). ngspice runs every deck with KLU but gm's and any .noise deck
+  (Sparse 1.3), and numpy runs on one thread. The loop runs 200 ns, not the architecture's
+  250: lock settles within about 50 ns at every corner (settle_tr_ns), and the figures take
+  the last 100 ns.
 - **How each run is checked (DR7, L5, R3-6).** bench/spicerun.py refuses a run whose ngspice
   exits non-zero, prints a fatal line, or stops short of its stop time. A convergence stop is
   run again down two fixed ladders: a stop inside the transient at smaller steps (x 1, 0.8,

@@ -8,7 +8,7 @@ part that the guard runs on does not exist; such a guard is on signoff/pending. 
 results" means the table of results in the README, which names the run that made each
 figure. The figures quoted below come from the sign-off run at commit bfa0597 (make check through
 .ci/run on a clean clone) unless a line names another run; the README's results and docs/datasheet.md now come
-from the sign-off run at commit fbaed60.
+from the sign-off run at commit 7bb16c3.
 
 | ID | finding, in short | guarded by | state |
 |---|---|---|---|
@@ -50,4 +50,4 @@ from the sign-off run at commit fbaed60.
 | R3-5 | on a lost reference the pump stays on in the circuit; the model switches it off | ctrl's cp_en = seq's cp_en AND NOT lor; logic case r3_5_pump_off_on_lost_reference (fault pump_on_lost_ref); project row holdover_ppm (blocks, bench/blk_hold.py); the logic cases of a lost reference take the measured drift | cp_en gated (the case passes); holdover_ppm 69.2 / 64.0 / 161.7 ppm at tt / ss / ff, the reference stopped low and high one run since R3-7's window (make check at commit fbaed60; 72.5 / 65.7 / 159.1 at be2bbf7 before the pump and bias of R3-1's attempt 4; before, stopped low / high, 73.7 / 126, 67.2 / 23.9, 161.8 / 359 at commit d53ed71): unmet at ff, pending (docs/attempts/holdover.md, attempt 4); both logic cases of a lost reference pass |
 | R3-6 | one sub-run's operating point still costs every figure of a bench (L5 incomplete) | bench/spicerun.py's ladder: operating-point rungs in a fixed order (no first guesses, a 1 pS shunt on every node with and without them, source stepping, a start from the circuit settled after a supply ramp of 600 ns, or 2.4 us where that has not settled); sr.subrun: a sub-run that still fails leaves only its own figures unprinted and the bench exits 1; benches at any point of the rating (inskew_bench.py --vdd, --temp, --rscale, --cscale) | in use: blocks at 16 points of the rating off the corners (each process with each supply end crossed with each temperature end, less the ss and ff corners themselves, and R and C apart both ways; design runs at commit f4f19b3, the circuits of make check at fd8d2e5, one thread a run): 14 points printed all 291 figures, 0 to 4 runs of each finishing at a lower rung; at ss, 0.665 V, -40 C and ss, 0.735 V, -40 C the holdover sub-run failed after the whole ladder (no Newton, gmin or source-stepping solution, and the pump's filtered copy nodes still moving after the 2.4 us ramp), so those two points printed 261 figures without holdover_ppm and the bench exited 1 (signoff/pending, rating-holdover-unprinted); misses at those points are on pending (holdover_ppm, rating-kp-over-chord, the drift rows) |
 | R3-7 | the bandwidth follows the reference's duty cycle | nonovl's REF phase a window of its own width from the reference's rising edge (a latch and a MOS timer, spice/nonovl.spice), the SW phase after it; blocks phr_ns_d45, phr_ns_d55, nonovl_duty_pct (bench/blk_pfd.py, nonovl at 45 and 55 % duty); project rows bw_duty_low, bw_duty_high, peaking_duty (the model with the window measured at each duty, the band and code the logic picks, N = 12..18); one transistor loop at 45 % duty at ss (a design run) | met: the window 1.898 / 2.061 / 1.795 ns at tt / ss / ff moves by at most 0.023 % at 45 and 55 % duty; bandwidth at 45 and 55 % duty 9.97 to 11.11 / 9.50 to 11.02 / 9.18 to 10.53 MHz, peaking 0.56 / 0.43 / 0.79 dB, the same as at 50 % to 0.01 MHz (make check at commit fbaed60); the loop at 45 % duty at ss locked, 47.1 ppm, static phase error -6.7 ps, spur -72.7 dB (python3 bench/inskew_bench.py loop --corner ss --duty 0.45, a design run at commit cea40c3) |
-| Q1 | one set of 16 dies did not bound quad_spacing; a second read 4.315 ps at ss | quad bench, 32 dies of two generators | met: 2.74 / 2.62 / 2.56 ps at tt / ss / ff, unit devices (design runs at commit 08f6374) |
+| Q1 | one set of 16 dies did not bound quad_spacing; a second read 4.315 ps at ss | quad bench, 32 dies of two generators | met: 2.74 / 2.62 / 2.56 ps at tt / ss / ff, unit devices (make check at commit 7bb16c3) |

@@ -154,3 +154,7 @@ noise --corner C, design runs on the same circuit, against 5.61 / 4.87 / 6.43 at
 and the blocks bench at tt read the ring's figures as before (ring_power_mw 0.986, fmax at
 wire = 2 7.507 GHz). Under a mismatch model whose offset falls with a device's area the units
 would gain nothing; they answer the specification's per-device model.
+
+The sign-off run at commit 7bb16c3 (.ci/run on a clean clone, make check) gave the same
+figures: 2.739 / 2.620 / 2.563 ps at tt / ss / ff (set 1 1.899 / 2.139 / 1.734, set 2
+2.739 / 2.620 / 2.563), quad bench CPU 333 / 303 / 329 s.
