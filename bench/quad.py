@@ -298,26 +298,29 @@ def _subckt(text, name):
 
 
 def _seeded(block, draw):
-    """block (a leaf's subckt text) with a delvtrand from draw() on every device."""
+    """block (a leaf's subckt text) with a delvtrand of draw(device name) on every device for
+    which it is not None, in file order."""
     out = []
     for line in block.splitlines():
         if re.match(r"^N", line):
-            code = line.split("$")[0].rstrip()
-            line = "%s delvtrand=%.6f" % (code, draw())
+            v = draw(line.split()[0])
+            if v is not None:
+                line = "%s delvtrand=%.6f" % (line.split("$")[0].rstrip(), v)
         out.append(line)
     return "\n".join(out)
 
 
 def _draws(dset, s):
-    """{leaf: draw()} of die s of set dset (1 or 2; the module docstring) and its name."""
+    """{leaf: draw(name)} of die s of set dset (1 or 2; the module docstring) and its name."""
     if dset == 1:
         rng = random.Random(s)                # one generator: vco's devices, then quad's
-        one = lambda: rng.gauss(0.0, SIGMA_VT)  # noqa: E731
+        one = lambda _: rng.gauss(0.0, SIGMA_VT)  # noqa: E731
         return {"vco": one, "quad": one}, "random.Random(%d)" % s
-    gens = {leaf: np.random.default_rng(1000 * s + sum(map(ord, leaf))) for leaf in ("vco", "quad")}
-    draws = {leaf: (lambda g=g: float(g.normal(0.0, SIGMA_VT))) for leaf, g in gens.items()}
+    seeds = {leaf: 1000 * s + sum(map(ord, leaf)) for leaf in ("vco", "quad")}
+    gens = {leaf: np.random.default_rng(n) for leaf, n in seeds.items()}
+    draws = {leaf: (lambda _, g=g: float(g.normal(0.0, SIGMA_VT))) for leaf, g in gens.items()}
     return draws, "numpy.random.default_rng(%d) for vco, (%d) for quad" % (
-        1000 * s + 328, 1000 * s + 427)
+        seeds["vco"], seeds["quad"])
 
 
 def die_name(dset, s):

@@ -36,15 +36,12 @@ def devices(text, leaf):
 
 
 def one_netlist(text, leaf, dev, dv, path):
+    """text with device dev of leaf alone given a delvtrand of dv (bench/quad.py's seeding),
+    written to path."""
     m = qb._subckt(text, leaf)
-    blk = m.group(0)
-    out = []
-    for ln in blk.splitlines():
-        if re.match(r"^N", ln) and ln.split()[0] == dev:
-            ln = "%s delvtrand=%.6f" % (ln.split("$")[0].rstrip(), dv)
-        out.append(ln)
+    blk = qb._seeded(m.group(0), lambda name: dv if name == dev else None)
     with open(path, "w") as f:
-        f.write(text[:m.start()] + "\n".join(out) + text[m.end():])
+        f.write(text[:m.start()] + blk + text[m.end():])
     return path
 
 
@@ -110,8 +107,8 @@ def main():
     for k in (1, 2):
         for s in qb.SEEDS:
             draws, _ = qb._draws(k, s)
-            dvt = np.array([draws[leaf]() for leaf, _ in devs[:nv]] +
-                           [draws[leaf]() for leaf, _ in devs[nv:]])
+            dvt = np.array([draws[leaf](d) for leaf, d in devs[:nv]] +
+                           [draws[leaf](d) for leaf, d in devs[nv:]])
             pred = e0 * 1e12 + dvt / a.dv @ S
             worst.append(float(np.max(np.abs(pred))))
             print("# predicted %-6s %s ps" % (qb.die_name(k, s), " ".join("%+.3f" % x for x in pred)))
